@@ -1,0 +1,29 @@
+# birch-taps
+PYTHON ?= python3
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup loop test signoff check plots clean
+
+setup:
+	bash tools/setup.sh
+
+# closed loop at the typical corner, on transistors
+loop: setup
+	signoff sim signoff/birch_taps.toml loop --corner tt
+	$(PYTHON) doc/plots/lock_transient.py build/signoff/birch_taps.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole, with each bench's time
+signoff: setup
+	@set -e; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml); \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

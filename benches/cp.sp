@@ -1,0 +1,37 @@
+* charge pump: up and down currents over the VCTRL window, presets into the loop capacitor
+.option method=trap
+
+Vdd vdd 0 {vdd}
+xwin vctrl5 under over vmid vlow vdd 0 vwin
+
+* pumps held in one state each, vctrl forced through ammeters
+Vs s 0 0
+Vm1 s c1 0
+Vm2 s c2 0
+Vm3 s c3 0
+Vm4 s c4 0
+Vhi hi 0 {vdd}
+* up alone, dn alone, both, neither
+x1 hi 0 0 hi 0 0 vmid vlow c1 vdd 0 cp
+x2 0 hi hi 0 0 0 vmid vlow c2 vdd 0 cp
+x3 hi 0 hi 0 0 0 vmid vlow c3 vdd 0 cp
+x4 0 hi 0 hi 0 0 vmid vlow c4 vdd 0 cp
+
+* preset sequence VDD, vmid, vlow, VDD, released, into two loop capacitors (2.4 pF)
+Vp0 p0 0 pwl(0 {vdd} 150n {vdd} 150.08n 0 350n 0 350.08n {vdd} 750n {vdd} 750.08n 0)
+Vp1 p1 0 pwl(0 0 150n 0 150.08n {vdd} 550n {vdd} 550.08n 0)
+x5 0 hi 0 hi p0 p1 vmid vlow vctrl5 vdd 0 cp
+xcap1 vctrl5 vdd 0 loopcap
+xcap2 vctrl5 vdd 0 loopcap
+* vctrl route to bias, pump and window comparators
+cwvctrl vctrl5 0 30f
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vs 0 1.26 0.01
+wrdata cp_dc.txt i(vm1) i(vm2) i(vm3) i(vm4) v(vmid) v(vlow)
+tran 0.05n 950n
+wrdata cp_tran.txt v(vctrl5) v(vmid) v(vlow) v(p0) v(p1)
+.endc
+.end

@@ -1,0 +1,364 @@
+* Delay matrix: tap spacing and duty cycle at fref_mhz
+.include top/matrix.spice
+
+.param period={1u/fref_mhz}
+.param steps_per_cycle=200
+.csparam period={period}
+.csparam vsupply={vdd}
+.csparam steps_per_cycle={steps_per_cycle}
+.options method=trap klu
+
+* supplies
+vdd vdd 0 {vdd}
+vadc vdd_adc 0 {vdd}
+
+* reference through its source impedance
+vref ref_src 0 pulse(0 {vdd} 0.1n 80p 80p {period/2-80p} {period})
+rref ref_src ref_in 200
+xref ref_in clk clk_ref vdd 0 refbuf
+* divider clock pin and its route
+cref clk_ref 0 10f
+
+* control inputs, set from the control block
+vctrl vctrl 0 {0.5*vdd}
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+
+xbias vctrl vcn vcp vdd 0 bias
+xmatrix clk vcn vcp c0 c1 c2
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31
++ ph32 vdd 0 matrix
+
+* tap load set: three buffer inputs and the ADC switch driver on its own supply
+.subckt tapload tap vdd vdd_adc vss
+xbuf1 out1 tap vdd vss sg13g2_buf_1
+xbuf2 out2 tap vdd vss sg13g2_buf_1
+xbuf3 out3 tap vdd vss sg13g2_buf_1
+xadc adc tap vdd_adc vss sg13g2_inv_4
+cadc adc vss 100f
+.ends tapload
+
+xload0 ph0 vdd vdd_adc 0 tapload
+xload1 ph1 vdd vdd_adc 0 tapload
+xload2 ph2 vdd vdd_adc 0 tapload
+xload3 ph3 vdd vdd_adc 0 tapload
+xload4 ph4 vdd vdd_adc 0 tapload
+xload5 ph5 vdd vdd_adc 0 tapload
+xload6 ph6 vdd vdd_adc 0 tapload
+xload7 ph7 vdd vdd_adc 0 tapload
+xload8 ph8 vdd vdd_adc 0 tapload
+xload9 ph9 vdd vdd_adc 0 tapload
+xload10 ph10 vdd vdd_adc 0 tapload
+xload11 ph11 vdd vdd_adc 0 tapload
+xload12 ph12 vdd vdd_adc 0 tapload
+xload13 ph13 vdd vdd_adc 0 tapload
+xload14 ph14 vdd vdd_adc 0 tapload
+xload15 ph15 vdd vdd_adc 0 tapload
+xload16 ph16 vdd vdd_adc 0 tapload
+xload17 ph17 vdd vdd_adc 0 tapload
+xload18 ph18 vdd vdd_adc 0 tapload
+xload19 ph19 vdd vdd_adc 0 tapload
+xload20 ph20 vdd vdd_adc 0 tapload
+xload21 ph21 vdd vdd_adc 0 tapload
+xload22 ph22 vdd vdd_adc 0 tapload
+xload23 ph23 vdd vdd_adc 0 tapload
+xload24 ph24 vdd vdd_adc 0 tapload
+xload25 ph25 vdd vdd_adc 0 tapload
+xload26 ph26 vdd vdd_adc 0 tapload
+xload27 ph27 vdd vdd_adc 0 tapload
+xload28 ph28 vdd vdd_adc 0 tapload
+xload29 ph29 vdd vdd_adc 0 tapload
+xload30 ph30 vdd vdd_adc 0 tapload
+xload31 ph31 vdd vdd_adc 0 tapload
+xload32 ph32 vdd vdd_adc 0 tapload
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Every tran opens a new plot, and a vector made there is gone for the next run,
+* so the search state is kept in the const plot.
+setplot const
+let vhalf = vsupply/2
+let tstep = period/steps_per_cycle
+let settled = 2p
+let vmid = 0.50*vsupply
+let vlow = 0.33*vsupply
+let vmin = 0.2*vsupply
+let mid_lines = vector(8)*0 - 1
+let low_lines = vector(8)*0 - 1
+let stage = 0
+let bit = 4
+let code = 0
+let trial = 0
+let vset = 0
+let vctrl_set = 0
+let close = 0.005
+let va = 0
+let ga = 0
+let vb = 0
+let gb = 0
+let vshort = 0
+let gshort = 0
+let vlong = 0
+let glong = 0
+let bracket = 0
+let line = 0
+let previous = 0
+let drift = 1
+let runs = 0
+let level0 = 0
+let level1 = 0
+let level2 = 0
+let tlimit = 0
+let stop_at = 0
+let first = 1
+let wanted = 1
+let risen = 0
+let waits = 0
+
+* Load code and VCTRL from short runs out of rest. Each stops at the first rising
+* tap-32 edge that follows a falling one, whose line is 1 to 3 % short of the
+* settled line. The very first edge out of rest is several per cent long, so it is
+* skipped.
+*   stage 0: the largest code shorter than T at vmid, one bit at a time
+*   stage 1: one code up if that code is still shorter than T at vlow
+*   stage 2: the chosen code at vmid and vlow, where not run yet
+*   stage 3: VCTRL by secant steps on T/line - 1, which is closer to linear than
+*            the line itself, bisecting instead where a step would leave the
+*            bracket, until the line is within 0.5 % of T
+while stage < 4
+  if stage = 0
+    let trial = code + bit
+    let vset = vmid
+  end
+  if stage = 1
+    let trial = code
+    let vset = vlow
+  end
+  if stage = 2
+    let trial = code
+    if mid_lines[code] < 0
+      let vset = vmid
+    else
+      let vset = vlow
+    end
+  end
+  if stage = 3
+    let trial = code
+    let vset = vb - gb*(vb - va)/(gb - ga)
+    if bracket > 0.5
+      if (vset - vshort)*(vset - vlong) >= 0
+        let vset = (vshort + vlong)/2
+      end
+    end
+    if vset < vmin
+      let vset = vmin
+    end
+    if vset > vsupply
+      let vset = vsupply
+    end
+  end
+
+  reset
+  let level2 = vsupply*floor(trial/4)
+  let level1 = vsupply*(floor(trial/2) - 2*floor(trial/4))
+  let level0 = vsupply*(trial - 2*floor(trial/2))
+  alter vc0 dc = $&level0
+  alter vc1 dc = $&level1
+  alter vc2 dc = $&level2
+  alter vctrl dc = $&vset
+  let stop_at = 1.5*period
+  let tlimit = 40*period
+  delete all
+  stop when time > $&stop_at
+  tran $&tstep $&tlimit 0 $&tstep
+  let runs = runs + 1
+
+  let first = 1 + (v(ph0)[0] lt vhalf)
+  let wanted = first
+  let waits = 0
+  let rising = v(ph32) gt vhalf
+  let risen = mean(rising[1,length(rising)-1] gt rising[0,length(rising)-2])*(length(rising)-1)
+  while risen < wanted - 0.5
+    let waits = waits + 1
+    if waits > 64
+      echo "error: matrix: tap-32 edge $&wanted missing at code $&trial"
+      quit 1
+    end
+    let stop_at = time[length(time)-1] + period/8
+    delete all
+    stop when time > $&stop_at
+    resume
+    let rising = v(ph32) gt vhalf
+    let risen = mean(rising[1,length(rising)-1] gt rising[0,length(rising)-2])*(length(rising)-1)
+  end
+  let start0 = -1
+  let start32 = -1
+  meas tran start0 when v(ph0)=$&vhalf rise=$&first > /dev/null
+  meas tran start32 when v(ph32)=$&vhalf rise=$&first > /dev/null
+  if start0 < 0
+    echo "error: matrix: no tap-0 edge at code $&trial"
+    quit 1
+  end
+  let line = start32 - start0
+  echo "search: code $&trial, vctrl $&vset V, line $&line s"
+
+  if stage = 3
+    let va = vb
+    let ga = gb
+    let vb = vset
+    let gb = period/line - 1
+    if abs(gb) <= close
+      let stage = 4
+    else
+      if runs >= 14
+        echo "error: matrix: VCTRL search did not converge"
+        quit 1
+      end
+      if bracket < 0.5
+        if abs(vb - va) < 1u
+          echo "error: matrix: the line cannot reach T within the VCTRL range"
+          quit 1
+        end
+      end
+      if gb > 0
+        let vshort = vb
+        let gshort = gb
+      else
+        let vlong = vb
+        let glong = gb
+      end
+      if gshort > 0
+        if glong < 0
+          let bracket = 1
+        end
+      end
+    end
+  end
+  if stage = 2
+    if vset = vmid
+      let mid_lines[code] = line
+    else
+      let low_lines[code] = line
+    end
+  end
+  if stage = 1
+    let low_lines[code] = line
+    if line < period
+      if code < 7
+        let code = code + 1
+      end
+    end
+    let stage = 2
+  end
+  if stage = 0
+    let mid_lines[trial] = line
+    if line < period
+      let code = trial
+    end
+    let bit = bit/2
+    if bit < 1
+      let stage = 1
+    end
+  end
+  if stage = 2
+    if mid_lines[code] > 0
+      if low_lines[code] > 0
+        let va = vmid
+        let ga = period/mid_lines[code] - 1
+        let vb = vlow
+        let gb = period/low_lines[code] - 1
+        if gb >= ga
+          echo "error: matrix: the line does not shorten as VCTRL rises"
+          quit 1
+        end
+        if ga > 0
+          let vshort = va
+          let gshort = ga
+        else
+          let vlong = va
+          let glong = ga
+        end
+        if gb > 0
+          let vshort = vb
+          let gshort = gb
+        else
+          let vlong = vb
+          let glong = gb
+        end
+        if gshort > 0
+          if glong < 0
+            let bracket = 1
+          end
+        end
+        let stage = 3
+      end
+    end
+  end
+end
+
+* Settled run: the last search run goes on. The first edge out of rest leaves the
+* floating plates of the unused loads charged, and the line then grows by 2 to 3 %
+* over a few periods. A VCTRL step takes about as long again to pass the bias, so
+* the line is not brought back to T here. The run stops once the line moves by less
+* than 2 ps from one edge to the next, and the post script scales that edge to a
+* line of exactly T.
+let vctrl_set = vb
+let wanted = first
+let stop_at = start32 + 1.125*period
+delete all
+stop when time > $&stop_at
+resume
+
+while abs(drift) > settled
+  let wanted = wanted + 1
+  if wanted > first + 24
+    echo "error: matrix: the line did not settle within 24 periods"
+    quit 1
+  end
+  let waits = 0
+  let rising = v(ph32) gt vhalf
+  let risen = mean(rising[1,length(rising)-1] gt rising[0,length(rising)-2])*(length(rising)-1)
+  while risen < wanted - 0.5
+    let waits = waits + 1
+    if waits > 64
+      echo "error: matrix: tap-32 edge $&wanted missing at code $&trial"
+      quit 1
+    end
+    let stop_at = time[length(time)-1] + period/8
+    delete all
+    stop when time > $&stop_at
+    resume
+    let rising = v(ph32) gt vhalf
+    let risen = mean(rising[1,length(rising)-1] gt rising[0,length(rising)-2])*(length(rising)-1)
+  end
+  let edge0 = -1
+  let edge32 = -1
+  meas tran edge0 when v(ph0)=$&vhalf rise=$&wanted > /dev/null
+  meas tran edge32 when v(ph32)=$&vhalf rise=$&wanted > /dev/null
+  if edge0 < 0
+    echo "error: matrix: tap-0 edge $&wanted missing"
+    quit 1
+  end
+  let previous = line
+  let line = edge32 - edge0
+  let drift = line - previous
+  echo "settle: edge $&wanted, line $&line s"
+  if abs(drift) > settled
+    let stop_at = edge32 + 1.125*period
+    delete all
+    stop when time > $&stop_at
+    resume
+  end
+end
+
+echo "code = $&code"
+echo "vctrl_v = $&vctrl_set"
+echo "search_iterations = $&runs"
+wrdata matrix.txt v(vdd) v(ref_in) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21) v(ph22) v(ph23) v(ph24) v(ph25) v(ph26) v(ph27) v(ph28) v(ph29) v(ph30) v(ph31) v(ph32)
+.endc
+.end

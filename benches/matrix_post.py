@@ -1,0 +1,107 @@
+"""Tap spacing and duty cycle from the matrix bench's settled run."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, crossings, duty_pct, read_table, spacing_errors  # noqa: E402
+
+TAPS = 33
+TABLE = "matrix.txt"
+
+# The settled line lands 2 to 3 % long of T, and scaling is trusted up to 5 %.
+MAX_LINE_ERROR = 0.05
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"{TABLE} has no column {name}")
+    return table[name]
+
+
+def supply(table):
+    vdd = column(table, "v(vdd)")
+    if np.ptp(vdd) > 1e-3:
+        raise MeasureError(f"vdd moves by {np.ptp(vdd):.3g} V during the run")
+    level = float(np.mean(vdd))
+    if not 0.5 < level < 2.0:
+        raise MeasureError(f"vdd of {level:.3g} V is not a supply")
+    return level
+
+
+def reference_period(t, ref, level, fref_mhz=None):
+    """Period of the reference from its rising edges, checked against fref_mhz when given."""
+    rises = crossings(t, ref, level, "rise")
+    if len(rises) < 3:
+        raise MeasureError(f"{len(rises)} reference edges, need 3")
+    intervals = np.diff(rises)
+    period = float(np.median(intervals))
+    if np.max(np.abs(intervals - period)) > 1e-3 * period:
+        raise MeasureError("the reference period is not steady")
+    if fref_mhz is not None and abs(1e-6 / period / fref_mhz - 1) > 1e-3:
+        raise MeasureError(f"reference runs at {1e-6 / period:.4g} MHz, not {fref_mhz} MHz")
+    return period
+
+
+def last_launch_edge(t, taps, level):
+    """Rising edges t(0)..t(32) of the last launch edge that reached tap 32.
+
+    The run starts at rest, so the n-th rising edge of every tap comes from the same
+    launch edge, and tap k has at least as many edges as tap k + 1.
+    """
+    rises = [crossings(t, v, level, "rise") for v in taps]
+    count = len(rises[-1])
+    if count == 0:
+        raise MeasureError("tap 32 never rises")
+    counts = [len(edges) for edges in rises]
+    if any(later > earlier for earlier, later in zip(counts, counts[1:])):
+        raise MeasureError(f"rising edge counts along the line are not in order: {counts}")
+    return np.array([edges[count - 1] for edges in rises])
+
+
+def scaled_to_period(edges, period):
+    """Edges with the line stretched to exactly one period about t(0)."""
+    line = edges[-1] - edges[0]
+    if abs(line / period - 1) > MAX_LINE_ERROR:
+        raise MeasureError(f"line of {line:.4g} s is too far from the period {period:.4g} s to scale")
+    return edges[0] + (edges - edges[0]) * period / line
+
+
+def figures(table, fref_mhz=None):
+    t = column(table, "time")
+    vdd = supply(table)
+    level = vdd / 2
+    period = reference_period(t, column(table, "v(ref_in)"), level, fref_mhz)
+    taps = [column(table, f"v(ph{k})") for k in range(TAPS)]
+
+    edges = last_launch_edge(t, taps, level)
+    return {
+        "spacing": spacing_errors(scaled_to_period(edges, period), period),
+        "duty": [duty_pct(t, v, level, period) for v in taps[:-1]],
+        "line_error": edges[-1] - edges[0] - period,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    fref = os.environ.get("SIGNOFF_FREF_MHZ")
+    try:
+        result = figures(read_table(folder / TABLE), float(fref) if fref else None)
+    except (MeasureError, ValueError) as error:
+        print(f"matrix_post: {error}", file=sys.stderr)
+        return 1
+
+    for value in result["spacing"]:
+        print(f"spacing_err_ps = {value * 1e12:.2f}")
+    print(f"spacing_worst_ps = {np.max(np.abs(result['spacing'])) * 1e12:.2f}")
+    print(f"line_error_ps = {result['line_error'] * 1e12:.2f}")
+    for value in result["duty"]:
+        print(f"duty_pct = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

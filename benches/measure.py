@@ -1,0 +1,274 @@
+"""Edge, loop-error, spacing, duty, DNL, settling and power measurements on ngspice waveforms."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or edge list that cannot give the figure."""
+
+
+def _vector(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _pair(t, v):
+    t = _vector(t, "time")
+    v = _vector(v, "signal")
+    if len(t) != len(v):
+        raise MeasureError(f"time has {len(t)} points and signal {len(v)}")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    return t, v
+
+
+def _period(period):
+    period = float(period)
+    if not math.isfinite(period) or period <= 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    return period
+
+
+def _edge_list(edges, count, period):
+    edges = _vector(edges, "edges")
+    if len(edges) != count:
+        raise MeasureError(f"expected {count} edges, got {len(edges)}")
+    return edges, _period(period)
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names, rows = lines[0], lines[1:]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path} repeats a column name")
+    if not rows:
+        raise MeasureError(f"{path} has a header and no data")
+
+    data = np.empty((len(rows), len(names)))
+    for index, row in enumerate(rows):
+        if len(row) != len(names):
+            raise MeasureError(f"{path} row {index + 2} has {len(row)} fields, header has {len(names)}")
+        try:
+            data[index] = [float(field) for field in row]
+        except ValueError as error:
+            raise MeasureError(f"{path} row {index + 2}: {error}") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds NaN or infinity")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level on the given edge ("rise" or "fall"), linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    t, v = _pair(t, v)
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        hits = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        hits = np.nonzero((before > level) & (after <= level))[0]
+    fraction = (level - v[hits]) / (v[hits + 1] - v[hits])
+    return t[hits] + fraction * (t[hits + 1] - t[hits])
+
+
+def loop_errors(t0, t32, period):
+    """Each tap-32 rising edge minus the nearest tap-0 rising edge, e[n] = t32[n] - t0[n+1].
+
+    Tap-32 edges more than half a period outside the span of the tap-0 edges have no
+    partner in the record and are dropped.
+    """
+    t0 = _vector(t0, "tap-0 edges")
+    t32 = _vector(t32, "tap-32 edges")
+    period = _period(period)
+    if len(t0) == 0:
+        raise MeasureError("no tap-0 edges")
+    if np.any(np.diff(t0) <= 0) or np.any(np.diff(t32) <= 0):
+        raise MeasureError("edge times must increase")
+
+    t32 = t32[(t32 > t0[0] - period / 2) & (t32 < t0[-1] + period / 2)]
+    if len(t32) == 0:
+        raise MeasureError("no tap-32 edge pairs with a tap-0 edge")
+
+    after = np.searchsorted(t0, t32)
+    left = np.clip(after - 1, 0, len(t0) - 1)
+    right = np.clip(after, 0, len(t0) - 1)
+    nearest = np.where(np.abs(t32 - t0[left]) <= np.abs(t32 - t0[right]), left, right)
+    if len(np.unique(nearest)) != len(nearest):
+        raise MeasureError("two tap-32 edges pair with one tap-0 edge")
+
+    errors = t32 - t0[nearest]
+    worst = np.max(np.abs(errors))
+    if worst >= period / 2:
+        raise MeasureError(f"loop error {worst:.4g} s is half a period or more")
+    return errors
+
+
+def locked_cycles(e, tol):
+    """Number of trailing errors with |e| <= tol."""
+    e = _vector(e, "errors")
+    outside = np.nonzero(np.abs(e) > tol)[0]
+    return int(len(e) if len(outside) == 0 else len(e) - 1 - outside[-1])
+
+
+def static_error(e, count=20):
+    """Mean of the last count errors."""
+    e = _vector(e, "errors")
+    if count < 1 or len(e) < count:
+        raise MeasureError(f"need {count} errors, have {len(e)}")
+    return float(np.mean(e[-count:]))
+
+
+def first_pulse(t, up, dn, level):
+    """"up" or "dn", whichever first rises through level."""
+    t, up = _pair(t, up)
+    _, dn = _pair(t, dn)
+    up_edges = crossings(t, up, level, "rise")
+    dn_edges = crossings(t, dn, level, "rise")
+    if len(up_edges) == 0 and len(dn_edges) == 0:
+        raise MeasureError("neither up nor dn rises through the level")
+    if len(dn_edges) == 0:
+        return "up"
+    if len(up_edges) == 0:
+        return "dn"
+    if up_edges[0] == dn_edges[0]:
+        raise MeasureError("up and dn rise together")
+    return "up" if up_edges[0] < dn_edges[0] else "dn"
+
+
+def spacing_errors(edges, period):
+    """t(k+1) - t(k) - period/32 for the 33 tap edges t(0)..t(32) of one launch edge."""
+    edges, period = _edge_list(edges, 33, period)
+    return np.diff(edges) - period / 32
+
+
+def duty_pct(t, v, level, period):
+    """High time of the last complete rise-to-rise cycle over the period, in percent.
+
+    The cycle must last the period within 10 %, so that a missing or extra edge fails.
+    """
+    t, v = _pair(t, v)
+    period = _period(period)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if len(rises) < 2:
+        raise MeasureError("no complete cycle")
+
+    start, stop = rises[-2], rises[-1]
+    inside = falls[(falls > start) & (falls < stop)]
+    if len(inside) != 1:
+        raise MeasureError(f"last cycle has {len(inside)} falling edges")
+    if abs(stop - start - period) > 0.1 * period:
+        raise MeasureError(f"last cycle lasts {stop - start:.4g} s against a period of {period:.4g} s")
+    return float(100 * (inside[0] - start) / period)
+
+
+def dnl(edges, period):
+    """t(p+1) - t(p) - period/64 for the 64 phase-generator edges, with t(64) = t(0) + period."""
+    edges, period = _edge_list(edges, 64, period)
+    return np.diff(np.append(edges, edges[0] + period)) - period / 64
+
+
+def nonmonotonic_steps(edges, period):
+    """Count of the 64 steps, wrapping as in dnl, that do not move forward."""
+    edges, period = _edge_list(edges, 64, period)
+    return int(np.count_nonzero(np.diff(np.append(edges, edges[0] + period)) <= 0))
+
+
+def settling_tau(e, e_s):
+    """Time constant in cycles of the decay of e[n] towards e_s.
+
+    The fit takes ln|e[n] - e_s| from the first sample at or below 80 % of |e[0] - e_s|
+    up to the last one before it first falls under 10 %.
+    """
+    e = _vector(e, "errors")
+    if len(e) == 0:
+        raise MeasureError("no errors")
+    distance = np.abs(e - float(e_s))
+    start = distance[0]
+    if start == 0:
+        raise MeasureError("e[0] already equals e_s")
+
+    below_high = np.nonzero(distance <= 0.8 * start)[0]
+    below_low = np.nonzero(distance < 0.1 * start)[0]
+    first = below_high[0] if len(below_high) else len(e)
+    last = below_low[0] if len(below_low) else len(e)
+    cycles = np.arange(first, last)
+    if len(cycles) < 3:
+        raise MeasureError(f"{len(cycles)} samples between 80 % and 10 % of the step, need 3")
+
+    slope = np.polyfit(cycles, np.log(distance[cycles]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("error does not decay")
+    return float(-1 / slope)
+
+
+def model_error_pct(tau_model, tau_transistor):
+    """100 * |tau_model / tau_transistor - 1|."""
+    tau_model = float(tau_model)
+    tau_transistor = float(tau_transistor)
+    if not (math.isfinite(tau_model) and math.isfinite(tau_transistor)) or tau_transistor <= 0 or tau_model <= 0:
+        raise MeasureError(f"time constants must be positive, got {tau_model} and {tau_transistor}")
+    return 100 * abs(tau_model / tau_transistor - 1)
+
+
+def mean_power(t, i, vdd, t_start, t_stop):
+    """Mean of -vdd * i over [t_start, t_stop] in watts, for i the current of an ngspice voltage source."""
+    t, i = _pair(t, i)
+    if not t_start < t_stop:
+        raise MeasureError(f"window [{t_start}, {t_stop}] is empty")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(f"window [{t_start}, {t_stop}] leaves the record [{t[0]}, {t[-1]}]")
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    currents = np.concatenate(([np.interp(t_start, t, i)], i[inside], [np.interp(t_stop, t, i)]))
+    charge = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))
+    return float(-vdd * charge / (t_stop - t_start))
+
+
+def line_delay(t0, t32):
+    """Delay from tap 0 to tap 32 of the last launch edge, for a record that starts at rest.
+
+    From rest, the k-th rising edge of tap 32 comes from the same launch edge as the k-th of tap 0.
+    """
+    t0 = _vector(t0, "tap-0 edges")
+    t32 = _vector(t32, "tap-32 edges")
+    if len(t32) == 0:
+        raise MeasureError("no tap-32 edge")
+    if len(t32) > len(t0):
+        raise MeasureError(f"{len(t32)} tap-32 edges against {len(t0)} tap-0 edges: the record did not start at rest")
+    if np.any(np.diff(t0) <= 0) or np.any(np.diff(t32) <= 0):
+        raise MeasureError("edge times must increase")
+    delays = t32 - t0[:len(t32)]
+    if np.any(delays <= 0):
+        raise MeasureError("a tap-32 edge comes before its tap-0 edge")
+    return float(delays[-1])
+
+
+def pulse_widths(t, v, level):
+    """(start, width) of every complete high pulse of v through level."""
+    t, v = _pair(t, v)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    pulses = []
+    for start in rises:
+        later = falls[falls > start]
+        if len(later):
+            pulses.append((float(start), float(later[0] - start)))
+    return pulses

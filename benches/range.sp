@@ -1,0 +1,247 @@
+* Delay matrix range: line delay per load code at the VCTRL window edges
+.csparam vddc = {vdd}
+.option reltol=3e-3 method=trap
+.include top/matrix.spice
+
+* supplies and control
+vsup vdd 0 {vdd}
+vadc vdd_adc 0 {vdd}
+vctl vctrl 0 {0.5*vdd}
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+
+* reference through its source impedance, 80 ps edges; the control section rewrites the
+* waveform for every point
+vclk clk_src 0 pwl(0 {vdd} 0.2n {vdd} 0.28n 0)
+rclk clk_src clk 200
+
+xbias vctrl vcn vcp vdd 0 bias
+xmatrix clk vcn vcp c0 c1 c2
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 ph32
++ vdd 0 matrix
+
+* tap load set: three buffer inputs and the ADC switch driver on its own supply
+.subckt tapload tap vdd vdd_adc vss
+xmux mux tap vdd vss sg13g2_buf_1
+xsample sample tap vdd vss sg13g2_buf_1
+xpfd pfd tap vdd vss sg13g2_buf_1
+xadc drive tap vdd_adc vss sg13g2_inv_4
+cadc drive vss 100f
+.ends tapload
+
+xload0 ph0 vdd vdd_adc 0 tapload
+xload1 ph1 vdd vdd_adc 0 tapload
+xload2 ph2 vdd vdd_adc 0 tapload
+xload3 ph3 vdd vdd_adc 0 tapload
+xload4 ph4 vdd vdd_adc 0 tapload
+xload5 ph5 vdd vdd_adc 0 tapload
+xload6 ph6 vdd vdd_adc 0 tapload
+xload7 ph7 vdd vdd_adc 0 tapload
+xload8 ph8 vdd vdd_adc 0 tapload
+xload9 ph9 vdd vdd_adc 0 tapload
+xload10 ph10 vdd vdd_adc 0 tapload
+xload11 ph11 vdd vdd_adc 0 tapload
+xload12 ph12 vdd vdd_adc 0 tapload
+xload13 ph13 vdd vdd_adc 0 tapload
+xload14 ph14 vdd vdd_adc 0 tapload
+xload15 ph15 vdd vdd_adc 0 tapload
+xload16 ph16 vdd vdd_adc 0 tapload
+xload17 ph17 vdd vdd_adc 0 tapload
+xload18 ph18 vdd vdd_adc 0 tapload
+xload19 ph19 vdd vdd_adc 0 tapload
+xload20 ph20 vdd vdd_adc 0 tapload
+xload21 ph21 vdd vdd_adc 0 tapload
+xload22 ph22 vdd vdd_adc 0 tapload
+xload23 ph23 vdd vdd_adc 0 tapload
+xload24 ph24 vdd vdd_adc 0 tapload
+xload25 ph25 vdd vdd_adc 0 tapload
+xload26 ph26 vdd vdd_adc 0 tapload
+xload27 ph27 vdd vdd_adc 0 tapload
+xload28 ph28 vdd vdd_adc 0 tapload
+xload29 ph29 vdd vdd_adc 0 tapload
+xload30 ph30 vdd vdd_adc 0 tapload
+xload31 ph31 vdd vdd_adc 0 tapload
+xload32 ph32 vdd vdd_adc 0 tapload
+
+* rest state with the reference high; without it every operating point falls back to gmin stepping
+.nodeset v(xmatrix.xcol0.m0)={vdd} v(xmatrix.n0_0)=0
+.nodeset v(xmatrix.xcol0.m1)={vdd} v(xmatrix.n1_0)=0
+.nodeset v(xmatrix.xcol0.m2)={vdd} v(xmatrix.n2_0)=0
+.nodeset v(xmatrix.xcol0.m3)={vdd} v(xmatrix.n3_0)=0
+.nodeset v(xmatrix.xcol1.m0)={vdd} v(xmatrix.n0_1)=0
+.nodeset v(xmatrix.xcol1.m1)={vdd} v(xmatrix.n1_1)=0
+.nodeset v(xmatrix.xcol1.m2)={vdd} v(xmatrix.n2_1)=0
+.nodeset v(xmatrix.xcol1.m3)={vdd} v(xmatrix.n3_1)=0
+.nodeset v(xmatrix.xcol2.m0)={vdd} v(xmatrix.n0_2)=0
+.nodeset v(xmatrix.xcol2.m1)={vdd} v(xmatrix.n1_2)=0
+.nodeset v(xmatrix.xcol2.m2)={vdd} v(xmatrix.n2_2)=0
+.nodeset v(xmatrix.xcol2.m3)={vdd} v(xmatrix.n3_2)=0
+.nodeset v(xmatrix.xcol3.m0)={vdd} v(xmatrix.n0_3)=0
+.nodeset v(xmatrix.xcol3.m1)={vdd} v(xmatrix.n1_3)=0
+.nodeset v(xmatrix.xcol3.m2)={vdd} v(xmatrix.n2_3)=0
+.nodeset v(xmatrix.xcol3.m3)={vdd} v(xmatrix.n3_3)=0
+.nodeset v(xmatrix.xcol4.m0)={vdd} v(xmatrix.n0_4)=0
+.nodeset v(xmatrix.xcol4.m1)={vdd} v(xmatrix.n1_4)=0
+.nodeset v(xmatrix.xcol4.m2)={vdd} v(xmatrix.n2_4)=0
+.nodeset v(xmatrix.xcol4.m3)={vdd} v(xmatrix.n3_4)=0
+.nodeset v(xmatrix.xcol5.m0)={vdd} v(xmatrix.n0_5)=0
+.nodeset v(xmatrix.xcol5.m1)={vdd} v(xmatrix.n1_5)=0
+.nodeset v(xmatrix.xcol5.m2)={vdd} v(xmatrix.n2_5)=0
+.nodeset v(xmatrix.xcol5.m3)={vdd} v(xmatrix.n3_5)=0
+.nodeset v(xmatrix.xcol6.m0)={vdd} v(xmatrix.n0_6)=0
+.nodeset v(xmatrix.xcol6.m1)={vdd} v(xmatrix.n1_6)=0
+.nodeset v(xmatrix.xcol6.m2)={vdd} v(xmatrix.n2_6)=0
+.nodeset v(xmatrix.xcol6.m3)={vdd} v(xmatrix.n3_6)=0
+.nodeset v(xmatrix.xcol7.m0)={vdd} v(xmatrix.n0_7)=0
+.nodeset v(xmatrix.xcol7.m1)={vdd} v(xmatrix.n1_7)=0
+.nodeset v(xmatrix.xcol7.m2)={vdd} v(xmatrix.n2_7)=0
+.nodeset v(xmatrix.xcol7.m3)={vdd} v(xmatrix.n3_7)=0
+.nodeset v(xmatrix.xcol8.m0)={vdd} v(xmatrix.n0_8)=0
+.nodeset v(xmatrix.xcol8.m1)={vdd} v(xmatrix.n1_8)=0
+.nodeset v(xmatrix.xcol8.m2)={vdd} v(xmatrix.n2_8)=0
+.nodeset v(xmatrix.xcol8.m3)={vdd} v(xmatrix.n3_8)=0
+.nodeset v(xmatrix.xcol9.m0)={vdd} v(xmatrix.n0_9)=0
+.nodeset v(xmatrix.xcol9.m1)={vdd} v(xmatrix.n1_9)=0
+.nodeset v(xmatrix.xcol9.m2)={vdd} v(xmatrix.n2_9)=0
+.nodeset v(xmatrix.xcol9.m3)={vdd} v(xmatrix.n3_9)=0
+.nodeset v(xmatrix.xcol10.m0)={vdd} v(xmatrix.n0_10)=0
+.nodeset v(xmatrix.xcol10.m1)={vdd} v(xmatrix.n1_10)=0
+.nodeset v(xmatrix.xcol10.m2)={vdd} v(xmatrix.n2_10)=0
+.nodeset v(xmatrix.xcol10.m3)={vdd} v(xmatrix.n3_10)=0
+.nodeset v(xmatrix.iclk0)=0 v(xmatrix.iclk1)=0 v(xmatrix.iclk2)=0 v(xmatrix.iclk3)=0
+.nodeset v(xmatrix.xlaunch.e)=0 v(xmatrix.xlaunch.early)={vdd} v(xmatrix.xlaunch.r)=0 v(xmatrix.xlaunch.late)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+let half = vddc / 2
+
+* Every vector that outlives a tran is made here, in the const plot, because a let after
+* the first tran would put it in that run's plot, where the next run can't see it.
+let hi_prev = 0
+let hi_prev2 = 0
+let hi_line = 0
+let line = 0
+let ratio = 1.8
+let per = 0
+let wide = 0
+let e1 = 0
+let e2 = 0
+let e3 = 0
+let e4 = 0
+let e5 = 0
+let e6 = 0
+let r1 = 0
+let r2 = 0
+let r3 = 0
+let r4 = 0
+let r5 = 0
+let r6 = 0
+let tstop = 0
+let vc = 0
+let runs = 0
+let found = 0
+let t0 = -1
+let t32 = -1
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let edge = 0
+let code = 0
+
+* A point runs at a period guessed from the codes before it, and once more at its own line
+* if the guess was more than 5 % off; the line moves 0.3 % between T = L and T = 1.5 L.
+* The guesses lean long, because a guess more than about 12 % short ends the run before
+* tap 32's second edge, and a failed measure voids the run.
+while code < 8
+  let b0 = code % 2
+  let b1 = floor(code / 2) % 2
+  let b2 = floor(code / 4) % 2
+  alter vc0 dc = b0 * vddc
+  alter vc1 dc = b1 * vddc
+  alter vc2 dc = b2 * vddc
+
+  let edge = 0
+  while edge < 2
+    if edge = 0
+      let vc = 0.71 * vddc
+      if code = 0
+        let per = 2.6e-9
+      else
+        if code = 1
+          let per = 1.3 * hi_prev
+        else
+          let per = 1.03 * (2 * hi_prev - hi_prev2)
+        end
+      end
+    else
+      let vc = 0.29 * vddc
+      let per = 1.02 * ratio * hi_line
+    end
+    alter vctl dc = vc
+
+    let runs = 0
+        let found = 0
+    while runs < 2
+      * The first launch edge only sets the charge on the floating plates of the unused loads.
+      * Its line is up to 30 % long and its pulse shrinks by about half a line on the way to
+      * tap 32, so it is made 0.9 periods wide, and the second rising edge is measured.
+      * The bias is still settling from the start then, so at 0.29 VDD this line reads about
+      * 1.3 % short of the steady one (0.03 % at 0.71 VDD), which errs towards a higher f_lo
+      * and a smaller overlap.
+      let wide = 0.9 * per
+      let e1 = 0.2e-9 + wide
+      let e2 = 0.2e-9 + 1.3 * per
+      let e3 = e2 + per / 2
+      let e4 = e2 + per
+      let e5 = e2 + 1.5 * per
+      let e6 = e2 + 2 * per
+      let r1 = e1 + 80e-12
+      let r2 = e2 + 80e-12
+      let r3 = e3 + 80e-12
+      let r4 = e4 + 80e-12
+      let r5 = e5 + 80e-12
+      let r6 = e6 + 80e-12
+      alter @vclk[pwl] = [ 0 $&vddc 0.2e-9 $&vddc 0.28e-9 0 $&e1 0 $&r1 $&vddc $&e2 $&vddc $&r2 0 $&e3 0 $&r3 $&vddc $&e4 $&vddc $&r4 0 $&e5 0 $&r5 $&vddc $&e6 $&vddc $&r6 0 ]
+      let tstop = 0.4e-9 + 3.2 * per
+      tran 50p $&tstop
+      let t0 = -1
+      let t32 = -1
+      meas tran t0 when v(ph0)=$&half rise=2
+      meas tran t32 when v(ph32)=$&half rise=2
+      let runs = runs + 1
+      let found = 0
+      if t0 > 0 & t32 > t0
+        let found = 1
+        let line = t32 - t0
+        if abs(line - per) < 0.05 * line
+          break
+        end
+        let per = line
+      else
+        let per = 1.3 * per
+      end
+    end
+
+    * a point whose edges were not found writes no file, and the post script fails on it
+    set c = $&code
+    if found = 1
+      if edge = 0
+        let hi_line = line
+        wrdata range_c{$c}_hi.txt v(ph0) v(ph32)
+      else
+        let ratio = line / hi_line
+        wrdata range_c{$c}_lo.txt v(ph0) v(ph32)
+      end
+    end
+    echo range point code $&code edge $&edge runs $&runs line $&line period $&per
+    let edge = edge + 1
+  end
+  let hi_prev2 = hi_prev
+  let hi_prev = hi_line
+  let code = code + 1
+end
+.endc
+.end

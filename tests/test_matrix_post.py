@@ -1,0 +1,166 @@
+# matrix bench post script: edge matching, scaling to T, duty and failures
+
+import numpy as np
+import pytest
+
+from benches import matrix_post
+
+PS = 1e-12
+PERIOD = 4e-9
+VDD = 1.14
+RAMP = 40 * PS
+
+
+def wave(t, falls, rises, high_first=True):
+    """Trapezoid through the given mid-swing edge times, starting high when high_first."""
+    points = [(0.0, VDD if high_first else 0.0)]
+    for time, start, stop in sorted([(x, VDD, 0.0) for x in falls] + [(x, 0.0, VDD) for x in rises]):
+        points += [(time - RAMP / 2, start), (time + RAMP / 2, stop)]
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def table(line=PERIOD, offsets=None, duty=None, launches=6, ref_period=PERIOD, vdd_ripple=0.0, stuck=None):
+    """Taps of a line started at rest: each launch edge reaches tap k after k line/32 plus an offset.
+
+    The reference falls at 0.1 ns + T/2 + n T, the launched rising edge reaches tap 0
+    0.9 ns later, and each tap stays high for duty[k] of a period. Tap `stuck` misses
+    the last launch edge.
+    """
+    offsets = np.zeros(33) if offsets is None else np.asarray(offsets)
+    duty = np.full(33, 0.5) if duty is None else np.asarray(duty)
+    t = np.arange(0, 0.1e-9 + (launches + 2) * PERIOD, 1 * PS)
+    launch = 0.1e-9 + PERIOD / 2 + np.arange(launches) * PERIOD + 0.9e-9
+    stop = launch[-1] + line + 0.2e-9
+    t = t[t <= stop]
+
+    columns = {"time": t, "v(vdd)": VDD + vdd_ripple * np.sin(t / PERIOD)}
+    ref_rises = 0.1e-9 + np.arange(launches + 2) * ref_period
+    columns["v(ref_in)"] = wave(t, ref_rises + ref_period / 2, ref_rises, high_first=False)
+    for k in range(33):
+        rises = launch + k * line / 32 + offsets[k]
+        if k == stuck:
+            rises = rises[:-1]
+        falls = np.concatenate(([rises[0] - PERIOD / 2], rises + duty[k] * PERIOD))
+        columns[f"v(ph{k})"] = wave(t, falls[falls < stop], rises[rises < stop])
+    return columns
+
+
+def test_uniform_line_at_t_has_no_spacing_error():
+    result = matrix_post.figures(table())
+    assert np.max(np.abs(result["spacing"])) < 0.05 * PS
+    assert result["line_error"] == pytest.approx(0, abs=0.05 * PS)
+
+
+def test_late_tap_shows_as_plus_then_minus():
+    offsets = np.zeros(33)
+    offsets[5] = 10 * PS
+    spacing = matrix_post.figures(table(offsets=offsets))["spacing"]
+    assert spacing[4] == pytest.approx(10 * PS, abs=0.05 * PS)
+    assert spacing[5] == pytest.approx(-10 * PS, abs=0.05 * PS)
+    assert np.max(np.abs(np.delete(spacing, [4, 5]))) < 0.05 * PS
+
+
+def test_long_line_is_scaled_to_the_period():
+    # 3 % long line with a 6 ps bump at tap 20: only the bump, scaled by T/L, is left
+    offsets = np.zeros(33)
+    offsets[20] = 6 * PS
+    result = matrix_post.figures(table(line=1.03 * PERIOD, offsets=offsets))
+    assert result["line_error"] == pytest.approx(0.03 * PERIOD, abs=0.05 * PS)
+    assert result["spacing"][19] == pytest.approx(6 * PS / 1.03, abs=0.05 * PS)
+    assert result["spacing"][20] == pytest.approx(-6 * PS / 1.03, abs=0.05 * PS)
+    assert np.max(np.abs(np.delete(result["spacing"], [19, 20]))) < 0.05 * PS
+
+
+def test_short_line_is_scaled_too():
+    offsets = np.zeros(33)
+    offsets[7] = -4 * PS
+    result = matrix_post.figures(table(line=0.98 * PERIOD, offsets=offsets))
+    assert result["spacing"][6] == pytest.approx(-4 * PS / 0.98, abs=0.05 * PS)
+    assert result["spacing"][7] == pytest.approx(4 * PS / 0.98, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("scale", [1.06, 0.94])
+def test_line_too_far_from_the_period_fails(scale):
+    with pytest.raises(matrix_post.MeasureError):
+        matrix_post.figures(table(line=scale * PERIOD))
+
+
+def test_duty_per_tap():
+    duty = np.full(33, 0.5)
+    duty[3] = 0.46
+    duty[30] = 0.53
+    result = matrix_post.figures(table(duty=duty))
+    assert len(result["duty"]) == 32
+    assert result["duty"][3] == pytest.approx(46, abs=0.05)
+    assert result["duty"][30] == pytest.approx(53, abs=0.05)
+    assert result["duty"][0] == pytest.approx(50, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(12, -15), (-12, 15)])
+def test_worst_spacing_is_the_largest_magnitude(first, second, tmp_path, monkeypatch, capsys):
+    offsets = np.zeros(33)
+    offsets[8] = first * PS
+    offsets[24] = second * PS
+    write(tmp_path, table(offsets=offsets))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FREF_MHZ", "250")
+    assert matrix_post.main() == 0
+    printed = figures_printed(capsys.readouterr().out)
+    assert printed["spacing_worst_ps"] == [pytest.approx(15, abs=0.05)]
+    assert len(printed["spacing_err_ps"]) == 32
+    assert len(printed["duty_pct"]) == 32
+
+
+def test_reference_at_another_frequency_fails(tmp_path, monkeypatch):
+    write(tmp_path, table())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FREF_MHZ", "320")
+    assert matrix_post.main() == 1
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert matrix_post.main() == 1
+
+
+def test_missing_tap_fails():
+    columns = table()
+    del columns["v(ph17)"]
+    with pytest.raises(matrix_post.MeasureError):
+        matrix_post.figures(columns)
+
+
+def test_tap_with_a_missing_edge_fails():
+    columns = table(stuck=9)
+    with pytest.raises(matrix_post.MeasureError):
+        matrix_post.figures(columns)
+
+
+def test_moving_supply_fails():
+    with pytest.raises(matrix_post.MeasureError):
+        matrix_post.figures(table(vdd_ripple=0.01))
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    write(tmp_path, table())
+    path = tmp_path / "matrix.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace(" ", " x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert matrix_post.main() == 1
+
+
+def write(folder, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(folder / "matrix.txt", data, header=" ".join(names), comments="", fmt="%.9e")
+
+
+def figures_printed(text):
+    printed = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        printed.setdefault(name, []).append(float(value))
+    return printed
