@@ -67,24 +67,29 @@ def main():
         print(f"cp_off_na_{label} = {1e9 * value_at(sweep, neither, point):.3f}")
         worst = max(worst, abs(mismatch))
     print(f"cp_mismatch_pct = {worst:.3f}")
+    supply = -value_at(sweep, column(dc, "i(vdd4)"), 0.5 * vdd)
+    print(f"cp_power_uw = {1e6 * supply * vdd:.2f}")
     print(f"vmid_frac = {np.mean(column(dc, 'v(vmid)')) / vdd:.4f}")
     print(f"vlow_frac = {np.mean(column(dc, 'v(vlow)')) / vdd:.4f}")
 
     tran = read_table(run / "cp_tran.txt")
     t = column(tran, "time")
-    v = column(tran, "v(vctrl5)")
-    settle = 0.0
-    for name, (start, stop) in PHASES.items():
-        level = value_at(t, v, stop - 1e-9)
-        if name != "vdd_again":
-            print(f"preset_{name}_frac = {level / vdd:.4f}")
-        if start > 0:
-            settle = max(settle, settle_time(t, v, start, stop - 1e-9, 0.01 * vdd))
-    print(f"preset_settle_ns = {1e9 * settle:.1f}")
+    for node, suffix in (("v(vctrl5)", ""), ("v(vctrl6)", "_2p4")):
+        v = column(tran, node)
+        settle = 0.0
+        for name, (start, stop) in PHASES.items():
+            level = value_at(t, v, stop - 1e-9)
+            if name != "vdd_again":
+                print(f"preset_{name}_frac{suffix} = {level / vdd:.4f}")
+            if start > 0:
+                settle = max(settle, settle_time(t, v, start, stop - 1e-9, 0.01 * vdd))
+        print(f"preset_settle{suffix}_ns = {1e9 * settle:.1f}")
 
+    v = column(tran, "v(vctrl5)")
     held = value_at(t, v, RELEASE - 1e-9)
-    print(f"preset_release_step_mv = {1e3 * (value_at(t, v, RELEASE + 20e-9) - held):.2f}")
-    print(f"preset_drift_mv_us = {1e3 * (v[-1] - value_at(t, v, RELEASE + 20e-9)) / (t[-1] - RELEASE - 20e-9) * 1e-6:.3f}")
+    after = value_at(t, v, RELEASE + 20e-9)
+    print(f"preset_release_step_mv = {1e3 * (after - held):.2f}")
+    print(f"preset_drift_mv_us = {1e3 * (v[-1] - after) / (t[-1] - RELEASE - 20e-9) * 1e-6:.3f}")
 
 
 if __name__ == "__main__":

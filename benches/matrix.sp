@@ -12,8 +12,14 @@
 vdd vdd 0 {vdd}
 vadc vdd_adc 0 {vdd}
 
-* reference through its source impedance
-vref ref_src 0 pulse(0 {vdd} 0.1n 80p 80p {period/2-80p} {period})
+* Reference through its source impedance. The taps rest low, and the first launch
+* edge out of rest runs several per cent slow while it charges the floating plates
+* of the unused loads, so its pulse is made wide (0.6 T) to keep it from being
+* swallowed. Every later cycle has 50 % duty and repeats from the second fall.
+.param start=0.1n
+vref ref_src 0 pwl(0 {vdd} {start} {vdd} {start+80p} 0 {start+0.6*period} 0 {start+0.6*period+80p} {vdd}
++ {start+period} {vdd} {start+period+80p} 0 {start+1.5*period} 0 {start+1.5*period+80p} {vdd}
++ {start+2*period} {vdd}) r={start+period}
 rref ref_src ref_in 200
 xref ref_in clk clk_ref vdd 0 refbuf
 * divider clock pin and its route
@@ -115,15 +121,13 @@ let level1 = 0
 let level2 = 0
 let tlimit = 0
 let stop_at = 0
-let first = 1
+let first = 2
 let wanted = 1
 let risen = 0
 let waits = 0
 
-* Load code and VCTRL from short runs out of rest. Each stops at the first rising
-* tap-32 edge that follows a falling one, whose line is 1 to 3 % short of the
-* settled line. The very first edge out of rest is several per cent long, so it is
-* skipped.
+* Load code and VCTRL from short runs out of rest. Each stops at the second rising
+* tap-32 edge, whose line is 1 to 2 % short of the settled line.
 *   stage 0: the largest code shorter than T at vmid, one bit at a time
 *   stage 1: one code up if that code is still shorter than T at vlow
 *   stage 2: the chosen code at vmid and vlow, where not run yet
@@ -171,14 +175,13 @@ while stage < 4
   alter vc1 dc = $&level1
   alter vc2 dc = $&level2
   alter vctrl dc = $&vset
-  let stop_at = 1.5*period
+  let stop_at = 2*period
   let tlimit = 40*period
   delete all
   stop when time > $&stop_at
   tran $&tstep $&tlimit 0 $&tstep
   let runs = runs + 1
 
-  let first = 1 + (v(ph0)[0] lt vhalf)
   let wanted = first
   let waits = 0
   let rising = v(ph32) gt vhalf
@@ -301,12 +304,10 @@ while stage < 4
   end
 end
 
-* Settled run: the last search run goes on. The first edge out of rest leaves the
-* floating plates of the unused loads charged, and the line then grows by 2 to 3 %
-* over a few periods. A VCTRL step takes about as long again to pass the bias, so
-* the line is not brought back to T here. The run stops once the line moves by less
-* than 2 ps from one edge to the next, and the post script scales that edge to a
-* line of exactly T.
+* Settled run: the last search run goes on until the line moves by less than 2 ps
+* from one edge to the next. The line is then 1 to 3 % long, and bringing it back
+* to T would take as long again, since a VCTRL step needs several periods to pass
+* the bias. The post script scales the edge to a line of exactly T instead.
 let vctrl_set = vb
 let wanted = first
 let stop_at = start32 + 1.125*period

@@ -12,7 +12,7 @@ from measure import MeasureError, crossings, duty_pct, read_table, spacing_error
 TAPS = 33
 TABLE = "matrix.txt"
 
-# The settled line lands 2 to 3 % long of T, and scaling is trusted up to 5 %.
+# The deck leaves the line within a few ps of T; scaling is trusted up to 5 %.
 MAX_LINE_ERROR = 0.05
 
 
@@ -33,11 +33,14 @@ def supply(table):
 
 
 def reference_period(t, ref, level, fref_mhz=None):
-    """Period of the reference from its rising edges, checked against fref_mhz when given."""
+    """Period of the reference from its rising edges, checked against fref_mhz when given.
+
+    The first cycle is the deck's wide start-up pulse and is left out.
+    """
     rises = crossings(t, ref, level, "rise")
-    if len(rises) < 3:
-        raise MeasureError(f"{len(rises)} reference edges, need 3")
-    intervals = np.diff(rises)
+    if len(rises) < 4:
+        raise MeasureError(f"{len(rises)} reference edges, need 4")
+    intervals = np.diff(rises[1:])
     period = float(np.median(intervals))
     if np.max(np.abs(intervals - period)) > 1e-3 * period:
         raise MeasureError("the reference period is not steady")

@@ -1,12 +1,14 @@
 * phase generator: DNL and monotonicity over the 64 codes at 250 MHz
 .include top/phasegen.spice
 
-* Every code is held for `hold` periods and its last output edge is measured. The first edge
-* after a code change already matches the second within 0.1 ps, so one period is enough.
+* Each code is held for `hold` periods and its last output edge is measured. The first edge
+* after a code step already matches the second within 0.1 ps, so one period is enough.
+* The code steps `switch` after the launching tap edge, which is after the output edge at
+* every corner (0.8 to 1.6 ns of delay) and well before the next one.
 .param period=4n
 .param hold=1
 .param first=1n
-.param switch=2n
+.param switch=2.4n
 .param code_step={hold*period+period/64}
 
 * tap source: a kit sg13g2_inv_2 driving a full tap load gives 164 ps rising and 118 ps falling

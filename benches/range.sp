@@ -6,7 +6,7 @@
 * supplies and control
 vsup vdd 0 {vdd}
 vadc vdd_adc 0 {vdd}
-vctl vctrl 0 {0.5*vdd}
+vctl vctrl 0 {0.71*vdd}
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
@@ -124,21 +124,16 @@ let hi_prev = 0
 let hi_prev2 = 0
 let hi_line = 0
 let line = 0
-let ratio = 1.8
+let ratio = 1.6
 let per = 0
-let wide = 0
 let e1 = 0
 let e2 = 0
 let e3 = 0
 let e4 = 0
-let e5 = 0
-let e6 = 0
 let r1 = 0
 let r2 = 0
 let r3 = 0
 let r4 = 0
-let r5 = 0
-let r6 = 0
 let tstop = 0
 let vc = 0
 let runs = 0
@@ -151,10 +146,17 @@ let b2 = 0
 let edge = 0
 let code = 0
 
-* A point runs at a period guessed from the codes before it, and once more at its own line
-* if the guess was more than 5 % off; the line moves 0.3 % between T = L and T = 1.5 L.
-* The guesses lean long, because a guess more than about 12 % short ends the run before
-* tap 32's second edge, and a failed measure voids the run.
+* The first launch edge only sets the charge on the floating plates of the unused loads: its
+* line is up to 30 % long and its pulse shrinks by about half a line, so it is made 0.9
+* periods wide. The second edge follows half a period later, as in a running clock, because
+* a shorter gap leaves the slow launch nodes unsettled and the line short by up to 4 %.
+* That edge reads 0.5 % short of the steady line at 0.71 VDD and about 1.3 % short at 0.29
+* VDD, since the bias is still settling from the start of switching.
+*
+* Periods are guessed from the codes before, leaning long, because a guess more than about
+* 7 % short ends the run before tap 32's edge and a failed measure voids the run. A point is
+* run once more at its own line if its guess was more than 10 % off; the line moves 0.3 %
+* between T = L and T = 1.5 L.
 while code < 8
   let b0 = code % 2
   let b1 = floor(code / 2) % 2
@@ -183,28 +185,17 @@ while code < 8
     alter vctl dc = vc
 
     let runs = 0
-        let found = 0
+    let found = 0
     while runs < 2
-      * The first launch edge only sets the charge on the floating plates of the unused loads.
-      * Its line is up to 30 % long and its pulse shrinks by about half a line on the way to
-      * tap 32, so it is made 0.9 periods wide, and the second rising edge is measured.
-      * The bias is still settling from the start then, so at 0.29 VDD this line reads about
-      * 1.3 % short of the steady one (0.03 % at 0.71 VDD), which errs towards a higher f_lo
-      * and a smaller overlap.
-      let wide = 0.9 * per
-      let e1 = 0.2e-9 + wide
-      let e2 = 0.2e-9 + 1.3 * per
+      let e1 = 0.2e-9 + 0.9 * per
+      let e2 = e1 + per / 2
       let e3 = e2 + per / 2
-      let e4 = e2 + per
-      let e5 = e2 + 1.5 * per
-      let e6 = e2 + 2 * per
+      let e4 = e3 + per / 2
       let r1 = e1 + 80e-12
       let r2 = e2 + 80e-12
       let r3 = e3 + 80e-12
       let r4 = e4 + 80e-12
-      let r5 = e5 + 80e-12
-      let r6 = e6 + 80e-12
-      alter @vclk[pwl] = [ 0 $&vddc 0.2e-9 $&vddc 0.28e-9 0 $&e1 0 $&r1 $&vddc $&e2 $&vddc $&r2 0 $&e3 0 $&r3 $&vddc $&e4 $&vddc $&r4 0 $&e5 0 $&r5 $&vddc $&e6 $&vddc $&r6 0 ]
+      alter @vclk[pwl] = [ 0 $&vddc 0.2e-9 $&vddc 0.28e-9 0 $&e1 0 $&r1 $&vddc $&e2 $&vddc $&r2 0 $&e3 0 $&r3 $&vddc $&e4 $&vddc $&r4 0 ]
       let tstop = 0.4e-9 + 3.2 * per
       tran 50p $&tstop
       let t0 = -1
@@ -216,7 +207,7 @@ while code < 8
       if t0 > 0 & t32 > t0
         let found = 1
         let line = t32 - t0
-        if abs(line - per) < 0.05 * line
+        if abs(line - per) < 0.1 * line
           break
         end
         let per = line

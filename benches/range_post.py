@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, line_delay, read_table  # noqa: E402
+from measure import MeasureError, crossings, read_table  # noqa: E402
 
 CODES = range(8)
 
@@ -16,9 +16,12 @@ def line_frequency(path, level):
     time = table["time"]
     t0 = crossings(time, table["v(ph0)"], level, "rise")
     t32 = crossings(time, table["v(ph32)"], level, "rise")
-    if len(t32) < 2:
-        raise MeasureError(f"{path.name}: tap 32 has {len(t32)} rising edges, the second one is measured")
-    return 1.0 / line_delay(t0[:2], t32[:2])
+    if len(t0) < 2 or len(t32) < 2:
+        raise MeasureError(f"{path.name}: {len(t0)} tap-0 and {len(t32)} tap-32 rising edges, two of each are needed")
+    line = t32[1] - t0[1]
+    if line <= 0:
+        raise MeasureError(f"{path.name}: tap 32's second edge comes before tap 0's")
+    return 1.0 / line
 
 
 def overlaps(bands):

@@ -1,6 +1,8 @@
-* loop capacitor, 8 MIM units of 10 um x 10 um (about 0.15 pF each, 1.2 pF in all)
+* loop capacitor, MIM from vctrl to vss
 .subckt loopcap vctrl vdd vss
-* unit count is set from the measured delay gain; keep the unit and change the count
+
+* 8 units of 10 um by 10 um, about 0.15 pF each and 1.2 pF in all
+* The count follows the measured delay gain, so change the count and keep the unit.
 xC1 vctrl vss cap_cmim w=10u l=10u
 xC2 vctrl vss cap_cmim w=10u l=10u
 xC3 vctrl vss cap_cmim w=10u l=10u

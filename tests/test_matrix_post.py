@@ -11,8 +11,8 @@ VDD = 1.14
 RAMP = 40 * PS
 
 
-def wave(t, falls, rises, high_first=True):
-    """Trapezoid through the given mid-swing edge times, starting high when high_first."""
+def wave(t, rises, falls, high_first):
+    """Trapezoid through the given mid-swing edge times."""
     points = [(0.0, VDD if high_first else 0.0)]
     for time, start, stop in sorted([(x, VDD, 0.0) for x in falls] + [(x, 0.0, VDD) for x in rises]):
         points += [(time - RAMP / 2, start), (time + RAMP / 2, stop)]
@@ -21,28 +21,29 @@ def wave(t, falls, rises, high_first=True):
 
 
 def table(line=PERIOD, offsets=None, duty=None, launches=6, ref_period=PERIOD, vdd_ripple=0.0, stuck=None):
-    """Taps of a line started at rest: each launch edge reaches tap k after k line/32 plus an offset.
+    """Taps of a line started at rest, as the deck drives it.
 
-    The reference falls at 0.1 ns + T/2 + n T, the launched rising edge reaches tap 0
-    0.9 ns later, and each tap stays high for duty[k] of a period. Tap `stuck` misses
-    the last launch edge.
+    The reference rests high, falls at 0.1 ns + n T and rises 0.6 T after its first
+    fall, T/2 after every later one. Each fall launches a rising edge that reaches
+    tap 0 0.9 ns later and tap k k line/32 plus offsets[k] after that, and tap k
+    then stays high for 0.6 T on the first edge and duty[k] T on later ones. Tap
+    `stuck` misses the last launch edge.
     """
     offsets = np.zeros(33) if offsets is None else np.asarray(offsets)
     duty = np.full(33, 0.5) if duty is None else np.asarray(duty)
-    t = np.arange(0, 0.1e-9 + (launches + 2) * PERIOD, 1 * PS)
-    launch = 0.1e-9 + PERIOD / 2 + np.arange(launches) * PERIOD + 0.9e-9
-    stop = launch[-1] + line + 0.2e-9
-    t = t[t <= stop]
+    falls = 0.1e-9 + np.arange(launches) * ref_period
+    stop = falls[-1] + 0.9e-9 + line + 0.2e-9
+    t = np.arange(0, stop, 1 * PS)
 
     columns = {"time": t, "v(vdd)": VDD + vdd_ripple * np.sin(t / PERIOD)}
-    ref_rises = 0.1e-9 + np.arange(launches + 2) * ref_period
-    columns["v(ref_in)"] = wave(t, ref_rises + ref_period / 2, ref_rises, high_first=False)
+    ref_rises = falls + np.where(np.arange(launches) == 0, 0.6, 0.5) * ref_period
+    columns["v(ref_in)"] = wave(t, ref_rises, falls, high_first=True)
     for k in range(33):
-        rises = launch + k * line / 32 + offsets[k]
+        rises = falls + 0.9e-9 + k * line / 32 + offsets[k]
+        tap_falls = rises + np.where(np.arange(launches) == 0, 0.6 * PERIOD, duty[k] * PERIOD)
         if k == stuck:
-            rises = rises[:-1]
-        falls = np.concatenate(([rises[0] - PERIOD / 2], rises + duty[k] * PERIOD))
-        columns[f"v(ph{k})"] = wave(t, falls[falls < stop], rises[rises < stop])
+            rises, tap_falls = rises[:-1], tap_falls[:-1]
+        columns[f"v(ph{k})"] = wave(t, rises[rises < stop], tap_falls[tap_falls < stop], high_first=False)
     return columns
 
 
@@ -133,6 +134,15 @@ def test_missing_tap_fails():
 
 def test_tap_with_a_missing_edge_fails():
     columns = table(stuck=9)
+    with pytest.raises(matrix_post.MeasureError):
+        matrix_post.figures(columns)
+
+
+def test_unsteady_reference_fails():
+    columns = table()
+    t = columns["time"]
+    # one reference cycle 10 % long in the middle of the record
+    columns["v(ref_in)"] = np.interp(t, t + np.where(t > 12e-9, 0.1 * PERIOD, 0.0), columns["v(ref_in)"])
     with pytest.raises(matrix_post.MeasureError):
         matrix_post.figures(columns)
 

@@ -22,5 +22,7 @@ Fix
 The explicit decoupling was removed, since the 88 starve gates already hold
 about 0.3 pF on vcn and 0.8 pF on vcp to their own rails, and the bias current
 was raised by 1.6 times (93 uW at 250 MHz). The same run now settles within
-0.1 % by the fourth period. The second edge still reads 1.4 % short, which the
-range bench accepts because it moves both band edges of a code the same way.
+0.1 % by the fourth period. A second edge still reads 0.5 to 1.4 % short, since
+the kick itself is unchanged. The range bench accepts this and says so, because
+the error is largest at the bottom of the window, where it raises f_lo and
+lowers the overlap.
