@@ -12,14 +12,15 @@
 vdd vdd 0 {vdd}
 vadc vdd_adc 0 {vdd}
 
-* Reference through its source impedance. The taps rest low, and the first launch
-* edge out of rest runs several per cent slow while it charges the floating plates
-* of the unused loads, so its pulse is made wide (0.6 T) to keep it from being
-* swallowed. Every later cycle has 50 % duty and repeats from the second fall.
+* Reference through its source impedance. The taps rest low, and the first rise
+* and fall out of rest run slow while they charge the floating plates of the
+* unused loads, so the low time after the first fall is stretched to 0.75 T to keep
+* that pulse from being swallowed along a long line. Every later cycle has 50 %
+* duty and repeats from the second fall.
 .param start=0.1n
-vref ref_src 0 pwl(0 {vdd} {start} {vdd} {start+80p} 0 {start+0.6*period} 0 {start+0.6*period+80p} {vdd}
-+ {start+period} {vdd} {start+period+80p} 0 {start+1.5*period} 0 {start+1.5*period+80p} {vdd}
-+ {start+2*period} {vdd}) r={start+period}
+vref ref_src 0 pwl(0 {vdd} {start} {vdd} {start+80p} 0 {start+0.5*period} 0 {start+0.5*period+80p} {vdd}
++ {start+1.25*period} {vdd} {start+1.25*period+80p} 0 {start+1.75*period} 0 {start+1.75*period+80p} {vdd}
++ {start+2.25*period} {vdd}) r={start+1.25*period}
 rref ref_src ref_in 200
 xref ref_in clk clk_ref vdd 0 refbuf
 * divider clock pin and its route
@@ -175,7 +176,7 @@ while stage < 4
   alter vc1 dc = $&level1
   alter vc2 dc = $&level2
   alter vctrl dc = $&vset
-  let stop_at = 2*period
+  let stop_at = 2.25*period
   let tlimit = 40*period
   delete all
   stop when time > $&stop_at

@@ -12,7 +12,7 @@ from measure import MeasureError, crossings, duty_pct, read_table, spacing_error
 TAPS = 33
 TABLE = "matrix.txt"
 
-# The deck leaves the line within a few ps of T; scaling is trusted up to 5 %.
+# The settled line comes out 1 to 3 % long, and scaling is trusted up to 5 %.
 MAX_LINE_ERROR = 0.05
 
 

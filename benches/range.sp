@@ -11,8 +11,8 @@ vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
 
-* reference through its source impedance, 80 ps edges; the control section rewrites the
-* waveform for every point
+* reference through its source impedance with 80 ps edges, rewritten by the control section
+* for every point
 vclk clk_src 0 pwl(0 {vdd} 0.2n {vdd} 0.28n 0)
 rclk clk_src clk 200
 
@@ -65,7 +65,8 @@ xload30 ph30 vdd vdd_adc 0 tapload
 xload31 ph31 vdd vdd_adc 0 tapload
 xload32 ph32 vdd vdd_adc 0 tapload
 
-* rest state with the reference high; without it every operating point falls back to gmin stepping
+* rest state with the reference high, without which every operating point falls back to
+* gmin stepping (6 s instead of 2 s)
 .nodeset v(xmatrix.xcol0.m0)={vdd} v(xmatrix.n0_0)=0
 .nodeset v(xmatrix.xcol0.m1)={vdd} v(xmatrix.n1_0)=0
 .nodeset v(xmatrix.xcol0.m2)={vdd} v(xmatrix.n2_0)=0
@@ -149,14 +150,14 @@ let code = 0
 * The first launch edge only sets the charge on the floating plates of the unused loads: its
 * line is up to 30 % long and its pulse shrinks by about half a line, so it is made 0.9
 * periods wide. The second edge follows half a period later, as in a running clock, because
-* a shorter gap leaves the slow launch nodes unsettled and the line short by up to 4 %.
-* That edge reads 0.5 % short of the steady line at 0.71 VDD and about 1.3 % short at 0.29
-* VDD, since the bias is still settling from the start of switching.
+* a shorter gap leaves the slow interpolator nodes of the launch unsettled. That edge reads
+* up to 0.5 % short of the steady line at 0.71 VDD and about 1.3 % short at 0.29 VDD, since
+* the bias is still settling from the start of switching.
 *
 * Periods are guessed from the codes before, leaning long, because a guess more than about
-* 7 % short ends the run before tap 32's edge and a failed measure voids the run. A point is
-* run once more at its own line if its guess was more than 10 % off; the line moves 0.3 %
-* between T = L and T = 1.5 L.
+* 15 % short ends the run before tap 32's edge and a failed measure voids the run. A point is
+* run once more at its own line if its guess was more than 10 % off, since the line moves
+* only 0.3 % between T = L and T = 1.5 L.
 while code < 8
   let b0 = code % 2
   let b1 = floor(code / 2) % 2

@@ -2,12 +2,12 @@
 .subckt column in0 in1 in2 in3 out0 out1 out2 out3 vcn vcp c0 c1 c2 vdd vss
 
 * row 0, first inverter
-xpsa0 psa0 vcp vdd vdd sg13_lv_pmos w=3u l=0.26u ; P starve, 1.25 times the bias P diode; 0.26 um for flicker
+xpsa0 psa0 vcp vdd vdd sg13_lv_pmos w=3u l=0.26u ; P starve at twice minimum length for flicker, 1.25 times the bias P diode
 xpia0 m0 in0 psa0 vdd sg13_lv_pmos w=1.2u l=0.13u ; P switch, wide enough to leave the current to the starve device
 xnia0 m0 in0 nsa0 vss sg13_lv_nmos w=0.6u l=0.13u ; N switch, half the P width for equal rise and fall
 xnsa0 nsa0 vcn vss vss sg13_lv_nmos w=1u l=0.26u ; N starve, 1.25 times the bias N diode
 xc0a0 m0 k0a0 cap_cmim w=1.14u l=1.3u ; code bit 0 load, 2.4 fF, minimum-width MIM
-xs0a0 k0a0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ; switch RC under 10 ps; bits 1 and 2 scale with their load
+xs0a0 k0a0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ; switch RC under 10 ps, and bits 1 and 2 scale with their load
 xc1a0 m0 k1a0 cap_cmim w=1.14u l=2.6u ; code bit 1 load, 4.7 fF
 xs1a0 k1a0 c1 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xc2a0 m0 k2a0 cap_cmim w=1.14u l=5.2u ; code bit 2 load, 9.4 fF

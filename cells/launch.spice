@@ -2,12 +2,12 @@
 .subckt launch clk vcn vcp c0 c1 c2 iclk0 iclk1 iclk2 iclk3 vdd vss
 
 * entry cell, gives the interpolator a cell-like edge
-xpse1 pse1 vcp vdd vdd sg13_lv_pmos w=3u l=0.26u ; P starve, 1.25 times the bias P diode; 0.26 um for flicker
+xpse1 pse1 vcp vdd vdd sg13_lv_pmos w=3u l=0.26u ; P starve at twice minimum length for flicker, 1.25 times the bias P diode
 xpie1 e clk pse1 vdd sg13_lv_pmos w=1.2u l=0.13u ; P switch, wide enough to leave the current to the starve device
 xnie1 e clk nse1 vss sg13_lv_nmos w=0.6u l=0.13u ; N switch, half the P width for equal rise and fall
 xnse1 nse1 vcn vss vss sg13_lv_nmos w=1u l=0.26u ; N starve, 1.25 times the bias N diode
 xc0e1 e k0e1 cap_cmim w=1.14u l=1.3u ; code bit 0 load, 2.4 fF, minimum-width MIM
-xs0e1 k0e1 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ; switch RC under 10 ps; bits 1 and 2 scale with their load
+xs0e1 k0e1 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ; switch RC under 10 ps, and bits 1 and 2 scale with their load
 xc1e1 e k1e1 cap_cmim w=1.14u l=2.6u ; code bit 1 load, 4.7 fF
 xs1e1 k1e1 c1 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xc2e1 e k2e1 cap_cmim w=1.14u l=5.2u ; code bit 2 load, 9.4 fF

@@ -24,7 +24,7 @@ xMbp1 bp qupn vdd vdd sg13_lv_pmos w=2u l=0.13u $ strong pull-up, so the RC sets
 xMbp2 both qdnn bp vdd sg13_lv_pmos w=2u l=0.13u $ as xMbp1
 xMbn1 both qupn vss vss sg13_lv_nmos w=0.5u l=0.13u $ release only, speed not needed
 xMbn2 both qdnn vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xMbn1
-xRkill both kill vss rppd w=0.5u l=31u $ 16 kohm, sets the 0.3 to 0.6 ns overlap
+xRkill both kill vss rppd w=0.5u l=28u $ 15 kohm, sets the 0.3 to 0.6 ns overlap
 xCkill kill vss cap_cmim w=3.5u l=3.5u $ 19 fF, small for power
 xUrst rstb kill armn vdd vss sg13g2_nor2_1
 
@@ -32,7 +32,7 @@ xUrst rstb kill armn vdd vss sg13g2_nor2_1
 * The pass gate stands in for one inverter so that up and upb switch together. The last stages
 * are skewed so that up and upb cross low and dn and dnb cross high, which keeps one switch of
 * each steering pair in the pump on through every transition.
-xUup0 upr qupn kill vdd vss sg13g2_nor2_1
+xUup0 upr qupn kill vdd vss sg13g2_nor2_2
 xUup1 upi upr vdd vss sg13g2_inv_1
 xMtgun upt vdd upr vss sg13_lv_nmos w=1u l=0.13u $ matches the delay of xUup1
 xMtgup upt vss upr vdd sg13_lv_pmos w=1u l=0.13u $ as xMtgun
@@ -42,7 +42,7 @@ xMupbp upb upt vdd vdd sg13_lv_pmos w=0.7u l=0.13u $ as xMupp
 xMupbn upb upt vss vss sg13_lv_nmos w=0.9u l=0.13u $ as xMupn
 
 * dn drivers
-xUdn0 dnr qdnn kill vdd vss sg13g2_nor2_1
+xUdn0 dnr qdnn kill vdd vss sg13g2_nor2_2
 xUdn1 dni dnr vdd vss sg13g2_inv_1
 xMtgdn dnt vdd dnr vss sg13_lv_nmos w=1u l=0.13u $ matches the delay of xUdn1
 xMtgdp dnt vss dnr vdd sg13_lv_pmos w=1u l=0.13u $ as xMtgdn

@@ -17,7 +17,7 @@ cwiclk1 iclk1 vss 4f
 cwiclk2 iclk2 vss 4f
 cwiclk3 iclk3 vss 4f
 
-* columns; column 0 is the input dummy, column 10 the output dummy
+* columns, with column 0 as the input dummy and column 10 as the output dummy
 xcol0 iclk0 iclk1 iclk2 iclk3 n0_0 n1_0 n2_0 n3_0 vcn vcp c0 c1 c2 vdd vss column
 xcol1 n0_0 n1_0 n2_0 n3_0 n0_1 n1_1 n2_1 n3_1 vcn vcp c0 c1 c2 vdd vss column
 xcol2 n0_1 n1_1 n2_1 n3_1 n0_2 n1_2 n2_2 n3_2 vcn vcp c0 c1 c2 vdd vss column

@@ -25,7 +25,8 @@ Fix
 The design is unchanged, since a running line is always in the steady state.
 The range bench starts every point with one pulse 0.9 periods wide that sets the
 plate charge, and measures the second rising edge half a period later. The gap
-must stay at half a period: with 0.3 or 0.4 periods the slow launch nodes had
-not settled, and the second edge read up to 4 % short (slow corner, code 0). A
-line started from rest will lose its first pulse somewhere past tap 16 at code 0,
-which the loop's start-up must allow for.
+must stay at half a period: with 0.3 periods (fast corner, code 1, 0.29 VDD) the
+slow interpolator nodes of the launch had not settled, tap 0 rose 0.56 ns early
+and the short low pulse was lost by tap 8. A line started from rest will lose
+its first pulse somewhere past tap 16 at code 0, which the loop's start-up must
+allow for.
