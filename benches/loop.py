@@ -24,7 +24,7 @@ START_ERROR = -PERIOD / 16
 LOCK_TOLERANCE = PERIOD / 128
 VMID_FRACTION = 0.50
 VLOW_FRACTION = 0.33
-NGSPICE_TIMEOUT_S = 1800
+NGSPICE_TIMEOUT_S = 5400
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
