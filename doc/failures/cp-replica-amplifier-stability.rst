@@ -19,7 +19,13 @@ buffer's 8 um capacitor was not enough to hold vbuf against the kicks.
 Fix
 ---
 
-The Miller capacitor went to 14 um square and the buffer's capacitor to 16 um
-square. The same pump run then held a steady 1.8 mV ripple on vbuf and 2.2 mV
-on vrep from 20 to 200 ns. A larger Miller capacitor alone also stopped the
-growth, but left 6 mV on vbuf.
+With the Miller capacitor at 14 um square and the buffer's capacitor at 16 um
+square, the same pump run held a steady 1.8 mV ripple on vbuf and 2.2 mV on
+vrep from 20 to 200 ns, and the closed loop at the typical corner settled to a
+flat 4.7 ps with 44 locked cycles. A larger Miller capacitor alone also stopped
+the growth, but left 6 mV on vbuf.
+
+The committed pump still has the 75 fF Miller capacitor, because the pump was
+being rebuilt with larger devices for its random mismatch at the same time and
+the change was lost in that rewrite. The fix has to go into the rebuilt pump
+and be checked again with the pump-alone run and the closed loop.

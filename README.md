@@ -16,9 +16,27 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet). "Loop run" is `signoff sim signoff/birch_taps.toml loop --corner tt` on these cells, which `make loop` repeats. "CI run" is `.ci/run` in a clean clone of the same cells, stopped before its loop and phase-generator runs finished.
 
-Every figure above comes from the schematic (no block is drawn yet). Jitter, cold start and bandwidth come from the phase-domain model, which is not built yet. The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
+| figure | limit | value | corner | source | run |
+|---|---|---|---|---|---|
+| loop.locked_cycles | ≥ 20 cycles | 39 of 54 (0 at slow) | tt | schematic, closed loop | loop run |
+| loop.static_error_ps | ±20 ps | 10.1 ps (−377 ps at slow) | tt | schematic, closed loop | loop run |
+| loop.power_mw | ≤ 7 mW (stretch 5 mW) | 2.36 mW | tt | schematic, closed loop | loop run |
+| loop.first_pulse_dn | dn first | dn | tt | schematic, closed loop | loop run |
+| loop.reset_overlap_ns | 0.3 to 0.6 ns (plan) | 0.43 ns | tt | schematic, closed loop | loop run |
+| loop.pump_mismatch_pct | ±1 % (plan) | −0.02 % (DC, at the lock point) | tt | schematic, pump | loop run |
+| range.f_lo_mhz | ≤ 200 MHz | 129 / 99 / 179 MHz | tt / slow / fast | schematic | CI run |
+| range.f_hi_mhz | ≥ 320 MHz | 563 / 414 / 756 MHz | tt / slow / fast | schematic | CI run |
+| range.overlap_min_pct | ≥ 10 % | 36 / 21 / 45 % | tt / slow / fast | schematic | CI run |
+| matrix.spacing_err_ps | ±18 ps (stretch ±10 ps) | −30.0 to +37.5 ps, not met | slow, 250 MHz, mismatch | schematic | CI run |
+| matrix.duty_pct | 45 to 55 % | 53.2 to 55.8 %, not met | slow, 250 MHz, mismatch | schematic | CI run |
+| phasegen.dnl_ps | ±25 ps | −10.2 to +10.7 ps | slow, 3 mismatch samples | schematic | phasegen bench by hand |
+| phasegen.nonmonotonic_steps | 0 | 0 | tt, slow, fast | schematic | phasegen bench by hand |
+
+At the slow corner the loop bench starts the closed loop 1.7 ns early and does not lock (doc/failures/loop-line-from-rest.rst); the fast corner has no figure yet. The model rows (bandwidth, cold start, harmonic locks, jitter, model agreement), the logic and flow rows, the drawn column and the planted faults are not built.
+
+The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
 
 ## Running it
 
