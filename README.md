@@ -20,8 +20,8 @@ All figures are from the schematic (no block is drawn yet). "Loop run" is `signo
 
 | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| loop.locked_cycles | ≥ 20 cycles | 39 of 54 (0 at slow) | tt | schematic, closed loop | loop run |
-| loop.static_error_ps | ±20 ps | 10.1 ps (−377 ps at slow) | tt | schematic, closed loop | loop run |
+| loop.locked_cycles | ≥ 20 cycles | 39 of 54 (40 at fast, 0 at slow) | tt | schematic, closed loop | loop run |
+| loop.static_error_ps | ±20 ps | 10.1 ps (7.2 ps at fast, −377 ps at slow) | tt | schematic, closed loop | loop run |
 | loop.power_mw | ≤ 7 mW (stretch 5 mW) | 2.36 mW | tt | schematic, closed loop | loop run |
 | loop.first_pulse_dn | dn first | dn | tt | schematic, closed loop | loop run |
 | loop.reset_overlap_ns | 0.3 to 0.6 ns (plan) | 0.43 ns | tt | schematic, closed loop | loop run |
@@ -34,7 +34,7 @@ All figures are from the schematic (no block is drawn yet). "Loop run" is `signo
 | phasegen.dnl_ps | ±25 ps | −10.2 to +10.7 ps | slow, 3 mismatch samples | schematic | phasegen bench by hand |
 | phasegen.nonmonotonic_steps | 0 | 0 | tt, slow, fast | schematic | phasegen bench by hand |
 
-At the slow corner the loop bench starts the closed loop 1.7 ns early and does not lock (doc/failures/loop-line-from-rest.rst); the fast corner has no figure yet. The model rows (bandwidth, cold start, harmonic locks, jitter, model agreement), the logic and flow rows, the drawn column and the planted faults are not built.
+At the slow corner the loop bench starts the closed loop 1.7 ns early and does not lock (doc/failures/loop-line-from-rest.rst). The fast-corner loop figures come from the same loop run at that corner. `doc/plots/lock_transient.png` is drawn from the tt loop run. The model rows (bandwidth, cold start, harmonic locks, jitter, model agreement), the logic and flow rows, the drawn column and the planted faults are not built.
 
 The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
 
