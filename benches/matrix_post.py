@@ -12,7 +12,7 @@ from measure import MeasureError, crossings, duty_pct, read_table, spacing_error
 TAPS = 33
 TABLE = "matrix.txt"
 
-# The settled line comes out 1 to 3 % long, and scaling is trusted up to 5 %.
+# The settled line comes out 1 to 2 % long, and scaling is trusted up to 5 %.
 MAX_LINE_ERROR = 0.05
 
 
@@ -49,20 +49,25 @@ def reference_period(t, ref, level, fref_mhz=None):
     return period
 
 
-def last_launch_edge(t, taps, level):
+def last_launch_edge(t, taps, level, period):
     """Rising edges t(0)..t(32) of the last launch edge that reached tap 32.
 
-    The run starts at rest, so the n-th rising edge of every tap comes from the same
-    launch edge, and tap k has at least as many edges as tap k + 1.
+    The edge is followed back from tap 32. At each tap it is the last rising edge
+    before the one at the next tap, which comes a spacing later, so a first pulse
+    swallowed on its way along the line does not matter.
     """
     rises = [crossings(t, v, level, "rise") for v in taps]
-    count = len(rises[-1])
-    if count == 0:
+    if len(rises[-1]) == 0:
         raise MeasureError("tap 32 never rises")
-    counts = [len(edges) for edges in rises]
-    if any(later > earlier for earlier, later in zip(counts, counts[1:])):
-        raise MeasureError(f"rising edge counts along the line are not in order: {counts}")
-    return np.array([edges[count - 1] for edges in rises])
+    edges = [rises[-1][-1]]
+    for tap in range(len(taps) - 2, -1, -1):
+        before = rises[tap][rises[tap] < edges[0]]
+        if len(before) == 0:
+            raise MeasureError(f"tap {tap} has no rising edge before tap {tap + 1}'s")
+        if edges[0] - before[-1] > period / 4:
+            raise MeasureError(f"tap {tap} rose {(edges[0] - before[-1]) * 1e12:.0f} ps before tap {tap + 1}")
+        edges.insert(0, before[-1])
+    return np.array(edges)
 
 
 def scaled_to_period(edges, period):
@@ -80,7 +85,7 @@ def figures(table, fref_mhz=None):
     period = reference_period(t, column(table, "v(ref_in)"), level, fref_mhz)
     taps = [column(table, f"v(ph{k})") for k in range(TAPS)]
 
-    edges = last_launch_edge(t, taps, level)
+    edges = last_launch_edge(t, taps, level, period)
     return {
         "spacing": spacing_errors(scaled_to_period(edges, period), period),
         "duty": [duty_pct(t, v, level, period) for v in taps[:-1]],

@@ -4,7 +4,7 @@
 * Each code is held for `hold` periods and its last output edge is measured. The first edge
 * after a code step already matches the second within 0.1 ps, so one period is enough.
 * The code steps `switch` after the launching tap edge, which is after the output edge at
-* every corner (0.8 to 1.6 ns of delay) and well before the next one.
+* every corner (0.75 to 1.6 ns of delay) and well before the next one.
 .param period=4n
 .param hold=1
 .param first=1n
@@ -12,7 +12,7 @@
 .param code_step={hold*period+period/64}
 
 * tap source: a kit sg13g2_inv_2 driving a full tap load gives 164 ps rising and 118 ps falling
-* (10 to 90 %) at tt, and a 125 ps ramp through 1 kohm into this load gives about the same.
+* (10 to 90 %) at tt. A 125 ps ramp through 1 kohm into this load gives 150 ps both ways.
 .param tap_r=1k
 .param tap_ramp={period/32}
 

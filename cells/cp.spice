@@ -2,50 +2,50 @@
 .subckt cp up upb dn dnb preset0 preset1 vmid vlow vctrl vdd vss
 
 * reference current, about 10 uA
-xRref vdd nref vss rppd w=0.5u l=160u $ 84 kohm from the supply less one Vgs
-xMref nref nref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ long for matching, 2 um fingers as in the sinks
+xRref vdd nref vss rppd w=0.5u l=146u $ 76 kohm from the supply less one Vgs
+xMref nref nref vss vss sg13_lv_nmos w=16u l=16u ng=8 $ same L and finger as the sinks
 
 * pump sources, 2x the reference
-xMsink sn nref vss vss sg13_lv_nmos w=8u l=1u ng=4 $ Vdsat near 0.1 V for the low window edge
-xMsrc sp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ same current density as the replica source
+xMsink sn nref vss vss sg13_lv_nmos w=32u l=16u ng=16 $ 512 um2 for matching, Vdsat 0.2 V
+xMsrc sp vbp vdd vdd sg13_lv_pmos w=32u l=3u ng=16 $ 96 um2 for matching, Vdsat below 0.2 V
 
 * steering switches
-* The off side of each pair goes to vbuf, which is held at vctrl, so the sources never leave
-* their operating point and no charge is shared when the switches change over.
-xMup vctrl upb sp vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ four replica fingers
+* The off side of each pair goes to vbuf, which is held at vctrl, so the sources stay at their
+* operating point while the pump is off.
+xMup vctrl upb sp vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ small, for little injected charge
 xMupoff vbuf up sp vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ matches xMup
-xMdn vctrl dn sn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ four replica fingers
+xMdn vctrl dn sn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ small, for little injected charge
 xMdnoff vbuf dnb sn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ matches xMdn
 
-* replica branch, a quarter of the pump
-xMrsrc rp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ one quarter of xMsrc
-xMrup vrep vss rp vdd sg13_lv_pmos w=0.6u l=0.13u $ one finger of xMup, always on
-xMrdn vrep vdd rn vss sg13_lv_nmos w=0.3u l=0.13u $ one finger of xMdn, always on
-xMrsink rn nref vss vss sg13_lv_nmos w=2u l=1u $ one quarter of xMsink
+* replica branch, a full copy of the pump
+xMrsrc rp vbp vdd vdd sg13_lv_pmos w=32u l=3u ng=16 $ copy of xMsrc
+xMrup vrep vss rp vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ copy of xMup, always on
+xMrdn vrep vdd rn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ copy of xMdn, always on
+xMrsink rn nref vss vss sg13_lv_nmos w=32u l=16u ng=16 $ copy of xMsink
 
 * PMOS bias, 2.5 uA
-xMpbn pbias nref vss vss sg13_lv_nmos w=1u l=1u $ a quarter of the reference
+xMpbn pbias nref vss vss sg13_lv_nmos w=4u l=16u $ a quarter of the reference
 xMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u $ diode for the PMOS tails
 
 * replica amplifier, vrep against vctrl, output vbp
 * An NMOS-input and a PMOS-input stage drive vbp in parallel, so one of them works at each end
 * of the window. The Miller capacitor across the replica source makes vbp the dominant pole.
-xMa2t a2t nref vss vss sg13_lv_nmos w=1u l=1u $ 2.5 uA tail
+xMa2t a2t nref vss vss sg13_lv_nmos w=0.8u l=16u $ 0.5 uA tail, low gm for the Miller pole
 xMa2p a2d vrep a2t vss sg13_lv_nmos w=2u l=0.5u $ weak inversion for gain
 xMa2m vbp vctrl a2t vss sg13_lv_nmos w=2u l=0.5u $ matches xMa2p
-xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=1u l=1u $ density of xMsrc, so a2d sits at vbp
-xMa2lo vbp a2d vdd vdd sg13_lv_pmos w=1u l=1u $ matches xMa2ld
-xMb2t b2t pbias vdd vdd sg13_lv_pmos w=2u l=1u $ 2.5 uA tail
-xMb2p b2c vrep b2t vdd sg13_lv_pmos w=1u l=1u $ density of xMsrc, so its source stays above vbp
-xMb2m vbp vctrl b2t vdd sg13_lv_pmos w=1u l=1u $ matches xMb2p
+xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=0.4u l=3u $ density of xMsrc, so a2d sits at vbp
+xMa2lo vbp a2d vdd vdd sg13_lv_pmos w=0.4u l=3u $ matches xMa2ld
+xMb2t b2t pbias vdd vdd sg13_lv_pmos w=0.4u l=1u $ 0.5 uA tail
+xMb2p b2c vrep b2t vdd sg13_lv_pmos w=0.4u l=3u $ density of xMsrc, so its source stays above vbp
+xMb2m vbp vctrl b2t vdd sg13_lv_pmos w=0.4u l=3u $ matches xMb2p
 xMb2ld b2d b2d vss vss sg13_lv_nmos w=1u l=1u $ cascoded mirror, removes the offset from vbp
 xMb2lc b2c b2c b2d vss sg13_lv_nmos w=1u l=1u $ cascode bias
 xMb2lo b2o b2d vss vss sg13_lv_nmos w=1u l=1u $ matches xMb2ld
 xMb2lk vbp b2c b2o vss sg13_lv_nmos w=1u l=1u $ matches xMb2lc
-xCm vbp vrep cap_cmim w=7u l=7u $ 75 fF Miller capacitor
+xCm vbp vrep cap_cmim w=18u l=18u $ 0.5 pF Miller capacitor
 
 * off-branch buffer, vbuf follows vctrl, built the same way
-xMa1t a1t nref vss vss sg13_lv_nmos w=2u l=1u $ 5 uA tail
+xMa1t a1t nref vss vss sg13_lv_nmos w=8u l=16u $ 5 uA tail
 xMa1p a1d vctrl a1t vss sg13_lv_nmos w=2u l=0.5u $ weak inversion for gain
 xMa1m vbuf vbuf a1t vss sg13_lv_nmos w=2u l=0.5u $ matches xMa1p
 xMa1ld a1d a1d vdd vdd sg13_lv_pmos w=1u l=1u $ mirror load
@@ -57,7 +57,7 @@ xMb1ld b1d b1d vss vss sg13_lv_nmos w=1u l=1u $ cascoded mirror
 xMb1lc b1c b1c b1d vss sg13_lv_nmos w=1u l=1u $ cascode bias
 xMb1lo b1o b1d vss vss sg13_lv_nmos w=1u l=1u $ matches xMb1ld
 xMb1lk vbuf b1c b1o vss sg13_lv_nmos w=1u l=1u $ matches xMb1lc
-xCbuf vbuf vss cap_cmim w=8u l=8u $ 100 fF, holds vbuf while one switch pair is on alone
+xCbuf vbuf vss cap_cmim w=16u l=16u $ 0.38 pF, holds vbuf against the switching kicks
 
 * preset decode
 xUsel1 sel1b preset1 preset0 vdd vss sg13g2_nand2b_1

@@ -20,14 +20,16 @@ def wave(t, rises, falls, high_first):
     return np.interp(t, times, values)
 
 
-def table(line=PERIOD, offsets=None, duty=None, launches=6, ref_period=PERIOD, vdd_ripple=0.0, stuck=None):
-    """Taps of a line started at rest, as the deck drives it.
+def table(line=PERIOD, offsets=None, duty=None, launches=6, ref_period=PERIOD, vdd_ripple=0.0, stuck=None,
+          swallowed=33):
+    """Taps of a line started at rest behind a reference with a wide first pulse.
 
     The reference rests high, falls at 0.1 ns + n T and rises 0.6 T after its first
     fall, T/2 after every later one. Each fall launches a rising edge that reaches
     tap 0 0.9 ns later and tap k k line/32 plus offsets[k] after that, and tap k
     then stays high for 0.6 T on the first edge and duty[k] T on later ones. Tap
-    `stuck` misses the last launch edge.
+    `stuck` misses the last launch edge, and the first pulse dies before tap
+    `swallowed`.
     """
     offsets = np.zeros(33) if offsets is None else np.asarray(offsets)
     duty = np.full(33, 0.5) if duty is None else np.asarray(duty)
@@ -43,6 +45,8 @@ def table(line=PERIOD, offsets=None, duty=None, launches=6, ref_period=PERIOD, v
         tap_falls = rises + np.where(np.arange(launches) == 0, 0.6 * PERIOD, duty[k] * PERIOD)
         if k == stuck:
             rises, tap_falls = rises[:-1], tap_falls[:-1]
+        if k >= swallowed:
+            rises, tap_falls = rises[1:], tap_falls[1:]
         columns[f"v(ph{k})"] = wave(t, rises[rises < stop], tap_falls[tap_falls < stop], high_first=False)
     return columns
 
@@ -60,6 +64,15 @@ def test_late_tap_shows_as_plus_then_minus():
     assert spacing[4] == pytest.approx(10 * PS, abs=0.05 * PS)
     assert spacing[5] == pytest.approx(-10 * PS, abs=0.05 * PS)
     assert np.max(np.abs(np.delete(spacing, [4, 5]))) < 0.05 * PS
+
+
+def test_swallowed_first_pulse_does_not_shift_the_pairing():
+    offsets = np.zeros(33)
+    offsets[28] = 5 * PS
+    spacing = matrix_post.figures(table(offsets=offsets, swallowed=25))["spacing"]
+    assert spacing[27] == pytest.approx(5 * PS, abs=0.05 * PS)
+    assert spacing[28] == pytest.approx(-5 * PS, abs=0.05 * PS)
+    assert np.max(np.abs(np.delete(spacing, [27, 28]))) < 0.05 * PS
 
 
 def test_long_line_is_scaled_to_the_period():

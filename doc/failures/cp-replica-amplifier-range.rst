@@ -20,6 +20,5 @@ so one of them works at each end of the window. Two further runs shaped it.
 At fast-hot (ff, 1.14 V, 125 C) the PMOS pair's sources sat only 50 mV above
 vbp, the output device dropped out of saturation and the match at 0.29 was
 1.04 %. The PMOS pair now runs at the current density of the pump's own PMOS
-source (1 um by 1 um at 1.25 uA), so that its source voltage tracks vbp. Its
-NMOS mirror is cascoded, which removed a systematic offset of about 8 mV that
-had given 0.38 % at tt.
+source, so that its source voltage tracks vbp. Its NMOS mirror is cascoded,
+which removed a systematic offset of about 8 mV that had given 0.38 % at tt.

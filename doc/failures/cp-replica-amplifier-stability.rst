@@ -25,7 +25,9 @@ vrep from 20 to 200 ns, and the closed loop at the typical corner settled to a
 flat 4.7 ps with 44 locked cycles. A larger Miller capacitor alone also stopped
 the growth, but left 6 mV on vbuf.
 
-The committed pump still has the 75 fF Miller capacitor, because the pump was
-being rebuilt with larger devices for its random mismatch at the same time and
-the change was lost in that rewrite. The fix has to go into the rebuilt pump
-and be checked again with the pump-alone run and the closed loop.
+The pump rebuilt for random mismatch has a 0.5 pF Miller capacitor (18 um
+square) and the buffer's capacitor at 16 um square. In the same pump-alone run,
+driven by the PFD with in-phase inputs for 240 ns, vbuf kept a steady ripple of
+1.6 mV (tt), 1.3 mV (slow) and 2.0 mV (fast) peak to peak, and vrep and vbp
+about 0.5 mV, with no growth between 20 and 240 ns. The closed loop has not
+been rerun with this pump here.

@@ -24,10 +24,10 @@ within 1 ps of T, which made the run 5.6 minutes long.
 Fix
 ---
 
-VCTRL is searched on short runs, each measuring the second rising edge out of
+VCTRL is searched on short runs, each measuring the second launch edge out of
 rest, until the line is within 0.5 % of T. The last of these runs goes on until
 the line moves by less than 2 ps from one edge to the next, and the post script
 scales that edge to a line of exactly T. Checked once at the typical corner and
-250 MHz: the scaled figures of a line settled 107 ps long agree with those of a
+250 MHz: the scaled figures of a line settled 107 ps (2.7 %) long agree with those of a
 run settled 1 ps from T within 0.94 ps at the worst tap (0.43 ps rms), and the
 duty cycles within 0.11 %.

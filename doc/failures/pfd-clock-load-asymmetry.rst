@@ -16,6 +16,7 @@ Fix
 ---
 
 A twin of the arm flop, with the same D and reset, is clocked from the buffered
-a input, so both buffers see the same load. The pulse widths now differ by
-2 to 5 ps and the net charge is -0.14 fC (tt), -0.15 fC (slow) and -0.17 fC
-(fast) a cycle, about 6 to 8 ps of static error.
+a input, so both buffers see the same load. The pulse widths then differed by
+2 to 5 ps and the net charge was -0.14 to -0.17 fC a cycle at tt, slow and
+fast, about 6 to 8 ps of static error. The rest is treated in the note on the
+pump's random mismatch, where the larger pump sources raised it again.

@@ -20,7 +20,7 @@ Fix
 The outputs are now cut by ``kill``, an rppd and cap_cmim delayed copy of the
 both-high signal, and the flops are reset from ``kill`` too, so that the slow
 reset path no longer ends the pulse. The both-high detector is a NOR of our
-own transistors with strong pull-ups so that the RC (about 31 um of 0.5 um
-rppd into a 3.5 um MIM plate and three gate inputs) sets most of the delay.
-The overlap is now 0.42 ns (tt), 0.50 ns (slow) and 0.35 ns (fast), and 0.52
-and 0.34 ns at the slow-cold and fast-hot crossings.
+own transistors with strong pull-ups so that the RC (28 um of 0.5 um rppd into
+a 3.5 um MIM plate and three gate inputs) sets most of the delay. The pfd
+bench now measures 0.41 ns at tt, 0.50 ns at slow and 0.33 ns at fast, and
+0.33 to 0.56 ns at the four crossed corners.
