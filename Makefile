@@ -21,7 +21,9 @@ signoff: setup
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
 	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml); \
-	done
+	done; \
+	times > build/signoff_cpu.txt; \
+	awk 'NR == 2 { print "== CPU time of every signoff run (ngspice, bench scripts and signoff), user and system: " $$1 ", " $$2 }' build/signoff_cpu.txt
 
 check: test signoff
 
