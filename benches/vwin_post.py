@@ -9,6 +9,23 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, read_table  # noqa: E402
 
+TABLE = "vwin_dc.txt"
+
+FORMATS = {
+    "under_trip_frac": ".4f",
+    "over_trip_frac": ".4f",
+    "vmid_frac": ".4f",
+    "vlow_frac": ".4f",
+    "vwin_idd_ua": ".3f",
+    "vwin_power_uw": ".2f",
+}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"{TABLE} has no column {name}")
+    return table[name]
+
 
 def single_crossing(x, v, level, edge):
     points = crossings(x, v, level, edge)
@@ -17,31 +34,55 @@ def single_crossing(x, v, level, edge):
     return float(points[0])
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    table = read_table(run / "vwin_dc.txt")
+def figures(table, vdd):
+    if not table:
+        raise MeasureError(f"{TABLE} has no columns")
     sweep = table[next(iter(table))]
     inside = sweep <= vdd + 1e-9
     sweep = sweep[inside]
+    if len(sweep) < 2 or np.any(np.diff(sweep) <= 0):
+        raise MeasureError("the sweep must rise through at least two points up to vdd")
     half = 0.5 * vdd
+    if not sweep[0] <= half <= sweep[-1]:
+        raise MeasureError(f"the sweep from {sweep[0]:.4g} to {sweep[-1]:.4g} V misses mid-supply")
+    result = {}
 
-    under = single_crossing(sweep, table["v(under)"][inside], half, "fall")
-    over = single_crossing(sweep, table["v(over)"][inside], half, "rise")
-    print(f"under_trip_frac = {under / vdd:.4f}")
-    print(f"over_trip_frac = {over / vdd:.4f}")
-    print(f"vmid_frac = {np.mean(table['v(vmid)'][inside]) / vdd:.4f}")
-    print(f"vlow_frac = {np.mean(table['v(vlow)'][inside]) / vdd:.4f}")
+    under = single_crossing(sweep, column(table, "v(under)")[inside], half, "fall")
+    over = single_crossing(sweep, column(table, "v(over)")[inside], half, "rise")
+    result["under_trip_frac"] = under / vdd
+    result["over_trip_frac"] = over / vdd
+    result["vmid_frac"] = np.mean(column(table, "v(vmid)")[inside]) / vdd
+    result["vlow_frac"] = np.mean(column(table, "v(vlow)")[inside]) / vdd
 
     # supply current with vctrl in the middle of the window
-    current = -float(np.interp(half, sweep, table["i(vdd)"][inside]))
-    print(f"vwin_idd_ua = {1e6 * current:.3f}")
-    print(f"vwin_power_uw = {1e6 * current * vdd:.2f}")
+    current = -float(np.interp(half, sweep, column(table, "i(vdd)")[inside]))
+    result["vwin_idd_ua"] = 1e6 * current
+    result["vwin_power_uw"] = 1e6 * current * vdd
+    return result
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    vdd = float(text)
+    if not 0.5 < vdd < 2.0:
+        raise MeasureError(f"SIGNOFF_VDD of {vdd} V is not a supply")
+    return vdd
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(read_table(folder / TABLE), supply())
+    except ValueError as error:
+        print(f"vwin_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:{FORMATS[name]}}")
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"vwin_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())
