@@ -1,8 +1,9 @@
 # birch-taps
 PYTHON ?= python3
+SHELL := /bin/bash
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test signoff check plots clean
+.PHONY: setup loop test signoff check crossings plots clean
 
 setup:
 	bash tools/setup.sh
@@ -26,6 +27,14 @@ signoff: setup
 	awk 'NR == 2 { print "== CPU time of every signoff run (ngspice, bench scripts and signoff), user and system: " $$1 ", " $$2 }' build/signoff_cpu.txt
 
 check: test signoff
+
+# each block's shortest bench at the crossing corners, once, outside CI (results in doc/crossings.rst)
+CROSSING_BENCHES := range phasegen pump pfd vwin refdet refbuf div8
+crossings: setup
+	@mkdir -p build/crossings; set -eo pipefail; for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench"; \
+	  signoff sim benches/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.txt; \
+	done
 
 clean:
 	rm -rf build
