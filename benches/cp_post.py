@@ -35,9 +35,12 @@ def settle_time(t, v, start, stop, band):
     outside = np.nonzero(np.abs(v - final) > band)[0]
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == len(v) - 1:
+    settle = float(t[outside[-1] + 1] - start)
+    # the last point is always inside its own band, so a level that is still moving
+    # shows as one that settles only in the last fifth of its phase
+    if settle > 0.8 * (stop - start):
         raise MeasureError("preset level still moving at the end of its phase")
-    return float(t[outside[-1] + 1] - start)
+    return settle
 
 
 def main():

@@ -1,0 +1,73 @@
+* charge pump: up/down match over the VCTRL window, reset overlap and net charge at the lock point
+.csparam vddc = {vdd}
+.option method=trap
+
+Vdd vdd 0 {vdd}
+Vddcp vddcp 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* static pump
+* Kit inverters drive the steering switches, so the gates see real levels. The sources behind
+* them are altered between sweeps to give up alone, dn alone, both and neither.
+Vsweep vs 0 {0.5*vdd}
+Vmeter vs vctrl_dc 0
+Vselup selup 0 0
+Vseldn seldn 0 0
+xUupb upb_dc selup vdrv 0 sg13g2_inv_1
+xUup up_dc upb_dc vdrv 0 sg13g2_inv_1
+xUdnb dnb_dc seldn vdrv 0 sg13g2_inv_1
+xUdn dn_dc dnb_dc vdrv 0 sg13g2_inv_1
+xwin vctrl_dc under over vmid vlow vdd 0 vwin
+xdc up_dc upb_dc dn_dc dnb_dc 0 0 vmid vlow vctrl_dc vddcp 0 cp
+cwvctrl_dc vctrl_dc 0 30f
+
+* switched pump
+* Both PFD inputs come from one 250 MHz source through 200 ohm with 80 ps edges. pump_en
+* rises at 2.5 ns, and VCTRL is held at the lock point through an ammeter.
+Vclk clk 0 pulse(0 {vdd} 1.96n 80p 80p 1.92n 4n)
+Ra clk a 200
+Rb clk b 200
+Ven en 0 pwl(0 0 2.5n 0 2.58n {vdd})
+Vhold hold 0 {0.5*vdd}
+Vcharge hold vctrl 0
+Vddpfd vddpfd 0 {vdd}
+xpfd a b en up upb dn dnb vddpfd 0 pfd
+xsw up upb dn dnb 0 0 vmid vlow vctrl vdd 0 cp
+xcap vctrl vdd 0 loopcap
+
+* wires from the PFD to the pump and along VCTRL
+cwup up 0 10f
+cwupb upb 0 10f
+cwdn dn 0 10f
+cwdnb dnb 0 10f
+cwvctrl vctrl 0 30f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* up alone, dn alone, both, neither
+alter vselup dc = vddc
+alter vseldn dc = 0
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_up.txt i(vmeter)
+alter vselup dc = 0
+alter vseldn dc = vddc
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_dn.txt i(vmeter)
+alter vselup dc = vddc
+alter vseldn dc = vddc
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_both.txt i(vmeter)
+alter vselup dc = 0
+alter vseldn dc = 0
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_off.txt i(vmeter)
+
+* The step is held at 20 ps because a free step of 100 ps moved the net charge from
+* -0.10 to +0.58 fC a cycle at tt.
+tran 20p 20.5n 0 20p
+wrdata pump_tran.txt v(up) v(dn) v(xsw.vbuf) v(xsw.vrep) i(vcharge)
+.endc
+.end

@@ -1,0 +1,212 @@
+"""Pump match over the VCTRL window, and its switching figures with the PFD driving it."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, read_table  # noqa: E402
+
+WINDOW = (0.29, 0.50, 0.71)
+PERIOD = 4e-9
+
+# whole cycles of the short run, boundaries between pulses
+MATCH_CYCLES = (12e-9, 20e-9)
+
+# switching run: ripple early and late, each ten cycles
+EARLY = (32e-9, 72e-9)
+LATE = (200e-9, 240e-9)
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key.lower() == name:
+            return values
+    raise MeasureError(f"no column {name}")
+
+
+def sweep(table):
+    names = list(table)
+    if not names or "sweep" not in names[0].lower():
+        raise MeasureError("the first column is not the DC sweep")
+    x = table[names[0]]
+    if len(x) < 2 or np.any(np.diff(x) <= 0):
+        raise MeasureError("the DC sweep does not increase")
+    return x
+
+
+def value_at(x, y, point):
+    if not x[0] <= point <= x[-1]:
+        raise MeasureError(f"{point:.4f} V lies outside the sweep")
+    return float(np.interp(point, x, y))
+
+
+def window_currents(tables, vdd):
+    """Up and down currents at each window point, in A, positive as they act on VCTRL."""
+    points = []
+    for fraction in WINDOW:
+        point = fraction * vdd
+        # the meter's current runs into vctrl, so up current reads negative
+        i_up = -value_at(sweep(tables["up"]), column(tables["up"], "i(vmeter)"), point)
+        i_dn = value_at(sweep(tables["dn"]), column(tables["dn"], "i(vmeter)"), point)
+        if i_up <= 0 or i_dn <= 0:
+            raise MeasureError(f"pump current has the wrong sign at {point:.3f} V")
+        both = -value_at(sweep(tables["both"]), column(tables["both"], "i(vmeter)"), point)
+        off = -value_at(sweep(tables["off"]), column(tables["off"], "i(vmeter)"), point)
+        points.append({"fraction": fraction, "up": i_up, "dn": i_dn, "both": both, "off": off})
+    return points
+
+
+def output_slopes(tables, vdd, step=0.02):
+    """Relative change of the up and dn currents, in % per 100 mV, at both window edges.
+
+    The slope is taken over +-step around each edge. A pump whose source or sink has left
+    saturation there shows a slope several times that at mid-window.
+    """
+    slopes = []
+    for name, sign in (("up", -1), ("dn", 1)):
+        x = sweep(tables[name])
+        current = sign * column(tables[name], "i(vmeter)")
+        for fraction in (WINDOW[0], WINDOW[-1]):
+            point = fraction * vdd
+            low = value_at(x, current, point - step)
+            high = value_at(x, current, point + step)
+            middle = value_at(x, current, point)
+            if middle <= 0:
+                raise MeasureError(f"{name} current has the wrong sign at {point:.3f} V")
+            slopes.append(abs(high - low) / (2 * step) / middle * 10)
+    return slopes
+
+
+def mismatch_pct(i_up, i_dn):
+    return 100 * (i_up - i_dn) / (0.5 * (i_up + i_dn))
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to pick the worst of")
+    return max(values, key=abs)
+
+
+def pulses_both(t, up, dn, level):
+    """(start, width) of every interval where up and dn are both above level."""
+    both = np.minimum(up, dn)
+    high = both > level
+    edges = np.diff(high.astype(int))
+    rises = np.nonzero(edges == 1)[0]
+    falls = np.nonzero(edges == -1)[0]
+    result = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            continue
+        fall = later[0]
+        t_rise = np.interp(level, [both[rise], both[rise + 1]], [t[rise], t[rise + 1]])
+        t_fall = np.interp(level, [both[fall + 1], both[fall]], [t[fall + 1], t[fall]])
+        result.append((float(t_rise), float(t_fall - t_rise)))
+    return result
+
+
+def overlap(t, up, dn, level, start, stop):
+    """Mean width of the up-and-dn overlaps that start inside [start, stop]."""
+    widths = [width for begin, width in pulses_both(t, up, dn, level) if start <= begin < stop]
+    if not widths:
+        raise MeasureError("no overlap of up and dn in the measured cycles")
+    return float(np.mean(widths))
+
+
+def charge_per_cycle(t, current, start, stop):
+    """Net charge into VCTRL a cycle over [start, stop], from the holding source's current."""
+    cycles = (stop - start) / PERIOD
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError("the charge window is not a whole number of cycles")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("the charge window leaves the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+    # the holding source's current runs into vctrl, so charge the pump adds reads negative
+    return float(-np.trapezoid(values, times) / round(cycles))
+
+
+def peak_to_peak(t, v, start, stop):
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("the ripple window leaves the record")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("too few points in the ripple window")
+    return float(np.ptp(v[inside]))
+
+
+def match(run, vdd):
+    tables = {name: read_table(run / f"pump_dc_{name}.txt") for name in ("up", "dn", "both", "off")}
+    points = window_currents(tables, vdd)
+    for point in points:
+        label = round(100 * point["fraction"])
+        print(f"up_ua_{label} = {1e6 * point['up']:.3f}")
+        print(f"dn_ua_{label} = {1e6 * point['dn']:.3f}")
+        print(f"mismatch_pct_{label} = {mismatch_pct(point['up'], point['dn']):.3f}")
+        print(f"both_na_{label} = {1e9 * point['both']:.2f}")
+        print(f"off_na_{label} = {1e9 * point['off']:.3f}")
+    middle = points[1]
+    i_mid = 0.5 * (middle["up"] + middle["dn"])
+    for point in (points[0], points[2]):
+        i_edge = 0.5 * (point["up"] + point["dn"])
+        print(f"droop_pct_{round(100 * point['fraction'])} = {100 * (i_edge / i_mid - 1):.3f}")
+    print(f"slope_pct = {max(output_slopes(tables, vdd)):.3f}")
+    currents = [point[side] for point in points for side in ("up", "dn")]
+    print(f"icp_min_ua = {1e6 * min(currents):.3f}")
+    print(f"icp_max_ua = {1e6 * max(currents):.3f}")
+    worst_mismatch = worst(mismatch_pct(point["up"], point["dn"]) for point in points)
+    print(f"mismatch_pct = {worst_mismatch:.3f}")
+
+    tran = read_table(run / "pump_tran.txt")
+    t = column(tran, "time")
+    width = overlap(t, column(tran, "v(up)"), column(tran, "v(dn)"), 0.5 * vdd, *MATCH_CYCLES)
+    charge = charge_per_cycle(t, column(tran, "i(vcharge)"), *MATCH_CYCLES)
+    print(f"overlap_ns = {1e9 * width:.4f}")
+    print(f"static_error_est_ps = {1e12 * width * worst_mismatch / 100:.3f}")
+    print(f"charge_fc = {1e15 * charge:.4f}")
+    print(f"charge_error_ps = {1e12 * charge / i_mid:.3f}")
+    inside = (t >= MATCH_CYCLES[0]) & (t <= MATCH_CYCLES[1])
+    print(f"vbuf_offset_mv = {1e3 * (np.mean(column(tran, 'v(xsw.vbuf)')[inside]) - 0.5 * vdd):.3f}")
+
+
+def switching(run, vdd):
+    tran = read_table(run / "pump_switching.txt")
+    t = column(tran, "time")
+    for node in ("vbuf", "vrep"):
+        v = column(tran, f"v(xsw.{node})")
+        early = peak_to_peak(t, v, *EARLY)
+        late = peak_to_peak(t, v, *LATE)
+        if early <= 0:
+            raise MeasureError(f"{node} does not move in the early window")
+        print(f"{node}_ripple_mv = {1e3 * late:.3f}")
+        print(f"{node}_early_mv = {1e3 * early:.3f}")
+        print(f"{node}_growth = {late / early:.3f}")
+    width = overlap(t, column(tran, "v(up)"), column(tran, "v(dn)"), 0.5 * vdd, *LATE)
+    print(f"overlap_ns = {1e9 * width:.4f}")
+    print(f"charge_fc = {1e15 * charge_per_cycle(t, column(tran, 'i(vcharge)'), *LATE):.4f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("match", "switching"):
+        raise MeasureError("usage: pump_post.py match|switching")
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if argv[1] == "match":
+        match(run, vdd)
+    else:
+        switching(run, vdd)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"pump_post: {error}", file=sys.stderr)
+        sys.exit(1)
