@@ -5,6 +5,7 @@ Vdd vdd 0 {vdd}
 xwin vctrl5 under over vmid vlow vdd 0 vwin
 
 * pumps held in one state each, vctrl forced through ammeters
+* Up and dn come from different instances, so with mismatch the match is taken from the pump bench.
 Vs s 0 0
 Vm1 s c1 0
 Vm2 s c2 0

@@ -7,7 +7,7 @@ xMref nref nref vss vss sg13_lv_nmos w=16u l=16u ng=8 $ same L and finger as the
 
 * pump sources, 2x the reference
 xMsink sn nref vss vss sg13_lv_nmos w=32u l=16u ng=16 $ 512 um2 for matching, Vdsat 0.2 V
-xMsrc sp vbp vdd vdd sg13_lv_pmos w=32u l=3u ng=16 $ 96 um2 for matching, Vdsat below 0.2 V
+xMsrc sp vbp vdd vdd sg13_lv_pmos w=64u l=6u ng=32 $ 384 um2 for matching, Vdsat below 0.2 V
 
 * steering switches
 * The off side of each pair goes to vbuf, which is held at vctrl, so the sources stay at their
@@ -18,7 +18,7 @@ xMdn vctrl dn sn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ small, for little inject
 xMdnoff vbuf dnb sn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ matches xMdn
 
 * replica branch, a full copy of the pump
-xMrsrc rp vbp vdd vdd sg13_lv_pmos w=32u l=3u ng=16 $ copy of xMsrc
+xMrsrc rp vbp vdd vdd sg13_lv_pmos w=64u l=6u ng=32 $ copy of xMsrc
 xMrup vrep vss rp vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ copy of xMup, always on
 xMrdn vrep vdd rn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ copy of xMdn, always on
 xMrsink rn nref vss vss sg13_lv_nmos w=32u l=16u ng=16 $ copy of xMsink

@@ -32,16 +32,17 @@ xUrst rstb kill armn vdd vss sg13g2_nor2_1
 * The pass gate stands in for one inverter so that up and upb switch together. The last stages
 * are skewed so that up and upb cross low and dn and dnb cross high, which keeps one switch of
 * each steering pair in the pump on through every transition.
-* The up pulse ends about 15 ps later than dn at tt (xMupn and xMupbp are the narrow ones). This
-* cancels the net dn charge of about 0.3 fC a cycle that the pump's large sources otherwise leave
-* behind when they change over, and it scales with gate delay as that charge scales with Icp.
+* xMupbp is narrow so that the up switch opens late (upb crosses mid-supply about 64 ps after dn
+* at tt, against 44 ps at 0.53 um). This cancels the net dn charge of about 0.2 fC a cycle that
+* the pump's large sources otherwise leave behind when they change over, and it scales with gate
+* delay as that charge scales with Icp.
 xUup0 upr qupn kill vdd vss sg13g2_nor2_2
 xUup1 upi upr vdd vss sg13g2_inv_1
 xMtgun upt vdd upr vss sg13_lv_nmos w=1u l=0.13u $ matches the delay of xUup1
 xMtgup upt vss upr vdd sg13_lv_pmos w=1u l=0.13u $ as xMtgun
 xMupp up upi vdd vdd sg13_lv_pmos w=0.7u l=0.13u $ slow rise, crossing low
 xMupn up upi vss vss sg13_lv_nmos w=0.68u l=0.13u $ fall, trimmed for the pulse end
-xMupbp upb upt vdd vdd sg13_lv_pmos w=0.53u l=0.13u $ rise, trimmed for the pulse end
+xMupbp upb upt vdd vdd sg13_lv_pmos w=0.42u l=0.13u $ slow rise, trimmed for the pulse end
 xMupbn upb upt vss vss sg13_lv_nmos w=0.9u l=0.13u $ fast fall, crossing low
 
 * dn drivers

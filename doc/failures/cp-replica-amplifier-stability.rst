@@ -29,5 +29,20 @@ The pump rebuilt for random mismatch has a 0.5 pF Miller capacitor (18 um
 square) and the buffer's capacitor at 16 um square. In the same pump-alone run,
 driven by the PFD with in-phase inputs for 240 ns, vbuf kept a steady ripple of
 1.6 mV (tt), 1.3 mV (slow) and 2.0 mV (fast) peak to peak, and vrep and vbp
-about 0.5 mV, with no growth between 20 and 240 ns. The closed loop has not
-been rerun with this pump here.
+about 0.5 mV, with no growth between 20 and 240 ns.
+
+That run is now the pump_switching bench, whose rows hold the late ripple and
+its growth (ripple over 200 to 240 ns against 32 to 72 ns). With the 64 um by
+6 um sources and the retrimmed PFD it gives:
+
+=======  ============  ===========  ============  ===========
+corner   vbuf ripple   vbuf growth  vrep ripple   vrep growth
+=======  ============  ===========  ============  ===========
+tt       2.21 mV       1.00         0.12 mV       0.83
+slow     1.95 mV       1.00         0.17 mV       0.81
+fast     2.66 mV       1.00         0.12 mV       0.92
+=======  ============  ===========  ============  ===========
+
+The larger source gates sit on vbp, so vrep ripples about a quarter as much as
+before, and vbuf a little more. The closed loop has not been rerun with this
+pump here.
