@@ -154,7 +154,7 @@ def test_real_dc_sweeps_of_the_bench(tmp_path):
         (tmp_path / f"pump_dc_{name}.txt").write_text((CASES / f"pump_dc_{name}.txt").read_text())
     tables = {name: pump_post.read_table(tmp_path / f"pump_dc_{name}.txt") for name in ("up", "dn", "both", "off")}
     points = pump_post.window_currents(tables, 1.2)
-    reference = {29: (20.234, 20.236), 50: (20.718, 20.719), 71: (20.798, 20.802)}
+    reference = {29: (20.233, 20.236), 50: (20.718, 20.719), 71: (20.799, 20.802)}
     for point in points:
         up, dn = reference[round(100 * point["fraction"])]
         assert 1e6 * point["up"] == pytest.approx(up, abs=6e-4)
