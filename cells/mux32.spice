@@ -37,424 +37,252 @@ xin29 t29 ph29 vdd vss sg13g2_buf_1
 xin30 t30 ph30 vdd vss sg13g2_buf_1
 xin31 t31 ph31 vdd vss sg13g2_buf_1
 
-* mb index, (p5..p1) + p0 mod 32
-xsum0 b0 p1 p0 vdd vss sg13g2_xor2_1
-xcarry1 c1 p1 p0 vdd vss sg13g2_and2_1
-xsum1 b1 p2 c1 vdd vss sg13g2_xor2_1
-xcarry2 c2 p2 c1 vdd vss sg13g2_and2_1
-xsum2 b2 p3 c2 vdd vss sg13g2_xor2_1
-xcarry3 c3 p3 c2 vdd vss sg13g2_and2_1
-xsum3 b3 p4 c3 vdd vss sg13g2_xor2_1
-xcarry4 c4 p4 c3 vdd vss sg13g2_and2_1
-xsum4 b4 p5 c4 vdd vss sg13g2_xor2_1
+* code complements
+xcomp0 p0b p0 vdd vss sg13g2_inv_1
+xcomp1 p1b p1 vdd vss sg13g2_inv_1
+xcomp2 p2b p2 vdd vss sg13g2_inv_1
+xcomp3 p3b p3 vdd vss sg13g2_inv_1
+xcomp4 p4b p4 vdd vss sg13g2_inv_1
+xcomp5 p5b p5 vdd vss sg13g2_inv_1
 
-* select complements
-xenb enb en vdd vss sg13g2_inv_1
-xacomp0 a0b p1 vdd vss sg13g2_inv_1
-xacomp1 a1b p2 vdd vss sg13g2_inv_1
-xacomp2 a2b p3 vdd vss sg13g2_inv_1
-xacomp3 a3b p4 vdd vss sg13g2_inv_1
-xacomp4 a4b p5 vdd vss sg13g2_inv_1
-xbcomp0 b0b b0 vdd vss sg13g2_inv_1
-xbcomp1 b1b b1 vdd vss sg13g2_inv_1
-xbcomp2 b2b b2 vdd vss sg13g2_inv_1
-xbcomp3 b3b b3 vdd vss sg13g2_inv_1
-xbcomp4 b4b b4 vdd vss sg13g2_inv_1
+* even tree index, p[5:2] + p1
+xne0l e0x p1b p2 vss sg13_lv_nmos w=0.3u l=0.13u ; static sum, minimum size
+xpe0l e0x p1 p2 vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum size, full swing with the N
+xne0h e0x p1 p2b vss sg13_lv_nmos w=0.3u l=0.13u
+xpe0h e0x p1b p2b vdd sg13_lv_pmos w=0.3u l=0.13u
+xcarry1 c1b p2 p1 vdd vss sg13g2_nand2_1
+xcarry1c c1 c1b vdd vss sg13g2_inv_1
+xne1l e1x c1b p3 vss sg13_lv_nmos w=0.3u l=0.13u
+xpe1l e1x c1 p3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xne1h e1x c1 p3b vss sg13_lv_nmos w=0.3u l=0.13u
+xpe1h e1x c1b p3b vdd sg13_lv_pmos w=0.3u l=0.13u
+xcarry2 c2b p3 c1 vdd vss sg13g2_nand2_1
+xcarry2c c2 c2b vdd vss sg13g2_inv_1
+xne2l e2x c2b p4 vss sg13_lv_nmos w=0.3u l=0.13u
+xpe2l e2x c2 p4 vdd sg13_lv_pmos w=0.3u l=0.13u
+xne2h e2x c2 p4b vss sg13_lv_nmos w=0.3u l=0.13u
+xpe2h e2x c2b p4b vdd sg13_lv_pmos w=0.3u l=0.13u
+xcarry3 c3b p4 c2 vdd vss sg13g2_nand2_1
+xcarry3c c3 c3b vdd vss sg13g2_inv_1
+xne3l e3x c3b p5 vss sg13_lv_nmos w=0.3u l=0.13u
+xpe3l e3x c3 p5 vdd sg13_lv_pmos w=0.3u l=0.13u
+xne3h e3x c3 p5b vss sg13_lv_nmos w=0.3u l=0.13u
+xpe3h e3x c3b p5b vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* group enables, four taps a group, shared by both trees
-* A group opens in both trees when either tree selects it. A closed leaf gate loads its tap
-* buffer less than an open one, which would move the codes that cross a group boundary by 7 ps.
-xhita0 hita0 a4b a3b a2b vdd vss sg13g2_nand3_1
-xhitb0 hitb0 b4b b3b b2b vdd vss sg13g2_nand3_1
-xgroup0 g0 hita0 hitb0 enb vdd vss sg13g2_a21oi_1
-xhita1 hita1 a4b a3b p3 vdd vss sg13g2_nand3_1
-xhitb1 hitb1 b4b b3b b2 vdd vss sg13g2_nand3_1
-xgroup1 g1 hita1 hitb1 enb vdd vss sg13g2_a21oi_1
-xhita2 hita2 a4b p4 a2b vdd vss sg13g2_nand3_1
-xhitb2 hitb2 b4b b3 b2b vdd vss sg13g2_nand3_1
-xgroup2 g2 hita2 hitb2 enb vdd vss sg13g2_a21oi_1
-xhita3 hita3 a4b p4 p3 vdd vss sg13g2_nand3_1
-xhitb3 hitb3 b4b b3 b2 vdd vss sg13g2_nand3_1
-xgroup3 g3 hita3 hitb3 enb vdd vss sg13g2_a21oi_1
-xhita4 hita4 p5 a3b a2b vdd vss sg13g2_nand3_1
-xhitb4 hitb4 b4 b3b b2b vdd vss sg13g2_nand3_1
-xgroup4 g4 hita4 hitb4 enb vdd vss sg13g2_a21oi_1
-xhita5 hita5 p5 a3b p3 vdd vss sg13g2_nand3_1
-xhitb5 hitb5 b4 b3b b2 vdd vss sg13g2_nand3_1
-xgroup5 g5 hita5 hitb5 enb vdd vss sg13g2_a21oi_1
-xhita6 hita6 p5 p4 a2b vdd vss sg13g2_nand3_1
-xhitb6 hitb6 b4 b3 b2b vdd vss sg13g2_nand3_1
-xgroup6 g6 hita6 hitb6 enb vdd vss sg13g2_a21oi_1
-xhita7 hita7 p5 p4 p3 vdd vss sg13g2_nand3_1
-xhitb7 hitb7 b4 b3 b2 vdd vss sg13g2_nand3_1
-xgroup7 g7 hita7 hitb7 enb vdd vss sg13g2_a21oi_1
+* mb source, odd tree when p1 xor p0
+xnoddl sbx p1b p0 vss sg13_lv_nmos w=0.3u l=0.13u
+xpoddl sbx p1 p0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnoddh sbx p1 p0b vss sg13_lv_nmos w=0.3u l=0.13u
+xpoddh sbx p1b p0b vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* tree a: leaf gates
-* The tap always enters pin A, so every path sees the same stack position.
-xleafa0 na0 t0 g0 vdd vss sg13g2_nand2_1
-xleafa1 na1 t1 g0 vdd vss sg13g2_nand2_1
-xleafa2 na2 t2 g0 vdd vss sg13g2_nand2_1
-xleafa3 na3 t3 g0 vdd vss sg13g2_nand2_1
-xleafa4 na4 t4 g1 vdd vss sg13g2_nand2_1
-xleafa5 na5 t5 g1 vdd vss sg13g2_nand2_1
-xleafa6 na6 t6 g1 vdd vss sg13g2_nand2_1
-xleafa7 na7 t7 g1 vdd vss sg13g2_nand2_1
-xleafa8 na8 t8 g2 vdd vss sg13g2_nand2_1
-xleafa9 na9 t9 g2 vdd vss sg13g2_nand2_1
-xleafa10 na10 t10 g2 vdd vss sg13g2_nand2_1
-xleafa11 na11 t11 g2 vdd vss sg13g2_nand2_1
-xleafa12 na12 t12 g3 vdd vss sg13g2_nand2_1
-xleafa13 na13 t13 g3 vdd vss sg13g2_nand2_1
-xleafa14 na14 t14 g3 vdd vss sg13g2_nand2_1
-xleafa15 na15 t15 g3 vdd vss sg13g2_nand2_1
-xleafa16 na16 t16 g4 vdd vss sg13g2_nand2_1
-xleafa17 na17 t17 g4 vdd vss sg13g2_nand2_1
-xleafa18 na18 t18 g4 vdd vss sg13g2_nand2_1
-xleafa19 na19 t19 g4 vdd vss sg13g2_nand2_1
-xleafa20 na20 t20 g5 vdd vss sg13g2_nand2_1
-xleafa21 na21 t21 g5 vdd vss sg13g2_nand2_1
-xleafa22 na22 t22 g5 vdd vss sg13g2_nand2_1
-xleafa23 na23 t23 g5 vdd vss sg13g2_nand2_1
-xleafa24 na24 t24 g6 vdd vss sg13g2_nand2_1
-xleafa25 na25 t25 g6 vdd vss sg13g2_nand2_1
-xleafa26 na26 t26 g6 vdd vss sg13g2_nand2_1
-xleafa27 na27 t27 g6 vdd vss sg13g2_nand2_1
-xleafa28 na28 t28 g7 vdd vss sg13g2_nand2_1
-xleafa29 na29 t29 g7 vdd vss sg13g2_nand2_1
-xleafa30 na30 t30 g7 vdd vss sg13g2_nand2_1
-xleafa31 na31 t31 g7 vdd vss sg13g2_nand2_1
+* select drivers
+* Every select of a switch in the signal path comes from a kit inverter. The edges couple into
+* these lines through the switch gates, and a line fed from a pin or a pass gate moved its tree
+* by up to 9 ps against the other one.
+xselect0b e0b e0x vdd vss sg13g2_inv_1
+xselect0 e0 e0b vdd vss sg13g2_inv_1
+xselect1b e1b e1x vdd vss sg13g2_inv_1
+xselect1 e1 e1b vdd vss sg13g2_inv_1
+xselect2b e2b e2x vdd vss sg13g2_inv_1
+xselect2 e2 e2b vdd vss sg13g2_inv_1
+xselect3b e3b e3x vdd vss sg13g2_inv_1
+xselect3 e3 e3b vdd vss sg13g2_inv_1
+xselect2o q0 p2b vdd vss sg13g2_inv_1
+xselect3o q1 p3b vdd vss sg13g2_inv_1
+xselect4o q2 p4b vdd vss sg13g2_inv_1
+xselect5o q3 p5b vdd vss sg13g2_inv_1
+xselecta p1t p1b vdd vss sg13g2_inv_1
+xselectbb sbb sbx vdd vss sg13g2_inv_1
+xselectb sb sbb vdd vss sg13g2_inv_1
 
-* pass gates 0.5/0.8 um, about 3 kohm each way
+* even tree, level 1 on bit 0 of its index
+* The even taps go to one 16-to-1 tree and the odd taps to another, so a tap drives one
+* switch whatever the code. Adjacent taps are always one even and one odd.
+xnue0l ue0 e0b t0 vss sg13_lv_nmos w=0.5u l=0.13u ; tree switch, 0.5/0.8 um gives about 3 kohm both ways
+xpue0l ue0 e0 t0 vdd sg13_lv_pmos w=0.8u l=0.13u ; P wider for the same resistance as the N
+xnue0h ue0 e0 t2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue0h ue0 e0b t2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue1l ue1 e0b t4 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue1l ue1 e0 t4 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue1h ue1 e0 t6 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue1h ue1 e0b t6 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue2l ue2 e0b t8 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue2l ue2 e0 t8 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue2h ue2 e0 t10 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue2h ue2 e0b t10 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue3l ue3 e0b t12 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue3l ue3 e0 t12 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue3h ue3 e0 t14 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue3h ue3 e0b t14 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue4l ue4 e0b t16 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue4l ue4 e0 t16 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue4h ue4 e0 t18 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue4h ue4 e0b t18 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue5l ue5 e0b t20 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue5l ue5 e0 t20 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue5h ue5 e0 t22 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue5h ue5 e0b t22 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue6l ue6 e0b t24 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue6l ue6 e0 t24 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue6h ue6 e0 t26 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue6h ue6 e0b t26 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue7l ue7 e0b t28 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue7l ue7 e0 t28 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnue7h ue7 e0 t30 vss sg13_lv_nmos w=0.5u l=0.13u
+xpue7h ue7 e0b t30 vdd sg13_lv_pmos w=0.8u l=0.13u
+* even tree, levels 2 and 3, sized as level 1
+xnve0l ve0 e1b ue0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpve0l ve0 e1 ue0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnve0h ve0 e1 ue1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpve0h ve0 e1b ue1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnve1l ve1 e1b ue2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpve1l ve1 e1 ue2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnve1h ve1 e1 ue3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpve1h ve1 e1b ue3 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnve2l ve2 e1b ue4 vss sg13_lv_nmos w=0.5u l=0.13u
+xpve2l ve2 e1 ue4 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnve2h ve2 e1 ue5 vss sg13_lv_nmos w=0.5u l=0.13u
+xpve2h ve2 e1b ue5 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnve3l ve3 e1b ue6 vss sg13_lv_nmos w=0.5u l=0.13u
+xpve3l ve3 e1 ue6 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnve3h ve3 e1 ue7 vss sg13_lv_nmos w=0.5u l=0.13u
+xpve3h ve3 e1b ue7 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxe0l xe0 e2b ve0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxe0l xe0 e2 ve0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxe0h xe0 e2 ve1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxe0h xe0 e2b ve1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxe1l xe1 e2b ve2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxe1l xe1 e2 ve2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxe1h xe1 e2 ve3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxe1h xe1 e2b ve3 vdd sg13_lv_pmos w=0.8u l=0.13u
+xrestoree0 re0 xe0 vdd vss sg13g2_inv_1
+xrestoree1 re1 xe1 vdd vss sg13g2_inv_1
 
-* tree a: level 1, bit 0
-xnua0l ua0 a0b na0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua0l ua0 p1 na0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua0h ua0 p1 na1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua0h ua0 a0b na1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua1l ua1 a0b na2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua1l ua1 p1 na2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua1h ua1 p1 na3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua1h ua1 a0b na3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua2l ua2 a0b na4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua2l ua2 p1 na4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua2h ua2 p1 na5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua2h ua2 a0b na5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua3l ua3 a0b na6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua3l ua3 p1 na6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua3h ua3 p1 na7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua3h ua3 a0b na7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua4l ua4 a0b na8 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua4l ua4 p1 na8 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua4h ua4 p1 na9 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua4h ua4 a0b na9 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua5l ua5 a0b na10 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua5l ua5 p1 na10 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua5h ua5 p1 na11 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua5h ua5 a0b na11 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua6l ua6 a0b na12 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua6l ua6 p1 na12 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua6h ua6 p1 na13 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua6h ua6 a0b na13 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua7l ua7 a0b na14 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua7l ua7 p1 na14 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua7h ua7 p1 na15 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua7h ua7 a0b na15 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua8l ua8 a0b na16 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua8l ua8 p1 na16 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua8h ua8 p1 na17 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua8h ua8 a0b na17 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua9l ua9 a0b na18 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua9l ua9 p1 na18 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua9h ua9 p1 na19 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua9h ua9 a0b na19 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua10l ua10 a0b na20 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua10l ua10 p1 na20 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua10h ua10 p1 na21 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua10h ua10 a0b na21 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua11l ua11 a0b na22 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua11l ua11 p1 na22 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua11h ua11 p1 na23 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua11h ua11 a0b na23 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua12l ua12 a0b na24 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua12l ua12 p1 na24 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua12h ua12 p1 na25 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua12h ua12 a0b na25 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua13l ua13 a0b na26 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua13l ua13 p1 na26 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua13h ua13 p1 na27 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua13h ua13 a0b na27 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua14l ua14 a0b na28 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua14l ua14 p1 na28 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua14h ua14 p1 na29 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua14h ua14 a0b na29 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua15l ua15 a0b na30 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua15l ua15 p1 na30 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnua15h ua15 p1 na31 vss sg13_lv_nmos w=0.5u l=0.13u
-xpua15h ua15 a0b na31 vdd sg13_lv_pmos w=0.8u l=0.13u
+* even tree, level 4 and output gates, one copy for ma and one for mb
+* Each copy ends in its own gate, so the idle copy's load never reaches the used one. With one
+* tree output shared by both gates, odd codes came 9 ps late.
+xnzeal zea e3b re0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzeal zea e3 re0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzeah zea e3 re1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzeah zea e3b re1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzebl zeb e3b re0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzebl zeb e3 re0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzebh zeb e3 re1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzebh zeb e3b re1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xgateea sea zea en vdd vss sg13g2_nand2_1
+xgateeb seb zeb en vdd vss sg13g2_nand2_1
 
-* tree a: level 2, bit 1
-xnva0l va0 a1b ua0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva0l va0 p2 ua0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva0h va0 p2 ua1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva0h va0 a1b ua1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva1l va1 a1b ua2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva1l va1 p2 ua2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva1h va1 p2 ua3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva1h va1 a1b ua3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva2l va2 a1b ua4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva2l va2 p2 ua4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva2h va2 p2 ua5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva2h va2 a1b ua5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva3l va3 a1b ua6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva3l va3 p2 ua6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva3h va3 p2 ua7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva3h va3 a1b ua7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva4l va4 a1b ua8 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva4l va4 p2 ua8 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva4h va4 p2 ua9 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva4h va4 a1b ua9 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva5l va5 a1b ua10 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva5l va5 p2 ua10 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva5h va5 p2 ua11 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva5h va5 a1b ua11 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva6l va6 a1b ua12 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva6l va6 p2 ua12 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva6h va6 p2 ua13 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva6h va6 a1b ua13 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva7l va7 a1b ua14 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva7l va7 p2 ua14 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnva7h va7 p2 ua15 vss sg13_lv_nmos w=0.5u l=0.13u
-xpva7h va7 a1b ua15 vdd sg13_lv_pmos w=0.8u l=0.13u
+* odd tree, level 1 on bit 0 of its index
+xnuo0l uo0 p2b t1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo0l uo0 q0 t1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo0h uo0 q0 t3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo0h uo0 p2b t3 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo1l uo1 p2b t5 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo1l uo1 q0 t5 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo1h uo1 q0 t7 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo1h uo1 p2b t7 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo2l uo2 p2b t9 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo2l uo2 q0 t9 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo2h uo2 q0 t11 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo2h uo2 p2b t11 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo3l uo3 p2b t13 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo3l uo3 q0 t13 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo3h uo3 q0 t15 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo3h uo3 p2b t15 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo4l uo4 p2b t17 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo4l uo4 q0 t17 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo4h uo4 q0 t19 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo4h uo4 p2b t19 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo5l uo5 p2b t21 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo5l uo5 q0 t21 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo5h uo5 q0 t23 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo5h uo5 p2b t23 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo6l uo6 p2b t25 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo6l uo6 q0 t25 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo6h uo6 q0 t27 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo6h uo6 p2b t27 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo7l uo7 p2b t29 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo7l uo7 q0 t29 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnuo7h uo7 q0 t31 vss sg13_lv_nmos w=0.5u l=0.13u
+xpuo7h uo7 p2b t31 vdd sg13_lv_pmos w=0.8u l=0.13u
+* odd tree, levels 2 and 3
+xnvo0l vo0 p3b uo0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpvo0l vo0 q1 uo0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnvo0h vo0 q1 uo1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpvo0h vo0 p3b uo1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnvo1l vo1 p3b uo2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpvo1l vo1 q1 uo2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnvo1h vo1 q1 uo3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpvo1h vo1 p3b uo3 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnvo2l vo2 p3b uo4 vss sg13_lv_nmos w=0.5u l=0.13u
+xpvo2l vo2 q1 uo4 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnvo2h vo2 q1 uo5 vss sg13_lv_nmos w=0.5u l=0.13u
+xpvo2h vo2 p3b uo5 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnvo3l vo3 p3b uo6 vss sg13_lv_nmos w=0.5u l=0.13u
+xpvo3l vo3 q1 uo6 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnvo3h vo3 q1 uo7 vss sg13_lv_nmos w=0.5u l=0.13u
+xpvo3h vo3 p3b uo7 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxo0l xo0 p4b vo0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxo0l xo0 q2 vo0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxo0h xo0 q2 vo1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxo0h xo0 p4b vo1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxo1l xo1 p4b vo2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxo1l xo1 q2 vo2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxo1h xo1 q2 vo3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxo1h xo1 p4b vo3 vdd sg13_lv_pmos w=0.8u l=0.13u
+xrestoreo0 ro0 xo0 vdd vss sg13g2_inv_1
+xrestoreo1 ro1 xo1 vdd vss sg13g2_inv_1
 
-* tree a: restore after two pass gates
-xrestorea0 ra0 va0 vdd vss sg13g2_inv_1
-xrestorea1 ra1 va1 vdd vss sg13g2_inv_1
-xrestorea2 ra2 va2 vdd vss sg13g2_inv_1
-xrestorea3 ra3 va3 vdd vss sg13g2_inv_1
-xrestorea4 ra4 va4 vdd vss sg13g2_inv_1
-xrestorea5 ra5 va5 vdd vss sg13g2_inv_1
-xrestorea6 ra6 va6 vdd vss sg13g2_inv_1
-xrestorea7 ra7 va7 vdd vss sg13g2_inv_1
+* odd tree, level 4 and output gates, one copy for ma and one for mb
+xnzoal zoa p5b ro0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzoal zoa q3 ro0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzoah zoa q3 ro1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzoah zoa p5b ro1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzobl zob p5b ro0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzobl zob q3 ro0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzobh zob q3 ro1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzobh zob p5b ro1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xgateoa soa zoa en vdd vss sg13g2_nand2_1
+xgateob sob zob en vdd vss sg13g2_nand2_1
 
-* tree a: level 3, bit 2
-xnxa0l xa0 a2b ra0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxa0l xa0 p3 ra0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxa0h xa0 p3 ra1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxa0h xa0 a2b ra1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxa1l xa1 a2b ra2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxa1l xa1 p3 ra2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxa1h xa1 p3 ra3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxa1h xa1 a2b ra3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxa2l xa2 a2b ra4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxa2l xa2 p3 ra4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxa2h xa2 p3 ra5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxa2h xa2 a2b ra5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxa3l xa3 a2b ra6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxa3l xa3 p3 ra6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxa3h xa3 p3 ra7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxa3h xa3 a2b ra7 vdd sg13_lv_pmos w=0.8u l=0.13u
+* crossbar, ma from the even tree when p1 is low, mb from it when p1 equals p0
+xnea ma p1b sea vss sg13_lv_nmos w=0.5u l=0.13u ; output switch, sized as the tree switches
+xpea ma p1t sea vdd sg13_lv_pmos w=0.8u l=0.13u ; P wider for the same resistance as the N
+xnoa ma p1t soa vss sg13_lv_nmos w=0.5u l=0.13u
+xpoa ma p1b soa vdd sg13_lv_pmos w=0.8u l=0.13u
+xneb mb sbb seb vss sg13_lv_nmos w=0.5u l=0.13u
+xpeb mb sb seb vdd sg13_lv_pmos w=0.8u l=0.13u
+xnob mb sb sob vss sg13_lv_nmos w=0.5u l=0.13u
+xpob mb sbb sob vdd sg13_lv_pmos w=0.8u l=0.13u
 
-* tree a: level 4, bit 3
-xnya0l ya0 a3b xa0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpya0l ya0 p4 xa0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnya0h ya0 p4 xa1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpya0h ya0 a3b xa1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnya1l ya1 a3b xa2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpya1l ya1 p4 xa2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnya1h ya1 p4 xa3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpya1h ya1 a3b xa3 vdd sg13_lv_pmos w=0.8u l=0.13u
-
-* tree a: level 5, bit 4
-xnza0l za0 a4b ya0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpza0l za0 p5 ya0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnza0h za0 p5 ya1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpza0h za0 a4b ya1 vdd sg13_lv_pmos w=0.8u l=0.13u
-
-* tree a: output driver, 10 fF of route and the interpolator
-xouta1 oa za0 vdd vss sg13g2_inv_1
-xouta2 ma oa vdd vss sg13g2_inv_2
-
-* tree b: leaf gates
-* The tap always enters pin A, so every path sees the same stack position.
-xleafb0 nb0 t0 g0 vdd vss sg13g2_nand2_1
-xleafb1 nb1 t1 g0 vdd vss sg13g2_nand2_1
-xleafb2 nb2 t2 g0 vdd vss sg13g2_nand2_1
-xleafb3 nb3 t3 g0 vdd vss sg13g2_nand2_1
-xleafb4 nb4 t4 g1 vdd vss sg13g2_nand2_1
-xleafb5 nb5 t5 g1 vdd vss sg13g2_nand2_1
-xleafb6 nb6 t6 g1 vdd vss sg13g2_nand2_1
-xleafb7 nb7 t7 g1 vdd vss sg13g2_nand2_1
-xleafb8 nb8 t8 g2 vdd vss sg13g2_nand2_1
-xleafb9 nb9 t9 g2 vdd vss sg13g2_nand2_1
-xleafb10 nb10 t10 g2 vdd vss sg13g2_nand2_1
-xleafb11 nb11 t11 g2 vdd vss sg13g2_nand2_1
-xleafb12 nb12 t12 g3 vdd vss sg13g2_nand2_1
-xleafb13 nb13 t13 g3 vdd vss sg13g2_nand2_1
-xleafb14 nb14 t14 g3 vdd vss sg13g2_nand2_1
-xleafb15 nb15 t15 g3 vdd vss sg13g2_nand2_1
-xleafb16 nb16 t16 g4 vdd vss sg13g2_nand2_1
-xleafb17 nb17 t17 g4 vdd vss sg13g2_nand2_1
-xleafb18 nb18 t18 g4 vdd vss sg13g2_nand2_1
-xleafb19 nb19 t19 g4 vdd vss sg13g2_nand2_1
-xleafb20 nb20 t20 g5 vdd vss sg13g2_nand2_1
-xleafb21 nb21 t21 g5 vdd vss sg13g2_nand2_1
-xleafb22 nb22 t22 g5 vdd vss sg13g2_nand2_1
-xleafb23 nb23 t23 g5 vdd vss sg13g2_nand2_1
-xleafb24 nb24 t24 g6 vdd vss sg13g2_nand2_1
-xleafb25 nb25 t25 g6 vdd vss sg13g2_nand2_1
-xleafb26 nb26 t26 g6 vdd vss sg13g2_nand2_1
-xleafb27 nb27 t27 g6 vdd vss sg13g2_nand2_1
-xleafb28 nb28 t28 g7 vdd vss sg13g2_nand2_1
-xleafb29 nb29 t29 g7 vdd vss sg13g2_nand2_1
-xleafb30 nb30 t30 g7 vdd vss sg13g2_nand2_1
-xleafb31 nb31 t31 g7 vdd vss sg13g2_nand2_1
-
-* tree b: level 1, bit 0
-xnub0l ub0 b0b nb0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub0l ub0 b0 nb0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub0h ub0 b0 nb1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub0h ub0 b0b nb1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub1l ub1 b0b nb2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub1l ub1 b0 nb2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub1h ub1 b0 nb3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub1h ub1 b0b nb3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub2l ub2 b0b nb4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub2l ub2 b0 nb4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub2h ub2 b0 nb5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub2h ub2 b0b nb5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub3l ub3 b0b nb6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub3l ub3 b0 nb6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub3h ub3 b0 nb7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub3h ub3 b0b nb7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub4l ub4 b0b nb8 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub4l ub4 b0 nb8 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub4h ub4 b0 nb9 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub4h ub4 b0b nb9 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub5l ub5 b0b nb10 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub5l ub5 b0 nb10 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub5h ub5 b0 nb11 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub5h ub5 b0b nb11 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub6l ub6 b0b nb12 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub6l ub6 b0 nb12 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub6h ub6 b0 nb13 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub6h ub6 b0b nb13 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub7l ub7 b0b nb14 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub7l ub7 b0 nb14 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub7h ub7 b0 nb15 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub7h ub7 b0b nb15 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub8l ub8 b0b nb16 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub8l ub8 b0 nb16 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub8h ub8 b0 nb17 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub8h ub8 b0b nb17 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub9l ub9 b0b nb18 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub9l ub9 b0 nb18 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub9h ub9 b0 nb19 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub9h ub9 b0b nb19 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub10l ub10 b0b nb20 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub10l ub10 b0 nb20 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub10h ub10 b0 nb21 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub10h ub10 b0b nb21 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub11l ub11 b0b nb22 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub11l ub11 b0 nb22 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub11h ub11 b0 nb23 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub11h ub11 b0b nb23 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub12l ub12 b0b nb24 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub12l ub12 b0 nb24 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub12h ub12 b0 nb25 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub12h ub12 b0b nb25 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub13l ub13 b0b nb26 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub13l ub13 b0 nb26 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub13h ub13 b0 nb27 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub13h ub13 b0b nb27 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub14l ub14 b0b nb28 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub14l ub14 b0 nb28 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub14h ub14 b0 nb29 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub14h ub14 b0b nb29 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub15l ub15 b0b nb30 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub15l ub15 b0 nb30 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnub15h ub15 b0 nb31 vss sg13_lv_nmos w=0.5u l=0.13u
-xpub15h ub15 b0b nb31 vdd sg13_lv_pmos w=0.8u l=0.13u
-
-* tree b: level 2, bit 1
-xnvb0l vb0 b1b ub0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb0l vb0 b1 ub0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb0h vb0 b1 ub1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb0h vb0 b1b ub1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb1l vb1 b1b ub2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb1l vb1 b1 ub2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb1h vb1 b1 ub3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb1h vb1 b1b ub3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb2l vb2 b1b ub4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb2l vb2 b1 ub4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb2h vb2 b1 ub5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb2h vb2 b1b ub5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb3l vb3 b1b ub6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb3l vb3 b1 ub6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb3h vb3 b1 ub7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb3h vb3 b1b ub7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb4l vb4 b1b ub8 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb4l vb4 b1 ub8 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb4h vb4 b1 ub9 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb4h vb4 b1b ub9 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb5l vb5 b1b ub10 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb5l vb5 b1 ub10 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb5h vb5 b1 ub11 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb5h vb5 b1b ub11 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb6l vb6 b1b ub12 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb6l vb6 b1 ub12 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb6h vb6 b1 ub13 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb6h vb6 b1b ub13 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb7l vb7 b1b ub14 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb7l vb7 b1 ub14 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnvb7h vb7 b1 ub15 vss sg13_lv_nmos w=0.5u l=0.13u
-xpvb7h vb7 b1b ub15 vdd sg13_lv_pmos w=0.8u l=0.13u
-
-* tree b: restore after two pass gates
-xrestoreb0 rb0 vb0 vdd vss sg13g2_inv_1
-xrestoreb1 rb1 vb1 vdd vss sg13g2_inv_1
-xrestoreb2 rb2 vb2 vdd vss sg13g2_inv_1
-xrestoreb3 rb3 vb3 vdd vss sg13g2_inv_1
-xrestoreb4 rb4 vb4 vdd vss sg13g2_inv_1
-xrestoreb5 rb5 vb5 vdd vss sg13g2_inv_1
-xrestoreb6 rb6 vb6 vdd vss sg13g2_inv_1
-xrestoreb7 rb7 vb7 vdd vss sg13g2_inv_1
-
-* tree b: level 3, bit 2
-xnxb0l xb0 b2b rb0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxb0l xb0 b2 rb0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxb0h xb0 b2 rb1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxb0h xb0 b2b rb1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxb1l xb1 b2b rb2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxb1l xb1 b2 rb2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxb1h xb1 b2 rb3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxb1h xb1 b2b rb3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxb2l xb2 b2b rb4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxb2l xb2 b2 rb4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxb2h xb2 b2 rb5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxb2h xb2 b2b rb5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxb3l xb3 b2b rb6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxb3l xb3 b2 rb6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxb3h xb3 b2 rb7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxb3h xb3 b2b rb7 vdd sg13_lv_pmos w=0.8u l=0.13u
-
-* tree b: level 4, bit 3
-xnyb0l yb0 b3b xb0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpyb0l yb0 b3 xb0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnyb0h yb0 b3 xb1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpyb0h yb0 b3b xb1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnyb1l yb1 b3b xb2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpyb1l yb1 b3 xb2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnyb1h yb1 b3 xb3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpyb1h yb1 b3b xb3 vdd sg13_lv_pmos w=0.8u l=0.13u
-
-* tree b: level 5, bit 4
-xnzb0l zb0 b4b yb0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzb0l zb0 b4 yb0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnzb0h zb0 b4 yb1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzb0h zb0 b4b yb1 vdd sg13_lv_pmos w=0.8u l=0.13u
-
-* tree b: output driver, 10 fF of route and the interpolator
-xoutb1 ob zb0 vdd vss sg13g2_inv_1
-xoutb2 mb ob vdd vss sg13g2_inv_2
-
+* estimated wire loads
+* Tree levels 2 and 3 and the selects span the tap inputs.
+cwve0 ve0 vss 2f
+cwve1 ve1 vss 2f
+cwve2 ve2 vss 2f
+cwve3 ve3 vss 2f
+cwxe0 xe0 vss 4f
+cwxe1 xe1 vss 4f
+cwvo0 vo0 vss 2f
+cwvo1 vo1 vss 2f
+cwvo2 vo2 vss 2f
+cwvo3 vo3 vss 2f
+cwxo0 xo0 vss 4f
+cwxo1 xo1 vss 4f
+cwe0 e0 vss 5f
+cwe0b e0b vss 5f
+cwe1 e1 vss 5f
+cwe1b e1b vss 5f
+cwe2 e2 vss 5f
+cwe2b e2b vss 5f
+cwe3 e3 vss 5f
+cwe3b e3b vss 5f
+cwq0 q0 vss 5f
+cwp2b p2b vss 5f
+cwq1 q1 vss 5f
+cwp3b p3b vss 5f
+cwq2 q2 vss 5f
+cwp4b p4b vss 5f
+cwq3 q3 vss 5f
+cwp5b p5b vss 5f
 .ends mux32

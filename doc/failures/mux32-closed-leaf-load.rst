@@ -22,3 +22,11 @@ tree selects it. Every tap in use now drives two open leaf gates at every
 code, and the worst DNL at tt fell to -1.5 and +1.0 ps.
 
 The run was the full phasegen bench at tt before and after the change.
+
+Later
+-----
+
+The leaf gates and group enables were removed when the multiplexer was split
+into an even and an odd tree (see "The multiplexer cost a third of the loop
+deck"). A tap buffer now drives one pass gate, which is closed whenever the tap
+is in use, so its load no longer depends on the code.

@@ -21,3 +21,11 @@ trees and saves their switching power.
 
 The run that showed it was the phasegen deck cut to eight periods at tt, with
 ma and mb saved beside ph0 and ph1.
+
+Later
+-----
+
+The per-tree leaf gates were removed when the multiplexer was split into an
+even and an odd tree (see "The multiplexer cost a third of the loop deck").
+Each tap now reaches one tree only, so its buffer drives one switch at every
+code, and the two outputs take their copies after the tree is restored.
