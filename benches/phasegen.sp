@@ -1,10 +1,10 @@
 * phase generator: DNL and monotonicity over the 64 codes at 250 MHz
 .include top/phasegen.spice
 
-* Each code is held for `hold` periods and its last output edge is measured. The first edge
-* after a code step already matches the second within 0.1 ps, so one period is enough.
-* The code steps `switch` after the launching tap edge, which is after the output edge at
-* every corner (0.75 to 1.6 ns of delay) and well before the next one.
+* Each code is held for `hold` periods and its last output edge is measured. Holding two
+* periods moves no DNL value by more than 0.2 ps, so one period is enough.
+* The code steps `switch` after the launching tap edge. That is after the output edge, which
+* the post script requires within half a period, and well before the next launch.
 .param period=4n
 .param hold=1
 .param first=1n
@@ -145,9 +145,11 @@ xadc adc out vdd_adc 0 sg13g2_inv_4
 cadc adc 0 100f
 cwout out 0 30f
 
-* trtol=1 and a 20 ps step limit keep every output edge within 0.3 ps of a 2 ps-step run
-.options method=trap trtol=1
-.tran 20p {first+switch+64*code_step+500p}
+* With the default trtol and a 30 ps step limit the DNL of the first 13 codes lay within
+* 0.4 ps of a 5 ps-step run on an earlier multiplexer, at about three quarters of the cost
+* of trtol=1 and 20 ps.
+.options method=trap
+.tran 20p {first+switch+64*code_step+500p} 0 30p
 
 .control
 set num_threads=1

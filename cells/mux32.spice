@@ -130,7 +130,7 @@ xnue7l ue7 e0b t28 vss sg13_lv_nmos w=0.5u l=0.13u
 xpue7l ue7 e0 t28 vdd sg13_lv_pmos w=0.8u l=0.13u
 xnue7h ue7 e0 t30 vss sg13_lv_nmos w=0.5u l=0.13u
 xpue7h ue7 e0b t30 vdd sg13_lv_pmos w=0.8u l=0.13u
-* even tree, levels 2 and 3, sized as level 1
+* even tree, level 2, sized as level 1
 xnve0l ve0 e1b ue0 vss sg13_lv_nmos w=0.5u l=0.13u
 xpve0l ve0 e1 ue0 vdd sg13_lv_pmos w=0.8u l=0.13u
 xnve0h ve0 e1 ue1 vss sg13_lv_nmos w=0.5u l=0.13u
@@ -147,29 +147,44 @@ xnve3l ve3 e1b ue6 vss sg13_lv_nmos w=0.5u l=0.13u
 xpve3l ve3 e1 ue6 vdd sg13_lv_pmos w=0.8u l=0.13u
 xnve3h ve3 e1 ue7 vss sg13_lv_nmos w=0.5u l=0.13u
 xpve3h ve3 e1b ue7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxe0l xe0 e2b ve0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxe0l xe0 e2 ve0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxe0h xe0 e2 ve1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxe0h xe0 e2b ve1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxe1l xe1 e2b ve2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxe1l xe1 e2 ve2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxe1h xe1 e2 ve3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxe1h xe1 e2b ve3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xrestoree0 re0 xe0 vdd vss sg13g2_inv_1
-xrestoree1 re1 xe1 vdd vss sg13g2_inv_1
+* Restore after two levels. Three levels of switches and their route gave 450 ps ramps,
+* and the mismatch of the switches and the restoring inverter moved a path by 10 ps.
+xrestoree0 re0 ve0 vdd vss sg13g2_inv_1
+xrestoree1 re1 ve1 vdd vss sg13g2_inv_1
+xrestoree2 re2 ve2 vdd vss sg13g2_inv_1
+xrestoree3 re3 ve3 vdd vss sg13g2_inv_1
 
-* even tree, level 4 and output gates, one copy for ma and one for mb
-* Each copy ends in its own gate, so the idle copy's load never reaches the used one. With one
-* tree output shared by both gates, odd codes came 9 ps late.
-xnzeal zea e3b re0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzeal zea e3 re0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnzeah zea e3 re1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzeah zea e3b re1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnzebl zeb e3b re0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzebl zeb e3 re0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnzebh zeb e3 re1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzebh zeb e3b re1 vdd sg13_lv_pmos w=0.8u l=0.13u
+* even tree, levels 3 and 4 for ma
+* Each output has its own copy of the upper levels and its own gate, so the idle copy's
+* load never reaches the used one. With one tree output shared by both gates, odd codes
+* came 9 ps late.
+xnxea0l xea0 e2b re0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxea0l xea0 e2 re0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxea0h xea0 e2 re1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxea0h xea0 e2b re1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxea1l xea1 e2b re2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxea1l xea1 e2 re2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxea1h xea1 e2 re3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxea1h xea1 e2b re3 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzeal zea e3b xea0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzeal zea e3 xea0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzeah zea e3 xea1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzeah zea e3b xea1 vdd sg13_lv_pmos w=0.8u l=0.13u
 xgateea sea zea en vdd vss sg13g2_nand2_1
+
+* even tree, levels 3 and 4 for mb
+xnxeb0l xeb0 e2b re0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxeb0l xeb0 e2 re0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxeb0h xeb0 e2 re1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxeb0h xeb0 e2b re1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxeb1l xeb1 e2b re2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxeb1l xeb1 e2 re2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxeb1h xeb1 e2 re3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxeb1h xeb1 e2b re3 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzebl zeb e3b xeb0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzebl zeb e3 xeb0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzebh zeb e3 xeb1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzebh zeb e3b xeb1 vdd sg13_lv_pmos w=0.8u l=0.13u
 xgateeb seb zeb en vdd vss sg13g2_nand2_1
 
 * odd tree, level 1 on bit 0 of its index
@@ -205,7 +220,7 @@ xnuo7l uo7 p2b t29 vss sg13_lv_nmos w=0.5u l=0.13u
 xpuo7l uo7 q0 t29 vdd sg13_lv_pmos w=0.8u l=0.13u
 xnuo7h uo7 q0 t31 vss sg13_lv_nmos w=0.5u l=0.13u
 xpuo7h uo7 p2b t31 vdd sg13_lv_pmos w=0.8u l=0.13u
-* odd tree, levels 2 and 3
+* odd tree, level 2
 xnvo0l vo0 p3b uo0 vss sg13_lv_nmos w=0.5u l=0.13u
 xpvo0l vo0 q1 uo0 vdd sg13_lv_pmos w=0.8u l=0.13u
 xnvo0h vo0 q1 uo1 vss sg13_lv_nmos w=0.5u l=0.13u
@@ -222,38 +237,56 @@ xnvo3l vo3 p3b uo6 vss sg13_lv_nmos w=0.5u l=0.13u
 xpvo3l vo3 q1 uo6 vdd sg13_lv_pmos w=0.8u l=0.13u
 xnvo3h vo3 q1 uo7 vss sg13_lv_nmos w=0.5u l=0.13u
 xpvo3h vo3 p3b uo7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxo0l xo0 p4b vo0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxo0l xo0 q2 vo0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxo0h xo0 q2 vo1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxo0h xo0 p4b vo1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxo1l xo1 p4b vo2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxo1l xo1 q2 vo2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnxo1h xo1 q2 vo3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpxo1h xo1 p4b vo3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xrestoreo0 ro0 xo0 vdd vss sg13g2_inv_1
-xrestoreo1 ro1 xo1 vdd vss sg13g2_inv_1
+xrestoreo0 ro0 vo0 vdd vss sg13g2_inv_1
+xrestoreo1 ro1 vo1 vdd vss sg13g2_inv_1
+xrestoreo2 ro2 vo2 vdd vss sg13g2_inv_1
+xrestoreo3 ro3 vo3 vdd vss sg13g2_inv_1
 
-* odd tree, level 4 and output gates, one copy for ma and one for mb
-xnzoal zoa p5b ro0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzoal zoa q3 ro0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnzoah zoa q3 ro1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzoah zoa p5b ro1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnzobl zob p5b ro0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzobl zob q3 ro0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xnzobh zob q3 ro1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpzobh zob p5b ro1 vdd sg13_lv_pmos w=0.8u l=0.13u
+* odd tree, levels 3 and 4 for ma
+xnxoa0l xoa0 p4b ro0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxoa0l xoa0 q2 ro0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxoa0h xoa0 q2 ro1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxoa0h xoa0 p4b ro1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxoa1l xoa1 p4b ro2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxoa1l xoa1 q2 ro2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxoa1h xoa1 q2 ro3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxoa1h xoa1 p4b ro3 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzoal zoa p5b xoa0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzoal zoa q3 xoa0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzoah zoa q3 xoa1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzoah zoa p5b xoa1 vdd sg13_lv_pmos w=0.8u l=0.13u
 xgateoa soa zoa en vdd vss sg13g2_nand2_1
+
+* odd tree, levels 3 and 4 for mb
+xnxob0l xob0 p4b ro0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxob0l xob0 q2 ro0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxob0h xob0 q2 ro1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxob0h xob0 p4b ro1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxob1l xob1 p4b ro2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxob1l xob1 q2 ro2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnxob1h xob1 q2 ro3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpxob1h xob1 p4b ro3 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzobl zob p5b xob0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzobl zob q3 xob0 vdd sg13_lv_pmos w=0.8u l=0.13u
+xnzobh zob q3 xob1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpzobh zob p5b xob1 vdd sg13_lv_pmos w=0.8u l=0.13u
 xgateob sob zob en vdd vss sg13g2_nand2_1
 
 * crossbar, ma from the even tree when p1 is low, mb from it when p1 equals p0
-xnea ma p1b sea vss sg13_lv_nmos w=0.5u l=0.13u ; output switch, sized as the tree switches
-xpea ma p1t sea vdd sg13_lv_pmos w=0.8u l=0.13u ; P wider for the same resistance as the N
-xnoa ma p1t soa vss sg13_lv_nmos w=0.5u l=0.13u
-xpoa ma p1b soa vdd sg13_lv_pmos w=0.8u l=0.13u
-xneb mb sbb seb vss sg13_lv_nmos w=0.5u l=0.13u
-xpeb mb sb seb vdd sg13_lv_pmos w=0.8u l=0.13u
-xnob mb sb sob vss sg13_lv_nmos w=0.5u l=0.13u
-xpob mb sbb sob vdd sg13_lv_pmos w=0.8u l=0.13u
+xnea na p1b sea vss sg13_lv_nmos w=0.5u l=0.13u ; output switch, sized as the tree switches
+xpea na p1t sea vdd sg13_lv_pmos w=0.8u l=0.13u ; P wider for the same resistance as the N
+xnoa na p1t soa vss sg13_lv_nmos w=0.5u l=0.13u
+xpoa na p1b soa vdd sg13_lv_pmos w=0.8u l=0.13u
+xneb nb sbb seb vss sg13_lv_nmos w=0.5u l=0.13u
+xpeb nb sb seb vdd sg13_lv_pmos w=0.8u l=0.13u
+xnob nb sb sob vss sg13_lv_nmos w=0.5u l=0.13u
+xpob nb sbb sob vdd sg13_lv_pmos w=0.8u l=0.13u
+
+* output buffers
+* The crossbar sees only these inputs. When the gates drove the route and the interpolator
+* through the switches, their drive mismatch moved each tree's path by several ps.
+xbufa ma na vdd vss sg13g2_buf_2
+xbufb mb nb vdd vss sg13g2_buf_2
 
 * estimated wire loads
 * Tree levels 2 and 3 and the selects span the tap inputs.
@@ -261,14 +294,18 @@ cwve0 ve0 vss 2f
 cwve1 ve1 vss 2f
 cwve2 ve2 vss 2f
 cwve3 ve3 vss 2f
-cwxe0 xe0 vss 4f
-cwxe1 xe1 vss 4f
+cwxea0 xea0 vss 4f
+cwxea1 xea1 vss 4f
+cwxeb0 xeb0 vss 4f
+cwxeb1 xeb1 vss 4f
 cwvo0 vo0 vss 2f
 cwvo1 vo1 vss 2f
 cwvo2 vo2 vss 2f
 cwvo3 vo3 vss 2f
-cwxo0 xo0 vss 4f
-cwxo1 xo1 vss 4f
+cwxoa0 xoa0 vss 4f
+cwxoa1 xoa1 vss 4f
+cwxob0 xob0 vss 4f
+cwxob1 xob1 vss 4f
 cwe0 e0 vss 5f
 cwe0b e0b vss 5f
 cwe1 e1 vss 5f

@@ -18,9 +18,9 @@ Fix
 Adjacent taps are always one even and one odd, so we split the taps instead of
 the outputs. The even taps go through one 16-to-1 pass-gate tree and the odd
 taps through another, and a tap buffer drives exactly one switch. Each tree is
-restored after level 3 and ends in two copies of level 4, one for ma and one
-for mb, each with its own output gate. A crossbar of four switches then routes
-the trees to the outputs:
+restored after level 2 and ends in two copies of levels 3 and 4, one for ma and
+one for mb, each with its own output gate. A crossbar of four switches then
+routes the trees to two output buffers:
 
 =========  ===========  ===========  ===========
 p mod 4    ma           mb           even index
@@ -35,5 +35,5 @@ The odd tree always takes index p[5:2]. The even tree takes p[5:2] + p1, which
 costs a 4-bit incrementer. For example, code 7 sends tap 3 (odd index 1) to ma
 and tap 4 (even index 2) to mb.
 
-mux32 now holds 368 transistors, kit cells counted by their transistors, and
-phasegen 382.
+mux32 now holds 400 transistors, kit cells counted by their transistors, and
+phasegen 414.

@@ -22,8 +22,9 @@ tree and an odd code one inverter of each, so the delay followed the parity.
 Fix
 ---
 
-Each tree is restored after level 3, and level 4 is built twice, once for ma
-and once for mb, each with its own output gate. Both copies take the same
-select, so the restoring inverter always drives two closed switches, and no
-slow node is shared. The odd-code error in the same three-code runs is now
--2.0 ps (tt), -1.4 ps (slow) and -0.3 ps (fast).
+Each tree is restored, and the levels above the restoring inverters are built
+twice, once for ma and once for mb, each copy with its own output gate. Both
+copies take the same selects, so a restoring inverter always drives two closed
+switches or none, and no slow node is shared. With the restore after level 3
+and one copy of level 4 for each output, the odd-code error in the same
+three-code runs fell to -2.0 ps (tt), -1.4 ps (slow) and -0.3 ps (fast).
