@@ -2,8 +2,6 @@
 .include top/matrix.spice
 
 .param period={1u/fref_mhz}
-* Halving the step (steps_per_cycle=400, typical corner, 250 MHz) moved the
-* spacings by 0.31 ps at most and the duty cycles by 0.03 %.
 .param steps_per_cycle=200
 .csparam period={period}
 .csparam vsupply={vdd}
@@ -14,20 +12,14 @@
 vdd vdd 0 {vdd}
 vadc vdd_adc 0 {vdd}
 
-* Reference through its source impedance. The taps rest low, and the first rising
-* edge out of rest runs up to half a line slow while it charges the floating plates
-* of the unused loads, so the first pulse is stretched to 0.75 T to keep it from
-* being swallowed. Every later cycle has 50 % duty and repeats from the second fall.
-.param start=0.1n
-vref ref_src 0 pwl(0 {vdd} {start} {vdd} {start+80p} 0 {start+0.75*period} 0 {start+0.75*period+80p} {vdd}
-+ {start+1.25*period} {vdd} {start+1.25*period+80p} 0 {start+1.75*period} 0 {start+1.75*period+80p} {vdd}
-+ {start+2.25*period} {vdd}) r={start+1.25*period}
+* reference through its source impedance, resting high until it starts at 0.1 ns
+vref ref_src 0 pulse({vdd} 0 0.1n 80p 80p {period/2-80p} {period})
 rref ref_src ref_in 200
 xref ref_in clk clk_ref vdd 0 refbuf
 * divider clock pin and its route
 cref clk_ref 0 10f
 
-* control inputs, set from the control block
+* control inputs, stepped by the search below
 vctrl vctrl 0 {0.5*vdd}
 vc0 c0 0 0
 vc1 c1 0 0
@@ -39,11 +31,19 @@ xmatrix clk vcn vcp c0 c1 c2
 + ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31
 + ph32 vdd 0 matrix
 
-* tap load set: three buffer inputs and the ADC switch driver on its own supply
+* Tap load set: the mux, sampler and PFD inputs and the ADC switch driver on its own
+* supply. Each of the first three is the input stage of a kit buf_1, written out with its
+* own second stage as a 2.5 fF load, because the second stages only add simulation time.
+.subckt bufinput a vdd vss
+xn y a vss vss sg13_lv_nmos w=0.55u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u
+cy y vss 2.5f
+.ends bufinput
+
 .subckt tapload tap vdd vdd_adc vss
-xbuf1 out1 tap vdd vss sg13g2_buf_1
-xbuf2 out2 tap vdd vss sg13g2_buf_1
-xbuf3 out3 tap vdd vss sg13g2_buf_1
+xmux tap vdd vss bufinput
+xsample tap vdd vss bufinput
+xpfd tap vdd vss bufinput
 xadc adc tap vdd_adc vss sg13g2_inv_4
 cadc adc vss 100f
 .ends tapload
@@ -82,17 +82,48 @@ xload30 ph30 vdd vdd_adc 0 tapload
 xload31 ph31 vdd vdd_adc 0 tapload
 xload32 ph32 vdd vdd_adc 0 tapload
 
+* rest state with the reference high, so the operating point needs no gmin stepping
+.nodeset v(xmatrix.xlaunch.e)=0 v(xmatrix.xlaunch.early)={vdd} v(xmatrix.xlaunch.r)=0 v(xmatrix.xlaunch.late)={vdd}
+.nodeset v(xmatrix.iclk0)=0 v(xmatrix.iclk1)=0 v(xmatrix.iclk2)=0 v(xmatrix.iclk3)=0
+.nodeset v(xmatrix.xcol0.m0)={vdd} v(xmatrix.xcol0.m1)={vdd} v(xmatrix.xcol0.m2)={vdd} v(xmatrix.xcol0.m3)={vdd}
+.nodeset v(xmatrix.xcol1.m0)={vdd} v(xmatrix.xcol1.m1)={vdd} v(xmatrix.xcol1.m2)={vdd} v(xmatrix.xcol1.m3)={vdd}
+.nodeset v(xmatrix.xcol2.m0)={vdd} v(xmatrix.xcol2.m1)={vdd} v(xmatrix.xcol2.m2)={vdd} v(xmatrix.xcol2.m3)={vdd}
+.nodeset v(xmatrix.xcol3.m0)={vdd} v(xmatrix.xcol3.m1)={vdd} v(xmatrix.xcol3.m2)={vdd} v(xmatrix.xcol3.m3)={vdd}
+.nodeset v(xmatrix.xcol4.m0)={vdd} v(xmatrix.xcol4.m1)={vdd} v(xmatrix.xcol4.m2)={vdd} v(xmatrix.xcol4.m3)={vdd}
+.nodeset v(xmatrix.xcol5.m0)={vdd} v(xmatrix.xcol5.m1)={vdd} v(xmatrix.xcol5.m2)={vdd} v(xmatrix.xcol5.m3)={vdd}
+.nodeset v(xmatrix.xcol6.m0)={vdd} v(xmatrix.xcol6.m1)={vdd} v(xmatrix.xcol6.m2)={vdd} v(xmatrix.xcol6.m3)={vdd}
+.nodeset v(xmatrix.xcol7.m0)={vdd} v(xmatrix.xcol7.m1)={vdd} v(xmatrix.xcol7.m2)={vdd} v(xmatrix.xcol7.m3)={vdd}
+.nodeset v(xmatrix.xcol8.m0)={vdd} v(xmatrix.xcol8.m1)={vdd} v(xmatrix.xcol8.m2)={vdd} v(xmatrix.xcol8.m3)={vdd}
+.nodeset v(xmatrix.xcol9.m0)={vdd} v(xmatrix.xcol9.m1)={vdd} v(xmatrix.xcol9.m2)={vdd} v(xmatrix.xcol9.m3)={vdd}
+.nodeset v(xmatrix.xcol10.m0)={vdd} v(xmatrix.xcol10.m1)={vdd} v(xmatrix.xcol10.m2)={vdd} v(xmatrix.xcol10.m3)={vdd}
+.nodeset v(xmatrix.n0_0)=0 v(xmatrix.n1_0)=0 v(xmatrix.n2_0)=0 v(xmatrix.n3_0)=0
+.nodeset v(xmatrix.n0_1)=0 v(xmatrix.n1_1)=0 v(xmatrix.n2_1)=0 v(xmatrix.n3_1)=0
+.nodeset v(xmatrix.n0_2)=0 v(xmatrix.n1_2)=0 v(xmatrix.n2_2)=0 v(xmatrix.n3_2)=0
+.nodeset v(xmatrix.n0_3)=0 v(xmatrix.n1_3)=0 v(xmatrix.n2_3)=0 v(xmatrix.n3_3)=0
+.nodeset v(xmatrix.n0_4)=0 v(xmatrix.n1_4)=0 v(xmatrix.n2_4)=0 v(xmatrix.n3_4)=0
+.nodeset v(xmatrix.n0_5)=0 v(xmatrix.n1_5)=0 v(xmatrix.n2_5)=0 v(xmatrix.n3_5)=0
+.nodeset v(xmatrix.n0_6)=0 v(xmatrix.n1_6)=0 v(xmatrix.n2_6)=0 v(xmatrix.n3_6)=0
+.nodeset v(xmatrix.n0_7)=0 v(xmatrix.n1_7)=0 v(xmatrix.n2_7)=0 v(xmatrix.n3_7)=0
+.nodeset v(xmatrix.n0_8)=0 v(xmatrix.n1_8)=0 v(xmatrix.n2_8)=0 v(xmatrix.n3_8)=0
+.nodeset v(xmatrix.n0_9)=0 v(xmatrix.n1_9)=0 v(xmatrix.n2_9)=0 v(xmatrix.n3_9)=0
+.nodeset v(xmatrix.n0_10)=0 v(xmatrix.n1_10)=0 v(xmatrix.n2_10)=0 v(xmatrix.n3_10)=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Every tran opens a new plot, and a vector made there is gone for the next run,
-* so the search state is kept in the const plot.
+save v(vdd) i(vdd) v(ref_in) v(xmatrix.iclk0) v(xmatrix.iclk1) v(xmatrix.iclk2) v(xmatrix.iclk3) v(xmatrix.n0_1)
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10)
+save v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21)
+save v(ph22) v(ph23) v(ph24) v(ph25) v(ph26) v(ph27) v(ph28) v(ph29) v(ph30) v(ph31) v(ph32)
+
+* A vector made after the first tran would belong to that run's plot, so the search
+* state lives in the const plot.
 setplot const
 let vhalf = vsupply/2
 let tstep = period/steps_per_cycle
-let settled = 2p
+let tolerance = 1p
 let vmid = 0.50*vsupply
 let vlow = 0.33*vsupply
 let vmin = 0.2*vsupply
@@ -101,78 +132,46 @@ let low_lines = vector(8)*0 - 1
 let stage = 0
 let bit = 4
 let code = 0
-let trial = 0
-let vset = 0
-let vctrl_set = 0
-let close = 0.005
+let trial = 4
+let vset = vmid
+let wait = 4
+let measured = 0
+let line = 0
+let gain = 0
 let va = 0
 let ga = 0
 let vb = 0
 let gb = 0
-let vshort = 0
-let gshort = 0
-let vlong = 0
-let glong = 0
-let bracket = 0
-let line = 0
+let slope = 0
+let vshort = -1
+let vlong = -1
 let previous = 0
-let drift = 1
-let runs = 0
+let estimate = 0
+let edges = 1
+let edge = 0
 let level0 = 0
 let level1 = 0
 let level2 = 0
-let tlimit = 0
+let ready = 0
 let stop_at = 0
-let first = 2
-let wanted = 1
-let deadline = 0
-let lost = 0
-let tap = 0
+let tlimit = 200*period
+let now = 0
 let at = 0
 let start0 = 0
+let tap = 0
+let lost = 0
 
-* Load code and VCTRL from short runs out of rest. Each stops when the second launch
-* edge reaches tap 32, and its line is 1 to 2 % short of the settled line.
+* One transient runs through the whole search, so every edge is counted only after the
+* line has run for several periods. The code and VCTRL are stepped between edges.
 *   stage 0: the largest code shorter than T at vmid, one bit at a time
 *   stage 1: one code up if that code is still shorter than T at vlow
-*   stage 2: the chosen code at vmid and vlow, where not run yet
-*   stage 3: VCTRL by secant steps on T/line - 1, which is closer to linear than
-*            the line itself, bisecting instead where a step would leave the
-*            bracket, until the line is within 0.5 % of T
+*   stage 2: VCTRL by secant steps on T/line - 1, which follows the cell current and is
+*            close to linear, bisecting where a step would leave the bracket
+* After a VCTRL step the line still moves by about 0.42 of its remaining error each period,
+* mostly while vcn and vcp settle, so stage 2 reads two edges in a row and takes the line
+* they are heading for. It ends when the last edge and that estimate are both within the
+* tolerance.
 while stage < 4
-  if stage = 0
-    let trial = code + bit
-    let vset = vmid
-  end
-  if stage = 1
-    let trial = code
-    let vset = vlow
-  end
-  if stage = 2
-    let trial = code
-    if mid_lines[code] < 0
-      let vset = vmid
-    else
-      let vset = vlow
-    end
-  end
-  if stage = 3
-    let trial = code
-    let vset = vb - gb*(vb - va)/(gb - ga)
-    if bracket > 0.5
-      if (vset - vshort)*(vset - vlong) >= 0
-        let vset = (vshort + vlong)/2
-      end
-    end
-    if vset < vmin
-      let vset = vmin
-    end
-    if vset > vsupply
-      let vset = vsupply
-    end
-  end
-
-  reset
   let level2 = vsupply*floor(trial/4)
   let level1 = vsupply*(floor(trial/2) - 2*floor(trial/4))
   let level0 = vsupply*(trial - 2*floor(trial/2))
@@ -180,236 +179,194 @@ while stage < 4
   alter vc1 dc = $&level1
   alter vc2 dc = $&level2
   alter vctrl dc = $&vset
-  let stop_at = 2.25*period
-  let deadline = 5*period
-  let at = 0
-  let tlimit = 40*period
-  delete all
-  stop when time > $&stop_at
-  tran $&tstep $&tlimit 0 $&tstep
-  let runs = runs + 1
-
-  let wanted = first
-  * follow launch edge `wanted` from tap 0 to tap 32, four taps at a time
-  let tap = 0
-  let lost = 0
-  while tap < 32.5
-    let rising = v(ph$&tap) gt vhalf
-    let points = length(rising)
-    let later = time[1,points-1] gt at
-    if tap = 0
-      let later = later*0 + 1
-    end
-    let found = mean((rising[1,points-1] gt rising[0,points-2])*later)*(points-1)
-    if tap = 0
-      let found = found - wanted + 1
-    end
-    if found > 0.5
-      let hop = -1
-      if tap = 0
-        meas tran hop when v(ph0)=$&vhalf rise=$&wanted > /dev/null
-      else
-        meas tran hop when v(ph$&tap)=$&vhalf rise=1 td=$&at > /dev/null
-      end
-      if hop < 0
-        echo "error: matrix: edge $&wanted lost at tap $&tap"
-        quit 1
-      end
-      if tap = 0
-        let start0 = hop
-      end
-      let at = hop
-      let tap = tap + 4
-    else
-      if time[length(time)-1] > deadline
-        let lost = 1
-        break
-      end
-      let stop_at = time[length(time)-1] + period/8
-      delete all
-      stop when time > $&stop_at
-      resume
-    end
-  end
-  let line = at - start0
-  if lost > 0.5
-    * the edge died on the way or is over three periods late: far too slow
-    let line = 10*period
-  end
-  echo "search: code $&trial, vctrl $&vset V, line $&line s"
-
-  if stage = 3
-    let va = vb
-    let ga = gb
-    let vb = vset
-    let gb = period/line - 1
-    if abs(gb) <= close
-      let stage = 4
-    else
-      if runs >= 14
-        echo "error: matrix: VCTRL search did not converge"
-        quit 1
-      end
-      if bracket < 0.5
-        if abs(vb - va) < 1u
-          echo "error: matrix: the line cannot reach T within the VCTRL range"
-          quit 1
-        end
-      end
-      if gb > 0
-        let vshort = vb
-        let gshort = gb
-      else
-        let vlong = vb
-        let glong = gb
-      end
-      if gshort > 0
-        if glong < 0
-          let bracket = 1
-        end
-      end
-    end
-  end
-  if stage = 2
-    if vset = vmid
-      let mid_lines[code] = line
-    else
-      let low_lines[code] = line
-    end
-  end
-  if stage = 1
-    let low_lines[code] = line
-    if line < period
-      if code < 7
-        let code = code + 1
-      end
-    end
-    let stage = 2
-  end
-  if stage = 0
-    let mid_lines[trial] = line
-    if line < period
-      let code = trial
-    end
-    let bit = bit/2
-    if bit < 1
-      let stage = 1
-    end
-  end
-  if stage = 2
-    if mid_lines[code] > 0
-      if low_lines[code] > 0
-        let va = vmid
-        let ga = period/mid_lines[code] - 1
-        let vb = vlow
-        let gb = period/low_lines[code] - 1
-        if gb >= ga
-          echo "error: matrix: the line does not shorten as VCTRL rises"
-          quit 1
-        end
-        if ga > 0
-          let vshort = va
-          let gshort = ga
-        else
-          let vlong = va
-          let glong = ga
-        end
-        if gb > 0
-          let vshort = vb
-          let gshort = gb
-        else
-          let vlong = vb
-          let glong = gb
-        end
-        if gshort > 0
-          if glong < 0
-            let bracket = 1
-          end
-        end
-        let stage = 3
-      end
-    end
-  end
-end
-
-* Settled run: the last search run goes on until the line moves by less than 2 ps
-* from one edge to the next. The line is then 1 to 2 % long, and bringing it back
-* to T would take as long again, since a VCTRL step needs several periods to pass
-* the bias. The post script scales the edge to a line of exactly T instead.
-let vctrl_set = vb
-let wanted = first
-let stop_at = at + 1.125*period
-delete all
-stop when time > $&stop_at
-resume
-
-while abs(drift) > settled
-  let wanted = wanted + 1
-  if wanted > first + 24
-    echo "error: matrix: the line did not settle within 24 periods"
-    quit 1
-  end
-  let previous = line
-  let deadline = at + 3*period
-  * follow launch edge `wanted` from tap 0 to tap 32, four taps at a time
-  let tap = 0
-  let lost = 0
-  while tap < 32.5
-    let rising = v(ph$&tap) gt vhalf
-    let points = length(rising)
-    let later = time[1,points-1] gt at
-    if tap = 0
-      let later = later*0 + 1
-    end
-    let found = mean((rising[1,points-1] gt rising[0,points-2])*later)*(points-1)
-    if tap = 0
-      let found = found - wanted + 1
-    end
-    if found > 0.5
-      let hop = -1
-      if tap = 0
-        meas tran hop when v(ph0)=$&vhalf rise=$&wanted > /dev/null
-      else
-        meas tran hop when v(ph$&tap)=$&vhalf rise=1 td=$&at > /dev/null
-      end
-      if hop < 0
-        echo "error: matrix: edge $&wanted lost at tap $&tap"
-        quit 1
-      end
-      if tap = 0
-        let start0 = hop
-      end
-      let at = hop
-      let tap = tap + 4
-    else
-      if time[length(time)-1] > deadline
-        let lost = 1
-        break
-      end
-      let stop_at = time[length(time)-1] + period/8
-      delete all
-      stop when time > $&stop_at
-      resume
-    end
-  end
-  let line = at - start0
-  if lost > 0.5
-    echo "error: matrix: edge $&wanted did not reach tap $&tap in the settled run"
-    quit 1
-  end
-  let drift = line - previous
-  echo "settle: edge $&wanted, line $&line s"
-  if abs(drift) > settled
-    let stop_at = at + 1.125*period
+  let ready = now + wait*period
+  let stop_at = ready
+  if measured = 0
+    stop when time > $&stop_at
+    tran $&tstep $&tlimit 0 $&tstep
+  else
     delete all
     stop when time > $&stop_at
     resume
   end
+
+  let edges = 1
+  if stage = 2
+    let edges = 2
+  end
+  let edge = 0
+  let lost = 0
+  while edge < edges
+    * follow the first edge to reach tap 0 after `ready` through taps 8, 16 and 24 to tap 32
+    let at = ready
+    let tap = 0
+    while tap < 32.5
+      let rising = v(ph$&tap) gt vhalf
+      let points = length(rising)
+      let found = mean((rising[1,points-1] gt rising[0,points-2])*(time[1,points-1] gt at))*(points-1)
+      if found > 0.5
+        let hop = -1
+        meas tran hop when v(ph$&tap)=$&vhalf rise=1 td=$&at > /dev/null
+        if hop < 0
+          echo "error: matrix: lost the edge at tap $&tap"
+          quit 1
+        end
+        if tap = 0
+          let start0 = hop
+        end
+        let at = hop
+        let tap = tap + 8
+      else
+        let now = time[length(time)-1]
+        if now > at + 3*period
+          let lost = 1
+          break
+        end
+        let stop_at = now + period/8
+        delete all
+        stop when time > $&stop_at
+        resume
+      end
+    end
+    let now = time[length(time)-1]
+    if lost > 0.5
+      break
+    end
+    let previous = line
+    let line = at - start0
+    let ready = start0 + period/2
+    let edge = edge + 1
+  end
+  let measured = measured + 1
+  let estimate = line
+  if edges > 1
+    let estimate = line + (line - previous)*0.42/0.58
+  end
+  if lost > 0.5
+    * the edge died or lags by over three periods: far too slow
+    let line = 10*period
+    let estimate = line
+  end
+  echo "search: code $&trial, vctrl $&vset V, line $&line s, heading for $&estimate s"
+  let gain = period/estimate - 1
+
+  if stage = 2
+    if abs(line - period) <= tolerance & abs(estimate - period) <= tolerance
+      let stage = 4
+    else
+      if vset = vb
+        let gb = gain
+      else
+        let va = vb
+        let ga = gb
+        let vb = vset
+        let gb = gain
+        let slope = (gb - ga)/(vb - va)
+      end
+      if gb > 0
+        let vshort = vb
+      else
+        let vlong = vb
+      end
+      if slope <= 0
+        echo "error: matrix: the line does not shorten as VCTRL rises"
+        quit 1
+      end
+      let vset = vb - gb/slope
+      if vshort > 0 & vlong > 0
+        if (vset - vshort)*(vset - vlong) >= 0
+          let vset = (vshort + vlong)/2
+        end
+      end
+      if vset < vmin
+        let vset = vmin
+      end
+      if vset > vsupply
+        let vset = vsupply
+      end
+      let wait = 1
+    end
+  end
+
+  if stage = 1
+    let low_lines[code] = line
+    let slope = (gain - period/mid_lines[code] + 1)/(vlow - vmid)
+    let vshort = -1
+    let vlong = -1
+    if line < period & code < 7
+      * the next code up is long at vmid, so its lock point lies above vmid
+      let code = code + 1
+      let vb = vmid
+      let gb = period/mid_lines[code] - 1
+      let va = vb
+      let ga = gb
+      let vlong = vmid
+    else
+      let va = vmid
+      let ga = period/mid_lines[code] - 1
+      let vb = vlow
+      let gb = gain
+      if ga > 0
+        let vshort = va
+      else
+        let vlong = va
+      end
+      if gb > 0
+        let vshort = vb
+      else
+        let vlong = vb
+      end
+    end
+    if slope <= 0
+      echo "error: matrix: the line does not shorten as VCTRL rises"
+      quit 1
+    end
+    let trial = code
+    let stage = 2
+    let vset = vb - gb/slope
+    if vset < vmin
+      let vset = vmin
+    end
+    if vset > vsupply
+      let vset = vsupply
+    end
+    let wait = 1
+  end
+
+  if stage = 0
+    let mid_lines[trial] = line
+    if bit >= 1
+      if line < period
+        let code = trial
+      end
+      let bit = bit/2
+    end
+    let trial = code + bit
+    let wait = 1.5
+    if bit < 1
+      let trial = code
+      if mid_lines[code] > 0
+        let stage = 1
+        let vset = vlow
+      end
+    end
+  end
+
+  if measured >= 12
+    if stage < 4
+      echo "error: matrix: VCTRL search did not converge in 12 steps"
+      quit 1
+    end
+  end
 end
 
 echo "code = $&code"
-echo "vctrl_v = $&vctrl_set"
-echo "search_iterations = $&runs"
-wrdata matrix.txt v(vdd) v(ref_in) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21) v(ph22) v(ph23) v(ph24) v(ph25) v(ph26) v(ph27) v(ph28) v(ph29) v(ph30) v(ph31) v(ph32)
+echo "vctrl_v = $&vset"
+echo "search_edges = $&measured"
+echo "search_end_ns = $&now"
+wrdata matrix.txt v(vdd) i(vdd) v(ref_in) v(xmatrix.iclk0) v(xmatrix.iclk1) v(xmatrix.iclk2) v(xmatrix.iclk3) v(xmatrix.n0_1)
++ v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13)
++ v(ph14) v(ph15) v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21) v(ph22) v(ph23) v(ph24) v(ph25) v(ph26)
++ v(ph27) v(ph28) v(ph29) v(ph30) v(ph31) v(ph32)
 .endc
 .end

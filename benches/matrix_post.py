@@ -11,9 +11,11 @@ from measure import MeasureError, crossings, duty_pct, read_table, spacing_error
 
 TAPS = 33
 TABLE = "matrix.txt"
+NODES = {"iclk0": "v(xmatrix.iclk0)", "iclk1": "v(xmatrix.iclk1)", "iclk2": "v(xmatrix.iclk2)",
+         "iclk3": "v(xmatrix.iclk3)", "n0_1": "v(xmatrix.n0_1)"}
 
-# The settled line comes out 1 to 2 % long, and scaling is trusted up to 5 %.
-MAX_LINE_ERROR = 0.05
+# The deck's search ends with the line within 1 ps of T, and only that much is scaled away.
+MAX_LINE_ERROR = 1e-12
 
 
 def column(table, name):
@@ -33,14 +35,11 @@ def supply(table):
 
 
 def reference_period(t, ref, level, fref_mhz=None):
-    """Period of the reference from its rising edges, checked against fref_mhz when given.
-
-    The first cycle is the deck's wide start-up pulse and is left out.
-    """
+    """Period of the reference from its rising edges, checked against fref_mhz when given."""
     rises = crossings(t, ref, level, "rise")
     if len(rises) < 4:
         raise MeasureError(f"{len(rises)} reference edges, need 4")
-    intervals = np.diff(rises[1:])
+    intervals = np.diff(rises)
     period = float(np.median(intervals))
     if np.max(np.abs(intervals - period)) > 1e-3 * period:
         raise MeasureError("the reference period is not steady")
@@ -73,9 +72,14 @@ def last_launch_edge(t, taps, level, period):
 def scaled_to_period(edges, period):
     """Edges with the line stretched to exactly one period about t(0)."""
     line = edges[-1] - edges[0]
-    if abs(line / period - 1) > MAX_LINE_ERROR:
-        raise MeasureError(f"line of {line:.4g} s is too far from the period {period:.4g} s to scale")
+    if abs(line - period) > MAX_LINE_ERROR:
+        raise MeasureError(f"line of {line:.5g} s is more than 1 ps from the period {period:.5g} s")
     return edges[0] + (edges - edges[0]) * period / line
+
+
+def mean_over(t, v):
+    """Time average of a sampled signal, by the trapezoid rule."""
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
 
 
 def figures(table, fref_mhz=None):
@@ -86,9 +90,15 @@ def figures(table, fref_mhz=None):
     taps = [column(table, f"v(ph{k})") for k in range(TAPS)]
 
     edges = last_launch_edge(t, taps, level, period)
+    current = column(table, "i(vdd)")
+    window = t >= t[-1] - period
+    if t[-1] - t[0] < 2 * period or np.count_nonzero(window) < 10:
+        raise MeasureError("the record is too short for the supply power")
     return {
+        "supply_mw": float(-vdd * mean_over(t[window], current[window]) * 1e3),
         "spacing": spacing_errors(scaled_to_period(edges, period), period),
         "duty": [duty_pct(t, v, level, period) for v in taps[:-1]],
+        "node_duty": {name: duty_pct(t, column(table, vector), level, period) for name, vector in NODES.items()},
         "line_error": edges[-1] - edges[0] - period,
     }
 
@@ -105,9 +115,13 @@ def main():
     for value in result["spacing"]:
         print(f"spacing_err_ps = {value * 1e12:.2f}")
     print(f"spacing_worst_ps = {np.max(np.abs(result['spacing'])) * 1e12:.2f}")
+    print(f"spacing_rms_ps = {np.sqrt(np.mean(np.square(result['spacing']))) * 1e12:.2f}")
     print(f"line_error_ps = {result['line_error'] * 1e12:.2f}")
+    print(f"supply_mw = {result['supply_mw']:.3f}")
     for value in result["duty"]:
         print(f"duty_pct = {value:.2f}")
+    for name, value in result["node_duty"].items():
+        print(f"duty_{name}_pct = {value:.2f}")
     return 0
 
 

@@ -21,15 +21,15 @@ def wave(t, rises, falls, high_first):
 
 
 def table(line=PERIOD, offsets=None, duty=None, launches=6, ref_period=PERIOD, vdd_ripple=0.0, stuck=None,
-          swallowed=33):
-    """Taps of a line started at rest behind a reference with a wide first pulse.
+          swallowed=33, node_duty=0.5):
+    """Taps of a line started at rest behind a 50 % reference.
 
-    The reference rests high, falls at 0.1 ns + n T and rises 0.6 T after its first
-    fall, T/2 after every later one. Each fall launches a rising edge that reaches
-    tap 0 0.9 ns later and tap k k line/32 plus offsets[k] after that, and tap k
-    then stays high for 0.6 T on the first edge and duty[k] T on later ones. Tap
-    `stuck` misses the last launch edge, and the first pulse dies before tap
-    `swallowed`.
+    The reference rests high, falls at 0.1 ns + n T and rises T/2 after each fall.
+    Each fall launches a rising edge that reaches tap 0 0.9 ns later and tap k
+    k line/32 plus offsets[k] after that, and tap k then stays high for 0.6 T on
+    the first edge and duty[k] T on later ones. Tap `stuck` misses the last launch
+    edge, and the first pulse dies before tap `swallowed`. The launch and column
+    nodes rise 0.5 ns after each fall and stay high for node_duty T.
     """
     offsets = np.zeros(33) if offsets is None else np.asarray(offsets)
     duty = np.full(33, 0.5) if duty is None else np.asarray(duty)
@@ -38,8 +38,11 @@ def table(line=PERIOD, offsets=None, duty=None, launches=6, ref_period=PERIOD, v
     t = np.arange(0, stop, 1 * PS)
 
     columns = {"time": t, "v(vdd)": VDD + vdd_ripple * np.sin(t / PERIOD)}
-    ref_rises = falls + np.where(np.arange(launches) == 0, 0.6, 0.5) * ref_period
-    columns["v(ref_in)"] = wave(t, ref_rises, falls, high_first=True)
+    # 2 mA drawn from the supply, with a 1 mA spike in the last period's first half
+    columns["i(vdd)"] = -2e-3 - 1e-3 * ((t > stop - PERIOD) & (t < stop - PERIOD / 2))
+    columns["v(ref_in)"] = wave(t, falls + 0.5 * ref_period, falls, high_first=True)
+    for node in ("iclk0", "iclk1", "iclk2", "iclk3", "n0_1"):
+        columns[f"v(xmatrix.{node})"] = wave(t, falls + 0.5e-9, falls + 0.5e-9 + node_duty * PERIOD, high_first=False)
     for k in range(33):
         rises = falls + 0.9e-9 + k * line / 32 + offsets[k]
         tap_falls = rises + np.where(np.arange(launches) == 0, 0.6 * PERIOD, duty[k] * PERIOD)
@@ -75,29 +78,56 @@ def test_swallowed_first_pulse_does_not_shift_the_pairing():
     assert np.max(np.abs(np.delete(spacing, [27, 28]))) < 0.05 * PS
 
 
-def test_long_line_is_scaled_to_the_period():
-    # 3 % long line with a 6 ps bump at tap 20: only the bump, scaled by T/L, is left
+def test_line_within_a_picosecond_is_scaled_to_the_period():
+    # 0.9 ps long with a 6 ps bump at tap 20: unscaled, every spacing would carry 0.028 ps
     offsets = np.zeros(33)
     offsets[20] = 6 * PS
-    result = matrix_post.figures(table(line=1.03 * PERIOD, offsets=offsets))
-    assert result["line_error"] == pytest.approx(0.03 * PERIOD, abs=0.05 * PS)
-    assert result["spacing"][19] == pytest.approx(6 * PS / 1.03, abs=0.05 * PS)
-    assert result["spacing"][20] == pytest.approx(-6 * PS / 1.03, abs=0.05 * PS)
-    assert np.max(np.abs(np.delete(result["spacing"], [19, 20]))) < 0.05 * PS
+    result = matrix_post.figures(table(line=PERIOD + 0.9 * PS, offsets=offsets))
+    assert result["line_error"] == pytest.approx(0.9 * PS, abs=0.005 * PS)
+    assert result["spacing"][19] == pytest.approx(6 * PS, abs=0.005 * PS)
+    assert result["spacing"][20] == pytest.approx(-6 * PS, abs=0.005 * PS)
+    assert np.max(np.abs(np.delete(result["spacing"], [19, 20]))) < 0.005 * PS
 
 
-def test_short_line_is_scaled_too():
+def test_short_line_within_a_picosecond_is_scaled_too():
     offsets = np.zeros(33)
     offsets[7] = -4 * PS
-    result = matrix_post.figures(table(line=0.98 * PERIOD, offsets=offsets))
-    assert result["spacing"][6] == pytest.approx(-4 * PS / 0.98, abs=0.05 * PS)
-    assert result["spacing"][7] == pytest.approx(4 * PS / 0.98, abs=0.05 * PS)
+    result = matrix_post.figures(table(line=PERIOD - 0.8 * PS, offsets=offsets))
+    assert result["line_error"] == pytest.approx(-0.8 * PS, abs=0.005 * PS)
+    assert result["spacing"][6] == pytest.approx(-4 * PS, abs=0.005 * PS)
+    assert np.max(np.abs(np.delete(result["spacing"], [6, 7]))) < 0.005 * PS
 
 
-@pytest.mark.parametrize("scale", [1.06, 0.94])
-def test_line_too_far_from_the_period_fails(scale):
+@pytest.mark.parametrize("error", [1.5 * PS, -1.5 * PS, 0.03 * PERIOD])
+def test_line_more_than_a_picosecond_off_fails(error):
     with pytest.raises(matrix_post.MeasureError):
-        matrix_post.figures(table(line=scale * PERIOD))
+        matrix_post.figures(table(line=PERIOD + error))
+
+
+def test_duty_at_launch_and_column_nodes():
+    result = matrix_post.figures(table(node_duty=0.54))
+    assert set(result["node_duty"]) == {"iclk0", "iclk1", "iclk2", "iclk3", "n0_1"}
+    assert result["node_duty"]["iclk2"] == pytest.approx(54, abs=0.05)
+    assert result["node_duty"]["n0_1"] == pytest.approx(54, abs=0.05)
+
+
+def test_supply_power_over_the_last_period():
+    result = matrix_post.figures(table())
+    assert result["supply_mw"] == pytest.approx(VDD * 2.5, rel=2e-3)
+
+
+def test_missing_supply_current_fails():
+    columns = table()
+    del columns["i(vdd)"]
+    with pytest.raises(matrix_post.MeasureError):
+        matrix_post.figures(columns)
+
+
+def test_missing_node_fails():
+    columns = table()
+    del columns["v(xmatrix.iclk1)"]
+    with pytest.raises(matrix_post.MeasureError):
+        matrix_post.figures(columns)
 
 
 def test_duty_per_tap():

@@ -66,17 +66,17 @@ xtap31 n3_8 ph31 vdd vss tapbuf
 xtap32 n0_9 ph32 vdd vss tapbuf
 
 * unused nodes carry the tap buffer's input stage alone
-xdummy0_0 dummy0_0 n0_0 vdd vss sg13g2_inv_1
-xdummy1_0 dummy1_0 n1_0 vdd vss sg13g2_inv_1
-xdummy2_0 dummy2_0 n2_0 vdd vss sg13g2_inv_1
-xdummy3_0 dummy3_0 n3_0 vdd vss sg13g2_inv_1
-xdummy1_9 dummy1_9 n1_9 vdd vss sg13g2_inv_1
-xdummy2_9 dummy2_9 n2_9 vdd vss sg13g2_inv_1
-xdummy3_9 dummy3_9 n3_9 vdd vss sg13g2_inv_1
-xdummy0_10 dummy0_10 n0_10 vdd vss sg13g2_inv_1
-xdummy1_10 dummy1_10 n1_10 vdd vss sg13g2_inv_1
-xdummy2_10 dummy2_10 n2_10 vdd vss sg13g2_inv_1
-xdummy3_10 dummy3_10 n3_10 vdd vss sg13g2_inv_1
+xdummy0_0 n0_0 dummy0_0 vdd vss tapbuf_input
+xdummy1_0 n1_0 dummy1_0 vdd vss tapbuf_input
+xdummy2_0 n2_0 dummy2_0 vdd vss tapbuf_input
+xdummy3_0 n3_0 dummy3_0 vdd vss tapbuf_input
+xdummy1_9 n1_9 dummy1_9 vdd vss tapbuf_input
+xdummy2_9 n2_9 dummy2_9 vdd vss tapbuf_input
+xdummy3_9 n3_9 dummy3_9 vdd vss tapbuf_input
+xdummy0_10 n0_10 dummy0_10 vdd vss tapbuf_input
+xdummy1_10 n1_10 dummy1_10 vdd vss tapbuf_input
+xdummy2_10 n2_10 dummy2_10 vdd vss tapbuf_input
+xdummy3_10 n3_10 dummy3_10 vdd vss tapbuf_input
 
 * tap routes to the users, 30 fF each
 cwph0 ph0 vss 30f

@@ -1,0 +1,169 @@
+Where the tap spacing error enters
+==================================
+
+The averaging string ties every pair of phase-adjacent matrix nodes, so a
+delay error made inside a column is shared with its neighbours before it
+reaches a tap. Anything between the string and the tap output is not shared.
+That is the tap buffer, whose input stage decides when a slow node has
+crossed its threshold. At the slow corner a node slews at about 1.8 mV/ps
+through mid-supply, so every millivolt of threshold offset in that stage is
+about half a picosecond of tap error, and it lands on one tap alone.
+
+The first matrix runs at the slow corner with mismatch showed exactly that
+signature. Adjacent spacings were correlated at about -0.5, which is what
+independent errors on each tap time give, and the random part of the
+spacing was 12.3 ps rms against a systematic part of 3.3 ps (six samples of
+the matrix bench, schematic, before the changes below).
+
+How the split was run
+---------------------
+
+Each device group got its mismatch alone, with the PDK's ``mm_ok`` instance
+parameter set to 0 on every other transistor. The kit inverter inside the
+tap buffer cannot take ``mm_ok``, so the runs used a scratch copy of the
+cells outside the project, with that inverter written out as its two kit
+transistors (same sizes and junction areas). The runs were:
+
+* slow corner (ss, 1.14 V, 125 °C, rppd and MIM at wcs), 250 MHz, code 1,
+  VCTRL held at 0.46 V, where the line settles at 4.00 ns;
+* ``mos_ss_mismatch`` for the transistors, and the resistor and capacitor
+  sections without mismatch except in the run for those two;
+* seven reference periods from rest, then the last edge followed back from
+  tap 32, the spacings scaled to T, and the spacings of a run without any
+  mismatch (worst 1.2 ps, rms 0.47 ps) subtracted;
+* seed 1 for every group.
+
+Note that the kit draws a random number only for a device whose ``mm_ok`` is
+1, so each group sees its own draw rather than its share of one common
+sample. The shares below are therefore estimates from 32 spacings each, good
+to roughly a third of their value.
+
+Result
+------
+
+.. list-table:: Spacing variance by device group, slow corner, seed 1
+   :header-rows: 1
+
+   * - group
+     - devices
+     - rms (ps)
+     - variance (ps²)
+     - share of the sum
+   * - tap buffer input stage
+     - kit inv_1 (N 0.74/0.13, P 1.12/0.13)
+     - 11.21
+     - 125.7
+     - 80 %
+   * - tap buffer output stage
+     - N 1.5/0.13, P 2.5/0.13
+     - 3.85
+     - 14.8
+     - 9 %
+   * - cell N switches
+     - 0.58/0.13
+     - 3.16
+     - 10.0
+     - 6 %
+   * - cell N starve devices
+     - 0.96/0.26
+     - 1.78
+     - 3.2
+     - 2 %
+   * - cell P devices
+     - starve 3.1/0.26, switch 1.23/0.13
+     - 1.28
+     - 1.6
+     - 1 %
+   * - rppd string and MIM loads
+     - resistor and capacitor mismatch
+     - 0.99
+     - 1.0
+     - 0.6 %
+   * - load switches
+     - 0.3 to 1.2/0.13
+     - 0.28
+     - 0.1
+     - 
+   * - launch
+     - every launch device
+     - 0.34
+     - 0.1
+     - 
+   * - bias generator and reference buffer
+     - 
+     - 0.37
+     - 0.1
+     - 
+   * - tap loads (kit cells, always with mismatch)
+     - 
+     - 0.32
+     - 0.1
+     - 
+   * - all groups together
+     - 
+     - 14.06
+     - 197.7
+     - 
+
+The groups add up to 157 ps² against 198 ps² for all of them together,
+which is within the spread of single draws. The tap buffer is 89 % of the
+sum, and its input stage alone 80 %. The cells are well averaged by the
+string. Their largest part, the N switch, is an input threshold on a slow
+node just like the tap buffer's, but its error is shared with the
+neighbouring nodes.
+
+Tap buffer candidates
+---------------------
+
+The input stage is a load on every matrix node, so its area costs line
+delay and power. We tried a few stages in the same scratch deck, with the
+tap buffer's mismatch alone (seed 1, code 1). A larger stage slows the line,
+so each was run at a VCTRL that brings the line near T, and the table gives
+the line each one settled at.
+
+.. list-table:: Tap buffer variants, spacing from tap buffer mismatch alone
+   :header-rows: 1
+
+   * - variant
+     - input stage (N, P)
+     - later stages
+     - VCTRL
+     - line
+     - rms (ps)
+   * - kit inv_1 (before)
+     - 0.74/0.13, 1.12/0.13
+     - 1.5/0.13, 2.5/0.13
+     - 0.46 V
+     - 4.00 ns
+     - 11.9 (two runs, input stage and the rest, added)
+   * - four stages, weak input
+     - 0.8/0.5, 1.0/0.25
+     - 0.6/0.26 then inv_1 and the output stage
+     - 0.55 V
+     - 4.09 ns
+     - 6.1
+   * - four stages, larger input
+     - 1.2/0.6, 1.6/0.3
+     - 1.0/0.3 then inv_1 and the output stage
+     - 0.62 V
+     - 4.49 ns
+     - 5.4
+   * - four stages, small second stage
+     - 1.0/0.4, 1.4/0.2
+     - 0.4/0.13 then inv_1 and the output stage
+     - 0.55 V
+     - 4.25 ns
+     - 6.1 (two runs, input stage and the rest, added)
+   * - two stages, strong input
+     - 1.6/0.3, 2.0/0.2
+     - 1.5/0.13, 2.5/0.13
+     - 0.55 V
+     - 4.65 ns
+     - 4.0
+
+The weak input stages lost most of what they gained, because the stage
+after them then switches on a slow edge of its own. Splitting the four-stage
+variant by stage showed this: 4.3 ps rms from the input stage and 5.3 ps
+from the rest. The strong two-stage buffer gave the lowest figure with the
+fewest devices, and it is the one now in the tap buffer, with its P/N ratio
+raised (N 1.2/0.3, P 2.8/0.2) to put its threshold back at mid-supply.
