@@ -143,8 +143,6 @@ let ga = 0
 let vb = 0
 let gb = 0
 let slope = 0
-let vshort = -1
-let vlong = -1
 let previous = 0
 let estimate = 0
 let edges = 1
@@ -165,11 +163,10 @@ let lost = 0
 * line has run for several periods. The code and VCTRL are stepped between edges.
 *   stage 0: the largest code shorter than T at vmid, one bit at a time
 *   stage 1: one code up if that code is still shorter than T at vlow
-*   stage 2: VCTRL by secant steps on T/line - 1, which follows the cell current and is
-*            close to linear, bisecting where a step would leave the bracket
+*   stage 2: VCTRL by Newton steps on T/line - 1, which follows the cell current and is
+*            close to linear, with the slope from readings at least 5 mV apart
 * After a VCTRL step the line still moves by about 0.42 of its remaining error each period,
-* mostly while vcn and vcp settle, so stage 2 reads two edges in a row and takes the line
-* they are heading for. It ends when the last edge and that estimate are both within the
+* so stage 2 reads two edges in a row and takes the line they are heading for. It ends when the last edge and that estimate are both within the
 * tolerance.
 while stage < 4
   let level2 = vsupply*floor(trial/4)
@@ -261,23 +258,19 @@ while stage < 4
         let ga = gb
         let vb = vset
         let gb = gain
-        let slope = (gb - ga)/(vb - va)
-      end
-      if gb > 0
-        let vshort = vb
-      else
-        let vlong = vb
+        * A pair closer than 5 mV gives a slope made mostly of the readings' own lag.
+        if abs(vb - va) >= 5m
+          let slope = (gb - ga)/(vb - va)
+        end
       end
       if slope <= 0
         echo "error: matrix: the line does not shorten as VCTRL rises"
         quit 1
       end
+      * Newton steps on the latest reading, with no bracket: a reading taken soon after
+      * a step still leans towards the previous line and can put a bracket on the
+      * wrong side of the answer.
       let vset = vb - gb/slope
-      if vshort > 0 & vlong > 0
-        if (vset - vshort)*(vset - vlong) >= 0
-          let vset = (vshort + vlong)/2
-        end
-      end
       if vset < vmin
         let vset = vmin
       end
@@ -285,14 +278,15 @@ while stage < 4
         let vset = vsupply
       end
       let wait = 1
+      if abs(vset - vb) > 20m
+        let wait = 2
+      end
     end
   end
 
   if stage = 1
     let low_lines[code] = line
     let slope = (gain - period/mid_lines[code] + 1)/(vlow - vmid)
-    let vshort = -1
-    let vlong = -1
     if line < period & code < 7
       * the next code up is long at vmid, so its lock point lies above vmid
       let code = code + 1
@@ -300,22 +294,11 @@ while stage < 4
       let gb = period/mid_lines[code] - 1
       let va = vb
       let ga = gb
-      let vlong = vmid
     else
       let va = vmid
       let ga = period/mid_lines[code] - 1
       let vb = vlow
       let gb = gain
-      if ga > 0
-        let vshort = va
-      else
-        let vlong = va
-      end
-      if gb > 0
-        let vshort = vb
-      else
-        let vlong = vb
-      end
     end
     if slope <= 0
       echo "error: matrix: the line does not shorten as VCTRL rises"
@@ -330,7 +313,7 @@ while stage < 4
     if vset > vsupply
       let vset = vsupply
     end
-    let wait = 1
+    let wait = 2
   end
 
   if stage = 0
@@ -352,9 +335,9 @@ while stage < 4
     end
   end
 
-  if measured >= 12
+  if measured >= 16
     if stage < 4
-      echo "error: matrix: VCTRL search did not converge in 12 steps"
+      echo "error: matrix: VCTRL search did not converge in 16 edge readings"
       quit 1
     end
   end

@@ -4,8 +4,8 @@
 * It is sized for area at a drive close to a kit inv_1, because a weak stage leaves the
 * output stage switching on a slow edge, where that stage's own mismatch takes over.
 .subckt tapbuf_input in out vdd vss
-xn out in vss vss sg13_lv_nmos w=1.2u l=0.3u ; 0.36 um2 for about 6.5 mV of threshold sigma, l over twice minimum to keep the length spread small
-xp out in vdd vdd sg13_lv_pmos w=3.6u l=0.2u ; 0.72 um2, P/N set for a threshold at mid-supply on a slow node
+xn out in vss vss sg13_lv_nmos w=1.6u l=0.3u ; 0.48 um2 for about 5.6 mV of threshold sigma, l over twice minimum to keep the length spread small
+xp out in vdd vdd sg13_lv_pmos w=4.8u l=0.2u ; 0.96 um2, P/N set for a threshold at mid-supply on a slow node
 .ends tapbuf_input
 
 .subckt tapbuf in out vdd vss

@@ -165,5 +165,17 @@ The weak input stages lost most of what they gained, because the stage
 after them then switches on a slow edge of its own. Splitting the four-stage
 variant by stage showed this: 4.3 ps rms from the input stage and 5.3 ps
 from the rest. The strong two-stage buffer gave the lowest figure with the
-fewest devices, and it is the one now in the tap buffer, with its P/N ratio
-raised (N 1.2/0.3, P 2.8/0.2) to put its threshold back at mid-supply.
+fewest devices.
+
+Its threshold sat low, though, and added about 1 % of duty cycle at every
+corner (no mismatch, slow, typical and fast). A first fix kept the area and
+weakened the N device (N 1.2/0.3, P 2.8/0.2). Through the matrix bench at
+the slow corner that gave 7.1 and 7.2 ps rms of spacing in two samples, and
+in the scratch deck its mismatch alone gave 5.1 ps rms against 3.3 ps for
+all cell devices together (code 0, with the cells' currents raised as
+below). So the N device went back to 1.6/0.3 and the P went up to 4.8/0.2
+instead, which is the input stage now in the tap buffer (1.44 um² of gate).
+
+The larger stage slows the line by about a quarter at code 0, so the starve
+and switch devices of the column and the launch are 1.35 times their former
+width, with their N/P ratios unchanged.

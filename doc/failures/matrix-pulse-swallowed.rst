@@ -28,3 +28,10 @@ script follows the last edge back from tap 32, one tap at a time, taking at each
 tap the last rise before the next tap's. A search run whose edge has not reached
 tap 32 five periods after the start reads as far too slow. Both slow-corner
 samples at 320 MHz then converged in six and seven runs.
+
+Later
+-----
+
+The bench no longer starts its measurement from rest. The reference clocks
+with 50 % duty from the start and no edge is counted in the first four
+periods, so a first pulse that dies on the way only costs those periods.

@@ -15,10 +15,11 @@ edges and ten minutes without getting within 20 ps.
 Cause
 -----
 
-A VCTRL step takes several periods to pass the bias, since vcn and vcp carry
-the gates of every starve device. Out of rest the line moved by 26, 10, 4
-and 2 ps on successive edges, so about 0.42 of the remaining error is left
-after each period. An edge read two periods after a step still carries a
+The line does not follow a VCTRL step at once. Out of rest it moved by 26,
+10, 4 and 2 ps on successive edges, so about 0.42 of the remaining error is
+left after each period. We have not separated how much of this is the bias,
+whose vcn and vcp carry the gates of every starve device, and how much the
+floating plates of the unused loads. An edge read two periods after a step still carries a
 good part of the previous line, and a secant through such readings has the
 wrong slope.
 
@@ -31,3 +32,14 @@ each step, and takes the line they are heading for, the second reading plus
 reading and that estimate are both within 1 ps of T, and the post script
 fails on a line more than 1 ps from T. The code search still reads one edge
 1.5 periods after each code step, since it only has to tell short from long.
+
+With that in place, three slow-corner samples of the final matrix still
+crept towards T without reaching it. The first reading after the step from
+vlow came out 30 ps long, so it was taken as the long side of a bracket whose
+true answer lay outside it, and bisection then closed in on the wrong point
+(0.5656 V, where the line is 3.99 ns). The search now takes plain Newton
+steps from the latest reading, without a bracket, and keeps its slope unless
+two readings are at least 5 mV apart, since closer readings give a slope
+made mostly of their own lag. A step of more than 20 mV gets two periods of
+settling instead of one.
+

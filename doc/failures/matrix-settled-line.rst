@@ -31,3 +31,12 @@ scales that edge to a line of exactly T. Checked once at the typical corner and
 250 MHz: the scaled figures of a line settled 107 ps (2.7 %) long agree with those of a
 run settled 1 ps from T within 0.94 ps at the worst tap (0.43 ps rms), and the
 duty cycles within 0.11 %.
+
+Later
+-----
+
+At the slow corner with mismatch the settled line still came out 48 to 55 ps
+long, so the scaling carried 1.2 to 1.4 % of the line. The bench now runs the
+whole search in one transient and ends within 1 ps of T (see the note on the
+search reading a line that was still moving), and the post script scales by
+no more than that.

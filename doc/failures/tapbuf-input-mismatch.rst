@@ -20,11 +20,13 @@ Fix
 ---
 
 The input stage is now a stage of its own, ``tapbuf_input``, of sg13_lv
-devices with about four times the inv_1 area and a drive close to it (N
-1.2/0.3, P 2.8/0.2). The unused nodes carry the same stage as their dummy.
+devices with about six times the inv_1 area and a drive close to it (N
+1.6/0.3, P 4.8/0.2). The unused nodes carry the same stage as their dummy.
 Weaker four-stage buffers of similar input area did worse, because the
 second stage then switched on a slow edge and added its own mismatch.
 
-The new stage loads every node with about 0.9 um² of gate, so the line is
-about a quarter slower at a given VCTRL and code. At the slow corner and
-250 MHz the lock moves from code 1 to code 0.
+The new stage loads every node with about 1.4 um² of gate, which made the
+line about a quarter slower at code 0. The starve and switch devices of the
+column and the launch went up to 1.35 times their width to make up for it,
+and at the slow corner and 250 MHz the lock still moved from code 1 to
+code 0.
