@@ -171,11 +171,110 @@ Its threshold sat low, though, and added about 1 % of duty cycle at every
 corner (no mismatch, slow, typical and fast). A first fix kept the area and
 weakened the N device (N 1.2/0.3, P 2.8/0.2). Through the matrix bench at
 the slow corner that gave 7.1 and 7.2 ps rms of spacing in two samples, and
-in the scratch deck its mismatch alone gave 5.1 ps rms against 3.3 ps for
-all cell devices together (code 0, with the cells' currents raised as
-below). So the N device went back to 1.6/0.3 and the P went up to 4.8/0.2
+in the scratch deck, with the P at 3.6/0.2 and the cells' currents raised
+1.23 times, its mismatch alone gave 5.1 ps rms against 3.3 ps for all cell
+devices together (code 0, VCTRL 0.46 V, seed 1). So the N device went back to 1.6/0.3 and the P went up to 4.8/0.2
 instead, which is the input stage now in the tap buffer (1.44 um² of gate).
 
 The larger stage slows the line by about a quarter at code 0, so the starve
 and switch devices of the column and the launch are 1.35 times their former
 width, with their N/P ratios unchanged.
+
+Matrix bench figures
+--------------------
+
+The matrix bench at the slow corner, 250 MHz, with the six fixed-seed
+mismatch samples of the tap spacing row, schematic. Every sample settled on
+code 0, and its VCTRL search ended within 1 ps of T.
+
+.. list-table:: ``signoff sim signoff/birch_taps.toml matrix --corner slow --samples 6 --at fref_mhz=250``
+   :header-rows: 1
+
+   * - sample
+     - VCTRL (V)
+     - readings
+     - line - T (ps)
+     - worst spacing (ps)
+     - rms spacing (ps)
+     - duty (%)
+   * - 1
+     - 0.5629
+     - 9
+     - 0.24
+     - 14.99
+     - 6.34
+     - 51.3 to 52.1
+   * - 2
+     - 0.5576
+     - 11
+     - -0.58
+     - 14.56
+     - 5.94
+     - 50.1 to 51.3
+   * - 3
+     - 0.5640
+     - 9
+     - 0.67
+     - 15.01
+     - 6.72
+     - 51.7 to 55.1
+   * - 4
+     - 0.5501
+     - 10
+     - -0.92
+     - 17.97
+     - 6.32
+     - 50.5 to 52.5
+   * - 5
+     - 0.5529
+     - 11
+     - -0.24
+     - 17.54
+     - 7.36
+     - 51.1 to 53.0
+   * - 6
+     - 0.5568
+     - 12
+     - -0.29
+     - -18.36
+     - 6.99
+     - 46.1 to 50.1
+
+One spacing of the 192 (sample 6) is 0.36 ps outside the specification's
+18 ps, so the tap spacing row is still missed. Each run took 9.2 CPU-minutes
+on this machine.
+
+Attempts on the tap spacing row
+-------------------------------
+
+All three are matrix bench runs at the slow corner and 250 MHz, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - samples
+     - worst spacing
+     - rms spacing
+   * - 1
+     - none (kit inv_1 input stage), old bench with its line scaled to T
+     - 6
+     - 21.6 to 36.2 ps
+     - 10.7 to 14.1 ps
+   * - 2
+     - input stage N 1.2/0.3, P 2.8/0.2, paired launch stage
+     - 2
+     - 17.0 and 17.6 ps
+     - 7.1 and 7.2 ps
+   * - 3
+     - input stage N 1.6/0.3, P 4.8/0.2, cell and launch currents 1.35 times
+     - 6
+     - 14.6 to 18.4 ps
+     - 5.9 to 7.4 ps
+
+With the tap buffer at 26 ps² and the cells at 11 ps² of spacing variance in
+the scratch deck (input stage N 1.2/0.3 and P 3.6/0.2, cell currents 1.23
+times, code 0, VCTRL 0.46 V, seed 1), the next steps would be
+a larger N device in the input stage and N switches of twice the area in the
+cells, each with its cost in line delay that the range rows have to absorb.

@@ -43,3 +43,10 @@ on a falling reference edge. The same run then gave 50.6 % at iclk0 and
 The launch's internal nodes e, early, r and late now rest at the opposite
 level with the reference high, which nodesets written for the old launch
 should follow.
+
+Through the matrix bench with mismatch (schematic), iclk0 to iclk3 read
+49.7 to 52.2 % and tap 0's node 49.8 to 51.8 % at the slow corner and
+250 MHz (six samples), and 50.4 to 50.9 % and 50.4 % at the fast corner and
+320 MHz (one sample). The taps themselves read 46.1 to 55.1 % and 47.9 to
+51.3 % there. What is left is a walk along the line in some samples, which
+has a note of its own.
