@@ -3,8 +3,9 @@
 
 usage: python3 benches/loop.py loop
 """
+import math
 import os
-import shutil
+import resource
 import subprocess
 import sys
 import time
@@ -18,12 +19,21 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 250e6
 PERIOD = 1.0 / FREF
-STEPS_PER_CYCLE = 200
-LOOP_CYCLES = 56
+REF_START = 1e-9
+EDGE = 80e-12
+LOOP_STEPS_PER_CYCLE = 200
+LINE_STEPS_PER_CYCLE = 50
+PRECONDITION_CYCLES = 3
+MIN_LOOP_CYCLES = 60
+MAX_LOOP_CYCLES = 100
+SETTLED_FRACTION = 0.01
+AVERAGED_CYCLES = 20
+LINE_SPAN = 3 * PERIOD
 START_ERROR = -PERIOD / 16
 LOCK_TOLERANCE = PERIOD / 128
 VMID_FRACTION = 0.50
 VLOW_FRACTION = 0.33
+TRACED_TAPS = (0, 8, 16, 24, 32)
 NGSPICE_TIMEOUT_S = 5400
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -45,6 +55,7 @@ def corner():
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "name": os.environ["SIGNOFF_CORNER"],
+        "cpu": {},
     }
 
 
@@ -56,22 +67,26 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + text)
 
 
-def ngspice(deck, folder):
+def ngspice(deck, run):
     """Run one deck in batch mode; any error or a missing output fails the bench."""
     log = deck.with_suffix(".log")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     started = time.monotonic()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
                                 stderr=subprocess.STDOUT, env=env, timeout=NGSPICE_TIMEOUT_S)
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
            or "timestep too small" in line.lower()]
     if result.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): " + "; ".join(bad[:3]))
-    print(f"# {deck.name}: {time.monotonic() - started:.0f} s", flush=True)
+    cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
+    run["cpu"][deck.stem] = cpu
+    print(f"# {deck.name}: {time.monotonic() - started:.0f} s wall, {cpu:.0f} s CPU", flush=True)
     return text
 
 
@@ -81,32 +96,39 @@ def taps(first, last):
     return " ".join(f"ph{t}" for t in range(first, last))
 
 
-def dll_netlist(run):
-    """The DLL with its ADC loads; sources come from the caller."""
+def probes():
+    return " ".join(f"v(ph{t})" for t in TRACED_TAPS)
+
+
+def deck_head(run, tops):
+    """Models, cells, supplies, the reference and the ADC drivers on taps 0 to 32.
+
+    The reference rests high, so the taps rest low, and every rising tap edge is a launch edge.
+    """
+    vdd = run["vdd"]
+    includes = [run["header"], run["netlist"], STDCELLS] + [ROOT / "top" / f"{top}.spice" for top in tops]
     adc = "\n".join(f"xadc{t} adc{t} ph{t} vdd_adc 0 sg13g2_inv_4\ncadc{t} adc{t} 0 100f" for t in range(33))
-    return f"""\
-.include {run['header']}
-.include {run['netlist']}
-.include {STDCELLS}
-.include {ROOT}/top/matrix.spice
-.include {ROOT}/top/phasegen.spice
-.include {ROOT}/top/dll.spice
+    return "\n".join(f".include {path}" for path in includes) + f"""
 .options method=trap klu
 
-vdd vdd 0 {run['vdd']}
-vdd_adc vdd_adc 0 {run['vdd']}
+vdd vdd 0 {vdd}
+vdd_adc vdd_adc 0 {vdd}
 
 * reference, 80 ps edges behind 200 ohm
-vref refsrc 0 pulse(0 {run['vdd']} 1n 80p 80p {PERIOD / 2 - 80e-12:.6e} {PERIOD:.6e})
+vref refsrc 0 pulse({vdd} 0 {REF_START:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
 rref refsrc ref_in 200
 
+* ADC sampling-switch drivers on their own supply
+{adc}
+"""
+
+
+def dll_netlist(run):
+    return deck_head(run, ["matrix", "phasegen", "dll"]) + f"""
 xdll ref_in rst_n pump_en preset0 preset1 c0 c1 c2 p0 p1 p2 p3 p4 p5 phgen_en
 + {taps(0, 17)}
 + {taps(17, 33)}
 + phout q0 q1 q2 q3 q4 q5 q6 q7 under over clk_div ref_ok vctrl vdd 0 dll
-
-* ADC sampling-switch drivers on their own supply
-{adc}
 
 * The operating point does not converge from gmin or source stepping with the PFD's reset
 * loop undecided, so the solver is told where it sits while pump_en is low.
@@ -114,32 +136,11 @@ xdll ref_in rst_n pump_en preset0 preset1 c0 c1 c2 p0 p1 p2 p3 p4 p5 phgen_en
 """
 
 
-def static_inputs(vdd, code, pump_en_pwl):
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    lines = [f"vc{bit} c{bit} 0 {vdd * bits[bit]}" for bit in range(3)]
-    lines += ["vpreset0 preset0 0 0", "vpreset1 preset1 0 0", f"vrst rst_n 0 {vdd}",
-              f"vphgen phgen_en 0 {vdd}"] + [f"vp{bit} p{bit} 0 0" for bit in range(6)]
-    lines.append(f"vpump pump_src 0 {pump_en_pwl}\nrpump pump_src pump_en 1k")
-    return "\n".join(lines)
-
-
 def line_netlist(run):
-    """Reference path, bias and matrix with every tap's load set, for open-loop line delays."""
-    loads = "\n".join(
-        f"xmux{t} mux{t} ph{t} vdd 0 sg13g2_buf_1\nxsamp{t} samp{t} ph{t} vdd 0 sg13g2_buf_1\n"
-        f"xpfd{t} pfd{t} ph{t} vdd 0 sg13g2_buf_1\nxadc{t} adc{t} ph{t} vdd_adc 0 sg13g2_inv_4\ncadc{t} adc{t} 0 100f"
-        for t in range(33))
-    return f"""\
-.include {run['header']}
-.include {run['netlist']}
-.include {STDCELLS}
-.include {ROOT}/top/matrix.spice
-.options method=trap klu
-
-vdd vdd 0 {run['vdd']}
-vdd_adc vdd_adc 0 {run['vdd']}
-vref refsrc 0 pulse(0 {run['vdd']} 1n 80p 80p {PERIOD / 2 - 80e-12:.6e} {PERIOD:.6e})
-rref refsrc ref_in 200
+    """Reference path, bias and matrix, each tap loaded as in the DLL, for open-loop line delays."""
+    inputs = "\n".join(f"xmux{t} mux{t} ph{t} vdd 0 sg13g2_buf_1\nxsamp{t} samp{t} ph{t} vdd 0 sg13g2_buf_1\n"
+                       f"xpfd{t} pfd{t} ph{t} vdd 0 sg13g2_buf_1" for t in range(33))
+    return deck_head(run, ["matrix"]) + f"""
 vrst rst_n 0 {run['vdd']}
 xrefbuf ref_in clk clk_ref vdd 0 refbuf
 xdiv8 clk_ref rst_n clk_div vdd 0 div8
@@ -150,45 +151,60 @@ xmatrix clk vcn vcp c0 c1 c2
 + {taps(0, 17)}
 + {taps(17, 33)} vdd 0 matrix
 
-* the load set of every tap in use: mux, sampler and PFD input stages, ADC driver
-{loads}
+* mux, sampler and PFD input stages on every tap in use
+{inputs}
 """
 
 
-def line_deck(run, points, stem):
-    """Open loop, VCTRL forced; one transient per (code, vctrl) point, each delay kept for reuse."""
+def code_sources(vdd, code):
+    return [f"vc{bit} c{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3)]
+
+
+def static_inputs(vdd, code, pump_en_pwl):
+    lines = code_sources(vdd, code)
+    lines += ["vpreset0 preset0 0 0", "vpreset1 preset1 0 0", f"vrst rst_n 0 {vdd}",
+              f"vphgen phgen_en 0 {vdd}"] + [f"vp{bit} p{bit} 0 0" for bit in range(6)]
+    lines.append(f"vpump pump_src 0 {pump_en_pwl}\nrpump pump_src pump_en 1k")
+    return "\n".join(lines)
+
+
+def tran(steps_per_cycle, stop):
+    step = PERIOD / steps_per_cycle
+    return f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
+
+
+def rising_edges(data, vdd):
+    return [measure.crossings(data["time"], data[f"v(ph{t})"], vdd / 2, "rise") for t in TRACED_TAPS]
+
+
+# open loop
+
+def line_point(run, code, vctrl):
+    """Line delay and tap-0 phase after the reference fall, with VCTRL forced; each point runs once."""
     cache = run.setdefault("lines", {})
-    new = [point for point in points if point not in cache]
-    if new:
-        for point, delay in zip(new, line_runs(run, new, stem)):
-            cache[point] = delay
-    return [cache[point] for point in points]
+    key = (code, round(vctrl, 4))
+    if key not in cache:
+        cache[key] = line_run(run, code, vctrl, f"line_c{code}_{len(cache)}")
+    return cache[key]
 
 
-def line_runs(run, points, stem):
+def line_run(run, code, vctrl, stem):
     vdd = run["vdd"]
-    stop = 1e-9 + 4 * PERIOD
-    step = PERIOD / STEPS_PER_CYCLE
-    body = [line_netlist(run), "vc0 c0 0 0", "vc1 c1 0 0", "vc2 c2 0 0", "vforce vctrl 0 0.6",
-            ".control", "set noprogress"]
-    for index, (code, vctrl) in enumerate(points):
-        bits = [(code >> bit) & 1 for bit in range(3)]
-        body += [f"alter vc{bit} dc = {vdd * bits[bit]}" for bit in range(3)]
-        body += [f"alter vforce dc = {vctrl:.5f}",
-                 f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                 "set wr_singlescale", "set wr_vecnames",
-                 f"wrdata {stem}_{index}.dat v(ph0) v(ph32)", "destroy all"]
-    body += ["quit", ".endc", ".end"]
+    counted = REF_START + PRECONDITION_CYCLES * PERIOD
+    body = [line_netlist(run), *code_sources(vdd, code), f"vforce vctrl 0 {vctrl:.5f}",
+            ".control", "set noprogress",
+            tran(LINE_STEPS_PER_CYCLE, counted + LINE_SPAN),
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {stem}.dat {probes()}", "quit", ".endc", ".end"]
     deck = run["folder"] / f"{stem}.sp"
-    deck.write_text(f"* birch-taps open-loop line, {stem}\n" + "\n".join(body) + "\n")
-    ngspice(deck, run["folder"])
-    delays = []
-    for index in range(len(points)):
-        data = measure.read_table(run["folder"] / f"{stem}_{index}.dat")
-        t0 = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, "rise")
-        t32 = measure.crossings(data["time"], data["v(ph32)"], vdd / 2, "rise")
-        delays.append(measure.line_delay(t0, t32))
-    return delays
+    deck.write_text(f"* birch-taps open-loop line, code {code}, vctrl {vctrl:.4f} V\n" + "\n".join(body) + "\n")
+    ngspice(deck, run)
+
+    data = measure.read_table(run["folder"] / f"{stem}.dat")
+    starts, delays = measure.line_delays(rising_edges(data, vdd), PERIOD, start=counted)
+    phase = (starts[0] - REF_START) % PERIOD
+    print(f"line_c{code}_{round(vctrl * 1000)}mv_ns = {delays[0] * 1e9:.4f}", flush=True)
+    return delays[0], phase
 
 
 def choose_code(run):
@@ -197,57 +213,81 @@ def choose_code(run):
     code = 0
     for bit in (2, 1, 0):
         trial = code | (1 << bit)
-        (delay,) = line_deck(run, [(trial, VMID_FRACTION * vdd)], f"search_c{trial}")
-        print(f"line_mid_c{trial}_ns = {delay * 1e9:.4f}")
-        if delay < PERIOD:
+        if line_point(run, trial, VMID_FRACTION * vdd)[0] < PERIOD:
             code = trial
-    (low,) = line_deck(run, [(code, VLOW_FRACTION * vdd)], "search_low")
-    print(f"line_low_c{code}_ns = {low * 1e9:.4f}")
-    if low < PERIOD and code < 7:
+    if line_point(run, code, VLOW_FRACTION * vdd)[0] < PERIOD and code < 7:
         code += 1
     return code
 
 
 def start_point(run, code):
-    """VCTRL that puts tap 32 about T/16 early: interpolated from vlow and vmid, then one secant step."""
+    """VCTRL that puts tap 32 about T/16 early, and the line gain there.
+
+    1/line is close to linear in VCTRL, so the point is interpolated in 1/line between vlow and vmid.
+    """
     vdd = run["vdd"]
-    target = PERIOD + START_ERROR
-    v = [VLOW_FRACTION * vdd, VMID_FRACTION * vdd]
-    d = line_deck(run, [(code, v[0]), (code, v[1])], "start")
-    for step in range(2):
-        gain = (d[-1] - d[-2]) / (v[-1] - v[-2])
-        if gain >= 0:
-            raise BenchError("line delay does not fall with VCTRL")
-        v_next = min(max(v[-1] + (target - d[-1]) / gain, 0.1 * vdd), 0.95 * vdd)
-        if step == 1:
-            return v_next, gain
-        (d_next,) = line_deck(run, [(code, v_next)], "start_refine")
-        v.append(v_next)
-        d.append(d_next)
+    volts = np.array([VLOW_FRACTION, VMID_FRACTION]) * vdd
+    points = [line_point(run, code, v) for v in volts]
+    rates = np.array([1 / delay for delay, _ in points])
+    slope = (rates[1] - rates[0]) / (volts[1] - volts[0])
+    if slope <= 0:
+        raise BenchError("line delay does not fall as VCTRL rises")
+    target = 1 / (PERIOD + START_ERROR)
+    v_start = float(volts[1] + (target - rates[1]) / slope)
+    if not 0.1 * vdd < v_start < 0.95 * vdd:
+        raise BenchError(f"start point {v_start:.3f} V is outside the bias range")
+    gain = -slope * (PERIOD + START_ERROR) ** 2
+    return v_start, gain, points[1][1]
 
 
 # closed loop
 
-def closed_loop(run, code, v_start):
+def loop_cycles(beta):
+    """Cycles for the start step to fall to 1 % before the averaged cycles begin."""
+    if not 0 < beta < 1:
+        raise BenchError(f"open-loop beta of {beta:.3g} can't settle")
+    settle = math.ceil(math.log(SETTLED_FRACTION) / math.log(1 - beta))
+    return min(max(settle + AVERAGED_CYCLES, MIN_LOOP_CYCLES), MAX_LOOP_CYCLES)
+
+
+def closed_loop(run, code, v_start, phase, cycles):
+    """pump_en rises half a period before the first counted ph0 edge, which arms the PFD."""
     vdd = run["vdd"]
-    stop = 1e-9 + LOOP_CYCLES * PERIOD
-    step = PERIOD / STEPS_PER_CYCLE
+    counted = REF_START + PRECONDITION_CYCLES * PERIOD
+    arm = counted + phase - PERIOD / 2
+    stop = counted + cycles * PERIOD + phase + PERIOD / 8
     body = [dll_netlist(run),
-            static_inputs(vdd, code, f"pwl(0 0 0.5n 0 0.58n {vdd})"),
+            static_inputs(vdd, code, f"pwl(0 0 {arm:.4e} 0 {arm + EDGE:.4e} {vdd})"),
             f".ic v(vctrl)={v_start:.5f}",
             ".control", "set noprogress",
-            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            tran(LOOP_STEPS_PER_CYCLE, stop),
             "set wr_singlescale", "set wr_vecnames",
-            "wrdata loop.dat v(ph0) v(ph32) v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)",
+            f"wrdata loop.dat {probes()} v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)",
             "quit", ".endc", ".end"]
     deck = run["folder"] / "loop.sp"
     deck.write_text("* birch-taps closed loop on transistors\n" + "\n".join(body) + "\n")
-    ngspice(deck, run["folder"])
-    return measure.read_table(run["folder"] / "loop.dat")
+    ngspice(deck, run)
+    return measure.read_table(run["folder"] / "loop.dat"), counted
 
 
-def pump_mismatch(run, v_lock):
-    """Up and down currents into VCTRL held at the lock point."""
+def loop_capacitance(run):
+    """Capacitance of the loop capacitor alone, from a 1 MHz AC run at the corner."""
+    body = [f".include {run['header']}", f".include {run['netlist']}",
+            f"vdd vdd 0 {run['vdd']}", f"vs vctrl 0 dc {0.5 * run['vdd']} ac 1",
+            "xloopcap vctrl vdd 0 loopcap", ".control", "ac lin 1 1meg 1meg",
+            "let farads = -imag(i(vs))/(2*pi*1e6)", "echo loop_capacitance = $&farads",
+            "quit", ".endc", ".end"]
+    deck = run["folder"] / "loopcap.sp"
+    deck.write_text("* birch-taps loop capacitor\n" + "\n".join(body) + "\n")
+    text = ngspice(deck, run)
+    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("loop_capacitance = ")]
+    if len(values) != 1 or not values[0] > 0:
+        raise BenchError("loop capacitance not printed")
+    return values[0]
+
+
+def pump_currents(run, v_lock, stem):
+    """Up and down currents into VCTRL held at the given voltage."""
     vdd = run["vdd"]
     states = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
     body = [f".include {run['header']}", f".include {run['netlist']}",
@@ -260,9 +300,9 @@ def pump_mismatch(run, v_lock):
         body += [f"alter vup dc = {up}", f"alter vupb dc = {upb}", f"alter vdn dc = {dn}",
                  f"alter vdnb dc = {dnb}", "op", f"echo pump_{name} = $&i(vhold)"]
     body += ["quit", ".endc", ".end"]
-    deck = run["folder"] / "pump.sp"
-    deck.write_text("* birch-taps pump currents at the lock point\n" + "\n".join(body) + "\n")
-    text = ngspice(deck, run["folder"])
+    deck = run["folder"] / f"{stem}.sp"
+    deck.write_text(f"* birch-taps pump currents at {v_lock:.4f} V\n" + "\n".join(body) + "\n")
+    text = ngspice(deck, run)
     currents = {}
     for line in text.splitlines():
         for name in states:
@@ -286,20 +326,30 @@ def main(argv):
     write_spiceinit(run["folder"])
     vdd = run["vdd"]
 
+    # open loop
     code = choose_code(run)
-    v_start, gain = start_point(run, code)
+    v_start, gain, phase = start_point(run, code)
     print(f"code = {code}")
     print(f"vctrl_start_v = {v_start:.4f}")
     print(f"line_gain_ns_per_v = {gain * 1e9:.4f}")
 
-    data = closed_loop(run, code, v_start)
+    # loop gain from the open-loop figures
+    capacitance = loop_capacitance(run)
+    i_up, i_dn = pump_currents(run, v_start, "pump_start")
+    beta_open = 0.5 * (i_up + i_dn) * abs(gain) / capacitance
+    print(f"loop_capacitance_pf = {capacitance * 1e12:.4f}")
+    print(f"pump_start_ua = {0.5 * (i_up + i_dn) * 1e6:.3f}")
+    print(f"beta_open = {beta_open:.4f}")
+    print(f"bandwidth_open_mhz = {FREF * beta_open / (2 * math.pi) / 1e6:.3f}")
+    cycles = loop_cycles(beta_open)
+
+    # closed loop
+    data, counted = closed_loop(run, code, v_start, phase, cycles)
     t = data["time"]
-    t0 = measure.crossings(t, data["v(ph0)"], vdd / 2, "rise")
-    t32 = measure.crossings(t, data["v(ph32)"], vdd / 2, "rise")
-    errors = measure.loop_errors(t0, t32, PERIOD)
+    errors = measure.loop_errors(rising_edges(data, vdd), PERIOD, start=counted)
     first = measure.first_pulse(t, data["v(xdll.up)"], data["v(xdll.dn)"], vdd / 2)
-    t_stop = t32[-1]
-    t_from = t_stop - 20 * PERIOD
+    t_stop = t[-1] - PERIOD / 8
+    t_from = t_stop - AVERAGED_CYCLES * PERIOD
     power = measure.mean_power(t, data["i(vdd)"], vdd, t_from, t_stop)
     widths = {}
     for name in ("up", "dn"):
@@ -309,13 +359,15 @@ def main(argv):
             raise BenchError(f"no {name} pulses in the last 20 cycles")
 
     v_lock = float(np.mean(data["v(vctrl)"][t >= t_from]))
-    i_up, i_dn = pump_mismatch(run, v_lock)
+    i_up, i_dn = pump_currents(run, v_lock, "pump_lock")
+    e_s = measure.static_error(errors, AVERAGED_CYCLES)
+    tau = measure.settling_tau(errors, e_s)
 
     print(f"first_pulse_dn = {1 if first == 'dn' else 0}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"cycles = {len(errors)}")
     print(f"locked_cycles = {measure.locked_cycles(errors, LOCK_TOLERANCE)}")
-    print(f"static_error_ps = {measure.static_error(errors, 20) * 1e12:.3f}")
+    print(f"static_error_ps = {e_s * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"vctrl_lock_v = {v_lock:.4f}")
     # in lock both outputs pulse every cycle, and the shorter one lasts the reset overlap
@@ -325,7 +377,13 @@ def main(argv):
     print(f"pump_up_ua = {i_up * 1e6:.3f}")
     print(f"pump_dn_ua = {i_dn * 1e6:.3f}")
     print(f"pump_mismatch_pct = {100 * (i_up - i_dn) / (0.5 * (i_up + i_dn)):.3f}")
-    print(f"settling_tau_cycles = {measure.settling_tau(errors, measure.static_error(errors, 20)):.3f}")
+    print(f"settling_tau_cycles = {tau:.3f}")
+    beta = 1 - math.exp(-1 / tau)
+    print(f"beta = {beta:.4f}")
+    print(f"bandwidth_mhz = {FREF * beta / (2 * math.pi) / 1e6:.3f}")
+    for stem, seconds in run["cpu"].items():
+        print(f"cpu_{stem}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(run['cpu'].values()):.1f}")
     np.savetxt(run["folder"] / "loop_errors.txt", errors * 1e12, fmt="%.3f",
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps closed loop at corner " + run["name"])
     return 0

@@ -52,6 +52,9 @@ def read_table(path):
         raise MeasureError(f"cannot read {path}: {error}") from error
 
     lines = [line.split() for line in text.splitlines() if line.strip()]
+    # a recorded case starts with comment lines saying where it came from
+    while lines and lines[0][0].startswith("#"):
+        lines.pop(0)
     if not lines:
         raise MeasureError(f"{path} is empty")
     names, rows = lines[0], lines[1:]
@@ -87,32 +90,77 @@ def crossings(t, v, level, edge):
     return t[hits] + fraction * (t[hits + 1] - t[hits])
 
 
-def loop_errors(t0, t32, period):
-    """Each tap-32 rising edge minus the nearest tap-0 rising edge, e[n] = t32[n] - t0[n+1].
+def traced_edges(rises, bound, start=None):
+    """Follow every launch edge from the first traced tap to the last.
 
-    Tap-32 edges more than half a period outside the span of the tap-0 edges have no
-    partner in the record and are dropped.
+    rises holds the rising-edge times at each traced tap, in line order. From an edge at
+    one tap, the edge at the next tap is the first rising edge there after it, and it must
+    come within bound. A pulse swallowed on the way would be paired with the next launch
+    a period later, so bound must be shorter than a period and longer than one hop.
+    Only launch edges at or after start at the first tap are followed.
+
+    Returns (index, edges): the index of each completed launch edge among the first tap's
+    edges, and its times at every traced tap, one row a launch edge.
     """
-    t0 = _vector(t0, "tap-0 edges")
-    t32 = _vector(t32, "tap-32 edges")
+    if len(rises) < 2:
+        raise MeasureError("need edges at two taps or more")
+    rises = [_vector(edges, f"edges at traced tap {number}") for number, edges in enumerate(rises)]
+    for number, edges in enumerate(rises):
+        if np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"edge times at traced tap {number} must increase")
+    bound = float(bound)
+    if not math.isfinite(bound) or bound <= 0:
+        raise MeasureError(f"bound must be positive, got {bound}")
+
+    first = np.arange(len(rises[0]))
+    if start is not None:
+        first = first[rises[0] >= start]
+    index, rows = [], []
+    for launch in first:
+        row = [rises[0][launch]]
+        for edges in rises[1:]:
+            later = edges[edges > row[-1]]
+            if len(later) == 0 or later[0] - row[-1] > bound:
+                break
+            row.append(later[0])
+        if len(row) == len(rises):
+            index.append(launch)
+            rows.append(row)
+    if not rows:
+        raise MeasureError("no launch edge reaches the last traced tap")
+
+    edges = np.array(rows)
+    for number in range(1, len(rises)):
+        if len(np.unique(edges[:, number])) != len(edges):
+            raise MeasureError(f"two launch edges trace to one edge at traced tap {number}")
+    return np.array(index), edges
+
+
+def line_delays(rises, bound, start=None):
+    """(t0, t32 - t0) of every launch edge that reaches the last traced tap, open loop."""
+    _, edges = traced_edges(rises, bound, start)
+    return edges[:, 0], edges[:, -1] - edges[:, 0]
+
+
+def loop_errors(rises, period, start=None):
+    """e[n] = t32[n] - t0[n+1] for every traced launch edge n, in the running loop.
+
+    Each hop between traced taps must come within half a period. Every launch edge from
+    the first one followed must complete, and the last one is dropped when the record
+    holds no later tap-0 edge.
+    """
     period = _period(period)
-    if len(t0) == 0:
-        raise MeasureError("no tap-0 edges")
-    if np.any(np.diff(t0) <= 0) or np.any(np.diff(t32) <= 0):
-        raise MeasureError("edge times must increase")
+    index, edges = traced_edges(rises, period / 2, start)
+    t0 = _vector(rises[0], "tap-0 edges")
+    first = 0 if start is None else int(np.searchsorted(t0, start))
+    if index[0] != first or np.any(np.diff(index) != 1):
+        lost = sorted(set(range(first, index[-1] + 1)) - set(index.tolist()))
+        raise MeasureError(f"launch edges {lost} died in the running line")
+    keep = index + 1 < len(t0)
+    if not np.any(keep):
+        raise MeasureError("no tap-0 edge after the last traced launch edge")
 
-    t32 = t32[(t32 > t0[0] - period / 2) & (t32 < t0[-1] + period / 2)]
-    if len(t32) == 0:
-        raise MeasureError("no tap-32 edge pairs with a tap-0 edge")
-
-    after = np.searchsorted(t0, t32)
-    left = np.clip(after - 1, 0, len(t0) - 1)
-    right = np.clip(after, 0, len(t0) - 1)
-    nearest = np.where(np.abs(t32 - t0[left]) <= np.abs(t32 - t0[right]), left, right)
-    if len(np.unique(nearest)) != len(nearest):
-        raise MeasureError("two tap-32 edges pair with one tap-0 edge")
-
-    errors = t32 - t0[nearest]
+    errors = edges[keep, -1] - t0[index[keep] + 1]
     worst = np.max(np.abs(errors))
     if worst >= period / 2:
         raise MeasureError(f"loop error {worst:.4g} s is half a period or more")
@@ -240,25 +288,6 @@ def mean_power(t, i, vdd, t_start, t_stop):
     currents = np.concatenate(([np.interp(t_start, t, i)], i[inside], [np.interp(t_stop, t, i)]))
     charge = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))
     return float(-vdd * charge / (t_stop - t_start))
-
-
-def line_delay(t0, t32):
-    """Delay from tap 0 to tap 32 of the last launch edge, for a record that starts at rest.
-
-    From rest, the k-th rising edge of tap 32 comes from the same launch edge as the k-th of tap 0.
-    """
-    t0 = _vector(t0, "tap-0 edges")
-    t32 = _vector(t32, "tap-32 edges")
-    if len(t32) == 0:
-        raise MeasureError("no tap-32 edge")
-    if len(t32) > len(t0):
-        raise MeasureError(f"{len(t32)} tap-32 edges against {len(t0)} tap-0 edges: the record did not start at rest")
-    if np.any(np.diff(t0) <= 0) or np.any(np.diff(t32) <= 0):
-        raise MeasureError("edge times must increase")
-    delays = t32 - t0[:len(t32)]
-    if np.any(delays <= 0):
-        raise MeasureError("a tap-32 edge comes before its tap-0 edge")
-    return float(delays[-1])
 
 
 def pulse_widths(t, v, level):

@@ -11,9 +11,9 @@ vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
 
-* reference through its source impedance with 80 ps edges, rewritten by the control section
-* for every point
-vclk clk_src 0 pwl(0 {vdd} 0.2n {vdd} 0.28n 0)
+* reference through its source impedance with 80 ps edges, resting high; its period is set by
+* the control section for every point
+vclk clk_src 0 pulse({vdd} 0 0.2n 80p 80p 1.22n 2.6n)
 rclk clk_src clk 200
 
 xbias vctrl vcn vcp vdd 0 bias
@@ -127,37 +127,31 @@ let hi_line = 0
 let line = 0
 let ratio = 1.6
 let per = 0
-let e1 = 0
-let e2 = 0
-let e3 = 0
-let e4 = 0
-let r1 = 0
-let r2 = 0
-let r3 = 0
-let r4 = 0
+let low = 0
+let counted = 0
 let tstop = 0
 let vc = 0
 let runs = 0
 let found = 0
-let t0 = -1
-let t32 = -1
+let at = 0
+let hop = 0
+let start0 = 0
+let tap = 0
 let b0 = 0
 let b1 = 0
 let b2 = 0
 let edge = 0
 let code = 0
 
-* The first launch edge only sets the charge on the floating plates of the unused loads: its
-* line is up to 30 % long and its pulse shrinks by about half a line, so it is made 0.9
-* periods wide. The second edge follows half a period later, as in a running clock, because
-* a shorter gap leaves the slow interpolator nodes of the launch unsettled. That edge reads
-* up to 0.5 % short of the steady line at 0.71 VDD and about 1.3 % short at 0.29 VDD, since
-* the bias is still settling from the start of switching.
+* The reference clocks the line for three periods before an edge is counted, because the first
+* launch edge out of rest runs slow while it charges the floating plates of the unused loads,
+* and its pulse can die on the way down the line. The first tap-0 edge after that is followed
+* through taps 8, 16 and 24 to tap 32, each hop within one period, so a swallowed pulse is never
+* paired with the next launch.
 *
-* Periods are guessed from the codes before, leaning long, because a guess more than about
-* 15 % short ends the run before tap 32's edge and a failed measure voids the run. A point is
-* run once more at its own line if its guess was more than 10 % off, since the line moves
-* only 0.3 % between T = L and T = 1.5 L.
+* Periods are guessed from the codes before, leaning long, and a point is run once more at its
+* own line if its guess was more than 10 % off, since the line moves only 0.3 % between T = L
+* and T = 1.5 L. The post script measures the line again from the written taps.
 while code < 8
   let b0 = code % 2
   let b1 = floor(code / 2) % 2
@@ -188,26 +182,43 @@ while code < 8
     let runs = 0
     let found = 0
     while runs < 2
-      let e1 = 0.2e-9 + 0.9 * per
-      let e2 = e1 + per / 2
-      let e3 = e2 + per / 2
-      let e4 = e3 + per / 2
-      let r1 = e1 + 80e-12
-      let r2 = e2 + 80e-12
-      let r3 = e3 + 80e-12
-      let r4 = e4 + 80e-12
-      alter @vclk[pwl] = [ 0 $&vddc 0.2e-9 $&vddc 0.28e-9 0 $&e1 0 $&r1 $&vddc $&e2 $&vddc $&r2 0 $&e3 0 $&r3 $&vddc $&e4 $&vddc $&r4 0 ]
-      let tstop = 0.4e-9 + 3.2 * per
+      let low = per / 2 - 80e-12
+      alter @vclk[pulse] = [ $&vddc 0 0.2e-9 80e-12 80e-12 $&low $&per ]
+      let counted = 0.2e-9 + 3 * per
+      let tstop = counted + 2.2 * per
       tran 50p $&tstop
-      let t0 = -1
-      let t32 = -1
-      meas tran t0 when v(ph0)=$&half rise=2
-      meas tran t32 when v(ph32)=$&half rise=2
       let runs = runs + 1
       let found = 0
-      if t0 > 0 & t32 > t0
+      * a measure is made only where a rising edge is known to follow, since a failed one
+      * would void the run
+      let start0 = -1
+      let at = counted
+      let tap = 0
+      while tap < 32.5
+        let rising = v(ph$&tap) gt half
+        let points = length(rising)
+        let later = time[1,points-1] gt at
+        let rises = mean((rising[1,points-1] gt rising[0,points-2])*later)*(points-1)
+        if rises < 0.5
+          let at = -1
+          break
+        end
+        let hop = -1
+        meas tran hop when v(ph$&tap)=$&half rise=1 td=$&at > /dev/null
+        if tap = 0
+          let start0 = hop
+        else
+          if hop - at > per
+            let at = -1
+            break
+          end
+        end
+        let at = hop
+        let tap = tap + 8
+      end
+      if at > 0
         let found = 1
-        let line = t32 - t0
+        let line = at - start0
         if abs(line - per) < 0.1 * line
           break
         end
@@ -217,15 +228,15 @@ while code < 8
       end
     end
 
-    * a point whose edges were not found writes no file, and the post script fails on it
+    * a point whose edge was not traced writes no file, and the post script fails on it
     set c = $&code
     if found = 1
       if edge = 0
         let hi_line = line
-        wrdata range_c{$c}_hi.txt v(ph0) v(ph32)
+        wrdata range_c{$c}_hi.txt v(ph0) v(ph8) v(ph16) v(ph24) v(ph32)
       else
         let ratio = line / hi_line
-        wrdata range_c{$c}_lo.txt v(ph0) v(ph32)
+        wrdata range_c{$c}_lo.txt v(ph0) v(ph8) v(ph16) v(ph24) v(ph32)
       end
     end
     echo range point code $&code edge $&edge runs $&runs line $&line period $&per

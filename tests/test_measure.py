@@ -11,8 +11,8 @@ from benches.measure import (
     dnl,
     duty_pct,
     first_pulse,
+    line_delays,
     locked_cycles,
-    loop_errors,
     mean_power,
     model_error_pct,
     nonmonotonic_steps,
@@ -58,9 +58,9 @@ def test_read_table_probe_end_to_end():
     t = table["time"]
     t0 = crossings(t, table["v(ph0)"], 0.6, "rise")
     t32 = crossings(t, table["v(ph32)"], 0.6, "rise")
-    e = loop_errors(t0, t32, PERIOD)
-    np.testing.assert_allclose(e, -100 * PS, atol=0.01 * PS)
-    assert len(e) == 4
+    starts, delays = line_delays([t0, t32], PERIOD)
+    np.testing.assert_allclose(delays, PERIOD - 100 * PS, atol=0.01 * PS)
+    np.testing.assert_allclose(starts, t0, atol=0.01 * PS)
     assert duty_pct(t, table["v(ph0)"], 0.6, PERIOD) == pytest.approx(50, abs=0.01)
     assert mean_power(t, table["i(vdd)"], 1.2, 1e-9, 17e-9) == pytest.approx(0.6e-3, rel=1e-6)
 
@@ -126,57 +126,6 @@ def test_crossings_none():
 def test_crossings_bad_input(t, v, edge):
     with pytest.raises(MeasureError):
         crossings(t, v, 0.5, edge)
-
-
-# loop_errors
-
-def test_loop_errors_early_is_negative():
-    t0 = 1e-9 + PERIOD * np.arange(6)
-    e = loop_errors(t0, t0[1:] - 40 * PS, PERIOD)
-    np.testing.assert_allclose(e, -40 * PS, atol=1e-3 * PS)
-    assert len(e) == 5
-
-
-def test_loop_errors_late_is_positive():
-    t0 = 1e-9 + PERIOD * np.arange(6)
-    np.testing.assert_allclose(loop_errors(t0, t0[1:] + 25 * PS, PERIOD), 25 * PS, atol=1e-3 * PS)
-
-
-def test_loop_errors_nearest_from_both_sides():
-    t0 = np.array([0.0, 4.0, 8.0, 12.0, 16.0]) * 1e-9
-    t32 = np.array([3.9, 8.3, 11.2, 16.7]) * 1e-9
-    np.testing.assert_allclose(loop_errors(t0, t32, PERIOD), np.array([-0.1, 0.3, -0.8, 0.7]) * 1e-9, atol=1e-3 * PS)
-
-
-def test_loop_errors_drops_edges_outside_the_record():
-    t0 = np.array([0.0, 4.0, 8.0]) * 1e-9
-    t32 = np.array([-3.0, 3.95, 7.95, 11.95]) * 1e-9
-    np.testing.assert_allclose(loop_errors(t0, t32, PERIOD), [-50 * PS, -50 * PS], atol=1e-3 * PS)
-
-
-@pytest.mark.parametrize(
-    "t0, t32",
-    [
-        ([0.0, 4.0, 12.0], [3.9, 7.9, 11.9]),
-        ([0.0, 4.0, 8.0], [2.0, 6.0]),
-        ([0.0, 4.0, 8.0], [3.9, 4.1, 7.9]),
-        ([0.0, 4.0, 8.0], []),
-        ([0.0, 4.0, 8.0], [20.0, 24.0]),
-        ([], [3.9]),
-        ([0.0, 8.0, 4.0], [3.9]),
-        ([0.0, 4.0, 8.0], [7.9, 3.9]),
-    ],
-    ids=["missing tap-0 edge", "half period", "double edge", "no tap-32 edge", "no overlap", "no tap-0 edge",
-         "unsorted tap 0", "unsorted tap 32"],
-)
-def test_loop_errors_bad_input(t0, t32):
-    with pytest.raises(MeasureError):
-        loop_errors(np.array(t0) * 1e-9, np.array(t32) * 1e-9, PERIOD)
-
-
-def test_loop_errors_bad_period():
-    with pytest.raises(MeasureError):
-        loop_errors([0.0, 4e-9], [3.9e-9], 0)
 
 
 # locked_cycles and static_error

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Plots the lock transient of one loop-bench run.
+"""Draws the lock transient of one loop-bench run.
 
-usage: python3 doc/plots/lock_transient.py RUN_FOLDER OUTPUT.png
+usage: python3 doc/plots/lock_transient.py RUN_FOLDER [OUTPUT.png]
 """
 import os
 import sys
@@ -15,42 +15,54 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1] / "benches"))
+import loop  # noqa: E402
 import measure  # noqa: E402
 
-PERIOD = 4e-9
+
+def run_corner(errors_file):
+    first = errors_file.read_text().splitlines()[0]
+    if not first.startswith("#") or "corner" not in first:
+        raise measure.MeasureError(f"{errors_file} does not name its corner")
+    return first.split()[-1]
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (2, 3):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    folder, output = Path(argv[1]), Path(argv[2])
-    data = measure.read_table(folder / "loop.dat")
-    errors = np.loadtxt(folder / "loop_errors.txt")
+    folder = Path(argv[1])
+    errors_file = folder / "loop_errors.txt"
+    corner = run_corner(errors_file)
+    output = Path(argv[2]) if len(argv) == 3 else HERE / f"lock_transient_{corner}.png"
+    errors = np.atleast_1d(np.loadtxt(errors_file))
     if errors.size == 0:
-        raise measure.MeasureError("no loop errors in " + str(folder))
-    corner = (folder / "loop_errors.txt").read_text().splitlines()[0].split()[-1]
+        raise measure.MeasureError(f"no loop errors in {errors_file}")
+    data = measure.read_table(folder / "loop.dat")
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=False)
-    cycles = np.arange(errors.size)
-    top.plot(cycles, errors, "o-", markersize=3)
-    band = PERIOD / 128 * 1e12
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6))
+    band = loop.LOCK_TOLERANCE * 1e12
     top.axhspan(-band, band, color="tab:green", alpha=0.15, label="|e| <= T/128")
     top.axhline(0, color="black", linewidth=0.5)
-    top.set_xlabel("reference cycle")
+    top.plot(np.arange(errors.size), errors, "o-", markersize=2.5, linewidth=1)
+    top.set_xlabel("reference cycle after pump_en")
     top.set_ylabel("e = t32 - t0 (ps)")
     top.legend(loc="lower right")
-    top.set_title(f"Closed loop on transistors, 250 MHz, corner {corner} (schematic)")
+    top.set_title(f"Closed loop on transistors, 250 MHz, {corner} corner, schematic", fontsize=10)
 
-    bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3)
+    bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3, linewidth=1)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("VCTRL (mV)")
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
     print(f"wrote {output}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    try:
+        sys.exit(main(sys.argv))
+    except (OSError, ValueError, measure.MeasureError) as failure:
+        print(f"lock_transient: {failure}", file=sys.stderr)
+        sys.exit(1)
