@@ -114,6 +114,36 @@ def test_traced_waveform_with_a_dying_first_pulse():
     np.testing.assert_allclose(edges[:, -1] - edges[:, 0], 4.2 * NS, atol=0.1 * PS)
 
 
+def recorded_rises():
+    table = read_table(CASES / "slow_line_dying_first_pulse.txt")
+    return [crossings(table["time"], table[f"v(ph{tap})"], 0.57, "rise") for tap in (0, 8, 16, 24, 32)]
+
+
+def test_recorded_slow_line_with_a_dying_first_pulse():
+    # slow corner, code 1, VCTRL 0.376 V: the first pulse is 0.54 ns wide at tap 24 and never reaches tap 32
+    rises = recorded_rises()
+    assert [len(edges) for edges in rises] == [6, 6, 5, 5, 4]
+    index, edges = traced_edges(rises, PERIOD)
+    assert list(index) == [1, 2, 3, 4]
+    np.testing.assert_allclose(edges[:, -1] - edges[:, 0], np.array([4537.63, 4372.66, 4399.30, 4407.71]) * PS,
+                               atol=0.05 * PS)
+    starts, delays = line_delays(rises, PERIOD, start=13 * NS)
+    assert starts[0] == pytest.approx(15.8617 * NS, abs=0.1 * PS)
+    assert delays[0] == pytest.approx(4399.30 * PS, abs=0.05 * PS)
+
+
+def test_recorded_slow_line_counted_from_rest_is_a_period_long():
+    rises = recorded_rises()
+    counted = rises[4] - rises[0][:len(rises[4])]
+    assert np.all(counted > 8.0 * NS)
+
+
+def test_recorded_slow_line_refuses_a_bound_under_one_hop():
+    # every hop of this line takes 1.1 to 1.3 ns
+    with pytest.raises(MeasureError):
+        traced_edges(recorded_rises(), 0.9 * NS)
+
+
 @pytest.mark.parametrize(
     "rises, bound",
     [
