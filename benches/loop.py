@@ -21,6 +21,10 @@ FREF = 250e6
 PERIOD = 1.0 / FREF
 REF_START = 1e-9
 EDGE = 80e-12
+
+# Trap with a T/200 step in the closed loop. T/100 and T/50 saved only 8 to 11 % of its CPU time,
+# because the step control then rejects steps and each point needs more Newton iterations, and
+# T/50 moved the line by 2 to 4 ps. The open-loop runs only need the line within 1 %.
 LOOP_STEPS_PER_CYCLE = 200
 LINE_STEPS_PER_CYCLE = 50
 PRECONDITION_CYCLES = 3
@@ -379,8 +383,8 @@ def main(argv):
     print(f"pump_mismatch_pct = {100 * (i_up - i_dn) / (0.5 * (i_up + i_dn)):.3f}")
     print(f"settling_tau_cycles = {tau:.3f}")
     beta = 1 - math.exp(-1 / tau)
-    print(f"beta = {beta:.4f}")
-    print(f"bandwidth_mhz = {FREF * beta / (2 * math.pi) / 1e6:.3f}")
+    print(f"beta_fit = {beta:.4f}")
+    print(f"bandwidth_fit_mhz = {FREF * beta / (2 * math.pi) / 1e6:.3f}")
     for stem, seconds in run["cpu"].items():
         print(f"cpu_{stem}_s = {seconds:.1f}")
     print(f"cpu_total_s = {sum(run['cpu'].values()):.1f}")
