@@ -11,7 +11,7 @@ setup:
 # closed loop at the typical corner, on transistors
 loop: setup
 	signoff sim signoff/birch_taps.toml loop --corner tt
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/birch_taps.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/lock_transient.py build/signoff/birch_taps.sim.loop/spec/loop/tt
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -29,8 +29,9 @@ yet and stands in ``signoff/pending``.
      - With the PFD released at t = 0, its first edge was ph0, it paired ph0(n) with
        ph32(n), read the line as 8D too long, and VCTRL ran to VDD.
      - fatal
-     - The arm flop's reset is pump_en. The bench holds pump_en low at the DC point and
-       raises it at 0.5 ns, before the first ph0 edge.
+     - The arm flop's reset is pump_en. The bench holds pump_en low while the line is
+       clocked for three periods, and raises it half a period before the first counted ph0
+       edge.
      - ``loop.first_pulse_dn`` printed by the loop bench (1 for dn). Covered at every corner
        the loop bench runs.
    * - R3
@@ -108,3 +109,77 @@ yet and stands in ``signoff/pending``.
        0.26 and 0.74 VDD, outside the band edges by more than three times their offset.
      - The vwin block bench prints the trip points and presets. The loop bench's code choice
        uses 0.33 VDD. The cold-start cases wait for the logic and the model.
+   * - R14
+     - The first launch edge out of rest is slow and its pulse can die in the line, so
+       pairing the k-th edge at tap 32 with the k-th at tap 0 added a period. At slow the
+       loop bench read codes 1, 2 and 4 as 7.5 to 9.8 ns, chose code 0, and started the
+       closed loop above the window.
+     - fatal
+     - Every open-loop, closed-loop, range and matrix run clocks the line for three or more
+       periods before an edge is counted, and each launch edge is followed from tap 0
+       through taps 8, 16 and 24 to tap 32 (``measure.traced_edges``). A hop longer than
+       its bound drops that launch, so a swallowed pulse is never paired with the next one.
+     - Unit tests on a recorded slow-corner line with a dying first pulse
+       (tests/cases/slow_line_dying_first_pulse.txt) and on synthetic edges. The loop and
+       matrix benches at slow: see the README for the runs.
+   * - R15
+     - The pump's replica was a quarter of the pump, about 3.5 % sigma of up/down mismatch,
+       which over a 0.5 ns reset overlap is up to 69 ps of static error at slow.
+     - serious
+     - The replica is a one-to-one copy of the pump. Sinks are 32 um by 16 um and sources
+       64 um by 6 um, both near 0.2 V of overdrive and in saturation at both window edges
+       (doc/failures/cp-random-mismatch.rst).
+     - Project rows ``pump_match`` (every corner) and ``pump_match_slow`` (6 samples at slow),
+       ±1 % at 0.29, 0.5 and 0.71 VDD, with ``pump.static_error_est_ps`` printed beside them.
+       Met: −0.58 to +0.38 % at slow over six samples (``signoff sim`` of bench pump).
+   * - R16
+     - The stability fix of the pump's replica amplifier was lost, and the pump-alone
+       switching run grew to 46 ps peak to peak of loop error.
+     - serious
+     - 0.5 pF Miller capacitor and 0.5 uA tails in the replica amplifier, 0.38 pF on vbuf.
+     - Project rows on bench pump_switching (240 ns of in-phase switching): vbuf ripple
+       ≤ 5 mV, vrep ripple ≤ 1 mV, and growth (late over early ripple) ≤ 1.2. Met at tt,
+       slow and fast (vbuf 1.95 to 2.66 mV, growth 1.00). The closed loop's locked error is
+       in the README.
+   * - R17
+     - Worst tap spacing 22 to 37.5 ps at slow with mismatch, adjacent spacings correlated at
+       about −0.5, so the error enters after the averaging string.
+     - serious
+     - Mismatch given to one device group at a time put 80 % of the spacing variance on the
+       tap buffer's kit inv_1 input stage (doc/matrix_spacing_split.rst). The tap buffer now
+       has its own input stage sized for threshold mismatch, also used as the dummy on
+       unused nodes, and the cell's devices are wider.
+     - tap_spacing at slow, 6 samples. Not met yet: the best run is in signoff/pending and
+       the attempts are in doc/matrix_spacing_split.rst.
+   * - R18
+     - Tap 0 read 54 % at slow against 50.2 % at tt, so about 160 ps of high time was common
+       to every tap.
+     - serious
+     - Duty printed along the path placed it in the launch interpolator, the one unpaired
+       inverting stage (doc/failures/launch-duty-offset.rst). Each interpolator input now
+       passes a matched stage, so the launch hands column 0 a 50 % clock. The k+16 tap buffer
+       was not needed, so the architecture is unchanged.
+     - duty_cycle at every corner, 250 and 320 MHz, 3 samples. Not met yet at slow with
+       mismatch, where two samples drift along the line (doc/failures/column-duty-random-drift.rst).
+   * - R19
+     - About 2,800 PSP instances in the loop deck, 34 to 37 minutes a corner in CI, and 483
+       minutes of runs in all. 56 cycles left 17 ps of the start step in static_error at slow.
+     - serious
+     - mux32 rebuilt as even and odd 16-to-1 trees (414 devices with phinterp, was 926). The
+       loop bench runs until the start step has fallen to 1 % before its 20 averaged cycles
+       (60 to 100 cycles), with five loop-capacitor units for a faster loop. Line searches
+       reuse their points.
+     - CI prints every bench's time and the CPU time of its signoff runs. Not met yet: a full
+       loop run still takes over 30 CPU-minutes a corner and CI's total is above 200
+       CPU-minutes, so the two-run form of the loop run is still to be built (see the README).
+   * - R20
+     - With mismatch, the net pump charge with in-phase PFD inputs spreads from −0.81 to
+       +0.75 fC a cycle at slow (6 samples), which is −48 to +45 ps of static error. The
+       locked static_error row runs without mismatch and does not see it. The kit flip-flops
+       and buffers of the PFD move each pulse edge by 11 to 17 ps, and the pump adds a share
+       from one seed that is not located yet.
+     - serious
+     - Not fixed yet (doc/failures/pfd-random-pulse-width.rst). Detector and reset flops of
+       our own with larger devices, and a larger second input stage, are the planned cure.
+     - ``pump.charge_error_ps`` is printed for every sample of the pump bench. A row on it
+       comes with the fix.
