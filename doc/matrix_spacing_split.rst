@@ -184,8 +184,9 @@ Matrix bench figures
 --------------------
 
 The matrix bench at the slow corner, 250 MHz, with the six fixed-seed
-mismatch samples of the tap spacing row, schematic. Every sample settled on
-code 0, and its VCTRL search ended within 1 ps of T.
+mismatch samples of the tap spacing row, schematic, with the bias generator
+as it was before its VCTRL share was raised. Every sample settled on code 0,
+and its VCTRL search ended within 1 ps of T.
 
 .. list-table:: ``signoff sim signoff/birch_taps.toml matrix --corner slow --samples 6 --at fref_mhz=250``
    :header-rows: 1
@@ -243,6 +244,30 @@ code 0, and its VCTRL search ended within 1 ps of T.
 One spacing of the 192 (sample 6) is 0.36 ps outside the specification's
 18 ps, so the tap spacing row is still missed. Each run took 9.2 CPU-minutes
 on this machine.
+
+The bias generator's VCTRL device was then widened to 6.4 um and its
+degeneration resistor shortened to 5 um, to bring the top of the range at
+slow back over 320 MHz. The line now locks on code 1 at slow and 250 MHz.
+The runs below used the deck that signoff wrote for sample 1 of that row,
+run by hand with its seed set to the sample number (200 steps a period).
+
+.. list-table:: Matrix bench at slow and 250 MHz with the raised VCTRL share, schematic
+   :header-rows: 1
+
+   * - sample
+     - VCTRL (V)
+     - readings
+     - line - T (ps)
+     - worst spacing (ps)
+     - rms spacing (ps)
+     - duty (%)
+   * - 1
+     - 0.5224
+     - 9
+     - -0.32
+     - 14.92
+     - 6.15
+     - 51.06 to 52.06
 
 Attempts on the tap spacing row
 -------------------------------

@@ -23,7 +23,10 @@ code 0 (slow corner, 250 MHz).
 Fix
 ---
 
-None yet. The tap spacing row needs the input stage's area, so the current
-at the top of the window has to rise instead, either with wider cells again
-or with a larger VCTRL share in the bias generator. Both change the delay
-gain, which the loop's bandwidth row then has to be checked against.
+The tap spacing row needs the input stage's area, so the current at the
+top of the window was raised instead, in the bias generator. Its VCTRL
+device had run into triode there, which is written up under "Bias input
+device ran out of headroom at the top of the window". With the wider VCTRL
+device and the shorter degeneration resistor, code 0 at 0.71 VDD reads
+2.91 ns at slow (343 MHz). This changes the delay gain, which the loop's
+bandwidth rows then have to be checked against.
