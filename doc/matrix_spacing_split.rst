@@ -268,11 +268,30 @@ run by hand with its seed set to the sample number (200 steps a period).
      - 14.92
      - 6.15
      - 51.06 to 52.06
+   * - 4
+     - 0.5141
+     - 8
+     - -0.99
+     - 19.79
+     - 6.43
+     - 50.36 to 52.61
+   * - 6
+     - 0.5193
+     - 9
+     - -0.41
+     - -17.36
+     - 6.69
+     - 47.84 to 50.21
+
+Sample 4 has one spacing of 32 outside 18 ps, so the tap spacing row is
+still missed. The duty cycle stays within 47.8 to 52.7 % in these runs. The
+duty rows at 320 MHz and at the typical and fast corners have not been run
+on these cells yet. Each of these runs took 465 to 503 CPU-seconds.
 
 Attempts on the tap spacing row
 -------------------------------
 
-All three are matrix bench runs at the slow corner and 250 MHz, schematic.
+All are matrix bench runs at the slow corner and 250 MHz, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +316,11 @@ All three are matrix bench runs at the slow corner and 250 MHz, schematic.
      - 6
      - 14.6 to 18.4 ps
      - 5.9 to 7.4 ps
+   * - 4
+     - as 3, with the bias generator's VCTRL share raised for the range
+     - 3 (seeds 1, 4 and 6)
+     - 14.9 to 19.8 ps
+     - 6.2 to 6.7 ps
 
 With the tap buffer at 26 ps² and the cells at 11 ps² of spacing variance in
 the scratch deck (input stage N 1.2/0.3 and P 3.6/0.2, cell currents 1.23
