@@ -268,6 +268,20 @@ run by hand with its seed set to the sample number (200 steps a period).
      - 14.92
      - 6.15
      - 51.06 to 52.06
+   * - 2
+     - 0.5187
+     - 8
+     - -0.93
+     - -14.86
+     - 5.49
+     - 50.44 to 51.29
+   * - 3
+     - 0.5252
+     - 9
+     - -0.09
+     - -15.23
+     - 6.39
+     - 51.20 to 54.15
    * - 4
      - 0.5141
      - 8
@@ -275,6 +289,13 @@ run by hand with its seed set to the sample number (200 steps a period).
      - 19.79
      - 6.43
      - 50.36 to 52.61
+   * - 5
+     - 0.5168
+     - 8
+     - -0.90
+     - 17.33
+     - 7.28
+     - 50.84 to 53.04
    * - 6
      - 0.5193
      - 9
@@ -283,10 +304,10 @@ run by hand with its seed set to the sample number (200 steps a period).
      - 6.69
      - 47.84 to 50.21
 
-Sample 4 has one spacing of 32 outside 18 ps, so the tap spacing row is
-still missed. The duty cycle stays within 47.8 to 52.7 % in these runs. The
+Sample 4 has one spacing of the 192 outside 18 ps, so the tap spacing row
+is still missed. The duty cycle stays within 47.8 to 54.2 % in these runs. The
 duty rows at 320 MHz and at the typical and fast corners have not been run
-on these cells yet. Each of these runs took 465 to 503 CPU-seconds.
+on these cells yet. Each of these runs took 445 to 503 CPU-seconds.
 
 Attempts on the tap spacing row
 -------------------------------
@@ -318,9 +339,9 @@ All are matrix bench runs at the slow corner and 250 MHz, schematic.
      - 5.9 to 7.4 ps
    * - 4
      - as 3, with the bias generator's VCTRL share raised for the range
-     - 3 (seeds 1, 4 and 6)
+     - 6
      - 14.9 to 19.8 ps
-     - 6.2 to 6.7 ps
+     - 5.5 to 7.3 ps
 
 With the tap buffer at 26 ps² and the cells at 11 ps² of spacing variance in
 the scratch deck (input stage N 1.2/0.3 and P 3.6/0.2, cell currents 1.23

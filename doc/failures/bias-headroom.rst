@@ -95,5 +95,5 @@ files that run wrote.
      - 612.50
      - 90.49
 
- Note that it raises the delay gain at the top of the window, which
+Note that it raises the delay gain at the top of the window, which
 the loop's bandwidth rows have to be checked against.
