@@ -184,8 +184,9 @@ Matrix bench figures
 --------------------
 
 The matrix bench at the slow corner, 250 MHz, with the six fixed-seed
-mismatch samples of the tap spacing row, schematic. Every sample settled on
-code 0, and its VCTRL search ended within 1 ps of T.
+mismatch samples of the tap spacing row, schematic, with the bias generator
+as it was before its VCTRL share was raised. Every sample settled on code 0,
+and its VCTRL search ended within 1 ps of T.
 
 .. list-table:: ``signoff sim signoff/birch_taps.toml matrix --corner slow --samples 6 --at fref_mhz=250``
    :header-rows: 1
@@ -244,10 +245,74 @@ One spacing of the 192 (sample 6) is 0.36 ps outside the specification's
 18 ps, so the tap spacing row is still missed. Each run took 9.2 CPU-minutes
 on this machine.
 
+The bias generator's VCTRL device was then widened to 6.4 um and its
+degeneration resistor shortened to 5 um, to bring the top of the range at
+slow back over 320 MHz. The line now locks on code 1 at slow and 250 MHz.
+The runs below used the deck that signoff wrote for sample 1 of that row,
+run by hand with its seed set to the sample number (200 steps a period).
+
+.. list-table:: Matrix bench at slow and 250 MHz with the raised VCTRL share, schematic
+   :header-rows: 1
+
+   * - sample
+     - VCTRL (V)
+     - readings
+     - line - T (ps)
+     - worst spacing (ps)
+     - rms spacing (ps)
+     - duty (%)
+   * - 1
+     - 0.5224
+     - 9
+     - -0.32
+     - 14.92
+     - 6.15
+     - 51.06 to 52.06
+   * - 2
+     - 0.5187
+     - 8
+     - -0.93
+     - -14.86
+     - 5.49
+     - 50.44 to 51.29
+   * - 3
+     - 0.5252
+     - 9
+     - -0.09
+     - -15.23
+     - 6.39
+     - 51.20 to 54.15
+   * - 4
+     - 0.5141
+     - 8
+     - -0.99
+     - 19.79
+     - 6.43
+     - 50.36 to 52.61
+   * - 5
+     - 0.5168
+     - 8
+     - -0.90
+     - 17.33
+     - 7.28
+     - 50.84 to 53.04
+   * - 6
+     - 0.5193
+     - 9
+     - -0.41
+     - -17.36
+     - 6.69
+     - 47.84 to 50.21
+
+Sample 4 has one spacing of the 192 outside 18 ps, so the tap spacing row
+is still missed. The duty cycle stays within 47.8 to 54.2 % in these runs. The
+duty rows at 320 MHz and at the typical and fast corners have not been run
+on these cells yet. Each of these runs took 445 to 503 CPU-seconds.
+
 Attempts on the tap spacing row
 -------------------------------
 
-All three are matrix bench runs at the slow corner and 250 MHz, schematic.
+All are matrix bench runs at the slow corner and 250 MHz, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +337,11 @@ All three are matrix bench runs at the slow corner and 250 MHz, schematic.
      - 6
      - 14.6 to 18.4 ps
      - 5.9 to 7.4 ps
+   * - 4
+     - as 3, with the bias generator's VCTRL share raised for the range
+     - 6
+     - 14.9 to 19.8 ps
+     - 5.5 to 7.3 ps
 
 With the tap buffer at 26 ps² and the cells at 11 ps² of spacing variance in
 the scratch deck (input stage N 1.2/0.3 and P 3.6/0.2, cell currents 1.23
