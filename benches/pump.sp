@@ -2,6 +2,11 @@
 .csparam vddc = {vdd}
 .option method=trap
 
+* A 1 Tohm shunt on every node lets the sweeps' operating points converge. Without it the sweep
+* with both switches on failed at its first point in the nominal run at slow, and the net charge
+* with it is the same to 0.1 aC.
+.option rshunt=1e12
+
 Vdd vdd 0 {vdd}
 Vddcp vddcp 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -47,6 +52,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* The step is held at 20 ps because a free step of 100 ps moved the net charge from
+* -0.10 to +0.58 fC a cycle at tt.
+* The transient runs ahead of the sweeps because its operating point failed to converge in
+* one mismatch sample at tt when it followed them.
+tran 20p 20.5n 0 20p
+wrdata pump_tran.txt v(up) v(dn) v(xsw.vbuf) v(xsw.vrep) i(vcharge)
+
 * up alone, dn alone, both, neither
 alter vselup dc = vddc
 alter vseldn dc = 0
@@ -65,9 +77,5 @@ alter vseldn dc = 0
 dc Vsweep 0.15 1.05 0.005
 wrdata pump_dc_off.txt i(vmeter)
 
-* The step is held at 20 ps because a free step of 100 ps moved the net charge from
-* -0.10 to +0.58 fC a cycle at tt.
-tran 20p 20.5n 0 20p
-wrdata pump_tran.txt v(up) v(dn) v(xsw.vbuf) v(xsw.vrep) i(vcharge)
 .endc
 .end

@@ -12,15 +12,18 @@ xMsrc sp vbp vdd vdd sg13_lv_pmos w=64u l=6u ng=32 $ 384 um2 for matching, Vdsat
 * steering switches
 * The off side of each pair goes to vbuf, which is held at vctrl, so the sources stay at their
 * operating point while the pump is off.
-xMup vctrl upb sp vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ small, for little injected charge
-xMupoff vbuf up sp vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ matches xMup
-xMdn vctrl dn sn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ small, for little injected charge
-xMdnoff vbuf dnb sn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ matches xMdn
+* Any step on sp or sn at a change-over moves charge into vctrl. At slow both switches of a pair
+* sit near saturation, so the threshold mismatch between them steps sp or sn, and one sample moved
+* 0.42 fC a cycle through the old 1.2 um dn pair. The switches are wide for that reason.
+xMup vctrl upb sp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ wide, see above
+xMupoff vbuf up sp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ matches xMup
+xMdn vctrl dn sn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ wide, see above
+xMdnoff vbuf dnb sn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ matches xMdn
 
 * replica branch, a full copy of the pump
 xMrsrc rp vbp vdd vdd sg13_lv_pmos w=64u l=6u ng=32 $ copy of xMsrc
-xMrup vrep vss rp vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ copy of xMup, always on
-xMrdn vrep vdd rn vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ copy of xMdn, always on
+xMrup vrep vss rp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ copy of xMup, always on
+xMrdn vrep vdd rn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ copy of xMdn, always on
 xMrsink rn nref vss vss sg13_lv_nmos w=32u l=16u ng=16 $ copy of xMsink
 
 * PMOS bias, 2.5 uA
@@ -46,17 +49,17 @@ xCm vbp vrep cap_cmim w=18u l=18u $ 0.5 pF Miller capacitor
 
 * off-branch buffer, vbuf follows vctrl, built the same way
 xMa1t a1t nref vss vss sg13_lv_nmos w=8u l=16u $ 5 uA tail
-xMa1p a1d vctrl a1t vss sg13_lv_nmos w=2u l=0.5u $ weak inversion for gain
-xMa1m vbuf vbuf a1t vss sg13_lv_nmos w=2u l=0.5u $ matches xMa1p
-xMa1ld a1d a1d vdd vdd sg13_lv_pmos w=1u l=1u $ mirror load
-xMa1lo vbuf a1d vdd vdd sg13_lv_pmos w=1u l=1u $ matches xMa1ld
+xMa1p a1d vctrl a1t vss sg13_lv_nmos w=4u l=1u $ weak inversion for gain, area for offset
+xMa1m vbuf vbuf a1t vss sg13_lv_nmos w=4u l=1u $ matches xMa1p
+xMa1ld a1d a1d vdd vdd sg13_lv_pmos w=2u l=2u $ mirror load, area for offset
+xMa1lo vbuf a1d vdd vdd sg13_lv_pmos w=2u l=2u $ matches xMa1ld
 xMb1t b1t pbias vdd vdd sg13_lv_pmos w=4u l=1u $ 5 uA tail
-xMb1p b1c vctrl b1t vdd sg13_lv_pmos w=4u l=0.5u $ weak inversion for gain
-xMb1m vbuf vbuf b1t vdd sg13_lv_pmos w=4u l=0.5u $ matches xMb1p
-xMb1ld b1d b1d vss vss sg13_lv_nmos w=1u l=1u $ cascoded mirror
-xMb1lc b1c b1c b1d vss sg13_lv_nmos w=1u l=1u $ cascode bias
-xMb1lo b1o b1d vss vss sg13_lv_nmos w=1u l=1u $ matches xMb1ld
-xMb1lk vbuf b1c b1o vss sg13_lv_nmos w=1u l=1u $ matches xMb1lc
+xMb1p b1c vctrl b1t vdd sg13_lv_pmos w=8u l=1u $ weak inversion for gain, area for offset
+xMb1m vbuf vbuf b1t vdd sg13_lv_pmos w=8u l=1u $ matches xMb1p
+xMb1ld b1d b1d vss vss sg13_lv_nmos w=2u l=2u $ cascoded mirror, area for offset
+xMb1lc b1c b1c b1d vss sg13_lv_nmos w=2u l=2u $ cascode bias
+xMb1lo b1o b1d vss vss sg13_lv_nmos w=2u l=2u $ matches xMb1ld
+xMb1lk vbuf b1c b1o vss sg13_lv_nmos w=2u l=2u $ matches xMb1lc
 xCbuf vbuf vss cap_cmim w=16u l=16u $ 0.38 pF, holds vbuf against the switching kicks
 
 * preset decode
