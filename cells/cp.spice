@@ -60,7 +60,7 @@ xMb1ld b1d b1d vss vss sg13_lv_nmos w=2u l=2u $ cascoded mirror, area for offset
 xMb1lc b1c b1c b1d vss sg13_lv_nmos w=2u l=2u $ cascode bias
 xMb1lo b1o b1d vss vss sg13_lv_nmos w=2u l=2u $ matches xMb1ld
 xMb1lk vbuf b1c b1o vss sg13_lv_nmos w=2u l=2u $ matches xMb1lc
-xCbuf vbuf vss cap_cmim w=16u l=16u $ 0.38 pF, holds vbuf against the switching kicks
+xCbuf vbuf vss cap_cmim w=17u l=17u $ 0.43 pF, holds vbuf against the kicks of the wider switches
 
 * preset decode
 xUsel1 sel1b preset1 preset0 vdd vss sg13g2_nand2b_1

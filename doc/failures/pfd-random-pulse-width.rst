@@ -64,7 +64,10 @@ both NOR2 gates and the reset gate. The kill resistor went from 15 to
 went from 0.42 to 0.47 um to trim the nominal charge. In the pump the
 steering switches and their replica copies are twice as wide (4.8 um up,
 2.4 um dn), and the vbuf buffer's pairs and mirrors have four times their
-area. The PFD has 158 PSP instances, against 180 with the kit flops.
+area. The wider switches kick vbuf harder. With its 16 um capacitor the vbuf
+ripple of the switching bench reached 5.12 mV at fast, against the 5 mV row,
+so the capacitor is now 17 um square. The PFD has 158 PSP instances, against
+180 with the kit flops.
 
 Each attempt was run with the same six samples at slow.
 
