@@ -85,24 +85,28 @@ The 4x dn pair gave the narrowest spread, but it left +0.13 and +0.26 fC a
 cycle with nominal devices at tt and fast, which the driver trim could not
 take out. We kept the 2x pair instead.
 
-Results of the kept design:
+The kept design adds the 17 um vbuf capacitor to the last attempt. Its figures
+come from ``signoff sim signoff/birch_taps.toml pump -j 1``, which runs the
+nominal rows at every corner and the samples at slow:
 
 =====================  =======  =======  =======
 figure                 tt       slow     fast
 =====================  =======  =======  =======
-net charge (fC)        -0.009   -0.069   +0.028
-charge_error_ps        -0.44    -4.10    +1.09
+net charge (fC)        -0.009   -0.069   +0.029
+charge_error_ps        -0.42    -4.12    +1.11
 overlap_ns             0.423    0.537    0.337
 =====================  =======  =======  =======
 
-The six samples at slow give +2.6, -16.3, -10.2, -12.5, +11.7 and -7.2 ps
-(overlap 0.526 to 0.554 ns). Nominal runs at tt and fast came from
-``signoff sim signoff/birch_taps.toml pump --corner tt,fast --samples 0 -j 2``.
+The six samples at slow give +2.6, -16.4, -10.2, -12.6, +11.7 and -7.2 ps
+(overlap 0.526 to 0.554 ns). The switching bench at tt and fast with the
+17 um capacitor gives 3.93 and 4.61 mV of vbuf ripple. At slow it was run
+with the 16 um capacitor only (3.82 mV).
 
-The worst sample leaves 3.7 ps against the limit, so a project row now holds
+The worst sample leaves 3.6 ps against the limit, so a project row now holds
 charge_error_ps within 20 ps at slow with six samples. Note that the closed
 loop adds the tap paths' own mismatch to this, and the loop bench has not been
-rerun on these cells.
+rerun on these cells. Neither has the pfd bench of the crossing corners, which
+checks the first pulse after arming and the quiet time with pump_en low.
 
 Bench change
 ------------
