@@ -105,8 +105,10 @@ with the 16 um capacitor only (3.82 mV).
 The worst sample leaves 3.6 ps against the limit, so a project row now holds
 charge_error_ps within 20 ps at slow with six samples. Note that the closed
 loop adds the tap paths' own mismatch to this, and the loop bench has not been
-rerun on these cells. Neither has the pfd bench of the crossing corners, which
-checks the first pulse after arming and the quiet time with pump_en low.
+rerun on these cells. The pfd bench of the crossing corners ran at ss_cold and
+ff_wcs only (``signoff sim benches/crossings.toml pfd --corner ss_cold,ff_wcs``).
+Both give dn as the first pulse after arming and no pulse with pump_en low, with
+overlaps of 0.515 and 0.434 ns and 158 and 209 uW of PFD power.
 
 Bench change
 ------------
