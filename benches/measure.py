@@ -1,6 +1,8 @@
 """Edge, loop-error, spacing, duty, DNL, settling and power measurements on ngspice waveforms."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -301,3 +303,28 @@ def pulse_widths(t, v, level):
         if len(later):
             pulses.append((float(start), float(later[0] - start)))
     return pulses
+
+
+def signoff_supply():
+    """The corner's supply from SIGNOFF_VDD."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    vdd = float(text)
+    if not 0.5 < vdd < 2.0:
+        raise MeasureError(f"SIGNOFF_VDD of {vdd} V is not a supply")
+    return vdd
+
+
+def post_main(name, table, figures, formats):
+    """Figures of one run folder, printed as signoff reads them; 1 when they can't be made."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(read_table(folder / table), signoff_supply())
+    except ValueError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in result.items():
+        print(f"{figure} = {value:{formats[figure]}}")
+    return 0

@@ -1,13 +1,12 @@
 """Reset overlap, first pulse after arming, quiet time and power from the pfd bench's waveforms."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, first_pulse, mean_power, pulse_widths, read_table  # noqa: E402
+from measure import MeasureError, crossings, first_pulse, mean_power, pulse_widths, post_main  # noqa: E402
 
 TABLE = "pfd_tran.txt"
 PERIOD = 4e-9
@@ -101,27 +100,8 @@ def figures(table, vdd):
     return result
 
 
-def supply():
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    vdd = float(text)
-    if not 0.5 < vdd < 2.0:
-        raise MeasureError(f"SIGNOFF_VDD of {vdd} V is not a supply")
-    return vdd
-
-
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read_table(folder / TABLE), supply())
-    except ValueError as error:
-        print(f"pfd_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:{FORMATS[name]}}")
-    return 0
+    return post_main("pfd_post", TABLE, figures, FORMATS)
 
 
 if __name__ == "__main__":

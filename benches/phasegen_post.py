@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, dnl, nonmonotonic_steps, read_table  # noqa: E402
+from measure import MeasureError, crossings, dnl, nonmonotonic_steps, read_table, signoff_supply  # noqa: E402
 
 PERIOD = 4e-9
 CODES = 64
@@ -54,8 +54,8 @@ def code_edges(t, ref, code_lsb, out, vdd):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
+        vdd = signoff_supply()
         table = read_table(folder / "phasegen.txt")
         for name in ("time", "v(ph0)", "v(p0)", "v(out)"):
             if name not in table:
@@ -63,7 +63,7 @@ def main():
         edges = code_edges(table["time"], table["v(ph0)"], table["v(p0)"], table["v(out)"], vdd)
         steps = dnl(edges, PERIOD)
         count = nonmonotonic_steps(edges, PERIOD)
-    except MeasureError as error:
+    except ValueError as error:
         print(f"phasegen_post: {error}", file=sys.stderr)
         return 1
 

@@ -1,13 +1,12 @@
 """Trip points, preset levels and supply current from the vwin bench's DC sweep."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_table  # noqa: E402
+from measure import MeasureError, crossings, post_main  # noqa: E402
 
 TABLE = "vwin_dc.txt"
 
@@ -61,27 +60,8 @@ def figures(table, vdd):
     return result
 
 
-def supply():
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    vdd = float(text)
-    if not 0.5 < vdd < 2.0:
-        raise MeasureError(f"SIGNOFF_VDD of {vdd} V is not a supply")
-    return vdd
-
-
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read_table(folder / TABLE), supply())
-    except ValueError as error:
-        print(f"vwin_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:{FORMATS[name]}}")
-    return 0
+    return post_main("vwin_post", TABLE, figures, FORMATS)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches.measure import dnl
+from benches import phasegen_post
 from benches.phasegen_post import MeasureError, code_edges
 
 PERIOD = 4e-9
@@ -82,3 +83,13 @@ def test_generator_delay_of_half_a_period_fails():
     t, ref, lsb, out = bench(np.zeros(64), delay=2.1e-9)
     with pytest.raises(MeasureError, match="half a period"):
         code_edges(t, ref, lsb, out, VDD)
+
+
+@pytest.mark.parametrize("vdd", [None, "", "abc", "12"])
+def test_main_fails_without_a_supply(tmp_path, monkeypatch, vdd):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    assert phasegen_post.main() == 1

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import vwin_post
+from benches.measure import read_table
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -110,7 +111,7 @@ def test_falling_sweep_fails():
 
 def test_recorded_sweep():
     # every fifth point of the vwin bench's sweep, schematic at tt, 1.2 V and 27 C
-    result = vwin_post.figures(vwin_post.read_table(CASES / "vwin_dc_tt.txt"), VDD)
+    result = vwin_post.figures(read_table(CASES / "vwin_dc_tt.txt"), VDD)
     assert result["under_trip_frac"] == pytest.approx(0.2594, abs=1e-4)
     assert result["over_trip_frac"] == pytest.approx(0.7406, abs=1e-4)
     assert result["vmid_frac"] == pytest.approx(0.5011, abs=1e-4)
