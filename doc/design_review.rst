@@ -121,7 +121,8 @@ yet and stands in ``signoff/pending``.
        its bound drops that launch, so a swallowed pulse is never paired with the next one.
      - Unit tests on a recorded slow-corner line with a dying first pulse
        (tests/cases/slow_line_dying_first_pulse.txt) and on synthetic edges. The loop and
-       matrix benches at slow: see the README for the runs.
+       matrix benches at slow. In the CI run the loop locked at slow (39 of 63 cycles) and the
+       matrix search ended within 1 ps of T in every sample.
    * - R15
      - The pump's replica was a quarter of the pump, about 3.5 % sigma of up/down mismatch,
        which over a 0.5 ns reset overlap is up to 69 ps of static error at slow.
@@ -159,8 +160,9 @@ yet and stands in ``signoff/pending``.
        inverting stage (doc/failures/launch-duty-offset.rst). Each interpolator input now
        passes a matched stage, so the launch hands column 0 a 50 % clock. The k+16 tap buffer
        was not needed, so the architecture is unchanged.
-     - duty_cycle at every corner, 250 and 320 MHz, 3 samples. Not met yet at slow with
-       mismatch, where two samples drift along the line (doc/failures/column-duty-random-drift.rst).
+     - duty_cycle at every corner, 250 and 320 MHz, 3 samples. Met in the CI run (47.9 to
+       54.2 %, worst at slow). Seeds 4 to 6 at slow drift along the line by up to 3 points
+       (doc/failures/column-duty-random-drift.rst), so the margin is thin.
    * - R19
      - About 2,800 PSP instances in the loop deck, 34 to 37 minutes a corner in CI, and 483
        minutes of runs in all. 56 cycles left 17 ps of the start step in static_error at slow.
@@ -169,9 +171,11 @@ yet and stands in ``signoff/pending``.
        loop bench runs until the start step has fallen to 1 % before its 20 averaged cycles
        (60 to 100 cycles), with five loop-capacitor units for a faster loop. Line searches
        reuse their points.
-     - CI prints every bench's time and the CPU time of its signoff runs. Not met yet: a full
-       loop run still takes over 30 CPU-minutes a corner and CI's total is above 200
-       CPU-minutes, so the two-run form of the loop run is still to be built (see the README).
+     - CI prints every bench's time and the CPU time of its signoff runs, and the loop bench
+       prints the CPU time of each deck. Not met yet: in the CI run a full loop run took 36 to
+       41 CPU-minutes a corner and the runs added up to about 376 core-minutes (matrix 151,
+       loop 117), so the two-run form of the loop and a cheaper matrix bench are still to be
+       built.
    * - R20
      - With mismatch, the net pump charge with in-phase PFD inputs spreads from −0.81 to
        +0.75 fC a cycle at slow (6 samples), which is −48 to +45 ps of static error. The
@@ -183,3 +187,15 @@ yet and stands in ``signoff/pending``.
        our own with larger devices, and a larger second input stage, are the planned cure.
      - ``pump.charge_error_ps`` is printed for every sample of the pump bench. A row on it
        comes with the fix.
+   * - R21
+     - The bias generator's larger VCTRL share, which brought the top of the range at slow
+       back to 343 MHz, also steepened the line's gain near the top of the window. At fast
+       the loop locks on code 7 and its settling fits beta 0.32, about 12.6 MHz of
+       bandwidth, against the 12 MHz limit (slow 3.6 MHz, tt 6.5 MHz).
+     - serious
+     - Not fixed yet. The loop gain must come down where the line is steepest, with a
+       flatter bias at the top of the window or a loop capacitor sized for the fast corner,
+       while the slow corner still settles within the loop run.
+     - The loop bench prints ``beta_fit`` and ``bandwidth_fit_mhz`` at every corner. The
+       bandwidth row (model, every code and 200 to 320 MHz) waits for the model.
+

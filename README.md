@@ -16,27 +16,36 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). "Loop run" is `signoff sim signoff/birch_taps.toml loop --corner tt` on these cells, which `make loop` repeats. "CI run" is `.ci/run` in a clean clone of the same cells, stopped before its loop and phase-generator runs finished.
+All figures are from the schematic, since no block is drawn yet. "CI run" is `.ci/run` in a clean clone of commit 61324b2 with an empty HOME, which ran `signoff run signoff/birch_taps.toml` whole (tests, then every bench at tt, slow and fast, mismatch samples where a row has them). Its verdict was SIGNOFF FAIL for one reason only: duty_cycle, still listed in `signoff/pending`, was met. The later commits take that row off the list and change documents, plots and post scripts that no row reads (phasegen_post.py only in how it reads the supply).
 
-| figure | limit | value | corner | source | run |
+| figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| loop.locked_cycles | ≥ 20 cycles | 39 of 54 (40 at fast, 0 at slow) | tt | schematic, closed loop | loop run |
-| loop.static_error_ps | ±20 ps | 10.1 ps (7.2 ps at fast, −377 ps at slow) | tt | schematic, closed loop | loop run |
-| loop.power_mw | ≤ 7 mW (stretch 5 mW) | 2.36 mW | tt | schematic, closed loop | loop run |
-| loop.first_pulse_dn | dn first | dn | tt | schematic, closed loop | loop run |
-| loop.reset_overlap_ns | 0.3 to 0.6 ns (plan) | 0.43 ns | tt | schematic, closed loop | loop run |
-| loop.pump_mismatch_pct | ±1 % (plan) | −0.02 % (DC, at the lock point) | tt | schematic, pump | loop run |
-| range.f_lo_mhz | ≤ 200 MHz | 129 / 99 / 179 MHz | tt / slow / fast | schematic | CI run |
-| range.f_hi_mhz | ≥ 320 MHz | 563 / 414 / 756 MHz | tt / slow / fast | schematic | CI run |
-| range.overlap_min_pct | ≥ 10 % | 36 / 21 / 45 % | tt / slow / fast | schematic | CI run |
-| matrix.spacing_err_ps | ±18 ps (stretch ±10 ps) | −30.0 to +37.5 ps, not met | slow, 250 MHz, mismatch | schematic | CI run |
-| matrix.duty_pct | 45 to 55 % | 53.2 to 55.8 %, not met | slow, 250 MHz, mismatch | schematic | CI run |
-| phasegen.dnl_ps | ±25 ps | −10.2 to +10.7 ps | slow, 3 mismatch samples | schematic | phasegen bench by hand |
-| phasegen.nonmonotonic_steps | 0 | 0 | tt, slow, fast | schematic | phasegen bench by hand |
+| loop.locked_cycles | ≥ 20 cycles | 45 of 60 | 39 of 63 | 51 of 60 | CI run |
+| loop.static_error_ps | ±20 ps | 1.3 ps | 10.2 ps | −11.1 ps | CI run |
+| loop.power_mw | ≤ 7 mW (stretch 5 mW) | 3.05 mW | 2.44 mW | 3.84 mW | CI run |
+| loop.first_pulse_dn | dn first | dn | dn | dn | CI run |
+| loop.reset_overlap_ns | 0.3 to 0.6 ns (plan) | 0.44 ns | 0.56 ns | 0.34 ns | CI run |
+| loop.pump_mismatch_pct | ±1 % (plan), at the lock point | −0.009 % | 0.015 % | −0.011 % | CI run |
+| loop.beta_fit, bandwidth_fit_mhz | bandwidth ≤ 12 MHz | 0.163, 6.5 MHz | 0.090, 3.6 MHz | 0.317, 12.6 MHz | CI run |
+| range.f_lo_mhz | ≤ 200 MHz | 128.5 MHz | 104.5 MHz | 171.7 MHz | CI run |
+| range.f_hi_mhz | ≥ 320 MHz | 459.9 MHz | 343.1 MHz | 611.7 MHz | CI run |
+| range.overlap_min_pct | ≥ 10 % | 77.7 % | 48.4 % | 92.9 % | CI run |
+| matrix.spacing_err_ps, 250 MHz, 6 samples | ±18 ps (stretch ±10 ps) | | −17.4 to +19.8 ps, not met | | CI run |
+| matrix.duty_pct, 250 and 320 MHz, 3 samples | 45 to 55 % | 48.1 to 52.5 % | 50.4 to 54.2 % | 47.9 to 51.6 % | CI run |
+| phasegen.dnl_ps, 3 samples | ±25 ps | −12.5 to +10.5 ps | −17.0 to +17.0 ps | −8.5 to +9.8 ps | CI run |
+| phasegen.nonmonotonic_steps, 3 samples | 0 | 0 | 0 | 0 | CI run |
+| pump.mismatch_pct over 0.29 to 0.71 VDD (own row) | ±1 % | −0.014 % | −0.027 %, and −0.44 to +0.35 % over 6 samples | −0.014 % | CI run |
+| pump.icp_min_ua, icp_max_ua (own rows) | 10 to 40 uA | 20.3 to 20.9 uA | 16.5 to 16.9 uA | 25.0 to 26.0 uA | CI run |
+| pump.slope_pct at the window edges (own row) | ≤ 5 % per 100 mV | 1.5 | 2.4 | 1.6 | CI run |
+| pump.charge_error_ps, 6 samples (own row) | ±20 ps | | −16.4 to +11.7 ps | | CI run |
+| pump_switching.vbuf_ripple_mv, vrep_ripple_mv (own rows) | ≤ 5 mV, ≤ 1 mV | 3.93, 0.16 mV | 3.43, 0.19 mV | 4.61, 0.17 mV | CI run |
+| pump_switching growth, vbuf and vrep (own rows) | ≤ 1.2 | 1.00, 0.91 | 1.00, 0.86 | 1.00, 0.97 | CI run |
 
-At the slow corner the loop bench starts the closed loop 1.7 ns early and does not lock (doc/failures/loop-line-from-rest.rst). The fast-corner loop figures come from the same loop run at that corner. `doc/plots/lock_transient.png` is drawn from the tt loop run. The model rows (bandwidth, cold start, harmonic locks, jitter, model agreement), the logic and flow rows, the drawn column and the planted faults are not built.
+The closed loop runs at 250 MHz from the preset code and a VCTRL that puts tap 32 about T/16 early, after three periods of clocking with pump_en low. The loop bench picks the code by the search rule (codes 4, 1 and 7 at tt, slow and fast) and runs until the start step has fallen to 1 % before its 20 averaged cycles. The fitted figures come from the settling of each run. The bandwidth row itself belongs to the model, which is not built yet, but note that the fast corner's fitted 12.6 MHz is above its limit. The lock transients are in `doc/plots/lock_transient_tt.png`, `_slow.png` and `_fast.png`, drawn by `doc/plots/lock_transient.py` from the CI run's loop folders.
 
-The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
+A full loop run takes 36 to 41 CPU-minutes a corner (1,811 to 1,945 s for the closed-loop deck alone), more than the 30 minutes above which the specification asks for its two-run form. That form is not built yet, so each figure above comes from one full run. In the CI run the runs' wall times add up to 376 minutes (loop 117, matrix 151, range 63, phasegen 33, pump 12), each run on a core of its own, so CI's ngspice CPU time is about 376 core-minutes against an aim of 200, and the run took 52 minutes on 8 cores. The CI run did not print its CPU total, because its verdict stopped the Makefile before that line (see below).
+
+The model rows (bandwidth, cold start, harmonic locks, jitter, model agreement), the logic and flow rows, the drawn column and the planted faults are not built. The one-time runs at the crossing corners (`make crossings`) and the tuning-curve plot were not made. The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
 
 ## Running it
 
@@ -47,7 +56,7 @@ make loop     # the closed loop at 250 MHz, typical corner, every analog block a
 make check    # the tests, then signoff run on every configuration in signoff/
 ```
 
-`make loop` also draws `doc/plots/lock_transient.png` from its run. `.ci/run` calls `make check` and prints `signoff/pending`.
+`make loop` also draws `doc/plots/lock_transient_tt.png` from its run. `.ci/run` calls `make check` and prints `signoff/pending`, each bench's time and the CPU time of the signoff runs. `make crossings` runs each block's shortest bench once at the crossing corners of `benches/crossings.toml` (slow and cold, fast and hot at low supply, and passives against transistors), outside CI.
 
 The project needs these tools, all present on this kind of machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy (pytest and Matplotlib are installed by the set-up step), and `signoff`, the project's sign-off command (`signoff help`). The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
