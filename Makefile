@@ -28,7 +28,7 @@ signoff: setup
 
 check: test signoff
 
-# each block's shortest bench at the crossing corners, once, outside CI (results in doc/crossings.rst)
+# each block's shortest bench at the crossing corners, once, outside CI; its results go in doc/
 CROSSING_BENCHES := range phasegen pump pfd vwin refdet refbuf div8
 crossings: setup
 	@mkdir -p build/crossings; set -eo pipefail; for bench in $(CROSSING_BENCHES); do \

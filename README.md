@@ -16,7 +16,7 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
 
 ## Results
 
-All figures are from the schematic, since no block is drawn yet. "CI run" is `.ci/run` in a clean clone of commit 61324b2 with an empty HOME, which ran `signoff run signoff/birch_taps.toml` whole (tests, then every bench at tt, slow and fast, mismatch samples where a row has them). Its verdict was SIGNOFF FAIL for one reason only: duty_cycle, still listed in `signoff/pending`, was met. The later commits take that row off the list and change documents, plots and post scripts that no row reads (phasegen_post.py only in how it reads the supply).
+All figures are from the schematic, since no block is drawn yet. "CI run" is `.ci/run` in a clean clone of commit 61324b2 with an empty HOME, which ran `signoff run signoff/birch_taps.toml` whole (tests, then every bench at tt, slow and fast, mismatch samples where a row has them). Its verdict was SIGNOFF FAIL for one reason only: duty_cycle, still listed in `signoff/pending`, was met. That row came off the list in d00d7a7, whose own clean-clone `.ci/run` passed (305 tests, SIGNOFF OPEN, 2,961 s on 8 cores, 376 CPU-minutes of signoff runs) with the same figures, since the seeds are fixed. Later commits change only documents.
 
 | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ All figures are from the schematic, since no block is drawn yet. "CI run" is `.c
 
 The closed loop runs at 250 MHz from the preset code and a VCTRL that puts tap 32 about T/16 early, after three periods of clocking with pump_en low. The loop bench picks the code by the search rule (codes 4, 1 and 7 at tt, slow and fast) and runs until the start step has fallen to 1 % before its 20 averaged cycles. The fitted figures come from the settling of each run. The bandwidth row itself belongs to the model, which is not built yet, but note that the fast corner's fitted 12.6 MHz is above its limit. The lock transients are in `doc/plots/lock_transient_tt.png`, `_slow.png` and `_fast.png`, drawn by `doc/plots/lock_transient.py` from the CI run's loop folders.
 
-A full loop run takes 36 to 41 CPU-minutes a corner (1,811 to 1,945 s for the closed-loop deck alone), more than the 30 minutes above which the specification asks for its two-run form. That form is not built yet, so each figure above comes from one full run. In the CI run the runs' wall times add up to 376 minutes (loop 117, matrix 151, range 63, phasegen 33, pump 12), each run on a core of its own, so CI's ngspice CPU time is about 376 core-minutes against an aim of 200, and the run took 52 minutes on 8 cores. The CI run did not print its CPU total, because its verdict stopped the Makefile before that line (see below).
+A full loop run takes 36 to 41 CPU-minutes a corner (1,811 to 1,945 s for the closed-loop deck alone), more than the 30 minutes above which the specification asks for its two-run form. That form is not built yet, so each figure above comes from one full run. In the CI run the runs' wall times add up to 376 minutes (loop 117, matrix 151, range 63, phasegen 33, pump 12), each run on a core of its own, so CI's ngspice CPU time is about 376 core-minutes against an aim of 200, and the run took 52 minutes on 8 cores. The second run printed its CPU total as 376 minutes of user time.
 
 The model rows (bandwidth, cold start, harmonic locks, jitter, model agreement), the logic and flow rows, the drawn column and the planted faults are not built. The one-time runs at the crossing corners (`make crossings`) and the tuning-curve plot were not made. The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
 
