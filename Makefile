@@ -33,7 +33,7 @@ CROSSING_BENCHES := range phasegen pump pfd vwin refdet refbuf div8
 crossings: setup
 	@mkdir -p build/crossings; set -eo pipefail; for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench"; \
-	  signoff sim benches/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.txt; \
+	  signoff sim benches/crossings.toml $$bench -j 2 --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.txt; \
 	done
 
 clean:

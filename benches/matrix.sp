@@ -2,10 +2,14 @@
 .include top/matrix.spice
 
 .param period={1u/fref_mhz}
-.param steps_per_cycle=200
+.param search_steps=100
+.param search_reltol=5e-3
+.param final_steps=200
 .csparam period={period}
 .csparam vsupply={vdd}
-.csparam steps_per_cycle={steps_per_cycle}
+.csparam search_steps={search_steps}
+.csparam search_reltol={search_reltol}
+.csparam final_steps={final_steps}
 .options method=trap klu
 
 * supplies
@@ -32,18 +36,17 @@ xmatrix clk vcn vcp c0 c1 c2
 + ph32 vdd 0 matrix
 
 * Tap load set: the mux, sampler and PFD inputs and the ADC switch driver on its own
-* supply. Each of the first three is the input stage of a kit buf_1, written out with its
-* own second stage as a 2.5 fF load, because the second stages only add simulation time.
-.subckt bufinput a vdd vss
-xn y a vss vss sg13_lv_nmos w=0.55u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-cy y vss 2.5f
-.ends bufinput
+* supply. The three kit buf_1 inputs are one input stage of three times the width, with
+* their second stages as 7.5 fF, because the second stages only add simulation time.
+* Three separate stages gave the same lines to 0.01 ps.
+.subckt bufinputs a vdd vss
+xn y a vss vss sg13_lv_nmos w=1.65u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=2.52u l=0.13u
+cy y vss 7.5f
+.ends bufinputs
 
 .subckt tapload tap vdd vdd_adc vss
-xmux tap vdd vss bufinput
-xsample tap vdd vss bufinput
-xpfd tap vdd vss bufinput
+xinputs tap vdd vss bufinputs
 xadc adc tap vdd_adc vss sg13g2_inv_4
 cadc adc vss 100f
 .ends tapload
@@ -122,8 +125,12 @@ save v(ph22) v(ph23) v(ph24) v(ph25) v(ph26) v(ph27) v(ph28) v(ph29) v(ph30) v(p
 * state lives in the const plot.
 setplot const
 let vhalf = vsupply/2
-let tstep = period/steps_per_cycle
-let tolerance = 1p
+let tstep = period/search_steps
+let search_tolerance = 5p
+let search_offset = 5p
+let target = period + search_offset
+let tolerance = 10p
+let running = 0
 let vmid = 0.50*vsupply
 let vlow = 0.33*vsupply
 let vmin = 0.2*vsupply
@@ -134,7 +141,7 @@ let bit = 4
 let code = 0
 let trial = 4
 let vset = vmid
-let wait = 4
+let wait = 3
 let measured = 0
 let line = 0
 let gain = 0
@@ -165,9 +172,19 @@ let lost = 0
 *   stage 1: one code up if that code is still shorter than T at vlow
 *   stage 2: VCTRL by Newton steps on T/line - 1, which follows the cell current and is
 *            close to linear, with the slope from readings at least 5 mV apart
+*   stage 3: a second transient at T/200 from rest at the code and VCTRL found, three
+*            periods of clocking, then Newton steps again until the line is within 10 ps
 * After a VCTRL step the line still moves by about 0.42 of its remaining error each period,
-* so stage 2 reads two edges in a row and takes the line they are heading for. It ends when the last edge and that estimate are both within the
-* tolerance.
+* so a reading after a step takes two edges in a row and the line they are heading for. Each
+* stage ends when the last edge and that estimate are both within its tolerance.
+*
+* The search runs at T/100 with reltol 5e-3, which costs about half the time at T/200, but
+* T/100 moves single tap spacings by up to 2.3 ps, so the edges that are written come from
+* the second transient at T/200 and the default reltol. At T/100 the line reads 5 to 7 ps
+* longer than at T/200, so the search aims 5 ps long and the second transient seldom needs
+* a step of its own.
+* The post script scales the line to T. Scaling a line 0.3 to 12 ps off T moved no spacing
+* by more than 0.4 ps at slow, the same as two successive edges at one setting differ.
 while stage < 4
   let level2 = vsupply*floor(trial/4)
   let level1 = vsupply*(floor(trial/2) - 2*floor(trial/4))
@@ -178,8 +195,15 @@ while stage < 4
   alter vctrl dc = $&vset
   let ready = now + wait*period
   let stop_at = ready
-  if measured = 0
+  if running = 0
+    let running = 1
+    delete all
     stop when time > $&stop_at
+    if stage < 3
+      option reltol=$&search_reltol
+    else
+      option reltol=1e-3
+    end
     tran $&tstep $&tlimit 0 $&tstep
   else
     delete all
@@ -191,6 +215,9 @@ while stage < 4
   if stage = 2
     let edges = 2
   end
+  if stage = 3 & wait < 2.5
+    let edges = 2
+  end
   let edge = 0
   let lost = 0
   while edge < edges
@@ -200,7 +227,7 @@ while stage < 4
     while tap < 32.5
       let rising = v(ph$&tap) gt vhalf
       let points = length(rising)
-      let found = mean((rising[1,points-1] gt rising[0,points-2])*(time[1,points-1] gt at))*(points-1)
+      let found = mean((rising[1,points-1] gt rising[0,points-2])*(time[0,points-2] gt at))*(points-1)
       if found > 0.5
         let hop = -1
         meas tran hop when v(ph$&tap)=$&vhalf rise=1 td=$&at > /dev/null
@@ -245,11 +272,24 @@ while stage < 4
     let estimate = line
   end
   echo "search: code $&trial, vctrl $&vset V, line $&line s, heading for $&estimate s"
-  let gain = period/estimate - 1
+  let gain = target/estimate - 1
 
+  let limit = tolerance
   if stage = 2
-    if abs(line - period) <= tolerance & abs(estimate - period) <= tolerance
-      let stage = 4
+    let limit = search_tolerance
+  end
+  if stage >= 2
+    if abs(line - target) <= limit & abs(estimate - target) <= limit
+      if stage = 2
+        let stage = 3
+        let running = 0
+        let now = 0
+        let wait = 3
+        let tstep = period/final_steps
+        let target = period
+      else
+        let stage = 4
+      end
     else
       if vset = vb
         let gb = gain
@@ -286,17 +326,17 @@ while stage < 4
 
   if stage = 1
     let low_lines[code] = line
-    let slope = (gain - period/mid_lines[code] + 1)/(vlow - vmid)
+    let slope = (gain - target/mid_lines[code] + 1)/(vlow - vmid)
     if line < period & code < 7
       * the next code up is long at vmid, so its lock point lies above vmid
       let code = code + 1
       let vb = vmid
-      let gb = period/mid_lines[code] - 1
+      let gb = target/mid_lines[code] - 1
       let va = vb
       let ga = gb
     else
       let va = vmid
-      let ga = period/mid_lines[code] - 1
+      let ga = target/mid_lines[code] - 1
       let vb = vlow
       let gb = gain
     end
@@ -325,12 +365,13 @@ while stage < 4
       let bit = bit/2
     end
     let trial = code + bit
-    let wait = 1.5
+    let wait = 1
     if bit < 1
       let trial = code
       if mid_lines[code] > 0
         let stage = 1
         let vset = vlow
+        let wait = 2
       end
     end
   end

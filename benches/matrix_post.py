@@ -7,15 +7,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, duty_pct, read_table, spacing_errors  # noqa: E402
+from measure import MeasureError, crossings, duty_pct, read_table, spacing_errors, traced_edges  # noqa: E402
 
 TAPS = 33
 TABLE = "matrix.txt"
 NODES = {"iclk0": "v(xmatrix.iclk0)", "iclk1": "v(xmatrix.iclk1)", "iclk2": "v(xmatrix.iclk2)",
          "iclk3": "v(xmatrix.iclk3)", "n0_1": "v(xmatrix.n0_1)"}
 
-# The deck's search ends with the line within 1 ps of T, and only that much is scaled away.
-MAX_LINE_ERROR = 1e-12
+# The deck's search ends with the line within 10 ps of T, and only that much is scaled away.
+MAX_LINE_ERROR = 10e-12
 
 
 def column(table, name):
@@ -49,31 +49,24 @@ def reference_period(t, ref, level, fref_mhz=None):
 
 
 def last_launch_edge(t, taps, level, period):
-    """Rising edges t(0)..t(32) of the last launch edge that reached tap 32.
-
-    The edge is followed back from tap 32. At each tap it is the last rising edge
-    before the one at the next tap, which comes a spacing later, so a first pulse
-    swallowed on its way along the line does not matter.
-    """
+    """Rising edges t(0)..t(32) of the last launch edge that reached tap 32, followed tap by tap."""
     rises = [crossings(t, v, level, "rise") for v in taps]
-    if len(rises[-1]) == 0:
-        raise MeasureError("tap 32 never rises")
-    edges = [rises[-1][-1]]
-    for tap in range(len(taps) - 2, -1, -1):
-        before = rises[tap][rises[tap] < edges[0]]
-        if len(before) == 0:
-            raise MeasureError(f"tap {tap} has no rising edge before tap {tap + 1}'s")
-        if edges[0] - before[-1] > period / 4:
-            raise MeasureError(f"tap {tap} rose {(edges[0] - before[-1]) * 1e12:.0f} ps before tap {tap + 1}")
-        edges.insert(0, before[-1])
-    return np.array(edges)
+    index, edges = traced_edges(rises, period / 4)
+
+    # A launch edge lost once the line is running is a broken tap, not a first pulse. Only
+    # an edge still on its way when the record ends may be missing at the far taps.
+    line = float(np.median(edges[:, -1] - edges[:, 0]))
+    for launch in range(index[0], len(rises[0])):
+        if launch not in index and rises[0][launch] + line + period / 32 < t[-1]:
+            raise MeasureError(f"launch edge {launch} at tap 0 never reaches tap 32")
+    return edges[-1]
 
 
 def scaled_to_period(edges, period):
     """Edges with the line stretched to exactly one period about t(0)."""
     line = edges[-1] - edges[0]
     if abs(line - period) > MAX_LINE_ERROR:
-        raise MeasureError(f"line of {line:.5g} s is more than 1 ps from the period {period:.5g} s")
+        raise MeasureError(f"line of {line:.5g} s is more than 10 ps from the period {period:.5g} s")
     return edges[0] + (edges - edges[0]) * period / line
 
 

@@ -22,11 +22,17 @@ xmatrix clk vcn vcp c0 c1 c2
 + ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 ph32
 + vdd 0 matrix
 
-* tap load set: three buffer inputs and the ADC switch driver on its own supply
+* Tap load set: the mux, sampler and PFD inputs and the ADC switch driver on its own
+* supply. The three kit buf_1 inputs are one input stage of three times the width, with
+* their second stages as 7.5 fF, which moved no line of the matrix bench by 0.01 ps.
+.subckt bufinputs a vdd vss
+xn y a vss vss sg13_lv_nmos w=1.65u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=2.52u l=0.13u
+cy y vss 7.5f
+.ends bufinputs
+
 .subckt tapload tap vdd vdd_adc vss
-xmux mux tap vdd vss sg13g2_buf_1
-xsample sample tap vdd vss sg13g2_buf_1
-xpfd pfd tap vdd vss sg13g2_buf_1
+xinputs tap vdd vss bufinputs
 xadc drive tap vdd_adc vss sg13g2_inv_4
 cadc drive vss 100f
 .ends tapload
@@ -142,6 +148,8 @@ let b1 = 0
 let b2 = 0
 let edge = 0
 let code = 0
+let tstep = 0
+save v(ph0) v(ph8) v(ph16) v(ph24) v(ph32)
 
 * The reference clocks the line for three periods before an edge is counted, because the first
 * launch edge out of rest runs slow while it charges the floating plates of the unused loads,
@@ -149,9 +157,10 @@ let code = 0
 * through taps 8, 16 and 24 to tap 32, each hop within one period, so a swallowed pulse is never
 * paired with the next launch.
 *
-* Periods are guessed from the codes before, leaning long, and a point is run once more at its
-* own line if its guess was more than 10 % off, since the line moves only 0.3 % between T = L
-* and T = 1.5 L. The post script measures the line again from the written taps.
+* Periods are guessed from the codes before, leaning long, and a point is run once more, 3 %
+* above its own line, if its period was shorter than the line or 15 % longer. A period 15 %
+* longer than the line lengthened it by 0.4 % at slow. The post script measures the line
+* again from the written taps.
 while code < 8
   let b0 = code % 2
   let b1 = floor(code / 2) % 2
@@ -185,8 +194,9 @@ while code < 8
       let low = per / 2 - 80e-12
       alter @vclk[pulse] = [ $&vddc 0 0.2e-9 80e-12 80e-12 $&low $&per ]
       let counted = 0.2e-9 + 3 * per
-      let tstop = counted + 2.2 * per
-      tran 50p $&tstop
+      let tstop = counted + 1.6 * per
+      let tstep = per / 50
+      tran $&tstep $&tstop
       let runs = runs + 1
       let found = 0
       * a measure is made only where a rising edge is known to follow, since a failed one
@@ -197,7 +207,7 @@ while code < 8
       while tap < 32.5
         let rising = v(ph$&tap) gt half
         let points = length(rising)
-        let later = time[1,points-1] gt at
+        let later = time[0,points-2] gt at
         let rises = mean((rising[1,points-1] gt rising[0,points-2])*later)*(points-1)
         if rises < 0.5
           let at = -1
@@ -219,10 +229,10 @@ while code < 8
       if at > 0
         let found = 1
         let line = at - start0
-        if abs(line - per) < 0.1 * line
+        if per >= line & per < 1.15 * line
           break
         end
-        let per = line
+        let per = 1.03 * line
       else
         let per = 1.3 * per
       end

@@ -183,10 +183,11 @@ yet and stands in ``signoff/pending``.
        and buffers of the PFD move each pulse edge by 11 to 17 ps, and the pump adds a share
        from one seed that is not located yet.
      - serious
-     - Not fixed yet (doc/failures/pfd-random-pulse-width.rst). Detector and reset flops of
-       our own with larger devices, and a larger second input stage, are the planned cure.
-     - ``pump.charge_error_ps`` is printed for every sample of the pump bench. A row on it
-       comes with the fix.
+     - The detector flops are our own set-only flops, one buffer squares the kill signal
+       before both NOR2 gates, and the pump's steering switches are twice as wide
+       (doc/failures/pfd-random-pulse-width.rst).
+     - Project row ``pump_charge_error_slow`` (6 samples at slow, ±20 ps). Met in the CI run
+       of d00d7a7: −16.4 to +11.7 ps.
    * - R21
      - The bias generator's larger VCTRL share, which brought the top of the range at slow
        back to 343 MHz, also steepened the line's gain near the top of the window. At fast
@@ -198,4 +199,15 @@ yet and stands in ``signoff/pending``.
        while the slow corner still settles within the loop run.
      - The loop bench prints ``beta_fit`` and ``bandwidth_fit_mhz`` at every corner. The
        bandwidth row (model, every code and 200 to 320 MHz) waits for the model.
-
+   * - R22
+     - At the crossing corners the PFD draws 158 to 209 uW against its 50 uW share of the
+       power plan, and it draws 180 uW at tt too. The window comparator draws 54.6 uW at
+       ff_wcs against its 50 uW share.
+     - minor
+     - No cell change. The PFD's detector flops are wide because random mismatch sets the
+       static error (R20), so the plan's PFD share moves to 0.2 mW. The loop's supply power
+       is 3.05 mW at tt against the 7 mW limit. The window comparator's share is kept, and a
+       longer divider that fits it was tried but not adopted because it slows the preset
+       (doc/failures/crossing-vwin.rst).
+     - doc/crossings.rst, from ``signoff sim benches/crossings.toml`` for each block bench.
+       The power row (loop, tt) holds the whole.

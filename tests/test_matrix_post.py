@@ -78,28 +78,32 @@ def test_swallowed_first_pulse_does_not_shift_the_pairing():
     assert np.max(np.abs(np.delete(spacing, [27, 28]))) < 0.05 * PS
 
 
-def test_line_within_a_picosecond_is_scaled_to_the_period():
-    # 0.9 ps long with a 6 ps bump at tap 20: unscaled, every spacing would carry 0.028 ps
+def test_line_within_ten_picoseconds_is_scaled_to_the_period():
+    # 9.5 ps long with a 6 ps bump at tap 20: unscaled, every spacing would carry 0.3 ps
     offsets = np.zeros(33)
     offsets[20] = 6 * PS
-    result = matrix_post.figures(table(line=PERIOD + 0.9 * PS, offsets=offsets))
-    assert result["line_error"] == pytest.approx(0.9 * PS, abs=0.005 * PS)
-    assert result["spacing"][19] == pytest.approx(6 * PS, abs=0.005 * PS)
-    assert result["spacing"][20] == pytest.approx(-6 * PS, abs=0.005 * PS)
+    result = matrix_post.figures(table(line=PERIOD + 9.5 * PS, offsets=offsets))
+    assert result["line_error"] == pytest.approx(9.5 * PS, abs=0.005 * PS)
+    # the bump shrinks with the line, by T/line
+    bump = 6 * PS * PERIOD / (PERIOD + 9.5 * PS)
+    assert result["spacing"][19] == pytest.approx(bump, abs=0.002 * PS)
+    assert result["spacing"][20] == pytest.approx(-bump, abs=0.002 * PS)
     assert np.max(np.abs(np.delete(result["spacing"], [19, 20]))) < 0.005 * PS
 
 
-def test_short_line_within_a_picosecond_is_scaled_too():
+def test_short_line_within_ten_picoseconds_is_scaled_too():
     offsets = np.zeros(33)
     offsets[7] = -4 * PS
-    result = matrix_post.figures(table(line=PERIOD - 0.8 * PS, offsets=offsets))
-    assert result["line_error"] == pytest.approx(-0.8 * PS, abs=0.005 * PS)
-    assert result["spacing"][6] == pytest.approx(-4 * PS, abs=0.005 * PS)
+    result = matrix_post.figures(table(line=PERIOD - 9.8 * PS, offsets=offsets))
+    assert result["line_error"] == pytest.approx(-9.8 * PS, abs=0.005 * PS)
+    dip = -4 * PS * PERIOD / (PERIOD - 9.8 * PS)
+    assert result["spacing"][6] == pytest.approx(dip, abs=0.002 * PS)
+    assert result["spacing"][7] == pytest.approx(-dip, abs=0.002 * PS)
     assert np.max(np.abs(np.delete(result["spacing"], [6, 7]))) < 0.005 * PS
 
 
-@pytest.mark.parametrize("error", [1.5 * PS, -1.5 * PS, 0.03 * PERIOD])
-def test_line_more_than_a_picosecond_off_fails(error):
+@pytest.mark.parametrize("error", [10.5 * PS, -10.5 * PS, 0.03 * PERIOD])
+def test_line_more_than_ten_picoseconds_off_fails(error):
     with pytest.raises(matrix_post.MeasureError):
         matrix_post.figures(table(line=PERIOD + error))
 
@@ -173,6 +177,16 @@ def test_missing_tap_fails():
     del columns["v(ph17)"]
     with pytest.raises(matrix_post.MeasureError):
         matrix_post.figures(columns)
+
+
+def test_edge_in_flight_at_the_end_of_the_record_is_not_a_lost_edge():
+    # a line 8 ps long: the next launch has left tap 0 when the record ends
+    line = PERIOD + 8 * PS
+    columns = table(line=line)
+    end = 0.1e-9 + 4 * PERIOD + 0.9e-9 + line + 0.1e-9
+    keep = columns["time"] < end
+    result = matrix_post.figures({name: values[keep] for name, values in columns.items()})
+    assert result["line_error"] == pytest.approx(8 * PS, abs=0.005 * PS)
 
 
 def test_tap_with_a_missing_edge_fails():
