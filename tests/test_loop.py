@@ -1,5 +1,6 @@
-# loop bench: code search, start point, cycle count and decks
+# loop bench: code search, line fit, behavioural line, count and correction checks
 
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -7,8 +8,13 @@ import pytest
 
 from benches import loop
 
+# the bench imports measure under its own name, so its errors are that module's
+measure = loop.measure
+
 NS = 1e-9
+PS = 1e-12
 T = loop.PERIOD
+TOL = loop.LOCK_TOLERANCE
 
 
 def fake_lines(monkeypatch, line):
@@ -17,7 +23,7 @@ def fake_lines(monkeypatch, line):
 
     def point(run, code, vctrl):
         asked.append((code, round(vctrl, 4)))
-        return line(code, vctrl), 0.6 * NS
+        return line(code, vctrl), 0.6 * NS, 100 * PS
 
     monkeypatch.setattr(loop, "line_point", point)
     return asked
@@ -27,6 +33,13 @@ def linear_rate(code, vctrl, vdd=1.2):
     """Lines whose 1/line rises linearly with VCTRL, each code 15 % longer than the one below."""
     return 1.15 ** (code - 2) / (0.15e9 + 0.3e9 * vctrl / vdd)
 
+
+def curved_line(code, vctrl):
+    """1/line = 0.1 + 0.5 v - 0.2 v^2 per ns, a line that is not linear in 1/line."""
+    return 1 / ((0.1 + 0.5 * vctrl - 0.2 * vctrl ** 2) * 1e9)
+
+
+# code search
 
 @pytest.mark.parametrize("rate, expected", [(0.5, 3), (0.7, 2), (0.2, 7), (3.0, 0)])
 def test_choose_code_takes_the_largest_code_shorter_than_t(monkeypatch, rate, expected):
@@ -47,30 +60,112 @@ def test_choose_code_steps_up_when_short_at_vlow(monkeypatch):
     assert loop.choose_code({"vdd": 1.2}) == 7
 
 
-def test_start_point_hits_t16_early(monkeypatch):
-    fake_lines(monkeypatch, linear_rate)
-    v_start, gain, phase = loop.start_point({"vdd": 1.2}, 2)
-    target = T + loop.START_ERROR
-    assert linear_rate(2, v_start) == pytest.approx(target, rel=1e-9)
-    # d(line)/dV at the start point, negative since the line shortens as VCTRL rises
-    slope = -(0.3e9 / 1.2) * target ** 2
-    assert gain == pytest.approx(slope, rel=1e-6)
-    assert phase == pytest.approx(0.6 * NS)
+def test_a_line_longer_than_its_run_reads_long(monkeypatch):
+    fake_lines(monkeypatch, lambda code, vctrl: float("inf") if code > 1 else 0.9 * T)
+    assert loop.choose_code({"vdd": 1.2}) == 2
 
 
-def test_start_point_refuses_a_rising_line(monkeypatch):
+# line fit
+
+def test_two_points_give_the_straight_line_in_rate():
+    volts = [0.4, 0.6]
+    coefficients = loop.fit_rate(volts, [linear_rate(2, v) for v in volts])
+    assert coefficients == pytest.approx([0.3e9 / 1.2, 0.15e9], rel=1e-9)
+    assert loop.fitted_delay(coefficients, 0.5) == pytest.approx(linear_rate(2, 0.5), rel=1e-9)
+
+
+def test_three_points_give_the_parabola_in_either_order():
+    volts = [0.4, 0.6, 0.52]
+    expected = [-0.2e9, 0.5e9, 0.1e9]
+    for order in (volts, volts[::-1]):
+        coefficients = loop.fit_rate(order, [curved_line(0, v) for v in order])
+        assert coefficients == pytest.approx(expected, rel=1e-6)
+    # dD/dV = -(0.5 - 0.4 v) / (1/D)^2 in ns/V
+    gain = loop.fitted_gain(coefficients, 0.5)
+    assert gain == pytest.approx(-(0.5 - 0.4 * 0.5) * 1e9 * curved_line(0, 0.5) ** 2, rel=1e-6)
+    assert gain < 0
+
+
+def test_fitted_vctrl_finds_the_one_crossing_in_range():
+    coefficients = loop.fit_rate([0.4, 0.6, 0.52], [curved_line(0, v) for v in (0.4, 0.6, 0.52)])
+    v = loop.fitted_vctrl(coefficients, T, 0.1, 1.1)
+    assert curved_line(0, v) == pytest.approx(T, rel=1e-9)
+    assert v == pytest.approx((0.5 - np.sqrt(0.25 - 0.8 * 0.15)) / 0.4, rel=1e-9)
+    with pytest.raises(loop.BenchError):
+        loop.fitted_vctrl(coefficients, 10 * T, 0.1, 1.1)
+
+
+@pytest.mark.parametrize("volts, delays", [
+    ([0.4, 0.6], [4.4 * NS, float("nan")]),
+    ([0.4, 0.6], [float("inf"), 3.8 * NS]),
+    ([0.4, 0.6], [4.4 * NS, -3.8 * NS]),
+    ([0.4, 0.4], [4.4 * NS, 3.8 * NS]),
+    ([0.4, 0.6], [3.8 * NS, 4.4 * NS]),
+    ([0.4], [4.4 * NS]),
+    ([0.4, 0.5, 0.6], [4.4 * NS, 3.8 * NS]),
+])
+def test_fit_refuses_missing_or_wrong_points(volts, delays):
+    with pytest.raises(loop.BenchError):
+        loop.fit_rate(volts, delays)
+
+
+def test_line_fit_places_lock_and_start_on_the_fitted_line(monkeypatch):
+    asked = fake_lines(monkeypatch, curved_line)
+    fit = loop.line_fit({"vdd": 1.2}, 3)
+    coefficients = fit["coefficients"]
+    assert [v for _, v in asked][:2] == [0.396, 0.6]
+    # the third point sits where the straight line through the first two reaches T
+    straight = loop.fit_rate([0.396, 0.6], [curved_line(3, 0.396), curved_line(3, 0.6)])
+    assert fit["volts"][2] == pytest.approx(loop.fitted_vctrl(straight, T, 0.1, 1.2), abs=1e-4)
+    for v, delay in zip(fit["volts"], fit["delays"]):
+        assert loop.fitted_delay(coefficients, v) == pytest.approx(delay, rel=1e-9)
+    assert curved_line(3, fit["v_start"]) == pytest.approx(T + loop.START_ERROR, rel=1e-9)
+    assert fit["phase"] == pytest.approx(0.6 * NS)
+    assert fit["rise"] == pytest.approx(100 * PS)
+
+
+def test_line_fit_refuses_a_rising_line(monkeypatch):
     fake_lines(monkeypatch, lambda code, vctrl: T * (0.8 + 0.3 * vctrl))
     with pytest.raises(loop.BenchError):
-        loop.start_point({"vdd": 1.2}, 3)
+        loop.line_fit({"vdd": 1.2}, 3)
 
 
-def test_start_point_refuses_a_point_outside_the_bias(monkeypatch):
-    fake_lines(monkeypatch, lambda code, vctrl: 3 * linear_rate(code, vctrl))
-    with pytest.raises(loop.BenchError):
-        loop.start_point({"vdd": 1.2}, 0)
+# behavioural line
+
+def known_fit():
+    coefficients = loop.fit_rate([0.45, 0.6], [4.2 * NS, 3.75 * NS])
+    return {"coefficients": coefficients, "phase": 2.3 * NS, "rise": 100 * PS,
+            "v_start": loop.fitted_vctrl(coefficients, T + loop.START_ERROR, 0.1, 1.1)}
 
 
-@pytest.mark.parametrize("beta, cycles", [(0.3, 60), (0.1, 64), (0.075, 80), (0.06, 95), (0.047, 100)])
+def test_behavioural_line_has_its_cells_and_traced_taps():
+    text = loop.behavioural_line({"vdd": 1.2}, known_fit())
+    assert text.count(" vctrl ramp_cell\n") == loop.LINE_CELLS
+    assert sum(line.startswith("xphase") for line in text.splitlines()) == loop.PHASE_CELLS
+    for tap in loop.TRACED_TAPS:
+        assert f" ph{tap} tap_driver" in text
+    # (2.3 ns less half the 80 ps reference edge) over four cells
+    assert "phase_cell=5.650000e-10" in text
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_behavioural_line_runs_at_the_fitted_delay(tmp_path):
+    # the check itself fails without ngspice; here we want the known answer
+    run = {"vdd": 1.2, "folder": tmp_path, "cpu": {}}
+    fit = known_fit()
+    volts = [fit["v_start"], 0.5]
+    delays = loop.behavioural_check(run, fit, volts)
+    for v, delay in zip(volts, delays):
+        assert delay == pytest.approx(loop.fitted_delay(fit["coefficients"], v), abs=loop.FIT_CHECK)
+    assert delays[0] == pytest.approx(T + loop.START_ERROR, abs=loop.FIT_CHECK)
+    data = measure.read_table(tmp_path / "behavioural_0.dat")
+    t0 = measure.crossings(data["time"], data["v(ph0)"], 0.6, "rise")
+    assert (t0[0] - loop.REF_START) % T == pytest.approx(2.3 * NS, abs=20 * PS)
+
+
+# settling run
+
+@pytest.mark.parametrize("beta, cycles", [(0.3, 40), (0.1, 64), (0.075, 80), (0.06, 95), (0.047, 100)])
 def test_loop_cycles(beta, cycles):
     assert loop.loop_cycles(beta) == cycles
 
@@ -81,12 +176,124 @@ def test_loop_cycles_refuse_a_loop_that_cannot_settle(beta):
         loop.loop_cycles(beta)
 
 
-def test_both_decks_share_one_head():
+# transistor run: count
+
+def locked_series(errors):
+    errors = np.asarray(errors, dtype=float)
+    return T + errors, errors
+
+
+def test_count_passes_ten_cycles_in_lock():
+    lines, errors = locked_series(np.linspace(15, 3, 10) * PS)
+    assert loop.count_problems(lines, errors, 10, TOL) == []
+
+
+@pytest.mark.parametrize("where", [0, 9])
+def test_count_fails_an_edge_paired_a_period_off(where):
+    lines, errors = locked_series(np.full(10, 5 * PS))
+    lines[where] += T
+    problems = loop.count_problems(lines, errors, 10, TOL)
+    assert len(problems) == 1 and f"launch {where} " in problems[0]
+
+
+@pytest.mark.parametrize("values, worst", [([40, 10, 5], 0), ([5, 10, 40], 2), ([-40, 10, 5], 0), ([5, -10, -40], 2)])
+def test_count_names_the_worst_error_in_either_order(values, worst):
+    errors = np.concatenate([values, np.zeros(7)]) * PS
+    problems = loop.count_problems(T + np.zeros(10), errors, 10, TOL)
+    assert len(problems) == 1 and f"cycle {worst} " in problems[0] and f"{values[worst]:+.1f}" in problems[0]
+
+
+def test_count_fails_a_short_run():
+    lines, errors = locked_series(np.full(9, 5 * PS))
+    assert loop.count_problems(lines, errors, 10, TOL)
+
+
+def test_count_refuses_garbled_input():
+    lines, errors = locked_series(np.full(10, 5 * PS))
+    errors[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.count_problems(lines, errors, 10, TOL)
+
+
+# transistor run: correction
+
+def corrected_run(offset, e_static=2 * PS, beta=0.15, gain=-5 * NS):
+    """Ten errors decaying from e_static + offset, and VCTRL moving against the line error."""
+    errors = e_static + offset * (1 - beta) ** np.arange(10)
+    vctrl = 0.55 + np.concatenate([[0], np.cumsum(-beta * (errors - e_static) / gain)])
+    return errors, vctrl
+
+
+@pytest.mark.parametrize("offset", [15 * PS, -15 * PS])
+def test_correction_of_the_right_sign_passes(offset):
+    errors, vctrl = corrected_run(offset)
+    assert loop.correction_problems(errors, vctrl, 2 * PS) == []
+    # late tap 32, long line, VCTRL rises
+    assert np.sign(vctrl[-1] - vctrl[0]) == np.sign(offset)
+
+
+@pytest.mark.parametrize("offset", [15 * PS, -15 * PS])
+def test_correction_of_the_wrong_sign_fails(offset):
+    errors, vctrl = corrected_run(offset)
+    problems = loop.correction_problems(errors, 2 * vctrl[0] - vctrl, 2 * PS)
+    assert len(problems) == 1 and "VCTRL moved" in problems[0]
+
+
+@pytest.mark.parametrize("offset", [15 * PS, -15 * PS])
+def test_an_error_moving_away_fails(offset):
+    errors, vctrl = corrected_run(offset)
+    problems = loop.correction_problems(errors[::-1], vctrl, errors[-1] - offset)
+    assert any("not towards" in problem for problem in problems)
+
+
+def test_a_start_on_the_static_error_is_unreadable():
+    errors, vctrl = corrected_run(1 * PS)
+    assert "too close" in loop.correction_problems(errors, vctrl, 2 * PS)[0]
+
+
+def test_correction_refuses_missing_or_garbled_data():
+    errors, vctrl = corrected_run(15 * PS)
+    assert loop.correction_problems(errors, vctrl[:-1], 2 * PS)
+    assert loop.correction_problems(errors[:3], vctrl[:4], 2 * PS)
+    vctrl[4] = np.inf
+    with pytest.raises(measure.MeasureError):
+        loop.correction_problems(errors, vctrl, 2 * PS)
+
+
+@pytest.mark.parametrize("e_static, sign", [(-8 * PS, 1), (0.0, 1), (8 * PS, -1)])
+def test_start_offset_points_towards_zero_error(e_static, sign):
+    assert loop.start_offset(e_static) == sign * loop.TRANSISTOR_OFFSET
+
+
+@pytest.mark.parametrize("offset", [15.6 * PS, -15.6 * PS])
+def test_own_static_error_removes_the_decaying_offset(offset):
+    errors, _ = corrected_run(offset, e_static=-7 * PS, beta=0.12)
+    assert loop.own_static_error(errors, offset, 0.12) == pytest.approx(-7 * PS, abs=1e-15)
+    # taking beta a factor 2 off leaves part of the offset
+    assert abs(loop.own_static_error(errors, offset, 0.24) + 7 * PS) > 2 * PS
+
+
+def test_own_static_error_refuses_short_or_bad_input():
+    with pytest.raises(measure.MeasureError):
+        loop.own_static_error(np.zeros(4), 15 * PS, 0.1)
+    with pytest.raises(measure.MeasureError):
+        loop.own_static_error(np.zeros(10), 15 * PS, 1.0)
+    with pytest.raises(measure.MeasureError):
+        loop.own_static_error(np.full(10, np.nan), 15 * PS, 0.1)
+
+
+# decks
+
+def test_every_deck_shares_one_head():
     run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2}
-    dll, line = loop.dll_netlist(run), loop.line_netlist(run)
-    for text in (dll, line):
-        assert text.count("sg13g2_inv_4") == 33
+    fit = known_fit()
+    dll, line, settling = loop.dll_netlist(run), loop.line_netlist(run), loop.settling_netlist(run, fit)
+    for text in (dll, line, settling):
         assert "pulse(1.2 0 " in text
         assert text.count("rref refsrc ref_in 200") == 1
-    assert "xdll " in dll and "xdll " not in line
-    assert line.count("sg13g2_buf_1") == 99
+    assert dll.count("sg13g2_inv_4") == 33 and line.count("sg13g2_inv_4") == 33
+    assert settling.count("sg13g2_inv_4") == 2
+    assert "xdll " in dll and "xdll " not in line and "xdll " not in settling
+    assert line.count(" 0 bufinput\n") == 3 * 33 + 1
+    assert "xpfd ph32 ph0 pump_en up upb dn dnb vdd 0 pfd" in settling
+    assert "xmatrix" not in settling
