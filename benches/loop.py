@@ -35,12 +35,17 @@ TRANSISTOR_CYCLES = 10
 POWER_CYCLES = 8
 SETTLED_FRACTION = 0.01
 AVERAGED_CYCLES = 20
-LINE_SPAN = 1.6 * PERIOD
 START_ERROR = -PERIOD / 16
 LOCK_TOLERANCE = PERIOD / 128
 VMID_FRACTION = 0.50
 VLOW_FRACTION = 0.33
 TRACED_TAPS = (0, 8, 16, 24, 32)
+
+# Open-loop runs stop this long after the first counted reference edge. Tap 0 comes 0.4 to 0.8
+# periods after its reference edge, so a search run tells a line of about 1.1 T from a longer
+# one, and a fit run measures lines up to about 1.6 T.
+SEARCH_SPAN = 2.0 * PERIOD
+FIT_SPAN = 2.5 * PERIOD
 NGSPICE_TIMEOUT_S = 3600
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -230,24 +235,24 @@ def rise_time(t, v, vdd):
 
 # open loop
 
-def line_point(run, code, vctrl):
+def line_point(run, code, vctrl, span=SEARCH_SPAN):
     """Line delay, tap-0 phase after the reference fall and tap-0 rise time, with VCTRL forced.
 
-    Each point runs once.
+    A point runs once, and again only if a longer run is asked for one that read as too long.
     """
     cache = run.setdefault("lines", {})
     key = (code, round(vctrl, 4))
-    if key not in cache:
-        cache[key] = line_run(run, code, vctrl, f"line_c{code}_{len(cache)}")
-    return cache[key]
+    if key not in cache or (math.isinf(cache[key][0][0]) and cache[key][1] < span):
+        cache[key] = line_run(run, code, vctrl, span, f"line_c{code}_{len(cache)}"), span
+    return cache[key][0]
 
 
-def line_run(run, code, vctrl, stem):
+def line_run(run, code, vctrl, span, stem):
     vdd = run["vdd"]
     counted = REF_START + PRECONDITION_CYCLES * PERIOD
     body = [line_netlist(run), *code_sources(vdd, code), f"vforce vctrl 0 {vctrl:.5f}",
             ".control", "set noprogress", f"save {probes()}",
-            tran(LINE_STEPS_PER_CYCLE, counted + LINE_SPAN),
+            tran(LINE_STEPS_PER_CYCLE, counted + span),
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {stem}.dat {probes()}", "quit", ".endc", ".end"]
     deck = run["folder"] / f"{stem}.sp"
@@ -256,17 +261,17 @@ def line_run(run, code, vctrl, stem):
 
     data = measure.read_table(run["folder"] / f"{stem}.dat")
     t = data["time"]
+    rise = rise_time(t, data["v(ph0)"], vdd)
+    name = f"line_c{code}_{round(vctrl * 1000)}mv"
     try:
         starts, delays = measure.line_delays(rising_edges(data, vdd), PERIOD, start=counted)
     except measure.MeasureError:
-        # no launch edge reached tap 32 in the run, so the line is longer than the run shows
-        delay = math.inf
-        phase = (measure.crossings(t, data["v(ph0)"], vdd / 2, "rise")[-1] - REF_START) % PERIOD
-        print(f"line_c{code}_{round(vctrl * 1000)}mv_ns = 1e9", flush=True)
-        return delay, phase, rise_time(t, data["v(ph0)"], vdd)
-    phase = (starts[0] - REF_START) % PERIOD
-    print(f"line_c{code}_{round(vctrl * 1000)}mv_ns = {delays[0] * 1e9:.4f}", flush=True)
-    return delays[0], phase, rise_time(t, data["v(ph0)"], vdd)
+        t0 = measure.crossings(t, data["v(ph0)"], vdd / 2, "rise")
+        print(f"# {name}: no counted launch edge reached tap 32 in the run, so the line is longer than it shows",
+              flush=True)
+        return math.inf, (t0[-1] - REF_START) % PERIOD, rise
+    print(f"{name}_ns = {delays[0] * 1e9:.4f}", flush=True)
+    return delays[0], (starts[0] - REF_START) % PERIOD, rise
 
 
 def choose_code(run):
@@ -277,7 +282,7 @@ def choose_code(run):
         trial = code | (1 << bit)
         if line_point(run, trial, VMID_FRACTION * vdd)[0] < PERIOD:
             code = trial
-    if line_point(run, code, VLOW_FRACTION * vdd)[0] < PERIOD and code < 7:
+    if line_point(run, code, VLOW_FRACTION * vdd, FIT_SPAN)[0] < PERIOD and code < 7:
         code += 1
     return code
 
@@ -332,7 +337,7 @@ def line_fit(run, code):
     vdd = run["vdd"]
     low, high = 0.1 * vdd, 0.95 * vdd
     volts = [VLOW_FRACTION * vdd, VMID_FRACTION * vdd]
-    points = [line_point(run, code, v) for v in volts]
+    points = [line_point(run, code, v, FIT_SPAN) for v in volts]
     straight = fit_rate(volts, [delay for delay, _, _ in points])
     v_lock = fitted_vctrl(straight, PERIOD, low, high)
     volts.append(v_lock)

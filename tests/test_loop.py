@@ -21,7 +21,7 @@ def fake_lines(monkeypatch, line):
     """Replace the open-loop runs by line(code, vctrl), and record the points asked for."""
     asked = []
 
-    def point(run, code, vctrl):
+    def point(run, code, vctrl, span=None):
         asked.append((code, round(vctrl, 4)))
         return line(code, vctrl), 0.6 * NS, 100 * PS
 

@@ -28,32 +28,44 @@ def run_corner(errors_file):
     return first.split()[-1]
 
 
+def read_errors(errors_file):
+    errors = np.atleast_1d(np.loadtxt(errors_file))
+    if errors.size == 0:
+        raise measure.MeasureError(f"no loop errors in {errors_file}")
+    return errors
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     folder = Path(argv[1])
-    errors_file = folder / "loop_errors.txt"
-    corner = run_corner(errors_file)
+    settling_file = folder / "loop_errors.txt"
+    transistor_file = folder / "transistor_errors.txt"
+    corner = run_corner(settling_file)
+    if run_corner(transistor_file) != corner:
+        raise measure.MeasureError(f"{settling_file} and {transistor_file} name different corners")
     output = Path(argv[2]) if len(argv) == 3 else HERE / f"lock_transient_{corner}.png"
-    errors = np.atleast_1d(np.loadtxt(errors_file))
-    if errors.size == 0:
-        raise measure.MeasureError(f"no loop errors in {errors_file}")
-    data = measure.read_table(folder / "loop.dat")
+    settling = read_errors(settling_file)
+    transistor = read_errors(transistor_file)
+    data = measure.read_table(folder / "settling.dat")
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6))
     band = loop.LOCK_TOLERANCE * 1e12
     top.axhspan(-band, band, color="tab:green", alpha=0.15, label="|e| <= T/128")
     top.axhline(0, color="black", linewidth=0.5)
-    top.plot(np.arange(errors.size), errors, "o-", markersize=2.5, linewidth=1)
+    top.plot(np.arange(settling.size), settling, "o-", markersize=2.5, linewidth=1, label="settling run")
+    top.plot(np.arange(transistor.size), transistor, "x", color="tab:red", markersize=4,
+             label="transistor run, from lock")
     top.set_xlabel("reference cycle after pump_en")
     top.set_ylabel("e = t32 - t0 (ps)")
-    top.legend(loc="lower right")
-    top.set_title(f"Closed loop on transistors, 250 MHz, {corner} corner, schematic", fontsize=10)
+    top.legend(loc="lower right", fontsize=8)
+    top.set_title(f"Loop at 250 MHz, {corner} corner, schematic: settling run (behavioural line)\n"
+                  "and ten cycles of the whole DLL on transistors", fontsize=9)
 
     bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3, linewidth=1)
     bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("VCTRL (mV)")
+    bottom.set_ylabel("VCTRL, settling run (mV)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"wrote {output}")
