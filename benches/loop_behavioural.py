@@ -49,9 +49,9 @@ def run(run_dir, steps):
 def figures(path):
     table = read_table(path)
     t = table["time"]
-    tap0 = crossings(t, table["v(ph0)"], LEVEL, "rise")
-    tap32 = crossings(t, table["v(ph32)"], LEVEL, "rise")
-    errors = loop_errors(tap0, tap32, PERIOD)
+    # taps 0, 8, 16, 24 and 32 are the line's input and every second cell's output
+    rises = [crossings(t, table[f"v({node})"], LEVEL, "rise") for node in ("ph0", "n2", "n4", "n6", "ph32")]
+    errors = loop_errors(rises, PERIOD)
     error_static = static_error(errors)
 
     last = t >= t[-1] - 20 * PERIOD

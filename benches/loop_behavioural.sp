@@ -102,6 +102,6 @@ let stop = 2.5n + cycles*4n
 tran $&step $&stop 0 $&step
 set wr_singlescale
 set wr_vecnames
-wrdata loop_behavioural.txt v(ph0) v(ph32) v(up) v(dn) v(vctrl)
+wrdata loop_behavioural.txt v(ph0) v(n2) v(n4) v(n6) v(ph32) v(up) v(dn) v(vctrl)
 .endc
 .end

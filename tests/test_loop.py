@@ -65,6 +65,22 @@ def test_a_line_longer_than_its_run_reads_long(monkeypatch):
     assert loop.choose_code({"vdd": 1.2}) == 2
 
 
+def test_a_point_read_too_long_runs_again_only_on_a_longer_span(monkeypatch):
+    runs = []
+
+    def line_run(run, code, vctrl, span, stem):
+        runs.append((code, span))
+        return (float("inf") if span < loop.FIT_SPAN else 4.6 * NS), 0.6 * NS, 100 * PS
+
+    monkeypatch.setattr(loop, "line_run", line_run)
+    run = {"vdd": 1.2}
+    assert loop.line_point(run, 5, 0.6) == (float("inf"), 0.6 * NS, 100 * PS)
+    assert loop.line_point(run, 5, 0.6) == (float("inf"), 0.6 * NS, 100 * PS)
+    assert loop.line_point(run, 5, 0.6, loop.FIT_SPAN)[0] == 4.6 * NS
+    assert loop.line_point(run, 5, 0.6)[0] == 4.6 * NS
+    assert runs == [(5, loop.SEARCH_SPAN), (5, loop.FIT_SPAN)]
+
+
 # line fit
 
 def test_two_points_give_the_straight_line_in_rate():
