@@ -22,10 +22,10 @@ PERIOD = 1.0 / FREF
 REF_START = 0.1e-9
 EDGE = 80e-12
 
-# Trap with a T/200 step in both closed-loop runs. T/100 and T/50 saved only 8 to 11 % of the
-# transistor loop's CPU time, because the step control then rejects steps and each point needs
-# more Newton iterations, and T/50 moved the line by 2 to 4 ps. The open-loop runs only need
-# the line within 1 %.
+# Trap with a T/200 step in both closed-loop runs. On the whole DLL T/100 and T/50 saved only
+# 8 to 11 % of the CPU time, because the step control then rejects steps and each point needs
+# more Newton iterations, and T/50 moved the line by 2 to 4 ps. In the settling run T/100 moved
+# the static error by 7 ps.
 LOOP_STEPS_PER_CYCLE = 200
 LINE_STEPS_PER_CYCLE = 50
 PRECONDITION_CYCLES = 3
@@ -49,13 +49,14 @@ FIT_SPAN = 2.5 * PERIOD
 NGSPICE_TIMEOUT_S = 3600
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# The transistor run starts this far from the settling run's lock, on the side away from its
-# static error, so that its correction has a sign to read and its first error stays inside the
-# lock tolerance. It is half that tolerance.
+# The transistor run starts this far from the settling run's lock, shifted towards zero error,
+# so that its correction has a sign to read and its first error stays inside the lock
+# tolerance. It is half that tolerance.
 TRANSISTOR_OFFSET = PERIOD / 256
 
 # Its own static error must agree with the settling run's within a quarter of the static error
-# limit. It is the mean of its last five errors less what is left of the start offset there.
+# limit. Ten cycles do not settle, so it is the mean of its last five errors less what the
+# settling run's decay would leave there of its first error.
 AGREEMENT = 5e-12
 
 # The behavioural line alone must give the fitted delay within this.
@@ -183,6 +184,9 @@ xn y a vss vss sg13_lv_nmos w=0.55u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u
 cy y vss 2.5f
 .ends bufinput
+
+* A looser truncation error saves 18 % of the run and moved a 3.93 ns line (fast, code 7) by 0.7 ps.
+.options trtol=15
 
 xrefbuf ref_in clk clk_ref vdd 0 refbuf
 xdivpin clk_ref vdd 0 bufinput
@@ -612,15 +616,19 @@ def start_offset(e_static):
     return TRANSISTOR_OFFSET if e_static <= 0 else -TRANSISTOR_OFFSET
 
 
-def own_static_error(errors, offset, beta, count=5):
-    """Mean of the last count errors, less what is left there of a start offset decaying by 1 - beta a cycle."""
+def own_static_error(errors, e_static, beta, count=5):
+    """Static error that the transistor run points to, if it decays as the settling run does.
+
+    The mean of its last count errors, less what a decay by 1 - beta a cycle from its first
+    error towards e_static leaves of that first step there.
+    """
     errors = measure._vector(errors, "errors")
     if len(errors) < count:
         raise measure.MeasureError(f"need {count} errors, have {len(errors)}")
     if not 0 < beta < 1:
         raise measure.MeasureError(f"beta of {beta} does not decay")
     cycles = np.arange(len(errors))[-count:]
-    return float(np.mean(errors[-count:]) - offset * np.mean((1 - beta) ** cycles))
+    return float(np.mean(errors[-count:]) - (errors[0] - e_static) * np.mean((1 - beta) ** cycles))
 
 
 def transistor_figures(data, counted, vdd):
@@ -772,7 +780,7 @@ def main(argv):
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
     count = count_problems(transistor["lines"], errors, TRANSISTOR_CYCLES, LOCK_TOLERANCE)
     correction = correction_problems(errors, transistor["vctrl"], settling["static_error"])
-    tr_static = own_static_error(errors, offset, settling["beta"])
+    tr_static = own_static_error(errors, settling["static_error"], settling["beta"])
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
     print(f"tr_vctrl_start_v = {v_ic:.4f}")
     print(f"tr_offset_ps = {offset * 1e12:.2f}")

@@ -282,11 +282,15 @@ def test_start_offset_points_towards_zero_error(e_static, sign):
 
 
 @pytest.mark.parametrize("offset", [15.6 * PS, -15.6 * PS])
-def test_own_static_error_removes_the_decaying_offset(offset):
+def test_own_static_error_removes_the_decaying_start(offset):
     errors, _ = corrected_run(offset, e_static=-7 * PS, beta=0.12)
-    assert loop.own_static_error(errors, offset, 0.12) == pytest.approx(-7 * PS, abs=1e-15)
-    # taking beta a factor 2 off leaves part of the offset
-    assert abs(loop.own_static_error(errors, offset, 0.24) + 7 * PS) > 2 * PS
+    assert loop.own_static_error(errors, -7 * PS, 0.12) == pytest.approx(-7 * PS, abs=1e-15)
+    # a transistor run settling 4 ps higher reads 4 ps less what the assumed decay leaves of that
+    shifted = errors + 4 * PS * (1 - 0.88 ** np.arange(10))
+    left = np.mean(0.88 ** np.arange(5, 10))
+    assert loop.own_static_error(shifted, -7 * PS, 0.12) == pytest.approx(-7 * PS + 4 * PS * (1 - left), abs=1e-15)
+    # taking beta a factor 2 off leaves part of the start
+    assert abs(loop.own_static_error(errors, -7 * PS, 0.24) + 7 * PS) > 2 * PS
 
 
 def test_own_static_error_refuses_short_or_bad_input():

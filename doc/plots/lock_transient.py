@@ -50,22 +50,31 @@ def main(argv):
     transistor = read_errors(transistor_file)
     data = measure.read_table(folder / "settling.dat")
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6))
+    static = measure.static_error(settling, loop.AVERAGED_CYCLES)
     band = loop.LOCK_TOLERANCE * 1e12
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.4))
     top.axhspan(-band, band, color="tab:green", alpha=0.15, label="|e| <= T/128")
     top.axhline(0, color="black", linewidth=0.5)
-    top.plot(np.arange(settling.size), settling, "o-", markersize=2.5, linewidth=1, label="settling run")
-    top.plot(np.arange(transistor.size), transistor, "x", color="tab:red", markersize=4,
-             label="transistor run, from lock")
+    top.plot(np.arange(settling.size), settling, "o-", markersize=2.5, linewidth=1)
     top.set_xlabel("reference cycle after pump_en")
     top.set_ylabel("e = t32 - t0 (ps)")
     top.legend(loc="lower right", fontsize=8)
-    top.set_title(f"Loop at 250 MHz, {corner} corner, schematic: settling run (behavioural line)\n"
-                  "and ten cycles of the whole DLL on transistors", fontsize=9)
+    top.set_title(f"Settling run, behavioural line, 250 MHz, {corner} corner, schematic", fontsize=9)
+
+    middle.axhspan(-band, band, color="tab:green", alpha=0.15)
+    middle.axhline(static, color="tab:blue", linestyle="--", linewidth=1,
+                   label=f"settling run's static error, {static:.1f} ps")
+    middle.plot(np.arange(transistor.size), transistor, "o-", color="tab:red", markersize=3, linewidth=1)
+    middle.set_xlabel("reference cycle after pump_en")
+    middle.set_ylabel("e = t32 - t0 (ps)")
+    middle.set_ylim(-1.2 * band, 1.2 * band)
+    middle.legend(loc="lower right", fontsize=8)
+    middle.set_title("Transistor run, the whole DLL started near lock", fontsize=9)
 
     bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3, linewidth=1)
     bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("VCTRL, settling run (mV)")
+    bottom.set_ylabel("VCTRL (mV)")
+    bottom.set_title("Settling run", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"wrote {output}")

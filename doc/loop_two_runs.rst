@@ -1,0 +1,236 @@
+The loop bench in two runs
+==========================
+
+Settling the whole DLL on transistors from a T/16 start took 36 to 41
+CPU-minutes a corner, so the loop bench (``benches/loop.py``) uses the
+specification's two-run form. The settling run replaces the delay line, from
+ref_in through refbuf, bias, matrix and tap buffers to the taps, by a
+behavioural line fitted to open-loop transistor runs at the same corner. The
+PFD, pump, loop capacitor and window comparators stay transistors, so they set
+the settling run's static error as they do in the DLL. The transistor run then
+runs the whole DLL deck for ten cycles, started at the settling run's lock
+point, to show the right count and a correction of the right sign.
+
+Open-loop line runs
+-------------------
+
+Each open-loop run is the reference path, bias and matrix on transistors, with
+VCTRL forced and every tap loaded as in the DLL (the ADC driver, and the mux,
+sampler and PFD inputs as the input stage of a kit buf_1 with 2.5 fF for its
+second stage). The reference rests high and clocks the line for three periods
+before an edge is counted, and tap 32 is paired with tap 0 by following the
+first counted launch edge through taps 8, 16 and 24.
+
+The code is chosen by the search rule of the control logic: bit by bit, the
+largest code whose line is still shorter than T at 0.5 VDD, and one code up if
+that code is still short at 0.33 VDD. A search run stops 2 periods after the
+counted reference edge, and a line that has not reached tap 32 by then counts
+as long.
+
+The fit
+-------
+
+The behavioural line takes 1/D as a parabola in VCTRL through three points of
+the chosen code: vlow, vmid, and the point where a straight line in 1/D
+through those two reaches T. The third point matters, because 1/D is curved.
+At tt the straight line put T at 0.563 V, where the transistor line is
+3.963 ns, 37 ps short. The fit also gives the start point (tap 32 T/16 early),
+the tap-0 delay after the reference edge and the tap edge's 20 to 80 % time.
+
+.. list-table:: Fits of the final runs
+   :header-rows: 1
+
+   * - corner
+     - code
+     - points (V: ns)
+     - start (V)
+     - gain at start (ns/V)
+     - tap 0 after the reference (ns)
+     - tap edge (ps)
+   * - tt
+     - 4
+     - 0.396: 5.5479, 0.600: 3.7701, 0.563: 3.9630
+     - 0.6042
+     - −4.72
+     - 2.374
+     - 110
+   * - slow
+     - 1
+     - 0.376: 5.0873, 0.570: 3.7590, 0.525: 3.9607
+     - 0.5722
+     - −4.00
+     - 2.434
+     - 153
+   * - fast
+     - 7
+     - 0.416: 5.0566, 0.630: 3.3584, 0.528: 3.9353
+     - 0.5554
+     - −6.24
+     - 2.299
+     - 81
+
+Behavioural line
+----------------
+
+The line is eight ramp cells of D/8 each, and tap 0 comes after four fixed
+cells that make up its delay after the reference edge. Taps 8, 16, 24 and 32
+are every second cell's output, so the edges are traced as in the transistor
+runs. A cell's ramp charges from the moment its input passes mid-supply at a
+rate set by the fitted D at the present VCTRL, and the cell switches when the
+ramp reaches mid-supply, so the line follows VCTRL while an edge is in flight.
+Each traced tap is driven through 100 Ω with the measured edge time.
+
+Before each settling run the bench runs this line alone at the start and lock
+VCTRL and fails if it is more than 1 ps off the fit (``fit_check_ps``, 0.06 to
+0.21 ps in the final runs). Note that the behavioural line has none of the bias
+generator's lag, so its loop settles as a first-order loop would.
+
+Settling run
+------------
+
+Taps 0 and 32 of the behavioural line drive the transistor PFD with the loads
+they have in the DLL (mux and sampler inputs, the ADC driver and 30 fF of
+route). The pump, loop capacitor, window comparators and the bias generator's
+input, with the starve gates on its outputs, load VCTRL. The run starts as the
+whole-DLL run did: the preset code's fitted line, VCTRL at the start point,
+three periods with pump_en low, and pump_en rising half a period before the
+first counted tap-0 edge. It runs until the start step has fallen to 1 %, by
+the open-loop beta, plus 20 averaged cycles (40 to 100 cycles), with trap and
+200 steps a cycle.
+
+A run at tt with 100 steps a cycle moved the static error from 5.1 to −2.0 ps
+and added about 2 ps of cycle-to-cycle noise, so the step stays at 200.
+
+Transistor run
+--------------
+
+The whole DLL deck starts with VCTRL at the settling run's lock point, shifted
+by T/256 (15.6 ps of line, by the fitted gain) towards zero error. That offset
+makes the sign of the correction readable and keeps the first error inside
+the lock tolerance of T/128. The three periods with pump_en low and the arming
+are those of the settling run, and the run ends a quarter period after the
+eleventh tap-0 edge, so that ten comparisons have been made and VCTRL has
+settled after the last one.
+
+The run shows the right count when every one of the ten launch edges reaches
+tap 32 within T/128 of one period after its tap-0 edge, and meets the next
+tap-0 edge within T/128 at the PFD. It shows the right sign when VCTRL has
+risen over the run if tap 32 started late of the static error (a long line)
+and fallen if it started early, and the mean error of the last three cycles
+has moved from the first error towards the static error. The bench exits
+non-zero if either fails.
+
+Which run gives which figure
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - figures
+   * - open loop
+     - ``code``, ``line_c*_*mv_ns``, ``fit_point_*_ns``, ``fit_rate_v*``,
+       ``vctrl_start_v``, ``line_gain_ns_per_v``, ``tap0_phase_ns``,
+       ``tap_rise_ps``, ``fit_check_ps``, ``beta_open``, ``bandwidth_open_mhz``
+   * - settling
+     - ``locked_cycles``, ``static_error_ps``, ``first_pulse_dn``,
+       ``start_error_ps``, ``cycles``, ``vctrl_lock_v``, ``settling_tau_cycles``,
+       ``beta_fit``, ``bandwidth_fit_mhz``
+   * - transistor
+     - ``power_mw``, ``up_pulse_ns``, ``dn_pulse_ns``, ``reset_overlap_ns``,
+       ``pump_up_ua``, ``pump_dn_ua``, ``pump_mismatch_pct`` (at the run's
+       mean VCTRL), and every ``tr_*`` figure
+
+The bench prints a comment line naming the run above each group.
+``locked_cycles`` must come from the settling run, since the rows ask for 20
+cycles and the transistor run has ten. ``power_mw`` comes from the transistor
+run, over its last eight cycles, because only that run has every block.
+
+Static error
+------------
+
+``static_error_ps`` is the settling run's mean error over its last 20 cycles.
+In the schematic the static error is set by the pump's up and down mismatch
+over the reset overlap, the PFD's own asymmetry and the charge the pump
+switches inject, and all of these are transistors in the settling run. Only
+that run settles: the transistor loop has a slow tail (a time constant of
+about 9 cycles at tt and 22 at slow, see the note on the slow settling), so
+ten cycles from a 15.6 ps offset cannot give its static error directly.
+
+The transistor run checks it instead. ``tr_static_error_ps`` is the mean error
+of its last five cycles, less what a decay at the settling run's beta would
+leave there of its first error's distance from the static error. It must agree
+with ``static_error_ps`` within 5 ps, a quarter of the ±20 ps limit, and the
+bench prints ``tr_static_error_agrees = 0`` and a comment line if it does not.
+The bias lag makes the transistor loop faster than the settling run in its
+first cycles and slower later, and over cycles 5 to 9 these partly cancel.
+
+Results
+-------
+
+Every figure is from the schematic. The runs are
+``signoff sim signoff/birch_taps.toml loop --corner tt --out /work/runs/loop2_tt``,
+and the same with ``slow`` and ``fast``, on commit RESULTS_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - code
+     - 4
+     - 1
+     - 7
+   * - locked_cycles (settling, of cycles)
+     - 37 of 54
+     - 50 of 75
+     - 30 of 40
+   * - static_error_ps (settling)
+     - 2.49
+     - 9.31
+     - −5.57
+   * - beta_fit, bandwidth_fit_mhz (settling)
+     - 0.123, 4.9
+     - 0.076, 3.0
+     - 0.209, 8.3
+   * - beta_open
+     - 0.130
+     - 0.081
+     - 0.234
+   * - tr_count_ok, tr_correction_ok
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - tr_start_error_ps, tr_worst_error_ps
+     - −18.95, −18.95
+     - −13.20, −13.20
+     - 4.98, 12.09
+   * - tr_static_error_ps
+     - 
+     - 
+     - 
+   * - power_mw (transistor)
+     - 3.07
+     - 2.46
+     - 3.86
+   * - reset_overlap_ns, pump_mismatch_pct (transistor)
+     - 0.431, −0.008
+     - 0.549, 0.015
+     - 0.348, −0.011
+   * - CPU s: line runs, settling, transistor, other
+     - 301, 178, 436, 4
+     - 241, 226, 416, 5
+     - 365, 139, 486, 4
+   * - CPU s, total
+     - 919
+     - 887
+     - 994
+
+The whole-DLL runs of commit d00d7a7 gave 45, 39 and 51 locked cycles and 1.3,
+10.2 and −11.1 ps of static error. The settling run's fitted beta is lower
+than theirs (0.163, 0.090 and 0.317), because its line has no bias lag. The
+lock transients are in ``doc/plots/lock_transient_tt.png``, ``_slow.png`` and
+``_fast.png``, drawn by ``doc/plots/lock_transient.py`` from the run folders
+above, with the transistor run's ten errors marked.
