@@ -150,8 +150,8 @@ rref refsrc ref_in 200
 
 
 def adc_drivers(tap_numbers):
-    """ADC sampling-switch drivers on their own supply."""
-    return "\n".join(f"xadc{t} adc{t} ph{t} vdd_adc 0 sg13g2_inv_4\ncadc{t} adc{t} 0 100f" for t in tap_numbers)
+    return "\n* ADC sampling-switch drivers on their own supply\n" + "\n".join(
+        f"xadc{t} adc{t} ph{t} vdd_adc 0 sg13g2_inv_4\ncadc{t} adc{t} 0 100f" for t in tap_numbers)
 
 
 def dll_netlist(run):

@@ -317,3 +317,52 @@ def test_every_deck_shares_one_head():
     assert line.count(" 0 bufinput\n") == 3 * 33 + 1
     assert "xpfd ph32 ph0 pump_en up upb dn dnb vdd 0 pfd" in settling
     assert "xmatrix" not in settling
+
+
+# transistor run: figures from a synthetic record
+
+def pulse_train(t, rises, width, vdd=1.2, edge=50 * PS):
+    """Trapezoid pulses from 0 to vdd, rising through vdd/2 at each of rises."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        up = np.clip((t - rise + edge / 2) / edge, 0, 1)
+        down = np.clip((t - rise - width + edge / 2) / edge, 0, 1)
+        v = np.maximum(v, up - down)
+    return vdd * v
+
+
+def transistor_record(errors, stop_after=0.3 * T):
+    """Taps of a locked line with tap 32 late by errors[n], up and dn pulses, a VCTRL ramp and 2 mA."""
+    counted = loop.REF_START + loop.PRECONDITION_CYCLES * T
+    first = counted + 0.6 * NS
+    t = np.arange(0, first + 10 * T + stop_after, 5 * PS)
+    launches = first + T * np.arange(-3, 11)
+    late = np.concatenate([np.zeros(3), errors, [0.0]])
+    data = {"time": t}
+    for tap in loop.TRACED_TAPS:
+        data[f"v(ph{tap})"] = pulse_train(t, launches + tap / 32 * (T + late), T / 2)
+    data["v(xdll.up)"] = pulse_train(t, launches[4:], 0.40 * NS)
+    data["v(xdll.dn)"] = pulse_train(t, launches[4:], 0.45 * NS)
+    data["v(vctrl)"] = 0.55 + 1e-3 * (t - first) / T
+    data["i(vdd)"] = np.full_like(t, -2e-3)
+    return data, counted
+
+
+def test_transistor_figures_of_a_known_record():
+    errors = np.linspace(-12, -2, 10) * PS
+    data, counted = transistor_record(errors)
+    figures = loop.transistor_figures(data, counted, 1.2)
+    assert figures["errors"] == pytest.approx(errors, abs=0.05 * PS)
+    assert figures["lines"][:10] == pytest.approx(T + errors, abs=0.05 * PS)
+    # VCTRL a quarter period after each of the eleven tap-0 edges, rising 1 mV a period
+    assert figures["vctrl"] == pytest.approx(0.55 + 1e-3 * (np.arange(11) + 0.25), abs=1e-7)
+    assert figures["power"] == pytest.approx(2.4e-3, rel=1e-9)
+    assert figures["up"] == pytest.approx(0.40 * NS, abs=1 * PS)
+    assert figures["dn"] == pytest.approx(0.45 * NS, abs=1 * PS)
+    assert loop.count_problems(figures["lines"], figures["errors"], 10, TOL) == []
+
+
+def test_transistor_figures_refuse_a_record_that_ends_too_soon():
+    data, counted = transistor_record(np.zeros(10), stop_after=0.1 * T)
+    with pytest.raises(loop.BenchError):
+        loop.transistor_figures(data, counted, 1.2)
