@@ -33,41 +33,49 @@ The fit
 The behavioural line takes 1/D as a parabola in VCTRL through three points of
 the chosen code: vlow, vmid, and the point where a straight line in 1/D
 through those two reaches T. The third point matters, because 1/D is curved.
-At tt the straight line put T at 0.563 V, where the transistor line is
-3.963 ns, 37 ps short. The fit also gives the start point (tap 32 T/16 early),
+At tt the straight line put T at 0.564 V, where the transistor line is
+3.967 ns, 33 ps short. The fit also gives the start point (tap 32 T/16 early),
 the tap-0 delay after the reference edge and the tap edge's 20 to 80 % time.
 
-.. list-table:: Fits of the final runs
+.. list-table:: Fits of the final runs (line in ns at VCTRL in V)
    :header-rows: 1
 
    * - corner
      - code
-     - points (V: ns)
+     - vlow point
+     - vmid point
+     - lock estimate
      - start (V)
      - gain at start (ns/V)
      - tap 0 after the reference (ns)
-     - tap edge (ps)
+     - tap edge, 20 to 80 % (ps)
    * - tt
      - 4
-     - 0.396: 5.5479, 0.600: 3.7701, 0.563: 3.9630
+     - 5.5488 at 0.396
+     - 3.7707 at 0.600
+     - 3.9674 at 0.564
      - 0.6042
-     - −4.72
-     - 2.374
-     - 110
+     - −4.86
+     - 2.380
+     - 116
    * - slow
      - 1
-     - 0.376: 5.0873, 0.570: 3.7590, 0.525: 3.9607
-     - 0.5722
-     - −4.00
-     - 2.434
-     - 153
+     - 5.0884 at 0.376
+     - 3.7631 at 0.570
+     - 3.9679 at 0.526
+     - 0.5731
+     - −4.16
+     - 2.442
+     - 157
    * - fast
      - 7
-     - 0.416: 5.0566, 0.630: 3.3584, 0.528: 3.9353
+     - 5.0600 at 0.416
+     - 3.3611 at 0.630
+     - 3.9323 at 0.528
      - 0.5554
-     - −6.24
-     - 2.299
-     - 81
+     - −6.21
+     - 2.302
+     - 86
 
 Behavioural line
 ----------------
