@@ -89,9 +89,10 @@ ramp reaches mid-supply, so the line follows VCTRL while an edge is in flight.
 Each traced tap is driven through 100 Ω with the measured edge time.
 
 Before each settling run the bench runs this line alone at the start and lock
-VCTRL and fails if it is more than 1 ps off the fit (``fit_check_ps``, 0.06 to
-0.21 ps in the final runs). Note that the behavioural line has none of the bias
-generator's lag, so its loop settles as a first-order loop would.
+VCTRL and fails if it is more than 1 ps off the fit (``fit_check_ps``, 0.14 to
+0.23 ps in the final runs). Note that the behavioural line has none of the bias
+generator's lag, which made the whole DLL's fitted beta higher than its
+open-loop beta.
 
 Settling run
 ------------
@@ -100,7 +101,7 @@ Taps 0 and 32 of the behavioural line drive the transistor PFD with the loads
 they have in the DLL (mux and sampler inputs, the ADC driver and 30 fF of
 route). The pump, loop capacitor, window comparators and the bias generator's
 input, with the starve gates on its outputs, load VCTRL. The run starts as the
-whole-DLL run did: the preset code's fitted line, VCTRL at the start point,
+whole-DLL run did: the chosen code's fitted line, VCTRL at the start point,
 three periods with pump_en low, and pump_en rising half a period before the
 first counted tap-0 edge. It runs until the start step has fallen to 1 %, by
 the open-loop beta, plus 20 averaged cycles (40 to 100 cycles), with trap and
@@ -116,9 +117,9 @@ The whole DLL deck starts with VCTRL at the settling run's lock point, shifted
 by T/256 (15.6 ps of line, by the fitted gain) towards zero error. That offset
 makes the sign of the correction readable and keeps the first error inside
 the lock tolerance of T/128. The three periods with pump_en low and the arming
-are those of the settling run, and the run ends a quarter period after the
-eleventh tap-0 edge, so that ten comparisons have been made and VCTRL has
-settled after the last one.
+are those of the settling run. The run ends 0.3 periods after the eleventh
+tap-0 edge, so that ten comparisons have been made and VCTRL can be read a
+quarter period after the last one.
 
 The run shows the right count when every one of the ten launch edges reaches
 tap 32 within T/128 of one period after its tap-0 edge, and meets the next
@@ -161,11 +162,20 @@ Static error
 In the schematic the static error is set by the pump's up and down mismatch
 over the reset overlap, the PFD's own asymmetry and the charge the pump
 switches inject, and all of these are transistors in the settling run. Only
-that run settles: the transistor loop has a slow tail (a time constant of
-about 9 cycles at tt and 22 at slow, see the note on the slow settling), so
-ten cycles from a 15.6 ps offset cannot give its static error directly.
+that run settles. The transistor loop has a slow tail (see the note "Loop at
+slow kept part of its start step in the static error"), so ten cycles from a
+15.6 ps offset cannot give its static error directly.
 
-The transistor run checks it instead. ``tr_static_error_ps`` is the mean error
+The settling run has a slow tail as well, although its line has no lag. Its
+error does not stop at the 1 % point. At tt and slow it overshoots to 6.9 and
+11.7 ps, 41 and 61 cycles after pump_en, and falls back, and at fast it turns
+at −3.5 ps and drifts down. At the end of each run it still moves by about
+0.2 ps a cycle, so the static error depends on the run by a few picoseconds.
+Two runs at tt, one of them with the default truncation error in the line
+runs, gave 2.5 and 6.3 ps. Their fit points differ by under 0.1 % and their
+tap edges by 5 ps, and the edge alone accounts for 0.9 ps.
+
+The transistor run checks the figure. ``tr_static_error_ps`` is the mean error
 of its last five cycles, less what a decay at the settling run's beta would
 leave there of its first error's distance from the static error. It must agree
 with ``static_error_ps`` within 5 ps, a quarter of the ±20 ps limit, and the
@@ -176,9 +186,13 @@ first cycles and slower later, and over cycles 5 to 9 these partly cancel.
 Results
 -------
 
-Every figure is from the schematic. The runs are
+Every figure is from the schematic. The runs were made on commit 17fe6e6 with
 ``signoff sim signoff/birch_taps.toml loop --corner tt --out /work/runs/loop2_tt``,
-and the same with ``slow`` and ``fast``, on commit RESULTS_COMMIT.
+and the same with ``slow`` and ``fast`` into ``loop2_slow`` and ``loop2_fast``.
+Later commits change only tests, a comment in the generated decks and
+documents. The lock_typical, lock_corners, static_error and power rows were
+met at every corner run. model_agreement was not measured, since the model is
+not built.
 
 .. list-table::
    :header-rows: 1
@@ -191,54 +205,75 @@ and the same with ``slow`` and ``fast``, on commit RESULTS_COMMIT.
      - 4
      - 1
      - 7
-   * - locked_cycles (settling, of cycles)
-     - 37 of 54
-     - 50 of 75
+   * - locked_cycles of cycles (settling)
+     - 37 of 53
+     - 49 of 73
      - 30 of 40
    * - static_error_ps (settling)
-     - 2.49
-     - 9.31
-     - −5.57
+     - 6.27
+     - 11.37
+     - −4.87
    * - beta_fit, bandwidth_fit_mhz (settling)
      - 0.123, 4.9
-     - 0.076, 3.0
-     - 0.209, 8.3
+     - 0.077, 3.1
+     - 0.212, 8.4
    * - beta_open
-     - 0.130
-     - 0.081
-     - 0.234
+     - 0.134
+     - 0.084
+     - 0.233
    * - tr_count_ok, tr_correction_ok
      - 1, 1
      - 1, 1
      - 1, 1
    * - tr_start_error_ps, tr_worst_error_ps
-     - −18.95, −18.95
-     - −13.20, −13.20
-     - 4.98, 12.09
+     - −19.07, −19.07
+     - −21.98, −21.98
+     - 6.44, 13.21
+   * - tr_vctrl_moved_mv
+     - −1.76
+     - −3.15
+     - 3.61
    * - tr_static_error_ps
-     - 
-     - 
-     - 
+     - 7.00
+     - 12.12
+     - −6.00
    * - power_mw (transistor)
      - 3.07
      - 2.46
      - 3.86
    * - reset_overlap_ns, pump_mismatch_pct (transistor)
      - 0.431, −0.008
-     - 0.549, 0.015
+     - 0.546, 0.015
      - 0.348, −0.011
-   * - CPU s: line runs, settling, transistor, other
-     - 301, 178, 436, 4
-     - 241, 226, 416, 5
-     - 365, 139, 486, 4
-   * - CPU s, total
-     - 919
-     - 887
-     - 994
+   * - CPU s of the line runs, settling, transistor, other decks
+     - 256, 176, 457, 5
+     - 176, 223, 443, 4
+     - 312, 140, 494, 6
+   * - CPU s in all (``cpu_total_s``)
+     - 894
+     - 846
+     - 951
+
+The three corners take 2,691 CPU-seconds (45 minutes), against 117 minutes for
+the whole-DLL runs of commit d00d7a7, and stay above the aim of 12 minutes a
+corner. The transistor run
+alone takes 7.4 to 8.2 minutes, for 13.9 periods of the whole DLL at about 33 s
+a period, and the ten cycles and three periods of preconditioning leave no room
+there. The settling run is held at 200 steps a cycle, and the five or six line
+runs cost 30 to 65 s each, most of it in the three periods of preconditioning.
+
+The transistor run starts 11 to 33 ps from the static error, against the
+15.6 ps offset. At the starting VCTRL the whole DLL's line is 4 to 18 ps
+(0.1 to 0.45 %) shorter than the fit says, and VCTRL moves by under 0.05 mV
+before the pump is armed, so the difference is in the line. The open-loop runs
+hold VCTRL with a source and carry input stages in place of the mux, sampler
+and PFD, and we have not found which of these it is. At slow the first error
+is −22 ps, 9 ps inside the lock tolerance.
 
 The whole-DLL runs of commit d00d7a7 gave 45, 39 and 51 locked cycles and 1.3,
 10.2 and −11.1 ps of static error. The settling run's fitted beta is lower
 than theirs (0.163, 0.090 and 0.317), because its line has no bias lag. The
 lock transients are in ``doc/plots/lock_transient_tt.png``, ``_slow.png`` and
 ``_fast.png``, drawn by ``doc/plots/lock_transient.py`` from the run folders
-above, with the transistor run's ten errors marked.
+above. Each shows the settling run's errors and VCTRL and the transistor run's
+ten errors.
