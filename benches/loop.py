@@ -335,8 +335,7 @@ def fitted_vctrl(coefficients, delay, low, high):
 def line_fit(run, code):
     """The behavioural line for the chosen code: 1/D through vlow, vmid and the expected lock point.
 
-    The lock point is first placed by a straight line in 1/D through vlow and vmid, as the
-    start point always was.
+    The lock point is first placed by a straight line in 1/D through vlow and vmid.
     """
     vdd = run["vdd"]
     low, high = 0.1 * vdd, 0.95 * vdd
@@ -400,6 +399,8 @@ def behavioural_line(run, fit):
 * Switching inside the line turns over a quarter to three quarters of the supply, so that no
 * edge is shorter than three time steps. Steeper edges moved only at step boundaries and
 * stalled an earlier behavioural loop with a false 14 ps static error.
+* The ramp discharges only once its input is below a quarter of the supply, so that charge
+* and discharge never overlap. With the two overlapping the line ran 0.37 % long.
 .subckt ramp_cell in out ramp vctrl
 bcharge 0 ramp i = 100f*vhalf/line_cell(min(max(v(vctrl), vc_low), vc_high))
 + *(logic(v(in))*tanh((vsupply-v(ramp))/0.05) - (1-low(v(in)))*tanh(v(ramp)/0.05))
