@@ -189,7 +189,7 @@ Results
 Every figure is from the schematic. The runs were made on commit 17fe6e6 with
 ``signoff sim signoff/birch_taps.toml loop --corner tt --out /work/runs/loop2_tt``,
 and the same with ``slow`` and ``fast`` into ``loop2_slow`` and ``loop2_fast``.
-Later commits change only tests, a comment in the generated decks and
+Later commits change only tests, comments in the generated decks and
 documents. The lock_typical, lock_corners, static_error and power rows were
 met at every corner run. model_agreement was not measured, since the model is
 not built.
