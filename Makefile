@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	bash tools/setup.sh
 
-# closed loop at the typical corner, on transistors
+# closed loop at the typical corner: the settling run on a fitted line, then ten cycles of the whole DLL on transistors
 loop: setup
 	signoff sim signoff/birch_taps.toml loop --corner tt
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/birch_taps.sim.loop/spec/loop/tt

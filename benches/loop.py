@@ -171,12 +171,12 @@ xdll ref_in rst_n pump_en preset0 preset1 c0 c1 c2 p0 p1 p2 p3 p4 p5 phgen_en
 def line_netlist(run):
     """Reference path, bias and matrix, each tap loaded as in the DLL, for open-loop line delays.
 
-    The mux, sampler and PFD inputs on every tap, and the divider's clock pin, are the input
-    stage of a kit buf_1 with its second stage as 2.5 fF. Whole buf_1 cells cost a third more
-    CPU time and moved the line by 0.3 ps in 3.77 ns.
+    The divider's clock pin is the input stage of a kit buf_1 with its second stage as 2.5 fF,
+    and the mux, sampler and PFD inputs on every tap are one such stage three times as wide.
+    Whole buf_1 cells cost a third more CPU time and moved the line by 0.3 ps in 3.77 ns, and
+    the merged stage gave the matrix bench the same lines to 0.01 ps.
     """
-    loads = "\n".join(f"xmux{t} ph{t} vdd 0 bufinput\nxsamp{t} ph{t} vdd 0 bufinput\nxpfd{t} ph{t} vdd 0 bufinput"
-                      for t in range(33))
+    loads = "\n".join(f"xinputs{t} ph{t} vdd 0 bufinputs" for t in range(33))
     return deck_head(run, ["matrix"]) + adc_drivers(range(33)) + f"""
 
 .subckt bufinput a vdd vss
@@ -184,6 +184,12 @@ xn y a vss vss sg13_lv_nmos w=0.55u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u
 cy y vss 2.5f
 .ends bufinput
+
+.subckt bufinputs a vdd vss
+xn y a vss vss sg13_lv_nmos w=1.65u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=2.52u l=0.13u
+cy y vss 7.5f
+.ends bufinputs
 
 * A looser truncation error saves 18 % of the run and moved a 3.93 ns line (fast, code 7) by 0.7 ps.
 .options trtol=15

@@ -16,8 +16,8 @@ Open-loop line runs
 
 Each open-loop run is the reference path, bias and matrix on transistors, with
 VCTRL forced and every tap loaded as in the DLL (the ADC driver, and the mux,
-sampler and PFD inputs as the input stage of a kit buf_1 with 2.5 fF for its
-second stage). The reference rests high and clocks the line for three periods
+sampler and PFD inputs as one input stage of a kit buf_1, three times as wide,
+with 7.5 fF for the second stages). The reference rests high and clocks the line for three periods
 before an edge is counted, and tap 32 is paired with tap 0 by following the
 first counted launch edge through taps 8, 16 and 24.
 

@@ -314,7 +314,8 @@ def test_every_deck_shares_one_head():
     assert dll.count("sg13g2_inv_4") == 33 and line.count("sg13g2_inv_4") == 33
     assert settling.count("sg13g2_inv_4") == 2
     assert "xdll " in dll and "xdll " not in line and "xdll " not in settling
-    assert line.count(" 0 bufinput\n") == 3 * 33 + 1
+    assert line.count(" 0 bufinputs\n") == 33
+    assert line.count(" 0 bufinput\n") == 1
     assert "xpfd ph32 ph0 pump_en up upb dn dnb vdd 0 pfd" in settling
     assert "xmatrix" not in settling
 

@@ -51,7 +51,43 @@ It also moved the result by more than the 0.3 ps we allow for the step.
 Fix
 ---
 
-None yet. The step stays at 200 a period. What is left is fewer simulated
-periods, for example by starting the VCTRL search from the code and VCTRL
-found at the same corner and frequency with no mismatch, which would skip
-the code search and most of the Newton steps.
+The search and the measurement are now two transients in one deck. The search
+(code bits, the vlow check and the Newton steps on VCTRL) runs at 100 steps a
+period with reltol 5e-3 and aims 5 ps long, because at that step the line reads
+5 to 7 ps longer than at 200. A second transient then starts from rest at the
+code and VCTRL found, clocks the line for three periods at 200 steps a period and
+the default reltol, and reads one edge. Only if that line is more than 10 ps off
+T does it take a Newton step of its own. Its edges are the ones written, and the
+post script scales the line to T. On the earlier run of sample 1 (slow, 250 MHz),
+scaling launch edges whose lines were 0.3 to 12 ps off T moved no spacing by
+more than 0.4 ps against the last edge, and two successive edges at one setting
+differ by as much.
+
+The three buf_1 input stages on each tap are now one stage three times as wide,
+which gave the same lines to 0.01 ps and takes 66 PSP instances out of the deck.
+
+.. list-table:: Nominal devices, slow corner, 250 MHz, schematic, one run on a loaded machine
+   :header-rows: 1
+
+   * - deck
+     - readings
+     - simulated time
+     - CPU time
+     - worst spacing
+     - rms spacing
+   * - before
+     - 9
+     - 142.8 ns at T/200
+     - 481 to 497 s
+     - 3.11 ps
+     - 0.65 ps
+   * - search at T/100, final at T/200
+     - 8
+     - 107.0 ns at T/100, 18.5 ns at T/200
+     - 277 s
+     - 3.11 ps
+     - 0.67 ps
+
+Two more ideas were tried and dropped. A Newton step on the parabola through
+the last three readings, and a shorter wait after small VCTRL steps, both left
+the run at eight readings or more and saved no time.
