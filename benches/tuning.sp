@@ -8,6 +8,8 @@
 .csparam period={period}
 .csparam vsupply={vdd}
 .csparam steps_per_cycle={steps_per_cycle}
+* Keep reltol at its default: at 3e-3 the line read by successive edges scattered by 5 %
+* at fast with a 200 ps step limit.
 .options method=trap klu
 
 * supplies

@@ -58,12 +58,16 @@ def read_points(path):
 
 
 def launch_period(rises):
-    """Reference period from the tap-0 edges, which come once a period whatever the line does."""
+    """Reference period from the tap-0 edges, which come once a period whatever the line does.
+
+    The launch is starved as well, so tap 0 moves by up to a tenth of a period after a large
+    VCTRL step at slow. Most gaps must still be within a fifth of a period of the median.
+    """
     if len(rises) < 4:
         raise MeasureError(f"{len(rises)} tap-0 edges, need 4")
     gaps = np.diff(rises)
     period = float(np.median(gaps))
-    if np.mean(np.abs(gaps - period) < 0.05 * period) < 0.9:
+    if np.mean(np.abs(gaps - period) < 0.2 * period) < 0.9:
         raise MeasureError("tap 0 does not rise once a period")
     return period
 
