@@ -35,6 +35,11 @@ def sweep():
     return order
 
 
+def width(tap):
+    """Pulses widen by 10 ps a tap, so a line read from falling edges is 320 ps long."""
+    return PERIOD / 2 + tap * 10 * PS
+
+
 def square(t, rises, width):
     v = np.zeros_like(t)
     for rise in rises:
@@ -68,8 +73,8 @@ def write_run(folder, line=known_line, lost=(), swallowed=None, settle=None, fou
             if not gone:
                 edges[tap].append(launch + delay * tap / 32)
 
-    marks = sorted(time for times in edges.values() for rise in times
-                   for time in (rise - RAMP, rise + RAMP, rise + PERIOD / 2 - RAMP, rise + PERIOD / 2 + RAMP))
+    marks = sorted(time for tap, times in edges.items() for rise in times
+                   for time in (rise - RAMP, rise + RAMP, rise + width(tap) - RAMP, rise + width(tap) + RAMP))
     end = launches[-1][0] + PERIOD
     t = np.unique(np.concatenate([[0.0, end], np.array(marks), np.array(starts), np.array(starts) + PS]))
     t = t[(t >= 0) & (t <= end)]
@@ -83,7 +88,7 @@ def write_run(folder, line=known_line, lost=(), swallowed=None, settle=None, fou
     for bit in range(3):
         columns[f"v(c{bit})"] = VDD * ((codes >> bit) & 1)
     for tap in TAPS:
-        columns[f"v(ph{tap})"] = square(t, edges[tap], PERIOD / 2)
+        columns[f"v(ph{tap})"] = square(t, edges[tap], width(tap))
     if drop_column:
         del columns[drop_column]
 
