@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Draws the delay line's tuning curves from the tuning bench's runs at tt, slow and fast.
+
+usage: python3 doc/plots/tuning_curves.py RUN_TT RUN_SLOW RUN_FAST [OUTPUT.png]
+"""
+import os
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+os.environ.setdefault("MPLCONFIGDIR", tempfile.mkdtemp(prefix="mpl-"))
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import tuning_post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+PERIODS_NS = (3.125, 5.0)
+
+
+def corner_supplies():
+    config = tomllib.loads((ROOT / "benches" / "tuning.toml").read_text())
+    return {corner["name"]: float(corner["vdd"]) for corner in config["corner"]}
+
+
+def run_folder(path, corner):
+    """The folder holding the deck's files, given it or the --out folder of signoff sim."""
+    path = Path(path)
+    for folder in (path, path / "spec" / "tuning" / corner):
+        if (folder / tuning_post.TABLE).exists():
+            return folder
+    raise MeasureError(f"no {tuning_post.TABLE} in {path} or {path / 'spec' / 'tuning' / corner}")
+
+
+def covering(delays, period):
+    """Codes whose line spans the period over the VCTRL window."""
+    low, high = tuning_post.WINDOW
+    codes = []
+    for code in tuning_post.CODES:
+        longest, shortest = delays[(code, low)], delays[(code, high)]
+        if longest is not None and shortest is not None and shortest <= period <= longest:
+            codes.append(code)
+    return codes
+
+
+def summary(corner, delays, vdd):
+    lines = [f"{corner}:"]
+    for code, gain in tuning_post.gains(delays, vdd).items():
+        low, high = (delays[(code, share)] for share in tuning_post.WINDOW)
+        span = "missing" if low is None or high is None else f"{high * 1e9:.3f} to {low * 1e9:.3f} ns"
+        slope = "missing" if gain is None else f"{gain * 1e9:.2f} ns/V"
+        lines.append(f"  code {code}: window {span}, gain {slope}")
+    for code, overlap in tuning_post.overlaps(delays).items():
+        lines.append(f"  overlap {code}-{code + 1}: " + ("missing" if overlap is None else f"{overlap:.1f} %"))
+    for period in PERIODS_NS:
+        codes = covering(delays, period * 1e-9)
+        lines.append(f"  T = {period} ns ({1e3 / period:.0f} MHz): codes {codes}")
+    missing = [key for key, delay in delays.items() if delay is None]
+    lines.append(f"  missing points: {missing}")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) not in (4, 5):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    output = Path(argv[4]) if len(argv) == 5 else HERE / "tuning_curves.png"
+    supplies = corner_supplies()
+    runs = {corner: run_folder(path, corner) for corner, path in zip(CORNERS, argv[1:4])}
+
+    figure, panels = plt.subplots(1, 3, figsize=(10, 3.8), sharey=True)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(tuning_post.CODES)))
+    shares = np.array(tuning_post.FRACTIONS)
+    for panel, corner in zip(panels, CORNERS):
+        vdd = supplies[corner]
+        delays = tuning_post.curves(runs[corner], vdd)
+        print(summary(corner, delays, vdd))
+
+        panel.axvspan(*tuning_post.WINDOW, color="tab:green", alpha=0.12, linewidth=0)
+        panel.axhspan(*PERIODS_NS, color="tab:orange", alpha=0.15, linewidth=0)
+        for code, colour in zip(tuning_post.CODES, colours):
+            line = np.array([np.nan if delays[(code, share)] is None else delays[(code, share)] * 1e9
+                             for share in shares])
+            panel.plot(shares, line, "o-", color=colour, markersize=3, linewidth=1, label=f"code {code}")
+            lost = np.isnan(line)
+            if np.any(lost):
+                panel.plot(shares[lost], np.full(lost.sum(), 13.0), "x", color=colour, markersize=5)
+        panel.set_yscale("log")
+        panel.set_ylim(1.4, 14.0)
+        panel.set_xlim(0.15, 1.05)
+        panel.set_yticks([1.5, 2, 3.125, 5, 10])
+        panel.set_yticklabels(["1.5", "2", "3.125", "5", "10"])
+        panel.minorticks_off()
+        panel.grid(True, alpha=0.3)
+        panel.set_xlabel("VCTRL / VDD")
+        panel.set_title(f"{corner} ({vdd:g} V)", fontsize=10)
+    panels[0].set_ylabel("line delay, tap 0 to tap 32 (ns)")
+    panels[-1].legend(fontsize=7, loc="upper right", ncol=2)
+    figure.suptitle("Delay line tuning curves at tt, slow and fast, schematic "
+                    "(green: VCTRL window, orange: 200 to 320 MHz, x at the top: edge lost)", fontsize=10)
+    figure.text(0.99, 0.01, "drawn by doc/plots/tuning_curves.py from the tuning bench", fontsize=6,
+                ha="right", va="bottom", color="grey")
+    figure.tight_layout(rect=(0, 0.02, 1, 0.95))
+    figure.savefig(output, dpi=80, metadata={"Description": "generated by doc/plots/tuning_curves.py"})
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (OSError, ValueError, MeasureError) as failure:
+        print(f"tuning_curves: {failure}", file=sys.stderr)
+        sys.exit(1)
