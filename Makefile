@@ -3,7 +3,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test signoff check crossings plots clean
+.PHONY: setup loop test signoff check crossings tuning plots clean
 
 setup:
 	bash tools/setup.sh
@@ -35,6 +35,11 @@ crossings: setup
 	  echo "== $$bench"; \
 	  signoff sim benches/crossings.toml $$bench -j 2 --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.txt; \
 	done
+
+# tuning curves at tt, slow and fast, once, outside CI; the figure goes in doc/plots
+tuning: setup
+	signoff sim benches/tuning.toml tuning --corner tt,slow,fast -j 3 --out build/tuning
+	$(PYTHON) doc/plots/tuning_curves.py build/tuning/spec/tuning/tt build/tuning/spec/tuning/slow build/tuning/spec/tuning/fast
 
 clean:
 	rm -rf build

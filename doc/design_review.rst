@@ -211,3 +211,27 @@ yet and stands in ``signoff/pending``.
        (doc/failures/crossing-vwin.rst).
      - doc/crossings.rst, from ``signoff sim benches/crossings.toml`` for each block bench.
        The power row (loop, tt) holds the whole.
+   * - R23
+     - The tuning curves flatten above about 0.6 VDD at every corner. Between 0.6 and
+       0.71 VDD the line moves by 0.6 to 1.4 ns/V, against 8 to 16 ns/V between 0.29 and
+       0.4 VDD, so the loop gain changes about ten times over the lock window and a loop
+       that locks near its top settles slowly.
+     - moderate
+     - Not fixed. The bias generator's current stops rising near the top of the window.
+       Every code still reaches lock inside the window, since adjacent bands overlap by 47 to
+       94 %. The bias and the window's upper trip point are to be looked at with the model,
+       which must carry the gain at each lock point.
+     - The tuning curves (``make tuning``, doc/tuning.rst), and the bandwidth row of the model
+       at every code and 200 to 320 MHz, which waits for the model.
+   * - R24
+     - The settling run of the two-run loop bench drives a behavioural line that follows
+       VCTRL at once, while the real line follows the bias generator's lag (about 0.42 of
+       a step left after each period). Its fitted beta is lower than the whole DLL's
+       (0.21 against 0.32 at fast), so the settling run understates the bandwidth.
+     - moderate
+     - Not fixed. locked_cycles and static_error do not depend on the lag's shape, and the
+       ten-cycle transistor run checks count and sign with the lag in place. The model and
+       the settling run's line must take the lag from a step bench of the line before the
+       model is compared with the transistors.
+     - The loop bench prints beta_open, beta_fit and the transistor run's own error series.
+       model_agreement waits for the model.
