@@ -3,12 +3,10 @@
 
 .param period={1u/fref_mhz}
 .param search_steps=100
-.param search_reltol=5e-3
 .param final_steps=200
 .csparam period={period}
 .csparam vsupply={vdd}
 .csparam search_steps={search_steps}
-.csparam search_reltol={search_reltol}
 .csparam final_steps={final_steps}
 .options method=trap klu
 
@@ -178,11 +176,10 @@ let lost = 0
 * so a reading after a step takes two edges in a row and the line they are heading for. Each
 * stage ends when the last edge and that estimate are both within its tolerance.
 *
-* The search runs at T/100 with reltol 5e-3, which costs about half the time at T/200, but
-* T/100 moves single tap spacings by up to 2.3 ps, so the edges that are written come from
-* the second transient at T/200 and the default reltol. At T/100 the line reads 5 to 7 ps
-* longer than at T/200, so the search aims 5 ps long and the second transient seldom needs
-* a step of its own.
+* The search runs at T/100, which costs about 0.6 of the time at T/200, but T/100 moves
+* single tap spacings by up to 2.3 ps, so the edges that are written come from the second
+* transient at T/200. At T/100 the line reads 5 to 11 ps longer than at T/200, so the search
+* aims 5 ps long and the second transient seldom needs a step of its own.
 * The post script scales the line to T. Scaling a line 0.3 to 12 ps off T moved no spacing
 * by more than 0.4 ps at slow, the same as two successive edges at one setting differ.
 while stage < 4
@@ -199,11 +196,6 @@ while stage < 4
     let running = 1
     delete all
     stop when time > $&stop_at
-    if stage < 3
-      option reltol=$&search_reltol
-    else
-      option reltol=1e-3
-    end
     tran $&tstep $&tlimit 0 $&tstep
   else
     delete all

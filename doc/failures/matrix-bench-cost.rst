@@ -53,8 +53,8 @@ Fix
 
 The search and the measurement are now two transients in one deck. The search
 (code bits, the vlow check and the Newton steps on VCTRL) runs at 100 steps a
-period with reltol 5e-3 and aims 5 ps long, because at that step the line reads
-5 to 7 ps longer than at 200. A second transient then starts from rest at the
+period and aims 5 ps long, because at that step the line reads 5 to 11 ps longer
+than at 200. A second transient then starts from rest at the
 code and VCTRL found, clocks the line for three periods at 200 steps a period and
 the default reltol, and reads one edge. Only if that line is more than 10 ps off
 T does it take a Newton step of its own. Its edges are the ones written, and the
@@ -88,6 +88,18 @@ which gave the same lines to 0.01 ps and takes 66 PSP instances out of the deck.
      - 3.11 ps
      - 0.67 ps
 
-Two more ideas were tried and dropped. A Newton step on the parabola through
-the last three readings, and a shorter wait after small VCTRL steps, both left
-the run at eight readings or more and saved no time.
+Other ideas were tried on the same run and dropped, because none saved time
+or each cost accuracy:
+
+* a Newton step on the parabola through the last three readings, and a shorter
+  wait after small VCTRL steps (both still took eight readings or more),
+* Gear integration in the search (329 s),
+* 150 steps a period in the second transient (238 s, but single spacings moved
+  by up to 0.61 ps against 200).
+
+Note that ngspice's ``option`` command in the control section did not change
+reltol or trtol between the two transients here: runs with reltol set to 1e-3,
+5e-3 and 1e-2, or trtol to 15, for the search gave the same readings to the last
+digit. The deck leaves both at their defaults. An earlier run with
+``.options reltol=3e-3`` for the whole deck gave the same spacings to 0.01 ps
+and saved no time.
