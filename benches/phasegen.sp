@@ -148,7 +148,7 @@ cwout out 0 30f
 * With the default trtol and a 30 ps step limit the DNL of the first 13 codes lay within
 * 0.4 ps of a 5 ps-step run on an earlier multiplexer, at about three quarters of the cost
 * of trtol=1 and 20 ps.
-.options method=trap
+.options method=trap klu
 .tran 20p {first+switch+64*code_step+500p} 0 30p
 
 .control

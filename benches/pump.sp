@@ -1,6 +1,6 @@
 * charge pump: up/down match over the VCTRL window, reset overlap and net charge at the lock point
 .csparam vddc = {vdd}
-.option method=trap
+.option method=trap klu
 
 * A 1 Tohm shunt on every node lets the sweeps' operating points converge. Without it the sweep
 * with both switches on failed at its first point in the nominal run at slow, and the net charge

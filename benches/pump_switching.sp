@@ -1,5 +1,5 @@
 * charge pump switched by the PFD at the lock point for 240 ns: ripple on vbuf and vrep
-.option method=trap
+.option method=trap klu
 
 Vdd vdd 0 {vdd}
 Vddpfd vddpfd 0 {vdd}

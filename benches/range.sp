@@ -1,6 +1,6 @@
 * Delay matrix range: line delay per load code at the VCTRL window edges
 .csparam vddc = {vdd}
-.option reltol=3e-3 method=trap
+.option reltol=3e-3 method=trap klu
 .include top/matrix.spice
 
 * supplies and control
