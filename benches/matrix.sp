@@ -133,7 +133,6 @@ let vmid = 0.50*vsupply
 let vlow = 0.33*vsupply
 let vmin = 0.2*vsupply
 let mid_lines = vector(8)*0 - 1
-let low_lines = vector(8)*0 - 1
 let stage = 0
 let bit = 4
 let code = 0
@@ -148,6 +147,7 @@ let ga = 0
 let vb = 0
 let gb = 0
 let slope = 0
+let first_slope = 1.5
 let previous = 0
 let estimate = 0
 let edges = 1
@@ -167,9 +167,11 @@ let lost = 0
 * One transient runs through the whole search, so every edge is counted only after the
 * line has run for several periods. The code and VCTRL are stepped between edges.
 *   stage 0: the largest code shorter than T at vmid, one bit at a time
-*   stage 1: one code up if that code is still shorter than T at vlow
-*   stage 2: VCTRL by Newton steps on T/line - 1, which follows the cell current and is
-*            close to linear, with the slope from readings at least 5 mV apart
+*   stage 2: VCTRL by Newton steps on T/line - 1 from vmid, which follows the cell current
+*            and is close to linear, with the slope from readings at least 5 mV apart. The
+*            first step takes a slope of 1.5 per volt (1.1 to 1.9 seen over the corners). If
+*            the lock point lies below vlow, the code is still short there, and the rule
+*            takes one code up and steps again from that code's vmid reading.
 *   stage 3: a second transient at T/200 from rest at the code and VCTRL found, three
 *            periods of clocking, then Newton steps again until the line is within 10 ps
 * After a VCTRL step the line still moves by about 0.42 of its remaining error each period,
@@ -273,12 +275,26 @@ while stage < 4
   if stage >= 2
     if abs(line - target) <= limit & abs(estimate - target) <= limit
       if stage = 2
-        let stage = 3
-        let running = 0
-        let now = 0
-        let wait = 3
-        let tstep = period/final_steps
-        let target = period
+        if vset < vlow & code < 7
+          let code = code + 1
+          let trial = code
+          let vb = vmid
+          let gb = target/mid_lines[code] - 1
+          let va = vb
+          let ga = gb
+          let vset = vb - gb/slope
+          if vset > vsupply
+            let vset = vsupply
+          end
+          let wait = 2
+        else
+          let stage = 3
+          let running = 0
+          let now = 0
+          let wait = 3
+          let tstep = period/final_steps
+          let target = period
+        end
       else
         let stage = 4
       end
@@ -316,38 +332,6 @@ while stage < 4
     end
   end
 
-  if stage = 1
-    let low_lines[code] = line
-    let slope = (gain - target/mid_lines[code] + 1)/(vlow - vmid)
-    if line < period & code < 7
-      * the next code up is long at vmid, so its lock point lies above vmid
-      let code = code + 1
-      let vb = vmid
-      let gb = target/mid_lines[code] - 1
-      let va = vb
-      let ga = gb
-    else
-      let va = vmid
-      let ga = target/mid_lines[code] - 1
-      let vb = vlow
-      let gb = gain
-    end
-    if slope <= 0
-      echo "error: matrix: the line does not shorten as VCTRL rises"
-      quit 1
-    end
-    let trial = code
-    let stage = 2
-    let vset = vb - gb/slope
-    if vset < vmin
-      let vset = vmin
-    end
-    if vset > vsupply
-      let vset = vsupply
-    end
-    let wait = 2
-  end
-
   if stage = 0
     let mid_lines[trial] = line
     if bit >= 1
@@ -361,8 +345,19 @@ while stage < 4
     if bit < 1
       let trial = code
       if mid_lines[code] > 0
-        let stage = 1
-        let vset = vlow
+        let stage = 2
+        let vb = vmid
+        let gb = target/mid_lines[code] - 1
+        let va = vb
+        let ga = gb
+        let slope = first_slope
+        let vset = vb - gb/slope
+        if vset < vmin
+          let vset = vmin
+        end
+        if vset > vsupply
+          let vset = vsupply
+        end
         let wait = 2
       end
     end

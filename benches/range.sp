@@ -157,10 +157,12 @@ save v(ph0) v(ph8) v(ph16) v(ph24) v(ph32)
 * through taps 8, 16 and 24 to tap 32, each hop within one period, so a swallowed pulse is never
 * paired with the next launch.
 *
-* Periods are guessed from the codes before, leaning long, and a point is run once more, 3 %
+* Periods are guessed from the codes before, leaning long, and a point is run again, 3 %
 * above its own line, if its period was shorter than the line or 15 % longer. A period 15 %
-* longer than the line lengthened it by 0.4 % at slow. The post script measures the line
-* again from the written taps.
+* longer than the line lengthened it by 0.4 % at slow. A point whose edge was not traced
+* runs again with a period 1.6 times as long, three runs at most, because at -40 C the line
+* at the bottom of the window is over twice as long as at the top. The post script measures
+* the line again from the written taps.
 while code < 8
   let b0 = code % 2
   let b1 = floor(code / 2) % 2
@@ -190,7 +192,7 @@ while code < 8
 
     let runs = 0
     let found = 0
-    while runs < 2
+    while runs < 3
       let low = per / 2 - 80e-12
       alter @vclk[pulse] = [ $&vddc 0 0.2e-9 80e-12 80e-12 $&low $&per ]
       let counted = 0.2e-9 + 3 * per
@@ -234,7 +236,7 @@ while code < 8
         end
         let per = 1.03 * line
       else
-        let per = 1.3 * per
+        let per = 1.6 * per
       end
     end
 
