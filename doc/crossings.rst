@@ -29,8 +29,16 @@ in one call, from the project's root::
     signoff sim benches/crossings.toml refbuf -j 1 --out /work/runs/cross_refbuf
     signoff sim benches/crossings.toml div8 -j 1 --out /work/runs/cross_div8
 
-``make crossings`` runs the same benches, and range with them, and keeps
-what they print in ``build/crossings``. The range bench was not run here.
+The range bench ran later, on commit 1910879 for ff_wcs and ss_cold and on
+commit ebfbbd3 for ff_hot_low and ss_bcs. Its deck differs between the two only
+in the retry of a lost edge, which those two corners did not need, and in the
+KLU solver, which moved no CI figure by more than 0.05 %::
+
+    signoff sim benches/crossings.toml range -j 4 --out /work/runs/cross_range
+    signoff sim benches/crossings.toml range --corner ff_wcs,ss_cold -j 2 --out /work/runs/cross_range2
+
+``make crossings`` runs the same benches and keeps what they print in
+``build/crossings``.
 
 How the figures are judged
 --------------------------
@@ -208,6 +216,30 @@ ff_wcs      0.26 uV             21.62 ns      32.000 ns   49.95 %        26.4 uW
 The first rise is measured from t = 0, with the release at 20 ns and the
 reference edge at 21 ns.
 
+Delay line range
+----------------
+
+The rows are range_low (f_lo at most 200 MHz), range_high (f_hi at least
+320 MHz) and code_overlap (at least 10 %).
+
+==========  ==========  ==========  ===============  ======
+corner      f_lo_mhz    f_hi_mhz    overlap_min_pct  result
+==========  ==========  ==========  ===============  ======
+ss_cold     81.43       354.50      111.65           met
+ff_hot_low  177.02      485.20      36.17            met
+ss_bcs      124.50      352.45      43.76            met
+ff_wcs      140.40      585.54      103.90           met
+==========  ==========  ==========  ===============  ======
+
+The first run failed at ss_cold and ff_wcs, both at -40 °C. At the bottom of
+the window the line there is 2.2 to 2.4 times as long as at the top, and the
+bench's retry, which grew the period 1.3 times on one more run, never reached
+it, so no waveform was written for those points and the post script failed.
+The bench now retries a lost edge with a period 1.6 times as long, up to three
+runs (note "Range bench lost the bottom of the window at -40 C"), and both
+corners then passed. ss_cold is the slowest corner of all: code 7 at 0.29 VDD
+is 12.3 ns.
+
 Run times
 ---------
 
@@ -232,8 +264,8 @@ sum        43 min 28 s   2,796 s
 Not run
 -------
 
-The range bench was not run at the crossing corners, and neither were the
-matrix, pump_switching and loop benches, which are not in the crossing set.
+The matrix, pump_switching and loop benches are not in the crossing set and
+were not run there.
 No crossing run used mismatch samples, so the phasegen rows and
 charge_error_ps, which CI holds with samples, are judged here on nominal
 devices only. The PFD and vwin power misses are recorded and not fixed.

@@ -121,8 +121,9 @@ yet and stands in ``signoff/pending``.
        its bound drops that launch, so a swallowed pulse is never paired with the next one.
      - Unit tests on a recorded slow-corner line with a dying first pulse
        (tests/cases/slow_line_dying_first_pulse.txt) and on synthetic edges. The loop and
-       matrix benches at slow. In the CI run the loop locked at slow (39 of 63 cycles) and the
-       matrix search ended within 1 ps of T in every sample.
+       matrix benches at slow. In the CI run of 1910879 the loop's settling run locked at
+       slow (49 of 73 cycles), its ten transistor cycles each traced one period, and every
+       matrix sample ended its search with the written line within 6.5 ps of T.
    * - R15
      - The pump's replica was a quarter of the pump, about 3.5 % sigma of up/down mismatch,
        which over a 0.5 ns reset overlap is up to 69 ps of static error at slow.
@@ -172,10 +173,12 @@ yet and stands in ``signoff/pending``.
        (60 to 100 cycles), with five loop-capacitor units for a faster loop. Line searches
        reuse their points.
      - CI prints every bench's time and the CPU time of its signoff runs, and the loop bench
-       prints the CPU time of each deck. Not met yet: in the CI run a full loop run took 36 to
-       41 CPU-minutes a corner and the runs added up to about 376 core-minutes (matrix 151,
-       loop 117), so the two-run form of the loop and a cheaper matrix bench are still to be
-       built.
+       prints the CPU time of each deck. The loop bench now uses the two-run form (a settling
+       run on a fitted behavioural line, then ten cycles of the whole DLL on transistors,
+       doc/loop_two_runs.rst), the matrix bench searches at T/100 and measures in a second
+       transient at T/200, and the range, phase generator and pump decks use KLU. Met in the
+       CI run of 1910879: 11 to 12 CPU-minutes a loop run, 178 minutes of user time for every
+       signoff run together, and 24.5 minutes for the whole ``.ci/run`` on 8 cores.
    * - R20
      - With mismatch, the net pump charge with in-phase PFD inputs spreads from −0.81 to
        +0.75 fC a cycle at slow (6 samples), which is −48 to +45 ps of static error. The

@@ -63,6 +63,12 @@ scaling launch edges whose lines were 0.3 to 12 ps off T moved no spacing by
 more than 0.4 ps against the last edge, and two successive edges at one setting
 differ by as much.
 
+The Newton steps on VCTRL now start from the chosen code's vmid reading, with a
+first slope of 1.5 per volt (1.1 to 1.9 seen over the corners), and the rule's
+check at vlow is made on the lock point that they find. This drops the reading at
+vlow and the long VCTRL step back from it. With nominal devices the runs took 6 to
+7 readings at 250 MHz and 6 to 8 at 320 MHz, against 7 to 10 before.
+
 The three buf_1 input stages on each tap are now one stage three times as wide,
 which gave the same lines to 0.01 ps and takes 66 PSP instances out of the deck.
 
@@ -87,6 +93,10 @@ which gave the same lines to 0.01 ps and takes 66 PSP instances out of the deck.
      - 277 s
      - 3.11 ps
      - 0.67 ps
+
+In the CI run of commit 1910879 the 21 matrix runs took 78.2 minutes together
+(5.1 minutes the longest), against 151.6 before. They took 6 to 8 readings, and
+the written lines were −6.4 to +1.8 ps off T.
 
 Other ideas were tried on the same run and dropped, because none saved time
 or each cost accuracy:
