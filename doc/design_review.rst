@@ -178,7 +178,8 @@ yet and stands in ``signoff/pending``.
        doc/loop_two_runs.rst), the matrix bench searches at T/100 and measures in a second
        transient at T/200, and the range, phase generator and pump decks use KLU. Met in the
        CI run of 1910879: 11 to 12 CPU-minutes a loop run, 178 minutes of user time for every
-       signoff run together, and 24.5 minutes for the whole ``.ci/run`` on 8 cores.
+       signoff run together, and 24.5 minutes for the whole ``.ci/run`` on 8 cores. A second
+       run gave 189 minutes, so the margin under 200 is thin.
    * - R20
      - With mismatch, the net pump charge with in-phase PFD inputs spreads from −0.81 to
        +0.75 fC a cycle at slow (6 samples), which is −48 to +45 ps of static error. The
