@@ -130,6 +130,12 @@ def probes():
     return " ".join(f"v(ph{t})" for t in TRACED_TAPS)
 
 
+def reference_source(vdd):
+    """The reference, 80 ps edges behind 200 ohm, resting high until REF_START."""
+    return (f"vref refsrc 0 pulse({vdd} 0 {REF_START:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})\n"
+            "rref refsrc ref_in 200")
+
+
 def deck_head(run, tops):
     """Models, cells, supplies and the reference.
 
@@ -143,9 +149,8 @@ def deck_head(run, tops):
 vdd vdd 0 {vdd}
 vdd_adc vdd_adc 0 {vdd}
 
-* reference, 80 ps edges behind 200 ohm
-vref refsrc 0 pulse({vdd} 0 {REF_START:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
-rref refsrc ref_in 200
+* reference
+{reference_source(vdd)}
 """
 
 
@@ -447,9 +452,7 @@ xphase4 p3 l0 r0 fixed_cell
 def behavioural_check(run, fit, volts):
     """Line delay of the behavioural line alone at each VCTRL, for comparison with the fit."""
     counted = REF_START + PRECONDITION_CYCLES * PERIOD
-    body = [f"vref refsrc 0 pulse({run['vdd']} 0 {REF_START:.4e} {EDGE:.4e} {EDGE:.4e} "
-            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-            "rref refsrc ref_in 200", f"vcontrol vctrl 0 {volts[0]:.5f}",
+    body = [reference_source(run["vdd"]), f"vcontrol vctrl 0 {volts[0]:.5f}",
             behavioural_line(run, fit), "cload0 ph0 0 60f", "cload32 ph32 0 60f",
             ".options method=trap", ".control", "set noprogress", f"save {probes()}",
             "set wr_singlescale", "set wr_vecnames"]

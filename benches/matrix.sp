@@ -148,6 +148,7 @@ let vb = 0
 let gb = 0
 let slope = 0
 let first_slope = 1.5
+let restart = 0
 let previous = 0
 let estimate = 0
 let edges = 1
@@ -277,16 +278,7 @@ while stage < 4
       if stage = 2
         if vset < vlow & code < 7
           let code = code + 1
-          let trial = code
-          let vb = vmid
-          let gb = target/mid_lines[code] - 1
-          let va = vb
-          let ga = gb
-          let vset = vb - gb/slope
-          if vset > vsupply
-            let vset = vsupply
-          end
-          let wait = 2
+          let restart = 1
         else
           let stage = 3
           let running = 0
@@ -346,21 +338,28 @@ while stage < 4
       let trial = code
       if mid_lines[code] > 0
         let stage = 2
-        let vb = vmid
-        let gb = target/mid_lines[code] - 1
-        let va = vb
-        let ga = gb
         let slope = first_slope
-        let vset = vb - gb/slope
-        if vset < vmin
-          let vset = vmin
-        end
-        if vset > vsupply
-          let vset = vsupply
-        end
-        let wait = 2
+        let restart = 1
       end
     end
+  end
+
+  * Newton steps start from the code's own reading at vmid
+  if restart > 0
+    let restart = 0
+    let trial = code
+    let vb = vmid
+    let gb = target/mid_lines[code] - 1
+    let va = vb
+    let ga = gb
+    let vset = vb - gb/slope
+    if vset < vmin
+      let vset = vmin
+    end
+    if vset > vsupply
+      let vset = vsupply
+    end
+    let wait = 2
   end
 
   if measured >= 16
