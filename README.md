@@ -16,7 +16,7 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
 
 ## Results
 
-All figures are from the schematic, since no block is drawn yet. "CI run" is `.ci/run` in a clean clone of commit 1910879 with an empty HOME and a copy of the shared folder beside it. It ran the 359 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,467 s on 8 cores, and its verdict was SIGNOFF OPEN. Later commits change only documents and the reasons and entries of the pending list.
+All figures are from the schematic, since no block is drawn yet. "CI run" is `.ci/run` in a clean clone of commit 1910879 with an empty HOME and a copy of the shared folder beside it. It ran the 359 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,467 s on 8 cores, and its verdict was SIGNOFF OPEN. A clean-clone run of 8d15fd9, whose benches are those of the current code (it only merged two copies of the matrix search's Newton start and of the loop bench's reference source), gave the same figures, SIGNOFF OPEN, in 1,538 s. Later commits change only documents.
 
 The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner. The transistor run is the whole DLL on transistors for ten cycles, started in lock. The last column names the run.
 
@@ -49,7 +49,7 @@ The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). Th
 
 The loop bench picks the code by the search rule, fits the chosen code's line at three VCTRL points, and starts the settling run with tap 32 about T/16 early after three periods of clocking with pump_en low. The settling run goes on until the start step has fallen to 1 %, plus 20 averaged cycles. The transistor run starts at the settling run's lock point, offset by T/256 so that the sign of the correction can be read, and the bench fails if a count or a sign is wrong. The static error comes from the settling run, and the transistor run's own estimate agrees with it within 1 ps at every corner. The lock transients are in `doc/plots/lock_transient_tt.png`, `_slow.png` and `_fast.png`, drawn by `doc/plots/lock_transient.py` from the loop run folders of doc/loop_two_runs.rst. The settling run's line follows VCTRL without the bias generator's lag, so its fitted bandwidth is lower than the whole DLL's (12.6 MHz at fast in the earlier whole-DLL run, R21 and R24). The bandwidth row belongs to the model.
 
-CI's bench times (wall clock, each run on a core of its own) add up to 181 minutes: loop 35.5 (three runs of 11 to 12 CPU-minutes), matrix 78.2 (21 runs), phasegen 28.9, range 29.6, pump 4.9 and pump_switching 4.9. The CPU time of the signoff runs was 178 minutes of user time and 1.2 of system time, under the 200 core-minutes that a 2-core CI machine allows, and the whole `.ci/run` took 24.5 minutes. A second clean-clone run, of dbd7da0, gave the same figures with 189 minutes of user time and took 25.6 minutes, so the margin under 200 core-minutes is only 5 to 10 %. Before this the whole-DLL loop runs and the single-transient matrix search made 376 core-minutes.
+CI's bench times (wall clock, each run on a core of its own) add up to 181 minutes: loop 35.5 (three runs of 11 to 12 CPU-minutes), matrix 78.2 (21 runs), phasegen 28.9, range 29.6, pump 4.9 and pump_switching 4.9. The CPU time of the signoff runs was 178 minutes of user time and 1.2 of system time, under the 200 core-minutes that a 2-core CI machine allows, and the whole `.ci/run` took 24.5 minutes. The runs of dbd7da0 and 8d15fd9 gave the same figures with 189 and 188 minutes of user time and took 25.6 minutes each, so the margin under 200 core-minutes is only 5 to 10 %. Before this the whole-DLL loop runs and the single-transient matrix search made 376 core-minutes.
 
 The tuning curves (`make tuning`, doc/tuning.rst) and the crossing-corner runs of every block bench (`make crossings`, doc/crossings.rst) were made once outside CI. At the crossings every row-level figure is met, and the PFD and window comparators draw more than their shares of the power plan (R22). The model rows (bandwidth, cold start, harmonic locks, jitter, model agreement), the logic and flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
 
