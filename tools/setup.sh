@@ -2,9 +2,9 @@
 # Installs what the project uses on a fresh machine of this kind.
 set -euo pipefail
 
-if ! command -v make >/dev/null || ! command -v ngspice >/dev/null; then
+if ! command -v make >/dev/null || ! command -v ngspice >/dev/null || ! command -v iverilog >/dev/null; then
   apt-get update -qq
-  apt-get install -y -qq make ngspice >/dev/null
+  apt-get install -y -qq make ngspice iverilog >/dev/null
 fi
 if ! command -v signoff >/dev/null; then
   echo "setup: the signoff command is not installed; it comes with this kind of machine" >&2
