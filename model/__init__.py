@@ -1,0 +1,9 @@
+"""Phase-domain model of the DLL: sampled loop, line, pump, presets and samplers."""
+
+from .parameters import Parameters, load_parameters, save_parameters
+from .line import Line
+from .loop import Loop
+from .transfer import bandwidth_hz, beta, loop_transfer, lock_points, state_space
+
+__all__ = ["Parameters", "load_parameters", "save_parameters", "Line", "Loop", "bandwidth_hz", "beta",
+           "loop_transfer", "lock_points", "state_space"]

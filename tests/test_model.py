@@ -1,0 +1,162 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import Line, Loop, bandwidth_hz, beta, load_parameters, lock_points, loop_transfer
+from model.parameters import Parameters, to_dict
+
+FREF = 250e6
+PERIOD = 1 / FREF
+
+
+def synthetic(lag=1e-13, overlap=0.4e-9, up=20e-6, dn=20e-6, measured_codes=range(8)):
+    """1/L straight in VCTRL, and each code 12 % slower than the one before."""
+    vctrl = np.linspace(0.3, 1.2, 10)
+    delay = np.array([[(1 + 0.12 * code) / ((0.15 + 0.25 * v) * 1e9) for v in vctrl] for code in range(8)])
+    for code in set(range(8)) - set(measured_codes):
+        delay[code, 1:] = np.nan
+    return Parameters("syn", 1.2, "synthetic", vctrl, delay, np.array([0.0, 1.2]), np.array([up, up]),
+                      np.array([dn, dn]), 1e-12, overlap, 0.312, 0.888, 0.6, 0.396, 1e-9, lag)
+
+
+def settle(params, code, offset, cycles, fref=FREF):
+    v = Line(params).lock_vctrl(code, 1 / fref, params.under, params.over)
+    loop = Loop(params, fref, vctrl=v + offset)
+    loop.run_cycles(3, code, 0, False)
+    return np.array(loop.run_cycles(cycles, code, 0, True)[2:]), v
+
+
+def test_step_decays_as_one_minus_beta():
+    params = synthetic()
+    errors, v = settle(params, 1, 0.002, 30)
+    b = beta(params, 1, v)
+    assert 0.03 < b < 0.1
+    ratios = errors[1:10] / errors[:9]
+    assert np.allclose(ratios, 1 - b, atol=0.002)
+
+
+def test_bandwidth_of_a_known_beta():
+    params = synthetic()
+    code, v = lock_points(params, FREF)[2]
+    b = beta(params, code, v)
+    # |beta / (z - 1 + beta)| = 1/sqrt(2) on the unit circle
+    w = math.acos((1 + (1 - b) ** 2 - 2 * b ** 2) / (2 * (1 - b)))
+    assert bandwidth_hz(params, code, FREF) == pytest.approx(w * FREF / (2 * math.pi), rel=2e-3)
+    assert loop_transfer(params, code, FREF)(1e3) == pytest.approx(1, abs=1e-3)
+    assert abs(loop_transfer(params, code, FREF)(FREF / 2)) < 0.1
+
+
+def test_lag_raises_the_bandwidth_and_the_simulation_follows_it():
+    quick, lagging = synthetic(), synthetic(lag=4.6e-9)
+    code, v = lock_points(quick, FREF)[1]
+    assert bandwidth_hz(lagging, code, FREF) > bandwidth_hz(quick, code, FREF)
+
+    from model import state_space
+    A, B, c = state_space(lagging, code, v, FREF)
+    errors, _ = settle(lagging, code, 0.003, 25)
+    x = np.array([0.003, 0.003])
+    linear = []
+    for _ in range(len(errors)):
+        e = c @ x
+        linear.append(e)
+        x = A @ x + B * 0.0
+    # the simulated error follows the linear loop within 2 % of the step
+    assert np.max(np.abs(errors[:-1] - np.array(linear[1:]))) < 0.02 * abs(errors[0])
+
+
+@pytest.mark.parametrize("up, dn", [(20.4e-6, 20e-6), (20e-6, 20.4e-6)])
+def test_static_error_from_pump_mismatch(up, dn):
+    params = synthetic(up=up, dn=dn, overlap=0.5e-9)
+    errors, _ = settle(params, 1, 0.0, 200)
+    expected = -params.reset_overlap * (up - dn) / dn
+    assert abs(expected) > 9e-12
+    assert np.mean(errors[-20:]) == pytest.approx(expected, rel=0.03)
+
+
+def test_sampler_pattern_tells_the_two_sides_of_one_period():
+    params = synthetic()
+    line = Line(params)
+    for fraction, tap28, tap32 in ((0.95, 1, 1), (1.05, 1, 0)):
+        v = line.lock_vctrl(1, fraction * PERIOD, params.under, params.over)
+        loop = Loop(params, FREF, vctrl=v)
+        loop.run_cycles(6, 1, 0, False)
+        bits = [(loop.tap_q >> k) & 1 for k in range(8)]
+        assert bits[:3] == [0, 0, 0]
+        assert bits[4:7] == [1, 1, 1]
+        assert (bits[6], bits[7]) == (tap28, tap32)
+
+
+def test_two_period_line_shows_two_boundaries():
+    params = synthetic()
+    line = Line(params)
+    v = line.lock_vctrl(7, 1.6 * PERIOD, 0.2, 1.2)
+    loop = Loop(params, FREF, vctrl=v)
+    loop.run_cycles(8, 7, 0, False)
+    bits = [(loop.tap_q >> k) & 1 for k in range(8)]
+    rising = sum(1 for k in range(1, 8) if bits[k] and not bits[k - 1])
+    assert rising == 2
+
+
+def test_preset_pulls_vctrl_with_its_time_constant():
+    params = synthetic()
+    loop = Loop(params, FREF, vctrl=0.0)
+    loop.run_cycles(1, 0, 2, False)
+    loop.idle(params.preset_tau, 2, False)
+    assert loop.vctrl == pytest.approx(params.vmid * (1 - math.exp(-1)), rel=0.01)
+
+
+def test_held_dn_drains_vctrl_when_the_reference_stops():
+    params = synthetic()
+    v = Line(params).lock_vctrl(1, 0.9 * PERIOD, params.under, params.over)
+    loop = Loop(params, FREF, vctrl=v)
+    loop.run_cycles(5, 1, 0, True)
+    loop.idle(20e-9, 0, True)
+    assert loop.vctrl < v - 0.2
+
+
+def test_unmeasured_codes_take_the_separable_form():
+    full = Line(synthetic())
+    sparse = Line(synthetic(measured_codes=(0, 7)))
+    for code in range(1, 7):
+        assert sparse.delay(code, 0.5) == pytest.approx(full.delay(code, 0.5), rel=0.01)
+    assert full.residual.max() < 0.01
+
+
+def good_file(tmp_path):
+    data = to_dict(synthetic())
+    path = tmp_path / "p.json"
+    path.write_text(json.dumps(data))
+    return path, data
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path, _ = good_file(tmp_path)
+    params = load_parameters(path)
+    assert params.capacitance == pytest.approx(1e-12)
+    assert params.line_delay.shape == (8, 10)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda d: d.pop("pump"),
+    lambda d: d["line"]["delay_ns"].pop(),
+    lambda d: d["line"]["vctrl_v"].reverse(),
+    lambda d: d.__setitem__("loop_capacitance_pf", "one"),
+    lambda d: d.__setitem__("bias_lag_ns", -1),
+    lambda d: d["line"]["delay_ns"][0].__setitem__(2, None),
+    lambda d: d["window"].__setitem__("under_v", 0.7),
+])
+def test_garbled_parameter_file_fails(tmp_path, garble):
+    path, data = good_file(tmp_path)
+    garble(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        load_parameters(path)
+
+
+def test_truncated_parameter_file_fails(tmp_path):
+    path, _ = good_file(tmp_path)
+    path.write_text(path.read_text()[:100])
+    with pytest.raises(ValueError):
+        load_parameters(path)
