@@ -24,8 +24,9 @@ def code_weights(delay):
 class Line:
     """1/D is interpolated with a monotone cubic, and straight beyond the last points.
 
-    Codes with points missing take the separable form above, so their curve has the shape of
-    codes 0 and 7 and passes as near their own points as that shape allows.
+    A code with points missing takes the shape of codes 0 and 7 between its own points: the
+    separable form plus its own misfit, interpolated between the points it has. So every
+    measured point is kept exactly.
     """
 
     def __init__(self, params):
@@ -36,9 +37,10 @@ class Line:
         for code in range(CODES):
             separable = delay[0] + self.weights[code] * (delay[CODES - 1] - delay[0])
             measured = ~np.isnan(delay[code])
-            self.residual[code] = float(np.max(np.abs(delay[code][measured] - separable[measured]) / delay[code][measured]))
+            misfit = delay[code][measured] - separable[measured]
+            self.residual[code] = float(np.max(np.abs(misfit) / delay[code][measured]))
             if not measured.all():
-                delay[code] = separable
+                delay[code] = separable + np.interp(self.vctrl, self.vctrl[measured], misfit)
         if np.any(delay <= 0):
             raise ValueError("a line delay is not positive")
         self.delay_table = delay

@@ -160,3 +160,27 @@ def test_truncated_parameter_file_fails(tmp_path):
     path.write_text(path.read_text()[:100])
     with pytest.raises(ValueError):
         load_parameters(path)
+
+
+def test_partly_measured_code_keeps_its_own_points():
+    params = synthetic(measured_codes=(0, 7))
+    delay = params.line_delay.copy()
+    delay[3, 4] = 1.02 * synthetic().line_delay[3, 4]
+    params = Parameters(**{**params.__dict__, "line_delay": delay})
+    line = Line(params)
+    assert line.delay(3, params.line_vctrl[4]) == pytest.approx(delay[3, 4], rel=1e-9)
+    assert line.residual[3] > 0.005
+
+
+def test_search_takes_the_largest_short_code_then_one_up_at_vlow():
+    from model import choose_code
+    params = synthetic()
+    line = Line(params)
+    # a period between codes 2 and 3 at vmid
+    period = 0.5 * (line.delay(2, params.vmid) + line.delay(3, params.vmid))
+    code = choose_code(params, 1 / period)
+    assert line.delay(code, params.vmid) < period or code == 0
+    short_at_vlow = line.delay(2, params.vlow) < period
+    assert code == (3 if short_at_vlow else 2)
+    # every code short at vmid and at vlow: code 7 stays
+    assert choose_code(params, 1 / (2 * line.delay(7, params.vlow))) == 7
