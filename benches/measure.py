@@ -268,6 +268,40 @@ def settling_tau(e, e_s):
     return float(-1 / slope)
 
 
+def decay_fit(e, skip=1):
+    """(e_s, amplitude, ratio) of e[n] = e_s + amplitude * ratio**n fitted to e[skip:].
+
+    For each ratio the fit is linear in e_s and the amplitude, so the ratio alone is searched.
+    A run that stops before it settles still gives its own static error this way.
+    """
+    e = _vector(e, "errors")
+    n = np.arange(len(e))[skip:]
+    e = e[skip:]
+    if len(e) < 5:
+        raise MeasureError(f"{len(e)} errors are too few for a decay fit, need 5")
+
+    def solve(ratio):
+        basis = np.column_stack([np.ones_like(n, dtype=float), ratio ** n])
+        coefficients, *_ = np.linalg.lstsq(basis, e, rcond=None)
+        return coefficients, float(np.sum((basis @ coefficients - e) ** 2))
+
+    ratios = np.linspace(0.02, 0.995, 400)
+    costs = [solve(r)[1] for r in ratios]
+    best = int(np.argmin(costs))
+    low, high = ratios[max(best - 1, 0)], ratios[min(best + 1, len(ratios) - 1)]
+    for _ in range(40):
+        a, b = low + (high - low) / 3, high - (high - low) / 3
+        if solve(a)[1] < solve(b)[1]:
+            high = b
+        else:
+            low = a
+    ratio = 0.5 * (low + high)
+    (e_s, amplitude), _ = solve(ratio)
+    if ratio >= 0.99:
+        raise MeasureError("errors do not decay within the run")
+    return float(e_s), float(amplitude), float(ratio)
+
+
 def model_error_pct(tau_model, tau_transistor):
     """100 * |tau_model / tau_transistor - 1|."""
     tau_model = float(tau_model)

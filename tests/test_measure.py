@@ -425,3 +425,35 @@ def test_mean_power_bad_input(t_start, t_stop, length):
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasureError):
         mean_power(t, np.full(length, -1e-3), 1.2, t_start, t_stop)
+
+
+# decay_fit
+
+@pytest.mark.parametrize("e_s, step, ratio", [(7 * PS, -26 * PS, 0.78), (-5 * PS, 20 * PS, 0.85), (12 * PS, 15 * PS, 0.6)])
+def test_decay_fit_known(e_s, step, ratio):
+    from benches.measure import decay_fit
+    n = np.arange(14)
+    e = e_s + step * ratio ** n
+    fitted_static, amplitude, fitted_ratio = decay_fit(e)
+    assert fitted_static == pytest.approx(e_s, abs=0.05 * PS)
+    assert amplitude == pytest.approx(step, rel=0.01)
+    assert fitted_ratio == pytest.approx(ratio, abs=0.002)
+
+
+def test_decay_fit_tells_the_static_error_from_the_start():
+    from benches.measure import decay_fit
+    n = np.arange(12)
+    up = decay_fit(3 * PS + 10 * PS * 0.8 ** n)[0]
+    down = decay_fit(-3 * PS - 10 * PS * 0.8 ** n)[0]
+    assert up == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert down == pytest.approx(-3 * PS, abs=0.05 * PS)
+
+
+def test_decay_fit_fails_on_too_few_or_garbled_errors():
+    from benches.measure import decay_fit
+    with pytest.raises(MeasureError):
+        decay_fit([1e-12, 2e-12, 3e-12])
+    with pytest.raises(MeasureError):
+        decay_fit([1e-12] * 5 + [float("nan")] * 3)
+    with pytest.raises(MeasureError):
+        decay_fit(1e-12 * np.arange(10.0))
