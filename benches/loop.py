@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench of birch-taps in two runs, run by signoff as a command bench.
 
-usage: python3 benches/loop.py loop
+usage: python3 benches/loop.py loop|model
 """
 import math
 import os
@@ -14,7 +14,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
+import model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 250e6
@@ -31,7 +33,8 @@ LINE_STEPS_PER_CYCLE = 50
 PRECONDITION_CYCLES = 3
 MIN_SETTLING_CYCLES = 40
 MAX_SETTLING_CYCLES = 100
-TRANSISTOR_CYCLES = 10
+MIN_STEP_CYCLES = 12
+MAX_STEP_CYCLES = 40
 POWER_CYCLES = 8
 SETTLED_FRACTION = 0.01
 AVERAGED_CYCLES = 20
@@ -49,14 +52,17 @@ FIT_SPAN = 2.5 * PERIOD
 NGSPICE_TIMEOUT_S = 3600
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# The transistor run starts this far from the settling run's lock, shifted towards zero error,
-# so that its correction has a sign to read and its first error stays inside the lock
-# tolerance. It is half that tolerance.
+# The transistor run starts this far from the settling run's lock, shifted towards zero error.
+# This is the phase step whose settling the model is held to, and it stays inside the lock
+# tolerance, so the run still starts in lock and every cycle must count one period.
 TRANSISTOR_OFFSET = PERIOD / 256
 
+# The step run goes on until the model's slowest mode has left a tenth of the step, and this
+# many cycles more, so that its own static error is fitted from its tail.
+STEP_MARGIN_CYCLES = 6
+
 # Its own static error must agree with the settling run's within a quarter of the static error
-# limit. Ten cycles do not settle, so it is the mean of its last five errors less what the
-# settling run's decay would leave there of its first error.
+# limit, or the bench says so.
 AGREEMENT = 5e-12
 
 # The behavioural line alone must give the fitted delay within this.
@@ -250,18 +256,6 @@ def rise_time(t, v, vdd):
 
 # open loop
 
-def line_point(run, code, vctrl, span=SEARCH_SPAN):
-    """Line delay, tap-0 phase after the reference fall and tap-0 rise time, with VCTRL forced.
-
-    A point runs once, and again only if a longer run is asked for one that read as too long.
-    """
-    cache = run.setdefault("lines", {})
-    key = (code, round(vctrl, 4))
-    if key not in cache or (math.isinf(cache[key][0][0]) and cache[key][1] < span):
-        cache[key] = line_run(run, code, vctrl, span, f"line_c{code}_{len(cache)}"), span
-    return cache[key][0]
-
-
 def line_run(run, code, vctrl, span, stem):
     vdd = run["vdd"]
     counted = REF_START + PRECONDITION_CYCLES * PERIOD
@@ -287,19 +281,6 @@ def line_run(run, code, vctrl, span, stem):
         return math.inf, (t0[-1] - REF_START) % PERIOD, rise
     print(f"{name}_ns = {delays[0] * 1e9:.4f}", flush=True)
     return delays[0], (starts[0] - REF_START) % PERIOD, rise
-
-
-def choose_code(run):
-    """The search's rule: bit by bit, the largest code still shorter than T at vmid; one up if still short at vlow."""
-    vdd = run["vdd"]
-    code = 0
-    for bit in (2, 1, 0):
-        trial = code | (1 << bit)
-        if line_point(run, trial, VMID_FRACTION * vdd)[0] < PERIOD:
-            code = trial
-    if line_point(run, code, VLOW_FRACTION * vdd, FIT_SPAN)[0] < PERIOD and code < 7:
-        code += 1
-    return code
 
 
 def fit_rate(volts, delays):
@@ -343,23 +324,37 @@ def fitted_vctrl(coefficients, delay, low, high):
     return float(roots[0])
 
 
-def line_fit(run, code):
+def nearest_points(params, code, levels):
+    """The code's measured line at the characterised VCTRL points nearest each level."""
+    volts, delays = [], []
+    for level in levels:
+        column = int(np.argmin(np.abs(params.line_vctrl - level)))
+        delay = params.line_delay[code, column]
+        if abs(params.line_vctrl[column] - level) > 0.02 * params.vdd or not np.isfinite(delay):
+            raise BenchError(f"code {code} was not measured near {level:.3f} V")
+        volts.append(float(params.line_vctrl[column]))
+        delays.append(float(delay))
+    return volts, delays
+
+
+def line_fit(run, code, params):
     """The behavioural line for the chosen code: 1/D through vlow, vmid and the expected lock point.
 
-    The lock point is first placed by a straight line in 1/D through vlow and vmid.
+    vlow and vmid come from the characterisation. The lock point, placed by a straight line in
+    1/D through those two, gets a line run of its own, which also gives the tap-0 phase and
+    edge time of the behavioural line.
     """
     vdd = run["vdd"]
     low, high = 0.1 * vdd, 0.95 * vdd
-    volts = [VLOW_FRACTION * vdd, VMID_FRACTION * vdd]
-    points = [line_point(run, code, v, FIT_SPAN) for v in volts]
-    straight = fit_rate(volts, [delay for delay, _, _ in points])
+    volts, delays = nearest_points(params, code, (VLOW_FRACTION * vdd, VMID_FRACTION * vdd))
+    straight = fit_rate(volts, delays)
     v_lock = fitted_vctrl(straight, PERIOD, low, high)
+    delay, phase, rise = line_run(run, code, v_lock, SEARCH_SPAN, f"line_c{code}")
     volts.append(v_lock)
-    points.append(line_point(run, code, v_lock))
-    delays = [delay for delay, _, _ in points]
+    delays.append(delay)
     coefficients = fit_rate(volts, delays)
-    for v, delay in zip(volts, delays):
-        print(f"fit_point_{round(v * 1000)}mv_ns = {delay * 1e9:.4f}")
+    for v, d in zip(volts, delays):
+        print(f"fit_point_{round(v * 1000)}mv_ns = {d * 1e9:.4f}")
     v_start = fitted_vctrl(coefficients, PERIOD + START_ERROR, low, high)
     return {
         "code": code,
@@ -367,8 +362,8 @@ def line_fit(run, code):
         "volts": volts,
         "delays": delays,
         "v_start": v_start,
-        "phase": points[-1][1],
-        "rise": points[-1][2],
+        "phase": phase,
+        "rise": rise,
     }
 
 
@@ -552,12 +547,12 @@ def settling_figures(data, counted, vdd):
 
 # transistor run
 
-def transistor_run(run, code, v_start, phase):
-    """The whole DLL from VCTRL near lock, pump_en armed as in the settling run, ten cycles."""
+def transistor_run(run, code, v_start, phase, cycles):
+    """The whole DLL from VCTRL near lock, pump_en armed as in the settling run."""
     vdd = run["vdd"]
     counted = REF_START + PRECONDITION_CYCLES * PERIOD
     arm = counted + phase - PERIOD / 2
-    stop = counted + TRANSISTOR_CYCLES * PERIOD + phase + 0.3 * PERIOD
+    stop = counted + cycles * PERIOD + phase + 0.3 * PERIOD
     vectors = f"{probes()} v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)"
     body = [dll_netlist(run), static_inputs(vdd, code, arm),
             f".ic v(vctrl)={v_start:.5f}",
@@ -626,19 +621,39 @@ def start_offset(e_static):
     return TRANSISTOR_OFFSET if e_static <= 0 else -TRANSISTOR_OFFSET
 
 
-def own_static_error(errors, e_static, beta, count=5):
-    """Static error that the transistor run points to, if it decays as the settling run does.
+def step_cycles(params, code, v_lock):
+    """Cycles for the model's slowest mode at the lock point to leave a tenth of the step, and a margin."""
+    A, _, _ = model.state_space(params, code, v_lock, FREF)
+    slowest = float(np.max(np.abs(np.linalg.eigvals(A))))
+    if not 0 < slowest < 1:
+        raise BenchError(f"the model's loop at code {code} does not settle (pole {slowest:.3f})")
+    cycles = math.ceil(math.log(0.1) / math.log(slowest)) + STEP_MARGIN_CYCLES
+    return min(max(cycles, MIN_STEP_CYCLES), MAX_STEP_CYCLES)
 
-    The mean of its last count errors, less what a decay by 1 - beta a cycle from its first
-    error towards e_static leaves of that first step there.
+
+def transistor_step(errors):
+    """Own static error and settling time constant of the transistor run's phase step."""
+    e_s, _, _ = measure.decay_fit(errors)
+    return e_s, measure.settling_tau(errors, e_s)
+
+
+MODEL_CYCLES = 300
+
+
+def model_step(params, code, offset):
+    """The model's answer to the same step: the line offset from its own lock point, three
+    cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
+    transistor run. Returns the errors, the static error of its last cycles and the time constant.
     """
-    errors = measure._vector(errors, "errors")
-    if len(errors) < count:
-        raise measure.MeasureError(f"need {count} errors, have {len(errors)}")
-    if not 0 < beta < 1:
-        raise measure.MeasureError(f"beta of {beta} does not decay")
-    cycles = np.arange(len(errors))[-count:]
-    return float(np.mean(errors[-count:]) - (errors[0] - e_static) * np.mean((1 - beta) ** cycles))
+    line = model.Line(params)
+    v_lock = line.lock_vctrl(code, PERIOD, 0.05 * params.vdd, params.vdd)
+    if v_lock is None:
+        raise BenchError(f"the model's line of code {code} is never one period")
+    loop = model.Loop(params, FREF, vctrl=v_lock + offset / line.gain(code, v_lock))
+    loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
+    errors = np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
+    e_s = measure.static_error(errors, AVERAGED_CYCLES)
+    return errors, e_s, measure.settling_tau(errors, e_s)
 
 
 def transistor_figures(data, counted, vdd):
@@ -728,18 +743,30 @@ def bandwidth_mhz(beta):
     return FREF * beta / (2 * math.pi) / 1e6
 
 
-def main(argv):
-    if argv[1:] != ["loop"]:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
-        return 2
-    run = corner()
-    write_spiceinit(run["folder"])
+def block_parameters(run):
+    """Block benches at the corner, written as the model's parameter file and read back."""
+    import characterise
+
+    print("# block benches at the corner for the model")
+    path = run["folder"] / "model_parameters.json"
+    characterise.characterise(run, path)
+    return model.load_parameters(path), path
+
+
+def print_cpu(run):
+    print("# CPU time of every deck")
+    for stem, seconds in run["cpu"].items():
+        print(f"cpu_{stem}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(run['cpu'].values()):.1f}")
+
+
+def loop_bench(run, params):
     vdd = run["vdd"]
 
-    # open loop on transistors
-    print("# open-loop line runs, transistors")
-    code = choose_code(run)
-    fit = line_fit(run, code)
+    # code and line at the corner
+    code = model.choose_code(params, FREF)
+    print("# open-loop line at the expected lock point, transistors")
+    fit = line_fit(run, code, params)
     gain = fitted_gain(fit["coefficients"], fit["v_start"])
     for power, coefficient in enumerate(fit["coefficients"]):
         print(f"fit_rate_v{len(fit['coefficients']) - 1 - power} = {coefficient:.6e}")
@@ -781,16 +808,18 @@ def main(argv):
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps settling run at corner " + run["name"])
 
     # transistor run
-    print("# transistor run: the whole DLL, started in lock, ten cycles")
     offset = start_offset(settling["static_error"])
+    model_lock = model.Line(params).lock_vctrl(code, PERIOD, 0.05 * vdd, vdd)
+    cycles = step_cycles(params, code, model_lock)
+    print(f"# transistor run: the whole DLL, started in lock with a phase step of {offset * 1e12:+.1f} ps, {cycles} cycles")
     v_ic = settling["v_lock"] + offset / fitted_gain(fit["coefficients"], settling["v_lock"])
-    data, counted = transistor_run(run, code, v_ic, fit["phase"])
+    data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles)
     transistor = transistor_figures(data, counted, vdd)
     errors = transistor["errors"]
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
-    count = count_problems(transistor["lines"], errors, TRANSISTOR_CYCLES, LOCK_TOLERANCE)
+    count = count_problems(transistor["lines"], errors, cycles, LOCK_TOLERANCE)
     correction = correction_problems(errors, transistor["vctrl"], settling["static_error"])
-    tr_static = own_static_error(errors, settling["static_error"], settling["beta"])
+    tr_static, tr_tau = transistor_step(errors)
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
     print(f"tr_vctrl_start_v = {v_ic:.4f}")
     print(f"tr_offset_ps = {offset * 1e12:.2f}")
@@ -804,6 +833,7 @@ def main(argv):
     print(f"tr_static_error_agrees = {int(agrees)}")
     print(f"tr_vctrl_moved_mv = {(transistor['vctrl'][-1] - transistor['vctrl'][0]) * 1e3:.3f}")
     print(f"tr_correction_ok = {int(not correction)}")
+    print(f"tr_tau_cycles = {tr_tau:.3f}")
     print(f"power_mw = {transistor['power'] * 1e3:.4f}")
     print(f"tr_vctrl_lock_v = {transistor['v_lock']:.4f}")
     # in lock both outputs pulse every cycle, and the shorter one lasts the reset overlap
@@ -816,11 +846,17 @@ def main(argv):
     np.savetxt(run["folder"] / "transistor_errors.txt", errors * 1e12, fmt="%.3f",
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor run at corner " + run["name"])
 
-    print("# CPU time of every deck")
-    for stem, seconds in run["cpu"].items():
-        print(f"cpu_{stem}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(run['cpu'].values()):.1f}")
+    # model against transistors
+    print("# model: the same phase step on the phase-domain model with this corner's block figures")
+    model_errors, model_static, model_tau = model_step(params, code, offset)
+    print(f"model_vctrl_lock_v = {model_lock:.4f}")
+    print(f"model_static_error_ps = {model_static * 1e12:.3f}")
+    print(f"model_tau_cycles = {model_tau:.3f}")
+    print(f"model_error_pct = {measure.model_error_pct(model_tau, tr_tau):.2f}")
+    np.savetxt(run["folder"] / "model_errors.txt", model_errors[:cycles] * 1e12, fmt="%.3f",
+               header="e[n] in ps, phase-domain model of the transistor run's step at corner " + run["name"])
 
+    print_cpu(run)
     if not agrees:
         print(f"# the transistor run's own static error of {tr_static * 1e12:.1f} ps is more than "
               f"{AGREEMENT * 1e12:.0f} ps from the settling run's", flush=True)
@@ -828,6 +864,19 @@ def main(argv):
     if problems:
         raise BenchError("transistor run: " + "; ".join(problems))
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("loop", "model"):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    run = corner()
+    write_spiceinit(run["folder"])
+    params, path = block_parameters(run)
+    if argv[1] == "loop":
+        return loop_bench(run, params)
+    import model_bench
+    return model_bench.run(run, params, path)
 
 
 if __name__ == "__main__":

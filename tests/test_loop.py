@@ -39,48 +39,6 @@ def curved_line(code, vctrl):
     return 1 / ((0.1 + 0.5 * vctrl - 0.2 * vctrl ** 2) * 1e9)
 
 
-# code search
-
-@pytest.mark.parametrize("rate, expected", [(0.5, 3), (0.7, 2), (0.2, 7), (3.0, 0)])
-def test_choose_code_takes_the_largest_code_shorter_than_t(monkeypatch, rate, expected):
-    # at vmid code c is (1 + rate c / 7) times a line 20 % short of T, and at vlow twice that
-    def line(code, vctrl):
-        base = 0.8 * T * (1 + rate * code / 7)
-        return base if vctrl > 0.5 else 2 * base
-    asked = fake_lines(monkeypatch, line)
-    assert loop.choose_code({"vdd": 1.2}) == expected
-    assert asked[0] == (4, 0.6)
-    assert len(asked) == 4
-
-
-def test_choose_code_steps_up_when_short_at_vlow(monkeypatch):
-    fake_lines(monkeypatch, lambda code, vctrl: 0.5 * T * (1 + code / 7))
-    assert loop.choose_code({"vdd": 1.2}) == 7
-    fake_lines(monkeypatch, lambda code, vctrl: (0.9 if vctrl > 0.5 else 0.95) * T * (1 + code / 70))
-    assert loop.choose_code({"vdd": 1.2}) == 7
-
-
-def test_a_line_longer_than_its_run_reads_long(monkeypatch):
-    fake_lines(monkeypatch, lambda code, vctrl: float("inf") if code > 1 else 0.9 * T)
-    assert loop.choose_code({"vdd": 1.2}) == 2
-
-
-def test_a_point_read_too_long_runs_again_only_on_a_longer_span(monkeypatch):
-    runs = []
-
-    def line_run(run, code, vctrl, span, stem):
-        runs.append((code, span))
-        return (float("inf") if span < loop.FIT_SPAN else 4.6 * NS), 0.6 * NS, 100 * PS
-
-    monkeypatch.setattr(loop, "line_run", line_run)
-    run = {"vdd": 1.2}
-    assert loop.line_point(run, 5, 0.6) == (float("inf"), 0.6 * NS, 100 * PS)
-    assert loop.line_point(run, 5, 0.6) == (float("inf"), 0.6 * NS, 100 * PS)
-    assert loop.line_point(run, 5, 0.6, loop.FIT_SPAN)[0] == 4.6 * NS
-    assert loop.line_point(run, 5, 0.6)[0] == 4.6 * NS
-    assert runs == [(5, loop.SEARCH_SPAN), (5, loop.FIT_SPAN)]
-
-
 # line fit
 
 def test_two_points_give_the_straight_line_in_rate():
@@ -125,14 +83,39 @@ def test_fit_refuses_missing_or_wrong_points(volts, delays):
         loop.fit_rate(volts, delays)
 
 
+def characterised(line, volts=(0.396, 0.6)):
+    """A parameter set whose code 3 was measured only at vlow and vmid."""
+    from model.parameters import Parameters
+    grid = np.array([0.3, 0.396, 0.5, 0.6, 0.8, 1.2])
+    delay = np.full((8, len(grid)), np.nan)
+    delay[0] = [line(0, v) * 0.8 for v in grid]
+    delay[7] = [line(7, v) * 1.2 for v in grid]
+    for v in volts:
+        delay[3, np.argmin(np.abs(grid - v))] = line(3, v)
+    return Parameters("syn", 1.2, "synthetic", grid, delay, grid, np.full(6, 20e-6), np.full(6, 20e-6),
+                      1e-12, 0.4e-9, 0.312, 0.888, 0.6, 0.396, 1e-9, 1e-9)
+
+
+def fake_lock_run(monkeypatch, line):
+    asked = []
+
+    def line_run(run, code, vctrl, span, stem):
+        asked.append((code, vctrl))
+        return line(code, vctrl), 0.6 * NS, 100 * PS
+
+    monkeypatch.setattr(loop, "line_run", line_run)
+    return asked
+
+
 def test_line_fit_places_lock_and_start_on_the_fitted_line(monkeypatch):
-    asked = fake_lines(monkeypatch, curved_line)
-    fit = loop.line_fit({"vdd": 1.2}, 3)
+    asked = fake_lock_run(monkeypatch, curved_line)
+    fit = loop.line_fit({"vdd": 1.2}, 3, characterised(curved_line))
     coefficients = fit["coefficients"]
-    assert [v for _, v in asked][:2] == [0.396, 0.6]
-    # the third point sits where the straight line through the first two reaches T
+    assert fit["volts"][:2] == [0.396, 0.6]
+    # the run sits where the straight line through vlow and vmid reaches T
     straight = loop.fit_rate([0.396, 0.6], [curved_line(3, 0.396), curved_line(3, 0.6)])
-    assert fit["volts"][2] == pytest.approx(loop.fitted_vctrl(straight, T, 0.1, 1.2), abs=1e-4)
+    assert len(asked) == 1 and asked[0][0] == 3
+    assert asked[0][1] == pytest.approx(loop.fitted_vctrl(straight, T, 0.1, 1.2), abs=1e-9)
     for v, delay in zip(fit["volts"], fit["delays"]):
         assert loop.fitted_delay(coefficients, v) == pytest.approx(delay, rel=1e-9)
     assert curved_line(3, fit["v_start"]) == pytest.approx(T + loop.START_ERROR, rel=1e-9)
@@ -140,10 +123,18 @@ def test_line_fit_places_lock_and_start_on_the_fitted_line(monkeypatch):
     assert fit["rise"] == pytest.approx(100 * PS)
 
 
-def test_line_fit_refuses_a_rising_line(monkeypatch):
-    fake_lines(monkeypatch, lambda code, vctrl: T * (0.8 + 0.3 * vctrl))
+def test_line_fit_needs_the_code_at_vlow_and_vmid(monkeypatch):
+    fake_lock_run(monkeypatch, curved_line)
     with pytest.raises(loop.BenchError):
-        loop.line_fit({"vdd": 1.2}, 3)
+        loop.line_fit({"vdd": 1.2}, 3, characterised(curved_line, volts=(0.396,)))
+
+
+def test_line_fit_refuses_a_rising_line(monkeypatch):
+    rising = lambda code, vctrl: 3 * NS + 2 * NS * vctrl
+    fake_lock_run(monkeypatch, rising)
+    with pytest.raises(loop.BenchError):
+        loop.line_fit({"vdd": 1.2}, 3, characterised(rising))
+
 
 
 # behavioural line
@@ -281,25 +272,45 @@ def test_start_offset_points_towards_zero_error(e_static, sign):
     assert loop.start_offset(e_static) == sign * loop.TRANSISTOR_OFFSET
 
 
-@pytest.mark.parametrize("offset", [15.6 * PS, -15.6 * PS])
-def test_own_static_error_removes_the_decaying_start(offset):
-    errors, _ = corrected_run(offset, e_static=-7 * PS, beta=0.12)
-    assert loop.own_static_error(errors, -7 * PS, 0.12) == pytest.approx(-7 * PS, abs=1e-15)
-    # a transistor run settling 4 ps higher reads 4 ps less what the assumed decay leaves of that
-    shifted = errors + 4 * PS * (1 - 0.88 ** np.arange(10))
-    left = np.mean(0.88 ** np.arange(5, 10))
-    assert loop.own_static_error(shifted, -7 * PS, 0.12) == pytest.approx(-7 * PS + 4 * PS * (1 - left), abs=1e-15)
-    # taking beta a factor 2 off leaves part of the start
-    assert abs(loop.own_static_error(errors, -7 * PS, 0.24) + 7 * PS) > 2 * PS
+@pytest.mark.parametrize("e_static, offset", [(-7 * PS, 15.6 * PS), (7 * PS, -15.6 * PS)])
+def test_transistor_step_reads_its_own_static_error_and_time_constant(e_static, offset):
+    n = np.arange(20)
+    errors = e_static + offset * 0.8 ** n
+    static, tau = loop.transistor_step(errors)
+    assert static == pytest.approx(e_static, abs=0.05 * PS)
+    assert tau == pytest.approx(-1 / np.log(0.8), rel=0.02)
 
 
-def test_own_static_error_refuses_short_or_bad_input():
+def test_transistor_step_refuses_a_run_that_does_not_decay():
     with pytest.raises(measure.MeasureError):
-        loop.own_static_error(np.zeros(4), 15 * PS, 0.1)
-    with pytest.raises(measure.MeasureError):
-        loop.own_static_error(np.zeros(10), 15 * PS, 1.0)
-    with pytest.raises(measure.MeasureError):
-        loop.own_static_error(np.full(10, np.nan), 15 * PS, 0.1)
+        loop.transistor_step(np.linspace(-10, 10, 20) * PS)
+
+
+def model_parameters(lag):
+    from model.parameters import Parameters
+    grid = np.linspace(0.3, 1.2, 10)
+    delay = np.array([[(1 + 0.12 * code) / ((0.15 + 0.25 * v) * 1e9) for v in grid] for code in range(8)])
+    return Parameters("syn", 1.2, "synthetic", grid, delay, np.array([0.0, 1.2]), np.full(2, 50e-6),
+                      np.full(2, 50e-6), 1e-12, 0.4e-9, 0.312, 0.888, 0.6, 0.396, 1e-9, lag)
+
+
+def test_model_step_decays_with_the_models_beta():
+    import model
+    params = model_parameters(1e-13)
+    v = model.Line(params).lock_vctrl(2, T, 0.1, 1.2)
+    beta = model.beta(params, 2, v)
+    errors, static, tau = loop.model_step(params, 2, -loop.TRANSISTOR_OFFSET)
+    assert errors[0] == pytest.approx(-loop.TRANSISTOR_OFFSET, rel=0.02)
+    assert abs(static) < 0.1 * PS
+    assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
+    cycles = loop.step_cycles(params, 2, v)
+    assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= 0.1 < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
+
+
+def test_model_step_sees_the_bias_lag():
+    quick = loop.model_step(model_parameters(1e-13), 2, -loop.TRANSISTOR_OFFSET)[2]
+    lagging = loop.model_step(model_parameters(4.6e-9), 2, -loop.TRANSISTOR_OFFSET)[2]
+    assert lagging < 0.9 * quick
 
 
 # decks
