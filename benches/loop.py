@@ -876,7 +876,9 @@ def main(argv):
     if argv[1] == "loop":
         return loop_bench(run, params)
     import model_bench
-    return model_bench.run(run, params, path)
+    model_bench.run(run, params, path)
+    print_cpu(run)
+    return 0
 
 
 if __name__ == "__main__":

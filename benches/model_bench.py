@@ -1,0 +1,116 @@
+"""Model bench figures: bandwidth over codes and references, cold starts around dll_ctrl, jitter."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
+
+FREFS_MHZ = tuple(range(200, 321, 5))
+COLD_START_MHZ = (200, 320)
+COLD_SEEDS = (1, 2, 3, 4)
+HARMONIC_SEEDS = (1, 2)
+JITTER_FREF = 250e6
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def bandwidth_scan(params, frefs_mhz=FREFS_MHZ):
+    """Bandwidth of every code that locks inside the window, at every reference frequency.
+
+    Returns the rows (fref_mhz, code, vctrl, beta, bandwidth_hz) and the references at which
+    no code locks inside the window.
+    """
+    line = model.Line(params)
+    rows, unlocked = [], []
+    for fref_mhz in frefs_mhz:
+        points = model.lock_points(params, fref_mhz * 1e6, line)
+        if not points:
+            unlocked.append(fref_mhz)
+        for code, v in points:
+            rows.append((fref_mhz, code, v, model.beta(params, code, v, line),
+                         model.bandwidth_hz(params, code, fref_mhz * 1e6, v, line)))
+    if not rows:
+        raise ModelBenchError("no code locks inside the window at any reference frequency")
+    return rows, unlocked
+
+
+def start_plan():
+    plan = [{"fref_mhz": f, "seed": seed, "kind": "cold"} for f in COLD_START_MHZ for seed in COLD_SEEDS]
+    plan += [{"fref_mhz": f, "seed": seed, "kind": "harmonic"} for f in COLD_START_MHZ for seed in HARMONIC_SEEDS]
+    return plan
+
+
+def start_figures(results):
+    """Worst cold-start lock time at each reference, and the starts that ended on two or more periods."""
+    figures = {}
+    for fref_mhz in COLD_START_MHZ:
+        times = [r["lock_time_us"] for r in results if r["kind"] == "cold" and r["fref_mhz"] == fref_mhz]
+        if len(times) < len(COLD_SEEDS):
+            raise ModelBenchError(f"{len(times)} cold starts at {fref_mhz} MHz, need {len(COLD_SEEDS)}")
+        if not all(isinstance(t, (int, float)) and math.isfinite(t) for t in times):
+            raise ModelBenchError(f"a cold start at {fref_mhz} MHz has no lock time")
+        figures[f"lock_time_{fref_mhz}_us"] = max(times)
+    figures["harmonic_locks"] = sum(1 for r in results if r["harmonic"])
+    figures["starts"] = len(results)
+    return figures
+
+
+def run(bench, params, parameters_path):
+    from tb.closed_loop import run_starts
+    import jitter
+
+    line = model.Line(params)
+    print(f"line_separable_residual_pct = {100 * float(np.max(line.residual)):.3f}")
+
+    # bandwidth
+    rows, unlocked = bandwidth_scan(params)
+    worst = max(rows, key=lambda row: row[4])
+    for fref_mhz, code, v, beta, bandwidth in rows:
+        print(f"bw_{fref_mhz}mhz_c{code}_mhz = {bandwidth / 1e6:.3f}")
+    print(f"bandwidth_max_mhz = {worst[4] / 1e6:.3f}")
+    print(f"bandwidth_worst_code = {worst[1]}")
+    print(f"bandwidth_worst_fref_mhz = {worst[0]}")
+    print(f"bandwidth_worst_vctrl_v = {worst[2]:.4f}")
+    print(f"bandwidth_worst_beta = {worst[3]:.4f}")
+    print(f"references_without_lock = {len(unlocked)}")
+
+    # pump at the 250 MHz lock point
+    code = model.choose_code(params, JITTER_FREF, line)
+    v_lock = line.lock_vctrl(code, 1 / JITTER_FREF, params.under, params.over)
+    if v_lock is None:
+        raise ModelBenchError(f"the searched code {code} does not lock inside the window at 250 MHz")
+    up = float(np.interp(v_lock, params.pump_vctrl, params.pump_up))
+    dn = float(np.interp(v_lock, params.pump_vctrl, params.pump_dn))
+    print(f"code_250 = {code}")
+    print(f"vctrl_lock_250_v = {v_lock:.4f}")
+    print(f"pump_up_lock_ua = {up * 1e6:.3f}")
+    print(f"pump_dn_lock_ua = {dn * 1e6:.3f}")
+    print(f"static_error_model_ps = {-params.reset_overlap * (up - dn) / dn * 1e12:.3f}")
+
+    # cold starts with dll_ctrl in Icarus around the model
+    print("# cold starts: dll_ctrl in Icarus through cocotb, around the model")
+    results = run_starts(parameters_path, start_plan(), bench["folder"] / "starts")
+    for r in results:
+        stem = f"start_{r['kind']}_{r['fref_mhz']:.0f}_s{r['seed']}"
+        print(f"{stem}_lock_us = {r['lock_time_us']:.3f}")
+        print(f"{stem}_code = {r['code']}")
+        print(f"{stem}_vctrl_v = {r['vctrl_v']:.4f}")
+        print(f"{stem}_periods = {r['line_periods']:.3f}")
+    (bench["folder"] / "starts.json").write_text(json.dumps(results, indent=1))
+    for name, value in start_figures(results).items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+    # jitter estimate
+    print("# random jitter: an estimate from .noise and charge-kick sensitivities, not a noisy transient")
+    transfer = model.loop_transfer(params, code, JITTER_FREF, v_lock, line)
+    for name, value in jitter.estimate(bench, bench["name"], transfer).items():
+        print(f"{name} = {value}")
+    return 0
