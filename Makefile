@@ -3,7 +3,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test signoff check crossings tuning plots clean
+.PHONY: setup loop test signoff check crossings tuning sweep clean
 
 setup:
 	bash tools/setup.sh
@@ -40,6 +40,11 @@ crossings: setup
 tuning: setup
 	signoff sim benches/tuning.toml tuning --corner tt,slow,fast -j 3 --out build/tuning
 	$(PYTHON) doc/plots/tuning_curves.py build/tuning/spec/tuning/tt build/tuning/spec/tuning/slow build/tuning/spec/tuning/fast
+
+# cold starts of the model with the logic from 200 to 320 MHz in 5 MHz steps at tt, slow and fast,
+# once, outside CI; the results go in doc/sweep.rst
+sweep: setup
+	signoff sim benches/sweep.toml sweep --corner tt,slow,fast -j 3 --out build/sweep
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench of birch-taps in two runs, run by signoff as a command bench.
 
-usage: python3 benches/loop.py loop|model
+usage: python3 benches/loop.py loop|model|sweep
 """
 import math
 import os
@@ -867,7 +867,7 @@ def loop_bench(run, params):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "model"):
+    if len(argv) != 2 or argv[1] not in ("loop", "model", "sweep"):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     run = corner()
@@ -876,6 +876,8 @@ def main(argv):
     if argv[1] == "loop":
         return loop_bench(run, params)
     import model_bench
+    if argv[1] == "sweep":
+        return model_bench.sweep(run, params, path)
     model_bench.run(run, params, path)
     print_cpu(run)
     return 0

@@ -114,3 +114,29 @@ def run(bench, params, parameters_path):
     for name, value in jitter.estimate(bench, bench["name"], transfer).items():
         print(f"{name} = {value}")
     return 0
+
+
+SWEEP_MHZ = tuple(range(200, 321, 5))
+
+
+def sweep(bench, params, parameters_path):
+    """Cold starts from 200 to 320 MHz in 5 MHz steps, one seed each, with the code and lock point."""
+    from tb.closed_loop import run_starts
+
+    plan = [{"fref_mhz": f, "seed": 1, "kind": "cold"} for f in SWEEP_MHZ]
+    results = run_starts(parameters_path, plan, bench["folder"] / "sweep")
+    line = model.Line(params)
+    for r in results:
+        f = r["fref_mhz"]
+        searched = model.choose_code(params, f * 1e6, line)
+        print(f"sweep_{f:.0f}_code = {r['code']}")
+        print(f"sweep_{f:.0f}_searched_code = {searched}")
+        print(f"sweep_{f:.0f}_vctrl_v = {r['vctrl_v']:.4f}")
+        print(f"sweep_{f:.0f}_lock_us = {r['lock_time_us']:.3f}")
+        print(f"sweep_{f:.0f}_locked = {int(r['locked'])}")
+        print(f"sweep_{f:.0f}_periods = {r['line_periods']:.3f}")
+        print(f"sweep_{f:.0f}_cal_fail = {int(r['cal_fail'])}")
+    (bench["folder"] / "sweep.json").write_text(json.dumps(results, indent=1))
+    print(f"sweep_failures = {sum(1 for r in results if not r['locked'] or r['lock_time_us'] > 3 or r['harmonic'])}")
+    print(f"sweep_worst_lock_us = {max(r['lock_time_us'] for r in results):.3f}")
+    return 0
