@@ -1,0 +1,433 @@
+# block characterisation: line schedule and readings, pump, window, PFD, preset and bias figures
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import characterise as ch
+
+measure = ch.measure
+NS = 1e-9
+T = ch.PERIOD
+VDD = 1.2
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# line schedule
+
+def test_group_orders_cover_every_order_with_its_turn_offs():
+    orders = dict((order, cost) for cost, order in ch.group_orders(range(8), None))
+    assert len(orders) == 40320
+    assert min(orders.values()) == 2
+    assert orders[(0, 1, 3, 7, 2, 6, 4, 5)] == 2
+    assert orders[tuple(range(8))] == 3
+    entered = dict((order, cost) for cost, order in ch.group_orders([0, 7], 7))
+    assert entered == {(0, 7): 1, (7, 0): 1}
+
+
+def test_turns_off_reads_bits_not_values():
+    assert ch.turns_off(1, 2)
+    assert not ch.turns_off(2, 3)
+    assert ch.turns_off(4, 3)
+    assert not ch.turns_off(0, 7)
+
+
+def test_visiting_order_groups_by_vctrl_from_the_top():
+    points = [(7, 0.6), (0, 0.6), (0, 0.4), (2, 0.4), (1, 0.4), (7, 0.4)]
+    steps = ch.visiting_order(points)
+    assert [s.vctrl for s in steps] == [0.6, 0.6, 0.4, 0.4, 0.4, 0.4]
+    assert sorted((s.code, s.vctrl) for s in steps) == sorted(points)
+
+
+def test_visiting_order_wakes_every_step_but_the_first():
+    points = [(c, 0.6) for c in range(8)] + [(0, 0.4), (7, 0.4)]
+    steps = ch.visiting_order(points)
+    assert [s.conditioning for s in steps] == [0] + [1] * 9
+    assert all(s.counted == 1 for s in steps)
+
+
+def test_visiting_order_turns_bits_off_as_seldom_as_it_can():
+    points = [(c, 0.6) for c in range(8)] + [(0, 0.4), (7, 0.4)]
+    codes = [s.code for s in ch.visiting_order(points)]
+    # two turn-offs among eight codes, and one more for codes 0 and 7 at 0.4 V
+    assert sum(ch.turns_off(a, b) for a, b in zip(codes, codes[1:])) == 3
+
+
+def test_visiting_order_refuses_a_code_out_of_range():
+    with pytest.raises(ch.BenchError):
+        ch.visiting_order([(8, 0.6)])
+    with pytest.raises(ch.BenchError):
+        ch.visiting_order([(-1, 0.6)])
+
+
+def test_timeline_rests_before_every_change():
+    steps = [ch.Step(0, 0.6), ch.Step(4, 0.6, conditioning=1), ch.Step(0, 0.4, conditioning=1, period=2 * T)]
+    launches, changes, stop = ch.timeline(steps)
+    assert [index for _, index, _ in launches] == [None] * ch.PRECONDITION_CYCLES + [0, None, 1, None, 2]
+    starts = [start for start, _, _ in launches]
+    lows = [low for _, _, low in launches]
+    assert np.allclose(np.diff(starts[:4]), T)
+    assert [(code, v) for _, code, v in changes] == [(4, 0.6), (0, 0.4)]
+
+    # a code change waits for the line to clear, a VCTRL step also for the bias
+    assert changes[0][0] == pytest.approx(starts[3] + T / 2 + ch.EDGE + ch.CLEAR_TIME)
+    assert starts[4] - changes[0][0] == pytest.approx(ch.EDGE + ch.CODE_SETTLE)
+    assert starts[5] - starts[4] == pytest.approx(T)
+    assert starts[6] - changes[1][0] == pytest.approx(ch.VCTRL_RAMP + ch.VCTRL_SETTLE)
+
+    # a slow-clocked step holds the reference low for a whole period
+    assert starts[7] - starts[6] == pytest.approx(2 * T)
+    assert lows[:6] == pytest.approx([T / 2] * 6) and lows[6:] == pytest.approx([T, T])
+    assert stop == pytest.approx(starts[-1] + T + ch.EDGE + ch.CLEAR_TIME)
+
+
+def test_line_sources_change_bits_and_vctrl_where_the_steps_say():
+    steps = [ch.Step(1, 0.7), ch.Step(6, 0.5, conditioning=1)]
+    launches, changes, _ = ch.timeline(steps)
+    text = ch.line_sources(steps, launches, changes, VDD)
+
+    def pairs(name):
+        line = " ".join(row.lstrip("+") for row in text.splitlines()
+                        if row.startswith(name) or row.startswith("+")).split(name, 1)[1]
+        numbers = line.split("pwl(", 1)[1].split(")", 1)[0].split()
+        values = [float(x) for x in numbers]
+        return list(zip(values[0::2], values[1::2]))
+
+    change = changes[0][0]
+    for bit, (before, after) in enumerate([(1, 0), (0, 1), (0, 1)]):
+        points = pairs(f"vc{bit} ")
+        assert points[0] == (0, VDD * before)
+        assert points[-1][1] == VDD * after
+        assert points[-1][0] == pytest.approx(change + ch.EDGE)
+    vctrl = pairs("vforce ")
+    assert vctrl[0] == (0, 0.7) and vctrl[-1][1] == 0.5
+    assert vctrl[-2][0] == pytest.approx(change)
+    reference = pairs("vref ")
+    falls = [t for (t, v), (_, before) in zip(reference[1:], reference) if v == 0 and before == VDD]
+    rises = [t for (t, v), (_, before) in zip(reference[1:], reference) if v == VDD and before == 0]
+    assert len(falls) == len(rises) == len(launches)
+    lows = np.array(rises) - np.array(falls)
+    assert lows == pytest.approx([T / 2] * len(launches))
+
+
+def test_timeline_refuses_no_steps_and_a_bad_code():
+    with pytest.raises(ch.BenchError):
+        ch.timeline([])
+    with pytest.raises(ch.BenchError):
+        ch.timeline([ch.Step(9, 0.6)])
+
+
+# line readings
+
+def synthetic_rises(launches, delays, phase=0.6 * NS, lost=()):
+    """Tap edges of each launch for the given line delays, spread evenly over the traced taps."""
+    rises = [[] for _ in ch.loop.TRACED_TAPS]
+    for number, ((start, *_), delay) in enumerate(zip(launches, delays)):
+        for position, tap in enumerate(ch.loop.TRACED_TAPS):
+            if number in lost and tap > 16:
+                continue
+            rises[position].append(start + phase + delay * tap / 32)
+    return [np.array(edges) for edges in rises]
+
+
+def test_step_delays_read_each_counted_launch():
+    steps = [ch.Step(0, 0.6), ch.Step(7, 0.6, counted=2, conditioning=1)]
+    launches, _, _ = ch.timeline(steps)
+    delays = [2.0 * NS] * 4 + [3.1 * NS, 3.0 * NS, 3.5 * NS]
+    result = ch.step_delays(synthetic_rises(launches, delays), launches, steps)
+    assert result[0] == [pytest.approx(2.0 * NS)]
+    assert result[1] == [pytest.approx(3.0 * NS), pytest.approx(3.5 * NS)]
+
+
+def test_step_delays_pair_a_tap_0_edge_later_than_a_period():
+    steps = [ch.Step(7, 0.3, counted=3)]
+    launches, _, _ = ch.timeline(steps)
+    delays = [7 * NS] * 6
+    result = ch.step_delays(synthetic_rises(launches, delays, phase=1.1 * T), launches, steps)
+    assert result[0] == [pytest.approx(7 * NS)] * 3
+
+
+def test_step_delays_give_nan_for_a_lost_edge():
+    steps = [ch.Step(0, 0.6), ch.Step(3, 0.6, conditioning=1)]
+    launches, _, _ = ch.timeline(steps)
+    result = ch.step_delays(synthetic_rises(launches, [2 * NS] * 6, lost=(5,)), launches, steps)
+    assert result[0] == [pytest.approx(2 * NS)]
+    assert math.isnan(result[1][0])
+
+
+def test_launch_edges_fail_on_a_missing_or_early_edge():
+    steps = [ch.Step(0, 0.6)]
+    launches, _, _ = ch.timeline(steps)
+    rises = synthetic_rises(launches, [2 * NS] * 4)
+    with pytest.raises(measure.MeasureError):
+        ch.launch_edges(rises[0][:-1], launches)
+    early = rises[0].copy()
+    early[1] = launches[1][0] - 0.1 * NS
+    with pytest.raises(measure.MeasureError):
+        ch.launch_edges(early, launches)
+
+
+def test_line_read_from_the_recorded_run():
+    """tt line at code 4 and 0.72 V: tap 0 rises at 69.3041 ns and tap 32 at 72.6700 ns."""
+    data = measure.read_table(CASES / "line_points_tt_c4.txt")
+    steps = [ch.Step(4, 0.72)]
+    launches = [(67.26 * NS, 0, T / 2), (71.26 * NS, None, T / 2)]
+    result = ch.step_delays(ch.loop.rising_edges(data, VDD), launches, steps)
+    assert result[0][0] == pytest.approx(3.3659 * NS, abs=0.2e-12)
+
+
+def test_empty_at_changes_finds_a_pulse_in_flight():
+    t = np.linspace(0, 20 * NS, 201)
+    high = ((t > 5 * NS) & (t < 7 * NS)) * VDD
+    data = {"time": t}
+    for tap in ch.loop.TRACED_TAPS:
+        data[f"v(ph{tap})"] = high if tap == 32 else np.zeros_like(t)
+    assert ch.empty_at_changes(data, [(10 * NS, 1, 0.6)], VDD) == []
+    assert len(ch.empty_at_changes(data, [(6 * NS, 1, 0.6)], VDD)) == 1
+
+
+# pump and window comparators
+
+def dc_table(vdd=VDD, up=-20e-6, dn=21e-6):
+    x = np.linspace(0, vdd, 1201)
+    return {
+        "v-sweep": x,
+        "i(vmup)": np.full_like(x, up) * (1 + 0.1 * x),
+        "i(vmdn)": np.full_like(x, dn) * (1 - 0.1 * x),
+        "v(under)": np.where(x < 0.31, vdd, 0.0),
+        "v(over)": np.where(x > 0.89, vdd, 0.0),
+        "v(vmid)": np.full_like(x, 0.6),
+        "v(vlow)": np.full_like(x, 0.396),
+        "i(vdd)": np.full_like(x, -1e-6),
+    }
+
+
+def test_pump_currents_sign_and_size():
+    volts, up, dn = ch.pump_currents(dc_table(), VDD, fractions=(0.25, 0.5))
+    assert volts == pytest.approx([0.3, 0.6])
+    assert up == pytest.approx([20e-6 * 1.03, 20e-6 * 1.06])
+    assert dn == pytest.approx([21e-6 * 0.97, 21e-6 * 0.94])
+
+
+def test_pump_currents_refuse_a_swapped_sign_or_missing_column():
+    with pytest.raises(measure.MeasureError):
+        ch.pump_currents(dc_table(up=20e-6), VDD)
+    with pytest.raises(measure.MeasureError):
+        ch.pump_currents(dc_table(dn=-21e-6), VDD)
+    table = dc_table()
+    del table["i(vmdn)"]
+    with pytest.raises(measure.MeasureError):
+        ch.pump_currents(table, VDD)
+    with pytest.raises(measure.MeasureError):
+        ch.pump_currents(dc_table(), VDD, fractions=(0.5, 1.1))
+
+
+def test_window_levels():
+    levels = ch.window_levels(dc_table(), VDD)
+    assert levels["under_v"] == pytest.approx(0.3095, abs=1e-4)
+    assert levels["over_v"] == pytest.approx(0.8905, abs=1e-4)
+    assert levels["vmid_v"] == pytest.approx(0.6)
+    assert levels["vlow_v"] == pytest.approx(0.396)
+
+
+def test_window_levels_refuse_swapped_outputs_and_missing_column():
+    table = dc_table()
+    table["v(under)"], table["v(over)"] = table["v(over)"], table["v(under)"]
+    with pytest.raises(measure.MeasureError):
+        ch.window_levels(table, VDD)
+    table = dc_table()
+    table["v(vmid)"], table["v(vlow)"] = table["v(vlow)"], table["v(vmid)"]
+    with pytest.raises(measure.MeasureError):
+        ch.window_levels(table, VDD)
+    table = dc_table()
+    del table["v(over)"]
+    with pytest.raises(measure.MeasureError):
+        ch.window_levels(table, VDD)
+
+
+# phase detector
+
+def pulse_train(t, starts, width):
+    return np.where(np.any([(t >= s) & (t < s + width) for s in starts], axis=0), VDD, 0.0)
+
+
+def test_reset_overlap_is_the_shorter_pulse():
+    t = np.arange(0, 20 * NS, 1e-12)
+    starts = [6 * NS, 10 * NS, 14 * NS]
+    up = pulse_train(t, starts, 0.45 * NS)
+    dn = pulse_train(t, [s + 0.05 * NS for s in starts], 0.45 * NS)
+    table = {"time": t, "v(up)": up, "v(dn)": dn}
+    assert ch.reset_overlap(table, VDD) == pytest.approx(0.40 * NS, abs=2e-12)
+    table = {"time": t, "v(up)": dn, "v(dn)": up}
+    assert ch.reset_overlap(table, VDD) == pytest.approx(0.40 * NS, abs=2e-12)
+
+
+def test_reset_overlap_needs_pulses_and_columns():
+    t = np.arange(0, 20 * NS, 1e-12)
+    up = pulse_train(t, [6 * NS, 10 * NS], 0.4 * NS)
+    with pytest.raises(measure.MeasureError):
+        ch.reset_overlap({"time": t, "v(up)": up, "v(dn)": np.zeros_like(t)}, VDD)
+    with pytest.raises(measure.MeasureError):
+        ch.reset_overlap({"time": t, "v(up)": up}, VDD)
+
+
+# first-order steps
+
+@pytest.mark.parametrize("start, final", [(0.0, 0.6), (1.2, 0.4)])
+def test_step_tau_of_an_exponential(start, final):
+    t = np.arange(0, 100 * NS, 0.1 * NS)
+    tau = 8 * NS
+    v = np.where(t < NS, start, final + (start - final) * np.exp(-(t - NS) / tau))
+    assert ch.step_tau(t, v, NS, final) == pytest.approx(tau, rel=0.01)
+
+
+def test_step_tau_refuses_a_step_that_does_not_settle():
+    t = np.arange(0, 20 * NS, 0.1 * NS)
+    v = 0.6 * (1 - np.exp(-t / (40 * NS)))
+    with pytest.raises(measure.MeasureError):
+        ch.step_tau(t, v, 0, 0.6)
+    ringing = 0.6 + 0.6 * np.exp(-t / (2 * NS)) * np.cos(t / NS)
+    with pytest.raises(measure.MeasureError):
+        ch.step_tau(t, ringing, 0, 0.6)
+
+
+def preset_table(tau_mid, tau_low):
+    t = np.arange(0, ch.PRESET_STOP, 0.2 * NS)
+    after = np.clip(t - ch.PRESET_START, 0, None)
+    return {"time": t,
+            "v(rise)": 0.6 * (1 - np.exp(-after / tau_mid)),
+            "v(fall)": 0.396 + (VDD - 0.396) * np.exp(-after / tau_low),
+            "v(vmidmid)": np.full_like(t, 0.6), "v(vlowlow)": np.full_like(t, 0.396)}
+
+
+def test_preset_taus_both_presets():
+    taus = ch.preset_taus(preset_table(6 * NS, 9 * NS), VDD)
+    assert taus["vmid"] == pytest.approx(6 * NS, rel=0.01)
+    assert taus["vlow"] == pytest.approx(9 * NS, rel=0.01)
+    taus = ch.preset_taus(preset_table(9 * NS, 6 * NS), VDD)
+    assert taus["vmid"] == pytest.approx(9 * NS, rel=0.01)
+    assert taus["vlow"] == pytest.approx(6 * NS, rel=0.01)
+
+
+def test_preset_taus_refuse_a_preset_that_misses_its_level():
+    table = preset_table(6 * NS, 9 * NS)
+    table["v(rise)"] = table["v(rise)"] * 0.9
+    with pytest.raises(measure.MeasureError):
+        ch.preset_taus(table, VDD)
+
+
+def bias_record(tau_n, tau_p):
+    """A VCTRL step from 0.72 to 0.6 V at 20 ns with the line idle, and one launch after it."""
+    launches = [(1 * NS, 0), (20 * NS + ch.VCTRL_RAMP + ch.VCTRL_SETTLE, 1)]
+    changes = [(20 * NS, 0, 0.6)]
+    t = np.arange(0, launches[-1][0] + 5 * NS, 0.05 * NS)
+    after = np.clip(t - 20 * NS - ch.VCTRL_RAMP, 0, None)
+    data = {"time": t,
+            "v(vctrl)": np.interp(t, [0, 20 * NS, 20 * NS + ch.VCTRL_RAMP], [0.72, 0.72, 0.6]),
+            "v(vcn)": 0.70 + 0.03 * np.exp(-after / tau_n),
+            "v(vcp)": 0.45 - 0.03 * np.exp(-after / tau_p)}
+    return data, changes, launches
+
+
+def test_bias_lag_takes_the_slower_node_in_both_orders():
+    assert ch.bias_lag(*bias_record(3 * NS, 6 * NS)) == pytest.approx(6 * NS, rel=0.02)
+    assert ch.bias_lag(*bias_record(6 * NS, 3 * NS)) == pytest.approx(6 * NS, rel=0.02)
+
+
+def test_bias_lag_needs_a_vctrl_step():
+    data, changes, launches = bias_record(3 * NS, 6 * NS)
+    data["v(vctrl)"] = np.full_like(data["time"], 0.6)
+    with pytest.raises(measure.MeasureError):
+        ch.bias_lag(data, changes, launches)
+
+
+# separable form
+
+def separable_delays(weights):
+    d0 = np.array([2.0, 2.5, 3.0, 4.0])
+    d7 = np.array([4.0, 5.0, 6.5, 8.0])
+    rows = np.full((8, 4), np.nan)
+    rows[0], rows[7] = d0, d7
+    for code, w in weights.items():
+        rows[code] = d0 + w * (d7 - d0)
+    return rows
+
+
+def test_separable_form_holds_exactly():
+    rows = separable_delays({3: 0.4, 5: 0.7})
+    residuals, weight = ch.separable_residuals(rows, 3)
+    assert weight == pytest.approx(0.4)
+    assert np.max(np.abs(residuals)) < 1e-12
+    assert ch.worst_separable_residual(rows) == pytest.approx(0, abs=1e-12)
+
+
+def test_worst_separable_residual_keeps_sign_in_both_orders():
+    rows = separable_delays({2: 0.3, 4: 0.6})
+    rows[2, 1] *= 1.02
+    rows[4, 2] *= 0.95
+    worst = ch.worst_separable_residual(rows)
+    assert -0.06 < worst < -0.02
+    swapped = rows.copy()
+    swapped[[2, 4]] = rows[[4, 2]]
+    assert ch.worst_separable_residual(swapped) == pytest.approx(worst)
+
+
+def test_separable_form_refuses_code_7_shorter_than_code_0():
+    rows = separable_delays({3: 0.4})
+    rows[[0, 7]] = rows[[7, 0]]
+    with pytest.raises(measure.MeasureError):
+        ch.separable_residuals(rows, 3)
+
+
+# parameter file
+
+def test_line_table_fills_nulls_and_needs_codes_0_and_7():
+    volts = [0.4, 0.6]
+    results = {(0, 0.4): 4e-9, (0, 0.6): 3e-9, (7, 0.4): 8e-9, (7, 0.6): 6e-9, (3, 0.6): 4.5e-9}
+    rows = ch.line_table(volts, results)
+    assert rows[0] == [4.0, 3.0] and rows[7] == [8.0, 6.0]
+    assert rows[3] == [None, 4.5] and rows[1] == [None, None]
+    results[(7, 0.4)] = math.nan
+    with pytest.raises(ch.BenchError):
+        ch.line_table(volts, results)
+
+
+def test_line_volts_put_the_window_levels_in():
+    volts = ch.line_volts(1.2, {"vmid_v": 0.6013, "vlow_v": 0.3964})
+    assert volts == sorted(volts) and len(volts) == len(ch.LINE_FRACTIONS)
+    assert 0.6013 in volts and 0.3964 in volts and 0.6 not in volts
+
+
+def test_main_fails_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(ch.BenchError):
+        ch.main(["characterise.py"])
+
+
+def test_recorded_parameter_file():
+    data = json.loads((CASES / "model_tt.json").read_text())
+    assert data["corner"] == "tt" and data["vdd_v"] == 1.2
+    assert "benches/characterise.py" in data["source"]
+    volts = data["line"]["vctrl_v"]
+    assert volts == sorted(volts) and len(set(volts)) == len(volts)
+    rows = data["line"]["delay_ns"]
+    assert len(rows) == 8 and all(len(row) == len(volts) for row in rows)
+    for code in (0, 7):
+        assert all(isinstance(x, float) for x in rows[code])
+    window = data["window"]
+    for code in range(8):
+        for v in (window["vmid_v"], window["vlow_v"]):
+            assert rows[code][volts.index(round(v, 5))] is not None
+    # longer for a larger code and shorter for a higher VCTRL
+    for column in range(len(volts)):
+        assert rows[7][column] > rows[0][column]
+    assert all(np.diff(rows[0]) < 0) and all(np.diff(rows[7]) < 0)
+    assert window["under_v"] < window["vlow_v"] < window["vmid_v"] < window["over_v"] < data["vdd_v"]
+    pump = data["pump"]
+    assert len(pump["up_ua"]) == len(pump["dn_ua"]) == len(pump["vctrl_v"])
+    for key in ("loop_capacitance_pf", "reset_overlap_ns", "preset_tau_ns", "bias_lag_ns"):
+        assert data[key] > 0
