@@ -743,13 +743,16 @@ def bandwidth_mhz(beta):
     return FREF * beta / (2 * math.pi) / 1e6
 
 
-def block_parameters(run):
+def block_parameters(run, mode):
     """Block benches at the corner, written as the model's parameter file and read back."""
+    import json
     import characterise
 
     print("# block benches at the corner for the model")
+    parameters = characterise.characterise(run, run["name"])
+    parameters["source"] = f"python3 benches/loop.py {mode}, schematic, corner {run['name']}, run folder {run['folder']}"
     path = run["folder"] / "model_parameters.json"
-    characterise.characterise(run, path)
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
     return model.load_parameters(path), path
 
 
@@ -872,7 +875,7 @@ def main(argv):
         return 2
     run = corner()
     write_spiceinit(run["folder"])
-    params, path = block_parameters(run)
+    params, path = block_parameters(run, argv[1])
     if argv[1] == "loop":
         return loop_bench(run, params)
     import model_bench

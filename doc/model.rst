@@ -1,0 +1,99 @@
+Phase-domain model
+==================
+
+The model in ``model/`` follows the DLL one reference cycle at a time. It is what the
+cold-start, harmonic-lock, bandwidth and jitter rows are judged on, so it takes every number
+from block benches run at the same corner in the same bench, and it is held to the
+transistors on the settling of a phase step.
+
+The loop
+--------
+
+Tap 0 (ph0) launches an edge every reference period T. The edge crosses the eight cells of a
+row and reaches tap 32 a line delay L later, so the PFD sees the error
+e[n] = t(ph32, launch n) − t(ph0, launch n+1) = L[n] − T. A late tap 32 (e > 0) lets ph0 set
+``up`` first, and VCTRL rises, which shortens the line. An early tap 32 sets ``dn`` first.
+Both outputs clear a reset overlap t_ov after the later edge, so each comparison moves
+
+   C ΔV = I_up (e⁺ + t_ov) − I_dn (e⁻ + t_ov),
+
+where e⁺ and e⁻ are the positive and negative parts of e. The loop settles where the net
+charge is zero, at the static error e_s = −t_ov (I_up − I_dn)/I_dn. A pump 1 % strong on
+``up`` with a 0.43 ns overlap gives −4.3 ps.
+
+The line does not follow VCTRL at once. The bias generator turns VCTRL into ``vcn`` and
+``vcp`` through its own decoupling, and we model that as a first-order lag τ_b between VCTRL
+and the control voltage the cells see. An edge crosses the cells one after another, and each
+cell takes its delay from the lagged voltage at its moment, so an edge launched while the bias
+is still moving sees a line part way between the old and the new.
+
+Small signal, with K = dL/dV at the lock point, k = I_cp/C, a = exp(−T/τ_b) and g the mean
+of exp(−t/τ_b) over one period, the state x = (VCTRL, lagged VCTRL) just after a comparison
+follows
+
+   e[n+1] = K ((1 − g) V[n] + g W[n]) + d[n]
+   V[n+1] = V[n] + k e[n+1]
+   W[n+1] = (1 − a) V[n] + a W[n]
+
+with d a disturbance of the line or of the reference. Without the lag this is the first-order
+loop e[n+1] = (1 − β) e[n] with β = I_cp |K| / C. With it, the loop has a second pole, which
+speeds the first cycles after a step and raises the bandwidth through peaking.
+
+The bandwidth is the lowest offset frequency at which the share of a disturbance that the
+loop corrects, T(z) = −c (zI − A)⁻¹ B on the unit circle, falls to 1/√2. For a small β
+without lag that is f_ref β/2π.
+
+Presets, samplers and the window
+--------------------------------
+
+A preset pulls VCTRL to VDD, vmid or vlow with the time constant of the pump's preset
+switches on the loop capacitor. ``pump_en`` low holds the PFD in reset, and the arm flop
+releases it after the next ph0 edge once ``pump_en`` is high, so its first edge is ph32.
+
+The samplers take taps 4, 8 … 32 at each ph0 edge. Tap t rises t/32 of the line after its
+launch and falls half a period later, and a sample within 5 ps of either edge reads at
+random from a seeded generator. This is how taps 16 and 32 read in lock. The window
+comparators compare VCTRL with their measured trip points.
+
+Parameters
+----------
+
+``benches/characterise.py`` measures the blocks at the corner and writes one parameter file,
+read by ``model.load_parameters``, which refuses a missing key, a wrong shape, a
+non-number or a window out of order.
+
+==========================  ============================================================
+parameter                   block bench
+==========================  ============================================================
+line delay per code         the loop bench's line deck, tap 0 to tap 32 traced through
+                            taps 8, 16 and 24, codes 0 and 7 over VCTRL and every code
+                            at vmid and vlow
+pump up and dn currents     cp with VCTRL held, over the window and beyond
+loop capacitance            loopcap, 1 MHz AC
+reset overlap               pfd with in-phase inputs
+window trip points, presets vwin
+preset time constant        cp presets on the loop capacitor
+bias lag                    bias with the matrix's starve gates, a VCTRL step
+==========================  ============================================================
+
+Codes that are measured only at vmid and vlow take the shape of codes 0 and 7 between their
+own points, D_c(V) = D_0(V) + w_c (D_7(V) − D_0(V)) plus their own misfit, interpolated.
+1/D is interpolated in VCTRL with a monotone cubic.
+
+Benches
+-------
+
+The ``model`` bench (``python3 benches/loop.py model``) runs the block benches, then prints
+``bandwidth_max_mhz`` over every code that locks inside the window from 200 to 320 MHz in
+5 MHz steps, the cold-start lock times at 200 and 320 MHz (the worst of four seeded starts,
+to |e| ≤ T/128 held, with dll_ctrl in Icarus around the model), ``harmonic_locks`` over those
+starts and two more at each frequency that are put on a two-period line once locked, and the
+jitter estimate of doc/jitter.rst.
+
+The ``loop`` bench runs the same block benches and then the whole DLL on transistors with a
+phase step, and prints ``model_error_pct``, the difference in the settling time constant
+between the model and the transistors. Each τ is fitted to ln|e[n] − e_s| between 80 % and
+10 % of the step, with e_s that run's own static error. The transistor run stops when the
+model's slowest mode has left a tenth of the step, plus six cycles, so its e_s comes from a
+fit of e_s + A rⁿ to its own errors. The model's e_s is the mean of its last 20 of 300
+cycles.
