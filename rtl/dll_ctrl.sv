@@ -1,0 +1,288 @@
+// Control logic of the DLL, clocked by clk_div (the reference divided by 8).
+// After reset we hold VCTRL at VDD with the pump off, then search the load code bit by bit with
+// VCTRL preset to vmid, check the chosen code once more at vlow, go back to VDD and release the pump.
+// The sampler pattern and the window comparators then decide lock, loss of lock and harmonic lock,
+// and every failure starts again from the VDD preset.
+module dll_ctrl #(
+    parameter int PRESET_CYCLES  = 4,
+    parameter int STEP_CYCLES    = 5,
+    parameter int RELEASE_CYCLES = 4,
+    parameter int LOCK_CYCLES    = 16,
+    parameter int LOSS_CYCLES    = 4,
+    parameter int ACQUIRE_CYCLES = 64
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    input  logic [7:0] tap_q,
+    input  logic       under,
+    input  logic       over,
+
+    output logic [2:0] code,
+    output logic [1:0] preset,
+    output logic       pump_en,
+    output logic [5:0] phase_code,
+    output logic       phgen_en,
+
+    output logic       locked,
+    output logic       lol,
+    output logic       harmonic_err,
+    output logic       cal_fail,
+
+    input  logic       reg_we,
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    output logic [7:0] reg_rdata
+);
+
+  localparam logic [1:0] PRESET_RELEASED = 2'd0;
+  localparam logic [1:0] PRESET_VDD      = 2'd1;
+  localparam logic [1:0] PRESET_VMID     = 2'd2;
+  localparam logic [1:0] PRESET_VLOW     = 2'd3;
+
+  localparam logic [2:0] ADDR_CONTROL = 3'd0;
+  localparam logic [2:0] ADDR_CODE    = 3'd1;
+  localparam logic [2:0] ADDR_FORCE   = 3'd2;
+  localparam logic [2:0] ADDR_PHASE   = 3'd3;
+  localparam logic [2:0] ADDR_STATUS  = 3'd4;
+
+  localparam int COUNT_WIDTH = $clog2(ACQUIRE_CYCLES + 1);
+  localparam int RUN_WIDTH   = $clog2(LOCK_CYCLES + LOSS_CYCLES + 1);
+
+  typedef enum logic [3:0] {
+    S_PRESET  = 4'd0,
+    S_SEARCH  = 4'd1,
+    S_LOW     = 4'd2,
+    S_RELEASE = 4'd3,
+    S_ACQUIRE = 4'd4,
+    S_LOCKED  = 4'd5
+  } state_t;
+
+  state_t state;
+  logic [COUNT_WIDTH-1:0] count;
+  logic [RUN_WIDTH-1:0] run;
+  logic [1:0] bit_index;
+  logic [2:0] search_code;
+
+  // registers
+  logic dll_en;
+  logic restart;
+  logic force_en;
+  logic [2:0] force_code;
+
+  // synchronisers
+  logic [7:0] tap_meta, taps;
+  logic under_meta, under_sync;
+  logic over_meta, over_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tap_meta   <= '0;
+      taps       <= '0;
+      under_meta <= 1'b0;
+      under_sync <= 1'b0;
+      over_meta  <= 1'b0;
+      over_sync  <= 1'b0;
+    end else begin
+      tap_meta   <= tap_q;
+      taps       <= tap_meta;
+      under_meta <= under;
+      under_sync <= under_meta;
+      over_meta  <= over;
+      over_sync  <= over_meta;
+    end
+  end
+
+  // pattern decode, taps[k-1] is tap 4k
+  logic [6:0] rising, falling;
+  logic shorter, harmonic, one_period, good;
+
+  assign rising     = ~taps[6:0] & taps[7:1];
+  assign falling    = taps[6:0] & ~taps[7:1];
+  assign shorter    = falling == 7'd0;
+  assign harmonic   = (rising & (rising - 7'd1)) != 7'd0;
+  assign one_period = taps[2:0] == 3'b000 && taps[6:4] == 3'b111;
+  assign good       = one_period && !under_sync && !over_sync;
+
+  // sequencer
+  logic [2:0] trial_next;
+  assign trial_next = (shorter ? code : search_code) | (3'b001 << (bit_index - 2'd1));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= S_PRESET;
+      count        <= '0;
+      run          <= '0;
+      bit_index    <= 2'd2;
+      search_code  <= 3'd0;
+      code         <= 3'd0;
+      preset       <= PRESET_VDD;
+      pump_en      <= 1'b0;
+      locked       <= 1'b0;
+      lol          <= 1'b0;
+      harmonic_err <= 1'b0;
+      cal_fail     <= 1'b0;
+    end else if (!dll_en || restart) begin
+      state   <= S_PRESET;
+      count   <= '0;
+      run     <= '0;
+      preset  <= PRESET_VDD;
+      pump_en <= 1'b0;
+      locked  <= 1'b0;
+      if (restart) begin
+        lol          <= 1'b0;
+        harmonic_err <= 1'b0;
+        cal_fail     <= 1'b0;
+      end
+    end else begin
+      count <= count + 1'b1;
+
+      case (state)
+        S_PRESET: begin
+          if (count == PRESET_CYCLES - 1) begin
+            count <= '0;
+            if (force_en) begin
+              state <= S_RELEASE;
+              code  <= force_code;
+            end else begin
+              state       <= S_SEARCH;
+              bit_index   <= 2'd2;
+              search_code <= 3'd0;
+              code        <= 3'b100;
+              preset      <= PRESET_VMID;
+            end
+          end
+        end
+
+        // keep the trial bit when the line still reads shorter than T
+        S_SEARCH: begin
+          if (count == STEP_CYCLES - 1) begin
+            count <= '0;
+            if (shorter) search_code <= code;
+            if (bit_index == 2'd0) begin
+              state  <= S_LOW;
+              preset <= PRESET_VLOW;
+              code   <= shorter ? code : search_code;
+            end else begin
+              bit_index <= bit_index - 2'd1;
+              code      <= trial_next;
+            end
+          end
+        end
+
+        // one code up if still short at vlow, and code 7 stays 7
+        S_LOW: begin
+          if (count == STEP_CYCLES - 1) begin
+            count  <= '0;
+            state  <= S_RELEASE;
+            preset <= PRESET_VDD;
+            if (shorter && code != 3'd7) code <= code + 3'd1;
+          end
+        end
+
+        // A line that still reads longer than T at VDD has no lock point in the window, so the
+        // search has found no code.
+        S_RELEASE: begin
+          if (count == RELEASE_CYCLES - 1) begin
+            count <= '0;
+            if (shorter) begin
+              state   <= S_ACQUIRE;
+              preset  <= PRESET_RELEASED;
+              pump_en <= 1'b1;
+              run     <= '0;
+            end else begin
+              state    <= S_PRESET;
+              cal_fail <= 1'b1;
+            end
+          end
+        end
+
+        S_ACQUIRE: begin
+          if (harmonic) begin
+            state        <= S_PRESET;
+            count        <= '0;
+            preset       <= PRESET_VDD;
+            pump_en      <= 1'b0;
+            harmonic_err <= 1'b1;
+          end else if (good && run == LOCK_CYCLES - 1) begin
+            state    <= S_LOCKED;
+            run      <= '0;
+            locked   <= 1'b1;
+            cal_fail <= 1'b0;
+          end else if (count == ACQUIRE_CYCLES - 1) begin
+            state    <= S_PRESET;
+            count    <= '0;
+            preset   <= PRESET_VDD;
+            pump_en  <= 1'b0;
+            cal_fail <= 1'b1;
+          end else begin
+            run <= good ? run + 1'b1 : '0;
+          end
+        end
+
+        S_LOCKED: begin
+          count <= '0;
+          if (harmonic || (!good && run == LOSS_CYCLES - 1)) begin
+            state   <= S_PRESET;
+            preset  <= PRESET_VDD;
+            pump_en <= 1'b0;
+            locked  <= 1'b0;
+            if (harmonic) harmonic_err <= 1'b1;
+            else lol <= 1'b1;
+          end else begin
+            run <= good ? '0 : run + 1'b1;
+          end
+        end
+
+        default: begin
+          state   <= S_PRESET;
+          count   <= '0;
+          preset  <= PRESET_VDD;
+          pump_en <= 1'b0;
+          locked  <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+  // register block
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dll_en     <= 1'b1;
+      phgen_en   <= 1'b0;
+      restart    <= 1'b0;
+      force_en   <= 1'b0;
+      force_code <= 3'd0;
+      phase_code <= 6'd0;
+    end else begin
+      restart <= 1'b0;
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_CONTROL: begin
+            dll_en   <= reg_wdata[0];
+            phgen_en <= reg_wdata[1];
+            restart  <= reg_wdata[2];
+          end
+          ADDR_FORCE: begin
+            force_en   <= reg_wdata[7];
+            force_code <= reg_wdata[2:0];
+          end
+          ADDR_PHASE: phase_code <= reg_wdata[5:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    case (reg_addr)
+      ADDR_CONTROL: reg_rdata = {6'd0, phgen_en, dll_en};
+      ADDR_CODE:    reg_rdata = {5'd0, code};
+      ADDR_FORCE:   reg_rdata = {force_en, 4'd0, force_code};
+      ADDR_PHASE:   reg_rdata = {2'd0, phase_code};
+      ADDR_STATUS:  reg_rdata = {state, cal_fail, harmonic_err, lol, locked};
+      default:      reg_rdata = 8'd0;
+    endcase
+  end
+
+endmodule

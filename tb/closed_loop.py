@@ -1,0 +1,146 @@
+"""Builds dll_ctrl in Icarus and runs the cases, the model bench's starts and the reset test."""
+
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from model import load_parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "dll_ctrl.sv"
+RESET_TEST = ROOT / "tb" / "reset_test.sv"
+KINDS = ("cold", "harmonic")
+DEFAULT_RUN_US = 5.0
+
+
+class BenchError(RuntimeError):
+    """A simulation that could not run or left no readable result."""
+
+
+def _runner(build_dir):
+    from cocotb_tools.runner import get_runner
+
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[RTL], hdl_toplevel="dll_ctrl", build_dir=build_dir,
+                     timescale=("1ps", "1ps"), always=True, log_file=Path(build_dir) / "build.log")
+    except (SystemExit, subprocess.CalledProcessError) as error:
+        raise BenchError(f"Icarus could not build {RTL.name}: {error}") from error
+    return runner
+
+
+def _simulate(build_dir, module, environment):
+    """Runs one cocotb module; a crash or a failed test (an exception in the bench) is an error."""
+    from cocotb_tools.runner import get_results
+
+    build_dir = Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    runner = _runner(build_dir)
+    log = build_dir / f"{module.split('.')[-1]}.log"
+    results = build_dir / f"{module.split('.')[-1]}.xml"
+    # The runner exits the interpreter on a failed test when it finds itself under pytest, so
+    # SystemExit is turned into our own error here.
+    try:
+        runner.test(test_module=module, hdl_toplevel="dll_ctrl", build_dir=build_dir, test_dir=build_dir,
+                    extra_env=environment, results_xml=str(results), log_file=log)
+        tests, failed = get_results(results)
+    except (SystemExit, RuntimeError, OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"{module} did not run: {error!r}; see {log}") from error
+    if failed:
+        raise BenchError(f"{failed} of {tests} tests in {module} raised an error; see {log}")
+
+
+def _read_parameters(parameters_path):
+    path = Path(parameters_path).resolve()
+    load_parameters(path)
+    return path
+
+
+def run_cases(parameters_path, build_dir, names=None):
+    """Verdicts of the cases, {case, passed, reasons, figures} each, in the order of CASES."""
+    from tb.cases import CASES
+
+    path = _read_parameters(parameters_path)
+    names = list(CASES if names is None else names)
+    unknown = set(names) - set(CASES)
+    if unknown:
+        raise ValueError(f"no such case: {sorted(unknown)}")
+    build_dir = Path(build_dir).resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    verdicts = build_dir / "cases.jsonl"
+    verdicts.unlink(missing_ok=True)
+    environment = {"LOGIC_PARAMETERS": str(path), "LOGIC_RESULTS": str(verdicts),
+                   "COCOTB_TEST_FILTER": "^tb\\.cases\\.(" + "|".join(map(re.escape, names)) + ")$"}
+    _simulate(build_dir, "tb.cases", environment)
+
+    try:
+        rows = [json.loads(line) for line in verdicts.read_text().splitlines() if line.strip()]
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"unreadable case verdicts in {verdicts}: {error}") from error
+    by_name = {row["case"]: row for row in rows}
+    missing = [name for name in names if name not in by_name]
+    if missing:
+        raise BenchError(f"cases left no verdict: {missing}")
+    return [by_name[name] for name in names]
+
+
+def run_starts(parameters_path, starts, build_dir):
+    """Cold starts of dll_ctrl around the model.
+
+    A start is {fref_mhz, seed, kind} with kind "cold", or "harmonic" (put on a two-period line
+    once locked), and optionally run_us (5 us). A result adds lock_time_us (from the release of
+    reset until |e| <= T/128 holds to the end, the run length when never), locked and
+    locked_at_us, harmonic (ended on two or more periods), harmonic_err, cal_fail, code,
+    vctrl_v and line_periods.
+    """
+    path = _read_parameters(parameters_path)
+    plan = []
+    for start in starts:
+        if start.get("kind") not in KINDS:
+            raise ValueError(f"start {start} has no kind among {KINDS}")
+        fref, seed = float(start["fref_mhz"]), int(start["seed"])
+        run = float(start.get("run_us", DEFAULT_RUN_US))
+        if not (fref > 0 and run > 0):
+            raise ValueError(f"start {start} needs a positive fref_mhz and run_us")
+        plan.append({"fref_mhz": fref, "seed": seed, "kind": start["kind"], "run_us": run})
+
+    build_dir = Path(build_dir).resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    plan_file = build_dir / "starts.json"
+    results_file = build_dir / "starts_results.json"
+    plan_file.write_text(json.dumps(plan, indent=1))
+    results_file.unlink(missing_ok=True)
+    _simulate(build_dir, "tb.starts", {"LOGIC_PARAMETERS": str(path), "LOGIC_STARTS": str(plan_file),
+                                       "LOGIC_RESULTS": str(results_file)})
+    try:
+        results = json.loads(results_file.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"unreadable start results in {results_file}: {error}") from error
+    if len(results) != len(plan):
+        raise BenchError(f"{len(results)} results for {len(plan)} starts")
+    return results
+
+
+def run_reset_test(build_dir):
+    """Number of dll_ctrl outputs that held an unknown bit after reset, from Icarus."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    build_dir = Path(build_dir).resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    image = build_dir / "reset_test.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RESET_TEST), str(RTL)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed on the reset test:\n{compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=build_dir)
+    (build_dir / "reset_test.log").write_text(ran.stdout + ran.stderr)
+    found = re.findall(r"^unknown_outputs = (\d+)$", ran.stdout, re.MULTILINE)
+    if ran.returncode != 0 or len(found) != 1 or "reset test done" not in ran.stdout:
+        raise BenchError(f"the reset test did not finish (exit {ran.returncode}):\n{ran.stdout}{ran.stderr}")
+    return int(found[0]), ran.stdout

@@ -1,0 +1,85 @@
+// Reset test of dll_ctrl in Icarus: no output may hold an X or Z bit once reset is asserted
+`timescale 1ns / 1ps
+
+module reset_test;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'bx;
+  logic [7:0] tap_q = 8'bx;
+  logic       under = 1'bx;
+  logic       over = 1'bx;
+  logic       reg_we = 1'b0;
+  logic [2:0] reg_addr = 3'd0;
+  logic [7:0] reg_wdata = 8'd0;
+
+  logic [2:0] code;
+  logic [1:0] preset;
+  logic       pump_en;
+  logic [5:0] phase_code;
+  logic       phgen_en;
+  logic       locked, lol, harmonic_err, cal_fail;
+  logic [7:0] reg_rdata;
+
+  dll_ctrl dut (.*);
+
+  always #20 clk = ~clk;
+
+  localparam int OUTPUTS = 10;
+  logic [OUTPUTS-1:0] unknown = '0;
+  int checks = 0;
+
+  task automatic check_outputs();
+    unknown[0] |= $isunknown(code);
+    unknown[1] |= $isunknown(preset);
+    unknown[2] |= $isunknown(pump_en);
+    unknown[3] |= $isunknown(phase_code);
+    unknown[4] |= $isunknown(phgen_en);
+    unknown[5] |= $isunknown(locked);
+    unknown[6] |= $isunknown(lol);
+    unknown[7] |= $isunknown(harmonic_err);
+    unknown[8] |= $isunknown(cal_fail);
+    unknown[9] |= $isunknown(reg_rdata);
+    checks++;
+  endtask
+
+  task automatic read_every_register();
+    for (int address = 0; address < 8; address++) begin
+      @(negedge clk);
+      reg_addr = address[2:0];
+      #1 check_outputs();
+    end
+    reg_addr = 3'd0;
+  endtask
+
+  initial begin
+    // reset asserted at power-up before the first clock edge, samplers and comparators not yet clocked
+    #0.1 rst_n = 1'b0;
+    #1 check_outputs();
+    repeat (3) @(negedge clk) check_outputs();
+    read_every_register();
+
+    // release with the sampler inputs still unknown for two more cycles
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk) check_outputs();
+    tap_q = 8'b1110_0000;
+    under = 1'b0;
+    over = 1'b1;
+    repeat (40) @(negedge clk) check_outputs();
+    read_every_register();
+
+    // ref_ok falls in the middle of a cycle, with the inputs unknown again
+    #7 rst_n = 1'b0;
+    tap_q = 8'bx;
+    under = 1'bx;
+    over = 1'bx;
+    #1 check_outputs();
+    repeat (3) @(negedge clk) check_outputs();
+    read_every_register();
+
+    $display("checks = %0d", checks);
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $display("reset test done");
+    $finish;
+  end
+
+endmodule
