@@ -3,7 +3,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test signoff check crossings tuning plots clean
+.PHONY: setup loop logic test signoff check crossings tuning plots clean
 
 setup:
 	bash tools/setup.sh
@@ -12,6 +12,10 @@ setup:
 loop: setup
 	signoff sim signoff/birch_taps.toml loop --corner tt
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/birch_taps.sim.loop/spec/loop/tt
+
+# dll_ctrl's cases around the model and the Icarus reset test
+logic: setup
+	$(PYTHON) benches/logic.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -44,20 +44,22 @@ class Checks:
         return condition
 
 
-def check_lock(checks, loop, label, limit=COLD_START_LIMIT, start=None):
+def check_lock(checks, loop, label=None, limit=COLD_START_LIMIT, start=None):
     """Locked within limit of start, on one period, with |e| <= T/128 held to the end."""
     start = loop.release if start is None else start
+    key = (lambda name: f"{label}_{name}") if label else (lambda name: name)
+    say = (lambda text: f"{label}: {text}") if label else (lambda text: text)
     taken = loop.lock_time(start)
-    rose = loop.first("locked", start)
-    checks.figures[f"{label}_lock_time_us"] = round(taken * 1e6, 3)
-    checks.figures[f"{label}_locked_at_us"] = None if rose is None else round((rose - start) * 1e6, 3)
-    checks.figures[f"{label}_code"] = loop.trace[-1]["code"]
-    checks.figures[f"{label}_vctrl_v"] = round(loop.loop.vctrl, 4)
-    checks.expect(taken <= limit, f"{label}: |e| <= T/128 held only after {taken * 1e6:.2f} us "
-                                  f"(limit {limit * 1e6:.1f} us)")
-    checks.expect(rose is not None, f"{label}: locked never rose")
-    checks.expect(loop.trace[-1]["locked"] == 1, f"{label}: locked is low at the end")
-    checks.expect(not loop.on_harmonic(), f"{label}: the line spans {loop.loop.line / loop.period:.2f} T")
+    rose = loop.first_rise("locked", start)
+    checks.figures[key("lock_time_us")] = round(taken * 1e6, 3)
+    checks.figures[key("locked_at_us")] = None if rose is None else round((rose - start) * 1e6, 3)
+    checks.figures[key("code")] = loop.trace[-1]["code"]
+    checks.figures[key("vctrl_v")] = round(loop.loop.vctrl, 4)
+    checks.expect(taken <= limit, say(f"|e| <= T/128 held only after {taken * 1e6:.2f} us "
+                                      f"(limit {limit * 1e6:.1f} us)"))
+    checks.expect(rose is not None, say("locked never rose"))
+    checks.expect(loop.trace[-1]["locked"] == 1, say("locked is low at the end"))
+    checks.expect(not loop.on_harmonic(), say(f"the line spans {loop.loop.line / loop.period:.2f} T"))
 
 
 async def cold_start(dut, fref, seed, run=RUN):
@@ -102,19 +104,19 @@ def run_case(name):
 @run_case("cold_start_200")
 async def cold_start_200(dut, checks):
     loop = await cold_start(dut, 200e6, 11)
-    check_lock(checks, loop, "200MHz")
+    check_lock(checks, loop)
 
 
 @run_case("cold_start_250")
 async def cold_start_250(dut, checks):
     loop = await cold_start(dut, 250e6, 12)
-    check_lock(checks, loop, "250MHz")
+    check_lock(checks, loop)
 
 
 @run_case("cold_start_320")
 async def cold_start_320(dut, checks):
     loop = await cold_start(dut, 320e6, 13)
-    check_lock(checks, loop, "320MHz")
+    check_lock(checks, loop)
 
 
 # The loop is put on a two-period line while it runs; the logic must see two rising boundaries,
@@ -202,6 +204,7 @@ async def reference_stop(dut, checks):
 
     # refdet drops ref_ok some time after the last edge
     loop.idle(REFDET_FALL)
+    checks.figures["vctrl_at_ref_ok_fall_v"] = round(loop.loop.vctrl, 4)
     dut.rst_n.value = 0
     await Timer(1, unit="ps")
     out = loop.outputs()
@@ -209,7 +212,7 @@ async def reference_stop(dut, checks):
     checks.expect(out["pump_en"] == 0, "pump_en is high at once after ref_ok fell")
     checks.expect(out["locked"] == 0, "locked is high after ref_ok fell")
     loop.idle(1e-6)
-    checks.figures["vctrl_stopped_v"] = round(loop.loop.vctrl, 4)
+    checks.figures["vctrl_after_stop_v"] = round(loop.loop.vctrl, 4)
 
     await loop.start()
     await loop.run_for(RUN)
@@ -307,7 +310,7 @@ async def search_tap32(dut, checks):
     checks.figures["code_at_release"] = released
     checks.expect(low == code - 1, f"the vmid search gave {low}, expected {code - 1} (not {code})")
     checks.expect(released == code - 1, f"the code at release is {released}, expected {code - 1}")
-    check_lock(checks, loop, "tap32")
+    check_lock(checks, loop)
 
 
 # A code only just long enough at vlow must be kept and lock between vlow and the under trip
@@ -325,7 +328,7 @@ async def search_low_preset(dut, checks):
                                                f"{released}, expected {code}")
         checks.expect(not loop.ever("lol") and not loop.ever("cal_fail"), "lol or cal_fail rose")
         checks.expect(loop.loop.vctrl > params.under, f"VCTRL {loop.loop.vctrl:.3f} V is under the window")
-        check_lock(checks, loop, "just_long")
+        check_lock(checks, loop)
 
     top, fref7 = reference_for(params, "vlow", 0.99, (7,), lambda c: 7)
     if checks.expect(top == 7, "code 7 is not short at vlow at any reference that keeps it at vmid"):

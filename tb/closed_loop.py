@@ -20,27 +20,27 @@ class BenchError(RuntimeError):
     """A simulation that could not run or left no readable result."""
 
 
-def _runner(build_dir):
+def _runner(build_dir, rtl):
     from cocotb_tools.runner import get_runner
 
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL], hdl_toplevel="dll_ctrl", build_dir=build_dir,
+        runner.build(sources=[rtl], hdl_toplevel="dll_ctrl", build_dir=build_dir,
                      timescale=("1ps", "1ps"), always=True, log_file=Path(build_dir) / "build.log")
     except (SystemExit, subprocess.CalledProcessError) as error:
-        raise BenchError(f"Icarus could not build {RTL.name}: {error}") from error
+        raise BenchError(f"Icarus could not build {Path(rtl).name}: {error}") from error
     return runner
 
 
-def _simulate(build_dir, module, environment):
+def _simulate(build_dir, module, environment, rtl=RTL):
     """Runs one cocotb module; a crash or a failed test (an exception in the bench) is an error."""
     from cocotb_tools.runner import get_results
 
     build_dir = Path(build_dir)
     build_dir.mkdir(parents=True, exist_ok=True)
-    runner = _runner(build_dir)
+    runner = _runner(build_dir, rtl)
     log = build_dir / f"{module.split('.')[-1]}.log"
     results = build_dir / f"{module.split('.')[-1]}.xml"
     # The runner exits the interpreter on a failed test when it finds itself under pytest, so
@@ -61,7 +61,7 @@ def _read_parameters(parameters_path):
     return path
 
 
-def run_cases(parameters_path, build_dir, names=None):
+def run_cases(parameters_path, build_dir, names=None, rtl=RTL):
     """Verdicts of the cases, {case, passed, reasons, figures} each, in the order of CASES."""
     from tb.cases import CASES
 
@@ -76,7 +76,7 @@ def run_cases(parameters_path, build_dir, names=None):
     verdicts.unlink(missing_ok=True)
     environment = {"LOGIC_PARAMETERS": str(path), "LOGIC_RESULTS": str(verdicts),
                    "COCOTB_TEST_FILTER": "^tb\\.cases\\.(" + "|".join(map(re.escape, names)) + ")$"}
-    _simulate(build_dir, "tb.cases", environment)
+    _simulate(build_dir, "tb.cases", environment, rtl)
 
     try:
         rows = [json.loads(line) for line in verdicts.read_text().splitlines() if line.strip()]
@@ -126,7 +126,7 @@ def run_starts(parameters_path, starts, build_dir):
     return results
 
 
-def run_reset_test(build_dir):
+def run_reset_test(build_dir, rtl=RTL):
     """Number of dll_ctrl outputs that held an unknown bit after reset, from Icarus."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -134,7 +134,7 @@ def run_reset_test(build_dir):
     build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
     image = build_dir / "reset_test.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RESET_TEST), str(RTL)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RESET_TEST), str(rtl)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on the reset test:\n{compiled.stderr}")

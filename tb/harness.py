@@ -157,6 +157,17 @@ class ClosedLoop:
                 return row["time"]
         return None
 
+    def first_rise(self, name, after=None):
+        """Model time of the first cycle after the time where output name goes from low to high."""
+        after = self.release if after is None else after
+        previous = None
+        for row in self.trace:
+            if row["time"] > after:
+                if row[name] and previous == 0:
+                    return row["time"]
+                previous = row[name]
+        return None
+
     def ever(self, name, after=None):
         return self.first(name, after) is not None
 

@@ -32,7 +32,7 @@ async def starts(dut):
             loop.loop.force_vctrl(vctrl)
         await loop.run_for(loop.release + run - loop.loop.time)
 
-        rose = loop.first("locked", forced_at)
+        rose = loop.first_rise("locked", forced_at)
         last = loop.trace[-1]
         results.append({
             **start,
