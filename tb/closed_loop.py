@@ -29,7 +29,7 @@ def _runner(build_dir, rtl):
     try:
         runner.build(sources=[rtl], hdl_toplevel="dll_ctrl", build_dir=build_dir,
                      timescale=("1ps", "1ps"), always=True, log_file=Path(build_dir) / "build.log")
-    except (SystemExit, subprocess.CalledProcessError) as error:
+    except (SystemExit, RuntimeError, subprocess.CalledProcessError) as error:
         raise BenchError(f"Icarus could not build {Path(rtl).name}: {error}") from error
     return runner
 

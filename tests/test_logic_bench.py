@@ -1,0 +1,70 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tb import closed_loop
+from tb.closed_loop import RTL, BenchError, run_cases, run_reset_test
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMETERS = ROOT / "tests" / "cases" / "model_tt.json"
+
+
+def planted(tmp_path, old, new):
+    """A copy of dll_ctrl with one line changed."""
+    text = RTL.read_text()
+    assert text.count(old) == 1
+    copy = tmp_path / "dll_ctrl.sv"
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    unknown, log = run_reset_test(tmp_path)
+    assert unknown == 0
+    assert "checks = " in log
+
+
+def test_reset_test_counts_an_output_left_unreset(tmp_path):
+    rtl = planted(tmp_path, "      phase_code <= 6'd0;\n", "")
+    unknown, _ = run_reset_test(tmp_path / "run", rtl)
+    # phase_code, and reg_rdata when it reads the phase register
+    assert unknown == 2
+
+
+def test_reset_test_fails_without_icarus(tmp_path, monkeypatch):
+    monkeypatch.setattr(closed_loop.shutil, "which", lambda tool: None)
+    with pytest.raises(BenchError):
+        run_reset_test(tmp_path)
+
+
+def test_rtl_that_does_not_compile_fails(tmp_path):
+    rtl = planted(tmp_path, "endmodule", "endmodul")
+    with pytest.raises(BenchError):
+        run_reset_test(tmp_path / "run", rtl)
+    with pytest.raises(BenchError):
+        run_cases(PARAMETERS, tmp_path / "cases", ["cold_start_250"], rtl)
+
+
+def test_short_run_of_the_cases(tmp_path):
+    verdicts = run_cases(PARAMETERS, tmp_path, ["cold_start_250", "calibration_fails", "search_tap32"])
+    assert [v["case"] for v in verdicts] == ["cold_start_250", "calibration_fails", "search_tap32"]
+    for verdict in verdicts:
+        assert verdict["passed"], verdict
+    assert 0 < verdicts[0]["figures"]["lock_time_us"] <= 3
+
+
+def test_search_that_ignores_tap32_is_a_miss(tmp_path):
+    rtl = planted(tmp_path, "assign shorter    = falling == 7'd0;", "assign shorter    = falling[5:0] == 6'd0;")
+    verdict, = run_cases(PARAMETERS, tmp_path / "cases", ["search_tap32"], rtl)
+    assert not verdict["passed"]
+    assert any("vmid search gave" in reason for reason in verdict["reasons"])
+
+
+def test_unknown_case_name_fails(tmp_path):
+    with pytest.raises(ValueError):
+        run_cases(PARAMETERS, tmp_path, ["no_such_case"])
+
+
+def test_icarus_is_installed():
+    assert shutil.which("iverilog") and shutil.which("vvp")
