@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -68,3 +69,14 @@ def test_unknown_case_name_fails(tmp_path):
 
 def test_icarus_is_installed():
     assert shutil.which("iverilog") and shutil.which("vvp")
+
+
+def test_yosys_reads_the_rtl_cleanly(tmp_path):
+    log = tmp_path / "yosys.log"
+    ran = subprocess.run(["yosys", "-q", "-l", str(log), "-p",
+                          f"read_slang {RTL}; hierarchy -check -top dll_ctrl; proc; check -assert"],
+                         capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+    text = log.read_text()
+    assert "0 errors, 0 warnings" in text
+    assert "Warning:" not in text
