@@ -143,11 +143,10 @@ async def forced_harmonic(dut, checks):
     if not checks.expect(locked, "no first lock to disturb"):
         return
     code = loop.trace[-1]["code"]
-    vctrl = loop.two_period_vctrl(code)
+    forced = loop.loop.time
+    vctrl = loop.force_two_periods()
     if not checks.expect(vctrl is not None, f"code {code} has no two-period line at any VCTRL"):
         return
-    forced = loop.loop.time
-    loop.loop.force_vctrl(vctrl)
     await loop.run_for(0.3e-6)
     checks.figures["forced_vctrl_v"] = round(vctrl, 4)
     checks.expect(loop.ever("harmonic_err", forced), "harmonic_err never rose")

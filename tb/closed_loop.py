@@ -89,7 +89,7 @@ def run_cases(parameters_path, build_dir, names=None, rtl=RTL):
     return [by_name[name] for name in names]
 
 
-def run_starts(parameters_path, starts, build_dir):
+def run_starts(parameters_path, starts, build_dir, rtl=RTL):
     """Cold starts of dll_ctrl around the model.
 
     A start is {fref_mhz, seed, kind} with kind "cold", or "harmonic" (put on a two-period line
@@ -116,7 +116,7 @@ def run_starts(parameters_path, starts, build_dir):
     plan_file.write_text(json.dumps(plan, indent=1))
     results_file.unlink(missing_ok=True)
     _simulate(build_dir, "tb.starts", {"LOGIC_PARAMETERS": str(path), "LOGIC_STARTS": str(plan_file),
-                                       "LOGIC_RESULTS": str(results_file)})
+                                       "LOGIC_RESULTS": str(results_file)}, rtl)
     try:
         results = json.loads(results_file.read_text())
     except (OSError, json.JSONDecodeError) as error:

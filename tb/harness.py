@@ -182,3 +182,24 @@ class ClosedLoop:
     def two_period_vctrl(self, code):
         """VCTRL at which code's line spans two periods, or None."""
         return self.loop.line_model.lock_vctrl(code, 2 * self.period, 0.0, self.params.vdd)
+
+    def force_two_periods(self):
+        """Puts the running loop on a two-period line of its present code; the VCTRL, or None.
+
+        Forcing VCTRL alone leaves the edges already in flight on the old line, and the PFD
+        reads the missing ph32 edge as a period of up, which pulls the loop straight back. We
+        therefore hold the PFD in reset for two reference cycles after the force, as at a start,
+        so that it re-arms on the two-period line.
+        """
+        out = self.outputs()
+        vctrl = self.two_period_vctrl(out["code"])
+        if vctrl is None:
+            return None
+        self.loop.force_vctrl(vctrl)
+        edge = max(self.loop.next_edge, self.loop.time)
+        errors = self.loop.run_cycles(2, out["code"], out["preset"], False)
+        for k, error in enumerate(errors):
+            self.times.append(edge + k * self.period)
+            self.errors.append(error)
+            self.periods.append(self.period)
+        return vctrl

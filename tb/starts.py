@@ -25,11 +25,9 @@ async def starts(dut):
         forced_at = None
         if start["kind"] == "harmonic":
             await loop.run_until(lambda l: l.trace[-1]["locked"], run / 2)
-            vctrl = loop.two_period_vctrl(loop.trace[-1]["code"])
-            if vctrl is None:
-                raise RuntimeError(f"code {loop.trace[-1]['code']} has no two-period line")
             forced_at = loop.loop.time
-            loop.loop.force_vctrl(vctrl)
+            if loop.force_two_periods() is None:
+                raise RuntimeError(f"code {loop.trace[-1]['code']} has no two-period line")
         await loop.run_for(loop.release + run - loop.loop.time)
 
         rose = loop.first_rise("locked", forced_at)
