@@ -161,8 +161,16 @@ Verification
 The testbench (``tb/``) closes dll_ctrl around the phase-domain model in cocotb on Icarus.
 On every falling clk edge the harness runs the model for eight reference cycles with the code,
 preset and pump_en that dll_ctrl drives, then drives tap_q, under and over from the model.
-The seed of a start sets VCTRL before reset, the reference's phase against clk_div and the
-samplers' random reads at an edge. A lock time runs from the release of reset to the first
+The seed of a start sets VCTRL before reset, the reference cycle within clk_div's period at
+which reset is released, and the samplers' random reads at an edge. The VDD preset wipes out
+the first, so seeded lock times differ by at most eight reference cycles.
+
+To put a running loop on a two-period line, the harness forces VCTRL to the level where the
+present code's line is 2T and holds pump_en low towards the model for two reference cycles.
+Without that, the edges already in flight leave a gap in ph32 that the PFD reads as a period
+of up, and the model pulls itself straight back to one period. With it, the model stays on two
+periods for as long as the logic leaves it there (checked with the harmonic and loss-of-lock
+checks taken out of the RTL). A lock time runs from the release of reset to the first
 reference cycle after which \|e\| ≤ T/128 holds to the end of the run. The same harness serves
 the model bench's cold starts through ``tb.closed_loop.run_starts``.
 

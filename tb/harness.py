@@ -11,7 +11,6 @@ from tb.measure import lock_time, on_harmonic
 
 DIVIDE = 8
 RESET_CYCLES = 2
-PRESET_VDD = 1
 
 # register map
 ADDR_CONTROL, ADDR_CODE, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS = range(5)
@@ -34,8 +33,8 @@ class ClosedLoop:
     """Each falling clk edge runs the model eight reference cycles with the code, preset and
     pump_en that dll_ctrl drives, then drives tap_q, under and over from the model.
 
-    The seed sets VCTRL before reset, the reference's phase against clk_div (reference cycles
-    run before the first clk edge) and the samplers' random reads at an edge.
+    The seed sets VCTRL before reset, the reference cycle in which reset is released (it is
+    asynchronous to clk_div) and the samplers' random reads at an edge.
     """
 
     def __init__(self, dut, params, fref_hz, seed, vctrl=None):
@@ -44,7 +43,7 @@ class ClosedLoop:
         self.fref = fref_hz
         random = np.random.default_rng(seed)
         start = random.uniform(0.0, params.vdd) if vctrl is None else vctrl
-        self.phase_cycles = int(random.integers(DIVIDE))
+        self.release_cycles = int(random.integers(DIVIDE))
         self.loop = Loop(params, fref_hz, vctrl=start, seed=seed)
         self.times, self.errors, self.periods = [], [], []
         self.trace = []
@@ -112,12 +111,14 @@ class ClosedLoop:
         dut.reg_we.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
-        self.loop.run_cycles(self.phase_cycles, 0, PRESET_VDD, False)
         self._drive_model_outputs()
         await Timer(1, unit="ns")
         await self.cycle(reset_cycles)
+
+        # The model has just run the eight reference cycles up to the next clk edge, and the
+        # release falls release_cycles of them before that edge.
         dut.rst_n.value = 1
-        self.release = self.loop.time
+        self.release = self.loop.time - self.release_cycles * self.period
         await Timer(1, unit="ns")
 
     # register port
