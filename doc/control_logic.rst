@@ -166,11 +166,13 @@ which reset is released, and the samplers' random reads at an edge. The VDD pres
 the first, so seeded lock times differ by at most eight reference cycles.
 
 To put a running loop on a two-period line, the harness forces VCTRL to the level where the
-present code's line is 2T and holds pump_en low towards the model for two reference cycles.
-Without that, the edges already in flight leave a gap in ph32 that the PFD reads as a period
-of up, and the model pulls itself straight back to one period. With it, the model stays on two
-periods for as long as the logic leaves it there (checked with the harmonic and loss-of-lock
-checks taken out of the RTL). A lock time runs from the release of reset to the first
+present code's line is 2T − T/32 and holds pump_en low towards the model for two reference
+cycles. Without the hold, the edges already in flight leave a gap in ph32 that the PFD reads
+as a period of up, and the model pulls itself straight back to one period. A line of exactly
+2T would put ph32 on the ph0 edge that arms the PFD, which then holds dn for a whole period.
+From 2T − T/32 the model settles onto the two-period lock and stays there for as long as the
+logic leaves it (checked at 200, 250 and 320 MHz with the harmonic and loss-of-lock checks
+taken out of the RTL). A lock time runs from the release of reset to the first
 reference cycle after which \|e\| ≤ T/128 holds to the end of the run. The same harness serves
 the model bench's cold starts through ``tb.closed_loop.run_starts``.
 

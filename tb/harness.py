@@ -11,6 +11,7 @@ from tb.measure import lock_time, on_harmonic
 
 DIVIDE = 8
 RESET_CYCLES = 2
+TWO_PERIODS = 2 - 1 / 32
 
 # register map
 ADDR_CONTROL, ADDR_CODE, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS = range(5)
@@ -181,8 +182,8 @@ class ClosedLoop:
         return max((math.inf if math.isnan(e) else e) for e in tail)
 
     def two_period_vctrl(self, code):
-        """VCTRL at which code's line spans two periods, or None."""
-        return self.loop.line_model.lock_vctrl(code, 2 * self.period, 0.0, self.params.vdd)
+        """VCTRL at which code's line is a little short of two periods, or None."""
+        return self.loop.line_model.lock_vctrl(code, TWO_PERIODS * self.period, 0.0, self.params.vdd)
 
     def force_two_periods(self):
         """Puts the running loop on a two-period line of its present code; the VCTRL, or None.
@@ -190,7 +191,9 @@ class ClosedLoop:
         Forcing VCTRL alone leaves the edges already in flight on the old line, and the PFD
         reads the missing ph32 edge as a period of up, which pulls the loop straight back. We
         therefore hold the PFD in reset for two reference cycles after the force, as at a start,
-        so that it re-arms on the two-period line.
+        so that it re-arms on the new line. The line is set T/32 short of 2T because ph32 of a
+        line of exactly 2T lands on the ph0 edge that arms the PFD, and the PFD then holds dn
+        for a whole period. From 2T - T/32 the loop settles onto the two-period lock by itself.
         """
         out = self.outputs()
         vctrl = self.two_period_vctrl(out["code"])
