@@ -54,8 +54,9 @@ window, so the search has found no code. The logic then sets cal_fail and starts
 the preset. Otherwise pump_en rises, the PFD's arm flop lets the next ph0 edge pass, so the
 first edge the PFD compares is ph32, and the loop pulls the line up from below T.
 
-For example, at 250 MHz with the tt characterisation the search drives codes 4, then 6 or 2,
-and so on, each for five cycles, and the loop locks with VCTRL between vlow and vmid.
+For example, at 250 MHz (T = 4 ns) with the tt characterisation the search tries code 4, whose
+line is 3.76 ns at vmid and is kept, then code 6 (4.36 ns) and code 5 (4.07 ns), which are
+both rejected. Code 4 spans 5.51 ns at vlow, so it stays, and the loop locks at 0.555 V.
 
 The waits are parameters in cycles of clk_div:
 
@@ -63,8 +64,8 @@ The waits are parameters in cycles of clk_div:
 parameter       value  reason
 ==============  =====  ===================================================================
 PRESET_CYCLES   4      0.16 µs at 200 MHz, many preset time constants
-STEP_CYCLES     5      the two synchroniser flops take two, which leaves 24 reference
-                       cycles (75 ns at 320 MHz) for the preset and the bias to settle
+STEP_CYCLES     5      the synchroniser takes two, which leaves three (24 reference
+                       cycles, 75 ns at 320 MHz) for the preset and the bias to settle
 RELEASE_CYCLES  4      VCTRL back at VDD and the last pattern read from there
 LOCK_CYCLES     16     128 reference cycles, many loop time constants
 LOSS_CYCLES     4      consecutive bad cycles before lol
@@ -72,11 +73,13 @@ ACQUIRE_CYCLES  64     limit from pump release to lock
 ==============  =====  ===================================================================
 
 A step's decision uses the pattern that the samplers took three clk_div cycles after the code
-or preset changed, which is 24 reference cycles. The model's tt characterisation gives a
-preset time constant of PRESET_TAU and a bias lag of BIAS_LAG, so the line has settled to
-well under 0.1 % by then. The whole sequence before pump release is 28 cycles, 1.12 µs at
-200 MHz and 0.70 µs at 320 MHz. The plan's budget is 2.1 µs to lock at 200 MHz against the
-3 µs limit.
+or preset changed. The tt characterisation that the logic bench uses
+(``tests/cases/model_tt.json``, from the schematic) gives a preset time constant of 8.7 ns and
+a bias lag of 6.5 ns. After 72 ns, the shortest case at 320 MHz, the line has then moved to
+within about 0.1 % of the VCTRL step, which is far less than one code's step in line length.
+
+The whole sequence before pump release is 28 cycles, 1.12 µs at 200 MHz and 0.70 µs at
+320 MHz. The plan's budget is 2.1 µs to lock at 200 MHz against the 3 µs limit.
 
 Reading the sampler pattern
 ---------------------------
@@ -99,9 +102,9 @@ so it reads low while tap 28 still reads high. The search therefore reads tap 32
 sample, and tap 28 high with tap 32 low is a line longer than T. Only the lock and loss-of-lock
 checks read taps 16 and 32 as either value, because they sit on an edge once the loop is
 locked. If the search also ignored tap 32, it would accept lines up to 8T/7 as shorter than
-T. At the low step it would then take a code up whose lock point lies below the window (for
-example at 250 MHz with 10 % band overlap, a code spanning 4.48 ns at vlow), and every restart
-would repeat the choice.
+T. At vmid it would keep a code up to 14 % too long, and at the low step it would take a code
+up whose lock point lies below the window (for example at 250 MHz with 10 % band overlap, a
+code spanning 4.48 ns at vlow). Every restart would repeat the choice.
 
 vlow is the search's own low preset at 0.33 VDD, not the 0.29 VDD band edge. A code kept at
 vlow then locks at or above 0.33 VDD, which leaves 0.07 VDD (84 mV) to the ``under``
@@ -140,7 +143,7 @@ address  name     bits  reset  meaning
 0        control  0     1      dll_en: low holds the preset at VDD with the pump off
                   1     0      phgen_en, to mux32 and phinterp
                   2     0      write 1 to restart from the preset and clear lol,
-                                harmonic_err and cal_fail; reads 0
+                               harmonic_err and cal_fail (reads 0)
 1        code     2:0   0      load code in use (read only)
 2        force    7     0      use the forced code, from the next restart, without a search
                   2:0   0      forced code
@@ -161,9 +164,12 @@ Verification
 The testbench (``tb/``) closes dll_ctrl around the phase-domain model in cocotb on Icarus.
 On every falling clk edge the harness runs the model for eight reference cycles with the code,
 preset and pump_en that dll_ctrl drives, then drives tap_q, under and over from the model.
-The seed of a start sets VCTRL before reset, the reference cycle within clk_div's period at
-which reset is released, and the samplers' random reads at an edge. The VDD preset wipes out
-the first, so seeded lock times differ by at most eight reference cycles.
+A lock time runs from the release of reset to the first reference cycle after which
+\|e\| ≤ T/128 holds to the end of the run. The seed of a start sets VCTRL before reset, the
+reference cycle within clk_div's period at which reset is released, and the samplers' random
+reads at an edge. The VDD preset wipes out the first, so seeded lock times differ by eight
+reference cycles at most, unless a sampler happens to read at random. The same harness serves
+the model bench's cold starts through ``tb.closed_loop.run_starts``.
 
 To put a running loop on a two-period line, the harness forces VCTRL to the level where the
 present code's line is 2T − T/32 and holds pump_en low towards the model for two reference
@@ -172,9 +178,7 @@ as a period of up, and the model pulls itself straight back to one period. A lin
 2T would put ph32 on the ph0 edge that arms the PFD, which then holds dn for a whole period.
 From 2T − T/32 the model settles onto the two-period lock and stays there for as long as the
 logic leaves it (checked at 200, 250 and 320 MHz with the harmonic and loss-of-lock checks
-taken out of the RTL). A lock time runs from the release of reset to the first
-reference cycle after which \|e\| ≤ T/128 holds to the end of the run. The same harness serves
-the model bench's cold starts through ``tb.closed_loop.run_starts``.
+taken out of the RTL).
 
 The logic bench (``benches/logic.py``, ``make logic``) reads the model parameters from
 ``tests/cases/model_tt.json`` and runs the cases below, then the reset test. It prints
@@ -192,9 +196,9 @@ forced_harmonic         with the loop locked, VCTRL is forced to a two-period li
 calibration_fails       at 100 MHz, below the range, cal_fail rises and locked never does
 out_of_band_relock      a step just beyond the locked code's band sets lol, and after the
                         step back the loop locks again
-reference_stop          with the loop locked the reference stops, and 160 ns later ref_ok
-                        falls. preset is VDD, pump_en and locked are low at once, and a new
-                        cold start locks when the reference returns
+reference_stop          with the loop locked the reference stops and ref_ok falls 160 ns
+                        later. Preset is then VDD and pump_en and locked are low at once,
+                        and a new cold start locks when the reference returns
 registers_enables       phase code and phgen_en reach their ports and read back, the status
                         matches the ports, a forced code is used without a search, dll_en
                         low holds the preset and dll_en high starts a cold start that locks
