@@ -111,8 +111,9 @@ def run(bench, params, parameters_path):
     # jitter estimate
     print("# random jitter: an estimate from .noise and charge-kick sensitivities, not a noisy transient")
     transfer = model.loop_transfer(params, code, JITTER_FREF, v_lock, line)
-    for name, value in jitter.estimate(bench, bench["name"], transfer).items():
-        print(f"{name} = {value}")
+    point = {"code": code, "vctrl": v_lock, "gain": line.gain(code, v_lock), "reset_overlap": params.reset_overlap}
+    for name, value in jitter.estimate(bench, point, transfer).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
