@@ -113,7 +113,10 @@ def run(bench, params, parameters_path):
     transfer = model.loop_transfer(params, code, JITTER_FREF, v_lock, line)
     point = {"code": code, "vctrl": v_lock, "gain": line.gain(code, v_lock), "reset_overlap": params.reset_overlap}
     for name, value in jitter.estimate(bench, point, transfer).items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        if isinstance(value, str):
+            print(f"# {name}: {value}")
+        else:
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
