@@ -216,4 +216,43 @@ in each phase. It counts the outputs that ever held an X or Z bit.
 Results
 -------
 
-RESULTS
+The figures below come from the logic bench at commit d2cfc29, run as ``signoff sim
+signoff/birch_taps.toml logic --out /work/runs/logic_sim`` (30 s of CPU). They are from the
+model with the tt parameters characterised on the schematic, with dll_ctrl in Icarus. Lock
+times run from the release of reset, or from the event named.
+
+==================  ======  ============================================================
+case                result  figures
+==================  ======  ============================================================
+cold_start_200      pass    \|e\| held after 1.28 µs, locked at 1.91 µs, code 7, 0.550 V
+cold_start_250      pass    \|e\| held after 1.06 µs, locked at 1.53 µs, code 4, 0.555 V
+cold_start_320      pass    \|e\| held after 0.85 µs, locked at 1.24 µs, code 1, 0.540 V
+forced_harmonic     pass    250 MHz, forced to 0.268 V, locked again 1.64 µs after the force
+calibration_fails   pass    100 MHz, cal_fail at 7.39 µs, never locked
+out_of_band_relock  pass    step to 137.9 MHz, lol 0.40 µs later, \|e\| held 1.04 µs after
+                            the step back
+reference_stop      pass    VCTRL drained to 0 V before ref_ok fell, \|e\| held 1.06 µs
+                            after the new release
+registers_enables   pass    \|e\| held 1.06 µs after dll_en rose again
+search_tap32        pass    284.6 MHz, code 4 is 1.07 T at vmid and rejected, code 3 kept,
+                            \|e\| held after 0.97 µs
+search_low_preset   pass    149.1 MHz, code 7 is 1.01 T at vlow and kept, locked at
+                            0.401 V against the 0.312 V trip point. At 146.2 MHz code 7 is
+                            still short at vlow and stays 7
+==================  ======  ============================================================
+
+The reset test found no unknown output in 74 checks of the ten outputs.
+
+With the tt curves only code 7 can be the search's choice and still be just long enough at
+vlow. Each code's line at vlow is 1.45 to 1.50 times its line at vmid, and adjacent codes are
+only 7 to 13 % apart, so any lower code that the search keeps at vmid is far longer than T at
+vlow. That is why search_low_preset runs below the 200 MHz range. The out-of-band step goes
+down, because an upward step beyond code 4's band would leave a pattern that no longer reads
+one period, and the case is meant to end on the window.
+
+To see that the cases can fail, we also ran them on four copies of the RTL with one line
+changed each, with the same parameters. A search that ignores tap 32 failed search_tap32
+(code 4 kept at vmid). Taking out the harmonic check failed forced_harmonic (no
+harmonic_err). Letting code 7 step up at vlow failed search_low_preset (code 0 at release).
+Leaving ``under`` and ``over`` out of the lock test failed calibration_fails (locked at
+100 MHz) and out_of_band_relock (no lol). Every other case passed on each copy.
