@@ -8,8 +8,8 @@ from cocotb.triggers import Timer
 
 from model import Line, load_parameters
 
-from tb.harness import (ADDR_CODE, ADDR_CONTROL, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS, ClosedLoop,
-                        SimulationError)
+from tb.harness import (ADDR_CODE, ADDR_CONTROL, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS, TWO_PERIODS,
+                        ClosedLoop, SimulationError)
 from tb.measure import expected_code, reads_shorter_without_tap32
 
 COLD_START_LIMIT = 3e-6
@@ -72,7 +72,7 @@ async def cold_start(dut, fref, seed, run=RUN):
 async def lock_first(dut, fref, seed):
     loop = ClosedLoop(dut, parameters(), fref, seed)
     await loop.start()
-    if not await loop.run_until(lambda l: l.trace[-1]["locked"], RUN):
+    if not await loop.run_until(lambda run: run.trace[-1]["locked"], RUN):
         return loop, False
     await loop.run_for(0.5e-6)
     return loop, True
@@ -119,14 +119,12 @@ async def cold_start_320(dut, checks):
     check_lock(checks, loop)
 
 
-# The loop is put on a two-period line while it runs; the logic must see two rising boundaries,
-# restart and lock on one period.
 def harmonic_reference(params):
     """The first of 250, 320 and 200 MHz at which the searched code has a two-period line."""
     delay, line = delays(params), Line(params)
     for fref in (250e6, 320e6, 200e6):
         code = expected_code(delay, 1 / fref)
-        if line.lock_vctrl(code, 2 / fref, 0.0, params.vdd) is not None:
+        if line.lock_vctrl(code, TWO_PERIODS / fref, 0.0, params.vdd) is not None:
             return fref
     return None
 
@@ -165,7 +163,7 @@ async def calibration_fails(dut, checks):
                                         else round((loop.first("cal_fail") - loop.release) * 1e6, 3))
 
 
-def step_beyond_band(params, code, fref, line_at_lock):
+def step_beyond_band(params, code, line_at_lock):
     """A reference just beyond the locked code's band, upwards when the pattern then still
     reads one period, else downwards."""
     line = Line(params)
@@ -181,11 +179,11 @@ async def out_of_band_relock(dut, checks):
     if not checks.expect(locked, "no first lock"):
         return
     row = loop.trace[-1]
-    step = step_beyond_band(loop.params, row["code"], loop.fref, row["line"])
+    step = step_beyond_band(loop.params, row["code"], row["line"])
     checks.figures["step_mhz"] = round(step / 1e6, 1)
     stepped = loop.loop.time
     loop.set_reference(step)
-    if not checks.expect(await loop.run_until(lambda l: l.trace[-1]["lol"], 3e-6),
+    if not checks.expect(await loop.run_until(lambda run: run.trace[-1]["lol"], 3e-6),
                          f"lol never rose after a step to {step / 1e6:.0f} MHz"):
         return
     checks.figures["lol_after_us"] = round((loop.first("lol", stepped) - stepped) * 1e6, 3)
@@ -312,8 +310,8 @@ async def search_tap32(dut, checks):
     check_lock(checks, loop)
 
 
-# A code only just long enough at vlow must be kept and lock between vlow and the under trip
-# point; code 7 still short at vlow stays 7.
+# A code only just long enough at vlow must be kept and lock just above vlow, clear of the under
+# trip point. Code 7 still short at vlow stays 7.
 @run_case("search_low_preset")
 async def search_low_preset(dut, checks):
     params = parameters()

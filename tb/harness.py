@@ -15,7 +15,6 @@ TWO_PERIODS = 2 - 1 / 32
 
 # register map
 ADDR_CONTROL, ADDR_CODE, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS = range(5)
-STATE_NAMES = {0: "preset", 1: "search", 2: "low", 3: "release", 4: "acquire", 5: "locked"}
 
 
 class SimulationError(RuntimeError):
@@ -38,12 +37,12 @@ class ClosedLoop:
     asynchronous to clk_div) and the samplers' random reads at an edge.
     """
 
-    def __init__(self, dut, params, fref_hz, seed, vctrl=None):
+    def __init__(self, dut, params, fref_hz, seed):
         self.dut = dut
         self.params = params
         self.fref = fref_hz
         random = np.random.default_rng(seed)
-        start = random.uniform(0.0, params.vdd) if vctrl is None else vctrl
+        start = random.uniform(0.0, params.vdd)
         self.release_cycles = int(random.integers(DIVIDE))
         self.loop = Loop(params, fref_hz, vctrl=start, seed=seed)
         self.times, self.errors, self.periods = [], [], []

@@ -24,7 +24,7 @@ async def starts(dut):
         await loop.start()
         forced_at = None
         if start["kind"] == "harmonic":
-            await loop.run_until(lambda l: l.trace[-1]["locked"], run / 2)
+            await loop.run_until(lambda run: run.trace[-1]["locked"], run / 2)
             forced_at = loop.loop.time
             if loop.force_two_periods() is None:
                 raise RuntimeError(f"code {loop.trace[-1]['code']} has no two-period line")
