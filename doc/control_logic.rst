@@ -193,7 +193,9 @@ _320                    period at the end
 forced_harmonic         with the loop locked, VCTRL is forced to a two-period line, then
                         harmonic_err rises, the pump is dropped and the loop locks again on
                         one period
-calibration_fails       at 100 MHz, below the range, cal_fail rises and locked never does
+calibration_fails       at 100 MHz, below the range, cal_fail rises and locked never does.
+                        Above the range, where even code 0 is longer than T at VDD, cal_fail
+                        rises without the pump ever being released
 out_of_band_relock      a step just beyond the locked code's band sets lol, and after the
                         step back the loop locks again
 reference_stop          with the loop locked the reference stops and ref_ok falls 160 ns

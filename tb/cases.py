@@ -154,13 +154,25 @@ async def forced_harmonic(dut, checks):
     check_lock(checks, loop, "relock", start=forced)
 
 
+# Below the range every code is short and no lock comes in time. Above it even code 0 reads
+# long at VDD, so the search finds no code and the pump is never released.
 @run_case("calibration_fails")
 async def calibration_fails(dut, checks):
     loop = await cold_start(dut, 100e6, 31, run=12e-6)
     checks.expect(loop.ever("cal_fail"), "cal_fail never rose at 100 MHz")
     checks.expect(not loop.ever("locked"), "locked rose at 100 MHz")
-    checks.figures["cal_fail_at_us"] = (None if loop.first("cal_fail") is None
-                                        else round((loop.first("cal_fail") - loop.release) * 1e6, 3))
+    failed = loop.first("cal_fail")
+    checks.figures["cal_fail_at_us"] = None if failed is None else round((failed - loop.release) * 1e6, 3)
+
+    params = parameters()
+    above = 1.15 / Line(params).delay(0, params.vdd)
+    checks.figures["above_mhz"] = round(above / 1e6, 1)
+    loop = await cold_start(dut, above, 32, run=3e-6)
+    checks.expect(loop.ever("cal_fail"), f"cal_fail never rose at {above / 1e6:.0f} MHz")
+    checks.expect(not loop.ever("locked"), f"locked rose at {above / 1e6:.0f} MHz")
+    checks.expect(not loop.ever("pump_en"), f"the pump was released at {above / 1e6:.0f} MHz")
+    failed = loop.first("cal_fail")
+    checks.figures["above_cal_fail_at_us"] = None if failed is None else round((failed - loop.release) * 1e6, 3)
 
 
 def step_beyond_band(params, code, line_at_lock):
