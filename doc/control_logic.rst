@@ -218,8 +218,8 @@ in each phase. It counts the outputs that ever held an X or Z bit.
 Results
 -------
 
-The figures below come from the logic bench at commit d2cfc29, run as ``signoff sim
-signoff/birch_taps.toml logic --out /work/runs/logic_sim`` (30 s of CPU). They are from the
+The figures below come from the logic bench at commit d34d4d4, run as ``signoff sim
+signoff/birch_taps.toml logic --out /work/runs/logic_sim`` (31 s of CPU). They are from the
 model with the tt parameters characterised on the schematic, with dll_ctrl in Icarus. Lock
 times run from the release of reset, or from the event named.
 
@@ -230,7 +230,8 @@ cold_start_200      pass    \|e\| held after 1.28 µs, locked at 1.91 µs, code 
 cold_start_250      pass    \|e\| held after 1.06 µs, locked at 1.53 µs, code 4, 0.555 V
 cold_start_320      pass    \|e\| held after 0.85 µs, locked at 1.24 µs, code 1, 0.540 V
 forced_harmonic     pass    250 MHz, forced to 0.268 V, locked again 1.64 µs after the force
-calibration_fails   pass    100 MHz, cal_fail at 7.39 µs, never locked
+calibration_fails   pass    100 MHz, cal_fail at 7.39 µs, never locked. 538.6 MHz, cal_fail
+                            at 0.43 µs, pump never released
 out_of_band_relock  pass    step to 137.9 MHz, lol 0.40 µs later, \|e\| held 1.04 µs after
                             the step back
 reference_stop      pass    VCTRL drained to 0 V before ref_ok fell, \|e\| held 1.06 µs
@@ -252,9 +253,10 @@ vlow. That is why search_low_preset runs below the 200 MHz range. The out-of-ban
 down, because an upward step beyond code 4's band would leave a pattern that no longer reads
 one period, and the case is meant to end on the window.
 
-To see that the cases can fail, we also ran them on four copies of the RTL with one line
+To see that the cases can fail, we also ran them on five copies of the RTL with one line
 changed each, with the same parameters. A search that ignores tap 32 failed search_tap32
 (code 4 kept at vmid). Taking out the harmonic check failed forced_harmonic (no
 harmonic_err). Letting code 7 step up at vlow failed search_low_preset (code 0 at release).
 Leaving ``under`` and ``over`` out of the lock test failed calibration_fails (locked at
-100 MHz) and out_of_band_relock (no lol). Every other case passed on each copy.
+100 MHz) and out_of_band_relock (no lol). Releasing the pump without the check at VDD failed
+calibration_fails (the pump released at 538.6 MHz). Every other case passed on each copy.
