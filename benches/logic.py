@@ -22,7 +22,7 @@ def main():
     started = time.time()
     try:
         params = load_parameters(PARAMETERS)
-        print(f"# model parameters from {PARAMETERS.relative_to(ROOT)} ({params.corner}): {params.source}")
+        print(f"# model parameters from {os.path.relpath(PARAMETERS, ROOT)} ({params.corner}): {params.source}")
         verdicts = run_cases(PARAMETERS, folder / "cases")
         unknown, _ = run_reset_test(folder / "reset")
     except (BenchError, ValueError, OSError) as error:

@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -80,3 +81,15 @@ def test_yosys_reads_the_rtl_cleanly(tmp_path):
     text = log.read_text()
     assert "0 errors, 0 warnings" in text
     assert "Warning:" not in text
+
+
+def test_bench_exits_non_zero_on_a_garbled_parameter_file(tmp_path, monkeypatch, capsys):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic
+
+    garbled = tmp_path / "model_tt.json"
+    garbled.write_text('{"corner": "tt", "vdd_v": "1.2"}')
+    monkeypatch.setattr(logic, "PARAMETERS", garbled)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert logic.main() == 1
+    assert "failures =" not in capsys.readouterr().out
