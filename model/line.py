@@ -8,48 +8,62 @@ from .parameters import CODES
 
 
 def code_weights(delay):
-    """w_c of D_c(V) = D_0(V) + w_c (D_7(V) - D_0(V)), fitted to each code's measured points."""
+    """w_c of D_c(V) = D_0(V) + w_c (D_7(V) - D_0(V)), fitted where the code and both ends were measured.
+
+    NaN for a code that shares no such point.
+    """
     span = delay[CODES - 1] - delay[0]
-    weights = np.zeros(CODES)
-    weights[CODES - 1] = 1.0
+    weights = np.full(CODES, np.nan)
+    weights[0], weights[CODES - 1] = 0.0, 1.0
     for code in range(1, CODES - 1):
-        measured = ~np.isnan(delay[code])
-        if not measured.any():
-            raise ValueError(f"code {code} has no measured point")
-        excess = delay[code][measured] - delay[0][measured]
-        weights[code] = float(np.dot(excess, span[measured]) / np.dot(span[measured], span[measured]))
+        shared = ~np.isnan(delay[code]) & ~np.isnan(span)
+        if shared.any():
+            excess = delay[code][shared] - delay[0][shared]
+            weights[code] = float(np.dot(excess, span[shared]) / np.dot(span[shared], span[shared]))
     return weights
 
 
 class Line:
     """1/D is interpolated with a monotone cubic, and straight beyond the last points.
 
-    A code with points missing takes the shape of codes 0 and 7 between its own points: the
-    separable form plus its own misfit, interpolated between the points it has. So every
-    measured point is kept exactly.
+    Where a code was not measured but codes 0 and 7 were, it takes their shape: the separable
+    form plus its own misfit, interpolated between the points it has. Every measured point is
+    kept exactly, and a code's curve passes through its own points only where there is nothing
+    to fill from.
     """
 
     def __init__(self, params):
-        self.vctrl = params.line_vctrl
-        self.weights = code_weights(params.line_delay)
-        delay = params.line_delay.copy()
+        grid = params.line_vctrl
+        measured_delay = params.line_delay
+        self.weights = code_weights(measured_delay)
         self.residual = np.zeros(CODES)
+        self.rate, self.low, self.high, self.slope_low, self.slope_high = [], [], [], [], []
+        ends = ~np.isnan(measured_delay[0]) & ~np.isnan(measured_delay[CODES - 1])
         for code in range(CODES):
-            separable = delay[0] + self.weights[code] * (delay[CODES - 1] - delay[0])
-            measured = ~np.isnan(delay[code])
-            misfit = delay[code][measured] - separable[measured]
-            self.residual[code] = float(np.max(np.abs(misfit) / delay[code][measured]))
-            if not measured.all():
-                delay[code] = separable + np.interp(self.vctrl, self.vctrl[measured], misfit)
-        if np.any(delay <= 0):
-            raise ValueError("a line delay is not positive")
-        self.delay_table = delay
-        self.rate = [PchipInterpolator(self.vctrl, 1.0 / row) for row in delay]
-        self.slope_low = [float(r.derivative()(self.vctrl[0])) for r in self.rate]
-        self.slope_high = [float(r.derivative()(self.vctrl[-1])) for r in self.rate]
+            row = measured_delay[code].copy()
+            own = ~np.isnan(row)
+            if np.isfinite(self.weights[code]):
+                separable = measured_delay[0] + self.weights[code] * (measured_delay[CODES - 1] - measured_delay[0])
+                shared = own & ends
+                misfit = row[shared] - separable[shared]
+                self.residual[code] = float(np.max(np.abs(misfit) / row[shared]))
+                fill = ends & ~own
+                row[fill] = separable[fill] + np.interp(grid[fill], grid[shared], misfit)
+            known = ~np.isnan(row)
+            if known.sum() < 2:
+                raise ValueError(f"code {code} has fewer than two line points")
+            if np.any(row[known] <= 0):
+                raise ValueError(f"a line delay of code {code} is not positive")
+            volts = grid[known]
+            rate = PchipInterpolator(volts, 1.0 / row[known])
+            self.rate.append(rate)
+            self.low.append(volts[0])
+            self.high.append(volts[-1])
+            self.slope_low.append(float(rate.derivative()(volts[0])))
+            self.slope_high.append(float(rate.derivative()(volts[-1])))
 
     def _rate(self, code, v):
-        low, high = self.vctrl[0], self.vctrl[-1]
+        low, high = self.low[code], self.high[code]
         if v < low:
             value = self.rate[code](low) + self.slope_low[code] * (v - low)
         elif v > high:

@@ -144,7 +144,7 @@ def test_parameter_file_round_trip(tmp_path):
     lambda d: d["line"]["vctrl_v"].reverse(),
     lambda d: d.__setitem__("loop_capacitance_pf", "one"),
     lambda d: d.__setitem__("bias_lag_ns", -1),
-    lambda d: d["line"]["delay_ns"][0].__setitem__(2, None),
+    lambda d: d["line"]["delay_ns"].__setitem__(3, [None] * 10),
     lambda d: d["window"].__setitem__("under_v", 0.7),
 ])
 def test_garbled_parameter_file_fails(tmp_path, garble):
@@ -184,3 +184,28 @@ def test_search_takes_the_largest_short_code_then_one_up_at_vlow():
     assert code == (3 if short_at_vlow else 2)
     # every code short at vmid and at vlow: code 7 stays
     assert choose_code(params, 1 / (2 * line.delay(7, params.vlow))) == 7
+
+
+def test_codes_measured_at_a_few_points_keep_their_own_curve():
+    full = synthetic()
+    delay = np.full_like(full.line_delay, np.nan)
+    delay[:, [1, 3]] = full.line_delay[:, [1, 3]]
+    delay[4, 2] = full.line_delay[4, 2]
+    sparse = Parameters(**{**full.__dict__, "line_delay": delay})
+    line = Line(sparse)
+    for code in range(8):
+        for column in (1, 3):
+            assert line.delay(code, full.line_vctrl[column]) == pytest.approx(full.line_delay[code, column], rel=1e-9)
+    assert line.delay(4, full.line_vctrl[2]) == pytest.approx(full.line_delay[4, 2], rel=1e-9)
+    # 1/L is straight in VCTRL here, so the three points of code 4 give its slope exactly
+    assert line.gain(4, 0.55) == pytest.approx(Line(full).gain(4, 0.55), rel=0.02)
+
+
+def test_a_code_with_one_point_fails():
+    full = synthetic()
+    delay = np.full_like(full.line_delay, np.nan)
+    delay[:, [1, 3]] = full.line_delay[:, [1, 3]]
+    delay[5, 3] = np.nan
+    delay[7, 3] = np.nan
+    with pytest.raises(ValueError):
+        Line(Parameters(**{**full.__dict__, "line_delay": delay}))
