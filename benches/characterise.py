@@ -31,9 +31,10 @@ VCTRL_RAMP = 0.2e-9
 VCTRL_SETTLE = 40e-9
 CODE_SETTLE = 1e-9
 
-# Below this VCTRL the line is clocked at twice the period, because a 2 ns pulse died in the
-# launch at code 7 and 0.26 VDD (tt).
-SLOW_CLOCK_BELOW = 0.30
+# At vlow and below the line is clocked at twice the period, because 2 ns pulses died in the
+# launch at codes 6 and 7 and vlow (slow) and at code 7 and 0.26 VDD (tt).
+SLOW_CLOCK_BELOW = 0.35
+LINE_OPTIONS = ""
 LINE_MAX_STEP = 1e-9
 
 
@@ -180,7 +181,7 @@ def line_deck(run, steps, stem):
         raise BenchError("the loop bench's line deck no longer holds its reference source")
     netlist = netlist.replace(resting, line_sources(steps, launches, changes, vdd))
     vectors = f"{loop.probes()} v(vcn) v(vcp) v(vctrl)"
-    body = [netlist, ".control", "set noprogress", f"save {vectors}",
+    body = [netlist, LINE_OPTIONS, ".control", "set noprogress", f"save {vectors}",
             f"tran {PERIOD / loop.LINE_STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {LINE_MAX_STEP:.4e}",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {stem}.dat {vectors}", "quit", ".endc", ".end"]
@@ -221,10 +222,27 @@ def empty_at_changes(data, changes, vdd):
 
 
 def step_delays(rises, launches, steps, period=PERIOD):
-    """Line delay of every counted launch, a list a step, NaN for a launch that did not reach tap 32."""
+    """Line delay of every counted launch, a list a step, NaN for a launch that did not reach tap 32.
+
+    Only counted launches are traced. A wake-up pulse that dies past tap 24 would otherwise
+    be paired with the counted launch's tap-32 edge, which came 3.8 ns after its tap-24 edge
+    at slow, inside a period. A trace whose longest hop is more than 1.5 times its shortest
+    is taken as lost for the same reason, since the traced taps are evenly spaced.
+    """
     edges0 = launch_edges(rises[0], launches, period)
-    _, traced = measure.traced_edges(rises, period)
-    by_start = {row[0]: row[-1] - row[0] for row in traced}
+    counted = np.array([start for (_, index, _), start in zip(launches, edges0) if index is not None])
+    by_start = {}
+    if len(counted):
+        try:
+            _, traced = measure.traced_edges([counted] + list(rises[1:]), period)
+        except measure.MeasureError as error:
+            if "no launch edge" not in str(error):
+                raise
+            traced = np.empty((0, len(rises)))
+        for row in traced:
+            hops = np.diff(row)
+            if np.max(hops) <= 1.5 * np.min(hops):
+                by_start[row[0]] = row[-1] - row[0]
     delays = [[] for _ in steps]
     for (_, index, _), start in zip(launches, edges0):
         if index is not None:
@@ -665,7 +683,16 @@ def main(argv):
     parser = argparse.ArgumentParser(description="block characterisation at the corner signoff sets up")
     parser.add_argument("--out", default=None,
                         help="parameter file; {corner} is replaced by the corner's name (default: in the run folder)")
+    parser.add_argument("--tuning-check", nargs="+", metavar="POST_LOG",
+                        help="only check the separable form on the tuning bench's figures, no simulation")
     args = parser.parse_args(argv[1:])
+    if args.tuning_check:
+        for log in args.tuning_check:
+            fitted, everywhere, columns = tuning_check(log)
+            print(f"# {log}: w fitted at {columns[0]:.2f} and {columns[1]:.2f} VDD")
+            print(f"separable_residual_pct = {fitted * 100:.3f}")
+            print(f"separable_residual_all_pct = {everywhere * 100:.3f}")
+        return 0
     run = loop.corner()
     loop.write_spiceinit(run["folder"])
     out = loop.ROOT / args.out.format(corner=run["name"]) if args.out else run["folder"] / "model_parameters.json"

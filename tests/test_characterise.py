@@ -158,6 +158,31 @@ def test_step_delays_give_nan_for_a_lost_edge():
     assert math.isnan(result[1][0])
 
 
+def test_step_delays_ignore_a_wake_up_pulse_dying_past_tap_24():
+    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, conditioning=1)]
+    launches, _, _ = ch.timeline(steps)
+    delays = [2 * NS] * 4 + [5.0 * NS, 3.0 * NS]
+    rises = synthetic_rises(launches, delays)
+    # the slow wake-up launch (index 4) dies past tap 24, and the counted launch reaches
+    # tap 32 3.25 ns after the wake-up's tap-24 edge
+    wake = launches[4][0] + 0.6 * NS + 5.0 * NS
+    rises[-1] = rises[-1][~np.isclose(rises[-1], wake, rtol=0, atol=1e-13)]
+    result = ch.step_delays(rises, launches, steps)
+    assert result[1] == [pytest.approx(3.0 * NS)]
+
+
+def test_step_delays_refuse_a_trace_with_one_long_hop():
+    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, conditioning=1)]
+    launches, _, _ = ch.timeline(steps)
+    rises = synthetic_rises(launches, [2 * NS] * 6)
+    late = rises[-1].copy()
+    late[-1] += 1.5 * NS
+    rises[-1] = late
+    result = ch.step_delays(rises, launches, steps)
+    assert result[0] == [pytest.approx(2 * NS)]
+    assert math.isnan(result[1][0])
+
+
 def test_launch_edges_fail_on_a_missing_or_early_edge():
     steps = [ch.Step(0, 0.6)]
     launches, _, _ = ch.timeline(steps)
@@ -431,3 +456,29 @@ def test_recorded_parameter_file():
     assert len(pump["up_ua"]) == len(pump["dn_ua"]) == len(pump["vctrl_v"])
     for key in ("loop_capacitance_pf", "reset_overlap_ns", "preset_tau_ns", "bias_lag_ns"):
         assert data[key] > 0
+
+
+def test_tuning_check_reads_the_tuning_figures(tmp_path):
+    rows = separable_delays({c: c / 7 for c in range(1, 7)})
+    fractions = [200, 290, 500, 1000]
+    lines = [f"delay_c{code}_v{milli:04d}_ns = {rows[code][column]:.6f}"
+             for code in range(8) for column, milli in enumerate(fractions)]
+    log = tmp_path / "post.log"
+    log.write_text("\n".join(lines) + "\n")
+    fitted, everywhere, columns = ch.tuning_check(log)
+    assert columns == [0.29, 0.5]
+    assert abs(fitted) < 1e-6 and abs(everywhere) < 1e-6
+
+    lines[3 * 4 + 3] = f"delay_c3_v1000_ns = {rows[3][3] * 1.03:.6f}"
+    log.write_text("\n".join(lines) + "\n")
+    fitted, _, _ = ch.tuning_check(log)
+    assert 0.02 < fitted < 0.04
+
+
+def test_tuning_check_refuses_a_log_without_figures(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("tuning_post: no such column\n")
+    with pytest.raises(measure.MeasureError):
+        ch.tuning_check(log)
+    with pytest.raises(OSError):
+        ch.tuning_check(tmp_path / "missing.log")
