@@ -2,6 +2,7 @@
 """Block characterisation at one corner for the phase-domain model.
 
 usage: python3 benches/characterise.py [--out FILE]
+       python3 benches/characterise.py --tuning-check POST_LOG...
 """
 import argparse
 import dataclasses
@@ -34,7 +35,6 @@ CODE_SETTLE = 1e-9
 # At vlow and below the line is clocked at twice the period, because 2 ns pulses died in the
 # launch at codes 6 and 7 and vlow (slow) and at code 7 and 0.26 VDD (tt).
 SLOW_CLOCK_BELOW = 0.35
-LINE_OPTIONS = ""
 LINE_MAX_STEP = 1e-9
 
 
@@ -43,7 +43,7 @@ class Step:
     code: int
     vctrl: float
     counted: int = 1
-    conditioning: int = 0
+    wake: int = 0
     period: float = PERIOD
 
 
@@ -122,8 +122,8 @@ def timeline(steps):
             clear = last + low + EDGE + CLEAR_TIME
             changes.append((clear, step.code, step.vctrl))
             t = clear + (VCTRL_RAMP + VCTRL_SETTLE if moved else EDGE + CODE_SETTLE)
-        for number in range(step.conditioning + step.counted):
-            launches.append((t, index if number >= step.conditioning else None, step.period / 2))
+        for number in range(step.wake + step.counted):
+            launches.append((t, index if number >= step.wake else None, step.period / 2))
             t += step.period
         previous = step
     last, _, low = launches[-1]
@@ -131,7 +131,7 @@ def timeline(steps):
 
 
 def pwl(pairs):
-    text = " ".join(f"{t:.5e} {v:.5g}" for t, v in pairs)
+    text = " ".join(f"{t:.7e} {v:.6g}" for t, v in pairs)
     return "pwl(" + text + ")"
 
 
@@ -181,7 +181,7 @@ def line_deck(run, steps, stem):
         raise BenchError("the loop bench's line deck no longer holds its reference source")
     netlist = netlist.replace(resting, line_sources(steps, launches, changes, vdd))
     vectors = f"{loop.probes()} v(vcn) v(vcp) v(vctrl)"
-    body = [netlist, LINE_OPTIONS, ".control", "set noprogress", f"save {vectors}",
+    body = [netlist, ".control", "set noprogress", f"save {vectors}",
             f"tran {PERIOD / loop.LINE_STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {LINE_MAX_STEP:.4e}",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {stem}.dat {vectors}", "quit", ".endc", ".end"]

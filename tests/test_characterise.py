@@ -45,7 +45,7 @@ def test_visiting_order_groups_by_vctrl_from_the_top():
 def test_visiting_order_wakes_every_step_but_the_first():
     points = [(c, 0.6) for c in range(8)] + [(0, 0.4), (7, 0.4)]
     steps = ch.visiting_order(points)
-    assert [s.conditioning for s in steps] == [0] + [1] * 9
+    assert [s.wake for s in steps] == [0] + [1] * 9
     assert all(s.counted == 1 for s in steps)
 
 
@@ -64,7 +64,7 @@ def test_visiting_order_refuses_a_code_out_of_range():
 
 
 def test_timeline_rests_before_every_change():
-    steps = [ch.Step(0, 0.6), ch.Step(4, 0.6, conditioning=1), ch.Step(0, 0.4, conditioning=1, period=2 * T)]
+    steps = [ch.Step(0, 0.6), ch.Step(4, 0.6, wake=1), ch.Step(0, 0.4, wake=1, period=2 * T)]
     launches, changes, stop = ch.timeline(steps)
     assert [index for _, index, _ in launches] == [None] * ch.PRECONDITION_CYCLES + [0, None, 1, None, 2]
     starts = [start for start, _, _ in launches]
@@ -85,7 +85,7 @@ def test_timeline_rests_before_every_change():
 
 
 def test_line_sources_change_bits_and_vctrl_where_the_steps_say():
-    steps = [ch.Step(1, 0.7), ch.Step(6, 0.5, conditioning=1)]
+    steps = [ch.Step(1, 0.7), ch.Step(6, 0.5, wake=1)]
     launches, changes, _ = ch.timeline(steps)
     text = ch.line_sources(steps, launches, changes, VDD)
 
@@ -134,7 +134,7 @@ def synthetic_rises(launches, delays, phase=0.6 * NS, lost=()):
 
 
 def test_step_delays_read_each_counted_launch():
-    steps = [ch.Step(0, 0.6), ch.Step(7, 0.6, counted=2, conditioning=1)]
+    steps = [ch.Step(0, 0.6), ch.Step(7, 0.6, counted=2, wake=1)]
     launches, _, _ = ch.timeline(steps)
     delays = [2.0 * NS] * 4 + [3.1 * NS, 3.0 * NS, 3.5 * NS]
     result = ch.step_delays(synthetic_rises(launches, delays), launches, steps)
@@ -151,7 +151,7 @@ def test_step_delays_pair_a_tap_0_edge_later_than_a_period():
 
 
 def test_step_delays_give_nan_for_a_lost_edge():
-    steps = [ch.Step(0, 0.6), ch.Step(3, 0.6, conditioning=1)]
+    steps = [ch.Step(0, 0.6), ch.Step(3, 0.6, wake=1)]
     launches, _, _ = ch.timeline(steps)
     result = ch.step_delays(synthetic_rises(launches, [2 * NS] * 6, lost=(5,)), launches, steps)
     assert result[0] == [pytest.approx(2 * NS)]
@@ -159,7 +159,7 @@ def test_step_delays_give_nan_for_a_lost_edge():
 
 
 def test_step_delays_ignore_a_wake_up_pulse_dying_past_tap_24():
-    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, conditioning=1)]
+    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, wake=1)]
     launches, _, _ = ch.timeline(steps)
     delays = [2 * NS] * 4 + [5.0 * NS, 3.0 * NS]
     rises = synthetic_rises(launches, delays)
@@ -172,7 +172,7 @@ def test_step_delays_ignore_a_wake_up_pulse_dying_past_tap_24():
 
 
 def test_step_delays_refuse_a_trace_with_one_long_hop():
-    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, conditioning=1)]
+    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, wake=1)]
     launches, _, _ = ch.timeline(steps)
     rises = synthetic_rises(launches, [2 * NS] * 6)
     late = rises[-1].copy()
@@ -433,9 +433,10 @@ def test_main_fails_outside_signoff(monkeypatch):
         ch.main(["characterise.py"])
 
 
-def test_recorded_parameter_file():
-    data = json.loads((CASES / "model_tt.json").read_text())
-    assert data["corner"] == "tt" and data["vdd_v"] == 1.2
+@pytest.mark.parametrize("corner, vdd", [("tt", 1.2), ("slow", 1.14), ("fast", 1.26)])
+def test_recorded_parameter_file(corner, vdd):
+    data = json.loads((CASES / f"model_{corner}.json").read_text())
+    assert data["corner"] == corner and data["vdd_v"] == vdd
     assert "benches/characterise.py" in data["source"]
     volts = data["line"]["vctrl_v"]
     assert volts == sorted(volts) and len(set(volts)) == len(volts)
@@ -450,6 +451,9 @@ def test_recorded_parameter_file():
     # longer for a larger code and shorter for a higher VCTRL
     for column in range(len(volts)):
         assert rows[7][column] > rows[0][column]
+    for v in (window["vmid_v"], window["vlow_v"]):
+        column = [row[volts.index(round(v, 5))] for row in rows]
+        assert all(np.diff(column) > 0)
     assert all(np.diff(rows[0]) < 0) and all(np.diff(rows[7]) < 0)
     assert window["under_v"] < window["vlow_v"] < window["vmid_v"] < window["over_v"] < data["vdd_v"]
     pump = data["pump"]
