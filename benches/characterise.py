@@ -469,6 +469,8 @@ def bias_lag(data, changes, launches):
         if len(later) == 0:
             raise measure.MeasureError(f"no launch after the VCTRL step at {time * 1e9:.2f} ns")
         window = (t >= start) & (t <= later[0])
+        if np.count_nonzero(window) < 3:
+            raise measure.MeasureError(f"the record holds no settling after the VCTRL step at {time * 1e9:.2f} ns")
         for node in ("v(vcn)", "v(vcp)"):
             final = float(data[node][window][-1])
             taus.append(step_tau(t[window], data[node][window], start, final))

@@ -369,6 +369,14 @@ def test_bias_lag_needs_a_vctrl_step():
         ch.bias_lag(data, changes, launches)
 
 
+def test_bias_lag_refuses_a_record_that_stops_at_the_step():
+    data, changes, launches = bias_record(3 * NS, 6 * NS)
+    keep = data["time"] <= 20.1 * NS
+    cut = {name: values[keep] for name, values in data.items()}
+    with pytest.raises(measure.MeasureError):
+        ch.bias_lag(cut, changes, launches)
+
+
 # separable form
 
 def separable_delays(weights):
@@ -486,3 +494,65 @@ def test_tuning_check_refuses_a_log_without_figures(tmp_path):
         ch.tuning_check(log)
     with pytest.raises(OSError):
         ch.tuning_check(tmp_path / "missing.log")
+
+
+# whole characterisation on recorded-shape tables
+
+def lagging(t, target, tau):
+    """target followed through a first-order lag of tau."""
+    out = np.empty_like(target)
+    out[0] = target[0]
+    for i in range(1, len(t)):
+        out[i] = target[i] + (out[i - 1] - target[i]) * math.exp(-(t[i] - t[i - 1]) / tau)
+    return out
+
+
+def fake_line(monkeypatch, asked):
+    """Line runs replaced by a line of (2 + code / 3) 1.2 V / VCTRL ns, and a bias lagging by 3 and 6 ns."""
+    def line_run(run, steps, stem):
+        asked.extend(steps)
+        delays = [[(2 + step.code / 3) * 1.2 / step.vctrl * NS] for step in steps]
+        _, changes, stop = ch.timeline(steps)
+        t = np.arange(0, stop, 0.05 * NS)
+        times = [0] + [time + ch.VCTRL_RAMP for time, _, _ in changes]
+        levels = [steps[0].vctrl] + [v for _, _, v in changes]
+        vctrl = np.array([levels[np.searchsorted(times, x, side="right") - 1] for x in t])
+        data = {"time": t, "v(vctrl)": vctrl,
+                "v(vcn)": lagging(t, 0.3 + 0.5 * vctrl, 3 * NS), "v(vcp)": lagging(t, 0.9 - 0.5 * vctrl, 6 * NS)}
+        return delays, data
+    monkeypatch.setattr(ch, "line_run", line_run)
+
+
+def test_line_points_slow_clock_at_vlow_and_below(monkeypatch):
+    asked = []
+    fake_line(monkeypatch, asked)
+    results = ch.line_points({"vdd": VDD}, [(0, 0.6), (7, 0.6), (3, 0.40), (3, 0.43)])
+    assert results[(3, 0.4)] == pytest.approx(3 * 3 * NS)
+    assert results[(7, 0.6)] == pytest.approx((2 + 7 / 3) * 2 * NS)
+    periods = {(s.code, s.vctrl): s.period for s in asked}
+    assert periods == {(0, 0.6): T, (7, 0.6): T, (3, 0.43): T, (3, 0.4): 2 * T}
+
+
+def test_characterise_writes_every_key(monkeypatch):
+    asked = []
+    fake_line(monkeypatch, asked)
+    monkeypatch.setattr(ch, "pump_window_run", lambda run: dc_table())
+    monkeypatch.setattr(ch.loop, "loop_capacitance", lambda run: 0.758e-12)
+    t = np.arange(0, 20 * NS, 1e-12)
+    starts = [6 * NS, 10 * NS, 14 * NS]
+    pfd = {"time": t, "v(up)": pulse_train(t, starts, 0.43 * NS), "v(dn)": pulse_train(t, starts, 0.5 * NS)}
+    monkeypatch.setattr(ch, "pfd_run", lambda run: pfd)
+    monkeypatch.setattr(ch, "preset_run", lambda run: preset_table(6 * NS, 9 * NS))
+    data = ch.characterise({"vdd": VDD, "folder": Path("."), "cpu": {}}, "tt")
+
+    assert data["line"]["vctrl_v"] == [0.312, 0.396, 0.504, 0.6, 0.72, 0.852, 1.2]
+    rows = data["line"]["delay_ns"]
+    assert rows[4][1] == pytest.approx((2 + 4 / 3) * 1.2 / 0.396, abs=1e-4)
+    assert rows[4][0] is None and rows[0][0] is not None
+    assert data["window"]["vmid_v"] == 0.6 and data["window"]["vlow_v"] == 0.396
+    assert data["reset_overlap_ns"] == pytest.approx(0.43, abs=0.002)
+    assert data["preset_tau_ns"] == pytest.approx(9, rel=0.01)
+    assert data["bias_lag_ns"] == pytest.approx(6, rel=0.02)
+    assert data["loop_capacitance_pf"] == pytest.approx(0.758)
+    assert len(data["pump"]["up_ua"]) == len(ch.PUMP_FRACTIONS)
+    assert json.loads(json.dumps(data)) == data
