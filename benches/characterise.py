@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Block characterisation at one corner for the phase-domain model.
 
-usage: python3 benches/characterise.py [--out FILE]
+usage: python3 benches/characterise.py [--out FILE] [--bias-check]
        python3 benches/characterise.py --tuning-check POST_LOG...
 """
 import argparse
@@ -687,6 +687,8 @@ def main(argv):
                         help="parameter file; {corner} is replaced by the corner's name (default: in the run folder)")
     parser.add_argument("--tuning-check", nargs="+", metavar="POST_LOG",
                         help="only check the separable form on the tuning bench's figures, no simulation")
+    parser.add_argument("--bias-check", action="store_true",
+                        help="only run the line at code 4 across a VCTRL step from 0.6 to 0.42 VDD")
     args = parser.parse_args(argv[1:])
     if args.tuning_check:
         for log in args.tuning_check:
@@ -697,6 +699,11 @@ def main(argv):
         return 0
     run = loop.corner()
     loop.write_spiceinit(run["folder"])
+    if args.bias_check:
+        lag, _, _ = bias_check(run, 4, 0.6 * run["vdd"], 0.42 * run["vdd"])
+        print(f"line_lag_ns = {lag * 1e9:.3f}")
+        print(f"cpu_bias_check_s = {run['cpu']['bias_check']:.1f}")
+        return 0
     out = loop.ROOT / args.out.format(corner=run["name"]) if args.out else run["folder"] / "model_parameters.json"
 
     parameters = characterise(run, run["name"])

@@ -28,9 +28,10 @@ values are those of the tt run (``/work/runs/chars_tt3``, schematic).
      - tt
    * - ``line.delay_ns``
      - ``line_points.sp``
-     - tap 0 to tap 32 of one launch edge, followed through taps 8, 16 and 24;
-       codes 0 and 7 at 0.26, vlow, 0.42, vmid, 0.6, 0.71 and 1.0 VDD, every
-       code at vmid and vlow
+     - tap 0 to tap 32 of one launch edge, followed through taps 8, 16 and 24,
+       for codes 0 and 7 at 0.26, vlow, 0.42, vmid, 0.6, 0.71 and 1.0 VDD and
+       for every code at vmid and vlow (the levels the window comparators give
+       in the same run)
      - code 4: 5.559 ns at vlow, 3.759 ns at vmid
    * - ``pump``
      - ``pump_window.sp``
@@ -48,20 +49,20 @@ values are those of the tt run (``/work/runs/chars_tt3``, schematic).
      - 0.758 pF
    * - ``reset_overlap_ns``
      - ``pfd.sp``
-     - in-phase inputs from one source through 200 Ω, the PFD armed at 2.5 ns
-       and driving a pump held at mid-supply, five cycles; the mean of the
-       last two intervals with up and dn both high
+     - mean of the last two intervals with up and dn both high, in five cycles
+       of in-phase inputs from one source through 200 Ω, with the PFD armed at
+       2.5 ns and driving a pump held at mid-supply
      - 0.4234 ns
    * - ``preset_tau_ns``
      - ``preset.sp``
-     - a pump with its own loop capacitor and window comparators, VCTRL from 0
-       preset to vmid and from VDD preset to vlow; the time between 80 % and
-       10 % of the remaining step over ln 8, the slower of the two
+     - time between 80 % and 10 % of the remaining step over ln 8, for a pump
+       with its own loop capacitor and window comparators presetting VCTRL
+       from 0 to vmid and from VDD to vlow, the slower of the two
      - 8.70 ns (8.26 ns to vlow)
    * - ``bias_lag_ns``
      - ``line_points.sp``
      - vcn and vcp after every VCTRL step of 20 mV or more in the line run,
-       with the line idle, read as ``preset_tau_ns`` is; the slowest
+       with the line idle, read as ``preset_tau_ns`` is, the slowest of all
      - 6.48 ns
 
 The pump and window figures come from a single sweep, and the bias lag costs
@@ -95,8 +96,8 @@ switched off while its node rests high keeps a floating plate that the next
 fall drives below ground.
 
 The time step is limited to 1 ns instead of the loop bench's T/50, because the
-same run with 80 ps steps took 1.8 times as long, most of it in the rests. The edges are
-still set by the truncation error with ``trtol=15``. Raising it to 30 saved
+same run with 80 ps steps took 1.8 times as long, most of it in the rests. The
+edges are still set by the truncation error with ``trtol=15``. Raising it to 30 saved
 13 % and moved code 0 at 1.0 VDD by 0.8 %, so it stays at 15.
 
 Why every point has a wake-up edge
@@ -147,7 +148,7 @@ The line has no single true value to 1 %, because it depends on how it is
 clocked. Clocked continuously at 250 MHz, the line at 0.396 V kept growing for
 about ten periods (code 4 from 5.445 ns on the second edge to 5.581 ns on the
 ninth, code 7 from 6.706 to 6.890 ns), while code 0 at 0.72 V held 2.272 ns from
-the second edge on. At vlow the pair clocked at 125 MHz reads 0.2 % (code 0) to
+the third edge on. At vlow the pair clocked at 125 MHz reads 0.2 % (code 0) to
 1.6 % (code 7) longer than the same pair at 250 MHz (``/work/runs/chars_tt2``).
 The characterised line is therefore a line after one period of clocking, and a
 line that has run for many periods at vlow can be up to about 2 % longer.
@@ -173,14 +174,14 @@ line that has run for many periods at vlow can be up to about 2 % longer.
      - −0.1 % and −0.6 %
 
 Our points lie 0.4 to 1.6 mV above the loop bench's, which shortens our line
-by up to 0.2 %. Against the tuning curves, which follow lone edges at 50 MHz, codes
-0 and 7 at 0.5, 0.6, 0.71 and 1.0 VDD at tt agree within 1.2 %.
+by up to 0.2 %. Against the tuning curves, which follow lone edges at 50 MHz,
+codes 0 and 7 at 0.5, 0.6, 0.71 and 1.0 VDD at tt agree within 1.2 %.
 
 The separable form of the model, D_c = D_0 + w_c (D_7 − D_0), was checked in
 two ways. On each run's own vmid and vlow points the worst residual is
-0.39 % at tt, 0.12 % at slow and 0.56 % at fast. On the recorded tuning curves (nine VCTRL points a code, see
-the tuning curves note), with w_c fitted at 0.29 and 0.5 VDD as the model fits
-it at vlow and vmid, the worst residual over all nine points is 1.29 % at tt,
+0.39 % at tt, 0.12 % at slow and 0.56 % at fast. On the recorded tuning curves
+(nine VCTRL points a code, see the tuning curves note), with w_c fitted at 0.29
+and 0.5 VDD, the points nearest vlow and vmid, the worst residual over all nine points is 1.29 % at tt,
 0.64 % at slow and 0.83 % at fast. With w_c fitted over all nine points it is
 0.90, 0.54 and 0.57 %, close to that bench's own 0.4 % accuracy::
 
@@ -189,8 +190,9 @@ it at vlow and vmid, the worst residual over all nine points is 1.29 % at tt,
 The bias lag was checked once against the line itself. A line at code 4,
 clocked at 250 MHz throughout, saw VCTRL step from 0.72 to 0.504 V, and a
 first-order fit to the line delays of the following 18 launches gave 6.18 ns
-(``/work/runs/chars_biascheck_tt``, the function ``bias_check``), against
-6.48 ns from vcn and vcp in the tt run.
+(``/work/runs/chars_biascheck_tt``), against 6.48 ns from vcn and vcp in the tt
+run. The check is rerun with ``--bias-check`` under the same signoff set-up and
+costs 196 CPU-seconds.
 
 Cost
 ----

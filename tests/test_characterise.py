@@ -556,3 +556,22 @@ def test_characterise_writes_every_key(monkeypatch):
     assert data["loop_capacitance_pf"] == pytest.approx(0.758)
     assert len(data["pump"]["up_ua"]) == len(ch.PUMP_FRACTIONS)
     assert json.loads(json.dumps(data)) == data
+
+
+def test_line_lag_of_a_first_order_line():
+    step = 30 * NS
+    times = step + np.arange(0.5, 18) * T
+    delays = 4.38 * NS - 1.0 * NS * np.exp(-(times - step) / (6 * NS))
+    assert ch.line_lag(times, delays, step) == pytest.approx(6 * NS, rel=0.01)
+    falling = 2 * 4.38 * NS - delays
+    assert ch.line_lag(times, falling, step) == pytest.approx(6 * NS, rel=0.01)
+
+
+def test_line_lag_refuses_too_few_or_early_delays():
+    step = 30 * NS
+    times = step + np.arange(0.5, 3) * T
+    with pytest.raises(measure.MeasureError):
+        ch.line_lag(times, 4 * NS - NS * np.exp(-(times - step) / (6 * NS)), step)
+    times = step + np.arange(-1.5, 10) * T
+    with pytest.raises(measure.MeasureError):
+        ch.line_lag(times, 4 * NS - NS * np.exp(-np.abs(times - step) / (6 * NS)), step)
