@@ -668,7 +668,7 @@ def characterise(run, corner):
     return {
         "corner": corner,
         "vdd_v": vdd,
-        "source": "",
+        "source": f"benches/characterise.py characterise(), schematic, corner {corner}, run folder {run['folder']}",
         "line": {"vctrl_v": volts, "delay_ns": rows},
         "pump": {"vctrl_v": [round(float(v), 5) for v in pump_volts],
                  "up_ua": [round(float(i) * 1e6, 4) for i in pump_up],

@@ -191,8 +191,9 @@ The bias lag was checked once against the line itself. A line at code 4,
 clocked at 250 MHz throughout, saw VCTRL step from 0.72 to 0.504 V, and a
 first-order fit to the line delays of the following 18 launches gave 6.18 ns
 (``/work/runs/chars_biascheck_tt``), against 6.48 ns from vcn and vcp in the tt
-run. The check is rerun with ``--bias-check`` under the same signoff set-up and
-costs 196 CPU-seconds.
+run. The check costs 196 CPU-seconds and is rerun by::
+
+    signoff sim benches/characterise.toml bias_check --corner tt --out /work/runs/chars_biascheck
 
 Cost
 ----

@@ -556,6 +556,7 @@ def test_characterise_writes_every_key(monkeypatch):
     assert data["loop_capacitance_pf"] == pytest.approx(0.758)
     assert len(data["pump"]["up_ua"]) == len(ch.PUMP_FRACTIONS)
     assert json.loads(json.dumps(data)) == data
+    assert "corner tt" in data["source"]
 
 
 def test_line_lag_of_a_first_order_line():
