@@ -191,7 +191,7 @@ The bias lag was checked once against the line itself. A line at code 4,
 clocked at 250 MHz throughout, saw VCTRL step from 0.72 to 0.504 V, and a
 first-order fit to the line delays of the following 18 launches gave 6.18 ns
 (``/work/runs/chars_biascheck_tt``), against 6.48 ns from vcn and vcp in the tt
-run. The check costs 196 CPU-seconds and is rerun by::
+run. The check costs 196 to 216 CPU-seconds and is rerun by (``/work/runs/chars_biascheck_cli`` gave 6.179 ns)::
 
     signoff sim benches/characterise.toml bias_check --corner tt --out /work/runs/chars_biascheck
 
