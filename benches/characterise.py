@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Block characterisation at one corner for the phase-domain model.
 
-usage: python3 benches/characterise.py [--out FILE]
+usage: python3 benches/characterise.py [--out FILE] [--bias-check]
+       python3 benches/characterise.py --tuning-check POST_LOG...
 """
 import argparse
 import dataclasses
@@ -31,9 +32,9 @@ VCTRL_RAMP = 0.2e-9
 VCTRL_SETTLE = 40e-9
 CODE_SETTLE = 1e-9
 
-# Below this VCTRL the line is clocked at twice the period, because a 2 ns pulse died in the
-# launch at code 7 and 0.26 VDD (tt).
-SLOW_CLOCK_BELOW = 0.30
+# At vlow and below the line is clocked at twice the period, because 2 ns pulses died in the
+# launch at codes 6 and 7 and vlow (slow) and at code 7 and 0.26 VDD (tt).
+SLOW_CLOCK_BELOW = 0.35
 LINE_MAX_STEP = 1e-9
 
 
@@ -42,7 +43,7 @@ class Step:
     code: int
     vctrl: float
     counted: int = 1
-    conditioning: int = 0
+    wake: int = 0
     period: float = PERIOD
 
 
@@ -121,8 +122,8 @@ def timeline(steps):
             clear = last + low + EDGE + CLEAR_TIME
             changes.append((clear, step.code, step.vctrl))
             t = clear + (VCTRL_RAMP + VCTRL_SETTLE if moved else EDGE + CODE_SETTLE)
-        for number in range(step.conditioning + step.counted):
-            launches.append((t, index if number >= step.conditioning else None, step.period / 2))
+        for number in range(step.wake + step.counted):
+            launches.append((t, index if number >= step.wake else None, step.period / 2))
             t += step.period
         previous = step
     last, _, low = launches[-1]
@@ -130,7 +131,7 @@ def timeline(steps):
 
 
 def pwl(pairs):
-    text = " ".join(f"{t:.5e} {v:.5g}" for t, v in pairs)
+    text = " ".join(f"{t:.7e} {v:.6g}" for t, v in pairs)
     return "pwl(" + text + ")"
 
 
@@ -221,10 +222,27 @@ def empty_at_changes(data, changes, vdd):
 
 
 def step_delays(rises, launches, steps, period=PERIOD):
-    """Line delay of every counted launch, a list a step, NaN for a launch that did not reach tap 32."""
+    """Line delay of every counted launch, a list a step, NaN for a launch that did not reach tap 32.
+
+    Only counted launches are traced. A wake-up pulse that dies past tap 24 would otherwise
+    be paired with the counted launch's tap-32 edge, which came 3.8 ns after its tap-24 edge
+    at slow, inside a period. A trace whose longest hop is more than 1.5 times its shortest
+    is taken as lost for the same reason, since the traced taps are evenly spaced.
+    """
     edges0 = launch_edges(rises[0], launches, period)
-    _, traced = measure.traced_edges(rises, period)
-    by_start = {row[0]: row[-1] - row[0] for row in traced}
+    counted = np.array([start for (_, index, _), start in zip(launches, edges0) if index is not None])
+    by_start = {}
+    if len(counted):
+        try:
+            _, traced = measure.traced_edges([counted] + list(rises[1:]), period)
+        except measure.MeasureError as error:
+            if "no launch edge" not in str(error):
+                raise
+            traced = np.empty((0, len(rises)))
+        for row in traced:
+            hops = np.diff(row)
+            if np.max(hops) <= 1.5 * np.min(hops):
+                by_start[row[0]] = row[-1] - row[0]
     delays = [[] for _ in steps]
     for (_, index, _), start in zip(launches, edges0):
         if index is not None:
@@ -451,6 +469,8 @@ def bias_lag(data, changes, launches):
         if len(later) == 0:
             raise measure.MeasureError(f"no launch after the VCTRL step at {time * 1e9:.2f} ns")
         window = (t >= start) & (t <= later[0])
+        if np.count_nonzero(window) < 3:
+            raise measure.MeasureError(f"the record holds no settling after the VCTRL step at {time * 1e9:.2f} ns")
         for node in ("v(vcn)", "v(vcp)"):
             final = float(data[node][window][-1])
             taus.append(step_tau(t[window], data[node][window], start, final))
@@ -648,7 +668,7 @@ def characterise(run, corner):
     return {
         "corner": corner,
         "vdd_v": vdd,
-        "source": "",
+        "source": f"benches/characterise.py characterise(), schematic, corner {corner}, run folder {run['folder']}",
         "line": {"vctrl_v": volts, "delay_ns": rows},
         "pump": {"vctrl_v": [round(float(v), 5) for v in pump_volts],
                  "up_ua": [round(float(i) * 1e6, 4) for i in pump_up],
@@ -665,9 +685,25 @@ def main(argv):
     parser = argparse.ArgumentParser(description="block characterisation at the corner signoff sets up")
     parser.add_argument("--out", default=None,
                         help="parameter file; {corner} is replaced by the corner's name (default: in the run folder)")
+    parser.add_argument("--tuning-check", nargs="+", metavar="POST_LOG",
+                        help="only check the separable form on the tuning bench's figures, no simulation")
+    parser.add_argument("--bias-check", action="store_true",
+                        help="only run the line at code 4 across a VCTRL step from 0.6 to 0.42 VDD")
     args = parser.parse_args(argv[1:])
+    if args.tuning_check:
+        for log in args.tuning_check:
+            fitted, everywhere, columns = tuning_check(log)
+            print(f"# {log}: w fitted at {columns[0]:.2f} and {columns[1]:.2f} VDD")
+            print(f"separable_residual_pct = {fitted * 100:.3f}")
+            print(f"separable_residual_all_pct = {everywhere * 100:.3f}")
+        return 0
     run = loop.corner()
     loop.write_spiceinit(run["folder"])
+    if args.bias_check:
+        lag, _, _ = bias_check(run, 4, 0.6 * run["vdd"], 0.42 * run["vdd"])
+        print(f"line_lag_ns = {lag * 1e9:.3f}")
+        print(f"cpu_bias_check_s = {run['cpu']['bias_check']:.1f}")
+        return 0
     out = loop.ROOT / args.out.format(corner=run["name"]) if args.out else run["folder"] / "model_parameters.json"
 
     parameters = characterise(run, run["name"])

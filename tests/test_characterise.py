@@ -45,7 +45,7 @@ def test_visiting_order_groups_by_vctrl_from_the_top():
 def test_visiting_order_wakes_every_step_but_the_first():
     points = [(c, 0.6) for c in range(8)] + [(0, 0.4), (7, 0.4)]
     steps = ch.visiting_order(points)
-    assert [s.conditioning for s in steps] == [0] + [1] * 9
+    assert [s.wake for s in steps] == [0] + [1] * 9
     assert all(s.counted == 1 for s in steps)
 
 
@@ -64,7 +64,7 @@ def test_visiting_order_refuses_a_code_out_of_range():
 
 
 def test_timeline_rests_before_every_change():
-    steps = [ch.Step(0, 0.6), ch.Step(4, 0.6, conditioning=1), ch.Step(0, 0.4, conditioning=1, period=2 * T)]
+    steps = [ch.Step(0, 0.6), ch.Step(4, 0.6, wake=1), ch.Step(0, 0.4, wake=1, period=2 * T)]
     launches, changes, stop = ch.timeline(steps)
     assert [index for _, index, _ in launches] == [None] * ch.PRECONDITION_CYCLES + [0, None, 1, None, 2]
     starts = [start for start, _, _ in launches]
@@ -85,7 +85,7 @@ def test_timeline_rests_before_every_change():
 
 
 def test_line_sources_change_bits_and_vctrl_where_the_steps_say():
-    steps = [ch.Step(1, 0.7), ch.Step(6, 0.5, conditioning=1)]
+    steps = [ch.Step(1, 0.7), ch.Step(6, 0.5, wake=1)]
     launches, changes, _ = ch.timeline(steps)
     text = ch.line_sources(steps, launches, changes, VDD)
 
@@ -134,7 +134,7 @@ def synthetic_rises(launches, delays, phase=0.6 * NS, lost=()):
 
 
 def test_step_delays_read_each_counted_launch():
-    steps = [ch.Step(0, 0.6), ch.Step(7, 0.6, counted=2, conditioning=1)]
+    steps = [ch.Step(0, 0.6), ch.Step(7, 0.6, counted=2, wake=1)]
     launches, _, _ = ch.timeline(steps)
     delays = [2.0 * NS] * 4 + [3.1 * NS, 3.0 * NS, 3.5 * NS]
     result = ch.step_delays(synthetic_rises(launches, delays), launches, steps)
@@ -151,9 +151,34 @@ def test_step_delays_pair_a_tap_0_edge_later_than_a_period():
 
 
 def test_step_delays_give_nan_for_a_lost_edge():
-    steps = [ch.Step(0, 0.6), ch.Step(3, 0.6, conditioning=1)]
+    steps = [ch.Step(0, 0.6), ch.Step(3, 0.6, wake=1)]
     launches, _, _ = ch.timeline(steps)
     result = ch.step_delays(synthetic_rises(launches, [2 * NS] * 6, lost=(5,)), launches, steps)
+    assert result[0] == [pytest.approx(2 * NS)]
+    assert math.isnan(result[1][0])
+
+
+def test_step_delays_ignore_a_wake_up_pulse_dying_past_tap_24():
+    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, wake=1)]
+    launches, _, _ = ch.timeline(steps)
+    delays = [2 * NS] * 4 + [5.0 * NS, 3.0 * NS]
+    rises = synthetic_rises(launches, delays)
+    # the slow wake-up launch (index 4) dies past tap 24, and the counted launch reaches
+    # tap 32 3.25 ns after the wake-up's tap-24 edge
+    wake = launches[4][0] + 0.6 * NS + 5.0 * NS
+    rises[-1] = rises[-1][~np.isclose(rises[-1], wake, rtol=0, atol=1e-13)]
+    result = ch.step_delays(rises, launches, steps)
+    assert result[1] == [pytest.approx(3.0 * NS)]
+
+
+def test_step_delays_refuse_a_trace_with_one_long_hop():
+    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, wake=1)]
+    launches, _, _ = ch.timeline(steps)
+    rises = synthetic_rises(launches, [2 * NS] * 6)
+    late = rises[-1].copy()
+    late[-1] += 1.5 * NS
+    rises[-1] = late
+    result = ch.step_delays(rises, launches, steps)
     assert result[0] == [pytest.approx(2 * NS)]
     assert math.isnan(result[1][0])
 
@@ -344,6 +369,14 @@ def test_bias_lag_needs_a_vctrl_step():
         ch.bias_lag(data, changes, launches)
 
 
+def test_bias_lag_refuses_a_record_that_stops_at_the_step():
+    data, changes, launches = bias_record(3 * NS, 6 * NS)
+    keep = data["time"] <= 20.1 * NS
+    cut = {name: values[keep] for name, values in data.items()}
+    with pytest.raises(measure.MeasureError):
+        ch.bias_lag(cut, changes, launches)
+
+
 # separable form
 
 def separable_delays(weights):
@@ -408,9 +441,10 @@ def test_main_fails_outside_signoff(monkeypatch):
         ch.main(["characterise.py"])
 
 
-def test_recorded_parameter_file():
-    data = json.loads((CASES / "model_tt.json").read_text())
-    assert data["corner"] == "tt" and data["vdd_v"] == 1.2
+@pytest.mark.parametrize("corner, vdd", [("tt", 1.2), ("slow", 1.14), ("fast", 1.26)])
+def test_recorded_parameter_file(corner, vdd):
+    data = json.loads((CASES / f"model_{corner}.json").read_text())
+    assert data["corner"] == corner and data["vdd_v"] == vdd
     assert "benches/characterise.py" in data["source"]
     volts = data["line"]["vctrl_v"]
     assert volts == sorted(volts) and len(set(volts)) == len(volts)
@@ -425,9 +459,120 @@ def test_recorded_parameter_file():
     # longer for a larger code and shorter for a higher VCTRL
     for column in range(len(volts)):
         assert rows[7][column] > rows[0][column]
+    for v in (window["vmid_v"], window["vlow_v"]):
+        column = [row[volts.index(round(v, 5))] for row in rows]
+        assert all(np.diff(column) > 0)
     assert all(np.diff(rows[0]) < 0) and all(np.diff(rows[7]) < 0)
     assert window["under_v"] < window["vlow_v"] < window["vmid_v"] < window["over_v"] < data["vdd_v"]
     pump = data["pump"]
     assert len(pump["up_ua"]) == len(pump["dn_ua"]) == len(pump["vctrl_v"])
     for key in ("loop_capacitance_pf", "reset_overlap_ns", "preset_tau_ns", "bias_lag_ns"):
         assert data[key] > 0
+
+
+def test_tuning_check_reads_the_tuning_figures(tmp_path):
+    rows = separable_delays({c: c / 7 for c in range(1, 7)})
+    fractions = [200, 290, 500, 1000]
+    lines = [f"delay_c{code}_v{milli:04d}_ns = {rows[code][column]:.6f}"
+             for code in range(8) for column, milli in enumerate(fractions)]
+    log = tmp_path / "post.log"
+    log.write_text("\n".join(lines) + "\n")
+    fitted, everywhere, columns = ch.tuning_check(log)
+    assert columns == [0.29, 0.5]
+    assert abs(fitted) < 1e-6 and abs(everywhere) < 1e-6
+
+    lines[3 * 4 + 3] = f"delay_c3_v1000_ns = {rows[3][3] * 1.03:.6f}"
+    log.write_text("\n".join(lines) + "\n")
+    fitted, _, _ = ch.tuning_check(log)
+    assert 0.02 < fitted < 0.04
+
+
+def test_tuning_check_refuses_a_log_without_figures(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("tuning_post: no such column\n")
+    with pytest.raises(measure.MeasureError):
+        ch.tuning_check(log)
+    with pytest.raises(OSError):
+        ch.tuning_check(tmp_path / "missing.log")
+
+
+# whole characterisation on recorded-shape tables
+
+def lagging(t, target, tau):
+    """target followed through a first-order lag of tau."""
+    out = np.empty_like(target)
+    out[0] = target[0]
+    for i in range(1, len(t)):
+        out[i] = target[i] + (out[i - 1] - target[i]) * math.exp(-(t[i] - t[i - 1]) / tau)
+    return out
+
+
+def fake_line(monkeypatch, asked):
+    """Line runs replaced by a line of (2 + code / 3) 1.2 V / VCTRL ns, and a bias lagging by 3 and 6 ns."""
+    def line_run(run, steps, stem):
+        asked.extend(steps)
+        delays = [[(2 + step.code / 3) * 1.2 / step.vctrl * NS] for step in steps]
+        _, changes, stop = ch.timeline(steps)
+        t = np.arange(0, stop, 0.05 * NS)
+        times = [0] + [time + ch.VCTRL_RAMP for time, _, _ in changes]
+        levels = [steps[0].vctrl] + [v for _, _, v in changes]
+        vctrl = np.array([levels[np.searchsorted(times, x, side="right") - 1] for x in t])
+        data = {"time": t, "v(vctrl)": vctrl,
+                "v(vcn)": lagging(t, 0.3 + 0.5 * vctrl, 3 * NS), "v(vcp)": lagging(t, 0.9 - 0.5 * vctrl, 6 * NS)}
+        return delays, data
+    monkeypatch.setattr(ch, "line_run", line_run)
+
+
+def test_line_points_slow_clock_at_vlow_and_below(monkeypatch):
+    asked = []
+    fake_line(monkeypatch, asked)
+    results = ch.line_points({"vdd": VDD}, [(0, 0.6), (7, 0.6), (3, 0.40), (3, 0.43)])
+    assert results[(3, 0.4)] == pytest.approx(3 * 3 * NS)
+    assert results[(7, 0.6)] == pytest.approx((2 + 7 / 3) * 2 * NS)
+    periods = {(s.code, s.vctrl): s.period for s in asked}
+    assert periods == {(0, 0.6): T, (7, 0.6): T, (3, 0.43): T, (3, 0.4): 2 * T}
+
+
+def test_characterise_writes_every_key(monkeypatch):
+    asked = []
+    fake_line(monkeypatch, asked)
+    monkeypatch.setattr(ch, "pump_window_run", lambda run: dc_table())
+    monkeypatch.setattr(ch.loop, "loop_capacitance", lambda run: 0.758e-12)
+    t = np.arange(0, 20 * NS, 1e-12)
+    starts = [6 * NS, 10 * NS, 14 * NS]
+    pfd = {"time": t, "v(up)": pulse_train(t, starts, 0.43 * NS), "v(dn)": pulse_train(t, starts, 0.5 * NS)}
+    monkeypatch.setattr(ch, "pfd_run", lambda run: pfd)
+    monkeypatch.setattr(ch, "preset_run", lambda run: preset_table(6 * NS, 9 * NS))
+    data = ch.characterise({"vdd": VDD, "folder": Path("."), "cpu": {}}, "tt")
+
+    assert data["line"]["vctrl_v"] == [0.312, 0.396, 0.504, 0.6, 0.72, 0.852, 1.2]
+    rows = data["line"]["delay_ns"]
+    assert rows[4][1] == pytest.approx((2 + 4 / 3) * 1.2 / 0.396, abs=1e-4)
+    assert rows[4][0] is None and rows[0][0] is not None
+    assert data["window"]["vmid_v"] == 0.6 and data["window"]["vlow_v"] == 0.396
+    assert data["reset_overlap_ns"] == pytest.approx(0.43, abs=0.002)
+    assert data["preset_tau_ns"] == pytest.approx(9, rel=0.01)
+    assert data["bias_lag_ns"] == pytest.approx(6, rel=0.02)
+    assert data["loop_capacitance_pf"] == pytest.approx(0.758)
+    assert len(data["pump"]["up_ua"]) == len(ch.PUMP_FRACTIONS)
+    assert json.loads(json.dumps(data)) == data
+    assert "corner tt" in data["source"]
+
+
+def test_line_lag_of_a_first_order_line():
+    step = 30 * NS
+    times = step + np.arange(0.5, 18) * T
+    delays = 4.38 * NS - 1.0 * NS * np.exp(-(times - step) / (6 * NS))
+    assert ch.line_lag(times, delays, step) == pytest.approx(6 * NS, rel=0.01)
+    falling = 2 * 4.38 * NS - delays
+    assert ch.line_lag(times, falling, step) == pytest.approx(6 * NS, rel=0.01)
+
+
+def test_line_lag_refuses_too_few_or_early_delays():
+    step = 30 * NS
+    times = step + np.arange(0.5, 3) * T
+    with pytest.raises(measure.MeasureError):
+        ch.line_lag(times, 4 * NS - NS * np.exp(-(times - step) / (6 * NS)), step)
+    times = step + np.arange(-1.5, 10) * T
+    with pytest.raises(measure.MeasureError):
+        ch.line_lag(times, 4 * NS - NS * np.exp(-np.abs(times - step) / (6 * NS)), step)
