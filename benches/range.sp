@@ -140,6 +140,8 @@ save v(clk) v(ph0) v(ph8) v(ph16) v(ph24) v(ph32) v(vctrl) v(c0) v(c1) v(c2)
 * is read there. This order switches a load off twice a side, against three times counting up.
 setplot const
 let half = vddc/2
+* The truncation error holds the step near 50 ps while edges run, and a 40 ps limit gave the
+* same lines within 0.07 % (tt), so the limit only sets the step through the rest.
 let tstep = 80e-12
 let tlimit = 2e-6
 let rest = 15e-9
