@@ -29,13 +29,11 @@ in one call, from the project's root::
     signoff sim benches/crossings.toml refbuf -j 1 --out /work/runs/cross_refbuf
     signoff sim benches/crossings.toml div8 -j 1 --out /work/runs/cross_div8
 
-The range bench ran later, on commit 1910879 for ff_wcs and ss_cold and on
-commit ebfbbd3 for ff_hot_low and ss_bcs. Its deck differs between the two only
-in the retry of a lost edge, which those two corners did not need, and in the
-KLU solver, which moved no CI figure by more than 0.05 %::
+The range bench ran later, in the one-transient form it has had since commit
+7b950c2. The run started on that commit (ff_wcs on 472b857, which changes a
+comment only)::
 
-    signoff sim benches/crossings.toml range -j 4 --out /work/runs/cross_range
-    signoff sim benches/crossings.toml range --corner ff_wcs,ss_cold -j 2 --out /work/runs/cross_range2
+    signoff sim benches/crossings.toml range -j 3 --out /work/runs/range_cross
 
 ``make crossings`` runs the same benches and keeps what they print in
 ``build/crossings``.
@@ -220,25 +218,34 @@ Delay line range
 ----------------
 
 The rows are range_low (f_lo at most 200 MHz), range_high (f_hi at least
-320 MHz) and code_overlap (at least 10 %).
+320 MHz) and code_overlap (at least 10 %). The figures are those of the
+one-transient deck, and the column "before" gives what the earlier deck, which
+ran every point from its own operating point, read at the same corner.
 
-==========  ==========  ==========  ===============  ======
-corner      f_lo_mhz    f_hi_mhz    overlap_min_pct  result
-==========  ==========  ==========  ===============  ======
-ss_cold     81.43       354.50      111.65           met
-ff_hot_low  177.02      485.20      36.17            met
-ss_bcs      124.50      352.45      43.76            met
-ff_wcs      140.40      585.54      103.90           met
-==========  ==========  ==========  ===============  ======
+==========  ===============  ===============  ================  ======
+corner      f_lo_mhz         f_hi_mhz         overlap_min_pct   result
+            (before)         (before)         (before)
+==========  ===============  ===============  ================  ======
+ss_cold     81.61 (81.43)    353.39 (354.50)  114.05 (111.65)   met
+ff_hot_low  176.85 (177.02)  483.22 (485.20)  36.35 (36.17)     met
+ss_bcs      124.40 (124.50)  351.81 (352.45)  43.59 (43.76)     met
+ff_wcs      140.33 (140.40)  584.03 (585.54)  103.85 (103.90)   met
+==========  ===============  ===============  ================  ======
 
-The first run failed at ss_cold and ff_wcs, both at -40 °C. At the bottom of
-the window the line there is 2.2 to 2.4 times as long as at the top, and the
-bench's retry, which grew the period 1.3 times on one more run, never reached
-it, so no waveform was written for those points and the post script failed.
-The bench now retries a lost edge with a period 1.6 times as long, up to three
-runs (note "Range bench lost the bottom of the window at -40 C"), and both
-corners then passed. ss_cold is the slowest corner of all: code 7 at 0.29 VDD
-is 12.3 ns.
+f_lo and f_hi moved by less than 0.5 %. The overlap grew most at ss_cold,
+where the longest lines at 0.29 VDD, which set it, read longer in the running
+line than on the fourth edge from rest (note "Range bench cost 10 CPU-minutes a
+corner"). The four corners took 928 s of CPU together, in one call with three
+runs at once.
+
+The earlier deck's first run failed at ss_cold and ff_wcs, both at -40 °C. At
+the bottom of the window the line there is 2.2 to 2.4 times as long as at the
+top, and its retry, which grew the period 1.3 times on one more run, never
+reached it, so no waveform was written for those points and the post script
+failed. A lost edge now clocks the line from rest again with a period 1.6
+times as long, up to three times (note "Range bench lost the bottom of the
+window at -40 C"). ss_cold is the slowest corner of all: code 7 at 0.29 VDD is
+12.3 ns.
 
 Run times
 ---------

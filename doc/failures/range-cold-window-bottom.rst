@@ -21,3 +21,11 @@ most. Both corners then gave every point (``signoff sim benches/crossings.toml r
 --corner ff_wcs,ss_cold``). The third run is also open to a point whose period was more
 than 15 % off its line, and in the CI run of commit 1910879 code 0 took it at every corner
 (f_hi and f_lo moved by under 0.1 % against the runs before).
+
+Later
+-----
+
+The bench now reads all 16 points in one transient (note "Range bench cost 10
+CPU-minutes a corner"). The rule is kept there: a pulse lost after the three
+periods of preconditioning clocks the line from rest again with a period 1.6
+times as long, and a point that loses its edge three times stops the run.
