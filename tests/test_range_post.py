@@ -21,7 +21,7 @@ VDD = 1.2
 RAMP = 40 * PS
 TAPS = (0, 8, 16, 24, 32)
 AIM = 1.04
-REST = 5 * NS
+REST = 15 * NS
 DELAY = 0.9 * NS
 
 
@@ -150,7 +150,7 @@ def test_known_bands(tmp_path):
 
 @pytest.mark.parametrize("order", ["counting up", "top first"])
 def test_bands_in_another_order(tmp_path, order):
-    points = counting_up() if order == "counting up" else [(code, fraction) for code, fraction in sweep()[8:] + sweep()[:8]]
+    points = counting_up() if order == "counting up" else sweep()[8:] + sweep()[:8]
     write_run(tmp_path, order=points)
     np.testing.assert_allclose(range_post.figures(tmp_path, VDD), expected_bands(), rtol=1e-4)
 
