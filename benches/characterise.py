@@ -479,6 +479,46 @@ def bias_lag(data, changes, launches):
     return max(taus)
 
 
+# bias lag with the line at rest
+
+REST_STEPS = (0.50, 0.33, 0.71)
+REST_HOLD = 40e-9
+
+
+def rest_lag(run, code):
+    """Bias lag from VCTRL steps on the line deck with the reference resting, so no edge runs.
+
+    It costs seconds where a clocked line costs minutes, and reads the same vcn and vcp
+    settling that bias_lag reads between the points of a line run.
+    """
+    vdd = run["vdd"]
+    netlist = loop.line_netlist(run)
+    resting = loop.reference_source(vdd)
+    if netlist.count(resting) != 1:
+        raise BenchError("the loop bench's line deck no longer holds its reference source")
+    netlist = netlist.replace(resting, f"vref refsrc 0 {vdd}\nrref refsrc ref_in 200")
+    levels = [fraction * vdd for fraction in REST_STEPS]
+    pairs = [(0.0, levels[0])]
+    changes = []
+    for index, level in enumerate(levels[1:], start=1):
+        time = index * REST_HOLD
+        pairs += [(time, levels[index - 1]), (time + VCTRL_RAMP, level)]
+        changes.append((time, code, level))
+    stop = len(levels) * REST_HOLD
+    vectors = "v(vcn) v(vcp) v(vctrl)"
+    body = [netlist, *loop.code_sources(vdd, code), f"vforce vctrl 0 {pwl(pairs)}",
+            ".control", "set noprogress", f"save {vectors}",
+            f"tran {VCTRL_RAMP / 10:.4e} {stop:.4e} 0 {VCTRL_RAMP:.4e}",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata rest_lag.dat {vectors}", "quit", ".endc", ".end"]
+    deck = run["folder"] / "rest_lag.sp"
+    deck.write_text("* birch-taps bias lag, VCTRL steps with the line at rest\n" + "\n".join(body) + "\n")
+    loop.ngspice(deck, run)
+    data = measure.read_table(run["folder"] / "rest_lag.dat")
+    ends = [(time + REST_HOLD - VCTRL_RAMP,) for time, _, _ in changes]
+    return bias_lag(data, changes, ends)
+
+
 # bias lag against the running line
 
 BIAS_CHECK_BEFORE = 6

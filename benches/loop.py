@@ -3,6 +3,7 @@
 
 usage: python3 benches/loop.py loop|model|sweep
 """
+import json
 import math
 import os
 import resource
@@ -256,6 +257,18 @@ def rise_time(t, v, vdd):
 
 # open loop
 
+def line_point(run, code, vctrl, span=SEARCH_SPAN):
+    """Line delay, tap-0 phase after the reference fall and tap-0 rise time, with VCTRL forced.
+
+    A point runs once, and again only if a longer run is asked for one that read as too long.
+    """
+    cache = run.setdefault("lines", {})
+    key = (code, round(vctrl, 4))
+    if key not in cache or (math.isinf(cache[key][0][0]) and cache[key][1] < span):
+        cache[key] = line_run(run, code, vctrl, span, f"line_c{code}_{len(cache)}"), span
+    return cache[key][0]
+
+
 def line_run(run, code, vctrl, span, stem):
     vdd = run["vdd"]
     counted = REF_START + PRECONDITION_CYCLES * PERIOD
@@ -281,6 +294,19 @@ def line_run(run, code, vctrl, span, stem):
         return math.inf, (t0[-1] - REF_START) % PERIOD, rise
     print(f"{name}_ns = {delays[0] * 1e9:.4f}", flush=True)
     return delays[0], (starts[0] - REF_START) % PERIOD, rise
+
+
+def choose_code(run):
+    """The search's rule: bit by bit, the largest code still shorter than T at vmid; one up if still short at vlow."""
+    vdd = run["vdd"]
+    code = 0
+    for bit in (2, 1, 0):
+        trial = code | (1 << bit)
+        if line_point(run, trial, VMID_FRACTION * vdd)[0] < PERIOD:
+            code = trial
+    if line_point(run, code, VLOW_FRACTION * vdd, FIT_SPAN)[0] < PERIOD and code < 7:
+        code += 1
+    return code
 
 
 def fit_rate(volts, delays):
@@ -324,37 +350,23 @@ def fitted_vctrl(coefficients, delay, low, high):
     return float(roots[0])
 
 
-def nearest_points(params, code, levels):
-    """The code's measured line at the characterised VCTRL points nearest each level."""
-    volts, delays = [], []
-    for level in levels:
-        column = int(np.argmin(np.abs(params.line_vctrl - level)))
-        delay = params.line_delay[code, column]
-        if abs(params.line_vctrl[column] - level) > 0.02 * params.vdd or not np.isfinite(delay):
-            raise BenchError(f"code {code} was not measured near {level:.3f} V")
-        volts.append(float(params.line_vctrl[column]))
-        delays.append(float(delay))
-    return volts, delays
-
-
-def line_fit(run, code, params):
+def line_fit(run, code):
     """The behavioural line for the chosen code: 1/D through vlow, vmid and the expected lock point.
 
-    vlow and vmid come from the characterisation. The lock point, placed by a straight line in
-    1/D through those two, gets a line run of its own, which also gives the tap-0 phase and
-    edge time of the behavioural line.
+    The lock point is first placed by a straight line in 1/D through vlow and vmid.
     """
     vdd = run["vdd"]
     low, high = 0.1 * vdd, 0.95 * vdd
-    volts, delays = nearest_points(params, code, (VLOW_FRACTION * vdd, VMID_FRACTION * vdd))
-    straight = fit_rate(volts, delays)
+    volts = [VLOW_FRACTION * vdd, VMID_FRACTION * vdd]
+    points = [line_point(run, code, v, FIT_SPAN) for v in volts]
+    straight = fit_rate(volts, [delay for delay, _, _ in points])
     v_lock = fitted_vctrl(straight, PERIOD, low, high)
-    delay, phase, rise = line_run(run, code, v_lock, SEARCH_SPAN, f"line_c{code}")
     volts.append(v_lock)
-    delays.append(delay)
+    points.append(line_point(run, code, v_lock))
+    delays = [delay for delay, _, _ in points]
     coefficients = fit_rate(volts, delays)
-    for v, d in zip(volts, delays):
-        print(f"fit_point_{round(v * 1000)}mv_ns = {d * 1e9:.4f}")
+    for v, delay in zip(volts, delays):
+        print(f"fit_point_{round(v * 1000)}mv_ns = {delay * 1e9:.4f}")
     v_start = fitted_vctrl(coefficients, PERIOD + START_ERROR, low, high)
     return {
         "code": code,
@@ -362,8 +374,8 @@ def line_fit(run, code, params):
         "volts": volts,
         "delays": delays,
         "v_start": v_start,
-        "phase": phase,
-        "rise": rise,
+        "phase": points[-1][1],
+        "rise": points[-1][2],
     }
 
 
@@ -743,17 +755,67 @@ def bandwidth_mhz(beta):
     return FREF * beta / (2 * math.pi) / 1e6
 
 
-def block_parameters(run, mode):
-    """Block benches at the corner, written as the model's parameter file and read back."""
-    import json
-    import characterise
-
-    print("# block benches at the corner for the model")
-    parameters = characterise.characterise(run, run["name"])
+def write_parameters(run, parameters, mode):
     parameters["source"] = f"python3 benches/loop.py {mode}, schematic, corner {run['name']}, run folder {run['folder']}"
     path = run["folder"] / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=1) + "\n")
     return model.load_parameters(path), path
+
+
+def block_parameters(run, mode):
+    """Every block bench of the characterisation at the corner, as the model's parameter file."""
+    import characterise
+
+    print("# block benches at the corner for the model")
+    return write_parameters(run, characterise.characterise(run, run["name"]), mode)
+
+
+def line_table(lines):
+    """The line runs made, as the parameter file's line table; a line too long for its run is left out."""
+    points = {(code, v): delay for (code, v), ((delay, _, _), _) in lines.items() if math.isfinite(delay)}
+    volts = sorted({v for _, v in points})
+    return {"vctrl_v": volts,
+            "delay_ns": [[round(points[(code, v)] * 1e9, 6) if (code, v) in points else None for v in volts]
+                         for code in range(8)]}
+
+
+def loop_parameters(run, code):
+    """The model's parameters from the line runs that the search and the fit made, and the blocks.
+
+    The line table holds only those codes and points. That is all the model needs to follow the
+    chosen code, and the full line characterisation would double the bench's CPU time.
+    """
+    import characterise
+
+    vdd = run["vdd"]
+    print("# block benches at the corner for the model")
+    table = characterise.pump_window_run(run)
+    window = characterise.window_levels(table, vdd)
+    pump_volts, pump_up, pump_dn = characterise.pump_currents(table, vdd)
+    capacitance = loop_capacitance(run)
+    overlap = characterise.reset_overlap(characterise.pfd_run(run), vdd)
+    presets = characterise.preset_taus(characterise.preset_run(run), vdd)
+    lag = characterise.rest_lag(run, code)
+    for name, value in window.items():
+        print(f"window_{name} = {value:.4f}")
+    print(f"model_reset_overlap_ns = {overlap * 1e9:.4f}")
+    print(f"preset_tau_ns = {max(presets.values()) * 1e9:.3f}")
+    print(f"bias_lag_ns = {lag * 1e9:.3f}")
+
+    parameters = {
+        "corner": run["name"],
+        "vdd_v": vdd,
+        "line": line_table(run["lines"]),
+        "pump": {"vctrl_v": [round(float(v), 5) for v in pump_volts],
+                 "up_ua": [round(float(i) * 1e6, 4) for i in pump_up],
+                 "dn_ua": [round(float(i) * 1e6, 4) for i in pump_dn]},
+        "loop_capacitance_pf": round(capacitance * 1e12, 5),
+        "reset_overlap_ns": round(overlap * 1e9, 5),
+        "window": {name: round(value, 5) for name, value in window.items()},
+        "preset_tau_ns": round(max(presets.values()) * 1e9, 4),
+        "bias_lag_ns": round(lag * 1e9, 4),
+    }
+    return write_parameters(run, parameters, "loop")
 
 
 def print_cpu(run):
@@ -763,13 +825,13 @@ def print_cpu(run):
     print(f"cpu_total_s = {sum(run['cpu'].values()):.1f}")
 
 
-def loop_bench(run, params):
+def loop_bench(run):
     vdd = run["vdd"]
 
-    # code and line at the corner
-    code = model.choose_code(params, FREF)
-    print("# open-loop line at the expected lock point, transistors")
-    fit = line_fit(run, code, params)
+    # open loop on transistors
+    print("# open-loop line runs, transistors")
+    code = choose_code(run)
+    fit = line_fit(run, code)
     gain = fitted_gain(fit["coefficients"], fit["v_start"])
     for power, coefficient in enumerate(fit["coefficients"]):
         print(f"fit_rate_v{len(fit['coefficients']) - 1 - power} = {coefficient:.6e}")
@@ -785,7 +847,8 @@ def loop_bench(run, params):
     if misfit > FIT_CHECK:
         raise BenchError(f"the behavioural line is {misfit * 1e12:.2f} ps off its fit")
 
-    capacitance = loop_capacitance(run)
+    params, _ = loop_parameters(run, code)
+    capacitance = params.capacitance
     i_up, i_dn = pump_currents(run, fit["v_start"], "pump_start")
     beta_open = 0.5 * (i_up + i_dn) * abs(gain) / capacitance
     print(f"loop_capacitance_pf = {capacitance * 1e12:.4f}")
@@ -875,9 +938,9 @@ def main(argv):
         return 2
     run = corner()
     write_spiceinit(run["folder"])
-    params, path = block_parameters(run, argv[1])
     if argv[1] == "loop":
-        return loop_bench(run, params)
+        return loop_bench(run)
+    params, path = block_parameters(run, argv[1])
     import model_bench
     if argv[1] == "sweep":
         return model_bench.sweep(run, params, path)

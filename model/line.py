@@ -51,7 +51,9 @@ class Line:
                 row[fill] = separable[fill] + np.interp(grid[fill], grid[shared], misfit)
             known = ~np.isnan(row)
             if known.sum() < 2:
-                raise ValueError(f"code {code} has fewer than two line points")
+                for store in (self.rate, self.low, self.high, self.slope_low, self.slope_high):
+                    store.append(None)
+                continue
             if np.any(row[known] <= 0):
                 raise ValueError(f"a line delay of code {code} is not positive")
             volts = grid[known]
@@ -61,8 +63,15 @@ class Line:
             self.high.append(volts[-1])
             self.slope_low.append(float(rate.derivative()(volts[0])))
             self.slope_high.append(float(rate.derivative()(volts[-1])))
+        if not any(rate is not None for rate in self.rate):
+            raise ValueError("no code has two line points")
+
+    def usable(self, code):
+        return self.rate[code] is not None
 
     def _rate(self, code, v):
+        if self.rate[code] is None:
+            raise ValueError(f"code {code} has fewer than two line points")
         low, high = self.low[code], self.high[code]
         if v < low:
             value = self.rate[code](low) + self.slope_low[code] * (v - low)

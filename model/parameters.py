@@ -77,9 +77,8 @@ def from_dict(data):
         raise ValueError(f"line.delay_ns needs {CODES} rows, one a code")
     delay = np.array([_series(row, f"line.delay_ns[{code}]", len(vctrl), allow_missing=True)
                       for code, row in enumerate(rows)]) * 1e-9
-    for code in range(CODES):
-        if np.sum(~np.isnan(delay[code])) == 0:
-            raise ValueError(f"code {code} has no line point")
+    if np.all(np.isnan(delay)):
+        raise ValueError("line.delay_ns holds no point")
     pump_vctrl = _ascending(_section(pump, "vctrl_v"), "pump.vctrl_v")
     vdd = _number(_section(data, "vdd_v"), "vdd_v")
     params = Parameters(

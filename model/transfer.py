@@ -12,6 +12,8 @@ def lock_points(params, fref_hz, line=None):
     period = 1.0 / fref_hz
     points = []
     for code in range(CODES):
+        if not line.usable(code):
+            continue
         v = line.lock_vctrl(code, period, params.under, params.over)
         if v is not None:
             points.append((code, v))

@@ -39,6 +39,48 @@ def curved_line(code, vctrl):
     return 1 / ((0.1 + 0.5 * vctrl - 0.2 * vctrl ** 2) * 1e9)
 
 
+# code search
+
+@pytest.mark.parametrize("rate, expected", [(0.5, 3), (0.7, 2), (0.2, 7), (3.0, 0)])
+def test_choose_code_takes_the_largest_code_shorter_than_t(monkeypatch, rate, expected):
+    # at vmid code c is (1 + rate c / 7) times a line 20 % short of T, and at vlow twice that
+    def line(code, vctrl):
+        base = 0.8 * T * (1 + rate * code / 7)
+        return base if vctrl > 0.5 else 2 * base
+    asked = fake_lines(monkeypatch, line)
+    assert loop.choose_code({"vdd": 1.2}) == expected
+    assert asked[0] == (4, 0.6)
+    assert len(asked) == 4
+
+
+def test_choose_code_steps_up_when_short_at_vlow(monkeypatch):
+    fake_lines(monkeypatch, lambda code, vctrl: 0.5 * T * (1 + code / 7))
+    assert loop.choose_code({"vdd": 1.2}) == 7
+    fake_lines(monkeypatch, lambda code, vctrl: (0.9 if vctrl > 0.5 else 0.95) * T * (1 + code / 70))
+    assert loop.choose_code({"vdd": 1.2}) == 7
+
+
+def test_a_line_longer_than_its_run_reads_long(monkeypatch):
+    fake_lines(monkeypatch, lambda code, vctrl: float("inf") if code > 1 else 0.9 * T)
+    assert loop.choose_code({"vdd": 1.2}) == 2
+
+
+def test_a_point_read_too_long_runs_again_only_on_a_longer_span(monkeypatch):
+    runs = []
+
+    def line_run(run, code, vctrl, span, stem):
+        runs.append((code, span))
+        return (float("inf") if span < loop.FIT_SPAN else 4.6 * NS), 0.6 * NS, 100 * PS
+
+    monkeypatch.setattr(loop, "line_run", line_run)
+    run = {"vdd": 1.2}
+    assert loop.line_point(run, 5, 0.6) == (float("inf"), 0.6 * NS, 100 * PS)
+    assert loop.line_point(run, 5, 0.6) == (float("inf"), 0.6 * NS, 100 * PS)
+    assert loop.line_point(run, 5, 0.6, loop.FIT_SPAN)[0] == 4.6 * NS
+    assert loop.line_point(run, 5, 0.6)[0] == 4.6 * NS
+    assert runs == [(5, loop.SEARCH_SPAN), (5, loop.FIT_SPAN)]
+
+
 # line fit
 
 def test_two_points_give_the_straight_line_in_rate():
@@ -83,39 +125,14 @@ def test_fit_refuses_missing_or_wrong_points(volts, delays):
         loop.fit_rate(volts, delays)
 
 
-def characterised(line, volts=(0.396, 0.6)):
-    """A parameter set whose code 3 was measured only at vlow and vmid."""
-    from model.parameters import Parameters
-    grid = np.array([0.3, 0.396, 0.5, 0.6, 0.8, 1.2])
-    delay = np.full((8, len(grid)), np.nan)
-    delay[0] = [line(0, v) * 0.8 for v in grid]
-    delay[7] = [line(7, v) * 1.2 for v in grid]
-    for v in volts:
-        delay[3, np.argmin(np.abs(grid - v))] = line(3, v)
-    return Parameters("syn", 1.2, "synthetic", grid, delay, grid, np.full(6, 20e-6), np.full(6, 20e-6),
-                      1e-12, 0.4e-9, 0.312, 0.888, 0.6, 0.396, 1e-9, 1e-9)
-
-
-def fake_lock_run(monkeypatch, line):
-    asked = []
-
-    def line_run(run, code, vctrl, span, stem):
-        asked.append((code, vctrl))
-        return line(code, vctrl), 0.6 * NS, 100 * PS
-
-    monkeypatch.setattr(loop, "line_run", line_run)
-    return asked
-
-
 def test_line_fit_places_lock_and_start_on_the_fitted_line(monkeypatch):
-    asked = fake_lock_run(monkeypatch, curved_line)
-    fit = loop.line_fit({"vdd": 1.2}, 3, characterised(curved_line))
+    asked = fake_lines(monkeypatch, curved_line)
+    fit = loop.line_fit({"vdd": 1.2}, 3)
     coefficients = fit["coefficients"]
-    assert fit["volts"][:2] == [0.396, 0.6]
-    # the run sits where the straight line through vlow and vmid reaches T
+    assert [v for _, v in asked][:2] == [0.396, 0.6]
+    # the third point sits where the straight line through the first two reaches T
     straight = loop.fit_rate([0.396, 0.6], [curved_line(3, 0.396), curved_line(3, 0.6)])
-    assert len(asked) == 1 and asked[0][0] == 3
-    assert asked[0][1] == pytest.approx(loop.fitted_vctrl(straight, T, 0.1, 1.2), abs=1e-9)
+    assert fit["volts"][2] == pytest.approx(loop.fitted_vctrl(straight, T, 0.1, 1.2), abs=1e-4)
     for v, delay in zip(fit["volts"], fit["delays"]):
         assert loop.fitted_delay(coefficients, v) == pytest.approx(delay, rel=1e-9)
     assert curved_line(3, fit["v_start"]) == pytest.approx(T + loop.START_ERROR, rel=1e-9)
@@ -123,18 +140,10 @@ def test_line_fit_places_lock_and_start_on_the_fitted_line(monkeypatch):
     assert fit["rise"] == pytest.approx(100 * PS)
 
 
-def test_line_fit_needs_the_code_at_vlow_and_vmid(monkeypatch):
-    fake_lock_run(monkeypatch, curved_line)
-    with pytest.raises(loop.BenchError):
-        loop.line_fit({"vdd": 1.2}, 3, characterised(curved_line, volts=(0.396,)))
-
-
 def test_line_fit_refuses_a_rising_line(monkeypatch):
-    rising = lambda code, vctrl: 3 * NS + 2 * NS * vctrl
-    fake_lock_run(monkeypatch, rising)
+    fake_lines(monkeypatch, lambda code, vctrl: T * (0.8 + 0.3 * vctrl))
     with pytest.raises(loop.BenchError):
-        loop.line_fit({"vdd": 1.2}, 3, characterised(rising))
-
+        loop.line_fit({"vdd": 1.2}, 3)
 
 
 # behavioural line
@@ -378,3 +387,13 @@ def test_transistor_figures_refuse_a_record_that_ends_too_soon():
     data, counted = transistor_record(np.zeros(10), stop_after=0.1 * T)
     with pytest.raises(loop.BenchError):
         loop.transistor_figures(data, counted, 1.2)
+
+
+def test_line_table_holds_the_runs_made_and_leaves_out_long_lines():
+    lines = {(4, 0.396): ((5.5 * NS, 0, 0), 1), (4, 0.6): ((3.8 * NS, 0, 0), 1), (4, 0.562): ((4.0 * NS, 0, 0), 1),
+             (6, 0.6): ((float("inf"), 0, 0), 1), (2, 0.6): ((3.1 * NS, 0, 0), 1)}
+    table = loop.line_table(lines)
+    assert table["vctrl_v"] == [0.396, 0.562, 0.6]
+    assert table["delay_ns"][4] == pytest.approx([5.5, 4.0, 3.8])
+    assert table["delay_ns"][2] == [None, None, pytest.approx(3.1)]
+    assert table["delay_ns"][6] == [None, None, None]

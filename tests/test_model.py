@@ -144,7 +144,7 @@ def test_parameter_file_round_trip(tmp_path):
     lambda d: d["line"]["vctrl_v"].reverse(),
     lambda d: d.__setitem__("loop_capacitance_pf", "one"),
     lambda d: d.__setitem__("bias_lag_ns", -1),
-    lambda d: d["line"]["delay_ns"].__setitem__(3, [None] * 10),
+    lambda d: d["line"].__setitem__("delay_ns", [[None] * 10] * 8),
     lambda d: d["window"].__setitem__("under_v", 0.7),
 ])
 def test_garbled_parameter_file_fails(tmp_path, garble):
@@ -201,11 +201,15 @@ def test_codes_measured_at_a_few_points_keep_their_own_curve():
     assert line.gain(4, 0.55) == pytest.approx(Line(full).gain(4, 0.55), rel=0.02)
 
 
-def test_a_code_with_one_point_fails():
+def test_a_code_with_one_point_fails_when_it_is_used():
     full = synthetic()
     delay = np.full_like(full.line_delay, np.nan)
     delay[:, [1, 3]] = full.line_delay[:, [1, 3]]
     delay[5, 3] = np.nan
     delay[7, 3] = np.nan
+    line = Line(Parameters(**{**full.__dict__, "line_delay": delay}))
+    assert not line.usable(5) and line.usable(4)
     with pytest.raises(ValueError):
-        Line(Parameters(**{**full.__dict__, "line_delay": delay}))
+        line.delay(5, 0.5)
+    with pytest.raises(ValueError):
+        Line(Parameters(**{**full.__dict__, "line_delay": np.where(np.isnan(delay), np.nan, np.nan)}))
