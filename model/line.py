@@ -42,7 +42,7 @@ class Line:
         for code in range(CODES):
             row = measured_delay[code].copy()
             own = ~np.isnan(row)
-            if np.isfinite(self.weights[code]):
+            if np.isfinite(self.weights[code]) and (own & ends).any():
                 separable = measured_delay[0] + self.weights[code] * (measured_delay[CODES - 1] - measured_delay[0])
                 shared = own & ends
                 misfit = row[shared] - separable[shared]

@@ -213,3 +213,13 @@ def test_a_code_with_one_point_fails_when_it_is_used():
         line.delay(5, 0.5)
     with pytest.raises(ValueError):
         Line(Parameters(**{**full.__dict__, "line_delay": np.where(np.isnan(delay), np.nan, np.nan)}))
+
+
+def test_codes_0_and_7_never_measured_together_leave_each_code_its_own_points():
+    full = synthetic()
+    delay = np.full_like(full.line_delay, np.nan)
+    delay[0, [1, 3]] = full.line_delay[0, [1, 3]]
+    delay[4, [4, 5, 6]] = full.line_delay[4, [4, 5, 6]]
+    line = Line(Parameters(**{**full.__dict__, "line_delay": delay}))
+    assert line.delay(4, full.line_vctrl[5]) == pytest.approx(full.line_delay[4, 5], rel=1e-9)
+    assert line.usable(0) and not line.usable(7)
