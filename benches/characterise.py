@@ -22,7 +22,7 @@ import measure  # noqa: E402
 from loop import EDGE, PERIOD, REF_START, BenchError  # noqa: E402
 
 CODES = 8
-LINE_FRACTIONS = (0.26, 0.33, 0.42, 0.50, 0.60, 0.71, 1.00)
+LINE_FRACTIONS = (0.26, 0.33, 0.50, 0.60, 0.71, 1.00)
 PUMP_FRACTIONS = (0.10, 0.15, 0.20, 0.26, 0.29, 0.33, 0.42, 0.50, 0.60, 0.71, 0.74, 0.80, 0.85, 0.90)
 
 # line run timing

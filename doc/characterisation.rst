@@ -29,7 +29,7 @@ values are those of the tt run (``/work/runs/chars_tt3``, schematic).
    * - ``line.delay_ns``
      - ``line_points.sp``
      - tap 0 to tap 32 of one launch edge, followed through taps 8, 16 and 24,
-       for codes 0 and 7 at 0.26, vlow, 0.42, vmid, 0.6, 0.71 and 1.0 VDD and
+       for codes 0 and 7 at 0.26, vlow, vmid, 0.6, 0.71 and 1.0 VDD and
        for every code at vmid and vlow (the levels the window comparators give
        in the same run)
      - code 4: 5.559 ns at vlow, 3.759 ns at vmid

@@ -545,7 +545,7 @@ def test_characterise_writes_every_key(monkeypatch):
     monkeypatch.setattr(ch, "preset_run", lambda run: preset_table(6 * NS, 9 * NS))
     data = ch.characterise({"vdd": VDD, "folder": Path("."), "cpu": {}}, "tt")
 
-    assert data["line"]["vctrl_v"] == [0.312, 0.396, 0.504, 0.6, 0.72, 0.852, 1.2]
+    assert data["line"]["vctrl_v"] == [0.312, 0.396, 0.6, 0.72, 0.852, 1.2]
     rows = data["line"]["delay_ns"]
     assert rows[4][1] == pytest.approx((2 + 4 / 3) * 1.2 / 0.396, abs=1e-4)
     assert rows[4][0] is None and rows[0][0] is not None
