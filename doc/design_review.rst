@@ -22,9 +22,11 @@ yet and stands in ``signoff/pending``.
      - fatal
      - Samplers clocked from ph0. Search at vmid, then a check at the search's low preset,
        taking the next code up if still short (see R12 and R13 for the presets and tap 32).
-     - The model bench's cold starts at 200 and 320 MHz at every corner, and a model sweep
-       over 200 to 320 MHz. Waits for the logic and the model. The loop bench already picks
-       its preset code with this rule.
+     - dll_ctrl searches by this rule, and the model bench's cold starts at 200 and 320 MHz
+       (four seeds each, dll_ctrl in Icarus around the model) lock at every corner, within
+       the figures of the README. ``make sweep`` runs a cold start every 5 MHz from 200 to
+       320 MHz at every corner (doc/sweep.rst). The loop bench picks its preset code with
+       the same rule.
    * - R2
      - With the PFD released at t = 0, its first edge was ph0, it paired ph0(n) with
        ph32(n), read the line as 8D too long, and VCTRL ran to VDD.
@@ -41,21 +43,25 @@ yet and stands in ``signoff/pending``.
      - The fit takes ln|e[n] − e_s| between 80 % and 10 % of the step, with e_s the run's own
        static error.
      - Unit tests of ``settling_tau`` on synthetic decays with known τ and offsets of both
-       signs (tests/test_measure.py). ``model_error_pct`` itself waits for the model.
+       signs (tests/test_measure.py), and of ``decay_fit``, which gives the transistor run
+       its own e_s from its errors. The loop bench prints ``model_error_pct`` at every
+       corner against the whole DLL's own phase step.
    * - R4
      - Locked at 250 MHz, the reference steps beyond the band. VCTRL pins at VDD but the
        pattern still looks locked, so lol never fires.
      - serious
      - vwin compares VCTRL with the window, and four cycles outside it set lol.
-     - The vwin block bench prints its trip points. The logic bench's reference-step case
-       waits for the logic.
+     - The vwin block bench prints its trip points. The logic bench's out_of_band_relock
+       case steps the reference beyond the locked code's band: lol is set and the loop
+       locks again after the step back (doc/control_logic.rst).
    * - R5
      - A stopped reference leaves locked high while dn drains VCTRL to ground.
      - serious
      - refdet, a retriggered one-shot on clk_div, drives ref_ok low, which resets the logic
        and holds preset at VDD.
      - The refdet block bench prints the time from the last edge to ref_ok low. The logic
-       bench's reference-stop case waits for the logic.
+       bench's reference_stop case stops the reference while locked: reset, the VDD preset
+       and pump_en low follow ref_ok at once, and a new cold start locks on its return.
    * - R6
      - The kit flip-flops give a 0.3 to 0.6 ns reset overlap. With 3 % pump mismatch the
        static error is 16 ps at slow from that term alone.
@@ -85,8 +91,8 @@ yet and stands in ``signoff/pending``.
        ph32 mid-cycle.
      - minor
      - mux32 and phinterp have en ports. Tap buffers are never gated.
-     - The en ports are built. The logic bench's register and enable case waits for the
-       logic.
+     - The logic bench's registers_enables case: phase code and phgen_en reach their ports,
+       a forced code skips the search, and dll_en low holds the preset.
    * - R11
      - 32 samplers and 31 full PFD dummies add about 0.5 mW.
      - minor
@@ -99,7 +105,8 @@ yet and stands in ``signoff/pending``.
      - serious
      - In the search, tap 28 high with tap 32 low is a line longer than T. Taps 16 and 32
        are read as either value only in the lock and loss-of-lock checks (doc/control_logic.rst).
-     - The logic bench and the model's sweep over 200 to 320 MHz. Waits for the logic.
+     - The logic bench's search_tap32 case (a code 1.07 T at vmid is rejected) and the
+       model sweep over 200 to 320 MHz (``make sweep``, doc/sweep.rst).
    * - R13
      - The search's low preset and the ``under`` trip point were one level (0.29 VDD). A code
        whose line is 1.003T there locks a few millivolts above the trip point, so a 10 mV
@@ -107,8 +114,9 @@ yet and stands in ``signoff/pending``.
      - serious
      - vwin gives the search its own low preset at 0.33 VDD, and its comparators trip at
        0.26 and 0.74 VDD, outside the band edges by more than three times their offset.
-     - The vwin block bench prints the trip points and presets. The loop bench's code choice
-       uses 0.33 VDD. The cold-start cases wait for the logic and the model.
+     - The vwin block bench prints the trip points and presets. The logic bench's
+       search_low_preset case keeps a code 1.01 T at vlow and locks above ``under``, and code
+       7 still short at vlow stays 7. The model bench's cold starts at every corner.
    * - R14
      - The first launch edge out of rest is slow and its pulse can die in the line, so
        pairing the k-th edge at tap 32 with the k-th at tap 0 added a period. At slow the
@@ -198,11 +206,15 @@ yet and stands in ``signoff/pending``.
        the loop locks on code 7 and its settling fits beta 0.32, about 12.6 MHz of
        bandwidth, against the 12 MHz limit (slow 3.6 MHz, tt 6.5 MHz).
      - serious
-     - Not fixed yet. The loop gain must come down where the line is steepest, with a
-       flatter bias at the top of the window or a loop capacitor sized for the fast corner,
-       while the slow corner still settles within the loop run.
-     - The loop bench prints ``beta_fit`` and ``bandwidth_fit_mhz`` at every corner. The
-       bandwidth row (model, every code and 200 to 320 MHz) waits for the model.
+     - Not fixed. The model puts the worst bandwidth at 19.3 MHz (tt), 11.2 MHz (slow) and
+       28.7 MHz (fast), each at a low code locked near the ``under`` trip point. A loop
+       capacitor 2.5 times as large meets the limit at every corner but slows the slow
+       corner's loop past what CI can run on transistors, and a narrower window or a faster
+       bias does not meet it (doc/failures/loop-bandwidth.rst). The fix is a pump current
+       that stops following the line's slope.
+     - The bandwidth row (model bench, every code that locks inside the window from 200 to
+       320 MHz), pending with these attempts. ``tools/bandwidth_options.py`` repeats them on
+       the characterised parameter files.
    * - R22
      - At the crossing corners the PFD draws 158 to 209 uW against its 50 uW share of the
        power plan, and it draws 180 uW at tt too. The window comparator draws 54.6 uW at
@@ -226,16 +238,19 @@ yet and stands in ``signoff/pending``.
        94 %. The bias and the window's upper trip point are to be looked at with the model,
        which must carry the gain at each lock point.
      - The tuning curves (``make tuning``, doc/tuning.rst), and the bandwidth row of the model
-       at every code and 200 to 320 MHz, which waits for the model.
+       at every code and 200 to 320 MHz, which carries the gain at each lock point and is
+       not met (R21).
    * - R24
      - The settling run of the two-run loop bench drives a behavioural line that follows
        VCTRL at once, while the real line follows the bias generator's lag (about 0.42 of
        a step left after each period). Its fitted beta is lower than the whole DLL's
        (0.21 against 0.32 at fast), so the settling run understates the bandwidth.
      - moderate
-     - Not fixed. locked_cycles and static_error do not depend on the lag's shape, and the
-       ten-cycle transistor run checks count and sign with the lag in place. The model and
-       the settling run's line must take the lag from a step bench of the line before the
-       model is compared with the transistors.
-     - The loop bench prints beta_open, beta_fit and the transistor run's own error series.
-       model_agreement waits for the model.
+     - The model carries the lag as a first-order time constant between VCTRL and the
+       cells, read from vcn and vcp after VCTRL steps with the line at rest (6.5 ns at tt),
+       and each edge sees the lagged voltage of its moment in each cell. The settling run
+       keeps its lag-free line, because locked_cycles and static_error do not depend on the
+       lag's shape. The transistor run now settles a phase step of the whole DLL, and the
+       model is held to it.
+     - ``model_error_pct`` from the loop bench at every corner (0.7 % at tt, where the
+       transistors settle with τ = 3.73 cycles and the model with 3.71).
