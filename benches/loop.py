@@ -53,9 +53,10 @@ FIT_SPAN = 2.5 * PERIOD
 NGSPICE_TIMEOUT_S = 3600
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# The transistor run starts this far from the settling run's lock, shifted towards zero error.
-# This is the phase step whose settling the model is held to, and it stays inside the lock
-# tolerance, so the run still starts in lock and every cycle must count one period.
+# The transistor run starts this far from the settling run's lock, with tap 32 early. This is
+# the phase step whose settling the model is held to, and with a static error within its
+# limit it stays inside the lock tolerance, so the run still starts in lock and every cycle
+# must count one period.
 TRANSISTOR_OFFSET = PERIOD / 256
 
 # The step run goes on until the model's slowest mode has left a tenth of the step, and this
@@ -629,8 +630,14 @@ def correction_problems(errors, vctrl, e_static, readable=3e-12):
 
 
 def start_offset(e_static):
-    """Line offset of the transistor run's start from the settling run's lock, towards zero error."""
-    return TRANSISTOR_OFFSET if e_static <= 0 else -TRANSISTOR_OFFSET
+    """Line offset of the transistor run's start from the settling run's lock: tap 32 early.
+
+    The arm flop releases the PFD after a ph0 edge and expects ph32 next. With tap 32 late,
+    the first ph32 it sees belongs to the launch before and pairs with the next ph0, which
+    reads as nearly a period of dn, so the step must shorten the line whatever the static
+    error's sign.
+    """
+    return -TRANSISTOR_OFFSET
 
 
 def step_cycles(params, code, v_lock):

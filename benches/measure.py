@@ -243,19 +243,23 @@ def nonmonotonic_steps(edges, period):
 def settling_tau(e, e_s):
     """Time constant in cycles of the decay of e[n] towards e_s.
 
-    The fit takes ln|e[n] - e_s| from the first sample at or below 80 % of |e[0] - e_s|
-    up to the last one before it first falls under 10 %.
+    The step is the largest |e[n] - e_s|, which is e[0] unless the loop first runs away
+    from e_s (a lagging bias does that for a cycle or two). The fit takes ln|e[n] - e_s|
+    from the first sample after the step at or below 80 % of it up to the last one before
+    it first falls under 10 %.
     """
     e = _vector(e, "errors")
     if len(e) == 0:
         raise MeasureError("no errors")
     distance = np.abs(e - float(e_s))
-    start = distance[0]
+    peak = int(np.argmax(distance))
+    start = distance[peak]
     if start == 0:
         raise MeasureError("e[0] already equals e_s")
 
-    below_high = np.nonzero(distance <= 0.8 * start)[0]
-    below_low = np.nonzero(distance < 0.1 * start)[0]
+    after = np.arange(len(e)) >= peak
+    below_high = np.nonzero(after & (distance <= 0.8 * start))[0]
+    below_low = np.nonzero(after & (distance < 0.1 * start))[0]
     first = below_high[0] if len(below_high) else len(e)
     last = below_low[0] if len(below_low) else len(e)
     cycles = np.arange(first, last)

@@ -276,9 +276,9 @@ def test_correction_refuses_missing_or_garbled_data():
         loop.correction_problems(errors, vctrl, 2 * PS)
 
 
-@pytest.mark.parametrize("e_static, sign", [(-8 * PS, 1), (0.0, 1), (8 * PS, -1)])
-def test_start_offset_points_towards_zero_error(e_static, sign):
-    assert loop.start_offset(e_static) == sign * loop.TRANSISTOR_OFFSET
+@pytest.mark.parametrize("e_static", [-8 * PS, 0.0, 8 * PS])
+def test_start_offset_puts_tap_32_early(e_static):
+    assert loop.start_offset(e_static) == -loop.TRANSISTOR_OFFSET
 
 
 @pytest.mark.parametrize("e_static, offset", [(-7 * PS, 15.6 * PS), (7 * PS, -15.6 * PS)])

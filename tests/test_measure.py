@@ -457,3 +457,13 @@ def test_decay_fit_fails_on_too_few_or_garbled_errors():
         decay_fit([1e-12] * 5 + [float("nan")] * 3)
     with pytest.raises(MeasureError):
         decay_fit(1e-12 * np.arange(10.0))
+
+
+def test_settling_tau_takes_the_step_at_its_peak():
+    # a loop that first runs away from e_s for two cycles, then decays with tau 3
+    n = np.arange(25)
+    decay = 16 * PS * np.exp(-(n - 2) / 3.0)
+    e = -5 * PS + np.where(n < 2, np.array([9.5, 15.0] + [0] * 23)[: len(n)] * PS, decay)
+    assert settling_tau(e, -5 * PS) == pytest.approx(3.0, rel=0.02)
+    # the same from the other side
+    assert settling_tau(-e, 5 * PS) == pytest.approx(3.0, rel=0.02)
