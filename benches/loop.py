@@ -651,8 +651,14 @@ def step_cycles(params, code, v_lock):
 
 
 def transistor_step(errors):
-    """Own static error and settling time constant of the transistor run's phase step."""
-    e_s, _, _ = measure.decay_fit(errors)
+    """Own static error and settling time constant of the transistor run's phase step.
+
+    The decay is fitted from the cycle after the largest error against the last, so a loop
+    that first runs away from its static error is fitted on its way back.
+    """
+    errors = measure._vector(errors, "errors")
+    peak = int(np.argmax(np.abs(errors - errors[-1])))
+    e_s, _, _ = measure.decay_fit(errors, skip=max(peak, 1))
     return e_s, measure.settling_tau(errors, e_s)
 
 
