@@ -21,6 +21,11 @@ from model import jitter as model  # noqa: E402
 PERIOD = loop.PERIOD
 STEPS_PER_CYCLE = 200
 PRECONDITION = loop.PRECONDITION_CYCLES
+
+# The section's edges move by 4.5, 1.4 and 0.3 ps in the launches after the third while the bias
+# and the floating plates of the unused loads settle, and by under 0.15 ps from the sixth on, so
+# the kick runs count from launch 6.
+SETTLED = 6
 KICKS = 20
 
 # Charge of one kick. A cell node swings about 30 fC, so 0.6 fC moves its edge by a few ps and
@@ -29,10 +34,9 @@ KICKS = 20
 CHARGES = {"refbuf": 2e-15, "entry": 0.6e-15, "cell_inner": 0.6e-15, "cell_output": 0.6e-15,
            "tapbuf_input": 1e-15, "tapbuf_output": 1e-15}
 
-# The section's edges drift by a few ps over the run while the floating plates of the unused
-# loads charge, so every seventh launch is clean and a parabola through the clean ones is the
-# baseline of the kicked ones.
-CLEAN_EVERY = 7
+# Every eighth launch is clean, and a parabola through the clean ones is the baseline of the
+# kicked ones, so that a slow drift of the section does not read as a kick.
+CLEAN_EVERY = 8
 KICK_EDGE = 5e-12
 KICK_FLAT = 10e-12
 
@@ -220,8 +224,8 @@ def run_transient(run, stem, title, netlist, launches, extra="", nodes=None, ste
 
 # edges
 
-def launch_edges(data, vdd, launches, nodes=None):
-    """Crossing time of every traced node for each launch after the preconditioning ones.
+def launch_edges(data, vdd, launches, nodes=None, first=PRECONDITION):
+    """Crossing time of every traced node for each launch from `first` on.
 
     Each launch is followed down the chain, every node's crossing after its driver's. The
     launches out of rest are left out, because their edge can die in the line.
@@ -234,9 +238,9 @@ def launch_edges(data, vdd, launches, nodes=None):
             raise BenchError(f"{name} was not saved")
         crossings = measure.crossings(t, data[column], vdd / 2, direction)
         times = []
-        for launch in range(PRECONDITION, launches):
+        for launch in range(first, launches):
             after = (loop.REF_START + launch * PERIOD - loop.EDGE) if driver is None \
-                else edges[driver][launch - PRECONDITION] - PERIOD / 8
+                else edges[driver][launch - first] - PERIOD / 8
             later = crossings[crossings > after]
             if not len(later) or (times and later[0] <= times[-1]):
                 raise BenchError(f"launch {launch} never reaches {name}")
@@ -293,21 +297,24 @@ def launch_plan(kicks=KICKS, every=CLEAN_EVERY):
 def kick_run(run, code, vctrl, counted, offsets):
     """One transient whose counted launches each kick every kind once, with clean launches between.
 
-    Edges are counted from the last preconditioning launch, which is the first clean one.
+    Edges are counted from launch SETTLED, the first clean one. The kicks are placed from the
+    timing run, and their offsets are then taken again from the clean crossings of this run.
     """
     plan = launch_plan()
-    kicked = [PRECONDITION + index for index, kick in enumerate(plan) if kick]
-    sources = []
+    kicked = [SETTLED + index for index, kick in enumerate(plan) if kick]
+    sources, times = [], {}
     for kind, node in KINDS.items():
         start = counted[node] - PRECONDITION * PERIOD
-        sources.append(kick_source(kind, node, [start + launch * PERIOD + offset
-                                                for launch, offset in zip(kicked, offsets[kind])], CHARGES[kind]))
+        times[kind] = np.array([start + launch * PERIOD + offset for launch, offset in zip(kicked, offsets[kind])])
+        sources.append(kick_source(kind, node, times[kind], CHARGES[kind]))
     data = run_transient(run, "kicks", f"{KICKS} charge kicks on each kind",
                          transient_head(run) + section_netlist(run, code, vctrl, "generator"),
-                         PRECONDITION + len(plan), "* charge kicks\n" + "\n".join(sources) + "\n")
-    edges = launch_edges(data, run["vdd"], PRECONDITION + len(plan))
+                         SETTLED + len(plan), "* charge kicks\n" + "\n".join(sources) + "\n")
+    edges = launch_edges(data, run["vdd"], SETTLED + len(plan), first=SETTLED)
     delta, drift, residual = shifts(edges, plan)
-    return delta, drift, residual, data, {name: times[0] for name, times in edges.items()}
+    clean = {name: times[0] for name, times in edges.items()}
+    actual = {kind: times[kind] - clean[node] - (np.array(kicked) - SETTLED) * PERIOD for kind, node in KINDS.items()}
+    return delta, drift, residual, data, clean, actual
 
 
 def shifts(edges, plan):
@@ -612,8 +619,8 @@ def estimate(run, corner, loop_transfer):
 
     counted, rise = timing(run, code, vctrl)
     offsets = windows(counted, rise)
-    delta, drift, residual, data, clean = kick_run(run, code, vctrl, counted, offsets)
-    measured = sensitivities(delta, counted, offsets)
+    delta, drift, residual, data, clean, offsets = kick_run(run, code, vctrl, counted, offsets)
+    measured = sensitivities(delta, clean, offsets)
 
     starve, bias_freqs, bias_density = bias_noise(run, vctrl)
     noise = node_noise(run, code, starve, bias_points(data, clean, rise, offsets))
@@ -711,7 +718,10 @@ def main(argv):
     figures = estimate(run, point, model.first_order_loop(beta))
     print("# random jitter, an estimate from .noise at the bias points and charge kicks, schematic")
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        if isinstance(value, str):
+            print(f"# {name}: {value}")
+        else:
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_lock_point_s = {setup:.1f}")
     for stem, seconds in run["cpu"].items():
         print(f"cpu_{stem}_s = {seconds:.1f}")
@@ -741,14 +751,14 @@ def check(run, point, section):
     offsets = np.linspace(-WINDOW_BEFORE * rise, WINDOW_AFTER * rise, KICKS)
 
     plan = launch_plan()
-    launches = [PRECONDITION + index for index, kick in enumerate(plan) if kick]
+    launches = [SETTLED + index for index, kick in enumerate(plan) if kick]
     start = counted - PRECONDITION * PERIOD
     charge = CHARGES["cell_output"]
     kicks = kick_source("cell_output", kicked, [start + launch * PERIOD + offset
                                                 for launch, offset in zip(launches, offsets)], charge)
     data = run_transient(run, "check_kicks", f"{KICKS} kicks on the cell output in the whole line", netlist,
-                         PRECONDITION + len(plan), "* charge kicks\n" + kicks + "\n", nodes)
-    delta, drift, residual = shifts(launch_edges(data, run["vdd"], PRECONDITION + len(plan), nodes), plan)
+                         SETTLED + len(plan), "* charge kicks\n" + kicks + "\n", nodes)
+    delta, drift, residual = shifts(launch_edges(data, run["vdd"], SETTLED + len(plan), nodes, SETTLED), plan)
 
     recorded = json.loads(Path(section).read_text())
     cell = recorded["isf"]["cell_output"]

@@ -227,9 +227,9 @@ def test_estimate_needs_a_whole_lock_point():
 # the bench's kick arithmetic
 
 def test_launch_plan():
-    plan = bench.launch_plan(20, 7)
+    plan = bench.launch_plan(20, 8)
     assert plan.count(True) == 20 and not plan[0] and not plan[-1]
-    assert [index for index, kick in enumerate(plan) if not kick] == [0, 7, 14, 21, 24]
+    assert [index for index, kick in enumerate(plan) if not kick] == [0, 8, 16, 23]
 
 
 def test_shifts_against_a_drifting_baseline():
