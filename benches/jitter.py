@@ -37,8 +37,10 @@ CHARGES = {"refbuf": 2e-15, "entry": 0.6e-15, "cell_inner": 0.6e-15, "cell_outpu
 # Every eighth launch is clean, and a parabola through the clean ones is the baseline of the
 # kicked ones, so that a slow drift of the section does not read as a kick.
 CLEAN_EVERY = 8
-KICK_EDGE = 5e-12
-KICK_FLAT = 10e-12
+# A kick is a triangle a fifth of its node's edge time wide, at least 20 ps. Narrower pulses on
+# the slow nodes only add time steps.
+KICK_WIDTH = 0.2
+KICK_MIN = 20e-12
 
 # Kick window around a node's own crossing, in 20 to 80 % edge times. A node's ramp starts about
 # 0.8 edge times before its crossing, and the next stage has crossed about one edge time after it.
@@ -199,13 +201,11 @@ def traced_vectors(nodes=None):
     return " ".join(f"v({name})" for name, _, _ in (nodes or chain()))
 
 
-def kick_source(name, node, times, charge):
+def kick_source(name, node, times, charge, edge):
+    width = max(KICK_MIN, KICK_WIDTH * edge)
     points = ["0 0"]
-    level = charge / (KICK_FLAT + KICK_EDGE)
     for time in times:
-        start = time - KICK_FLAT / 2 - KICK_EDGE
-        points += [f"{start:.5e} 0", f"{start + KICK_EDGE:.5e} {level:.5e}",
-                   f"{start + KICK_EDGE + KICK_FLAT:.5e} {level:.5e}", f"{start + 2 * KICK_EDGE + KICK_FLAT:.5e} 0"]
+        points += [f"{time - width / 2:.5e} 0", f"{time:.5e} {2 * charge / width:.5e}", f"{time + width / 2:.5e} 0"]
     return f"ikick_{name} 0 {node} pwl({' '.join(points)})"
 
 
@@ -294,7 +294,7 @@ def launch_plan(kicks=KICKS, every=CLEAN_EVERY):
     return plan
 
 
-def kick_run(run, code, vctrl, counted, offsets):
+def kick_run(run, code, vctrl, counted, rise, offsets):
     """One transient whose counted launches each kick every kind once, with clean launches between.
 
     Edges are counted from launch SETTLED, the first clean one. The kicks are placed from the
@@ -306,7 +306,7 @@ def kick_run(run, code, vctrl, counted, offsets):
     for kind, node in KINDS.items():
         start = counted[node] - PRECONDITION * PERIOD
         times[kind] = np.array([start + launch * PERIOD + offset for launch, offset in zip(kicked, offsets[kind])])
-        sources.append(kick_source(kind, node, times[kind], CHARGES[kind]))
+        sources.append(kick_source(kind, node, times[kind], CHARGES[kind], rise[node]))
     data = run_transient(run, "kicks", f"{KICKS} charge kicks on each kind",
                          transient_head(run) + section_netlist(run, code, vctrl, "generator"),
                          SETTLED + len(plan), "* charge kicks\n" + "\n".join(sources) + "\n")
@@ -619,7 +619,7 @@ def estimate(run, corner, loop_transfer):
 
     counted, rise = timing(run, code, vctrl)
     offsets = windows(counted, rise)
-    delta, drift, residual, data, clean, offsets = kick_run(run, code, vctrl, counted, offsets)
+    delta, drift, residual, data, clean, offsets = kick_run(run, code, vctrl, counted, rise, offsets)
     measured = sensitivities(delta, clean, offsets)
 
     starve, bias_freqs, bias_density = bias_noise(run, vctrl)
@@ -755,7 +755,7 @@ def check(run, point, section):
     start = counted - PRECONDITION * PERIOD
     charge = CHARGES["cell_output"]
     kicks = kick_source("cell_output", kicked, [start + launch * PERIOD + offset
-                                                for launch, offset in zip(launches, offsets)], charge)
+                                                for launch, offset in zip(launches, offsets)], charge, rise)
     data = run_transient(run, "check_kicks", f"{KICKS} kicks on the cell output in the whole line", netlist,
                          SETTLED + len(plan), "* charge kicks\n" + kicks + "\n", nodes)
     delta, drift, residual = shifts(launch_edges(data, run["vdd"], SETTLED + len(plan), nodes, SETTLED), plan)
