@@ -26,6 +26,7 @@ PRECONDITION = loop.PRECONDITION_CYCLES
 # and the floating plates of the unused loads settle, and by under 0.15 ps from the sixth on, so
 # the kick runs count from launch 6.
 SETTLED = 6
+
 KICKS = 20
 
 # Charge of one kick. A cell node swings about 30 fC, so 0.6 fC moves its edge by a few ps and
@@ -37,6 +38,7 @@ CHARGES = {"refbuf": 2e-15, "entry": 0.6e-15, "cell_inner": 0.6e-15, "cell_outpu
 # Every eighth launch is clean, and a parabola through the clean ones is the baseline of the
 # kicked ones, so that a slow drift of the section does not read as a kick.
 CLEAN_EVERY = 8
+
 # A kick is a triangle a fifth of its node's edge time wide, at least 20 ps. Narrower pulses on
 # the slow nodes only add time steps.
 KICK_WIDTH = 0.2
@@ -210,7 +212,7 @@ def kick_source(name, node, times, charge, edge):
 
 
 def run_transient(run, stem, title, netlist, launches, extra="", nodes=None, steps=STEPS_PER_CYCLE):
-    # a launch reaches column 5 up to two periods after its reference edge
+    # a launch reaches the end of the section within two periods of its reference edge
     stop = loop.REF_START + (launches + 1) * PERIOD
     vectors = traced_vectors(nodes)
     body = [netlist, extra, ".control", "set noprogress", f"save {vectors}",
@@ -543,7 +545,7 @@ def pump_noise(run, vctrl):
 
 # sources
 
-def sources(measured, offsets, noise, rise, directions, gain, replica_share, pump):
+def sources(measured, offsets, noise, rise, directions, gain, replica_share, pump, bias):
     """Every noise source of the DLL as the model takes it."""
     result = []
     common = {"refbuf": measured["refbuf"], "entry": measured["entry"],
@@ -589,7 +591,7 @@ def sources(measured, offsets, noise, rise, directions, gain, replica_share, pum
             add(f"{kind}_{tap}", "tapbuf", isf, offsets[kind], noise[kind])
 
     # bias generator, a slow VCTRL-like source that moves every starved delay
-    bias_freqs, bias_density = pump["bias"]
+    bias_freqs, bias_density = bias
     result.append({"name": "bias", "block": "pump_bias", "freqs": bias_freqs, "psd": bias_density,
                    "gain": model.correction_gain(replica_share) * gain})
 
@@ -625,13 +627,13 @@ def estimate(run, corner, loop_transfer):
     starve, bias_freqs, bias_density = bias_noise(run, vctrl)
     noise = node_noise(run, code, starve, bias_points(data, clean, rise, offsets))
     i_up, i_dn = loop.pump_currents(run, vctrl, "jitter_pump")
-    pump = {"current": 0.5 * (i_up + i_dn), "overlap": overlap, "noise": pump_noise(run, vctrl),
-            "bias": (bias_freqs, bias_density)}
+    pump = {"current": 0.5 * (i_up + i_dn), "overlap": overlap, "noise": pump_noise(run, vctrl)}
 
     # Every starved stage from the launch clock to tap 0 moves with a correction, tap 0 too.
     replica_share = (counted["n0_1"] - counted["clk"]) / PERIOD
     directions = {name: direction for name, _, direction in chain()}
-    noise_sources = sources(measured, offsets, noise, rise, directions, gain, replica_share, pump)
+    noise_sources = sources(measured, offsets, noise, rise, directions, gain, replica_share, pump,
+                            (bias_freqs, bias_density))
     found = model.tap_jitter(noise_sources, loop_transfer, replica_share)
     kinds = by_kind(found["source_rms"])
 
