@@ -51,7 +51,7 @@ WINDOW_AFTER = 1.0
 BIAS_POINTS = 5
 NOISE_SWEEP = "dec 1 1e4 1e9"
 
-# The plan's upper bound of the PFD's reset overlap, used when the caller has no measured one.
+# Upper end of the PFD's budgeted reset overlap, used when the caller has no measured one.
 RESET_OVERLAP = 0.6e-9
 
 # Section of the matrix: launch, columns 0 to 7, and real tap buffers on taps 24 and 25 (column

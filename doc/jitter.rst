@@ -1,0 +1,283 @@
+Random jitter estimate
+======================
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the random jitter of the taps is an estimate. We take the noise
+current of every noisy node from ``.noise`` at the bias points that the node
+passes through in a launch, and the node's sensitivity from small charge kicks
+in a transient. Both are from the schematic. The equations are in
+``model/jitter.py`` and the decks in ``benches/jitter.py``, whose
+``estimate(run, corner, loop_transfer)`` the model bench calls at each corner.
+The specification's row is ``model.jitter_rms_ps``: at most 4 ps rms of added
+random jitter on the worst channel edge, from 10 kHz to 125 MHz, at 250 MHz.
+
+From node noise to edge jitter
+------------------------------
+
+A kick of charge q into node X at time τ moves the rising edge of tap k by
+h_k(τ)·q. The 20 kicks of a kind are spread from 1.5 edge times before the
+node's own crossing to 1 edge time after it, which covers the node's ramp and
+the next stage's crossing. At the same 20 times the node's noise current is
+taken as W(τ) + F(τ)/f, fitted to the ``.noise`` density at five bias points
+of the window.
+
+White noise is independent from one kick time to the next, and flicker is slow
+against an edge. Tap k's one-sided edge-time density is then
+
+    S_k(f) = (1/f_ref) ∫ |R_k(τ, f)|² W(τ) dτ + |∫ R_k(τ, f) √F(τ) dτ|² / f
+
+and the rms jitter is the root of its integral from 10 kHz to 125 MHz. For a
+single inverter charging C with a constant current I, h is −1/I up to the
+crossing and zero after it, which gives σ² = kTγ·g_m·C·V_DD / I³ by hand. The
+test ``test_inverter_thermal_jitter_matches_hand_figure`` checks the code
+against that figure (0.63 ps for 50 µA into 20 fF at 1.2 V).
+
+The loop
+--------
+
+The PFD compares tap 32 of one launch with tap 0 of the next,
+e = t32[n] − t0[n+1], and a correction of VCTRL moves tap k by g_k = k/32 + r
+of the line's correction. Here r is the starved delay from the launch clock to
+tap 0 as a fraction of T (0.52 at tt), because the launch, column 0 and
+column 1 run on the same ``vcn`` and ``vcp`` as the line. With the loop's
+correction L(f), which is 1 well below the bandwidth and 0 well above it, tap k
+keeps
+
+    R_k = h_k − g_k·L(f)·(h_32 − z·h_0),  z = exp(j2πf/f_ref)
+
+For example, noise of tap 32's own buffer lands on tap k as (k/32 + r) of it
+below the bandwidth, and noise common to every tap (the reference buffer and
+the launch) cancels in e and passes to every tap unchanged. With r = 0 this is
+the rule of the loop budgets in birch-taps architecture, that tap k keeps
+n_k − (k/32)·n_32 of the line's noise. That form is printed as
+``jitter_tap0_held_ps`` for comparison. The pump enters as
+loop error, so tap k keeps −g_k·L(f) of its charge over I_cp. The model bench
+passes L(f). Run on its own, the bench uses the first-order sampled loop
+β/(z − 1 + β) with β = I_cp·|dD/dVCTRL|/C from the corner's own pump,
+capacitor and line.
+
+The section and its kicks
+-------------------------
+
+A full line costs about 14 CPU-seconds a period at 200 steps a period, so the
+kicks run on a short section: the reference buffer with its loads, the bias
+generator at the lock point's VCTRL, the launch, columns 0 to 7 with the tap
+buffer's input stage on every node, and two real tap buffers with their loads
+on column 7 (taps 24 and 25 of the section). The section counts from its sixth
+launch, because its edges still move by 4.5, 1.4 and 0.3 ps in launches 3 to 5
+while the bias and the floating plates of the unused loads settle. Every
+eighth launch is clean, and a parabola through the clean launches is the
+baseline for the kicked ones.
+
+Each kicked launch carries one kick of every kind. Each kind is read where no
+later kick of the launch has arrived yet, less what the earlier kicks brought:
+
+.. list-table:: Kicked kinds
+   :header-rows: 1
+
+   * - kind
+     - node
+     - charge
+     - read at
+   * - refbuf
+     - clk (falling)
+     - 2 fC
+     - the launch's first starved node ``e``
+   * - entry
+     - launch ``early`` (rising)
+     - 0.6 fC
+     - mean of iclk0 to iclk3, less the shift at ``e``
+   * - cell_inner
+     - inner node of column 1, row 1
+     - 0.6 fC
+     - every matrix node before the next kick, less the mean iclk shift
+   * - cell_output
+     - n1_4 (phase 17)
+     - 0.6 fC
+     - every matrix node before the tap buffer kicks, less the same row's
+       last node read for cell_inner
+   * - tapbuf_input
+     - first stage output of tap 24's buffer
+     - 1 fC
+     - tap 24 less its matrix node
+   * - tapbuf_output
+     - tap 25
+     - 1 fC
+     - tap 25 less its matrix node
+
+The reference and tap buffers drive about ten times a cell's current, and
+kicks of 0.6 fC there were lost in the 0.3 ps of numerical noise on an edge.
+The cell kinds give a node's shift by its distance in phases from the kicked
+cell. Every cell of the line is taken to be alike, so a node at phase p moves
+tap k by the value at distance k + 4 − p. Beyond the last distance read, the
+shift has spread over the rows and each tap takes the last value of its own row
+offset. The interpolator outputs iclk0 to iclk3 are the string's first four
+nodes, a column ahead of column 0, and take the cell output's values.
+
+The other launch and reference buffer nodes are not kicked. Each takes the
+sensitivity of a kicked kind of the same stage type, stretched to its own edge
+time, with the share of it that reaches the taps:
+
+.. list-table:: Nodes with a borrowed sensitivity
+   :header-rows: 1
+
+   * - node
+     - from
+     - share
+   * - refbuf ``a``, launch ``clkb``
+     - refbuf
+     - 1
+   * - launch ``e``
+     - cell_inner, summed over the four rows
+     - 1
+   * - launch ``r``
+     - cell_inner, summed over the four rows
+     - 3/8
+   * - launch ``late``, ``lb``
+     - entry
+     - 3/8
+   * - launch ``eb``
+     - entry
+     - 5/8
+
+The replica path reaches the interpolator through ``lb`` alone, whose weights
+over iclk0 to iclk3 average 3/8, and ``eb``'s average 5/8.
+
+Noise
+-----
+
+Each node's noise is read with its own block alone (refbuf, launch, one column
+or one tap buffer), with the node, its stage's inputs and the block's ports held
+at their voltages in a clean launch through 1 Ω noiseless resistors, and the
+starve gates held by sources. The density that ``.noise`` refers to a current
+probe at the node is then the node's own noise current. KLU breaks ``.noise``,
+so these decks use the default solver.
+
+The bias generator is read with 0.3 pF on ``vcn`` and 0.8 pF on ``vcp``, the
+starve gates of the whole matrix. The noise of each output is divided by its
+gain from VCTRL at 10 kHz, so it keeps the roll-off of the output node, and the
+larger of the two is taken as a VCTRL noise. That treats ``vcn`` and ``vcp`` as
+moving together, an upper bound. It moves tap k by (k/32 + r)·|dD/dVCTRL|,
+which the loop removes below its bandwidth. The pump is read with up and dn
+both on, as in the reset overlap, and its charge over the overlap counts as
+loop error. The overlap is 0.6 ns, the upper end of the range that birch-taps
+architecture budgets, unless the caller gives a measured one.
+
+Results
+-------
+
+The figures below are from the schematic, each an estimate, made by
+``python3 benches/jitter.py estimate`` run as a command bench of
+``signoff sim`` at each corner (runs ``jitter_tt``, ``jitter_slow`` and
+``jitter_fast``). That finds the lock point by the loop bench's search rule and
+line fit, and uses the first-order loop with the corner's own β. The channel
+taps are 0, 4 … 28, and every column is the rms at the worst of them, in ps.
+
+.. list-table:: Random jitter at 250 MHz, 10 kHz to 125 MHz (schematic, estimate)
+   :header-rows: 1
+
+   * - corner
+     - code, VCTRL
+     - β, bandwidth
+     - jitter_rms_ps
+     - worst tap
+     - refbuf
+     - launch
+     - matrix
+     - tapbuf
+     - pump and bias (bias, pump)
+     - tap 0 held
+   * - tt
+     - 4, 0.558 V
+     - 0.165, 6.6 MHz
+     - 3.42
+     - 28
+     - 0.06
+     - 0.81
+     - 1.10
+     - 0.23
+     - 3.13 (2.91, 1.15)
+     - 3.25
+   * - slow
+     - 1, 0.520 V
+     - 0.106, 4.2 MHz
+     - 3.65
+     - 28
+     - 0.10
+     - 0.99
+     - 1.52
+     - 0.35
+     - 3.15 (2.96, 1.07)
+     - 3.53
+   * - fast
+     - 7, 0.519 V
+     - 0.281, 11.2 MHz
+     - 3.75
+     - 28
+     - 0.04
+     - 0.81
+     - 1.00
+     - 0.21
+     - 3.51 (3.25, 1.34)
+     - 3.44
+
+Every corner meets the specification's 4 ps, and fast is the worst. The jitter
+grows along the line, so tap 28 is the worst channel edge at every corner. At
+tt tap 0 has 1.49 ps and each channel adds about 0.28 ps. The bias generator is
+the largest source everywhere, three times the 1 ps that the loop budgets of
+birch-taps architecture give the pump and bias together. Its figure is an
+upper bound, because the noise of ``vcn`` (about twice that of ``vcp``, from
+the mirror that makes it) is taken to move every starved device, where it
+moves the N side alone. A kick on ``vcn`` and on
+``vcp`` in a section would give the split. Every other block is inside its
+budget. ``doc/plots/phase_noise_tt.png`` shows the phase noise of tap 28 at tt
+by block, drawn by ``doc/plots/phase_noise.py`` from run ``jitter_tt``. The
+pump's share is flat below the bandwidth, and the bias shows a bump just above
+it.
+
+The section against the whole line
+----------------------------------
+
+The cell output's kicks were run once on the loop bench's whole line at tt
+(run ``jitter_check_tt``, ``python3 benches/jitter.py check``, node n1_4 read
+at the tap buffer outputs of taps 13 to 32) and compared with the section of
+run ``jitter_t6`` at the same lock point. Summed over those taps, the integral
+of h² agrees within 5 % (ratio 0.949) and the integral of h within 3 % (0.975).
+Tap by tap the two agree within 16 %, except the kicked node's own tap, where
+the section reads the matrix node and the line the tap buffer output (section
+43 % higher). Both runs used rectangular kicks 20 ps long. The triangular kicks
+of the later runs moved the matrix's share at tt from 1.12 to 1.09 ps.
+
+What is not modelled
+--------------------
+
+- Timing noise of the PFD's flip-flops and of the samplers, and the noise of
+  the supply and of the reference itself.
+- Falling tap edges, since the ADC samples on the rising ones.
+- The part of a tap buffer's kick that couples back into its matrix node.
+- Correlation between nodes that share a noisy device or resistor. Each node's
+  noise current is taken as independent of its neighbours'.
+- The end columns of the matrix, which are taken to behave as the middle of the
+  section does, and the nodes of the launch and reference buffer that borrow a
+  sensitivity.
+- The line's own filtering of bias noise above a few tens of MHz. A bias
+  change is taken to move every starved delay at once, which overstates it.
+- Mismatch. Every figure is from the nominal schematic at its corner.
+
+Cost
+----
+
+An estimate costs 302 to 310 CPU-seconds a corner, which is 2.5 times the
+2 CPU-minutes aimed at. The kick run takes 252 to 266 s (31 periods of the
+section at 200 steps a period, 8.5 s each), the timing run 21 to 30 s, the
+.noise decks about 20 s and the pump and bias decks 3 s. The standalone run's
+lock point search adds 171 to 255 s, which the model bench does not need.
+Three corners add about 15 CPU-minutes to CI, which is more than its margin
+under 200 core-minutes.
+
+The kick run is set by its length. Six periods settle the section, four are
+clean, and the 20 kicks of every kind share the other 20. The section has
+eight columns so that the two cell kicks are three columns apart and their
+effects can be told apart. We kept 20 kicks, the least the method uses, and
+200 steps a period, since the numerical noise on an edge is already 0.3 ps
+there.
