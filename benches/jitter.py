@@ -492,36 +492,75 @@ def node_noise(run, code, bias, points):
     return result
 
 
-def bias_noise(run, vctrl):
-    """Starve gate voltages, and the bias generator's output noise as a VCTRL noise.
+def delay_shares(counted):
+    """Shares of a cell's delay set by its N starve (inner node falling) and its P starve (output rising).
 
-    Each output's noise is divided by its gain from VCTRL at the lowest frequency, so it keeps
-    the roll-off of the output node, which the line sees.
+    Taken from the clean crossings of columns 2 to 5, away from the ends of the section.
+    """
+    falling = rising = 0.0
+    for column in range(2, 6):
+        for row in range(4):
+            inner = counted[f"xcol{column}.m{row}"]
+            stages = (inner - counted[f"n{row}_{column - 1}"], counted[f"n{row}_{column}"] - inner)
+            if min(stages) <= 0:
+                raise BenchError(f"column {column} row {row} has stage delays {stages}")
+            falling += stages[0]
+            rising += stages[1]
+    return falling / (falling + rising), rising / (falling + rising)
+
+
+def combined_bias_density(gains, shares, vcn, vcp, difference):
+    """Density of the delay-weighted bias noise, as a VCTRL noise.
+
+    A change of vcn moves the N-limited share of every delay, and vcp the P-limited share, each
+    as the same change of VCTRL through its own gain would. The cross term of the two outputs
+    comes from the density of their difference.
+    """
+    a, b = shares[0] / gains[0], shares[1] / gains[1]
+    vcn, vcp = np.asarray(vcn), np.asarray(vcp)
+    cross = (vcn + vcp - np.asarray(difference)) / 2
+    if np.any(np.abs(cross) > np.sqrt(vcn * vcp) * (1 + 1e-3)):
+        raise BenchError("the bias outputs' difference is noisier than the two outputs allow")
+    density = a * a * vcn + b * b * vcp + 2 * a * b * cross
+    if np.any(density <= 0):
+        raise BenchError("the combined bias noise density is not positive")
+    return density
+
+
+def bias_noise(run, vctrl, shares):
+    """Starve gate voltages, and the bias generator's noise as a VCTRL noise: the estimate and a bound.
+
+    The outputs' noise keeps the roll-off of the output nodes, which the line sees. The bound
+    takes the larger of the two outputs, each over its own gain, as moving every starved delay.
     """
     lines = [noise_head(run), f"vforce vctrl 0 dc {vctrl:.5f} ac 1", "xbias vctrl vcn vcp vdd 0 bias",
              "cstarve_n vcn 0 0.3p", "cstarve_p vcp vdd 0.8p",
              ".control", "set noprogress", "set wr_singlescale", "set wr_vecnames", "op",
-             "echo bias_vcn = $&v(vcn)", "echo bias_vcp = $&v(vcp)"]
-    for net in ("vcn", "vcp"):
-        lines += [f"noise v({net}) vforce dec 5 1e4 1e9", "setplot noise1",
-                  "let gain = onoise_spectrum[0] / inoise_spectrum[0]",
-                  "let density = onoise_spectrum * onoise_spectrum / (gain * gain)",
-                  f"wrdata bias_{net}.dat density", "destroy all"]
+             "echo bias_vcn = $&v(vcn)", "echo bias_vcp = $&v(vcp)", "ac lin 1 1e4 1e4",
+             "let gain_vcn = real(v(vcn))", "let gain_vcp = real(v(vcp))",
+             "echo bias_gain_vcn = $&gain_vcn", "echo bias_gain_vcp = $&gain_vcp", "destroy all"]
+    for name, output in (("vcn", "v(vcn)"), ("vcp", "v(vcp)"), ("difference", "v(vcn, vcp)")):
+        lines += [f"noise {output} vforce dec 5 1e4 1e9", "setplot noise1",
+                  "let density = onoise_spectrum * onoise_spectrum",
+                  f"wrdata bias_{name}.dat density", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     deck = run["folder"] / "bias_noise.sp"
     deck.write_text(f"* birch-taps jitter: bias generator noise at {vctrl:.4f} V\n" + "\n".join(lines) + "\n")
     text = loop.ngspice(deck, run)
-    volts = {}
+    printed = {}
     for line in text.splitlines():
-        for net in ("vcn", "vcp"):
-            if line.startswith(f"bias_{net} = "):
-                volts[net] = float(line.split("=")[1])
-    if set(volts) != {"vcn", "vcp"}:
-        raise BenchError("bias generator outputs not printed")
-    tables = [measure.read_table(run["folder"] / f"bias_{net}.dat") for net in ("vcn", "vcp")]
-    # Taking the larger of the two treats vcn and vcp as moving together, an upper bound.
-    density = np.maximum(tables[0]["density"], tables[1]["density"])
-    return (volts["vcn"], volts["vcp"]), tables[0]["frequency"], density
+        for name in ("vcn", "vcp", "gain_vcn", "gain_vcp"):
+            if line.startswith(f"bias_{name} = "):
+                printed[name] = float(line.split("=")[1])
+    if len(printed) != 4 or printed["gain_vcn"] == 0 or printed["gain_vcp"] == 0:
+        raise BenchError(f"bias generator outputs and gains not printed: {printed}")
+    gains = (printed["gain_vcn"], printed["gain_vcp"])
+    tables = {name: measure.read_table(run["folder"] / f"bias_{name}.dat") for name in ("vcn", "vcp", "difference")}
+    freqs = tables["vcn"]["frequency"]
+    densities = [tables[name]["density"] for name in ("vcn", "vcp", "difference")]
+    estimate = combined_bias_density(gains, shares, *densities)
+    bound = np.maximum(densities[0] / gains[0] ** 2, densities[1] / gains[1] ** 2)
+    return (printed["vcn"], printed["vcp"]), freqs, estimate, bound
 
 
 def pump_noise(run, vctrl):
@@ -624,7 +663,7 @@ def estimate(run, corner, loop_transfer):
     delta, drift, residual, data, clean, offsets = kick_run(run, code, vctrl, counted, rise, offsets)
     measured = sensitivities(delta, clean, offsets)
 
-    starve, bias_freqs, bias_density = bias_noise(run, vctrl)
+    starve, bias_freqs, bias_density, bias_bound = bias_noise(run, vctrl, delay_shares(clean))
     noise = node_noise(run, code, starve, bias_points(data, clean, rise, offsets))
     i_up, i_dn = loop.pump_currents(run, vctrl, "jitter_pump")
     pump = {"current": 0.5 * (i_up + i_dn), "overlap": overlap, "noise": pump_noise(run, vctrl)}
@@ -651,6 +690,12 @@ def estimate(run, corner, loop_transfer):
     figures.update({f"jitter_source_{kind}_ps": value * 1e12 for kind, value in kinds.items()})
     held = model.tap_jitter(noise_sources, loop_transfer, 0.0)
     figures["jitter_tap0_held_ps"] = held["rms"] * 1e12
+    bound = [source for source in noise_sources if source["name"] != "bias"] + [
+        {"name": "bias", "block": "pump_bias", "freqs": bias_freqs, "psd": bias_bound,
+         "gain": model.correction_gain(replica_share) * gain}]
+    bounded = model.tap_jitter(bound, loop_transfer, replica_share)
+    figures["jitter_bias_bound_ps"] = bounded["source_rms"]["bias"] * 1e12
+    figures["jitter_rms_bias_bound_ps"] = bounded["rms"] * 1e12
     figures.update({f"jitter_tap{tap}_ps": value * 1e12 for tap, value in found["tap_rms"].items()})
     record(run, measured, offsets, noise, found, figures)
     return figures

@@ -296,3 +296,32 @@ def test_noise_blocks():
     assert bench.noise_block("xlaunch.eb")[1][0] == "clk"
     with pytest.raises(bench.BenchError):
         bench.noise_block("vctrl")
+
+
+def test_bias_noise_that_moves_like_vctrl_is_vctrl_noise():
+    """Outputs driven by one VCTRL-like noise x give back x whatever the delay split."""
+    x = np.array([1e-12, 4e-14])
+    gains = (0.4, -0.7)
+    vcn, vcp, difference = gains[0] ** 2 * x, gains[1] ** 2 * x, (gains[0] - gains[1]) ** 2 * x
+    for shares in ((0.5, 0.5), (0.3, 0.7)):
+        assert bench.combined_bias_density(gains, shares, vcn, vcp, difference) == pytest.approx(x)
+    # independent outputs add by their shares, each over its own gain
+    found = bench.combined_bias_density(gains, (0.5, 0.5), vcn, np.zeros(2) + 1e-30, vcn)
+    assert found == pytest.approx(0.25 * x, rel=1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.combined_bias_density(gains, (0.5, 0.5), vcn, vcp, 10 * difference)
+    with pytest.raises(bench.BenchError):
+        bench.combined_bias_density(gains, (0.5, 0.5), vcn, vcp, np.zeros(2))
+
+
+def test_delay_shares():
+    counted = {}
+    for column in range(1, 6):
+        for row in range(4):
+            start = column * 500e-12 + row * 125e-12
+            counted[f"n{row}_{column}"] = start
+            counted[f"xcol{column}.m{row}"] = start - 300e-12
+    assert bench.delay_shares(counted) == pytest.approx((0.4, 0.6))
+    counted["xcol3.m1"] = counted["n1_3"] + 1e-9
+    with pytest.raises(bench.BenchError):
+        bench.delay_shares(counted)
