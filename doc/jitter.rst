@@ -154,30 +154,42 @@ probe at the node is then the node's own noise current. KLU breaks ``.noise``,
 so these decks use the default solver.
 
 The bias generator is read with 0.3 pF on ``vcn`` and 0.8 pF on ``vcp``, the
-starve gates of the whole matrix. The noise of each output is divided by its
-gain from VCTRL at 10 kHz, so it keeps the roll-off of the output node, and the
-larger of the two is taken as a VCTRL noise. That treats ``vcn`` and ``vcp`` as
-moving together, an upper bound. It moves tap k by (k/32 + r)·|dD/dVCTRL|,
-which the loop removes below its bandwidth. The pump is read with up and dn
-both on, as in the reset overlap, and its charge over the overlap counts as
-loop error. The overlap is 0.6 ns, the upper end of the range that birch-taps
-architecture budgets, unless the caller gives a measured one.
+starve gates of the whole matrix, and its output noise keeps the roll-off of
+those nodes, which the line sees. A cell's delay is half set by its N starve
+(the inner node falling) and half by its P starve (the output rising), 0.49
+to 0.51 from the clean crossings at the three corners. So ``vcn`` moves the N
+share as the same change of VCTRL through its gain G_n would, and ``vcp`` the
+P share through G_p. The VCTRL noise is then
+
+    S_v = (s_n/G_n)²·S_vcn + (s_p/G_p)²·S_vcp + 2·(s_n/G_n)·(s_p/G_p)·Re S_np
+
+with the cross term from the density of ``vcn`` − ``vcp``, and it moves tap k
+by (k/32 + r)·|dD/dVCTRL|, which the loop removes below its bandwidth. As an
+upper bound, the larger of the two outputs over its own gain is also taken as
+moving every starved delay. That is printed as ``jitter_bias_bound_ps`` and
+``jitter_rms_bias_bound_ps``.
+
+The pump is read with up and dn both on, as in the reset overlap, and its
+charge over the overlap counts as loop error. The overlap is 0.6 ns, the upper
+end of the range that birch-taps architecture budgets, unless the caller gives
+a measured one.
 
 Results
 -------
 
 The figures below are from the schematic, each an estimate, made by
-``python3 benches/jitter.py estimate`` run as a command bench of
-``signoff sim`` at each corner (runs ``jitter_tt``, ``jitter_slow`` and
-``jitter_fast``). That finds the lock point by the loop bench's search rule and
-line fit, and uses the first-order loop with the corner's own β. The channel
-taps are 0, 4 … 28, and every column is the rms at the worst of them, in ps.
+``python3 benches/jitter.py estimate CODE VCTRL GAIN`` run as a command bench
+of ``signoff sim`` at each corner (runs ``jitter_tt2``, ``jitter_slow2`` and
+``jitter_fast2``). The lock points are those that the loop bench's search rule
+and line fit found in runs ``jitter_tt``, ``jitter_slow`` and ``jitter_fast``,
+and the loop is the first-order one with the corner's own β. The channel taps
+are 0, 4 … 28, and every column is the rms at the worst of them, in ps.
 
 .. list-table:: Random jitter at 250 MHz, 10 kHz to 125 MHz (schematic, estimate)
    :header-rows: 1
 
    * - corner
-     - code, VCTRL
+     - code, VCTRL, dD/dVCTRL
      - β, bandwidth
      - jitter_rms_ps
      - worst tap
@@ -186,54 +198,56 @@ taps are 0, 4 … 28, and every column is the rms at the worst of them, in ps.
      - matrix
      - tapbuf
      - pump and bias (bias, pump)
+     - with the bias bound
      - tap 0 held
    * - tt
-     - 4, 0.558 V
+     - 4, 0.558 V, 6.01 ns/V
      - 0.165, 6.6 MHz
-     - 3.42
+     - 2.65
      - 28
      - 0.06
      - 0.81
      - 1.10
      - 0.23
-     - 3.13 (2.91, 1.15)
-     - 3.25
+     - 2.26 (1.95, 1.15)
+     - 3.42
+     - 2.44
    * - slow
-     - 1, 0.520 V
+     - 1, 0.520 V, 5.25 ns/V
      - 0.106, 4.2 MHz
-     - 3.65
+     - 2.88
      - 28
      - 0.10
      - 0.99
      - 1.52
      - 0.35
-     - 3.15 (2.96, 1.07)
-     - 3.53
+     - 2.20 (1.93, 1.06)
+     - 3.65
+     - 2.71
    * - fast
-     - 7, 0.519 V
+     - 7, 0.519 V, 7.50 ns/V
      - 0.281, 11.2 MHz
-     - 3.75
+     - 2.89
      - 28
      - 0.04
      - 0.81
-     - 1.00
+     - 1.02
      - 0.21
-     - 3.51 (3.25, 1.34)
-     - 3.44
+     - 2.57 (2.20, 1.34)
+     - 3.75
+     - 2.57
 
-Every corner meets the specification's 4 ps, and fast is the worst. The jitter
-grows along the line, so tap 28 is the worst channel edge at every corner. At
-tt tap 0 has 1.49 ps and each channel adds about 0.28 ps. The bias generator is
-the largest source everywhere, three times the 1 ps that the loop budgets of
-birch-taps architecture give the pump and bias together. Its figure is an
-upper bound, because the noise of ``vcn`` (about twice that of ``vcp``, from
-the mirror that makes it) is taken to move every starved device, where it
-moves the N side alone. A kick on ``vcn`` and on
-``vcp`` in a section would give the split. Every other block is inside its
-budget. ``doc/plots/phase_noise_tt.png`` shows the phase noise of tap 28 at tt
-by block, drawn by ``doc/plots/phase_noise.py`` from run ``jitter_tt``. The
-pump's share is flat below the bandwidth, and the bias shows a bump just above
-it.
+Every corner meets the specification's 4 ps, with the bias bound too, and fast
+is the worst. The jitter grows along the line, so tap 28 is the worst channel
+edge at every corner. At tt tap 0 has 1.25 ps and tap 28 2.65 ps. The bias
+generator is the largest source everywhere, about twice the 1 ps that the loop
+budgets of birch-taps architecture give the pump and bias together, and most
+of it comes through ``vcn``, whose noise is about twice that of ``vcp`` over
+their gains. The pump is at 1.1 to 1.3 ps with the overlap taken at 0.6 ns.
+Every other block is inside its budget. ``doc/plots/phase_noise_tt.png`` shows
+the phase noise of tap 28 at tt by block, drawn by ``doc/plots/phase_noise.py``
+from run ``jitter_tt2``. The pump's share is flat below the bandwidth, and the
+bias shows a bump just above it.
 
 The section against the whole line
 ----------------------------------
@@ -241,7 +255,7 @@ The section against the whole line
 The cell output's kicks were run once on the loop bench's whole line at tt
 (run ``jitter_check_tt``, ``python3 benches/jitter.py check``, node n1_4 read
 at the tap buffer outputs of taps 13 to 32) and compared with the section of
-run ``jitter_t6`` at the same lock point. Summed over those taps, the integral
+run ``jitter_t6`` at code 4 and 0.557 V. Summed over those taps, the integral
 of h² agrees within 5 % (ratio 0.949) and the integral of h within 3 % (0.975).
 Tap by tap the two agree within 16 %, except the kicked node's own tap, where
 the section reads the matrix node and the line the tap buffer output (section
@@ -267,13 +281,14 @@ What is not modelled
 Cost
 ----
 
-An estimate costs 302 to 310 CPU-seconds a corner, which is 2.5 times the
-2 CPU-minutes aimed at. The kick run takes 252 to 266 s (31 periods of the
-section at 200 steps a period, 8.5 s each), the timing run 21 to 30 s, the
-.noise decks about 20 s and the pump and bias decks 3 s. The standalone run's
-lock point search adds 171 to 255 s, which the model bench does not need.
-Three corners add about 15 CPU-minutes to CI, which is more than its margin
-under 200 core-minutes.
+An estimate costs 298 to 334 CPU-seconds a corner (runs ``jitter_tt2``,
+``jitter_slow2`` and ``jitter_fast2``, two at a time on a shared machine), which
+is 2.5 to 2.8 times the 2 CPU-minutes aimed at. The kick run takes 252 to 286 s
+(31 periods of the section at 200 steps a period, 8 to 9 s each), the timing
+run 25 to 28 s, the .noise decks about 20 s and the pump and bias decks 3 s.
+The standalone run's lock point search adds 171 to 255 s, which the model bench
+does not need. Three corners add about 16 CPU-minutes to CI, which is more than
+its margin under 200 core-minutes.
 
 The kick run is set by its length. Six periods settle the section, four are
 clean, and the 20 kicks of every kind share the other 20. The section has
