@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Closed-loop bench of birch-taps in two runs, run by signoff as a command bench.
 
-usage: python3 benches/loop.py loop
+usage: python3 benches/loop.py loop|model|sweep
 """
+import json
 import math
 import os
 import resource
@@ -14,7 +15,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
+import model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 250e6
@@ -31,7 +34,8 @@ LINE_STEPS_PER_CYCLE = 50
 PRECONDITION_CYCLES = 3
 MIN_SETTLING_CYCLES = 40
 MAX_SETTLING_CYCLES = 100
-TRANSISTOR_CYCLES = 10
+MIN_STEP_CYCLES = 12
+MAX_STEP_CYCLES = 40
 POWER_CYCLES = 8
 SETTLED_FRACTION = 0.01
 AVERAGED_CYCLES = 20
@@ -49,14 +53,17 @@ FIT_SPAN = 2.5 * PERIOD
 NGSPICE_TIMEOUT_S = 3600
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# The transistor run starts this far from the settling run's lock, shifted towards zero error,
-# so that its correction has a sign to read and its first error stays inside the lock
-# tolerance. It is half that tolerance.
+# The transistor run starts this far from the settling run's lock, shifted towards zero error.
+# This is the phase step whose settling the model is held to, and it stays inside the lock
+# tolerance, so the run still starts in lock and every cycle must count one period.
 TRANSISTOR_OFFSET = PERIOD / 256
 
+# The step run goes on until the model's slowest mode has left a tenth of the step, and this
+# many cycles more, so that its own static error is fitted from its tail.
+STEP_MARGIN_CYCLES = 6
+
 # Its own static error must agree with the settling run's within a quarter of the static error
-# limit. Ten cycles do not settle, so it is the mean of its last five errors less what the
-# settling run's decay would leave there of its first error.
+# limit, or the bench says so.
 AGREEMENT = 5e-12
 
 # The behavioural line alone must give the fitted delay within this.
@@ -552,12 +559,12 @@ def settling_figures(data, counted, vdd):
 
 # transistor run
 
-def transistor_run(run, code, v_start, phase):
-    """The whole DLL from VCTRL near lock, pump_en armed as in the settling run, ten cycles."""
+def transistor_run(run, code, v_start, phase, cycles):
+    """The whole DLL from VCTRL near lock, pump_en armed as in the settling run."""
     vdd = run["vdd"]
     counted = REF_START + PRECONDITION_CYCLES * PERIOD
     arm = counted + phase - PERIOD / 2
-    stop = counted + TRANSISTOR_CYCLES * PERIOD + phase + 0.3 * PERIOD
+    stop = counted + cycles * PERIOD + phase + 0.3 * PERIOD
     vectors = f"{probes()} v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)"
     body = [dll_netlist(run), static_inputs(vdd, code, arm),
             f".ic v(vctrl)={v_start:.5f}",
@@ -626,19 +633,39 @@ def start_offset(e_static):
     return TRANSISTOR_OFFSET if e_static <= 0 else -TRANSISTOR_OFFSET
 
 
-def own_static_error(errors, e_static, beta, count=5):
-    """Static error that the transistor run points to, if it decays as the settling run does.
+def step_cycles(params, code, v_lock):
+    """Cycles for the model's slowest mode at the lock point to leave a tenth of the step, and a margin."""
+    A, _, _ = model.state_space(params, code, v_lock, FREF)
+    slowest = float(np.max(np.abs(np.linalg.eigvals(A))))
+    if not 0 < slowest < 1:
+        raise BenchError(f"the model's loop at code {code} does not settle (pole {slowest:.3f})")
+    cycles = math.ceil(math.log(0.1) / math.log(slowest)) + STEP_MARGIN_CYCLES
+    return min(max(cycles, MIN_STEP_CYCLES), MAX_STEP_CYCLES)
 
-    The mean of its last count errors, less what a decay by 1 - beta a cycle from its first
-    error towards e_static leaves of that first step there.
+
+def transistor_step(errors):
+    """Own static error and settling time constant of the transistor run's phase step."""
+    e_s, _, _ = measure.decay_fit(errors)
+    return e_s, measure.settling_tau(errors, e_s)
+
+
+MODEL_CYCLES = 300
+
+
+def model_step(params, code, offset):
+    """The model's answer to the same step: the line offset from its own lock point, three
+    cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
+    transistor run. Returns the errors, the static error of its last cycles and the time constant.
     """
-    errors = measure._vector(errors, "errors")
-    if len(errors) < count:
-        raise measure.MeasureError(f"need {count} errors, have {len(errors)}")
-    if not 0 < beta < 1:
-        raise measure.MeasureError(f"beta of {beta} does not decay")
-    cycles = np.arange(len(errors))[-count:]
-    return float(np.mean(errors[-count:]) - (errors[0] - e_static) * np.mean((1 - beta) ** cycles))
+    line = model.Line(params)
+    v_lock = line.lock_vctrl(code, PERIOD, 0.05 * params.vdd, params.vdd)
+    if v_lock is None:
+        raise BenchError(f"the model's line of code {code} is never one period")
+    loop = model.Loop(params, FREF, vctrl=v_lock + offset / line.gain(code, v_lock))
+    loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
+    errors = np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
+    e_s = measure.static_error(errors, AVERAGED_CYCLES)
+    return errors, e_s, measure.settling_tau(errors, e_s)
 
 
 def transistor_figures(data, counted, vdd):
@@ -728,12 +755,77 @@ def bandwidth_mhz(beta):
     return FREF * beta / (2 * math.pi) / 1e6
 
 
-def main(argv):
-    if argv[1:] != ["loop"]:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
-        return 2
-    run = corner()
-    write_spiceinit(run["folder"])
+def write_parameters(run, parameters, mode):
+    parameters["source"] = f"python3 benches/loop.py {mode}, schematic, corner {run['name']}, run folder {run['folder']}"
+    path = run["folder"] / "model_parameters.json"
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+    return model.load_parameters(path), path
+
+
+def block_parameters(run, mode):
+    """Every block bench of the characterisation at the corner, as the model's parameter file."""
+    import characterise
+
+    print("# block benches at the corner for the model")
+    return write_parameters(run, characterise.characterise(run, run["name"]), mode)
+
+
+def line_table(lines):
+    """The line runs made, as the parameter file's line table; a line too long for its run is left out."""
+    points = {(code, v): delay for (code, v), ((delay, _, _), _) in lines.items() if math.isfinite(delay)}
+    volts = sorted({v for _, v in points})
+    return {"vctrl_v": volts,
+            "delay_ns": [[round(points[(code, v)] * 1e9, 6) if (code, v) in points else None for v in volts]
+                         for code in range(8)]}
+
+
+def loop_parameters(run, code):
+    """The model's parameters from the line runs that the search and the fit made, and the blocks.
+
+    The line table holds only those codes and points. That is all the model needs to follow the
+    chosen code, and the full line characterisation would double the bench's CPU time.
+    """
+    import characterise
+
+    vdd = run["vdd"]
+    print("# block benches at the corner for the model")
+    table = characterise.pump_window_run(run)
+    window = characterise.window_levels(table, vdd)
+    pump_volts, pump_up, pump_dn = characterise.pump_currents(table, vdd)
+    capacitance = loop_capacitance(run)
+    overlap = characterise.reset_overlap(characterise.pfd_run(run), vdd)
+    presets = characterise.preset_taus(characterise.preset_run(run), vdd)
+    lag = characterise.rest_lag(run, code)
+    for name, value in window.items():
+        print(f"window_{name} = {value:.4f}")
+    print(f"model_reset_overlap_ns = {overlap * 1e9:.4f}")
+    print(f"preset_tau_ns = {max(presets.values()) * 1e9:.3f}")
+    print(f"bias_lag_ns = {lag * 1e9:.3f}")
+
+    parameters = {
+        "corner": run["name"],
+        "vdd_v": vdd,
+        "line": line_table(run["lines"]),
+        "pump": {"vctrl_v": [round(float(v), 5) for v in pump_volts],
+                 "up_ua": [round(float(i) * 1e6, 4) for i in pump_up],
+                 "dn_ua": [round(float(i) * 1e6, 4) for i in pump_dn]},
+        "loop_capacitance_pf": round(capacitance * 1e12, 5),
+        "reset_overlap_ns": round(overlap * 1e9, 5),
+        "window": {name: round(value, 5) for name, value in window.items()},
+        "preset_tau_ns": round(max(presets.values()) * 1e9, 4),
+        "bias_lag_ns": round(lag * 1e9, 4),
+    }
+    return write_parameters(run, parameters, "loop")
+
+
+def print_cpu(run):
+    print("# CPU time of every deck")
+    for stem, seconds in run["cpu"].items():
+        print(f"cpu_{stem}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(run['cpu'].values()):.1f}")
+
+
+def loop_bench(run):
     vdd = run["vdd"]
 
     # open loop on transistors
@@ -755,7 +847,8 @@ def main(argv):
     if misfit > FIT_CHECK:
         raise BenchError(f"the behavioural line is {misfit * 1e12:.2f} ps off its fit")
 
-    capacitance = loop_capacitance(run)
+    params, _ = loop_parameters(run, code)
+    capacitance = params.capacitance
     i_up, i_dn = pump_currents(run, fit["v_start"], "pump_start")
     beta_open = 0.5 * (i_up + i_dn) * abs(gain) / capacitance
     print(f"loop_capacitance_pf = {capacitance * 1e12:.4f}")
@@ -781,16 +874,18 @@ def main(argv):
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps settling run at corner " + run["name"])
 
     # transistor run
-    print("# transistor run: the whole DLL, started in lock, ten cycles")
     offset = start_offset(settling["static_error"])
+    model_lock = model.Line(params).lock_vctrl(code, PERIOD, 0.05 * vdd, vdd)
+    cycles = step_cycles(params, code, model_lock)
+    print(f"# transistor run: the whole DLL, started in lock with a phase step of {offset * 1e12:+.1f} ps, {cycles} cycles")
     v_ic = settling["v_lock"] + offset / fitted_gain(fit["coefficients"], settling["v_lock"])
-    data, counted = transistor_run(run, code, v_ic, fit["phase"])
+    data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles)
     transistor = transistor_figures(data, counted, vdd)
     errors = transistor["errors"]
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
-    count = count_problems(transistor["lines"], errors, TRANSISTOR_CYCLES, LOCK_TOLERANCE)
+    count = count_problems(transistor["lines"], errors, cycles, LOCK_TOLERANCE)
     correction = correction_problems(errors, transistor["vctrl"], settling["static_error"])
-    tr_static = own_static_error(errors, settling["static_error"], settling["beta"])
+    tr_static, tr_tau = transistor_step(errors)
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
     print(f"tr_vctrl_start_v = {v_ic:.4f}")
     print(f"tr_offset_ps = {offset * 1e12:.2f}")
@@ -804,6 +899,7 @@ def main(argv):
     print(f"tr_static_error_agrees = {int(agrees)}")
     print(f"tr_vctrl_moved_mv = {(transistor['vctrl'][-1] - transistor['vctrl'][0]) * 1e3:.3f}")
     print(f"tr_correction_ok = {int(not correction)}")
+    print(f"tr_tau_cycles = {tr_tau:.3f}")
     print(f"power_mw = {transistor['power'] * 1e3:.4f}")
     print(f"tr_vctrl_lock_v = {transistor['v_lock']:.4f}")
     # in lock both outputs pulse every cycle, and the shorter one lasts the reset overlap
@@ -816,17 +912,40 @@ def main(argv):
     np.savetxt(run["folder"] / "transistor_errors.txt", errors * 1e12, fmt="%.3f",
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor run at corner " + run["name"])
 
-    print("# CPU time of every deck")
-    for stem, seconds in run["cpu"].items():
-        print(f"cpu_{stem}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(run['cpu'].values()):.1f}")
+    # model against transistors
+    print("# model: the same phase step on the phase-domain model with this corner's block figures")
+    model_errors, model_static, model_tau = model_step(params, code, offset)
+    print(f"model_vctrl_lock_v = {model_lock:.4f}")
+    print(f"model_static_error_ps = {model_static * 1e12:.3f}")
+    print(f"model_tau_cycles = {model_tau:.3f}")
+    print(f"model_error_pct = {measure.model_error_pct(model_tau, tr_tau):.2f}")
+    np.savetxt(run["folder"] / "model_errors.txt", model_errors[:cycles] * 1e12, fmt="%.3f",
+               header="e[n] in ps, phase-domain model of the transistor run's step at corner " + run["name"])
 
+    print_cpu(run)
     if not agrees:
         print(f"# the transistor run's own static error of {tr_static * 1e12:.1f} ps is more than "
               f"{AGREEMENT * 1e12:.0f} ps from the settling run's", flush=True)
     problems = count + correction
     if problems:
         raise BenchError("transistor run: " + "; ".join(problems))
+    return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("loop", "model", "sweep"):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    run = corner()
+    write_spiceinit(run["folder"])
+    if argv[1] == "loop":
+        return loop_bench(run)
+    params, path = block_parameters(run, argv[1])
+    import model_bench
+    if argv[1] == "sweep":
+        return model_bench.sweep(run, params, path)
+    model_bench.run(run, params, path)
+    print_cpu(run)
     return 0
 
 

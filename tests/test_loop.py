@@ -281,25 +281,45 @@ def test_start_offset_points_towards_zero_error(e_static, sign):
     assert loop.start_offset(e_static) == sign * loop.TRANSISTOR_OFFSET
 
 
-@pytest.mark.parametrize("offset", [15.6 * PS, -15.6 * PS])
-def test_own_static_error_removes_the_decaying_start(offset):
-    errors, _ = corrected_run(offset, e_static=-7 * PS, beta=0.12)
-    assert loop.own_static_error(errors, -7 * PS, 0.12) == pytest.approx(-7 * PS, abs=1e-15)
-    # a transistor run settling 4 ps higher reads 4 ps less what the assumed decay leaves of that
-    shifted = errors + 4 * PS * (1 - 0.88 ** np.arange(10))
-    left = np.mean(0.88 ** np.arange(5, 10))
-    assert loop.own_static_error(shifted, -7 * PS, 0.12) == pytest.approx(-7 * PS + 4 * PS * (1 - left), abs=1e-15)
-    # taking beta a factor 2 off leaves part of the start
-    assert abs(loop.own_static_error(errors, -7 * PS, 0.24) + 7 * PS) > 2 * PS
+@pytest.mark.parametrize("e_static, offset", [(-7 * PS, 15.6 * PS), (7 * PS, -15.6 * PS)])
+def test_transistor_step_reads_its_own_static_error_and_time_constant(e_static, offset):
+    n = np.arange(20)
+    errors = e_static + offset * 0.8 ** n
+    static, tau = loop.transistor_step(errors)
+    assert static == pytest.approx(e_static, abs=0.05 * PS)
+    assert tau == pytest.approx(-1 / np.log(0.8), rel=0.02)
 
 
-def test_own_static_error_refuses_short_or_bad_input():
+def test_transistor_step_refuses_a_run_that_does_not_decay():
     with pytest.raises(measure.MeasureError):
-        loop.own_static_error(np.zeros(4), 15 * PS, 0.1)
-    with pytest.raises(measure.MeasureError):
-        loop.own_static_error(np.zeros(10), 15 * PS, 1.0)
-    with pytest.raises(measure.MeasureError):
-        loop.own_static_error(np.full(10, np.nan), 15 * PS, 0.1)
+        loop.transistor_step(np.linspace(-10, 10, 20) * PS)
+
+
+def model_parameters(lag):
+    from model.parameters import Parameters
+    grid = np.linspace(0.3, 1.2, 10)
+    delay = np.array([[(1 + 0.12 * code) / ((0.15 + 0.25 * v) * 1e9) for v in grid] for code in range(8)])
+    return Parameters("syn", 1.2, "synthetic", grid, delay, np.array([0.0, 1.2]), np.full(2, 50e-6),
+                      np.full(2, 50e-6), 1e-12, 0.4e-9, 0.312, 0.888, 0.6, 0.396, 1e-9, lag)
+
+
+def test_model_step_decays_with_the_models_beta():
+    import model
+    params = model_parameters(1e-13)
+    v = model.Line(params).lock_vctrl(2, T, 0.1, 1.2)
+    beta = model.beta(params, 2, v)
+    errors, static, tau = loop.model_step(params, 2, -loop.TRANSISTOR_OFFSET)
+    assert errors[0] == pytest.approx(-loop.TRANSISTOR_OFFSET, rel=0.02)
+    assert abs(static) < 0.1 * PS
+    assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
+    cycles = loop.step_cycles(params, 2, v)
+    assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= 0.1 < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
+
+
+def test_model_step_sees_the_bias_lag():
+    quick = loop.model_step(model_parameters(1e-13), 2, -loop.TRANSISTOR_OFFSET)[2]
+    lagging = loop.model_step(model_parameters(4.6e-9), 2, -loop.TRANSISTOR_OFFSET)[2]
+    assert lagging < 0.9 * quick
 
 
 # decks
@@ -367,3 +387,13 @@ def test_transistor_figures_refuse_a_record_that_ends_too_soon():
     data, counted = transistor_record(np.zeros(10), stop_after=0.1 * T)
     with pytest.raises(loop.BenchError):
         loop.transistor_figures(data, counted, 1.2)
+
+
+def test_line_table_holds_the_runs_made_and_leaves_out_long_lines():
+    lines = {(4, 0.396): ((5.5 * NS, 0, 0), 1), (4, 0.6): ((3.8 * NS, 0, 0), 1), (4, 0.562): ((4.0 * NS, 0, 0), 1),
+             (6, 0.6): ((float("inf"), 0, 0), 1), (2, 0.6): ((3.1 * NS, 0, 0), 1)}
+    table = loop.line_table(lines)
+    assert table["vctrl_v"] == [0.396, 0.562, 0.6]
+    assert table["delay_ns"][4] == pytest.approx([5.5, 4.0, 3.8])
+    assert table["delay_ns"][2] == [None, None, pytest.approx(3.1)]
+    assert table["delay_ns"][6] == [None, None, None]
