@@ -713,7 +713,8 @@ def by_kind(source_rms):
 def record(run, measured, offsets, noise, found, figures):
     """Sensitivities, noise and figures of the run, for the plot and the notes."""
     data = {"corner": run["name"], "figures": figures, "freqs": found["freqs"].tolist(),
-            "worst_tap_psd": {k: v.tolist() for k, v in found["block_psd"].items()}, "source_rms_ps": {k: v * 1e12 for k, v in found["source_rms"].items()},
+            "worst_tap_psd": {k: v.tolist() for k, v in found["block_psd"].items()},
+            "source_rms_ps": {k: v * 1e12 for k, v in found["source_rms"].items()},
             "offsets": {k: v.tolist() for k, v in offsets.items()},
             "noise": {k: {field: np.asarray(v[field]).tolist() for field in v} for k, v in noise.items()},
             "isf": {k: (v.tolist() if isinstance(v, np.ndarray) else
