@@ -237,6 +237,11 @@ are 0, 4 … 28, and every column is the rms at the worst of them, in ps.
      - 3.75
      - 2.57
 
+Through the model bench at tt (``signoff sim signoff/birch_taps.toml model``,
+run ``jitter_model_tt``), with the model's own lock point (code 4, 0.555 V)
+and loop transfer, the estimate is 2.59 ps at tap 28, and 3.38 ps with the
+bias bound. Slow and fast were not run through the model bench.
+
 Every corner meets the specification's 4 ps, with the bias bound too, and fast
 is the worst. The jitter grows along the line, so tap 28 is the worst channel
 edge at every corner. At tt tap 0 has 1.25 ps and tap 28 2.65 ps. The bias
