@@ -21,6 +21,12 @@ from model import jitter as model  # noqa: E402
 PERIOD = loop.PERIOD
 STEPS_PER_CYCLE = 200
 PRECONDITION = loop.PRECONDITION_CYCLES
+
+# The section's edges move by 4.5, 1.4 and 0.3 ps in the launches after the third while the bias
+# and the floating plates of the unused loads settle, and by under 0.15 ps from the sixth on, so
+# the kick runs count from launch 6.
+SETTLED = 6
+
 KICKS = 20
 
 # Charge of one kick. A cell node swings about 30 fC, so 0.6 fC moves its edge by a few ps and
@@ -29,12 +35,14 @@ KICKS = 20
 CHARGES = {"refbuf": 2e-15, "entry": 0.6e-15, "cell_inner": 0.6e-15, "cell_output": 0.6e-15,
            "tapbuf_input": 1e-15, "tapbuf_output": 1e-15}
 
-# The section's edges drift by a few ps over the run while the floating plates of the unused
-# loads charge, so every seventh launch is clean and a parabola through the clean ones is the
-# baseline of the kicked ones.
-CLEAN_EVERY = 7
-KICK_EDGE = 5e-12
-KICK_FLAT = 10e-12
+# Every eighth launch is clean, and a parabola through the clean ones is the baseline of the
+# kicked ones, so that a slow drift of the section does not read as a kick.
+CLEAN_EVERY = 8
+
+# A kick is a triangle a fifth of its node's edge time wide, at least 20 ps. Narrower pulses on
+# the slow nodes only add time steps.
+KICK_WIDTH = 0.2
+KICK_MIN = 20e-12
 
 # Kick window around a node's own crossing, in 20 to 80 % edge times. A node's ramp starts about
 # 0.8 edge times before its crossing, and the next stage has crossed about one edge time after it.
@@ -43,7 +51,7 @@ WINDOW_AFTER = 1.0
 BIAS_POINTS = 5
 NOISE_SWEEP = "dec 1 1e4 1e9"
 
-# The plan's upper bound of the PFD's reset overlap, used when the caller has no measured one.
+# Upper end of the PFD's budgeted reset overlap, used when the caller has no measured one.
 RESET_OVERLAP = 0.6e-9
 
 # Section of the matrix: launch, columns 0 to 7, and real tap buffers on taps 24 and 25 (column
@@ -195,18 +203,16 @@ def traced_vectors(nodes=None):
     return " ".join(f"v({name})" for name, _, _ in (nodes or chain()))
 
 
-def kick_source(name, node, times, charge):
+def kick_source(name, node, times, charge, edge):
+    width = max(KICK_MIN, KICK_WIDTH * edge)
     points = ["0 0"]
-    level = charge / (KICK_FLAT + KICK_EDGE)
     for time in times:
-        start = time - KICK_FLAT / 2 - KICK_EDGE
-        points += [f"{start:.5e} 0", f"{start + KICK_EDGE:.5e} {level:.5e}",
-                   f"{start + KICK_EDGE + KICK_FLAT:.5e} {level:.5e}", f"{start + 2 * KICK_EDGE + KICK_FLAT:.5e} 0"]
+        points += [f"{time - width / 2:.5e} 0", f"{time:.5e} {2 * charge / width:.5e}", f"{time + width / 2:.5e} 0"]
     return f"ikick_{name} 0 {node} pwl({' '.join(points)})"
 
 
 def run_transient(run, stem, title, netlist, launches, extra="", nodes=None, steps=STEPS_PER_CYCLE):
-    # a launch reaches column 5 up to two periods after its reference edge
+    # a launch reaches the end of the section within two periods of its reference edge
     stop = loop.REF_START + (launches + 1) * PERIOD
     vectors = traced_vectors(nodes)
     body = [netlist, extra, ".control", "set noprogress", f"save {vectors}",
@@ -220,8 +226,8 @@ def run_transient(run, stem, title, netlist, launches, extra="", nodes=None, ste
 
 # edges
 
-def launch_edges(data, vdd, launches, nodes=None):
-    """Crossing time of every traced node for each launch after the preconditioning ones.
+def launch_edges(data, vdd, launches, nodes=None, first=PRECONDITION):
+    """Crossing time of every traced node for each launch from `first` on.
 
     Each launch is followed down the chain, every node's crossing after its driver's. The
     launches out of rest are left out, because their edge can die in the line.
@@ -234,9 +240,9 @@ def launch_edges(data, vdd, launches, nodes=None):
             raise BenchError(f"{name} was not saved")
         crossings = measure.crossings(t, data[column], vdd / 2, direction)
         times = []
-        for launch in range(PRECONDITION, launches):
+        for launch in range(first, launches):
             after = (loop.REF_START + launch * PERIOD - loop.EDGE) if driver is None \
-                else edges[driver][launch - PRECONDITION] - PERIOD / 8
+                else edges[driver][launch - first] - PERIOD / 8
             later = crossings[crossings > after]
             if not len(later) or (times and later[0] <= times[-1]):
                 raise BenchError(f"launch {launch} never reaches {name}")
@@ -290,24 +296,27 @@ def launch_plan(kicks=KICKS, every=CLEAN_EVERY):
     return plan
 
 
-def kick_run(run, code, vctrl, counted, offsets):
+def kick_run(run, code, vctrl, counted, rise, offsets):
     """One transient whose counted launches each kick every kind once, with clean launches between.
 
-    Edges are counted from the last preconditioning launch, which is the first clean one.
+    Edges are counted from launch SETTLED, the first clean one. The kicks are placed from the
+    timing run, and their offsets are then taken again from the clean crossings of this run.
     """
     plan = launch_plan()
-    kicked = [PRECONDITION + index for index, kick in enumerate(plan) if kick]
-    sources = []
+    kicked = [SETTLED + index for index, kick in enumerate(plan) if kick]
+    sources, times = [], {}
     for kind, node in KINDS.items():
         start = counted[node] - PRECONDITION * PERIOD
-        sources.append(kick_source(kind, node, [start + launch * PERIOD + offset
-                                                for launch, offset in zip(kicked, offsets[kind])], CHARGES[kind]))
+        times[kind] = np.array([start + launch * PERIOD + offset for launch, offset in zip(kicked, offsets[kind])])
+        sources.append(kick_source(kind, node, times[kind], CHARGES[kind], rise[node]))
     data = run_transient(run, "kicks", f"{KICKS} charge kicks on each kind",
                          transient_head(run) + section_netlist(run, code, vctrl, "generator"),
-                         PRECONDITION + len(plan), "* charge kicks\n" + "\n".join(sources) + "\n")
-    edges = launch_edges(data, run["vdd"], PRECONDITION + len(plan))
+                         SETTLED + len(plan), "* charge kicks\n" + "\n".join(sources) + "\n")
+    edges = launch_edges(data, run["vdd"], SETTLED + len(plan), first=SETTLED)
     delta, drift, residual = shifts(edges, plan)
-    return delta, drift, residual, data, {name: times[0] for name, times in edges.items()}
+    clean = {name: times[0] for name, times in edges.items()}
+    actual = {kind: times[kind] - clean[node] - (np.array(kicked) - SETTLED) * PERIOD for kind, node in KINDS.items()}
+    return delta, drift, residual, data, clean, actual
 
 
 def shifts(edges, plan):
@@ -483,36 +492,75 @@ def node_noise(run, code, bias, points):
     return result
 
 
-def bias_noise(run, vctrl):
-    """Starve gate voltages, and the bias generator's output noise as a VCTRL noise.
+def delay_shares(counted):
+    """Shares of a cell's delay set by its N starve (inner node falling) and its P starve (output rising).
 
-    Each output's noise is divided by its gain from VCTRL at the lowest frequency, so it keeps
-    the roll-off of the output node, which the line sees.
+    Taken from the clean crossings of columns 2 to 5, away from the ends of the section.
+    """
+    falling = rising = 0.0
+    for column in range(2, 6):
+        for row in range(4):
+            inner = counted[f"xcol{column}.m{row}"]
+            stages = (inner - counted[f"n{row}_{column - 1}"], counted[f"n{row}_{column}"] - inner)
+            if min(stages) <= 0:
+                raise BenchError(f"column {column} row {row} has stage delays {stages}")
+            falling += stages[0]
+            rising += stages[1]
+    return falling / (falling + rising), rising / (falling + rising)
+
+
+def combined_bias_density(gains, shares, vcn, vcp, difference):
+    """Density of the delay-weighted bias noise, as a VCTRL noise.
+
+    A change of vcn moves the N-limited share of every delay, and vcp the P-limited share, each
+    as the same change of VCTRL through its own gain would. The cross term of the two outputs
+    comes from the density of their difference.
+    """
+    a, b = shares[0] / gains[0], shares[1] / gains[1]
+    vcn, vcp = np.asarray(vcn), np.asarray(vcp)
+    cross = (vcn + vcp - np.asarray(difference)) / 2
+    if np.any(np.abs(cross) > np.sqrt(vcn * vcp) * (1 + 1e-3)):
+        raise BenchError("the bias outputs' difference is noisier than the two outputs allow")
+    density = a * a * vcn + b * b * vcp + 2 * a * b * cross
+    if np.any(density <= 0):
+        raise BenchError("the combined bias noise density is not positive")
+    return density
+
+
+def bias_noise(run, vctrl, shares):
+    """Starve gate voltages, and the bias generator's noise as a VCTRL noise: the estimate and a bound.
+
+    The outputs' noise keeps the roll-off of the output nodes, which the line sees. The bound
+    takes the larger of the two outputs, each over its own gain, as moving every starved delay.
     """
     lines = [noise_head(run), f"vforce vctrl 0 dc {vctrl:.5f} ac 1", "xbias vctrl vcn vcp vdd 0 bias",
              "cstarve_n vcn 0 0.3p", "cstarve_p vcp vdd 0.8p",
              ".control", "set noprogress", "set wr_singlescale", "set wr_vecnames", "op",
-             "echo bias_vcn = $&v(vcn)", "echo bias_vcp = $&v(vcp)"]
-    for net in ("vcn", "vcp"):
-        lines += [f"noise v({net}) vforce dec 5 1e4 1e9", "setplot noise1",
-                  "let gain = onoise_spectrum[0] / inoise_spectrum[0]",
-                  "let density = onoise_spectrum * onoise_spectrum / (gain * gain)",
-                  f"wrdata bias_{net}.dat density", "destroy all"]
+             "echo bias_vcn = $&v(vcn)", "echo bias_vcp = $&v(vcp)", "ac lin 1 1e4 1e4",
+             "let gain_vcn = real(v(vcn))", "let gain_vcp = real(v(vcp))",
+             "echo bias_gain_vcn = $&gain_vcn", "echo bias_gain_vcp = $&gain_vcp", "destroy all"]
+    for name, output in (("vcn", "v(vcn)"), ("vcp", "v(vcp)"), ("difference", "v(vcn, vcp)")):
+        lines += [f"noise {output} vforce dec 5 1e4 1e9", "setplot noise1",
+                  "let density = onoise_spectrum * onoise_spectrum",
+                  f"wrdata bias_{name}.dat density", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     deck = run["folder"] / "bias_noise.sp"
     deck.write_text(f"* birch-taps jitter: bias generator noise at {vctrl:.4f} V\n" + "\n".join(lines) + "\n")
     text = loop.ngspice(deck, run)
-    volts = {}
+    printed = {}
     for line in text.splitlines():
-        for net in ("vcn", "vcp"):
-            if line.startswith(f"bias_{net} = "):
-                volts[net] = float(line.split("=")[1])
-    if set(volts) != {"vcn", "vcp"}:
-        raise BenchError("bias generator outputs not printed")
-    tables = [measure.read_table(run["folder"] / f"bias_{net}.dat") for net in ("vcn", "vcp")]
-    # Taking the larger of the two treats vcn and vcp as moving together, an upper bound.
-    density = np.maximum(tables[0]["density"], tables[1]["density"])
-    return (volts["vcn"], volts["vcp"]), tables[0]["frequency"], density
+        for name in ("vcn", "vcp", "gain_vcn", "gain_vcp"):
+            if line.startswith(f"bias_{name} = "):
+                printed[name] = float(line.split("=")[1])
+    if len(printed) != 4 or printed["gain_vcn"] == 0 or printed["gain_vcp"] == 0:
+        raise BenchError(f"bias generator outputs and gains not printed: {printed}")
+    gains = (printed["gain_vcn"], printed["gain_vcp"])
+    tables = {name: measure.read_table(run["folder"] / f"bias_{name}.dat") for name in ("vcn", "vcp", "difference")}
+    freqs = tables["vcn"]["frequency"]
+    densities = [tables[name]["density"] for name in ("vcn", "vcp", "difference")]
+    estimate = combined_bias_density(gains, shares, *densities)
+    bound = np.maximum(densities[0] / gains[0] ** 2, densities[1] / gains[1] ** 2)
+    return (printed["vcn"], printed["vcp"]), freqs, estimate, bound
 
 
 def pump_noise(run, vctrl):
@@ -536,7 +584,7 @@ def pump_noise(run, vctrl):
 
 # sources
 
-def sources(measured, offsets, noise, rise, directions, gain, replica_share, pump):
+def sources(measured, offsets, noise, rise, directions, gain, replica_share, pump, bias):
     """Every noise source of the DLL as the model takes it."""
     result = []
     common = {"refbuf": measured["refbuf"], "entry": measured["entry"],
@@ -582,7 +630,7 @@ def sources(measured, offsets, noise, rise, directions, gain, replica_share, pum
             add(f"{kind}_{tap}", "tapbuf", isf, offsets[kind], noise[kind])
 
     # bias generator, a slow VCTRL-like source that moves every starved delay
-    bias_freqs, bias_density = pump["bias"]
+    bias_freqs, bias_density = bias
     result.append({"name": "bias", "block": "pump_bias", "freqs": bias_freqs, "psd": bias_density,
                    "gain": model.correction_gain(replica_share) * gain})
 
@@ -612,19 +660,19 @@ def estimate(run, corner, loop_transfer):
 
     counted, rise = timing(run, code, vctrl)
     offsets = windows(counted, rise)
-    delta, drift, residual, data, clean = kick_run(run, code, vctrl, counted, offsets)
-    measured = sensitivities(delta, counted, offsets)
+    delta, drift, residual, data, clean, offsets = kick_run(run, code, vctrl, counted, rise, offsets)
+    measured = sensitivities(delta, clean, offsets)
 
-    starve, bias_freqs, bias_density = bias_noise(run, vctrl)
+    starve, bias_freqs, bias_density, bias_bound = bias_noise(run, vctrl, delay_shares(clean))
     noise = node_noise(run, code, starve, bias_points(data, clean, rise, offsets))
     i_up, i_dn = loop.pump_currents(run, vctrl, "jitter_pump")
-    pump = {"current": 0.5 * (i_up + i_dn), "overlap": overlap, "noise": pump_noise(run, vctrl),
-            "bias": (bias_freqs, bias_density)}
+    pump = {"current": 0.5 * (i_up + i_dn), "overlap": overlap, "noise": pump_noise(run, vctrl)}
 
     # Every starved stage from the launch clock to tap 0 moves with a correction, tap 0 too.
     replica_share = (counted["n0_1"] - counted["clk"]) / PERIOD
     directions = {name: direction for name, _, direction in chain()}
-    noise_sources = sources(measured, offsets, noise, rise, directions, gain, replica_share, pump)
+    noise_sources = sources(measured, offsets, noise, rise, directions, gain, replica_share, pump,
+                            (bias_freqs, bias_density))
     found = model.tap_jitter(noise_sources, loop_transfer, replica_share)
     kinds = by_kind(found["source_rms"])
 
@@ -642,6 +690,12 @@ def estimate(run, corner, loop_transfer):
     figures.update({f"jitter_source_{kind}_ps": value * 1e12 for kind, value in kinds.items()})
     held = model.tap_jitter(noise_sources, loop_transfer, 0.0)
     figures["jitter_tap0_held_ps"] = held["rms"] * 1e12
+    bound = [source for source in noise_sources if source["name"] != "bias"] + [
+        {"name": "bias", "block": "pump_bias", "freqs": bias_freqs, "psd": bias_bound,
+         "gain": model.correction_gain(replica_share) * gain}]
+    bounded = model.tap_jitter(bound, loop_transfer, replica_share)
+    figures["jitter_bias_bound_ps"] = bounded["source_rms"]["bias"] * 1e12
+    figures["jitter_rms_bias_bound_ps"] = bounded["rms"] * 1e12
     figures.update({f"jitter_tap{tap}_ps": value * 1e12 for tap, value in found["tap_rms"].items()})
     record(run, measured, offsets, noise, found, figures)
     return figures
@@ -659,7 +713,8 @@ def by_kind(source_rms):
 def record(run, measured, offsets, noise, found, figures):
     """Sensitivities, noise and figures of the run, for the plot and the notes."""
     data = {"corner": run["name"], "figures": figures, "freqs": found["freqs"].tolist(),
-            "worst_tap_psd": {k: v.tolist() for k, v in found["block_psd"].items()}, "source_rms_ps": {k: v * 1e12 for k, v in found["source_rms"].items()},
+            "worst_tap_psd": {k: v.tolist() for k, v in found["block_psd"].items()},
+            "source_rms_ps": {k: v * 1e12 for k, v in found["source_rms"].items()},
             "offsets": {k: v.tolist() for k, v in offsets.items()},
             "noise": {k: {field: np.asarray(v[field]).tolist() for field in v} for k, v in noise.items()},
             "isf": {k: (v.tolist() if isinstance(v, np.ndarray) else
@@ -711,7 +766,10 @@ def main(argv):
     figures = estimate(run, point, model.first_order_loop(beta))
     print("# random jitter, an estimate from .noise at the bias points and charge kicks, schematic")
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        if isinstance(value, str):
+            print(f"# {name}: {value}")
+        else:
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_lock_point_s = {setup:.1f}")
     for stem, seconds in run["cpu"].items():
         print(f"cpu_{stem}_s = {seconds:.1f}")
@@ -741,14 +799,14 @@ def check(run, point, section):
     offsets = np.linspace(-WINDOW_BEFORE * rise, WINDOW_AFTER * rise, KICKS)
 
     plan = launch_plan()
-    launches = [PRECONDITION + index for index, kick in enumerate(plan) if kick]
+    launches = [SETTLED + index for index, kick in enumerate(plan) if kick]
     start = counted - PRECONDITION * PERIOD
     charge = CHARGES["cell_output"]
     kicks = kick_source("cell_output", kicked, [start + launch * PERIOD + offset
-                                                for launch, offset in zip(launches, offsets)], charge)
+                                                for launch, offset in zip(launches, offsets)], charge, rise)
     data = run_transient(run, "check_kicks", f"{KICKS} kicks on the cell output in the whole line", netlist,
-                         PRECONDITION + len(plan), "* charge kicks\n" + kicks + "\n", nodes)
-    delta, drift, residual = shifts(launch_edges(data, run["vdd"], PRECONDITION + len(plan), nodes), plan)
+                         SETTLED + len(plan), "* charge kicks\n" + kicks + "\n", nodes)
+    delta, drift, residual = shifts(launch_edges(data, run["vdd"], SETTLED + len(plan), nodes, SETTLED), plan)
 
     recorded = json.loads(Path(section).read_text())
     cell = recorded["isf"]["cell_output"]
