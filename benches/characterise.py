@@ -481,15 +481,16 @@ def bias_lag(data, changes, launches):
 
 # bias lag with the line at rest
 
-REST_STEPS = (0.50, 0.33, 0.71)
+REST_STEP = 0.03
 REST_HOLD = 40e-9
 
 
-def rest_lag(run, code):
-    """Bias lag from VCTRL steps on the line deck with the reference resting, so no edge runs.
+def rest_lag(run, code, centre):
+    """Bias lag from small VCTRL steps about centre on the line deck with the reference resting.
 
-    It costs seconds where a clocked line costs minutes, and reads the same vcn and vcp
-    settling that bias_lag reads between the points of a line run.
+    No edge runs, so it costs seconds where a clocked line costs minutes. The steps are
+    30 mV, because the lag of a large step depends on where it ends (at fast 4.6 ns down to
+    0.33 VDD and 2.3 ns up to 0.71 VDD) and the loop moves VCTRL by millivolts.
     """
     vdd = run["vdd"]
     netlist = loop.line_netlist(run)
@@ -497,7 +498,7 @@ def rest_lag(run, code):
     if netlist.count(resting) != 1:
         raise BenchError("the loop bench's line deck no longer holds its reference source")
     netlist = netlist.replace(resting, f"vref refsrc 0 {vdd}\nrref refsrc ref_in 200")
-    levels = [fraction * vdd for fraction in REST_STEPS]
+    levels = [centre, centre - REST_STEP, centre + REST_STEP]
     pairs = [(0.0, levels[0])]
     changes = []
     for index, level in enumerate(levels[1:], start=1):
@@ -517,6 +518,24 @@ def rest_lag(run, code):
     data = measure.read_table(run["folder"] / "rest_lag.dat")
     ends = [(time + REST_HOLD - VCTRL_RAMP,) for time, _, _ in changes]
     return bias_lag(data, changes, ends)
+
+
+def tap0_share(delays, phases):
+    """Slope of the tap-0 delay after the reference against the line delay, over a code's points.
+
+    The starved cells ahead of tap 0 (the launch's replica and the first columns) follow
+    VCTRL as the line does, so tap 0 moves by this share of the line's move.
+    """
+    delays = measure._vector(delays, "line delays")
+    phases = measure._vector(phases, "tap-0 delays")
+    if len(delays) < 2 or len(delays) != len(phases):
+        raise measure.MeasureError("a tap-0 share needs two or more points with a delay and a phase each")
+    if np.ptp(delays) < 0.05 * np.mean(delays):
+        raise measure.MeasureError("the line points span too little to give a tap-0 share")
+    share = float(np.polyfit(delays, phases, 1)[0])
+    if not 0 <= share < 1:
+        raise measure.MeasureError(f"tap 0 moves by {share:.3f} of the line")
+    return share
 
 
 # bias lag against the running line
@@ -661,8 +680,20 @@ def line_points(run, points, stem="line_points"):
     results = {}
     for step, measured in zip(steps, delays):
         results[(step.code, step.vctrl)] = measured[-1]
-    run["line_run"] = {"data": data, "launches": launches, "changes": changes}
+    run["line_run"] = {"data": data, "launches": launches, "changes": changes, "steps": steps}
     return results
+
+
+def line_phases(run):
+    """Tap-0 delay after its reference edge of the last counted launch of every line point."""
+    line = run["line_run"]
+    edges0 = launch_edges(loop.rising_edges(line["data"], run["vdd"])[0], line["launches"])
+    phases = {}
+    for (start, index, _), edge in zip(line["launches"], edges0):
+        if index is not None:
+            step = line["steps"][index]
+            phases[(step.code, step.vctrl)] = edge - start
+    return phases
 
 
 def characterise(run, corner):
@@ -701,8 +732,15 @@ def characterise(run, corner):
     residual = worst_separable_residual(np.array([[np.nan if x is None else x for x in row] for row in rows]))
     print(f"separable_residual_pct = {residual * 100:.3f}")
 
-    line = run["line_run"]
-    lag = bias_lag(line["data"], line["changes"], line["launches"])
+    phases = line_phases(run)
+    shares = []
+    for code in (0, CODES - 1):
+        measured = [(delay, phases[point]) for point, delay in results.items()
+                    if point[0] == code and math.isfinite(delay) and point in phases]
+        shares.append(tap0_share([d for d, _ in measured], [p for _, p in measured]))
+    share = float(np.mean(shares))
+    print(f"tap0_share = {share:.4f}")
+    lag = rest_lag(run, 4, window["vmid_v"])
     print(f"bias_lag_ns = {lag * 1e9:.3f}")
 
     return {
@@ -718,6 +756,7 @@ def characterise(run, corner):
         "window": {name: round(value, 5) for name, value in window.items()},
         "preset_tau_ns": round(max(taus.values()) * 1e9, 4),
         "bias_lag_ns": round(lag * 1e9, 4),
+        "tap0_share": round(share, 4),
     }
 
 

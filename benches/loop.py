@@ -792,7 +792,20 @@ def line_table(lines):
                          for code in range(8)]}
 
 
-def loop_parameters(run, code):
+def loop_share(run, code, period=PERIOD):
+    """Tap-0 share from the code's line runs: tap-0 phase against line delay."""
+    points = [(delay, phase) for (c, _), ((delay, phase, _), _) in run["lines"].items()
+              if c == code and math.isfinite(delay)]
+    if len(points) < 2:
+        raise BenchError(f"code {code} has {len(points)} line runs, a tap-0 share needs two")
+    # phases are read modulo the period: unwrap them about the first
+    first = points[0][1]
+    phases = [first + ((phase - first + period / 2) % period) - period / 2 for _, phase in points]
+    import characterise
+    return characterise.tap0_share([delay for delay, _ in points], phases)
+
+
+def loop_parameters(run, code, centre):
     """The model's parameters from the line runs that the search and the fit made, and the blocks.
 
     The line table holds only those codes and points. That is all the model needs to follow the
@@ -808,12 +821,14 @@ def loop_parameters(run, code):
     capacitance = loop_capacitance(run)
     overlap = characterise.reset_overlap(characterise.pfd_run(run), vdd)
     presets = characterise.preset_taus(characterise.preset_run(run), vdd)
-    lag = characterise.rest_lag(run, code)
+    lag = characterise.rest_lag(run, code, centre)
+    share = loop_share(run, code)
     for name, value in window.items():
         print(f"window_{name} = {value:.4f}")
     print(f"model_reset_overlap_ns = {overlap * 1e9:.4f}")
     print(f"preset_tau_ns = {max(presets.values()) * 1e9:.3f}")
     print(f"bias_lag_ns = {lag * 1e9:.3f}")
+    print(f"tap0_share = {share:.4f}")
 
     parameters = {
         "corner": run["name"],
@@ -827,6 +842,7 @@ def loop_parameters(run, code):
         "window": {name: round(value, 5) for name, value in window.items()},
         "preset_tau_ns": round(max(presets.values()) * 1e9, 4),
         "bias_lag_ns": round(lag * 1e9, 4),
+        "tap0_share": round(share, 4),
     }
     return write_parameters(run, parameters, "loop")
 
@@ -860,7 +876,7 @@ def loop_bench(run):
     if misfit > FIT_CHECK:
         raise BenchError(f"the behavioural line is {misfit * 1e12:.2f} ps off its fit")
 
-    params, _ = loop_parameters(run, code)
+    params, _ = loop_parameters(run, code, fit["volts"][-1])
     capacitance = params.capacitance
     i_up, i_dn = pump_currents(run, fit["v_start"], "pump_start")
     beta_open = 0.5 * (i_up + i_dn) * abs(gain) / capacitance

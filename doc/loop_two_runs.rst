@@ -114,20 +114,39 @@ Transistor run
 --------------
 
 The whole DLL deck starts with VCTRL at the settling run's lock point, shifted
-by T/256 (15.6 ps of line, by the fitted gain) towards zero error. That offset
-makes the sign of the correction readable and keeps the first error inside
-the lock tolerance of T/128. The three periods with pump_en low and the arming
-are those of the settling run. The run ends 0.3 periods after the eleventh
-tap-0 edge, so that ten comparisons have been made and VCTRL can be read a
-quarter period after the last one.
+by T/256 (15.6 ps of line, by the fitted gain) so that tap 32 is early. That
+is the phase step whose settling the model is held to. It stays inside the
+lock tolerance of T/128, and the line is shorter than T when the PFD is armed,
+which the arm flop expects (doc/failures/loop-step-late-tap32.rst). The three
+periods with pump_en low and the arming are those of the settling run. The run
+goes on until the model's slowest mode at the lock point has left a tenth of
+the step, plus four cycles, which is 12 to 21 cycles over the corners, and ends
+0.3 periods after the last counted tap-0 edge so that VCTRL can be read a
+quarter period after the last comparison.
 
-The run shows the right count when every one of the ten launch edges reaches
-tap 32 within T/128 of one period after its tap-0 edge, and meets the next
-tap-0 edge within T/128 at the PFD. It shows the right sign when VCTRL has
-risen over the run if tap 32 started late of the static error (a long line)
-and fallen if it started early, and the mean error of the last three cycles
-has moved from the first error towards the static error. The bench exits
-non-zero if either fails.
+The run shows the right count when every launch edge reaches tap 32 within
+T/128 of one period after its tap-0 edge, and meets the next tap-0 edge within
+T/128 at the PFD. It shows the right sign when VCTRL has risen over the run if
+tap 32 started late of the static error (a long line) and fallen if it started
+early, and the mean error of the last three cycles has moved from the first
+error towards the static error. The bench exits non-zero if either fails.
+
+Model agreement
+---------------
+
+Before the transistor run the bench measures what the model needs at the corner
+with the cheap block benches of the characterisation (pump currents over the
+window, window levels, the PFD's reset overlap, the preset time constant and
+the bias lag with the line at rest) and takes the line from its own open-loop
+runs, which hold the chosen code at vlow, vmid and the lock point. The model
+then runs the same step from its own lock point (``model_step`` in
+``benches/loop.py``).
+
+``model_error_pct`` is 100 |τ_model/τ_transistor − 1|. Each τ is fitted to
+ln|e[n] − e_s| between 80 % and 10 % of the step, where the step is the largest
+|e[n] − e_s|. The transistor run's e_s is its own, from a fit of
+e_s + A rⁿ to its errors after the largest one (``tr_static_error_ps``). The
+model's e_s is the mean of its last 20 of 300 cycles.
 
 Which run gives which figure
 ----------------------------
@@ -149,10 +168,13 @@ Which run gives which figure
      - ``power_mw``, ``up_pulse_ns``, ``dn_pulse_ns``, ``reset_overlap_ns``,
        ``pump_up_ua``, ``pump_dn_ua``, ``pump_mismatch_pct`` (at the run's
        mean VCTRL), and every ``tr_*`` figure
+   * - model
+     - ``model_vctrl_lock_v``, ``model_static_error_ps``, ``model_tau_cycles``,
+       ``model_error_pct`` (against ``tr_tau_cycles``)
 
 The bench prints a comment line naming the run above each group.
-``locked_cycles`` must come from the settling run, since the rows ask for 20
-cycles and the transistor run has ten. ``power_mw`` comes from the transistor
+``locked_cycles`` must come from the settling run, since the rows ask for a
+settled start step of T/16 and the transistor run starts in lock. ``power_mw`` comes from the transistor
 run, over its last eight cycles, because only that run has every block.
 
 Static error
@@ -175,13 +197,16 @@ Two runs at tt, one of them with the default truncation error in the line
 runs, gave 2.5 and 6.3 ps. Their fit points differ by under 0.1 % and their
 tap edges by 5 ps, and the edge alone accounts for 0.9 ps.
 
-The transistor run checks the figure. ``tr_static_error_ps`` is the mean error
-of its last five cycles, less what a decay at the settling run's beta would
-leave there of its first error's distance from the static error. It must agree
-with ``static_error_ps`` within 5 ps, a quarter of the ±20 ps limit, and the
-bench prints ``tr_static_error_agrees = 0`` and a comment line if it does not.
-The bias lag makes the transistor loop faster than the settling run in its
-first cycles and slower later, and over cycles 5 to 9 these partly cancel.
+The transistor run gives its own static error, ``tr_static_error_ps``, from
+the decay fit above, and the bench compares it with ``static_error_ps``. They
+do not agree within 5 ps (a quarter of the ±20 ps limit): at tt the whole DLL
+heads for −0.4 ps where the settling run settles at 6.3 ps, and at slow for
+2.7 against 11.4 ps. The bench prints ``tr_static_error_agrees = 0`` and a
+comment line. The settling run's taps 0 and 32 are ideal drivers with the
+measured edge time, where the whole DLL has its tap buffers and the ph0 and
+ph32 paths, so the settling run does not see their asymmetry. The transistor
+run's figure has its own weakness, because its slow tail is still moving at
+its end (R25 in the review table). Both are inside the limit.
 
 Results
 -------

@@ -20,6 +20,9 @@ class Loop:
     cells one after another, each at the lagged VCTRL of its moment, so a line that is still
     moving is read as it is during the flight.
 
+    Tap 0 itself comes after starved cells (the launch's replica and the first columns), so
+    ph0 moves with VCTRL too, by tap0_share of the line's move.
+
     The PFD compares ph32 (a, dn) with ph0 (b, up). Both rise on their own edge and clear
     together a reset overlap after the later one, so each comparison adds (I_up - I_dn) times
     the overlap to the charge of the pulse that led.
@@ -36,6 +39,7 @@ class Loop:
         self.code = 0
         self.random = np.random.default_rng(seed)
         self.aperture = aperture
+        self.tap0_share = params.tap0_share
 
         self.launches = deque(maxlen=8)
         self.arrivals = []
@@ -108,15 +112,15 @@ class Loop:
                 self.vctrl = min(max(self.vctrl, 0.0), self.params.vdd)
             self.time += step
 
-    def _flight(self, launch):
-        """Line delay of an edge launched now, cell by cell on the projected lagged VCTRL."""
-        length = self.line_model.delay(self.code, self.lagged)
+    def _flight(self, share=1.0):
+        """Delay of share of the line for an edge starting now, cell by cell on the projected lagged VCTRL."""
+        length = share * self.line_model.delay(self.code, self.lagged)
         for _ in range(3):
             total = 0.0
             for cell in range(CELLS):
                 dt = (cell + 0.5) * length / CELLS
                 _, w = self._evolve(self.vctrl, self.lagged, 0.0, self.preset, dt)
-                total += self.line_model.delay(self.code, w) / CELLS
+                total += share * self.line_model.delay(self.code, w) / CELLS
             length = total
         return length
 
@@ -177,7 +181,11 @@ class Loop:
         self._controls(code, preset, pump_en)
         errors = []
         for _ in range(count):
-            edge = max(self.next_edge, self.time)
+            # the starved cells between the reference and tap 0
+            reference = max(self.next_edge, self.time)
+            self._take_arrivals(reference)
+            self._advance(reference)
+            edge = reference + (self._flight(self.tap0_share) if self.tap0_share else 0.0)
             self._take_arrivals(edge)
             self._advance(edge)
 
@@ -194,10 +202,10 @@ class Loop:
                 self.error = math.nan
             errors.append(self.error)
 
-            length = self._flight(edge)
+            length = self._flight()
             self.launches.append((edge, length, self.period))
             bisect.insort(self.arrivals, edge + length)
-            self.next_edge = edge + self.period
+            self.next_edge = reference + self.period
         return errors
 
     def set_reference(self, fref_hz):

@@ -28,6 +28,7 @@ class Parameters:
     vlow: float                 # V
     preset_tau: float           # s
     bias_lag: float             # s
+    tap0_share: float = 0.0     # starved delay ahead of tap 0, as a share of the line
 
 
 def _number(value, name, positive=True):
@@ -98,7 +99,10 @@ def from_dict(data):
         vlow=_number(_section(window, "vlow_v"), "window.vlow_v"),
         preset_tau=_number(_section(data, "preset_tau_ns"), "preset_tau_ns") * 1e-9,
         bias_lag=_number(_section(data, "bias_lag_ns"), "bias_lag_ns") * 1e-9,
+        tap0_share=_number(data.get("tap0_share", 0.0), "tap0_share", positive=False),
     )
+    if not 0 <= params.tap0_share < 1:
+        raise ValueError(f"tap0_share must lie in [0, 1): {params.tap0_share}")
     if not params.under < params.vlow < params.vmid < params.over < params.vdd:
         raise ValueError("window levels are not in the order under < vlow < vmid < over < VDD")
     return params
@@ -121,6 +125,7 @@ def to_dict(params):
         "window": {"under_v": params.under, "over_v": params.over, "vmid_v": params.vmid, "vlow_v": params.vlow},
         "preset_tau_ns": params.preset_tau / 1e-9,
         "bias_lag_ns": params.bias_lag / 1e-9,
+        "tap0_share": params.tap0_share,
     }
 
 

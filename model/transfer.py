@@ -29,25 +29,33 @@ def beta(params, code, vctrl, line=None):
 
 
 def state_space(params, code, vctrl, fref_hz, line=None):
-    """x = (VCTRL, lagged VCTRL) just after the pump's charge at a ph0 edge.
+    """x = (VCTRL, lagged VCTRL, tap-0 delay) just after the pump's charge at a ph0 edge.
 
     e[n+1] = c x[n] + d[n] and x[n+1] = A x[n] + B d[n], with d a disturbance of the line or
     of the reference period. The edge's cells see the lagged VCTRL relaxing towards VCTRL
     during the flight, so the line takes (1 - g) of VCTRL and g of the lagged value, where g
-    is the mean of exp(-t/lag) over one period.
+    is the mean of exp(-t/lag) over one period. The starved cells ahead of tap 0 (a share s
+    of the line) run in the last s of the period before the next ph0, where the lagged value
+    weighs h, and a later tap 0 makes the error smaller:
+    e[n+1] = L[n] + D0[n] - D0[n+1] - T.
     """
     line = line or Line(params)
     period = 1.0 / fref_hz
     lag = params.bias_lag
+    share = params.tap0_share
     a = np.exp(-period / lag)
     g = lag / period * (1 - a)
+    h = (lag / (share * period) * (np.exp(-(1 - share) * period / lag) - a)) if share > 0 else 0.0
     gain = line.gain(code, vctrl)
     up = np.interp(vctrl, params.pump_vctrl, params.pump_up)
     dn = np.interp(vctrl, params.pump_vctrl, params.pump_dn)
     k = 0.5 * (up + dn) / params.capacitance
-    c = gain * np.array([1 - g, g])
-    A = np.array([[1 + k * c[0], k * c[1]], [1 - a, a]])
-    B = np.array([k, 0.0])
+    ahead = share * gain * np.array([1 - h, h])
+    c = np.array([gain * (1 - g) - ahead[0], gain * g - ahead[1], 1.0])
+    A = np.array([[1 + k * c[0], k * c[1], k * c[2]],
+                  [1 - a, a, 0.0],
+                  [ahead[0], ahead[1], 0.0]])
+    B = np.array([k, 0.0, 0.0])
     return A, B, c
 
 
@@ -65,7 +73,7 @@ def loop_transfer(params, code, fref_hz, vctrl=None, line=None):
         z = np.exp(2j * np.pi * f / fref_hz)
         out = np.empty(f.shape, dtype=complex)
         for i, zi in enumerate(z):
-            out[i] = -c @ np.linalg.solve(zi * np.eye(2) - A, B)
+            out[i] = -c @ np.linalg.solve(zi * np.eye(len(B)) - A, B)
         return out if np.ndim(f_hz) else out[0]
 
     return transfer

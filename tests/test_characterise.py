@@ -543,6 +543,9 @@ def test_characterise_writes_every_key(monkeypatch):
     pfd = {"time": t, "v(up)": pulse_train(t, starts, 0.43 * NS), "v(dn)": pulse_train(t, starts, 0.5 * NS)}
     monkeypatch.setattr(ch, "pfd_run", lambda run: pfd)
     monkeypatch.setattr(ch, "preset_run", lambda run: preset_table(6 * NS, 9 * NS))
+    monkeypatch.setattr(ch, "line_phases", lambda run: {
+        (step.code, step.vctrl): 1 * NS + 0.45 * (2 + step.code / 3) * 1.2 / step.vctrl * NS for step in asked})
+    monkeypatch.setattr(ch, "rest_lag", lambda run, code, centre: 6 * NS)
     data = ch.characterise({"vdd": VDD, "folder": Path("."), "cpu": {}}, "tt")
 
     assert data["line"]["vctrl_v"] == [0.312, 0.396, 0.6, 0.72, 0.852, 1.2]
@@ -554,6 +557,7 @@ def test_characterise_writes_every_key(monkeypatch):
     assert data["preset_tau_ns"] == pytest.approx(9, rel=0.01)
     assert data["bias_lag_ns"] == pytest.approx(6, rel=0.02)
     assert data["loop_capacitance_pf"] == pytest.approx(0.758)
+    assert data["tap0_share"] == pytest.approx(0.45, abs=1e-4)
     assert len(data["pump"]["up_ua"]) == len(ch.PUMP_FRACTIONS)
     assert json.loads(json.dumps(data)) == data
     assert "corner tt" in data["source"]
@@ -576,3 +580,20 @@ def test_line_lag_refuses_too_few_or_early_delays():
     times = step + np.arange(-1.5, 10) * T
     with pytest.raises(measure.MeasureError):
         ch.line_lag(times, 4 * NS - NS * np.exp(-np.abs(times - step) / (6 * NS)), step)
+
+
+def test_tap0_share_is_the_slope_of_phase_against_line():
+    delays = np.array([3.0, 4.0, 5.5]) * NS
+    assert ch.tap0_share(delays, 0.8 * NS + 0.52 * delays) == pytest.approx(0.52, abs=1e-9)
+    assert ch.tap0_share(delays[::-1], (0.8 * NS + 0.52 * delays)[::-1]) == pytest.approx(0.52, abs=1e-9)
+
+
+@pytest.mark.parametrize("delays, phases", [
+    ([3 * NS], [2 * NS]),
+    ([3 * NS, 3.01 * NS], [2 * NS, 2.01 * NS]),
+    ([3 * NS, 4 * NS], [2 * NS, 1 * NS]),
+    ([3 * NS, 4 * NS], [2 * NS, float("nan")]),
+])
+def test_tap0_share_refuses_too_little_or_a_wrong_slope(delays, phases):
+    with pytest.raises(measure.MeasureError):
+        ch.tap0_share(delays, phases)

@@ -397,3 +397,14 @@ def test_line_table_holds_the_runs_made_and_leaves_out_long_lines():
     assert table["delay_ns"][4] == pytest.approx([5.5, 4.0, 3.8])
     assert table["delay_ns"][2] == [None, None, pytest.approx(3.1)]
     assert table["delay_ns"][6] == [None, None, None]
+
+
+def test_loop_share_unwraps_phases_read_modulo_the_period():
+    # tap 0 at 0.5 ns + 0.52 of the line, read modulo T: the vlow point wraps past T
+    lines = {}
+    for v, delay in ((0.396, 7.0 * NS), (0.6, 3.8 * NS), (0.56, 4.0 * NS)):
+        lines[(4, v)] = ((delay, (0.5 * NS + 0.52 * delay) % T, 100 * PS), 1)
+    lines[(2, 0.6)] = ((3.1 * NS, 0.3 * NS, 100 * PS), 1)
+    assert loop.loop_share({"lines": lines}, 4) == pytest.approx(0.52, abs=1e-6)
+    with pytest.raises(loop.BenchError):
+        loop.loop_share({"lines": lines}, 2)

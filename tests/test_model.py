@@ -48,22 +48,35 @@ def test_bandwidth_of_a_known_beta():
     assert abs(loop_transfer(params, code, FREF)(FREF / 2)) < 0.1
 
 
-def test_lag_raises_the_bandwidth_and_the_simulation_follows_it():
+def test_lag_raises_the_bandwidth():
     quick, lagging = synthetic(), synthetic(lag=4.6e-9)
-    code, v = lock_points(quick, FREF)[1]
+    code, _ = lock_points(quick, FREF)[1]
     assert bandwidth_hz(lagging, code, FREF) > bandwidth_hz(quick, code, FREF)
 
+
+@pytest.mark.parametrize("share", [0.0, 0.5])
+def test_simulation_follows_the_linear_loop(share):
     from model import state_space
+    lagging = Parameters(**{**synthetic(lag=4.6e-9).__dict__, "tap0_share": share})
+    code, v = lock_points(lagging, FREF)[1]
     A, B, c = state_space(lagging, code, v, FREF)
     errors, _ = settle(lagging, code, 0.003, 25)
-    x = np.array([0.003, 0.003])
+    x = np.array([0.003, 0.003, share * Line(lagging).gain(code, v) * 0.003])
     linear = []
     for _ in range(len(errors)):
-        e = c @ x
-        linear.append(e)
-        x = A @ x + B * 0.0
+        linear.append(c @ x)
+        x = A @ x
     # the simulated error follows the linear loop within 2 % of the step
     assert np.max(np.abs(errors[:-1] - np.array(linear[1:]))) < 0.02 * abs(errors[0])
+
+
+def test_tap0_share_changes_the_step_response():
+    plain = synthetic(lag=4.6e-9, up=60e-6, dn=60e-6)
+    ahead = Parameters(**{**plain.__dict__, "tap0_share": 0.5})
+    code, _ = lock_points(plain, FREF)[1]
+    first = settle(plain, code, 0.003, 20)[0]
+    second = settle(ahead, code, 0.003, 20)[0]
+    assert np.max(np.abs(first - second)) > 0.05 * abs(first[0])
 
 
 @pytest.mark.parametrize("up, dn", [(20.4e-6, 20e-6), (20e-6, 20.4e-6)])
@@ -146,6 +159,7 @@ def test_parameter_file_round_trip(tmp_path):
     lambda d: d.__setitem__("bias_lag_ns", -1),
     lambda d: d["line"].__setitem__("delay_ns", [[None] * 10] * 8),
     lambda d: d["window"].__setitem__("under_v", 0.7),
+    lambda d: d.__setitem__("tap0_share", 1.2),
 ])
 def test_garbled_parameter_file_fails(tmp_path, garble):
     path, data = good_file(tmp_path)
