@@ -22,7 +22,7 @@ import measure  # noqa: E402
 from loop import EDGE, PERIOD, REF_START, BenchError  # noqa: E402
 
 CODES = 8
-LINE_FRACTIONS = (0.26, 0.33, 0.50, 0.60, 0.71, 1.00)
+LINE_FRACTIONS = (0.26, 0.33, 0.50, 0.60, 0.71)
 PUMP_FRACTIONS = (0.10, 0.15, 0.20, 0.26, 0.29, 0.33, 0.42, 0.50, 0.60, 0.71, 0.74, 0.80, 0.85, 0.90)
 
 # line run timing
@@ -718,7 +718,10 @@ def characterise(run, corner):
         print(f"preset_tau_{name}_ns = {tau * 1e9:.3f}")
 
     volts = line_volts(vdd, window)
-    shared = (round(window["vmid_v"], 5), round(window["vlow_v"], 5))
+    # Codes 1 to 6 at vmid only, where the search reads three of them. Their vlow and the
+    # rest of their curves come from codes 0 and 7, which left 0.1 to 0.6 % at vlow in the
+    # full characterisation, and the line run costs a third less.
+    shared = (round(window["vmid_v"], 5),)
     points = [(code, v) for code in (0, CODES - 1) for v in volts]
     points += [(code, v) for code in range(1, CODES - 1) for v in shared]
     results = line_points(run, points)

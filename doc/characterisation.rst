@@ -29,9 +29,10 @@ values are those of the tt run (``/work/runs/chars_tt3``, schematic).
    * - ``line.delay_ns``
      - ``line_points.sp``
      - tap 0 to tap 32 of one launch edge, followed through taps 8, 16 and 24,
-       for codes 0 and 7 at 0.26, vlow, vmid, 0.6, 0.71 and 1.0 VDD and
-       for every code at vmid and vlow (the levels the window comparators give
-       in the same run)
+       for codes 0 and 7 at 0.26, vlow, vmid, 0.6 and 0.71 VDD and for codes
+       1 to 6 at vmid (the levels the window comparators give in the same run).
+       The committed tt file (``tests/cases/model_tt.json``) was written before
+       the set was cut and also holds 0.42 and 1.0 VDD and every code at vlow
      - code 4: 5.559 ns at vlow, 3.759 ns at vmid
    * - ``pump``
      - ``pump_window.sp``
@@ -60,13 +61,23 @@ values are those of the tt run (``/work/runs/chars_tt3``, schematic).
        from 0 to vmid and from VDD to vlow, the slower of the two
      - 8.70 ns (8.26 ns to vlow)
    * - ``bias_lag_ns``
+     - ``rest_lag.sp``
+     - vcn and vcp after VCTRL steps of 30 mV about vmid on the line deck with
+       the reference resting, read as ``preset_tau_ns`` is, the slower of the
+       two. The large steps of the line run gave the slowest lag of the whole
+       window (6.48 ns in the committed tt file), where the loop moves VCTRL
+       by millivolts about its lock point
+     - 
+   * - ``tap0_share``
      - ``line_points.sp``
-     - vcn and vcp after every VCTRL step of 20 mV or more in the line run,
-       with the line idle, read as ``preset_tau_ns`` is, the slowest of all
-     - 6.48 ns
+     - slope of tap 0's delay after its reference edge against the line delay,
+       codes 0 and 7 over their points, the mean of the two. Tap 0 comes after
+       the launch's replica cell and the first columns, so it moves with VCTRL
+       too
+     - 
 
 The pump and window figures come from a single sweep, and the bias lag costs
-nothing beyond the line run.
+seconds, because no edge runs.
 
 The line run
 ------------
