@@ -254,3 +254,28 @@ yet and stands in ``signoff/pending``.
        model is held to it.
      - ``model_error_pct`` from the loop bench at every corner (0.7 % at tt, where the
        transistors settle with τ = 3.73 cycles and the model with 3.71).
+   * - R25
+     - The settling run's static error is not the whole DLL's. In the loop bench the
+       transistor run's own static error, fitted to its step, is −0.4 ps at tt against
+       6.3 ps from the settling run, and 2.7 ps at slow against 11.4 ps, more than the 5 ps
+       the bench allows between them.
+     - moderate
+     - Not fixed. The settling run drives the PFD from ideal tap drivers with the measured
+       edge time, so it misses the asymmetry of the tap buffers and the ph0 and ph32 paths,
+       and the transistor run still drifts by about 0.4 ps a cycle at its end. Both figures
+       are inside ±20 ps. static_error stays the settling run's, because only that run
+       settles from a T/16 start.
+     - The loop bench prints both, with ``tr_static_error_agrees`` and a comment line when
+       they differ by more than 5 ps (doc/loop_two_runs.rst).
+   * - R26
+     - The model left out that tap 0 follows VCTRL too. Tap 0 comes after the launch's
+       replica cell and the first columns, about half a period of starved delay, so a
+       correction moves ph0 as well as ph32. Without it the model's step at fast settled with
+       τ = 2.18 cycles against 1.63 on transistors (34 %).
+     - serious
+     - The model places ph0 after the starved cells ahead of tap 0, a share of the line
+       measured from the tap-0 phase against the line in each bench's own line runs, and it
+       takes the bias lag from 30 mV steps about the lock point instead of the slowest
+       large step (doc/model.rst).
+     - ``model_error_pct`` at every corner in the loop bench, and the model's tests of the
+       linear loop against the simulation with and without the share.
