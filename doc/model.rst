@@ -21,17 +21,24 @@ where e⁺ and e⁻ are the positive and negative parts of e. The loop settles w
 charge is zero, at the static error e_s = −t_ov (I_up − I_dn)/I_dn. A pump 1 % strong on
 ``up`` with a 0.43 ns overlap gives −4.3 ps.
 
+Tap 0 is not the reference. It comes after the launch's replica cell and the first
+columns, about half a period of starved delay, so a change of VCTRL moves ph0 by a share s of
+the line's move, and the error is e[n] = L[n] + D0[n] − D0[n+1] − T with D0 the tap-0 delay
+after the reference edge. The model places each ph0 edge that share of the line after its
+reference edge, on the lagged VCTRL of its moment.
+
 The line does not follow VCTRL at once. The bias generator turns VCTRL into ``vcn`` and
 ``vcp`` through its own decoupling, and we model that as a first-order lag τ_b between VCTRL
 and the control voltage the cells see. An edge crosses the cells one after another, and each
 cell takes its delay from the lagged voltage at its moment, so an edge launched while the bias
 is still moving sees a line part way between the old and the new.
 
-Small signal, with K = dL/dV at the lock point, k = I_cp/C, a = exp(−T/τ_b) and g the mean
-of exp(−t/τ_b) over one period, the state x = (VCTRL, lagged VCTRL) just after a comparison
-follows
+Small signal, with K = dL/dV at the lock point, k = I_cp/C, a = exp(−T/τ_b), g the mean
+of exp(−t/τ_b) over one period and h its mean over the last s of the period, the state
+x = (VCTRL, lagged VCTRL, tap-0 delay) just after a comparison follows
 
-   e[n+1] = K ((1 − g) V[n] + g W[n]) + d[n]
+   e[n+1] = K ((1 − g) V[n] + g W[n]) + D[n] − D[n+1] + d[n]
+   D[n+1] = s K ((1 − h) V[n] + h W[n])
    V[n+1] = V[n] + k e[n+1]
    W[n+1] = (1 − a) V[n] + a W[n]
 
@@ -73,12 +80,18 @@ loop capacitance            loopcap, 1 MHz AC
 reset overlap               pfd with in-phase inputs
 window trip points, presets vwin
 preset time constant        cp presets on the loop capacitor
-bias lag                    bias with the matrix's starve gates, a VCTRL step
+bias lag                    the line deck at rest, 30 mV VCTRL steps about vmid (model
+                            bench) or the lock point (loop bench), vcn and vcp
+tap-0 share                 tap-0 delay after the reference against the line delay, over
+                            the line points of the same run
 ==========================  ============================================================
 
-Codes that are measured only at vmid and vlow take the shape of codes 0 and 7 between their
-own points, D_c(V) = D_0(V) + w_c (D_7(V) − D_0(V)) plus their own misfit, interpolated.
-1/D is interpolated in VCTRL with a monotone cubic.
+The model bench measures codes 0 and 7 at 0.26, vlow, vmid, 0.6 and 0.71 VDD and codes 1 to
+6 at vmid. Where a code was not measured but codes 0 and 7 were, it takes their shape,
+D_c(V) = D_0(V) + w_c (D_7(V) − D_0(V)) plus its own misfit, interpolated between its own
+points. The loop bench gives the model only the line runs it made, which hold the chosen code
+at vlow, vmid and the lock point, and that is all the model needs to follow that code.
+1/D is interpolated in VCTRL with a monotone cubic and extrapolated straight.
 
 Benches
 -------
