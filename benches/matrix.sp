@@ -124,9 +124,10 @@ save v(ph22) v(ph23) v(ph24) v(ph25) v(ph26) v(ph27) v(ph28) v(ph29) v(ph30) v(p
 setplot const
 let vhalf = vsupply/2
 let tstep = period/search_steps
-let search_tolerance = 5p
 let search_offset = 5p
 let target = period + search_offset
+let search_tolerance = 5p
+let trusted = 40p
 let tolerance = 10p
 let running = 0
 let vmid = 0.50*vsupply
@@ -138,9 +139,11 @@ let bit = 4
 let code = 0
 let trial = 4
 let vset = vmid
+let lock = 0
 let wait = 3
 let measured = 0
 let line = 0
+let lines = vector(3)*0
 let gain = 0
 let va = 0
 let ga = 0
@@ -149,8 +152,12 @@ let gb = 0
 let slope = 0
 let first_slope = 1.5
 let restart = 0
-let previous = 0
+let lag = 0.42
+let ratio = 0
+let first_change = 0
+let second_change = 0
 let estimate = 0
+let newton = 0
 let edges = 1
 let edge = 0
 let level0 = 0
@@ -169,20 +176,29 @@ let lost = 0
 * line has run for several periods. The code and VCTRL are stepped between edges.
 *   stage 0: the largest code shorter than T at vmid, one bit at a time
 *   stage 2: VCTRL by Newton steps on T/line - 1 from vmid, which follows the cell current
-*            and is close to linear, with the slope from readings at least 5 mV apart. The
-*            first step takes a slope of 1.5 per volt (1.1 to 1.9 seen over the corners). If
-*            the lock point lies below vlow, the code is still short there, and the rule
-*            takes one code up and steps again from that code's vmid reading.
+*            and is close to linear. The first step takes a slope of 1.5 per volt (0.95 to
+*            1.75 seen over the corners), later ones the secant through the last two
+*            readings at least 5 mV apart. If the lock point lies below vlow, the code is
+*            still short there, and the rule takes one code up and steps again from that
+*            code's vmid reading.
 *   stage 3: a second transient at T/200 from rest at the code and VCTRL found, three
-*            periods of clocking, then Newton steps again until the line is within 10 ps
-* After a VCTRL step the line still moves by about 0.42 of its remaining error each period,
-* so a reading after a step takes two edges in a row and the line they are heading for. Each
-* stage ends when the last edge and that estimate are both within its tolerance.
+*            periods of clocking, then one edge, which must be within 10 ps of T
 *
-* The search runs at T/100, which costs about 0.6 of the time at T/200, but T/100 moves
-* single tap spacings by up to 2.3 ps, so the edges that are written come from the second
-* transient at T/200. At T/100 the line reads 5 to 11 ps longer than at T/200, so the search
-* aims 5 ps long and the second transient seldom needs a step of its own.
+* A code step has moved the line to within a few picoseconds of its new value by the first
+* edge that leaves tap 0 a quarter period later, which is all the code rule needs. After a
+* VCTRL step the bias takes several periods to follow, and 0.35 to 0.5 of the remaining
+* error is left each period. So the first reading after the step from vmid takes the next
+* three edges and extrapolates them to the line they are heading for, with the ratio of
+* their two changes as the lag. Later readings take two edges and that ratio. A step taken
+* from the second reading or later is not read back when that reading was within 40 ps,
+* because the secant puts it within a few picoseconds and the second transient checks it.
+*
+* The search runs at T/100, where a period costs 0.7 of one at T/200 at slow and tt (at fast
+* about as much, because the truncation error holds the step there). T/100 moves single tap
+* spacings by up to 2.3 ps, so the edges that are written come from the second transient at
+* T/200. At T/100 the line reads 5 to 11 ps longer than at T/200, so the search
+* aims 5 ps long. If the second transient still reads more than 10 ps off T, it takes a
+* Newton step and starts again from rest, so its edges always come three periods after rest.
 * The post script scales the line to T. Scaling a line 0.3 to 12 ps off T moved no spacing
 * by more than 0.4 ps at slow, the same as two successive edges at one setting differ.
 while stage < 4
@@ -206,13 +222,6 @@ while stage < 4
     resume
   end
 
-  let edges = 1
-  if stage = 2
-    let edges = 2
-  end
-  if stage = 3 & wait < 2.5
-    let edges = 2
-  end
   let edge = 0
   let lost = 0
   while edge < edges
@@ -251,15 +260,32 @@ while stage < 4
     if lost > 0.5
       break
     end
-    let previous = line
     let line = at - start0
+    let lines[edge] = line
     let ready = start0 + period/2
     let edge = edge + 1
   end
   let measured = measured + 1
+
+  * line heading for
   let estimate = line
-  if edges > 1
-    let estimate = line + (line - previous)*0.42/0.58
+  if edges > 2
+    let first_change = lines[1] - lines[0]
+    let second_change = lines[2] - lines[1]
+    let ratio = lag
+    if abs(first_change) > 3p
+      let ratio = second_change/first_change
+    end
+    if ratio < 0.2
+      let ratio = 0.2
+    end
+    if ratio > 0.7
+      let ratio = 0.7
+    end
+    let estimate = line + second_change*ratio/(1 - ratio)
+  end
+  if edges = 2
+    let estimate = line + (lines[1] - lines[0])*ratio/(1 - ratio)
   end
   if lost > 0.5
     * the edge died or lags by over three periods: far too slow
@@ -269,28 +295,26 @@ while stage < 4
   echo "search: code $&trial, vctrl $&vset V, line $&line s, heading for $&estimate s"
   let gain = target/estimate - 1
 
-  let limit = tolerance
-  if stage = 2
-    let limit = search_tolerance
-  end
-  if stage >= 2
-    if abs(line - target) <= limit & abs(estimate - target) <= limit
-      if stage = 2
-        if vset < vlow & code < 7
-          let code = code + 1
-          let restart = 1
-        else
-          let stage = 3
-          let running = 0
-          let now = 0
-          let wait = 3
-          let tstep = period/final_steps
-          let target = period
-        end
-      else
-        let stage = 4
-      end
+  if stage = 3
+    if abs(line - target) <= tolerance
+      let stage = 4
     else
+      let vset = vset - gain/slope
+      if vset < vmin
+        let vset = vmin
+      end
+      if vset > vsupply
+        let vset = vsupply
+      end
+      let running = 0
+      let now = 0
+    end
+  end
+
+  if stage = 2
+    let newton = newton + 1
+    let lock = vset
+    if abs(estimate - target) > search_tolerance
       if vset = vb
         let gb = gain
       else
@@ -298,7 +322,7 @@ while stage < 4
         let ga = gb
         let vb = vset
         let gb = gain
-        * A pair closer than 5 mV gives a slope made mostly of the readings' own lag.
+        * A pair closer than 5 mV gives a slope made mostly of the readings' own error.
         if abs(vb - va) >= 5m
           let slope = (gb - ga)/(vb - va)
         end
@@ -317,9 +341,30 @@ while stage < 4
       if vset > vsupply
         let vset = vsupply
       end
-      let wait = 1
-      if abs(vset - vb) > 20m
-        let wait = 2
+      let lock = vset
+      if newton < 2
+        let lock = -1
+      end
+      if abs(estimate - target) > trusted
+        let lock = -1
+      end
+      if lock < 0
+        let wait = 0
+        let edges = 2
+      end
+    end
+    if lock > 0
+      if lock < vlow & code < 7
+        let code = code + 1
+        let restart = 1
+      else
+        let stage = 3
+        let running = 0
+        let now = 0
+        let wait = 3
+        let edges = 1
+        let tstep = period/final_steps
+        let target = period
       end
     end
   end
@@ -333,7 +378,7 @@ while stage < 4
       let bit = bit/2
     end
     let trial = code + bit
-    let wait = 1
+    let wait = 0.25
     if bit < 1
       let trial = code
       if mid_lines[code] > 0
@@ -359,7 +404,9 @@ while stage < 4
     if vset > vsupply
       let vset = vsupply
     end
-    let wait = 2
+    let newton = 0
+    let wait = 0
+    let edges = 3
   end
 
   if measured >= 16

@@ -113,3 +113,72 @@ reltol or trtol between the two transients here: runs with reltol set to 1e-3,
 digit. The deck leaves both at their defaults. An earlier run with
 ``.options reltol=3e-3`` for the whole deck gave the same spacings to 0.01 ps
 and saved no time.
+
+Later
+-----
+
+In the CI run of commit 8d15fd9 the 21 matrix runs still took 82.1 minutes
+(200 to 306 s each), the largest share of CI. We reran three of them by hand
+from the decks that signoff wrote, with ngspice's ``rusage`` after each
+transient, to see where the time goes.
+
+.. list-table:: Landed deck by transient, schematic, one run each on this machine
+   :header-rows: 1
+
+   * - run
+     - search at T/100
+     - second transient at T/200
+     - whole run
+   * - slow, 250 MHz, sample 4
+     - 178 s for 22.7 periods
+     - 53 s for 4.75 periods
+     - 251 s
+   * - tt, 320 MHz, sample 1
+     - 177 s for 22.7 periods
+     - 53 s for 4.63 periods
+     - 249 s
+   * - fast, 250 MHz, sample 1
+     - 270 s for 20.7 periods
+     - 55 s for 4.63 periods
+     - 337 s
+
+The search took three quarters of every run. At fast a period of it costs as
+much as a period at T/200, because the truncation error holds the step near
+25 ps there and 994 of its 4684 time points were rejected. So the cost follows
+the periods that the search runs, and most of those were spent waiting:
+
+* A reading took the first edge to leave tap 0 a full period after a step.
+  With the line close to one period long, the edge a period later usually
+  left just before that time, so most readings waited almost two periods.
+  The deck also looked for the edge only every T/8, so a step was often
+  taken just after the next edge had left.
+* The Newton steps took three or four readings of two edges each, because the
+  last edge itself had to be within 5 ps, which means waiting out the lag.
+
+Edges traced through the landed search showed that a code step had moved the
+line to within 7 ps of its settled value by the first edge leaving tap 0 a
+tenth to six tenths of a period later. After the step from vmid the
+lag left about 0.5 of the error each period at slow and 0.35 to 0.4 at tt and
+fast, so the fixed 0.42 read slow lines 5 ps short.
+
+Fix
+~~~
+
+The search now:
+
+* looks for the traced edge every T/32,
+* reads a code step on the first edge that leaves tap 0 a quarter period
+  after it,
+* reads the step from vmid on the next three edges, and extrapolates them
+  with the ratio of their own two changes,
+* reads every later VCTRL step on the next two edges, extrapolated with that
+  ratio,
+* stops as soon as a reading's extrapolated line is within 5 ps of the aim,
+* does not read back a Newton step taken from the second VCTRL reading or a
+  later one, when that reading was within 40 ps of the aim.
+
+The code rule, the aim 5 ps long, the second transient and its 10 ps check
+are unchanged. If its edge is more than 10 ps off T, the deck now takes a
+Newton step and starts the second transient again from rest, instead of
+stepping inside it, so the written edges always come three periods after
+rest. Neither the post script nor its tests changed.

@@ -43,3 +43,14 @@ two readings are at least 5 mV apart, since closer readings give a slope
 made mostly of their own lag. A step of more than 20 mV gets two periods of
 settling instead of one.
 
+Later
+-----
+
+The lag is not the same at every corner. Traced search edges after the step
+from vmid left about 0.5 of the error each period at slow and 0.35 to 0.4 at
+the typical and fast corners (sample 1, 250 MHz, and sample 4 at slow). At slow
+the bias node vcp settled at 0.47 a period alongside, so most of the lag is the
+bias generator's own. The first reading after that step now takes three edges
+and extrapolates with the ratio of their own two changes, later readings take
+two edges with that ratio, and a reading ends the search when its extrapolated
+line alone is within 5 ps of the aim (see the note on the bench's cost).
