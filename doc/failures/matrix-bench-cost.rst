@@ -182,3 +182,116 @@ are unchanged. If its edge is more than 10 ps off T, the deck now takes a
 Newton step and starts the second transient again from rest, instead of
 stepping inside it, so the written edges always come three periods after
 rest. Neither the post script nor its tests changed.
+
+Result
+~~~~~~
+
+The search now runs 11.7 to 17.7 periods where it ran 18.7 to 25.7, and the
+second transient is the same 4.6 to 4.8 periods. Hand reruns of the same
+decks with ``rusage`` also count the Newton iterations, which do not depend on
+the load of the machine.
+
+.. list-table:: Hand reruns of the CI decks, schematic, this machine under load
+   :header-rows: 1
+
+   * - run
+     - CPU before
+     - CPU now
+     - Newton iterations before
+     - Newton iterations now
+   * - slow, 250 MHz, sample 4
+     - 251 s
+     - 171 s
+     - 16,122
+     - 12,648 (−22 %)
+   * - fast, 250 MHz, sample 1
+     - 337 s
+     - 230 s
+     - 23,150
+     - 16,966 (−27 %)
+   * - tt, 320 MHz, sample 1
+     - 249 s
+     - 179 s
+     - 16,531
+     - not counted
+
+The CPU seconds moved with the other work on the machine by up to a quarter
+between reruns of one deck, so the iterations are the better measure. By them
+the run is about a quarter cheaper, not the third that was aimed for. What is
+left is the three code readings (8.7 periods at slow, 250 MHz, of which three
+are the preconditioning from rest), two VCTRL readings of 3 to 4 periods
+each, and the second transient. Every stop and resume of the transient while
+the deck looks for the traced edge also costs about 13 iterations (fitted to
+the runs above), so the polling is about a tenth of a run. Looking every T/32 instead of T/8
+cost more than it saved (13,941 iterations for the same run) and moved the
+T/100 readings by 2 ps, so the deck keeps T/8.
+
+The figures hardly move, because only the point inside the search's 5 ps
+window changes. In the run of every matrix row below (``signoff sim
+signoff/birch_taps.toml matrix -j 3``, schematic, commit 0b843cc), against the
+CI run of 8d15fd9, every run chose the same code, VCTRL moved by at most
+1.7 mV, and the written lines stayed within 6.5 ps of T. Every duty cycle
+stayed within 0.01 points and every spacing within 0.55 ps of its value
+before. Sample 1 of each corner and frequency and sample 4 at slow and 250 MHz
+moved no spacing by more than 0.39 ps. Only tt at 250 MHz, sample 3, moved one
+spacing by more than 0.5 ps, with its line 3.7 ps shorter than before. The
+worst spacing at slow, 250 MHz, sample 4 went from 20.16 to 20.08 ps, so the
+tap spacing row is still missed by that one spacing.
+
+.. list-table:: Every matrix run against the CI run of 8d15fd9, schematic, runs in brackets
+   :header-rows: 1
+
+   * - corner and frequency
+     - search periods before
+     - search periods now
+     - readings before / now
+     - line − T now (ps)
+     - largest spacing change (ps)
+     - largest duty change (points)
+   * - tt, 250 MHz (3)
+     - 18.7
+     - 12.7 to 15.7
+     - 6 / 5 to 6
+     - −6.45 to −0.55
+     - 0.55
+     - 0.01
+   * - tt, 320 MHz (3)
+     - 22.7
+     - 11.7 to 14.7
+     - 7 / 5 to 6
+     - −5.57 to −4.32
+     - 0.19
+     - 0.01
+   * - slow, 250 MHz (6)
+     - 19.7 to 23.7
+     - 15.7
+     - 6 to 7 / 6
+     - −3.69 to 0.47
+     - 0.33
+     - 0.01
+   * - slow, 320 MHz (3)
+     - 25.7
+     - 17.7
+     - 8 / 7
+     - 0.99 to 1.84
+     - 0.17
+     - 0.01
+   * - fast, 250 MHz (3)
+     - 20.7
+     - 13.7
+     - 7 / 6
+     - −2.39 to −1.39
+     - 0.39
+     - 0.01
+   * - fast, 320 MHz (3)
+     - 18.7
+     - 15.7
+     - 6 / 6
+     - −3.65 to 1.04
+     - 0.29
+     - 0.01
+
+The wall clock of that run is no measure of the saving. It shared the 8 cores
+with other loop runs (load average 5 to 7), and its 21 runs took 76.4 minutes
+together against 82.1 in CI, with 73 minutes of user time for the whole
+command.
