@@ -113,3 +113,185 @@ reltol or trtol between the two transients here: runs with reltol set to 1e-3,
 digit. The deck leaves both at their defaults. An earlier run with
 ``.options reltol=3e-3`` for the whole deck gave the same spacings to 0.01 ps
 and saved no time.
+
+Later
+-----
+
+In the CI run of commit 8d15fd9 the 21 matrix runs still took 82.1 minutes
+(200 to 306 s each), the largest share of CI. We reran three of them by hand
+from the decks that signoff wrote, with ngspice's ``rusage`` after each
+transient, to see where the time goes.
+
+.. list-table:: Landed deck by transient, schematic, one run each on this machine
+   :header-rows: 1
+
+   * - run
+     - search at T/100
+     - second transient at T/200
+     - whole run
+   * - slow, 250 MHz, sample 4
+     - 178 s for 22.7 periods
+     - 53 s for 4.75 periods
+     - 251 s
+   * - tt, 320 MHz, sample 1
+     - 177 s for 22.7 periods
+     - 53 s for 4.63 periods
+     - 249 s
+   * - fast, 250 MHz, sample 1
+     - 270 s for 20.7 periods
+     - 55 s for 4.63 periods
+     - 337 s
+
+The search took three quarters of every run. At fast a period of it costs as
+much as a period at T/200, because the truncation error holds the step near
+25 ps there and 994 of its 4684 time points were rejected. So the cost follows
+the periods that the search runs, and most of those were spent waiting:
+
+* A reading took the first edge to leave tap 0 a full period after a step.
+  With the line close to one period long, the edge a period later usually
+  left just before that time, so most readings waited almost two periods.
+  The deck also looked for the edge only every T/8, so a step was often
+  taken just after the next edge had left.
+* The Newton steps took three or four readings of two edges each, because the
+  last edge itself had to be within 5 ps, which means waiting out the lag.
+
+Edges traced through the landed search showed that a code step had moved the
+line to within 7 ps of its settled value by the first edge leaving tap 0 a
+tenth to six tenths of a period later. After the step from vmid the
+lag left about 0.5 of the error each period at slow and 0.35 to 0.4 at tt and
+fast, so the fixed 0.42 read slow lines 5 ps short.
+
+Fix
+~~~
+
+The search now:
+
+* looks for the traced edge every T/32,
+* reads a code step on the first edge that leaves tap 0 a quarter period
+  after it,
+* reads the step from vmid on the next three edges, and extrapolates them
+  with the ratio of their own two changes,
+* reads every later VCTRL step on the next two edges, extrapolated with that
+  ratio,
+* stops as soon as a reading's extrapolated line is within 5 ps of the aim,
+* does not read back a Newton step taken from the second VCTRL reading or a
+  later one, when that reading was within 40 ps of the aim.
+
+The code rule, the aim 5 ps long, the second transient and its 10 ps check
+are unchanged. If its edge is more than 10 ps off T, the deck now takes a
+Newton step and starts the second transient again from rest, instead of
+stepping inside it, so the written edges always come three periods after
+rest. Neither the post script nor its tests changed.
+
+Result
+~~~~~~
+
+The search now runs 11.7 to 17.7 periods where it ran 18.7 to 25.7, and the
+second transient is the same 4.6 to 4.8 periods. Hand reruns of the same
+decks with ``rusage`` also count the Newton iterations, which do not depend on
+the load of the machine.
+
+.. list-table:: Hand reruns of the CI decks, schematic, this machine under load
+   :header-rows: 1
+
+   * - run
+     - CPU before
+     - CPU now
+     - Newton iterations before
+     - Newton iterations now
+   * - slow, 250 MHz, sample 4
+     - 251 s
+     - 171 s
+     - 16,122
+     - 12,648 (−22 %)
+   * - fast, 250 MHz, sample 1
+     - 337 s
+     - 230 s
+     - 23,150
+     - 16,966 (−27 %)
+   * - tt, 320 MHz, sample 1
+     - 249 s
+     - 179 s
+     - 16,531
+     - not counted
+
+The CPU seconds moved with the other work on the machine by up to a quarter
+between reruns of one deck, so the iterations are the better measure. By them
+the run is about a quarter cheaper, not the third that was aimed for. What is
+left is the three code readings (8.7 periods at slow, 250 MHz, of which three
+are the preconditioning from rest), two VCTRL readings of 3 to 4 periods
+each, and the second transient. Every stop and resume of the transient while
+the deck looks for the traced edge also costs about 13 iterations (fitted to
+the runs above), so the polling is about a tenth of a run. Looking every T/32 instead of T/8
+cost more than it saved (13,941 iterations for the same run) and moved the
+T/100 readings by 2 ps, so the deck keeps T/8.
+
+The figures hardly move, because only the point inside the search's 5 ps
+window changes. In the run of every matrix row below (``signoff sim
+signoff/birch_taps.toml matrix -j 3``, schematic, commit 0b843cc), against the
+CI run of 8d15fd9, every run chose the same code, VCTRL moved by at most
+1.7 mV, and the written lines stayed within 6.5 ps of T. Every duty cycle
+stayed within 0.01 points and every spacing within 0.55 ps of its value
+before. Sample 1 of each corner and frequency and sample 4 at slow and 250 MHz
+moved no spacing by more than 0.39 ps. Only tt at 250 MHz, sample 3, moved one
+spacing by more than 0.5 ps, with its line 3.7 ps shorter than before. The
+worst spacing at slow, 250 MHz, sample 4 went from 20.16 to 20.08 ps, so the
+tap spacing row is still missed by that one spacing.
+
+.. list-table:: Every matrix run against the CI run of 8d15fd9, schematic, runs in brackets
+   :header-rows: 1
+
+   * - corner and frequency
+     - search periods before
+     - search periods now
+     - readings before / now
+     - line − T now (ps)
+     - largest spacing change (ps)
+     - largest duty change (points)
+   * - tt, 250 MHz (3)
+     - 18.7
+     - 12.7 to 15.7
+     - 6 / 5 to 6
+     - −6.45 to −0.55
+     - 0.55
+     - 0.01
+   * - tt, 320 MHz (3)
+     - 22.7
+     - 11.7 to 14.7
+     - 7 / 5 to 6
+     - −5.57 to −4.32
+     - 0.19
+     - 0.01
+   * - slow, 250 MHz (6)
+     - 19.7 to 23.7
+     - 15.7
+     - 6 to 7 / 6
+     - −3.69 to 0.47
+     - 0.33
+     - 0.01
+   * - slow, 320 MHz (3)
+     - 25.7
+     - 17.7
+     - 8 / 7
+     - 0.99 to 1.84
+     - 0.17
+     - 0.01
+   * - fast, 250 MHz (3)
+     - 20.7
+     - 13.7
+     - 7 / 6
+     - −2.39 to −1.39
+     - 0.39
+     - 0.01
+   * - fast, 320 MHz (3)
+     - 18.7
+     - 15.7
+     - 6 / 6
+     - −3.65 to 1.04
+     - 0.29
+     - 0.01
+
+The wall clock of that run is no measure of the saving. It shared the 8 cores
+with other loop runs (load average 5 to 7), and its 21 runs took 76.4 minutes
+together against 82.1 in CI, with 73 minutes of user time for the whole
+command.
