@@ -61,7 +61,7 @@ TRANSISTOR_OFFSET = PERIOD / 256
 
 # The step run goes on until the model's slowest mode has left a tenth of the step, and this
 # many cycles more, so that its own static error is fitted from its tail.
-STEP_MARGIN_CYCLES = 4
+STEP_MARGIN_CYCLES = 3
 
 # Its own static error must agree with the settling run's within a quarter of the static error
 # limit, or the bench says so.
@@ -949,7 +949,8 @@ def loop_bench(run):
     print(f"model_tau_cycles = {model_tau:.3f}")
     print(f"model_error_pct = {measure.model_error_pct(model_tau, tr_tau):.2f}")
     np.savetxt(run["folder"] / "model_errors.txt", model_errors[:cycles] * 1e12, fmt="%.3f",
-               header="e[n] in ps, phase-domain model of the transistor run's step at corner " + run["name"])
+               header=f"e[n] in ps, phase-domain model of the transistor run's step at corner {run['name']}, "
+                      f"static error {model_static * 1e12:.3f} ps")
 
     print_cpu(run)
     if not agrees:

@@ -120,7 +120,7 @@ lock tolerance of T/128, and the line is shorter than T when the PFD is armed,
 which the arm flop expects (doc/failures/loop-step-late-tap32.rst). The three
 periods with pump_en low and the arming are those of the settling run. The run
 goes on until the model's slowest mode at the lock point has left a tenth of
-the step, plus four cycles, which is 12 to 21 cycles over the corners, and ends
+the step, plus three cycles, which is 12 to 21 cycles over the corners, and ends
 0.3 periods after the last counted tap-0 edge so that VCTRL can be read a
 quarter period after the last comparison.
 

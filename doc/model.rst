@@ -107,6 +107,6 @@ The ``loop`` bench runs the same block benches and then the whole DLL on transis
 phase step, and prints ``model_error_pct``, the difference in the settling time constant
 between the model and the transistors. Each τ is fitted to ln|e[n] − e_s| between 80 % and
 10 % of the step, with e_s that run's own static error. The transistor run stops when the
-model's slowest mode has left a tenth of the step, plus four cycles, so its e_s comes from a
+model's slowest mode has left a tenth of the step, plus three cycles, so its e_s comes from a
 fit of e_s + A rⁿ to its own errors. The model's e_s is the mean of its last 20 of 300
 cycles.

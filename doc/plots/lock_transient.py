@@ -64,12 +64,22 @@ def main(argv):
     middle.axhspan(-band, band, color="tab:green", alpha=0.15)
     middle.axhline(static, color="tab:blue", linestyle="--", linewidth=1,
                    label=f"settling run's static error, {static:.1f} ps")
-    middle.plot(np.arange(transistor.size), transistor, "o-", color="tab:red", markersize=3, linewidth=1)
+    middle.plot(np.arange(transistor.size), transistor, "o-", color="tab:red", markersize=3, linewidth=1,
+                label="transistors")
+    model_file = folder / "model_errors.txt"
+    if model_file.exists():
+        # the model's step drawn about the transistor run's own static error
+        own, _ = loop.transistor_step(transistor * 1e-12)
+        header = model_file.read_text().splitlines()[0]
+        model_static = float(header.rsplit("static error", 1)[1].split()[0])
+        model = read_errors(model_file)
+        middle.plot(np.arange(model.size), model - model_static + own * 1e12, "s--", color="tab:gray",
+                    markersize=2.5, linewidth=1, label="model, about the same static error")
     middle.set_xlabel("reference cycle after pump_en")
     middle.set_ylabel("e = t32 - t0 (ps)")
     middle.set_ylim(-1.2 * band, 1.2 * band)
-    middle.legend(loc="lower right", fontsize=8)
-    middle.set_title("Transistor run, the whole DLL started near lock", fontsize=9)
+    middle.legend(loc="upper left", fontsize=7)
+    middle.set_title("Transistor run, the whole DLL after a T/256 phase step, and the model", fontsize=9)
 
     bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3, linewidth=1)
     bottom.set_xlabel("time (ns)")
