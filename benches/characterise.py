@@ -696,26 +696,53 @@ def line_phases(run):
     return phases
 
 
+def block_figures(run, prefix=""):
+    """Pump, window comparators, loop capacitor, PFD overlap and presets at the corner, printed as read."""
+    vdd = run["vdd"]
+    table = pump_window_run(run)
+    window = window_levels(table, vdd)
+    pump = pump_currents(table, vdd)
+    for name, value in window.items():
+        print(f"{prefix}window_{name} = {value:.4f}")
+    for v, up, dn in zip(*pump):
+        print(f"{prefix}pump_up_ua_{round(v * 1000)}mv = {up * 1e6:.3f}")
+        print(f"{prefix}pump_dn_ua_{round(v * 1000)}mv = {dn * 1e6:.3f}")
+
+    capacitance = loop.loop_capacitance(run)
+    print(f"{prefix}loop_capacitance_pf = {capacitance * 1e12:.4f}")
+    overlap = reset_overlap(pfd_run(run), vdd)
+    print(f"{prefix}reset_overlap_ns = {overlap * 1e9:.4f}")
+    presets = preset_taus(preset_run(run), vdd)
+    for name, tau in presets.items():
+        print(f"{prefix}preset_tau_{name}_ns = {tau * 1e9:.3f}")
+    return {"window": window, "pump": pump, "capacitance": capacitance, "overlap": overlap, "presets": presets}
+
+
+def parameter_file(corner, vdd, line, blocks, lag, share, source=""):
+    """The parameter file's contents from the line table, the block figures, the bias lag and the tap-0 share."""
+    pump_volts, pump_up, pump_dn = blocks["pump"]
+    return {
+        "corner": corner,
+        "vdd_v": vdd,
+        "source": source,
+        "line": line,
+        "pump": {"vctrl_v": [round(float(v), 5) for v in pump_volts],
+                 "up_ua": [round(float(i) * 1e6, 4) for i in pump_up],
+                 "dn_ua": [round(float(i) * 1e6, 4) for i in pump_dn]},
+        "loop_capacitance_pf": round(blocks["capacitance"] * 1e12, 5),
+        "reset_overlap_ns": round(blocks["overlap"] * 1e9, 5),
+        "window": {name: round(value, 5) for name, value in blocks["window"].items()},
+        "preset_tau_ns": round(max(blocks["presets"].values()) * 1e9, 4),
+        "bias_lag_ns": round(lag * 1e9, 4),
+        "tap0_share": round(share, 4),
+    }
+
+
 def characterise(run, corner):
     """Every block figure the model needs at this corner, as the parameter file holds them."""
     vdd = run["vdd"]
-
-    table = pump_window_run(run)
-    window = window_levels(table, vdd)
-    pump_volts, pump_up, pump_dn = pump_currents(table, vdd)
-    for name, value in window.items():
-        print(f"window_{name} = {value:.4f}")
-    for v, up, dn in zip(pump_volts, pump_up, pump_dn):
-        print(f"pump_up_ua_{round(v * 1000)}mv = {up * 1e6:.3f}")
-        print(f"pump_dn_ua_{round(v * 1000)}mv = {dn * 1e6:.3f}")
-
-    capacitance = loop.loop_capacitance(run)
-    print(f"loop_capacitance_pf = {capacitance * 1e12:.4f}")
-    overlap = reset_overlap(pfd_run(run), vdd)
-    print(f"reset_overlap_ns = {overlap * 1e9:.4f}")
-    taus = preset_taus(preset_run(run), vdd)
-    for name, tau in taus.items():
-        print(f"preset_tau_{name}_ns = {tau * 1e9:.3f}")
+    blocks = block_figures(run)
+    window = blocks["window"]
 
     volts = line_volts(vdd, window)
     # Codes 1 to 6 at vmid only, where the search reads three of them. Their vlow and the
@@ -746,21 +773,8 @@ def characterise(run, corner):
     lag = rest_lag(run, 4, window["vmid_v"])
     print(f"bias_lag_ns = {lag * 1e9:.3f}")
 
-    return {
-        "corner": corner,
-        "vdd_v": vdd,
-        "source": f"benches/characterise.py characterise(), schematic, corner {corner}, run folder {run['folder']}",
-        "line": {"vctrl_v": volts, "delay_ns": rows},
-        "pump": {"vctrl_v": [round(float(v), 5) for v in pump_volts],
-                 "up_ua": [round(float(i) * 1e6, 4) for i in pump_up],
-                 "dn_ua": [round(float(i) * 1e6, 4) for i in pump_dn]},
-        "loop_capacitance_pf": round(capacitance * 1e12, 5),
-        "reset_overlap_ns": round(overlap * 1e9, 5),
-        "window": {name: round(value, 5) for name, value in window.items()},
-        "preset_tau_ns": round(max(taus.values()) * 1e9, 4),
-        "bias_lag_ns": round(lag * 1e9, 4),
-        "tap0_share": round(share, 4),
-    }
+    source = f"benches/characterise.py characterise(), schematic, corner {corner}, run folder {run['folder']}"
+    return parameter_file(corner, vdd, {"vctrl_v": volts, "delay_ns": rows}, blocks, lag, share, source)
 
 
 def main(argv):
@@ -792,10 +806,7 @@ def main(argv):
     command = "python3 benches/characterise.py" + (f" --out {args.out}" if args.out else "")
     parameters["source"] = f"{command}, schematic, corner {run['name']}, run folder {run['folder']}"
 
-    print("# CPU time of every deck")
-    for stem, seconds in run["cpu"].items():
-        print(f"cpu_{stem}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(run['cpu'].values()):.1f}")
+    loop.print_cpu(run)
     out.write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"# parameters written to {out}")
     return 0

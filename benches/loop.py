@@ -813,37 +813,13 @@ def loop_parameters(run, code, centre):
     """
     import characterise
 
-    vdd = run["vdd"]
     print("# block benches at the corner for the model")
-    table = characterise.pump_window_run(run)
-    window = characterise.window_levels(table, vdd)
-    pump_volts, pump_up, pump_dn = characterise.pump_currents(table, vdd)
-    capacitance = loop_capacitance(run)
-    overlap = characterise.reset_overlap(characterise.pfd_run(run), vdd)
-    presets = characterise.preset_taus(characterise.preset_run(run), vdd)
+    blocks = characterise.block_figures(run, prefix="model_")
     lag = characterise.rest_lag(run, code, centre)
     share = loop_share(run, code)
-    for name, value in window.items():
-        print(f"window_{name} = {value:.4f}")
-    print(f"model_reset_overlap_ns = {overlap * 1e9:.4f}")
-    print(f"preset_tau_ns = {max(presets.values()) * 1e9:.3f}")
     print(f"bias_lag_ns = {lag * 1e9:.3f}")
     print(f"tap0_share = {share:.4f}")
-
-    parameters = {
-        "corner": run["name"],
-        "vdd_v": vdd,
-        "line": line_table(run["lines"]),
-        "pump": {"vctrl_v": [round(float(v), 5) for v in pump_volts],
-                 "up_ua": [round(float(i) * 1e6, 4) for i in pump_up],
-                 "dn_ua": [round(float(i) * 1e6, 4) for i in pump_dn]},
-        "loop_capacitance_pf": round(capacitance * 1e12, 5),
-        "reset_overlap_ns": round(overlap * 1e9, 5),
-        "window": {name: round(value, 5) for name, value in window.items()},
-        "preset_tau_ns": round(max(presets.values()) * 1e9, 4),
-        "bias_lag_ns": round(lag * 1e9, 4),
-        "tap0_share": round(share, 4),
-    }
+    parameters = characterise.parameter_file(run["name"], run["vdd"], line_table(run["lines"]), blocks, lag, share)
     return write_parameters(run, parameters, "loop")
 
 

@@ -78,6 +78,13 @@ def read_table(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def column(table, name, source):
+    """A named column of a table that read_table gave, or a MeasureError naming the file."""
+    if name not in table:
+        raise MeasureError(f"{source} has no column {name}")
+    return table[name]
+
+
 def crossings(t, v, level, edge):
     """Times where v crosses level on the given edge ("rise" or "fall"), linearly interpolated."""
     if edge not in ("rise", "fall"):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_table, signoff_supply  # noqa: E402
+from measure import MeasureError, column, crossings, read_table, signoff_supply  # noqa: E402
 
 TABLE = "range.txt"
 POINTS = "range_points.txt"
@@ -19,12 +19,6 @@ LONGEST_PERIOD = 1.15
 REST_GAP = 2.0
 DECK_AGREEMENT = 1e-3
 CONTROL_TOLERANCE = 1e-3
-
-
-def column(table, name, source):
-    if name not in table:
-        raise MeasureError(f"{source} has no column {name}")
-    return table[name]
 
 
 def read_points(path):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_table, signoff_supply  # noqa: E402
+from measure import MeasureError, column, crossings, read_table, signoff_supply  # noqa: E402
 
 TABLE = "tuning.txt"
 POINTS = "tuning_points.txt"
@@ -18,12 +18,6 @@ GAIN_POINTS = (0.4, 0.6)
 TRACED_TAPS = (0, 8, 16, 24, 32)
 AGREEMENT = 0.01
 CONTROL_TOLERANCE = 1e-3
-
-
-def column(table, name, source):
-    if name not in table:
-        raise MeasureError(f"{source} has no column {name}")
-    return table[name]
 
 
 def read_points(path):
