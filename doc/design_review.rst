@@ -206,9 +206,9 @@ yet and stands in ``signoff/pending``.
        the loop locks on code 7 and its settling fits beta 0.32, about 12.6 MHz of
        bandwidth, against the 12 MHz limit (slow 3.6 MHz, tt 6.5 MHz).
      - serious
-     - Not fixed. The model puts the worst bandwidth at 19.3 MHz (tt), 11.2 MHz (slow) and
-       28.7 MHz (fast), each at a low code locked near the ``under`` trip point. A loop
-       capacitor 2.5 times as large meets the limit at every corner but slows the slow
+     - Not fixed. The model puts the worst bandwidth at 23.4 MHz (tt), 12.4 MHz (slow) and
+       33.8 MHz (fast), each at a low code locked near the ``under`` trip point. A loop
+       capacitor 2.5 times as large still leaves fast at 12.6 MHz and slows the slow
        corner's loop past what CI can run on transistors, and a narrower window or a faster
        bias does not meet it (doc/failures/loop-bandwidth.rst). The fix is a pump current
        that stops following the line's slope.
@@ -252,13 +252,13 @@ yet and stands in ``signoff/pending``.
        keeps its lag-free line, because locked_cycles and static_error do not depend on the
        lag's shape. The transistor run now settles a phase step of the whole DLL, and the
        model is held to it.
-     - ``model_error_pct`` from the loop bench at every corner (0.7 % at tt, where the
-       transistors settle with τ = 3.73 cycles and the model with 3.71).
+     - ``model_error_pct`` from the loop bench at every corner (4.1, 11.9 and 2.8 % at tt,
+       slow and fast in the clean-clone CI run of 66a77f2).
    * - R25
      - The settling run's static error is not the whole DLL's. In the loop bench the
        transistor run's own static error, fitted to its step, is −0.4 ps at tt against
-       6.3 ps from the settling run, and 2.7 ps at slow against 11.4 ps, more than the 5 ps
-       the bench allows between them.
+       6.5 ps from the settling run, and 1.5 ps at slow against 11.4 ps, more than the 5 ps
+       the bench allows between them (fast: −8.4 against −5.3 ps).
      - moderate
      - Not fixed. The settling run drives the PFD from ideal tap drivers with the measured
        edge time, so it misses the asymmetry of the tap buffers and the ph0 and ph32 paths,
@@ -271,7 +271,8 @@ yet and stands in ``signoff/pending``.
      - The model left out that tap 0 follows VCTRL too. Tap 0 comes after the launch's
        replica cell and the first columns, about half a period of starved delay, so a
        correction moves ph0 as well as ph32. Without it the model's step at fast settled with
-       τ = 2.18 cycles against 1.63 on transistors (34 %).
+       τ = 2.18 cycles against 1.63 on transistors (34 %), and at slow 6.70 against 8.34
+       (19.6 %).
      - serious
      - The model places ph0 after the starved cells ahead of tap 0, a share of the line
        measured from the tap-0 phase against the line in each bench's own line runs, and it
