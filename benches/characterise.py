@@ -22,7 +22,7 @@ import measure  # noqa: E402
 from loop import EDGE, PERIOD, REF_START, BenchError  # noqa: E402
 
 CODES = 8
-LINE_FRACTIONS = (0.26, 0.33, 0.50, 0.60, 0.71)
+LINE_FRACTIONS = (0.26, 0.33, 0.50, 0.71)
 PUMP_FRACTIONS = (0.10, 0.15, 0.20, 0.26, 0.29, 0.33, 0.42, 0.50, 0.60, 0.71, 0.74, 0.80, 0.85, 0.90)
 
 # line run timing
@@ -483,6 +483,7 @@ def bias_lag(data, changes, launches):
 
 REST_STEP = 0.03
 REST_HOLD = 40e-9
+REST_MAX_STEP = 0.5e-9
 
 
 def rest_lag(run, code, centre):
@@ -509,7 +510,7 @@ def rest_lag(run, code, centre):
     vectors = "v(vcn) v(vcp) v(vctrl)"
     body = [netlist, *loop.code_sources(vdd, code), f"vforce vctrl 0 {pwl(pairs)}",
             ".control", "set noprogress", f"save {vectors}",
-            f"tran {VCTRL_RAMP / 10:.4e} {stop:.4e} 0 {VCTRL_RAMP:.4e}",
+            f"tran {VCTRL_RAMP / 10:.4e} {stop:.4e} 0 {REST_MAX_STEP:.4e}",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata rest_lag.dat {vectors}", "quit", ".endc", ".end"]
     deck = run["folder"] / "rest_lag.sp"

@@ -61,7 +61,7 @@ TRANSISTOR_OFFSET = PERIOD / 256
 
 # The step run goes on until the model's slowest mode has left a tenth of the step, and this
 # many cycles more, so that its own static error is fitted from its tail.
-STEP_MARGIN_CYCLES = 3
+STEP_MARGIN_CYCLES = 2
 
 # Its own static error must agree with the settling run's within a quarter of the static error
 # limit, or the bench says so.

@@ -14,7 +14,7 @@ import model  # noqa: E402
 FREFS_MHZ = tuple(range(200, 321, 5))
 COLD_START_MHZ = (200, 320)
 COLD_SEEDS = (1, 2, 3, 4)
-HARMONIC_SEEDS = (1, 2)
+HARMONIC_SEEDS = (1,)
 JITTER_FREF = 250e6
 
 

@@ -29,7 +29,7 @@ values are those of the tt run (``/work/runs/chars_tt3``, schematic).
    * - ``line.delay_ns``
      - ``line_points.sp``
      - tap 0 to tap 32 of one launch edge, followed through taps 8, 16 and 24,
-       for codes 0 and 7 at 0.26, vlow, vmid, 0.6 and 0.71 VDD and for codes
+       for codes 0 and 7 at 0.26, vlow, vmid and 0.71 VDD and for codes
        1 to 6 at vmid (the levels the window comparators give in the same run).
        The committed tt file (``tests/cases/model_tt.json``) was written before
        the set was cut and also holds 0.42 and 1.0 VDD and every code at vlow

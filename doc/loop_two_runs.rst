@@ -120,7 +120,7 @@ lock tolerance of T/128, and the line is shorter than T when the PFD is armed,
 which the arm flop expects (doc/failures/loop-step-late-tap32.rst). The three
 periods with pump_en low and the arming are those of the settling run. The run
 goes on until the model's slowest mode at the lock point has left a tenth of
-the step, plus three cycles, which is 12 to 21 cycles over the corners, and ends
+the step, plus two cycles, which is 12 to 21 cycles over the corners, and ends
 0.3 periods after the last counted tap-0 edge so that VCTRL can be read a
 quarter period after the last comparison.
 
@@ -200,8 +200,8 @@ tap edges by 5 ps, and the edge alone accounts for 0.9 ps.
 The transistor run gives its own static error, ``tr_static_error_ps``, from
 the decay fit above, and the bench compares it with ``static_error_ps``. They
 do not agree within 5 ps (a quarter of the ±20 ps limit): at tt the whole DLL
-heads for −0.4 ps where the settling run settles at 6.3 ps, and at slow for
-2.7 against 11.4 ps. The bench prints ``tr_static_error_agrees = 0`` and a
+heads for −0.4 ps where the settling run settles at 6.5 ps, and at slow for
+1.5 against 11.4 ps (clean-clone CI run of 66a77f2). The bench prints ``tr_static_error_agrees = 0`` and a
 comment line. The settling run's taps 0 and 32 are ideal drivers with the
 measured edge time, where the whole DLL has its tap buffers and the ph0 and
 ph32 paths, so the settling run does not see their asymmetry. The transistor

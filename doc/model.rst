@@ -86,7 +86,7 @@ tap-0 share                 tap-0 delay after the reference against the line del
                             the line points of the same run
 ==========================  ============================================================
 
-The model bench measures codes 0 and 7 at 0.26, vlow, vmid, 0.6 and 0.71 VDD and codes 1 to
+The model bench measures codes 0 and 7 at 0.26, vlow, vmid and 0.71 VDD and codes 1 to
 6 at vmid. Where a code was not measured but codes 0 and 7 were, it takes their shape,
 D_c(V) = D_0(V) + w_c (D_7(V) − D_0(V)) plus its own misfit, interpolated between its own
 points. The loop bench gives the model only the line runs it made, which hold the chosen code
@@ -100,13 +100,13 @@ The ``model`` bench (``python3 benches/loop.py model``) runs the block benches, 
 ``bandwidth_max_mhz`` over every code that locks inside the window from 200 to 320 MHz in
 5 MHz steps, the cold-start lock times at 200 and 320 MHz (the worst of four seeded starts,
 to |e| ≤ T/128 held, with dll_ctrl in Icarus around the model), ``harmonic_locks`` over those
-starts and two more at each frequency that are put on a two-period line once locked, and the
+starts and one more at each frequency that is put on a two-period line once locked, and the
 jitter estimate of doc/jitter.rst.
 
 The ``loop`` bench runs the same block benches and then the whole DLL on transistors with a
 phase step, and prints ``model_error_pct``, the difference in the settling time constant
 between the model and the transistors. Each τ is fitted to ln|e[n] − e_s| between 80 % and
 10 % of the step, with e_s that run's own static error. The transistor run stops when the
-model's slowest mode has left a tenth of the step, plus three cycles, so its e_s comes from a
+model's slowest mode has left a tenth of the step, plus two cycles, so its e_s comes from a
 fit of e_s + A rⁿ to its own errors. The model's e_s is the mean of its last 20 of 300
 cycles.

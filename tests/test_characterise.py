@@ -548,7 +548,7 @@ def test_characterise_writes_every_key(monkeypatch):
     monkeypatch.setattr(ch, "rest_lag", lambda run, code, centre: 6 * NS)
     data = ch.characterise({"vdd": VDD, "folder": Path("."), "cpu": {}}, "tt")
 
-    assert data["line"]["vctrl_v"] == [0.312, 0.396, 0.6, 0.72, 0.852]
+    assert data["line"]["vctrl_v"] == [0.312, 0.396, 0.6, 0.852]
     rows = data["line"]["delay_ns"]
     assert rows[4][2] == pytest.approx((2 + 4 / 3) * 1.2 / 0.6, abs=1e-4)
     assert rows[0][1] == pytest.approx(2 * 1.2 / 0.396, abs=1e-4)
