@@ -207,8 +207,8 @@ yet and stands in ``signoff/pending``.
        bandwidth, against the 12 MHz limit (slow 3.6 MHz, tt 6.5 MHz).
      - serious
      - Not fixed. The model puts the worst bandwidth at 23.4 MHz (tt), 12.4 MHz (slow) and
-       33.8 MHz (fast), each at a low code locked near the ``under`` trip point. A loop
-       capacitor 2.5 times as large still leaves fast at 12.6 MHz and slows the slow
+       34.2 MHz (fast), each at a low code locked near the ``under`` trip point. A loop
+       capacitor 2.5 times as large still leaves fast at 12.7 MHz and slows the slow
        corner's loop past what CI can run on transistors, and a narrower window or a faster
        bias does not meet it (doc/failures/loop-bandwidth.rst). The fix is a pump current
        that stops following the line's slope.
@@ -252,12 +252,12 @@ yet and stands in ``signoff/pending``.
        keeps its lag-free line, because locked_cycles and static_error do not depend on the
        lag's shape. The transistor run now settles a phase step of the whole DLL, and the
        model is held to it.
-     - ``model_error_pct`` from the loop bench at every corner (4.1, 11.9 and 2.8 % at tt,
-       slow and fast in the clean-clone CI run of 66a77f2).
+     - ``model_error_pct`` from the loop bench at every corner (4.1, 9.1 and 2.8 % at tt,
+       slow and fast in the clean-clone CI run of fa5d0ac).
    * - R25
      - The settling run's static error is not the whole DLL's. In the loop bench the
        transistor run's own static error, fitted to its step, is −0.4 ps at tt against
-       6.5 ps from the settling run, and 1.5 ps at slow against 11.4 ps, more than the 5 ps
+       6.5 ps from the settling run, and 1.2 ps at slow against 11.4 ps, more than the 5 ps
        the bench allows between them (fast: −8.4 against −5.3 ps).
      - moderate
      - Not fixed. The settling run drives the PFD from ideal tap drivers with the measured

@@ -201,7 +201,7 @@ The transistor run gives its own static error, ``tr_static_error_ps``, from
 the decay fit above, and the bench compares it with ``static_error_ps``. They
 do not agree within 5 ps (a quarter of the ±20 ps limit): at tt the whole DLL
 heads for −0.4 ps where the settling run settles at 6.5 ps, and at slow for
-1.5 against 11.4 ps (clean-clone CI run of 66a77f2). The bench prints ``tr_static_error_agrees = 0`` and a
+1.2 against 11.4 ps (clean-clone CI run of fa5d0ac). The bench prints ``tr_static_error_agrees = 0`` and a
 comment line. The settling run's taps 0 and 32 are ideal drivers with the
 measured edge time, where the whole DLL has its tap buffers and the ph0 and
 ph32 paths, so the settling run does not see their asymmetry. The transistor
@@ -211,13 +211,9 @@ its end (R25 in the review table). Both are inside the limit.
 Results
 -------
 
-Every figure is from the schematic. The runs were made on commit 17fe6e6 with
-``signoff sim signoff/birch_taps.toml loop --corner tt --out /work/runs/loop2_tt``,
-and the same with ``slow`` and ``fast`` into ``loop2_slow`` and ``loop2_fast``.
-Later commits change only tests, comments in the generated decks and
-documents. The lock_typical, lock_corners, static_error and power rows were
-met at every corner run. model_agreement was not measured, since the model is
-not built.
+Every figure is from the schematic and the model, from the loop bench in the clean-clone CI
+run of fa5d0ac (``.ci/run``, which runs ``signoff run`` on every corner). The lock_typical,
+lock_corners, static_error, power and model_agreement rows were met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -235,70 +231,41 @@ not built.
      - 49 of 73
      - 30 of 40
    * - static_error_ps (settling)
-     - 6.27
-     - 11.37
-     - −4.87
+     - 6.49
+     - 11.36
+     - −5.27
    * - beta_fit, bandwidth_fit_mhz (settling)
      - 0.123, 4.9
      - 0.077, 3.1
-     - 0.212, 8.4
-   * - beta_open
-     - 0.134
-     - 0.084
-     - 0.233
-   * - tr_count_ok, tr_correction_ok
-     - 1, 1
-     - 1, 1
-     - 1, 1
-   * - tr_start_error_ps, tr_worst_error_ps
-     - −19.07, −19.07
-     - −21.98, −21.98
-     - 6.44, 13.21
-   * - tr_vctrl_moved_mv
-     - −1.76
-     - −3.15
-     - 3.61
-   * - tr_static_error_ps
-     - 7.00
-     - 12.12
-     - −6.00
+     - 0.210, 8.3
+   * - tr_cycles, tr_count_ok, tr_correction_ok
+     - 12, 1, 1
+     - 16, 1, 1
+     - 12, 1, 1
+   * - tr_static_error_ps (own decay fit)
+     - −0.41
+     - 1.20
+     - −8.39
+   * - tap0_share, bias_lag_ns (model parameters)
+     - 0.548, 4.68
+     - 0.527, 5.80
+     - 0.549, 4.14
+   * - tr_tau_cycles, model_tau_cycles
+     - 3.62, 3.48
+     - 6.96, 6.32
+     - 1.63, 1.67
+   * - model_error_pct
+     - 4.1
+     - 9.1
+     - 2.8
    * - power_mw (transistor)
      - 3.07
-     - 2.46
+     - 2.44
      - 3.86
    * - reset_overlap_ns, pump_mismatch_pct (transistor)
-     - 0.431, −0.008
-     - 0.546, 0.015
-     - 0.348, −0.011
-   * - CPU s of the line runs, settling, transistor, other decks
-     - 256, 176, 457, 5
-     - 176, 223, 443, 4
-     - 312, 140, 494, 6
-   * - CPU s in all (``cpu_total_s``)
-     - 894
-     - 846
-     - 951
+     - 0.432, −0.008
+     - 0.549, 0.015
+     - 0.343, −0.011
 
-The three corners take 2,691 CPU-seconds (45 minutes), against 117 minutes for
-the whole-DLL runs of commit d00d7a7, and stay above the aim of 12 minutes a
-corner. The transistor run
-alone takes 7.4 to 8.2 minutes, for 13.9 periods of the whole DLL at about 33 s
-a period, and the ten cycles and three periods of preconditioning leave no room
-there. The settling run is held at 200 steps a cycle, and the five or six line
-runs cost 30 to 65 s each, most of it in the three periods of preconditioning.
-
-The transistor run starts 11 to 33 ps from the static error, against the
-15.6 ps offset. At the starting VCTRL the whole DLL's line is 4 to 18 ps
-(0.1 to 0.45 %) shorter than the fit says, and VCTRL moves by under 0.05 mV
-before the pump is armed, so the difference is in the line. The open-loop runs
-hold VCTRL with a source and carry input stages in place of the mux, sampler
-and PFD, and we have not found which of these it is. At slow the first error
-is −22 ps, 9 ps inside the lock tolerance.
-
-The whole-DLL runs of commit d00d7a7 gave 45, 39 and 51 locked cycles and 1.3,
-10.2 and −11.1 ps of static error. The settling run's fitted beta is lower
-than theirs (0.163, 0.090 and 0.317), because its line has no bias lag. The
-lock transients are in ``doc/plots/lock_transient_tt.png``, ``_slow.png`` and
-``_fast.png``, drawn by ``doc/plots/lock_transient.py`` from the run folders
-above. Each shows the settling run's errors and VCTRL and the transistor run's
-ten errors.
+The three corners took 41 minutes of wall time in that run, most of it in the transistor
+runs (30 to 33 CPU-seconds a period of the whole DLL).

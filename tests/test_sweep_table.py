@@ -28,9 +28,10 @@ def test_rows_and_failed_starts(tmp_path):
     assert sweep_table.cell(rows[320]).endswith("(fail)")
 
 
-def test_a_two_period_lock_reads_as_a_failure(tmp_path):
-    rows, _ = sweep_table.read(corner_log(tmp_path / "slow", [(250, 4, 0.3, 1.0, 1, 2.0, 0)]))
+def test_a_two_period_or_late_lock_reads_as_a_failure(tmp_path):
+    rows, _ = sweep_table.read(corner_log(tmp_path / "slow", [(250, 4, 0.3, 1.0, 1, 2.0, 0), (260, 4, 0.5, 3.2, 1, 1.0, 0)]))
     assert sweep_table.cell(rows[250]).endswith("(fail)")
+    assert sweep_table.cell(rows[260]).endswith("(fail)")
 
 
 def test_missing_or_garbled_log_fails(tmp_path):

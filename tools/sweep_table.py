@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 FIELDS = ("code", "vctrl_v", "lock_us", "locked", "periods", "cal_fail")
+LIMIT_US = 3.0
 
 
 def read(folder):
@@ -31,7 +32,7 @@ def read(folder):
 
 def cell(row):
     text = f"{row['code']:.0f}, {row['vctrl_v']:.3f} V, {row['lock_us']:.2f} µs"
-    if not row["locked"] or row["cal_fail"] or abs(row["periods"] - 1) > 0.05:
+    if not row["locked"] or row["cal_fail"] or abs(row["periods"] - 1) > 0.05 or row["lock_us"] > LIMIT_US:
         text += " (fail)"
     return text
 

@@ -1,10 +1,10 @@
 Loop bandwidth above 12 MHz at the bottom of the window
 =======================================================
 
-The model bench puts the loop's bandwidth at 23.4 MHz at tt, 12.4 MHz at slow and 33.8 MHz
-at fast, against the 12 MHz limit (clean-clone CI run of 66a77f2, schematic). The worst point
-is always a low code locked near the ``under`` trip point at 200 to 235 MHz, where the line is
-steepest. At 250 MHz on the searched code the loop is at β = 0.17 (tt), 0.11 (slow) and 0.30
+The model bench puts the loop's bandwidth at 23.4 MHz at tt, 12.4 MHz at slow and 34.2 MHz
+at fast, against the 12 MHz limit (clean-clone CI run of fa5d0ac, schematic). The worst point
+is always a low code locked near the ``under`` trip point at 200 to 260 MHz, where the line is
+steepest. At 250 MHz on the searched code the loop is at β = 0.17 (tt), 0.11 (slow) and 0.31
 (fast).
 
 Cause
@@ -19,7 +19,7 @@ Attempts
 --------
 
 Each option below was run through the model on the parameter files that the model bench wrote
-from the schematic at each corner in the clean-clone CI run of 66a77f2, with
+from the schematic at each corner in the clean-clone CI run of fa5d0ac, with
 ``python3 tools/bandwidth_options.py`` on the three ``model_parameters.json`` files of that
 run's model bench folders. The figures are the worst bandwidth in MHz over every code that
 locks inside the window from 200 to 320 MHz.
@@ -27,16 +27,16 @@ locks inside the window from 200 to 320 MHz.
 =============================================  ========  ========  ========
 option                                         tt        slow      fast
 =============================================  ========  ========  ========
-as built                                       23.4      12.4      33.8
-loop capacitor 1.5 times                       14.8      6.9       24.3
-loop capacitor 2 times                         9.7       4.6       17.4
-loop capacitor 2.5 times                       7.0       3.4       12.6
-under trip 0.34 VDD, vlow 0.40 VDD             19.5      10.5      27.7
-under trip 0.38 VDD, vlow 0.44 VDD             18.2      9.6       25.6
-bias lag a third as long                       24.6      10.6      39.1
+as built                                       23.4      12.4      34.2
+loop capacitor 1.5 times                       14.9      6.9       24.5
+loop capacitor 2 times                         9.8       4.6       17.5
+loop capacitor 2.5 times                       7.0       3.4       12.7
+under trip 0.34 VDD, vlow 0.40 VDD             19.9      10.7      28.1
+under trip 0.38 VDD, vlow 0.44 VDD             19.1      9.6       26.7
+bias lag a third as long                       24.7      10.6      39.7
 =============================================  ========  ========  ========
 
-A loop capacitor 2.5 times as large still leaves fast at 12.6 MHz, and it takes the slow
+A loop capacitor 2.5 times as large still leaves fast at 12.7 MHz, and it takes the slow
 corner's β at 250 MHz to 0.045 and the least β over the window to 0.005. The loop bench's
 transistor step run at slow would then need about 60 cycles of the whole DLL (30 CPU-minutes)
 to settle to a tenth of its step, which does not fit CI's 200 core-minutes. A higher
