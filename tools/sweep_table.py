@@ -53,8 +53,7 @@ def main(folders):
         for _, rows, _ in corners:
             print(f"     - {cell(rows[f]) if f in rows else 'not run'}")
     print()
-    for name, _, failures in corners:
-        print(f"{name}: {failures} failed starts")
+    print("Failed starts: " + ", ".join(f"{name} {failures}" for name, _, failures in corners) + ".")
     return 0
 
 
