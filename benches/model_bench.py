@@ -120,14 +120,11 @@ def run(bench, params, parameters_path):
     return 0
 
 
-SWEEP_MHZ = tuple(range(200, 321, 5))
-
-
 def sweep(bench, params, parameters_path):
     """Cold starts from 200 to 320 MHz in 5 MHz steps, one seed each, with the code and lock point."""
     from tb.closed_loop import run_starts
 
-    plan = [{"fref_mhz": f, "seed": 1, "kind": "cold"} for f in SWEEP_MHZ]
+    plan = [{"fref_mhz": f, "seed": 1, "kind": "cold"} for f in FREFS_MHZ]
     results = run_starts(parameters_path, plan, bench["folder"] / "sweep")
     line = model.Line(params)
     for r in results:

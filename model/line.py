@@ -37,50 +37,47 @@ class Line:
         measured_delay = params.line_delay
         self.weights = code_weights(measured_delay)
         self.residual = np.zeros(CODES)
-        self.rate, self.low, self.high, self.slope_low, self.slope_high = [], [], [], [], []
+        # per code: (1/D interpolator, lowest and highest point, end slopes), None below two points
+        self.curves = []
         ends = ~np.isnan(measured_delay[0]) & ~np.isnan(measured_delay[CODES - 1])
         for code in range(CODES):
             row = measured_delay[code].copy()
             own = ~np.isnan(row)
-            if np.isfinite(self.weights[code]) and (own & ends).any():
+            shared = own & ends
+            if shared.any():
                 separable = measured_delay[0] + self.weights[code] * (measured_delay[CODES - 1] - measured_delay[0])
-                shared = own & ends
                 misfit = row[shared] - separable[shared]
                 self.residual[code] = float(np.max(np.abs(misfit) / row[shared]))
                 fill = ends & ~own
                 row[fill] = separable[fill] + np.interp(grid[fill], grid[shared], misfit)
             known = ~np.isnan(row)
             if known.sum() < 2:
-                for store in (self.rate, self.low, self.high, self.slope_low, self.slope_high):
-                    store.append(None)
+                self.curves.append(None)
                 continue
             if np.any(row[known] <= 0):
                 raise ValueError(f"a line delay of code {code} is not positive")
             volts = grid[known]
             rate = PchipInterpolator(volts, 1.0 / row[known])
-            self.rate.append(rate)
-            self.low.append(volts[0])
-            self.high.append(volts[-1])
-            self.slope_low.append(float(rate.derivative()(volts[0])))
-            self.slope_high.append(float(rate.derivative()(volts[-1])))
-        if not any(rate is not None for rate in self.rate):
+            slope = rate.derivative()
+            self.curves.append((rate, volts[0], volts[-1], float(slope(volts[0])), float(slope(volts[-1]))))
+        if all(curve is None for curve in self.curves):
             raise ValueError("no code has two line points")
 
     def usable(self, code):
-        return self.rate[code] is not None
+        return self.curves[code] is not None
 
     def _rate(self, code, v):
-        if self.rate[code] is None:
+        if self.curves[code] is None:
             raise ValueError(f"code {code} has fewer than two line points")
-        low, high = self.low[code], self.high[code]
+        rate, low, high, slope_low, slope_high = self.curves[code]
         if v < low:
-            value = self.rate[code](low) + self.slope_low[code] * (v - low)
+            value = rate(low) + slope_low * (v - low)
         elif v > high:
-            value = self.rate[code](high) + self.slope_high[code] * (v - high)
+            value = rate(high) + slope_high * (v - high)
         else:
-            value = self.rate[code](v)
+            value = rate(v)
         # a starved line stops well before VCTRL reaches ground
-        return max(float(value), 0.02 * float(self.rate[code](low)))
+        return max(float(value), 0.02 * float(rate(low)))
 
     def delay(self, code, v):
         return 1.0 / self._rate(code, v)
