@@ -85,6 +85,26 @@ def column(table, name, source):
     return table[name]
 
 
+def control_levels(code, fraction, vdd):
+    """VCTRL and the code bits c0 to c2 as a line bench forces them, by column name."""
+    levels = {"v(vctrl)": fraction * vdd}
+    levels.update({f"v(c{bit})": vdd * ((code >> bit) & 1) for bit in range(3)})
+    return levels
+
+
+def control_off(table, source, time, start, stop, levels, tolerance):
+    """(name, level) of the first control that leaves its level between start and stop, or None.
+
+    A window that holds no sample counts as off.
+    """
+    inside = (time >= start) & (time <= stop)
+    for name, level in levels.items():
+        values = column(table, name, source)[inside]
+        if len(values) == 0 or np.max(np.abs(values - level)) > tolerance:
+            return name, level
+    return None
+
+
 def crossings(t, v, level, edge):
     """Times where v crosses level on the given edge ("rise" or "fall"), linearly interpolated."""
     if edge not in ("rise", "fall"):

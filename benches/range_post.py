@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, column, crossings, read_table, signoff_supply  # noqa: E402
+from measure import MeasureError, column, control_levels, control_off, crossings, read_table, signoff_supply  # noqa: E402
 
 TABLE = "range.txt"
 POINTS = "range_points.txt"
@@ -73,13 +73,9 @@ def launches_since_rest(references, index, gap):
 
 
 def check_controls(table, time, code, fraction, vdd, start, stop):
-    inside = (time >= start) & (time <= stop)
-    levels = {"v(vctrl)": fraction * vdd}
-    levels.update({f"v(c{bit})": vdd * ((code >> bit) & 1) for bit in range(3)})
-    for name, level in levels.items():
-        values = column(table, name, TABLE)[inside]
-        if len(values) == 0 or np.max(np.abs(values - level)) > CONTROL_TOLERANCE:
-            raise MeasureError(f"{name} is not at {level:.4g} V while the edge runs")
+    off = control_off(table, TABLE, time, start, stop, control_levels(code, fraction, vdd), CONTROL_TOLERANCE)
+    if off:
+        raise MeasureError(f"{off[0]} is not at {off[1]:.4g} V while the edge runs")
 
 
 def edges_since_switch_off(table, time, launches, index, vdd):

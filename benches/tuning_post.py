@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, column, crossings, read_table, signoff_supply  # noqa: E402
+from measure import MeasureError, column, control_levels, control_off, crossings, read_table, signoff_supply  # noqa: E402
 
 TABLE = "tuning.txt"
 POINTS = "tuning_points.txt"
@@ -117,13 +117,9 @@ def point_delay(rises, period, ready, end):
 
 
 def check_controls(table, time, code, fraction, vdd, ready, end):
-    inside = (time >= ready) & (time <= end)
-    levels = {"v(vctrl)": fraction * vdd}
-    levels.update({f"v(c{bit})": vdd * ((code >> bit) & 1) for bit in range(3)})
-    for name, level in levels.items():
-        values = column(table, name, TABLE)[inside]
-        if np.max(np.abs(values - level)) > CONTROL_TOLERANCE:
-            raise MeasureError(f"{name} is not at {level:.4g} V while code {code} at {fraction} VDD is read")
+    off = control_off(table, TABLE, time, ready, end, control_levels(code, fraction, vdd), CONTROL_TOLERANCE)
+    if off:
+        raise MeasureError(f"{off[0]} is not at {off[1]:.4g} V while code {code} at {fraction} VDD is read")
 
 
 def curves(folder, vdd):

@@ -467,3 +467,22 @@ def test_settling_tau_takes_the_step_at_its_peak():
     assert settling_tau(e, -5 * PS) == pytest.approx(3.0, rel=0.02)
     # the same from the other side
     assert settling_tau(-e, 5 * PS) == pytest.approx(3.0, rel=0.02)
+
+
+# control_off
+
+def test_control_off_names_the_first_control_away_from_its_level():
+    from benches.measure import control_levels, control_off
+    time = np.linspace(0, 10e-9, 11)
+    levels = control_levels(5, 0.5, 1.2)
+    assert levels == {"v(vctrl)": 0.6, "v(c0)": 1.2, "v(c1)": 0.0, "v(c2)": 1.2}
+    table = {name: np.full_like(time, level) for name, level in levels.items()}
+    assert control_off(table, "t.txt", time, 2e-9, 8e-9, levels, 1e-3) is None
+    table["v(c1)"] = np.where(time > 5e-9, 1.2, 0.0)
+    assert control_off(table, "t.txt", time, 2e-9, 8e-9, levels, 1e-3) == ("v(c1)", 0.0)
+    assert control_off(table, "t.txt", time, 2e-9, 4e-9, levels, 1e-3) is None
+    # no sample in the window, and a missing column
+    assert control_off(table, "t.txt", time, 2.1e-9, 2.9e-9, levels, 1e-3) == ("v(vctrl)", 0.6)
+    del table["v(c2)"]
+    with pytest.raises(MeasureError):
+        control_off(table, "t.txt", time, 2e-9, 4e-9, levels, 1e-3)
