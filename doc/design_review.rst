@@ -277,6 +277,6 @@ yet and stands in ``signoff/pending``.
      - The model places ph0 after the starved cells ahead of tap 0, a share of the line
        measured from the tap-0 phase against the line in each bench's own line runs, and it
        takes the bias lag from 30 mV steps about the lock point instead of the slowest
-       large step (doc/model.rst).
+       large step (doc/model.rst, doc/failures/model-tap0-path.rst).
      - ``model_error_pct`` at every corner in the loop bench, and the model's tests of the
        linear loop against the simulation with and without the share.
