@@ -17,9 +17,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import deck  # noqa: E402
 import measure  # noqa: E402
-from loop import EDGE, PERIOD, REF_START, BenchError  # noqa: E402
+import model  # noqa: E402
+from deck import EDGE, REF_START, BenchError  # noqa: E402
 
 CODES = 8
 LINE_FRACTIONS = (0.26, 0.33, 0.50, 0.71)
@@ -42,9 +44,9 @@ LINE_MAX_STEP = 1e-9
 class Step:
     code: int
     vctrl: float
+    period: float
     counted: int = 1
     wake: int = 0
-    period: float = PERIOD
 
 
 # line schedule
@@ -60,7 +62,7 @@ def group_orders(codes, entry):
         yield sum(turns_off(a, b) for a, b in zip(chain, chain[1:])), order
 
 
-def visiting_order(points, wake=1, counted=1):
+def visiting_order(points, period, wake=1, counted=1):
     """Steps through (code, VCTRL) points, grouped by VCTRL from the top down.
 
     Every step after the first starts with wake launches that are not counted. A lone edge
@@ -93,7 +95,7 @@ def visiting_order(points, wake=1, counted=1):
     steps = []
     for vctrl, order in zip(levels, path):
         for code in order:
-            steps.append(Step(code, vctrl, counted, wake if steps else 0))
+            steps.append(Step(code, vctrl, period, counted, wake if steps else 0))
     return steps
 
 
@@ -175,24 +177,24 @@ def line_sources(steps, launches, changes, vdd):
 def line_deck(run, steps, stem):
     vdd = run["vdd"]
     launches, changes, stop = timeline(steps)
-    netlist = loop.line_netlist(run)
-    resting = loop.reference_source(vdd)
+    netlist = deck.line_netlist(run)
+    resting = deck.reference_source(vdd, run["period"])
     if netlist.count(resting) != 1:
         raise BenchError("the loop bench's line deck no longer holds its reference source")
     netlist = netlist.replace(resting, line_sources(steps, launches, changes, vdd))
-    vectors = f"{loop.probes()} v(vcn) v(vcp) v(vctrl)"
+    vectors = f"{deck.probes()} v(vcn) v(vcp) v(vctrl)"
     body = [netlist, ".control", "set noprogress", f"save {vectors}",
-            f"tran {PERIOD / loop.LINE_STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {LINE_MAX_STEP:.4e}",
+            f"tran {run['period'] / deck.LINE_STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {LINE_MAX_STEP:.4e}",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {stem}.dat {vectors}", "quit", ".endc", ".end"]
-    deck = run["folder"] / f"{stem}.sp"
-    deck.write_text(f"* birch-taps line points, {len(steps)} steps in one transient\n" + "\n".join(body) + "\n")
-    return deck, launches, changes
+    path = run["folder"] / f"{stem}.sp"
+    path.write_text(f"* birch-taps line points, {len(steps)} steps in one transient\n" + "\n".join(body) + "\n")
+    return path, launches, changes
 
 
 # line readings
 
-def launch_edges(t0, launches, period=PERIOD):
+def launch_edges(t0, launches, period):
     """Tap-0 edge of every launch, in order, each less than three periods after its reference edge.
 
     Tap 0 can come more than a period after its reference edge (a long code at low VCTRL
@@ -214,14 +216,14 @@ def empty_at_changes(data, changes, vdd):
     t = data["time"]
     problems = []
     for time, code, vctrl in changes:
-        for tap in loop.TRACED_TAPS:
+        for tap in deck.TRACED_TAPS:
             v = data[f"v(ph{tap})"]
             if np.interp(time, t, v) > vdd / 2:
                 problems.append(f"tap {tap} high at the change to code {code}, {vctrl:.3f} V")
     return problems
 
 
-def step_delays(rises, launches, steps, period=PERIOD):
+def step_delays(rises, launches, steps, period):
     """Line delay of every counted launch, a list a step, NaN for a launch that did not reach tap 32.
 
     Only counted launches are traced. A wake-up pulse that dies past tap 24 would otherwise
@@ -253,14 +255,14 @@ def step_delays(rises, launches, steps, period=PERIOD):
 def line_run(run, steps, stem):
     """Every counted line delay of the steps in one transient, as step_delays gives them."""
     vdd = run["vdd"]
-    deck, launches, changes = line_deck(run, steps, stem)
-    loop.ngspice(deck, run)
+    path, launches, changes = line_deck(run, steps, stem)
+    deck.ngspice(path, run)
     data = measure.read_table(run["folder"] / f"{stem}.dat")
     problems = empty_at_changes(data, changes, vdd)
     if problems:
         raise BenchError("line run: " + "; ".join(problems[:3]))
-    rises = loop.rising_edges(data, vdd)
-    return step_delays(rises, launches, steps), data
+    rises = deck.rising_edges(data, vdd)
+    return step_delays(rises, launches, steps, run["period"]), data
 
 
 # pump and window comparators
@@ -280,9 +282,9 @@ def pump_window_run(run, step=1e-3):
             f"dc vsweep 0 {vdd} {step}",
             "wrdata pump_window.dat i(vmup) i(vmdn) v(under) v(over) v(vmid) v(vlow) i(vdd)",
             "quit", ".endc", ".end"]
-    deck = run["folder"] / "pump_window.sp"
-    deck.write_text("* birch-taps pump currents and window comparators over VCTRL\n" + "\n".join(body) + "\n")
-    loop.ngspice(deck, run)
+    path = run["folder"] / "pump_window.sp"
+    path.write_text("* birch-taps pump currents and window comparators over VCTRL\n" + "\n".join(body) + "\n")
+    deck.ngspice(path, run)
     return measure.read_table(run["folder"] / "pump_window.dat")
 
 
@@ -343,10 +345,11 @@ def pfd_run(run):
     """PFD with in-phase inputs driving a pump held at mid-supply."""
     vdd = run["vdd"]
     first = 1.96e-9
-    stop = first + PFD_CYCLES * PERIOD
+    period = run["period"]
+    stop = first + PFD_CYCLES * period
     body = [f".include {run['header']}", f".include {run['netlist']}", ".options method=trap",
             f"vdd vdd 0 {vdd}", f"vddcp vddcp 0 {vdd}", f"vhold vctrl 0 {0.5 * vdd}",
-            f"vclk clk 0 pulse(0 {vdd} {first:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+            f"vclk clk 0 pulse(0 {vdd} {first:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
             "ra clk a 200", "rb clk b 200",
             f"ven en 0 pwl(0 0 {PFD_ARM:.4e} 0 {PFD_ARM + EDGE:.4e} {vdd})",
             "xpfd a b en up upb dn dnb vdd 0 pfd",
@@ -354,9 +357,9 @@ def pfd_run(run):
             "cwup up 0 10f", "cwupb upb 0 10f", "cwdn dn 0 10f", "cwdnb dnb 0 10f",
             ".control", "set noprogress", "set wr_singlescale", "set wr_vecnames",
             f"tran 5p {stop:.4e} 0 20p", "wrdata pfd.dat v(up) v(dn)", "quit", ".endc", ".end"]
-    deck = run["folder"] / "pfd.sp"
-    deck.write_text("* birch-taps PFD reset overlap with in-phase inputs\n" + "\n".join(body) + "\n")
-    loop.ngspice(deck, run)
+    path = run["folder"] / "pfd.sp"
+    path.write_text("* birch-taps PFD reset overlap with in-phase inputs\n" + "\n".join(body) + "\n")
+    deck.ngspice(path, run)
     return measure.read_table(run["folder"] / "pfd.dat")
 
 
@@ -396,9 +399,9 @@ def preset_run(run):
             ".control", "set noprogress", "set wr_singlescale", "set wr_vecnames",
             f"tran 0.2n {PRESET_STOP:.4e} 0 0.2n", "wrdata preset.dat v(rise) v(fall) v(vmidmid) v(vlowlow)",
             "quit", ".endc", ".end"]
-    deck = run["folder"] / "preset.sp"
-    deck.write_text("* birch-taps VCTRL presets into the loop capacitor\n" + "\n".join(body) + "\n")
-    loop.ngspice(deck, run)
+    path = run["folder"] / "preset.sp"
+    path.write_text("* birch-taps VCTRL presets into the loop capacitor\n" + "\n".join(body) + "\n")
+    deck.ngspice(path, run)
     return measure.read_table(run["folder"] / "preset.dat")
 
 
@@ -494,8 +497,8 @@ def rest_lag(run, code, centre):
     0.33 VDD and 2.3 ns up to 0.71 VDD) and the loop moves VCTRL by millivolts.
     """
     vdd = run["vdd"]
-    netlist = loop.line_netlist(run)
-    resting = loop.reference_source(vdd)
+    netlist = deck.line_netlist(run)
+    resting = deck.reference_source(vdd, run["period"])
     if netlist.count(resting) != 1:
         raise BenchError("the loop bench's line deck no longer holds its reference source")
     netlist = netlist.replace(resting, f"vref refsrc 0 {vdd}\nrref refsrc ref_in 200")
@@ -508,14 +511,14 @@ def rest_lag(run, code, centre):
         changes.append((time, code, level))
     stop = len(levels) * REST_HOLD
     vectors = "v(vcn) v(vcp) v(vctrl)"
-    body = [netlist, *loop.code_sources(vdd, code), f"vforce vctrl 0 {pwl(pairs)}",
+    body = [netlist, *deck.code_sources(vdd, code), f"vforce vctrl 0 {pwl(pairs)}",
             ".control", "set noprogress", f"save {vectors}",
             f"tran {VCTRL_RAMP / 10:.4e} {stop:.4e} 0 {REST_MAX_STEP:.4e}",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata rest_lag.dat {vectors}", "quit", ".endc", ".end"]
-    deck = run["folder"] / "rest_lag.sp"
-    deck.write_text("* birch-taps bias lag, VCTRL steps with the line at rest\n" + "\n".join(body) + "\n")
-    loop.ngspice(deck, run)
+    path = run["folder"] / "rest_lag.sp"
+    path.write_text("* birch-taps bias lag, VCTRL steps with the line at rest\n" + "\n".join(body) + "\n")
+    deck.ngspice(path, run)
     data = measure.read_table(run["folder"] / "rest_lag.dat")
     ends = [(time + REST_HOLD - VCTRL_RAMP,) for time, _, _ in changes]
     return bias_lag(data, changes, ends)
@@ -572,19 +575,20 @@ def line_lag(times, delays, step_time):
 def bias_check(run, code, high, low):
     """Line delays of a running line across a VCTRL step from high to low, and the lag they show."""
     vdd = run["vdd"]
-    step_time = REF_START + (PRECONDITION_CYCLES + BIAS_CHECK_BEFORE) * PERIOD - PERIOD / 4
-    stop = REF_START + (PRECONDITION_CYCLES + BIAS_CHECK_BEFORE + BIAS_CHECK_AFTER) * PERIOD + CLEAR_TIME
-    vectors = f"{loop.probes()} v(vcn) v(vcp)"
-    body = [loop.line_netlist(run), *loop.code_sources(vdd, code),
+    period = run["period"]
+    step_time = REF_START + (PRECONDITION_CYCLES + BIAS_CHECK_BEFORE) * period - period / 4
+    stop = REF_START + (PRECONDITION_CYCLES + BIAS_CHECK_BEFORE + BIAS_CHECK_AFTER) * period + CLEAR_TIME
+    vectors = f"{deck.probes()} v(vcn) v(vcp)"
+    body = [deck.line_netlist(run), *deck.code_sources(vdd, code),
             f"vforce vctrl 0 pwl(0 {high:.5f} {step_time:.5e} {high:.5f} {step_time + VCTRL_RAMP:.5e} {low:.5f})",
             ".control", "set noprogress", f"save {vectors}",
-            loop.tran(loop.LINE_STEPS_PER_CYCLE, stop), "set wr_singlescale", "set wr_vecnames",
+            deck.tran(period, deck.LINE_STEPS_PER_CYCLE, stop), "set wr_singlescale", "set wr_vecnames",
             f"wrdata bias_check.dat {vectors}", "quit", ".endc", ".end"]
-    deck = run["folder"] / "bias_check.sp"
-    deck.write_text(f"* birch-taps running line across a VCTRL step, code {code}\n" + "\n".join(body) + "\n")
-    loop.ngspice(deck, run)
+    path = run["folder"] / "bias_check.sp"
+    path.write_text(f"* birch-taps running line across a VCTRL step, code {code}\n" + "\n".join(body) + "\n")
+    deck.ngspice(path, run)
     data = measure.read_table(run["folder"] / "bias_check.dat")
-    starts, delays = measure.line_delays(loop.rising_edges(data, vdd), PERIOD)
+    starts, delays = measure.line_delays(deck.rising_edges(data, vdd), period)
     middles = starts + delays / 2
     for start, delay in zip(starts, delays):
         print(f"# launch at {start * 1e9:.3f} ns: line {delay * 1e9:.4f} ns")
@@ -640,7 +644,7 @@ def tuning_check(log):
     fractions = sorted({milli for _, milli in values})
     rows = np.array([[values.get((code, milli), np.nan) for milli in fractions] for code in range(CODES)])
     nearest = [int(np.argmin(np.abs(np.array(fractions) / 1000 - f)))
-               for f in (loop.VLOW_FRACTION, loop.VMID_FRACTION)]
+               for f in (deck.VLOW_FRACTION, deck.VMID_FRACTION)]
     return worst_separable_residual(rows, nearest), worst_separable_residual(rows), [fractions[i] / 1000 for i in nearest]
 
 
@@ -663,7 +667,7 @@ def line_table(vctrl_points, results):
 
 def line_volts(vdd, window):
     """The line's VCTRL points: the fixed fractions, with vmid and vlow as the window sets them."""
-    volts = {round(f * vdd, 5) for f in LINE_FRACTIONS if f not in (loop.VMID_FRACTION, loop.VLOW_FRACTION)}
+    volts = {round(f * vdd, 5) for f in LINE_FRACTIONS if f not in (deck.VMID_FRACTION, deck.VLOW_FRACTION)}
     volts |= {round(window["vmid_v"], 5), round(window["vlow_v"], 5)}
     return sorted(volts)
 
@@ -674,8 +678,9 @@ def line_points(run, points, stem="line_points"):
     Returns a dict keyed by (code, VCTRL rounded to 10 uV), NaN for a point whose launch edge
     did not reach tap 32, and keeps the run's waveforms in run["line_run"] for the bias lag.
     """
-    steps = [dataclasses.replace(step, period=2 * PERIOD) if step.vctrl < SLOW_CLOCK_BELOW * run["vdd"] else step
-             for step in visiting_order(points)]
+    period = run["period"]
+    steps = [dataclasses.replace(step, period=2 * period) if step.vctrl < SLOW_CLOCK_BELOW * run["vdd"] else step
+             for step in visiting_order(points, period)]
     launches, changes, _ = timeline(steps)
     delays, data = line_run(run, steps, stem)
     results = {}
@@ -688,7 +693,7 @@ def line_points(run, points, stem="line_points"):
 def line_phases(run):
     """Tap-0 delay after its reference edge of the last counted launch of every line point."""
     line = run["line_run"]
-    edges0 = launch_edges(loop.rising_edges(line["data"], run["vdd"])[0], line["launches"])
+    edges0 = launch_edges(deck.rising_edges(line["data"], run["vdd"])[0], line["launches"], run["period"])
     phases = {}
     for (start, index, _), edge in zip(line["launches"], edges0):
         if index is not None:
@@ -709,7 +714,7 @@ def block_figures(run, prefix=""):
         print(f"{prefix}pump_up_ua_{round(v * 1000)}mv = {up * 1e6:.3f}")
         print(f"{prefix}pump_dn_ua_{round(v * 1000)}mv = {dn * 1e6:.3f}")
 
-    capacitance = loop.loop_capacitance(run)
+    capacitance = deck.loop_capacitance(run)
     print(f"{prefix}loop_capacitance_pf = {capacitance * 1e12:.4f}")
     overlap = reset_overlap(pfd_run(run), vdd)
     print(f"{prefix}reset_overlap_ns = {overlap * 1e9:.4f}")
@@ -737,6 +742,14 @@ def parameter_file(corner, vdd, line, blocks, lag, share, source=""):
         "bias_lag_ns": round(lag * 1e9, 4),
         "tap0_share": round(share, 4),
     }
+
+
+def write_parameters(run, parameters, command):
+    """The parameter file in the run folder, with the command that made it, and the model's reading of it."""
+    parameters["source"] = f"{command}, schematic, corner {run['name']}, run folder {run['folder']}"
+    path = run["folder"] / "model_parameters.json"
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+    return model.load_parameters(path), path
 
 
 def characterise(run, corner):
@@ -794,20 +807,20 @@ def main(argv):
             print(f"separable_residual_pct = {fitted * 100:.3f}")
             print(f"separable_residual_all_pct = {everywhere * 100:.3f}")
         return 0
-    run = loop.corner()
-    loop.write_spiceinit(run["folder"])
+    run = deck.corner()
+    deck.write_spiceinit(run["folder"])
     if args.bias_check:
         lag, _, _ = bias_check(run, 4, 0.6 * run["vdd"], 0.42 * run["vdd"])
         print(f"line_lag_ns = {lag * 1e9:.3f}")
         print(f"cpu_bias_check_s = {run['cpu']['bias_check']:.1f}")
         return 0
-    out = loop.ROOT / args.out.format(corner=run["name"]) if args.out else run["folder"] / "model_parameters.json"
+    out = deck.ROOT / args.out.format(corner=run["name"]) if args.out else run["folder"] / "model_parameters.json"
 
     parameters = characterise(run, run["name"])
     command = "python3 benches/characterise.py" + (f" --out {args.out}" if args.out else "")
     parameters["source"] = f"{command}, schematic, corner {run['name']}, run folder {run['folder']}"
 
-    loop.print_cpu(run)
+    deck.print_cpu(run)
     out.write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"# parameters written to {out}")
     return 0

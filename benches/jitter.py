@@ -14,13 +14,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import loop  # noqa: E402
+import deck  # noqa: E402
 import measure  # noqa: E402
 from model import jitter as model  # noqa: E402
 
-PERIOD = loop.PERIOD
 STEPS_PER_CYCLE = 200
-PRECONDITION = loop.PRECONDITION_CYCLES
+PRECONDITION = deck.PRECONDITION_CYCLES
 
 # The section's edges move by 4.5, 1.4 and 0.3 ps in the launches after the third while the bias
 # and the floating plates of the unused loads settle, and by under 0.15 ps from the sixth on, so
@@ -139,7 +138,7 @@ INPUTS["iclk1"] = ["xlaunch.eb", "xlaunch.lb"]
 
 def tap_loads(run):
     """The tap input stages of the loop bench's line, taken from its netlist so that both stay alike."""
-    text = loop.line_netlist(run)
+    text = deck.line_netlist(run)
     found = re.search(r"\.subckt bufinput .*?\.ends bufinputs", text, re.S)
     if not found:
         raise BenchError("the loop bench's line no longer defines bufinput and bufinputs")
@@ -155,7 +154,7 @@ def section_netlist(run, code, vctrl, bias):
     vdd = run["vdd"]
     lines = [tap_loads(run), "", "* reference buffer and its loads",
              "xrefbuf ref_in clk clk_ref vdd 0 refbuf", "xdivpin clk_ref vdd 0 bufinput",
-             "cw_clk clk 0 20f", "cw_clk_ref clk_ref 0 10f", "", "* codes", *loop.code_sources(vdd, code)]
+             "cw_clk clk 0 20f", "cw_clk_ref clk_ref 0 10f", "", "* codes", *deck.code_sources(vdd, code)]
     share = 1 - COLUMNS / MATRIX_COLUMNS
     if bias == "generator":
         lines += ["", "* bias, with the starve gates of the columns left out as capacitors",
@@ -180,22 +179,22 @@ def section_netlist(run, code, vctrl, bias):
         else:
             lines += [f"xbuf{tap} {name} ph{tap} vdd 0 tapbuf", f"cwph{tap} ph{tap} 0 30f",
                       f"xinputs{tap} ph{tap} vdd 0 bufinputs"]
-    lines.append(loop.adc_drivers(BUFFERED))
+    lines.append(deck.adc_drivers(BUFFERED))
     return "\n".join(lines) + "\n"
 
 
 def transient_head(run):
-    return loop.deck_head(run, []) + "\n* A looser truncation error, as in the loop bench's line.\n.options trtol=15\n"
+    return deck.deck_head(run, []) + "\n* A looser truncation error, as in the loop bench's line.\n.options trtol=15\n"
 
 
 def noise_head(run):
     """Models and supplies without KLU, which breaks .noise."""
-    includes = [run["header"], run["netlist"], loop.STDCELLS]
+    includes = [run["header"], run["netlist"], deck.STDCELLS]
     return "\n".join(f".include {path}" for path in includes) + f"""
 
 vdd vdd 0 {run['vdd']}
 vdd_adc vdd_adc 0 {run['vdd']}
-{loop.reference_source(run['vdd'])}
+{deck.reference_source(run['vdd'], run['period'])}
 """
 
 
@@ -213,20 +212,20 @@ def kick_source(name, node, times, charge, edge):
 
 def run_transient(run, stem, title, netlist, launches, extra="", nodes=None, steps=STEPS_PER_CYCLE):
     # a launch reaches the end of the section within two periods of its reference edge
-    stop = loop.REF_START + (launches + 1) * PERIOD
+    stop = deck.REF_START + (launches + 1) * run["period"]
     vectors = traced_vectors(nodes)
     body = [netlist, extra, ".control", "set noprogress", f"save {vectors}",
-            loop.tran(steps, stop), "set wr_singlescale", "set wr_vecnames",
+            deck.tran(run["period"], steps, stop), "set wr_singlescale", "set wr_vecnames",
             f"wrdata {stem}.dat {vectors}", "quit", ".endc", ".end"]
-    deck = run["folder"] / f"{stem}.sp"
-    deck.write_text(f"* birch-taps jitter: {title}\n" + "\n".join(body) + "\n")
-    loop.ngspice(deck, run)
+    path = run["folder"] / f"{stem}.sp"
+    path.write_text(f"* birch-taps jitter: {title}\n" + "\n".join(body) + "\n")
+    deck.ngspice(path, run)
     return measure.read_table(run["folder"] / f"{stem}.dat")
 
 
 # edges
 
-def launch_edges(data, vdd, launches, nodes=None, first=PRECONDITION):
+def launch_edges(data, vdd, period, launches, nodes=None, first=PRECONDITION):
     """Crossing time of every traced node for each launch from `first` on.
 
     Each launch is followed down the chain, every node's crossing after its driver's. The
@@ -241,8 +240,8 @@ def launch_edges(data, vdd, launches, nodes=None, first=PRECONDITION):
         crossings = measure.crossings(t, data[column], vdd / 2, direction)
         times = []
         for launch in range(first, launches):
-            after = (loop.REF_START + launch * PERIOD - loop.EDGE) if driver is None \
-                else edges[driver][launch - first] - PERIOD / 8
+            after = (deck.REF_START + launch * period - deck.EDGE) if driver is None \
+                else edges[driver][launch - first] - period / 8
             later = crossings[crossings > after]
             if not len(later) or (times and later[0] <= times[-1]):
                 raise BenchError(f"launch {launch} never reaches {name}")
@@ -270,7 +269,7 @@ def timing(run, code, vctrl):
     data = run_transient(run, "timing", "clean section for the kick windows",
                          transient_head(run) + section_netlist(run, code, vctrl, "generator"), PRECONDITION + 1,
                          steps=STEPS_PER_CYCLE // 2)
-    edges = launch_edges(data, run["vdd"], PRECONDITION + 1)
+    edges = launch_edges(data, run["vdd"], run["period"], PRECONDITION + 1)
     counted = {name: times[0] for name, times in edges.items()}
     directions = {name: direction for name, _, direction in chain()}
     rise = {name: edge_time(data["time"], data[f"v({name})"], run["vdd"], counted[name], directions[name])
@@ -302,24 +301,25 @@ def kick_run(run, code, vctrl, counted, rise, offsets):
     Edges are counted from launch SETTLED, the first clean one. The kicks are placed from the
     timing run, and their offsets are then taken again from the clean crossings of this run.
     """
+    period = run["period"]
     plan = launch_plan()
     kicked = [SETTLED + index for index, kick in enumerate(plan) if kick]
     sources, times = [], {}
     for kind, node in KINDS.items():
-        start = counted[node] - PRECONDITION * PERIOD
-        times[kind] = np.array([start + launch * PERIOD + offset for launch, offset in zip(kicked, offsets[kind])])
+        start = counted[node] - PRECONDITION * period
+        times[kind] = np.array([start + launch * period + offset for launch, offset in zip(kicked, offsets[kind])])
         sources.append(kick_source(kind, node, times[kind], CHARGES[kind], rise[node]))
     data = run_transient(run, "kicks", f"{KICKS} charge kicks on each kind",
                          transient_head(run) + section_netlist(run, code, vctrl, "generator"),
                          SETTLED + len(plan), "* charge kicks\n" + "\n".join(sources) + "\n")
-    edges = launch_edges(data, run["vdd"], SETTLED + len(plan), first=SETTLED)
-    delta, drift, residual = shifts(edges, plan)
+    edges = launch_edges(data, run["vdd"], period, SETTLED + len(plan), first=SETTLED)
+    delta, drift, residual = shifts(edges, plan, period)
     clean = {name: times[0] for name, times in edges.items()}
-    actual = {kind: times[kind] - clean[node] - (np.array(kicked) - SETTLED) * PERIOD for kind, node in KINDS.items()}
+    actual = {kind: times[kind] - clean[node] - (np.array(kicked) - SETTLED) * period for kind, node in KINDS.items()}
     return delta, drift, residual, data, clean, actual
 
 
-def shifts(edges, plan):
+def shifts(edges, plan, period):
     """Edge shift of every node in each kicked launch, against a parabola through the clean launches.
 
     Returns the shifts, the largest drift between the first and last clean launch, and the
@@ -334,7 +334,7 @@ def shifts(edges, plan):
     for name, times in edges.items():
         if len(times) != len(plan):
             raise BenchError(f"{name} has {len(times)} launches for a plan of {len(plan)}")
-        phases = times - np.arange(len(times)) * PERIOD
+        phases = times - np.arange(len(times)) * period
         fit = np.polyfit(clean, phases[clean], min(2, len(clean) - 1))
         drift = max(drift, abs(phases[clean[-1]] - phases[clean[0]]))
         residual = max(residual, float(np.sqrt(np.mean((np.polyval(fit, clean) - phases[clean]) ** 2))))
@@ -465,7 +465,7 @@ def node_noise(run, code, bias, points):
         node = noise_nodes()[name]
         instance, block_inputs = noise_block(node)
         nets = list(dict.fromkeys([node] + INPUTS[node] + block_inputs))
-        lines = [noise_head(run), *loop.code_sources(run["vdd"], code),
+        lines = [noise_head(run), *deck.code_sources(run["vdd"], code),
                  f"vvcn vcn 0 {bias[0]:.5f}", f"vvcp vcp 0 {bias[1]:.5f}", instance,
                  f"iprobe 0 {node} dc 0 ac 1"]
         for index, net in enumerate(nets):
@@ -477,10 +477,10 @@ def node_noise(run, code, bias, points):
                       "setplot noise1", "let density = inoise_spectrum * inoise_spectrum",
                       f"wrdata noise_{name}_{number}.dat density", "destroy all"]
         lines += ["quit", ".endc", ".end"]
-        deck = run["folder"] / f"noise_{name}.sp"
-        deck.write_text(f"* birch-taps jitter: noise of {node} at the bias points of a clean launch\n"
+        path = run["folder"] / f"noise_{name}.sp"
+        path.write_text(f"* birch-taps jitter: noise of {node} at the bias points of a clean launch\n"
                         + "\n".join(lines) + "\n")
-        loop.ngspice(deck, run)
+        deck.ngspice(path, run)
 
         white, flicker = [], []
         for number in range(len(point["volts"])):
@@ -544,9 +544,9 @@ def bias_noise(run, vctrl, shares):
                   "let density = onoise_spectrum * onoise_spectrum",
                   f"wrdata bias_{name}.dat density", "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    deck = run["folder"] / "bias_noise.sp"
-    deck.write_text(f"* birch-taps jitter: bias generator noise at {vctrl:.4f} V\n" + "\n".join(lines) + "\n")
-    text = loop.ngspice(deck, run)
+    path = run["folder"] / "bias_noise.sp"
+    path.write_text(f"* birch-taps jitter: bias generator noise at {vctrl:.4f} V\n" + "\n".join(lines) + "\n")
+    text = deck.ngspice(path, run)
     printed = {}
     for line in text.splitlines():
         for name in ("vcn", "vcp", "gain_vcn", "gain_vcp"):
@@ -569,15 +569,15 @@ def pump_noise(run, vctrl):
     lines = [noise_head(run), f"vhold hold 0 {vctrl:.5f}", "rhold vctrl hold 1 noisy=0",
              "iprobe 0 vctrl dc 0 ac 1", f"vup up 0 {vdd}", "vupb upb 0 0", f"vdn dn 0 {vdd}", "vdnb dnb 0 0",
              "vpreset0 preset0 0 0", "vpreset1 preset1 0 0",
-             f"vmid vmid 0 {loop.VMID_FRACTION * vdd}", f"vlow vlow 0 {loop.VLOW_FRACTION * vdd}",
+             f"vmid vmid 0 {deck.VMID_FRACTION * vdd}", f"vlow vlow 0 {deck.VLOW_FRACTION * vdd}",
              "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl vdd 0 cp",
              ".control", "set noprogress", "set wr_singlescale", "set wr_vecnames",
              f"noise v(vctrl, hold) iprobe {NOISE_SWEEP}",
              "setplot noise1", "let density = inoise_spectrum * inoise_spectrum",
              "wrdata pump_noise.dat density", "quit", ".endc", ".end"]
-    deck = run["folder"] / "pump_noise.sp"
-    deck.write_text(f"* birch-taps jitter: pump noise at {vctrl:.4f} V\n" + "\n".join(lines) + "\n")
-    loop.ngspice(deck, run)
+    path = run["folder"] / "pump_noise.sp"
+    path.write_text(f"* birch-taps jitter: pump noise at {vctrl:.4f} V\n" + "\n".join(lines) + "\n")
+    deck.ngspice(path, run)
     table = measure.read_table(run["folder"] / "pump_noise.dat")
     return model.white_and_flicker(table["frequency"], table["density"])
 
@@ -646,7 +646,7 @@ def sources(measured, offsets, noise, rise, directions, gain, replica_share, pum
 def estimate(run, corner, loop_transfer):
     """Random jitter estimate at one corner, in figures for the model bench.
 
-    run is the bench's run (loop.corner()); corner holds the lock point: code, vctrl (V) and
+    run is the bench's run (deck.corner()); corner holds the lock point: code, vctrl (V) and
     gain, |dD/dVCTRL| of the line from tap 0 to tap 32 (s/V), and may hold reset_overlap (s).
     loop_transfer(f) is the loop's correction at offset f.
     """
@@ -665,11 +665,11 @@ def estimate(run, corner, loop_transfer):
 
     starve, bias_freqs, bias_density, bias_bound = bias_noise(run, vctrl, delay_shares(clean))
     noise = node_noise(run, code, starve, bias_points(data, clean, rise, offsets))
-    i_up, i_dn = loop.pump_currents(run, vctrl, "jitter_pump")
+    i_up, i_dn = deck.pump_currents(run, vctrl, "jitter_pump")
     pump = {"current": 0.5 * (i_up + i_dn), "overlap": overlap, "noise": pump_noise(run, vctrl)}
 
     # Every starved stage from the launch clock to tap 0 moves with a correction, tap 0 too.
-    replica_share = (counted["n0_1"] - counted["clk"]) / PERIOD
+    replica_share = (counted["n0_1"] - counted["clk"]) / run["period"]
     directions = {name: direction for name, _, direction in chain()}
     noise_sources = sources(measured, offsets, noise, rise, directions, gain, replica_share, pump,
                             (bias_freqs, bias_density))
@@ -730,24 +730,24 @@ def lock_point(run, argv):
         return {"code": int(argv[0]), "vctrl": float(argv[1]), "gain": float(argv[2]) * 1e-9}
     if argv:
         code, vctrl = int(argv[0]), float(argv[1])
-        low, high = loop.VLOW_FRACTION * run["vdd"], loop.VMID_FRACTION * run["vdd"]
+        low, high = deck.VLOW_FRACTION * run["vdd"], deck.VMID_FRACTION * run["vdd"]
         volts = [low, high, vctrl]
-        delays = [loop.line_point(run, code, v, loop.FIT_SPAN)[0] for v in volts]
-        coefficients = loop.fit_rate(volts, delays)
+        delays = [deck.line_delay(run, code, v, deck.FIT_SPAN)[0] for v in volts]
+        coefficients = deck.fit_rate(volts, delays)
     else:
-        code = loop.choose_code(run)
-        fit = loop.line_fit(run, code)
+        code = deck.choose_code(run)
+        fit = deck.line_fit(run, code)
         coefficients = fit["coefficients"]
-        vctrl = loop.fitted_vctrl(coefficients, PERIOD, 0.1 * run["vdd"], 0.95 * run["vdd"])
-    return {"code": code, "vctrl": vctrl, "gain": abs(loop.fitted_gain(coefficients, vctrl))}
+        vctrl = deck.fitted_vctrl(coefficients, run["period"], 0.1 * run["vdd"], 0.95 * run["vdd"])
+    return {"code": code, "vctrl": vctrl, "gain": abs(deck.fitted_gain(coefficients, vctrl))}
 
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in ("estimate", "check") or (argv[1] == "check" and len(argv) != 5):
         print("\n".join(__doc__.strip().splitlines()[-2:]), file=sys.stderr)
         return 2
-    run = loop.corner()
-    loop.write_spiceinit(run["folder"])
+    run = deck.corner()
+    deck.write_spiceinit(run["folder"])
     if argv[1] == "check":
         return check(run, {"code": int(argv[2]), "vctrl": float(argv[3])}, argv[4])
 
@@ -755,11 +755,11 @@ def main(argv):
     print(f"code = {point['code']}")
     print(f"vctrl_lock_v = {point['vctrl']:.4f}")
     print(f"line_gain_ns_per_v = {point['gain'] * 1e9:.4f}")
-    capacitance = loop.loop_capacitance(run)
-    i_up, i_dn = loop.pump_currents(run, point["vctrl"], "pump_lock")
+    capacitance = deck.loop_capacitance(run)
+    i_up, i_dn = deck.pump_currents(run, point["vctrl"], "pump_lock")
     beta = 0.5 * (i_up + i_dn) * point["gain"] / capacitance
     print(f"beta = {beta:.4f}")
-    print(f"bandwidth_mhz = {loop.bandwidth_mhz(beta):.3f}")
+    print(f"bandwidth_mhz = {deck.bandwidth_mhz(beta, run['fref']):.3f}")
     setup = sum(run["cpu"].values())
     run["cpu"].clear()
 
@@ -784,29 +784,30 @@ def check(run, point, section):
     with the same kick grid rule as the section. What matters for the estimate is the integral
     of h^2 (white noise) and of h (flicker) at each tap.
     """
+    period = run["period"]
     prefix = "xmatrix."
     phase = 17
     nodes = chain(prefix, MATRIX_COLUMNS, [(tap, f"{prefix}{node_name(tap + 4)}", f"{prefix}xtap{tap}.mid")
                                            for tap in range(model.TAPS)])
     kicked = prefix + node_name(phase)
-    netlist = loop.line_netlist(run) + "\n".join(loop.code_sources(run["vdd"], point["code"])) + \
+    netlist = deck.line_netlist(run) + "\n".join(deck.code_sources(run["vdd"], point["code"])) + \
         f"\nvforce vctrl 0 {point['vctrl']:.5f}\n"
 
     data = run_transient(run, "check_timing", "clean line for the check", netlist, PRECONDITION + 1, nodes=nodes)
-    edges = launch_edges(data, run["vdd"], PRECONDITION + 1, nodes)
+    edges = launch_edges(data, run["vdd"], period, PRECONDITION + 1, nodes)
     counted = edges[kicked][0]
     rise = edge_time(data["time"], data[f"v({kicked})"], run["vdd"], counted, "rise")
     offsets = np.linspace(-WINDOW_BEFORE * rise, WINDOW_AFTER * rise, KICKS)
 
     plan = launch_plan()
     launches = [SETTLED + index for index, kick in enumerate(plan) if kick]
-    start = counted - PRECONDITION * PERIOD
+    start = counted - PRECONDITION * period
     charge = CHARGES["cell_output"]
-    kicks = kick_source("cell_output", kicked, [start + launch * PERIOD + offset
+    kicks = kick_source("cell_output", kicked, [start + launch * period + offset
                                                 for launch, offset in zip(launches, offsets)], charge, rise)
     data = run_transient(run, "check_kicks", f"{KICKS} kicks on the cell output in the whole line", netlist,
                          SETTLED + len(plan), "* charge kicks\n" + kicks + "\n", nodes)
-    delta, drift, residual = shifts(launch_edges(data, run["vdd"], SETTLED + len(plan), nodes, SETTLED), plan)
+    delta, drift, residual = shifts(launch_edges(data, run["vdd"], period, SETTLED + len(plan), nodes, SETTLED), plan, period)
 
     recorded = json.loads(Path(section).read_text())
     cell = recorded["isf"]["cell_output"]
@@ -836,6 +837,6 @@ def check(run, point, section):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (BenchError, loop.BenchError, measure.MeasureError, model.JitterError) as failure:
+    except (BenchError, deck.BenchError, measure.MeasureError, model.JitterError) as failure:
         print(f"jitter bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,37 +1,30 @@
 #!/usr/bin/env python3
 """Closed-loop bench of birch-taps in two runs, run by signoff as a command bench.
 
-usage: python3 benches/loop.py loop|model|sweep
+usage: python3 benches/loop.py loop
 """
-import json
 import math
-import os
-import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import characterise  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
-FREF = 250e6
-PERIOD = 1.0 / FREF
-REF_START = 0.1e-9
-EDGE = 80e-12
+from deck import (EDGE, PRECONDITION_CYCLES, REF_START, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
+                  bandwidth_mhz, choose_code, code_sources, corner, deck_head, fitted_delay, fitted_gain,
+                  line_fit, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
+                  taps, tran, write_spiceinit)
 
 # Trap with a T/200 step in both closed-loop runs. On the whole DLL T/100 and T/50 saved only
 # 8 to 11 % of the CPU time, because the step control then rejects steps and each point needs
 # more Newton iterations, and T/50 moved the line by 2 to 4 ps. In the settling run T/100 moved
 # the static error by 7 ps.
 LOOP_STEPS_PER_CYCLE = 200
-LINE_STEPS_PER_CYCLE = 50
-PRECONDITION_CYCLES = 3
 MIN_SETTLING_CYCLES = 40
 MAX_SETTLING_CYCLES = 100
 MIN_STEP_CYCLES = 12
@@ -39,25 +32,15 @@ MAX_STEP_CYCLES = 40
 POWER_CYCLES = 8
 SETTLED_FRACTION = 0.01
 AVERAGED_CYCLES = 20
-START_ERROR = -PERIOD / 16
-LOCK_TOLERANCE = PERIOD / 128
-VMID_FRACTION = 0.50
-VLOW_FRACTION = 0.33
-TRACED_TAPS = (0, 8, 16, 24, 32)
 
-# Open-loop runs stop this long after the first counted reference edge. Tap 0 comes 0.4 to 0.8
-# periods after its reference edge, so a search run tells a line of about 1.1 T from a longer
-# one, and a fit run measures lines up to about 1.6 T.
-SEARCH_SPAN = 2.0 * PERIOD
-FIT_SPAN = 2.5 * PERIOD
-NGSPICE_TIMEOUT_S = 3600
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# in periods
+LOCK_TOLERANCE = 1 / 128
 
-# The transistor run starts this far from the settling run's lock, with tap 32 early. This is
-# the phase step whose settling the model is held to, and with a static error within its
-# limit it stays inside the lock tolerance, so the run still starts in lock and every cycle
-# must count one period.
-TRANSISTOR_OFFSET = PERIOD / 256
+# The transistor run starts this many periods from the settling run's lock, with tap 32 early.
+# This is the phase step whose settling the model is held to, and with a static error within
+# its limit it stays inside the lock tolerance, so the run still starts in lock and every
+# cycle must count one period.
+TRANSISTOR_OFFSET = 1 / 256
 
 # The step run goes on until the model's slowest mode has left a tenth of the step, and this
 # many cycles more, so that its own static error is fitted from its tail.
@@ -76,97 +59,6 @@ PHASE_CELLS = 4
 DRIVER_OHMS = 100
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-# run environment
-
-def corner():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: missing " + ", ".join(missing))
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-        "cpu": {},
-    }
-
-
-def write_spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not kit.exists():
-        raise BenchError(f"kit .spiceinit not found at {kit}")
-    text = kit.read_text()
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + text)
-
-
-def ngspice(deck, run):
-    """Run one deck in batch mode; any error or a missing output fails the bench."""
-    log = deck.with_suffix(".log")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    started = time.monotonic()
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
-                                stderr=subprocess.STDOUT, env=env, timeout=NGSPICE_TIMEOUT_S)
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): " + "; ".join(bad[:3]))
-    cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
-    run["cpu"][deck.stem] = cpu
-    print(f"# {deck.name}: {time.monotonic() - started:.0f} s wall, {cpu:.0f} s CPU", flush=True)
-    return text
-
-
-# decks
-
-def taps(first, last):
-    return " ".join(f"ph{t}" for t in range(first, last))
-
-
-def probes():
-    return " ".join(f"v(ph{t})" for t in TRACED_TAPS)
-
-
-def reference_source(vdd):
-    """The reference, 80 ps edges behind 200 ohm, resting high until REF_START."""
-    return (f"vref refsrc 0 pulse({vdd} 0 {REF_START:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})\n"
-            "rref refsrc ref_in 200")
-
-
-def deck_head(run, tops):
-    """Models, cells, supplies and the reference.
-
-    The reference rests high, so the taps rest low, and every rising tap edge is a launch edge.
-    """
-    vdd = run["vdd"]
-    includes = [run["header"], run["netlist"], STDCELLS] + [ROOT / "top" / f"{top}.spice" for top in tops]
-    return "\n".join(f".include {path}" for path in includes) + f"""
-.options method=trap klu
-
-vdd vdd 0 {vdd}
-vdd_adc vdd_adc 0 {vdd}
-
-* reference
-{reference_source(vdd)}
-"""
-
-
-def adc_drivers(tap_numbers):
-    return "\n* ADC sampling-switch drivers on their own supply\n" + "\n".join(
-        f"xadc{t} adc{t} ph{t} vdd_adc 0 sg13g2_inv_4\ncadc{t} adc{t} 0 100f" for t in tap_numbers)
-
-
 def dll_netlist(run):
     return deck_head(run, ["matrix", "phasegen", "dll"]) + adc_drivers(range(33)) + f"""
 
@@ -181,50 +73,6 @@ xdll ref_in rst_n pump_en preset0 preset1 c0 c1 c2 p0 p1 p2 p3 p4 p5 phgen_en
 """
 
 
-def line_netlist(run):
-    """Reference path, bias and matrix, each tap loaded as in the DLL, for open-loop line delays.
-
-    The divider's clock pin is the input stage of a kit buf_1 with its second stage as 2.5 fF,
-    and the mux, sampler and PFD inputs on every tap are one such stage three times as wide.
-    Whole buf_1 cells cost a third more CPU time and moved the line by 0.3 ps in 3.77 ns, and
-    the merged stage gave the matrix bench the same lines to 0.01 ps.
-    """
-    loads = "\n".join(f"xinputs{t} ph{t} vdd 0 bufinputs" for t in range(33))
-    return deck_head(run, ["matrix"]) + adc_drivers(range(33)) + f"""
-
-.subckt bufinput a vdd vss
-xn y a vss vss sg13_lv_nmos w=0.55u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-cy y vss 2.5f
-.ends bufinput
-
-.subckt bufinputs a vdd vss
-xn y a vss vss sg13_lv_nmos w=1.65u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=2.52u l=0.13u
-cy y vss 7.5f
-.ends bufinputs
-
-* A looser truncation error saves 18 % of the run and moved a 3.93 ns line (fast, code 7) by 0.7 ps.
-.options trtol=15
-
-xrefbuf ref_in clk clk_ref vdd 0 refbuf
-xdivpin clk_ref vdd 0 bufinput
-cw_clk clk 0 20f
-cw_clk_ref clk_ref 0 10f
-xbias vctrl vcn vcp vdd 0 bias
-xmatrix clk vcn vcp c0 c1 c2
-+ {taps(0, 17)}
-+ {taps(17, 33)} vdd 0 matrix
-
-* tap inputs
-{loads}
-"""
-
-
-def code_sources(vdd, code):
-    return [f"vc{bit} c{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3)]
-
-
 def pump_enable(vdd, arm):
     return f"vpump pump_src 0 pwl(0 0 {arm:.4e} 0 {arm + EDGE:.4e} {vdd})\nrpump pump_src pump_en 1k"
 
@@ -235,149 +83,6 @@ def static_inputs(vdd, code, arm):
               f"vphgen phgen_en 0 {vdd}"] + [f"vp{bit} p{bit} 0 0" for bit in range(6)]
     lines.append(pump_enable(vdd, arm))
     return "\n".join(lines)
-
-
-def tran(steps_per_cycle, stop):
-    step = PERIOD / steps_per_cycle
-    return f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
-
-
-def rising_edges(data, vdd):
-    return [measure.crossings(data["time"], data[f"v(ph{t})"], vdd / 2, "rise") for t in TRACED_TAPS]
-
-
-def rise_time(t, v, vdd):
-    """Mean 20 to 80 % time of the rising edges of v."""
-    low = measure.crossings(t, v, 0.2 * vdd, "rise")
-    high = measure.crossings(t, v, 0.8 * vdd, "rise")
-    times = [high[high > start][0] - start for start in low if np.any(high > start)]
-    if not times:
-        raise measure.MeasureError("no complete rising edge")
-    return float(np.mean(times))
-
-
-# open loop
-
-def line_point(run, code, vctrl, span=SEARCH_SPAN):
-    """Line delay, tap-0 phase after the reference fall and tap-0 rise time, with VCTRL forced.
-
-    A point runs once, and again only if a longer run is asked for one that read as too long.
-    """
-    cache = run.setdefault("lines", {})
-    key = (code, round(vctrl, 4))
-    if key not in cache or (math.isinf(cache[key][0][0]) and cache[key][1] < span):
-        cache[key] = line_run(run, code, vctrl, span, f"line_c{code}_{len(cache)}"), span
-    return cache[key][0]
-
-
-def line_run(run, code, vctrl, span, stem):
-    vdd = run["vdd"]
-    counted = REF_START + PRECONDITION_CYCLES * PERIOD
-    body = [line_netlist(run), *code_sources(vdd, code), f"vforce vctrl 0 {vctrl:.5f}",
-            ".control", "set noprogress", f"save {probes()}",
-            tran(LINE_STEPS_PER_CYCLE, counted + span),
-            "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {stem}.dat {probes()}", "quit", ".endc", ".end"]
-    deck = run["folder"] / f"{stem}.sp"
-    deck.write_text(f"* birch-taps open-loop line, code {code}, vctrl {vctrl:.4f} V\n" + "\n".join(body) + "\n")
-    ngspice(deck, run)
-
-    data = measure.read_table(run["folder"] / f"{stem}.dat")
-    t = data["time"]
-    rise = rise_time(t, data["v(ph0)"], vdd)
-    name = f"line_c{code}_{round(vctrl * 1000)}mv"
-    try:
-        starts, delays = measure.line_delays(rising_edges(data, vdd), PERIOD, start=counted)
-    except measure.MeasureError:
-        t0 = measure.crossings(t, data["v(ph0)"], vdd / 2, "rise")
-        print(f"# {name}: no counted launch edge reached tap 32 in the run, so the line is longer than it shows",
-              flush=True)
-        return math.inf, (t0[-1] - REF_START) % PERIOD, rise
-    print(f"{name}_ns = {delays[0] * 1e9:.4f}", flush=True)
-    return delays[0], (starts[0] - REF_START) % PERIOD, rise
-
-
-def choose_code(run):
-    """The search's rule: bit by bit, the largest code still shorter than T at vmid; one up if still short at vlow."""
-    vdd = run["vdd"]
-    code = 0
-    for bit in (2, 1, 0):
-        trial = code | (1 << bit)
-        if line_point(run, trial, VMID_FRACTION * vdd)[0] < PERIOD:
-            code = trial
-    if line_point(run, code, VLOW_FRACTION * vdd, FIT_SPAN)[0] < PERIOD and code < 7:
-        code += 1
-    return code
-
-
-def fit_rate(volts, delays):
-    """Coefficients of 1/D as a polynomial in VCTRL through the given points, highest power first.
-
-    Two points give a line and three a parabola, which passes through every point.
-    """
-    volts = np.asarray(volts, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if len(volts) not in (2, 3) or len(delays) != len(volts):
-        raise BenchError(f"a line fit needs two or three points, got {len(volts)} and {len(delays)}")
-    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(delays)) and np.all(delays > 0)):
-        raise BenchError("a line fit point is missing or not a positive delay")
-    if len(np.unique(np.round(volts, 4))) != len(volts):
-        raise BenchError("two line fit points share one VCTRL")
-    coefficients = np.polyfit(volts, 1 / delays, len(volts) - 1)
-    order = np.argsort(volts)
-    if np.any(np.diff(1 / delays[order]) <= 0):
-        raise BenchError("line delay does not fall as VCTRL rises")
-    return coefficients
-
-
-def fitted_delay(coefficients, vctrl):
-    return 1 / np.polyval(coefficients, vctrl)
-
-
-def fitted_gain(coefficients, vctrl):
-    """dD/dVCTRL of the fitted line, negative since the line shortens as VCTRL rises."""
-    return -np.polyval(np.polyder(coefficients), vctrl) * fitted_delay(coefficients, vctrl) ** 2
-
-
-def fitted_vctrl(coefficients, delay, low, high):
-    """VCTRL in [low, high] where the fitted line is delay long."""
-    shifted = np.array(coefficients, dtype=float)
-    shifted[-1] -= 1 / delay
-    roots = [root.real for root in np.atleast_1d(np.roots(shifted))
-             if abs(root.imag) < 1e-12 and low <= root.real <= high]
-    if len(roots) != 1:
-        raise BenchError(f"the fitted line reaches {delay * 1e9:.3f} ns {len(roots)} times "
-                         f"between {low:.3f} and {high:.3f} V")
-    return float(roots[0])
-
-
-def line_fit(run, code):
-    """The behavioural line for the chosen code: 1/D through vlow, vmid and the expected lock point.
-
-    The lock point is first placed by a straight line in 1/D through vlow and vmid.
-    """
-    vdd = run["vdd"]
-    low, high = 0.1 * vdd, 0.95 * vdd
-    volts = [VLOW_FRACTION * vdd, VMID_FRACTION * vdd]
-    points = [line_point(run, code, v, FIT_SPAN) for v in volts]
-    straight = fit_rate(volts, [delay for delay, _, _ in points])
-    v_lock = fitted_vctrl(straight, PERIOD, low, high)
-    volts.append(v_lock)
-    points.append(line_point(run, code, v_lock))
-    delays = [delay for delay, _, _ in points]
-    coefficients = fit_rate(volts, delays)
-    for v, delay in zip(volts, delays):
-        print(f"fit_point_{round(v * 1000)}mv_ns = {delay * 1e9:.4f}")
-    v_start = fitted_vctrl(coefficients, PERIOD + START_ERROR, low, high)
-    return {
-        "code": code,
-        "coefficients": coefficients,
-        "volts": volts,
-        "delays": delays,
-        "v_start": v_start,
-        "phase": points[-1][1],
-        "rise": points[-1][2],
-    }
 
 
 # settling run
@@ -398,11 +103,12 @@ def behavioural_line(run, fit):
     """
     vdd = run["vdd"]
     half = vdd / 2
+    period = run["period"]
     coefficients = fit["coefficients"]
     rate = " + ".join(f"({c:.8e})*pow(vc, {len(coefficients) - 1 - power})"
                       for power, c in enumerate(coefficients))
     phase_cell = (fit["phase"] - EDGE / 2) / PHASE_CELLS
-    line_cell = PERIOD / LINE_CELLS
+    line_cell = period / LINE_CELLS
 
     # A tap's 20 to 80 % edge spans 1.386 widths of its tanh on a ramp rising at half/cell.
     def width(cell):
@@ -459,13 +165,14 @@ xphase4 p3 l0 r0 fixed_cell
 
 def behavioural_check(run, fit, volts):
     """Line delay of the behavioural line alone at each VCTRL, for comparison with the fit."""
-    counted = REF_START + PRECONDITION_CYCLES * PERIOD
-    body = [reference_source(run["vdd"]), f"vcontrol vctrl 0 {volts[0]:.5f}",
+    period = run["period"]
+    counted = REF_START + PRECONDITION_CYCLES * period
+    body = [reference_source(run["vdd"], period), f"vcontrol vctrl 0 {volts[0]:.5f}",
             behavioural_line(run, fit), "cload0 ph0 0 60f", "cload32 ph32 0 60f",
             ".options method=trap", ".control", "set noprogress", f"save {probes()}",
             "set wr_singlescale", "set wr_vecnames"]
     for index, v in enumerate(volts):
-        body += [f"alter vcontrol dc = {v:.5f}", tran(LOOP_STEPS_PER_CYCLE, counted + 2 * PERIOD),
+        body += [f"alter vcontrol dc = {v:.5f}", tran(period, LOOP_STEPS_PER_CYCLE, counted + 2 * period),
                  f"wrdata behavioural_{index}.dat {probes()}", "destroy all"]
     body += ["quit", ".endc", ".end"]
     deck = run["folder"] / "behavioural.sp"
@@ -475,7 +182,7 @@ def behavioural_check(run, fit, volts):
     delays = []
     for index in range(len(volts)):
         data = measure.read_table(run["folder"] / f"behavioural_{index}.dat")
-        _, lines = measure.line_delays(rising_edges(data, run["vdd"]), PERIOD, start=counted)
+        _, lines = measure.line_delays(rising_edges(data, run["vdd"]), period, start=counted)
         delays.append(float(lines[0]))
     return delays
 
@@ -523,14 +230,15 @@ cstarve_p vcp vdd 0.8p
 def settling_run(run, fit, cycles):
     """pump_en rises half a period before the first counted ph0 edge, which arms the PFD."""
     vdd = run["vdd"]
-    counted = REF_START + PRECONDITION_CYCLES * PERIOD
-    arm = counted + fit["phase"] - PERIOD / 2
-    stop = counted + cycles * PERIOD + fit["phase"] + PERIOD / 8
+    period = run["period"]
+    counted = REF_START + PRECONDITION_CYCLES * period
+    arm = counted + fit["phase"] - period / 2
+    stop = counted + cycles * period + fit["phase"] + period / 8
     vectors = f"{probes()} v(up) v(dn) v(vctrl)"
     body = [settling_netlist(run, fit), pump_enable(vdd, arm),
             f".ic v(vctrl)={fit['v_start']:.5f}",
             ".control", "set noprogress", f"save {vectors}",
-            tran(LOOP_STEPS_PER_CYCLE, stop),
+            tran(period, LOOP_STEPS_PER_CYCLE, stop),
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata settling.dat {vectors}", "quit", ".endc", ".end"]
     deck = run["folder"] / "settling.sp"
@@ -540,18 +248,18 @@ def settling_run(run, fit, cycles):
     return measure.read_table(run["folder"] / "settling.dat"), counted
 
 
-def settling_figures(data, counted, vdd):
+def settling_figures(data, counted, vdd, period):
     t = data["time"]
-    errors = measure.loop_errors(rising_edges(data, vdd), PERIOD, start=counted)
+    errors = measure.loop_errors(rising_edges(data, vdd), period, start=counted)
     e_s = measure.static_error(errors, AVERAGED_CYCLES)
     tau = measure.settling_tau(errors, e_s)
     beta = 1 - math.exp(-1 / tau)
-    t_from = t[-1] - PERIOD / 8 - AVERAGED_CYCLES * PERIOD
+    t_from = t[-1] - period / 8 - AVERAGED_CYCLES * period
     return {
         "errors": errors,
         "first_pulse_dn": measure.first_pulse(t, data["v(up)"], data["v(dn)"], vdd / 2) == "dn",
         "static_error": e_s,
-        "locked_cycles": measure.locked_cycles(errors, LOCK_TOLERANCE),
+        "locked_cycles": measure.locked_cycles(errors, LOCK_TOLERANCE * period),
         "tau": tau,
         "beta": beta,
         "v_lock": float(np.mean(data["v(vctrl)"][t >= t_from])),
@@ -563,14 +271,15 @@ def settling_figures(data, counted, vdd):
 def transistor_run(run, code, v_start, phase, cycles):
     """The whole DLL from VCTRL near lock, pump_en armed as in the settling run."""
     vdd = run["vdd"]
-    counted = REF_START + PRECONDITION_CYCLES * PERIOD
-    arm = counted + phase - PERIOD / 2
-    stop = counted + cycles * PERIOD + phase + 0.3 * PERIOD
+    period = run["period"]
+    counted = REF_START + PRECONDITION_CYCLES * period
+    arm = counted + phase - period / 2
+    stop = counted + cycles * period + phase + 0.3 * period
     vectors = f"{probes()} v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)"
     body = [dll_netlist(run), static_inputs(vdd, code, arm),
             f".ic v(vctrl)={v_start:.5f}",
             ".control", "set noprogress", f"save {vectors}",
-            tran(LOOP_STEPS_PER_CYCLE, stop),
+            tran(period, LOOP_STEPS_PER_CYCLE, stop),
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata transistor.dat {vectors}", "quit", ".endc", ".end"]
     deck = run["folder"] / "transistor.sp"
@@ -579,7 +288,7 @@ def transistor_run(run, code, v_start, phase, cycles):
     return measure.read_table(run["folder"] / "transistor.dat"), counted
 
 
-def count_problems(lines, errors, cycles, tolerance):
+def count_problems(lines, errors, cycles, period, tolerance):
     """Why the transistor run's launch edges do not show the right count, if they don't.
 
     lines holds t32[n] - t0[n] of every traced launch edge and errors e[n] = t32[n] - t0[n+1].
@@ -591,10 +300,10 @@ def count_problems(lines, errors, cycles, tolerance):
     problems = []
     if len(errors) != cycles or len(lines) < cycles:
         problems.append(f"{len(errors)} cycles compared and {len(lines)} launches traced, not {cycles}")
-    off = np.abs(lines[:cycles] - PERIOD)
+    off = np.abs(lines[:cycles] - period)
     if len(off) and np.max(off) > tolerance:
         worst = int(np.argmax(off))
-        problems.append(f"launch {worst} reached tap 32 {(lines[worst] - PERIOD) * 1e12:+.1f} ps from one period")
+        problems.append(f"launch {worst} reached tap 32 {(lines[worst] - period) * 1e12:+.1f} ps from one period")
     if len(errors) and np.max(np.abs(errors)) > tolerance:
         worst = int(np.argmax(np.abs(errors)))
         problems.append(f"cycle {worst} has a loop error of {errors[worst] * 1e12:+.1f} ps")
@@ -629,7 +338,7 @@ def correction_problems(errors, vctrl, e_static, readable=3e-12):
     return problems
 
 
-def start_offset(e_static):
+def start_offset(e_static, period):
     """Line offset of the transistor run's start from the settling run's lock: tap 32 early.
 
     The arm flop releases the PFD after a ph0 edge and expects ph32 next. With tap 32 late,
@@ -637,12 +346,12 @@ def start_offset(e_static):
     reads as nearly a period of dn, so the step must shorten the line whatever the static
     error's sign.
     """
-    return -TRANSISTOR_OFFSET
+    return -TRANSISTOR_OFFSET * period
 
 
-def step_cycles(params, code, v_lock):
+def step_cycles(params, code, v_lock, fref):
     """Cycles for the model's slowest mode at the lock point to leave a tenth of the step, and a margin."""
-    A, _, _ = model.state_space(params, code, v_lock, FREF)
+    A, _, _ = model.state_space(params, code, v_lock, fref)
     slowest = float(np.max(np.abs(np.linalg.eigvals(A))))
     if not 0 < slowest < 1:
         raise BenchError(f"the model's loop at code {code} does not settle (pole {slowest:.3f})")
@@ -665,38 +374,38 @@ def transistor_step(errors):
 MODEL_CYCLES = 300
 
 
-def model_step(params, code, offset):
+def model_step(params, code, offset, fref):
     """The model's answer to the same step: the line offset from its own lock point, three
     cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
     transistor run. Returns the errors, the static error of its last cycles and the time constant.
     """
     line = model.Line(params)
-    v_lock = line.lock_vctrl(code, PERIOD, 0.05 * params.vdd, params.vdd)
+    v_lock = line.lock_vctrl(code, 1.0 / fref, 0.05 * params.vdd, params.vdd)
     if v_lock is None:
         raise BenchError(f"the model's line of code {code} is never one period")
-    loop = model.Loop(params, FREF, vctrl=v_lock + offset / line.gain(code, v_lock))
+    loop = model.Loop(params, fref, vctrl=v_lock + offset / line.gain(code, v_lock))
     loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
     errors = np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
     e_s = measure.static_error(errors, AVERAGED_CYCLES)
     return errors, e_s, measure.settling_tau(errors, e_s)
 
 
-def transistor_figures(data, counted, vdd):
+def transistor_figures(data, counted, vdd, period):
     t = data["time"]
     rises = rising_edges(data, vdd)
-    _, edges = measure.traced_edges(rises, PERIOD / 2, start=counted)
+    _, edges = measure.traced_edges(rises, period / 2, start=counted)
     lines = edges[:, -1] - edges[:, 0]
-    errors = measure.loop_errors(rises, PERIOD, start=counted)
+    errors = measure.loop_errors(rises, period, start=counted)
     t0 = rises[0][rises[0] >= counted]
     if len(t0) < len(errors) + 1:
         raise BenchError(f"{len(t0)} tap-0 edges for {len(errors)} cycles")
-    samples = t0[:len(errors) + 1] + PERIOD / 4
+    samples = t0[:len(errors) + 1] + period / 4
     if samples[-1] > t[-1]:
         raise BenchError("the run ends before VCTRL settles after its last comparison")
     vctrl = np.interp(samples, t, data["v(vctrl)"])
 
     t_stop = t0[len(errors)]
-    t_from = t_stop - POWER_CYCLES * PERIOD
+    t_from = t_stop - POWER_CYCLES * period
     widths = {}
     for name in ("up", "dn"):
         pulses = measure.pulse_widths(t, data[f"v(xdll.{name})"], vdd / 2)
@@ -714,75 +423,6 @@ def transistor_figures(data, counted, vdd):
     }
 
 
-# pump and loop capacitor
-
-def loop_capacitance(run):
-    """Capacitance of the loop capacitor alone, from a 1 MHz AC run at the corner."""
-    body = [f".include {run['header']}", f".include {run['netlist']}",
-            f"vdd vdd 0 {run['vdd']}", f"vs vctrl 0 dc {0.5 * run['vdd']} ac 1",
-            "xloopcap vctrl vdd 0 loopcap", ".control", "ac lin 1 1meg 1meg",
-            "let farads = -imag(i(vs))/(2*pi*1e6)", "echo loop_capacitance = $&farads",
-            "quit", ".endc", ".end"]
-    deck = run["folder"] / "loopcap.sp"
-    deck.write_text("* birch-taps loop capacitor\n" + "\n".join(body) + "\n")
-    text = ngspice(deck, run)
-    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("loop_capacitance = ")]
-    if len(values) != 1 or not values[0] > 0:
-        raise BenchError("loop capacitance not printed")
-    return values[0]
-
-
-def pump_currents(run, v_lock, stem):
-    """Up and down currents into VCTRL held at the given voltage."""
-    vdd = run["vdd"]
-    states = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
-    body = [f".include {run['header']}", f".include {run['netlist']}",
-            f"vdd vdd 0 {vdd}", f"vhold vctrl 0 {v_lock:.5f}",
-            "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
-            "vpreset0 preset0 0 0", "vpreset1 preset1 0 0",
-            f"vmid vmid 0 {VMID_FRACTION * vdd}", f"vlow vlow 0 {VLOW_FRACTION * vdd}",
-            "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl vdd 0 cp", ".control"]
-    for name, (up, upb, dn, dnb) in states.items():
-        body += [f"alter vup dc = {up}", f"alter vupb dc = {upb}", f"alter vdn dc = {dn}",
-                 f"alter vdnb dc = {dnb}", "op", f"echo pump_{name} = $&i(vhold)"]
-    body += ["quit", ".endc", ".end"]
-    deck = run["folder"] / f"{stem}.sp"
-    deck.write_text(f"* birch-taps pump currents at {v_lock:.4f} V\n" + "\n".join(body) + "\n")
-    text = ngspice(deck, run)
-    currents = {}
-    for line in text.splitlines():
-        for name in states:
-            if line.startswith(f"pump_{name} = "):
-                currents[name] = float(line.split("=")[1])
-    if set(currents) != set(states):
-        raise BenchError("pump currents not printed")
-    # ngspice counts a source's current from its + node through it: the pump's up current
-    # flows into the holding source (positive), its down current out of it (negative)
-    i_up, i_dn = currents["up"], -currents["dn"]
-    if i_up <= 0 or i_dn <= 0:
-        raise BenchError(f"pump currents have the wrong sign: up {i_up:.3e} A, dn {i_dn:.3e} A")
-    return i_up, i_dn
-
-
-def bandwidth_mhz(beta):
-    return FREF * beta / (2 * math.pi) / 1e6
-
-
-def write_parameters(run, parameters, mode):
-    parameters["source"] = f"python3 benches/loop.py {mode}, schematic, corner {run['name']}, run folder {run['folder']}"
-    path = run["folder"] / "model_parameters.json"
-    path.write_text(json.dumps(parameters, indent=1) + "\n")
-    return model.load_parameters(path), path
-
-
-def block_parameters(run, mode):
-    """Every block bench of the characterisation at the corner, as the model's parameter file."""
-    import characterise
-
-    print("# block benches at the corner for the model")
-    return write_parameters(run, characterise.characterise(run, run["name"]), mode)
-
-
 def line_table(lines):
     """The line runs made, as the parameter file's line table; a line too long for its run is left out."""
     points = {(code, v): delay for (code, v), ((delay, _, _), _) in lines.items() if math.isfinite(delay)}
@@ -792,8 +432,9 @@ def line_table(lines):
                          for code in range(8)]}
 
 
-def loop_share(run, code, period=PERIOD):
+def loop_share(run, code):
     """Tap-0 share from the code's line runs: tap-0 phase against line delay."""
+    period = run["period"]
     points = [(delay, phase) for (c, _), ((delay, phase, _), _) in run["lines"].items()
               if c == code and math.isfinite(delay)]
     if len(points) < 2:
@@ -801,7 +442,6 @@ def loop_share(run, code, period=PERIOD):
     # phases are read modulo the period: unwrap them about the first
     first = points[0][1]
     phases = [first + ((phase - first + period / 2) % period) - period / 2 for _, phase in points]
-    import characterise
     return characterise.tap0_share([delay for delay, _ in points], phases)
 
 
@@ -811,8 +451,6 @@ def loop_parameters(run, code, centre):
     The line table holds only those codes and points. That is all the model needs to follow the
     chosen code, and the full line characterisation would double the bench's CPU time.
     """
-    import characterise
-
     print("# block benches at the corner for the model")
     blocks = characterise.block_figures(run, prefix="model_")
     lag = characterise.rest_lag(run, code, centre)
@@ -820,21 +458,15 @@ def loop_parameters(run, code, centre):
     print(f"bias_lag_ns = {lag * 1e9:.3f}")
     print(f"tap0_share = {share:.4f}")
     parameters = characterise.parameter_file(run["name"], run["vdd"], line_table(run["lines"]), blocks, lag, share)
-    return write_parameters(run, parameters, "loop")
-
-
-def print_cpu(run):
-    print("# CPU time of every deck")
-    for stem, seconds in run["cpu"].items():
-        print(f"cpu_{stem}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(run['cpu'].values()):.1f}")
+    return characterise.write_parameters(run, parameters, "python3 benches/loop.py loop")
 
 
 def loop_bench(run):
     vdd = run["vdd"]
+    fref, period = run["fref"], run["period"]
 
     # open loop on transistors
-    print("# open-loop line runs, transistors")
+    print(f"# open-loop line runs, transistors, reference {fref / 1e6:g} MHz")
     code = choose_code(run)
     fit = line_fit(run, code)
     gain = fitted_gain(fit["coefficients"], fit["v_start"])
@@ -859,12 +491,12 @@ def loop_bench(run):
     print(f"loop_capacitance_pf = {capacitance * 1e12:.4f}")
     print(f"pump_start_ua = {0.5 * (i_up + i_dn) * 1e6:.3f}")
     print(f"beta_open = {beta_open:.4f}")
-    print(f"bandwidth_open_mhz = {bandwidth_mhz(beta_open):.3f}")
+    print(f"bandwidth_open_mhz = {bandwidth_mhz(beta_open, fref):.3f}")
 
     # settling run
     print("# settling run: behavioural line; PFD, pump, loop capacitor, vwin and bias input on transistors")
     data, counted = settling_run(run, fit, loop_cycles(beta_open))
-    settling = settling_figures(data, counted, vdd)
+    settling = settling_figures(data, counted, vdd, period)
     errors = settling["errors"]
     print(f"first_pulse_dn = {int(settling['first_pulse_dn'])}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
@@ -874,28 +506,28 @@ def loop_bench(run):
     print(f"vctrl_lock_v = {settling['v_lock']:.4f}")
     print(f"settling_tau_cycles = {settling['tau']:.3f}")
     print(f"beta_fit = {settling['beta']:.4f}")
-    print(f"bandwidth_fit_mhz = {bandwidth_mhz(settling['beta']):.3f}")
+    print(f"bandwidth_fit_mhz = {bandwidth_mhz(settling['beta'], fref):.3f}")
     np.savetxt(run["folder"] / "loop_errors.txt", errors * 1e12, fmt="%.3f",
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps settling run at corner " + run["name"])
 
     # transistor run
-    offset = start_offset(settling["static_error"])
-    model_lock = model.Line(params).lock_vctrl(code, PERIOD, 0.05 * vdd, vdd)
-    cycles = step_cycles(params, code, model_lock)
+    offset = start_offset(settling["static_error"], period)
+    model_lock = model.Line(params).lock_vctrl(code, period, 0.05 * vdd, vdd)
+    cycles = step_cycles(params, code, model_lock, fref)
     print(f"# transistor run: the whole DLL, started in lock with a phase step of {offset * 1e12:+.1f} ps, {cycles} cycles")
     v_ic = settling["v_lock"] + offset / fitted_gain(fit["coefficients"], settling["v_lock"])
     data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles)
-    transistor = transistor_figures(data, counted, vdd)
+    transistor = transistor_figures(data, counted, vdd, period)
     errors = transistor["errors"]
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
-    count = count_problems(transistor["lines"], errors, cycles, LOCK_TOLERANCE)
+    count = count_problems(transistor["lines"], errors, cycles, period, LOCK_TOLERANCE * period)
     correction = correction_problems(errors, transistor["vctrl"], settling["static_error"])
     tr_static, tr_tau = transistor_step(errors)
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
     print(f"tr_vctrl_start_v = {v_ic:.4f}")
     print(f"tr_offset_ps = {offset * 1e12:.2f}")
     print(f"tr_cycles = {len(errors)}")
-    print(f"tr_locked_cycles = {measure.locked_cycles(errors, LOCK_TOLERANCE)}")
+    print(f"tr_locked_cycles = {measure.locked_cycles(errors, LOCK_TOLERANCE * period)}")
     print(f"tr_count_ok = {int(not count)}")
     print(f"tr_start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"tr_worst_error_ps = {errors[np.argmax(np.abs(errors))] * 1e12:.2f}")
@@ -919,7 +551,7 @@ def loop_bench(run):
 
     # model against transistors
     print("# model: the same phase step on the phase-domain model with this corner's block figures")
-    model_errors, model_static, model_tau = model_step(params, code, offset)
+    model_errors, model_static, model_tau = model_step(params, code, offset, fref)
     print(f"model_vctrl_lock_v = {model_lock:.4f}")
     print(f"model_static_error_ps = {model_static * 1e12:.3f}")
     print(f"model_tau_cycles = {model_tau:.3f}")
@@ -939,20 +571,12 @@ def loop_bench(run):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "model", "sweep"):
+    if len(argv) != 2 or argv[1] != "loop":
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     run = corner()
     write_spiceinit(run["folder"])
-    if argv[1] == "loop":
-        return loop_bench(run)
-    params, path = block_parameters(run, argv[1])
-    import model_bench
-    if argv[1] == "sweep":
-        return model_bench.sweep(run, params, path)
-    model_bench.run(run, params, path)
-    print_cpu(run)
-    return 0
+    return loop_bench(run)
 
 
 if __name__ == "__main__":

@@ -1,21 +1,28 @@
-"""Model bench figures: bandwidth over codes and references, cold starts around dll_ctrl, jitter."""
+#!/usr/bin/env python3
+"""Model bench of birch-taps: bandwidth over codes and references, cold starts around dll_ctrl, jitter.
 
+usage: python3 benches/model_bench.py model|sweep
+"""
 import json
 import math
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import characterise  # noqa: E402
+import deck  # noqa: E402
+import jitter  # noqa: E402
+import measure  # noqa: E402
 import model  # noqa: E402
 
 FREFS_MHZ = tuple(range(200, 321, 5))
 COLD_START_MHZ = (200, 320)
 COLD_SEEDS = (1, 2, 3, 4)
 HARMONIC_SEEDS = (1,)
-JITTER_FREF = 250e6
 
 
 class ModelBenchError(RuntimeError):
@@ -63,10 +70,18 @@ def start_figures(results):
     return figures
 
 
+def block_parameters(run, mode):
+    """Every block bench of the characterisation at the corner, as the model's parameter file."""
+    print("# block benches at the corner for the model")
+    parameters = characterise.characterise(run, run["name"])
+    return characterise.write_parameters(run, parameters, f"python3 benches/model_bench.py {mode}")
+
+
 def run(bench, params, parameters_path):
     from tb.closed_loop import run_starts
-    import jitter
 
+    fref = bench["fref"]
+    label = f"{fref / 1e6:g}"
     line = model.Line(params)
     print(f"line_separable_residual_pct = {100 * float(np.max(line.residual)):.3f}")
 
@@ -82,15 +97,15 @@ def run(bench, params, parameters_path):
     print(f"bandwidth_worst_beta = {worst[3]:.4f}")
     print(f"references_without_lock = {len(unlocked)}")
 
-    # pump at the 250 MHz lock point
-    code = model.choose_code(params, JITTER_FREF, line)
-    v_lock = line.lock_vctrl(code, 1 / JITTER_FREF, params.under, params.over)
+    # pump at the lock point of the run's reference
+    code = model.choose_code(params, fref, line)
+    v_lock = line.lock_vctrl(code, 1 / fref, params.under, params.over)
     if v_lock is None:
-        raise ModelBenchError(f"the searched code {code} does not lock inside the window at 250 MHz")
+        raise ModelBenchError(f"the searched code {code} does not lock inside the window at {label} MHz")
     up = float(np.interp(v_lock, params.pump_vctrl, params.pump_up))
     dn = float(np.interp(v_lock, params.pump_vctrl, params.pump_dn))
-    print(f"code_250 = {code}")
-    print(f"vctrl_lock_250_v = {v_lock:.4f}")
+    print(f"code_{label} = {code}")
+    print(f"vctrl_lock_{label}_v = {v_lock:.4f}")
     print(f"pump_up_lock_ua = {up * 1e6:.3f}")
     print(f"pump_dn_lock_ua = {dn * 1e6:.3f}")
     print(f"static_error_model_ps = {-params.reset_overlap * (up - dn) / dn * 1e12:.3f}")
@@ -110,7 +125,7 @@ def run(bench, params, parameters_path):
 
     # jitter estimate
     print("# random jitter: an estimate from .noise and charge-kick sensitivities, not a noisy transient")
-    transfer = model.loop_transfer(params, code, JITTER_FREF, v_lock, line)
+    transfer = model.loop_transfer(params, code, fref, v_lock, line)
     point = {"code": code, "vctrl": v_lock, "gain": line.gain(code, v_lock), "reset_overlap": params.reset_overlap}
     for name, value in jitter.estimate(bench, point, transfer).items():
         if isinstance(value, str):
@@ -141,3 +156,26 @@ def sweep(bench, params, parameters_path):
     print(f"sweep_failures = {sum(1 for r in results if not r['locked'] or r['lock_time_us'] > 3 or r['harmonic'])}")
     print(f"sweep_worst_lock_us = {max(r['lock_time_us'] for r in results):.3f}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "sweep"):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    bench = deck.corner()
+    deck.write_spiceinit(bench["folder"])
+    params, path = block_parameters(bench, argv[1])
+    if argv[1] == "sweep":
+        return sweep(bench, params, path)
+    run(bench, params, path)
+    deck.print_cpu(bench)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (deck.BenchError, jitter.BenchError, ModelBenchError, measure.MeasureError,
+            subprocess.TimeoutExpired) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -11,7 +11,7 @@ from benches import characterise as ch
 
 measure = ch.measure
 NS = 1e-9
-T = ch.PERIOD
+T = 4 * NS
 VDD = 1.2
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -37,34 +37,34 @@ def test_turns_off_reads_bits_not_values():
 
 def test_visiting_order_groups_by_vctrl_from_the_top():
     points = [(7, 0.6), (0, 0.6), (0, 0.4), (2, 0.4), (1, 0.4), (7, 0.4)]
-    steps = ch.visiting_order(points)
+    steps = ch.visiting_order(points, T)
     assert [s.vctrl for s in steps] == [0.6, 0.6, 0.4, 0.4, 0.4, 0.4]
     assert sorted((s.code, s.vctrl) for s in steps) == sorted(points)
 
 
 def test_visiting_order_wakes_every_step_but_the_first():
     points = [(c, 0.6) for c in range(8)] + [(0, 0.4), (7, 0.4)]
-    steps = ch.visiting_order(points)
+    steps = ch.visiting_order(points, T)
     assert [s.wake for s in steps] == [0] + [1] * 9
     assert all(s.counted == 1 for s in steps)
 
 
 def test_visiting_order_turns_bits_off_as_seldom_as_it_can():
     points = [(c, 0.6) for c in range(8)] + [(0, 0.4), (7, 0.4)]
-    codes = [s.code for s in ch.visiting_order(points)]
+    codes = [s.code for s in ch.visiting_order(points, T)]
     # two turn-offs among eight codes, and one more for codes 0 and 7 at 0.4 V
     assert sum(ch.turns_off(a, b) for a, b in zip(codes, codes[1:])) == 3
 
 
 def test_visiting_order_refuses_a_code_out_of_range():
     with pytest.raises(ch.BenchError):
-        ch.visiting_order([(8, 0.6)])
+        ch.visiting_order([(8, 0.6)], T)
     with pytest.raises(ch.BenchError):
-        ch.visiting_order([(-1, 0.6)])
+        ch.visiting_order([(-1, 0.6)], T)
 
 
 def test_timeline_rests_before_every_change():
-    steps = [ch.Step(0, 0.6), ch.Step(4, 0.6, wake=1), ch.Step(0, 0.4, wake=1, period=2 * T)]
+    steps = [ch.Step(0, 0.6, T), ch.Step(4, 0.6, T, wake=1), ch.Step(0, 0.4, 2 * T, wake=1)]
     launches, changes, stop = ch.timeline(steps)
     assert [index for _, index, _ in launches] == [None] * ch.PRECONDITION_CYCLES + [0, None, 1, None, 2]
     starts = [start for start, _, _ in launches]
@@ -85,7 +85,7 @@ def test_timeline_rests_before_every_change():
 
 
 def test_line_sources_change_bits_and_vctrl_where_the_steps_say():
-    steps = [ch.Step(1, 0.7), ch.Step(6, 0.5, wake=1)]
+    steps = [ch.Step(1, 0.7, T), ch.Step(6, 0.5, T, wake=1)]
     launches, changes, _ = ch.timeline(steps)
     text = ch.line_sources(steps, launches, changes, VDD)
 
@@ -117,16 +117,16 @@ def test_timeline_refuses_no_steps_and_a_bad_code():
     with pytest.raises(ch.BenchError):
         ch.timeline([])
     with pytest.raises(ch.BenchError):
-        ch.timeline([ch.Step(9, 0.6)])
+        ch.timeline([ch.Step(9, 0.6, T)])
 
 
 # line readings
 
 def synthetic_rises(launches, delays, phase=0.6 * NS, lost=()):
     """Tap edges of each launch for the given line delays, spread evenly over the traced taps."""
-    rises = [[] for _ in ch.loop.TRACED_TAPS]
+    rises = [[] for _ in ch.deck.TRACED_TAPS]
     for number, ((start, *_), delay) in enumerate(zip(launches, delays)):
-        for position, tap in enumerate(ch.loop.TRACED_TAPS):
+        for position, tap in enumerate(ch.deck.TRACED_TAPS):
             if number in lost and tap > 16:
                 continue
             rises[position].append(start + phase + delay * tap / 32)
@@ -134,32 +134,32 @@ def synthetic_rises(launches, delays, phase=0.6 * NS, lost=()):
 
 
 def test_step_delays_read_each_counted_launch():
-    steps = [ch.Step(0, 0.6), ch.Step(7, 0.6, counted=2, wake=1)]
+    steps = [ch.Step(0, 0.6, T), ch.Step(7, 0.6, T, counted=2, wake=1)]
     launches, _, _ = ch.timeline(steps)
     delays = [2.0 * NS] * 4 + [3.1 * NS, 3.0 * NS, 3.5 * NS]
-    result = ch.step_delays(synthetic_rises(launches, delays), launches, steps)
+    result = ch.step_delays(synthetic_rises(launches, delays), launches, steps, T)
     assert result[0] == [pytest.approx(2.0 * NS)]
     assert result[1] == [pytest.approx(3.0 * NS), pytest.approx(3.5 * NS)]
 
 
 def test_step_delays_pair_a_tap_0_edge_later_than_a_period():
-    steps = [ch.Step(7, 0.3, counted=3)]
+    steps = [ch.Step(7, 0.3, T, counted=3)]
     launches, _, _ = ch.timeline(steps)
     delays = [7 * NS] * 6
-    result = ch.step_delays(synthetic_rises(launches, delays, phase=1.1 * T), launches, steps)
+    result = ch.step_delays(synthetic_rises(launches, delays, phase=1.1 * T), launches, steps, T)
     assert result[0] == [pytest.approx(7 * NS)] * 3
 
 
 def test_step_delays_give_nan_for_a_lost_edge():
-    steps = [ch.Step(0, 0.6), ch.Step(3, 0.6, wake=1)]
+    steps = [ch.Step(0, 0.6, T), ch.Step(3, 0.6, T, wake=1)]
     launches, _, _ = ch.timeline(steps)
-    result = ch.step_delays(synthetic_rises(launches, [2 * NS] * 6, lost=(5,)), launches, steps)
+    result = ch.step_delays(synthetic_rises(launches, [2 * NS] * 6, lost=(5,)), launches, steps, T)
     assert result[0] == [pytest.approx(2 * NS)]
     assert math.isnan(result[1][0])
 
 
 def test_step_delays_ignore_a_wake_up_pulse_dying_past_tap_24():
-    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, wake=1)]
+    steps = [ch.Step(0, 0.6, T), ch.Step(0, 0.5, T, wake=1)]
     launches, _, _ = ch.timeline(steps)
     delays = [2 * NS] * 4 + [5.0 * NS, 3.0 * NS]
     rises = synthetic_rises(launches, delays)
@@ -167,40 +167,40 @@ def test_step_delays_ignore_a_wake_up_pulse_dying_past_tap_24():
     # tap 32 3.25 ns after the wake-up's tap-24 edge
     wake = launches[4][0] + 0.6 * NS + 5.0 * NS
     rises[-1] = rises[-1][~np.isclose(rises[-1], wake, rtol=0, atol=1e-13)]
-    result = ch.step_delays(rises, launches, steps)
+    result = ch.step_delays(rises, launches, steps, T)
     assert result[1] == [pytest.approx(3.0 * NS)]
 
 
 def test_step_delays_refuse_a_trace_with_one_long_hop():
-    steps = [ch.Step(0, 0.6), ch.Step(0, 0.5, wake=1)]
+    steps = [ch.Step(0, 0.6, T), ch.Step(0, 0.5, T, wake=1)]
     launches, _, _ = ch.timeline(steps)
     rises = synthetic_rises(launches, [2 * NS] * 6)
     late = rises[-1].copy()
     late[-1] += 1.5 * NS
     rises[-1] = late
-    result = ch.step_delays(rises, launches, steps)
+    result = ch.step_delays(rises, launches, steps, T)
     assert result[0] == [pytest.approx(2 * NS)]
     assert math.isnan(result[1][0])
 
 
 def test_launch_edges_fail_on_a_missing_or_early_edge():
-    steps = [ch.Step(0, 0.6)]
+    steps = [ch.Step(0, 0.6, T)]
     launches, _, _ = ch.timeline(steps)
     rises = synthetic_rises(launches, [2 * NS] * 4)
     with pytest.raises(measure.MeasureError):
-        ch.launch_edges(rises[0][:-1], launches)
+        ch.launch_edges(rises[0][:-1], launches, T)
     early = rises[0].copy()
     early[1] = launches[1][0] - 0.1 * NS
     with pytest.raises(measure.MeasureError):
-        ch.launch_edges(early, launches)
+        ch.launch_edges(early, launches, T)
 
 
 def test_line_read_from_the_recorded_run():
     """tt line at code 4 and 0.72 V: tap 0 rises at 69.3041 ns and tap 32 at 72.6700 ns."""
     data = measure.read_table(CASES / "line_points_tt_c4.txt")
-    steps = [ch.Step(4, 0.72)]
+    steps = [ch.Step(4, 0.72, T)]
     launches = [(67.26 * NS, 0, T / 2), (71.26 * NS, None, T / 2)]
-    result = ch.step_delays(ch.loop.rising_edges(data, VDD), launches, steps)
+    result = ch.step_delays(ch.deck.rising_edges(data, VDD), launches, steps, T)
     assert result[0][0] == pytest.approx(3.3659 * NS, abs=0.2e-12)
 
 
@@ -208,7 +208,7 @@ def test_empty_at_changes_finds_a_pulse_in_flight():
     t = np.linspace(0, 20 * NS, 201)
     high = ((t > 5 * NS) & (t < 7 * NS)) * VDD
     data = {"time": t}
-    for tap in ch.loop.TRACED_TAPS:
+    for tap in ch.deck.TRACED_TAPS:
         data[f"v(ph{tap})"] = high if tap == 32 else np.zeros_like(t)
     assert ch.empty_at_changes(data, [(10 * NS, 1, 0.6)], VDD) == []
     assert len(ch.empty_at_changes(data, [(6 * NS, 1, 0.6)], VDD)) == 1
@@ -526,7 +526,7 @@ def fake_line(monkeypatch, asked):
 def test_line_points_slow_clock_at_vlow_and_below(monkeypatch):
     asked = []
     fake_line(monkeypatch, asked)
-    results = ch.line_points({"vdd": VDD}, [(0, 0.6), (7, 0.6), (3, 0.40), (3, 0.43)])
+    results = ch.line_points({"vdd": VDD, "period": T}, [(0, 0.6), (7, 0.6), (3, 0.40), (3, 0.43)])
     assert results[(3, 0.4)] == pytest.approx(3 * 3 * NS)
     assert results[(7, 0.6)] == pytest.approx((2 + 7 / 3) * 2 * NS)
     periods = {(s.code, s.vctrl): s.period for s in asked}
@@ -537,7 +537,7 @@ def test_characterise_writes_every_key(monkeypatch):
     asked = []
     fake_line(monkeypatch, asked)
     monkeypatch.setattr(ch, "pump_window_run", lambda run: dc_table())
-    monkeypatch.setattr(ch.loop, "loop_capacitance", lambda run: 0.758e-12)
+    monkeypatch.setattr(ch.deck, "loop_capacitance", lambda run: 0.758e-12)
     t = np.arange(0, 20 * NS, 1e-12)
     starts = [6 * NS, 10 * NS, 14 * NS]
     pfd = {"time": t, "v(up)": pulse_train(t, starts, 0.43 * NS), "v(dn)": pulse_train(t, starts, 0.5 * NS)}
@@ -546,7 +546,7 @@ def test_characterise_writes_every_key(monkeypatch):
     monkeypatch.setattr(ch, "line_phases", lambda run: {
         (step.code, step.vctrl): 1 * NS + 0.45 * (2 + step.code / 3) * 1.2 / step.vctrl * NS for step in asked})
     monkeypatch.setattr(ch, "rest_lag", lambda run, code, centre: 6 * NS)
-    data = ch.characterise({"vdd": VDD, "folder": Path("."), "cpu": {}}, "tt")
+    data = ch.characterise({"vdd": VDD, "period": T, "folder": Path("."), "cpu": {}}, "tt")
 
     assert data["line"]["vctrl_v"] == [0.312, 0.396, 0.6, 0.852]
     rows = data["line"]["delay_ns"]

@@ -10,6 +10,7 @@ from model import jitter as model
 
 K_BOLTZMANN = 1.380649e-23
 PS = 1e-12
+T = 4e-9
 
 
 def open_loop(f):
@@ -239,20 +240,20 @@ def test_shifts_against_a_drifting_baseline():
     kicked = np.zeros(len(plan))
     shifts = [2 * PS, -1 * PS, 0.5 * PS, 0.0, 3 * PS, -2 * PS]
     kicked[np.array(plan)] = shifts
-    edges = {"node": 1e-9 + launches * bench.PERIOD + drift + kicked}
-    delta, found_drift, residual = bench.shifts(edges, plan)
+    edges = {"node": 1e-9 + launches * T + drift + kicked}
+    delta, found_drift, residual = bench.shifts(edges, plan, T)
     assert delta["node"] == pytest.approx(shifts, abs=1e-18)
     assert found_drift == pytest.approx(drift[-1], rel=1e-6)
     assert residual == pytest.approx(0.0, abs=1e-18)
     with pytest.raises(bench.BenchError):
-        bench.shifts({"node": edges["node"][:-1]}, plan)
+        bench.shifts({"node": edges["node"][:-1]}, plan, T)
     with pytest.raises(bench.BenchError):
-        bench.shifts(edges, [True] * len(plan))
+        bench.shifts(edges, [True] * len(plan), T)
 
 
 def test_launch_edges_follow_the_chain_and_fail_on_a_missing_node():
     with pytest.raises(bench.BenchError):
-        bench.launch_edges({"time": np.linspace(0, 1e-8, 10), "v(ref_in)": np.zeros(10)}, 1.2, 1)
+        bench.launch_edges({"time": np.linspace(0, 1e-8, 10), "v(ref_in)": np.zeros(10)}, 1.2, T, 1)
 
 
 def test_sensitivities_subtract_what_came_before():

@@ -6,156 +6,28 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import deck, loop
 
 # the bench imports measure under its own name, so its errors are that module's
 measure = loop.measure
 
 NS = 1e-9
 PS = 1e-12
-T = loop.PERIOD
-TOL = loop.LOCK_TOLERANCE
-
-
-def fake_lines(monkeypatch, line):
-    """Replace the open-loop runs by line(code, vctrl), and record the points asked for."""
-    asked = []
-
-    def point(run, code, vctrl, span=None):
-        asked.append((code, round(vctrl, 4)))
-        return line(code, vctrl), 0.6 * NS, 100 * PS
-
-    monkeypatch.setattr(loop, "line_point", point)
-    return asked
-
-
-def linear_rate(code, vctrl, vdd=1.2):
-    """Lines whose 1/line rises linearly with VCTRL, each code 15 % longer than the one below."""
-    return 1.15 ** (code - 2) / (0.15e9 + 0.3e9 * vctrl / vdd)
-
-
-def curved_line(code, vctrl):
-    """1/line = 0.1 + 0.5 v - 0.2 v^2 per ns, a line that is not linear in 1/line."""
-    return 1 / ((0.1 + 0.5 * vctrl - 0.2 * vctrl ** 2) * 1e9)
-
-
-# code search
-
-@pytest.mark.parametrize("rate, expected", [(0.5, 3), (0.7, 2), (0.2, 7), (3.0, 0)])
-def test_choose_code_takes_the_largest_code_shorter_than_t(monkeypatch, rate, expected):
-    # at vmid code c is (1 + rate c / 7) times a line 20 % short of T, and at vlow twice that
-    def line(code, vctrl):
-        base = 0.8 * T * (1 + rate * code / 7)
-        return base if vctrl > 0.5 else 2 * base
-    asked = fake_lines(monkeypatch, line)
-    assert loop.choose_code({"vdd": 1.2}) == expected
-    assert asked[0] == (4, 0.6)
-    assert len(asked) == 4
-
-
-def test_choose_code_steps_up_when_short_at_vlow(monkeypatch):
-    fake_lines(monkeypatch, lambda code, vctrl: 0.5 * T * (1 + code / 7))
-    assert loop.choose_code({"vdd": 1.2}) == 7
-    fake_lines(monkeypatch, lambda code, vctrl: (0.9 if vctrl > 0.5 else 0.95) * T * (1 + code / 70))
-    assert loop.choose_code({"vdd": 1.2}) == 7
-
-
-def test_a_line_longer_than_its_run_reads_long(monkeypatch):
-    fake_lines(monkeypatch, lambda code, vctrl: float("inf") if code > 1 else 0.9 * T)
-    assert loop.choose_code({"vdd": 1.2}) == 2
-
-
-def test_a_point_read_too_long_runs_again_only_on_a_longer_span(monkeypatch):
-    runs = []
-
-    def line_run(run, code, vctrl, span, stem):
-        runs.append((code, span))
-        return (float("inf") if span < loop.FIT_SPAN else 4.6 * NS), 0.6 * NS, 100 * PS
-
-    monkeypatch.setattr(loop, "line_run", line_run)
-    run = {"vdd": 1.2}
-    assert loop.line_point(run, 5, 0.6) == (float("inf"), 0.6 * NS, 100 * PS)
-    assert loop.line_point(run, 5, 0.6) == (float("inf"), 0.6 * NS, 100 * PS)
-    assert loop.line_point(run, 5, 0.6, loop.FIT_SPAN)[0] == 4.6 * NS
-    assert loop.line_point(run, 5, 0.6)[0] == 4.6 * NS
-    assert runs == [(5, loop.SEARCH_SPAN), (5, loop.FIT_SPAN)]
-
-
-# line fit
-
-def test_two_points_give_the_straight_line_in_rate():
-    volts = [0.4, 0.6]
-    coefficients = loop.fit_rate(volts, [linear_rate(2, v) for v in volts])
-    assert coefficients == pytest.approx([0.3e9 / 1.2, 0.15e9], rel=1e-9)
-    assert loop.fitted_delay(coefficients, 0.5) == pytest.approx(linear_rate(2, 0.5), rel=1e-9)
-
-
-def test_three_points_give_the_parabola_in_either_order():
-    volts = [0.4, 0.6, 0.52]
-    expected = [-0.2e9, 0.5e9, 0.1e9]
-    for order in (volts, volts[::-1]):
-        coefficients = loop.fit_rate(order, [curved_line(0, v) for v in order])
-        assert coefficients == pytest.approx(expected, rel=1e-6)
-    # dD/dV = -(0.5 - 0.4 v) / (1/D)^2 in ns/V
-    gain = loop.fitted_gain(coefficients, 0.5)
-    assert gain == pytest.approx(-(0.5 - 0.4 * 0.5) * 1e9 * curved_line(0, 0.5) ** 2, rel=1e-6)
-    assert gain < 0
-
-
-def test_fitted_vctrl_finds_the_one_crossing_in_range():
-    coefficients = loop.fit_rate([0.4, 0.6, 0.52], [curved_line(0, v) for v in (0.4, 0.6, 0.52)])
-    v = loop.fitted_vctrl(coefficients, T, 0.1, 1.1)
-    assert curved_line(0, v) == pytest.approx(T, rel=1e-9)
-    assert v == pytest.approx((0.5 - np.sqrt(0.25 - 0.8 * 0.15)) / 0.4, rel=1e-9)
-    with pytest.raises(loop.BenchError):
-        loop.fitted_vctrl(coefficients, 10 * T, 0.1, 1.1)
-
-
-@pytest.mark.parametrize("volts, delays", [
-    ([0.4, 0.6], [4.4 * NS, float("nan")]),
-    ([0.4, 0.6], [float("inf"), 3.8 * NS]),
-    ([0.4, 0.6], [4.4 * NS, -3.8 * NS]),
-    ([0.4, 0.4], [4.4 * NS, 3.8 * NS]),
-    ([0.4, 0.6], [3.8 * NS, 4.4 * NS]),
-    ([0.4], [4.4 * NS]),
-    ([0.4, 0.5, 0.6], [4.4 * NS, 3.8 * NS]),
-])
-def test_fit_refuses_missing_or_wrong_points(volts, delays):
-    with pytest.raises(loop.BenchError):
-        loop.fit_rate(volts, delays)
-
-
-def test_line_fit_places_lock_and_start_on_the_fitted_line(monkeypatch):
-    asked = fake_lines(monkeypatch, curved_line)
-    fit = loop.line_fit({"vdd": 1.2}, 3)
-    coefficients = fit["coefficients"]
-    assert [v for _, v in asked][:2] == [0.396, 0.6]
-    # the third point sits where the straight line through the first two reaches T
-    straight = loop.fit_rate([0.396, 0.6], [curved_line(3, 0.396), curved_line(3, 0.6)])
-    assert fit["volts"][2] == pytest.approx(loop.fitted_vctrl(straight, T, 0.1, 1.2), abs=1e-4)
-    for v, delay in zip(fit["volts"], fit["delays"]):
-        assert loop.fitted_delay(coefficients, v) == pytest.approx(delay, rel=1e-9)
-    assert curved_line(3, fit["v_start"]) == pytest.approx(T + loop.START_ERROR, rel=1e-9)
-    assert fit["phase"] == pytest.approx(0.6 * NS)
-    assert fit["rise"] == pytest.approx(100 * PS)
-
-
-def test_line_fit_refuses_a_rising_line(monkeypatch):
-    fake_lines(monkeypatch, lambda code, vctrl: T * (0.8 + 0.3 * vctrl))
-    with pytest.raises(loop.BenchError):
-        loop.line_fit({"vdd": 1.2}, 3)
+T = 4 * NS
+FREF = 1 / T
+TOL = loop.LOCK_TOLERANCE * T
 
 
 # behavioural line
 
 def known_fit():
-    coefficients = loop.fit_rate([0.45, 0.6], [4.2 * NS, 3.75 * NS])
+    coefficients = deck.fit_rate([0.45, 0.6], [4.2 * NS, 3.75 * NS])
     return {"coefficients": coefficients, "phase": 2.3 * NS, "rise": 100 * PS,
-            "v_start": loop.fitted_vctrl(coefficients, T + loop.START_ERROR, 0.1, 1.1)}
+            "v_start": deck.fitted_vctrl(coefficients, T + deck.START_ERROR * T, 0.1, 1.1)}
 
 
 def test_behavioural_line_has_its_cells_and_traced_taps():
-    text = loop.behavioural_line({"vdd": 1.2}, known_fit())
+    text = loop.behavioural_line({"vdd": 1.2, "period": T}, known_fit())
     assert text.count(" vctrl ramp_cell\n") == loop.LINE_CELLS
     assert sum(line.startswith("xphase") for line in text.splitlines()) == loop.PHASE_CELLS
     for tap in loop.TRACED_TAPS:
@@ -167,13 +39,13 @@ def test_behavioural_line_has_its_cells_and_traced_taps():
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_behavioural_line_runs_at_the_fitted_delay(tmp_path):
     # the check itself fails without ngspice; here we want the known answer
-    run = {"vdd": 1.2, "folder": tmp_path, "cpu": {}}
+    run = {"vdd": 1.2, "period": T, "folder": tmp_path, "cpu": {}}
     fit = known_fit()
     volts = [fit["v_start"], 0.5]
     delays = loop.behavioural_check(run, fit, volts)
     for v, delay in zip(volts, delays):
-        assert delay == pytest.approx(loop.fitted_delay(fit["coefficients"], v), abs=loop.FIT_CHECK)
-    assert delays[0] == pytest.approx(T + loop.START_ERROR, abs=loop.FIT_CHECK)
+        assert delay == pytest.approx(deck.fitted_delay(fit["coefficients"], v), abs=loop.FIT_CHECK)
+    assert delays[0] == pytest.approx(T + deck.START_ERROR * T, abs=loop.FIT_CHECK)
     data = measure.read_table(tmp_path / "behavioural_0.dat")
     t0 = measure.crossings(data["time"], data["v(ph0)"], 0.6, "rise")
     assert (t0[0] - loop.REF_START) % T == pytest.approx(2.3 * NS, abs=20 * PS)
@@ -201,34 +73,34 @@ def locked_series(errors):
 
 def test_count_passes_ten_cycles_in_lock():
     lines, errors = locked_series(np.linspace(15, 3, 10) * PS)
-    assert loop.count_problems(lines, errors, 10, TOL) == []
+    assert loop.count_problems(lines, errors, 10, T, TOL) == []
 
 
 @pytest.mark.parametrize("where", [0, 9])
 def test_count_fails_an_edge_paired_a_period_off(where):
     lines, errors = locked_series(np.full(10, 5 * PS))
     lines[where] += T
-    problems = loop.count_problems(lines, errors, 10, TOL)
+    problems = loop.count_problems(lines, errors, 10, T, TOL)
     assert len(problems) == 1 and f"launch {where} " in problems[0]
 
 
 @pytest.mark.parametrize("values, worst", [([40, 10, 5], 0), ([5, 10, 40], 2), ([-40, 10, 5], 0), ([5, -10, -40], 2)])
 def test_count_names_the_worst_error_in_either_order(values, worst):
     errors = np.concatenate([values, np.zeros(7)]) * PS
-    problems = loop.count_problems(T + np.zeros(10), errors, 10, TOL)
+    problems = loop.count_problems(T + np.zeros(10), errors, 10, T, TOL)
     assert len(problems) == 1 and f"cycle {worst} " in problems[0] and f"{values[worst]:+.1f}" in problems[0]
 
 
 def test_count_fails_a_short_run():
     lines, errors = locked_series(np.full(9, 5 * PS))
-    assert loop.count_problems(lines, errors, 10, TOL)
+    assert loop.count_problems(lines, errors, 10, T, TOL)
 
 
 def test_count_refuses_garbled_input():
     lines, errors = locked_series(np.full(10, 5 * PS))
     errors[3] = np.nan
     with pytest.raises(measure.MeasureError):
-        loop.count_problems(lines, errors, 10, TOL)
+        loop.count_problems(lines, errors, 10, T, TOL)
 
 
 # transistor run: correction
@@ -278,7 +150,8 @@ def test_correction_refuses_missing_or_garbled_data():
 
 @pytest.mark.parametrize("e_static", [-8 * PS, 0.0, 8 * PS])
 def test_start_offset_puts_tap_32_early(e_static):
-    assert loop.start_offset(e_static) == -loop.TRANSISTOR_OFFSET
+    assert loop.start_offset(e_static, T) == -T / 256
+    assert loop.start_offset(e_static, 5 * NS) == -5 * NS / 256
 
 
 @pytest.mark.parametrize("e_static, offset", [(-7 * PS, 15.6 * PS), (7 * PS, -15.6 * PS)])
@@ -308,26 +181,26 @@ def test_model_step_decays_with_the_models_beta():
     params = model_parameters(1e-13)
     v = model.Line(params).lock_vctrl(2, T, 0.1, 1.2)
     beta = model.beta(params, 2, v)
-    errors, static, tau = loop.model_step(params, 2, -loop.TRANSISTOR_OFFSET)
-    assert errors[0] == pytest.approx(-loop.TRANSISTOR_OFFSET, rel=0.02)
+    errors, static, tau = loop.model_step(params, 2, -T / 256, FREF)
+    assert errors[0] == pytest.approx(-T / 256, rel=0.02)
     assert abs(static) < 0.1 * PS
     assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
-    cycles = loop.step_cycles(params, 2, v)
+    cycles = loop.step_cycles(params, 2, v, FREF)
     assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= 0.1 < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
 
 
 def test_model_step_sees_the_bias_lag():
-    quick = loop.model_step(model_parameters(1e-13), 2, -loop.TRANSISTOR_OFFSET)[2]
-    lagging = loop.model_step(model_parameters(4.6e-9), 2, -loop.TRANSISTOR_OFFSET)[2]
+    quick = loop.model_step(model_parameters(1e-13), 2, -T / 256, FREF)[2]
+    lagging = loop.model_step(model_parameters(4.6e-9), 2, -T / 256, FREF)[2]
     assert lagging < 0.9 * quick
 
 
 # decks
 
 def test_every_deck_shares_one_head():
-    run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2}
+    run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2, "period": T}
     fit = known_fit()
-    dll, line, settling = loop.dll_netlist(run), loop.line_netlist(run), loop.settling_netlist(run, fit)
+    dll, line, settling = loop.dll_netlist(run), deck.line_netlist(run), loop.settling_netlist(run, fit)
     for text in (dll, line, settling):
         assert "pulse(1.2 0 " in text
         assert text.count("rref refsrc ref_in 200") == 1
@@ -338,6 +211,17 @@ def test_every_deck_shares_one_head():
     assert line.count(" 0 bufinput\n") == 1
     assert "xpfd ph32 ph0 pump_en up upb dn dnb vdd 0 pfd" in settling
     assert "xmatrix" not in settling
+
+
+
+def test_the_loop_decks_follow_the_runs_period():
+    run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2, "period": 5 * NS}
+    for text in (loop.dll_netlist(run), loop.settling_netlist(run, known_fit())):
+        assert text.count("2.420000e-09 5.000000e-09)") == 1
+    # a 5 ns line is one period at 200 MHz and a period off at 250 MHz
+    lines, errors = np.full(10, 5 * NS), np.full(10, 2 * PS)
+    assert loop.count_problems(lines, errors, 10, 5 * NS, TOL) == []
+    assert len(loop.count_problems(lines, errors, 10, T, TOL)) == 1
 
 
 # transistor run: figures from a synthetic record
@@ -372,7 +256,7 @@ def transistor_record(errors, stop_after=0.3 * T):
 def test_transistor_figures_of_a_known_record():
     errors = np.linspace(-12, -2, 10) * PS
     data, counted = transistor_record(errors)
-    figures = loop.transistor_figures(data, counted, 1.2)
+    figures = loop.transistor_figures(data, counted, 1.2, T)
     assert figures["errors"] == pytest.approx(errors, abs=0.05 * PS)
     assert figures["lines"][:10] == pytest.approx(T + errors, abs=0.05 * PS)
     # VCTRL a quarter period after each of the eleven tap-0 edges, rising 1 mV a period
@@ -380,13 +264,13 @@ def test_transistor_figures_of_a_known_record():
     assert figures["power"] == pytest.approx(2.4e-3, rel=1e-9)
     assert figures["up"] == pytest.approx(0.40 * NS, abs=1 * PS)
     assert figures["dn"] == pytest.approx(0.45 * NS, abs=1 * PS)
-    assert loop.count_problems(figures["lines"], figures["errors"], 10, TOL) == []
+    assert loop.count_problems(figures["lines"], figures["errors"], 10, T, TOL) == []
 
 
 def test_transistor_figures_refuse_a_record_that_ends_too_soon():
     data, counted = transistor_record(np.zeros(10), stop_after=0.1 * T)
     with pytest.raises(loop.BenchError):
-        loop.transistor_figures(data, counted, 1.2)
+        loop.transistor_figures(data, counted, 1.2, T)
 
 
 def test_line_table_holds_the_runs_made_and_leaves_out_long_lines():
@@ -405,6 +289,6 @@ def test_loop_share_unwraps_phases_read_modulo_the_period():
     for v, delay in ((0.396, 7.0 * NS), (0.6, 3.8 * NS), (0.56, 4.0 * NS)):
         lines[(4, v)] = ((delay, (0.5 * NS + 0.52 * delay) % T, 100 * PS), 1)
     lines[(2, 0.6)] = ((3.1 * NS, 0.3 * NS, 100 * PS), 1)
-    assert loop.loop_share({"lines": lines}, 4) == pytest.approx(0.52, abs=1e-6)
+    assert loop.loop_share({"lines": lines, "period": T}, 4) == pytest.approx(0.52, abs=1e-6)
     with pytest.raises(loop.BenchError):
-        loop.loop_share({"lines": lines}, 2)
+        loop.loop_share({"lines": lines, "period": T}, 2)
