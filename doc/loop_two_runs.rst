@@ -11,6 +11,20 @@ the settling run's static error as they do in the DLL. The transistor run then
 runs the whole DLL deck for ten cycles, started at the settling run's lock
 point, to show the right count and a correction of the right sign.
 
+Other references
+----------------
+
+The bench runs at 250 MHz, which is what CI runs, unless ``BIRCH_FREF_MHZ``
+names another reference in the window from 200 to 320 MHz. Every time in the
+decks follows that period, so the same bench can be run by hand at either end
+of the window, for example::
+
+    BIRCH_FREF_MHZ=320 signoff sim signoff/birch_taps.toml loop --corner slow
+
+A value that is not a number of MHz, or lies outside the window, fails the
+bench. The model bench takes its lock point and jitter estimate at the same
+reference.
+
 Open-loop line runs
 -------------------
 
@@ -26,6 +40,11 @@ largest code whose line is still shorter than T at 0.5 VDD, and one code up if
 that code is still short at 0.33 VDD. A search run stops 2 periods after the
 counted reference edge, and a line that has not reached tap 32 by then counts
 as long.
+
+A fit point must have a length. When one has not reached tap 32 by the end of
+its run, we run it again on a span 1.6 times as long, twice at most, as the
+range bench does, and the bench fails if the line is still longer than it
+shows.
 
 The fit
 -------

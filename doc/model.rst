@@ -96,7 +96,7 @@ at vlow, vmid and the lock point, and that is all the model needs to follow that
 Benches
 -------
 
-The ``model`` bench (``python3 benches/loop.py model``) runs the block benches, then prints
+The ``model`` bench (``python3 benches/model_bench.py model``) runs the block benches, then prints
 ``bandwidth_max_mhz`` over every code that locks inside the window from 200 to 320 MHz in
 5 MHz steps, the cold-start lock times at 200 and 320 MHz (the worst of four seeded starts,
 to |e| ≤ T/128 held, with dll_ctrl in Icarus around the model), ``harmonic_locks`` over those

@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1] / "benches"))
+import deck  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -51,7 +52,8 @@ def main(argv):
     data = measure.read_table(folder / "settling.dat")
 
     static = measure.static_error(settling, loop.AVERAGED_CYCLES)
-    band = loop.LOCK_TOLERANCE * 1e12
+    fref = deck.reference_frequency()
+    band = loop.LOCK_TOLERANCE / fref * 1e12
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.4))
     top.axhspan(-band, band, color="tab:green", alpha=0.15, label="|e| <= T/128")
     top.axhline(0, color="black", linewidth=0.5)
@@ -59,7 +61,7 @@ def main(argv):
     top.set_xlabel("reference cycle after pump_en")
     top.set_ylabel("e = t32 - t0 (ps)")
     top.legend(loc="lower right", fontsize=8)
-    top.set_title(f"Settling run, behavioural line, 250 MHz, {corner} corner, schematic", fontsize=9)
+    top.set_title(f"Settling run, behavioural line, {fref / 1e6:g} MHz, {corner} corner, schematic", fontsize=9)
 
     middle.axhspan(-band, band, color="tab:green", alpha=0.15)
     middle.axhline(static, color="tab:blue", linestyle="--", linewidth=1,
