@@ -280,3 +280,64 @@ yet and stands in ``signoff/pending``.
        large step (doc/model.rst, doc/failures/model-tap0-path.rst).
      - ``model_error_pct`` at every corner in the loop bench, and the model's tests of the
        linear loop against the simulation with and without the share.
+   * - R27
+     - The static error is read before the loop has settled. At tt the settling run read
+       6.49 ps over cycles 33 to 52 while the error was still falling, and the same deck
+       continued settled at 2.30 ps from cycle 120 on. The pump's replica amplifier lets
+       vrep fall 33 mV behind VCTRL during acquisition and takes about 100 cycles to come
+       back.
+     - serious
+     - Not fixed in this design. The settling run still ends at a length set by the
+       open-loop β and prints no end slope.
+     - Waits: static_error at every corner is met on the figures read so far (README), but
+       not from settled runs.
+   * - R28
+     - The loop gain follows the bias generator's nonlinearity: the model puts the worst
+       bandwidth at 34.2 MHz at fast, 23.4 MHz at tt and 12.4 MHz at slow against 12 MHz,
+       with β moving 43 times over codes, references and corners.
+     - serious
+     - Not fixed in this design. The cure is a linear V-to-I in the bias generator and a
+       pump whose reference is a copy of that current (the self-biased loop). Such a loop
+       was built and run, and its model did not hold model_agreement at every corner: the
+       whole DLL's step carries a slower tail than the model has.
+     - The bandwidth row, in ``signoff/pending`` with its figures and three recorded
+       attempts (doc/failures/loop-bandwidth.rst).
+   * - R29
+     - The range has no headroom for the drawn column: code 0 at 0.71 VDD at slow reaches
+       341.3 MHz, and each fF on every column node costs about 0.17 ns, so about 1 fF a
+       node is left for the wiring.
+     - fatal once extracted
+     - Not fixed in this design. The column carries no estimated wiring yet.
+     - Waits: the range rows are met on the schematic without wiring; the extracted column
+       is not drawn.
+   * - R30
+     - A stopped reference resets dll_ctrl whole, because ref_ok is ANDed into rst_n:
+       dll_en returns to 1, phgen_en, phase_code and the forced code are dropped, and the
+       sticky flags are cleared, so a DLL disabled by software starts itself when the
+       reference returns and nothing records the event.
+     - serious
+     - Not fixed yet. The registers and sticky flags are to be reset at power-on alone, and
+       ref_ok to reset only the sequencer and hold the preset, pump_en and locked, with a
+       sticky ref_lost bit.
+     - Waits: the logic bench's reference_stop case does not yet write the registers
+       before the stop or read them back after it.
+   * - R31
+     - The tap spacing passes on luck: at slow over six seeds the pooled σ is 6.5 ps, so the
+       worst of 192 spacings has a median of 18.9 ps against the ±18 ps limit. A larger
+       tap-buffer input stage costs range (0.17 ns a fF at slow).
+     - serious
+     - Not fixed yet. A second rppd averaging string across the tap buffers' first-stage
+       outputs, dummies included, with a larger output stage, is the planned cure.
+     - tap_spacing at slow over six seeds in CI, in ``signoff/pending`` with its worst
+       value; the pooled σ is not printed yet.
+   * - R32
+     - Smaller findings: duty at slow 0.8 points from its limit; the pump's charge error at
+       slow has a σ of about 10.5 ps over six samples, ±31 ps at 3σ against the ±20 ps
+       static error; phase_code and phgen_en reach the phase generator unretimed, so a code
+       step can put a runt edge on phout; and statements in loopcap.spice, the
+       loop-slow-settling note, R15, R16, the spacing split note, the two-run note and R25
+       that are no longer true.
+     - moderate
+     - Not fixed yet.
+     - duty_cycle and pump charge_error rows in CI, met on the fixed seeds; no code-step
+       run of the phase generator yet.
