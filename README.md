@@ -55,7 +55,7 @@ The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). Th
 
 The loop's bandwidth is not met (doc/failures/loop-bandwidth.rst, R21): the loop gain follows the line's slope, which is steepest at the bottom of the window, and the model puts the worst point at a low code locked near the ``under`` trip point. The transistor run's own static error differs from the settling run's by 3 to 10 ps, both inside the limit (R25). The lock transients are in `doc/plots/lock_transient_tt.png`, `_slow.png` and `_fast.png`, drawn by `doc/plots/lock_transient.py` from the CI run's loop folders, with the model's answer to the same phase step. The phase noise by source is in `doc/plots/phase_noise_tt.png`. A cold start every 5 MHz from 200 to 320 MHz at every corner (`make sweep`) is in doc/sweep.rst.
 
-CI's bench times (wall clock, each run on a core of its own) add up to 192 minutes: matrix 67.0 (21 runs), loop 41.4 (three runs of 13 to 16 CPU-minutes), model 33.3 (three runs of 10 to 12), phasegen 29.6, range 11.7, pump 4.0, pump_switching 4.4 and logic 0.4. The CPU time of the signoff runs, which counts the bench scripts, Icarus and signoff besides ngspice, was 189.6 minutes of user time and 1.5 of system time, under the 200 core-minutes that a 2-core CI machine allows, and the whole `.ci/run` took 26.2 minutes. The margin is thin. The run of 66a77f2 before the last cuts gave 199.3 minutes, and the model bench's line points and the jitter's kick run (4 to 6 and 4 CPU-minutes a corner) are the places left to look.
+The cost of each bench, from the clean-clone CI run of commit 324873c (`CI=true bash .ci/run`, 535 tests, verdict SIGNOFF OPEN with the same eight rows open), as wall-clock minutes summed over its runs, each on a core of its own: matrix 31.1 (21 runs, 1.7 minutes the longest), loop 21.6 (three runs, 7.5 the longest), model 16.1 (three runs, 5.8 the longest), phasegen 10.5 (9 runs), range 5.2 (3 runs), pump_switching 1.9 (3 runs), pump 1.8 (9 runs) and logic 0.2, 88.4 minutes in all. The CPU time of the signoff runs, which counts the bench scripts, Icarus and signoff besides ngspice, was 81.6 minutes of user time and 0.9 of system time, and the whole `.ci/run` took 11.8 minutes. The same benches cost more on a loaded machine: the clean-clone run of fa5d0ac took 189.6 minutes of user time and 26.2 minutes in all, and the review's run 201 core-minutes, so the 200 core-minutes that a 2-core CI machine allows hold on a quiet machine and not with margin on a busy one. The model bench's line points and the jitter's kick run (4 to 6 and 4 CPU-minutes a corner) are the places left to cut.
 
 The tuning curves (`make tuning`, doc/tuning.rst) and the crossing-corner runs of every block bench (`make crossings`, doc/crossings.rst) were made once outside CI. At the crossings every row-level figure is met, and the PFD and window comparators draw more than their shares of the power plan (R22). The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
 
