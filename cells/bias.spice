@@ -1,13 +1,47 @@
-* Bias generator: VCTRL to matched N and P starve gates
-.subckt bias vctrl vcn vcp vdd vss
+* Bias generator: VCTRL to matched N and P starve gates, and the pump's reference current
+.subckt bias vctrl vcn vcp ipump vdd vss
 
-* input, a fixed share plus a degenerated VCTRL share
-xnin vcp vctrl sin vss sg13_lv_nmos w=6.4u l=0.26u ; wide for a low gate drive, so it stays out of triode under the P diode at the top of the window at slow
-xrs sin vss vss rppd w=0.5u l=5u ; sets the VCTRL share and so the delay gain, short enough for code 0 to pass 330 MHz at slow
-xr0 vcp vss vss rppd w=0.5u l=52u ; fixed share, keeps the cells running at the bottom of the window, trimmed back as the VCTRL share grew there
+* tail reference, about 9 uA
+xrr vdd nb vss rppd w=0.5u l=135u
+xnb nb nb vss vss sg13_lv_nmos w=2u l=2u
+xnpb pb nb vss vss sg13_lv_nmos w=2u l=2u
+xppb pb pb vdd vdd sg13_lv_pmos w=4u l=1u
 
-* P diode and N mirror
-xpd vcp vcp vdd vdd sg13_lv_pmos w=2.4u l=0.26u ; a cell's 4.2 um P starve carries 1.75 times this current
-xpm vcn vcp vdd vdd sg13_lv_pmos w=2.4u l=0.26u ; copies the P current into the N diode
-xnd vcn vcn vss vss sg13_lv_nmos w=0.8u l=0.26u ; a cell's 1.3 um N starve carries 1.63 times this current
+* V-to-I
+* The amplifier holds vf at vctrl, so xmo carries vctrl/R_v whatever its own drive. It is a
+* PMOS so that the whole of vctrl can sit across xrv: its drain at vctrl still leaves 0.33 V
+* at 0.71 VDD at slow, where an NMOS under the P diode would be in triode.
+xmo vf g vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; 0.2 V overdrive at 57 uA at slow, so saturated at the top of the window
+xrv vf vss vss rppd w=1u l=48u ; R_v, 12.5 kohm
+xcc g vf cap_cmim w=6u l=6u ; Miller pole at g, 55 fF
+
+* amplifier, NMOS pair for the top of the window
+xnt nt nb vss vss sg13_lv_nmos w=2u l=2u
+xn1 g vctrl nt vss sg13_lv_nmos w=4u l=0.5u
+xn2 nd vf nt vss sg13_lv_nmos w=4u l=0.5u
+xnl1 nd nd vdd vdd sg13_lv_pmos w=2u l=0.5u
+xnl2 g nd vdd vdd sg13_lv_pmos w=2u l=0.5u
+
+* amplifier, PMOS pair for the bottom of the window
+xpt pt pb vdd vdd sg13_lv_pmos w=4u l=1u
+xp1 g vctrl pt vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xp2 pd vf pt vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xpl1 pd pd vss vss sg13_lv_nmos w=1u l=0.5u
+xpl2 g pd vss vss sg13_lv_nmos w=1u l=0.5u
+
+* N diode, 1.5 times the V-to-I current and the fixed share
+* The fixed share keeps the cells running at the bottom of the window and sets how far the
+* current moves over it, about 1.8 times at slow.
+xmc vcn g vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9
+xfix vcn pb vdd vdd sg13_lv_pmos w=7.5u l=1u ng=2 ; fixed share, about 17 uA
+xnd vcn vcn vss vss sg13_lv_nmos w=2.1u l=0.26u
+
+* P diode, 2.5 times the N diode's current
+* The P starves load vcp with about 2.5 pF, and the larger diode current keeps its pole fast
+* enough for the bias to follow VCTRL well inside the loop's bandwidth.
+xnc vcp vcn vss vss sg13_lv_nmos w=5.25u l=0.26u ng=2
+xpd vcp vcp vdd vdd sg13_lv_pmos w=17u l=0.26u ng=4
+
+* pump reference, 1/21 of the P diode
+xpc ipump vcp vdd vdd sg13_lv_pmos w=0.8u l=0.26u
 .ends bias
