@@ -3,7 +3,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop logic test signoff check crossings tuning sweep clean
+.PHONY: setup loop logic test signoff check crossings tuning sweep wiring clean
 
 setup:
 	bash tools/setup.sh
@@ -49,6 +49,16 @@ tuning: setup
 # once, outside CI; the results go in doc/sweep.rst
 sweep: setup
 	signoff sim benches/sweep.toml sweep --corner tt,slow,fast -j 3 --out build/sweep
+
+# range at slow with 2, 5 and 10 fF more on every column node than the wiring estimate, once,
+# outside CI; the results go in doc/wiring_sensitivity.rst
+WIRING_EXTRA_FF := 2 5 10
+wiring: setup
+	@set -eo pipefail; for extra in $(WIRING_EXTRA_FF); do \
+	  $(PYTHON) tools/wiring_copy.py $$extra build/wiring/plus$$extra; \
+	  echo "== +$$extra fF a node"; \
+	  signoff sim benches/wiring.toml range -D extra=$$extra --out build/wiring/run_plus$$extra 2>&1 | tail -n 5; \
+	done
 
 clean:
 	rm -rf build

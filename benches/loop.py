@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import characterise  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
-from deck import (EDGE, PRECONDITION_CYCLES, REF_START, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
+from deck import (EDGE, PRECONDITION_CYCLES, REF_START, START_ERROR, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
                   bandwidth_mhz, choose_code, code_sources, corner, deck_head, fitted_delay, fitted_gain,
                   line_fit, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
                   taps, tran, write_spiceinit)
@@ -26,12 +26,17 @@ from deck import (EDGE, PRECONDITION_CYCLES, REF_START, TRACED_TAPS, BenchError,
 # the static error by 7 ps.
 LOOP_STEPS_PER_CYCLE = 200
 MIN_SETTLING_CYCLES = 40
-MAX_SETTLING_CYCLES = 100
+MAX_SETTLING_CYCLES = 240
 MIN_STEP_CYCLES = 12
 MAX_STEP_CYCLES = 40
 POWER_CYCLES = 8
-SETTLED_FRACTION = 0.01
 AVERAGED_CYCLES = 20
+
+# The static error is read only once the averaged cycles move by less than this a cycle. A run
+# that ends above it is run again, longer, at most SETTLING_RERUNS times.
+SETTLED_SLOPE = 0.02e-12
+SETTLING_RERUNS = 2
+SETTLING_GROWTH = 1.6
 
 # in periods
 LOCK_TOLERANCE = 1 / 128
@@ -87,11 +92,11 @@ def static_inputs(vdd, code, arm):
 
 # settling run
 
-def loop_cycles(beta):
-    """Cycles for the start step to fall to 1 % before the averaged cycles begin."""
+def loop_cycles(beta, start_error):
+    """Cycles for the start step's decay to slow below half the settled slope before the averaged cycles."""
     if not 0 < beta < 1:
         raise BenchError(f"open-loop beta of {beta:.3g} can't settle")
-    settle = math.ceil(math.log(SETTLED_FRACTION) / math.log(1 - beta))
+    settle = math.ceil(math.log(0.5 * SETTLED_SLOPE / (abs(start_error) * beta)) / math.log(1 - beta))
     return min(max(settle + AVERAGED_CYCLES, MIN_SETTLING_CYCLES), MAX_SETTLING_CYCLES)
 
 
@@ -495,14 +500,22 @@ def loop_bench(run):
 
     # settling run
     print("# settling run: behavioural line; PFD, pump, loop capacitor, vwin and bias input on transistors")
-    data, counted = settling_run(run, fit, loop_cycles(beta_open))
-    settling = settling_figures(data, counted, vdd, period)
+    cycles = loop_cycles(beta_open, START_ERROR * period)
+    for attempt in range(SETTLING_RERUNS + 1):
+        data, counted = settling_run(run, fit, cycles)
+        settling = settling_figures(data, counted, vdd, period)
+        slope = measure.error_slope(settling["errors"], AVERAGED_CYCLES)
+        print(f"# settling run of {cycles} cycles: end slope {slope * 1e12:+.4f} ps a cycle", flush=True)
+        if abs(slope) <= SETTLED_SLOPE or cycles >= MAX_SETTLING_CYCLES:
+            break
+        cycles = min(math.ceil(cycles * SETTLING_GROWTH), MAX_SETTLING_CYCLES)
     errors = settling["errors"]
     print(f"first_pulse_dn = {int(settling['first_pulse_dn'])}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"cycles = {len(errors)}")
     print(f"locked_cycles = {settling['locked_cycles']}")
     print(f"static_error_ps = {settling['static_error'] * 1e12:.3f}")
+    print(f"static_error_slope_ps_per_cycle = {slope * 1e12:.4f}")
     print(f"vctrl_lock_v = {settling['v_lock']:.4f}")
     print(f"settling_tau_cycles = {settling['tau']:.3f}")
     print(f"beta_fit = {settling['beta']:.4f}")
@@ -565,8 +578,10 @@ def loop_bench(run):
         print(f"# the transistor run's own static error of {tr_static * 1e12:.1f} ps is more than "
               f"{AGREEMENT * 1e12:.0f} ps from the settling run's", flush=True)
     problems = count + correction
+    if abs(slope) > SETTLED_SLOPE:
+        problems.append(f"the settling run's error still moves {slope * 1e12:+.3f} ps a cycle after {cycles} cycles")
     if problems:
-        raise BenchError("transistor run: " + "; ".join(problems))
+        raise BenchError("; ".join(problems))
     return 0
 
 

@@ -211,6 +211,14 @@ def static_error(e, count=20):
     return float(np.mean(e[-count:]))
 
 
+def error_slope(e, count=20):
+    """Least-squares slope of the last count errors, in seconds a cycle."""
+    e = _vector(e, "errors")
+    if count < 3 or len(e) < count:
+        raise MeasureError(f"need {max(count, 3)} errors for a slope, have {len(e)}")
+    return float(np.polyfit(np.arange(count, dtype=float), e[-count:], 1)[0])
+
+
 def first_pulse(t, up, dn, level):
     """"up" or "dn", whichever first rises through level."""
     t, up = _pair(t, up)

@@ -32,8 +32,8 @@ class ModelBenchError(RuntimeError):
 def bandwidth_scan(params, frefs_mhz=FREFS_MHZ):
     """Bandwidth of every code that locks inside the window, at every reference frequency.
 
-    Returns the rows (fref_mhz, code, vctrl, beta, bandwidth_hz) and the references at which
-    no code locks inside the window.
+    Returns the rows (fref_mhz, code, vctrl, beta, bandwidth_hz, peaking_db) and the
+    references at which no code locks inside the window.
     """
     line = model.Line(params)
     rows, unlocked = [], []
@@ -43,7 +43,8 @@ def bandwidth_scan(params, frefs_mhz=FREFS_MHZ):
             unlocked.append(fref_mhz)
         for code, v in points:
             rows.append((fref_mhz, code, v, model.beta(params, code, v, line),
-                         model.bandwidth_hz(params, code, fref_mhz * 1e6, v, line)))
+                         model.bandwidth_hz(params, code, fref_mhz * 1e6, v, line),
+                         model.peaking_db(params, code, fref_mhz * 1e6, v, line)))
     if not rows:
         raise ModelBenchError("no code locks inside the window at any reference frequency")
     return rows, unlocked
@@ -95,6 +96,17 @@ def run(bench, params, parameters_path):
     print(f"bandwidth_worst_fref_mhz = {worst[0]}")
     print(f"bandwidth_worst_vctrl_v = {worst[2]:.4f}")
     print(f"bandwidth_worst_beta = {worst[3]:.4f}")
+    least = min(rows, key=lambda row: row[3])
+    peak = max(rows, key=lambda row: row[5])
+    print(f"beta_min = {least[3]:.4f}")
+    print(f"beta_min_code = {least[1]}")
+    print(f"beta_min_fref_mhz = {least[0]}")
+    print(f"beta_spread = {max(row[3] for row in rows) / least[3]:.3f}")
+    print(f"peaking_max_db = {peak[5]:.3f}")
+    print(f"peaking_worst_code = {peak[1]}")
+    print(f"peaking_worst_fref_mhz = {peak[0]}")
+    # the bias must follow VCTRL at least five times faster than the fastest loop
+    print(f"loop_to_bias_lag_min = {1 / (2 * math.pi * worst[4]) / params.bias_lag:.3f}")
     print(f"references_without_lock = {len(unlocked)}")
 
     # pump at the lock point of the run's reference

@@ -1,5 +1,6 @@
 """Line delay of every load code against VCTRL, from the tuning bench's waveforms."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,6 +16,10 @@ CODES = tuple(range(8))
 FRACTIONS = (0.2, 0.29, 0.4, 0.5, 0.6, 0.71, 0.8, 0.9, 1.0)
 WINDOW = (0.29, 0.71)
 GAIN_POINTS = (0.4, 0.6)
+
+# slope near the bottom of the window over the slope near its top
+SLOPE_BOTTOM = (0.29, 0.4)
+SLOPE_TOP = (0.6, 0.71)
 TRACED_TAPS = (0, 8, 16, 24, 32)
 AGREEMENT = 0.01
 CONTROL_TOLERANCE = 1e-3
@@ -160,6 +165,20 @@ def gains(delays, vdd):
     return result
 
 
+def slope_ratios(delays):
+    """Slope between SLOPE_BOTTOM over slope between SLOPE_TOP, or None where a point is missing."""
+    result = {}
+    for code in CODES:
+        points = [delays[(code, fraction)] for fraction in SLOPE_BOTTOM + SLOPE_TOP]
+        if any(point is None for point in points):
+            result[code] = None
+            continue
+        bottom = (points[1] - points[0]) / (SLOPE_BOTTOM[1] - SLOPE_BOTTOM[0])
+        top = (points[3] - points[2]) / (SLOPE_TOP[1] - SLOPE_TOP[0])
+        result[code] = bottom / top if top != 0 else math.inf
+    return result
+
+
 def overlaps(delays):
     """Overlap in percent of each code's span over the window with the next code's span."""
     low, high = WINDOW
@@ -180,6 +199,9 @@ def report(delays, vdd):
     for code, gain in gains(delays, vdd).items():
         name = f"gain_c{code}_ns_per_v"
         lines.append(f"{name} missing" if gain is None else f"{name} = {gain * 1e9:.3f}")
+    for code, ratio in slope_ratios(delays).items():
+        name = f"slope_ratio_c{code}"
+        lines.append(f"{name} missing" if ratio is None else f"{name} = {ratio:.3f}")
     for code, overlap in overlaps(delays).items():
         name = f"overlap_c{code}_c{code + 1}_pct"
         lines.append(f"{name} missing" if overlap is None else f"{name} = {overlap:.2f}")

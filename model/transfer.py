@@ -93,3 +93,10 @@ def bandwidth_hz(params, code, fref_hz, vctrl=None, line=None, points=4000):
     f0, f1 = f[i - 1], f[i]
     m0, m1 = magnitude[i - 1], magnitude[i]
     return f0 + (f1 - f0) * (m0 - 2 ** -0.5) / (m0 - m1)
+
+
+def peaking_db(params, code, fref_hz, vctrl=None, line=None, points=2000):
+    """Largest gain of the correction transfer over offsets up to half the reference, in dB."""
+    transfer = loop_transfer(params, code, fref_hz, vctrl, line)
+    f = np.linspace(fref_hz / points, fref_hz / 2, points)
+    return float(20 * np.log10(np.max(np.abs(transfer(f)))))

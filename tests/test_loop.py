@@ -53,15 +53,19 @@ def test_behavioural_line_runs_at_the_fitted_delay(tmp_path):
 
 # settling run
 
-@pytest.mark.parametrize("beta, cycles", [(0.3, 40), (0.1, 64), (0.075, 80), (0.06, 95), (0.047, 100)])
+@pytest.mark.parametrize("beta, cycles", [(0.3, 46), (0.1, 95), (0.06, 139), (0.02, 240)])
 def test_loop_cycles(beta, cycles):
-    assert loop.loop_cycles(beta) == cycles
+    assert loop.loop_cycles(beta, -250 * PS) == cycles
+
+
+def test_loop_cycles_grow_with_the_start_error():
+    assert loop.loop_cycles(0.1, 500 * PS) > loop.loop_cycles(0.1, 50 * PS)
 
 
 @pytest.mark.parametrize("beta", [0.0, -0.1, 1.0, float("nan")])
 def test_loop_cycles_refuse_a_loop_that_cannot_settle(beta):
     with pytest.raises(loop.BenchError):
-        loop.loop_cycles(beta)
+        loop.loop_cycles(beta, -250 * PS)
 
 
 # transistor run: count

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+import math
 import numpy as np
 import pytest
 
@@ -20,6 +21,7 @@ from benches.measure import (
     settling_tau,
     spacing_errors,
     static_error,
+    error_slope,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -486,3 +488,24 @@ def test_control_off_names_the_first_control_away_from_its_level():
     del table["v(c2)"]
     with pytest.raises(MeasureError):
         control_off(table, "t.txt", time, 2e-9, 4e-9, levels, 1e-3)
+
+
+# error_slope
+
+def test_error_slope_of_a_ramp_and_its_sign():
+    falling = np.concatenate([np.full(30, 50 * PS), 10 * PS - 0.05 * PS * np.arange(20)])
+    assert error_slope(falling) == pytest.approx(-0.05 * PS)
+    assert error_slope(-falling) == pytest.approx(0.05 * PS)
+
+
+def test_error_slope_reads_only_the_last_cycles():
+    e = np.concatenate([np.linspace(200 * PS, 0, 40), np.full(20, 3 * PS)])
+    assert error_slope(e, 20) == pytest.approx(0.0, abs=1e-18)
+    assert abs(error_slope(e, 30)) > 0.1 * PS
+
+
+def test_error_slope_needs_enough_finite_errors():
+    with pytest.raises(MeasureError):
+        error_slope(np.zeros(10), 20)
+    with pytest.raises(MeasureError):
+        error_slope([0.0, math.nan] * 15, 20)

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from model import Line, Loop, bandwidth_hz, beta, load_parameters, lock_points, loop_transfer
+from model import Line, Loop, bandwidth_hz, beta, load_parameters, lock_points, loop_transfer, peaking_db
 from model.parameters import Parameters, to_dict
 
 FREF = 250e6
@@ -46,6 +46,23 @@ def test_bandwidth_of_a_known_beta():
     assert bandwidth_hz(params, code, FREF) == pytest.approx(w * FREF / (2 * math.pi), rel=2e-3)
     assert loop_transfer(params, code, FREF)(1e3) == pytest.approx(1, abs=1e-3)
     assert abs(loop_transfer(params, code, FREF)(FREF / 2)) < 0.1
+
+
+def test_first_order_loop_does_not_peak():
+    params = synthetic()
+    code, _ = lock_points(params, FREF)[2]
+    assert peaking_db(params, code, FREF) == pytest.approx(0.0, abs=0.01)
+
+
+def test_lag_makes_the_loop_peak():
+    params = synthetic(lag=8e-9, up=150e-6, dn=150e-6)
+    code, v = lock_points(params, FREF)[1]
+    transfer = loop_transfer(params, code, FREF, v)
+    f = np.linspace(FREF / 2000, FREF / 2, 2000)
+    expected = 20 * math.log10(np.max(np.abs(transfer(f))))
+    assert expected > 3
+    assert peaking_db(params, code, FREF, v) == pytest.approx(expected, abs=1e-9)
+    assert peaking_db(params, code, FREF, v) > peaking_db(synthetic(lag=4e-9, up=150e-6, dn=150e-6), code, FREF, v) + 1
 
 
 def test_lag_raises_the_bandwidth():

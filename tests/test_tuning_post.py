@@ -135,6 +135,26 @@ def test_known_curves(tmp_path):
     assert figures["overlap_c2_c3_pct"] == pytest.approx(overlap, abs=0.01)
 
 
+def test_straight_curves_have_a_slope_ratio_of_one(tmp_path):
+    write_run(tmp_path)
+    _, figures, _ = run(tmp_path)
+    assert figures["slope_ratio_c5"] == pytest.approx(1.0, abs=1e-3)
+
+
+def bent_line(code, fraction):
+    """1/L straight in VCTRL, so the line is steeper at the bottom of the window."""
+    return (1.0 + 0.4 * code) * 1.2 / (0.2 + fraction) * NS
+
+
+def test_slope_ratio_of_a_bent_curve(tmp_path):
+    write_run(tmp_path, line=bent_line)
+    _, figures, _ = run(tmp_path)
+    bottom = (bent_line(2, 0.4) - bent_line(2, 0.29)) / 0.11
+    top = (bent_line(2, 0.71) - bent_line(2, 0.6)) / 0.11
+    assert figures["slope_ratio_c2"] == pytest.approx(bottom / top, abs=1e-3)
+    assert figures["slope_ratio_c2"] > 2
+
+
 def test_curves_in_another_order(tmp_path):
     # every code swept down: the points are found by their own windows, not by position
     order = [(code, share) for code in range(8) for share in sorted(FRACTIONS, reverse=True)]
