@@ -190,7 +190,8 @@ xrefbuf ref_in clk clk_ref vdd 0 refbuf
 xdivpin clk_ref vdd 0 bufinput
 cw_clk clk 0 20f
 cw_clk_ref clk_ref 0 10f
-xbias vctrl vcn vcp vdd 0 bias
+xbias vctrl vcn vcp ipump vdd 0 bias
+xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=16u ng=8
 xmatrix clk vcn vcp c0 c1 c2
 + {taps(0, 17)}
 + {taps(17, 33)} vdd 0 matrix

@@ -58,6 +58,13 @@ RESET_OVERLAP = 0.6e-9
 # before the second starts, and the tap buffers come last.
 COLUMNS = 8
 MATRIX_COLUMNS = 11
+
+# Starve gates of the whole matrix on the bias outputs, when the columns are left out, taken
+# from the rest-state AC load of the matrix scaled as the earlier estimate was (0.56 of vcp's
+# 4.65 pF and 0.6 of vcn's 1.59 pF).
+STARVE_N_PF = 0.95
+STARVE_P_PF = 2.6
+PUMP_REFERENCE = "xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=16u ng=8"
 BUFFERED = {24: "n0_7", 25: "n1_7"}
 CELL_INNER_PHASE = 5
 CELL_OUTPUT_PHASE = 17
@@ -158,8 +165,8 @@ def section_netlist(run, code, vctrl, bias):
     share = 1 - COLUMNS / MATRIX_COLUMNS
     if bias == "generator":
         lines += ["", "* bias, with the starve gates of the columns left out as capacitors",
-                  f"vforce vctrl 0 {vctrl:.5f}", "xbias vctrl vcn vcp vdd 0 bias", f"cstarve_n vcn 0 {0.3 * share:.3f}p",
-                  f"cstarve_p vcp vdd {0.8 * share:.3f}p"]
+                  f"vforce vctrl 0 {vctrl:.5f}", "xbias vctrl vcn vcp ipump vdd 0 bias", PUMP_REFERENCE,
+                  f"cstarve_n vcn 0 {STARVE_N_PF * share:.3f}p", f"cstarve_p vcp vdd {STARVE_P_PF * share:.3f}p"]
     else:
         lines += ["", "* starve gates held", f"vvcn vcn 0 {bias[0]:.5f}", f"vvcp vcp 0 {bias[1]:.5f}"]
     lines += ["", "* launch and columns", "xlaunch clk vcn vcp c0 c1 c2 iclk0 iclk1 iclk2 iclk3 vdd 0 launch",
@@ -533,8 +540,8 @@ def bias_noise(run, vctrl, shares):
     The outputs' noise keeps the roll-off of the output nodes, which the line sees. The bound
     takes the larger of the two outputs, each over its own gain, as moving every starved delay.
     """
-    lines = [noise_head(run), f"vforce vctrl 0 dc {vctrl:.5f} ac 1", "xbias vctrl vcn vcp vdd 0 bias",
-             "cstarve_n vcn 0 0.3p", "cstarve_p vcp vdd 0.8p",
+    lines = [noise_head(run), f"vforce vctrl 0 dc {vctrl:.5f} ac 1", "xbias vctrl vcn vcp ipump vdd 0 bias",
+             PUMP_REFERENCE, f"cstarve_n vcn 0 {STARVE_N_PF}p", f"cstarve_p vcp vdd {STARVE_P_PF}p",
              ".control", "set noprogress", "set wr_singlescale", "set wr_vecnames", "op",
              "echo bias_vcn = $&v(vcn)", "echo bias_vcp = $&v(vcp)", "ac lin 1 1e4 1e4",
              "let gain_vcn = real(v(vcn))", "let gain_vcp = real(v(vcp))",

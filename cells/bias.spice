@@ -13,7 +13,7 @@ xppb pb pb vdd vdd sg13_lv_pmos w=4u l=1u
 * at 0.71 VDD at slow, where an NMOS under the P diode would be in triode.
 xmo vf g vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; 0.2 V overdrive at 57 uA at slow, so saturated at the top of the window
 xrv vf vss vss rppd w=1u l=48u ; R_v, 12.5 kohm
-xcc g vf cap_cmim w=6u l=6u ; Miller pole at g, 55 fF
+xcc g vdd cap_cmim w=14u l=14u ; dominant pole at g, 0.3 pF. A Miller capacitor to vf rang at fast and made the copies overshoot.
 
 * amplifier, NMOS pair for the top of the window
 xnt nt nb vss vss sg13_lv_nmos w=2u l=2u

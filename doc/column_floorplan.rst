@@ -31,6 +31,6 @@ replace them.
 
 The estimate uses about 0.17 fF/um for a minimum metal 1 or metal 2 line over the
 substrate with its neighbours, plus the vias. We take the larger side of every route
-because each fF on every node costs about 0.1 ns of line at slow, so a low estimate would
+because each fF on every node costs about 0.075 ns of line at slow (code 0 at 0.71 VDD), so a low estimate would
 show up as a range loss once the column is extracted. The sensitivity of the range to
 more wiring than this is in ``doc/wiring_sensitivity.rst``.
