@@ -1,5 +1,8 @@
-* charge pump: up/down match over the VCTRL window, reset overlap and net charge at the lock point
+* charge pump: up/down match over the VCTRL window at both reference edges, reset overlap and net charge at the lock point
 .csparam vddc = {vdd}
+.csparam vref29 = {0.29*vdd}
+.csparam vref50 = {0.5*vdd}
+.csparam vref71 = {0.71*vdd}
 .option method=trap klu
 
 * A 1 Tohm shunt on every node lets the sweeps' operating points converge. Without it the sweep
@@ -9,6 +12,7 @@
 
 Vdd vdd 0 {vdd}
 Vddcp vddcp 0 {vdd}
+Vddbias vddbias 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * static pump
@@ -23,8 +27,16 @@ xUup up_dc upb_dc vdrv 0 sg13g2_inv_1
 xUdnb dnb_dc seldn vdrv 0 sg13g2_inv_1
 xUdn dn_dc dnb_dc vdrv 0 sg13g2_inv_1
 xwin vctrl_dc under over vmid vlow vdd 0 vwin
-xdc up_dc upb_dc dn_dc dnb_dc 0 0 vmid vlow vctrl_dc vddcp 0 cp
+xdc up_dc upb_dc dn_dc dnb_dc 0 0 vmid vlow vctrl_dc ipump_dc vddcp 0 cp
 cwvctrl_dc vctrl_dc 0 30f
+
+* The pump's reference comes from its own bias generator, whose input is held apart from the
+* swept output, so each sweep sees one reference current. The sweeps run with the input at 0.5
+* VDD for the lock-point current and at both window edges for the least and the most.
+Vref ref_dc 0 {0.5*vdd}
+xbias_dc ref_dc vcn_dc vcp_dc ipump_dc vddbias 0 bias
+cstarve_n_dc vcn_dc 0 0.3p
+cstarve_p_dc vcp_dc vddbias 0.8p
 
 * switched pump
 * Both PFD inputs come from one 250 MHz source through 200 ohm with 80 ps edges. pump_en
@@ -37,8 +49,11 @@ Vhold hold 0 {0.5*vdd}
 Vcharge hold vctrl 0
 Vddpfd vddpfd 0 {vdd}
 xpfd a b en up upb dn dnb vddpfd 0 pfd
-xsw up upb dn dnb 0 0 vmid vlow vctrl vdd 0 cp
+xsw up upb dn dnb 0 0 vmid vlow vctrl ipump vdd 0 cp
 xcap vctrl vdd 0 loopcap
+xbias hold vcn vcp ipump vdd 0 bias
+cstarve_n vcn 0 0.3p
+cstarve_p vcp vdd 0.8p
 
 * wires from the PFD to the pump and along VCTRL
 cwup up 0 10f
@@ -59,23 +74,53 @@ set wr_vecnames
 tran 20p 20.5n 0 20p
 wrdata pump_tran.txt v(up) v(dn) v(xsw.vbuf) v(xsw.vrep) i(vcharge)
 
-* up alone, dn alone, both, neither
+* up alone, dn alone, both and neither with the reference at each window edge, then up and dn
+* alone with the reference at the lock point
+alter vref dc = vref29
 alter vselup dc = vddc
 alter vseldn dc = 0
 dc Vsweep 0.15 1.05 0.005
-wrdata pump_dc_up.txt i(vmeter)
+wrdata pump_dc_up_ref29.txt i(vmeter)
 alter vselup dc = 0
 alter vseldn dc = vddc
 dc Vsweep 0.15 1.05 0.005
-wrdata pump_dc_dn.txt i(vmeter)
+wrdata pump_dc_dn_ref29.txt i(vmeter)
 alter vselup dc = vddc
 alter vseldn dc = vddc
 dc Vsweep 0.15 1.05 0.005
-wrdata pump_dc_both.txt i(vmeter)
+wrdata pump_dc_both_ref29.txt i(vmeter)
 alter vselup dc = 0
 alter vseldn dc = 0
 dc Vsweep 0.15 1.05 0.005
-wrdata pump_dc_off.txt i(vmeter)
+wrdata pump_dc_off_ref29.txt i(vmeter)
+
+alter vref dc = vref71
+alter vselup dc = vddc
+alter vseldn dc = 0
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_up_ref71.txt i(vmeter)
+alter vselup dc = 0
+alter vseldn dc = vddc
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_dn_ref71.txt i(vmeter)
+alter vselup dc = vddc
+alter vseldn dc = vddc
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_both_ref71.txt i(vmeter)
+alter vselup dc = 0
+alter vseldn dc = 0
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_off_ref71.txt i(vmeter)
+
+alter vref dc = vref50
+alter vselup dc = vddc
+alter vseldn dc = 0
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_up_ref50.txt i(vmeter)
+alter vselup dc = 0
+alter vseldn dc = vddc
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_dn_ref50.txt i(vmeter)
 
 .endc
 .end

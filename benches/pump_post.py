@@ -1,4 +1,5 @@
-"""Pump match over the VCTRL window, and its switching figures with the PFD driving it."""
+"""Pump match over the VCTRL window, its switching figures with the PFD driving it, and how its
+replica and vbuf follow VCTRL."""
 
 import os
 import sys
@@ -10,6 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, read_table  # noqa: E402
 
 WINDOW = (0.29, 0.50, 0.71)
+
+# bias generator's input for the output sweeps: least and most reference current
+REFERENCE_EDGES = ("ref29", "ref71")
+
 PERIOD = 4e-9
 
 # whole cycles of the short run, boundaries between pulses
@@ -18,6 +23,13 @@ MATCH_CYCLES = (12e-9, 20e-9)
 # switching run: ripple early and late, each ten cycles
 EARLY = (32e-9, 72e-9)
 LATE = (200e-9, 240e-9)
+
+# follow run: 30 mV steps and 2 mV/ns ramps of VCTRL, each followed by a hold
+STEPS = {"up": (100e-9, 300e-9), "down": (300e-9, 500e-9)}
+RAMPS = {"up": (500e-9, 550e-9, 700e-9), "down": (700e-9, 750e-9, 900e-9)}
+SETTLED = 10e-9
+FOLLOW_BAND = 1e-3
+STILL = 0.2e-3
 
 
 def column(table, name):
@@ -142,27 +154,54 @@ def peak_to_peak(t, v, start, stop):
     return float(np.ptp(v[inside]))
 
 
-def match(run, vdd):
-    tables = {name: read_table(run / f"pump_dc_{name}.txt") for name in ("up", "dn", "both", "off")}
+def edge_figures(tables, vdd, tag):
+    """Window figures with the reference at one edge; prints them and returns the judged ones."""
     points = window_currents(tables, vdd)
     for point in points:
-        label = round(100 * point["fraction"])
+        label = f"{round(100 * point['fraction'])}_{tag}"
         print(f"up_ua_{label} = {1e6 * point['up']:.3f}")
         print(f"dn_ua_{label} = {1e6 * point['dn']:.3f}")
         print(f"mismatch_pct_{label} = {mismatch_pct(point['up'], point['dn']):.3f}")
         print(f"both_na_{label} = {1e9 * point['both']:.2f}")
         print(f"off_na_{label} = {1e9 * point['off']:.3f}")
-    middle = points[1]
-    i_mid = 0.5 * (middle["up"] + middle["dn"])
+    middle = 0.5 * (points[1]["up"] + points[1]["dn"])
     for point in (points[0], points[2]):
-        i_edge = 0.5 * (point["up"] + point["dn"])
-        print(f"droop_pct_{round(100 * point['fraction'])} = {100 * (i_edge / i_mid - 1):.3f}")
-    print(f"slope_pct = {max(output_slopes(tables, vdd)):.3f}")
+        edge = 0.5 * (point["up"] + point["dn"])
+        print(f"droop_pct_{round(100 * point['fraction'])}_{tag} = {100 * (edge / middle - 1):.3f}")
     currents = [point[side] for point in points for side in ("up", "dn")]
-    print(f"icp_min_ua = {1e6 * min(currents):.3f}")
-    print(f"icp_max_ua = {1e6 * max(currents):.3f}")
-    worst_mismatch = worst(mismatch_pct(point["up"], point["dn"]) for point in points)
+    return {
+        "mismatch": worst(mismatch_pct(point["up"], point["dn"]) for point in points),
+        "slope": max(output_slopes(tables, vdd)),
+        "low": min(currents),
+        "high": max(currents),
+    }
+
+
+def lock_point_current(run, vdd):
+    """Mean of up and dn at 0.5 VDD with the reference at the lock point, in A."""
+    up = read_table(run / "pump_dc_up_ref50.txt")
+    dn = read_table(run / "pump_dc_dn_ref50.txt")
+    point = 0.5 * vdd
+    i_up = -value_at(sweep(up), column(up, "i(vmeter)"), point)
+    i_dn = value_at(sweep(dn), column(dn, "i(vmeter)"), point)
+    if i_up <= 0 or i_dn <= 0:
+        raise MeasureError("pump current has the wrong sign at the lock point")
+    print(f"up_ua_lock = {1e6 * i_up:.3f}")
+    print(f"dn_ua_lock = {1e6 * i_dn:.3f}")
+    return 0.5 * (i_up + i_dn)
+
+
+def match(run, vdd):
+    edges = {}
+    for tag in REFERENCE_EDGES:
+        tables = {name: read_table(run / f"pump_dc_{name}_{tag}.txt") for name in ("up", "dn", "both", "off")}
+        edges[tag] = edge_figures(tables, vdd, tag)
+    print(f"icp_min_ua = {1e6 * min(edge['low'] for edge in edges.values()):.3f}")
+    print(f"icp_max_ua = {1e6 * max(edge['high'] for edge in edges.values()):.3f}")
+    print(f"slope_pct = {max(edge['slope'] for edge in edges.values()):.3f}")
+    worst_mismatch = worst(edge["mismatch"] for edge in edges.values())
     print(f"mismatch_pct = {worst_mismatch:.3f}")
+    i_lock = lock_point_current(run, vdd)
 
     tran = read_table(run / "pump_tran.txt")
     t = column(tran, "time")
@@ -171,7 +210,7 @@ def match(run, vdd):
     print(f"overlap_ns = {1e9 * width:.4f}")
     print(f"static_error_est_ps = {1e12 * width * worst_mismatch / 100:.3f}")
     print(f"charge_fc = {1e15 * charge:.4f}")
-    print(f"charge_error_ps = {1e12 * charge / i_mid:.3f}")
+    print(f"charge_error_ps = {1e12 * charge / i_lock:.3f}")
     inside = (t >= MATCH_CYCLES[0]) & (t <= MATCH_CYCLES[1])
     print(f"vbuf_offset_mv = {1e3 * (np.mean(column(tran, 'v(xsw.vbuf)')[inside]) - 0.5 * vdd):.3f}")
 
@@ -193,10 +232,76 @@ def switching(run, vdd):
     print(f"charge_fc = {1e15 * charge_per_cycle(t, column(tran, 'i(vcharge)'), *LATE):.4f}")
 
 
+def settled(t, error, stop):
+    """Mean of error over the last SETTLED before stop, and its change from the SETTLED before."""
+    last = (t >= stop - SETTLED) & (t < stop)
+    before = (t >= stop - 2 * SETTLED) & (t < stop - SETTLED)
+    if np.count_nonzero(last) < 10 or np.count_nonzero(before) < 10:
+        raise MeasureError("too few points to read a settled level")
+    level = float(np.mean(error[last]))
+    return level, level - float(np.mean(error[before]))
+
+
+def follow_time(t, error, start, stop):
+    """Time after start at which error last leaves its settled level +- FOLLOW_BAND."""
+    level, drift = settled(t, error, stop)
+    if abs(drift) > STILL:
+        raise MeasureError(f"still moving at {1e9 * stop:.0f} ns")
+    inside = (t >= start) & (t < stop)
+    away = np.nonzero(np.abs(error[inside] - level) > FOLLOW_BAND)[0]
+    if len(away) == 0:
+        raise MeasureError(f"no step seen at {1e9 * start:.0f} ns")
+    last = away[-1]
+    if last + 1 >= np.count_nonzero(inside):
+        raise MeasureError(f"not back within the band by {1e9 * stop:.0f} ns")
+    return float(t[inside][last + 1] - start), level, drift
+
+
+def ramp_lag(t, error, start, stop):
+    """Worst departure of error from its settled level before the ramp, with its sign."""
+    level, drift = settled(t, error, start)
+    if abs(drift) > STILL:
+        raise MeasureError(f"still moving at {1e9 * start:.0f} ns")
+    inside = (t >= start) & (t <= stop)
+    return worst(error[inside] - level)
+
+
+def follow(run):
+    tran = read_table(run / "pump_follow.txt")
+    t = column(tran, "time")
+    vctrl = column(tran, "v(vctrl)")
+    if t[-1] < RAMPS["down"][2]:
+        raise MeasureError("the follow record ends early")
+    times, lags = [], {}
+    for node in ("vrep", "vbuf"):
+        error = column(tran, f"v(xcp.{node})") - vctrl
+        for name, (start, stop) in STEPS.items():
+            time, level, drift = follow_time(t, error, start, stop)
+            times.append(time)
+            print(f"{node}_follow_{name}_ns = {1e9 * time:.2f}")
+            print(f"{node}_offset_{name}_mv = {1e3 * level:.3f}")
+            print(f"{node}_drift_{name}_mv = {1e3 * drift:.4f}")
+        lags[node] = []
+        for name, (start, stop, hold) in RAMPS.items():
+            lag = ramp_lag(t, error, start, stop)
+            lags[node].append(lag)
+            print(f"{node}_lag_{name}_mv = {1e3 * lag:.3f}")
+            time, _, drift = follow_time(t, error, stop, hold)
+            times.append(time)
+            print(f"{node}_ramp_follow_{name}_ns = {1e9 * time:.2f}")
+            print(f"{node}_drift_ramp_{name}_mv = {1e3 * drift:.4f}")
+    print(f"follow_ns = {1e9 * max(times):.2f}")
+    print(f"vrep_lag_mv = {1e3 * worst(lags['vrep']):.3f}")
+    print(f"vbuf_lag_mv = {1e3 * worst(lags['vbuf']):.3f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("match", "switching"):
-        raise MeasureError("usage: pump_post.py match|switching")
+    if len(argv) != 2 or argv[1] not in ("match", "switching", "follow"):
+        raise MeasureError("usage: pump_post.py match|switching|follow")
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if argv[1] == "follow":
+        follow(run)
+        return
     vdd = float(os.environ["SIGNOFF_VDD"])
     if argv[1] == "match":
         match(run, vdd)

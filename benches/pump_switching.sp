@@ -15,8 +15,13 @@ xpfd a b en up upb dn dnb vddpfd 0 pfd
 * pump into the loop capacitor, held at the lock point through an ammeter
 Vhold hold 0 {0.5*vdd}
 Vcharge hold vctrl 0
-xsw up upb dn dnb 0 0 vmid vlow vctrl vdd 0 cp
+xsw up upb dn dnb 0 0 vmid vlow vctrl ipump vdd 0 cp
 xcap vctrl vdd 0 loopcap
+
+* reference from a bias generator whose input is held at the lock point as well
+xbias hold vcn vcp ipump vdd 0 bias
+cstarve_n vcn 0 0.3p
+cstarve_p vcp vdd 0.8p
 
 * wires from the PFD to the pump and along VCTRL
 cwup up 0 10f

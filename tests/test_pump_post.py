@@ -45,14 +45,22 @@ def trapezoid(t, starts, widths, ramp=40 * PS):
     return np.interp(t, times, values)
 
 
-def dc_tables(folder, up_ua=20.0, dn_slope=0.0, up_sign=1.0, center=0.57):
-    """Up current constant, dn current 20 uA * (1 + dn_slope * (v - center)), on the bench's sweep."""
+def dc_tables(folder, up_ua=20.0, dn_slope=0.0, up_sign=1.0, center=0.57, scale=None, edges=None):
+    """Up current constant, dn current 20 uA * (1 + dn_slope * (v - center)), on the bench's sweep,
+    times scale[tag] for each reference edge, and up and dn at the lock-point reference."""
+    scale = scale or {"ref29": 0.6, "ref71": 1.4}
+    edges = edges or {}
     v = np.round(np.arange(0.30, 0.92001, 0.005), 6)
-    dn = 20e-6 * (1 + dn_slope * (v - center))
-    up = np.full_like(v, up_ua * 1e-6)
-    currents = {"up": -up_sign * up, "dn": dn, "both": -(up - dn), "off": np.full_like(v, -30e-12)}
-    for name, current in currents.items():
-        write_table(folder / f"pump_dc_{name}.txt", {"v-sweep": v, "i(vmeter)": current})
+    for tag in ("ref29", "ref71", "ref50"):
+        factor = scale.get(tag, 1.0)
+        slope, middle = edges.get(tag, (dn_slope, center))
+        dn = factor * 20e-6 * (1 + slope * (v - middle))
+        up = np.full_like(v, factor * up_ua * 1e-6)
+        currents = {"up": -up_sign * up, "dn": dn, "both": -(up - dn), "off": np.full_like(v, -30e-12)}
+        for name, current in currents.items():
+            if tag == "ref50" and name in ("both", "off"):
+                continue
+            write_table(folder / f"pump_dc_{name}_{tag}.txt", {"v-sweep": v, "i(vmeter)": current})
 
 
 def match_tran(folder, up_delay=30 * PS, up_width=420 * PS, dn_width=460 * PS, pump_current=-2e-6):
@@ -94,21 +102,39 @@ def test_window_match_and_signed_worst(tmp_path, slope, center, worst_label):
     match_tran(tmp_path)
     result, figures = run(tmp_path, "match")
     assert result.returncode == 0, result.stderr
-    expected, currents = {}, [20.0]
-    for label in (29, 50, 71):
-        dn = 1 + slope * (label / 100 * VDD - center)
-        expected[label] = 100 * (1 - dn) / (0.5 * (1 + dn))
-        currents.append(20 * dn)
-        assert figures[f"mismatch_pct_{label}"] == pytest.approx(expected[label], abs=1e-3)
-        assert figures[f"dn_ua_{label}"] == pytest.approx(20 * dn, abs=1e-3)
-        assert figures[f"up_ua_{label}"] == pytest.approx(20.0, abs=1e-3)
+    expected, currents = {}, []
+    for tag, factor in (("ref29", 0.6), ("ref71", 1.4)):
+        currents.append(20 * factor)
+        for label in (29, 50, 71):
+            dn = 1 + slope * (label / 100 * VDD - center)
+            expected[label] = 100 * (1 - dn) / (0.5 * (1 + dn))
+            currents.append(20 * factor * dn)
+            assert figures[f"mismatch_pct_{label}_{tag}"] == pytest.approx(expected[label], abs=1e-3)
+            assert figures[f"dn_ua_{label}_{tag}"] == pytest.approx(20 * factor * dn, abs=1e-3)
+            assert figures[f"up_ua_{label}_{tag}"] == pytest.approx(20 * factor, abs=1e-3)
     # the edge further from center sets the worst, and its sign is kept
     assert figures["mismatch_pct"] == pytest.approx(expected[worst_label], abs=1e-3)
     assert abs(expected[worst_label]) > 1.2 * abs(expected[100 - worst_label])
+    # least current from the low reference, most from the high one
     assert figures["icp_min_ua"] == pytest.approx(min(currents), abs=1e-3)
     assert figures["icp_max_ua"] == pytest.approx(max(currents), abs=1e-3)
-    assert figures["off_na_50"] == pytest.approx(0.03, abs=1e-3)
-    assert figures["both_na_50"] == pytest.approx(-20 * slope * (0.5 * VDD - center) * 1e3, abs=0.01)
+    assert figures["icp_min_ua"] < 13 and figures["icp_max_ua"] > 27
+    assert figures["off_na_50_ref29"] == pytest.approx(0.03, abs=1e-3)
+    assert figures["both_na_50_ref71"] == pytest.approx(-1.4 * 20 * slope * (0.5 * VDD - center) * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("bad, good", [("ref29", "ref71"), ("ref71", "ref29")])
+def test_worst_of_both_reference_edges(tmp_path, bad, good):
+    # one edge mismatched by a slope, the other matched; the worst follows the bad edge in either order
+    dc_tables(tmp_path, edges={bad: (0.08, 0.60), good: (0.0, 0.57)})
+    match_tran(tmp_path)
+    result, figures = run(tmp_path, "match")
+    assert result.returncode == 0, result.stderr
+    dn = 1 + 0.08 * (0.29 * VDD - 0.60)
+    assert figures["mismatch_pct"] == pytest.approx(100 * (1 - dn) / (0.5 * (1 + dn)), abs=1e-3)
+    assert figures[f"mismatch_pct_29_{good}"] == pytest.approx(0.0, abs=1e-6)
+    low = 1 + 0.08 * (0.29 * VDD - 0.60)
+    assert figures["slope_pct"] == pytest.approx(0.08 / low * 10, abs=2e-3)
 
 
 def test_droop_at_the_window_edges(tmp_path):
@@ -118,9 +144,10 @@ def test_droop_at_the_window_edges(tmp_path):
     for label in (29, 71):
         dn = 1 + 0.1 * (label / 100 * VDD - 0.57)
         mid = 0.5 * (1 + 1 + 0.1 * (0.5 * VDD - 0.57))
-        assert figures[f"droop_pct_{label}"] == pytest.approx(100 * ((1 + dn) / 2 / mid - 1), abs=1e-3)
+        for tag in ("ref29", "ref71"):
+            assert figures[f"droop_pct_{label}_{tag}"] == pytest.approx(100 * ((1 + dn) / 2 / mid - 1), abs=1e-3)
     # dn rises 10 % per volt from 0.57 V and up is flat, so the steepest relative slope is
-    # dn's at the low edge, in % per 100 mV
+    # dn's at the low edge, in % per 100 mV, whatever the reference
     low = 1 + 0.1 * (0.29 * VDD - 0.57)
     assert figures["slope_pct"] == pytest.approx(0.1 / low * 10, abs=2e-3)
 
@@ -134,6 +161,8 @@ def test_overlap_charge_and_static_error(tmp_path):
     assert figures["overlap_ns"] == pytest.approx(0.420, abs=1e-3)
     # 2 uA out of the holding source for 460 ps is 0.92 fC into VCTRL a cycle
     assert figures["charge_fc"] == pytest.approx(0.92, abs=0.005)
+    # divided by the lock-point current (ref50, scale 1), not by either edge's
+    assert figures["up_ua_lock"] == pytest.approx(20.2, abs=1e-3)
     assert figures["charge_error_ps"] == pytest.approx(0.92e-15 / 20.1e-6 * 1e12, abs=0.3)
     mismatch = 100 * 0.2 / 20.1
     assert figures["mismatch_pct"] == pytest.approx(mismatch, abs=1e-3)
@@ -149,10 +178,8 @@ def test_charge_sign_follows_the_holding_source(tmp_path):
 
 
 def test_real_dc_sweeps_of_the_bench(tmp_path):
-    # DC sweeps of the pump bench at tt, nominal devices: the figures it printed then
-    for name in ("up", "dn", "both", "off"):
-        (tmp_path / f"pump_dc_{name}.txt").write_text((CASES / f"pump_dc_{name}.txt").read_text())
-    tables = {name: pump_post.read_table(tmp_path / f"pump_dc_{name}.txt") for name in ("up", "dn", "both", "off")}
+    # DC sweeps of the pump bench at tt, nominal devices, before the bias generator fed it
+    tables = {name: pump_post.read_table(CASES / f"pump_dc_{name}.txt") for name in ("up", "dn", "both", "off")}
     points = pump_post.window_currents(tables, 1.2)
     reference = {29: (20.233, 20.236), 50: (20.718, 20.719), 71: (20.799, 20.802)}
     for point in points:
@@ -170,9 +197,10 @@ def test_up_current_of_the_wrong_sign_fails(tmp_path):
 
 
 def test_sweep_short_of_the_window_fails(tmp_path):
+    dc_tables(tmp_path)
     v = np.round(np.arange(0.40, 0.92001, 0.005), 6)
     for name in ("up", "dn", "both", "off"):
-        write_table(tmp_path / f"pump_dc_{name}.txt", {"v-sweep": v, "i(vmeter)": np.full_like(v, 20e-6)})
+        write_table(tmp_path / f"pump_dc_{name}_ref71.txt", {"v-sweep": v, "i(vmeter)": np.full_like(v, 20e-6)})
     match_tran(tmp_path)
     result, _ = run(tmp_path, "match")
     assert result.returncode == 1
@@ -194,10 +222,20 @@ def test_missing_tran_file_fails(tmp_path):
     assert "pump_tran.txt" in result.stderr
 
 
+@pytest.mark.parametrize("name", ["pump_dc_up_ref29.txt", "pump_dc_off_ref71.txt", "pump_dc_dn_ref50.txt"])
+def test_missing_dc_sweep_fails(tmp_path, name):
+    dc_tables(tmp_path)
+    match_tran(tmp_path)
+    (tmp_path / name).unlink()
+    result, _ = run(tmp_path, "match")
+    assert result.returncode == 1
+    assert name in result.stderr
+
+
 def test_garbled_dc_row_fails(tmp_path):
     dc_tables(tmp_path)
     match_tran(tmp_path)
-    path = tmp_path / "pump_dc_dn.txt"
+    path = tmp_path / "pump_dc_dn_ref71.txt"
     lines = path.read_text().splitlines()
     lines[7] = lines[7] + " 1.0"
     path.write_text("\n".join(lines) + "\n")
@@ -263,3 +301,110 @@ def test_charge_window_of_part_cycles_fails():
     t = np.linspace(0, 20e-9, 2001)
     with pytest.raises(pump_post.MeasureError):
         pump_post.charge_per_cycle(t, np.zeros_like(t), 12e-9, 18e-9)
+
+
+# ---- follow bench
+
+def follow_tran(folder, rep_tau=10e-9, buf_tau=5e-9, step_mv=25.0, lags_mv=(-12.0, 8.0), drift=0.0):
+    """Errors to VCTRL that jump by step_mv at each step, build up to lags_mv during the ramps, and
+    decay with their own time constant; offsets of 1.5 mV (vrep) and -0.5 mV (vbuf)."""
+    t = np.round(np.arange(0, 900e-9 + 1e-13, 0.1e-9), 13)
+    vctrl = np.interp(t, [0, 100e-9, 100.1e-9, 300e-9, 300.1e-9, 500e-9, 550e-9, 700e-9, 750e-9, 900e-9],
+                      [0.6, 0.6, 0.63, 0.63, 0.6, 0.6, 0.7, 0.7, 0.6, 0.6])
+    columns = {"time": t, "v(vctrl)": vctrl}
+    for node, tau, offset in (("vrep", rep_tau, 1.5e-3), ("vbuf", buf_tau, -0.5e-3)):
+        error = np.full_like(t, offset)
+        for start, sign in ((100e-9, -1), (300e-9, 1)):
+            after = t >= start
+            error[after] += sign * step_mv * 1e-3 * np.exp(-(t[after] - start) / tau)
+        for (start, stop), lag in zip(((500e-9, 550e-9), (700e-9, 750e-9)), lags_mv):
+            during = (t >= start) & (t < stop)
+            error[during] += lag * 1e-3 * (1 - np.exp(-(t[during] - start) / tau))
+            after = t >= stop
+            peak = lag * 1e-3 * (1 - np.exp(-(stop - start) / tau))
+            error[after] += peak * np.exp(-(t[after] - stop) / tau)
+        error += drift * t
+        columns[f"v(xcp.{node})"] = vctrl + error
+    columns["v(ipump)"] = np.full_like(t, 0.45)
+    write_table(folder / "pump_follow.txt", columns)
+
+
+def run_follow(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    env.pop("SIGNOFF_VDD", None)
+    result = subprocess.run([sys.executable, str(SCRIPT), "follow"], capture_output=True, text=True, env=env)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+def test_follow_times_offsets_and_lags(tmp_path):
+    follow_tran(tmp_path)
+    result, figures = run_follow(tmp_path)
+    assert result.returncode == 0, result.stderr
+    # an exponential of 25 mV falls inside 1 mV after tau * ln 25
+    assert figures["vrep_follow_up_ns"] == pytest.approx(10 * np.log(25), abs=0.15)
+    assert figures["vbuf_follow_down_ns"] == pytest.approx(5 * np.log(25), abs=0.15)
+    assert figures["vrep_offset_up_mv"] == pytest.approx(1.5, abs=0.01)
+    assert figures["vbuf_offset_down_mv"] == pytest.approx(-0.5, abs=0.01)
+    assert abs(figures["vrep_drift_up_mv"]) < 1e-3
+    # ramp lags are read from the level before the ramp, with their sign
+    assert figures["vrep_lag_up_mv"] == pytest.approx(-12 * (1 - np.exp(-5)), abs=0.02)
+    assert figures["vrep_lag_down_mv"] == pytest.approx(8 * (1 - np.exp(-5)), abs=0.02)
+    assert figures["vrep_ramp_follow_up_ns"] == pytest.approx(10 * np.log(12 * (1 - np.exp(-5))), abs=0.15)
+    assert figures["follow_ns"] == pytest.approx(10 * np.log(25), abs=0.15)
+    assert figures["vbuf_lag_mv"] == pytest.approx(-12 * (1 - np.exp(-10)), abs=0.02)
+
+
+@pytest.mark.parametrize("lags, expected", [((-12.0, 8.0), -12.0), ((6.0, 14.0), 14.0)])
+def test_ramp_lag_worst_keeps_its_sign_in_both_orders(tmp_path, lags, expected):
+    follow_tran(tmp_path, lags_mv=lags)
+    _, figures = run_follow(tmp_path)
+    assert figures["vrep_lag_mv"] == pytest.approx(expected * (1 - np.exp(-5)), abs=0.02)
+
+
+def test_slower_replica_sets_the_follow_time(tmp_path):
+    follow_tran(tmp_path, rep_tau=5e-9, buf_tau=12e-9)
+    _, figures = run_follow(tmp_path)
+    assert figures["follow_ns"] == pytest.approx(12 * np.log(25), abs=0.15)
+
+
+def test_follow_still_moving_fails(tmp_path):
+    # 0.5 mV every 10 ns, so no hold has settled
+    follow_tran(tmp_path, drift=5e4)
+    result, _ = run_follow(tmp_path)
+    assert result.returncode == 1
+    assert "still moving" in result.stderr
+
+
+def test_follow_without_a_step_fails(tmp_path):
+    follow_tran(tmp_path, step_mv=0.5)
+    result, _ = run_follow(tmp_path)
+    assert result.returncode == 1
+    assert "no step seen" in result.stderr
+
+
+def test_follow_record_ending_early_fails(tmp_path):
+    follow_tran(tmp_path)
+    path = tmp_path / "pump_follow.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:8000]) + "\n")
+    result, _ = run_follow(tmp_path)
+    assert result.returncode == 1
+    assert "ends early" in result.stderr
+
+
+def test_follow_missing_column_fails(tmp_path):
+    follow_tran(tmp_path)
+    path = tmp_path / "pump_follow.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(xcp.vbuf)", "v(xcp.vbx)")
+    path.write_text("\n".join(lines) + "\n")
+    result, _ = run_follow(tmp_path)
+    assert result.returncode == 1
+    assert "no column v(xcp.vbuf)" in result.stderr
+
+
+def test_follow_missing_file_fails(tmp_path):
+    result, _ = run_follow(tmp_path)
+    assert result.returncode == 1
+    assert "pump_follow.txt" in result.stderr
