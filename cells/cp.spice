@@ -5,19 +5,19 @@
 * ipump follows VCTRL, about 7 uA at 0.29 VDD at slow to 20 uA at 0.71 VDD at fast, so every
 * current below moves with it. The sinks are 1.75 times the reference, which keeps the pump
 * between 10 and 40 uA over that range with about the same margin at both ends.
-xMref ipump ipump vss vss sg13_lv_nmos w=16u l=16u ng=8 $ same L and finger as the sinks
+xMref ipump ipump vss vss sg13_lv_nmos w=16u l=10u ng=8 $ same L and finger as the sinks
 
 * source feedforward
 * The main sources take their gate from a diode fed by a copy of the reference, so they follow
 * ipump without the replica amplifier. That amplifier then drives only the small trim sources,
 * whose gates are fast enough for the loop to follow VCTRL during acquisition.
-xMnf vff ipump vss vss sg13_lv_nmos w=16u l=16u ng=8 $ copy of xMref
+xMnf vff ipump vss vss sg13_lv_nmos w=16u l=10u ng=8 $ copy of xMref
 xMpd vff vff vdd vdd sg13_lv_pmos w=46u l=6u ng=23 $ main sources carry 1.39 times its current
 
 * pump sink and sources
-xMsink sn ipump vss vss sg13_lv_nmos w=28u l=16u ng=14 $ 448 um2 for matching
+xMsink sn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ 280 um2 for matching, Vdsat below 0.2 V
 xMsrc sp vff vdd vdd sg13_lv_pmos w=64u l=6u ng=32 $ 384 um2 for matching, Vdsat below 0.2 V
-xMtrim sp vbp vdd vdd sg13_lv_pmos w=2.7u l=1u $ the remaining fifth, density of xMsrc
+xMtrim sp vbp vdd vdd sg13_lv_pmos w=5.4u l=2u ng=2 $ the remaining fifth, density of xMsrc
 
 * steering switches
 * The off side of each pair goes to vbuf, which is held at vctrl, so the sources stay at their
@@ -32,39 +32,40 @@ xMdnoff vbuf dnb sn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ matches xMdn
 
 * replica branch, a full copy of the pump
 xMrsrc rp vff vdd vdd sg13_lv_pmos w=64u l=6u ng=32 $ copy of xMsrc
-xMrtrim rp vbp vdd vdd sg13_lv_pmos w=2.7u l=1u $ copy of xMtrim
+xMrtrim rp vbp vdd vdd sg13_lv_pmos w=5.4u l=2u ng=2 $ copy of xMtrim
 xMrup vrep vss rp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ copy of xMup, always on
 xMrdn vrep vdd rn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ copy of xMdn, always on
-xMrsink rn ipump vss vss sg13_lv_nmos w=28u l=16u ng=14 $ copy of xMsink
+xMrsink rn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ copy of xMsink
 
 * PMOS bias, a quarter of the reference
-xMpbn pbias ipump vss vss sg13_lv_nmos w=4u l=16u
+xMpbn pbias ipump vss vss sg13_lv_nmos w=4u l=10u
 xMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u $ diode for the PMOS tails
 
 * replica amplifier, vrep against vctrl, output vbp
 * An NMOS-input and a PMOS-input stage drive vbp in parallel, so one of them works at each end
-* of the window. Both tails are 0.15 of the reference. The trim sources' gm is small against
-* the Miller capacitor, so xRz moves the right-half-plane zero out of the loop's band.
+* of the window. Both tails are 1/20 of the reference, because three times that gave the
+* amplifier a systematic offset of 27 mV at 0.71 VDD at slow. The trim sources' gm is small
+* against the Miller capacitor, so xRz moves the right-half-plane zero out of the loop's band.
 * Without it the replica loop rang for about 100 ns after a 30 mV step. Without xCv, vrep
 * rippled 1.1 mV under switching at tt.
-xMa2t a2t ipump vss vss sg13_lv_nmos w=2.4u l=16u
-xMa2p a2d vrep a2t vss sg13_lv_nmos w=6u l=0.5u ng=2 $ weak inversion for gain
-xMa2m vbp vctrl a2t vss sg13_lv_nmos w=6u l=0.5u ng=2 $ matches xMa2p
-xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=1.2u l=3u $ density of xMtrim, so a2d sits at vbp
-xMa2lo vbp a2d vdd vdd sg13_lv_pmos w=1.2u l=3u $ matches xMa2ld
-xMb2t b2t pbias vdd vdd sg13_lv_pmos w=1.2u l=1u
-xMb2p b2c vrep b2t vdd sg13_lv_pmos w=1.2u l=3u $ density of xMtrim, so its source stays above vbp
-xMb2m vbp vctrl b2t vdd sg13_lv_pmos w=1.2u l=3u $ matches xMb2p
-xMb2ld b2d b2d vss vss sg13_lv_nmos w=3u l=1u $ cascoded mirror, removes the offset from vbp
-xMb2lc b2c b2c b2d vss sg13_lv_nmos w=3u l=1u $ cascode bias
-xMb2lo b2o b2d vss vss sg13_lv_nmos w=3u l=1u $ matches xMb2ld
-xMb2lk vbp b2c b2o vss sg13_lv_nmos w=3u l=1u $ matches xMb2lc
-xRz vbp vz vss rppd w=0.5u l=115u $ 60 kohm
+xMa2t a2t ipump vss vss sg13_lv_nmos w=0.8u l=10u
+xMa2p a2d vrep a2t vss sg13_lv_nmos w=2u l=0.5u $ weak inversion for gain
+xMa2m vbp vctrl a2t vss sg13_lv_nmos w=2u l=0.5u $ matches xMa2p
+xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=0.4u l=3u $ density of xMtrim, so a2d sits at vbp
+xMa2lo vbp a2d vdd vdd sg13_lv_pmos w=0.4u l=3u $ matches xMa2ld
+xMb2t b2t pbias vdd vdd sg13_lv_pmos w=0.4u l=1u
+xMb2p b2c vrep b2t vdd sg13_lv_pmos w=0.4u l=3u $ density of xMtrim, so its source stays above vbp
+xMb2m vbp vctrl b2t vdd sg13_lv_pmos w=0.4u l=3u $ matches xMb2p
+xMb2ld b2d b2d vss vss sg13_lv_nmos w=1u l=1u $ cascoded mirror, removes the offset from vbp
+xMb2lc b2c b2c b2d vss sg13_lv_nmos w=1u l=1u $ cascode bias
+xMb2lo b2o b2d vss vss sg13_lv_nmos w=1u l=1u $ matches xMb2ld
+xMb2lk vbp b2c b2o vss sg13_lv_nmos w=1u l=1u $ matches xMb2lc
+xRz vbp vz vss rppd w=0.5u l=192u $ 100 kohm
 xCm vz vrep cap_cmim w=10u l=10u $ 0.15 pF Miller capacitor
 xCv vrep vss cap_cmim w=8u l=8u $ 0.1 pF, holds vrep against the switching kicks
 
 * off-branch buffer, vbuf follows vctrl, built the same way
-xMa1t a1t ipump vss vss sg13_lv_nmos w=8u l=16u ng=2 $ half the reference
+xMa1t a1t ipump vss vss sg13_lv_nmos w=8u l=10u ng=2 $ half the reference
 xMa1p a1d vctrl a1t vss sg13_lv_nmos w=4u l=1u $ weak inversion for gain, area for offset
 xMa1m vbuf vbuf a1t vss sg13_lv_nmos w=4u l=1u $ matches xMa1p
 xMa1ld a1d a1d vdd vdd sg13_lv_pmos w=2u l=2u $ mirror load, area for offset
