@@ -24,8 +24,10 @@ x1 a1 b1 en1 up1 upb1 dn1 dnb1 vdd1 0 pfd
 x2 a2 b2 en2 up2 upb2 dn2 dnb2 vdd2 0 pfd
 
 * each unit drives a pump's switches
-xcp1 up1 upb1 dn1 dnb1 0 0 vctrl1 vctrl1 vctrl1 vddcp 0 cp
-xcp2 up2 upb2 dn2 dnb2 0 0 vctrl2 vctrl2 vctrl2 vddcp 0 cp
+xcp1 up1 upb1 dn1 dnb1 0 0 vctrl1 vctrl1 vctrl1 ip1 vddcp 0 cp
+xcp2 up2 upb2 dn2 dnb2 0 0 vctrl2 vctrl2 vctrl2 ip2 vddcp 0 cp
+xb1 vctrl1 vcn1 vcp1 ip1 vddcp 0 bias
+xb2 vctrl2 vcn2 vcp2 ip2 vddcp 0 bias
 cwup1 up1 0 10f
 cwupb1 upb1 0 10f
 cwdn1 dn1 0 10f

@@ -25,8 +25,8 @@ EARLY = (32e-9, 72e-9)
 LATE = (200e-9, 240e-9)
 
 # follow run: 30 mV steps and 2 mV/ns ramps of VCTRL, each followed by a hold
-STEPS = {"up": (100e-9, 300e-9), "down": (300e-9, 500e-9)}
-RAMPS = {"up": (500e-9, 550e-9, 700e-9), "down": (700e-9, 750e-9, 900e-9)}
+STEPS = {"up": (100e-9, 500e-9), "down": (500e-9, 900e-9)}
+RAMPS = {"up": (900e-9, 950e-9, 1350e-9), "down": (1350e-9, 1400e-9, 1800e-9)}
 SETTLED = 10e-9
 FOLLOW_BAND = 1e-3
 STILL = 0.2e-3

@@ -308,16 +308,17 @@ def test_charge_window_of_part_cycles_fails():
 def follow_tran(folder, rep_tau=10e-9, buf_tau=5e-9, step_mv=25.0, lags_mv=(-12.0, 8.0), drift=0.0):
     """Errors to VCTRL that jump by step_mv at each step, build up to lags_mv during the ramps, and
     decay with their own time constant; offsets of 1.5 mV (vrep) and -0.5 mV (vbuf)."""
-    t = np.round(np.arange(0, 900e-9 + 1e-13, 0.1e-9), 13)
-    vctrl = np.interp(t, [0, 100e-9, 100.1e-9, 300e-9, 300.1e-9, 500e-9, 550e-9, 700e-9, 750e-9, 900e-9],
+    t = np.round(np.arange(0, 1800e-9 + 1e-13, 0.1e-9), 13)
+    up, down = pump_post.RAMPS["up"], pump_post.RAMPS["down"]
+    vctrl = np.interp(t, [0, 100e-9, 100.1e-9, 500e-9, 500.1e-9, up[0], up[1], down[0], down[1], 1800e-9],
                       [0.6, 0.6, 0.63, 0.63, 0.6, 0.6, 0.7, 0.7, 0.6, 0.6])
     columns = {"time": t, "v(vctrl)": vctrl}
     for node, tau, offset in (("vrep", rep_tau, 1.5e-3), ("vbuf", buf_tau, -0.5e-3)):
         error = np.full_like(t, offset)
-        for start, sign in ((100e-9, -1), (300e-9, 1)):
+        for (start, _), sign in zip(pump_post.STEPS.values(), (-1, 1)):
             after = t >= start
             error[after] += sign * step_mv * 1e-3 * np.exp(-(t[after] - start) / tau)
-        for (start, stop), lag in zip(((500e-9, 550e-9), (700e-9, 750e-9)), lags_mv):
+        for (start, stop, _), lag in zip((up, down), lags_mv):
             during = (t >= start) & (t < stop)
             error[during] += lag * 1e-3 * (1 - np.exp(-(t[during] - start) / tau))
             after = t >= stop
@@ -387,7 +388,7 @@ def test_follow_record_ending_early_fails(tmp_path):
     follow_tran(tmp_path)
     path = tmp_path / "pump_follow.txt"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:8000]) + "\n")
+    path.write_text("\n".join(lines[:16000]) + "\n")
     result, _ = run_follow(tmp_path)
     assert result.returncode == 1
     assert "ends early" in result.stderr
