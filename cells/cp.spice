@@ -15,7 +15,7 @@ xMnf vff ipump vss vss sg13_lv_nmos w=16u l=10u ng=8 $ copy of xMref
 xMpd vff vff vdd vdd sg13_lv_pmos w=46u l=6u ng=23 $ main sources carry 1.39 times its current
 
 * pump sink and sources
-xMsink sn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ 280 um2 for matching, Vdsat below 0.2 V
+xMsink sn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ 280 um2 for matching
 xMsrc sp vff vdd vdd sg13_lv_pmos w=64u l=6u ng=32 $ 384 um2 for matching, Vdsat below 0.2 V
 xMtrim sp vbp vdd vdd sg13_lv_pmos w=5.4u l=2u ng=2 $ the remaining fifth, density of xMsrc
 
@@ -51,10 +51,10 @@ xMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u $ diode for the PMOS tails
 xMa2t a2t ipump vss vss sg13_lv_nmos w=0.8u l=10u
 xMa2p a2d vrep a2t vss sg13_lv_nmos w=2u l=0.5u $ weak inversion for gain
 xMa2m vbp vctrl a2t vss sg13_lv_nmos w=2u l=0.5u $ matches xMa2p
-xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=0.4u l=3u $ density of xMtrim, so a2d sits at vbp
+xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=0.4u l=3u $ near the density of xMtrim, so a2d sits near vbp
 xMa2lo vbp a2d vdd vdd sg13_lv_pmos w=0.4u l=3u $ matches xMa2ld
 xMb2t b2t pbias vdd vdd sg13_lv_pmos w=0.4u l=1u
-xMb2p b2c vrep b2t vdd sg13_lv_pmos w=0.4u l=3u $ density of xMtrim, so its source stays above vbp
+xMb2p b2c vrep b2t vdd sg13_lv_pmos w=0.4u l=3u $ near the density of xMtrim, so its source stays above vbp
 xMb2m vbp vctrl b2t vdd sg13_lv_pmos w=0.4u l=3u $ matches xMb2p
 xMb2ld b2d b2d vss vss sg13_lv_nmos w=1u l=1u $ cascoded mirror, removes the offset from vbp
 xMb2lc b2c b2c b2d vss sg13_lv_nmos w=1u l=1u $ cascode bias
