@@ -191,7 +191,7 @@ xdivpin clk_ref vdd 0 bufinput
 cw_clk clk 0 20f
 cw_clk_ref clk_ref 0 10f
 xbias vctrl vcn vcp ipump vdd 0 bias
-xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=16u ng=8
+xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=10u ng=8
 xmatrix clk vcn vcp c0 c1 c2
 + {taps(0, 17)}
 + {taps(17, 33)} vdd 0 matrix
@@ -394,7 +394,8 @@ def pump_currents(run, v_lock, stem):
             "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
             "vpreset0 preset0 0 0", "vpreset1 preset1 0 0",
             f"vmid vmid 0 {VMID_FRACTION * vdd}", f"vlow vlow 0 {VLOW_FRACTION * vdd}",
-            "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl vdd 0 cp", ".control"]
+            "xbias vctrl vcn vcp ipump vdd 0 bias", "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd 0 cp",
+            ".control"]
     for name, (up, upb, dn, dnb) in states.items():
         body += [f"alter vup dc = {up}", f"alter vupb dc = {upb}", f"alter vdn dc = {dn}",
                  f"alter vdnb dc = {dnb}", "op", f"echo pump_{name} = $&i(vhold)"]

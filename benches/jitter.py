@@ -64,7 +64,7 @@ MATRIX_COLUMNS = 11
 # 4.65 pF and 0.6 of vcn's 1.59 pF).
 STARVE_N_PF = 0.95
 STARVE_P_PF = 2.6
-PUMP_REFERENCE = "xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=16u ng=8"
+PUMP_REFERENCE = "xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=10u ng=8"
 BUFFERED = {24: "n0_7", 25: "n1_7"}
 CELL_INNER_PHASE = 5
 CELL_OUTPUT_PHASE = 17
@@ -577,7 +577,7 @@ def pump_noise(run, vctrl):
              "iprobe 0 vctrl dc 0 ac 1", f"vup up 0 {vdd}", "vupb upb 0 0", f"vdn dn 0 {vdd}", "vdnb dnb 0 0",
              "vpreset0 preset0 0 0", "vpreset1 preset1 0 0",
              f"vmid vmid 0 {deck.VMID_FRACTION * vdd}", f"vlow vlow 0 {deck.VLOW_FRACTION * vdd}",
-             "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl vdd 0 cp",
+             "xbias vctrl vcn vcp ipump vdd 0 bias", "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd 0 cp",
              ".control", "set noprogress", "set wr_singlescale", "set wr_vecnames",
              f"noise v(vctrl, hold) iprobe {NOISE_SWEEP}",
              "setplot noise1", "let density = inoise_spectrum * inoise_spectrum",

@@ -207,7 +207,7 @@ cw_sclk sclk 0 40f
 
 * loop
 xpfd ph32 ph0 pump_en up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb preset0 preset1 vmid vlow vctrl vdd 0 cp
+xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd 0 cp
 xloopcap vctrl vdd 0 loopcap
 xvwin vctrl under over vmid vlow vdd 0 vwin
 vpreset0 preset0 0 0
@@ -222,11 +222,11 @@ cw_vlow vlow 0 10f
 cw_under under 0 15f
 cw_over over 0 15f
 
-* The bias generator's input is the line's load on VCTRL. Its outputs carry the starve gates
-* of the matrix, about 0.3 pF on vcn and 0.8 pF on vcp.
-xbias vctrl vcn vcp vdd 0 bias
-cstarve_n vcn 0 0.3p
-cstarve_p vcp vdd 0.8p
+* The bias generator's input is the line's load on VCTRL, and it sets the pump's reference.
+* Its outputs carry the starve gates of the matrix, about 0.95 pF on vcn and 2.6 pF on vcp.
+xbias vctrl vcn vcp ipump vdd 0 bias
+cstarve_n vcn 0 0.95p
+cstarve_p vcp vdd 2.6p
 
 .nodeset v(xpfd.rstb)=0 v(xpfd.kill)=0 v(xpfd.arm)=0 v(xpfd.armn)={run['vdd']}
 """

@@ -10,14 +10,14 @@ xdiv8 clk_ref rst_n clk_div vdd vss div8
 xrefdet clk_div ref_ok vdd vss refdet
 
 * delay matrix
-xbias vctrl vcn vcp vdd vss bias
+xbias vctrl vcn vcp ipump vdd vss bias
 xmatrix clk vcn vcp c0 c1 c2
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
 + ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 ph32 vdd vss matrix
 
 * loop
 xpfd ph32 ph0 pump_en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb preset0 preset1 vmid vlow vctrl vdd vss cp
+xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd vss cp
 xloopcap vctrl vdd vss loopcap
 xvwin vctrl under over vmid vlow vdd vss vwin
 
