@@ -55,6 +55,12 @@ STEP_MARGIN_CYCLES = 2
 # limit, or the bench says so.
 AGREEMENT = 5e-12
 
+# Internal nodes of the pump that hold charge. The transistor run starts them where the
+# settling run left them, so that it starts in lock with the replica and the off-side buffer
+# already settled to switching, which takes them of order 100 ns from the DC point.
+PUMP_STATE = ("vbp", "vz", "vrep", "vbuf", "vff", "sp", "sn", "rp", "rn", "a2d", "a2t", "b2t", "b2c",
+              "b2d", "b2o", "a1d", "a1t", "b1t", "b1c", "b1d", "b1o", "pbias")
+
 # The behavioural line alone must give the fitted delay within this.
 FIT_CHECK = 1e-12
 
@@ -240,17 +246,37 @@ def settling_run(run, fit, cycles):
     arm = counted + fit["phase"] - period / 2
     stop = counted + cycles * period + fit["phase"] + period / 8
     vectors = f"{probes()} v(up) v(dn) v(vctrl)"
+    kept = " ".join(f"v(xcp.{node})" for node in PUMP_STATE)
     body = [settling_netlist(run, fit), pump_enable(vdd, arm),
             f".ic v(vctrl)={fit['v_start']:.5f}",
-            ".control", "set noprogress", f"save {vectors}",
+            ".control", "set noprogress", f"save {vectors} {kept}",
             tran(period, LOOP_STEPS_PER_CYCLE, stop),
             "set wr_singlescale", "set wr_vecnames",
-            f"wrdata settling.dat {vectors}", "quit", ".endc", ".end"]
+            f"wrdata settling.dat {vectors}", "let last = length(time) - 1"]
+    for node in PUMP_STATE:
+        body += [f"let state = v(xcp.{node})", "let value = state[last]", f"echo pump_state {node} $&value"]
+    body += ["quit", ".endc", ".end"]
     deck = run["folder"] / "settling.sp"
     deck.write_text("* birch-taps settling run, behavioural line with the PFD, pump and loop capacitor on transistors\n"
                     + "\n".join(body) + "\n")
-    ngspice(deck, run)
-    return measure.read_table(run["folder"] / "settling.dat"), counted
+    text = ngspice(deck, run)
+    return measure.read_table(run["folder"] / "settling.dat"), counted, pump_state(text)
+
+
+def pump_state(log):
+    """Node voltages of PUMP_STATE that the settling run printed at its end."""
+    state = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "pump_state" and words[1] in PUMP_STATE:
+            try:
+                state[words[1]] = float(words[2])
+            except ValueError as error:
+                raise BenchError(f"pump state line garbled: {line!r}") from error
+    missing = [node for node in PUMP_STATE if node not in state]
+    if missing:
+        raise BenchError("the settling run printed no end state for pump nodes " + ", ".join(missing))
+    return state
 
 
 def settling_figures(data, counted, vdd, period):
@@ -273,8 +299,9 @@ def settling_figures(data, counted, vdd, period):
 
 # transistor run
 
-def transistor_run(run, code, v_start, phase, cycles):
-    """The whole DLL from VCTRL near lock, pump_en armed as in the settling run."""
+def transistor_run(run, code, v_start, phase, cycles, state):
+    """The whole DLL from VCTRL near lock and the pump in the settling run's end state, pump_en
+    armed as in the settling run."""
     vdd = run["vdd"]
     period = run["period"]
     counted = REF_START + PRECONDITION_CYCLES * period
@@ -283,6 +310,7 @@ def transistor_run(run, code, v_start, phase, cycles):
     vectors = f"{probes()} v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)"
     body = [dll_netlist(run), static_inputs(vdd, code, arm),
             f".ic v(vctrl)={v_start:.5f}",
+            ".ic " + " ".join(f"v(xdll.xcp.{node})={volts:.5f}" for node, volts in state.items()),
             ".control", "set noprogress", f"save {vectors}",
             tran(period, LOOP_STEPS_PER_CYCLE, stop),
             "set wr_singlescale", "set wr_vecnames",
@@ -502,7 +530,7 @@ def loop_bench(run):
     print("# settling run: behavioural line; PFD, pump, loop capacitor, vwin and bias input on transistors")
     cycles = loop_cycles(beta_open, START_ERROR * period)
     for attempt in range(SETTLING_RERUNS + 1):
-        data, counted = settling_run(run, fit, cycles)
+        data, counted, state = settling_run(run, fit, cycles)
         settling = settling_figures(data, counted, vdd, period)
         slope = measure.error_slope(settling["errors"], AVERAGED_CYCLES)
         print(f"# settling run of {cycles} cycles: end slope {slope * 1e12:+.4f} ps a cycle", flush=True)
@@ -529,7 +557,7 @@ def loop_bench(run):
     cycles = step_cycles(params, code, model_lock, fref)
     print(f"# transistor run: the whole DLL, started in lock with a phase step of {offset * 1e12:+.1f} ps, {cycles} cycles")
     v_ic = settling["v_lock"] + offset / fitted_gain(fit["coefficients"], settling["v_lock"])
-    data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles)
+    data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles, state)
     transistor = transistor_figures(data, counted, vdd, period)
     errors = transistor["errors"]
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")

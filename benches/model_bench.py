@@ -89,7 +89,7 @@ def run(bench, params, parameters_path):
     # bandwidth
     rows, unlocked = bandwidth_scan(params)
     worst = max(rows, key=lambda row: row[4])
-    for fref_mhz, code, v, beta, bandwidth in rows:
+    for fref_mhz, code, v, beta, bandwidth, _ in rows:
         print(f"bw_{fref_mhz}mhz_c{code}_mhz = {bandwidth / 1e6:.3f}")
     print(f"bandwidth_max_mhz = {worst[4] / 1e6:.3f}")
     print(f"bandwidth_worst_code = {worst[1]}")

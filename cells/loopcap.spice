@@ -2,8 +2,9 @@
 .subckt loopcap vctrl vdd vss
 
 * 5 units of 10 um by 10 um, about 0.15 pF each and 0.76 pF in all
-* The count follows the measured delay gain, so change the count and keep the unit. Five give
-* about 3, 5 and 6 MHz of loop bandwidth at the 250 MHz lock point at slow, tt and fast.
+* With the self-biased pump the bandwidth is about alpha (1 - L_int/T) / (2 pi R_v C), so the
+* count sets it at every code and reference. Five give a worst bandwidth over every code from
+* 200 to 320 MHz of about 3, 5.5 and 8.6 MHz at slow, tt and fast in the model.
 xC1 vctrl vss cap_cmim w=10u l=10u
 xC2 vctrl vss cap_cmim w=10u l=10u
 xC3 vctrl vss cap_cmim w=10u l=10u

@@ -296,3 +296,30 @@ def test_loop_share_unwraps_phases_read_modulo_the_period():
     assert loop.loop_share({"lines": lines, "period": T}, 4) == pytest.approx(0.52, abs=1e-6)
     with pytest.raises(loop.BenchError):
         loop.loop_share({"lines": lines, "period": T}, 2)
+
+
+# pump state from the settling run
+
+def test_pump_state_reads_every_node():
+    log = "\n".join(["noise"] + [f"pump_state {node} {0.1 * i:.4f}" for i, node in enumerate(loop.PUMP_STATE)])
+    state = loop.pump_state(log)
+    assert list(state) == list(loop.PUMP_STATE)
+    assert state[loop.PUMP_STATE[3]] == pytest.approx(0.3)
+
+
+def test_pump_state_missing_node_fails():
+    log = "\n".join(f"pump_state {node} 0.5" for node in loop.PUMP_STATE[1:])
+    with pytest.raises(loop.BenchError):
+        loop.pump_state(log)
+
+
+def test_pump_state_garbled_value_fails():
+    log = "\n".join(f"pump_state {node} {'x' if i == 2 else '0.5'}" for i, node in enumerate(loop.PUMP_STATE))
+    with pytest.raises(loop.BenchError):
+        loop.pump_state(log)
+
+
+def test_pump_state_nodes_are_in_the_pump():
+    text = (Path(__file__).resolve().parents[1] / "cells" / "cp.spice").read_text()
+    nodes = {word for line in text.splitlines() if line.startswith("x") for word in line.split()[1:5]}
+    assert set(loop.PUMP_STATE) <= nodes
