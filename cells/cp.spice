@@ -11,8 +11,11 @@ xMref ipump ipump vss vss sg13_lv_nmos w=16u l=10u ng=8 $ same L and finger as t
 * The main sources take their gate from a diode fed by a copy of the reference, so they follow
 * ipump without the replica amplifier. That amplifier then drives only the small trim sources,
 * whose gates are fast enough for the loop to follow VCTRL during acquisition.
-xMnf vff ipump vss vss sg13_lv_nmos w=16u l=10u ng=8 $ copy of xMref
-xMpd vff vff vdd vdd sg13_lv_pmos w=46u l=6u ng=23 $ main sources carry 1.39 times its current
+* The diode runs at three times the reference so that vff keeps up with the sinks' gate. Its copy
+* is short to keep the load on ipump small, and its width is set so that the main sources carry
+* the same current as with a long one-to-one copy. The trim covers the copy's corner spread.
+xMnf vff ipump vss vss sg13_lv_nmos w=10.8u l=2u ng=3 $ about 3 times the reference
+xMpd vff vff vdd vdd sg13_lv_pmos w=138u l=6u ng=28 $ main sources carry 0.46 times its current
 
 * pump sink and sources
 xMsink sn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ 280 um2 for matching
@@ -43,24 +46,26 @@ xMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u $ diode for the PMOS tails
 
 * replica amplifier, vrep against vctrl, output vbp
 * An NMOS-input and a PMOS-input stage drive vbp in parallel, so one of them works at each end
-* of the window. Both tails are 1/20 of the reference, because three times that gave the
-* amplifier a systematic offset of 27 mV at 0.71 VDD at slow. The trim sources' gm is small
-* against the Miller capacitor, so xRz moves the right-half-plane zero out of the loop's band.
-* Without it the replica loop rang for about 100 ns after a 30 mV step. Without xCv, vrep
-* rippled 1.1 mV under switching at tt.
-xMa2t a2t ipump vss vss sg13_lv_nmos w=0.8u l=10u
-xMa2p a2d vrep a2t vss sg13_lv_nmos w=2u l=0.5u $ weak inversion for gain
-xMa2m vbp vctrl a2t vss sg13_lv_nmos w=2u l=0.5u $ matches xMa2p
-xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=0.4u l=3u $ near the density of xMtrim, so a2d sits near vbp
-xMa2lo vbp a2d vdd vdd sg13_lv_pmos w=0.4u l=3u $ matches xMa2ld
-xMb2t b2t pbias vdd vdd sg13_lv_pmos w=0.4u l=1u
-xMb2p b2c vrep b2t vdd sg13_lv_pmos w=0.4u l=3u $ near the density of xMtrim, so its source stays above vbp
-xMb2m vbp vctrl b2t vdd sg13_lv_pmos w=0.4u l=3u $ matches xMb2p
+* of the window. Both tails are 1/10 of the reference. Three times 1/20 gave the amplifier a
+* systematic offset of 27 mV at 0.71 VDD at slow, so the mirror loads keep the density of
+* xMtrim and a2d still sits near vbp. The loads are short, which keeps their poles well above
+* the loop's unity gain. The trim sources' gm is small against the Miller capacitor, so xRz
+* moves the right-half-plane zero out of the loop's band. Without it the replica loop rang for
+* about 100 ns after a 30 mV step. Without xCv, vrep rippled 1.1 mV under switching at tt, and
+* 30 fF still left 1.09 mV.
+xMa2t a2t ipump vss vss sg13_lv_nmos w=1.6u l=10u
+xMa2p a2d vrep a2t vss sg13_lv_nmos w=4u l=0.5u $ weak inversion for gain
+xMa2m vbp vctrl a2t vss sg13_lv_nmos w=4u l=0.5u $ matches xMa2p
+xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=0.4u l=1.5u $ density of xMtrim
+xMa2lo vbp a2d vdd vdd sg13_lv_pmos w=0.4u l=1.5u $ matches xMa2ld
+xMb2t b2t pbias vdd vdd sg13_lv_pmos w=0.8u l=1u
+xMb2p b2c vrep b2t vdd sg13_lv_pmos w=0.4u l=1.5u $ density of xMtrim, so its source stays above vbp
+xMb2m vbp vctrl b2t vdd sg13_lv_pmos w=0.4u l=1.5u $ matches xMb2p
 xMb2ld b2d b2d vss vss sg13_lv_nmos w=1u l=1u $ cascoded mirror, removes the offset from vbp
 xMb2lc b2c b2c b2d vss sg13_lv_nmos w=1u l=1u $ cascode bias
 xMb2lo b2o b2d vss vss sg13_lv_nmos w=1u l=1u $ matches xMb2ld
 xMb2lk vbp b2c b2o vss sg13_lv_nmos w=1u l=1u $ matches xMb2lc
-xRz vbp vz vss rppd w=0.5u l=192u $ 100 kohm
+xRz vbp vz vss rppd w=0.5u l=150u $ 78 kohm
 xCm vz vrep cap_cmim w=10u l=10u $ 0.15 pF Miller capacitor
 xCv vrep vss cap_cmim w=8u l=8u $ 0.1 pF, holds vrep against the switching kicks
 
@@ -77,7 +82,7 @@ xMb1ld b1d b1d vss vss sg13_lv_nmos w=2u l=2u $ cascoded mirror, area for offset
 xMb1lc b1c b1c b1d vss sg13_lv_nmos w=2u l=2u $ cascode bias
 xMb1lo b1o b1d vss vss sg13_lv_nmos w=2u l=2u $ matches xMb1ld
 xMb1lk vbuf b1c b1o vss sg13_lv_nmos w=2u l=2u $ matches xMb1lc
-xCbuf vbuf vss cap_cmim w=17u l=17u $ 0.43 pF, holds vbuf against the kicks of the wider switches
+xCbuf vbuf vss cap_cmim w=18u l=18u $ 0.49 pF, holds vbuf against the kicks of the wider switches
 
 * preset decode
 xUsel1 sel1b preset1 preset0 vdd vss sg13g2_nand2b_1
