@@ -50,11 +50,65 @@ slow     145 ns            77 ns             71 mV           18 mV
 fast     61 ns             30 ns             32 mV           7 mV
 =======  ================  ================  ==============  ==============
 
-After a ramp vrep needs 180 to 310 ns to come within 1 mV, which sets
-pump_follow.follow_ns. The aim of 20 ns is not met. A version with 2.7 um by
-1 um trims and three times the amplifier current reached 30 to 48 ns after a
-step and 8 to 25 mV of ramp lag, but it failed the match and saturation rows
-(see the note on the pump at the high reference). The lag now comes from the
-trim gates and from vff, which follows the reference about as slowly as the
-sinks' gate does, so a faster follow needs either smaller main devices with
-enough matching or a different split between the main and trim sources.
+After a ramp vrep needed 180 to 310 ns to come within 1 mV, so the aim of
+20 ns was not met. A version with 2.7 um by 1 um trims and three times the
+amplifier current reached 30 to 48 ns after a step and 8 to 25 mV of ramp
+lag, but it failed the match and saturation rows (see the note on the pump
+at the high reference).
+
+Faster replica loop and feedforward
+-----------------------------------
+
+An AC run of the replica loop, broken at the amplifier's vrep inputs with
+the pump off, gave a unity gain of 10.3 MHz at tt and 5.4 MHz at slow with
+66 degrees of margin at tt (exploratory runs in /work/runs/follow_work). Simply scaling the amplifier up made the loop unstable,
+because the mirror loads (0.4 um by 3 um at a fifth of a microamp) put poles
+in the tens of MHz whatever their width. Three changes were kept:
+
+- The amplifier's tails are now 1/10 of the reference, and its loads are
+  1.5 um long instead of 3 um at the same width, so they keep the density of
+  the trim and their poles move up. xRz is 78 kohm.
+- The vff diode runs at about three times the reference, through a copy that
+  is 2 um long so that it adds little load to ipump. vff then settles well
+  before the sinks' gate, and the replica sees much less imbalance while the
+  reference moves. The copy is sized so that vff sits within 7 mV of its
+  old level at each corner, and the trim covers the rest.
+- xCbuf is 18 um square (0.49 pF), which takes back the vbuf ripple that the
+  faster replica loop added at fast.
+
+Taking xCv down to 30 fF gave another 2 to 17 ns after a step, but vrep
+then rippled 1.04 to 1.09 mV under switching (run follow_c1), so it stays
+at 0.1 pF.
+
+Run follow_final gives these schematic figures, with the earlier design's
+from run follow_base beside them:
+
+=======  ================  ================  ==============  ==============
+corner   vrep step, 1 mV   vbuf step, 1 mV   vrep ramp lag   vbuf ramp lag
+=======  ================  ================  ==============  ==============
+tt       58 ns (88)        32 ns (44)        24 mV (49)      10 mV (11)
+slow     83 ns (146)       50 ns (77)        39 mV (70)      17 mV (18)
+fast     60 ns (61)        47 ns (30)        16 mV (31)      7 mV (7)
+=======  ================  ================  ==============  ==============
+
+Every pump row still passes at every corner in the same run. At slow with six
+mismatch samples the worst mismatch is 0.59 % (0.60 % before), the charge
+error runs from -13.0 to +18.4 ps (-12.7 to +18.6 ps), and the least current
+is 10.68 uA as before. The vbuf ripple is 3.8, 3.3 and 4.4 mV at tt, slow and
+fast (4.2, 3.7 and 4.9 mV), and the vrep ripple 0.51, 0.48 and 0.53 mV (0.46,
+0.44 and 0.50 mV). The pump draws about 20 uA more at tt, most of it in the
+vff diode.
+
+The aim of 40 ns after a step and 15 mV of ramp lag is still not met, and
+vbuf at fast is slower than before, because the larger xCbuf lets it ring
+longer. Two things limit the follow:
+
+- The sinks' gate is ipump itself, with about 1,000 um2 of gates on a diode
+  that carries only the reference. It settles with a time constant of about
+  60 ns at tt and 100 ns at slow, and both amplifiers' tails and the sinks
+  move with it. The slow tail of vrep and the 1 to 2 mV drift of vbuf's
+  offset after a step follow it.
+- The trim's own pole on vrep sets the replica loop's second pole. The trim
+  area is held by matching (R15), so more bandwidth needs either a smaller
+  trim share or a stronger reference for the sinks' gate, whose current
+  grows in proportion to the speed gained.
