@@ -46,6 +46,13 @@ TRANSISTOR_OFFSET = 1 / 256
 # many cycles more, so that its own static error is fitted from its tail.
 STEP_MARGIN_CYCLES = 2
 
+# A step run whose last error is still more than this share of the step from its own static
+# error is run again this much longer, up to MAX_STEP_CYCLES. At 200 MHz the whole DLL
+# overshoots 13 cycles after the step, and a fit to its first 12 cycles put the static error
+# 11 ps off.
+STEP_LEFT = 0.1
+LONGER_STEP = 1.6
+
 # Its own static error must agree with the settling run's within a quarter of the static error
 # limit, or the bench says so.
 AGREEMENT = 5e-12
@@ -359,6 +366,17 @@ def step_cycles(params, code, v_lock, fref):
     return min(max(cycles, MIN_STEP_CYCLES), MAX_STEP_CYCLES)
 
 
+def step_left(errors, e_static):
+    """Share of the step still left at the last error: |e[-1] - e_s| over the largest |e[n] - e_s|."""
+    errors = measure._vector(errors, "errors")
+    if len(errors) < 2:
+        raise BenchError(f"{len(errors)} errors can't show a step")
+    distance = np.abs(errors - float(e_static))
+    if distance.max() == 0:
+        raise BenchError("every error equals the static error")
+    return float(distance[-1] / distance.max())
+
+
 def transistor_step(errors):
     """Own static error and settling time constant of the transistor run's phase step.
 
@@ -579,13 +597,26 @@ def loop_bench(run):
     cycles = step_cycles(params, code, model_lock, fref)
     print(f"# transistor run: the whole DLL, started in lock with a phase step of {offset * 1e12:+.1f} ps, {cycles} cycles")
     v_ic = settling["v_lock"] + offset / fitted_gain(fit["coefficients"], settling["v_lock"])
-    data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles)
-    transistor = transistor_figures(data, counted, vdd, period)
-    errors = transistor["errors"]
+    while True:
+        data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles)
+        transistor = transistor_figures(data, counted, vdd, period)
+        errors = transistor["errors"]
+        try:
+            tr_static, tr_tau = transistor_step(errors)
+            left = step_left(errors, tr_static)
+        except measure.MeasureError:
+            if cycles == MAX_STEP_CYCLES:
+                raise
+            left = 1.0
+        if left <= STEP_LEFT or cycles == MAX_STEP_CYCLES:
+            break
+        run["cpu"][f"transistor_{cycles}_cycles"] = run["cpu"].pop("transistor")
+        cycles = min(math.ceil(LONGER_STEP * cycles), MAX_STEP_CYCLES)
+        print(f"# {100 * left:.0f} % of the step was left at the end of the transistor run, so it runs again "
+              f"over {cycles} cycles", flush=True)
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
     count = count_problems(transistor["lines"], errors, cycles, period, LOCK_TOLERANCE * period)
     correction = correction_problems(errors, transistor["vctrl"], settling["static_error"])
-    tr_static, tr_tau = transistor_step(errors)
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
     print(f"tr_vctrl_start_v = {v_ic:.4f}")
     print(f"tr_offset_ps = {offset * 1e12:.2f}")
@@ -599,6 +630,7 @@ def loop_bench(run):
     print(f"tr_static_error_agrees = {int(agrees)}")
     print(f"tr_vctrl_moved_mv = {(transistor['vctrl'][-1] - transistor['vctrl'][0]) * 1e3:.3f}")
     print(f"tr_correction_ok = {int(not correction)}")
+    print(f"tr_step_left_pct = {100 * left:.1f}")
     print(f"tr_tau_cycles = {tr_tau:.3f}")
     print(f"power_mw = {transistor['power'] * 1e3:.4f}")
     print(f"tr_vctrl_lock_v = {transistor['v_lock']:.4f}")
@@ -633,6 +665,8 @@ def loop_bench(run):
         print(f"# the transistor run's own static error of {tr_static * 1e12:.1f} ps is more than "
               f"{AGREEMENT * 1e12:.0f} ps from the settling run's", flush=True)
     problems = count + correction
+    if left > STEP_LEFT:
+        problems.append(f"{100 * left:.0f} % of the step was left after {cycles} cycles, too much to fit its time constant")
     if problems:
         raise BenchError("transistor run: " + "; ".join(problems))
     return 0

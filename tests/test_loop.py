@@ -163,6 +163,29 @@ def test_transistor_step_reads_its_own_static_error_and_time_constant(e_static, 
     assert tau == pytest.approx(-1 / np.log(0.8), rel=0.02)
 
 
+@pytest.mark.parametrize("cycles, left", [(12, 0.8 ** 11), (25, 0.8 ** 24)])
+def test_step_left_of_a_known_decay(cycles, left):
+    errors = 3 * PS - 20 * PS * 0.8 ** np.arange(cycles)
+    assert loop.step_left(errors, 3 * PS) == pytest.approx(left, rel=1e-9)
+    assert loop.step_left(errors, 3 * PS) == pytest.approx(loop.step_left(-errors, -3 * PS), rel=1e-9)
+
+
+def test_a_short_run_of_a_slow_step_reads_as_unsettled():
+    # the 200 MHz run's first twelve errors: its own fit puts the static error far beyond them
+    errors = np.array([-26.28, -22.0, -18.49, -15.39, -12.65, -9.94, -7.45, -5.14, -3.09, -1.46, -0.33, 0.36]) * PS
+    e_s, _ = loop.transistor_step(errors)
+    assert loop.step_left(errors, e_s) > loop.STEP_LEFT
+
+
+def test_step_left_refuses_missing_or_garbled_errors():
+    with pytest.raises(loop.BenchError):
+        loop.step_left([1 * PS], 0.0)
+    with pytest.raises(loop.BenchError):
+        loop.step_left(np.zeros(5), 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.step_left([1 * PS, np.nan, 0.0], 0.0)
+
+
 def test_transistor_step_refuses_a_run_that_does_not_decay():
     with pytest.raises(measure.MeasureError):
         loop.transistor_step(np.linspace(-10, 10, 20) * PS)
