@@ -3,7 +3,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop logic test signoff check crossings tuning sweep clean
+.PHONY: setup loop logic test signoff check crossings tuning sweep agreement FORCE clean
 
 setup:
 	bash tools/setup.sh
@@ -49,6 +49,25 @@ tuning: setup
 # once, outside CI; the results go in doc/sweep.rst
 sweep: setup
 	signoff sim benches/sweep.toml sweep --corner tt,slow,fast -j 3 --out build/sweep
+
+# the loop bench at 200, 250 and 320 MHz at tt, three at a time, once, outside CI; the table goes in doc/model.rst
+AGREEMENT_MHZ := 200 250 320
+AGREEMENT_DIR ?= build/agreement
+agreement: setup
+	@status=0; $(MAKE) --no-print-directory -k -j 3 $(AGREEMENT_MHZ:%=$(AGREEMENT_DIR)/loop%.txt) || status=$$?; \
+	echo "== loop bench at tt, commit $$(git rev-parse --short HEAD), runs in $(AGREEMENT_DIR)"; \
+	for mhz in $(AGREEMENT_MHZ); do \
+	  log=$(AGREEMENT_DIR)/loop$$mhz/spec/loop/tt/command.log; \
+	  echo "$$mhz MHz: $$(grep -s -E '^(code|tr_tau_cycles|model_tau_cycles|model_error_pct) = ' $$log | tr '\n' ' ')"; \
+	  grep -q '^model_error_pct = ' $$log 2>/dev/null || status=1; \
+	done; \
+	exit $$status
+
+$(AGREEMENT_DIR)/loop%.txt: FORCE
+	@mkdir -p $(AGREEMENT_DIR)
+	BIRCH_FREF_MHZ=$* signoff sim signoff/birch_taps.toml loop --corner tt --out $(AGREEMENT_DIR)/loop$* > $@ 2>&1
+
+FORCE:
 
 clean:
 	rm -rf build
