@@ -62,6 +62,19 @@ launch and falls half a period later, and a sample within 5 ps of either edge re
 random from a seeded generator. This is how taps 16 and 32 read in lock. The window
 comparators compare VCTRL with their measured trip points.
 
+A line out of rest
+------------------
+
+A line that has rested with the reference high is short for its first launches. The line and
+the path to tap 0 lengthen over three or four periods of clocking, more at low codes. At tt,
+traced open loop from the loop bench's step point, the line grew by 2.9 ps at code 7
+(200 MHz), 4.2 ps at code 4 (250 MHz) and 6.2 ps at code 1 (320 MHz), and tap 0 by 4.6 to
+5.9 ps, most of it over the first two launches. ``Loop.warm_up`` takes that growth as an
+extra delay of the line and of tap 0 for each launch and holds the last value. Only the loop
+bench uses it, because its transistor run starts its step three periods out of rest, where
+the growth is a third to a half of the step. A cold start comes from the VDD preset and runs
+for hundreds of cycles, so it does not need it.
+
 Parameters
 ----------
 
@@ -69,22 +82,25 @@ Parameters
 read by ``model.load_parameters``, which refuses a missing key, a wrong shape, a
 non-number or a window out of order.
 
-==========================  ============================================================
-parameter                   block bench
-==========================  ============================================================
-line delay per code         the loop bench's line deck, tap 0 to tap 32 traced through
-                            taps 8, 16 and 24, codes 0 and 7 over VCTRL and every code
-                            at vmid and vlow
-pump up and dn currents     cp with VCTRL held, over the window and beyond
-loop capacitance            loopcap, 1 MHz AC
-reset overlap               pfd with in-phase inputs
-window trip points, presets vwin
-preset time constant        cp presets on the loop capacitor
-bias lag                    the line deck at rest, 30 mV VCTRL steps about vmid (model
-                            bench) or the lock point (loop bench), vcn and vcp
-tap-0 share                 tap-0 delay after the reference against the line delay, over
-                            the line points of the same run
-==========================  ============================================================
+============================  ============================================================
+parameter                     block bench
+============================  ============================================================
+line delay per code           the loop bench's line deck, tap 0 to tap 32 traced through
+                              taps 8, 16 and 24, codes 0 and 7 over VCTRL and every code
+                              at vmid and vlow
+pump up and dn currents       cp with VCTRL held, over the window and beyond
+loop capacitance              loopcap, 1 MHz AC (model bench), or the whole DLL's VCTRL node
+                              at 1 MHz with pump_en low (loop bench)
+reset overlap                 pfd with in-phase inputs
+window trip points, presets   vwin
+preset time constant          cp presets on the loop capacitor
+bias lag                      the line deck at rest, 30 mV VCTRL steps about vmid (model
+                              bench) or the lock point (loop bench), vcn and vcp
+tap-0 share                   tap-0 delay after the reference against the line delay, over
+                              the line points of the same run
+line warm-up (loop bench)     the line deck at the transistor run's start VCTRL and time
+                              step, started from rest as that run is, over as many launches
+============================  ============================================================
 
 The model bench measures codes 0 and 7 at 0.26, vlow, vmid and 0.71 VDD and codes 1 to
 6 at vmid. Where a code was not measured but codes 0 and 7 were, it takes their shape,
@@ -107,6 +123,66 @@ The ``loop`` bench runs the same block benches and then the whole DLL on transis
 phase step, and prints ``model_error_pct``, the difference in the settling time constant
 between the model and the transistors. Each τ is fitted to ln|e[n] − e_s| between 80 % and
 10 % of the step, with e_s that run's own static error. The transistor run stops when the
-model's slowest mode has left a tenth of the step, plus two cycles, so its e_s comes from a
-fit of e_s + A rⁿ to its own errors. The model's e_s is the mean of its last 20 of 300
-cycles.
+model's slowest mode has left a tenth of the step, plus two cycles, and its e_s comes from a
+fit of e_s + A rⁿ to its own errors. A run whose last error is still more than a tenth of
+the step from that e_s runs again 1.6 times as long, up to 40 cycles, and the bench prints
+the share left (``tr_step_left_pct``). The model runs the same step from its own lock point
+with the warm-up of the open-loop line (``warm_line_ps`` and ``warm_tap0_ps`` are its
+totals), and its e_s is the mean of its last 20 of 300 cycles.
+
+The VCTRL node of the whole DLL is about a sixth larger than the loop capacitor, because of
+the pump's output, the bias generator's input, the window comparators and the route (0.885
+against 0.758 pF at tt). The loop bench gives the model the whole node. Read a whole period
+after each comparison, its transistor run at 250 and 320 MHz moved VCTRL by 0.94 to 1.09 of
+I_cp e over the node's capacitance. The model bench still takes the loop capacitor alone, so its loop gain,
+and with it the bandwidth, is overstated by up to a sixth.
+
+Agreement over the reference window
+-----------------------------------
+
+The model's figures cover the whole window from 200 to 320 MHz, while CI holds it to the
+transistors at 250 MHz only. ``make agreement`` runs the loop bench at 200, 250 and 320 MHz
+at tt, three at a time, and prints each reference's code, both time constants and
+``model_error_pct``. It takes about 20 minutes of wall time on three cores, and it fails if a
+run fails or misses its model_agreement row. Its runs go to ``build/agreement`` unless
+``AGREEMENT_DIR`` names another folder.
+
+The table gives the schematic against the model, from ``make agreement
+AGREEMENT_DIR=/work/runs/model_agreement1`` on commit cb00d62. Each row's run is
+``loop<reference>`` in that folder. The 200 MHz run was run again over 20 cycles, because
+30 % of its step was left after the first 12.
+
+.. list-table:: Settling of a T/256 step, tt, schematic (transistors) and model
+   :header-rows: 1
+
+   * - reference (MHz)
+     - code
+     - τ transistors (cycles)
+     - τ model (cycles)
+     - model_error_pct
+   * - 200
+     - 7
+     - 4.15
+     - 3.00
+     - 27.6
+   * - 250
+     - 4
+     - 3.62
+     - 3.86
+     - 6.6
+   * - 320
+     - 1
+     - 2.38
+     - 2.89
+     - 21.2
+
+The ends of the window miss the 20 % that the model_agreement row sets at 250 MHz. What is
+left comes from the pump, which the model takes as its DC currents. Once the pump starts to
+pulse, every comparison dips VCTRL by about 1 mV for half a nanosecond, so the mean VCTRL
+that the bias generator passes to the line sits 0.15 to 0.17 mV below the value between
+comparisons. In the step run that dip starts with the step and adds about 1 ps of
+correction, which weighs most at 320 MHz, where the step is smallest (12.2 ps). At 200 MHz
+the charge of a comparison also depends on the ones before it. VCTRL moved by 0.7 to 0.8 of
+I_cp e / C (C the whole node) in the first four comparisons and by 1.2 to 1.4 in the next
+four, so the whole DLL starts slower than the model and then overshoots. The slow and fast corners were not run at 200 and
+320 MHz.
