@@ -504,25 +504,6 @@ def loop_share(run, code):
     return characterise.tap0_share([delay for delay, _ in points], phases)
 
 
-def vctrl_capacitance(run, code, vctrl):
-    """Capacitance of the whole DLL's VCTRL node, from a 1 MHz AC run with pump_en low.
-
-    The pump charges this node, and its output, the bias generator's input, the window
-    comparators and the route add about a sixth to the loop capacitor.
-    """
-    vdd = run["vdd"]
-    body = [dll_netlist(run), static_inputs(vdd, code, 1.0), f"vhold vctrl 0 dc {vctrl:.5f} ac 1",
-            ".control", "ac lin 1 1meg 1meg", "let farads = -imag(i(vhold))/(2*pi*1e6)",
-            "echo vctrl_capacitance = $&farads", "quit", ".endc", ".end"]
-    deck = run["folder"] / "vctrl_node.sp"
-    deck.write_text("* birch-taps VCTRL node of the whole DLL\n" + "\n".join(body) + "\n")
-    text = ngspice(deck, run)
-    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("vctrl_capacitance = ")]
-    if len(values) != 1 or not values[0] > 0:
-        raise BenchError("VCTRL node capacitance not printed")
-    return values[0]
-
-
 def loop_parameters(run, code, centre):
     """The model's parameters from the line runs that the search and the fit made, and the blocks.
 
@@ -531,16 +512,12 @@ def loop_parameters(run, code, centre):
     """
     print("# block benches at the corner for the model")
     blocks = characterise.block_figures(run, prefix="model_")
-    loop_capacitor = blocks["capacitance"]
-    blocks["capacitance"] = vctrl_capacitance(run, code, centre)
-    print(f"model_vctrl_capacitance_pf = {blocks['capacitance'] * 1e12:.4f}")
     lag = characterise.rest_lag(run, code, centre)
     share = loop_share(run, code)
     print(f"bias_lag_ns = {lag * 1e9:.3f}")
     print(f"tap0_share = {share:.4f}")
     parameters = characterise.parameter_file(run["name"], run["vdd"], line_table(run["lines"]), blocks, lag, share)
-    params, _ = characterise.write_parameters(run, parameters, "python3 benches/loop.py loop")
-    return params, loop_capacitor
+    return characterise.write_parameters(run, parameters, "python3 benches/loop.py loop")
 
 
 def loop_bench(run):
@@ -566,7 +543,8 @@ def loop_bench(run):
     if misfit > FIT_CHECK:
         raise BenchError(f"the behavioural line is {misfit * 1e12:.2f} ps off its fit")
 
-    params, capacitance = loop_parameters(run, code, fit["volts"][-1])
+    params, _ = loop_parameters(run, code, fit["volts"][-1])
+    capacitance = params.capacitance
     i_up, i_dn = pump_currents(run, fit["v_start"], "pump_start")
     beta_open = 0.5 * (i_up + i_dn) * abs(gain) / capacitance
     print(f"loop_capacitance_pf = {capacitance * 1e12:.4f}")

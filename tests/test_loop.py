@@ -354,17 +354,3 @@ def test_loop_share_unwraps_phases_read_modulo_the_period():
     with pytest.raises(loop.BenchError):
         loop.loop_share({"lines": lines, "period": T}, 2)
 
-
-def test_vctrl_capacitance_reads_the_whole_dlls_node(monkeypatch, tmp_path):
-    run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2, "period": T,
-           "folder": tmp_path}
-    monkeypatch.setattr(loop, "ngspice", lambda deck, run: "Circuit: x\nvctrl_capacitance = 8.84861E-13\n")
-    assert loop.vctrl_capacitance(run, 4, 0.56) == pytest.approx(0.884861e-12)
-    text = (tmp_path / "vctrl_node.sp").read_text()
-    assert "xdll " in text and "vhold vctrl 0 dc 0.56000 ac 1" in text and ".ic" not in text
-    monkeypatch.setattr(loop, "ngspice", lambda deck, run: "Circuit: x\nvctrl_capacitance = -1e-13\n")
-    with pytest.raises(loop.BenchError):
-        loop.vctrl_capacitance(run, 4, 0.56)
-    monkeypatch.setattr(loop, "ngspice", lambda deck, run: "Circuit: x\n")
-    with pytest.raises(loop.BenchError):
-        loop.vctrl_capacitance(run, 4, 0.56)
