@@ -89,8 +89,7 @@ line delay per code           the loop bench's line deck, tap 0 to tap 32 traced
                               taps 8, 16 and 24, codes 0 and 7 over VCTRL and every code
                               at vmid and vlow
 pump up and dn currents       cp with VCTRL held, over the window and beyond
-loop capacitance              loopcap, 1 MHz AC (model bench), or the whole DLL's VCTRL node
-                              at 1 MHz with pump_en low (loop bench)
+loop capacitance              loopcap, 1 MHz AC
 reset overlap                 pfd with in-phase inputs
 window trip points, presets   vwin
 preset time constant          cp presets on the loop capacitor
@@ -130,12 +129,20 @@ the share left (``tr_step_left_pct``). The model runs the same step from its own
 with the warm-up of the open-loop line (``warm_line_ps`` and ``warm_tap0_ps`` are its
 totals), and its e_s is the mean of its last 20 of 300 cycles.
 
-The VCTRL node of the whole DLL is about a sixth larger than the loop capacitor, because of
-the pump's output, the bias generator's input, the window comparators and the route (0.885
-against 0.758 pF at tt). The loop bench gives the model the whole node. Read a whole period
-after each comparison, its transistor run at 250 and 320 MHz moved VCTRL by 0.94 to 1.09 of
-I_cp e over the node's capacitance. The model bench still takes the loop capacitor alone, so its loop gain,
-and with it the bandwidth, is overstated by up to a sixth.
+The model charges the loop capacitor alone, although the whole DLL's VCTRL node is about a
+sixth larger (0.885 against 0.758 pF at tt, a 1 MHz AC run of the DLL deck with pump_en low,
+for the pump's output, the bias generator's input, the window comparators and the route).
+Read a whole period after each comparison, the transistor run at 250 and 320 MHz moved VCTRL
+by 0.94 to 1.09 of I_cp e over the whole node. The line, though, also follows the pump's
+transient. Every comparison dips VCTRL by about 1 mV for half a nanosecond, so once the pump
+pulses the mean VCTRL that the bias generator passes on sits 0.15 to 0.17 mV below the
+value between comparisons, and the step run gains about 1 ps of correction when its pump
+starts. The model has neither. Given the whole node, its step settled 7 to 27 % slower than
+the transistors at 250 MHz (tt, slow and fast) and at 320 MHz at tt. Rerun with the loop
+capacitor alone on the parameter files and warm-ups of the same runs, it came within 0 to
+17 %. Those runs are ``/work/runs/model_agreement1`` (commit cb00d62) and
+``/work/runs/model_loop250_corners`` (commit 90be248), schematic and model, and both commits
+gave the model the whole node.
 
 Agreement over the reference window
 -----------------------------------
@@ -148,7 +155,7 @@ run fails or misses its model_agreement row. Its runs go to ``build/agreement`` 
 ``AGREEMENT_DIR`` names another folder.
 
 The table gives the schematic against the model, from ``make agreement
-AGREEMENT_DIR=/work/runs/model_agreement1`` on commit cb00d62. Each row's run is
+AGREEMENT_DIR=/work/runs/model_agreement2`` on commit b93ede8. Each row's run is
 ``loop<reference>`` in that folder. The 200 MHz run was run again over 20 cycles, because
 30 % of its step was left after the first 12.
 
@@ -163,26 +170,23 @@ AGREEMENT_DIR=/work/runs/model_agreement1`` on commit cb00d62. Each row's run is
    * - 200
      - 7
      - 4.15
-     - 3.00
-     - 27.6
+     - 2.29
+     - 44.8
    * - 250
      - 4
      - 3.62
-     - 3.86
-     - 6.6
+     - 3.00
+     - 17.3
    * - 320
      - 1
+     - 2.40
      - 2.38
-     - 2.89
-     - 21.2
+     - 0.9
 
-The ends of the window miss the 20 % that the model_agreement row sets at 250 MHz. What is
-left comes from the pump, which the model takes as its DC currents. Once the pump starts to
-pulse, every comparison dips VCTRL by about 1 mV for half a nanosecond, so the mean VCTRL
-that the bias generator passes to the line sits 0.15 to 0.17 mV below the value between
-comparisons. In the step run that dip starts with the step and adds about 1 ps of
-correction, which weighs most at 320 MHz, where the step is smallest (12.2 ps). At 200 MHz
-the charge of a comparison also depends on the ones before it. VCTRL moved by 0.7 to 0.8 of
-I_cp e / C (C the whole node) in the first four comparisons and by 1.2 to 1.4 in the next
-four, so the whole DLL starts slower than the model and then overshoots. The slow and fast corners were not run at 200 and
-320 MHz.
+At 200 MHz the model settles almost twice as fast as the transistors, and that reference
+misses the 20 % that the model_agreement row sets at 250 MHz. The charge of a comparison
+there depends on the ones before it. VCTRL moved by 0.7 to 0.8 of I_cp e over the whole
+node in the first four comparisons and by 1.2 to 1.4 in the next four, so the whole DLL
+starts slower than the model and then overshoots, 13 cycles after the step. The model takes
+the pump as its DC currents and has no such memory. The slow and fast corners were not run
+at 200 and 320 MHz.

@@ -25,7 +25,7 @@ waveforms and were not the cause.
 Cause
 -----
 
-Three things made the two runs differ, and none of them depends on the model's loop itself.
+Two things made the two runs differ, and neither depends on the model's loop itself.
 
 The transistor run arms the PFD after three periods of clocking from rest, and its line is
 still warming up then. Traced open loop from the run's own start VCTRL, at its own time step,
@@ -53,12 +53,6 @@ it settled at half the speed.
 
 (``/work/runs/model_warm200``, ``model_warm250`` and ``model_warm320``.)
 
-The model's pump charged the loop capacitor alone, 0.758 pF. The whole DLL's VCTRL node also
-carries the pump's output, the bias generator's input, the window comparators and the route,
-and an AC run of the DLL deck gives 0.885 pF (``/work/runs/model_vcap``). Read a whole period
-after each comparison, the transistor run's VCTRL moved by 0.94 to 1.09 of I_cp e / 0.885 pF
-at 250 and 320 MHz, where the loop capacitor alone would give 0.80 to 0.93.
-
 At 200 MHz the transistor run was too short. Its twelve cycles came from the model's fast
 modes, and the whole DLL overshoots 13 cycles after the step and returns over the next 15.
 The fit of e_s + A rⁿ to the twelve errors put e_s at 11.6 ps, where the run later settled
@@ -71,15 +65,21 @@ Fix
 
 The loop bench now runs its line deck open loop from the transistor run's start VCTRL, with
 the same three periods of clocking and the same time step, over as many launches as the
-transistor run has, and gives that warm-up to the model's step (``Loop.warm_up``). The
-model's pump charges the whole VCTRL node, from a 1 MHz AC run of the DLL deck with pump_en
-low. A transistor run whose last error is still more than a tenth of its step from its own
-static error runs again 1.6 times as long, up to 40 cycles, and the bench prints the share
-left. Together these cost about two CPU-minutes a run, and one more transistor run where a
-step is slow.
+transistor run has, and gives that warm-up to the model's step (``Loop.warm_up``). A
+transistor run whose last error is still more than a tenth of its step from its own static
+error runs again 1.6 times as long, up to 40 cycles, and the bench prints the share left.
+The warm-up run costs about two CPU-minutes, and a slow step costs one more transistor run.
 
-With these, ``make agreement`` on commit cb00d62 (``/work/runs/model_agreement1``, schematic
-and model, tt) gives the following.
+We also gave the model the whole DLL's VCTRL node, 0.885 pF against the loop capacitor's
+0.758 pF (``/work/runs/model_vcap``), because the transistor run's VCTRL moved by 0.94 to
+1.09 of I_cp e / 0.885 pF per comparison at 250 and 320 MHz. With it the model settled 7 to
+27 % slower than the transistors at 250 MHz (tt, slow and fast) and at 320 MHz, and the
+model_agreement row failed at slow (26.6 %, ``/work/runs/model_loop250_corners``). The line
+also follows the pump's transient dips, which the model does not have, so the model keeps
+the loop capacitor alone (see the model note, section Benches).
+
+``make agreement`` on commit b93ede8 (``/work/runs/model_agreement2``, schematic and model,
+tt) gives the following.
 
 .. list-table::
    :header-rows: 1
@@ -92,22 +92,22 @@ and model, tt) gives the following.
    * - 200 MHz, 7
      - 8.71, 2.43
      - 72.1
-     - 4.15, 3.00
-     - 27.6
+     - 4.15, 2.29
+     - 44.8
    * - 250 MHz, 4
      - 3.62, 3.48
      - 4.1
-     - 3.62, 3.86
-     - 6.6
+     - 3.62, 3.00
+     - 17.3
    * - 320 MHz, 1
      - 2.40, 4.40
      - 83.5
-     - 2.38, 2.89
-     - 21.2
+     - 2.40, 2.38
+     - 0.9
 
-The agreement at 250 MHz was partly luck before. The model without warm-up stalled in the
-first cycle and then caught up through its lag, and the two errors cancelled on the fitted τ.
-The ends of the window still miss 20 %, and the rest comes from the pump, which the model
-takes as its DC currents (see the agreement section of the model note). A step run that
-starts after the line and the pump have run for several periods would remove both start-up
-effects from the comparison, but that changes the transistor run and was not tried.
+The agreement at 250 MHz was partly luck before. Without the warm-up the model stalled in the
+first cycle and then caught up through its lag, and that cancelled on the fitted τ. 200 MHz
+still misses 20 %, because the pump's charge there depends on the comparisons before (see the
+model note, section Agreement over the reference window). A step run that starts after the
+line and the pump have run for several periods would take the start-up effects out of the
+comparison, but that changes the transistor run and was not tried.
