@@ -17,7 +17,7 @@ import measure  # noqa: E402
 import model  # noqa: E402
 from deck import (EDGE, PRECONDITION_CYCLES, REF_START, START_ERROR, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
                   bandwidth_mhz, choose_code, code_sources, corner, deck_head, fitted_delay, fitted_gain,
-                  line_fit, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
+                  line_fit, line_netlist, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
                   taps, tran, write_spiceinit)
 
 # Trap with a T/200 step in both closed-loop runs. On the whole DLL T/100 and T/50 saved only
@@ -50,6 +50,13 @@ TRANSISTOR_OFFSET = 1 / 256
 # The step run goes on until the model's slowest mode has left a tenth of the step, and this
 # many cycles more, so that its own static error is fitted from its tail.
 STEP_MARGIN_CYCLES = 2
+
+# A step run whose last error is still more than this share of the step from its own static
+# error is run again this much longer, up to MAX_STEP_CYCLES. At 200 MHz the whole DLL
+# overshoots 13 cycles after the step, and a fit to its first 12 cycles put the static error
+# 11 ps off.
+STEP_LEFT = 0.1
+LONGER_STEP = 1.6
 
 # Its own static error must agree with the settling run's within a quarter of the static error
 # limit, or the bench says so.
@@ -392,6 +399,17 @@ def step_cycles(params, code, v_lock, fref):
     return min(max(cycles, MIN_STEP_CYCLES), MAX_STEP_CYCLES)
 
 
+def step_left(errors, e_static):
+    """Share of the step still left at the last error: |e[-1] - e_s| over the largest |e[n] - e_s|."""
+    errors = measure._vector(errors, "errors")
+    if len(errors) < 2:
+        raise BenchError(f"{len(errors)} errors can't show a step")
+    distance = np.abs(errors - float(e_static))
+    if distance.max() == 0:
+        raise BenchError("every error equals the static error")
+    return float(distance[-1] / distance.max())
+
+
 def transistor_step(errors):
     """Own static error and settling time constant of the transistor run's phase step.
 
@@ -407,10 +425,49 @@ def transistor_step(errors):
 MODEL_CYCLES = 300
 
 
-def model_step(params, code, offset, fref):
+def warm_up_run(run, code, vctrl, launches):
+    """The open-loop line started as the transistor run is, traced over as many launches.
+
+    It uses the transistor run's time step, because the warm-up is a few picoseconds.
+    """
+    vdd = run["vdd"]
+    period = run["period"]
+    counted = REF_START + PRECONDITION_CYCLES * period
+    body = [line_netlist(run), *code_sources(vdd, code), f"vforce vctrl 0 {vctrl:.5f}",
+            ".control", "set noprogress", f"save {probes()}",
+            tran(period, LOOP_STEPS_PER_CYCLE, counted + (launches + 2) * period),
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata warm_up.dat {probes()}", "quit", ".endc", ".end"]
+    deck = run["folder"] / "warm_up.sp"
+    deck.write_text(f"* birch-taps open-loop line warming up, code {code}, vctrl {vctrl:.4f} V\n" + "\n".join(body) + "\n")
+    ngspice(deck, run)
+    data = measure.read_table(run["folder"] / "warm_up.dat")
+    starts, lines = measure.line_delays(rising_edges(data, vdd), period / 2, start=counted)
+    return warm_up(starts, lines, period, launches)
+
+
+def warm_up(starts, lines, period, launches):
+    """Line and tap-0 delay of each launch over the first one's, for the first launches.
+
+    starts are the tap-0 edges of consecutive launches, so their phase after the reference is
+    read modulo the period about the first.
+    """
+    starts = measure._vector(starts, "tap-0 edges")
+    lines = measure._vector(lines, "line delays")
+    if len(lines) != len(starts) or len(starts) < launches or launches < 2:
+        raise BenchError(f"{len(starts)} tap-0 edges and {len(lines)} lines traced, a warm-up needs {launches}")
+    if np.max(np.abs(np.diff(starts[:launches]) - period)) > period / 4:
+        raise BenchError("a launch edge was lost in the warm-up run")
+    phases = (starts[:launches] - REF_START) % period
+    tap0 = (phases - phases[0] + period / 2) % period - period / 2
+    return lines[:launches] - lines[0], tap0
+
+
+def model_step(params, code, offset, fref, warm=None):
     """The model's answer to the same step: the line offset from its own lock point, three
     cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
-    transistor run. Returns the errors, the static error of its last cycles and the time constant.
+    transistor run, and warm gives the line's and tap 0's warm-up from that launch on.
+    Returns the errors, the static error of its last cycles and the time constant.
     """
     line = model.Line(params)
     v_lock = line.lock_vctrl(code, 1.0 / fref, 0.05 * params.vdd, params.vdd)
@@ -418,6 +475,8 @@ def model_step(params, code, offset, fref):
         raise BenchError(f"the model's line of code {code} is never one period")
     loop = model.Loop(params, fref, vctrl=v_lock + offset / line.gain(code, v_lock))
     loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
+    if warm is not None:
+        loop.warm_up(*warm)
     errors = np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
     e_s = measure.static_error(errors, AVERAGED_CYCLES)
     return errors, e_s, measure.settling_tau(errors, e_s)
@@ -528,15 +587,15 @@ def loop_bench(run):
 
     # settling run
     print("# settling run: behavioural line; PFD, pump, loop capacitor, vwin and bias input on transistors")
-    cycles = loop_cycles(beta_open, START_ERROR * period)
+    settling_cycles = loop_cycles(beta_open, START_ERROR * period)
     for attempt in range(SETTLING_RERUNS + 1):
-        data, counted, state = settling_run(run, fit, cycles)
+        data, counted, state = settling_run(run, fit, settling_cycles)
         settling = settling_figures(data, counted, vdd, period)
         slope = measure.error_slope(settling["errors"], AVERAGED_CYCLES)
-        print(f"# settling run of {cycles} cycles: end slope {slope * 1e12:+.4f} ps a cycle", flush=True)
-        if abs(slope) <= SETTLED_SLOPE or cycles >= MAX_SETTLING_CYCLES:
+        print(f"# settling run of {settling_cycles} cycles: end slope {slope * 1e12:+.4f} ps a cycle", flush=True)
+        if abs(slope) <= SETTLED_SLOPE or settling_cycles >= MAX_SETTLING_CYCLES:
             break
-        cycles = min(math.ceil(cycles * SETTLING_GROWTH), MAX_SETTLING_CYCLES)
+        settling_cycles = min(math.ceil(settling_cycles * SETTLING_GROWTH), MAX_SETTLING_CYCLES)
     errors = settling["errors"]
     print(f"first_pulse_dn = {int(settling['first_pulse_dn'])}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
@@ -557,13 +616,26 @@ def loop_bench(run):
     cycles = step_cycles(params, code, model_lock, fref)
     print(f"# transistor run: the whole DLL, started in lock with a phase step of {offset * 1e12:+.1f} ps, {cycles} cycles")
     v_ic = settling["v_lock"] + offset / fitted_gain(fit["coefficients"], settling["v_lock"])
-    data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles, state)
-    transistor = transistor_figures(data, counted, vdd, period)
-    errors = transistor["errors"]
+    while True:
+        data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles, state)
+        transistor = transistor_figures(data, counted, vdd, period)
+        errors = transistor["errors"]
+        try:
+            tr_static, tr_tau = transistor_step(errors)
+            left = step_left(errors, tr_static)
+        except measure.MeasureError:
+            if cycles == MAX_STEP_CYCLES:
+                raise
+            left = 1.0
+        if left <= STEP_LEFT or cycles == MAX_STEP_CYCLES:
+            break
+        run["cpu"][f"transistor_{cycles}_cycles"] = run["cpu"].pop("transistor")
+        cycles = min(math.ceil(LONGER_STEP * cycles), MAX_STEP_CYCLES)
+        print(f"# {100 * left:.0f} % of the step was left at the end of the transistor run, so it runs again "
+              f"over {cycles} cycles", flush=True)
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
     count = count_problems(transistor["lines"], errors, cycles, period, LOCK_TOLERANCE * period)
     correction = correction_problems(errors, transistor["vctrl"], settling["static_error"])
-    tr_static, tr_tau = transistor_step(errors)
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
     print(f"tr_vctrl_start_v = {v_ic:.4f}")
     print(f"tr_offset_ps = {offset * 1e12:.2f}")
@@ -577,6 +649,7 @@ def loop_bench(run):
     print(f"tr_static_error_agrees = {int(agrees)}")
     print(f"tr_vctrl_moved_mv = {(transistor['vctrl'][-1] - transistor['vctrl'][0]) * 1e3:.3f}")
     print(f"tr_correction_ok = {int(not correction)}")
+    print(f"tr_step_left_pct = {100 * left:.1f}")
     print(f"tr_tau_cycles = {tr_tau:.3f}")
     print(f"power_mw = {transistor['power'] * 1e3:.4f}")
     print(f"tr_vctrl_lock_v = {transistor['v_lock']:.4f}")
@@ -591,8 +664,13 @@ def loop_bench(run):
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor run at corner " + run["name"])
 
     # model against transistors
+    print("# open-loop line started as the transistor run, for the model's warm-up")
+    warm = warm_up_run(run, code, v_ic, cycles + 1)
+    print(f"warm_line_ps = {warm[0][-1] * 1e12:.3f}")
+    print(f"warm_tap0_ps = {warm[1][-1] * 1e12:.3f}")
+    print(f"warm_last_change_ps = {max(abs(w[-1] - w[-2]) for w in warm) * 1e12:.3f}")
     print("# model: the same phase step on the phase-domain model with this corner's block figures")
-    model_errors, model_static, model_tau = model_step(params, code, offset, fref)
+    model_errors, model_static, model_tau = model_step(params, code, offset, fref, warm)
     print(f"model_vctrl_lock_v = {model_lock:.4f}")
     print(f"model_static_error_ps = {model_static * 1e12:.3f}")
     print(f"model_tau_cycles = {model_tau:.3f}")
@@ -607,7 +685,9 @@ def loop_bench(run):
               f"{AGREEMENT * 1e12:.0f} ps from the settling run's", flush=True)
     problems = count + correction
     if abs(slope) > SETTLED_SLOPE:
-        problems.append(f"the settling run's error still moves {slope * 1e12:+.3f} ps a cycle after {cycles} cycles")
+        problems.append(f"the settling run's error still moves {slope * 1e12:+.3f} ps a cycle after {settling_cycles} cycles")
+    if left > STEP_LEFT:
+        problems.append(f"{100 * left:.0f} % of the step was left after {cycles} cycles, too much to fit its time constant")
     if problems:
         raise BenchError("; ".join(problems))
     return 0

@@ -44,11 +44,40 @@ to settle to a tenth of its step, which does not fit CI's 200 core-minutes. A hi
 steep at 0.4 VDD, and at fast it leaves references with no code inside the window. A faster
 bias generator lowers slow a little and raises tt and fast.
 
+Fourth attempt: a self-biased loop
+----------------------------------
+
+The bias generator now turns VCTRL into current with a linear V-to-I (VCTRL across an rppd
+resistor R_v, held there by an amplifier) plus a fixed share, and the pump's reference is a
+copy of that current (1/21 of the P diode, and 1.75 times that in the sinks). The loop gain
+is then about α (T − L_int)/(R_v C), and the bandwidth about α (1 − L_int/T)/(2π R_v C), so
+it no longer follows the line's slope. This is the principle of "Low-jitter
+process-independent DLL and PLL based on self-biased techniques", in its section on the
+self-biased DLL. The loop capacitor stays at five units (0.76 pF typical).
+
+The model bench on the new cells (schematic, ``signoff sim signoff/birch_taps.toml model
+--corner tt,fast,slow``, run model2 of the bias and pump of this change) gives:
+
+=============================================  ========  ========  ========
+figure                                         tt        slow      fast
+=============================================  ========  ========  ========
+worst bandwidth (MHz)                          5.55      3.12      8.58
+least β                                        0.056     0.039     0.079
+largest β over least β                         2.30      2.03      2.14
+largest peaking of the transfer (dB)           0.00      0.00      0.00
+loop time constant over bias lag, least        7.2       10.1      5.6
+=============================================  ========  ========  ========
+
+The bandwidth still moves by about two times over codes and references at one corner, and
+by about 2.7 times from slow to fast. The part that does not scale with the current, L_int,
+is about a third of the line at slow and less at fast, so (1 − L_int/T) moves with the
+corner and the code, and R_v C moves by about 20 % on its own. Five units keep the fastest
+point under 9 MHz with the bias at least five times faster than the loop.
+
 Fix
 ---
 
-Not made yet. The loop gain has to stop following the line's slope. The pump's reference
-current can be taken from the bias generator so that it falls where the line is steep, or
-held constant over corners, and the loop capacitor then sized for the remaining spread. Both
-change the pump, whose match and charge rows would be run again. The bandwidth row stays in
-``signoff/pending`` with these attempts.
+The fourth attempt is the fix. The loop gain stopped following the line's slope once the
+pump's reference became a copy of the bias generator's linear current, and the bandwidth row
+is met at every corner. The pump's match and charge rows were run again on the new pump and
+are met.

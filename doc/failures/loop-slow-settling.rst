@@ -98,3 +98,13 @@ not agree with these runs within 20 % unless it carries the lag.
 
 The figures were read at 250 MHz only. The model bench's sweep over every code
 and 200 to 320 MHz must still confirm the 12 MHz limit.
+
+Later
+-----
+
+The statement above that the steepest point stays under 8 MHz held only at the 250 MHz lock
+point. The model bench's scan over every code from 200 to 320 MHz later put the worst
+bandwidth at 23.4 MHz (tt), 12.4 MHz (slow) and 34.2 MHz (fast), at low codes near the
+bottom of the window (doc/failures/loop-bandwidth.rst). The self-biased pump replaced the
+fixed pump current, and the settling run now runs until its averaged error moves by less
+than 0.02 ps a cycle instead of a fixed number of cycles.
