@@ -188,5 +188,8 @@ misses the 20 % that the model_agreement row sets at 250 MHz. The charge of a co
 there depends on the ones before it. VCTRL moved by 0.7 to 0.8 of I_cp e over the whole
 node in the first four comparisons and by 1.2 to 1.4 in the next four, so the whole DLL
 starts slower than the model and then overshoots, 13 cycles after the step. The model takes
-the pump as its DC currents and has no such memory. The slow and fast corners were not run
-at 200 and 320 MHz.
+the pump as its DC currents and has no such memory. At 250 MHz the same tree gives 15.7 % at
+slow (code 1, 6.96 against 8.05 cycles) and 8.0 % at fast (code 7, 1.63 against 1.76), from
+``signoff sim signoff/birch_taps.toml loop --corner slow,fast`` in
+``/work/runs/model_loop250_corners2``. The slow and fast corners were not run at 200 and
+320 MHz.
