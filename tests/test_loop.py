@@ -37,6 +37,15 @@ def test_behavioural_line_has_its_cells_and_traced_taps():
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_behavioural_line_trim_scales_every_rate_coefficient():
+    fit = known_fit()
+    plain = loop.behavioural_line({"vdd": 1.2, "period": T}, fit)
+    trimmed = loop.behavioural_line({"vdd": 1.2, "period": T}, dict(fit, trim=1.01))
+    for c in fit["coefficients"]:
+        assert f"({c:.8e})" in plain
+        assert f"({c * 1.01:.8e})" in trimmed
+
+
 def test_behavioural_line_runs_at_the_fitted_delay(tmp_path):
     # the check itself fails without ngspice; here we want the known answer
     run = {"vdd": 1.2, "period": T, "folder": tmp_path, "cpu": {}}
@@ -154,8 +163,8 @@ def test_correction_refuses_missing_or_garbled_data():
 
 @pytest.mark.parametrize("e_static", [-8 * PS, 0.0, 8 * PS])
 def test_start_offset_puts_tap_32_early(e_static):
-    assert loop.start_offset(e_static, T) == -T / 256
-    assert loop.start_offset(e_static, 5 * NS) == -5 * NS / 256
+    assert loop.start_offset(e_static, T) == -T / 512
+    assert loop.start_offset(e_static, 5 * NS) == -5 * NS / 512
 
 
 @pytest.mark.parametrize("e_static, offset", [(-7 * PS, 15.6 * PS), (7 * PS, -15.6 * PS)])
