@@ -17,7 +17,7 @@ import measure  # noqa: E402
 import model  # noqa: E402
 from deck import (EDGE, PRECONDITION_CYCLES, REF_START, START_ERROR, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
                   bandwidth_mhz, choose_code, code_sources, corner, deck_head, fitted_delay, fitted_gain,
-                  line_fit, line_netlist, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
+                  line_fit, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
                   taps, tran, write_spiceinit)
 
 # Trap with a T/200 step in both closed-loop runs. On the whole DLL T/100 and T/50 saved only
@@ -425,49 +425,10 @@ def transistor_step(errors):
 MODEL_CYCLES = 300
 
 
-def warm_up_run(run, code, vctrl, launches):
-    """The open-loop line started as the transistor run is, traced over as many launches.
-
-    It uses the transistor run's time step, because the warm-up is a few picoseconds.
-    """
-    vdd = run["vdd"]
-    period = run["period"]
-    counted = REF_START + PRECONDITION_CYCLES * period
-    body = [line_netlist(run), *code_sources(vdd, code), f"vforce vctrl 0 {vctrl:.5f}",
-            ".control", "set noprogress", f"save {probes()}",
-            tran(period, LOOP_STEPS_PER_CYCLE, counted + (launches + 2) * period),
-            "set wr_singlescale", "set wr_vecnames",
-            f"wrdata warm_up.dat {probes()}", "quit", ".endc", ".end"]
-    deck = run["folder"] / "warm_up.sp"
-    deck.write_text(f"* birch-taps open-loop line warming up, code {code}, vctrl {vctrl:.4f} V\n" + "\n".join(body) + "\n")
-    ngspice(deck, run)
-    data = measure.read_table(run["folder"] / "warm_up.dat")
-    starts, lines = measure.line_delays(rising_edges(data, vdd), period / 2, start=counted)
-    return warm_up(starts, lines, period, launches)
-
-
-def warm_up(starts, lines, period, launches):
-    """Line and tap-0 delay of each launch over the first one's, for the first launches.
-
-    starts are the tap-0 edges of consecutive launches, so their phase after the reference is
-    read modulo the period about the first.
-    """
-    starts = measure._vector(starts, "tap-0 edges")
-    lines = measure._vector(lines, "line delays")
-    if len(lines) != len(starts) or len(starts) < launches or launches < 2:
-        raise BenchError(f"{len(starts)} tap-0 edges and {len(lines)} lines traced, a warm-up needs {launches}")
-    if np.max(np.abs(np.diff(starts[:launches]) - period)) > period / 4:
-        raise BenchError("a launch edge was lost in the warm-up run")
-    phases = (starts[:launches] - REF_START) % period
-    tap0 = (phases - phases[0] + period / 2) % period - period / 2
-    return lines[:launches] - lines[0], tap0
-
-
-def model_step(params, code, offset, fref, warm=None):
+def model_step(params, code, offset, fref):
     """The model's answer to the same step: the line offset from its own lock point, three
     cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
-    transistor run, and warm gives the line's and tap 0's warm-up from that launch on.
-    Returns the errors, the static error of its last cycles and the time constant.
+    transistor run. Returns the errors, the static error of its last cycles and the time constant.
     """
     line = model.Line(params)
     v_lock = line.lock_vctrl(code, 1.0 / fref, 0.05 * params.vdd, params.vdd)
@@ -475,8 +436,6 @@ def model_step(params, code, offset, fref, warm=None):
         raise BenchError(f"the model's line of code {code} is never one period")
     loop = model.Loop(params, fref, vctrl=v_lock + offset / line.gain(code, v_lock))
     loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
-    if warm is not None:
-        loop.warm_up(*warm)
     errors = np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
     e_s = measure.static_error(errors, AVERAGED_CYCLES)
     return errors, e_s, measure.settling_tau(errors, e_s)
@@ -672,13 +631,8 @@ def loop_bench(run):
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor run at corner " + run["name"])
 
     # model against transistors
-    print("# open-loop line started as the transistor run, for the model's warm-up")
-    warm = warm_up_run(run, code, v_ic, cycles + 1)
-    print(f"warm_line_ps = {warm[0][-1] * 1e12:.3f}")
-    print(f"warm_tap0_ps = {warm[1][-1] * 1e12:.3f}")
-    print(f"warm_last_change_ps = {max(abs(w[-1] - w[-2]) for w in warm) * 1e12:.3f}")
     print("# model: the same phase step on the phase-domain model with this corner's block figures")
-    model_errors, model_static, model_tau = model_step(params, code, offset, fref, warm)
+    model_errors, model_static, model_tau = model_step(params, code, offset, fref)
     print(f"model_vctrl_lock_v = {model_lock:.4f}")
     print(f"model_static_error_ps = {model_static * 1e12:.3f}")
     print(f"model_tau_cycles = {model_tau:.3f}")

@@ -136,21 +136,24 @@ yet and stands in ``signoff/pending``.
      - The pump's replica was a quarter of the pump, about 3.5 % sigma of up/down mismatch,
        which over a 0.5 ns reset overlap is up to 69 ps of static error at slow.
      - serious
-     - The replica is a one-to-one copy of the pump. Sinks are 32 um by 16 um and sources
-       64 um by 6 um, both near 0.2 V of overdrive and in saturation at both window edges
-       (doc/failures/cp-random-mismatch.rst).
+     - The replica is a one-to-one copy of the pump. Sinks are 28 um by 10 um and the main
+       sources 64 um by 6 um, with trim sources of 5.4 um by 2 um beside them, all in
+       saturation at both window edges (doc/failures/cp-random-mismatch.rst,
+       cp-self-biased-headroom.rst).
      - Project rows ``pump_match`` (every corner) and ``pump_match_slow`` (6 samples at slow),
-       ±1 % at 0.29, 0.5 and 0.71 VDD, with ``pump.static_error_est_ps`` printed beside them.
-       Met: −0.58 to +0.38 % at slow over six samples (``signoff sim`` of bench pump).
+       ±1 % at 0.29, 0.5 and 0.71 VDD with the pump's reference at both window edges. Met:
+       −0.29 to +0.59 % at slow over six samples (``signoff sim`` of bench pump on the
+       self-biased pump).
    * - R16
      - The stability fix of the pump's replica amplifier was lost, and the pump-alone
        switching run grew to 46 ps peak to peak of loop error.
      - serious
-     - 0.5 pF Miller capacitor and 0.5 uA tails in the replica amplifier, 0.38 pF on vbuf.
+     - The replica amplifier drives only the trim sources, through a 0.15 pF Miller
+       capacitor with 78 kohm in series, and vrep carries 0.1 pF to ground; vbuf carries
+       0.49 pF (doc/failures/cp-self-biased-follow.rst).
      - Project rows on bench pump_switching (240 ns of in-phase switching): vbuf ripple
        ≤ 5 mV, vrep ripple ≤ 1 mV, and growth (late over early ripple) ≤ 1.2. Met at tt,
-       slow and fast (vbuf 1.95 to 2.66 mV, growth 1.00). The closed loop's locked error is
-       in the README.
+       slow and fast (vbuf 3.33 to 4.45 mV, vrep 0.48 to 0.53 mV, growth at most 1.00).
    * - R17
      - Worst tap spacing 22 to 37.5 ps at slow with mismatch, adjacent spacings correlated at
        about −0.5, so the error enters after the averaging string.
@@ -206,15 +209,11 @@ yet and stands in ``signoff/pending``.
        the loop locks on code 7 and its settling fits beta 0.32, about 12.6 MHz of
        bandwidth, against the 12 MHz limit (slow 3.6 MHz, tt 6.5 MHz).
      - serious
-     - Not fixed. The model puts the worst bandwidth at 23.4 MHz (tt), 12.4 MHz (slow) and
-       34.2 MHz (fast), each at a low code locked near the ``under`` trip point. A loop
-       capacitor 2.5 times as large still leaves fast at 12.7 MHz and slows the slow
-       corner's loop past what CI can run on transistors, and a narrower window or a faster
-       bias does not meet it (doc/failures/loop-bandwidth.rst). The fix is a pump current
-       that stops following the line's slope.
+     - Fixed by R28. Three earlier attempts (a larger loop capacitor, a narrower window, a
+       faster bias) are in doc/failures/loop-bandwidth.rst with the fourth, the
+       self-biased loop.
      - The bandwidth row (model bench, every code that locks inside the window from 200 to
-       320 MHz), pending with these attempts. ``tools/bandwidth_options.py`` repeats them on
-       the characterised parameter files.
+       320 MHz), met at every corner (R28).
    * - R22
      - At the crossing corners the PFD draws 158 to 209 uW against its 50 uW share of the
        power plan, and it draws 180 uW at tt too. The window comparator draws 54.6 uW at
@@ -233,13 +232,14 @@ yet and stands in ``signoff/pending``.
        0.4 VDD, so the loop gain changes about ten times over the lock window and a loop
        that locks near its top settles slowly.
      - moderate
-     - Not fixed. The bias generator's current stops rising near the top of the window.
-       Every code still reaches lock inside the window, since adjacent bands overlap by 47 to
-       94 %. The bias and the window's upper trip point are to be looked at with the model,
-       which must carry the gain at each lock point.
-     - The tuning curves (``make tuning``, doc/tuning.rst), and the bandwidth row of the model
-       at every code and 200 to 320 MHz, which carries the gain at each lock point and is
-       not met (R21).
+     - The bias generator's current is now linear in VCTRL up to the top of the window
+       (R28), and the pump's current follows it, so the loop gain no longer follows the
+       slope. The slope near the bottom is still about 2.5 times that near the top at slow
+       (code 0), above the aim of 2, because a starved line follows 1/I and the fixed share
+       that would flatten it would also narrow the bands that the range needs
+       (doc/failures/tuning-slope-ratio.rst).
+     - The tuning curves with ``slope_ratio_cK`` for every code (``make tuning``,
+       doc/tuning.rst), and the bandwidth row with the least beta beside it (R28).
    * - R24
      - The settling run of the two-run loop bench drives a behavioural line that follows
        VCTRL at once, while the real line follows the bias generator's lag (about 0.42 of

@@ -53,10 +53,6 @@ class Loop:
         self.error = math.nan
         self.charge_log = []
 
-        self.warm_line = ()
-        self.warm_tap0 = ()
-        self.warm_launches = 0
-
     # levels and currents
     def target(self, preset):
         p = self.params
@@ -128,29 +124,6 @@ class Loop:
             length = total
         return length
 
-    def warm_up(self, line, tap0):
-        """Extra delay of the line and of tap 0 for each launch from the next one on, in seconds.
-
-        A line clocked out of rest lengthens over its first periods, and so does the path to
-        tap 0, so a step started that early settles on a moving line. The last values hold
-        for every later launch.
-        """
-        line = [float(value) for value in line]
-        tap0 = [float(value) for value in tap0]
-        if not line or len(line) != len(tap0):
-            raise ValueError(f"a warm-up needs one line and one tap-0 delay a launch, got {len(line)} and {len(tap0)}")
-        if not all(math.isfinite(value) for value in line + tap0):
-            raise ValueError("a warm-up delay is not a number")
-        self.warm_line, self.warm_tap0 = line, tap0
-        self.warm_launches = 0
-
-    def _warmth(self):
-        if not self.warm_line:
-            return 0.0, 0.0
-        index = min(self.warm_launches, len(self.warm_line) - 1)
-        self.warm_launches += 1
-        return self.warm_line[index], self.warm_tap0[index]
-
     # PFD
     def _clear_pfd(self):
         self.armed = False
@@ -212,8 +185,7 @@ class Loop:
             reference = max(self.next_edge, self.time)
             self._take_arrivals(reference)
             self._advance(reference)
-            warm_line, warm_tap0 = self._warmth()
-            edge = reference + (self._flight(self.tap0_share) if self.tap0_share else 0.0) + warm_tap0
+            edge = reference + (self._flight(self.tap0_share) if self.tap0_share else 0.0)
             self._take_arrivals(edge)
             self._advance(edge)
 
@@ -230,7 +202,7 @@ class Loop:
                 self.error = math.nan
             errors.append(self.error)
 
-            length = self._flight() + warm_line
+            length = self._flight()
             self.launches.append((edge, length, self.period))
             bisect.insort(self.arrivals, edge + length)
             self.next_edge = reference + self.period

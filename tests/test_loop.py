@@ -231,44 +231,6 @@ def test_model_step_sees_the_bias_lag():
     assert lagging < 0.9 * quick
 
 
-def test_model_step_takes_the_warm_up_of_the_transistor_run():
-    import model
-    params = model_parameters(1e-13)
-    v = model.Line(params).lock_vctrl(2, T, 0.1, 1.2)
-    beta = model.beta(params, 2, v)
-    cold = loop.model_step(params, 2, -T / 256, FREF)[0]
-    warm = (np.array([0.0, 3 * PS, 3 * PS, 3 * PS]), np.zeros(4))
-    errors = loop.model_step(params, 2, -T / 256, FREF, warm)[0]
-    # first order: e[1] = (1 - beta) e[0] plus the line's 3 ps of warm-up, then no more
-    assert errors[0] == pytest.approx(cold[0], abs=0.01 * PS)
-    assert errors[1] == pytest.approx((1 - beta) * errors[0] + 3 * PS, abs=0.05 * PS)
-    assert errors[2] == pytest.approx((1 - beta) * errors[1], abs=0.05 * PS)
-
-
-def test_warm_up_reads_the_line_and_tap_0_against_the_first_launch():
-    # tap 0 just under a period after its reference edge, so its phase wraps as it warms up
-    k = np.arange(6)
-    tap0 = np.array([0.0, 2.0, 3.0, 3.4, 3.5, 3.5]) * PS
-    starts = loop.REF_START + (k + 3) * T + T - 1 * PS + tap0
-    lines = T + np.array([0.0, 1.0, 1.6, 1.8, 1.9, 1.9]) * PS
-    line, phase = loop.warm_up(starts, lines, T, 5)
-    assert line == pytest.approx(np.array([0.0, 1.0, 1.6, 1.8, 1.9]) * PS, abs=1e-6 * PS)
-    assert phase == pytest.approx(tap0[:5], abs=1e-6 * PS)
-
-
-def test_warm_up_refuses_too_few_lost_or_garbled_launches():
-    starts = loop.REF_START + np.arange(6) * T + 2 * NS
-    lines = np.full(6, T)
-    with pytest.raises(loop.BenchError):
-        loop.warm_up(starts, lines, T, 7)
-    with pytest.raises(loop.BenchError):
-        loop.warm_up(np.delete(starts, 2), np.delete(lines, 2), T, 5)
-    with pytest.raises(loop.BenchError):
-        loop.warm_up(starts, lines[:5], T, 5)
-    with pytest.raises(measure.MeasureError):
-        loop.warm_up(starts, np.where(np.arange(6) == 3, np.nan, lines), T, 5)
-
-
 # decks
 
 def test_every_deck_shares_one_head():

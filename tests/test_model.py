@@ -96,25 +96,6 @@ def test_tap0_share_changes_the_step_response():
     assert np.max(np.abs(first - second)) > 0.05 * abs(first[0])
 
 
-def test_warm_up_lengthens_the_line_and_delays_tap_0_launch_by_launch():
-    # an open loop at exactly one period: e[k] = line warm-up of k + tap-0 warm-up of k - that of k + 1
-    params = synthetic()
-    v = Line(params).lock_vctrl(1, PERIOD, params.under, params.over)
-    loop = Loop(params, FREF, vctrl=v)
-    loop.run_cycles(3, 1, 0, False)
-    loop.warm_up([0.0, 2e-12, 3e-12], [0.0, 1e-12, 1.5e-12])
-    errors = np.array(loop.run_cycles(6, 1, 0, False)[1:])
-    assert errors == pytest.approx(np.array([-1.0, 1.5, 3.0, 3.0, 3.0]) * 1e-12, abs=0.01e-12)
-
-
-@pytest.mark.parametrize("line, tap0", [([], []), ([0.0, 1e-12], [0.0]), ([0.0, math.nan], [0.0, 0.0]),
-                                        ([0.0, "x"], [0.0, 0.0])])
-def test_a_missing_or_garbled_warm_up_fails(line, tap0):
-    loop = Loop(synthetic(), FREF, vctrl=0.6)
-    with pytest.raises(ValueError):
-        loop.warm_up(line, tap0)
-
-
 @pytest.mark.parametrize("up, dn", [(20.4e-6, 20e-6), (20e-6, 20.4e-6)])
 def test_static_error_from_pump_mismatch(up, dn):
     params = synthetic(up=up, dn=dn, overlap=0.5e-9)
