@@ -67,6 +67,7 @@ def start_figures(results):
             raise ModelBenchError(f"a cold start at {fref_mhz} MHz has no lock time")
         figures[f"lock_time_{fref_mhz}_us"] = max(times)
     figures["harmonic_locks"] = sum(1 for r in results if r["harmonic"])
+    figures["harmonic_forced"] = sum(1 for r in results if r["kind"] == "harmonic" and r.get("forced"))
     figures["starts"] = len(results)
     return figures
 
@@ -131,6 +132,10 @@ def run(bench, params, parameters_path):
         print(f"{stem}_code = {r['code']}")
         print(f"{stem}_vctrl_v = {r['vctrl_v']:.4f}")
         print(f"{stem}_periods = {r['line_periods']:.3f}")
+        if r["kind"] == "harmonic":
+            print(f"{stem}_forced = {int(bool(r.get('forced')))}")
+            if not r.get("forced"):
+                print(f"# {stem}: code {r['code']} is shorter than two periods at every VCTRL, so it was not forced")
     (bench["folder"] / "starts.json").write_text(json.dumps(results, indent=1))
     for name, value in start_figures(results).items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")

@@ -280,3 +280,53 @@ yet and stands in ``signoff/pending``.
        large step (doc/model.rst, doc/failures/model-tap0-path.rst).
      - ``model_error_pct`` at every corner in the loop bench, and the model's tests of the
        linear loop against the simulation with and without the share.
+   * - R27
+     - The static error was read while the loop was still settling. At tt the settling run
+       read 6.49 ps over cycles 33 to 52, and the same deck continued settled at 2.30 ps
+       from cycle 120 on. The pump's replica amplifier let vrep fall 33 mV behind VCTRL
+       during acquisition and took about 100 cycles to come back, so the balance point
+       drifted.
+     - serious
+     - The settling run goes on until the start step's decay is slower than half of
+       0.02 ps a cycle, fits a line to its 20 averaged errors, runs again 1.6 times as
+       long while that slope is above 0.02 ps a cycle, and fails if it stays above. The
+       pump's main sources follow the reference through a diode of their own, and the
+       replica amplifier trims only a fifth of the up current, so vrep is back within 1 mV
+       57, 82 and 58 ns after a 30 mV step at tt, slow and fast (it was 88 to 146 ns with
+       the amplifier on the whole source). The transistor run starts the pump's internal
+       nodes where the settling run left them.
+     - ``static_error`` at every corner with ``static_error_slope_ps_per_cycle`` printed
+       beside it (figures in the README), and the pump_follow bench's step and ramp
+       figures (doc/failures/cp-self-biased-follow.rst). The 40 ns aim for the follow is
+       not met.
+   * - R28
+     - The loop gain followed the bias generator's nonlinearity. The bandwidth was 34.2 MHz
+       at fast (code 0, 260 MHz), 23.4 MHz at tt and 12.4 MHz at slow, against 12 MHz,
+       with β moving 43 times over codes, references and corners.
+     - serious
+     - A linear, amplifier-regulated V-to-I in the bias generator (VCTRL across a 12.5 kΩ
+       rppd, held by an amplifier with an NMOS and a PMOS input pair, through a PMOS that
+       keeps 0.33 V at the top of the window at slow), a fixed share, and the pump's
+       reference a copy of that current (the self-biased loop). The loop capacitor stays at
+       five units. The bias follows VCTRL at least 5.6 times faster than the fastest loop.
+     - The bandwidth row at every corner, met in the model bench at 5.55 (tt), 3.12 (slow)
+       and 8.58 MHz (fast), with the least β (0.056, 0.039, 0.079), the largest over the
+       least β (2.3, 2.0, 2.1) and the peaking (0.00 dB) printed beside it (run model2,
+       doc/failures/loop-bandwidth.rst). The pump rows at both window edges of the
+       reference, and model_agreement.
+   * - R29
+     - The range had no headroom for the drawn column. Code 0 at 0.71 VDD at slow reached
+       341.3 MHz, and each fF on every node cost about 0.17 ns, so about 1 fF of wiring a
+       node was left.
+     - fatal once extracted
+     - The bias current is linear to the top of the window, every cell carries more
+       current (starves 3.5 times and switches 2.5 times as wide), the code loads are 3.5
+       times as large, and every m and out node of the column carries an estimated wiring
+       capacitor (3 and 5 fF) from the column's floor plan (doc/column_floorplan.rst).
+       Code 0 at 0.71 VDD at slow now reaches 416 MHz (2.40 ns, 0.77 of the 320 MHz
+       period, against the aim of 0.7), and each fF on every node costs about 0.075 ns.
+     - The range rows at every corner with the wiring estimate in (f_lo 107.2, 139.4 and
+       184.6 MHz, f_hi 416.4, 534.0 and 674.6 MHz, smallest overlap 12.5, 22.0 and 28.1 %
+       at slow, tt and fast), and ``make wiring``: the top of the range at slow holds
+       320.7 MHz with 10 fF more on every node (doc/wiring_sensitivity.rst). The extracted
+       column waits for its layout.

@@ -6,10 +6,11 @@ CPU-minutes a corner, so the loop bench (``benches/loop.py``) uses the
 specification's two-run form. The settling run replaces the delay line, from
 ref_in through refbuf, bias, matrix and tap buffers to the taps, by a
 behavioural line fitted to open-loop transistor runs at the same corner. The
-PFD, pump, loop capacitor and window comparators stay transistors, so they set
-the settling run's static error as they do in the DLL. The transistor run then
-runs the whole DLL deck for ten cycles, started at the settling run's lock
-point, to show the right count and a correction of the right sign.
+PFD, pump, bias generator, loop capacitor and window comparators stay
+transistors, so they set the settling run's static error as they do in the DLL.
+The transistor run then runs the whole DLL deck for a few tens of cycles,
+started at the settling run's lock point, to show the right count and a
+correction of the right sign.
 
 Other references
 ----------------
@@ -108,8 +109,10 @@ ramp reaches mid-supply, so the line follows VCTRL while an edge is in flight.
 Each traced tap is driven through 100 Ω with the measured edge time.
 
 Before each settling run the bench runs this line alone at the start and lock
-VCTRL and fails if it is more than 1 ps off the fit (``fit_check_ps``, 0.14 to
-0.23 ps in the final runs). Note that the behavioural line has none of the bias
+VCTRL and fails if it is more than 1 ps off the fit (``fit_check_ps``). Where
+the taps' edges are slow, as at slow (157 ps), the ramp cells run about 0.03 %
+long, so a line more than 1 ps off has its rate trimmed once by the mean ratio
+(``fit_trim``) and is checked again. Note that the behavioural line has none of the bias
 generator's lag, which made the whole DLL's fitted beta higher than its
 open-loop beta.
 
@@ -118,13 +121,18 @@ Settling run
 
 Taps 0 and 32 of the behavioural line drive the transistor PFD with the loads
 they have in the DLL (mux and sampler inputs, the ADC driver and 30 fF of
-route). The pump, loop capacitor, window comparators and the bias generator's
-input, with the starve gates on its outputs, load VCTRL. The run starts as the
+route). The pump, loop capacitor, window comparators and the bias generator,
+with the starve gates on its outputs (0.95 pF on vcn and 2.6 pF on vcp), load
+VCTRL, and the bias generator sets the pump's reference as it does in the DLL. The run starts as the
 whole-DLL run did: the chosen code's fitted line, VCTRL at the start point,
 three periods with pump_en low, and pump_en rising half a period before the
-first counted tap-0 edge. It runs until the start step has fallen to 1 %, by
-the open-loop beta, plus 20 averaged cycles (40 to 100 cycles), with trap and
-200 steps a cycle.
+first counted tap-0 edge. It runs, with trap and 200 steps a cycle, until the
+start step's decay by the open-loop beta is slower than half of 0.02 ps a
+cycle, plus 20 averaged cycles (40 to 240 cycles). The bench then fits a
+straight line to the 20 averaged errors and prints its slope
+(``static_error_slope_ps_per_cycle``). A run whose slope is above 0.02 ps a
+cycle is run again 1.6 times as long, twice at most, and the bench fails if it
+is still above.
 
 A run at tt with 100 steps a cycle moved the static error from 5.1 to −2.0 ps
 and added about 2 ps of cycle-to-cycle noise, so the step stays at 200.
@@ -133,10 +141,17 @@ Transistor run
 --------------
 
 The whole DLL deck starts with VCTRL at the settling run's lock point, shifted
-by T/256 (15.6 ps of line, by the fitted gain) so that tap 32 is early. That
-is the phase step whose settling the model is held to. It stays inside the
-lock tolerance of T/128, and the line is shorter than T when the PFD is armed,
-which the arm flop expects (doc/failures/loop-step-late-tap32.rst). The three
+by T/512 (7.8 ps of line, by the fitted gain) so that tap 32 is early. That is
+the phase step whose settling the model is held to. With a static error inside
+its ±20 ps limit it stays inside the lock tolerance of T/128, and the line is
+shorter than T when the PFD is armed, which the arm flop expects
+(doc/failures/loop-step-late-tap32.rst). A step of T/256 started the self-biased
+loop 34.6 ps early at tt, outside the tolerance, because its own static error
+(−9.4 ps) and the line's first launches out of rest added to it. The pump's
+internal nodes (the replica and buffer amplifiers, the source and sink gates)
+start where the settling run left them, because from their DC point they take
+of order 100 ns to settle to switching and would drift the static error through
+the whole step. The three
 periods with pump_en low and the arming are those of the settling run. The run
 goes on until the model's slowest mode at the lock point has left a tenth of
 the step, plus two cycles, which is 12 to 21 cycles over the corners, and ends
@@ -199,33 +214,19 @@ run, over its last eight cycles, because only that run has every block.
 Static error
 ------------
 
-``static_error_ps`` is the settling run's mean error over its last 20 cycles.
-In the schematic the static error is set by the pump's up and down mismatch
-over the reset overlap, the PFD's own asymmetry and the charge the pump
-switches inject, and all of these are transistors in the settling run. Only
-that run settles. The transistor loop has a slow tail (see the note "Loop at
-slow kept part of its start step in the static error"), so ten cycles from a
-15.6 ps offset cannot give its static error directly.
-
-The settling run has a slow tail as well, although its line has no lag. Its
-error does not stop at the 1 % point. At tt and slow it overshoots to 6.9 and
-11.7 ps, 41 and 61 cycles after pump_en, and falls back, and at fast it turns
-at −3.5 ps and drifts down. At the end of each run it still moves by about
-0.2 ps a cycle, so the static error depends on the run by a few picoseconds.
-Two runs at tt, one of them with the default truncation error in the line
-runs, gave 2.5 and 6.3 ps. Their fit points differ by under 0.1 % and their
-tap edges by 5 ps, and the edge alone accounts for 0.9 ps.
+``static_error_ps`` is the settling run's mean error over its last 20 cycles,
+read once those cycles move by less than 0.02 ps a cycle. In the schematic the
+static error is set by the pump's up and down mismatch over the reset overlap,
+the PFD's own asymmetry and the charge the pump switches inject, and all of
+these are transistors in the settling run. Only that run settles from a T/16
+start.
 
 The transistor run gives its own static error, ``tr_static_error_ps``, from
-the decay fit above, and the bench compares it with ``static_error_ps``. They
-do not agree within 5 ps (a quarter of the ±20 ps limit): at tt the whole DLL
-heads for −0.4 ps where the settling run settles at 6.5 ps, and at slow for
-1.2 against 11.4 ps (clean-clone CI run of fa5d0ac). The bench prints ``tr_static_error_agrees = 0`` and a
-comment line. The settling run's taps 0 and 32 are ideal drivers with the
-measured edge time, where the whole DLL has its tap buffers and the ph0 and
-ph32 paths, so the settling run does not see their asymmetry. The transistor
-run's figure has its own weakness, because its slow tail is still moving at
-its end (R25 in the review table). Both are inside the limit.
+the decay fit above, and the bench compares it with ``static_error_ps`` within
+5 ps (a quarter of the ±20 ps limit), printing ``tr_static_error_agrees``. The
+settling run's taps 0 and 32 are ideal drivers with the measured edge time,
+where the whole DLL has its tap buffers and the ph0 and ph32 paths, so the
+settling run does not see their asymmetry (R25 in the review table).
 
 Results
 -------

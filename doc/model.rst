@@ -66,14 +66,15 @@ A line out of rest
 ------------------
 
 A line that has rested with the reference high is short for its first launches. The line and
-the path to tap 0 lengthen over three or four periods of clocking, more at low codes. At tt,
-traced open loop from the loop bench's step point, the line grew by 2.9 ps at code 7
-(200 MHz), 4.2 ps at code 4 (250 MHz) and 6.2 ps at code 1 (320 MHz), and tap 0 by 4.6 to
-5.9 ps, most of it over the first two launches. ``Loop.warm_up`` takes that growth as an
-extra delay of the line and of tap 0 for each launch and holds the last value. Only the loop
-bench uses it, because its transistor run starts its step three periods out of rest, where
-the growth is a third to a half of the step. A cold start comes from the VDD preset and runs
-for hundreds of cycles, so it does not need it.
+the path to tap 0 lengthen over three or four periods of clocking, more at low codes. On the
+earlier cells at tt, traced open loop from the loop bench's step point, the line grew by
+2.9 ps at code 7 (200 MHz), 4.2 ps at code 4 (250 MHz) and 6.2 ps at code 1 (320 MHz), and
+tap 0 by 4.6 to 5.9 ps, most of it over the first two launches. The model leaves this out.
+On the self-biased loop the transistor run starts its pump in the state the settling run
+left it, and the model then agrees with it without the growth (12.7 % at tt and 6.8 % at
+fast), while adding the growth as an extra delay of each launch put it 66 % off at fast.
+A cold start comes from the VDD preset and runs for hundreds of cycles, so it does not need
+it either.
 
 Parameters
 ----------
@@ -97,8 +98,6 @@ bias lag                      the line deck at rest, 30 mV VCTRL steps about vmi
                               bench) or the lock point (loop bench), vcn and vcp
 tap-0 share                   tap-0 delay after the reference against the line delay, over
                               the line points of the same run
-line warm-up (loop bench)     the line deck at the transistor run's start VCTRL and time
-                              step, started from rest as that run is, over as many launches
 ============================  ============================================================
 
 The model bench measures codes 0 and 7 at 0.26, vlow, vmid and 0.71 VDD and codes 1 to
@@ -119,30 +118,24 @@ starts and one more at each frequency that is put on a two-period line once lock
 jitter estimate of doc/jitter.rst.
 
 The ``loop`` bench runs the same block benches and then the whole DLL on transistors with a
-phase step, and prints ``model_error_pct``, the difference in the settling time constant
-between the model and the transistors. Each τ is fitted to ln|e[n] − e_s| between 80 % and
-10 % of the step, with e_s that run's own static error. The transistor run stops when the
-model's slowest mode has left a tenth of the step, plus two cycles, and its e_s comes from a
-fit of e_s + A rⁿ to its own errors. A run whose last error is still more than a tenth of
-the step from that e_s runs again 1.6 times as long, up to 40 cycles, and the bench prints
-the share left (``tr_step_left_pct``). The model runs the same step from its own lock point
-with the warm-up of the open-loop line (``warm_line_ps`` and ``warm_tap0_ps`` are its
-totals), and its e_s is the mean of its last 20 of 300 cycles.
+phase step of T/512, and prints ``model_error_pct``, the difference in the settling time
+constant between the model and the transistors. Each τ is fitted to ln|e[n] − e_s| between
+80 % and 10 % of the step, with e_s that run's own static error. The transistor run starts
+its pump's internal nodes (the replica and buffer amplifiers, the source and sink gates)
+where the settling run left them, so the pump does not drift from its DC point during the
+step. It stops when the model's slowest mode has left a tenth of the step, plus two cycles,
+and its e_s comes from a fit of e_s + A rⁿ to its own errors. A run whose last error is
+still more than a tenth of the step from that e_s runs again 1.6 times as long, up to 40
+cycles, and the bench prints the share left (``tr_step_left_pct``). The model runs the same
+step from its own lock point, and its e_s is the mean of its last 20 of 300 cycles.
 
 The model charges the loop capacitor alone, although the whole DLL's VCTRL node is about a
-sixth larger (0.885 against 0.758 pF at tt, a 1 MHz AC run of the DLL deck with pump_en low,
-for the pump's output, the bias generator's input, the window comparators and the route).
-Read a whole period after each comparison, the transistor run at 250 and 320 MHz moved VCTRL
-by 0.94 to 1.09 of I_cp e over the whole node. The line, though, also follows the pump's
-transient. Every comparison dips VCTRL by about 1 mV for half a nanosecond, so once the pump
-pulses the mean VCTRL that the bias generator passes on sits 0.15 to 0.17 mV below the
-value between comparisons, and the step run gains about 1 ps of correction when its pump
-starts. The model has neither. Given the whole node, its step settled 7 to 27 % slower than
-the transistors at 250 MHz (tt, slow and fast) and at 320 MHz at tt. Rerun with the loop
-capacitor alone on the parameter files and warm-ups of the same runs, it came within 0 to
-17 %. Those runs are ``/work/runs/model_agreement1`` (commit cb00d62) and
-``/work/runs/model_loop250_corners`` (commit 90be248), schematic and model, and both commits
-gave the model the whole node.
+sixth larger (0.885 against 0.758 pF at tt on the earlier cells, a 1 MHz AC run of the DLL
+deck with pump_en low). The line also follows the pump's transient: every comparison dips
+VCTRL by about 1 mV for half a nanosecond, so once the pump pulses the mean VCTRL that the
+bias generator passes on sits a little below the value between comparisons. The model has
+neither, and on the earlier cells giving it the whole node made its step settle 7 to 27 %
+slower than the transistors (``/work/runs/model_loop250_corners``, commit 90be248).
 
 Agreement over the reference window
 -----------------------------------

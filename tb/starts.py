@@ -23,11 +23,14 @@ async def starts(dut):
         loop = ClosedLoop(dut, params, fref, start["seed"])
         await loop.start()
         forced_at = None
+        forced = False
         if start["kind"] == "harmonic":
             await loop.run_until(lambda run: run.trace[-1]["locked"], run / 2)
-            forced_at = loop.loop.time
-            if loop.force_two_periods() is None:
-                raise RuntimeError(f"code {loop.trace[-1]['code']} has no two-period line")
+            # A code whose line is shorter than two periods at every VCTRL can't lock on two
+            # periods, so such a start is recorded as not forced and runs on as it is.
+            if loop.force_two_periods() is not None:
+                forced_at = loop.loop.time
+                forced = True
         await loop.run_for(loop.release + run - loop.loop.time)
 
         rose = loop.first_rise("locked", forced_at)
@@ -37,6 +40,7 @@ async def starts(dut):
             "lock_time_us": loop.lock_time() * 1e6,
             "locked": bool(last["locked"]),
             "locked_at_us": None if rose is None else (rose - loop.release) * 1e6,
+            "forced": forced,
             "forced_at_us": None if forced_at is None else (forced_at - loop.release) * 1e6,
             "harmonic": loop.on_harmonic(),
             "harmonic_err": loop.ever("harmonic_err"),
