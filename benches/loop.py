@@ -379,14 +379,16 @@ def correction_problems(errors, vctrl, e_static, readable=3e-12):
 
 
 def start_offset(e_static, period):
-    """Line offset of the transistor run's start from the settling run's lock: tap 32 early.
+    """Line offset of the transistor run's start from the settling run's lock, with tap 32 early.
 
     The arm flop releases the PFD after a ph0 edge and expects ph32 next. With tap 32 late,
     the first ph32 it sees belongs to the launch before and pairs with the next ph0, which
-    reads as nearly a period of dn, so the step must shorten the line whatever the static
-    error's sign.
+    reads as nearly a period of dn, so the run must start with tap 32 early. Where the static
+    error alone leaves tap 32 early by two steps or more, the step lengthens the line, which
+    keeps tap 32 early and the start inside the lock tolerance.
     """
-    return -TRANSISTOR_OFFSET * period
+    step = TRANSISTOR_OFFSET * period
+    return step if e_static <= -2 * step else -step
 
 
 def step_cycles(params, code, v_lock, fref):

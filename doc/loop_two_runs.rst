@@ -141,8 +141,10 @@ Transistor run
 --------------
 
 The whole DLL deck starts with VCTRL at the settling run's lock point, shifted
-by T/512 (7.8 ps of line, by the fitted gain) so that tap 32 is early. That is
-the phase step whose settling the model is held to. With a static error inside
+by T/512 (7.8 ps of line, by the fitted gain) so that tap 32 is early, or late
+where the settling run's static error alone leaves tap 32 early by two steps or
+more, so that it stays early. That is the phase step whose settling the model
+is held to. With a static error inside
 its ±20 ps limit it stays inside the lock tolerance of T/128, and the line is
 shorter than T when the PFD is armed, which the arm flop expects
 (doc/failures/loop-step-late-tap32.rst). A step of T/256 started the self-biased

@@ -167,6 +167,12 @@ def test_start_offset_puts_tap_32_early(e_static):
     assert loop.start_offset(e_static, 5 * NS) == -5 * NS / 512
 
 
+@pytest.mark.parametrize("e_static", [-17 * PS, -2 * T / 512])
+def test_start_offset_lengthens_the_line_when_tap_32_is_early_by_two_steps(e_static):
+    assert loop.start_offset(e_static, T) == T / 512
+    assert e_static + loop.start_offset(e_static, T) < 0
+
+
 @pytest.mark.parametrize("e_static, offset", [(-7 * PS, 15.6 * PS), (7 * PS, -15.6 * PS)])
 def test_transistor_step_reads_its_own_static_error_and_time_constant(e_static, offset):
     n = np.arange(20)
