@@ -122,9 +122,10 @@ def behavioural_line(run, fit):
     vdd = run["vdd"]
     half = vdd / 2
     period = run["period"]
-    coefficients = [c * fit.get("trim", 1.0) for c in fit["coefficients"]]
+    coefficients = fit["coefficients"]
     rate = " + ".join(f"({c:.8e})*pow(vc, {len(coefficients) - 1 - power})"
                       for power, c in enumerate(coefficients))
+    scale, offset = fit.get("trim", (1.0, 0.0))
     phase_cell = (fit["phase"] - EDGE / 2) / PHASE_CELLS
     line_cell = period / LINE_CELLS
 
@@ -137,7 +138,7 @@ def behavioural_line(run, fit):
 .func smooth(s) {{s*s*(3-2*s)}}
 .func logic(x) {{smooth(min(max((x-vhalf/2)/vhalf, 0), 1))}}
 .func low(x) {{smooth(min(max((x-vhalf/10)/(0.4*vhalf), 0), 1))}}
-.func line_cell(vc) {{1/({LINE_CELLS}*({rate}))}}
+.func line_cell(vc) {{(1/({rate}) - ({offset:.6e}))/({LINE_CELLS}*{scale:.8f})}}
 
 * Switching inside the line turns over a quarter to three quarters of the supply, so that no
 * edge is shorter than three time steps. Steeper edges moved only at step boundaries and
@@ -179,6 +180,20 @@ xphase4 p3 l0 r0 fixed_cell
         cell = phase_cell if tap == 0 else line_cell
         lines.append(f"xdrive{tap} r{tap // 4} ph{tap} tap_driver width={width(cell):.5f}")
     return "\n".join(lines) + "\n"
+
+
+def line_trim(fitted, behavioural):
+    """(scale, offset) of behavioural = scale * fitted + offset through the two checked points."""
+    fitted = measure._vector(fitted, "fitted delays")
+    behavioural = measure._vector(behavioural, "behavioural delays")
+    if len(fitted) != 2 or len(behavioural) != 2:
+        raise BenchError("a line trim needs the two checked points")
+    if abs(fitted[0] - fitted[1]) < 1e-12:
+        return float(np.mean(behavioural / fitted)), 0.0
+    scale = float((behavioural[0] - behavioural[1]) / (fitted[0] - fitted[1]))
+    if not 0.9 < scale < 1.1:
+        raise BenchError(f"the behavioural line is {scale:.3f} times its fit, too far to trim")
+    return scale, float(behavioural[0] - scale * fitted[0])
 
 
 def behavioural_check(run, fit, volts, stem="behavioural"):
@@ -536,11 +551,13 @@ def loop_bench(run):
     misfit = max(abs(delay - target) for delay, target in zip(behavioural, fitted))
     if misfit > FIT_CHECK:
         # The ramp cells run a little long where the taps' edges are slow, as at slow (0.03 %
-        # with 157 ps edges), so their rate is trimmed once by the mean ratio and checked again.
-        fit["trim"] = float(np.mean([delay / target for delay, target in zip(behavioural, fitted)]))
+        # with 157 ps edges), so the line is trimmed once to the fit at both points and checked again.
+        fit["trim"] = line_trim(fitted, behavioural)
         behavioural = behavioural_check(run, fit, checked, "behavioural_trimmed")
         misfit = max(abs(delay - target) for delay, target in zip(behavioural, fitted))
-    print(f"fit_trim = {fit.get('trim', 1.0):.6f}")
+    scale, offset = fit.get("trim", (1.0, 0.0))
+    print(f"fit_trim_scale = {scale:.6f}")
+    print(f"fit_trim_offset_ps = {offset * 1e12:.3f}")
     print(f"fit_check_ps = {misfit * 1e12:.3f}")
     if misfit > FIT_CHECK:
         raise BenchError(f"the behavioural line is {misfit * 1e12:.2f} ps off its fit")

@@ -37,13 +37,31 @@ def test_behavioural_line_has_its_cells_and_traced_taps():
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_behavioural_line_trim_scales_every_rate_coefficient():
+def test_line_trim_through_two_points():
+    fitted = [4.0 * NS, 5.0 * NS]
+    behavioural = [1.001 * 4.0 * NS + 1 * PS, 1.001 * 5.0 * NS + 1 * PS]
+    scale, offset = loop.line_trim(fitted, behavioural)
+    assert scale == pytest.approx(1.001, abs=1e-9)
+    assert offset == pytest.approx(1 * PS, abs=1e-6 * PS)
+    scale, offset = loop.line_trim(fitted[::-1], behavioural[::-1])
+    assert scale == pytest.approx(1.001, abs=1e-9) and offset == pytest.approx(1 * PS, abs=1e-6 * PS)
+
+
+def test_line_trim_refuses_a_line_far_off_or_a_missing_point():
+    with pytest.raises(loop.BenchError):
+        loop.line_trim([4 * NS, 5 * NS], [8 * NS, 10.5 * NS])
+    with pytest.raises(loop.BenchError):
+        loop.line_trim([4 * NS], [4 * NS])
+    with pytest.raises(measure.MeasureError):
+        loop.line_trim([4 * NS, 5 * NS], [4 * NS, float("nan")])
+
+
+def test_behavioural_line_carries_its_trim():
     fit = known_fit()
     plain = loop.behavioural_line({"vdd": 1.2, "period": T}, fit)
-    trimmed = loop.behavioural_line({"vdd": 1.2, "period": T}, dict(fit, trim=1.01))
-    for c in fit["coefficients"]:
-        assert f"({c:.8e})" in plain
-        assert f"({c * 1.01:.8e})" in trimmed
+    trimmed = loop.behavioural_line({"vdd": 1.2, "period": T}, dict(fit, trim=(1.01, 2e-12)))
+    assert "- (0.000000e+00))/(8*1.00000000)" in plain
+    assert "- (2.000000e-12))/(8*1.01000000)" in trimmed
 
 
 def test_behavioural_line_runs_at_the_fitted_delay(tmp_path):
