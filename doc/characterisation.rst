@@ -37,7 +37,8 @@ values are those of the tt run (``/work/runs/chars_tt3``, schematic).
    * - ``pump``
      - ``pump_window.sp``
      - DC sweep of VCTRL in 1 mV steps through a pump held at up and one held
-       at dn, read at 14 points from 0.1 to 0.9 VDD
+       at dn, each with its own bias generator on the swept VCTRL for its
+       reference, read at 14 points from 0.1 to 0.9 VDD
      - 20.68 µA up and dn at 0.42 VDD
    * - ``window``
      - ``pump_window.sp``
@@ -271,4 +272,7 @@ come from ``/work/runs/chars_tt3``, ``chars_slow4`` and ``chars_fast3``. The tt
 and fast runs were made before only counted launches were traced, and reading
 their waveforms again with the final script gives the same files.
 Mismatch, the crossing corners and the closed loop on the model were not run
-here.
+here. These figures, and the committed parameter files, come from the cells before the
+linear bias generator and the self-biased pump. The model bench characterises the present
+cells at every corner in CI, and its figures are in the README. The committed files were
+kept as the logic bench's inputs, because the logic does not depend on the cells.

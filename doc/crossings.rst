@@ -17,6 +17,10 @@ ss_bcs          ss       1.14 V  125 °C     bcs
 ff_wcs          ff       1.26 V  -40 °C     wcs
 ==============  =======  ======  =========  ==================
 
+Note that every figure below comes from the cells before the linear bias generator, the
+self-biased pump and the larger column cells. The crossing runs were not made again on the
+present cells, and they stand open until ``make crossings`` is run on them.
+
 All figures are from the schematic, with nominal devices (no mismatch
 samples), on the cells of commit 7c9d6c4. Each bench ran at all four corners
 in one call, from the project's root::

@@ -153,8 +153,8 @@ starve gates held by sources. The density that ``.noise`` refers to a current
 probe at the node is then the node's own noise current. KLU breaks ``.noise``,
 so these decks use the default solver.
 
-The bias generator is read with 0.3 pF on ``vcn`` and 0.8 pF on ``vcp``, the
-starve gates of the whole matrix, and its output noise keeps the roll-off of
+The bias generator is read with 0.95 pF on ``vcn`` and 2.6 pF on ``vcp``, the
+starve gates of the whole matrix, with the pump's reference diode on its ``ipump`` output, and its output noise keeps the roll-off of
 those nodes, which the line sees. A cell's delay is half set by its N starve
 (the inner node falling) and half by its P starve (the output rising), 0.49
 to 0.51 from the clean crossings at the three corners. So ``vcn`` moves the N

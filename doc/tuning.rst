@@ -60,75 +60,103 @@ Results
 -------
 
 Every one of the 72 points traced at each corner, so no point is missing. The table gives each
-code's line at the top and bottom of the VCTRL window and its gain, which is the slope between
-0.4 and 0.6 VDD.
+code's line at the top and bottom of the VCTRL window, its gain, which is the slope between
+0.4 and 0.6 VDD, and the slope ratio, the slope between 0.29 and 0.4 VDD over the slope
+between 0.6 and 0.71 VDD (``slope_ratio_cK``).
 
-.. list-table:: Line over the VCTRL window (0.71 to 0.29 VDD) and gain near mid-window, schematic
+.. list-table:: Line over the VCTRL window (0.71 to 0.29 VDD), gain near mid-window and slope ratio, schematic
    :header-rows: 1
 
    * - code
      - tt span (ns)
      - tt gain (ns/V)
+     - tt ratio
      - slow span (ns)
      - slow gain (ns/V)
+     - slow ratio
      - fast span (ns)
      - fast gain (ns/V)
+     - fast ratio
    * - 0
-     - 2.152 to 4.358
-     - −3.49
-     - 2.907 to 4.924
-     - −3.52
-     - 1.611 to 3.461
-     - −2.78
+     - 1.843 to 2.763
+     - −1.66
+     - 2.49
+     - 2.369 to 3.338
+     - −1.89
+     - 2.55
+     - 1.456 to 2.250
+     - −1.44
+     - 2.25
    * - 1
-     - 2.424 to 4.822
-     - −3.91
-     - 3.339 to 5.627
-     - −4.13
-     - 1.794 to 3.829
-     - −3.03
+     - 2.260 to 3.396
+     - −2.07
+     - 2.66
+     - 2.955 to 4.222
+     - −2.48
+     - 2.81
+     - 1.745 to 2.699
+     - −1.75
+     - 2.26
    * - 2
-     - 2.705 to 5.294
-     - −4.36
-     - 3.744 to 6.303
-     - −4.47
-     - 1.970 to 4.161
-     - −3.28
+     - 2.665 to 4.023
+     - −2.59
+     - 2.54
+     - 3.545 to 5.064
+     - −3.01
+     - 2.59
+     - 2.033 to 3.147
+     - −2.02
+     - 2.23
    * - 3
-     - 2.960 to 5.846
-     - −4.64
-     - 4.146 to 6.947
-     - −5.06
-     - 2.146 to 4.466
-     - −3.56
+     - 3.076 to 4.652
+     - −2.96
+     - 2.50
+     - 4.128 to 5.946
+     - −3.61
+     - 2.55
+     - 2.324 to 3.600
+     - −2.35
+     - 2.19
    * - 4
-     - 3.213 to 6.276
-     - −4.97
-     - 4.556 to 7.574
-     - −5.36
-     - 2.301 to 4.787
-     - −3.76
-   * - 5
-     - 3.478 to 6.771
-     - −5.42
-     - 4.967 to 8.259
-     - −5.86
-     - 2.475 to 5.127
+     - 3.474 to 5.306
+     - −3.34
+     - 2.45
+     - 4.734 to 6.809
      - −4.04
-   * - 6
-     - 3.755 to 7.289
-     - −5.87
-     - 5.345 to 8.894
-     - −6.33
-     - 2.637 to 5.442
-     - −4.26
-   * - 7
-     - 4.001 to 7.771
-     - −6.26
-     - 5.781 to 9.569
-     - −6.88
-     - 2.819 to 5.795
+     - 2.56
+     - 2.606 to 4.054
+     - −2.66
+     - 2.20
+   * - 5
+     - 3.890 to 5.952
+     - −3.80
+     - 2.51
+     - 5.324 to 7.654
      - −4.53
+     - 2.54
+     - 2.896 to 4.528
+     - −2.97
+     - 2.25
+   * - 6
+     - 4.307 to 6.586
+     - −4.25
+     - 2.54
+     - 5.903 to 8.502
+     - −5.12
+     - 2.36
+     - 3.182 to 4.986
+     - −3.29
+     - 2.24
+   * - 7
+     - 4.724 to 7.207
+     - −4.65
+     - 2.50
+     - 6.523 to 9.372
+     - −5.59
+     - 2.53
+     - 3.471 to 5.451
+     - −3.52
+     - 2.21
 
 .. list-table:: Codes that reach 320 and 200 MHz inside the window, and overlap of adjacent codes
    :header-rows: 1
@@ -138,27 +166,27 @@ code's line at the top and bottom of the VCTRL window and its gain, which is the
      - codes at 200 MHz (5 ns)
      - overlap of adjacent codes
    * - tt
-     - 0 to 3
-     - 2 to 7
-     - 78.2 to 82.2 %
+     - 1 to 3
+     - 4 to 7
+     - 22.3 to 39.4 %
    * - slow
-     - 0 only, at 0.55 VDD
-     - 1 to 5
-     - 47.5 to 54.5 %
+     - 0 and 1
+     - 2 to 4
+     - 13.0 to 30.3 %
    * - fast
-     - 0 to 7
-     - 5 to 7
-     - 92.9 to 94.4 %
+     - 2 to 5
+     - 7 only
+     - 28.9 to 43.7 %
 
-Every corner covers both ends of the reference range, and adjacent codes overlap by far more
-than the 10 % that the specification asks for. The tightest case is 320 MHz at slow, where only
-code 0 reaches 3.125 ns. It does so at 0.55 VDD, so there is still 0.16 VDD of window above it.
+Every corner covers both ends of the reference range with the column's estimated wiring in.
+The tightest cases are the overlap of codes 0 and 1 at slow (13.0 %) and 200 MHz at fast,
+where only code 7 reaches 5 ns (5.451 ns at 0.29 VDD).
 
-The curves are far from straight. Above about 0.6 VDD they flatten, and the slope between 0.6
-and 0.71 VDD is only −0.6 to −1.4 ns/V. We have not traced the cause in this run. Between 0.29 and 0.4 VDD it is −8 to −16 ns/V. The delay gain that the loop
-sees therefore changes by about ten times across the window, and a lock point near the top
-(for example code 3 at 320 MHz at tt, at 0.60 VDD) has a much lower loop gain than one near
-the bottom. The gains in the table are the mid-window figures only.
+The bias generator's current is linear in VCTRL, and the curves follow 1/I, so they are about
+2.2 to 2.8 times steeper near the bottom of the window than near its top, against the aim of
+two (doc/failures/tuning-slope-ratio.rst). The earlier curves were flat above 0.6 VDD, with a
+ratio of about ten. The pump's current now follows the bias current, so the loop gain no
+longer follows this slope.
 
 Checks on the bench
 -------------------
@@ -184,9 +212,9 @@ of the default, successive edges at fast scattered by 5 %, so the deck keeps the
 What was run
 ------------
 
-The figure and tables come from the schematic (no block is drawn yet), one run a corner with
-the commands above, of the deck at commit 8401b2b (later changes to it are comments only). The corners are those of the specification
-(tt at 1.2 V and 25 °C, slow at 1.14 V and 125 °C, fast at 1.26 V and −40 °C, passives as in
-the sign-off corners). Each run took 72 to 80 CPU-minutes (4,318 s at slow, 4,645 s at fast and
-4,763 s at tt), spent on about 180 periods at 24 to 27 s a period on a shared machine. Mismatch, the
-crossing corners, the refbuf and the closed loop were not run here.
+The figure and tables come from the schematic (no block is drawn yet), one ``make tuning``
+run of the three corners on the cells of commit 0e0f26d (``build/tuning`` of that tree). The
+corners are those of the specification (tt at 1.2 V and 25 °C, slow at 1.14 V and 125 °C,
+fast at 1.26 V and −40 °C, passives as in the sign-off corners). Mismatch, the crossing
+corners, the refbuf and the closed loop were not run here. The checks on the bench above
+were made on the earlier cells and were not repeated.
