@@ -1,0 +1,23 @@
+Bias generator's amplifier rang at fast
+=======================================
+
+The first linear bias generator compensated its V-to-I amplifier with a 55 fF Miller
+capacitor from the amplifier's output g to vf. At fast a 30 mV step of VCTRL overshot by
+52 % on vf and by 32 % on vcn, and the characterisation's bias-lag reading failed with "the
+step leaves its final value again after settling" (run ``/work/runs/char1``, fast,
+schematic).
+
+Cause
+-----
+
+g drives the V-to-I device and its copy into the N diode. With the Miller capacitor the
+copy follows g at once while vf is still charging, so the copy's current overshoots, and the
+loop's second pole at vf sat close to its crossover at fast. A larger Miller capacitor
+slowed vf and made vcn overshoot more (76 % with 0.3 pF).
+
+Fix
+---
+
+The capacitor now goes from g to the supply (0.3 pF), so g is the loop's dominant pole and
+the copies follow it without overshoot. A 30 mV step settles on vcn with 5 % overshoot at
+fast and none at slow, and the bias lag reads 3.3, 4.0 and 5.0 ns at fast, tt and slow.
