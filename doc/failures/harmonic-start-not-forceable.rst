@@ -9,9 +9,10 @@ Cause
 -----
 
 The bias generator keeps a fixed share of its current at any VCTRL, so the cells never
-starve fully, and the longest line of a code is its line at VCTRL = 0. Every code that locks
-at 200 or 320 MHz is shorter than two periods there, at every corner, so the loop can't lock
-on two periods with that code at all.
+starve fully, and the longest line of a code is its line at VCTRL = 0. In the model, which
+extends 1/D straight below its lowest measured point, the codes that these starts locked on
+at 200 and 320 MHz are shorter than two periods there at every corner (runs ``model3``), so
+the loop can't lock on two periods with those codes at all.
 
 Fix
 ---
