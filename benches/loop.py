@@ -58,6 +58,10 @@ STEP_MARGIN_CYCLES = 2
 STEP_LEFT = 0.1
 LONGER_STEP = 1.6
 
+# The step run is sized for a twentieth of the step left by the model, because the whole DLL
+# settles more slowly than the model at slow and a tenth left it to be run again.
+STEP_RUN_LEFT = 0.05
+
 # Its own static error must agree with the settling run's within a quarter of the static error
 # limit, or the bench says so.
 AGREEMENT = 5e-12
@@ -407,12 +411,12 @@ def start_offset(e_static, period):
 
 
 def step_cycles(params, code, v_lock, fref):
-    """Cycles for the model's slowest mode at the lock point to leave a tenth of the step, and a margin."""
+    """Cycles for the model's slowest mode at the lock point to leave STEP_RUN_LEFT of the step, and a margin."""
     A, _, _ = model.state_space(params, code, v_lock, fref)
     slowest = float(np.max(np.abs(np.linalg.eigvals(A))))
     if not 0 < slowest < 1:
         raise BenchError(f"the model's loop at code {code} does not settle (pole {slowest:.3f})")
-    cycles = math.ceil(math.log(0.1) / math.log(slowest)) + STEP_MARGIN_CYCLES
+    cycles = math.ceil(math.log(STEP_RUN_LEFT) / math.log(slowest)) + STEP_MARGIN_CYCLES
     return min(max(cycles, MIN_STEP_CYCLES), MAX_STEP_CYCLES)
 
 
@@ -427,13 +431,29 @@ def step_left(errors, e_static):
     return float(distance[-1] / distance.max())
 
 
+def final_run(errors):
+    """Index where the errors' last monotonic run begins."""
+    errors = measure._vector(errors, "errors")
+    steps = np.diff(errors)
+    if len(steps) == 0:
+        return 0
+    direction = np.sign(steps[-1])
+    start = len(steps)
+    while start > 0 and np.sign(steps[start - 1]) in (direction, 0):
+        start -= 1
+    return start
+
+
 def transistor_step(errors):
     """Own static error and settling time constant of the transistor run's phase step.
 
-    The decay is fitted from the cycle after the largest error against the last, so a loop
-    that first runs away from its static error is fitted on its way back.
+    The step is read from the start of the errors' last monotonic run, so that the first
+    launches out of rest, which at slow swing the error by 25 ps over four cycles, are left
+    out. The decay is fitted from the cycle after the largest error of that run against the
+    last, so a loop that first runs away from its static error is fitted on its way back.
     """
     errors = measure._vector(errors, "errors")
+    errors = errors[final_run(errors):]
     peak = int(np.argmax(np.abs(errors - errors[-1])))
     e_s, _, _ = measure.decay_fit(errors, skip=max(peak, 1))
     return e_s, measure.settling_tau(errors, e_s)

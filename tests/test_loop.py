@@ -179,6 +179,21 @@ def test_correction_refuses_missing_or_garbled_data():
         loop.correction_problems(errors, vctrl, 2 * PS)
 
 
+def test_final_run_starts_after_the_last_turn():
+    errors = np.array([-31.0, -17.7, -11.4, -8.2, -6.9, -6.4, -6.5, -6.9, -7.5, -8.1, -8.8]) * PS
+    assert loop.final_run(errors) == 5
+    assert loop.final_run(np.array([-20.0, -15.0, -12.0, -11.0]) * PS) == 0
+
+
+def test_transistor_step_reads_the_decay_after_the_start_transient():
+    n = np.arange(40)
+    decay = -19 * PS + 12 * PS * 0.93 ** n
+    errors = np.concatenate([np.array([-31.0, -18.0, -11.0, -8.0]) * PS, decay])
+    e_s, tau = loop.transistor_step(errors)
+    assert e_s == pytest.approx(-19 * PS, abs=0.05 * PS)
+    assert tau == pytest.approx(-1 / np.log(0.93), rel=0.03)
+
+
 @pytest.mark.parametrize("e_static", [-8 * PS, 0.0, 8 * PS])
 def test_start_offset_puts_tap_32_early(e_static):
     assert loop.start_offset(e_static, T) == -T / 512
@@ -246,7 +261,7 @@ def test_model_step_decays_with_the_models_beta():
     assert abs(static) < 0.1 * PS
     assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
     cycles = loop.step_cycles(params, 2, v, FREF)
-    assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= 0.1 < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
+    assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= 0.05 < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
 
 
 def test_model_step_sees_the_bias_lag():
