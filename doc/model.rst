@@ -147,12 +147,16 @@ at tt, three at a time, and prints each reference's code, both time constants an
 run fails or misses its model_agreement row. Its runs go to ``build/agreement`` unless
 ``AGREEMENT_DIR`` names another folder.
 
-The table gives the schematic against the model, from ``make agreement
-AGREEMENT_DIR=/work/runs/model_agreement2`` on commit b93ede8. Each row's run is
-``loop<reference>`` in that folder. The 200 MHz run was run again over 20 cycles, because
-30 % of its step was left after the first 12.
+The table gives the schematic against the model on the self-biased loop, from ``make
+agreement AGREEMENT_DIR=/work/runs/agreement_new``, each row's run being ``loop<reference>``
+in that folder. The 250 MHz run is of commit 2cf88b5, and the 200 and 320 MHz runs of
+commit 0e0f26d, which differ from it only in the direction of the step where the static
+error is large and in the behavioural line's trim. Both runs were made again longer by the
+bench, because more than a tenth of their step was left after the model's length (28 and 40
+cycles). The later change that reads the transistor step from its last monotonic run and
+sizes the run for a twentieth of the step was not run at 200 and 320 MHz.
 
-.. list-table:: Settling of a T/256 step, tt, schematic (transistors) and model
+.. list-table:: Settling of a T/512 step, tt, schematic (transistors) and model
    :header-rows: 1
 
    * - reference (MHz)
@@ -161,28 +165,29 @@ AGREEMENT_DIR=/work/runs/model_agreement2`` on commit b93ede8. Each row's run is
      - τ model (cycles)
      - model_error_pct
    * - 200
-     - 7
-     - 4.15
-     - 2.29
-     - 44.8
+     - 5
+     - 6.17
+     - 6.24
+     - 1.2
    * - 250
-     - 4
-     - 3.62
-     - 3.00
-     - 17.3
+     - 3
+     - 7.44
+     - 8.37
+     - 12.6
    * - 320
      - 1
-     - 2.40
-     - 2.38
-     - 0.9
+     - 14.65
+     - 10.60
+     - 27.7
 
-At 200 MHz the model settles almost twice as fast as the transistors, and that reference
-misses the 20 % that the model_agreement row sets at 250 MHz. The charge of a comparison
-there depends on the ones before it. VCTRL moved by 0.7 to 0.8 of I_cp e over the whole
-node in the first four comparisons and by 1.2 to 1.4 in the next four, so the whole DLL
-starts slower than the model and then overshoots, 13 cycles after the step. The model takes
-the pump as its DC currents and has no such memory. At 250 MHz the same tree gives 15.7 % at
-slow (code 1, 6.96 against 8.05 cycles) and 8.0 % at fast (code 7, 1.63 against 1.76), from
-``signoff sim signoff/birch_taps.toml loop --corner slow,fast`` in
-``/work/runs/model_loop250_corners2``. The slow and fast corners were not run at 200 and
+At 320 MHz the whole DLL settles about 40 % more slowly than the model, and that reference
+misses the 20 % that the model_agreement row sets at 250 MHz. The lock point there is low in
+the window (code 1), where the pump's current is smallest. We think the cause is the pump's
+replica loop, which follows VCTRL with a time constant of 57 ns at tt (14 cycles at 320 MHz)
+and moves the balance point while the step settles. The model takes the pump as its DC
+currents. This was not checked with a run. The slow and fast corners were not run at 200 and
 320 MHz.
+
+On the earlier cells (commit b93ede8, ``/work/runs/model_agreement2``) the same target gave
+44.8 % at 200 MHz, 17.3 % at 250 MHz and 0.9 % at 320 MHz, with the open-loop warm-up in the
+model (doc/failures/model-agreement-window-ends.rst).

@@ -111,3 +111,13 @@ still misses 20 %, because the pump's charge there depends on the comparisons be
 model note, section Agreement over the reference window). A step run that starts after the
 line and the pump have run for several periods would take the start-up effects out of the
 comparison, but that changes the transistor run and was not tried.
+
+Later
+-----
+
+On the self-biased loop the transistor run starts its pump where the settling run left it,
+and the model then agreed better without the warm-up than with it (at fast 6.8 % against
+66 %), so the loop bench no longer runs the warm-up deck and the model has no warm-up. The
+rule that runs a step again longer stays. The agreement on the present cells is in the
+model note: 1.2 % at 200 MHz, 12.6 % at 250 MHz and 27.7 % at 320 MHz at tt, so 320 MHz
+now misses the 20 %.
