@@ -47,15 +47,15 @@ LOCK_TOLERANCE = 1 / 128
 # cycle must count one period.
 TRANSISTOR_OFFSET = 1 / 512
 
-# The step run goes on until the model's slowest mode has left a tenth of the step, and this
+# The step run goes on until the model's slowest mode has left a twentieth of the step, and this
 # many cycles more, so that its own static error is fitted from its tail.
 STEP_MARGIN_CYCLES = 2
 
 # A step run whose last error is still more than this share of the step from its own static
 # error is run again this much longer, up to MAX_STEP_CYCLES. At 200 MHz the whole DLL
 # overshoots 13 cycles after the step, and a fit to its first 12 cycles put the static error
-# 11 ps off.
-STEP_LEFT = 0.1
+# 11 ps off. At slow the run ends with 12 % left after 40 cycles, still enough to fit.
+STEP_LEFT = 0.15
 LONGER_STEP = 1.6
 
 # The step run is sized for a twentieth of the step left by the model, because the whole DLL
@@ -641,7 +641,8 @@ def loop_bench(run):
               f"over {cycles} cycles", flush=True)
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
     count = count_problems(transistor["lines"], errors, cycles, period, LOCK_TOLERANCE * period)
-    correction = correction_problems(errors, transistor["vctrl"], settling["static_error"])
+    start = final_run(errors)
+    correction = correction_problems(errors[start:], transistor["vctrl"][start:], settling["static_error"])
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
     print(f"tr_vctrl_start_v = {v_ic:.4f}")
     print(f"tr_offset_ps = {offset * 1e12:.2f}")
