@@ -714,8 +714,10 @@ def block_figures(run, prefix=""):
         print(f"{prefix}pump_up_ua_{round(v * 1000)}mv = {up * 1e6:.3f}")
         print(f"{prefix}pump_dn_ua_{round(v * 1000)}mv = {dn * 1e6:.3f}")
 
-    capacitance = deck.loop_capacitance(run)
-    print(f"{prefix}loop_capacitance_pf = {capacitance * 1e12:.4f}")
+    print(f"{prefix}loop_capacitance_pf = {deck.loop_capacitance(run) * 1e12:.4f}")
+    # the pump charges the whole node, so the model takes the whole node
+    capacitance = deck.vctrl_capacitance(run)
+    print(f"{prefix}vctrl_capacitance_pf = {capacitance * 1e12:.4f}")
     overlap = reset_overlap(pfd_run(run), vdd)
     print(f"{prefix}reset_overlap_ns = {overlap * 1e9:.4f}")
     presets = preset_taus(preset_run(run), vdd)
@@ -735,7 +737,7 @@ def parameter_file(corner, vdd, line, blocks, lag, share, source=""):
         "pump": {"vctrl_v": [round(float(v), 5) for v in pump_volts],
                  "up_ua": [round(float(i) * 1e6, 4) for i in pump_up],
                  "dn_ua": [round(float(i) * 1e6, 4) for i in pump_dn]},
-        "loop_capacitance_pf": round(blocks["capacitance"] * 1e12, 5),
+        "vctrl_capacitance_pf": round(blocks["capacitance"] * 1e12, 5),
         "reset_overlap_ns": round(blocks["overlap"] * 1e9, 5),
         "window": {name: round(value, 5) for name, value in blocks["window"].items()},
         "preset_tau_ns": round(max(blocks["presets"].values()) * 1e9, 4),

@@ -369,6 +369,54 @@ def line_fit(run, code):
 
 # pump and loop capacitor
 
+# the whole DLL
+
+def dll_netlist(run):
+    return deck_head(run, ["matrix", "phasegen", "dll"]) + adc_drivers(range(33)) + f"""
+
+xdll ref_in rst_n pump_en preset0 preset1 c0 c1 c2 p0 p1 p2 p3 p4 p5 phgen_en
++ {taps(0, 17)}
++ {taps(17, 33)}
++ phout q0 q1 q2 q3 q4 q5 q6 q7 under over clk_div ref_ok vctrl vdd 0 dll
+
+* The operating point does not converge from gmin or source stepping with the PFD's reset
+* loop undecided, so the solver is told where it sits while pump_en is low.
+.nodeset v(xdll.xpfd.rstb)=0 v(xdll.xpfd.kill)=0 v(xdll.xpfd.arm)=0 v(xdll.xpfd.armn)={run['vdd']}
+"""
+
+
+def pump_enable(vdd, arm):
+    return f"vpump pump_src 0 pwl(0 0 {arm:.4e} 0 {arm + EDGE:.4e} {vdd})\nrpump pump_src pump_en 1k"
+
+
+def static_inputs(vdd, code, arm):
+    lines = code_sources(vdd, code)
+    lines += ["vpreset0 preset0 0 0", "vpreset1 preset1 0 0", f"vrst rst_n 0 {vdd}",
+              f"vphgen phgen_en 0 {vdd}"] + [f"vp{bit} p{bit} 0 0" for bit in range(6)]
+    lines.append(pump_enable(vdd, arm))
+    return "\n".join(lines)
+
+
+def vctrl_capacitance(run, code=4):
+    """Capacitance of the whole DLL's VCTRL node at mid-supply, from a 1 MHz AC run with pump_en low.
+
+    The pump charges this whole node: the loop capacitor and, beside it, the pump's output, the
+    bias generator's input, the window comparators and the preset switches, which at fast add
+    a fifth to the loop capacitor alone. It moves by 3 % from 0.36 to 0.63 VDD at fast.
+    """
+    vdd = run["vdd"]
+    body = [dll_netlist(run), static_inputs(vdd, code, 1.0), f"vhold vctrl 0 dc {0.5 * vdd:.5f} ac 1",
+            ".control", "ac lin 1 1meg 1meg", "let farads = -imag(i(vhold))/(2*pi*1e6)",
+            "echo vctrl_capacitance = $&farads", "quit", ".endc", ".end"]
+    deck = run["folder"] / "vctrl_node.sp"
+    deck.write_text("* birch-taps VCTRL node of the whole DLL\n" + "\n".join(body) + "\n")
+    text = ngspice(deck, run)
+    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("vctrl_capacitance = ")]
+    if len(values) != 1 or not values[0] > 0:
+        raise BenchError("VCTRL node capacitance not printed")
+    return values[0]
+
+
 def loop_capacitance(run):
     """Capacitance of the loop capacitor alone, from a 1 MHz AC run at the corner."""
     body = [f".include {run['header']}", f".include {run['netlist']}",

@@ -762,7 +762,9 @@ def main(argv):
     print(f"code = {point['code']}")
     print(f"vctrl_lock_v = {point['vctrl']:.4f}")
     print(f"line_gain_ns_per_v = {point['gain'] * 1e9:.4f}")
-    capacitance = deck.loop_capacitance(run)
+    # the pump charges the whole VCTRL node, as in the model
+    capacitance = deck.vctrl_capacitance(run)
+    print(f"vctrl_capacitance_pf = {capacitance * 1e12:.4f}")
     i_up, i_dn = deck.pump_currents(run, point["vctrl"], "pump_lock")
     beta = 0.5 * (i_up + i_dn) * point["gain"] / capacitance
     print(f"beta = {beta:.4f}")

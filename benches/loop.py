@@ -16,9 +16,9 @@ import characterise  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 from deck import (EDGE, PRECONDITION_CYCLES, REF_START, START_ERROR, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
-                  bandwidth_mhz, choose_code, code_sources, corner, deck_head, fitted_delay, fitted_gain,
+                  bandwidth_mhz, choose_code, code_sources, corner, deck_head, dll_netlist, fitted_delay, fitted_gain,
                   line_fit, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
-                  taps, tran, write_spiceinit)
+                  pump_enable, static_inputs, taps, tran, write_spiceinit)
 
 # Trap with a T/200 step in both closed-loop runs. On the whole DLL T/100 and T/50 saved only
 # 8 to 11 % of the CPU time, because the step control then rejects steps and each point needs
@@ -41,11 +41,14 @@ SETTLING_GROWTH = 1.6
 # in periods
 LOCK_TOLERANCE = 1 / 128
 
-# The transistor run starts this many periods from the settling run's lock, with tap 32 early.
-# This is the phase step whose settling the model is held to, and with a static error within
-# its limit it stays inside the lock tolerance, so the run still starts in lock and every
-# cycle must count one period.
-TRANSISTOR_OFFSET = 1 / 512
+# The step is read from two transistor runs started from the same lock at these errors, in
+# periods. The difference of their errors is the answer to a step of T/512 alone: the static
+# error, the launches out of rest and the pump's own settling are common to both and cancel, so
+# the time constant is fitted on a decay towards zero, not towards a static error fitted freely
+# from a run too short to settle. Both start with tap 32 early and inside the lock tolerance of
+# T/128, with room for the launches out of rest, which at slow move the first error by 15 ps,
+# and for the whole DLL's static error, which at slow lies 3 ps from the settling run's.
+STEP_STARTS = (-1 / 1024, -3 / 1024)
 
 # The step run goes on until the model's slowest mode has left a twentieth of the step, and this
 # many cycles more, so that its own static error is fitted from its tail.
@@ -58,9 +61,11 @@ STEP_MARGIN_CYCLES = 2
 STEP_LEFT = 0.15
 LONGER_STEP = 1.6
 
-# The step run is sized for a twentieth of the step left by the model, because the whole DLL
-# settles more slowly than the model at slow and a tenth left it to be run again.
-STEP_RUN_LEFT = 0.05
+# The step runs are sized for a tenth of the step left by the model, which is as far as the
+# time constant is fitted. With the whole VCTRL node the model settles within a few per cent
+# of the whole DLL, where with the loop capacitor alone it was up to 23 % faster and its
+# runs were too short.
+STEP_RUN_LEFT = 0.1
 
 # Its own static error must agree with the settling run's within a quarter of the static error
 # limit, or the bench says so.
@@ -79,32 +84,6 @@ FIT_CHECK = 1e-12
 LINE_CELLS = 8
 PHASE_CELLS = 4
 DRIVER_OHMS = 100
-
-
-def dll_netlist(run):
-    return deck_head(run, ["matrix", "phasegen", "dll"]) + adc_drivers(range(33)) + f"""
-
-xdll ref_in rst_n pump_en preset0 preset1 c0 c1 c2 p0 p1 p2 p3 p4 p5 phgen_en
-+ {taps(0, 17)}
-+ {taps(17, 33)}
-+ phout q0 q1 q2 q3 q4 q5 q6 q7 under over clk_div ref_ok vctrl vdd 0 dll
-
-* The operating point does not converge from gmin or source stepping with the PFD's reset
-* loop undecided, so the solver is told where it sits while pump_en is low.
-.nodeset v(xdll.xpfd.rstb)=0 v(xdll.xpfd.kill)=0 v(xdll.xpfd.arm)=0 v(xdll.xpfd.armn)={run['vdd']}
-"""
-
-
-def pump_enable(vdd, arm):
-    return f"vpump pump_src 0 pwl(0 0 {arm:.4e} 0 {arm + EDGE:.4e} {vdd})\nrpump pump_src pump_en 1k"
-
-
-def static_inputs(vdd, code, arm):
-    lines = code_sources(vdd, code)
-    lines += ["vpreset0 preset0 0 0", "vpreset1 preset1 0 0", f"vrst rst_n 0 {vdd}",
-              f"vphgen phgen_en 0 {vdd}"] + [f"vp{bit} p{bit} 0 0" for bit in range(6)]
-    lines.append(pump_enable(vdd, arm))
-    return "\n".join(lines)
 
 
 # settling run
@@ -325,7 +304,7 @@ def settling_figures(data, counted, vdd, period):
 
 # transistor run
 
-def transistor_run(run, code, v_start, phase, cycles, state):
+def transistor_run(run, code, v_start, phase, cycles, state, stem="transistor"):
     """The whole DLL from VCTRL near lock and the pump in the settling run's end state, pump_en
     armed as in the settling run."""
     vdd = run["vdd"]
@@ -340,11 +319,11 @@ def transistor_run(run, code, v_start, phase, cycles, state):
             ".control", "set noprogress", f"save {vectors}",
             tran(period, LOOP_STEPS_PER_CYCLE, stop),
             "set wr_singlescale", "set wr_vecnames",
-            f"wrdata transistor.dat {vectors}", "quit", ".endc", ".end"]
-    deck = run["folder"] / "transistor.sp"
+            f"wrdata {stem}.dat {vectors}", "quit", ".endc", ".end"]
+    deck = run["folder"] / f"{stem}.sp"
     deck.write_text("* birch-taps transistor run, the whole DLL started in lock\n" + "\n".join(body) + "\n")
     ngspice(deck, run)
-    return measure.read_table(run["folder"] / "transistor.dat"), counted
+    return measure.read_table(run["folder"] / f"{stem}.dat"), counted
 
 
 def count_problems(lines, errors, cycles, period, tolerance):
@@ -397,17 +376,33 @@ def correction_problems(errors, vctrl, e_static, readable=3e-12):
     return problems
 
 
-def start_offset(e_static, period):
-    """Line offset of the transistor run's start from the settling run's lock, with tap 32 early.
+def step_offsets(e_static, period):
+    """Line offsets of the two transistor runs from the settling run's lock, in seconds.
 
     The arm flop releases the PFD after a ph0 edge and expects ph32 next. With tap 32 late,
     the first ph32 it sees belongs to the launch before and pairs with the next ph0, which
-    reads as nearly a period of dn, so the run must start with tap 32 early. Where the static
-    error alone leaves tap 32 early by two steps or more, the step lengthens the line, which
-    keeps tap 32 early and the start inside the lock tolerance.
+    reads as nearly a period of dn, so each run starts with tap 32 early, at STEP_STARTS
+    whatever the static error.
     """
-    step = TRANSISTOR_OFFSET * period
-    return step if e_static <= -2 * step else -step
+    return tuple(start * period - float(e_static) for start in STEP_STARTS)
+
+
+def step_difference(errors_a, errors_b):
+    """e_a[n] - e_b[n] of two step runs over the same cycles."""
+    errors_a = measure._vector(errors_a, "errors of the first step run")
+    errors_b = measure._vector(errors_b, "errors of the second step run")
+    if len(errors_a) != len(errors_b):
+        raise BenchError(f"the step runs compared {len(errors_a)} and {len(errors_b)} cycles")
+    return errors_a - errors_b
+
+
+def common_error(errors_a, errors_b, offsets):
+    """The part of two step runs that their offsets don't explain: the static error and the start."""
+    difference = step_difference(errors_a, errors_b)
+    offset_a, offset_b = offsets
+    if offset_a == offset_b:
+        raise BenchError("the step runs have the same offset")
+    return measure._vector(errors_a, "errors") - offset_a / (offset_a - offset_b) * difference
 
 
 def step_cycles(params, code, v_lock, fref):
@@ -431,41 +426,13 @@ def step_left(errors, e_static):
     return float(distance[-1] / distance.max())
 
 
-def final_run(errors):
-    """Index where the errors' last monotonic run begins."""
-    errors = measure._vector(errors, "errors")
-    steps = np.diff(errors)
-    if len(steps) == 0:
-        return 0
-    direction = np.sign(steps[-1])
-    start = len(steps)
-    while start > 0 and np.sign(steps[start - 1]) in (direction, 0):
-        start -= 1
-    return start
-
-
-def transistor_step(errors):
-    """Own static error and settling time constant of the transistor run's phase step.
-
-    The step is read from the start of the errors' last monotonic run, so that the first
-    launches out of rest, which at slow swing the error by 25 ps over four cycles, are left
-    out. The decay is fitted from the cycle after the largest error of that run against the
-    last, so a loop that first runs away from its static error is fitted on its way back.
-    """
-    errors = measure._vector(errors, "errors")
-    errors = errors[final_run(errors):]
-    peak = int(np.argmax(np.abs(errors - errors[-1])))
-    e_s, _, _ = measure.decay_fit(errors, skip=max(peak, 1))
-    return e_s, measure.settling_tau(errors, e_s)
-
-
 MODEL_CYCLES = 300
 
 
 def model_step(params, code, offset, fref):
-    """The model's answer to the same step: the line offset from its own lock point, three
+    """The model's answer to one step run: the line offset from its own lock point, three
     cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
-    transistor run. Returns the errors, the static error of its last cycles and the time constant.
+    transistor run. Returns its errors.
     """
     line = model.Line(params)
     v_lock = line.lock_vctrl(code, 1.0 / fref, 0.05 * params.vdd, params.vdd)
@@ -473,9 +440,20 @@ def model_step(params, code, offset, fref):
         raise BenchError(f"the model's line of code {code} is never one period")
     loop = model.Loop(params, fref, vctrl=v_lock + offset / line.gain(code, v_lock))
     loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
-    errors = np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
-    e_s = measure.static_error(errors, AVERAGED_CYCLES)
-    return errors, e_s, measure.settling_tau(errors, e_s)
+    return np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
+
+
+def model_difference(params, code, fref):
+    """The model's difference of the two step runs, and its time constant towards zero.
+
+    The model's own static error is a fraction of a picosecond, so its runs start from its
+    lock at the transistor runs' start errors, and tap 32 starts early in both, as it must.
+    """
+    offsets = [start / fref for start in STEP_STARTS]
+    errors_a = model_step(params, code, offsets[0], fref)
+    errors_b = model_step(params, code, offsets[1], fref)
+    difference = step_difference(errors_a, errors_b)
+    return difference, measure.settling_tau(difference, 0.0)
 
 
 def transistor_figures(data, counted, vdd, period):
@@ -586,7 +564,7 @@ def loop_bench(run):
     capacitance = params.capacitance
     i_up, i_dn = pump_currents(run, fit["v_start"], "pump_start")
     beta_open = 0.5 * (i_up + i_dn) * abs(gain) / capacitance
-    print(f"loop_capacitance_pf = {capacitance * 1e12:.4f}")
+    print(f"vctrl_capacitance_pf = {capacitance * 1e12:.4f}")
     print(f"pump_start_ua = {0.5 * (i_up + i_dn) * 1e6:.3f}")
     print(f"beta_open = {beta_open:.4f}")
     print(f"bandwidth_open_mhz = {bandwidth_mhz(beta_open, fref):.3f}")
@@ -616,43 +594,59 @@ def loop_bench(run):
     np.savetxt(run["folder"] / "loop_errors.txt", errors * 1e12, fmt="%.3f",
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps settling run at corner " + run["name"])
 
-    # transistor run
-    offset = start_offset(settling["static_error"], period)
+    # transistor runs
+    offsets = step_offsets(settling["static_error"], period)
     model_lock = model.Line(params).lock_vctrl(code, period, 0.05 * vdd, vdd)
     cycles = step_cycles(params, code, model_lock, fref)
-    print(f"# transistor run: the whole DLL, started in lock with a phase step of {offset * 1e12:+.1f} ps, {cycles} cycles")
-    v_ic = settling["v_lock"] + offset / fitted_gain(fit["coefficients"], settling["v_lock"])
+    print(f"# transistor runs: the whole DLL, twice, started in lock {offsets[0] * 1e12:+.1f} and "
+          f"{offsets[1] * 1e12:+.1f} ps from the settling run's lock, {cycles} cycles", flush=True)
+    gain_lock = fitted_gain(fit["coefficients"], settling["v_lock"])
+    starts = [settling["v_lock"] + offset / gain_lock for offset in offsets]
     while True:
-        data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles, state)
-        transistor = transistor_figures(data, counted, vdd, period)
-        errors = transistor["errors"]
+        runs = []
+        for stem, v_ic in zip(("transistor_a", "transistor_b"), starts):
+            data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles, state, stem)
+            runs.append(transistor_figures(data, counted, vdd, period))
+        difference = step_difference(runs[0]["errors"], runs[1]["errors"])
         try:
-            tr_static, tr_tau = transistor_step(errors)
-            left = step_left(errors, tr_static)
+            tr_tau = measure.settling_tau(difference, 0.0)
+            left = step_left(difference, 0.0)
         except measure.MeasureError:
             if cycles == MAX_STEP_CYCLES:
                 raise
             left = 1.0
         if left <= STEP_LEFT or cycles == MAX_STEP_CYCLES:
             break
-        run["cpu"][f"transistor_{cycles}_cycles"] = run["cpu"].pop("transistor")
+        for stem in ("transistor_a", "transistor_b"):
+            run["cpu"][f"{stem}_{cycles}_cycles"] = run["cpu"].pop(stem)
         cycles = min(math.ceil(LONGER_STEP * cycles), MAX_STEP_CYCLES)
-        print(f"# {100 * left:.0f} % of the step was left at the end of the transistor run, so it runs again "
+        print(f"# {100 * left:.0f} % of the step was left at the end of the transistor runs, so they run again "
               f"over {cycles} cycles", flush=True)
+    transistor = runs[0]
+    errors = transistor["errors"]
+    common = common_error(runs[0]["errors"], runs[1]["errors"], offsets)
+    tr_static = float(np.mean(common[-3:]))
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
-    count = count_problems(transistor["lines"], errors, cycles, period, LOCK_TOLERANCE * period)
-    start = final_run(errors)
-    correction = correction_problems(errors[start:], transistor["vctrl"][start:], settling["static_error"])
+    count = []
+    for name, each in zip("ab", runs):
+        count += [f"run {name}: {problem}" for problem in
+                  count_problems(each["lines"], each["errors"], cycles, period, LOCK_TOLERANCE * period)]
+    correction = correction_problems(difference, runs[0]["vctrl"] - runs[1]["vctrl"], 0.0)
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
-    print(f"tr_vctrl_start_v = {v_ic:.4f}")
-    print(f"tr_offset_ps = {offset * 1e12:.2f}")
+    for name, v_ic, offset, each in zip("ab", starts, offsets, runs):
+        print(f"tr_{name}_vctrl_start_v = {v_ic:.4f}")
+        print(f"tr_{name}_offset_ps = {offset * 1e12:.2f}")
+        print(f"tr_{name}_start_error_ps = {each['errors'][0] * 1e12:.2f}")
+        print(f"tr_{name}_end_error_ps = {each['errors'][-1] * 1e12:.2f}")
     print(f"tr_cycles = {len(errors)}")
-    print(f"tr_locked_cycles = {measure.locked_cycles(errors, LOCK_TOLERANCE * period)}")
+    print(f"tr_locked_cycles = {min(measure.locked_cycles(each['errors'], LOCK_TOLERANCE * period) for each in runs)}")
     print(f"tr_count_ok = {int(not count)}")
-    print(f"tr_start_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"tr_worst_error_ps = {errors[np.argmax(np.abs(errors))] * 1e12:.2f}")
-    print(f"tr_error_ps = {np.mean(errors[-5:]) * 1e12:.3f}")
+    both = np.concatenate([each["errors"] for each in runs])
+    print(f"tr_worst_error_ps = {both[np.argmax(np.abs(both))] * 1e12:.2f}")
+    print(f"tr_step_ps = {difference[0] * 1e12:.3f}")
+    print(f"tr_common_start_ps = {common[0] * 1e12:.3f}")
     print(f"tr_static_error_ps = {tr_static * 1e12:.3f}")
+    print(f"tr_common_end_slope_ps_per_cycle = {np.polyfit(np.arange(5.0), common[-5:], 1)[0] * 1e12:.4f}")
     print(f"tr_static_error_agrees = {int(agrees)}")
     print(f"tr_vctrl_moved_mv = {(transistor['vctrl'][-1] - transistor['vctrl'][0]) * 1e3:.3f}")
     print(f"tr_correction_ok = {int(not correction)}")
@@ -667,23 +661,24 @@ def loop_bench(run):
     print(f"pump_up_ua = {i_up * 1e6:.3f}")
     print(f"pump_dn_ua = {i_dn * 1e6:.3f}")
     print(f"pump_mismatch_pct = {100 * (i_up - i_dn) / (0.5 * (i_up + i_dn)):.3f}")
-    np.savetxt(run["folder"] / "transistor_errors.txt", errors * 1e12, fmt="%.3f",
-               header="e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor run at corner " + run["name"])
+    np.savetxt(run["folder"] / "transistor_errors.txt",
+               np.column_stack([runs[0]["errors"], runs[1]["errors"], difference]) * 1e12, fmt="%.3f",
+               header="e_a[n], e_b[n] and e_a[n] - e_b[n], e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor "
+                      "runs at corner " + run["name"])
 
     # model against transistors
-    print("# model: the same phase step on the phase-domain model with this corner's block figures")
-    model_errors, model_static, model_tau = model_step(params, code, offset, fref)
+    print("# model: the same two steps on the phase-domain model with this corner's block figures")
+    model_errors, model_tau = model_difference(params, code, fref)
     print(f"model_vctrl_lock_v = {model_lock:.4f}")
-    print(f"model_static_error_ps = {model_static * 1e12:.3f}")
+    print(f"model_step_ps = {model_errors[0] * 1e12:.3f}")
     print(f"model_tau_cycles = {model_tau:.3f}")
     print(f"model_error_pct = {measure.model_error_pct(model_tau, tr_tau):.2f}")
     np.savetxt(run["folder"] / "model_errors.txt", model_errors[:cycles] * 1e12, fmt="%.3f",
-               header=f"e[n] in ps, phase-domain model of the transistor run's step at corner {run['name']}, "
-                      f"static error {model_static * 1e12:.3f} ps")
+               header=f"e_a[n] - e_b[n] in ps, phase-domain model of the transistor runs' steps at corner {run['name']}")
 
     print_cpu(run)
     if not agrees:
-        print(f"# the transistor run's own static error of {tr_static * 1e12:.1f} ps is more than "
+        print(f"# the transistor runs' own static error of {tr_static * 1e12:.1f} ps is more than "
               f"{AGREEMENT * 1e12:.0f} ps from the settling run's", flush=True)
     problems = count + correction
     if abs(slope) > SETTLED_SLOPE:

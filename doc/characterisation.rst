@@ -3,7 +3,7 @@ Block characterisation for the phase-domain model
 
 The phase-domain model (``model/``) runs the DLL one reference cycle at a time
 from a few block figures at one corner: the line's delay against VCTRL and
-code, the pump currents, the loop capacitor, the PFD's reset overlap, the
+code, the pump currents, the capacitance of the VCTRL node, the PFD's reset overlap, the
 window comparators' levels and two time constants. ``benches/characterise.py``
 measures them on transistors and writes them to one JSON parameter file, which
 ``model.load_parameters`` reads. It takes the kit corner and the cells from
@@ -45,10 +45,12 @@ values are those of the tt run (``/work/runs/chars_tt3``, schematic).
      - the same sweep through the window comparators: under falling and over
        rising through mid-supply, and the mean of vmid and vlow
      - 0.3115, 0.8885, 0.6013 and 0.3964 V
-   * - ``loop_capacitance_pf``
-     - ``loopcap.sp``
-     - the loop bench's own AC run at 1 MHz
-     - 0.758 pF
+   * - ``vctrl_capacitance_pf``
+     - ``vctrl_node.sp``
+     - an AC run at 1 MHz of the whole DLL deck with pump_en low and VCTRL held at
+       mid-supply, the node that the pump charges (``loopcap.sp`` prints the loop
+       capacitor alone beside it, ``loop_capacitance_pf``)
+     - 0.894 pF on the self-biased cells (the loop capacitor alone 0.758 pF)
    * - ``reset_overlap_ns``
      - ``pfd.sp``
      - mean of the last two intervals with up and dn both high, in five cycles

@@ -137,52 +137,56 @@ is still above.
 A run at tt with 100 steps a cycle moved the static error from 5.1 to −2.0 ps
 and added about 2 ps of cycle-to-cycle noise, so the step stays at 200.
 
-Transistor run
---------------
+Transistor runs
+---------------
 
-The whole DLL deck starts with VCTRL at the settling run's lock point, shifted
-by T/512 (7.8 ps of line, by the fitted gain) so that tap 32 is early, or late
-where the settling run's static error alone leaves tap 32 early by two steps or
-more, so that it stays early. That is the phase step whose settling the model
-is held to. With a static error inside
-its ±20 ps limit it stays inside the lock tolerance of T/128, and the line is
-shorter than T when the PFD is armed, which the arm flop expects
-(doc/failures/loop-step-late-tap32.rst). A step of T/256 started the self-biased
-loop 34.6 ps early at tt, outside the tolerance, because its own static error
-(−9.4 ps) and the line's first launches out of rest added to it. The pump's
-internal nodes (the replica and buffer amplifiers, the source and sink gates)
-start where the settling run left them, because from their DC point they take
-of order 100 ns to settle to switching and would drift the static error through
-the whole step. The three
-periods with pump_en low and the arming are those of the settling run. The run
-goes on until the model's slowest mode at the lock point has left a tenth of
-the step, plus two cycles, which is 12 to 21 cycles over the corners, and ends
-0.3 periods after the last counted tap-0 edge so that VCTRL can be read a
-quarter period after the last comparison.
+The whole DLL deck runs twice from the settling run's lock point, with VCTRL
+shifted by the fitted gain so that tap 32 starts 2T/1024 early in run a and
+5T/1024 early in run b (7.8 and 19.5 ps at 250 MHz), whatever the static error.
+Tap 32 must start early, because the line must be shorter than T when the PFD
+is armed, which the arm flop expects (doc/failures/loop-step-late-tap32.rst),
+and 5T/1024 leaves room inside the lock tolerance of T/128 for the launches out
+of rest, which moved the first error of a single run by 7 ps at fast. The
+pump's internal nodes (the replica and buffer amplifiers, the source and sink
+gates) start where the settling run left them, because from their DC point
+they take of order 100 ns to settle to switching. The three periods with
+pump_en low and the arming are those of the settling run. Both runs go on until
+the model's slowest mode at the lock point has left a twentieth of the step,
+plus two cycles, and end 0.3 periods after the last counted tap-0 edge so that
+VCTRL can be read a quarter period after the last comparison.
 
-The run shows the right count when every launch edge reaches tap 32 within
-T/128 of one period after its tap-0 edge, and meets the next tap-0 edge within
-T/128 at the PFD. It shows the right sign when VCTRL has risen over the run if
-tap 32 started late of the static error (a long line) and fallen if it started
-early, and the mean error of the last three cycles has moved from the first
-error towards the static error. The bench exits non-zero if either fails.
+The step is the difference of the two runs, e_a[n] − e_b[n]: a step of 3T/1024
+(11.7 ps at 250 MHz) that decays towards zero. The static error, the launches
+out of rest and the settling of the pump's own nodes are common to both runs
+and cancel, to first order. A single run, as before, had to fit its own static
+error freely from a run too short to settle, and at fast on the self-biased
+loop the launches out of rest started it 7 ps beyond its step, so the fit read
+8.6 cycles where the step alone decays in about 6
+(doc/failures/loop-step-free-static-error.rst). When more than 15 % of the
+difference is left at the end, both runs are run again 1.6 times as long, up
+to 40 cycles.
+
+The runs show the right count when every launch edge of both reaches tap 32
+within T/128 of one period after its tap-0 edge, and meets the next tap-0 edge
+within T/128 at the PFD. They show the right sign when VCTRL of run a has risen
+against run b's over the runs (tap 32 of run a starts later, so its line is the
+longer), and the difference of the last three cycles has moved from its start
+towards zero. The bench exits non-zero if either fails.
 
 Model agreement
 ---------------
 
-Before the transistor run the bench measures what the model needs at the corner
-with the cheap block benches of the characterisation (pump currents over the
-window, window levels, the PFD's reset overlap, the preset time constant and
-the bias lag with the line at rest) and takes the line from its own open-loop
-runs, which hold the chosen code at vlow, vmid and the lock point. The model
-then runs the same step from its own lock point (``model_step`` in
-``benches/loop.py``).
+Before the transistor runs the bench measures what the model needs at the
+corner with the cheap block benches of the characterisation (pump currents over
+the window, window levels, the PFD's reset overlap, the preset time constant
+and the bias lag with the line at rest) and takes the line from its own
+open-loop runs, which hold the chosen code at vlow, vmid and the lock point.
+The model then runs the same two steps from its own lock point and takes their
+difference (``model_difference`` in ``benches/loop.py``).
 
 ``model_error_pct`` is 100 |τ_model/τ_transistor − 1|. Each τ is fitted to
-ln|e[n] − e_s| between 80 % and 10 % of the step, where the step is the largest
-|e[n] − e_s|. The transistor run's e_s is its own, from a fit of
-e_s + A rⁿ to its errors after the largest one (``tr_static_error_ps``). The
-model's e_s is the mean of its last 20 of 300 cycles.
+ln|d[n]| of the difference d between 80 % and 10 % of its largest value, so
+neither rests on a fitted static error.
 
 Which run gives which figure
 ----------------------------
@@ -202,10 +206,11 @@ Which run gives which figure
        ``beta_fit``, ``bandwidth_fit_mhz``
    * - transistor
      - ``power_mw``, ``up_pulse_ns``, ``dn_pulse_ns``, ``reset_overlap_ns``,
-       ``pump_up_ua``, ``pump_dn_ua``, ``pump_mismatch_pct`` (at the run's
-       mean VCTRL), and every ``tr_*`` figure
+       ``pump_up_ua``, ``pump_dn_ua``, ``pump_mismatch_pct`` (run a, at its
+       mean VCTRL), and every ``tr_*`` figure (``tr_a_*`` and ``tr_b_*`` of
+       each run, the rest of both)
    * - model
-     - ``model_vctrl_lock_v``, ``model_static_error_ps``, ``model_tau_cycles``,
+     - ``model_vctrl_lock_v``, ``model_step_ps``, ``model_tau_cycles``,
        ``model_error_pct`` (against ``tr_tau_cycles``)
 
 The bench prints a comment line naming the run above each group.
@@ -223,12 +228,16 @@ the PFD's own asymmetry and the charge the pump switches inject, and all of
 these are transistors in the settling run. Only that run settles from a T/16
 start.
 
-The transistor run gives its own static error, ``tr_static_error_ps``, from
-the decay fit above, and the bench compares it with ``static_error_ps`` within
-5 ps (a quarter of the ±20 ps limit), printing ``tr_static_error_agrees``. The
-settling run's taps 0 and 32 are ideal drivers with the measured edge time,
-where the whole DLL has its tap buffers and the ph0 and ph32 paths, so the
-settling run does not see their asymmetry (R25 in the review table).
+The transistor runs give their own static error, ``tr_static_error_ps``: the
+part of both runs that their offsets don't explain, e_a − o_a (e_a − e_b)/(o_a − o_b)
+for offsets o_a and o_b, averaged over the last three cycles. The bench prints
+the slope of that part over the last five cycles beside it, because a run of a
+few tens of cycles need not have settled, and compares it with
+``static_error_ps`` within 5 ps (a quarter of the ±20 ps limit), printing
+``tr_static_error_agrees``. The settling run's taps 0 and 32 are ideal drivers
+with the measured edge time, where the whole DLL has its tap buffers and the
+ph0 and ph32 paths, so the settling run does not see their asymmetry (R25 in
+the review table).
 
 Results
 -------

@@ -117,25 +117,32 @@ to |e| ≤ T/128 held, with dll_ctrl in Icarus around the model), ``harmonic_loc
 starts and one more at each frequency that is put on a two-period line once locked, and the
 jitter estimate of doc/jitter.rst.
 
-The ``loop`` bench runs the same block benches and then the whole DLL on transistors with a
-phase step of T/512, and prints ``model_error_pct``, the difference in the settling time
-constant between the model and the transistors. Each τ is fitted to ln|e[n] − e_s| between
-80 % and 10 % of the step, with e_s that run's own static error. The transistor run starts
-its pump's internal nodes (the replica and buffer amplifiers, the source and sink gates)
-where the settling run left them, so the pump does not drift from its DC point during the
-step. It stops when the model's slowest mode has left a tenth of the step, plus two cycles,
-and its e_s comes from a fit of e_s + A rⁿ to its own errors. A run whose last error is
-still more than a tenth of the step from that e_s runs again 1.6 times as long, up to 40
-cycles, and the bench prints the share left (``tr_step_left_pct``). The model runs the same
-step from its own lock point, and its e_s is the mean of its last 20 of 300 cycles.
+The ``loop`` bench runs the same block benches and then the whole DLL on transistors twice,
+from the same lock with tap 32 early by T/1024 and by 3T/1024, and prints
+``model_error_pct``, the difference in the settling time constant between the model and the
+transistors. Each τ is fitted to ln|d[n]| of the difference d of the two runs, between 80 %
+and 10 % of its largest value. The static error, the launches out of rest and the pump's own
+settling are common to both runs and cancel, so no fit rests on a static error fitted freely
+from a run too short to settle (doc/failures/loop-step-free-static-error.rst). The
+transistor runs start their pump's internal nodes (the replica and buffer amplifiers, the
+source and sink gates) where the settling run left them. They stop when the model's slowest
+mode has left a tenth of the step, plus two cycles, and run again 1.6 times as long, up to
+40 cycles, where more than 15 % of the difference is left (``tr_step_left_pct``). The model
+runs the same two steps from its own lock point, whose static error is a fraction of a
+picosecond, and takes their difference.
 
-The model charges the loop capacitor alone, although the whole DLL's VCTRL node is about a
-sixth larger (0.885 against 0.758 pF at tt on the earlier cells, a 1 MHz AC run of the DLL
-deck with pump_en low). The line also follows the pump's transient: every comparison dips
-VCTRL by about 1 mV for half a nanosecond, so once the pump pulses the mean VCTRL that the
-bias generator passes on sits a little below the value between comparisons. The model has
-neither, and on the earlier cells giving it the whole node made its step settle 7 to 27 %
-slower than the transistors (``/work/runs/model_loop250_corners``, commit 90be248).
+The model charges the whole VCTRL node that the pump charges, from a 1 MHz AC run of the DLL
+deck with pump_en low at mid-supply (``vctrl_capacitance_pf``): the loop capacitor and, beside
+it, the pump's output, the bias generator's input, the window comparators and the preset
+switches. On the self-biased cells that is 0.894 pF against the loop capacitor's 0.758 pF at
+tt, 0.973 against 0.833 pF at slow and 0.815 against 0.683 pF at fast, and it moves by 3 %
+over the window. The loop bench and the jitter estimate take the same figure. Until the
+transistor step was read from two runs, the model charged the loop capacitor alone, because
+against single runs whose static error was fitted freely the whole node made the model 7 to
+27 % slower than the transistors. Against the difference of two runs it is the loop
+capacitor alone that is wrong: at fast it made the model settle in 5.33 cycles where the
+transistors took 6.89 (22.7 %), and the whole node gives the figures of the results table in
+doc/loop_two_runs.rst.
 
 Agreement over the reference window
 -----------------------------------

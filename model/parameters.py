@@ -20,7 +20,7 @@ class Parameters:
     pump_vctrl: np.ndarray      # V, ascending
     pump_up: np.ndarray         # A
     pump_dn: np.ndarray         # A
-    capacitance: float          # F
+    capacitance: float          # F, the whole VCTRL node that the pump charges
     reset_overlap: float        # s
     under: float                # V
     over: float                 # V
@@ -91,7 +91,7 @@ def from_dict(data):
         pump_vctrl=pump_vctrl,
         pump_up=_series(_section(pump, "up_ua"), "pump.up_ua", len(pump_vctrl)) * 1e-6,
         pump_dn=_series(_section(pump, "dn_ua"), "pump.dn_ua", len(pump_vctrl)) * 1e-6,
-        capacitance=_number(_section(data, "loop_capacitance_pf"), "loop_capacitance_pf") * 1e-12,
+        capacitance=_number(_section(data, "vctrl_capacitance_pf"), "vctrl_capacitance_pf") * 1e-12,
         reset_overlap=_number(_section(data, "reset_overlap_ns"), "reset_overlap_ns") * 1e-9,
         under=_number(_section(window, "under_v"), "window.under_v"),
         over=_number(_section(window, "over_v"), "window.over_v"),
@@ -120,7 +120,7 @@ def to_dict(params):
                  "delay_ns": [listed(row, 1e-9) for row in params.line_delay]},
         "pump": {"vctrl_v": listed(params.pump_vctrl, 1.0),
                  "up_ua": listed(params.pump_up, 1e-6), "dn_ua": listed(params.pump_dn, 1e-6)},
-        "loop_capacitance_pf": params.capacitance / 1e-12,
+        "vctrl_capacitance_pf": params.capacitance / 1e-12,
         "reset_overlap_ns": params.reset_overlap / 1e-9,
         "window": {"under_v": params.under, "over_v": params.over, "vmid_v": params.vmid, "vlow_v": params.vlow},
         "preset_tau_ns": params.preset_tau / 1e-9,

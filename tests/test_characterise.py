@@ -466,7 +466,7 @@ def test_recorded_parameter_file(corner, vdd):
     assert window["under_v"] < window["vlow_v"] < window["vmid_v"] < window["over_v"] < data["vdd_v"]
     pump = data["pump"]
     assert len(pump["up_ua"]) == len(pump["dn_ua"]) == len(pump["vctrl_v"])
-    for key in ("loop_capacitance_pf", "reset_overlap_ns", "preset_tau_ns", "bias_lag_ns"):
+    for key in ("vctrl_capacitance_pf", "reset_overlap_ns", "preset_tau_ns", "bias_lag_ns"):
         assert data[key] > 0
 
 
@@ -537,7 +537,8 @@ def test_characterise_writes_every_key(monkeypatch):
     asked = []
     fake_line(monkeypatch, asked)
     monkeypatch.setattr(ch, "pump_window_run", lambda run: dc_table())
-    monkeypatch.setattr(ch.deck, "loop_capacitance", lambda run: 0.758e-12)
+    monkeypatch.setattr(ch.deck, "loop_capacitance", lambda run: 0.683e-12)
+    monkeypatch.setattr(ch.deck, "vctrl_capacitance", lambda run: 0.758e-12)
     t = np.arange(0, 20 * NS, 1e-12)
     starts = [6 * NS, 10 * NS, 14 * NS]
     pfd = {"time": t, "v(up)": pulse_train(t, starts, 0.43 * NS), "v(dn)": pulse_train(t, starts, 0.5 * NS)}
@@ -557,7 +558,7 @@ def test_characterise_writes_every_key(monkeypatch):
     assert data["reset_overlap_ns"] == pytest.approx(0.43, abs=0.002)
     assert data["preset_tau_ns"] == pytest.approx(9, rel=0.01)
     assert data["bias_lag_ns"] == pytest.approx(6, rel=0.02)
-    assert data["loop_capacitance_pf"] == pytest.approx(0.758)
+    assert data["vctrl_capacitance_pf"] == pytest.approx(0.758)
     assert data["tap0_share"] == pytest.approx(0.45, abs=1e-4)
     assert len(data["pump"]["up_ua"]) == len(ch.PUMP_FRACTIONS)
     assert json.loads(json.dumps(data)) == data

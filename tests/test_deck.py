@@ -242,3 +242,29 @@ def test_a_line_fit_point_too_long_for_its_run_is_run_longer(monkeypatch):
     assert fit["delays"][0] == pytest.approx(1 / (0.03 + 0.3 * 0.396) * NS) and fit["delays"][0] > 1.6 * T
     assert runs == pytest.approx([2.5, 4.0, 2.5, 2.0])
     assert fit["volts"][2] == pytest.approx((0.25 - 0.03) / 0.3, abs=1e-4)
+
+
+# the whole DLL's VCTRL node
+
+def test_vctrl_capacitance_reads_the_whole_dlls_node(monkeypatch, tmp_path):
+    from pathlib import Path
+    run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2, "period": T,
+           "folder": tmp_path}
+    monkeypatch.setattr(deck, "ngspice", lambda path, run: "Circuit: x\nvctrl_capacitance = 8.13437E-13\n")
+    assert deck.vctrl_capacitance(run) == pytest.approx(0.813437e-12, rel=1e-9)
+    text = (tmp_path / "vctrl_node.sp").read_text()
+    # the whole DLL at mid-supply with pump_en low, not the loop capacitor alone
+    assert "xdll " in text and "vhold vctrl 0 dc 0.60000 ac 1" in text and ".ic" not in text
+    assert "vpump pump_src 0 pwl(0 0 1.0000e+00 0" in text
+
+
+@pytest.mark.parametrize("answer", ["Circuit: x\nvctrl_capacitance = -1e-13\n", "Circuit: x\n",
+                                    "vctrl_capacitance = 1e-13\nvctrl_capacitance = 2e-13\n",
+                                    "vctrl_capacitance = one\n"])
+def test_vctrl_capacitance_refuses_a_missing_or_garbled_answer(monkeypatch, tmp_path, answer):
+    from pathlib import Path
+    run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2, "period": T,
+           "folder": tmp_path}
+    monkeypatch.setattr(deck, "ngspice", lambda path, run: answer)
+    with pytest.raises((deck.BenchError, ValueError)):
+        deck.vctrl_capacitance(run)

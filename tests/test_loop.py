@@ -179,40 +179,54 @@ def test_correction_refuses_missing_or_garbled_data():
         loop.correction_problems(errors, vctrl, 2 * PS)
 
 
-def test_final_run_starts_after_the_last_turn():
-    errors = np.array([-31.0, -17.7, -11.4, -8.2, -6.9, -6.4, -6.5, -6.9, -7.5, -8.1, -8.8]) * PS
-    assert loop.final_run(errors) == 5
-    assert loop.final_run(np.array([-20.0, -15.0, -12.0, -11.0]) * PS) == 0
+@pytest.mark.parametrize("e_static", [-17.6 * PS, -5.7 * PS, 0.0, 8 * PS])
+@pytest.mark.parametrize("period", [T, 5 * NS, 3.125 * NS])
+def test_step_offsets_start_both_runs_early_inside_the_tolerance(e_static, period):
+    offsets = loop.step_offsets(e_static, period)
+    starts = [e_static + offset for offset in offsets]
+    assert starts == pytest.approx([-period / 1024, -3 * period / 1024], abs=1e-18)
+    # five eighths of the tolerance left for the launches out of rest, which moved the first
+    # error by 15 ps at slow at 250 MHz, and for the whole DLL's own static error
+    assert all(-3 / 8 * loop.LOCK_TOLERANCE * period <= start < 0 for start in starts)
 
 
-def test_transistor_step_reads_the_decay_after_the_start_transient():
-    n = np.arange(40)
-    decay = -19 * PS + 12 * PS * 0.93 ** n
-    errors = np.concatenate([np.array([-31.0, -18.0, -11.0, -8.0]) * PS, decay])
-    e_s, tau = loop.transistor_step(errors)
-    assert e_s == pytest.approx(-19 * PS, abs=0.05 * PS)
-    assert tau == pytest.approx(-1 / np.log(0.93), rel=0.03)
+def step_runs(e_static, ratio, cycles=30):
+    """Two step runs with a common start transient and a known decay."""
+    n = np.arange(cycles)
+    offsets = loop.step_offsets(e_static, T)
+    start = -7 * PS * 0.5 ** n
+    runs = [e_static + start + offset * ratio ** n for offset in offsets]
+    return offsets, runs
 
 
-@pytest.mark.parametrize("e_static", [-8 * PS, 0.0, 8 * PS])
-def test_start_offset_puts_tap_32_early(e_static):
-    assert loop.start_offset(e_static, T) == -T / 512
-    assert loop.start_offset(e_static, 5 * NS) == -5 * NS / 512
+@pytest.mark.parametrize("e_static", [-17.6 * PS, 4 * PS])
+def test_step_difference_is_the_decay_alone(e_static):
+    offsets, (a, b) = step_runs(e_static, 0.88)
+    difference = loop.step_difference(a, b)
+    assert difference[0] == pytest.approx(2 * T / 1024, rel=1e-9)
+    assert difference[0] > 0
+    assert measure.settling_tau(difference, 0.0) == pytest.approx(-1 / np.log(0.88), rel=0.02)
+    # in the other order the step changes sign, and its time constant doesn't
+    swapped = loop.step_difference(b, a)
+    assert np.allclose(swapped, -difference)
+    assert measure.settling_tau(swapped, 0.0) == pytest.approx(measure.settling_tau(difference, 0.0), rel=1e-9)
 
 
-@pytest.mark.parametrize("e_static", [-17 * PS, -2 * T / 512])
-def test_start_offset_lengthens_the_line_when_tap_32_is_early_by_two_steps(e_static):
-    assert loop.start_offset(e_static, T) == T / 512
-    assert e_static + loop.start_offset(e_static, T) < 0
+def test_common_error_is_the_static_error_and_the_start():
+    offsets, (a, b) = step_runs(-6 * PS, 0.8)
+    common = loop.common_error(a, b, offsets)
+    n = np.arange(len(a))
+    assert np.allclose(common, -6 * PS - 7 * PS * 0.5 ** n, atol=1e-16)
+    assert np.allclose(loop.common_error(b, a, offsets[::-1]), common, atol=1e-16)
 
 
-@pytest.mark.parametrize("e_static, offset", [(-7 * PS, 15.6 * PS), (7 * PS, -15.6 * PS)])
-def test_transistor_step_reads_its_own_static_error_and_time_constant(e_static, offset):
-    n = np.arange(20)
-    errors = e_static + offset * 0.8 ** n
-    static, tau = loop.transistor_step(errors)
-    assert static == pytest.approx(e_static, abs=0.05 * PS)
-    assert tau == pytest.approx(-1 / np.log(0.8), rel=0.02)
+def test_step_difference_refuses_unequal_runs_or_garbled_errors():
+    with pytest.raises(loop.BenchError):
+        loop.step_difference(np.ones(10) * PS, np.ones(9) * PS)
+    with pytest.raises(measure.MeasureError):
+        loop.step_difference([1 * PS, np.nan, 0.0], [0.0, 0.0, 0.0])
+    with pytest.raises(loop.BenchError):
+        loop.common_error(np.ones(5) * PS, np.zeros(5), (1 * PS, 1 * PS))
 
 
 @pytest.mark.parametrize("cycles, left", [(12, 0.8 ** 11), (25, 0.8 ** 24)])
@@ -223,10 +237,9 @@ def test_step_left_of_a_known_decay(cycles, left):
 
 
 def test_a_short_run_of_a_slow_step_reads_as_unsettled():
-    # the 200 MHz run's first twelve errors: its own fit puts the static error far beyond them
-    errors = np.array([-26.28, -22.0, -18.49, -15.39, -12.65, -9.94, -7.45, -5.14, -3.09, -1.46, -0.33, 0.36]) * PS
-    e_s, _ = loop.transistor_step(errors)
-    assert loop.step_left(errors, e_s) > loop.STEP_LEFT
+    # twelve cycles of a decay by 0.93 a cycle, as the whole DLL at 200 MHz
+    difference = T / 512 * 0.93 ** np.arange(12)
+    assert loop.step_left(difference, 0.0) > loop.STEP_LEFT
 
 
 def test_step_left_refuses_missing_or_garbled_errors():
@@ -236,11 +249,6 @@ def test_step_left_refuses_missing_or_garbled_errors():
         loop.step_left(np.zeros(5), 0.0)
     with pytest.raises(measure.MeasureError):
         loop.step_left([1 * PS, np.nan, 0.0], 0.0)
-
-
-def test_transistor_step_refuses_a_run_that_does_not_decay():
-    with pytest.raises(measure.MeasureError):
-        loop.transistor_step(np.linspace(-10, 10, 20) * PS)
 
 
 def model_parameters(lag):
@@ -256,18 +264,34 @@ def test_model_step_decays_with_the_models_beta():
     params = model_parameters(1e-13)
     v = model.Line(params).lock_vctrl(2, T, 0.1, 1.2)
     beta = model.beta(params, 2, v)
-    errors, static, tau = loop.model_step(params, 2, -T / 256, FREF)
+    errors = loop.model_step(params, 2, -T / 256, FREF)
+    static = measure.static_error(errors, loop.AVERAGED_CYCLES)
+    tau = measure.settling_tau(errors, static)
     assert errors[0] == pytest.approx(-T / 256, rel=0.02)
     assert abs(static) < 0.1 * PS
     assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
     cycles = loop.step_cycles(params, 2, v, FREF)
-    assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= 0.05 < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
+    assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= loop.STEP_RUN_LEFT < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
 
 
 def test_model_step_sees_the_bias_lag():
-    quick = loop.model_step(model_parameters(1e-13), 2, -T / 256, FREF)[2]
-    lagging = loop.model_step(model_parameters(4.6e-9), 2, -T / 256, FREF)[2]
+    quick = measure.settling_tau(loop.model_step(model_parameters(1e-13), 2, -T / 256, FREF), 0.0)
+    lagging = measure.settling_tau(loop.model_step(model_parameters(4.6e-9), 2, -T / 256, FREF), 0.0)
     assert lagging < 0.9 * quick
+
+
+def test_model_difference_decays_with_the_models_beta_towards_zero():
+    import dataclasses
+
+    import model
+    # three times the capacitance of the synthetic loop, for a decay of several cycles
+    params = dataclasses.replace(model_parameters(1e-13), capacitance=3e-12)
+    v = model.Line(params).lock_vctrl(2, T, 0.1, 1.2)
+    beta = model.beta(params, 2, v)
+    difference, tau = loop.model_difference(params, 2, FREF)
+    assert difference[0] == pytest.approx(2 * T / 1024, rel=0.03)
+    assert abs(difference[-1]) < 0.01 * PS
+    assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
 
 
 # decks

@@ -172,7 +172,7 @@ def test_parameter_file_round_trip(tmp_path):
     lambda d: d.pop("pump"),
     lambda d: d["line"]["delay_ns"].pop(),
     lambda d: d["line"]["vctrl_v"].reverse(),
-    lambda d: d.__setitem__("loop_capacitance_pf", "one"),
+    lambda d: d.__setitem__("vctrl_capacitance_pf", "one"),
     lambda d: d.__setitem__("bias_lag_ns", -1),
     lambda d: d["line"].__setitem__("delay_ns", [[None] * 10] * 8),
     lambda d: d["window"].__setitem__("under_v", 0.7),

@@ -29,10 +29,12 @@ def run_corner(errors_file):
     return first.split()[-1]
 
 
-def read_errors(errors_file):
-    errors = np.atleast_1d(np.loadtxt(errors_file))
+def read_errors(errors_file, columns=1):
+    errors = np.loadtxt(errors_file, ndmin=2 if columns > 1 else 1)
     if errors.size == 0:
         raise measure.MeasureError(f"no loop errors in {errors_file}")
+    if columns > 1 and errors.shape[1] != columns:
+        raise measure.MeasureError(f"{errors_file} has {errors.shape[1]} columns, not {columns}")
     return errors
 
 
@@ -48,13 +50,13 @@ def main(argv):
         raise measure.MeasureError(f"{settling_file} and {transistor_file} name different corners")
     output = Path(argv[2]) if len(argv) == 3 else HERE / f"lock_transient_{corner}.png"
     settling = read_errors(settling_file)
-    transistor = read_errors(transistor_file)
+    transistor = read_errors(transistor_file, 3)
     data = measure.read_table(folder / "settling.dat")
 
     static = measure.static_error(settling, loop.AVERAGED_CYCLES)
     fref = deck.reference_frequency()
     band = loop.LOCK_TOLERANCE / fref * 1e12
-    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.4))
+    figure, (top, middle, step, bottom) = plt.subplots(4, 1, figsize=(6, 8.4))
     top.axhspan(-band, band, color="tab:green", alpha=0.15, label="|e| <= T/128")
     top.axhline(0, color="black", linewidth=0.5)
     top.plot(np.arange(settling.size), settling, "o-", markersize=2.5, linewidth=1)
@@ -66,22 +68,25 @@ def main(argv):
     middle.axhspan(-band, band, color="tab:green", alpha=0.15)
     middle.axhline(static, color="tab:blue", linestyle="--", linewidth=1,
                    label=f"settling run's static error, {static:.1f} ps")
-    middle.plot(np.arange(transistor.size), transistor, "o-", color="tab:red", markersize=3, linewidth=1,
-                label="transistors")
-    model_file = folder / "model_errors.txt"
-    if model_file.exists():
-        # the model's step drawn about the transistor run's own static error
-        own, _ = loop.transistor_step(transistor * 1e-12)
-        header = model_file.read_text().splitlines()[0]
-        model_static = float(header.rsplit("static error", 1)[1].split()[0])
-        model = read_errors(model_file)
-        middle.plot(np.arange(model.size), model - model_static + own * 1e12, "s--", color="tab:gray",
-                    markersize=2.5, linewidth=1, label="model, about the same static error")
+    for column, (name, colour) in enumerate((("run a", "tab:red"), ("run b", "tab:orange"))):
+        middle.plot(np.arange(len(transistor)), transistor[:, column], "o-", color=colour, markersize=3,
+                    linewidth=1, label=f"transistors, {name}")
     middle.set_xlabel("reference cycle after pump_en")
     middle.set_ylabel("e = t32 - t0 (ps)")
     middle.set_ylim(-1.2 * band, 1.2 * band)
     middle.legend(loc="upper left", fontsize=7)
-    middle.set_title("Transistor run, the whole DLL after a T/256 phase step, and the model", fontsize=9)
+    middle.set_title("Transistor runs, the whole DLL started in lock at two phase errors", fontsize=9)
+
+    step.axhline(0, color="black", linewidth=0.5)
+    step.plot(np.arange(len(transistor)), transistor[:, 2], "o-", color="tab:red", markersize=3, linewidth=1,
+              label="transistors, run a - run b")
+    model = read_errors(folder / "model_errors.txt")
+    step.plot(np.arange(model.size), model, "s--", color="tab:gray", markersize=2.5, linewidth=1,
+              label="model, the same two steps")
+    step.set_xlabel("reference cycle after pump_en")
+    step.set_ylabel("difference (ps)")
+    step.legend(loc="upper right", fontsize=7)
+    step.set_title("The step: difference of the two runs, against the model's", fontsize=9)
 
     bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3, linewidth=1)
     bottom.set_xlabel("time (ns)")
