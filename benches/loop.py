@@ -41,13 +41,15 @@ SETTLING_GROWTH = 1.6
 # in periods
 LOCK_TOLERANCE = 1 / 128
 
-# The step is read from two transistor runs started from the same lock at these errors, in
-# periods. The difference of their errors is the answer to a step of T/512 alone: the static
-# error, the launches out of rest and the pump's own settling are common to both and cancel, so
-# the time constant is fitted on a decay towards zero, not towards a static error fitted freely
-# from a run too short to settle. Both start with tap 32 early and inside the lock tolerance of
-# T/128, with room for the launches out of rest, which at slow move the first error by 15 ps,
-# and for the whole DLL's static error, which at slow lies 3 ps from the settling run's.
+# The step is read from two transistor runs started in the settling run's end state, VCTRL
+# and the pump's internal nodes alike, with the reference's period changed so that tap 32
+# starts early by these fractions of the period. The difference of their errors is the answer
+# to a step of T/512 alone: the static error, the launches out of rest and the pump's own
+# settling are common to both and cancel, so the time constant is fitted on a decay towards
+# zero, not towards a static error fitted freely from a run too short to settle. A step made by
+# moving VCTRL instead left the pump's replica and buffer a step away from it, and their
+# settling came into the difference. Both runs start inside the lock tolerance of T/128, with
+# room for the launches out of rest, which at slow move the first error by 15 ps.
 STEP_STARTS = (-1 / 1024, -3 / 1024)
 
 # The step run goes on until the model's slowest mode has left a twentieth of the step, and this
@@ -304,16 +306,15 @@ def settling_figures(data, counted, vdd, period):
 
 # transistor run
 
-def transistor_run(run, code, v_start, phase, cycles, state, stem="transistor"):
-    """The whole DLL from VCTRL near lock and the pump in the settling run's end state, pump_en
-    armed as in the settling run."""
+def transistor_run(run, code, v_start, phase, cycles, state, period, stem="transistor"):
+    """The whole DLL from VCTRL and the pump in the settling run's end state, pump_en armed as
+    in the settling run, with the reference at the given period."""
     vdd = run["vdd"]
-    period = run["period"]
     counted = REF_START + PRECONDITION_CYCLES * period
     arm = counted + phase - period / 2
     stop = counted + cycles * period + phase + 0.3 * period
     vectors = f"{probes()} v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)"
-    body = [dll_netlist(run), static_inputs(vdd, code, arm),
+    body = [dll_netlist(dict(run, period=period)), static_inputs(vdd, code, arm),
             f".ic v(vctrl)={v_start:.5f}",
             ".ic " + " ".join(f"v(xdll.xcp.{node})={volts:.5f}" for node, volts in state.items()),
             ".control", "set noprogress", f"save {vectors}",
@@ -376,15 +377,16 @@ def correction_problems(errors, vctrl, e_static, readable=3e-12):
     return problems
 
 
-def step_offsets(e_static, period):
-    """Line offsets of the two transistor runs from the settling run's lock, in seconds.
+def step_periods(e_static, period):
+    """Reference periods of the two transistor runs, which start in lock at period.
 
-    The arm flop releases the PFD after a ph0 edge and expects ph32 next. With tap 32 late,
-    the first ph32 it sees belongs to the launch before and pairs with the next ph0, which
-    reads as nearly a period of dn, so each run starts with tap 32 early, at STEP_STARTS
-    whatever the static error.
+    The line stays T + e_static long at first, so a period T' starts the error at
+    T + e_static - T'. The arm flop releases the PFD after a ph0 edge and expects ph32 next.
+    With tap 32 late, the first ph32 it sees belongs to the launch before and pairs with the
+    next ph0, which reads as nearly a period of dn, so each run starts with tap 32 early, at
+    STEP_STARTS whatever the static error.
     """
-    return tuple(start * period - float(e_static) for start in STEP_STARTS)
+    return tuple(period + float(e_static) - start * period for start in STEP_STARTS)
 
 
 def step_difference(errors_a, errors_b):
@@ -397,7 +399,8 @@ def step_difference(errors_a, errors_b):
 
 
 def common_error(errors_a, errors_b, offsets):
-    """The part of two step runs that their offsets don't explain: the static error and the start."""
+    """The part of two step runs that their steps don't explain: the static error and the
+    launches out of rest. offsets are each run's start error less the static error."""
     difference = step_difference(errors_a, errors_b)
     offset_a, offset_b = offsets
     if offset_a == offset_b:
@@ -429,16 +432,18 @@ def step_left(errors, e_static):
 MODEL_CYCLES = 300
 
 
-def model_step(params, code, offset, fref):
-    """The model's answer to one step run: the line offset from its own lock point, three
-    cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
-    transistor run. Returns its errors.
+def model_step(params, code, start, fref):
+    """The model's answer to one step run: from its own lock point at fref, three cycles with
+    pump_en low, then the loop, with the reference's period changed so that tap 32 starts
+    start (seconds) from its lock. Its first comparison lines up with e[0] of the transistor
+    run. Returns its errors.
     """
     line = model.Line(params)
-    v_lock = line.lock_vctrl(code, 1.0 / fref, 0.05 * params.vdd, params.vdd)
+    period = 1.0 / fref
+    v_lock = line.lock_vctrl(code, period, 0.05 * params.vdd, params.vdd)
     if v_lock is None:
         raise BenchError(f"the model's line of code {code} is never one period")
-    loop = model.Loop(params, fref, vctrl=v_lock + offset / line.gain(code, v_lock))
+    loop = model.Loop(params, 1.0 / (period - start), vctrl=v_lock)
     loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
     return np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
 
@@ -449,9 +454,7 @@ def model_difference(params, code, fref):
     The model's own static error is a fraction of a picosecond, so its runs start from its
     lock at the transistor runs' start errors, and tap 32 starts early in both, as it must.
     """
-    offsets = [start / fref for start in STEP_STARTS]
-    errors_a = model_step(params, code, offsets[0], fref)
-    errors_b = model_step(params, code, offsets[1], fref)
+    errors_a, errors_b = (model_step(params, code, start / fref, fref) for start in STEP_STARTS)
     difference = step_difference(errors_a, errors_b)
     return difference, measure.settling_tau(difference, 0.0)
 
@@ -595,18 +598,17 @@ def loop_bench(run):
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps settling run at corner " + run["name"])
 
     # transistor runs
-    offsets = step_offsets(settling["static_error"], period)
+    periods = step_periods(settling["static_error"], period)
     model_lock = model.Line(params).lock_vctrl(code, period, 0.05 * vdd, vdd)
     cycles = step_cycles(params, code, model_lock, fref)
-    print(f"# transistor runs: the whole DLL, twice, started in lock {offsets[0] * 1e12:+.1f} and "
-          f"{offsets[1] * 1e12:+.1f} ps from the settling run's lock, {cycles} cycles", flush=True)
-    gain_lock = fitted_gain(fit["coefficients"], settling["v_lock"])
-    starts = [settling["v_lock"] + offset / gain_lock for offset in offsets]
+    print(f"# transistor runs: the whole DLL, twice, started in the settling run's end state with the "
+          f"reference's period {(periods[0] - period) * 1e12:+.1f} and {(periods[1] - period) * 1e12:+.1f} ps "
+          f"from T, {cycles} cycles", flush=True)
     while True:
         runs = []
-        for stem, v_ic in zip(("transistor_a", "transistor_b"), starts):
-            data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles, state, stem)
-            runs.append(transistor_figures(data, counted, vdd, period))
+        for stem, stepped in zip(("transistor_a", "transistor_b"), periods):
+            data, counted = transistor_run(run, code, settling["v_lock"], fit["phase"], cycles, state, stepped, stem)
+            runs.append(transistor_figures(data, counted, vdd, stepped))
         difference = step_difference(runs[0]["errors"], runs[1]["errors"])
         try:
             tr_tau = measure.settling_tau(difference, 0.0)
@@ -624,18 +626,18 @@ def loop_bench(run):
               f"over {cycles} cycles", flush=True)
     transistor = runs[0]
     errors = transistor["errors"]
-    common = common_error(runs[0]["errors"], runs[1]["errors"], offsets)
+    common = common_error(runs[0]["errors"], runs[1]["errors"], [period - stepped for stepped in periods])
     tr_static = float(np.mean(common[-3:]))
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
     count = []
-    for name, each in zip("ab", runs):
+    for name, each, stepped in zip("ab", runs, periods):
         count += [f"run {name}: {problem}" for problem in
-                  count_problems(each["lines"], each["errors"], cycles, period, LOCK_TOLERANCE * period)]
+                  count_problems(each["lines"], each["errors"], cycles, stepped, LOCK_TOLERANCE * stepped)]
     correction = correction_problems(difference, runs[0]["vctrl"] - runs[1]["vctrl"], 0.0)
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
-    for name, v_ic, offset, each in zip("ab", starts, offsets, runs):
-        print(f"tr_{name}_vctrl_start_v = {v_ic:.4f}")
-        print(f"tr_{name}_offset_ps = {offset * 1e12:.2f}")
+    print(f"tr_vctrl_start_v = {settling['v_lock']:.4f}")
+    for name, stepped, each in zip("ab", periods, runs):
+        print(f"tr_{name}_period_step_ps = {(stepped - period) * 1e12:.2f}")
         print(f"tr_{name}_start_error_ps = {each['errors'][0] * 1e12:.2f}")
         print(f"tr_{name}_end_error_ps = {each['errors'][-1] * 1e12:.2f}")
     print(f"tr_cycles = {len(errors)}")

@@ -330,3 +330,37 @@ yet and stands in ``signoff/pending``.
        at slow, tt and fast), and ``make wiring``: the top of the range at slow holds
        320.7 MHz with 10 fF more on every node (doc/wiring_sensitivity.rst). The extracted
        column waits for its layout.
+   * - R30
+     - A stopped reference resets dll_ctrl whole, because ref_ok is ANDed into rst_n:
+       dll_en returns to 1, phgen_en, phase_code and the forced code are dropped, and the
+       sticky flags are cleared, so a DLL disabled by software starts itself when the
+       reference returns and nothing records the event.
+     - serious
+     - Not fixed yet. The registers and sticky flags are to be reset at power-on alone, and
+       ref_ok to reset only the sequencer and hold the preset, pump_en and locked, with a
+       sticky ref_lost bit.
+     - Waits: the logic bench's reference_stop case does not yet write the registers
+       before the stop or read them back after it.
+   * - R31
+     - The tap spacing passes on luck: at slow over six seeds the pooled σ is 6.5 ps, so the
+       worst of 192 spacings has a median of 18.9 ps against the ±18 ps limit. A larger
+       tap-buffer input stage costs range (0.17 ns a fF at slow).
+     - serious
+     - Not fixed yet. A second rppd averaging string across the tap buffers' first-stage
+       outputs, dummies included, with a larger output stage, is the planned cure.
+     - tap_spacing at slow over six seeds in CI, met on the fixed seeds; the pooled σ is
+       not printed yet.
+   * - R32
+     - Smaller findings: duty at slow 0.8 points from its limit; the pump's charge error at
+       slow has a σ of about 10.5 ps over six samples, ±31 ps at 3σ against the ±20 ps
+       static error; phase_code and phgen_en reach the phase generator unretimed, so a code
+       step can put a runt edge on phout; and statements in loopcap.spice, the
+       loop-slow-settling note, R15, R16, the spacing split note, the two-run note and R25
+       that were no longer true.
+     - moderate
+     - The statements in loopcap.spice, the loop-slow-settling note, R15, R16, the two-run
+       note and R25 were written again from the self-biased loop's runs. The duty margin,
+       the charge error's σ, the retiming and the spacing split note's duty remark are not
+       fixed yet.
+     - duty_cycle and pump charge_error rows in CI, met on the fixed seeds; no code-step
+       run of the phase generator yet.

@@ -19,11 +19,11 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
 
 All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit 3b79ed5 with an empty HOME and a copy of the shared folder beside it. It ran the @TESTS@ tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in @CI_S@ s on 8 cores, and its verdict was @VERDICT@. Later commits change only documents.
 
-The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, bias generator, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner, until its averaged error moves by less than 0.02 ps a cycle. The transistor run is the whole DLL on transistors, started in lock with a T/512 phase step and its pump's internal nodes where the settling run left them, and run until the model says a twentieth of the step is left. The model bench (doc/model.rst) measures the blocks at the corner, runs the phase-domain model over every code from 200 to 320 MHz, closes dll_ctrl (in Icarus, through cocotb) around it for the cold starts, and estimates the random jitter from `.noise` and charge kicks (doc/jitter.rst). The last column names the run.
+The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, bias generator, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner, until its averaged error moves by less than 0.02 ps a cycle. The transistor runs are the whole DLL on transistors, twice, started from the same lock with tap 32 early by T/1024 and by 3T/1024 and the pump's internal nodes where the settling run left them; the difference of the two is the phase step alone, and its time constant is held against the model's answer to the same two starts. The model charges the whole VCTRL node that the pump charges. The model bench (doc/model.rst) measures the blocks at the corner, runs the phase-domain model over every code from 200 to 320 MHz, closes dll_ctrl (in Icarus, through cocotb) around it for the cold starts, and estimates the random jitter from `.noise` and charge kicks (doc/jitter.rst). The last column names the run.
 
 @TABLE@
 
-The forced two-period starts of the model bench could not be made: the codes that lock at 200 and 320 MHz are shorter than two periods at every VCTRL on the self-biased line, so those starts ran on as cold starts, and dll_ctrl's harmonic check is shown only by the logic bench (doc/failures/harmonic-start-not-forceable.rst). The tuning curves' slope near the bottom of the window is 2.2 to 2.8 times that near the top, above the aim of two (doc/failures/tuning-slope-ratio.rst). The pump's replica follows a 30 mV step of VCTRL to 1 mV in 57 to 82 ns, not the 40 ns aimed at (doc/failures/cp-self-biased-follow.rst). At 320 MHz at tt the model settles 28 % faster than the whole DLL, outside the 20 % that the model_agreement row sets at 250 MHz (doc/model.rst, `make agreement`). The settling run's static error is the whole loop's, settled, and the transistor run's own fit differs from it by a few picoseconds (R25).
+The forced two-period starts of the model bench could not be made: the codes that lock at 200 and 320 MHz are shorter than two periods at every VCTRL on the self-biased line, so those starts ran on as cold starts, and dll_ctrl's harmonic check is shown only by the logic bench (doc/failures/harmonic-start-not-forceable.rst). The tuning curves' slope near the bottom of the window is 2.2 to 2.8 times that near the top, above the aim of two (doc/failures/tuning-slope-ratio.rst). The pump's replica follows a 30 mV step of VCTRL to 1 mV in 57 to 82 ns, not the 40 ns aimed at (doc/failures/cp-self-biased-follow.rst). At 320 MHz at tt the model settles 28 % faster than the whole DLL, outside the 20 % that the model_agreement row sets at 250 MHz (doc/model.rst, `make agreement`). The settling run's static error is the whole loop's, settled, and the transistor runs' own static error differs from it by a few picoseconds (R25).
 
 The lock transients are in `doc/plots/lock_transient_tt.png`, `_slow.png` and `_fast.png`, drawn by `doc/plots/lock_transient.py` from the CI run's loop folders, with the model's answer to the same phase step. The tuning curves (`make tuning`, doc/tuning.rst) were drawn again on these cells, and the range at slow with 2, 5 and 10 fF more wiring on every column node is in doc/wiring_sensitivity.rst (`make wiring`). The crossing-corner runs (doc/crossings.rst), the phase-noise plot and the model sweep (doc/sweep.rst) are from the earlier cells and were not run again. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
 
