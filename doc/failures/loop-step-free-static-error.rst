@@ -1,50 +1,133 @@
-Transistor step fitted against a free static error
-===================================================
+Transistor step against the model on the self-biased loop
+==========================================================
 
 On the self-biased loop with the larger N diode (commit 01a2ffd) the loop bench's
-model_agreement row failed at fast in the clean-clone CI run: the transistor run's
-time constant read 8.56 cycles against the model's 5.32 (37.9 %). The same bench on the
-bias generator before it had read 3.8 %. Run again at fast (``signoff sim
+model_agreement row failed at fast in a clean-clone CI run: the transistor run's time
+constant read 8.56 cycles against the model's 5.32 (37.9 %). The same bench on the bias
+generator before it had read 3.8 %. Run again at fast (``signoff sim
 signoff/birch_taps.toml loop --corner fast`` on commit 131712e, schematic), it gave the
-same 8.56 and 5.32 cycles.
+same 8.56 and 5.32 cycles. This note keeps the three attempts that followed. None holds
+the row at every corner, so the self-biased loop is not in the submitted design.
 
-Cause
------
+Cause found first: a free static error
+--------------------------------------
 
 The run was a single T/512 step (7.8 ps) from the settling run's lock, and its time
 constant was fitted towards a static error fitted freely from the same run. Its first
 error was −20.5 ps, not the −13.5 ps of the step and the static error, because the
 line's first launches out of rest are short, and that start decayed on its own time
-scale under the step. Over 18 cycles the fit could not tell the two apart, and the free
-static error took up the difference, so the time constant it read moved by up to 60 %
-with small changes of the start (5.4 cycles on commit c9a7a25, 8.6 on 01a2ffd, with the
-same loop figures).
+scale under the step. Over 18 cycles the fit could not tell the two apart, so the time
+constant it read moved by up to 60 % with small changes of the start (5.4 cycles on
+commit c9a7a25, 8.6 on 01a2ffd, with the same loop figures).
 
-Two runs of the same whole DLL from the same lock, with tap 32 early by T/512 and by
-3T/512 (``signoff sim`` at fast on the working tree, schematic), showed what was under
-it. Their difference, which holds the step alone, decays by 0.83 to 0.87 a cycle and
-reads 6.89 cycles, and the model's difference read 5.33 cycles (22.7 %). The model
-charged the loop capacitor alone, 0.683 pF at fast, where the pump charges the whole
-VCTRL node, 0.815 pF with the pump's output, the bias generator's input, the window
-comparators and the preset switches. With the whole node the model reads 6.6 to 6.9
-cycles. An open-loop run of the line through a 4 mV step of VCTRL (code 6, fast) moved
-tap 32 by 14 ps within two launches and then held, so the line and the bias generator
-have no slow tail of their own.
+Attempt 1: the difference of two runs, VCTRL offset
+---------------------------------------------------
 
-Fix
----
+Two runs of the whole DLL from the same lock, with VCTRL moved so that tap 32 starts
+early by 2T/1024 and 5T/1024 (the fast run) or by T/1024 and 3T/1024 (the others), and
+the time constant fitted to the difference of their errors towards zero (commit 2b590d0
+and its working tree). The model took the whole VCTRL node that
+the pump charges, 0.815 pF at fast against the loop capacitor's 0.683 pF, from an AC run
+of the DLL deck, because against the difference the loop capacitor alone left the model
+23 % fast. Results, schematic and model, 250 MHz unless named:
 
-The loop bench runs the whole DLL twice from the same lock, with tap 32 early by
-T/1024 and by 3T/1024, and fits the time constant to the difference of their errors
-towards zero. The static error, the launches out of rest and the pump's own settling
-cancel to first order. The model runs the same two starts and takes their difference.
-The model, the loop bench and the jitter estimate take the whole VCTRL node's
-capacitance from an AC run of the DLL deck (``vctrl_capacitance_pf``).
+.. list-table::
+   :header-rows: 1
 
-The first starts, 2T/1024 and 5T/1024, left the second run at slow 34.1 ps early at its
-first comparison, outside the lock tolerance of T/128 (31.25 ps), because the launches
-out of rest add 15 ps there and the whole DLL's static error lies 3 ps beyond the
-settling run's; that run failed its count check. The starts were moved to T/1024 and
-3T/1024. The second run costs one more transistor run at every corner, and the runs
-are sized for a tenth of the step left by the model, not a twentieth, now that the model
-follows the transistors.
+   * - run
+     - τ transistors (cycles)
+     - τ model (cycles)
+     - model_error_pct
+   * - fast
+     - 6.89
+     - 6.81
+     - 1.2
+   * - slow
+     - 16.27
+     - 16.66
+     - 2.4
+   * - tt
+     - 13.46
+     - 10.66
+     - 20.8
+   * - tt, 200 MHz
+     - 3.69
+     - 8.13
+     - 120.5
+   * - tt, 320 MHz
+     - 11.46
+     - 14.61
+     - 27.6
+
+At slow the second run with the first starts began 34.1 ps early, outside the lock
+tolerance of T/128, because the launches out of rest add 15 ps there and the whole DLL's
+static error lies 3 ps beyond the settling run's, so the starts were moved to T/1024 and
+3T/1024.
+
+Attempt 2: the difference of two runs, reference period stepped
+---------------------------------------------------------------
+
+Moving VCTRL left the pump's replica and buffer a step away from it, so their settling
+came into the difference. The runs were started in the settling run's end state, VCTRL
+and pump alike, with the reference's period changed so that tap 32 starts T/1024 and
+3T/1024 early (commit 1de0f80):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - τ transistors (cycles)
+     - τ model (cycles)
+     - model_error_pct
+   * - fast
+     - 8.72
+     - 6.78
+     - 22.2
+   * - slow
+     - 19.90
+     - 15.28
+     - 23.2
+   * - tt, 200 MHz
+     - 3.58
+     - 8.08
+     - 125.7
+   * - tt, 320 MHz
+     - 16.08
+     - 14.45
+     - 10.1
+
+The tt run at 250 MHz was still running when this note was written. The settling run,
+with the behavioural line and the same pump, loop capacitor and bias input, settled in
+16.6 cycles at slow and 7.9 at fast, close to the model without its bias lag and tap-0
+share (17.2 and 8.3 cycles). So the whole DLL settles 10 to 20 % more slowly than the
+same loop on the behavioural line, where the model's bias lag and tap-0 share make it 10
+to 15 % faster. At 200 MHz the difference of the two runs holds for four cycles and then
+falls faster than any first-order decay, and the up and down pulse widths show the same
+shape, so the loop there is not first order.
+
+Attempt 3: what it is not
+-------------------------
+
+These were measured and ruled out, each on the schematic:
+
+- The line and the bias generator have no slow tail of their own: an open-loop line
+  (code 6, fast) moved tap 32 by 14 ps within two launches after a 4 mV step of VCTRL
+  and then held within ±0.4 ps over 25 launches.
+- The PFD and pump deliver their DC current per second of phase error: with inputs
+  10 ps apart either way, 19.2, 12.5 and 25.7 µA at tt, slow and fast against 18.5,
+  13.0 and 26.0 µA at DC.
+- Lags of the pump's up and down currents (46 and 54 ns at tt, 67 and 82 ns at slow,
+  38 ns both at fast, from a 10 mV step with the pump held on), put into the model, made
+  it faster, not slower.
+- A 10 mV step of VCTRL with the PFD's inputs in phase moves the pump's net charge for
+  about ten cycles, 54 aC a millivolt in all at every corner, in the direction of the
+  step: the model would again be faster with it.
+
+Where it stands
+---------------
+
+The whole DLL's answer to a phase step has a slower part that neither the model nor the
+behavioural-line loop has, of the order of the loop's own time constant, and its cause
+is not found. Since model_agreement was met by the earlier design, the row can't stand
+in the pending list, and the self-biased loop stays out of the submitted design until
+its model holds the transistors at every corner.
