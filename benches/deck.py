@@ -397,6 +397,19 @@ def static_inputs(vdd, code, arm):
     return "\n".join(lines)
 
 
+def ac_capacitance(run, circuit, stem, title):
+    """Capacitance into node vctrl, held at mid-supply by vhold, from a 1 MHz AC run of circuit."""
+    body = [circuit, f"vhold vctrl 0 dc {0.5 * run['vdd']:.5f} ac 1", ".control", "ac lin 1 1meg 1meg",
+            "let farads = -imag(i(vhold))/(2*pi*1e6)", "echo capacitance = $&farads", "quit", ".endc", ".end"]
+    deck = run["folder"] / f"{stem}.sp"
+    deck.write_text(f"* birch-taps {title}\n" + "\n".join(body) + "\n")
+    text = ngspice(deck, run)
+    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("capacitance = ")]
+    if len(values) != 1 or not values[0] > 0:
+        raise BenchError(f"{title}: capacitance not printed")
+    return values[0]
+
+
 def vctrl_capacitance(run, code=4):
     """Capacitance of the whole DLL's VCTRL node at mid-supply, from a 1 MHz AC run with pump_en low.
 
@@ -404,33 +417,15 @@ def vctrl_capacitance(run, code=4):
     bias generator's input, the window comparators and the preset switches, which at fast add
     a fifth to the loop capacitor alone. It moves by 3 % from 0.36 to 0.63 VDD at fast.
     """
-    vdd = run["vdd"]
-    body = [dll_netlist(run), static_inputs(vdd, code, 1.0), f"vhold vctrl 0 dc {0.5 * vdd:.5f} ac 1",
-            ".control", "ac lin 1 1meg 1meg", "let farads = -imag(i(vhold))/(2*pi*1e6)",
-            "echo vctrl_capacitance = $&farads", "quit", ".endc", ".end"]
-    deck = run["folder"] / "vctrl_node.sp"
-    deck.write_text("* birch-taps VCTRL node of the whole DLL\n" + "\n".join(body) + "\n")
-    text = ngspice(deck, run)
-    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("vctrl_capacitance = ")]
-    if len(values) != 1 or not values[0] > 0:
-        raise BenchError("VCTRL node capacitance not printed")
-    return values[0]
+    circuit = dll_netlist(run) + static_inputs(run["vdd"], code, 1.0)
+    return ac_capacitance(run, circuit, "vctrl_node", "VCTRL node of the whole DLL")
 
 
 def loop_capacitance(run):
     """Capacitance of the loop capacitor alone, from a 1 MHz AC run at the corner."""
-    body = [f".include {run['header']}", f".include {run['netlist']}",
-            f"vdd vdd 0 {run['vdd']}", f"vs vctrl 0 dc {0.5 * run['vdd']} ac 1",
-            "xloopcap vctrl vdd 0 loopcap", ".control", "ac lin 1 1meg 1meg",
-            "let farads = -imag(i(vs))/(2*pi*1e6)", "echo loop_capacitance = $&farads",
-            "quit", ".endc", ".end"]
-    deck = run["folder"] / "loopcap.sp"
-    deck.write_text("* birch-taps loop capacitor\n" + "\n".join(body) + "\n")
-    text = ngspice(deck, run)
-    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("loop_capacitance = ")]
-    if len(values) != 1 or not values[0] > 0:
-        raise BenchError("loop capacitance not printed")
-    return values[0]
+    circuit = "\n".join([f".include {run['header']}", f".include {run['netlist']}",
+                         f"vdd vdd 0 {run['vdd']}", "xloopcap vctrl vdd 0 loopcap"])
+    return ac_capacitance(run, circuit, "loopcap", "loop capacitor")
 
 
 def pump_currents(run, v_lock, stem):

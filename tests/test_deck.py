@@ -250,7 +250,7 @@ def test_vctrl_capacitance_reads_the_whole_dlls_node(monkeypatch, tmp_path):
     from pathlib import Path
     run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2, "period": T,
            "folder": tmp_path}
-    monkeypatch.setattr(deck, "ngspice", lambda path, run: "Circuit: x\nvctrl_capacitance = 8.13437E-13\n")
+    monkeypatch.setattr(deck, "ngspice", lambda path, run: "Circuit: x\ncapacitance = 8.13437E-13\n")
     assert deck.vctrl_capacitance(run) == pytest.approx(0.813437e-12, rel=1e-9)
     text = (tmp_path / "vctrl_node.sp").read_text()
     # the whole DLL at mid-supply with pump_en low, not the loop capacitor alone
@@ -258,9 +258,9 @@ def test_vctrl_capacitance_reads_the_whole_dlls_node(monkeypatch, tmp_path):
     assert "vpump pump_src 0 pwl(0 0 1.0000e+00 0" in text
 
 
-@pytest.mark.parametrize("answer", ["Circuit: x\nvctrl_capacitance = -1e-13\n", "Circuit: x\n",
-                                    "vctrl_capacitance = 1e-13\nvctrl_capacitance = 2e-13\n",
-                                    "vctrl_capacitance = one\n"])
+@pytest.mark.parametrize("answer", ["Circuit: x\ncapacitance = -1e-13\n", "Circuit: x\n",
+                                    "capacitance = 1e-13\ncapacitance = 2e-13\n",
+                                    "capacitance = one\n"])
 def test_vctrl_capacitance_refuses_a_missing_or_garbled_answer(monkeypatch, tmp_path, answer):
     from pathlib import Path
     run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2, "period": T,
