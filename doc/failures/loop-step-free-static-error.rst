@@ -87,6 +87,10 @@ and pump alike, with the reference's period changed so that tap 32 starts T/1024
      - 19.90
      - 15.28
      - 23.2
+   * - tt
+     - 17.22
+     - 10.60
+     - 38.5
    * - tt, 200 MHz
      - 3.58
      - 8.08
@@ -96,10 +100,10 @@ and pump alike, with the reference's period changed so that tap 32 starts T/1024
      - 14.45
      - 10.1
 
-The tt run at 250 MHz was still running when this note was written. The settling run,
+The settling run,
 with the behavioural line and the same pump, loop capacitor and bias input, settled in
-16.6 cycles at slow and 7.9 at fast, close to the model without its bias lag and tap-0
-share (17.2 and 8.3 cycles). So the whole DLL settles 10 to 20 % more slowly than the
+16.6 cycles at slow, 11.2 at tt and 7.9 at fast, close to the model without its bias
+lag and tap-0 share (17.2, 12.2 and 8.3 cycles). So the whole DLL settles 10 to 20 % more slowly than the
 same loop on the behavioural line, where the model's bias lag and tap-0 share make it 10
 to 15 % faster. At 200 MHz the difference of the two runs holds for four cycles and then
 falls faster than any first-order decay, and the up and down pulse widths show the same
@@ -122,6 +126,13 @@ These were measured and ruled out, each on the schematic:
 - A 10 mV step of VCTRL with the PFD's inputs in phase moves the pump's net charge for
   about ten cycles, 54 aC a millivolt in all at every corner, in the direction of the
   step: the model would again be faster with it.
+
+One thing was seen and not explained: in the whole DLL the difference of the up and down
+pulse widths between the two runs does not follow the difference of their errors read at
+the taps. At slow it is 1.1 times that difference at the start and 0.81 times it from
+cycle 20 on, at fast 0.6 times at the start and twice it at the end, while the PFD and
+pump alone turn an input offset into 0.96 to 1.03 times the DC current. The next look is
+at the PFD's inputs and outputs in the whole DLL, cycle by cycle.
 
 Where it stands
 ---------------
