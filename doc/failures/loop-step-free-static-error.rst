@@ -131,8 +131,12 @@ One thing was seen and not explained: in the whole DLL the difference of the up 
 pulse widths between the two runs does not follow the difference of their errors read at
 the taps. At slow it is 1.1 times that difference at the start and 0.81 times it from
 cycle 20 on, at fast 0.6 times at the start and twice it at the end, while the PFD and
-pump alone turn an input offset into 0.96 to 1.03 times the DC current. The next look is
-at the PFD's inputs and outputs in the whole DLL, cycle by cycle.
+pump alone turn an input offset into 0.96 to 1.03 times the DC current. Read cycle by
+cycle, the time from the PFD's dn output rising to its up output rising, less the error
+read at the taps, holds within 1.5 ps in both runs at slow (30.3 to 31.7 ps), but at fast
+it is 15.2 ps with tap 32 18 ps early and 18.7 ps with it 8 ps early, so at fast the
+PFD's view of the error is not the taps' view less a constant. The next look is at the
+PFD's inputs and outputs in the whole DLL against the PFD alone driven by the same edges.
 
 Where it stands
 ---------------
