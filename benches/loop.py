@@ -218,10 +218,8 @@ cw_ph0 ph0 0 30f
 cw_ph32 ph32 0 30f
 cw_sclk sclk 0 40f
 
-* loop, the PFD behind a buffer on each tap as in the DLL
-xpfdin32 pfd_a ph32 vdd 0 sg13g2_buf_1
-xpfdin0 pfd_b ph0 vdd 0 sg13g2_buf_1
-xpfd pfd_a pfd_b pump_en up upb dn dnb vdd 0 pfd
+* loop
+xpfd ph32 ph0 pump_en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd 0 cp
 xloopcap vctrl vdd 0 loopcap
 xvwin vctrl under over vmid vlow vdd 0 vwin

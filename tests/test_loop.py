@@ -313,9 +313,7 @@ def test_every_deck_shares_one_head():
     assert "xdll " in dll and "xdll " not in line and "xdll " not in settling
     assert line.count(" 0 bufinputs\n") == 33
     assert line.count(" 0 bufinput\n") == 1
-    # the PFD reads taps 32 and 0 through a buffer each, as in the DLL
-    assert "xpfd pfd_a pfd_b pump_en up upb dn dnb vdd 0 pfd" in settling
-    assert "xpfdin32 pfd_a ph32 vdd 0 sg13g2_buf_1" in settling and "xpfdin0 pfd_b ph0 vdd 0 sg13g2_buf_1" in settling
+    assert "xpfd ph32 ph0 pump_en up upb dn dnb vdd 0 pfd" in settling
     assert "xmatrix" not in settling
 
 

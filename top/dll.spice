@@ -16,14 +16,7 @@ xmatrix clk vcn vcp c0 c1 c2
 + ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 ph32 vdd vss matrix
 
 * loop
-* The PFD reads ph32 and ph0 through a kit buffer each, as the samplers take ph0, so that what
-* the taps see does not depend on the detector's state. Read directly, the PFD's own input
-* buffers, whose loads change with its state, moved the ph0 and ph32 crossings by up to 3.5 ps
-* with the error at fast, and the whole DLL took 8.7 cycles to settle after a phase step where
-* these buffers give 6.3 (doc/failures/pfd-tap-kickback.rst).
-xpfdin32 pfd_a ph32 vdd vss sg13g2_buf_1
-xpfdin0 pfd_b ph0 vdd vss sg13g2_buf_1
-xpfd pfd_a pfd_b pump_en up upb dn dnb vdd vss pfd
+xpfd ph32 ph0 pump_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd vss cp
 xloopcap vctrl vdd vss loopcap
 xvwin vctrl under over vmid vlow vdd vss vwin
