@@ -2,14 +2,8 @@
 .subckt pfd a b pump_en up upb dn dnb vdd vss
 
 * tap loads
-* Two buffers deep, so that what the taps see does not depend on the detector's state. With one,
-* the flops' clock loads on its output changed with the detector's state, and the first stage's
-* gate coupling moved the ph0 and ph32 crossings by up to 3.5 ps with the error at fast, and the
-* whole DLL took 8.7 cycles to settle after a phase step where two buffers give 6.3.
-xUa0 ain a vdd vss sg13g2_buf_1
-xUb0 bin b vdd vss sg13g2_buf_1
-xUa abuf ain vdd vss sg13g2_buf_1
-xUb bbuf bin vdd vss sg13g2_buf_1
+xUa abuf a vdd vss sg13g2_buf_1
+xUb bbuf b vdd vss sg13g2_buf_1
 xUtie one vdd vss sg13g2_tiehi
 
 * arm flop
