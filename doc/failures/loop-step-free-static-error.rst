@@ -138,8 +138,48 @@ it is 15.2 ps with tap 32 18 ps early and 18.7 ps with it 8 ps early, so at fast
 PFD's view of the error is not the taps' view less a constant. The next look is at the
 PFD's inputs and outputs in the whole DLL against the PFD alone driven by the same edges.
 
+Attempt 4: the PFD's inputs behind a buffer
+-------------------------------------------
+
+The PFD reads ph32 and ph0 through its own kit buffers, whose loads (the up, dn, arm and
+twin flops' clocks) change with the detector's state, so the tap crossings could move with
+the error. The same pair of runs at fast, re-using the settling state of attempt 2, was
+run with the PFD's inputs fed differently (schematic, diagnostic decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - PFD inputs
+     - τ of the step (cycles)
+   * - as drawn
+     - 8.72
+   * - the bias generator's input fed from VCTRL through an ideal buffer instead
+     - 8.54
+   * - through ideal voltage buffers from the taps
+     - 5.47
+   * - through one more kit buffer each
+     - 6.29
+
+With one more kit buffer in front of each PFD input, in the DLL and in the settling run,
+the whole bench gave 3.93, 4.17 and 22.3 cycles at fast, tt and slow against the model's
+6.78, 10.60 and 15.28 (73, 154 and 32 %). At fast and tt the difference of the two runs
+now held for four or five cycles and then fell faster than first order, and at tt it
+crossed zero and ended at −0.9 ps: the two runs, locked at references 7.8 ps apart, end
+at VCTRLs 2 mV apart, where the whole DLL's static errors differ by 0.9 ps. With the
+buffers inside the PFD cell, two of the pump bench's six samples at slow fell outside the
+±20 ps charge error, because the added devices reshuffled the mismatch draws of all that
+follow them (the spread of the six stayed at 11.8 ps). The buffers were taken out again.
+
 Where it stands
 ---------------
+
+A step of the reference's period ends each run at its own lock, and where the static
+error moves with VCTRL the difference does not decay to zero, which breaks the fit that
+the period step was meant to make clean. A step of VCTRL ends both runs at the same lock,
+but starts the pump's internal nodes a step away from it. The next try is a VCTRL step
+with those nodes moved by their own DC sensitivity to VCTRL, read from two operating
+points of the pump.
+
 
 The whole DLL's answer to a phase step has a slower part that neither the model nor the
 behavioural-line loop has, of the order of the loop's own time constant, and its cause
