@@ -6,7 +6,7 @@ model_agreement row failed at fast in a clean-clone CI run: the transistor run's
 constant read 8.56 cycles against the model's 5.32 (37.9 %). The same bench on the bias
 generator before it had read 3.8 %. Run again at fast (``signoff sim
 signoff/birch_taps.toml loop --corner fast`` on commit 131712e, schematic), it gave the
-same 8.56 and 5.32 cycles. This note keeps the three attempts that followed. None holds
+same 8.56 and 5.32 cycles. This note keeps the four attempts that followed. None holds
 the row at every corner, so the self-biased loop is not in the submitted design.
 
 Cause found first: a free static error
@@ -180,9 +180,7 @@ but starts the pump's internal nodes a step away from it. The next try is a VCTR
 with those nodes moved by their own DC sensitivity to VCTRL, read from two operating
 points of the pump.
 
-
-The whole DLL's answer to a phase step has a slower part that neither the model nor the
-behavioural-line loop has, of the order of the loop's own time constant, and its cause
-is not found. Since model_agreement was met by the earlier design, the row can't stand
+Until then the whole DLL's answer to a phase step differs from the model's by more than
+the row allows at one corner or another, whichever way the step is made. Since model_agreement was met by the earlier design, the row can't stand
 in the pending list, and the self-biased loop stays out of the submitted design until
 its model holds the transistors at every corner.
