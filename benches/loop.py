@@ -18,7 +18,7 @@ import model  # noqa: E402
 from deck import (EDGE, PRECONDITION_CYCLES, REF_START, START_ERROR, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
                   bandwidth_mhz, choose_code, code_sources, corner, deck_head, dll_netlist, fitted_delay, fitted_gain,
                   line_fit, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
-                  pump_enable, static_inputs, taps, tran, write_spiceinit)
+                  pump_enable, static_inputs, taps, tran, write_spiceinit, VLOW_FRACTION, VMID_FRACTION)
 
 # Trap with a T/200 step in both closed-loop runs. On the whole DLL T/100 and T/50 saved only
 # 8 to 11 % of the CPU time, because the step control then rejects steps and each point needs
@@ -41,15 +41,13 @@ SETTLING_GROWTH = 1.6
 # in periods
 LOCK_TOLERANCE = 1 / 128
 
-# The step is read from two transistor runs started in the settling run's end state, VCTRL
-# and the pump's internal nodes alike, with the reference's period changed so that tap 32
-# starts early by these fractions of the period. The difference of their errors is the answer
-# to a step of T/512 alone: the static error, the launches out of rest and the pump's own
-# settling are common to both and cancel, so the time constant is fitted on a decay towards
-# zero, not towards a static error fitted freely from a run too short to settle. A step made by
-# moving VCTRL instead left the pump's replica and buffer a step away from it, and their
-# settling came into the difference. Both runs start inside the lock tolerance of T/128, with
-# room for the launches out of rest, which at slow move the first error by 15 ps.
+# The step is read from two transistor runs started from the same lock at these errors, in
+# periods. The difference of their errors is the answer to a step of T/512 alone: the static
+# error, the launches out of rest and the pump's own settling are common to both and cancel, so
+# the time constant is fitted on a decay towards zero, not towards a static error fitted freely
+# from a run too short to settle. Both start with tap 32 early and inside the lock tolerance of
+# T/128, with room for the launches out of rest, which at slow move the first error by 15 ps,
+# and for the whole DLL's static error, which at slow lies 3 ps from the settling run's.
 STEP_STARTS = (-1 / 1024, -3 / 1024)
 
 # The step run goes on until the model's slowest mode has left a twentieth of the step, and this
@@ -286,6 +284,50 @@ def pump_state(log):
     return state
 
 
+STATE_STEP = 5e-3
+
+
+def pump_state_slopes(run, v_lock, step=STATE_STEP):
+    """How each node of PUMP_STATE moves with VCTRL, from two operating points of the idle pump.
+
+    A transistor run whose VCTRL starts off the settling run's lock starts these nodes off
+    their end state by the same share, so that the replica and buffer start where they
+    would sit at that VCTRL and not a step away from it.
+    """
+    vdd = run["vdd"]
+    body = [f".include {run['header']}", f".include {run['netlist']}",
+            f"vdd vdd 0 {vdd}", f"vhold vctrl 0 {v_lock - step:.5f}",
+            "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+            "vpreset0 preset0 0 0", "vpreset1 preset1 0 0",
+            f"vmid vmid 0 {VMID_FRACTION * vdd}", f"vlow vlow 0 {VLOW_FRACTION * vdd}",
+            "xbias vctrl vcn vcp ipump vdd 0 bias",
+            "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd 0 cp", ".control"]
+    for name, level in (("low", v_lock - step), ("high", v_lock + step)):
+        body += [f"alter vhold dc = {level:.5f}", "op"]
+        body += [f"echo state_{name} {node} $&v(xcp.{node})" for node in PUMP_STATE]
+    body += ["quit", ".endc", ".end"]
+    deck = run["folder"] / "pump_slopes.sp"
+    deck.write_text("* birch-taps pump state against VCTRL, idle pump\n" + "\n".join(body) + "\n")
+    text = ngspice(deck, run)
+    return state_slopes(text, 2 * step)
+
+
+def state_slopes(log, span):
+    """dV(node)/dVCTRL of every PUMP_STATE node from the state_low and state_high lines of log."""
+    levels = {"state_low": {}, "state_high": {}}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in levels and words[1] in PUMP_STATE:
+            try:
+                levels[words[0]][words[1]] = float(words[2])
+            except ValueError as error:
+                raise BenchError(f"pump state line garbled: {line!r}") from error
+    missing = [node for node in PUMP_STATE if node not in levels["state_low"] or node not in levels["state_high"]]
+    if missing:
+        raise BenchError("no operating point for pump nodes " + ", ".join(missing))
+    return {node: (levels["state_high"][node] - levels["state_low"][node]) / span for node in PUMP_STATE}
+
+
 def settling_figures(data, counted, vdd, period):
     t = data["time"]
     errors = measure.loop_errors(rising_edges(data, vdd), period, start=counted)
@@ -306,15 +348,16 @@ def settling_figures(data, counted, vdd, period):
 
 # transistor run
 
-def transistor_run(run, code, v_start, phase, cycles, state, period, stem="transistor"):
-    """The whole DLL from VCTRL and the pump in the settling run's end state, pump_en armed as
-    in the settling run, with the reference at the given period."""
+def transistor_run(run, code, v_start, phase, cycles, state, stem="transistor"):
+    """The whole DLL from VCTRL near lock and the pump in the settling run's end state, pump_en
+    armed as in the settling run."""
     vdd = run["vdd"]
+    period = run["period"]
     counted = REF_START + PRECONDITION_CYCLES * period
     arm = counted + phase - period / 2
     stop = counted + cycles * period + phase + 0.3 * period
     vectors = f"{probes()} v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)"
-    body = [dll_netlist(dict(run, period=period)), static_inputs(vdd, code, arm),
+    body = [dll_netlist(run), static_inputs(vdd, code, arm),
             f".ic v(vctrl)={v_start:.5f}",
             ".ic " + " ".join(f"v(xdll.xcp.{node})={volts:.5f}" for node, volts in state.items()),
             ".control", "set noprogress", f"save {vectors}",
@@ -377,16 +420,15 @@ def correction_problems(errors, vctrl, e_static, readable=3e-12):
     return problems
 
 
-def step_periods(e_static, period):
-    """Reference periods of the two transistor runs, which start in lock at period.
+def step_offsets(e_static, period):
+    """Line offsets of the two transistor runs from the settling run's lock, in seconds.
 
-    The line stays T + e_static long at first, so a period T' starts the error at
-    T + e_static - T'. The arm flop releases the PFD after a ph0 edge and expects ph32 next.
-    With tap 32 late, the first ph32 it sees belongs to the launch before and pairs with the
-    next ph0, which reads as nearly a period of dn, so each run starts with tap 32 early, at
-    STEP_STARTS whatever the static error.
+    The arm flop releases the PFD after a ph0 edge and expects ph32 next. With tap 32 late,
+    the first ph32 it sees belongs to the launch before and pairs with the next ph0, which
+    reads as nearly a period of dn, so each run starts with tap 32 early, at STEP_STARTS
+    whatever the static error.
     """
-    return tuple(period + float(e_static) - start * period for start in STEP_STARTS)
+    return tuple(start * period - float(e_static) for start in STEP_STARTS)
 
 
 def step_difference(errors_a, errors_b):
@@ -399,8 +441,7 @@ def step_difference(errors_a, errors_b):
 
 
 def common_error(errors_a, errors_b, offsets):
-    """The part of two step runs that their steps don't explain: the static error and the
-    launches out of rest. offsets are each run's start error less the static error."""
+    """The part of two step runs that their offsets don't explain: the static error and the start."""
     difference = step_difference(errors_a, errors_b)
     offset_a, offset_b = offsets
     if offset_a == offset_b:
@@ -432,18 +473,16 @@ def step_left(errors, e_static):
 MODEL_CYCLES = 300
 
 
-def model_step(params, code, start, fref):
-    """The model's answer to one step run: from its own lock point at fref, three cycles with
-    pump_en low, then the loop, with the reference's period changed so that tap 32 starts
-    start (seconds) from its lock. Its first comparison lines up with e[0] of the transistor
-    run. Returns its errors.
+def model_step(params, code, offset, fref):
+    """The model's answer to one step run: the line offset from its own lock point, three
+    cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
+    transistor run. Returns its errors.
     """
     line = model.Line(params)
-    period = 1.0 / fref
-    v_lock = line.lock_vctrl(code, period, 0.05 * params.vdd, params.vdd)
+    v_lock = line.lock_vctrl(code, 1.0 / fref, 0.05 * params.vdd, params.vdd)
     if v_lock is None:
         raise BenchError(f"the model's line of code {code} is never one period")
-    loop = model.Loop(params, 1.0 / (period - start), vctrl=v_lock)
+    loop = model.Loop(params, fref, vctrl=v_lock + offset / line.gain(code, v_lock))
     loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
     return np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
 
@@ -454,7 +493,9 @@ def model_difference(params, code, fref):
     The model's own static error is a fraction of a picosecond, so its runs start from its
     lock at the transistor runs' start errors, and tap 32 starts early in both, as it must.
     """
-    errors_a, errors_b = (model_step(params, code, start / fref, fref) for start in STEP_STARTS)
+    offsets = [start / fref for start in STEP_STARTS]
+    errors_a = model_step(params, code, offsets[0], fref)
+    errors_b = model_step(params, code, offsets[1], fref)
     difference = step_difference(errors_a, errors_b)
     return difference, measure.settling_tau(difference, 0.0)
 
@@ -598,17 +639,21 @@ def loop_bench(run):
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps settling run at corner " + run["name"])
 
     # transistor runs
-    periods = step_periods(settling["static_error"], period)
+    offsets = step_offsets(settling["static_error"], period)
     model_lock = model.Line(params).lock_vctrl(code, period, 0.05 * vdd, vdd)
     cycles = step_cycles(params, code, model_lock, fref)
-    print(f"# transistor runs: the whole DLL, twice, started in the settling run's end state with the "
-          f"reference's period {(periods[0] - period) * 1e12:+.1f} and {(periods[1] - period) * 1e12:+.1f} ps "
-          f"from T, {cycles} cycles", flush=True)
+    print(f"# transistor runs: the whole DLL, twice, started in lock {offsets[0] * 1e12:+.1f} and "
+          f"{offsets[1] * 1e12:+.1f} ps from the settling run's lock, {cycles} cycles", flush=True)
+    gain_lock = fitted_gain(fit["coefficients"], settling["v_lock"])
+    starts = [settling["v_lock"] + offset / gain_lock for offset in offsets]
+    slopes = pump_state_slopes(run, settling["v_lock"])
+    states = [{node: volts + slopes[node] * (v_ic - settling["v_lock"]) for node, volts in state.items()}
+              for v_ic in starts]
     while True:
         runs = []
-        for stem, stepped in zip(("transistor_a", "transistor_b"), periods):
-            data, counted = transistor_run(run, code, settling["v_lock"], fit["phase"], cycles, state, stepped, stem)
-            runs.append(transistor_figures(data, counted, vdd, stepped))
+        for stem, v_ic, start_state in zip(("transistor_a", "transistor_b"), starts, states):
+            data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles, start_state, stem)
+            runs.append(transistor_figures(data, counted, vdd, period))
         difference = step_difference(runs[0]["errors"], runs[1]["errors"])
         try:
             tr_tau = measure.settling_tau(difference, 0.0)
@@ -626,18 +671,18 @@ def loop_bench(run):
               f"over {cycles} cycles", flush=True)
     transistor = runs[0]
     errors = transistor["errors"]
-    common = common_error(runs[0]["errors"], runs[1]["errors"], [period - stepped for stepped in periods])
+    common = common_error(runs[0]["errors"], runs[1]["errors"], offsets)
     tr_static = float(np.mean(common[-3:]))
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
     count = []
-    for name, each, stepped in zip("ab", runs, periods):
+    for name, each in zip("ab", runs):
         count += [f"run {name}: {problem}" for problem in
-                  count_problems(each["lines"], each["errors"], cycles, stepped, LOCK_TOLERANCE * stepped)]
+                  count_problems(each["lines"], each["errors"], cycles, period, LOCK_TOLERANCE * period)]
     correction = correction_problems(difference, runs[0]["vctrl"] - runs[1]["vctrl"], 0.0)
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
-    print(f"tr_vctrl_start_v = {settling['v_lock']:.4f}")
-    for name, stepped, each in zip("ab", periods, runs):
-        print(f"tr_{name}_period_step_ps = {(stepped - period) * 1e12:.2f}")
+    for name, v_ic, offset, each in zip("ab", starts, offsets, runs):
+        print(f"tr_{name}_vctrl_start_v = {v_ic:.4f}")
+        print(f"tr_{name}_offset_ps = {offset * 1e12:.2f}")
         print(f"tr_{name}_start_error_ps = {each['errors'][0] * 1e12:.2f}")
         print(f"tr_{name}_end_error_ps = {each['errors'][-1] * 1e12:.2f}")
     print(f"tr_cycles = {len(errors)}")

@@ -181,30 +181,27 @@ def test_correction_refuses_missing_or_garbled_data():
 
 @pytest.mark.parametrize("e_static", [-17.6 * PS, -5.7 * PS, 0.0, 8 * PS])
 @pytest.mark.parametrize("period", [T, 5 * NS, 3.125 * NS])
-def test_step_periods_start_both_runs_early_inside_the_tolerance(e_static, period):
-    periods = loop.step_periods(e_static, period)
-    # a line of period + e_static against the stepped reference
-    starts = [period + e_static - stepped for stepped in periods]
+def test_step_offsets_start_both_runs_early_inside_the_tolerance(e_static, period):
+    offsets = loop.step_offsets(e_static, period)
+    starts = [e_static + offset for offset in offsets]
     assert starts == pytest.approx([-period / 1024, -3 * period / 1024], abs=1e-18)
-    # the run that starts further from lock has the longer period when tap 32 is early
-    assert periods[1] > periods[0]
     # five eighths of the tolerance left for the launches out of rest, which moved the first
     # error by 15 ps at slow at 250 MHz, and for the whole DLL's own static error
-    assert all(-3 / 8 * loop.LOCK_TOLERANCE * period - 1e-18 <= start < 0 for start in starts)
+    assert all(-3 / 8 * loop.LOCK_TOLERANCE * period <= start < 0 for start in starts)
 
 
 def step_runs(e_static, ratio, cycles=30):
     """Two step runs with a common start transient and a known decay."""
     n = np.arange(cycles)
-    starts = [start * T for start in loop.STEP_STARTS]
-    transient = -7 * PS * 0.5 ** n
-    runs = [e_static + transient + (start - e_static) * ratio ** n for start in starts]
-    return starts, runs
+    offsets = loop.step_offsets(e_static, T)
+    start = -7 * PS * 0.5 ** n
+    runs = [e_static + start + offset * ratio ** n for offset in offsets]
+    return offsets, runs
 
 
 @pytest.mark.parametrize("e_static", [-17.6 * PS, 4 * PS])
 def test_step_difference_is_the_decay_alone(e_static):
-    _, (a, b) = step_runs(e_static, 0.88)
+    offsets, (a, b) = step_runs(e_static, 0.88)
     difference = loop.step_difference(a, b)
     assert difference[0] == pytest.approx(2 * T / 1024, rel=1e-9)
     assert difference[0] > 0
@@ -216,9 +213,7 @@ def test_step_difference_is_the_decay_alone(e_static):
 
 
 def test_common_error_is_the_static_error_and_the_start():
-    starts, (a, b) = step_runs(-6 * PS, 0.8)
-    # each run's start less the static error, which is what the period step moves
-    offsets = [start - (-6 * PS) for start in starts]
+    offsets, (a, b) = step_runs(-6 * PS, 0.8)
     common = loop.common_error(a, b, offsets)
     n = np.arange(len(a))
     assert np.allclose(common, -6 * PS - 7 * PS * 0.5 ** n, atol=1e-16)
@@ -326,20 +321,6 @@ def test_the_loop_decks_follow_the_runs_period():
     lines, errors = np.full(10, 5 * NS), np.full(10, 2 * PS)
     assert loop.count_problems(lines, errors, 10, 5 * NS, TOL) == []
     assert len(loop.count_problems(lines, errors, 10, T, TOL)) == 1
-
-
-def test_a_transistor_run_takes_its_stepped_period_and_the_settled_state(monkeypatch, tmp_path):
-    run = {"header": Path("/kit/header.spice"), "netlist": Path("/cells.spice"), "vdd": 1.2, "period": T,
-           "folder": tmp_path}
-    monkeypatch.setattr(loop, "ngspice", lambda deck, run: "")
-    monkeypatch.setattr(loop.measure, "read_table", lambda path: {})
-    stepped = T + 3.9 * PS
-    _, counted = loop.transistor_run(run, 4, 0.55, 2.3 * NS, 12, {"vrep": 0.55, "vbuf": 0.551}, stepped, "transistor_a")
-    text = (tmp_path / "transistor_a.sp").read_text()
-    # the reference runs at the stepped period, from VCTRL and the pump where the settling run left them
-    assert f"{stepped / 2 - 80 * PS:.6e} {stepped:.6e})" in text and f"{T:.6e})" not in text
-    assert ".ic v(vctrl)=0.55000" in text and "v(xdll.xcp.vbuf)=0.55100" in text
-    assert counted == pytest.approx(loop.REF_START + loop.PRECONDITION_CYCLES * stepped)
 
 
 # transistor run: figures from a synthetic record
