@@ -418,3 +418,33 @@ def test_pump_state_nodes_are_in_the_pump():
     text = (Path(__file__).resolve().parents[1] / "cells" / "cp.spice").read_text()
     nodes = {word for line in text.splitlines() if line.startswith("x") for word in line.split()[1:5]}
     assert set(loop.PUMP_STATE) <= nodes
+
+
+# the pump's internal nodes against VCTRL
+
+def slopes_log(skip=None, garble=None):
+    lines = ["Circuit: pump state"]
+    for name, level in (("state_low", 0.49), ("state_high", 0.50)):
+        for index, node in enumerate(loop.PUMP_STATE):
+            if node == skip and name == "state_high":
+                continue
+            value = f"{level * (1 + 0.1 * index):.6f}" if node != garble else "nan?"
+            lines.append(f"{name} {node} {value}")
+    return "\n".join(lines)
+
+
+def test_state_slopes_of_a_known_log():
+    slopes = loop.state_slopes(slopes_log(), 0.01)
+    # each node rose by 0.01 (1 + 0.1 index) V over the 10 mV between the two points
+    for index, node in enumerate(loop.PUMP_STATE):
+        assert slopes[node] == pytest.approx(1 + 0.1 * index, rel=1e-6)
+    # the points swapped give the slopes with their sign turned
+    swapped = slopes_log().replace("state_low", "tmp").replace("state_high", "state_low").replace("tmp", "state_high")
+    assert loop.state_slopes(swapped, 0.01)["vrep"] == pytest.approx(-slopes["vrep"], rel=1e-9)
+
+
+def test_state_slopes_refuse_a_missing_or_garbled_node():
+    with pytest.raises(loop.BenchError):
+        loop.state_slopes(slopes_log(skip="vbuf"), 0.01)
+    with pytest.raises(loop.BenchError):
+        loop.state_slopes(slopes_log(garble="vrep"), 0.01)
