@@ -140,40 +140,40 @@ and added about 2 ps of cycle-to-cycle noise, so the step stays at 200.
 Transistor runs
 ---------------
 
-The whole DLL deck runs twice from the settling run's end state: VCTRL at its
-lock and the pump's internal nodes (the replica and buffer amplifiers, the
-source and sink gates) where the settling run left them, because from their DC
-point they take of order 100 ns to settle to switching. The step is a step of
-the reference's period. The line stays T + e_s long at first, so a reference of
-period T′ starts the error at T + e_s − T′, and the two runs take the periods
-that start tap 32 early by T/1024 in run a and by 3T/1024 in run b (3.9 and
-11.7 ps at 250 MHz), whatever the static error. Tap 32 must start early,
-because the line must be shorter than T when the PFD is armed, which the arm
-flop expects (doc/failures/loop-step-late-tap32.rst), and 3T/1024 leaves room
-inside the lock tolerance of T/128 for the launches out of rest, which move the
-first error by 15 ps at slow. The three periods with pump_en low and the arming
-are those of the settling run. Both runs go on until the model's slowest mode at
-the lock point has left a tenth of the step, plus two cycles, and end 0.3
-periods after the last counted tap-0 edge so that VCTRL can be read a quarter
-period after the last comparison.
+The whole DLL deck runs twice from the settling run's lock, with VCTRL shifted
+by the fitted gain so that tap 32 starts early by T/1024 in run a and by 3T/1024
+in run b (3.9 and 11.7 ps at 250 MHz), whatever the static error. Tap 32 must
+start early, because the line must be shorter than T when the PFD is armed,
+which the arm flop expects (doc/failures/loop-step-late-tap32.rst), and 3T/1024
+leaves room inside the lock tolerance of T/128 for the launches out of rest,
+which move the first error by 15 ps at slow. The pump's internal nodes (the
+replica and buffer amplifiers, the source and sink gates) start where the
+settling run left them, because from their DC point they take of order 100 ns
+to settle to switching, each moved by its own DC slope against VCTRL times the
+run's VCTRL offset (``pump_state_slopes``, two operating points of the idle
+pump 10 mV apart), so that the replica and buffer start where they would sit at
+that VCTRL. The three periods with pump_en low and the arming are those of the
+settling run. Both runs go on until the model's slowest mode at the lock point
+has left a tenth of the step, plus two cycles, and end 0.3 periods after the
+last counted tap-0 edge so that VCTRL can be read a quarter period after the
+last comparison.
 
 The step is the difference of the two runs, e_a[n] − e_b[n]: a step of T/512
-(7.8 ps at 250 MHz) that decays towards zero. The static error, the launches
-out of rest and the settling of the pump's own nodes are common to both runs and
-cancel, to first order. A single run had to fit its own static error freely
-from a run too short to settle, and a step made by moving VCTRL left the pump's
-replica and buffer a step away from VCTRL, so their settling came into the
-difference (doc/failures/loop-step-free-static-error.rst). When more than 15 %
-of the difference is left at the end, both runs are run again 1.6 times as
+(7.8 ps at 250 MHz) that decays towards zero, since both runs end at the same
+lock. The static error, the launches out of rest and the settling of the pump's
+own nodes are common to both runs and cancel, to first order. A single run had
+to fit its own static error freely from a run too short to settle, and a step of
+the reference's period ends the two runs at different VCTRLs, where the static
+error differs (doc/failures/loop-step-free-static-error.rst). When more than
+15 % of the difference is left at the end, both runs are run again 1.6 times as
 long, up to 40 cycles.
 
 The runs show the right count when every launch edge of both reaches tap 32
-within T′/128 of one period after its tap-0 edge, and meets the next tap-0 edge
-within T′/128 at the PFD. They show the right sign when VCTRL of run a has risen
-against run b's over the runs (tap 32 of run a starts later against its own
-reference, so its line must end the shorter), and the difference of the last
-three cycles has moved from its start towards zero. The bench exits non-zero if
-either fails.
+within T/128 of one period after its tap-0 edge, and meets the next tap-0 edge
+within T/128 at the PFD. They show the right sign when VCTRL of run a has risen
+against run b's over the runs (tap 32 of run a starts the later, so its line is
+the longer), and the difference of the last three cycles has moved from its
+start towards zero. The bench exits non-zero if either fails.
 
 Model agreement
 ---------------
@@ -183,9 +183,9 @@ corner with the cheap block benches of the characterisation (pump currents over
 the window, window levels, the PFD's reset overlap, the preset time constant
 and the bias lag with the line at rest) and takes the line from its own
 open-loop runs, which hold the chosen code at vlow, vmid and the lock point.
-The model then runs the same two period steps from its own lock point, whose
-static error is a fraction of a picosecond, so that tap 32 starts early by
-T/1024 and 3T/1024 as in the transistor runs, and takes their difference
+The model then runs the same two starts from its own lock point, whose static
+error is a fraction of a picosecond, so that tap 32 starts early by T/1024 and
+3T/1024 as in the transistor runs, and takes their difference
 (``model_difference`` in ``benches/loop.py``).
 
 ``model_error_pct`` is 100 |τ_model/τ_transistor − 1|. Each τ is fitted to
@@ -233,8 +233,8 @@ these are transistors in the settling run. Only that run settles from a T/16
 start.
 
 The transistor runs give their own static error, ``tr_static_error_ps``: the
-part of both runs that their steps don't explain, e_a − o_a (e_a − e_b)/(o_a − o_b)
-with o = T − T′ for each run, averaged over the last three cycles. The bench prints
+part of both runs that their offsets don't explain, e_a − o_a (e_a − e_b)/(o_a − o_b)
+for offsets o_a and o_b, averaged over the last three cycles. The bench prints
 the slope of that part over the last five cycles beside it, because a run of a
 few tens of cycles need not have settled, and compares it with
 ``static_error_ps`` within 5 ps (a quarter of the ±20 ps limit), printing

@@ -118,8 +118,8 @@ starts and one more at each frequency that is put on a two-period line once lock
 jitter estimate of doc/jitter.rst.
 
 The ``loop`` bench runs the same block benches and then the whole DLL on transistors twice,
-from the settling run's end state with the reference's period stepped so that tap 32 starts
-early by T/1024 and by 3T/1024, and prints
+from the settling run's lock with VCTRL offset so that tap 32 starts early by T/1024 and by
+3T/1024, and prints
 ``model_error_pct``, the difference in the settling time constant between the model and the
 transistors. Each τ is fitted to ln|d[n]| of the difference d of the two runs, between 80 %
 and 10 % of its largest value. The static error, the launches out of rest and the pump's own
@@ -129,8 +129,8 @@ transistor runs start their pump's internal nodes (the replica and buffer amplif
 source and sink gates) where the settling run left them. They stop when the model's slowest
 mode has left a tenth of the step, plus two cycles, and run again 1.6 times as long, up to
 40 cycles, where more than 15 % of the difference is left (``tr_step_left_pct``). The model
-runs the same two period steps from its own lock point, whose static error is a fraction of
-a picosecond, and takes their difference.
+runs the same two starts from its own lock point, whose static error is a fraction of a
+picosecond, and takes their difference.
 
 The model charges the whole VCTRL node that the pump charges, from a 1 MHz AC run of the DLL
 deck with pump_en low at mid-supply (``vctrl_capacitance_pf``): the loop capacitor and, beside
