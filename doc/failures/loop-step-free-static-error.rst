@@ -6,7 +6,7 @@ model_agreement row failed at fast in a clean-clone CI run: the transistor run's
 constant read 8.56 cycles against the model's 5.32 (37.9 %). The same bench on the bias
 generator before it had read 3.8 %. Run again at fast (``signoff sim
 signoff/birch_taps.toml loop --corner fast`` on commit 131712e, schematic), it gave the
-same 8.56 and 5.32 cycles. This note keeps the four attempts that followed. None holds
+same 8.56 and 5.32 cycles. This note keeps the five attempts that followed. None holds
 the row at every corner, so the self-biased loop is not in the submitted design.
 
 Cause found first: a free static error
@@ -170,6 +170,39 @@ buffers inside the PFD cell, two of the pump bench's six samples at slow fell ou
 ±20 ps charge error, because the added devices reshuffled the mismatch draws of all that
 follow them (the spread of the six stayed at 11.8 ps). The buffers were taken out again.
 
+Attempt 5: a VCTRL offset with the pump's nodes moved along
+-----------------------------------------------------------
+
+Back to two runs with VCTRL offset, which end at the same lock, but with every node of the
+pump's saved state moved by its DC slope against VCTRL (two operating points of the idle
+pump 10 mV apart: 1.0 for vrep, 0.97 for vbuf, 0.8 for the amplifier tails) times the run's
+offset (commit 898a577 and the note commit after it). Results, schematic and model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - τ transistors (cycles)
+     - τ model (cycles)
+     - model_error_pct
+   * - fast
+     - 7.40
+     - 6.81
+     - 8.1
+   * - slow
+     - 16.64
+     - 16.66
+     - 0.1
+   * - tt
+     - 14.08
+     - 10.66
+     - 24.3
+
+At tt the difference of the runs decays by 0.95 to 0.96 a cycle over cycles 8 to 16 and by
+0.92 a cycle before and after, as if a slow mode of 15 to 20 cycles rode on the step. The
+pump's replica and buffer follow VCTRL with time constants of 50 to 60 ns at tt, close to
+the loop's own 40 ns there.
+
 Where it stands
 ---------------
 
@@ -178,7 +211,9 @@ error moves with VCTRL the difference does not decay to zero, which breaks the f
 the period step was meant to make clean. A step of VCTRL ends both runs at the same lock,
 but starts the pump's internal nodes a step away from it. The next try is a VCTRL step
 with those nodes moved by their own DC sensitivity to VCTRL, read from two operating
-points of the pump.
+points of the pump. That was attempt 5, which holds fast and slow and misses tt by 4.3
+points. The next look is at the slow mode at tt, starting with the replica and buffer
+loops' step answers inside the whole DLL.
 
 Until then the whole DLL's answer to a phase step differs from the model's by more than
 the row allows at one corner or another, whichever way the step is made. Since model_agreement was met by the earlier design, the row can't stand
