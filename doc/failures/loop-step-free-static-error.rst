@@ -209,13 +209,11 @@ Where it stands
 A step of the reference's period ends each run at its own lock, and where the static
 error moves with VCTRL the difference does not decay to zero, which breaks the fit that
 the period step was meant to make clean. A step of VCTRL ends both runs at the same lock,
-but starts the pump's internal nodes a step away from it. The next try is a VCTRL step
-with those nodes moved by their own DC sensitivity to VCTRL, read from two operating
-points of the pump. That was attempt 5, which holds fast and slow and misses tt by 4.3
-points. The next look is at the slow mode at tt, starting with the replica and buffer
-loops' step answers inside the whole DLL.
+and with the pump's internal nodes moved along (attempt 5) it holds fast and slow and
+misses tt by 4.3 points. The next look is at the slow mode at tt, starting with the
+replica and buffer loops' step answers inside the whole DLL.
 
 Until then the whole DLL's answer to a phase step differs from the model's by more than
-the row allows at one corner or another, whichever way the step is made. Since model_agreement was met by the earlier design, the row can't stand
-in the pending list, and the self-biased loop stays out of the submitted design until
-its model holds the transistors at every corner.
+the row allows at one corner or another. Since model_agreement was met by the earlier
+design, the row can't stand in the pending list, and the self-biased loop stays out of the
+submitted design until its model holds the transistors at every corner.
