@@ -200,8 +200,14 @@ offset (commit 898a577 and the note commit after it). Results, schematic and mod
 
 At tt the difference of the runs decays by 0.95 to 0.96 a cycle over cycles 8 to 16 and by
 0.92 a cycle before and after, as if a slow mode of 15 to 20 cycles rode on the step. The
-pump's replica and buffer follow VCTRL with time constants of 50 to 60 ns at tt, close to
-the loop's own 40 ns there.
+same pair at tt, run again with the pump's nodes saved, shows where it is: between the two
+runs VCTRL differs by 2.06 mV at the start and 0.10 mV after 40 cycles, but the pump's
+reference ipump differs by 0.28 mV at the start and still 0.08 mV after 40 cycles, and
+vff, which sets the sources, by 0.27 and 0.12 mV. The reference chain of the self-biased
+pump (ipump on the gates of the sinks and of the 3:1 copy into vff, about 5 pF, and vff
+on the sources, about 10 pF) follows VCTRL with a time constant of about 25 cycles, 2.5
+times the loop's own, and the sinks and sources follow it through different poles. vrep
+trails VCTRL by 0.2 to 0.3 mV through the whole run.
 
 Where it stands
 ---------------
@@ -210,8 +216,10 @@ A step of the reference's period ends each run at its own lock, and where the st
 error moves with VCTRL the difference does not decay to zero, which breaks the fit that
 the period step was meant to make clean. A step of VCTRL ends both runs at the same lock,
 and with the pump's internal nodes moved along (attempt 5) it holds fast and slow and
-misses tt by 4.3 points. The next look is at the slow mode at tt, starting with the
-replica and buffer loops' step answers inside the whole DLL.
+misses tt by 4.3 points. The slow mode at tt is the pump's reference chain, which follows
+VCTRL about 2.5 times more slowly than the loop settles. The cure to try is a reference
+node fast against the loop, with the sinks and the source diode fed from it through the
+same kind of pole, or the model given that chain.
 
 Until then the whole DLL's answer to a phase step differs from the model's by more than
 the row allows at one corner or another. Since model_agreement was met by the earlier
