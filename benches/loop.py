@@ -20,11 +20,17 @@ from deck import (EDGE, PRECONDITION_CYCLES, REF_START, START_ERROR, TRACED_TAPS
                   line_fit, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
                   pump_enable, static_inputs, taps, tran, write_spiceinit, VLOW_FRACTION, VMID_FRACTION)
 
-# Trap with a T/200 step in both closed-loop runs. On the whole DLL T/100 and T/50 saved only
+# Trap with a T/200 step for the open-loop line runs. On the whole DLL T/100 and T/50 saved only
 # 8 to 11 % of the CPU time, because the step control then rejects steps and each point needs
-# more Newton iterations, and T/50 moved the line by 2 to 4 ps. In the settling run T/100 moved
-# the static error by 7 ps.
+# more Newton iterations, and T/50 moved the line by 2 to 4 ps.
 LOOP_STEPS_PER_CYCLE = 200
+# Both closed-loop runs take at most 5 ps a step. The pump's charge a cycle comes from the edges
+# of the PFD's pulses, and with 20 ps steps it was off by up to 150 aC a cycle (8 ps of phase
+# error) and not even monotonic in the phase error: the PFD and pump alone, inputs 12 to 6 ps
+# apart in 1 ps steps at tt, moved 1.95, 1.37, 0.81, 0.77, 1.14, 1.39 and 0.52 fC in ten cycles,
+# against 3.18 to 2.08 fC in even steps of 0.18 fC with 1 ps steps. 5 ps steps give those to
+# 0.005 fC, 10 ps steps to 0.17 fC.
+LOOP_MAX_STEP = 5e-12
 MIN_SETTLING_CYCLES = 40
 MAX_SETTLING_CYCLES = 240
 MIN_STEP_CYCLES = 12
@@ -87,6 +93,11 @@ DRIVER_OHMS = 100
 
 
 # settling run
+
+def closed_loop_tran(period, stop):
+    step = period / LOOP_STEPS_PER_CYCLE
+    return f"tran {step:.4e} {stop:.4e} 0 {min(step, LOOP_MAX_STEP):.4e}"
+
 
 def loop_cycles(beta, start_error):
     """Cycles for the start step's decay to slow below half the settled slope before the averaged cycles."""
@@ -255,7 +266,7 @@ def settling_run(run, fit, cycles):
     body = [settling_netlist(run, fit), pump_enable(vdd, arm),
             f".ic v(vctrl)={fit['v_start']:.5f}",
             ".control", "set noprogress", f"save {vectors} {kept}",
-            tran(period, LOOP_STEPS_PER_CYCLE, stop),
+            closed_loop_tran(period, stop),
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata settling.dat {vectors}", "let last = length(time) - 1"]
     for node in PUMP_STATE:
@@ -361,7 +372,7 @@ def transistor_run(run, code, v_start, phase, cycles, state, stem="transistor"):
             f".ic v(vctrl)={v_start:.5f}",
             ".ic " + " ".join(f"v(xdll.xcp.{node})={volts:.5f}" for node, volts in state.items()),
             ".control", "set noprogress", f"save {vectors}",
-            tran(period, LOOP_STEPS_PER_CYCLE, stop),
+            closed_loop_tran(period, stop),
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {stem}.dat {vectors}", "quit", ".endc", ".end"]
     deck = run["folder"] / f"{stem}.sp"
