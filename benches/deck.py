@@ -191,7 +191,7 @@ xdivpin clk_ref vdd 0 bufinput
 cw_clk clk 0 20f
 cw_clk_ref clk_ref 0 10f
 xbias vctrl vcn vcp ipump vdd 0 bias
-xipump ipump ipump 0 0 sg13_lv_nmos w=19u l=2u ng=4
+xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=10u ng=8
 xmatrix clk vcn vcp c0 c1 c2
 + {taps(0, 17)}
 + {taps(17, 33)} vdd 0 matrix

@@ -64,7 +64,7 @@ MATRIX_COLUMNS = 11
 # 4.65 pF and 0.6 of vcn's 1.59 pF).
 STARVE_N_PF = 0.95
 STARVE_P_PF = 2.6
-PUMP_REFERENCE = "xipump ipump ipump 0 0 sg13_lv_nmos w=19u l=2u ng=4"
+PUMP_REFERENCE = "xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=10u ng=8"
 BUFFERED = {24: "n0_7", 25: "n1_7"}
 CELL_INNER_PHASE = 5
 CELL_OUTPUT_PHASE = 17

@@ -29,7 +29,7 @@ vc2 c2 0 0
 
 xbias vctrl vcn vcp ipump vdd 0 bias
 * the pump's reference diode as the bias generator's load
-xipump ipump ipump 0 0 sg13_lv_nmos w=19u l=2u ng=4
+xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=10u ng=8
 xmatrix clk vcn vcp c0 c1 c2
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31

@@ -44,8 +44,6 @@ xnd vcn vcn vss vss sg13_lv_nmos w=8.4u l=0.26u ng=4
 xnc vcp vcn vss vss sg13_lv_nmos w=5.25u l=0.26u ng=2
 xpd vcp vcp vdd vdd sg13_lv_pmos w=17u l=0.26u ng=4
 
-* pump reference, about a quarter of the P diode
-* The pump's reference diode runs at this current so that its gates follow VCTRL well inside
-* the loop's bandwidth (see cp.spice).
-xpc ipump vcp vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
+* pump reference, 1/21 of the P diode
+xpc ipump vcp vdd vdd sg13_lv_pmos w=0.8u l=0.26u
 .ends bias

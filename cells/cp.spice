@@ -2,28 +2,20 @@
 .subckt cp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd vss
 
 * reference from the bias generator
-* ipump follows VCTRL, about 34 uA at 0.3 VDD at slow to 93 uA at 0.7 VDD at fast, so every
-* current below moves with it. The sinks carry about 0.36 times the reference, which keeps the
-* pump between 12 and 33 uA over that range with about the same margin at both ends.
-* ipump carries about 5.3 pF of gates, mostly the sinks. With a 12 uA diode of L = 10 um its
-* pole was at 2.8 MHz at tt, level with the loop's bandwidth, so the sinks and, behind them, the
-* sources followed VCTRL about 25 cycles late and the static error moved with them. The diode
-* is short and runs at five times that current, which puts the pole at 16 MHz at tt and 11 MHz
-* at slow, four times the loop's bandwidth or more.
-xMref ipump ipump vss vss sg13_lv_nmos w=19u l=2u ng=4 $ short for gm per area, sinks as before at tt
+* ipump follows VCTRL, about 7 uA at 0.29 VDD at slow to 20 uA at 0.71 VDD at fast, so every
+* current below moves with it. The sinks are 1.75 times the reference, which keeps the pump
+* between 10 and 40 uA over that range with about the same margin at both ends.
+xMref ipump ipump vss vss sg13_lv_nmos w=16u l=10u ng=8 $ same L and finger as the sinks
 
 * source feedforward
 * The main sources take their gate from a diode fed by a copy of the reference, so they follow
 * ipump without the replica amplifier. That amplifier then drives only the small trim sources,
 * whose gates are fast enough for the loop to follow VCTRL during acquisition.
-* vff carries the 6 pF of the sources' gates. The diode is short and runs at about 1.15 times
-* the reference, 67 uA at tt, which puts vff's own pole at about 17 MHz and its answer to VCTRL,
-* behind ipump's, at 10.6 MHz at tt and 7.7 MHz at slow (an AC run of bias and pump, idle, at
-* 0.3, 0.5 and 0.7 VDD). The main sources carry about 0.25 times its current, and the trim
-* covers the spread of the short diode against the long sources over the corners: it carries
-* 1.9 to 5.6 uA over the window at every corner.
-xMnf vff ipump vss vss sg13_lv_nmos w=21.6u l=2u ng=6 $ same L as xMref, 1.15 times its current
-xMpd vff vff vdd vdd sg13_lv_pmos w=50u l=1u ng=10 $ short for gm per area
+* The diode runs at three times the reference so that vff keeps up with the sinks' gate. Its copy
+* is short to keep the load on ipump small, and its width is set so that the main sources carry
+* the same current as with a long one-to-one copy. The trim covers the copy's corner spread.
+xMnf vff ipump vss vss sg13_lv_nmos w=10.8u l=2u ng=3 $ about 3 times the reference
+xMpd vff vff vdd vdd sg13_lv_pmos w=138u l=6u ng=28 $ main sources carry 0.46 times its current
 
 * pump sink and sources
 xMsink sn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ 280 um2 for matching
