@@ -1,7 +1,6 @@
 """Run environment, deck pieces and open-loop line runs shared by the birch-taps bench scripts."""
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -97,18 +96,28 @@ def ngspice(deck, run):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     started = time.monotonic()
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The child is reaped with wait4, so its own CPU time is read even when two decks run at once.
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
-                                stderr=subprocess.STDOUT, env=env, timeout=NGSPICE_TIMEOUT_S)
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
+                                 stderr=subprocess.STDOUT, env=env)
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - started > NGSPICE_TIMEOUT_S:
+                child.kill()
+                os.wait4(child.pid, 0)
+                child.returncode = -9
+                raise BenchError(f"ngspice timed out on {deck.name} after {NGSPICE_TIMEOUT_S} s")
+            time.sleep(0.2)
+    child.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
            or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): " + "; ".join(bad[:3]))
-    cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
+    if child.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {child.returncode}): " + "; ".join(bad[:3]))
+    cpu = usage.ru_utime + usage.ru_stime
     run["cpu"][deck.stem] = cpu
     print(f"# {deck.name}: {time.monotonic() - started:.0f} s wall, {cpu:.0f} s CPU", flush=True)
     return text

@@ -3,6 +3,7 @@
 
 usage: python3 benches/loop.py loop
 """
+from concurrent.futures import ThreadPoolExecutor
 import math
 import subprocess
 import sys
@@ -29,8 +30,9 @@ LOOP_STEPS_PER_CYCLE = 200
 # error) and not even monotonic in the phase error: the PFD and pump alone, inputs 12 to 6 ps
 # apart in 1 ps steps at tt, moved 1.95, 1.37, 0.81, 0.77, 1.14, 1.39 and 0.52 fC in ten cycles,
 # against 3.18 to 2.08 fC in even steps of 0.18 fC with 1 ps steps. 5 ps steps give those to
-# 0.005 fC, 10 ps steps to 0.17 fC.
-LOOP_MAX_STEP = 5e-12
+# 0.005 fC, 7 ps steps to 0.04 fC (0.2 ps) with the slope within 1 %, 10 ps steps only to 0.17 fC.
+# 7 ps costs about 2.5 times the CPU time of 20 ps.
+LOOP_MAX_STEP = 7e-12
 MIN_SETTLING_CYCLES = 40
 MAX_SETTLING_CYCLES = 240
 MIN_STEP_CYCLES = 12
@@ -661,10 +663,12 @@ def loop_bench(run):
     states = [{node: volts + slopes[node] * (v_ic - settling["v_lock"]) for node, volts in state.items()}
               for v_ic in starts]
     while True:
-        runs = []
-        for stem, v_ic, start_state in zip(("transistor_a", "transistor_b"), starts, states):
-            data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles, start_state, stem)
-            runs.append(transistor_figures(data, counted, vdd, period))
+        # the two runs are independent, one ngspice each at the same time
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(transistor_run, run, code, v_ic, fit["phase"], cycles, start_state, stem)
+                    for stem, v_ic, start_state in zip(("transistor_a", "transistor_b"), starts, states)]
+            records = [job.result() for job in jobs]
+        runs = [transistor_figures(data, counted, vdd, period) for data, counted in records]
         difference = step_difference(runs[0]["errors"], runs[1]["errors"])
         try:
             tr_tau = measure.settling_tau(difference, 0.0)
