@@ -15,7 +15,7 @@ search reads tap 32 in every band). The sweep is not part of CI.
 Results
 -------
 
-The sweep below was run on commit fa5d0ac with ``make sweep`` (model parameters from the
+The sweep below was run on commit 79b8d84 (the self-biased loop) with ``make sweep`` (model parameters from the
 schematic at each corner). The table was written from its run folders by
 ``python3 tools/sweep_table.py build/sweep/spec/sweep/tt build/sweep/spec/sweep/slow
 build/sweep/spec/sweep/fast``.
@@ -28,109 +28,110 @@ build/sweep/spec/sweep/fast``.
      - slow
      - fast
    * - 200
-     - 7, 0.546 V, 1.28 µs
-     - 3, 0.508 V, 1.37 µs
-     - 7, 0.421 V, 1.23 µs
+     - 5, 0.507 V, 1.31 µs
+     - 3, 0.504 V, 1.41 µs
+     - 7, 0.447 V, 1.25 µs
    * - 205
-     - 7, 0.563 V, 1.27 µs
-     - 3, 0.527 V, 1.38 µs
-     - 7, 0.431 V, 1.20 µs
+     - 5, 0.532 V, 1.28 µs
+     - 3, 0.534 V, 1.39 µs
+     - 7, 0.472 V, 1.22 µs
    * - 210
-     - 7, 0.581 V, 1.26 µs
-     - 3, 0.548 V, 1.39 µs
-     - 7, 0.441 V, 1.18 µs
+     - 5, 0.558 V, 1.26 µs
+     - 3, 0.567 V, 1.36 µs
+     - 7, 0.495 V, 1.20 µs
    * - 215
-     - 6, 0.550 V, 1.20 µs
-     - 2, 0.488 V, 1.27 µs
-     - 7, 0.451 V, 1.15 µs
+     - 5, 0.585 V, 1.23 µs
+     - 2, 0.411 V, 1.34 µs
+     - 7, 0.518 V, 1.17 µs
    * - 220
-     - 6, 0.566 V, 1.19 µs
-     - 2, 0.503 V, 1.26 µs
-     - 7, 0.460 V, 1.13 µs
+     - 4, 0.492 V, 1.21 µs
+     - 2, 0.436 V, 1.32 µs
+     - 7, 0.541 V, 1.15 µs
    * - 225
-     - 6, 0.583 V, 1.19 µs
-     - 2, 0.519 V, 1.26 µs
-     - 7, 0.470 V, 1.11 µs
+     - 4, 0.514 V, 1.19 µs
+     - 2, 0.461 V, 1.29 µs
+     - 7, 0.564 V, 1.12 µs
    * - 230
-     - 5, 0.549 V, 1.13 µs
-     - 2, 0.537 V, 1.27 µs
-     - 7, 0.479 V, 1.07 µs
+     - 4, 0.537 V, 1.16 µs
+     - 2, 0.486 V, 1.27 µs
+     - 7, 0.587 V, 1.10 µs
    * - 235
-     - 5, 0.563 V, 1.13 µs
-     - 2, 0.558 V, 1.28 µs
-     - 7, 0.488 V, 1.05 µs
+     - 4, 0.560 V, 1.14 µs
+     - 2, 0.512 V, 1.25 µs
+     - 7, 0.611 V, 1.08 µs
    * - 240
-     - 5, 0.579 V, 1.12 µs
-     - 1, 0.487 V, 1.15 µs
-     - 7, 0.498 V, 1.03 µs
+     - 4, 0.584 V, 1.13 µs
+     - 2, 0.538 V, 1.24 µs
+     - 6, 0.542 V, 1.06 µs
    * - 245
-     - 5, 0.597 V, 1.12 µs
-     - 1, 0.500 V, 1.15 µs
-     - 7, 0.507 V, 1.02 µs
+     - 3, 0.477 V, 1.10 µs
+     - 2, 0.567 V, 1.22 µs
+     - 6, 0.563 V, 1.04 µs
    * - 250
-     - 4, 0.552 V, 1.06 µs
-     - 1, 0.514 V, 1.15 µs
-     - 7, 0.517 V, 1.00 µs
+     - 3, 0.497 V, 1.09 µs
+     - 1, 0.379 V, 1.21 µs
+     - 6, 0.584 V, 1.02 µs
    * - 255
-     - 4, 0.566 V, 1.05 µs
-     - 1, 0.529 V, 1.16 µs
-     - 7, 0.527 V, 0.98 µs
+     - 3, 0.516 V, 1.07 µs
+     - 1, 0.400 V, 1.19 µs
+     - 6, 0.606 V, 1.01 µs
    * - 260
-     - 4, 0.581 V, 1.05 µs
-     - 1, 0.546 V, 1.17 µs
-     - 7, 0.536 V, 0.95 µs
+     - 3, 0.536 V, 1.05 µs
+     - 1, 0.421 V, 1.17 µs
+     - 6, 0.629 V, 0.99 µs
    * - 265
-     - 4, 0.598 V, 1.05 µs
-     - 1, 0.566 V, 1.18 µs
-     - 7, 0.547 V, 0.94 µs
+     - 3, 0.556 V, 1.04 µs
+     - 1, 0.442 V, 1.15 µs
+     - 5, 0.548 V, 0.97 µs
    * - 270
-     - 3, 0.552 V, 0.99 µs
-     - 0, 0.479 V, 1.04 µs
-     - 7, 0.557 V, 0.93 µs
+     - 3, 0.577 V, 1.02 µs
+     - 1, 0.463 V, 1.13 µs
+     - 5, 0.567 V, 0.96 µs
    * - 275
-     - 3, 0.564 V, 0.99 µs
-     - 0, 0.490 V, 1.03 µs
-     - 7, 0.568 V, 0.92 µs
+     - 3, 0.599 V, 1.01 µs
+     - 1, 0.484 V, 1.12 µs
+     - 5, 0.586 V, 0.94 µs
    * - 280
-     - 3, 0.578 V, 0.99 µs
-     - 0, 0.502 V, 1.03 µs
-     - 7, 0.579 V, 0.91 µs
+     - 2, 0.468 V, 0.99 µs
+     - 1, 0.506 V, 1.11 µs
+     - 5, 0.606 V, 0.93 µs
    * - 285
-     - 3, 0.593 V, 0.98 µs
-     - 0, 0.514 V, 1.04 µs
-     - 7, 0.591 V, 0.91 µs
+     - 2, 0.485 V, 0.97 µs
+     - 1, 0.528 V, 1.09 µs
+     - 5, 0.627 V, 0.92 µs
    * - 290
-     - 2, 0.537 V, 0.92 µs
-     - 0, 0.527 V, 1.04 µs
-     - 7, 0.604 V, 0.90 µs
+     - 2, 0.501 V, 0.96 µs
+     - 1, 0.551 V, 1.08 µs
+     - 4, 0.532 V, 0.90 µs
    * - 295
-     - 2, 0.547 V, 0.92 µs
-     - 0, 0.541 V, 1.05 µs
-     - 7, 0.618 V, 0.89 µs
+     - 2, 0.518 V, 0.95 µs
+     - 1, 0.576 V, 1.06 µs
+     - 4, 0.549 V, 0.89 µs
    * - 300
-     - 2, 0.558 V, 0.91 µs
-     - 0, 0.557 V, 1.06 µs
-     - 6, 0.585 V, 0.86 µs
+     - 2, 0.534 V, 0.94 µs
+     - 1, 0.601 V, 1.05 µs
+     - 4, 0.566 V, 0.88 µs
    * - 305
-     - 2, 0.570 V, 0.91 µs
-     - 0, 0.577 V, 1.06 µs
-     - 6, 0.596 V, 0.86 µs
+     - 2, 0.551 V, 0.93 µs
+     - 1, 0.627 V, 1.03 µs
+     - 4, 0.583 V, 0.86 µs
    * - 310
-     - 2, 0.582 V, 0.91 µs
-     - 0, 0.598 V, 1.07 µs
-     - 6, 0.609 V, 0.85 µs
+     - 2, 0.569 V, 0.92 µs
+     - 1, 0.654 V, 1.02 µs
+     - 4, 0.601 V, 0.85 µs
    * - 315
-     - 2, 0.596 V, 0.91 µs
-     - 0, 0.620 V, 1.08 µs
-     - 6, 0.622 V, 0.85 µs
+     - 2, 0.588 V, 0.91 µs
+     - 0, 0.388 V, 1.04 µs
+     - 4, 0.619 V, 0.84 µs
    * - 320
-     - 1, 0.537 V, 0.85 µs
-     - 0, 0.643 V, 1.09 µs
-     - 5, 0.585 V, 0.81 µs
+     - 1, 0.440 V, 0.89 µs
+     - 0, 0.405 V, 1.02 µs
+     - 3, 0.514 V, 0.83 µs
 
 Failed starts: tt 0, slow 0, fast 0.
 
-Every start locked on one period within 1.39 µs, against the 3 µs of the cold-start rows. The
-search kept every lock inside the window and above vlow: VCTRL ended between 0.537 and
-0.598 V at tt, 0.479 and 0.643 V at slow, and 0.421 and 0.622 V at fast. The sweep took 20 CPU-minutes (7 minutes on three
-cores), most of it in the block characterisation at each corner.
+Every start locked on one period within 1.41 µs, against the 3 µs of the cold-start rows. The
+search kept every lock inside the window and above vlow: VCTRL ended between 0.440 and
+0.599 V at tt (vlow 0.396 V), 0.379 and 0.654 V at slow (vlow 0.376 V) and 0.447 and 0.629 V at
+fast (vlow 0.416 V). The lowest, code 0 at 315 MHz at slow, is 3 mV above vlow. The sweep took
+about 5 minutes on three cores, most of it in the block characterisation at each corner.
