@@ -261,12 +261,19 @@ yet and stands in ``signoff/pending``.
        the bench allows between them (fast: −8.4 against −5.3 ps).
      - moderate
      - Not fixed. The settling run drives the PFD from ideal tap drivers with the measured
-       edge time, so it misses the asymmetry of the tap buffers and the ph0 and ph32 paths,
-       and the transistor run still drifts by about 0.4 ps a cycle at its end. Both figures
-       are inside ±20 ps. static_error stays the settling run's, because only that run
-       settles from a T/16 start.
-     - The loop bench prints both, with ``tr_static_error_agrees`` and a comment line when
-       they differ by more than 5 ps (doc/loop_two_runs.rst).
+       edge time, so it misses the asymmetry of the tap buffers and the ph0 and ph32 paths.
+       Both runs now take at most 7 ps a step: with 20 ps steps the pump's charge a cycle
+       carried up to 8 ps of integration error, which had moved both figures. On commit
+       79b8d84 the transistor runs read −8.27, −20.99 and −6.84 ps at tt, slow and fast
+       against the settling run's −6.68, −17.81 and −5.84 ps, 1.0 to 3.2 ps apart, but their
+       common part still moves by 0.05 to 0.1 ps a cycle at their end, so they are not
+       settled figures, and at slow theirs is outside ±20 ps. static_error stays the
+       settling run's, because only that run settles (end slopes 0.0015 to 0.0019 ps a
+       cycle). The margin to ±20 ps at slow belongs to the systematic static error that the
+       next work on the pump takes on.
+     - The loop bench prints both, with ``tr_static_error_agrees``, the transistor runs' end
+       slope, and a comment line when they differ by more than 5 ps (doc/loop_two_runs.rst,
+       doc/failures/loop-step-free-static-error.rst).
    * - R26
      - The model left out that tap 0 follows VCTRL too. Tap 0 comes after the launch's
        replica cell and the first columns, about half a period of starved delay, so a

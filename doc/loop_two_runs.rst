@@ -53,11 +53,14 @@ The fit
 The behavioural line takes 1/D as a parabola in VCTRL through three points of
 the chosen code: vlow, vmid, and the point where a straight line in 1/D
 through those two reaches T. The third point matters, because 1/D is curved.
-At tt the straight line put T at 0.564 V, where the transistor line is
-3.967 ns, 33 ps short. The fit also gives the start point (tap 32 T/16 early),
+At tt the straight line put T at 0.495 V, where the transistor line is
+3.986 ns, 14 ps short. The fit also gives the start point (tap 32 T/16 early),
 the tap-0 delay after the reference edge and the tap edge's 20 to 80 % time.
 
-.. list-table:: Fits of the final runs (line in ns at VCTRL in V)
+The table is from the loop bench on commit 79b8d84 (``signoff sim
+signoff/birch_taps.toml loop --corner C``, schematic).
+
+.. list-table:: Fits of the loop bench's runs (line in ns at VCTRL in V)
    :header-rows: 1
 
    * - corner
@@ -70,31 +73,31 @@ the tap-0 delay after the reference edge and the tap edge's 20 to 80 % time.
      - tap 0 after the reference (ns)
      - tap edge, 20 to 80 % (ps)
    * - tt
-     - 4
-     - 5.5488 at 0.396
-     - 3.7707 at 0.600
-     - 3.9674 at 0.564
-     - 0.6042
-     - −4.86
-     - 2.380
-     - 116
+     - 3
+     - 4.4126 at 0.396
+     - 3.6377 at 0.600
+     - 3.9858 at 0.495
+     - 0.5630
+     - −3.17
+     - 2.559
+     - 115
    * - slow
      - 1
-     - 5.0884 at 0.376
-     - 3.7631 at 0.570
-     - 3.9679 at 0.526
-     - 0.5731
-     - −4.16
-     - 2.442
+     - 4.0190 at 0.376
+     - 3.4128 at 0.570
+     - 3.9972 at 0.381
+     - 0.4475
+     - −3.34
+     - 2.580
      - 157
    * - fast
-     - 7
-     - 5.0600 at 0.416
-     - 3.3611 at 0.630
-     - 3.9323 at 0.528
-     - 0.5554
-     - −6.21
-     - 2.302
+     - 6
+     - 4.7208 at 0.416
+     - 3.8450 at 0.630
+     - 3.9952 at 0.585
+     - 0.6606
+     - −3.01
+     - 2.558
      - 86
 
 Behavioural line
@@ -126,7 +129,7 @@ with the starve gates on its outputs (0.95 pF on vcn and 2.6 pF on vcp), load
 VCTRL, and the bias generator sets the pump's reference as it does in the DLL. The run starts as the
 whole-DLL run did: the chosen code's fitted line, VCTRL at the start point,
 three periods with pump_en low, and pump_en rising half a period before the
-first counted tap-0 edge. It runs, with trap and 200 steps a cycle, until the
+first counted tap-0 edge. It runs, with trap and at most 7 ps a step, until the
 start step's decay by the open-loop beta is slower than half of 0.02 ps a
 cycle, plus 20 averaged cycles (40 to 240 cycles). The bench then fits a
 straight line to the 20 averaged errors and prints its slope
@@ -134,8 +137,13 @@ straight line to the 20 averaged errors and prints its slope
 cycle is run again 1.6 times as long, twice at most, and the bench fails if it
 is still above.
 
-A run at tt with 100 steps a cycle moved the static error from 5.1 to −2.0 ps
-and added about 2 ps of cycle-to-cycle noise, so the step stays at 200.
+The pump's charge a cycle comes from the edges of the PFD's pulses, and the
+time step must resolve them. With 20 ps steps the PFD and pump alone moved a
+charge off by up to 150 aC a cycle (8 ps of phase error) and not monotonic in
+the phase error; with 7 ps steps they are within 0.04 fC in ten cycles of a
+1 ps run, with the slope within 1 %. Both the settling run and the transistor
+runs take at most 7 ps a step, about 2.3 times the CPU time of 20 ps
+(doc/failures/loop-step-free-static-error.rst).
 
 Transistor runs
 ---------------
@@ -156,7 +164,7 @@ that VCTRL. The three periods with pump_en low and the arming are those of the
 settling run. Both runs go on until the model's slowest mode at the lock point
 has left a tenth of the step, plus two cycles, and end 0.3 periods after the
 last counted tap-0 edge so that VCTRL can be read a quarter period after the
-last comparison.
+last comparison. The two runs run at the same time, one ngspice each.
 
 The step is the difference of the two runs, e_a[n] − e_b[n]: a step of T/512
 (7.8 ps at 250 MHz) that decays towards zero, since both runs end at the same
@@ -246,9 +254,10 @@ the review table).
 Results
 -------
 
-Every figure is from the schematic and the model, from the loop bench in the clean-clone CI
-run of fa5d0ac (``.ci/run``, which runs ``signoff run`` on every corner). The lock_typical,
-lock_corners, static_error, power and model_agreement rows were met at every corner.
+Every figure is from the schematic and the model, from the loop bench on commit 79b8d84
+(``signoff sim signoff/birch_taps.toml loop --corner C`` at tt, slow and fast, 250 MHz). The
+lock_typical, lock_corners, static_error, power and model_agreement rows were met at every
+corner, and power_stretch at tt.
 
 .. list-table::
    :header-rows: 1
@@ -258,49 +267,57 @@ lock_corners, static_error, power and model_agreement rows were met at every cor
      - slow
      - fast
    * - code
-     - 4
+     - 3
      - 1
-     - 7
+     - 6
    * - locked_cycles of cycles (settling)
-     - 37 of 53
-     - 49 of 73
-     - 30 of 40
-   * - static_error_ps (settling)
-     - 6.49
-     - 11.36
-     - −5.27
+     - 93 of 120
+     - 113 of 162
+     - 72 of 91
+   * - static_error_ps, static_error_slope_ps_per_cycle (settling)
+     - −6.68, 0.0018
+     - −17.81, 0.0015
+     - −5.84, 0.0019
    * - beta_fit, bandwidth_fit_mhz (settling)
-     - 0.123, 4.9
-     - 0.077, 3.1
-     - 0.210, 8.3
+     - 0.085, 3.4
+     - 0.058, 2.3
+     - 0.118, 4.7
    * - tr_cycles, tr_count_ok, tr_correction_ok
-     - 12, 1, 1
-     - 16, 1, 1
-     - 12, 1, 1
-   * - tr_static_error_ps (own decay fit)
-     - −0.41
-     - 1.20
-     - −8.39
-   * - tap0_share, bias_lag_ns (model parameters)
-     - 0.548, 4.68
-     - 0.527, 5.80
-     - 0.549, 4.14
+     - 27, 1, 1
+     - 40, 1, 1
+     - 18, 1, 1
+   * - tr_static_error_ps, tr_common_end_slope_ps_per_cycle
+     - −8.27, 0.068
+     - −20.99, 0.048
+     - −6.84, 0.103
+   * - tap0_share, bias_lag_ns, vctrl_capacitance_pf (model parameters)
+     - 0.607, 3.14, 0.894
+     - 0.588, 4.40, 0.973
+     - 0.623, 2.56, 0.815
    * - tr_tau_cycles, model_tau_cycles
-     - 3.62, 3.48
-     - 6.96, 6.32
-     - 1.63, 1.67
+     - 9.33, 10.66
+     - 14.94, 16.66
+     - 6.30, 6.81
    * - model_error_pct
-     - 4.1
-     - 9.1
-     - 2.8
+     - 14.25
+     - 11.51
+     - 8.11
    * - power_mw (transistor)
-     - 3.07
-     - 2.44
-     - 3.86
+     - 4.82
+     - 3.58
+     - 6.59
    * - reset_overlap_ns, pump_mismatch_pct (transistor)
-     - 0.432, −0.008
-     - 0.549, 0.015
-     - 0.343, −0.011
+     - 0.430, 0.010
+     - 0.544, 0.046
+     - 0.341, 0.014
+   * - cpu_total_s
+     - 1991
+     - 2584
+     - 1501
 
-The three corners took 41 minutes of wall time in that run, most of it in the transistor
-runs (30 to 33 CPU-seconds a period of the whole DLL).
+The transistor runs' own static error is read from runs of 18 to 40 cycles whose common
+part still moves by 0.05 to 0.1 ps a cycle at their end, so it is not a settled figure; at
+slow it lies 3.2 ps beyond the settling run's and outside ±20 ps (R25). The three corners
+took 101 CPU-minutes, most of it in the transistor runs with their 7 ps steps (about 26
+CPU-seconds a period of the whole DLL at tt), and the slow corner 25 minutes of wall time
+with the two transistor runs at once.

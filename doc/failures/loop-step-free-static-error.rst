@@ -6,8 +6,10 @@ model_agreement row failed at fast in a clean-clone CI run: the transistor run's
 constant read 8.56 cycles against the model's 5.32 (37.9 %). The same bench on the bias
 generator before it had read 3.8 %. Run again at fast (``signoff sim
 signoff/birch_taps.toml loop --corner fast`` on commit 131712e, schematic), it gave the
-same 8.56 and 5.32 cycles. This note keeps the five attempts that followed. None holds
-the row at every corner, so the self-biased loop is not in the submitted design.
+same 8.56 and 5.32 cycles. This note keeps the six attempts that followed and the cause
+found at last: the closed-loop runs' 20 ps step limit left an integration error on the
+pump's charge a cycle as large as the step itself. Every figure of attempts 1 to 6 below
+was read from runs with that step limit.
 
 Cause found first: a free static error
 --------------------------------------
@@ -209,19 +211,158 @@ on the sources, about 10 pF) follows VCTRL with a time constant of about 25 cycl
 times the loop's own, and the sinks and sources follow it through different poles. vrep
 trails VCTRL by 0.2 to 0.3 mV through the whole run.
 
-Where it stands
----------------
+Attempt 6: a pump reference fast against the loop
+--------------------------------------------------
 
-A step of the reference's period ends each run at its own lock, and where the static
-error moves with VCTRL the difference does not decay to zero, which breaks the fit that
-the period step was meant to make clean. A step of VCTRL ends both runs at the same lock,
-and with the pump's internal nodes moved along (attempt 5) it holds fast and slow and
-misses tt by 4.3 points. The slow mode at tt is the pump's reference chain, which follows
-VCTRL about 2.5 times more slowly than the loop settles. The cure to try is a reference
-node fast against the loop, with the sinks and the source diode fed from it through the
-same kind of pole, or the model given that chain.
+An AC run of the bias generator and the idle pump (VCTRL swept, schematic) put ipump's
+pole at 2.8 MHz and vff's answer at 2.3 MHz at tt, 1.9 and 1.6 MHz at slow: level with
+the loop's bandwidth. The reference diode was made short (L = 2 µm) and run at five times
+the current, and the source diode short (L = 1 µm) at twice the current, so that ipump
+and vff followed VCTRL at 16 and 10.6 MHz at tt and 11 and 7.7 MHz at slow, the sinks'
+and sources' currents within 3 % of before (commit 1fe5c95). The pump's rows held at
+every corner (charge error at slow −13.8 to 17.7 ps) and power at tt rose from 4.83 to
+4.91 mW. The loop bench at tt then read 18.83 cycles against the model's 10.83 (42.5 %),
+worse than before.
 
-Until then the whole DLL's answer to a phase step differs from the model's by more than
-the row allows at one corner or another. Since model_agreement was met by the earlier
-design, the row can't stand in the pending list, and the self-biased loop stays out of the
-submitted design until its model holds the transistors at every corner.
+Cause: integration error in the closed-loop runs
+------------------------------------------------
+
+Diagnostic pairs of the whole DLL at tt (the bench's two transistor decks cut to 16 to 30
+cycles, with pump nodes and the PFD's buffered inputs saved) compared the VCTRL step a
+cycle with the pump current times the difference of the two runs' errors over the VCTRL
+node's capacitance:
+
+- As drawn, the VCTRL step was 0.87 of that at the first cycle, 0.53 to 0.55 from cycle 9
+  to 21 and 0.78 at cycle 36.
+- With vbuf replaced by an ideal copy of VCTRL it went 0.91, 0.58, then up to 1.17.
+- With ipump, vff and vbp held at their lock values as well, 0.92, 0.61, 1.10, 0.89.
+- With the pump replaced by ideal currents switched by the PFD's outputs, VCTRL followed
+  those currents to within 5 %, but the integral of up less dn, against the PFD's own
+  buffered inputs, went from 1.52 to 0.70 and back to 0.84 over 28 cycles.
+
+Each part alone was clean:
+
+- The open-loop whole DLL (pump_en low, VCTRL stepped by 2 mV by a source) moved tap 32
+  by 7.66 ps within two cycles and then held within 0.05 ps for 30 cycles.
+- The VCTRL node, pump idle, is 0.89 to 0.95 pF from 100 kHz to 300 MHz (AC run of the
+  DLL deck).
+- The PFD and pump alone, VCTRL held, inputs −40 to +10 ps apart, with 1 ps steps: 18.0
+  to 18.5 aC a ps of phase error a cycle, straight.
+
+The same PFD and pump decks with the loop decks' step limit of 20 ps were not straight.
+Net charge in ten cycles at tt against the input offset (ph32 late, ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step limit
+     - −12
+     - −11
+     - −10
+     - −9
+     - −8
+     - −7
+     - −6
+   * - 1 ps (reference)
+     - 3.177
+     - not run
+     - not run
+     - 2.629
+     - not run
+     - not run
+     - 2.083
+   * - 5 ps
+     - 3.181
+     - 2.998
+     - 2.815
+     - 2.633
+     - 2.449
+     - 2.260
+     - 2.077
+   * - 7 ps
+     - 3.157
+     - 2.967
+     - 2.773
+     - 2.594
+     - 2.411
+     - 2.229
+     - 2.052
+   * - 10 ps
+     - 3.283
+     - 3.116
+     - 2.951
+     - 2.748
+     - 2.532
+     - 2.346
+     - 2.248
+   * - 20 ps
+     - 1.948
+     - 1.371
+     - 0.809
+     - 0.771
+     - 1.141
+     - 1.392
+     - 0.523
+   * - 20 ps, reltol 1e-4
+     - 3.220
+     - 3.029
+     - 2.856
+     - 2.686
+     - 2.477
+     - 2.470
+     - 2.312
+
+(fC; trtol=1 and Gear integration did no better.) With 20 ps steps the charge a cycle was
+off by up to 150 aC, 8 ps of phase error, and not even monotonic in the offset, so the
+loop in the transistor runs followed the time grid as much as the circuit. The same error
+explains what attempt 3 could not: the PFD's view of the error drifting away from the
+taps' view. The pump bench's charge error, also read with 20 ps steps, moved by no more
+than 0.8 ps with 5 ps steps (−13.77 to 17.78 ps at slow, −6.48 to 16.22 ps at tt, −4.30
+to 15.75 ps at fast, against −13.83 to 17.68, −6.77 to 15.40 and −4.60 to 15.27), because
+it integrates an idle pump with no PFD edge under way, and keeps its step.
+
+Fix and result
+--------------
+
+The settling run and the two transistor runs take at most 7 ps a step (commit 79b8d84),
+which costs about 2.3 times the CPU time of 20 ps; the two transistor runs run at once.
+The pump reference of attempt 6 was taken out again (commit b1fbc22): with 5 ps steps it
+read 9.61 cycles against 10.83 (12.6 %) and the reference as drawn 9.37 against 10.66
+(13.7 %), so the faster reference bought nothing for its 0.08 mW. Loop bench with 7 ps
+steps, schematic and model (``signoff sim signoff/birch_taps.toml loop --corner C`` on
+commit 79b8d84):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - τ transistors (cycles)
+     - τ model (cycles)
+     - model_error_pct
+     - static error, settling run (ps)
+     - static error, transistor runs (ps)
+   * - tt
+     - 9.33
+     - 10.66
+     - 14.25
+     - −6.68
+     - −8.27
+   * - slow
+     - 14.94
+     - 16.66
+     - 11.51
+     - −17.81
+     - −20.99
+   * - fast
+     - 6.30
+     - 6.81
+     - 8.11
+     - −5.84
+     - −6.84
+
+
+The row holds at every corner, and the self-biased loop goes into the submitted design.
+The transistor runs' static error, read from runs that have not settled (their common
+part still moves by 0.05 to 0.1 ps a cycle), lies 1.0 to 3.2 ps beyond the settling
+run's, and at slow outside ±20 ps; the static_error row reads the settled settling run
+(R25 in the review table). At 200 and 320 MHz at tt, see doc/model.rst.
