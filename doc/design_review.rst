@@ -269,8 +269,7 @@ yet and stands in ``signoff/pending``.
        common part still moves by 0.05 to 0.1 ps a cycle at their end, so they are not
        settled figures, and at slow theirs is outside ±20 ps. static_error stays the
        settling run's, because only that run settles (end slopes 0.0015 to 0.0019 ps a
-       cycle). The margin to ±20 ps at slow belongs to the systematic static error that the
-       next work on the pump takes on.
+       cycle). The settling run leaves 2.2 ps of margin to −20 ps at slow.
      - The loop bench prints both, with ``tr_static_error_agrees``, the transistor runs' end
        slope, and a comment line when they differ by more than 5 ps (doc/loop_two_runs.rst,
        doc/failures/loop-step-free-static-error.rst).
