@@ -275,8 +275,8 @@ def pump_window_run(run, step=1e-3):
             "vmup vs vup 0", "vmdn vs vdn 0", "vwire vs vctrl 0",
             f"vhi hi 0 {vdd}",
             "xwin vctrl under over vmid vlow vdd 0 vwin",
-            "xup hi 0 0 hi 0 0 vmid vlow vup vdd 0 cp",
-            "xdn 0 hi hi 0 0 0 vmid vlow vdn vdd 0 cp",
+            "xbup vs vcnup vcpup ipup vdd 0 bias", "xup hi 0 0 hi 0 0 vmid vlow vup ipup vdd 0 cp",
+            "xbdn vs vcndn vcpdn ipdn vdd 0 bias", "xdn 0 hi hi 0 0 0 vmid vlow vdn ipdn vdd 0 cp",
             "cwunder under 0 5f", "cwover over 0 5f",
             ".control", "set wr_singlescale", "set wr_vecnames",
             f"dc vsweep 0 {vdd} {step}",
@@ -353,7 +353,7 @@ def pfd_run(run):
             "ra clk a 200", "rb clk b 200",
             f"ven en 0 pwl(0 0 {PFD_ARM:.4e} 0 {PFD_ARM + EDGE:.4e} {vdd})",
             "xpfd a b en up upb dn dnb vdd 0 pfd",
-            "xcp up upb dn dnb 0 0 vctrl vctrl vctrl vddcp 0 cp",
+            "xbias vctrl vcn vcp ipump vddcp 0 bias", "xcp up upb dn dnb 0 0 vctrl vctrl vctrl ipump vddcp 0 cp",
             "cwup up 0 10f", "cwupb upb 0 10f", "cwdn dn 0 10f", "cwdnb dnb 0 10f",
             ".control", "set noprogress", "set wr_singlescale", "set wr_vecnames",
             f"tran 5p {stop:.4e} 0 20p", "wrdata pfd.dat v(up) v(dn)", "quit", ".endc", ".end"]
@@ -390,10 +390,10 @@ def preset_run(run):
             f"vdd vdd 0 {vdd}", f"vhi hi 0 {vdd}",
             f"vmidsel midsel 0 {on}", f"vlowsel lowsel 0 {on}",
             "xwinmid rise undermid overmid vmidmid vlowmid vdd 0 vwin",
-            "xmid 0 hi 0 hi 0 midsel vmidmid vlowmid rise vdd 0 cp",
+            "xbmid rise vcnmid vcpmid ipmid vdd 0 bias", "xmid 0 hi 0 hi 0 midsel vmidmid vlowmid rise ipmid vdd 0 cp",
             "xcapmid rise vdd 0 loopcap", "cwrise rise 0 30f",
             "xwinlow fall underlow overlow vmidlow vlowlow vdd 0 vwin",
-            "xlow 0 hi 0 hi lowsel lowsel vmidlow vlowlow fall vdd 0 cp",
+            "xblow fall vcnlow vcplow iplow vdd 0 bias", "xlow 0 hi 0 hi lowsel lowsel vmidlow vlowlow fall iplow vdd 0 cp",
             "xcaplow fall vdd 0 loopcap", "cwfall fall 0 30f",
             f".ic v(rise)=0 v(fall)={vdd}",
             ".control", "set noprogress", "set wr_singlescale", "set wr_vecnames",
@@ -714,8 +714,10 @@ def block_figures(run, prefix=""):
         print(f"{prefix}pump_up_ua_{round(v * 1000)}mv = {up * 1e6:.3f}")
         print(f"{prefix}pump_dn_ua_{round(v * 1000)}mv = {dn * 1e6:.3f}")
 
-    capacitance = deck.loop_capacitance(run)
-    print(f"{prefix}loop_capacitance_pf = {capacitance * 1e12:.4f}")
+    print(f"{prefix}loop_capacitance_pf = {deck.loop_capacitance(run) * 1e12:.4f}")
+    # the pump charges the whole node, so the model takes the whole node
+    capacitance = deck.vctrl_capacitance(run)
+    print(f"{prefix}vctrl_capacitance_pf = {capacitance * 1e12:.4f}")
     overlap = reset_overlap(pfd_run(run), vdd)
     print(f"{prefix}reset_overlap_ns = {overlap * 1e9:.4f}")
     presets = preset_taus(preset_run(run), vdd)
@@ -735,7 +737,7 @@ def parameter_file(corner, vdd, line, blocks, lag, share, source=""):
         "pump": {"vctrl_v": [round(float(v), 5) for v in pump_volts],
                  "up_ua": [round(float(i) * 1e6, 4) for i in pump_up],
                  "dn_ua": [round(float(i) * 1e6, 4) for i in pump_dn]},
-        "loop_capacitance_pf": round(blocks["capacitance"] * 1e12, 5),
+        "vctrl_capacitance_pf": round(blocks["capacitance"] * 1e12, 5),
         "reset_overlap_ns": round(blocks["overlap"] * 1e9, 5),
         "window": {name: round(value, 5) for name, value in blocks["window"].items()},
         "preset_tau_ns": round(max(blocks["presets"].values()) * 1e9, 4),

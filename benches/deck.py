@@ -1,7 +1,6 @@
 """Run environment, deck pieces and open-loop line runs shared by the birch-taps bench scripts."""
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -97,18 +96,28 @@ def ngspice(deck, run):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     started = time.monotonic()
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The child is reaped with wait4, so its own CPU time is read even when two decks run at once.
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
-                                stderr=subprocess.STDOUT, env=env, timeout=NGSPICE_TIMEOUT_S)
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=out,
+                                 stderr=subprocess.STDOUT, env=env)
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - started > NGSPICE_TIMEOUT_S:
+                child.kill()
+                os.wait4(child.pid, 0)
+                child.returncode = -9
+                raise BenchError(f"ngspice timed out on {deck.name} after {NGSPICE_TIMEOUT_S} s")
+            time.sleep(0.2)
+    child.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
            or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): " + "; ".join(bad[:3]))
-    cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
+    if child.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {child.returncode}): " + "; ".join(bad[:3]))
+    cpu = usage.ru_utime + usage.ru_stime
     run["cpu"][deck.stem] = cpu
     print(f"# {deck.name}: {time.monotonic() - started:.0f} s wall, {cpu:.0f} s CPU", flush=True)
     return text
@@ -190,7 +199,8 @@ xrefbuf ref_in clk clk_ref vdd 0 refbuf
 xdivpin clk_ref vdd 0 bufinput
 cw_clk clk 0 20f
 cw_clk_ref clk_ref 0 10f
-xbias vctrl vcn vcp vdd 0 bias
+xbias vctrl vcn vcp ipump vdd 0 bias
+xipump ipump ipump 0 0 sg13_lv_nmos w=16u l=10u ng=8
 xmatrix clk vcn vcp c0 c1 c2
 + {taps(0, 17)}
 + {taps(17, 33)} vdd 0 matrix
@@ -368,20 +378,63 @@ def line_fit(run, code):
 
 # pump and loop capacitor
 
+# the whole DLL
+
+def dll_netlist(run):
+    return deck_head(run, ["matrix", "phasegen", "dll"]) + adc_drivers(range(33)) + f"""
+
+xdll ref_in rst_n pump_en preset0 preset1 c0 c1 c2 p0 p1 p2 p3 p4 p5 phgen_en
++ {taps(0, 17)}
++ {taps(17, 33)}
++ phout q0 q1 q2 q3 q4 q5 q6 q7 under over clk_div ref_ok vctrl vdd 0 dll
+
+* The operating point does not converge from gmin or source stepping with the PFD's reset
+* loop undecided, so the solver is told where it sits while pump_en is low.
+.nodeset v(xdll.xpfd.rstb)=0 v(xdll.xpfd.kill)=0 v(xdll.xpfd.arm)=0 v(xdll.xpfd.armn)={run['vdd']}
+"""
+
+
+def pump_enable(vdd, arm):
+    return f"vpump pump_src 0 pwl(0 0 {arm:.4e} 0 {arm + EDGE:.4e} {vdd})\nrpump pump_src pump_en 1k"
+
+
+def static_inputs(vdd, code, arm):
+    lines = code_sources(vdd, code)
+    lines += ["vpreset0 preset0 0 0", "vpreset1 preset1 0 0", f"vrst rst_n 0 {vdd}",
+              f"vphgen phgen_en 0 {vdd}"] + [f"vp{bit} p{bit} 0 0" for bit in range(6)]
+    lines.append(pump_enable(vdd, arm))
+    return "\n".join(lines)
+
+
+def ac_capacitance(run, circuit, stem, title):
+    """Capacitance into node vctrl, held at mid-supply by vhold, from a 1 MHz AC run of circuit."""
+    body = [circuit, f"vhold vctrl 0 dc {0.5 * run['vdd']:.5f} ac 1", ".control", "ac lin 1 1meg 1meg",
+            "let farads = -imag(i(vhold))/(2*pi*1e6)", "echo capacitance = $&farads", "quit", ".endc", ".end"]
+    deck = run["folder"] / f"{stem}.sp"
+    deck.write_text(f"* birch-taps {title}\n" + "\n".join(body) + "\n")
+    text = ngspice(deck, run)
+    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("capacitance = ")]
+    if len(values) != 1 or not values[0] > 0:
+        raise BenchError(f"{title}: capacitance not printed")
+    return values[0]
+
+
+def vctrl_capacitance(run, code=4):
+    """Capacitance of the whole DLL's VCTRL node at mid-supply, from a 1 MHz AC run with pump_en low.
+
+    The pump charges this whole node: the loop capacitor and, beside it, the pump's output, the
+    bias generator's input, the window comparators and the preset switches, which at fast add
+    a fifth to the loop capacitor alone. It moves by 3 % from 0.36 to 0.63 VDD at fast.
+    """
+    circuit = dll_netlist(run) + static_inputs(run["vdd"], code, 1.0)
+    return ac_capacitance(run, circuit, "vctrl_node", "VCTRL node of the whole DLL")
+
+
 def loop_capacitance(run):
     """Capacitance of the loop capacitor alone, from a 1 MHz AC run at the corner."""
-    body = [f".include {run['header']}", f".include {run['netlist']}",
-            f"vdd vdd 0 {run['vdd']}", f"vs vctrl 0 dc {0.5 * run['vdd']} ac 1",
-            "xloopcap vctrl vdd 0 loopcap", ".control", "ac lin 1 1meg 1meg",
-            "let farads = -imag(i(vs))/(2*pi*1e6)", "echo loop_capacitance = $&farads",
-            "quit", ".endc", ".end"]
-    deck = run["folder"] / "loopcap.sp"
-    deck.write_text("* birch-taps loop capacitor\n" + "\n".join(body) + "\n")
-    text = ngspice(deck, run)
-    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("loop_capacitance = ")]
-    if len(values) != 1 or not values[0] > 0:
-        raise BenchError("loop capacitance not printed")
-    return values[0]
+    circuit = "\n".join([f".include {run['header']}", f".include {run['netlist']}",
+                         f"vdd vdd 0 {run['vdd']}", "xloopcap vctrl vdd 0 loopcap"])
+    return ac_capacitance(run, circuit, "loopcap", "loop capacitor")
 
 
 def pump_currents(run, v_lock, stem):
@@ -393,7 +446,8 @@ def pump_currents(run, v_lock, stem):
             "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
             "vpreset0 preset0 0 0", "vpreset1 preset1 0 0",
             f"vmid vmid 0 {VMID_FRACTION * vdd}", f"vlow vlow 0 {VLOW_FRACTION * vdd}",
-            "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl vdd 0 cp", ".control"]
+            "xbias vctrl vcn vcp ipump vdd 0 bias", "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd 0 cp",
+            ".control"]
     for name, (up, upb, dn, dnb) in states.items():
         body += [f"alter vup dc = {up}", f"alter vupb dc = {upb}", f"alter vdn dc = {dn}",
                  f"alter vdnb dc = {dnb}", "op", f"echo pump_{name} = $&i(vhold)"]

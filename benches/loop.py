@@ -3,6 +3,7 @@
 
 usage: python3 benches/loop.py loop
 """
+from concurrent.futures import ThreadPoolExecutor
 import math
 import subprocess
 import sys
@@ -15,40 +16,74 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import characterise  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
-from deck import (EDGE, PRECONDITION_CYCLES, REF_START, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
-                  bandwidth_mhz, choose_code, code_sources, corner, deck_head, fitted_delay, fitted_gain,
+from deck import (EDGE, PRECONDITION_CYCLES, REF_START, START_ERROR, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
+                  bandwidth_mhz, choose_code, code_sources, corner, deck_head, dll_netlist, fitted_delay, fitted_gain,
                   line_fit, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
-                  taps, tran, write_spiceinit)
+                  pump_enable, static_inputs, taps, tran, write_spiceinit, VLOW_FRACTION, VMID_FRACTION)
 
-# Trap with a T/200 step in both closed-loop runs. On the whole DLL T/100 and T/50 saved only
+# Trap with a T/200 step for the open-loop line runs. On the whole DLL T/100 and T/50 saved only
 # 8 to 11 % of the CPU time, because the step control then rejects steps and each point needs
-# more Newton iterations, and T/50 moved the line by 2 to 4 ps. In the settling run T/100 moved
-# the static error by 7 ps.
+# more Newton iterations, and T/50 moved the line by 2 to 4 ps.
 LOOP_STEPS_PER_CYCLE = 200
+# Both closed-loop runs take at most 5 ps a step. The pump's charge a cycle comes from the edges
+# of the PFD's pulses, and with 20 ps steps it was off by up to 150 aC a cycle (8 ps of phase
+# error) and not even monotonic in the phase error: the PFD and pump alone, inputs 12 to 6 ps
+# apart in 1 ps steps at tt, moved 1.95, 1.37, 0.81, 0.77, 1.14, 1.39 and 0.52 fC in ten cycles,
+# against 3.18 to 2.08 fC in even steps of 0.18 fC with 1 ps steps. 5 ps steps give those to
+# 0.005 fC, 7 ps steps to 0.04 fC (0.2 ps) with the slope within 1 %, 10 ps steps only to 0.17 fC.
+# 7 ps costs about 2.5 times the CPU time of 20 ps.
+LOOP_MAX_STEP = 7e-12
 MIN_SETTLING_CYCLES = 40
-MAX_SETTLING_CYCLES = 100
+MAX_SETTLING_CYCLES = 240
 MIN_STEP_CYCLES = 12
 MAX_STEP_CYCLES = 40
 POWER_CYCLES = 8
-SETTLED_FRACTION = 0.01
 AVERAGED_CYCLES = 20
+
+# The static error is read only once the averaged cycles move by less than this a cycle. A run
+# that ends above it is run again, longer, at most SETTLING_RERUNS times.
+SETTLED_SLOPE = 0.02e-12
+SETTLING_RERUNS = 2
+SETTLING_GROWTH = 1.6
 
 # in periods
 LOCK_TOLERANCE = 1 / 128
 
-# The transistor run starts this many periods from the settling run's lock, with tap 32 early.
-# This is the phase step whose settling the model is held to, and with a static error within
-# its limit it stays inside the lock tolerance, so the run still starts in lock and every
-# cycle must count one period.
-TRANSISTOR_OFFSET = 1 / 256
+# The step is read from two transistor runs started from the same lock at these errors, in
+# periods. The difference of their errors is the answer to a step of T/512 alone: the static
+# error, the launches out of rest and the pump's own settling are common to both and cancel, so
+# the time constant is fitted on a decay towards zero, not towards a static error fitted freely
+# from a run too short to settle. Both start with tap 32 early and inside the lock tolerance of
+# T/128, with room for the launches out of rest, which at slow move the first error by 15 ps,
+# and for the whole DLL's static error, which at slow lies 3 ps from the settling run's.
+STEP_STARTS = (-1 / 1024, -3 / 1024)
 
-# The step run goes on until the model's slowest mode has left a tenth of the step, and this
+# The step run goes on until the model's slowest mode has left a twentieth of the step, and this
 # many cycles more, so that its own static error is fitted from its tail.
 STEP_MARGIN_CYCLES = 2
+
+# A step run whose last error is still more than this share of the step from its own static
+# error is run again this much longer, up to MAX_STEP_CYCLES. At 200 MHz the whole DLL
+# overshoots 13 cycles after the step, and a fit to its first 12 cycles put the static error
+# 11 ps off. At slow the run ends with 12 % left after 40 cycles, still enough to fit.
+STEP_LEFT = 0.15
+LONGER_STEP = 1.6
+
+# The step runs are sized for a tenth of the step left by the model, which is as far as the
+# time constant is fitted. With the whole VCTRL node the model settles within a few per cent
+# of the whole DLL, where with the loop capacitor alone it was up to 23 % faster and its
+# runs were too short.
+STEP_RUN_LEFT = 0.1
 
 # Its own static error must agree with the settling run's within a quarter of the static error
 # limit, or the bench says so.
 AGREEMENT = 5e-12
+
+# Internal nodes of the pump that hold charge. The transistor run starts them where the
+# settling run left them, so that it starts in lock with the replica and the off-side buffer
+# already settled to switching, which takes them of order 100 ns from the DC point.
+PUMP_STATE = ("vbp", "vz", "vrep", "vbuf", "vff", "sp", "sn", "rp", "rn", "a2d", "a2t", "b2t", "b2c",
+              "b2d", "b2o", "a1d", "a1t", "b1t", "b1c", "b1d", "b1o", "pbias")
 
 # The behavioural line alone must give the fitted delay within this.
 FIT_CHECK = 1e-12
@@ -59,39 +94,18 @@ PHASE_CELLS = 4
 DRIVER_OHMS = 100
 
 
-def dll_netlist(run):
-    return deck_head(run, ["matrix", "phasegen", "dll"]) + adc_drivers(range(33)) + f"""
-
-xdll ref_in rst_n pump_en preset0 preset1 c0 c1 c2 p0 p1 p2 p3 p4 p5 phgen_en
-+ {taps(0, 17)}
-+ {taps(17, 33)}
-+ phout q0 q1 q2 q3 q4 q5 q6 q7 under over clk_div ref_ok vctrl vdd 0 dll
-
-* The operating point does not converge from gmin or source stepping with the PFD's reset
-* loop undecided, so the solver is told where it sits while pump_en is low.
-.nodeset v(xdll.xpfd.rstb)=0 v(xdll.xpfd.kill)=0 v(xdll.xpfd.arm)=0 v(xdll.xpfd.armn)={run['vdd']}
-"""
-
-
-def pump_enable(vdd, arm):
-    return f"vpump pump_src 0 pwl(0 0 {arm:.4e} 0 {arm + EDGE:.4e} {vdd})\nrpump pump_src pump_en 1k"
-
-
-def static_inputs(vdd, code, arm):
-    lines = code_sources(vdd, code)
-    lines += ["vpreset0 preset0 0 0", "vpreset1 preset1 0 0", f"vrst rst_n 0 {vdd}",
-              f"vphgen phgen_en 0 {vdd}"] + [f"vp{bit} p{bit} 0 0" for bit in range(6)]
-    lines.append(pump_enable(vdd, arm))
-    return "\n".join(lines)
-
-
 # settling run
 
-def loop_cycles(beta):
-    """Cycles for the start step to fall to 1 % before the averaged cycles begin."""
+def closed_loop_tran(period, stop):
+    step = period / LOOP_STEPS_PER_CYCLE
+    return f"tran {step:.4e} {stop:.4e} 0 {min(step, LOOP_MAX_STEP):.4e}"
+
+
+def loop_cycles(beta, start_error):
+    """Cycles for the start step's decay to slow below half the settled slope before the averaged cycles."""
     if not 0 < beta < 1:
         raise BenchError(f"open-loop beta of {beta:.3g} can't settle")
-    settle = math.ceil(math.log(SETTLED_FRACTION) / math.log(1 - beta))
+    settle = math.ceil(math.log(0.5 * SETTLED_SLOPE / (abs(start_error) * beta)) / math.log(1 - beta))
     return min(max(settle + AVERAGED_CYCLES, MIN_SETTLING_CYCLES), MAX_SETTLING_CYCLES)
 
 
@@ -107,6 +121,7 @@ def behavioural_line(run, fit):
     coefficients = fit["coefficients"]
     rate = " + ".join(f"({c:.8e})*pow(vc, {len(coefficients) - 1 - power})"
                       for power, c in enumerate(coefficients))
+    scale, offset = fit.get("trim", (1.0, 0.0))
     phase_cell = (fit["phase"] - EDGE / 2) / PHASE_CELLS
     line_cell = period / LINE_CELLS
 
@@ -119,7 +134,7 @@ def behavioural_line(run, fit):
 .func smooth(s) {{s*s*(3-2*s)}}
 .func logic(x) {{smooth(min(max((x-vhalf/2)/vhalf, 0), 1))}}
 .func low(x) {{smooth(min(max((x-vhalf/10)/(0.4*vhalf), 0), 1))}}
-.func line_cell(vc) {{1/({LINE_CELLS}*({rate}))}}
+.func line_cell(vc) {{(1/({rate}) - ({offset:.6e}))/({LINE_CELLS}*{scale:.8f})}}
 
 * Switching inside the line turns over a quarter to three quarters of the supply, so that no
 * edge is shorter than three time steps. Steeper edges moved only at step boundaries and
@@ -163,7 +178,21 @@ xphase4 p3 l0 r0 fixed_cell
     return "\n".join(lines) + "\n"
 
 
-def behavioural_check(run, fit, volts):
+def line_trim(fitted, behavioural):
+    """(scale, offset) of behavioural = scale * fitted + offset through the two checked points."""
+    fitted = measure._vector(fitted, "fitted delays")
+    behavioural = measure._vector(behavioural, "behavioural delays")
+    if len(fitted) != 2 or len(behavioural) != 2:
+        raise BenchError("a line trim needs the two checked points")
+    if abs(fitted[0] - fitted[1]) < 1e-12:
+        return float(np.mean(behavioural / fitted)), 0.0
+    scale = float((behavioural[0] - behavioural[1]) / (fitted[0] - fitted[1]))
+    if not 0.9 < scale < 1.1:
+        raise BenchError(f"the behavioural line is {scale:.3f} times its fit, too far to trim")
+    return scale, float(behavioural[0] - scale * fitted[0])
+
+
+def behavioural_check(run, fit, volts, stem="behavioural"):
     """Line delay of the behavioural line alone at each VCTRL, for comparison with the fit."""
     period = run["period"]
     counted = REF_START + PRECONDITION_CYCLES * period
@@ -173,15 +202,15 @@ def behavioural_check(run, fit, volts):
             "set wr_singlescale", "set wr_vecnames"]
     for index, v in enumerate(volts):
         body += [f"alter vcontrol dc = {v:.5f}", tran(period, LOOP_STEPS_PER_CYCLE, counted + 2 * period),
-                 f"wrdata behavioural_{index}.dat {probes()}", "destroy all"]
+                 f"wrdata {stem}_{index}.dat {probes()}", "destroy all"]
     body += ["quit", ".endc", ".end"]
-    deck = run["folder"] / "behavioural.sp"
+    deck = run["folder"] / f"{stem}.sp"
     deck.write_text("* birch-taps behavioural line alone\n" + "\n".join(body) + "\n")
     ngspice(deck, run)
 
     delays = []
     for index in range(len(volts)):
-        data = measure.read_table(run["folder"] / f"behavioural_{index}.dat")
+        data = measure.read_table(run["folder"] / f"{stem}_{index}.dat")
         _, lines = measure.line_delays(rising_edges(data, run["vdd"]), period, start=counted)
         delays.append(float(lines[0]))
     return delays
@@ -202,7 +231,7 @@ cw_sclk sclk 0 40f
 
 * loop
 xpfd ph32 ph0 pump_en up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb preset0 preset1 vmid vlow vctrl vdd 0 cp
+xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd 0 cp
 xloopcap vctrl vdd 0 loopcap
 xvwin vctrl under over vmid vlow vdd 0 vwin
 vpreset0 preset0 0 0
@@ -217,11 +246,11 @@ cw_vlow vlow 0 10f
 cw_under under 0 15f
 cw_over over 0 15f
 
-* The bias generator's input is the line's load on VCTRL. Its outputs carry the starve gates
-* of the matrix, about 0.3 pF on vcn and 0.8 pF on vcp.
-xbias vctrl vcn vcp vdd 0 bias
-cstarve_n vcn 0 0.3p
-cstarve_p vcp vdd 0.8p
+* The bias generator's input is the line's load on VCTRL, and it sets the pump's reference.
+* Its outputs carry the starve gates of the matrix, about 0.95 pF on vcn and 2.6 pF on vcp.
+xbias vctrl vcn vcp ipump vdd 0 bias
+cstarve_n vcn 0 0.95p
+cstarve_p vcp vdd 2.6p
 
 .nodeset v(xpfd.rstb)=0 v(xpfd.kill)=0 v(xpfd.arm)=0 v(xpfd.armn)={run['vdd']}
 """
@@ -235,17 +264,81 @@ def settling_run(run, fit, cycles):
     arm = counted + fit["phase"] - period / 2
     stop = counted + cycles * period + fit["phase"] + period / 8
     vectors = f"{probes()} v(up) v(dn) v(vctrl)"
+    kept = " ".join(f"v(xcp.{node})" for node in PUMP_STATE)
     body = [settling_netlist(run, fit), pump_enable(vdd, arm),
             f".ic v(vctrl)={fit['v_start']:.5f}",
-            ".control", "set noprogress", f"save {vectors}",
-            tran(period, LOOP_STEPS_PER_CYCLE, stop),
+            ".control", "set noprogress", f"save {vectors} {kept}",
+            closed_loop_tran(period, stop),
             "set wr_singlescale", "set wr_vecnames",
-            f"wrdata settling.dat {vectors}", "quit", ".endc", ".end"]
+            f"wrdata settling.dat {vectors}", "let last = length(time) - 1"]
+    for node in PUMP_STATE:
+        body += [f"let state = v(xcp.{node})", "let value = state[last]", f"echo pump_state {node} $&value"]
+    body += ["quit", ".endc", ".end"]
     deck = run["folder"] / "settling.sp"
     deck.write_text("* birch-taps settling run, behavioural line with the PFD, pump and loop capacitor on transistors\n"
                     + "\n".join(body) + "\n")
-    ngspice(deck, run)
-    return measure.read_table(run["folder"] / "settling.dat"), counted
+    text = ngspice(deck, run)
+    return measure.read_table(run["folder"] / "settling.dat"), counted, pump_state(text)
+
+
+def pump_state(log):
+    """Node voltages of PUMP_STATE that the settling run printed at its end."""
+    state = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "pump_state" and words[1] in PUMP_STATE:
+            try:
+                state[words[1]] = float(words[2])
+            except ValueError as error:
+                raise BenchError(f"pump state line garbled: {line!r}") from error
+    missing = [node for node in PUMP_STATE if node not in state]
+    if missing:
+        raise BenchError("the settling run printed no end state for pump nodes " + ", ".join(missing))
+    return state
+
+
+STATE_STEP = 5e-3
+
+
+def pump_state_slopes(run, v_lock, step=STATE_STEP):
+    """How each node of PUMP_STATE moves with VCTRL, from two operating points of the idle pump.
+
+    A transistor run whose VCTRL starts off the settling run's lock starts these nodes off
+    their end state by the same share, so that the replica and buffer start where they
+    would sit at that VCTRL and not a step away from it.
+    """
+    vdd = run["vdd"]
+    body = [f".include {run['header']}", f".include {run['netlist']}",
+            f"vdd vdd 0 {vdd}", f"vhold vctrl 0 {v_lock - step:.5f}",
+            "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+            "vpreset0 preset0 0 0", "vpreset1 preset1 0 0",
+            f"vmid vmid 0 {VMID_FRACTION * vdd}", f"vlow vlow 0 {VLOW_FRACTION * vdd}",
+            "xbias vctrl vcn vcp ipump vdd 0 bias",
+            "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd 0 cp", ".control"]
+    for name, level in (("low", v_lock - step), ("high", v_lock + step)):
+        body += [f"alter vhold dc = {level:.5f}", "op"]
+        body += [f"echo state_{name} {node} $&v(xcp.{node})" for node in PUMP_STATE]
+    body += ["quit", ".endc", ".end"]
+    deck = run["folder"] / "pump_slopes.sp"
+    deck.write_text("* birch-taps pump state against VCTRL, idle pump\n" + "\n".join(body) + "\n")
+    text = ngspice(deck, run)
+    return state_slopes(text, 2 * step)
+
+
+def state_slopes(log, span):
+    """dV(node)/dVCTRL of every PUMP_STATE node from the state_low and state_high lines of log."""
+    levels = {"state_low": {}, "state_high": {}}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in levels and words[1] in PUMP_STATE:
+            try:
+                levels[words[0]][words[1]] = float(words[2])
+            except ValueError as error:
+                raise BenchError(f"pump state line garbled: {line!r}") from error
+    missing = [node for node in PUMP_STATE if node not in levels["state_low"] or node not in levels["state_high"]]
+    if missing:
+        raise BenchError("no operating point for pump nodes " + ", ".join(missing))
+    return {node: (levels["state_high"][node] - levels["state_low"][node]) / span for node in PUMP_STATE}
 
 
 def settling_figures(data, counted, vdd, period):
@@ -268,8 +361,9 @@ def settling_figures(data, counted, vdd, period):
 
 # transistor run
 
-def transistor_run(run, code, v_start, phase, cycles):
-    """The whole DLL from VCTRL near lock, pump_en armed as in the settling run."""
+def transistor_run(run, code, v_start, phase, cycles, state, stem="transistor"):
+    """The whole DLL from VCTRL near lock and the pump in the settling run's end state, pump_en
+    armed as in the settling run."""
     vdd = run["vdd"]
     period = run["period"]
     counted = REF_START + PRECONDITION_CYCLES * period
@@ -278,14 +372,15 @@ def transistor_run(run, code, v_start, phase, cycles):
     vectors = f"{probes()} v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)"
     body = [dll_netlist(run), static_inputs(vdd, code, arm),
             f".ic v(vctrl)={v_start:.5f}",
+            ".ic " + " ".join(f"v(xdll.xcp.{node})={volts:.5f}" for node, volts in state.items()),
             ".control", "set noprogress", f"save {vectors}",
-            tran(period, LOOP_STEPS_PER_CYCLE, stop),
+            closed_loop_tran(period, stop),
             "set wr_singlescale", "set wr_vecnames",
-            f"wrdata transistor.dat {vectors}", "quit", ".endc", ".end"]
-    deck = run["folder"] / "transistor.sp"
+            f"wrdata {stem}.dat {vectors}", "quit", ".endc", ".end"]
+    deck = run["folder"] / f"{stem}.sp"
     deck.write_text("* birch-taps transistor run, the whole DLL started in lock\n" + "\n".join(body) + "\n")
     ngspice(deck, run)
-    return measure.read_table(run["folder"] / "transistor.dat"), counted
+    return measure.read_table(run["folder"] / f"{stem}.dat"), counted
 
 
 def count_problems(lines, errors, cycles, period, tolerance):
@@ -338,46 +433,63 @@ def correction_problems(errors, vctrl, e_static, readable=3e-12):
     return problems
 
 
-def start_offset(e_static, period):
-    """Line offset of the transistor run's start from the settling run's lock: tap 32 early.
+def step_offsets(e_static, period):
+    """Line offsets of the two transistor runs from the settling run's lock, in seconds.
 
     The arm flop releases the PFD after a ph0 edge and expects ph32 next. With tap 32 late,
     the first ph32 it sees belongs to the launch before and pairs with the next ph0, which
-    reads as nearly a period of dn, so the step must shorten the line whatever the static
-    error's sign.
+    reads as nearly a period of dn, so each run starts with tap 32 early, at STEP_STARTS
+    whatever the static error.
     """
-    return -TRANSISTOR_OFFSET * period
+    return tuple(start * period - float(e_static) for start in STEP_STARTS)
+
+
+def step_difference(errors_a, errors_b):
+    """e_a[n] - e_b[n] of two step runs over the same cycles."""
+    errors_a = measure._vector(errors_a, "errors of the first step run")
+    errors_b = measure._vector(errors_b, "errors of the second step run")
+    if len(errors_a) != len(errors_b):
+        raise BenchError(f"the step runs compared {len(errors_a)} and {len(errors_b)} cycles")
+    return errors_a - errors_b
+
+
+def common_error(errors_a, errors_b, offsets):
+    """The part of two step runs that their offsets don't explain: the static error and the start."""
+    difference = step_difference(errors_a, errors_b)
+    offset_a, offset_b = offsets
+    if offset_a == offset_b:
+        raise BenchError("the step runs have the same offset")
+    return measure._vector(errors_a, "errors") - offset_a / (offset_a - offset_b) * difference
 
 
 def step_cycles(params, code, v_lock, fref):
-    """Cycles for the model's slowest mode at the lock point to leave a tenth of the step, and a margin."""
+    """Cycles for the model's slowest mode at the lock point to leave STEP_RUN_LEFT of the step, and a margin."""
     A, _, _ = model.state_space(params, code, v_lock, fref)
     slowest = float(np.max(np.abs(np.linalg.eigvals(A))))
     if not 0 < slowest < 1:
         raise BenchError(f"the model's loop at code {code} does not settle (pole {slowest:.3f})")
-    cycles = math.ceil(math.log(0.1) / math.log(slowest)) + STEP_MARGIN_CYCLES
+    cycles = math.ceil(math.log(STEP_RUN_LEFT) / math.log(slowest)) + STEP_MARGIN_CYCLES
     return min(max(cycles, MIN_STEP_CYCLES), MAX_STEP_CYCLES)
 
 
-def transistor_step(errors):
-    """Own static error and settling time constant of the transistor run's phase step.
-
-    The decay is fitted from the cycle after the largest error against the last, so a loop
-    that first runs away from its static error is fitted on its way back.
-    """
+def step_left(errors, e_static):
+    """Share of the step still left at the last error: |e[-1] - e_s| over the largest |e[n] - e_s|."""
     errors = measure._vector(errors, "errors")
-    peak = int(np.argmax(np.abs(errors - errors[-1])))
-    e_s, _, _ = measure.decay_fit(errors, skip=max(peak, 1))
-    return e_s, measure.settling_tau(errors, e_s)
+    if len(errors) < 2:
+        raise BenchError(f"{len(errors)} errors can't show a step")
+    distance = np.abs(errors - float(e_static))
+    if distance.max() == 0:
+        raise BenchError("every error equals the static error")
+    return float(distance[-1] / distance.max())
 
 
 MODEL_CYCLES = 300
 
 
 def model_step(params, code, offset, fref):
-    """The model's answer to the same step: the line offset from its own lock point, three
+    """The model's answer to one step run: the line offset from its own lock point, three
     cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
-    transistor run. Returns the errors, the static error of its last cycles and the time constant.
+    transistor run. Returns its errors.
     """
     line = model.Line(params)
     v_lock = line.lock_vctrl(code, 1.0 / fref, 0.05 * params.vdd, params.vdd)
@@ -385,9 +497,20 @@ def model_step(params, code, offset, fref):
         raise BenchError(f"the model's line of code {code} is never one period")
     loop = model.Loop(params, fref, vctrl=v_lock + offset / line.gain(code, v_lock))
     loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
-    errors = np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
-    e_s = measure.static_error(errors, AVERAGED_CYCLES)
-    return errors, e_s, measure.settling_tau(errors, e_s)
+    return np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
+
+
+def model_difference(params, code, fref):
+    """The model's difference of the two step runs, and its time constant towards zero.
+
+    The model's own static error is a fraction of a picosecond, so its runs start from its
+    lock at the transistor runs' start errors, and tap 32 starts early in both, as it must.
+    """
+    offsets = [start / fref for start in STEP_STARTS]
+    errors_a = model_step(params, code, offsets[0], fref)
+    errors_b = model_step(params, code, offsets[1], fref)
+    difference = step_difference(errors_a, errors_b)
+    return difference, measure.settling_tau(difference, 0.0)
 
 
 def transistor_figures(data, counted, vdd, period):
@@ -479,7 +602,17 @@ def loop_bench(run):
     print(f"tap_rise_ps = {fit['rise'] * 1e12:.2f}")
     checked = [fit["v_start"], fit["volts"][-1]]
     behavioural = behavioural_check(run, fit, checked)
-    misfit = max(abs(delay - fitted_delay(fit["coefficients"], v)) for v, delay in zip(checked, behavioural))
+    fitted = [fitted_delay(fit["coefficients"], v) for v in checked]
+    misfit = max(abs(delay - target) for delay, target in zip(behavioural, fitted))
+    if misfit > FIT_CHECK:
+        # The ramp cells run a little long where the taps' edges are slow, as at slow (0.03 %
+        # with 157 ps edges), so the line is trimmed once to the fit at both points and checked again.
+        fit["trim"] = line_trim(fitted, behavioural)
+        behavioural = behavioural_check(run, fit, checked, "behavioural_trimmed")
+        misfit = max(abs(delay - target) for delay, target in zip(behavioural, fitted))
+    scale, offset = fit.get("trim", (1.0, 0.0))
+    print(f"fit_trim_scale = {scale:.6f}")
+    print(f"fit_trim_offset_ps = {offset * 1e12:.3f}")
     print(f"fit_check_ps = {misfit * 1e12:.3f}")
     if misfit > FIT_CHECK:
         raise BenchError(f"the behavioural line is {misfit * 1e12:.2f} ps off its fit")
@@ -488,21 +621,29 @@ def loop_bench(run):
     capacitance = params.capacitance
     i_up, i_dn = pump_currents(run, fit["v_start"], "pump_start")
     beta_open = 0.5 * (i_up + i_dn) * abs(gain) / capacitance
-    print(f"loop_capacitance_pf = {capacitance * 1e12:.4f}")
+    print(f"vctrl_capacitance_pf = {capacitance * 1e12:.4f}")
     print(f"pump_start_ua = {0.5 * (i_up + i_dn) * 1e6:.3f}")
     print(f"beta_open = {beta_open:.4f}")
     print(f"bandwidth_open_mhz = {bandwidth_mhz(beta_open, fref):.3f}")
 
     # settling run
     print("# settling run: behavioural line; PFD, pump, loop capacitor, vwin and bias input on transistors")
-    data, counted = settling_run(run, fit, loop_cycles(beta_open))
-    settling = settling_figures(data, counted, vdd, period)
+    settling_cycles = loop_cycles(beta_open, START_ERROR * period)
+    for attempt in range(SETTLING_RERUNS + 1):
+        data, counted, state = settling_run(run, fit, settling_cycles)
+        settling = settling_figures(data, counted, vdd, period)
+        slope = measure.error_slope(settling["errors"], AVERAGED_CYCLES)
+        print(f"# settling run of {settling_cycles} cycles: end slope {slope * 1e12:+.4f} ps a cycle", flush=True)
+        if abs(slope) <= SETTLED_SLOPE or settling_cycles >= MAX_SETTLING_CYCLES:
+            break
+        settling_cycles = min(math.ceil(settling_cycles * SETTLING_GROWTH), MAX_SETTLING_CYCLES)
     errors = settling["errors"]
     print(f"first_pulse_dn = {int(settling['first_pulse_dn'])}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"cycles = {len(errors)}")
     print(f"locked_cycles = {settling['locked_cycles']}")
     print(f"static_error_ps = {settling['static_error'] * 1e12:.3f}")
+    print(f"static_error_slope_ps_per_cycle = {slope * 1e12:.4f}")
     print(f"vctrl_lock_v = {settling['v_lock']:.4f}")
     print(f"settling_tau_cycles = {settling['tau']:.3f}")
     print(f"beta_fit = {settling['beta']:.4f}")
@@ -510,32 +651,68 @@ def loop_bench(run):
     np.savetxt(run["folder"] / "loop_errors.txt", errors * 1e12, fmt="%.3f",
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps settling run at corner " + run["name"])
 
-    # transistor run
-    offset = start_offset(settling["static_error"], period)
+    # transistor runs
+    offsets = step_offsets(settling["static_error"], period)
     model_lock = model.Line(params).lock_vctrl(code, period, 0.05 * vdd, vdd)
     cycles = step_cycles(params, code, model_lock, fref)
-    print(f"# transistor run: the whole DLL, started in lock with a phase step of {offset * 1e12:+.1f} ps, {cycles} cycles")
-    v_ic = settling["v_lock"] + offset / fitted_gain(fit["coefficients"], settling["v_lock"])
-    data, counted = transistor_run(run, code, v_ic, fit["phase"], cycles)
-    transistor = transistor_figures(data, counted, vdd, period)
+    print(f"# transistor runs: the whole DLL, twice, started in lock {offsets[0] * 1e12:+.1f} and "
+          f"{offsets[1] * 1e12:+.1f} ps from the settling run's lock, {cycles} cycles", flush=True)
+    gain_lock = fitted_gain(fit["coefficients"], settling["v_lock"])
+    starts = [settling["v_lock"] + offset / gain_lock for offset in offsets]
+    slopes = pump_state_slopes(run, settling["v_lock"])
+    states = [{node: volts + slopes[node] * (v_ic - settling["v_lock"]) for node, volts in state.items()}
+              for v_ic in starts]
+    while True:
+        # the two runs are independent, one ngspice each at the same time
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(transistor_run, run, code, v_ic, fit["phase"], cycles, start_state, stem)
+                    for stem, v_ic, start_state in zip(("transistor_a", "transistor_b"), starts, states)]
+            records = [job.result() for job in jobs]
+        runs = [transistor_figures(data, counted, vdd, period) for data, counted in records]
+        difference = step_difference(runs[0]["errors"], runs[1]["errors"])
+        try:
+            tr_tau = measure.settling_tau(difference, 0.0)
+            left = step_left(difference, 0.0)
+        except measure.MeasureError:
+            if cycles == MAX_STEP_CYCLES:
+                raise
+            left = 1.0
+        if left <= STEP_LEFT or cycles == MAX_STEP_CYCLES:
+            break
+        for stem in ("transistor_a", "transistor_b"):
+            run["cpu"][f"{stem}_{cycles}_cycles"] = run["cpu"].pop(stem)
+        cycles = min(math.ceil(LONGER_STEP * cycles), MAX_STEP_CYCLES)
+        print(f"# {100 * left:.0f} % of the step was left at the end of the transistor runs, so they run again "
+              f"over {cycles} cycles", flush=True)
+    transistor = runs[0]
     errors = transistor["errors"]
+    common = common_error(runs[0]["errors"], runs[1]["errors"], offsets)
+    tr_static = float(np.mean(common[-3:]))
     i_up, i_dn = pump_currents(run, transistor["v_lock"], "pump_lock")
-    count = count_problems(transistor["lines"], errors, cycles, period, LOCK_TOLERANCE * period)
-    correction = correction_problems(errors, transistor["vctrl"], settling["static_error"])
-    tr_static, tr_tau = transistor_step(errors)
+    count = []
+    for name, each in zip("ab", runs):
+        count += [f"run {name}: {problem}" for problem in
+                  count_problems(each["lines"], each["errors"], cycles, period, LOCK_TOLERANCE * period)]
+    correction = correction_problems(difference, runs[0]["vctrl"] - runs[1]["vctrl"], 0.0)
     agrees = abs(tr_static - settling["static_error"]) <= AGREEMENT
-    print(f"tr_vctrl_start_v = {v_ic:.4f}")
-    print(f"tr_offset_ps = {offset * 1e12:.2f}")
+    for name, v_ic, offset, each in zip("ab", starts, offsets, runs):
+        print(f"tr_{name}_vctrl_start_v = {v_ic:.4f}")
+        print(f"tr_{name}_offset_ps = {offset * 1e12:.2f}")
+        print(f"tr_{name}_start_error_ps = {each['errors'][0] * 1e12:.2f}")
+        print(f"tr_{name}_end_error_ps = {each['errors'][-1] * 1e12:.2f}")
     print(f"tr_cycles = {len(errors)}")
-    print(f"tr_locked_cycles = {measure.locked_cycles(errors, LOCK_TOLERANCE * period)}")
+    print(f"tr_locked_cycles = {min(measure.locked_cycles(each['errors'], LOCK_TOLERANCE * period) for each in runs)}")
     print(f"tr_count_ok = {int(not count)}")
-    print(f"tr_start_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"tr_worst_error_ps = {errors[np.argmax(np.abs(errors))] * 1e12:.2f}")
-    print(f"tr_error_ps = {np.mean(errors[-5:]) * 1e12:.3f}")
+    both = np.concatenate([each["errors"] for each in runs])
+    print(f"tr_worst_error_ps = {both[np.argmax(np.abs(both))] * 1e12:.2f}")
+    print(f"tr_step_ps = {difference[0] * 1e12:.3f}")
+    print(f"tr_common_start_ps = {common[0] * 1e12:.3f}")
     print(f"tr_static_error_ps = {tr_static * 1e12:.3f}")
+    print(f"tr_common_end_slope_ps_per_cycle = {np.polyfit(np.arange(5.0), common[-5:], 1)[0] * 1e12:.4f}")
     print(f"tr_static_error_agrees = {int(agrees)}")
     print(f"tr_vctrl_moved_mv = {(transistor['vctrl'][-1] - transistor['vctrl'][0]) * 1e3:.3f}")
     print(f"tr_correction_ok = {int(not correction)}")
+    print(f"tr_step_left_pct = {100 * left:.1f}")
     print(f"tr_tau_cycles = {tr_tau:.3f}")
     print(f"power_mw = {transistor['power'] * 1e3:.4f}")
     print(f"tr_vctrl_lock_v = {transistor['v_lock']:.4f}")
@@ -546,27 +723,32 @@ def loop_bench(run):
     print(f"pump_up_ua = {i_up * 1e6:.3f}")
     print(f"pump_dn_ua = {i_dn * 1e6:.3f}")
     print(f"pump_mismatch_pct = {100 * (i_up - i_dn) / (0.5 * (i_up + i_dn)):.3f}")
-    np.savetxt(run["folder"] / "transistor_errors.txt", errors * 1e12, fmt="%.3f",
-               header="e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor run at corner " + run["name"])
+    np.savetxt(run["folder"] / "transistor_errors.txt",
+               np.column_stack([runs[0]["errors"], runs[1]["errors"], difference]) * 1e12, fmt="%.3f",
+               header="e_a[n], e_b[n] and e_a[n] - e_b[n], e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor "
+                      "runs at corner " + run["name"])
 
     # model against transistors
-    print("# model: the same phase step on the phase-domain model with this corner's block figures")
-    model_errors, model_static, model_tau = model_step(params, code, offset, fref)
+    print("# model: the same two steps on the phase-domain model with this corner's block figures")
+    model_errors, model_tau = model_difference(params, code, fref)
     print(f"model_vctrl_lock_v = {model_lock:.4f}")
-    print(f"model_static_error_ps = {model_static * 1e12:.3f}")
+    print(f"model_step_ps = {model_errors[0] * 1e12:.3f}")
     print(f"model_tau_cycles = {model_tau:.3f}")
     print(f"model_error_pct = {measure.model_error_pct(model_tau, tr_tau):.2f}")
     np.savetxt(run["folder"] / "model_errors.txt", model_errors[:cycles] * 1e12, fmt="%.3f",
-               header=f"e[n] in ps, phase-domain model of the transistor run's step at corner {run['name']}, "
-                      f"static error {model_static * 1e12:.3f} ps")
+               header=f"e_a[n] - e_b[n] in ps, phase-domain model of the transistor runs' steps at corner {run['name']}")
 
     print_cpu(run)
     if not agrees:
-        print(f"# the transistor run's own static error of {tr_static * 1e12:.1f} ps is more than "
+        print(f"# the transistor runs' own static error of {tr_static * 1e12:.1f} ps is more than "
               f"{AGREEMENT * 1e12:.0f} ps from the settling run's", flush=True)
     problems = count + correction
+    if abs(slope) > SETTLED_SLOPE:
+        problems.append(f"the settling run's error still moves {slope * 1e12:+.3f} ps a cycle after {settling_cycles} cycles")
+    if left > STEP_LEFT:
+        problems.append(f"{100 * left:.0f} % of the step was left after {cycles} cycles, too much to fit its time constant")
     if problems:
-        raise BenchError("transistor run: " + "; ".join(problems))
+        raise BenchError("; ".join(problems))
     return 0
 
 

@@ -3,7 +3,7 @@ Block characterisation for the phase-domain model
 
 The phase-domain model (``model/``) runs the DLL one reference cycle at a time
 from a few block figures at one corner: the line's delay against VCTRL and
-code, the pump currents, the loop capacitor, the PFD's reset overlap, the
+code, the pump currents, the capacitance of the VCTRL node, the PFD's reset overlap, the
 window comparators' levels and two time constants. ``benches/characterise.py``
 measures them on transistors and writes them to one JSON parameter file, which
 ``model.load_parameters`` reads. It takes the kit corner and the cells from
@@ -37,17 +37,20 @@ values are those of the tt run (``/work/runs/chars_tt3``, schematic).
    * - ``pump``
      - ``pump_window.sp``
      - DC sweep of VCTRL in 1 mV steps through a pump held at up and one held
-       at dn, read at 14 points from 0.1 to 0.9 VDD
+       at dn, each with its own bias generator on the swept VCTRL for its
+       reference, read at 14 points from 0.1 to 0.9 VDD
      - 20.68 µA up and dn at 0.42 VDD
    * - ``window``
      - ``pump_window.sp``
      - the same sweep through the window comparators: under falling and over
        rising through mid-supply, and the mean of vmid and vlow
      - 0.3115, 0.8885, 0.6013 and 0.3964 V
-   * - ``loop_capacitance_pf``
-     - ``loopcap.sp``
-     - the loop bench's own AC run at 1 MHz
-     - 0.758 pF
+   * - ``vctrl_capacitance_pf``
+     - ``vctrl_node.sp``
+     - an AC run at 1 MHz of the whole DLL deck with pump_en low and VCTRL held at
+       mid-supply, the node that the pump charges (``loopcap.sp`` prints the loop
+       capacitor alone beside it, ``loop_capacitance_pf``)
+     - 0.894 pF on the self-biased cells (the loop capacitor alone 0.758 pF)
    * - ``reset_overlap_ns``
      - ``pfd.sp``
      - mean of the last two intervals with up and dn both high, in five cycles
@@ -271,4 +274,7 @@ come from ``/work/runs/chars_tt3``, ``chars_slow4`` and ``chars_fast3``. The tt
 and fast runs were made before only counted launches were traced, and reading
 their waveforms again with the final script gives the same files.
 Mismatch, the crossing corners and the closed loop on the model were not run
-here.
+here. These figures, and the committed parameter files, come from the cells before the
+linear bias generator and the self-biased pump. The model bench characterises the present
+cells at every corner in CI, and its figures are in the README. The committed files were
+kept as the logic bench's inputs, because the logic does not depend on the cells.

@@ -136,21 +136,24 @@ yet and stands in ``signoff/pending``.
      - The pump's replica was a quarter of the pump, about 3.5 % sigma of up/down mismatch,
        which over a 0.5 ns reset overlap is up to 69 ps of static error at slow.
      - serious
-     - The replica is a one-to-one copy of the pump. Sinks are 32 um by 16 um and sources
-       64 um by 6 um, both near 0.2 V of overdrive and in saturation at both window edges
-       (doc/failures/cp-random-mismatch.rst).
+     - The replica is a one-to-one copy of the pump. Sinks are 28 um by 10 um and the main
+       sources 64 um by 6 um, with trim sources of 5.4 um by 2 um beside them, all in
+       saturation at both window edges (doc/failures/cp-random-mismatch.rst,
+       cp-self-biased-headroom.rst).
      - Project rows ``pump_match`` (every corner) and ``pump_match_slow`` (6 samples at slow),
-       ±1 % at 0.29, 0.5 and 0.71 VDD, with ``pump.static_error_est_ps`` printed beside them.
-       Met: −0.58 to +0.38 % at slow over six samples (``signoff sim`` of bench pump).
+       ±1 % at 0.29, 0.5 and 0.71 VDD with the pump's reference at both window edges. Met:
+       −0.29 to +0.59 % at slow over six samples (``signoff sim`` of bench pump on the
+       self-biased pump).
    * - R16
      - The stability fix of the pump's replica amplifier was lost, and the pump-alone
        switching run grew to 46 ps peak to peak of loop error.
      - serious
-     - 0.5 pF Miller capacitor and 0.5 uA tails in the replica amplifier, 0.38 pF on vbuf.
+     - The replica amplifier drives only the trim sources, through a 0.15 pF Miller
+       capacitor with 78 kohm in series, and vrep carries 0.1 pF to ground; vbuf carries
+       0.49 pF (doc/failures/cp-self-biased-follow.rst).
      - Project rows on bench pump_switching (240 ns of in-phase switching): vbuf ripple
        ≤ 5 mV, vrep ripple ≤ 1 mV, and growth (late over early ripple) ≤ 1.2. Met at tt,
-       slow and fast (vbuf 1.95 to 2.66 mV, growth 1.00). The closed loop's locked error is
-       in the README.
+       slow and fast (vbuf 3.33 to 4.45 mV, vrep 0.48 to 0.53 mV, growth at most 1.00).
    * - R17
      - Worst tap spacing 22 to 37.5 ps at slow with mismatch, adjacent spacings correlated at
        about −0.5, so the error enters after the averaging string.
@@ -206,15 +209,11 @@ yet and stands in ``signoff/pending``.
        the loop locks on code 7 and its settling fits beta 0.32, about 12.6 MHz of
        bandwidth, against the 12 MHz limit (slow 3.6 MHz, tt 6.5 MHz).
      - serious
-     - Not fixed. The model puts the worst bandwidth at 23.4 MHz (tt), 12.4 MHz (slow) and
-       34.2 MHz (fast), each at a low code locked near the ``under`` trip point. A loop
-       capacitor 2.5 times as large still leaves fast at 12.7 MHz and slows the slow
-       corner's loop past what CI can run on transistors, and a narrower window or a faster
-       bias does not meet it (doc/failures/loop-bandwidth.rst). The fix is a pump current
-       that stops following the line's slope.
+     - Fixed by R28. Three earlier attempts (a larger loop capacitor, a narrower window, a
+       faster bias) are in doc/failures/loop-bandwidth.rst with the fourth, the
+       self-biased loop.
      - The bandwidth row (model bench, every code that locks inside the window from 200 to
-       320 MHz), pending with these attempts. ``tools/bandwidth_options.py`` repeats them on
-       the characterised parameter files.
+       320 MHz), met at every corner (R28).
    * - R22
      - At the crossing corners the PFD draws 158 to 209 uW against its 50 uW share of the
        power plan, and it draws 180 uW at tt too. The window comparator draws 54.6 uW at
@@ -233,13 +232,14 @@ yet and stands in ``signoff/pending``.
        0.4 VDD, so the loop gain changes about ten times over the lock window and a loop
        that locks near its top settles slowly.
      - moderate
-     - Not fixed. The bias generator's current stops rising near the top of the window.
-       Every code still reaches lock inside the window, since adjacent bands overlap by 47 to
-       94 %. The bias and the window's upper trip point are to be looked at with the model,
-       which must carry the gain at each lock point.
-     - The tuning curves (``make tuning``, doc/tuning.rst), and the bandwidth row of the model
-       at every code and 200 to 320 MHz, which carries the gain at each lock point and is
-       not met (R21).
+     - The bias generator's current is now linear in VCTRL up to the top of the window
+       (R28), and the pump's current follows it, so the loop gain no longer follows the
+       slope. The slope near the bottom is still about 2.5 times that near the top at slow
+       (code 0), above the aim of 2, because a starved line follows 1/I and the fixed share
+       that would flatten it would also narrow the bands that the range needs
+       (doc/failures/tuning-slope-ratio.rst).
+     - The tuning curves with ``slope_ratio_cK`` for every code (``make tuning``,
+       doc/tuning.rst), and the bandwidth row with the least beta beside it (R28).
    * - R24
      - The settling run of the two-run loop bench drives a behavioural line that follows
        VCTRL at once, while the real line follows the bias generator's lag (about 0.42 of
@@ -261,12 +261,18 @@ yet and stands in ``signoff/pending``.
        the bench allows between them (fast: −8.4 against −5.3 ps).
      - moderate
      - Not fixed. The settling run drives the PFD from ideal tap drivers with the measured
-       edge time, so it misses the asymmetry of the tap buffers and the ph0 and ph32 paths,
-       and the transistor run still drifts by about 0.4 ps a cycle at its end. Both figures
-       are inside ±20 ps. static_error stays the settling run's, because only that run
-       settles from a T/16 start.
-     - The loop bench prints both, with ``tr_static_error_agrees`` and a comment line when
-       they differ by more than 5 ps (doc/loop_two_runs.rst).
+       edge time, so it misses the asymmetry of the tap buffers and the ph0 and ph32 paths.
+       Both runs now take at most 7 ps a step: with 20 ps steps the pump's charge a cycle
+       carried up to 8 ps of integration error, which had moved both figures. On commit
+       79b8d84 the transistor runs read −8.27, −20.99 and −6.84 ps at tt, slow and fast
+       against the settling run's −6.68, −17.81 and −5.84 ps, 1.0 to 3.2 ps apart, but their
+       common part still moves by 0.05 to 0.1 ps a cycle at their end, so they are not
+       settled figures, and at slow theirs is outside ±20 ps. static_error stays the
+       settling run's, because only that run settles (end slopes 0.0015 to 0.0019 ps a
+       cycle). The settling run leaves 2.2 ps of margin to −20 ps at slow.
+     - The loop bench prints both, with ``tr_static_error_agrees``, the transistor runs' end
+       slope, and a comment line when they differ by more than 5 ps (doc/loop_two_runs.rst,
+       doc/failures/loop-step-free-static-error.rst).
    * - R26
      - The model left out that tap 0 follows VCTRL too. Tap 0 comes after the launch's
        replica cell and the first columns, about half a period of starved delay, so a
@@ -281,35 +287,55 @@ yet and stands in ``signoff/pending``.
      - ``model_error_pct`` at every corner in the loop bench, and the model's tests of the
        linear loop against the simulation with and without the share.
    * - R27
-     - The static error is read before the loop has settled. At tt the settling run read
-       6.49 ps over cycles 33 to 52 while the error was still falling, and the same deck
-       continued settled at 2.30 ps from cycle 120 on. The pump's replica amplifier lets
-       vrep fall 33 mV behind VCTRL during acquisition and takes about 100 cycles to come
-       back.
+     - The static error was read while the loop was still settling. At tt the settling run
+       read 6.49 ps over cycles 33 to 52, and the same deck continued settled at 2.30 ps
+       from cycle 120 on. The pump's replica amplifier let vrep fall 33 mV behind VCTRL
+       during acquisition and took about 100 cycles to come back, so the balance point
+       drifted.
      - serious
-     - Not fixed in this design. The settling run still ends at a length set by the
-       open-loop β and prints no end slope.
-     - Waits: static_error at every corner is met on the figures read so far (README), but
-       not from settled runs.
+     - The settling run goes on until the start step's decay is slower than half of
+       0.02 ps a cycle, fits a line to its 20 averaged errors, runs again 1.6 times as
+       long while that slope is above 0.02 ps a cycle, and fails if it stays above. The
+       pump's main sources follow the reference through a diode of their own, and the
+       replica amplifier trims only a fifth of the up current, so vrep is back within 1 mV
+       57, 82 and 58 ns after a 30 mV step at tt, slow and fast (it was 88 to 146 ns with
+       the amplifier on the whole source). The transistor run starts the pump's internal
+       nodes where the settling run left them.
+     - ``static_error`` at every corner with ``static_error_slope_ps_per_cycle`` printed
+       beside it (figures in the README), and the pump_follow bench's step and ramp
+       figures (doc/failures/cp-self-biased-follow.rst). The 40 ns aim for the follow is
+       not met.
    * - R28
-     - The loop gain follows the bias generator's nonlinearity: the model puts the worst
-       bandwidth at 34.2 MHz at fast, 23.4 MHz at tt and 12.4 MHz at slow against 12 MHz,
+     - The loop gain followed the bias generator's nonlinearity. The bandwidth was 34.2 MHz
+       at fast (code 0, 260 MHz), 23.4 MHz at tt and 12.4 MHz at slow, against 12 MHz,
        with β moving 43 times over codes, references and corners.
      - serious
-     - Not fixed in this design. The cure is a linear V-to-I in the bias generator and a
-       pump whose reference is a copy of that current (the self-biased loop). Such a loop
-       was built and run, and its model did not hold model_agreement at every corner: the
-       whole DLL's step carries a slower tail than the model has.
-     - The bandwidth row, in ``signoff/pending`` with its figures and three recorded
-       attempts (doc/failures/loop-bandwidth.rst).
+     - A linear, amplifier-regulated V-to-I in the bias generator (VCTRL across a 12.5 kΩ
+       rppd, held by an amplifier with an NMOS and a PMOS input pair, through a PMOS that
+       keeps 0.33 V at the top of the window at slow), a fixed share, and the pump's
+       reference a copy of that current (the self-biased loop). The loop capacitor stays at
+       five units. The bias follows VCTRL at least 5.6 times faster than the fastest loop.
+     - The bandwidth row at every corner, met in the model bench at 5.55 (tt), 3.12 (slow)
+       and 8.58 MHz (fast), with the least β (0.056, 0.039, 0.079), the largest over the
+       least β (2.3, 2.0, 2.1) and the peaking (0.00 dB) printed beside it (run model2,
+       doc/failures/loop-bandwidth.rst). The pump rows at both window edges of the
+       reference, and model_agreement.
    * - R29
-     - The range has no headroom for the drawn column: code 0 at 0.71 VDD at slow reaches
-       341.3 MHz, and each fF on every column node costs about 0.17 ns, so about 1 fF a
-       node is left for the wiring.
+     - The range had no headroom for the drawn column. Code 0 at 0.71 VDD at slow reached
+       341.3 MHz, and each fF on every node cost about 0.17 ns, so about 1 fF of wiring a
+       node was left.
      - fatal once extracted
-     - Not fixed in this design. The column carries no estimated wiring yet.
-     - Waits: the range rows are met on the schematic without wiring; the extracted column
-       is not drawn.
+     - The bias current is linear to the top of the window, every cell carries more
+       current (starves 3.5 times and switches 2.5 times as wide), the code loads are 3.5
+       times as large, and every m and out node of the column carries an estimated wiring
+       capacitor (3 and 5 fF) from the column's floor plan (doc/column_floorplan.rst).
+       Code 0 at 0.71 VDD at slow now reaches 416 MHz (2.40 ns, 0.77 of the 320 MHz
+       period, against the aim of 0.7), and each fF on every node costs about 0.075 ns.
+     - The range rows at every corner with the wiring estimate in (f_lo 107.2, 139.4 and
+       184.6 MHz, f_hi 416.4, 534.0 and 674.6 MHz, smallest overlap 12.5, 22.0 and 28.1 %
+       at slow, tt and fast), and ``make wiring``: the top of the range at slow holds
+       320.7 MHz with 10 fF more on every node (doc/wiring_sensitivity.rst). The extracted
+       column waits for its layout.
    * - R30
      - A stopped reference resets dll_ctrl whole, because ref_ok is ANDed into rst_n:
        dll_en returns to 1, phgen_en, phase_code and the forced code are dropped, and the
@@ -328,16 +354,19 @@ yet and stands in ``signoff/pending``.
      - serious
      - Not fixed yet. A second rppd averaging string across the tap buffers' first-stage
        outputs, dummies included, with a larger output stage, is the planned cure.
-     - tap_spacing at slow over six seeds in CI, in ``signoff/pending`` with its worst
-       value; the pooled σ is not printed yet.
+     - tap_spacing at slow over six seeds in CI, met on the fixed seeds; the pooled σ is
+       not printed yet.
    * - R32
      - Smaller findings: duty at slow 0.8 points from its limit; the pump's charge error at
        slow has a σ of about 10.5 ps over six samples, ±31 ps at 3σ against the ±20 ps
        static error; phase_code and phgen_en reach the phase generator unretimed, so a code
        step can put a runt edge on phout; and statements in loopcap.spice, the
        loop-slow-settling note, R15, R16, the spacing split note, the two-run note and R25
-       that are no longer true.
+       that were no longer true.
      - moderate
-     - Not fixed yet.
+     - The statements in loopcap.spice, the loop-slow-settling note, R15, R16, the two-run
+       note and R25 were written again from the self-biased loop's runs. The duty margin,
+       the charge error's σ, the retiming and the spacing split note's duty remark are not
+       fixed yet.
      - duty_cycle and pump charge_error rows in CI, met on the fixed seeds; no code-step
        run of the phase generator yet.

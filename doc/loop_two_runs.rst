@@ -6,10 +6,11 @@ CPU-minutes a corner, so the loop bench (``benches/loop.py``) uses the
 specification's two-run form. The settling run replaces the delay line, from
 ref_in through refbuf, bias, matrix and tap buffers to the taps, by a
 behavioural line fitted to open-loop transistor runs at the same corner. The
-PFD, pump, loop capacitor and window comparators stay transistors, so they set
-the settling run's static error as they do in the DLL. The transistor run then
-runs the whole DLL deck for ten cycles, started at the settling run's lock
-point, to show the right count and a correction of the right sign.
+PFD, pump, bias generator, loop capacitor and window comparators stay
+transistors, so they set the settling run's static error as they do in the DLL.
+The transistor run then runs the whole DLL deck for a few tens of cycles,
+started at the settling run's lock point, to show the right count and a
+correction of the right sign.
 
 Other references
 ----------------
@@ -52,11 +53,14 @@ The fit
 The behavioural line takes 1/D as a parabola in VCTRL through three points of
 the chosen code: vlow, vmid, and the point where a straight line in 1/D
 through those two reaches T. The third point matters, because 1/D is curved.
-At tt the straight line put T at 0.564 V, where the transistor line is
-3.967 ns, 33 ps short. The fit also gives the start point (tap 32 T/16 early),
+At tt the straight line put T at 0.495 V, where the transistor line is
+3.986 ns, 14 ps short. The fit also gives the start point (tap 32 T/16 early),
 the tap-0 delay after the reference edge and the tap edge's 20 to 80 % time.
 
-.. list-table:: Fits of the final runs (line in ns at VCTRL in V)
+The table is from the loop bench on commit 79b8d84 (``signoff sim
+signoff/birch_taps.toml loop --corner C``, schematic).
+
+.. list-table:: Fits of the loop bench's runs (line in ns at VCTRL in V)
    :header-rows: 1
 
    * - corner
@@ -69,31 +73,31 @@ the tap-0 delay after the reference edge and the tap edge's 20 to 80 % time.
      - tap 0 after the reference (ns)
      - tap edge, 20 to 80 % (ps)
    * - tt
-     - 4
-     - 5.5488 at 0.396
-     - 3.7707 at 0.600
-     - 3.9674 at 0.564
-     - 0.6042
-     - −4.86
-     - 2.380
-     - 116
+     - 3
+     - 4.4126 at 0.396
+     - 3.6377 at 0.600
+     - 3.9858 at 0.495
+     - 0.5630
+     - −3.17
+     - 2.559
+     - 115
    * - slow
      - 1
-     - 5.0884 at 0.376
-     - 3.7631 at 0.570
-     - 3.9679 at 0.526
-     - 0.5731
-     - −4.16
-     - 2.442
+     - 4.0190 at 0.376
+     - 3.4128 at 0.570
+     - 3.9972 at 0.381
+     - 0.4475
+     - −3.34
+     - 2.580
      - 157
    * - fast
-     - 7
-     - 5.0600 at 0.416
-     - 3.3611 at 0.630
-     - 3.9323 at 0.528
-     - 0.5554
-     - −6.21
-     - 2.302
+     - 6
+     - 4.7208 at 0.416
+     - 3.8450 at 0.630
+     - 3.9952 at 0.585
+     - 0.6606
+     - −3.01
+     - 2.558
      - 86
 
 Behavioural line
@@ -108,8 +112,10 @@ ramp reaches mid-supply, so the line follows VCTRL while an edge is in flight.
 Each traced tap is driven through 100 Ω with the measured edge time.
 
 Before each settling run the bench runs this line alone at the start and lock
-VCTRL and fails if it is more than 1 ps off the fit (``fit_check_ps``, 0.14 to
-0.23 ps in the final runs). Note that the behavioural line has none of the bias
+VCTRL and fails if it is more than 1 ps off the fit (``fit_check_ps``). Where
+the taps' edges are slow, as at slow (157 ps), the ramp cells run about 0.03 %
+long, so a line more than 1 ps off has its rate trimmed once by the mean ratio
+(``fit_trim``) and is checked again. Note that the behavioural line has none of the bias
 generator's lag, which made the whole DLL's fitted beta higher than its
 open-loop beta.
 
@@ -118,54 +124,81 @@ Settling run
 
 Taps 0 and 32 of the behavioural line drive the transistor PFD with the loads
 they have in the DLL (mux and sampler inputs, the ADC driver and 30 fF of
-route). The pump, loop capacitor, window comparators and the bias generator's
-input, with the starve gates on its outputs, load VCTRL. The run starts as the
+route). The pump, loop capacitor, window comparators and the bias generator,
+with the starve gates on its outputs (0.95 pF on vcn and 2.6 pF on vcp), load
+VCTRL, and the bias generator sets the pump's reference as it does in the DLL. The run starts as the
 whole-DLL run did: the chosen code's fitted line, VCTRL at the start point,
 three periods with pump_en low, and pump_en rising half a period before the
-first counted tap-0 edge. It runs until the start step has fallen to 1 %, by
-the open-loop beta, plus 20 averaged cycles (40 to 100 cycles), with trap and
-200 steps a cycle.
+first counted tap-0 edge. It runs, with trap and at most 7 ps a step, until the
+start step's decay by the open-loop beta is slower than half of 0.02 ps a
+cycle, plus 20 averaged cycles (40 to 240 cycles). The bench then fits a
+straight line to the 20 averaged errors and prints its slope
+(``static_error_slope_ps_per_cycle``). A run whose slope is above 0.02 ps a
+cycle is run again 1.6 times as long, twice at most, and the bench fails if it
+is still above.
 
-A run at tt with 100 steps a cycle moved the static error from 5.1 to −2.0 ps
-and added about 2 ps of cycle-to-cycle noise, so the step stays at 200.
+The pump's charge a cycle comes from the edges of the PFD's pulses, and the
+time step must resolve them. With 20 ps steps the PFD and pump alone moved a
+charge off by up to 150 aC a cycle (8 ps of phase error) and not monotonic in
+the phase error; with 7 ps steps they are within 0.04 fC in ten cycles of a
+1 ps run, with the slope within 1 %. Both the settling run and the transistor
+runs take at most 7 ps a step, about 2.3 times the CPU time of 20 ps
+(doc/failures/loop-step-free-static-error.rst).
 
-Transistor run
---------------
+Transistor runs
+---------------
 
-The whole DLL deck starts with VCTRL at the settling run's lock point, shifted
-by T/256 (15.6 ps of line, by the fitted gain) so that tap 32 is early. That
-is the phase step whose settling the model is held to. It stays inside the
-lock tolerance of T/128, and the line is shorter than T when the PFD is armed,
-which the arm flop expects (doc/failures/loop-step-late-tap32.rst). The three
-periods with pump_en low and the arming are those of the settling run. The run
-goes on until the model's slowest mode at the lock point has left a tenth of
-the step, plus two cycles, which is 12 to 21 cycles over the corners, and ends
-0.3 periods after the last counted tap-0 edge so that VCTRL can be read a
-quarter period after the last comparison.
+The whole DLL deck runs twice from the settling run's lock, with VCTRL shifted
+by the fitted gain so that tap 32 starts early by T/1024 in run a and by 3T/1024
+in run b (3.9 and 11.7 ps at 250 MHz), whatever the static error. Tap 32 must
+start early, because the line must be shorter than T when the PFD is armed,
+which the arm flop expects (doc/failures/loop-step-late-tap32.rst), and 3T/1024
+leaves room inside the lock tolerance of T/128 for the launches out of rest,
+which move the first error by 15 ps at slow. The pump's internal nodes (the
+replica and buffer amplifiers, the source and sink gates) start where the
+settling run left them, because from their DC point they take of order 100 ns
+to settle to switching, each moved by its own DC slope against VCTRL times the
+run's VCTRL offset (``pump_state_slopes``, two operating points of the idle
+pump 10 mV apart), so that the replica and buffer start where they would sit at
+that VCTRL. The three periods with pump_en low and the arming are those of the
+settling run. Both runs go on until the model's slowest mode at the lock point
+has left a tenth of the step, plus two cycles, and end 0.3 periods after the
+last counted tap-0 edge so that VCTRL can be read a quarter period after the
+last comparison. The two runs run at the same time, one ngspice each.
 
-The run shows the right count when every launch edge reaches tap 32 within
-T/128 of one period after its tap-0 edge, and meets the next tap-0 edge within
-T/128 at the PFD. It shows the right sign when VCTRL has risen over the run if
-tap 32 started late of the static error (a long line) and fallen if it started
-early, and the mean error of the last three cycles has moved from the first
-error towards the static error. The bench exits non-zero if either fails.
+The step is the difference of the two runs, e_a[n] − e_b[n]: a step of T/512
+(7.8 ps at 250 MHz) that decays towards zero, since both runs end at the same
+lock. The static error, the launches out of rest and the settling of the pump's
+own nodes are common to both runs and cancel, to first order. A single run had
+to fit its own static error freely from a run too short to settle, and a step of
+the reference's period ends the two runs at different VCTRLs, where the static
+error differs (doc/failures/loop-step-free-static-error.rst). When more than
+15 % of the difference is left at the end, both runs are run again 1.6 times as
+long, up to 40 cycles.
+
+The runs show the right count when every launch edge of both reaches tap 32
+within T/128 of one period after its tap-0 edge, and meets the next tap-0 edge
+within T/128 at the PFD. They show the right sign when VCTRL of run a has risen
+against run b's over the runs (tap 32 of run a starts the later, so its line is
+the longer), and the difference of the last three cycles has moved from its
+start towards zero. The bench exits non-zero if either fails.
 
 Model agreement
 ---------------
 
-Before the transistor run the bench measures what the model needs at the corner
-with the cheap block benches of the characterisation (pump currents over the
-window, window levels, the PFD's reset overlap, the preset time constant and
-the bias lag with the line at rest) and takes the line from its own open-loop
-runs, which hold the chosen code at vlow, vmid and the lock point. The model
-then runs the same step from its own lock point (``model_step`` in
-``benches/loop.py``).
+Before the transistor runs the bench measures what the model needs at the
+corner with the cheap block benches of the characterisation (pump currents over
+the window, window levels, the PFD's reset overlap, the preset time constant
+and the bias lag with the line at rest) and takes the line from its own
+open-loop runs, which hold the chosen code at vlow, vmid and the lock point.
+The model then runs the same two starts from its own lock point, whose static
+error is a fraction of a picosecond, so that tap 32 starts early by T/1024 and
+3T/1024 as in the transistor runs, and takes their difference
+(``model_difference`` in ``benches/loop.py``).
 
 ``model_error_pct`` is 100 |τ_model/τ_transistor − 1|. Each τ is fitted to
-ln|e[n] − e_s| between 80 % and 10 % of the step, where the step is the largest
-|e[n] − e_s|. The transistor run's e_s is its own, from a fit of
-e_s + A rⁿ to its errors after the largest one (``tr_static_error_ps``). The
-model's e_s is the mean of its last 20 of 300 cycles.
+ln|d[n]| of the difference d between 80 % and 10 % of its largest value, so
+neither rests on a fitted static error.
 
 Which run gives which figure
 ----------------------------
@@ -185,10 +218,11 @@ Which run gives which figure
        ``beta_fit``, ``bandwidth_fit_mhz``
    * - transistor
      - ``power_mw``, ``up_pulse_ns``, ``dn_pulse_ns``, ``reset_overlap_ns``,
-       ``pump_up_ua``, ``pump_dn_ua``, ``pump_mismatch_pct`` (at the run's
-       mean VCTRL), and every ``tr_*`` figure
+       ``pump_up_ua``, ``pump_dn_ua``, ``pump_mismatch_pct`` (run a, at its
+       mean VCTRL), and every ``tr_*`` figure (``tr_a_*`` and ``tr_b_*`` of
+       each run, the rest of both)
    * - model
-     - ``model_vctrl_lock_v``, ``model_static_error_ps``, ``model_tau_cycles``,
+     - ``model_vctrl_lock_v``, ``model_step_ps``, ``model_tau_cycles``,
        ``model_error_pct`` (against ``tr_tau_cycles``)
 
 The bench prints a comment line naming the run above each group.
@@ -199,40 +233,31 @@ run, over its last eight cycles, because only that run has every block.
 Static error
 ------------
 
-``static_error_ps`` is the settling run's mean error over its last 20 cycles.
-In the schematic the static error is set by the pump's up and down mismatch
-over the reset overlap, the PFD's own asymmetry and the charge the pump
-switches inject, and all of these are transistors in the settling run. Only
-that run settles. The transistor loop has a slow tail (see the note "Loop at
-slow kept part of its start step in the static error"), so ten cycles from a
-15.6 ps offset cannot give its static error directly.
+``static_error_ps`` is the settling run's mean error over its last 20 cycles,
+read once those cycles move by less than 0.02 ps a cycle. In the schematic the
+static error is set by the pump's up and down mismatch over the reset overlap,
+the PFD's own asymmetry and the charge the pump switches inject, and all of
+these are transistors in the settling run. Only that run settles from a T/16
+start.
 
-The settling run has a slow tail as well, although its line has no lag. Its
-error does not stop at the 1 % point. At tt and slow it overshoots to 6.9 and
-11.7 ps, 41 and 61 cycles after pump_en, and falls back, and at fast it turns
-at −3.5 ps and drifts down. At the end of each run it still moves by about
-0.2 ps a cycle, so the static error depends on the run by a few picoseconds.
-Two runs at tt, one of them with the default truncation error in the line
-runs, gave 2.5 and 6.3 ps. Their fit points differ by under 0.1 % and their
-tap edges by 5 ps, and the edge alone accounts for 0.9 ps.
-
-The transistor run gives its own static error, ``tr_static_error_ps``, from
-the decay fit above, and the bench compares it with ``static_error_ps``. They
-do not agree within 5 ps (a quarter of the ±20 ps limit): at tt the whole DLL
-heads for −0.4 ps where the settling run settles at 6.5 ps, and at slow for
-1.2 against 11.4 ps (clean-clone CI run of fa5d0ac). The bench prints ``tr_static_error_agrees = 0`` and a
-comment line. The settling run's taps 0 and 32 are ideal drivers with the
-measured edge time, where the whole DLL has its tap buffers and the ph0 and
-ph32 paths, so the settling run does not see their asymmetry. The transistor
-run's figure has its own weakness, because its slow tail is still moving at
-its end (R25 in the review table). Both are inside the limit.
+The transistor runs give their own static error, ``tr_static_error_ps``: the
+part of both runs that their offsets don't explain, e_a − o_a (e_a − e_b)/(o_a − o_b)
+for offsets o_a and o_b, averaged over the last three cycles. The bench prints
+the slope of that part over the last five cycles beside it, because a run of a
+few tens of cycles need not have settled, and compares it with
+``static_error_ps`` within 5 ps (a quarter of the ±20 ps limit), printing
+``tr_static_error_agrees``. The settling run's taps 0 and 32 are ideal drivers
+with the measured edge time, where the whole DLL has its tap buffers and the
+ph0 and ph32 paths, so the settling run does not see their asymmetry (R25 in
+the review table).
 
 Results
 -------
 
-Every figure is from the schematic and the model, from the loop bench in the clean-clone CI
-run of fa5d0ac (``.ci/run``, which runs ``signoff run`` on every corner). The lock_typical,
-lock_corners, static_error, power and model_agreement rows were met at every corner.
+Every figure is from the schematic and the model, from the loop bench on commit 79b8d84
+(``signoff sim signoff/birch_taps.toml loop --corner C`` at tt, slow and fast, 250 MHz). The
+lock_typical, lock_corners, static_error, power and model_agreement rows were met at every
+corner, and power_stretch at tt.
 
 .. list-table::
    :header-rows: 1
@@ -242,49 +267,57 @@ lock_corners, static_error, power and model_agreement rows were met at every cor
      - slow
      - fast
    * - code
-     - 4
+     - 3
      - 1
-     - 7
+     - 6
    * - locked_cycles of cycles (settling)
-     - 37 of 53
-     - 49 of 73
-     - 30 of 40
-   * - static_error_ps (settling)
-     - 6.49
-     - 11.36
-     - −5.27
+     - 93 of 120
+     - 113 of 162
+     - 72 of 91
+   * - static_error_ps, static_error_slope_ps_per_cycle (settling)
+     - −6.68, 0.0018
+     - −17.81, 0.0015
+     - −5.84, 0.0019
    * - beta_fit, bandwidth_fit_mhz (settling)
-     - 0.123, 4.9
-     - 0.077, 3.1
-     - 0.210, 8.3
+     - 0.085, 3.4
+     - 0.058, 2.3
+     - 0.118, 4.7
    * - tr_cycles, tr_count_ok, tr_correction_ok
-     - 12, 1, 1
-     - 16, 1, 1
-     - 12, 1, 1
-   * - tr_static_error_ps (own decay fit)
-     - −0.41
-     - 1.20
-     - −8.39
-   * - tap0_share, bias_lag_ns (model parameters)
-     - 0.548, 4.68
-     - 0.527, 5.80
-     - 0.549, 4.14
+     - 27, 1, 1
+     - 40, 1, 1
+     - 18, 1, 1
+   * - tr_static_error_ps, tr_common_end_slope_ps_per_cycle
+     - −8.27, 0.068
+     - −20.99, 0.048
+     - −6.84, 0.103
+   * - tap0_share, bias_lag_ns, vctrl_capacitance_pf (model parameters)
+     - 0.607, 3.14, 0.894
+     - 0.588, 4.40, 0.973
+     - 0.623, 2.56, 0.815
    * - tr_tau_cycles, model_tau_cycles
-     - 3.62, 3.48
-     - 6.96, 6.32
-     - 1.63, 1.67
+     - 9.33, 10.66
+     - 14.94, 16.66
+     - 6.30, 6.81
    * - model_error_pct
-     - 4.1
-     - 9.1
-     - 2.8
+     - 14.25
+     - 11.51
+     - 8.11
    * - power_mw (transistor)
-     - 3.07
-     - 2.44
-     - 3.86
+     - 4.82
+     - 3.58
+     - 6.59
    * - reset_overlap_ns, pump_mismatch_pct (transistor)
-     - 0.432, −0.008
-     - 0.549, 0.015
-     - 0.343, −0.011
+     - 0.430, 0.010
+     - 0.544, 0.046
+     - 0.341, 0.014
+   * - cpu_total_s
+     - 1991
+     - 2584
+     - 1501
 
-The three corners took 41 minutes of wall time in that run, most of it in the transistor
-runs (30 to 33 CPU-seconds a period of the whole DLL).
+The transistor runs' own static error is read from runs of 18 to 40 cycles whose common
+part still moves by 0.05 to 0.1 ps a cycle at their end, so it is not a settled figure; at
+slow it lies 3.2 ps beyond the settling run's and outside ±20 ps (R25). The three corners
+took 101 CPU-minutes, most of it in the transistor runs with their 7 ps steps (about 26
+CPU-seconds a period of the whole DLL at tt), and the slow corner 25 minutes of wall time
+with the two transistor runs at once.

@@ -62,6 +62,20 @@ launch and falls half a period later, and a sample within 5 ps of either edge re
 random from a seeded generator. This is how taps 16 and 32 read in lock. The window
 comparators compare VCTRL with their measured trip points.
 
+A line out of rest
+------------------
+
+A line that has rested with the reference high is short for its first launches. The line and
+the path to tap 0 lengthen over three or four periods of clocking, more at low codes. On the
+earlier cells at tt, traced open loop from the loop bench's step point, the line grew by
+2.9 ps at code 7 (200 MHz), 4.2 ps at code 4 (250 MHz) and 6.2 ps at code 1 (320 MHz), and
+tap 0 by 4.6 to 5.9 ps, most of it over the first two launches. The model leaves this out.
+On the self-biased loop the transistor run starts its pump in the state the settling run
+left it, and the model then agrees with it without the growth (12.7 % at tt and 6.8 % at
+fast), while adding the growth as an extra delay of each launch put it 66 % off at fast.
+A cold start comes from the VDD preset and runs for hundreds of cycles, so it does not need
+it either.
+
 Parameters
 ----------
 
@@ -69,22 +83,22 @@ Parameters
 read by ``model.load_parameters``, which refuses a missing key, a wrong shape, a
 non-number or a window out of order.
 
-==========================  ============================================================
-parameter                   block bench
-==========================  ============================================================
-line delay per code         the loop bench's line deck, tap 0 to tap 32 traced through
-                            taps 8, 16 and 24, codes 0 and 7 over VCTRL and every code
-                            at vmid and vlow
-pump up and dn currents     cp with VCTRL held, over the window and beyond
-loop capacitance            loopcap, 1 MHz AC
-reset overlap               pfd with in-phase inputs
-window trip points, presets vwin
-preset time constant        cp presets on the loop capacitor
-bias lag                    the line deck at rest, 30 mV VCTRL steps about vmid (model
-                            bench) or the lock point (loop bench), vcn and vcp
-tap-0 share                 tap-0 delay after the reference against the line delay, over
-                            the line points of the same run
-==========================  ============================================================
+============================  ============================================================
+parameter                     block bench
+============================  ============================================================
+line delay per code           the loop bench's line deck, tap 0 to tap 32 traced through
+                              taps 8, 16 and 24, codes 0 and 7 over VCTRL and every code
+                              at vmid and vlow
+pump up and dn currents       cp with VCTRL held, over the window and beyond
+loop capacitance              loopcap, 1 MHz AC
+reset overlap                 pfd with in-phase inputs
+window trip points, presets   vwin
+preset time constant          cp presets on the loop capacitor
+bias lag                      the line deck at rest, 30 mV VCTRL steps about vmid (model
+                              bench) or the lock point (loop bench), vcn and vcp
+tap-0 share                   tap-0 delay after the reference against the line delay, over
+                              the line points of the same run
+============================  ============================================================
 
 The model bench measures codes 0 and 7 at 0.26, vlow, vmid and 0.71 VDD and codes 1 to
 6 at vmid. Where a code was not measured but codes 0 and 7 were, it takes their shape,
@@ -103,10 +117,85 @@ to |e| ≤ T/128 held, with dll_ctrl in Icarus around the model), ``harmonic_loc
 starts and one more at each frequency that is put on a two-period line once locked, and the
 jitter estimate of doc/jitter.rst.
 
-The ``loop`` bench runs the same block benches and then the whole DLL on transistors with a
-phase step, and prints ``model_error_pct``, the difference in the settling time constant
-between the model and the transistors. Each τ is fitted to ln|e[n] − e_s| between 80 % and
-10 % of the step, with e_s that run's own static error. The transistor run stops when the
-model's slowest mode has left a tenth of the step, plus two cycles, so its e_s comes from a
-fit of e_s + A rⁿ to its own errors. The model's e_s is the mean of its last 20 of 300
-cycles.
+The ``loop`` bench runs the same block benches and then the whole DLL on transistors twice,
+from the settling run's lock with VCTRL offset so that tap 32 starts early by T/1024 and by
+3T/1024, and prints
+``model_error_pct``, the difference in the settling time constant between the model and the
+transistors. Each τ is fitted to ln|d[n]| of the difference d of the two runs, between 80 %
+and 10 % of its largest value. The static error, the launches out of rest and the pump's own
+settling are common to both runs and cancel, so no fit rests on a static error fitted freely
+from a run too short to settle (doc/failures/loop-step-free-static-error.rst). The
+transistor runs start their pump's internal nodes (the replica and buffer amplifiers, the
+source and sink gates) where the settling run left them. They stop when the model's slowest
+mode has left a tenth of the step, plus two cycles, and run again 1.6 times as long, up to
+40 cycles, where more than 15 % of the difference is left (``tr_step_left_pct``). The model
+runs the same two starts from its own lock point, whose static error is a fraction of a
+picosecond, and takes their difference.
+
+The model charges the whole VCTRL node that the pump charges, from a 1 MHz AC run of the DLL
+deck with pump_en low at mid-supply (``vctrl_capacitance_pf``): the loop capacitor and, beside
+it, the pump's output, the bias generator's input, the window comparators and the preset
+switches. On the self-biased cells that is 0.894 pF against the loop capacitor's 0.758 pF at
+tt, 0.973 against 0.833 pF at slow and 0.815 against 0.683 pF at fast, and it moves by 3 %
+over the window. The loop bench and the jitter estimate take the same figure. Until the
+transistor step was read from two runs, the model charged the loop capacitor alone, because
+against single runs whose static error was fitted freely the whole node made the model 7 to
+27 % slower than the transistors. Against the difference of two runs it is the loop
+capacitor alone that is wrong: at fast it made the model settle in 5.33 cycles where the
+transistors took 6.89 (22.7 %), and the whole node gives the figures of the results table in
+doc/loop_two_runs.rst.
+
+Agreement over the reference window
+-----------------------------------
+
+The model's figures cover the whole window from 200 to 320 MHz, while CI holds it to the
+transistors at 250 MHz only. ``make agreement`` runs the loop bench at 200, 250 and 320 MHz
+at tt, three at a time, and prints each reference's code, both time constants and
+``model_error_pct``. It takes about 20 minutes of wall time on three cores, and it fails if a
+run fails or misses its model_agreement row. Its runs go to ``build/agreement`` unless
+``AGREEMENT_DIR`` names another folder.
+
+The table gives the schematic against the model on the self-biased loop, from ``make
+agreement AGREEMENT_DIR=/work/runs/agreement_new``, each row's run being ``loop<reference>``
+in that folder. The 250 MHz run is of commit 2cf88b5, and the 200 and 320 MHz runs of
+commit 0e0f26d, which differ from it only in the direction of the step where the static
+error is large and in the behavioural line's trim. Both runs were made again longer by the
+bench, because more than a tenth of their step was left after the model's length (28 and 40
+cycles). The later change that reads the transistor step from its last monotonic run and
+sizes the run for a twentieth of the step was not run at 200 and 320 MHz.
+
+.. list-table:: Settling of a T/512 step, tt, schematic (transistors) and model
+   :header-rows: 1
+
+   * - reference (MHz)
+     - code
+     - τ transistors (cycles)
+     - τ model (cycles)
+     - model_error_pct
+   * - 200
+     - 5
+     - 6.17
+     - 6.24
+     - 1.2
+   * - 250
+     - 3
+     - 7.44
+     - 8.37
+     - 12.6
+   * - 320
+     - 1
+     - 14.65
+     - 10.60
+     - 27.7
+
+At 320 MHz the whole DLL settles about 40 % more slowly than the model, and that reference
+misses the 20 % that the model_agreement row sets at 250 MHz. The lock point there is low in
+the window (code 1), where the pump's current is smallest. We think the cause is the pump's
+replica loop, which follows VCTRL with a time constant of 57 ns at tt (14 cycles at 320 MHz)
+and moves the balance point while the step settles. The model takes the pump as its DC
+currents. This was not checked with a run. The slow and fast corners were not run at 200 and
+320 MHz.
+
+On the earlier cells (commit b93ede8, ``/work/runs/model_agreement2``) the same target gave
+44.8 % at 200 MHz, 17.3 % at 250 MHz and 0.9 % at 320 MHz, with the open-loop warm-up in the
+model (doc/failures/model-agreement-window-ends.rst).

@@ -37,6 +37,33 @@ def test_behavioural_line_has_its_cells_and_traced_taps():
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_line_trim_through_two_points():
+    fitted = [4.0 * NS, 5.0 * NS]
+    behavioural = [1.001 * 4.0 * NS + 1 * PS, 1.001 * 5.0 * NS + 1 * PS]
+    scale, offset = loop.line_trim(fitted, behavioural)
+    assert scale == pytest.approx(1.001, abs=1e-9)
+    assert offset == pytest.approx(1 * PS, abs=1e-6 * PS)
+    scale, offset = loop.line_trim(fitted[::-1], behavioural[::-1])
+    assert scale == pytest.approx(1.001, abs=1e-9) and offset == pytest.approx(1 * PS, abs=1e-6 * PS)
+
+
+def test_line_trim_refuses_a_line_far_off_or_a_missing_point():
+    with pytest.raises(loop.BenchError):
+        loop.line_trim([4 * NS, 5 * NS], [8 * NS, 10.5 * NS])
+    with pytest.raises(loop.BenchError):
+        loop.line_trim([4 * NS], [4 * NS])
+    with pytest.raises(measure.MeasureError):
+        loop.line_trim([4 * NS, 5 * NS], [4 * NS, float("nan")])
+
+
+def test_behavioural_line_carries_its_trim():
+    fit = known_fit()
+    plain = loop.behavioural_line({"vdd": 1.2, "period": T}, fit)
+    trimmed = loop.behavioural_line({"vdd": 1.2, "period": T}, dict(fit, trim=(1.01, 2e-12)))
+    assert "- (0.000000e+00))/(8*1.00000000)" in plain
+    assert "- (2.000000e-12))/(8*1.01000000)" in trimmed
+
+
 def test_behavioural_line_runs_at_the_fitted_delay(tmp_path):
     # the check itself fails without ngspice; here we want the known answer
     run = {"vdd": 1.2, "period": T, "folder": tmp_path, "cpu": {}}
@@ -53,15 +80,19 @@ def test_behavioural_line_runs_at_the_fitted_delay(tmp_path):
 
 # settling run
 
-@pytest.mark.parametrize("beta, cycles", [(0.3, 40), (0.1, 64), (0.075, 80), (0.06, 95), (0.047, 100)])
+@pytest.mark.parametrize("beta, cycles", [(0.3, 46), (0.1, 95), (0.06, 139), (0.02, 240)])
 def test_loop_cycles(beta, cycles):
-    assert loop.loop_cycles(beta) == cycles
+    assert loop.loop_cycles(beta, -250 * PS) == cycles
+
+
+def test_loop_cycles_grow_with_the_start_error():
+    assert loop.loop_cycles(0.1, 500 * PS) > loop.loop_cycles(0.1, 50 * PS)
 
 
 @pytest.mark.parametrize("beta", [0.0, -0.1, 1.0, float("nan")])
 def test_loop_cycles_refuse_a_loop_that_cannot_settle(beta):
     with pytest.raises(loop.BenchError):
-        loop.loop_cycles(beta)
+        loop.loop_cycles(beta, -250 * PS)
 
 
 # transistor run: count
@@ -148,24 +179,76 @@ def test_correction_refuses_missing_or_garbled_data():
         loop.correction_problems(errors, vctrl, 2 * PS)
 
 
-@pytest.mark.parametrize("e_static", [-8 * PS, 0.0, 8 * PS])
-def test_start_offset_puts_tap_32_early(e_static):
-    assert loop.start_offset(e_static, T) == -T / 256
-    assert loop.start_offset(e_static, 5 * NS) == -5 * NS / 256
+@pytest.mark.parametrize("e_static", [-17.6 * PS, -5.7 * PS, 0.0, 8 * PS])
+@pytest.mark.parametrize("period", [T, 5 * NS, 3.125 * NS])
+def test_step_offsets_start_both_runs_early_inside_the_tolerance(e_static, period):
+    offsets = loop.step_offsets(e_static, period)
+    starts = [e_static + offset for offset in offsets]
+    assert starts == pytest.approx([-period / 1024, -3 * period / 1024], abs=1e-18)
+    # five eighths of the tolerance left for the launches out of rest, which moved the first
+    # error by 15 ps at slow at 250 MHz, and for the whole DLL's own static error
+    assert all(-3 / 8 * loop.LOCK_TOLERANCE * period <= start < 0 for start in starts)
 
 
-@pytest.mark.parametrize("e_static, offset", [(-7 * PS, 15.6 * PS), (7 * PS, -15.6 * PS)])
-def test_transistor_step_reads_its_own_static_error_and_time_constant(e_static, offset):
-    n = np.arange(20)
-    errors = e_static + offset * 0.8 ** n
-    static, tau = loop.transistor_step(errors)
-    assert static == pytest.approx(e_static, abs=0.05 * PS)
-    assert tau == pytest.approx(-1 / np.log(0.8), rel=0.02)
+def step_runs(e_static, ratio, cycles=30):
+    """Two step runs with a common start transient and a known decay."""
+    n = np.arange(cycles)
+    offsets = loop.step_offsets(e_static, T)
+    start = -7 * PS * 0.5 ** n
+    runs = [e_static + start + offset * ratio ** n for offset in offsets]
+    return offsets, runs
 
 
-def test_transistor_step_refuses_a_run_that_does_not_decay():
+@pytest.mark.parametrize("e_static", [-17.6 * PS, 4 * PS])
+def test_step_difference_is_the_decay_alone(e_static):
+    offsets, (a, b) = step_runs(e_static, 0.88)
+    difference = loop.step_difference(a, b)
+    assert difference[0] == pytest.approx(2 * T / 1024, rel=1e-9)
+    assert difference[0] > 0
+    assert measure.settling_tau(difference, 0.0) == pytest.approx(-1 / np.log(0.88), rel=0.02)
+    # in the other order the step changes sign, and its time constant doesn't
+    swapped = loop.step_difference(b, a)
+    assert np.allclose(swapped, -difference)
+    assert measure.settling_tau(swapped, 0.0) == pytest.approx(measure.settling_tau(difference, 0.0), rel=1e-9)
+
+
+def test_common_error_is_the_static_error_and_the_start():
+    offsets, (a, b) = step_runs(-6 * PS, 0.8)
+    common = loop.common_error(a, b, offsets)
+    n = np.arange(len(a))
+    assert np.allclose(common, -6 * PS - 7 * PS * 0.5 ** n, atol=1e-16)
+    assert np.allclose(loop.common_error(b, a, offsets[::-1]), common, atol=1e-16)
+
+
+def test_step_difference_refuses_unequal_runs_or_garbled_errors():
+    with pytest.raises(loop.BenchError):
+        loop.step_difference(np.ones(10) * PS, np.ones(9) * PS)
     with pytest.raises(measure.MeasureError):
-        loop.transistor_step(np.linspace(-10, 10, 20) * PS)
+        loop.step_difference([1 * PS, np.nan, 0.0], [0.0, 0.0, 0.0])
+    with pytest.raises(loop.BenchError):
+        loop.common_error(np.ones(5) * PS, np.zeros(5), (1 * PS, 1 * PS))
+
+
+@pytest.mark.parametrize("cycles, left", [(12, 0.8 ** 11), (25, 0.8 ** 24)])
+def test_step_left_of_a_known_decay(cycles, left):
+    errors = 3 * PS - 20 * PS * 0.8 ** np.arange(cycles)
+    assert loop.step_left(errors, 3 * PS) == pytest.approx(left, rel=1e-9)
+    assert loop.step_left(errors, 3 * PS) == pytest.approx(loop.step_left(-errors, -3 * PS), rel=1e-9)
+
+
+def test_a_short_run_of_a_slow_step_reads_as_unsettled():
+    # twelve cycles of a decay by 0.93 a cycle, as the whole DLL at 200 MHz
+    difference = T / 512 * 0.93 ** np.arange(12)
+    assert loop.step_left(difference, 0.0) > loop.STEP_LEFT
+
+
+def test_step_left_refuses_missing_or_garbled_errors():
+    with pytest.raises(loop.BenchError):
+        loop.step_left([1 * PS], 0.0)
+    with pytest.raises(loop.BenchError):
+        loop.step_left(np.zeros(5), 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.step_left([1 * PS, np.nan, 0.0], 0.0)
 
 
 def model_parameters(lag):
@@ -181,18 +264,34 @@ def test_model_step_decays_with_the_models_beta():
     params = model_parameters(1e-13)
     v = model.Line(params).lock_vctrl(2, T, 0.1, 1.2)
     beta = model.beta(params, 2, v)
-    errors, static, tau = loop.model_step(params, 2, -T / 256, FREF)
+    errors = loop.model_step(params, 2, -T / 256, FREF)
+    static = measure.static_error(errors, loop.AVERAGED_CYCLES)
+    tau = measure.settling_tau(errors, static)
     assert errors[0] == pytest.approx(-T / 256, rel=0.02)
     assert abs(static) < 0.1 * PS
     assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
     cycles = loop.step_cycles(params, 2, v, FREF)
-    assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= 0.1 < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
+    assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= loop.STEP_RUN_LEFT < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
 
 
 def test_model_step_sees_the_bias_lag():
-    quick = loop.model_step(model_parameters(1e-13), 2, -T / 256, FREF)[2]
-    lagging = loop.model_step(model_parameters(4.6e-9), 2, -T / 256, FREF)[2]
+    quick = measure.settling_tau(loop.model_step(model_parameters(1e-13), 2, -T / 256, FREF), 0.0)
+    lagging = measure.settling_tau(loop.model_step(model_parameters(4.6e-9), 2, -T / 256, FREF), 0.0)
     assert lagging < 0.9 * quick
+
+
+def test_model_difference_decays_with_the_models_beta_towards_zero():
+    import dataclasses
+
+    import model
+    # three times the capacitance of the synthetic loop, for a decay of several cycles
+    params = dataclasses.replace(model_parameters(1e-13), capacitance=3e-12)
+    v = model.Line(params).lock_vctrl(2, T, 0.1, 1.2)
+    beta = model.beta(params, 2, v)
+    difference, tau = loop.model_difference(params, 2, FREF)
+    assert difference[0] == pytest.approx(2 * T / 1024, rel=0.03)
+    assert abs(difference[-1]) < 0.01 * PS
+    assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
 
 
 # decks
@@ -292,3 +391,60 @@ def test_loop_share_unwraps_phases_read_modulo_the_period():
     assert loop.loop_share({"lines": lines, "period": T}, 4) == pytest.approx(0.52, abs=1e-6)
     with pytest.raises(loop.BenchError):
         loop.loop_share({"lines": lines, "period": T}, 2)
+
+
+# pump state from the settling run
+
+def test_pump_state_reads_every_node():
+    log = "\n".join(["noise"] + [f"pump_state {node} {0.1 * i:.4f}" for i, node in enumerate(loop.PUMP_STATE)])
+    state = loop.pump_state(log)
+    assert list(state) == list(loop.PUMP_STATE)
+    assert state[loop.PUMP_STATE[3]] == pytest.approx(0.3)
+
+
+def test_pump_state_missing_node_fails():
+    log = "\n".join(f"pump_state {node} 0.5" for node in loop.PUMP_STATE[1:])
+    with pytest.raises(loop.BenchError):
+        loop.pump_state(log)
+
+
+def test_pump_state_garbled_value_fails():
+    log = "\n".join(f"pump_state {node} {'x' if i == 2 else '0.5'}" for i, node in enumerate(loop.PUMP_STATE))
+    with pytest.raises(loop.BenchError):
+        loop.pump_state(log)
+
+
+def test_pump_state_nodes_are_in_the_pump():
+    text = (Path(__file__).resolve().parents[1] / "cells" / "cp.spice").read_text()
+    nodes = {word for line in text.splitlines() if line.startswith("x") for word in line.split()[1:5]}
+    assert set(loop.PUMP_STATE) <= nodes
+
+
+# the pump's internal nodes against VCTRL
+
+def slopes_log(skip=None, garble=None):
+    lines = ["Circuit: pump state"]
+    for name, level in (("state_low", 0.49), ("state_high", 0.50)):
+        for index, node in enumerate(loop.PUMP_STATE):
+            if node == skip and name == "state_high":
+                continue
+            value = f"{level * (1 + 0.1 * index):.6f}" if node != garble else "nan?"
+            lines.append(f"{name} {node} {value}")
+    return "\n".join(lines)
+
+
+def test_state_slopes_of_a_known_log():
+    slopes = loop.state_slopes(slopes_log(), 0.01)
+    # each node rose by 0.01 (1 + 0.1 index) V over the 10 mV between the two points
+    for index, node in enumerate(loop.PUMP_STATE):
+        assert slopes[node] == pytest.approx(1 + 0.1 * index, rel=1e-6)
+    # the points swapped give the slopes with their sign turned
+    swapped = slopes_log().replace("state_low", "tmp").replace("state_high", "state_low").replace("tmp", "state_high")
+    assert loop.state_slopes(swapped, 0.01)["vrep"] == pytest.approx(-slopes["vrep"], rel=1e-9)
+
+
+def test_state_slopes_refuse_a_missing_or_garbled_node():
+    with pytest.raises(loop.BenchError):
+        loop.state_slopes(slopes_log(skip="vbuf"), 0.01)
+    with pytest.raises(loop.BenchError):
+        loop.state_slopes(slopes_log(garble="vrep"), 0.01)
