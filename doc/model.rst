@@ -151,18 +151,17 @@ Agreement over the reference window
 The model's figures cover the whole window from 200 to 320 MHz, while CI holds it to the
 transistors at 250 MHz only. ``make agreement`` runs the loop bench at 200, 250 and 320 MHz
 at tt, three at a time, and prints each reference's code, both time constants and
-``model_error_pct``. It takes about 20 minutes of wall time on three cores, and it fails if a
+``model_error_pct``. It takes about 26 minutes of wall time on six cores, and it fails if a
 run fails or misses its model_agreement row. Its runs go to ``build/agreement`` unless
 ``AGREEMENT_DIR`` names another folder.
 
 The table gives the schematic against the model on the self-biased loop, from ``make
-agreement AGREEMENT_DIR=/work/runs/agreement_new``, each row's run being ``loop<reference>``
-in that folder. The 250 MHz run is of commit 2cf88b5, and the 200 and 320 MHz runs of
-commit 0e0f26d, which differ from it only in the direction of the step where the static
-error is large and in the behavioural line's trim. Both runs were made again longer by the
-bench, because more than a tenth of their step was left after the model's length (28 and 40
-cycles). The later change that reads the transistor step from its last monotonic run and
-sizes the run for a twentieth of the step was not run at 200 and 320 MHz.
+agreement`` on commit 2b63f4b (whose circuits and benches are those of 79b8d84), each row's
+run being ``build/agreement/loop<reference>``. The closed-loop runs take at most 7 ps a step;
+with the earlier 20 ps the pump's charge a cycle carried up to 8 ps of integration error,
+and the same target had read 120 % at 200 MHz and 28 % at 320 MHz
+(doc/failures/loop-step-free-static-error.rst). Both transistor runs ran to the model's
+length (21, 27 and 36 cycles) with less than 15 % of the step left.
 
 .. list-table:: Settling of a T/512 step, tt, schematic (transistors) and model
    :header-rows: 1
@@ -174,26 +173,22 @@ sizes the run for a twentieth of the step was not run at 200 and 320 MHz.
      - model_error_pct
    * - 200
      - 5
-     - 6.17
-     - 6.24
-     - 1.2
+     - 7.34
+     - 8.13
+     - 10.66
    * - 250
      - 3
-     - 7.44
-     - 8.37
-     - 12.6
+     - 9.33
+     - 10.66
+     - 14.25
    * - 320
      - 1
-     - 14.65
-     - 10.60
-     - 27.7
+     - 12.38
+     - 14.61
+     - 18.05
 
-At 320 MHz the whole DLL settles about 40 % more slowly than the model, and that reference
-misses the 20 % that the model_agreement row sets at 250 MHz. The lock point there is low in
-the window (code 1), where the pump's current is smallest. We think the cause is the pump's
-replica loop, which follows VCTRL with a time constant of 57 ns at tt (14 cycles at 320 MHz)
-and moves the balance point while the step settles. The model takes the pump as its DC
-currents. This was not checked with a run. The slow and fast corners were not run at 200 and
+The model is 11 to 18 % slower than the whole DLL at every reference, within the 20 % that
+the model_agreement row sets at 250 MHz. The slow and fast corners were not run at 200 and
 320 MHz.
 
 On the earlier cells (commit b93ede8, ``/work/runs/model_agreement2``) the same target gave

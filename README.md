@@ -23,7 +23,7 @@ The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). Th
 
 @TABLE@
 
-The forced two-period starts of the model bench could not be made: the codes that lock at 200 and 320 MHz are shorter than two periods at every VCTRL on the self-biased line, so those starts ran on as cold starts, and dll_ctrl's harmonic check is shown only by the logic bench (doc/failures/harmonic-start-not-forceable.rst). The tuning curves' slope near the bottom of the window is 2.2 to 2.8 times that near the top, above the aim of two (doc/failures/tuning-slope-ratio.rst). The pump's replica follows a 30 mV step of VCTRL to 1 mV in 57 to 82 ns, not the 40 ns aimed at (doc/failures/cp-self-biased-follow.rst). At 320 MHz at tt the model settles 28 % faster than the whole DLL, outside the 20 % that the model_agreement row sets at 250 MHz (doc/model.rst, `make agreement`). The settling run's static error is the whole loop's, settled, and the transistor runs' own static error differs from it by a few picoseconds (R25).
+The forced two-period starts of the model bench could not be made: the codes that lock at 200 and 320 MHz are shorter than two periods at every VCTRL on the self-biased line, so those starts ran on as cold starts, and dll_ctrl's harmonic check is shown only by the logic bench (doc/failures/harmonic-start-not-forceable.rst). The tuning curves' slope near the bottom of the window is 2.2 to 2.8 times that near the top, above the aim of two (doc/failures/tuning-slope-ratio.rst). The pump's replica follows a 30 mV step of VCTRL to 1 mV in 57 to 82 ns, not the 40 ns aimed at (doc/failures/cp-self-biased-follow.rst). At 200, 250 and 320 MHz at tt the model's time constant is within 10.66, 14.25 and 18.05 % of the whole DLL's, inside the 20 % that the model_agreement row sets at 250 MHz (doc/model.rst, `make agreement`). The settling run's static error is the whole loop's, settled, and the transistor runs' own static error differs from it by a few picoseconds (R25).
 
 The lock transients are in `doc/plots/lock_transient_tt.png`, `_slow.png` and `_fast.png`, drawn by `doc/plots/lock_transient.py` from the CI run's loop folders, with the model's answer to the same phase step. The tuning curves (`make tuning`, doc/tuning.rst) were drawn again on these cells, and the range at slow with 2, 5 and 10 fF more wiring on every column node is in doc/wiring_sensitivity.rst (`make wiring`). The model sweep (`make sweep`, doc/sweep.rst) was run again on these cells and every cold start locked. The crossing-corner runs (doc/crossings.rst) and the phase-noise plot are from the earlier cells and were not run again. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
 
