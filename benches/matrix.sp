@@ -153,6 +153,9 @@ let vb = 0
 let gb = 0
 let slope = 0
 let first_slope = 1.5
+let vf = 0
+let gf = 0
+let finals = 0
 let restart = 0
 let lag = 0.42
 let ratio = 0
@@ -301,6 +304,22 @@ while stage < 4
     if abs(line - target) <= tolerance
       let stage = 4
     else
+      * Each reading here comes from rest at T/200, so two of them 5 mV apart or more give
+      * the slope. The search's secant can rest on a reading still leaning towards its
+      * previous line: at tt, 320 MHz, one put the slope at a third of the line's and the
+      * steps then swung between the ends of the range.
+      if finals > 0
+        if abs(vset - vf) >= 5m
+          let slope = (gain - gf)/(vset - vf)
+        end
+      end
+      let vf = vset
+      let gf = gain
+      let finals = finals + 1
+      if slope <= 0
+        echo "error: matrix: the line does not shorten as VCTRL rises"
+        quit 1
+      end
       let vset = vset - gain/slope
       if vset < vmin
         let vset = vmin
