@@ -315,11 +315,11 @@ yet and stands in ``signoff/pending``.
        keeps 0.33 V at the top of the window at slow), a fixed share, and the pump's
        reference a copy of that current (the self-biased loop). The loop capacitor stays at
        five units. The bias follows VCTRL at least 5.6 times faster than the fastest loop.
-     - The bandwidth row at every corner, met in the model bench at 5.55 (tt), 3.12 (slow)
-       and 8.58 MHz (fast), with the least β (0.056, 0.039, 0.079), the largest over the
-       least β (2.3, 2.0, 2.1) and the peaking (0.00 dB) printed beside it (run model2,
-       doc/failures/loop-bandwidth.rst). The pump rows at both window edges of the
-       reference, and model_agreement.
+     - The bandwidth row at every corner, met in the model bench of the clean-clone CI run
+       of 78cc030 at 4.16 (tt), 2.46 (slow) and 6.32 MHz (fast), with the least β (0.051,
+       0.034, 0.069), the largest over the least β (2.08, 1.95, 2.00) and the peaking (0.00 dB)
+       printed beside it (doc/failures/loop-bandwidth.rst). The pump rows at both window
+       edges of the reference, and model_agreement at every corner (14.25, 11.51 and 8.11 %).
    * - R29
      - The range had no headroom for the drawn column. Code 0 at 0.71 VDD at slow reached
        341.3 MHz, and each fF on every node cost about 0.17 ns, so about 1 fF of wiring a

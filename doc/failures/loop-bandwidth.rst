@@ -68,6 +68,11 @@ largest peaking of the transfer (dB)           0.00      0.00      0.00
 loop time constant over bias lag, least        7.2       10.1      5.6
 =============================================  ========  ========  ========
 
+With the later cells (scaled column with its wiring estimate) and the model charging the
+whole VCTRL node, the model bench of the clean-clone CI run of 78cc030 gives a worst
+bandwidth of 4.16, 2.46 and 6.32 MHz at tt, slow and fast, a least β of 0.051, 0.034 and
+0.069, a largest β over least β of 2.08, 1.95 and 2.00, and peaking of 0.00 dB.
+
 The bandwidth still moves by about two times over codes and references at one corner, and
 by about 2.7 times from slow to fast. The part that does not scale with the current, L_int,
 is about a third of the line at slow and less at fast, so (1 − L_int/T) moves with the
