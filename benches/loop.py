@@ -25,13 +25,13 @@ from deck import (EDGE, PRECONDITION_CYCLES, REF_START, START_ERROR, TRACED_TAPS
 # 8 to 11 % of the CPU time, because the step control then rejects steps and each point needs
 # more Newton iterations, and T/50 moved the line by 2 to 4 ps.
 LOOP_STEPS_PER_CYCLE = 200
-# Both closed-loop runs take at most 5 ps a step. The pump's charge a cycle comes from the edges
+# Both closed-loop runs take at most 7 ps a step. The pump's charge a cycle comes from the edges
 # of the PFD's pulses, and with 20 ps steps it was off by up to 150 aC a cycle (8 ps of phase
 # error) and not even monotonic in the phase error: the PFD and pump alone, inputs 12 to 6 ps
 # apart in 1 ps steps at tt, moved 1.95, 1.37, 0.81, 0.77, 1.14, 1.39 and 0.52 fC in ten cycles,
 # against 3.18 to 2.08 fC in even steps of 0.18 fC with 1 ps steps. 5 ps steps give those to
 # 0.005 fC, 7 ps steps to 0.04 fC (0.2 ps) with the slope within 1 %, 10 ps steps only to 0.17 fC.
-# 7 ps costs about 2.5 times the CPU time of 20 ps.
+# 7 ps costs about 2.3 times the CPU time of 20 ps (settling run and transistor runs at tt).
 LOOP_MAX_STEP = 7e-12
 MIN_SETTLING_CYCLES = 40
 MAX_SETTLING_CYCLES = 240

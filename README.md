@@ -17,7 +17,7 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
 
 ## Results
 
-All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit 78cc030 with an empty HOME and a copy of the shared folder beside it. It ran the 590 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,675 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows open (30 of 36 spec items met). Later commits change only documents.
+All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit 78cc030 with an empty HOME and a copy of the shared folder beside it. It ran the 590 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,675 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows open (30 of 36 spec items met). Later commits change only documents and one code comment.
 
 The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, bias generator, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner, until its averaged error moves by less than 0.02 ps a cycle. The transistor runs are the whole DLL on transistors, twice, started from the same lock with tap 32 early by T/1024 and by 3T/1024 and the pump's internal nodes where the settling run left them; the difference of the two is the phase step alone, and its time constant is held against the model's answer to the same two starts. The model charges the whole VCTRL node that the pump charges. The model bench (doc/model.rst) measures the blocks at the corner, runs the phase-domain model over every code from 200 to 320 MHz, closes dll_ctrl (in Icarus, through cocotb) around it for the cold starts, and estimates the random jitter from `.noise` and charge kicks (doc/jitter.rst). The last column names the run.
 
