@@ -17,7 +17,8 @@ What is measured
 ----------------
 
 Every deck is written by the script and run by ngspice with one thread. The
-values are those of the tt run (``/work/runs/chars_tt3``, schematic).
+values are those of the tt run of ``signoff sim benches/characterise.toml characterise
+--corner tt`` recorded with commit c19be11 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +120,7 @@ Why every point has a wake-up edge
 
 We first counted a single edge after each rest. The table compares the first
 edge after a change with the second, one period later (tt, schematic,
-``/work/runs/chars_exp1`` and ``chars_exp2``).
+two exploratory runs of the characterisation recorded with commit c19be11).
 
 .. list-table:: First and second launch edge after a change, tt
    :header-rows: 1
@@ -163,7 +164,7 @@ clocked. Clocked continuously at 250 MHz, the line at 0.396 V kept growing for
 about ten periods (code 4 from 5.445 ns on the second edge to 5.581 ns on the
 ninth, code 7 from 6.706 to 6.890 ns), while code 0 at 0.72 V held 2.272 ns from
 the third edge on. At vlow the pair clocked at 125 MHz reads 0.2 % (code 0) to
-1.6 % (code 7) longer than the same pair at 250 MHz (``/work/runs/chars_tt2``).
+1.6 % (code 7) longer than the same pair at 250 MHz (a tt run recorded with commit c19be11).
 The characterised line is therefore a line after one period of clocking, and a
 line that has run for many periods at vlow can be up to about 2 % longer.
 
@@ -199,15 +200,16 @@ and 0.5 VDD, the points nearest vlow and vmid, the worst residual over all nine 
 0.64 % at slow and 0.83 % at fast. With w_c fitted over all nine points it is
 0.90, 0.54 and 0.57 %, close to that bench's own 0.4 % accuracy::
 
-    python3 benches/characterise.py --tuning-check /work/runs/tune_tt/spec/tuning/tt/post.log
+    python3 benches/characterise.py --tuning-check build/tuning/spec/tuning/tt/post.log
 
 The bias lag was checked once against the line itself. A line at code 4,
 clocked at 250 MHz throughout, saw VCTRL step from 0.72 to 0.504 V, and a
 first-order fit to the line delays of the following 18 launches gave 6.18 ns
-(``/work/runs/chars_biascheck_tt``), against 6.48 ns from vcn and vcp in the tt
-run. The check costs 196 to 216 CPU-seconds and is rerun by (``/work/runs/chars_biascheck_cli`` gave 6.179 ns)::
+(the bias check at tt recorded with commit c19be11), against 6.48 ns from vcn and vcp in
+the tt run. The check costs 196 to 216 CPU-seconds and is rerun by the command below, which
+gave 6.179 ns on the cells of commit 3491f0c::
 
-    signoff sim benches/characterise.toml bias_check --corner tt --out /work/runs/chars_biascheck
+    signoff sim benches/characterise.toml bias_check --corner tt
 
 Cost
 ----
@@ -258,7 +260,7 @@ Running it
 
 The parameter files in ``tests/cases`` were written by::
 
-    signoff sim benches/characterise.toml characterise --corner tt --out /work/runs/chars_tt3
+    signoff sim benches/characterise.toml characterise --corner tt
 
 which runs ``python3 benches/characterise.py --out tests/cases/model_{corner}.json``
 with the corner's header and netlist. Without ``--out`` the file goes to the run
@@ -270,7 +272,7 @@ What was run
 
 All figures come from the schematic (no block is drawn yet), at tt, slow and
 fast with nominal devices, on the cells of commit 8e73f5a. The parameter files
-come from ``/work/runs/chars_tt3``, ``chars_slow4`` and ``chars_fast3``. The tt
+come from that command at tt, slow and fast on commit 8e73f5a. The tt
 and fast runs were made before only counted launches were traced, and reading
 their waveforms again with the final script gives the same files.
 Mismatch, the crossing corners and the closed loop on the model were not run

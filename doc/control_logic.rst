@@ -219,7 +219,7 @@ Results
 -------
 
 The figures below come from the logic bench at commit d34d4d4, run as ``signoff sim
-signoff/birch_taps.toml logic --out /work/runs/logic_sim`` (31 s of CPU). They are from the
+signoff/birch_taps.toml logic`` (31 s of CPU). They are from the
 model with the tt parameters characterised on the schematic, with dll_ctrl in Icarus. Lock
 times run from the release of reset, or from the event named.
 

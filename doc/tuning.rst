@@ -48,10 +48,10 @@ Running it
 
 ``make tuning`` runs the three corners and draws the figure. It is not part of CI. By hand::
 
-   signoff sim benches/tuning.toml tuning --corner tt --out /work/runs/tune_tt
-   signoff sim benches/tuning.toml tuning --corner slow --out /work/runs/tune_slow
-   signoff sim benches/tuning.toml tuning --corner fast --out /work/runs/tune_fast
-   python3 doc/plots/tuning_curves.py /work/runs/tune_tt /work/runs/tune_slow /work/runs/tune_fast
+   signoff sim benches/tuning.toml tuning --corner tt --out build/tuning_tt
+   signoff sim benches/tuning.toml tuning --corner slow --out build/tuning_slow
+   signoff sim benches/tuning.toml tuning --corner fast --out build/tuning_fast
+   python3 doc/plots/tuning_curves.py build/tuning_tt build/tuning_slow build/tuning_fast
 
 The plot script also prints the window span, gain and overlaps of every code, and the codes
 that cover 200 and 320 MHz.

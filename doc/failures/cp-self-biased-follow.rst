@@ -7,8 +7,8 @@ replica amplifier left on the 64 um by 6 um sources and fed from ipump, a
 30 mV step of VCTRL through 1 kohm into the loop capacitor left vrep 31 mV
 behind, and it took 143 ns (tt), 141 ns (slow) and 130 ns (fast) to come back
 within 1 mV of its settled offset. During a 2 mV/ns ramp vrep fell 96 mV
-behind at tt. These are schematic figures from the exploratory follow runs in
-/work/runs/pump_work (f_v1_tt, f_v1_slow, f_v1_fast).
+behind at tt. These are schematic figures from exploratory follow runs at tt, slow and
+fast, recorded with commit 8895793.
 
 Cause
 -----
@@ -61,7 +61,7 @@ Faster replica loop and feedforward
 
 An AC run of the replica loop, broken at the amplifier's vrep inputs with
 the pump off, gave a unity gain of 10.3 MHz at tt and 5.4 MHz at slow with
-66 degrees of margin at tt (exploratory runs in /work/runs/follow_work). Simply scaling the amplifier up made the loop unstable,
+66 degrees of margin at tt (exploratory runs recorded with commit 799f09e). Simply scaling the amplifier up made the loop unstable,
 because the mirror loads (0.4 um by 3 um at a fifth of a microamp) put poles
 in the tens of MHz whatever their width. Three changes were kept:
 

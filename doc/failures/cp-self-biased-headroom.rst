@@ -13,7 +13,7 @@ Cause
 -----
 
 Three separate effects, each found with a DC sweep of the pump at slow with
-the reference at 0.71 VDD (exploratory runs in /work/runs/pump_work/dcv):
+the reference at 0.71 VDD (exploratory runs recorded with commit 8895793):
 
 - The amplifier with three times the tail current held vrep 27 mV above
   vctrl at 0.81 V, and the up current, whose source is near triode there,

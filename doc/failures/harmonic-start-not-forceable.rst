@@ -3,7 +3,8 @@ Forced two-period starts can't be made on the self-biased line
 
 The model bench forces one start at each of 200 and 320 MHz onto a two-period line once it
 has locked, to show that dll_ctrl sees the harmonic and starts again. On the new cells the
-bench stopped with "code 5 has no two-period line" at tt (run ``/work/runs/model2``).
+bench stopped with "code 5 has no two-period line" at tt (``signoff sim signoff/birch_taps.toml model --corner tt``,
+recorded with commit 643421e).
 
 Cause
 -----

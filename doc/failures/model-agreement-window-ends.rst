@@ -5,8 +5,8 @@ The model bench's figures cover 200 to 320 MHz, but the model was held to the tr
 250 MHz alone. Run at tt at the two ends of the window, the loop bench fitted the whole DLL's
 step with τ = 8.71 cycles at 200 MHz (code 7) against 2.43 for the model, and with 2.40
 against 4.40 at 320 MHz (code 1). At 250 MHz (code 4) they agreed within 4.1 %. These are
-schematic and model figures from commit 3b5bbb3 (``/work/runs/model_loop200_before``,
-``model_loop250_before`` and ``model_loop320_before``).
+schematic and model figures from commit 3b5bbb3 (the loop bench at tt with ``BIRCH_FREF_MHZ`` at 200, 250
+and 320).
 
 What was ruled out
 ------------------
@@ -51,14 +51,14 @@ it settled at half the speed.
      - 3.5, 5.2, 5.9, 6.2
      - 3.0, 4.5, 5.3, 5.7
 
-(``/work/runs/model_warm200``, ``model_warm250`` and ``model_warm320``.)
+(The loop bench at tt at 200, 250 and 320 MHz, recorded with commit 90be248.)
 
 At 200 MHz the transistor run was too short. Its twelve cycles came from the model's fast
 modes, and the whole DLL overshoots 13 cycles after the step and returns over the next 15.
 The fit of e_s + A rⁿ to the twelve errors put e_s at 11.6 ps, where the run later settled
 near 0.3 ps, and that gave the 8.71 cycles. The same run over 30 cycles gives 3.94 cycles
-(``/work/runs/model_long200``). At 250 and 320 MHz runs of 12 and 30 cycles agree within
-3 % (``model_long250`` and ``model_long320``).
+(a longer run of the same bench, recorded with commit 90be248). At 250 and 320 MHz runs of
+12 and 30 cycles agree within 3 %.
 
 Fix
 ---
@@ -71,14 +71,14 @@ error runs again 1.6 times as long, up to 40 cycles, and the bench prints the sh
 The warm-up run costs about two CPU-minutes, and a slow step costs one more transistor run.
 
 We also gave the model the whole DLL's VCTRL node, 0.885 pF against the loop capacitor's
-0.758 pF (``/work/runs/model_vcap``), because the transistor run's VCTRL moved by 0.94 to
+0.758 pF (recorded with commit 90be248), because the transistor run's VCTRL moved by 0.94 to
 1.09 of I_cp e / 0.885 pF per comparison at 250 and 320 MHz. With it the model settled 7 to
 27 % slower than the transistors at 250 MHz (tt, slow and fast) and at 320 MHz, and the
-model_agreement row failed at slow (26.6 %, ``/work/runs/model_loop250_corners``). The line
+model_agreement row failed at slow (26.6 %, the loop bench at every corner, recorded with commit e58ce70). The line
 also follows the pump's transient dips, which the model does not have, so the model keeps
 the loop capacitor alone (see the model note, section Benches).
 
-``make agreement`` on commit b93ede8 (``/work/runs/model_agreement2``, schematic and model,
+``make agreement`` on commit b93ede8 (schematic and model,
 tt) gives the following.
 
 .. list-table::
