@@ -6,6 +6,7 @@ usage: python3 benches/characterise.py [--out FILE] [--bias-check]
 """
 import argparse
 import dataclasses
+import functools
 import itertools
 import json
 import math
@@ -648,6 +649,182 @@ def tuning_check(log):
     return worst_separable_residual(rows, nearest), worst_separable_residual(rows), [fractions[i] / 1000 for i in nearest]
 
 
+# release from the VDD preset
+
+RELEASE_HOLD_CYCLES = 4
+RELEASE_RAMP = 20e-9
+RELEASE_RECORD = 700e-9
+RELEASE_SETTLED = 80e-9
+RELEASE_BAND = 1e-12
+RELEASE_STEP = 20e-12
+
+# The matrix's starve gates, as the loop bench's behavioural deck puts them on vcn and vcp.
+STARVE_N = 0.95e-12
+STARVE_P = 2.6e-12
+
+
+def release_timing(period):
+    """Reference edge, release, pump_en and stop times of the release run."""
+    first = period / 2
+    release = first + RELEASE_HOLD_CYCLES * period + period / 4
+    # pump_en a quarter period after a reference edge, so the PFD arms cleanly on the next one
+    enable = first + math.ceil((release + RELEASE_RAMP - first - period / 4) / period) * period + period / 4
+    return first, release, enable, release + RELEASE_RECORD
+
+
+def release_edges(period):
+    """Reference edges of the release run whose whole cycle is pumped and recorded."""
+    first, _, enable, stop = release_timing(period)
+    # the edge after pump_en only arms the PFD
+    start = math.ceil((enable + period - first) / period)
+    count = math.floor((stop - 3 * period / 4 - first) / period) - start + 1
+    return first + period * np.arange(start, start + count)
+
+
+def release_run(run, vctrl):
+    """PFD with in-phase inputs, pump, bias generator, window comparators and loop capacitor,
+    released from the VDD preset with VCTRL ramped to vctrl through an ammeter."""
+    vdd = run["vdd"]
+    period = run["period"]
+    first, release, enable, stop = release_timing(period)
+    body = [f".include {run['header']}", f".include {run['netlist']}", ".options method=trap klu",
+            f"vdd vdd 0 {vdd}",
+            f"vclk clk 0 pulse(0 {vdd} {first:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
+            "ra clk a 200", "rb clk b 200",
+            f"ven en 0 {pwl([(0, 0), (enable, 0), (enable + EDGE, vdd)])}",
+            f"vpreset0 preset0 0 {pwl([(0, vdd), (release, vdd), (release + EDGE, 0)])}",
+            "vpreset1 preset1 0 0",
+            "",
+            "* VCTRL follows the preset's VDD until the release, so the holding source carries nothing then",
+            f"vhold hold 0 {pwl([(0, vdd), (release, vdd), (release + RELEASE_RAMP, vctrl)])}",
+            "vcharge hold vctrl 0",
+            "",
+            "xpfd a b en up upb dn dnb vdd 0 pfd",
+            "xcp up upb dn dnb preset0 preset1 vmid vlow vctrl ipump vdd 0 cp",
+            "xbias vctrl vcn vcp ipump vdd 0 bias",
+            "xwin vctrl under over vmid vlow vdd 0 vwin",
+            "xcap vctrl vdd 0 loopcap",
+            f"cstarve_n vcn 0 {STARVE_N:.4g}", f"cstarve_p vcp vdd {STARVE_P:.4g}",
+            "cwup up 0 10f", "cwupb upb 0 10f", "cwdn dn 0 10f", "cwdnb dnb 0 10f",
+            "cwvctrl vctrl 0 30f", "cwunder under 0 5f", "cwover over 0 5f",
+            ".control", "set noprogress", "save i(vcharge) v(vctrl) v(vcn) v(vcp)",
+            f"tran {RELEASE_STEP:.4e} {stop:.4e} 0 {RELEASE_STEP:.4e}",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata release.dat i(vcharge) v(vctrl) v(vcn) v(vcp)", "quit", ".endc", ".end"]
+    path = run["folder"] / "release.sp"
+    path.write_text("* birch-taps pump released from the VDD preset, in-phase PFD inputs\n" + "\n".join(body) + "\n")
+    deck.ngspice(path, run)
+    return measure.read_table(run["folder"] / "release.dat")
+
+
+def cycle_charges(t, current, edges, period):
+    """Net charge into VCTRL of each cycle, from a quarter period before its reference edge.
+
+    current is the holding source's, which runs into vctrl, so charge the pump adds reads negative.
+    """
+    t, current = measure._pair(t, current)
+    edges = measure._vector(edges, "reference edges")
+    if len(edges) == 0:
+        raise measure.MeasureError("no reference edge to read a charge at")
+    charges = []
+    for edge in edges:
+        start, stop = edge - period / 4, edge + 3 * period / 4
+        if start < t[0] or stop > t[-1]:
+            raise measure.MeasureError(f"the cycle at {edge * 1e9:.3f} ns leaves the record")
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+        charges.append(-np.trapezoid(values, times))
+    return np.array(charges)
+
+
+def release_recovery(times, charges, release, band, settled_span=RELEASE_SETTLED):
+    """Settled in-phase charge and the time after release from which every cycle stays within band of it.
+
+    The settled value is the mean over the last settled_span of the record. Over that span the
+    charges must stay within band of their mean and drift by less than half the band, or the
+    record has not settled.
+    """
+    times, charges = measure._pair(times, charges)
+    if not band > 0:
+        raise measure.MeasureError(f"the band must be positive: {band!r}")
+    if len(times) < 2 or times[0] < release:
+        raise measure.MeasureError("the cycles must come after the release")
+    tail = times >= times[-1] - settled_span
+    if np.count_nonzero(tail) < 5 or np.all(tail):
+        raise measure.MeasureError("the record is too short to hold a settled span after the release")
+    settled = float(np.mean(charges[tail]))
+    slope = float(np.polyfit(times[tail], charges[tail], 1)[0])
+    spread = float(np.ptp(charges[tail]))
+    drift = slope * float(np.ptp(times[tail]))
+    if abs(drift) > band / 2 or np.any(np.abs(charges[tail] - settled) > band):
+        raise measure.MeasureError(f"the in-phase charge has not settled: it drifts {drift * 1e15:.4f} fC and "
+                                   f"spreads {spread * 1e15:.4f} fC over the last {settled_span * 1e9:.0f} ns")
+    outside = np.nonzero(np.abs(charges - settled) > band)[0]
+    recovered = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    return {"settled": settled, "slope": slope, "spread": spread, "index": recovered,
+            "recovery": float(times[recovered] - release)}
+
+
+def release_table(times, charges, release, settled, index):
+    """Charge error a cycle against time since release, up to one cycle past the recovery."""
+    end = min(index + 2, len(times))
+    return {"time_ns": [round(float(t - release) * 1e9, 3) for t in times[:end]],
+            "charge_error_fc": [round(float(q - settled) * 1e15, 4) for q in charges[:end]]}
+
+
+def release_point(parameters, fref):
+    """The code dll_ctrl's search picks and its lock point, from the model's line of the parameters so far.
+
+    The loop bench's table holds the search's trial codes at vmid alone, which the line can't
+    follow, so there the one code with a lock point in the window stands.
+    """
+    params = model.parameters.from_dict(parameters, release=False)
+    line = model.Line(params)
+    points = dict(model.lock_points(params, fref, line))
+    try:
+        code = model.choose_code(params, fref, line)
+    except ValueError:
+        code = None
+    if code not in points:
+        if len(points) != 1:
+            raise BenchError(f"no searched code with a lock point in the window at {fref / 1e6:g} MHz")
+        code = next(iter(points))
+    return code, points[code], params
+
+
+def release_figures(run, parameters, prefix=""):
+    """The release run at the model's lock point, printed as read, and its table for the parameter file."""
+    period = run["period"]
+    code, vctrl, params = release_point(parameters, run["fref"])
+    current = 0.5 * (np.interp(vctrl, params.pump_vctrl, params.pump_up)
+                     + np.interp(vctrl, params.pump_vctrl, params.pump_dn))
+    band = RELEASE_BAND * current
+    print(f"{prefix}release_code = {code}")
+    print(f"{prefix}release_vctrl_v = {vctrl:.4f}")
+    print(f"{prefix}release_band_fc = {band * 1e15:.4f}")
+
+    data = release_run(run, vctrl)
+    _, release, _, _ = release_timing(period)
+    edges = release_edges(period)
+    charges = cycle_charges(data["time"], data["i(vcharge)"], edges, period)
+    print(f"# in-phase charge a cycle after the release from the VDD preset, code {code}, {vctrl:.4f} V")
+    for edge, charge in zip(edges, charges):
+        print(f"# {(edge - release) * 1e9:8.2f} ns  {charge * 1e15:8.4f} fC  {charge / current * 1e12:8.2f} ps")
+    found = release_recovery(edges, charges, release, band)
+    worst = charges[np.argmax(np.abs(charges - found["settled"]))] - found["settled"]
+    print(f"{prefix}release_settled_fc = {found['settled'] * 1e15:.4f}")
+    print(f"{prefix}release_settled_ps = {found['settled'] / current * 1e12:.3f}")
+    print(f"{prefix}release_settled_slope_fc_per_100ns = {found['slope'] * 1e15 * 100e-9:.5f}")
+    print(f"{prefix}release_settled_spread_fc = {found['spread'] * 1e15:.5f}")
+    print(f"{prefix}release_worst_error_ps = {worst / current * 1e12:.2f}")
+    print(f"{prefix}release_recovery_ns = {found['recovery'] * 1e9:.1f}")
+    table = release_table(edges, charges, release, found["settled"], found["index"])
+    source = f"benches/characterise.py release run, schematic, corner {run.get('name')}, {run['fref'] / 1e6:g} MHz"
+    return {**table, "recovery_ns": round(found["recovery"] * 1e9, 2), "vctrl_v": round(float(vctrl), 5),
+            "settled_fc": round(found["settled"] * 1e15, 5), "source": source}
+
+
 # parameter file
 
 def line_table(vctrl_points, results):
@@ -723,13 +900,16 @@ def block_figures(run, prefix=""):
     presets = preset_taus(preset_run(run), vdd)
     for name, tau in presets.items():
         print(f"{prefix}preset_tau_{name}_ns = {tau * 1e9:.3f}")
-    return {"window": window, "pump": pump, "capacitance": capacitance, "overlap": overlap, "presets": presets}
+    # the release run needs the model's lock point, so parameter_file runs it once the line is known
+    return {"window": window, "pump": pump, "capacitance": capacitance, "overlap": overlap, "presets": presets,
+            "release": functools.partial(release_figures, run, prefix=prefix)}
 
 
 def parameter_file(corner, vdd, line, blocks, lag, share, source=""):
-    """The parameter file's contents from the line table, the block figures, the bias lag and the tap-0 share."""
+    """The parameter file's contents from the line table, the block figures, the bias lag and the
+    tap-0 share, with the release run at the lock point of the model's line."""
     pump_volts, pump_up, pump_dn = blocks["pump"]
-    return {
+    parameters = {
         "corner": corner,
         "vdd_v": vdd,
         "source": source,
@@ -744,6 +924,8 @@ def parameter_file(corner, vdd, line, blocks, lag, share, source=""):
         "bias_lag_ns": round(lag * 1e9, 4),
         "tap0_share": round(share, 4),
     }
+    parameters["release"] = blocks["release"](parameters)
+    return parameters
 
 
 def write_parameters(run, parameters, command):

@@ -139,6 +139,9 @@ def run(bench, params, parameters_path):
     (bench["folder"] / "starts.json").write_text(json.dumps(results, indent=1))
     for name, value in start_figures(results).items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    print("# every cold start adds the release run's charge error to each comparison after the VDD preset")
+    print(f"release_table_rows = {len(params.release_time)}")
+    print(f"release_table_end_ns = {params.release_time[-1] * 1e9:.1f}")
 
     # jitter estimate
     print("# random jitter: an estimate from .noise and charge-kick sensitivities, not a noisy transient")

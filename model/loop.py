@@ -26,6 +26,10 @@ class Loop:
     The PFD compares ph32 (a, dn) with ph0 (b, up). Both rise on their own edge and clear
     together a reset overlap after the later one, so each comparison adds (I_up - I_dn) times
     the overlap to the charge of the pulse that led.
+
+    The pump's replica takes a few hundred nanoseconds to come back after the VDD preset is
+    released, so each comparison also adds the release run's charge error at its time since
+    that release.
     """
 
     def __init__(self, params, fref_hz, vctrl, seed=1, aperture=5e-12):
@@ -48,6 +52,7 @@ class Loop:
         self.dn_since = None
         self.pump_en = False
         self.preset = PRESET_VDD
+        self.released_at = None
 
         self.tap_q = 0
         self.error = math.nan
@@ -61,6 +66,13 @@ class Loop:
     def currents(self, v):
         p = self.params
         return float(np.interp(v, p.pump_vctrl, p.pump_up)), float(np.interp(v, p.pump_vctrl, p.pump_dn))
+
+    def recovery_charge(self):
+        """Charge error of the pump's replica at this time since the release from the VDD preset."""
+        p = self.params
+        if self.released_at is None or p.release_time is None:
+            return 0.0
+        return float(np.interp(self.time - self.released_at, p.release_time, p.release_charge, right=0.0))
 
     @property
     def under(self):
@@ -138,7 +150,7 @@ class Loop:
         if self.up_since is not None and self.dn_since is not None:
             up, dn = self.currents(self.vctrl)
             overlap = self.params.reset_overlap
-            charge = (up - dn) * overlap
+            charge = (up - dn) * overlap + self.recovery_charge()
             self.vctrl += charge / self.params.capacitance
             self.charge_log.append((self.time, self.time - self.up_since, self.time - self.dn_since))
             self.up_since = None
@@ -171,6 +183,8 @@ class Loop:
 
     # controls
     def _controls(self, code, preset, pump_en):
+        if self.preset == PRESET_VDD and int(preset) == PRESET_RELEASED:
+            self.released_at = max(self.next_edge, self.time)
         self.code = int(code)
         self.preset = int(preset)
         self.pump_en = bool(pump_en)

@@ -29,6 +29,8 @@ class Parameters:
     preset_tau: float           # s
     bias_lag: float             # s
     tap0_share: float = 0.0     # starved delay ahead of tap 0, as a share of the line
+    release_time: np.ndarray = None     # s after the release from the VDD preset, ascending
+    release_charge: np.ndarray = None   # C a cycle added to the pump's charge, against release_time
 
 
 def _number(value, name, positive=True):
@@ -48,7 +50,7 @@ def _ascending(values, name):
     return array
 
 
-def _series(values, name, length, allow_missing=False):
+def _series(values, name, length, allow_missing=False, positive=True):
     if not isinstance(values, list) or len(values) != length:
         raise ValueError(f"{name} needs {length} values")
     out = []
@@ -56,7 +58,7 @@ def _series(values, name, length, allow_missing=False):
         if value is None and allow_missing:
             out.append(math.nan)
         else:
-            out.append(_number(value, name))
+            out.append(_number(value, name, positive))
     return np.array(out)
 
 
@@ -66,7 +68,20 @@ def _section(data, key):
     return data[key]
 
 
-def from_dict(data):
+def _release(data):
+    release = _section(data, "release")
+    if not isinstance(release, dict):
+        raise ValueError("release is not a table")
+    time = _ascending(_section(release, "time_ns"), "release.time_ns")
+    if time[0] < 0:
+        raise ValueError("release.time_ns starts before the release")
+    charge = _series(_section(release, "charge_error_fc"), "release.charge_error_fc", len(time), positive=False)
+    return time * 1e-9, charge * 1e-15
+
+
+def from_dict(data, release=True):
+    """Parameters from a parameter file's contents; release=False reads a file still without its
+    release table, as the characterisation does to find the lock point for that run."""
     if not isinstance(data, dict):
         raise ValueError("the parameter file does not hold an object")
     line = _section(data, "line")
@@ -82,6 +97,7 @@ def from_dict(data):
         raise ValueError("line.delay_ns holds no point")
     pump_vctrl = _ascending(_section(pump, "vctrl_v"), "pump.vctrl_v")
     vdd = _number(_section(data, "vdd_v"), "vdd_v")
+    release_time, release_charge = _release(data) if release else (None, None)
     params = Parameters(
         corner=str(_section(data, "corner")),
         vdd=vdd,
@@ -100,6 +116,8 @@ def from_dict(data):
         preset_tau=_number(_section(data, "preset_tau_ns"), "preset_tau_ns") * 1e-9,
         bias_lag=_number(_section(data, "bias_lag_ns"), "bias_lag_ns") * 1e-9,
         tap0_share=_number(data.get("tap0_share", 0.0), "tap0_share", positive=False),
+        release_time=release_time,
+        release_charge=release_charge,
     )
     if not 0 <= params.tap0_share < 1:
         raise ValueError(f"tap0_share must lie in [0, 1): {params.tap0_share}")
@@ -112,7 +130,7 @@ def to_dict(params):
     def listed(array, scale):
         return [None if math.isnan(v) else round(float(v) / scale, 6) for v in array]
 
-    return {
+    data = {
         "corner": params.corner,
         "vdd_v": params.vdd,
         "source": params.source,
@@ -127,6 +145,10 @@ def to_dict(params):
         "bias_lag_ns": params.bias_lag / 1e-9,
         "tap0_share": params.tap0_share,
     }
+    if params.release_time is not None:
+        data["release"] = {"time_ns": listed(params.release_time, 1e-9),
+                           "charge_error_fc": listed(params.release_charge, 1e-15)}
+    return data
 
 
 def load_parameters(path):

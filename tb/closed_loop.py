@@ -96,7 +96,8 @@ def run_starts(parameters_path, starts, build_dir, rtl=RTL):
     once locked), and optionally run_us (5 us). A result adds lock_time_us (from the release of
     reset until |e| <= T/128 holds to the end, the run length when never), locked and
     locked_at_us, harmonic (ended on two or more periods), harmonic_err, cal_fail, code,
-    vctrl_v and line_periods.
+    vctrl_v and line_periods. The model adds the parameter file's release table to the pump's
+    charge after each release from the VDD preset, so a file without it is refused.
     """
     path = _read_parameters(parameters_path)
     plan = []

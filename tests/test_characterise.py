@@ -468,6 +468,11 @@ def test_recorded_parameter_file(corner, vdd):
     assert len(pump["up_ua"]) == len(pump["dn_ua"]) == len(pump["vctrl_v"])
     for key in ("vctrl_capacitance_pf", "reset_overlap_ns", "preset_tau_ns", "bias_lag_ns"):
         assert data[key] > 0
+    release = data["release"]
+    assert "benches/characterise.py" in release["source"] and f"corner {corner}," in release["source"]
+    assert len(release["time_ns"]) == len(release["charge_error_fc"]) >= 2
+    assert release["time_ns"][0] >= 0 and all(np.diff(release["time_ns"]) > 0)
+    assert release["time_ns"][-1] > release["recovery_ns"]
 
 
 def test_tuning_check_reads_the_tuning_figures(tmp_path):
@@ -547,7 +552,16 @@ def test_characterise_writes_every_key(monkeypatch):
     monkeypatch.setattr(ch, "line_phases", lambda run: {
         (step.code, step.vctrl): 1 * NS + 0.45 * (2 + step.code / 3) * 1.2 / step.vctrl * NS for step in asked})
     monkeypatch.setattr(ch, "rest_lag", lambda run, code, centre: 6 * NS)
-    data = ch.characterise({"vdd": VDD, "period": T, "folder": Path("."), "cpu": {}}, "tt")
+    released = []
+
+    def release_run(run, vctrl):
+        released.append(vctrl)
+        _, release, _, _ = ch.release_timing(T)
+        edges = ch.release_edges(T)
+        t, current = charge_pulses(edges, 0.1e-15 - 2e-15 * np.exp(-(edges - release) / (40 * NS)))
+        return {"time": t, "i(vcharge)": current}
+    monkeypatch.setattr(ch, "release_run", release_run)
+    data = ch.characterise({"vdd": VDD, "period": T, "fref": 1 / T, "folder": Path("."), "cpu": {}}, "tt")
 
     assert data["line"]["vctrl_v"] == [0.312, 0.396, 0.6, 0.852]
     rows = data["line"]["delay_ns"]
@@ -563,6 +577,22 @@ def test_characterise_writes_every_key(monkeypatch):
     assert len(data["pump"]["up_ua"]) == len(ch.PUMP_FRACTIONS)
     assert json.loads(json.dumps(data)) == data
     assert "corner tt" in data["source"]
+
+    # released at the lock point of the searched code on the model's line
+    params = ch.model.parameters.from_dict(data)
+    line = ch.model.Line(params)
+    code = ch.model.choose_code(params, 1 / T, line)
+    assert released == [pytest.approx(line.lock_vctrl(code, T, params.under, params.over), abs=1e-9)]
+    release = data["release"]
+    assert release["vctrl_v"] == pytest.approx(released[0], abs=1e-5)
+    assert release["settled_fc"] == pytest.approx(0.1, abs=1e-4)
+    # 2 fC falls to the band, 1 ps of the pump's current at the lock point, in ln(2 fC / band) time constants
+    band = 1e-12 * float(np.mean([np.interp(released[0], params.pump_vctrl, current)
+                                  for current in (params.pump_up, params.pump_dn)]))
+    expected = 40 * math.log(2e-15 / band)
+    assert expected <= release["recovery_ns"] < expected + 4
+    assert release["time_ns"][-1] == pytest.approx(release["recovery_ns"] + 4, abs=1e-3)
+    assert release["charge_error_fc"][0] == pytest.approx(-2 * math.exp(-release["time_ns"][0] / 40), abs=1e-4)
 
 
 def test_line_lag_of_a_first_order_line():
@@ -599,3 +629,115 @@ def test_tap0_share_is_the_slope_of_phase_against_line():
 def test_tap0_share_refuses_too_little_or_a_wrong_slope(delays, phases):
     with pytest.raises(measure.MeasureError):
         ch.tap0_share(delays, phases)
+
+
+# release from the VDD preset
+
+def charge_pulses(edges, charges, period=T, step=5e-12):
+    """Holding-source current with each cycle's charge as a 0.5 ns square pulse just after its edge."""
+    t = np.arange(edges[0] - period, edges[-1] + period, step)
+    current = np.zeros_like(t)
+    for edge, charge in zip(edges, charges):
+        inside = (t >= edge + 0.1 * NS) & (t < edge + 0.6 * NS)
+        # the pump's charge runs out of the holding source
+        current[inside] = -charge / (0.5 * NS)
+    return t, current
+
+
+def test_cycle_charges_read_each_cycle_with_its_sign():
+    edges = 10 * NS + T * np.arange(4)
+    charges = np.array([1.5e-15, -0.5e-15, 0.2e-15, -2.0e-15])
+    t, current = charge_pulses(edges, charges)
+    read = ch.cycle_charges(t, current, edges, T)
+    assert read == pytest.approx(charges, abs=0.02e-15)
+
+
+def test_cycle_charges_refuse_a_cycle_off_the_record_or_garbled_input():
+    edges = 10 * NS + T * np.arange(4)
+    t, current = charge_pulses(edges, np.full(4, 1e-15))
+    with pytest.raises(measure.MeasureError):
+        ch.cycle_charges(t, current, np.append(edges, edges[-1] + 3 * T), T)
+    with pytest.raises(measure.MeasureError):
+        ch.cycle_charges(t, current[:-1], edges, T)
+    with pytest.raises(measure.MeasureError):
+        ch.cycle_charges(t, np.where(t > 12 * NS, np.nan, current), edges, T)
+    with pytest.raises(measure.MeasureError):
+        ch.cycle_charges(t, current, [], T)
+
+
+def recovering(release=2 * NS, settled=0.1e-15, dip=-2e-15, tau=60 * NS, cycles=150):
+    times = release + 28 * NS + T * np.arange(cycles)
+    return times, settled + dip * np.exp(-(times - release) / tau)
+
+
+def test_release_recovery_of_an_exponential():
+    release, band = 2 * NS, 0.013e-15
+    times, charges = recovering(release)
+    found = ch.release_recovery(times, charges, release, band)
+    assert found["settled"] == pytest.approx(0.1e-15, abs=0.001e-15)
+    # 2 fC falls to 13 aC after ln(2 / 0.013) time constants, the next cycle edge after that
+    expected = 60 * NS * math.log(2 / 0.013)
+    assert expected <= found["recovery"] < expected + T
+    assert times[found["index"]] - release == pytest.approx(found["recovery"])
+    assert abs(found["slope"]) * 80 * NS < band / 2
+
+
+def test_release_recovery_takes_the_last_excursion_of_either_sign():
+    release, band = 2 * NS, 0.013e-15
+    times, charges = recovering(release)
+    late = charges.copy()
+    late[100] += 0.05e-15
+    assert ch.release_recovery(times, late, release, band)["index"] == 101
+    late[100] -= 0.1e-15
+    assert ch.release_recovery(times, late, release, band)["index"] == 101
+    early = recovering(release, dip=+2e-15)[1]
+    assert ch.release_recovery(times, early, release, band)["recovery"] == pytest.approx(
+        ch.release_recovery(times, charges, release, band)["recovery"])
+
+
+def test_release_table_is_the_error_against_time_since_release():
+    release = 2 * NS
+    times, charges = recovering(release)
+    found = ch.release_recovery(times, charges, release, 0.013e-15)
+    table = ch.release_table(times, charges, release, found["settled"], found["index"])
+    assert len(table["time_ns"]) == found["index"] + 2
+    assert table["time_ns"][0] == pytest.approx(28.0)
+    assert table["charge_error_fc"][0] == pytest.approx(-2 * math.exp(-28 / 60), abs=2e-4)
+    assert abs(table["charge_error_fc"][-1]) <= 0.013
+
+
+def test_release_recovery_refuses_a_record_that_never_settles():
+    release, band = 2 * NS, 0.013e-15
+    times, charges = recovering(release, tau=300 * NS)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        ch.release_recovery(times, charges, release, band)
+    times, charges = recovering(release)
+    ringing = charges + 0.02e-15 * np.where(np.arange(len(charges)) % 2, 1, -1)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        ch.release_recovery(times, ringing, release, band)
+
+
+def test_release_recovery_refuses_missing_or_garbled_input():
+    release, band = 2 * NS, 0.013e-15
+    times, charges = recovering(release)
+    with pytest.raises(measure.MeasureError):
+        ch.release_recovery(times[:3], charges[:3], release, band)
+    with pytest.raises(measure.MeasureError):
+        ch.release_recovery(times, charges[:-1], release, band)
+    with pytest.raises(measure.MeasureError):
+        ch.release_recovery(times, np.where(times > 100 * NS, np.nan, charges), release, band)
+    with pytest.raises(measure.MeasureError):
+        ch.release_recovery(times, charges, times[5], band)
+    with pytest.raises(measure.MeasureError):
+        ch.release_recovery(times, charges, release, 0.0)
+
+
+def test_release_edges_skip_the_arming_edge_and_stay_in_the_record():
+    first, release, enable, stop = ch.release_timing(T)
+    edges = ch.release_edges(T)
+    assert first < release < release + ch.RELEASE_RAMP <= enable < edges[0] - T
+    assert edges[0] - enable < 2 * T
+    assert edges[-1] + 0.75 * T <= stop < edges[-1] + 1.75 * T
+    assert np.allclose(np.diff(edges), T)
+    # pump_en a quarter period after an edge
+    assert (enable - first) % T == pytest.approx(T / 4)

@@ -154,8 +154,13 @@ def test_unmeasured_codes_take_the_separable_form():
     assert full.residual.max() < 0.01
 
 
+def with_release(params, time_ns=(0.0, 100.0), charge_fc=(0.0, 0.0)):
+    return Parameters(**{**params.__dict__, "release_time": np.array(time_ns) * 1e-9,
+                         "release_charge": np.array(charge_fc) * 1e-15})
+
+
 def good_file(tmp_path):
-    data = to_dict(synthetic())
+    data = to_dict(with_release(synthetic(), (27.0, 31.0, 35.0), (1.7, -0.34, -0.93)))
     path = tmp_path / "p.json"
     path.write_text(json.dumps(data))
     return path, data
@@ -166,6 +171,8 @@ def test_parameter_file_round_trip(tmp_path):
     params = load_parameters(path)
     assert params.capacitance == pytest.approx(1e-12)
     assert params.line_delay.shape == (8, 10)
+    assert params.release_time == pytest.approx([27e-9, 31e-9, 35e-9])
+    assert params.release_charge == pytest.approx([1.7e-15, -0.34e-15, -0.93e-15])
 
 
 @pytest.mark.parametrize("garble", [
@@ -177,6 +184,13 @@ def test_parameter_file_round_trip(tmp_path):
     lambda d: d["line"].__setitem__("delay_ns", [[None] * 10] * 8),
     lambda d: d["window"].__setitem__("under_v", 0.7),
     lambda d: d.__setitem__("tap0_share", 1.2),
+    lambda d: d.pop("release"),
+    lambda d: d["release"].pop("charge_error_fc"),
+    lambda d: d["release"]["time_ns"].reverse(),
+    lambda d: d["release"]["charge_error_fc"].pop(),
+    lambda d: d["release"]["charge_error_fc"].__setitem__(1, "low"),
+    lambda d: d["release"].__setitem__("time_ns", [-4.0, 31.0, 35.0]),
+    lambda d: d.__setitem__("release", [[27.0, 1.7], [31.0, -0.34]]),
 ])
 def test_garbled_parameter_file_fails(tmp_path, garble):
     path, data = good_file(tmp_path)
@@ -254,3 +268,55 @@ def test_codes_0_and_7_never_measured_together_leave_each_code_its_own_points():
     line = Line(Parameters(**{**full.__dict__, "line_delay": delay}))
     assert line.delay(4, full.line_vctrl[5]) == pytest.approx(full.line_delay[4, 5], rel=1e-9)
     assert line.usable(0) and not line.usable(7)
+
+
+# release from the VDD preset
+
+def cold_start(params, fref=FREF, preset=1, code=3):
+    """Preset held with the pump off, then released with the pump on, as dll_ctrl does it."""
+    loop = Loop(params, fref, vctrl=params.vdd)
+    loop.run_cycles(16, code, preset, False)
+    errors = loop.run_cycles(600, code, 0, True)
+    return loop, np.array(errors)
+
+
+def test_zero_recovery_table_locks_as_without_one():
+    plain = synthetic(overlap=0.4e-9, up=20.4e-6, dn=20e-6)
+    loop, errors = cold_start(plain)
+    zero, zero_errors = cold_start(with_release(plain))
+    assert np.array_equal(errors, zero_errors)
+    assert zero.vctrl == loop.vctrl
+    assert abs(errors[-1]) < PERIOD / 128
+    _, moved = cold_start(with_release(plain, (0.0, 200.0), (-1.0, -1.0)))
+    assert not np.array_equal(errors, moved)
+
+
+def test_recovery_charge_adds_to_each_comparison_after_the_release():
+    # no pump current, so each comparison moves VCTRL by the table's charge alone
+    params = with_release(synthetic(up=0.0, dn=0.0), (0.0, 40.0, 40.001), (-1.0, -1.0, 0.0))
+    loop = Loop(params, FREF, vctrl=0.6)
+    loop.run_cycles(16, 3, 1, False)
+    held = loop.vctrl
+    loop.run_cycles(40, 3, 0, True)
+    counted = [time for time, *_ in loop.charge_log if time - loop.released_at <= 40e-9]
+    assert 8 <= len(counted) <= 10
+    assert loop.vctrl - held == pytest.approx(-1e-3 * len(counted), rel=1e-6)
+
+
+def test_recovery_charge_follows_only_the_vdd_preset():
+    params = with_release(synthetic(up=0.0, dn=0.0), (0.0, 200.0), (-1.0, -1.0))
+    loop = Loop(params, FREF, vctrl=0.6)
+    loop.run_cycles(16, 3, 2, False)
+    held = loop.vctrl
+    loop.run_cycles(20, 3, 0, True)
+    assert loop.released_at is None
+    assert loop.vctrl == held
+
+
+def test_start_plan_refuses_a_parameter_file_without_the_release_table(tmp_path):
+    from tb.closed_loop import run_starts
+    path, data = good_file(tmp_path)
+    data.pop("release")
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="release"):
+        run_starts(path, [{"fref_mhz": 250, "seed": 1, "kind": "cold"}], tmp_path / "starts")
