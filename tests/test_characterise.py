@@ -741,3 +741,29 @@ def test_release_edges_skip_the_arming_edge_and_stay_in_the_record():
     assert np.allclose(np.diff(edges), T)
     # pump_en a quarter period after an edge
     assert (enable - first) % T == pytest.approx(T / 4)
+
+
+def sparse_parameters(codes_at_vmid, chosen):
+    """A parameter file's contents as the loop bench writes them: the search's trial codes at
+    vmid alone and the chosen code at three points."""
+    volts = [0.396, 0.5, 0.6]
+    rows = [[None] * 3 for _ in range(8)]
+    for code in codes_at_vmid:
+        rows[code][2] = round((2 + code / 3) * 1.2 / 0.6, 5)
+    rows[chosen] = [round((2 + chosen / 3) * 1.2 / v, 5) for v in volts]
+    return {"corner": "tt", "vdd_v": VDD, "source": "", "line": {"vctrl_v": volts, "delay_ns": rows},
+            "pump": {"vctrl_v": [0.0, 1.2], "up_ua": [20.0, 20.0], "dn_ua": [20.0, 20.0]},
+            "vctrl_capacitance_pf": 0.9, "reset_overlap_ns": 0.43,
+            "window": {"under_v": 0.312, "over_v": 0.852, "vmid_v": 0.6, "vlow_v": 0.396},
+            "preset_tau_ns": 9.0, "bias_lag_ns": 6.0, "tap0_share": 0.4}
+
+
+def test_release_point_of_the_loop_bench_table_is_its_one_lock_point():
+    code, vctrl, _ = ch.release_point(sparse_parameters((4, 2, 1), 1), 1 / T)
+    assert code == 1
+    assert vctrl == pytest.approx((2 + 1 / 3) * 1.2 / 4, abs=1e-5)
+
+
+def test_release_point_fails_without_a_lock_point_in_the_window():
+    with pytest.raises(ch.BenchError):
+        ch.release_point(sparse_parameters((4, 2, 1), 1), 1 / (12 * NS))
