@@ -777,7 +777,8 @@ def release_point(parameters, fref):
     """The code dll_ctrl's search picks and its lock point, from the model's line of the parameters so far.
 
     The loop bench's table holds the search's trial codes at vmid alone, which the line can't
-    follow, so there the one code with a lock point in the window stands.
+    follow, so there the code it fitted stands, the one with the most points and a lock point
+    in the window.
     """
     params = model.parameters.from_dict(parameters, release=False)
     line = model.Line(params)
@@ -785,11 +786,10 @@ def release_point(parameters, fref):
     try:
         code = model.choose_code(params, fref, line)
     except ValueError:
-        code = None
+        measured = np.sum(~np.isnan(params.line_delay), axis=1)
+        code = max(points, key=lambda candidate: (measured[candidate], candidate), default=None)
     if code not in points:
-        if len(points) != 1:
-            raise BenchError(f"no searched code with a lock point in the window at {fref / 1e6:g} MHz")
-        code = next(iter(points))
+        raise BenchError(f"no searched code with a lock point in the window at {fref / 1e6:g} MHz")
     return code, points[code], params
 
 

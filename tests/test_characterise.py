@@ -743,13 +743,16 @@ def test_release_edges_skip_the_arming_edge_and_stay_in_the_record():
     assert (enable - first) % T == pytest.approx(T / 4)
 
 
-def sparse_parameters(codes_at_vmid, chosen):
+def sparse_parameters(codes_at_vmid, chosen, stepped_up=False):
     """A parameter file's contents as the loop bench writes them: the search's trial codes at
-    vmid alone and the chosen code at three points."""
+    vmid alone, the code below the chosen one at vlow too when the search stepped up, and the
+    chosen code at three points."""
     volts = [0.396, 0.5, 0.6]
     rows = [[None] * 3 for _ in range(8)]
     for code in codes_at_vmid:
         rows[code][2] = round((2 + code / 3) * 1.2 / 0.6, 5)
+    if stepped_up:
+        rows[chosen - 1][0] = round((2 + (chosen - 1) / 3) * 1.2 / 0.396, 5)
     rows[chosen] = [round((2 + chosen / 3) * 1.2 / v, 5) for v in volts]
     return {"corner": "tt", "vdd_v": VDD, "source": "", "line": {"vctrl_v": volts, "delay_ns": rows},
             "pump": {"vctrl_v": [0.0, 1.2], "up_ua": [20.0, 20.0], "dn_ua": [20.0, 20.0]},
@@ -762,6 +765,11 @@ def test_release_point_of_the_loop_bench_table_is_its_one_lock_point():
     code, vctrl, _ = ch.release_point(sparse_parameters((4, 2, 1), 1), 1 / T)
     assert code == 1
     assert vctrl == pytest.approx((2 + 1 / 3) * 1.2 / 4, abs=1e-5)
+    # code 2 has two points and a lock point too, but code 3 was fitted
+    code, vctrl, params = ch.release_point(sparse_parameters((4, 2, 3), 3, stepped_up=True), 0.7 / (3.6 * NS))
+    assert code == 3
+    assert vctrl == pytest.approx(0.7, abs=1e-5)
+    assert [code for code, _ in ch.model.lock_points(params, 0.7 / (3.6 * NS))] == [2, 3]
 
 
 def test_release_point_fails_without_a_lock_point_in_the_window():
