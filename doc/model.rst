@@ -62,6 +62,99 @@ launch and falls half a period later, and a sample within 5 ps of either edge re
 random from a seeded generator. This is how taps 16 and 32 read in lock. The window
 comparators compare VCTRL with their measured trip points.
 
+Release from the VDD preset
+---------------------------
+
+While the VDD preset holds VCTRL at VDD, the pump's replica amplifier and its vbuf follower
+sit outside their input range. Once the preset is released they need a few hundred
+nanoseconds to come back, and until then the up current is not the dn current and every
+comparison puts extra charge on VCTRL. The pump's DC sweeps can't show this, so the model
+bench measures it on transistors in a release run, and the model adds it to the pump's
+charge.
+
+The release run holds the PFD with both inputs from one reference source (200 Ω, 80 ps
+edges, at the bench's reference), the pump, the bias generator with the matrix's starve gates
+as 0.95 pF on vcn and 2.6 pF on vcp, the window comparators and the loop capacitor. It starts
+with the pump's own VDD preset on and pump_en low. A holding source behind an ammeter sits at
+VDD as well, so it carries nothing until the preset is released four periods in. It then
+ramps VCTRL in 20 ns to the lock point of the searched code on the model's line, and pump_en
+rises a quarter period after the next reference edge. The first edge after that only arms the
+PFD, so the charge a cycle is read from the following edge on, over each period from a
+quarter period before its reference edge. The step is held at 20 ps, as in the pump bench.
+
+The settled charge is the mean over the last 80 ns of a record 700 ns long. Every cycle there
+must lie within the band of that mean, and the fitted slope must move it by less than half
+the band over the span, or the bench fails. The band is 1 ps of the pump's mean current at
+the lock point (12.8 aC at slow). ``release_recovery_ns`` is the time from the release to the
+first cycle after which every cycle stays inside the band. The bench prints the charge of
+every cycle, in fC and in ps of the pump's current, with the settled value, its slope and its
+spread.
+
+The parameter file keeps the charge error (a cycle's charge less the settled charge) against
+the time since the release, up to one cycle past the recovery. The model notes the time of
+every release from the VDD preset, and each comparison after it adds the table's error at its
+own time since the release to (I_up − I_dn) t_ov. Before the first row (about 30 ns, the ramp
+and the arming) it takes the first row, and after the last row nothing. The settled charge
+is left out, since it is part of the pump's static charge and not of the release. The table
+comes from one reference (250 MHz) and is applied by time, so at 200 and 320 MHz a
+comparison takes the error interpolated at its own time.
+
+At slow the lock point at 250 MHz is 0.379 V (code 1). The first comparison, 27 ns after
+the release, is 2.4 fC above the settled charge. From 35 to 170 ns the charge runs 0.8 to
+1.8 fC below it, it then overshoots to 1.2 fC above at 215 ns, and it stays within the band
+from 343 ns on. Note that the run ramps VCTRL in 20 ns, while the loop itself takes about a
+microsecond to bring VCTRL down from VDD, so in a cold start the replica recovers while VCTRL
+is still on its way down, and the table is a harsher case than the loop sees. With the ramp stretched to 1 µs, the same run at slow
+(``characterise.release_run`` with ``RELEASE_RAMP`` at 1 µs and the record 600 ns longer, run
+outside signoff on the slow models with the cells of commit d704b33) is 0.2 fC below its
+settled charge at the first comparison and inside the band 51 ns after the ramp ends.
+
+The table below gives the schematic's release run and the model's cold starts that carry it,
+from ``signoff sim signoff/birch_taps.toml model --corner CORNER`` on commit d704b33, one
+corner at a time. The settled charge is given in ps of the pump's current, and the lock times
+are the worst of four seeded starts.
+
+.. list-table:: Release from the VDD preset (schematic) and cold starts (model), 250 MHz release run
+   :header-rows: 1
+
+   * - corner
+     - code, lock point
+     - settled charge (ps)
+     - largest error (ps)
+     - release_recovery_ns
+     - lock_time_200_us
+     - lock_time_320_us
+   * - tt
+     - 3, 0.497 V
+     - 3.99
+     - −107.4
+     - 231
+     - 1.319
+     - 0.905
+   * - slow
+     - 1, 0.379 V
+     - 13.64
+     - +186.8
+     - 343
+     - 1.419
+     - 1.028
+   * - fast
+     - 6, 0.584 V
+     - 3.12
+     - +83.5
+     - 227
+     - 1.239
+     - 0.846
+
+Over the last 80 ns the settled charge moves by at most 0.0006 fC per 100 ns (slow) and
+spreads by at most 0.0005 fC, against a band of 12.8 to 26 aC. The largest error at slow is
+the first comparison. The same starts run through ``tb.closed_loop.run_starts`` on each of
+these runs' own parameter files with the table set to zero give 1.419 and 1.028 µs at slow and
+1.259 and 0.834 µs at fast, the figures of the CI run of 78cc030, which had no table, and
+1.314 and 0.896 µs at tt. The recovery therefore moves the worst cold starts by 0 ns at
+slow, +5 and +9 ns at tt and −20 and +12 ns at fast, all well inside the 3 µs limit. The
+release run costs 124 to 156 s of CPU time, about a third of the model bench's 386 to 538 s.
+
 A line out of rest
 ------------------
 
@@ -98,6 +191,9 @@ bias lag                      the line deck at rest, 30 mV VCTRL steps about vmi
                               bench) or the lock point (loop bench), vcn and vcp
 tap-0 share                   tap-0 delay after the reference against the line delay, over
                               the line points of the same run
+release charge error          the release run: PFD, pump, bias generator, window
+                              comparators and loop capacitor released from the VDD preset
+                              at the lock point, in-phase charge a cycle against time
 ============================  ============================================================
 
 The model bench measures codes 0 and 7 at 0.26, vlow, vmid and 0.71 VDD and codes 1 to
@@ -115,7 +211,10 @@ The ``model`` bench (``python3 benches/model_bench.py model``) runs the block be
 5 MHz steps, the cold-start lock times at 200 and 320 MHz (the worst of four seeded starts,
 to |e| ≤ T/128 held, with dll_ctrl in Icarus around the model), ``harmonic_locks`` over those
 starts and one more at each frequency that is put on a two-period line once locked, and the
-jitter estimate of doc/jitter.rst.
+jitter estimate of doc/jitter.rst. Its block benches include the release run, so it prints
+``release_recovery_ns`` beside the cold starts that carry the recovery. The loop bench runs
+the release run as well, because every parameter file must hold the table, which costs about
+two CPU-minutes at each corner.
 
 The ``loop`` bench runs the same block benches and then the whole DLL on transistors twice,
 from the settling run's lock with VCTRL offset so that tap 32 starts early by T/1024 and by
