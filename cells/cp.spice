@@ -44,7 +44,7 @@ xMrsink rn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ copy of xMsink
 xMpbn pbias ipump vss vss sg13_lv_nmos w=4u l=10u
 xMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u $ diode for the PMOS tails
 
-* replica amplifier, vrep against vctrl, output vbp
+* replica amplifier, vrep against vsen, output vbp
 * An NMOS-input and a PMOS-input stage drive vbp in parallel, so one of them works at each end
 * of the window. Both tails are 1/10 of the reference. Three times 1/20 gave the amplifier a
 * systematic offset of 27 mV at 0.71 VDD at slow, so the mirror loads keep the density of
@@ -55,12 +55,12 @@ xMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u $ diode for the PMOS tails
 * 30 fF still left 1.09 mV.
 xMa2t a2t ipump vss vss sg13_lv_nmos w=1.6u l=10u
 xMa2p a2d vrep a2t vss sg13_lv_nmos w=4u l=0.5u $ weak inversion for gain
-xMa2m vbp vctrl a2t vss sg13_lv_nmos w=4u l=0.5u $ matches xMa2p
+xMa2m vbp vsen a2t vss sg13_lv_nmos w=4u l=0.5u $ matches xMa2p
 xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=0.4u l=1.5u $ density of xMtrim
 xMa2lo vbp a2d vdd vdd sg13_lv_pmos w=0.4u l=1.5u $ matches xMa2ld
 xMb2t b2t pbias vdd vdd sg13_lv_pmos w=0.8u l=1u
 xMb2p b2c vrep b2t vdd sg13_lv_pmos w=0.4u l=1.5u $ density of xMtrim, so its source stays above vbp
-xMb2m vbp vctrl b2t vdd sg13_lv_pmos w=0.4u l=1.5u $ matches xMb2p
+xMb2m vbp vsen b2t vdd sg13_lv_pmos w=0.4u l=1.5u $ matches xMb2p
 xMb2ld b2d b2d vss vss sg13_lv_nmos w=1u l=1u $ cascoded mirror, removes the offset from vbp
 xMb2lc b2c b2c b2d vss sg13_lv_nmos w=1u l=1u $ cascode bias
 xMb2lo b2o b2d vss vss sg13_lv_nmos w=1u l=1u $ matches xMb2ld
@@ -69,19 +69,35 @@ xRz vbp vz vss rppd w=0.5u l=150u $ 78 kohm
 xCm vz vrep cap_cmim w=10u l=10u $ 0.15 pF Miller capacitor
 xCv vrep vss cap_cmim w=8u l=8u $ 0.1 pF, holds vrep against the switching kicks
 
-* off-branch buffer, vbuf follows vctrl, built the same way
-xMa1t a1t ipump vss vss sg13_lv_nmos w=8u l=10u ng=2 $ half the reference
-xMa1p a1d vctrl a1t vss sg13_lv_nmos w=4u l=1u $ weak inversion for gain, area for offset
-xMa1m vbuf vbuf a1t vss sg13_lv_nmos w=4u l=1u $ matches xMa1p
-xMa1ld a1d a1d vdd vdd sg13_lv_pmos w=2u l=2u $ mirror load, area for offset
-xMa1lo vbuf a1d vdd vdd sg13_lv_pmos w=2u l=2u $ matches xMa1ld
-xMb1t b1t pbias vdd vdd sg13_lv_pmos w=4u l=1u $ half the reference
-xMb1p b1c vctrl b1t vdd sg13_lv_pmos w=8u l=1u ng=2 $ weak inversion for gain, area for offset
-xMb1m vbuf vbuf b1t vdd sg13_lv_pmos w=8u l=1u ng=2 $ matches xMb1p
-xMb1ld b1d b1d vss vss sg13_lv_nmos w=2u l=2u $ cascoded mirror, area for offset
-xMb1lc b1c b1c b1d vss sg13_lv_nmos w=2u l=2u $ cascode bias
-xMb1lo b1o b1d vss vss sg13_lv_nmos w=2u l=2u $ matches xMb1ld
-xMb1lk vbuf b1c b1o vss sg13_lv_nmos w=2u l=2u $ matches xMb1lc
+* off-branch buffer, vbuf follows vsen
+* A folded cascode with an NMOS and a PMOS input pair, so that one pair works at each end of the
+* window and the output swings to within two saturation voltages of either rail. Every pair and
+* fold device sees the same drain voltage on both sides, so the offset stays under 1 mV from 0.29
+* to 0.71 VDD. The single stage keeps its dominant pole on xCbuf.
+xMa1t a1t ipump vss vss sg13_lv_nmos w=4u l=10u $ a quarter of the reference
+xMa1p a1d vsen a1t vss sg13_lv_nmos w=24u l=2u ng=4 $ weak inversion, 48 um2 for offset
+xMa1m a1o vbuf a1t vss sg13_lv_nmos w=24u l=2u ng=4 $ matches xMa1p
+xMb1t b1t pbias vdd vdd sg13_lv_pmos w=2u l=1u $ a quarter of the reference
+xMb1p b1d vsen b1t vdd sg13_lv_pmos w=16u l=2u ng=4 $ weak inversion, 32 um2 for offset
+xMb1m b1o vbuf b1t vdd sg13_lv_pmos w=16u l=2u ng=4 $ matches xMb1p
+xMa1ld a1d vpf vdd vdd sg13_lv_pmos w=36u l=4u ng=6 $ fold source, 1.5 times the tail, low overdrive, area for offset
+xMa1lo a1o vpf vdd vdd sg13_lv_pmos w=36u l=4u ng=6 $ matches xMa1ld
+xMa1kd b1c vpc a1d vdd sg13_lv_pmos w=16u l=4u ng=2 $ cascode
+xMa1ko vbuf vpc a1o vdd sg13_lv_pmos w=16u l=4u ng=2 $ matches xMa1kd
+xMb1ld b1d b1c vss vss sg13_lv_nmos w=4u l=8u $ fold mirror, area for offset
+xMb1lo b1o b1c vss vss sg13_lv_nmos w=4u l=8u $ matches xMb1ld
+xMb1kd b1c vnc b1d vss sg13_lv_nmos w=16u l=4u ng=2 $ cascode
+xMb1ko vbuf vnc b1o vss sg13_lv_nmos w=16u l=4u ng=2 $ matches xMb1kd
+
+* fold source gate, a third of the fold's current density
+xMpfd vpf vpf vdd vdd sg13_lv_pmos w=12u l=4u ng=2
+xMpfs vpf ipump vss vss sg13_lv_nmos w=2u l=10u $ an eighth of the reference
+
+* cascode gates, one saturation voltage above each fold device's
+xMpcd vpc vpc vdd vdd sg13_lv_pmos w=1u l=3u $ long diode, its overdrive sets the fold's drain voltage
+xMpcs vpc ipump vss vss sg13_lv_nmos w=2u l=10u $ an eighth of the reference
+xMncd vnc vnc vss vss sg13_lv_nmos w=1u l=3u $ long diode, as xMpcd
+xMncs vnc pbias vdd vdd sg13_lv_pmos w=1u l=1u $ an eighth of the reference
 xCbuf vbuf vss cap_cmim w=18u l=18u $ 0.49 pF, holds vbuf against the kicks of the wider switches
 
 * preset decode
@@ -90,6 +106,16 @@ xUsel2 sel2 preset0 preset1 vdd vss sg13g2_nor2b_1
 xUsel2b sel2b sel2 vdd vss sg13g2_inv_1
 xUsel3b sel3b preset0 preset1 vdd vss sg13g2_nand2_1
 xUsel3 sel3 sel3b vdd vss sg13g2_inv_1
+
+* amplifier reference
+* While the VDD preset holds vctrl above the window, both amplifiers take vmid as their reference
+* instead, so vrep, vbp and vbuf stay near their mid-window state and do not have to recover from
+* the rails when the preset ends.
+xUsel1i sel1 sel1b vdd vss sg13g2_inv_1
+xMsenn vsen sel1b vctrl vss sg13_lv_nmos w=1u l=0.2u $ pass gate to vctrl, on outside the VDD preset
+xMsenp vsen sel1 vctrl vdd sg13_lv_pmos w=2u l=0.2u $ as xMsenn
+xMsmn vsen sel1 vmid vss sg13_lv_nmos w=1u l=0.2u $ pass gate to vmid, on during the VDD preset
+xMsmp vsen sel1b vmid vdd sg13_lv_pmos w=2u l=0.2u $ as xMsmn
 
 * preset switches
 * Each has well under 1 kohm on, so the time to reach vmid or vlow is set by the divider in vwin.
