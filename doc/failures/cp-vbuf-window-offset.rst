@@ -65,8 +65,47 @@ The buffer draws about 1.4 times the reference in all (two tails of a
 quarter, two fold sources of 0.375 and three bias branches of an eighth),
 against one reference before, which is about 5 uA more at tt.
 
-The results of the pump bench on the final cells are in the note on the
-charge error spread (doc/failures/cp-charge-error-spread.rst).
+The pump bench now prints vbuf - VCTRL and the in-phase charge at each of the
+four points. On the cells of commit 9b806d0, nominal devices, it gives these
+schematic figures (``signoff sim signoff/birch_taps.toml pump --corner
+tt,slow,fast --samples 0`` and ``signoff sim benches/crossings.toml pump
+--corner ss_cold,ff_hot_low --samples 0``):
+
+==========  ==========  ==========  ==========  ==========
+corner      0.29 VDD    0.33 VDD    0.5 VDD     0.71 VDD
+==========  ==========  ==========  ==========  ==========
+tt          -0.56 mV    -0.46 mV    -0.15 mV    -1.62 mV
+slow        +0.09 mV    +0.13 mV    +0.38 mV    -1.48 mV
+fast        -0.73 mV    -0.72 mV    -0.37 mV    -1.25 mV
+ss_cold     -0.46 mV    -0.20 mV    +0.34 mV    -0.81 mV
+ff_hot_low  +1.09 mV    +0.21 mV    -0.89 mV    -0.70 mV
+==========  ==========  ==========  ==========  ==========
+
+These are means over the last two cycles of switching, so they include the
+ripple's own asymmetry. The aim of 1 mV is met from 0.29 to 0.5 VDD at every
+corner except ff_hot_low at 0.29 VDD, and missed at 0.71 VDD at tt, slow and
+fast by up to 0.62 mV. With mismatch the offset is larger than the aim at
+every point (σ of 1.2 to 2.3 mV over the six seeds at slow), which the note on
+the spread of the charge error treats.
+
+The switching bench (``signoff sim signoff/birch_taps.toml pump_switching
+--corner tt,slow,fast``, commit 9b806d0) gives a vbuf ripple of 2.84, 2.59 and
+3.17 mV (3.8, 3.3 and 4.4 mV before) with a growth of 0.94 to 0.95, and vrep
+0.48 to 0.52 mV with a growth of 0.94 to 0.99.
+
+The follow bench shows the cost. vbuf now takes 225, 268 and 199 ns at tt,
+slow and fast to come within 1 mV after a 30 mV step (32, 50 and 47 ns
+before), and lags a 2 mV/ns ramp by 28, 43 and 18 mV (10, 17 and 7 mV), from
+``signoff sim signoff/birch_taps.toml pump_follow --corner tt,slow,fast`` on
+commit 9b806d0. The replica's figures did not change (57 to 83 ns, 17 to
+40 mV). The small-signal time constant on xCbuf is about 13 ns, and the long
+tail after a step is the buffer's offset drifting by a millivolt or two while
+the fold and cascode gates, fed from the slowly settling ipump, come to rest.
+A version with every buffer device twice as wide (half the reference in each
+tail), run together with the longer up switches of the note on the spread of
+the charge error, brought the step at tt only to 158 ns and the ramp lag to
+25 mV, and it raised the offset at 0.71 VDD at slow to 3.3 mV, so it was not
+kept (exploratory runs).
 
 Bench change
 ------------
