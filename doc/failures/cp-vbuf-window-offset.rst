@@ -91,7 +91,9 @@ the spread of the charge error treats.
 The switching bench (``signoff sim signoff/birch_taps.toml pump_switching
 --corner tt,slow,fast``, commit 9b806d0) gives a vbuf ripple of 2.84, 2.59 and
 3.17 mV (3.8, 3.3 and 4.4 mV before) with a growth of 0.94 to 0.95, and vrep
-0.48 to 0.52 mV with a growth of 0.94 to 0.99.
+0.48 to 0.52 mV with a growth of 0.94 to 0.99. The same deck run outside
+signoff at ss_cold and ff_hot_low on the same cells gives 2.85 and 2.77 mV on
+vbuf (growth 0.88 and 0.98) and 0.50 and 0.36 mV on vrep (0.88 and 0.98).
 
 The follow bench shows the cost. vbuf now takes 225, 268 and 199 ns at tt,
 slow and fast to come within 1 mV after a 30 mV step (32, 50 and 47 ns
