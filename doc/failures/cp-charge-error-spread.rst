@@ -21,7 +21,10 @@ fast     +11.48 ps   +8.21 ps    -1.42 ps    +3.25 ps    about +1 ps
 =======  ==========  ==========  ==========  ==========  ==================
 
 The lock points are 0.495, 0.381 and 0.585 V, and the last column is
-interpolated between the two points around each. At ss_cold and ff_hot_low
+interpolated between the two points around each. The check run of the note on
+the amplifiers during the VDD preset holds VCTRL at each lock point for
+480 ns and settles at -1.05, -0.21 and -0.66 ps at tt, slow and fast, against
++4.15, +13.54 and +3.07 ps on the cells of commit 8582b0b. At ss_cold and ff_hot_low
 the worst points read +7.79 and +13.77 ps, both at 0.29 VDD (``signoff sim
 benches/crossings.toml pump --corner ss_cold,ff_hot_low --samples 0``). The
 loop bench was not run on these cells, so the loop's settled static error is
