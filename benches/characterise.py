@@ -486,30 +486,52 @@ def bias_lag(data, changes, launches):
 
 REST_STEP = 0.03
 REST_HOLD = 40e-9
+REST_MOVE = 80e-9
 REST_MAX_STEP = 0.5e-9
 
 
-def rest_lag(run, code, centre):
-    """Bias lag from small VCTRL steps about centre on the line deck with the reference resting.
+def rest_steps(centres):
+    """VCTRL pairs of the rest run, and the steps read about each centre with the time each read ends.
 
-    No edge runs, so it costs seconds where a clocked line costs minutes. The steps are
-    30 mV, because the lag of a large step depends on where it ends (at fast 4.6 ns down to
-    0.33 VDD and 2.3 ns up to 0.71 VDD) and the loop moves VCTRL by millivolts.
+    About each centre VCTRL goes down by REST_STEP and then up by twice that, each held
+    REST_HOLD. The move from one centre to the next is held REST_MOVE and is not read, because
+    the lag of a large step depends on where it ends.
     """
+    if not centres:
+        raise BenchError("no VCTRL centre for the bias lag")
+    pairs = [(0.0, centres[0])]
+    steps = []
+    time, level = REST_HOLD, centres[0]
+    for index, centre in enumerate(centres):
+        if index:
+            pairs += [(time, level), (time + VCTRL_RAMP, centre)]
+            time, level = time + REST_MOVE, centre
+        read = []
+        for target in (centre - REST_STEP, centre + REST_STEP):
+            pairs += [(time, level), (time + VCTRL_RAMP, target)]
+            read.append(((time, None, target), (time + REST_HOLD - VCTRL_RAMP,)))
+            time, level = time + REST_HOLD, target
+        steps.append(read)
+    pairs.append((time, level))
+    return pairs, steps, time
+
+
+def rest_lag(run, code, centres):
+    """Slowest bias lag from small VCTRL steps about each centre on the line deck with the reference resting.
+
+    centres is one VCTRL or several. No edge runs, so it costs seconds where a clocked line
+    costs minutes. The steps are 30 mV, because the lag of a large step depends on where it
+    ends (at fast 4.6 ns down to 0.33 VDD and 2.3 ns up to 0.71 VDD) and the loop moves VCTRL
+    by millivolts. The lag about every centre is printed.
+    """
+    centres = [float(centres)] if np.ndim(centres) == 0 else [float(centre) for centre in centres]
     vdd = run["vdd"]
     netlist = deck.line_netlist(run)
     resting = deck.reference_source(vdd, run["period"])
     if netlist.count(resting) != 1:
         raise BenchError("the loop bench's line deck no longer holds its reference source")
     netlist = netlist.replace(resting, f"vref refsrc 0 {vdd}\nrref refsrc ref_in 200")
-    levels = [centre, centre - REST_STEP, centre + REST_STEP]
-    pairs = [(0.0, levels[0])]
-    changes = []
-    for index, level in enumerate(levels[1:], start=1):
-        time = index * REST_HOLD
-        pairs += [(time, levels[index - 1]), (time + VCTRL_RAMP, level)]
-        changes.append((time, code, level))
-    stop = len(levels) * REST_HOLD
+    pairs, steps, stop = rest_steps(centres)
     vectors = "v(vcn) v(vcp) v(vctrl)"
     body = [netlist, *deck.code_sources(vdd, code), f"vforce vctrl 0 {pwl(pairs)}",
             ".control", "set noprogress", f"save {vectors}",
@@ -520,8 +542,12 @@ def rest_lag(run, code, centre):
     path.write_text("* birch-taps bias lag, VCTRL steps with the line at rest\n" + "\n".join(body) + "\n")
     deck.ngspice(path, run)
     data = measure.read_table(run["folder"] / "rest_lag.dat")
-    ends = [(time + REST_HOLD - VCTRL_RAMP,) for time, _, _ in changes]
-    return bias_lag(data, changes, ends)
+    lags = []
+    for centre, read in zip(centres, steps):
+        lag = bias_lag(data, [change for change, _ in read], [end for _, end in read])
+        print(f"bias_lag_{round(centre * 1000)}mv_ns = {lag * 1e9:.3f}")
+        lags.append(lag)
+    return max(lags)
 
 
 def tap0_share(delays, phases):
@@ -786,7 +812,7 @@ def characterise(run, corner):
         shares.append(tap0_share([d for d, _ in measured], [p for _, p in measured]))
     share = float(np.mean(shares))
     print(f"tap0_share = {share:.4f}")
-    lag = rest_lag(run, 4, window["vmid_v"])
+    lag = rest_lag(run, 4, (0.3 * vdd, window["vmid_v"], 0.7 * vdd))
     print(f"bias_lag_ns = {lag * 1e9:.3f}")
 
     source = f"benches/characterise.py characterise(), schematic, corner {corner}, run folder {run['folder']}"
