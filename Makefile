@@ -33,7 +33,7 @@ signoff: setup
 check: test signoff
 
 # each block's shortest bench at the crossing corners, once, outside CI; its results go in doc/
-CROSSING_BENCHES := range phasegen pump pfd vwin refdet refbuf div8
+CROSSING_BENCHES := range phasegen pump pfd vwin refdet refbuf div8 bias
 crossings: setup
 	@mkdir -p build/crossings; set -eo pipefail; for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench"; \

@@ -5,7 +5,7 @@
 xpsa0 psa0 vcp vdd vdd sg13_lv_pmos w=14.7u l=0.26u ng=3 ; twice minimum length for flicker, wide for a low overdrive so that it stays in saturation at the top of the window, 0.86 of the bias P diode
 xpia0 m0 in0 psa0 vdd sg13_lv_pmos w=4.15u l=0.13u ; P switch, wide enough to leave the current to the starve device at 0.71 VDD at slow
 xnia0 m0 in0 nsa0 vss sg13_lv_nmos w=1.95u l=0.13u ; N switch, the P switch's share of the N starve's current
-xnsa0 nsa0 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u ; N starve, 2.17 times the bias N diode, matched in current to the P starve
+xnsa0 nsa0 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u ; N starve, 0.54 of the bias N diode at the same length, matched in current to the P starve
 xc0a0 m0 k0a0 cap_cmim w=1.14u l=4.55u ; code bit 0 load, 7.8 fF, minimum-width MIM, sized so that code 7 reaches below 200 MHz at fast
 xs0a0 k0a0 c0 vss vss sg13_lv_nmos w=0.525u l=0.13u ; switch RC under 20 ps, and bits 1 and 2 scale with their load; narrow for little off-state load at code 0
 xc1a0 m0 k1a0 cap_cmim w=1.14u l=9.1u ; code bit 1 load, 15.6 fF
