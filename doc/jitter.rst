@@ -38,8 +38,9 @@ The loop
 The PFD compares tap 32 of one launch with tap 0 of the next,
 e = t32[n] − t0[n+1], and a correction of VCTRL moves tap k by g_k = k/32 + r
 of the line's correction. Here r is the starved delay from the launch clock to
-tap 0 as a fraction of T (0.52 at tt), because the launch, column 0 and
-column 1 run on the same ``vcn`` and ``vcp`` as the line. With the loop's
+tap 0 as a fraction of T (``jitter_replica_share``, 0.54 to 0.58 in the runs
+under Results), because the launch, column 0 and column 1 run on the same
+``vcn`` and ``vcp`` as the line. With the loop's
 correction L(f), which is 1 well below the bandwidth and 0 well above it, tap k
 keeps
 
@@ -154,10 +155,11 @@ probe at the node is then the node's own noise current. KLU breaks ``.noise``,
 so these decks use the default solver.
 
 The bias generator is read with 0.95 pF on ``vcn`` and 2.6 pF on ``vcp``, the
-starve gates of the whole matrix, with the pump's reference diode on its ``ipump`` output, and its output noise keeps the roll-off of
-those nodes, which the line sees. A cell's delay is half set by its N starve
-(the inner node falling) and half by its P starve (the output rising), 0.49
-to 0.51 from the clean crossings at the three corners. So ``vcn`` moves the N
+starve gates of the whole matrix, and with the pump's reference diode on its
+``ipump`` output, so its output noise keeps the roll-off of those nodes, which
+the line sees. A cell's delay is about half set by its N starve (the inner
+node falling) and half by its P starve (the output rising), and the estimate
+takes the two shares from the section's clean crossings. So ``vcn`` moves the N
 share as the same change of VCTRL through its gain G_n would, and ``vcp`` the
 P share through G_p. The VCTRL noise is then
 
@@ -177,95 +179,98 @@ a measured one.
 Results
 -------
 
-The figures below are from the schematic, each an estimate, made by
-``python3 benches/jitter.py estimate CODE VCTRL GAIN`` run as a command bench
-of ``signoff sim`` at each corner (runs ``jitter_tt2``, ``jitter_slow2`` and
-``jitter_fast2``). The lock points are those that the loop bench's search rule
-and line fit found in runs ``jitter_tt``, ``jitter_slow`` and ``jitter_fast``,
-and the loop is the first-order one with the corner's own β. The channel taps
-are 0, 4 … 28, and every column is the rms at the worst of them, in ps.
+The figures below are estimates from the schematic, made by the model bench
+(``signoff sim signoff/birch_taps.toml model --corner CORNER``) on commit
+f2315a5, so the lock point at 250 MHz and the loop transfer are the model's
+own. The channel taps are 0, 4 … 28, and every figure is the rms at the worst
+of them, in ps. The bias column is ``jitter_source_bias_ps``, the bias
+generator's share, and the pump column ``jitter_source_pump_ps``. The later
+CI run replaces these figures, and each column is the printed figure of the
+same name.
 
-.. list-table:: Random jitter at 250 MHz, 10 kHz to 125 MHz (schematic, estimate)
+.. list-table:: Random jitter at 250 MHz, 10 kHz to 125 MHz (schematic, estimate, commit f2315a5)
    :header-rows: 1
 
    * - corner
-     - code, VCTRL, dD/dVCTRL
-     - β, bandwidth
+     - code, VCTRL
      - jitter_rms_ps
      - worst tap
      - refbuf
      - launch
      - matrix
      - tapbuf
-     - pump and bias (bias, pump)
+     - pump and bias
+     - bias
+     - pump
      - with the bias bound
      - tap 0 held
    * - tt
-     - 4, 0.558 V, 6.01 ns/V
-     - 0.165, 6.6 MHz
-     - 2.65
-     - 28
-     - 0.06
-     - 0.81
-     - 1.10
-     - 0.23
-     - 2.26 (1.95, 1.15)
-     - 3.42
-     - 2.44
-   * - slow
-     - 1, 0.520 V, 5.25 ns/V
-     - 0.106, 4.2 MHz
-     - 2.88
-     - 28
-     - 0.10
-     - 0.99
-     - 1.52
-     - 0.35
-     - 2.20 (1.93, 1.06)
-     - 3.65
-     - 2.71
-   * - fast
-     - 7, 0.519 V, 7.50 ns/V
-     - 0.281, 11.2 MHz
-     - 2.89
+     - 3, 0.489 V
+     - 2.85
      - 28
      - 0.04
+     - 0.58
      - 0.81
-     - 1.02
-     - 0.21
-     - 2.57 (2.20, 1.34)
-     - 3.75
-     - 2.57
+     - 0.22
+     - 2.66
+     - 2.48
+     - 0.96
+     - 3.20
+     - 2.69
+   * - slow
+     - 1, 0.377 V
+     - 2.90
+     - 28
+     - 0.08
+     - 0.74
+     - 1.10
+     - 0.32
+     - 2.56
+     - 2.28
+     - 1.15
+     - 3.20
+     - 2.72
+   * - fast
+     - 6, 0.578 V
+     - 2.38
+     - 28
+     - 0.03
+     - 0.47
+     - 0.67
+     - 0.17
+     - 2.23
+     - 2.11
+     - 0.73
+     - 2.68
+     - 2.26
 
-Through the model bench at tt (``signoff sim signoff/birch_taps.toml model``,
-run ``jitter_model_tt``), with the model's own lock point (code 4, 0.555 V)
-and loop transfer, the estimate is 2.59 ps at tap 28, and 3.38 ps with the
-bias bound. Slow and fast were not run through the model bench.
+Every corner is under 3 ps, and under the specification's 4 ps with the bias
+bound too. Slow is the worst corner, by 0.05 ps over tt. The jitter grows along
+the line, so tap 28 is the worst channel edge at every corner (at tt tap 0 has
+1.27 ps). The bias generator is still the largest source at every corner,
+about 2.3 times the 1 ps that the loop budgets of birch-taps architecture give
+the pump and bias together. On the cell of commit 8582b0b the same bench gave
+3.44 ps at slow with 2.96 ps from the bias generator, and the CI run of 78cc030
+gave 3.67 ps at tt with 3.41 ps from it. The V-to-I device's channel noise
+reaches vcn times the copy ratio, and it was the largest part of the bias
+noise. Its resistor is now half as large at twice the current, which halves
+the copy ratio, and the device runs at a lower gm/I (doc/failures/bias-noise-jitter.rst).
 
-Every corner meets the specification's 4 ps, with the bias bound too, and fast
-is the worst. The jitter grows along the line, so tap 28 is the worst channel
-edge at every corner. At tt tap 0 has 1.25 ps and tap 28 2.65 ps. The bias
-generator is the largest source everywhere, about twice the 1 ps that the loop
-budgets of birch-taps architecture give the pump and bias together, and most
-of it comes through ``vcn``, whose noise is about twice that of ``vcp`` over
-their gains. The pump is at 1.1 to 1.3 ps with the overlap taken at 0.6 ns.
-Every other block is inside its budget. ``doc/plots/phase_noise_tt.png`` shows
-the phase noise of tap 28 at tt by block, drawn by ``doc/plots/phase_noise.py``
-from run ``jitter_tt2``. The pump's share is flat below the bandwidth, and the
-bias shows a bump just above it.
+The phase noise plot ``doc/plots/phase_noise_tt.png`` is from the earlier
+cells and was not drawn again.
 
 The section against the whole line
 ----------------------------------
 
 The cell output's kicks were run once on the loop bench's whole line at tt
-(run ``jitter_check_tt``, ``python3 benches/jitter.py check``, node n1_4 read
-at the tap buffer outputs of taps 13 to 32) and compared with the section of
-run ``jitter_t6`` at code 4 and 0.557 V. Summed over those taps, the integral
-of h² agrees within 5 % (ratio 0.949) and the integral of h within 3 % (0.975).
-Tap by tap the two agree within 16 %, except the kicked node's own tap, where
-the section reads the matrix node and the line the tap buffer output (section
-43 % higher). Both runs used rectangular kicks 20 ps long. The triangular kicks
-of the later runs moved the matrix's share at tt from 1.12 to 1.09 ps.
+(``python3 benches/jitter.py check``, node n1_4 read at the tap buffer outputs
+of taps 13 to 32) and compared with the section at code 4 and 0.557 V, on the
+cells of commit 435cc00, before the self-biased loop. Summed over those taps,
+the integral of h² agrees within 5 % (ratio 0.949) and the integral of h
+within 3 % (0.975). Tap by tap the two agree within 16 %, except the kicked
+node's own tap, where the section reads the matrix node and the line the tap
+buffer output (section 43 % higher). Both runs used rectangular kicks 20 ps
+long. The check was not run again on the present cells.
 
 What is not modelled
 --------------------
@@ -286,14 +291,12 @@ What is not modelled
 Cost
 ----
 
-An estimate costs 298 to 334 CPU-seconds a corner (runs ``jitter_tt2``,
-``jitter_slow2`` and ``jitter_fast2``, two at a time on a shared machine), which
-is 2.5 to 2.8 times the 2 CPU-minutes aimed at. The kick run takes 252 to 286 s
-(31 periods of the section at 200 steps a period, 8 to 9 s each), the timing
-run 25 to 28 s, the .noise decks about 20 s and the pump and bias decks 3 s.
-The standalone run's lock point search adds 171 to 255 s, which the model bench
-does not need. Three corners add about 16 CPU-minutes to CI, which is more than
-its margin under 200 core-minutes.
+In the model bench runs above the estimate took about 150, 115 and 130
+CPU-seconds at tt, slow and fast: the kick run 122, 95 and 107 s (31 periods
+of the section at 200 steps a period), the timing run 10 to 12 s, the
+``.noise`` decks about 15 s and the pump and bias decks under 2 s. The model
+bench needs no lock point search of its own, since the model gives the lock
+point.
 
 The kick run is set by its length. Six periods settle the section, four are
 clean, and the 20 kicks of every kind share the other 20. The section has

@@ -4,8 +4,7 @@ Bias generator's amplifier rang at fast
 The first linear bias generator compensated its V-to-I amplifier with a 55 fF Miller
 capacitor from the amplifier's output g to vf. At fast a 30 mV step of VCTRL overshot by
 52 % on vf and by 32 % on vcn, and the characterisation's bias-lag reading failed with "the
-step leaves its final value again after settling" (run ``/work/runs/char1``, fast,
-schematic).
+step leaves its final value again after settling" (characterisation at fast, schematic).
 
 Cause
 -----
@@ -19,5 +18,10 @@ Fix
 ---
 
 The capacitor now goes from g to the supply (0.3 pF), so g is the loop's dominant pole and
-the copies follow it without overshoot. A 30 mV step settles on vcn with 5 % overshoot at
-fast and none at slow, and the bias lag reads 3.3, 4.0 and 5.0 ns at fast, tt and slow.
+the copies follow it without overshoot. A 30 mV step about vmid then settled on vcn with
+5 % overshoot at fast and none at slow.
+
+With the whole matrix's starve gates on vcn and vcp and steps at both ends of the window,
+that amplifier still overshot by 7.7 % at fast at 0.3 VDD, and its PMOS half lost its gain
+there. The amplifier was rebuilt for it (doc/failures/bias-amplifier-window-ends.rst), and
+the bias bench's overshoot row (5 %) is met at every corner and both crossings.

@@ -14,16 +14,35 @@ amplifier, the V-to-I device and its copy, the fixed share with its reference, a
 diode that feeds the P side. The noise of everything up to the N diode reaches vcn and
 vcp together, in the sense that moves every cell's current, and the jitter estimate adds
 it as one VCTRL noise. A P diode carrying ten times the N current instead of 2.5 times cut
-vcp's own low-frequency noise by 40 %, but left the estimate at 4.40 ps (run
-``/work/runs/model4_tt``), so the P side was not the cause. The N diode was a single
-2.1 um finger of minimum length, and its flicker noise with that of its feeds set the
-common part.
+vcp's own low-frequency noise by 40 %, but left the estimate at 4.40 ps (model bench at tt
+on commit 3b79ed5), so the P side was not the cause.
+
+A ``.noise`` run of the bias generator alone (a deck made by hand, not a project bench), with the starve gates' load and the output
+taken as the delay-weighted VCTRL noise that the estimate uses, split the noise by device
+at tt and 0.5 VDD. At 10 MHz the total was 63 nV/√Hz referred to VCTRL, and the V-to-I
+device xmo gave 45 nV/√Hz of it, its copy and the N diode 18 nV/√Hz each, the P diode and
+the fixed share's reference 15 nV/√Hz each and R_v 13 nV/√Hz. The amplifier holds xmo's
+current at vctrl/R_v, so xmo's own noise current comes back on g and reaches vcn times the
+copy ratio. Referred to VCTRL it is that noise current times R_v.
 
 Fix
 ---
 
-The N diode, the V-to-I copy into it and the fixed share are four times as wide, at the
-same current density and finger widths, so vcn and the cells' currents are unchanged
-(within 1.5 mV at every corner) and the relative current noise of that path is four times
-lower. The estimate at tt is now 3.71 ps, with 3.41 ps from the bias generator (run
-``/work/runs/model5_tt``, commit 01a2ffd). It costs about 0.2 mA of bias current.
+The first step made the N diode, the V-to-I copy into it and the fixed share four times
+as wide, at the same current density and finger widths, which gave 3.71 ps at tt with
+3.41 ps from the bias generator (model bench at tt on commit 01a2ffd) and 3.67 ps with
+3.41 ps in the CI run of 78cc030.
+
+The second step goes after xmo. R_v is now two 12.5 kΩ resistors in parallel, so xmo
+carries twice the current and the copy ratio into the N diode is 3 instead of 6, which
+takes xmo's and R_v's share down by √2 at the same transfer. xmo and its copy are 1 µm
+long instead of 0.5 µm, at a lower gm/I and four times the gate area, and xmo still
+leaves vf within 6 mV of VCTRL at 0.71 VDD at slow. The VCTRL-referred noise from 4 to
+125 MHz fell from 537 to 397 µV at tt, 564 to 405 µV at slow and 488 to 374 µV at fast
+(the ``.noise`` run above, on the cells of commits 8582b0b and f2315a5).
+
+The model bench (``signoff sim signoff/birch_taps.toml model``, commit f2315a5) now gives
+2.85, 2.90 and 2.38 ps at tt, slow and fast, with 2.48, 2.28 and 2.11 ps from the bias
+generator (doc/jitter.rst). The bias generator takes about 0.1 mW more than before
+(doc/failures/bias-lag-window-ends.rst has the power), and its lag grew, because the
+longer V-to-I devices put more gate capacitance on g.

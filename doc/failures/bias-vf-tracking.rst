@@ -1,0 +1,59 @@
+Bias amplifier leaves vf a few mV from VCTRL at the window's ends
+=================================================================
+
+The bias bench reads vf − VCTRL once settled after each 30 mV step about 0.3 and 0.7 VDD,
+and the aim is 2 mV. On the present cell vf is within 2 mV at 0.3 VDD at tt, slow, fast and
+ss_cold, but not at 0.7 VDD, and not at 0.3 VDD at ff_hot_low.
+
+.. list-table:: vf − VCTRL (mV), bias bench, commit f2315a5, schematic
+   :header-rows: 1
+
+   * - corner
+     - 0.3 VDD
+     - 0.7 VDD
+   * - tt
+     - 1.4
+     - −3.0 to −3.9
+   * - slow
+     - 1.2 to 1.3
+     - −4.3 to −5.6
+   * - fast
+     - 1.8
+     - −1.7 to −2.4
+   * - ss_cold
+     - 0.1 to 0.2
+     - −4.0 to −4.4
+   * - ff_hot_low
+     - 2.8 to 2.9
+     - −1.6 to −2.7
+
+The tt, slow and fast figures are from ``signoff sim signoff/birch_taps.toml bias`` and the
+crossings from ``signoff sim benches/crossings.toml bias``. At 0.7 VDD the error moves the
+V-to-I current by under 0.7 %, and the bias generator's DC transfer and the range rows were
+checked with it in place.
+
+Cause
+-----
+
+The amplifier's DC gain is about 15 to 35 (hand runs with vf held), and g must move by about 80 mV over the window
+as xmo's current grows 2.4 times. The error is zero where g sits at nd, the gate of the
+amplifier's PMOS mirror, so it changes sign across the window.
+
+Attempts
+--------
+
+1. The PMOS half folded into its own mirror pair at g (a PMOS and an NMOS output). The NMOS
+   output's drain sat 0.3 V from its diode, which left 5 to 9 mV everywhere.
+2. The PMOS half folded into nd and g, so every output on g has a partner on nd. vf came
+   within 2.8 mV at tt and fast, 3.5 mV at slow and 5 mV at ff_hot_low. Loads and
+   inputs 1 µm long raised the gain by a quarter at most and made the outputs overshoot by
+   up to 44 %.
+3. Tails that follow a 1/24 copy of xmo's current, so nd follows the g that xmo needs. With
+   the mirror width chosen for the middle of the window, vf came within 2.4 mV at tt,
+   3.2 mV at slow and 4 mV at ff_hot_low, and the longer V-to-I device of the noise fix (doc/failures/bias-noise-jitter.rst)
+   brought 0.7 VDD to −3.9 and −5.6 mV.
+
+All were hand runs of the bias bench's deck on copies of the cell, and the third is the
+present cell. After three attempts the 2 mV aim is still missed at 0.7 VDD, so no project row
+holds vf to it and it stays open. A higher-gain amplifier (cascoded outputs at g, or a
+second stage with its own compensation) is the next step.
