@@ -53,7 +53,11 @@ Attempts
    3.2 mV at slow and 4 mV at ff_hot_low, and the longer V-to-I device of the noise fix (doc/failures/bias-noise-jitter.rst)
    brought 0.7 VDD to −3.9 and −5.6 mV.
 
+4. A copy of xmo four times as large for the tails (1/6 of its current) and a 5 µm mirror
+   brought tt within 1.9 mV, but left slow at −2.7 mV and fast at 2.3 mV, for about 35 µW
+   more. It was not taken.
+
 All were hand runs of the bias bench's deck on copies of the cell, and the third is the
-present cell. After three attempts the 2 mV aim is still missed at 0.7 VDD, so no project row
+present cell. After these attempts the 2 mV aim is still missed at 0.7 VDD, so no project row
 holds vf to it and it stays open. A higher-gain amplifier (cascoded outputs at g, or a
 second stage with its own compensation) is the next step.
