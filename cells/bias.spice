@@ -15,7 +15,10 @@ xppb pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xmo vf g vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ; 5 um fingers as before
 xrv1 vf vss vss rppd w=1u l=48u ; R_v, two in parallel, 6.25 kohm
 xrv2 vf vss vss rppd w=1u l=48u
-xcc g vdd cap_cmim w=14u l=14u ; dominant pole at g, 0.3 pF. A Miller capacitor to vf rang at fast.
+
+* The gates of xmo and its copy hold about 1.4 pF on g, which makes it the dominant pole. The
+* 0.3 pF capacitor that was there before came out, because the matrix bench's VCTRL search
+* could not read a bias that slow. A Miller capacitor to vf rang at fast.
 
 * tails that follow the V-to-I current
 * A 1/24 copy of xmo adds to both tails, so the current in the nd mirror grows with xmo's and
@@ -28,17 +31,17 @@ xppk pk pk vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xptk pt pk vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * amplifier, NMOS pair for the top of the window
-xnt nt nb vss vss sg13_lv_nmos w=4u l=4u
+xnt nt nb vss vss sg13_lv_nmos w=8u l=4u ng=2 ; twice the reference, for the amplifier's speed
 xn1 g vctrl nt vss sg13_lv_nmos w=1u l=0.5u ; narrow, so nt sits low enough for xn2 at 0.71 VDD
 xn2 nd vf nt vss sg13_lv_nmos w=1u l=0.5u
-xnl1 nd nd vdd vdd sg13_lv_pmos w=4u l=0.5u
-xnl2 g nd vdd vdd sg13_lv_pmos w=4u l=0.5u
+xnl1 nd nd vdd vdd sg13_lv_pmos w=5u l=0.5u
+xnl2 g nd vdd vdd sg13_lv_pmos w=5u l=0.5u
 
 * amplifier, PMOS pair for the bottom of the window
 * Its drains sit on NMOS diodes, because g is too high for a PMOS drain near 0.3 VDD. The
 * vctrl side is mirrored into nd and the vf side into g, so every output device at g has a
 * partner at nd with the same drain voltage and the pair adds no offset of its own.
-xpt pt pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xpt pt pb vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 xp1 pa vctrl pt vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xp2 pd vf pt vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xpa1 pa pa vss vss sg13_lv_nmos w=1u l=0.5u
