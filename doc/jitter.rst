@@ -38,7 +38,7 @@ The loop
 The PFD compares tap 32 of one launch with tap 0 of the next,
 e = t32[n] − t0[n+1], and a correction of VCTRL moves tap k by g_k = k/32 + r
 of the line's correction. Here r is the starved delay from the launch clock to
-tap 0 as a fraction of T (``jitter_replica_share``, 0.54 to 0.58 in the runs
+tap 0 as a fraction of T (``jitter_replica_share``, 0.55 to 0.58 in the runs
 under Results), because the launch, column 0 and column 1 run on the same
 ``vcn`` and ``vcp`` as the line. With the loop's
 correction L(f), which is 1 well below the bandwidth and 0 well above it, tap k
@@ -181,14 +181,14 @@ Results
 
 The figures below are estimates from the schematic, made by the model bench
 (``signoff sim signoff/birch_taps.toml model --corner CORNER``) on commit
-f2315a5, so the lock point at 250 MHz and the loop transfer are the model's
+e2a1ae4, so the lock point at 250 MHz and the loop transfer are the model's
 own. The channel taps are 0, 4 … 28, and every figure is the rms at the worst
 of them, in ps. The bias column is ``jitter_source_bias_ps``, the bias
 generator's share, and the pump column ``jitter_source_pump_ps``. The later
 CI run replaces these figures, and each column is the printed figure of the
 same name.
 
-.. list-table:: Random jitter at 250 MHz, 10 kHz to 125 MHz (schematic, estimate, commit f2315a5)
+.. list-table:: Random jitter at 250 MHz, 10 kHz to 125 MHz (schematic, estimate, commit e2a1ae4)
    :header-rows: 1
 
    * - corner
@@ -205,56 +205,61 @@ same name.
      - with the bias bound
      - tap 0 held
    * - tt
-     - 3, 0.489 V
-     - 2.85
+     - 3, 0.485 V
+     - 2.86
      - 28
      - 0.04
-     - 0.58
-     - 0.81
-     - 0.22
-     - 2.66
-     - 2.48
-     - 0.96
-     - 3.20
-     - 2.69
+     - 0.57
+     - 0.80
+     - 0.23
+     - 2.67
+     - 2.50
+     - 0.94
+     - 3.23
+     - 2.72
    * - slow
-     - 1, 0.377 V
-     - 2.90
+     - 2, 0.592 V
+     - 2.30
      - 28
      - 0.08
-     - 0.74
-     - 1.10
-     - 0.32
-     - 2.56
-     - 2.28
-     - 1.15
-     - 3.20
-     - 2.72
+     - 0.64
+     - 0.93
+     - 0.31
+     - 1.98
+     - 1.78
+     - 0.86
+     - 2.55
+     - 2.17
    * - fast
-     - 6, 0.578 V
-     - 2.38
+     - 6, 0.577 V
+     - 2.42
      - 28
      - 0.03
      - 0.47
-     - 0.67
+     - 0.68
      - 0.17
-     - 2.23
-     - 2.11
+     - 2.27
+     - 2.15
      - 0.73
-     - 2.68
-     - 2.26
+     - 2.73
+     - 2.30
 
 Every corner is under 3 ps, and under the specification's 4 ps with the bias
-bound too. Slow is the worst corner, by 0.05 ps over tt. The jitter grows along
-the line, so tap 28 is the worst channel edge at every corner (at tt tap 0 has
-1.27 ps). The bias generator is still the largest source at every corner,
-about 2.3 times the 1 ps that the loop budgets of birch-taps architecture give
-the pump and bias together. On the cell of commit 8582b0b the same bench gave
-3.44 ps at slow with 2.96 ps from the bias generator, and the CI run of 78cc030
-gave 3.67 ps at tt with 3.41 ps from it. The V-to-I device's channel noise
-reaches vcn times the copy ratio, and it was the largest part of the bias
-noise. Its resistor is now half as large at twice the current, which halves
-the copy ratio, and the device runs at a lower gm/I (doc/failures/bias-noise-jitter.rst).
+bound too. The jitter grows along the line, so tap 28 is the worst channel
+edge at every corner (at tt tap 0 has 1.28 ps). The bias generator is still
+the largest source at every corner, about twice the 1 ps that the loop budgets
+of birch-taps architecture give the pump and bias together. The estimate
+depends on the lock point. At slow the model now locks at 250 MHz on code 2
+near vmid, where the line is less steep, while on commit f2315a5, whose bias
+generator differs in the amplifier's capacitor, tails and mirror, it locked on code 1 at
+0.377 V and gave 2.90 ps with 2.28 ps from the bias generator.
+
+On the cell of commit 8582b0b the model bench gave 3.44 ps at slow with
+2.96 ps from the bias generator, and the CI run of 78cc030 gave 3.67 ps at tt
+with 3.41 ps from it. The V-to-I device's channel noise reaches vcn times the
+copy ratio, and it was the largest part of the bias noise. Its resistor is now
+half as large at twice the current, which halves the copy ratio, and the
+device runs at a lower gm/I (doc/failures/bias-noise-jitter.rst).
 
 The phase noise plot ``doc/plots/phase_noise_tt.png`` is from the earlier
 cells and was not drawn again.
@@ -291,8 +296,8 @@ What is not modelled
 Cost
 ----
 
-In the model bench runs above the estimate took about 150, 115 and 130
-CPU-seconds at tt, slow and fast: the kick run 122, 95 and 107 s (31 periods
+In the model bench runs above the estimate took about 140, 135 and 120
+CPU-seconds at tt, slow and fast: the kick run 114, 113 and 100 s (31 periods
 of the section at 200 steps a period), the timing run 10 to 12 s, the
 ``.noise`` decks about 15 s and the pump and bias decks under 2 s. The model
 bench needs no lock point search of its own, since the model gives the lock

@@ -17,11 +17,12 @@ slowed vf and made vcn overshoot more (76 % with 0.3 pF).
 Fix
 ---
 
-The capacitor now goes from g to the supply (0.3 pF), so g is the loop's dominant pole and
-the copies follow it without overshoot. A 30 mV step about vmid then settled on vcn with
+The capacitor went from g to the supply (0.3 pF), so g was the loop's dominant pole and
+the copies followed it without overshoot. A 30 mV step about vmid then settled on vcn with
 5 % overshoot at fast and none at slow.
 
 With the whole matrix's starve gates on vcn and vcp and steps at both ends of the window,
 that amplifier still overshot by 7.7 % at fast at 0.3 VDD, and its PMOS half lost its gain
-there. The amplifier was rebuilt for it (doc/failures/bias-amplifier-window-ends.rst), and
-the bias bench's overshoot row (5 %) is met at every corner and both crossings.
+there. The amplifier was rebuilt for it (doc/failures/bias-amplifier-window-ends.rst). Its
+V-to-I device and copy are now long enough that their own gates hold g as the dominant pole,
+and the 0.3 pF capacitor came out (doc/failures/bias-lag-window-ends.rst).

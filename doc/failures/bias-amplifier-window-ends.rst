@@ -57,7 +57,7 @@ left 5 to 9 mV of offset, because the NMOS output on g and its diode sat
 with vf's pole nearer the crossover the outputs overshot by 22 to 44 %, so the
 inputs stayed at 0.5 µm.
 
-On the present cell (commit f2315a5) the worst overshoot is 1.4, 1.0 and 2.1 %
-at tt, slow and fast, under the 5 % that the bench's row allows. vf is within
-2 mV of VCTRL at 0.3 VDD at every corner but ff_hot_low, and still 2.4 to
-5.6 mV below it at 0.7 VDD (doc/failures/bias-vf-tracking.rst).
+On the present cell (commit e2a1ae4) the worst overshoot is 2.0, 1.5 and 2.9 % at tt, slow
+and fast, and 1.3 and 2.5 % at ss_cold and ff_hot_low, under the 5 % that the bench's row
+allows. vf is within 4.5 mV of VCTRL at both ends at every corner, against 84 mV before, but
+not yet within 2 mV (doc/failures/bias-vf-tracking.rst).

@@ -37,12 +37,11 @@ The second step goes after xmo. R_v is now two 12.5 kΩ resistors in parallel, s
 carries twice the current and the copy ratio into the N diode is 3 instead of 6, which
 takes xmo's and R_v's share down by √2 at the same transfer. xmo and its copy are 1 µm
 long instead of 0.5 µm, at a lower gm/I and four times the gate area, and xmo still
-leaves vf within 6 mV of VCTRL at 0.71 VDD at slow. The VCTRL-referred noise from 4 to
-125 MHz fell from 537 to 397 µV at tt, 564 to 405 µV at slow and 488 to 374 µV at fast
-(the ``.noise`` run above, on the cells of commits 8582b0b and f2315a5).
+leaves vf within 4.2 mV of VCTRL at 0.7 VDD at slow. The VCTRL-referred noise from 4 to
+125 MHz fell from 537 to 411 µV at tt, 564 to 428 µV at slow and 488 to 380 µV at fast
+(the ``.noise`` run above, on the cells of commits 8582b0b and e2a1ae4).
 
-The model bench (``signoff sim signoff/birch_taps.toml model``, commit f2315a5) now gives
-2.85, 2.90 and 2.38 ps at tt, slow and fast, with 2.48, 2.28 and 2.11 ps from the bias
-generator (doc/jitter.rst). The bias generator takes about 0.1 mW more than before
-(doc/failures/bias-lag-window-ends.rst has the power), and its lag grew, because the
-longer V-to-I devices put more gate capacitance on g.
+The model bench (``signoff sim signoff/birch_taps.toml model``, commit e2a1ae4) now gives
+2.86, 2.30 and 2.42 ps at tt, slow and fast, with 2.50, 1.78 and 2.15 ps from the bias
+generator (doc/jitter.rst). The bias generator takes about a tenth more power than
+before, and the longer devices made its lag longer (doc/failures/bias-lag-window-ends.rst).

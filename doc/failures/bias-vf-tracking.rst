@@ -2,30 +2,30 @@ Bias amplifier leaves vf a few mV from VCTRL at the window's ends
 =================================================================
 
 The bias bench reads vf − VCTRL once settled after each 30 mV step about 0.3 and 0.7 VDD,
-and the aim is 2 mV. On the present cell vf is within 2 mV at 0.3 VDD at tt, slow, fast and
-ss_cold, but not at 0.7 VDD, and not at 0.3 VDD at ff_hot_low.
+and the aim is 2 mV. On the present cell vf is 1 to 4.5 mV from VCTRL, above it at 0.3 VDD
+and below it at 0.7 VDD.
 
-.. list-table:: vf − VCTRL (mV), bias bench, commit f2315a5, schematic
+.. list-table:: vf − VCTRL (mV), bias bench, commit e2a1ae4, schematic
    :header-rows: 1
 
    * - corner
      - 0.3 VDD
      - 0.7 VDD
    * - tt
-     - 1.4
-     - −3.0 to −3.9
+     - 2.5
+     - −1.9 to −2.7
    * - slow
-     - 1.2 to 1.3
-     - −4.3 to −5.6
+     - 2.4 to 2.6
+     - −3.0 to −4.2
    * - fast
-     - 1.8
-     - −1.7 to −2.4
+     - 2.9
+     - −0.7 to −1.4
    * - ss_cold
-     - 0.1 to 0.2
-     - −4.0 to −4.4
+     - 1.0 to 1.2
+     - −2.8 to −3.2
    * - ff_hot_low
-     - 2.8 to 2.9
-     - −1.6 to −2.7
+     - 4.3 to 4.5
+     - −0.2 to −1.3
 
 The tt, slow and fast figures are from ``signoff sim signoff/birch_taps.toml bias`` and the
 crossings from ``signoff sim benches/crossings.toml bias``. At 0.7 VDD the error moves the
@@ -51,13 +51,15 @@ Attempts
 3. Tails that follow a 1/24 copy of xmo's current, so nd follows the g that xmo needs. With
    the mirror width chosen for the middle of the window, vf came within 2.4 mV at tt,
    3.2 mV at slow and 4 mV at ff_hot_low, and the longer V-to-I device of the noise fix (doc/failures/bias-noise-jitter.rst)
-   brought 0.7 VDD to −3.9 and −5.6 mV.
+   brought 0.7 VDD to −3.9 and −5.6 mV at tt and slow. The faster amplifier of
+   doc/failures/bias-lag-window-ends.rst, with twice the fixed tail current and a wider
+   mirror, gave the figures above.
 
 4. A copy of xmo four times as large for the tails (1/6 of its current) and a 5 µm mirror
    brought tt within 1.9 mV, but left slow at −2.7 mV and fast at 2.3 mV, for about 35 µW
    more. It was not taken.
 
-All were hand runs of the bias bench's deck on copies of the cell, and the third is the
-present cell. After these attempts the 2 mV aim is still missed at 0.7 VDD, so no project row
+All were hand runs of the bias bench's deck on copies of the cell, and the present cell is
+the third with a faster amplifier. After these attempts the 2 mV aim is still missed, so no project row
 holds vf to it and it stays open. A higher-gain amplifier (cascoded outputs at g, or a
 second stage with its own compensation) is the next step.
