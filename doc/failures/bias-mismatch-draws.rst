@@ -1,26 +1,35 @@
-Pump charge error left ±20 ps at one seed after the bias generator grew
-=======================================================================
+Rows with mismatch samples moved when the bias generator grew
+=============================================================
 
-With the present bias generator (commit f2315a5) the pump bench at slow with its six
-mismatch samples (``signoff sim signoff/birch_taps.toml pump --corner slow --samples 6``)
-read the in-phase charge error as −8.7, −4.6, −14.6, −22.6, 3.9 and 13.0 ps, so the
-pump_charge_error_slow row (±20 ps) is missed at sample 4. The same command on the cells of
-commit 8582b0b gave −13.1, 18.4, −8.1, −5.1, −4.7 and 13.2 ps. The nominal figure is the
-same on both, −5.25 ps, and so are the pump's currents to a few nA.
+The bias generator of commit f2315a5 has nine more devices than that of commit 8582b0b, and
+the present one (commit e2a1ae4) eight more. In the pump and matrix decks its instance comes
+ahead of the PFD, the switching pump and the matrix. A fixed seed gives every device its
+mismatch draws in netlist order, so every sample of those benches now takes other draws,
+while the nominal figures do not move.
+
+- Pump bench at slow with six samples (``signoff sim signoff/birch_taps.toml pump --corner
+  slow --samples 6``). The in-phase charge error was −13.1, 18.4, −8.1, −5.1, −4.7 and
+  13.2 ps on commit 8582b0b, −8.7, −4.6, −14.6, −22.6, 3.9 and 13.0 ps on commit f2315a5
+  (one outside ±20 ps), and its worst is −17.4 ps on commit e2a1ae4. The nominal was
+  −5.25 ps on both of the first two, and σ over the six seeds 12.7 and 12.8 ps.
+- Matrix bench at tt with three samples (``signoff sim signoff/birch_taps.toml matrix
+  --corner tt --samples 3``, commit e2a1ae4). The least duty cycle at 320 MHz was 45.85,
+  43.96 and 44.02 % and at 250 MHz 46.85, 45.30 and 45.69 %, so the duty row (45 to 55 %)
+  is missed. The CI run of 78cc030 gave 45.46 % at worst over its samples. Without
+  mismatch, at tt and 320 MHz, the least duty is 45.04 % on commit e2a1ae4 and 45.06 % on
+  commit 8582b0b (``--samples 0 --at fref_mhz=320``).
 
 Cause
 -----
 
-The bias generator has nine more devices than before, and in the pump deck its first
-instance comes ahead of the PFD and the switching pump. A fixed seed gives every device its
-mismatch draws in netlist order, so each sample's PFD and pump now take other draws. The
-spread is the same population, 12.7 and 12.8 ps of σ over the six seeds, which R32 and
-R33 already put at about ±31 ps at 3σ. The fixed seeds passed before by chance, and now one
-of them does not.
+Both rows had no margin for the population. The pump's charge error has about 13 ps of σ
+against ±20 ps (R32, R33), and the duty at tt and 320 MHz sits 0.05 points inside its limit
+before any mismatch, with about a point of spread over the samples. The fixed seeds passed
+before by chance.
 
 Fix
 ---
 
 None in the bias generator. A bias cell padded to its old device count would only move the
-draws back, so the row stays missed until the pump's in-phase charge error is brought
-inside ±20 ps for the population (R33).
+draws back. The duty row stays missed until the cells' duty drift at 320 MHz has margin
+(R18, R32), and the charge error until the pump's fix of R33.
