@@ -60,22 +60,33 @@ wiring: setup
 	  signoff sim benches/wiring.toml range -D extra=$$extra --out build/wiring/run_plus$$extra 2>&1 | tail -n 5; \
 	done
 
-# the loop bench at 200, 250 and 320 MHz at tt, three at a time, once, outside CI; the table goes in doc/model.rst
-AGREEMENT_MHZ := 200 250 320
+# the loop bench at 200, 250 and 320 MHz at tt and at 200 and 320 MHz at slow and fast, two at a
+# time, once, outside CI; the table goes in doc/model.rst
+AGREEMENT_RUNS := tt_200 tt_250 tt_320 slow_200 slow_320 fast_200 fast_320
 AGREEMENT_DIR ?= build/agreement
+AGREEMENT_JOBS ?= 2
+AGREEMENT_LIMIT_PCT := 20
 agreement: setup
-	@status=0; $(MAKE) --no-print-directory -k -j 3 $(AGREEMENT_MHZ:%=$(AGREEMENT_DIR)/loop%.txt) || status=$$?; \
-	echo "== loop bench at tt, commit $$(git rev-parse --short HEAD), runs in $(AGREEMENT_DIR)"; \
-	for mhz in $(AGREEMENT_MHZ); do \
-	  log=$(AGREEMENT_DIR)/loop$$mhz/spec/loop/tt/command.log; \
-	  echo "$$mhz MHz: $$(grep -s -E '^(code|tr_tau_cycles|model_tau_cycles|model_error_pct) = ' $$log | tr '\n' ' ')"; \
-	  grep -q '^model_error_pct = ' $$log 2>/dev/null || status=1; \
+	@status=0; $(MAKE) --no-print-directory -k -j $(AGREEMENT_JOBS) $(AGREEMENT_RUNS:%=$(AGREEMENT_DIR)/loop_%.txt) || status=$$?; \
+	echo "== loop bench, commit $$(git rev-parse --short HEAD), runs in $(AGREEMENT_DIR)"; \
+	for name in $(AGREEMENT_RUNS); do \
+	  corner=$${name%_*}; mhz=$${name#*_}; \
+	  log=$(AGREEMENT_DIR)/loop_$$name/spec/loop/$$corner/command.log; \
+	  figures=$$(grep -s -E '^(code|tr_tau_cycles|model_tau_cycles|model_error_pct) = ' $$log | tr '\n' ' '); \
+	  failure=$$(grep -s -h -m 1 'loop bench failed' $$log $(AGREEMENT_DIR)/loop_$$name.txt | head -n 1); \
+	  error=$$(grep -s -E '^model_error_pct = ' $$log | awk '{ print $$3 }'); \
+	  if [ -z "$$error" ]; then failure="$${failure:-no model_error_pct printed}"; \
+	  elif awk -v e="$$error" 'BEGIN { exit !(e > $(AGREEMENT_LIMIT_PCT)) }'; then \
+	    failure="$${failure:+$$failure; }model_error_pct above $(AGREEMENT_LIMIT_PCT) %"; fi; \
+	  if [ -n "$$failure" ]; then status=1; fi; \
+	  echo "$$corner $$mhz MHz: $${figures:-no figures }$${failure:+FAILED: $$failure}"; \
 	done; \
 	exit $$status
 
-$(AGREEMENT_DIR)/loop%.txt: FORCE
+$(AGREEMENT_DIR)/loop_%.txt: FORCE
 	@mkdir -p $(AGREEMENT_DIR)
-	BIRCH_FREF_MHZ=$* signoff sim signoff/birch_taps.toml loop --corner tt --out $(AGREEMENT_DIR)/loop$* > $@ 2>&1
+	BIRCH_FREF_MHZ=$(lastword $(subst _, ,$*)) signoff sim signoff/birch_taps.toml loop \
+	  --corner $(firstword $(subst _, ,$*)) --out $(AGREEMENT_DIR)/loop_$* > $@ 2>&1
 
 FORCE:
 

@@ -470,5 +470,101 @@ def pump_currents(run, v_lock, stem):
     return i_up, i_dn
 
 
+# pump alone, inputs in phase
+
+# Kit libraries whose sections have a _mismatch twin. The diodes' have none.
+MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+def mismatch_header(text, seed):
+    """The corner's header turned into one of signoff's mismatch samples.
+
+    signoff writes a sample's header with the _mismatch twin of each section above and
+    .option seed=N, N counting samples from 1, so seed N here draws that sample's devices
+    in a deck that places them in the same order.
+    """
+    if not (isinstance(seed, int) and seed >= 1):
+        raise BenchError(f"a mismatch seed counts from 1, got {seed!r}")
+    lines, found, seeded = [], set(), False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and Path(words[1]).name in MISMATCH_LIBRARIES:
+            library = Path(words[1]).name
+            if words[2].endswith("_mismatch") or library in found:
+                raise BenchError(f"the header already has a mismatch or second section of {library}")
+            found.add(library)
+            line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+        elif words[:1] and words[0].lower() == ".option" and any(w.lower().startswith("seed=") for w in words[1:]):
+            if seeded:
+                raise BenchError("the header sets the seed twice")
+            seeded = True
+            line = f".option seed={seed}"
+        lines.append(line)
+    missing = [library for library in MISMATCH_LIBRARIES if library not in found]
+    if missing:
+        raise BenchError("the header has no section of " + ", ".join(missing))
+    if not seeded:
+        raise BenchError("the header sets no seed")
+    return "\n".join(lines) + "\n"
+
+
+def inphase_pump_netlist(run, header, v_hold):
+    """The pump bench's switched pump: both PFD inputs from one source through 200 ohm with 80 ps
+    edges, and VCTRL and the bias generator's input held at v_hold through an ammeter (vcharge).
+
+    The pump bench's static part stands idle ahead of it, with its devices in the same order,
+    because ngspice draws mismatch instance by instance and the seeds must draw the same
+    devices as that bench's samples.
+    """
+    vdd = run["vdd"]
+    period = run["period"]
+    return "\n".join(f".include {path}" for path in (header, run["netlist"], STDCELLS)) + f"""
+.options method=trap klu
+.option rshunt=1e12
+
+vdd vdd 0 {vdd}
+vddcp vddcp 0 {vdd}
+vddbias vddbias 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* static part of the pump bench, idle
+vsweep vs 0 {0.5 * vdd:.5f}
+vmeter vs vctrl_dc 0
+vselup selup 0 0
+vseldn seldn 0 0
+xuupb upb_dc selup vdrv 0 sg13g2_inv_1
+xuup up_dc upb_dc vdrv 0 sg13g2_inv_1
+xudnb dnb_dc seldn vdrv 0 sg13g2_inv_1
+xudn dn_dc dnb_dc vdrv 0 sg13g2_inv_1
+xwin vctrl_dc under over vmid vlow vdd 0 vwin
+xdc up_dc upb_dc dn_dc dnb_dc 0 0 vmid vlow vctrl_dc ipump_dc vddcp 0 cp
+cwvctrl_dc vctrl_dc 0 30f
+vref ref_dc 0 {0.5 * vdd:.5f}
+xbias_dc ref_dc vcn_dc vcp_dc ipump_dc vddbias 0 bias
+cstarve_n_dc vcn_dc 0 0.3p
+cstarve_p_dc vcp_dc vddbias 0.8p
+
+* switched pump
+vclk clk 0 pulse(0 {vdd} {0.49 * period:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.6e})
+ra clk a 200
+rb clk b 200
+ven en 0 pwl(0 0 {0.625 * period:.4e} 0 {0.625 * period + EDGE:.4e} {vdd})
+vhold hold 0 {v_hold:.5f}
+vcharge hold vctrl 0
+vddpfd vddpfd 0 {vdd}
+xpfd a b en up upb dn dnb vddpfd 0 pfd
+xsw up upb dn dnb 0 0 vmid vlow vctrl ipump vdd 0 cp
+xcap vctrl vdd 0 loopcap
+xbias hold vcn vcp ipump vdd 0 bias
+cstarve_n vcn 0 0.3p
+cstarve_p vcp vdd 0.8p
+cwup up 0 10f
+cwupb upb 0 10f
+cwdn dn 0 10f
+cwdnb dnb 0 10f
+cwvctrl vctrl 0 30f
+"""
+
+
 def bandwidth_mhz(beta, fref):
     return fref * beta / (2 * math.pi) / 1e6

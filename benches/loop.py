@@ -16,10 +16,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import characterise  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
-from deck import (EDGE, PRECONDITION_CYCLES, REF_START, START_ERROR, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
+from deck import (EDGE, PRECONDITION_CYCLES, REF_START, TRACED_TAPS, BenchError, adc_drivers,  # noqa: E402
                   bandwidth_mhz, choose_code, code_sources, corner, deck_head, dll_netlist, fitted_delay, fitted_gain,
-                  line_fit, ngspice, print_cpu, probes, pump_currents, reference_source, rising_edges,
-                  pump_enable, static_inputs, taps, tran, write_spiceinit, VLOW_FRACTION, VMID_FRACTION)
+                  fitted_vctrl, inphase_pump_netlist, line_fit, mismatch_header, ngspice, print_cpu, probes,
+                  pump_currents, reference_source, rising_edges, pump_enable, static_inputs, taps, tran,
+                  write_spiceinit, VLOW_FRACTION, VMID_FRACTION)
 
 # Trap with a T/200 step for the open-loop line runs. On the whole DLL T/100 and T/50 saved only
 # 8 to 11 % of the CPU time, because the step control then rejects steps and each point needs
@@ -35,10 +36,12 @@ LOOP_STEPS_PER_CYCLE = 200
 LOOP_MAX_STEP = 7e-12
 MIN_SETTLING_CYCLES = 40
 MAX_SETTLING_CYCLES = 240
-MIN_STEP_CYCLES = 12
-MAX_STEP_CYCLES = 40
 POWER_CYCLES = 8
 AVERAGED_CYCLES = 20
+
+# The settling run starts with tap 32 early by twice the lock tolerance, in periods, so that it
+# must still reach lock. The earlier start of T/16 cost 27 more cycles at slow.
+SETTLING_START = -1 / 64
 
 # The static error is read only once the averaged cycles move by less than this a cycle. A run
 # that ends above it is run again, longer, at most SETTLING_RERUNS times.
@@ -58,22 +61,9 @@ LOCK_TOLERANCE = 1 / 128
 # and for the whole DLL's static error, which at slow lies 3 ps from the settling run's.
 STEP_STARTS = (-1 / 1024, -3 / 1024)
 
-# The step run goes on until the model's slowest mode has left a twentieth of the step, and this
-# many cycles more, so that its own static error is fitted from its tail.
-STEP_MARGIN_CYCLES = 2
-
-# A step run whose last error is still more than this share of the step from its own static
-# error is run again this much longer, up to MAX_STEP_CYCLES. At 200 MHz the whole DLL
-# overshoots 13 cycles after the step, and a fit to its first 12 cycles put the static error
-# 11 ps off. At slow the run ends with 12 % left after 40 cycles, still enough to fit.
-STEP_LEFT = 0.15
-LONGER_STEP = 1.6
-
-# The step runs are sized for a tenth of the step left by the model, which is as far as the
-# time constant is fitted. With the whole VCTRL node the model settles within a few per cent
-# of the whole DLL, where with the loop capacitor alone it was up to 23 % faster and its
-# runs were too short.
-STEP_RUN_LEFT = 0.1
+# Both step runs compare this many cycles. Their difference decays towards zero, so its time
+# constant is fitted without a static error, and the model's is fitted over the same cycles.
+STEP_CYCLES = 10
 
 # Its own static error must agree with the settling run's within a quarter of the static error
 # limit, or the bench says so.
@@ -102,10 +92,14 @@ def closed_loop_tran(period, stop):
 
 
 def loop_cycles(beta, start_error):
-    """Cycles for the start step's decay to slow below half the settled slope before the averaged cycles."""
+    """Cycles for a decay by beta a cycle from start_error to leave half the settled slope in a
+    straight line through the last AVERAGED_CYCLES errors, as the bench reads it."""
     if not 0 < beta < 1:
-        raise BenchError(f"open-loop beta of {beta:.3g} can't settle")
-    settle = math.ceil(math.log(0.5 * SETTLED_SLOPE / (abs(start_error) * beta)) / math.log(1 - beta))
+        raise BenchError(f"a loop beta of {beta:.3g} can't settle")
+    # the line through A r^(k+n), n < AVERAGED_CYCLES, has A r^k times the slope of the one through r^n
+    n = np.arange(AVERAGED_CYCLES)
+    unit = abs(np.polyfit(n, (1 - beta) ** n, 1)[0])
+    settle = math.ceil(math.log(0.5 * SETTLED_SLOPE / (abs(start_error) * unit)) / math.log(1 - beta))
     return min(max(settle + AVERAGED_CYCLES, MIN_SETTLING_CYCLES), MAX_SETTLING_CYCLES)
 
 
@@ -383,6 +377,68 @@ def transistor_run(run, code, v_start, phase, cycles, state, stem="transistor"):
     return measure.read_table(run["folder"] / f"{stem}.dat"), counted
 
 
+# pump alone at the lock point
+
+# the mismatch seeds of the pump bench's six samples
+SEEDS = tuple(range(1, 7))
+
+# The charge is read over these reference cycles, counted from the start of the run, as the
+# pump bench reads it.
+CHARGE_CYCLES = (3, 5)
+
+
+def inphase_run(run, v_hold, seed=None):
+    """Net charge a cycle into VCTRL held at v_hold, PFD inputs in phase, nominal or one seed."""
+    period = run["period"]
+    header = run["header"]
+    stem = "inphase_nominal"
+    if seed is not None:
+        stem = f"inphase_seed{seed}"
+        header = run["folder"] / f"header_seed{seed}.spice"
+        header.write_text(mismatch_header(run["header"].read_text(), seed))
+    stop = CHARGE_CYCLES[1] * period + period / 8
+    body = [inphase_pump_netlist(run, header, v_hold), ".control", "set noprogress", "save i(vcharge)",
+            closed_loop_tran(period, stop), "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {stem}.dat i(vcharge)", "quit", ".endc", ".end"]
+    deck = run["folder"] / f"{stem}.sp"
+    deck.write_text(f"* birch-taps pump with its PFD inputs in phase at {v_hold:.4f} V\n" + "\n".join(body) + "\n")
+    ngspice(deck, run)
+    data = measure.read_table(run["folder"] / f"{stem}.dat")
+    start, stop = (cycle * period for cycle in CHARGE_CYCLES)
+    return charge_per_cycle(data["time"], data["i(vcharge)"], start, stop, period)
+
+
+def charge_per_cycle(t, current, start, stop, period):
+    """Net charge into VCTRL a cycle over [start, stop], from the current of the source that holds it.
+
+    That current runs from the source into VCTRL, so charge that the pump adds reads negative.
+    """
+    t, current = measure._pair(t, current)
+    cycles = (stop - start) / period
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise BenchError(f"a charge window of {cycles:.3f} periods is not a whole number of cycles")
+    if start < t[0] or stop > t[-1]:
+        raise BenchError("the charge window leaves the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+    return float(-np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / round(cycles))
+
+
+def seed_static_errors(e_static, nominal, seeds, i_cp):
+    """The static error each seed would settle at: e_s - (Q_seed - Q_nominal) / Icp.
+
+    The loop settles where the net charge a cycle is zero, and a charge Q with tap 32 on time
+    takes an error of -Q/Icp to cancel.
+    """
+    seeds = measure._vector(seeds, "seed charges")
+    if len(seeds) == 0:
+        raise BenchError("no seed charges")
+    if not (math.isfinite(e_static) and math.isfinite(nominal)) or not i_cp > 0:
+        raise BenchError(f"no seed estimate from a static error of {e_static}, Q {nominal} and Icp {i_cp}")
+    return e_static - (seeds - nominal) / i_cp
+
+
 def count_problems(lines, errors, cycles, period, tolerance):
     """Why the transistor run's launch edges do not show the right count, if they don't.
 
@@ -462,14 +518,17 @@ def common_error(errors_a, errors_b, offsets):
     return measure._vector(errors_a, "errors") - offset_a / (offset_a - offset_b) * difference
 
 
-def step_cycles(params, code, v_lock, fref):
-    """Cycles for the model's slowest mode at the lock point to leave STEP_RUN_LEFT of the step, and a margin."""
+def model_beta(params, code, v_lock, fref):
+    """1 - |slowest pole| of the model's loop at the lock point.
+
+    The bias lag makes the loop settle faster than the open-loop beta says (0.058 against 0.049
+    at slow), and this is what the settling run's length is planned on.
+    """
     A, _, _ = model.state_space(params, code, v_lock, fref)
     slowest = float(np.max(np.abs(np.linalg.eigvals(A))))
     if not 0 < slowest < 1:
         raise BenchError(f"the model's loop at code {code} does not settle (pole {slowest:.3f})")
-    cycles = math.ceil(math.log(STEP_RUN_LEFT) / math.log(slowest)) + STEP_MARGIN_CYCLES
-    return min(max(cycles, MIN_STEP_CYCLES), MAX_STEP_CYCLES)
+    return 1 - slowest
 
 
 def step_left(errors, e_static):
@@ -500,8 +559,9 @@ def model_step(params, code, offset, fref):
     return np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
 
 
-def model_difference(params, code, fref):
-    """The model's difference of the two step runs, and its time constant towards zero.
+def model_difference(params, code, fref, cycles=None):
+    """The model's difference of the two step runs, and its time constant towards zero over
+    the first cycles of it (all when None), as the transistor runs give it.
 
     The model's own static error is a fraction of a picosecond, so its runs start from its
     lock at the transistor runs' start errors, and tap 32 starts early in both, as it must.
@@ -510,7 +570,9 @@ def model_difference(params, code, fref):
     errors_a = model_step(params, code, offsets[0], fref)
     errors_b = model_step(params, code, offsets[1], fref)
     difference = step_difference(errors_a, errors_b)
-    return difference, measure.settling_tau(difference, 0.0)
+    if cycles is not None and not 3 <= cycles <= len(difference):
+        raise BenchError(f"the model's step can't be fitted over {cycles} cycles")
+    return difference, measure.settling_tau(difference[:cycles], 0.0)
 
 
 def transistor_figures(data, counted, vdd, period):
@@ -592,6 +654,7 @@ def loop_bench(run):
     print(f"# open-loop line runs, transistors, reference {fref / 1e6:g} MHz")
     code = choose_code(run)
     fit = line_fit(run, code)
+    fit["v_start"] = fitted_vctrl(fit["coefficients"], period * (1 + SETTLING_START), 0.1 * vdd, 0.95 * vdd)
     gain = fitted_gain(fit["coefficients"], fit["v_start"])
     for power, coefficient in enumerate(fit["coefficients"]):
         print(f"fit_rate_v{len(fit['coefficients']) - 1 - power} = {coefficient:.6e}")
@@ -619,16 +682,21 @@ def loop_bench(run):
 
     params, _ = loop_parameters(run, code, fit["volts"][-1])
     capacitance = params.capacitance
+    model_lock = model.Line(params).lock_vctrl(code, period, 0.05 * vdd, vdd)
+    if model_lock is None:
+        raise BenchError(f"the model's line of code {code} is never one period")
+    beta_model = model_beta(params, code, model_lock, fref)
     i_up, i_dn = pump_currents(run, fit["v_start"], "pump_start")
     beta_open = 0.5 * (i_up + i_dn) * abs(gain) / capacitance
     print(f"vctrl_capacitance_pf = {capacitance * 1e12:.4f}")
     print(f"pump_start_ua = {0.5 * (i_up + i_dn) * 1e6:.3f}")
     print(f"beta_open = {beta_open:.4f}")
     print(f"bandwidth_open_mhz = {bandwidth_mhz(beta_open, fref):.3f}")
+    print(f"beta_model = {beta_model:.4f}")
 
     # settling run
     print("# settling run: behavioural line; PFD, pump, loop capacitor, vwin and bias input on transistors")
-    settling_cycles = loop_cycles(beta_open, START_ERROR * period)
+    settling_cycles = loop_cycles(beta_model, SETTLING_START * period)
     for attempt in range(SETTLING_RERUNS + 1):
         data, counted, state = settling_run(run, fit, settling_cycles)
         settling = settling_figures(data, counted, vdd, period)
@@ -651,10 +719,27 @@ def loop_bench(run):
     np.savetxt(run["folder"] / "loop_errors.txt", errors * 1e12, fmt="%.3f",
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps settling run at corner " + run["name"])
 
+    # pump alone at the settled lock
+    print("# estimate from the settling run and the pump alone at its lock VCTRL, PFD inputs in phase, "
+          f"nominal and mismatch seeds {SEEDS[0]} to {SEEDS[-1]}", flush=True)
+    i_up, i_dn = pump_currents(run, settling["v_lock"], "pump_settled")
+    i_cp = 0.5 * (i_up + i_dn)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        charges = list(pool.map(lambda seed: inphase_run(run, settling["v_lock"], seed), (None,) + SEEDS))
+    nominal, seeds = charges[0], np.array(charges[1:])
+    estimates = seed_static_errors(settling["static_error"], nominal, seeds, i_cp)
+    print(f"inphase_icp_ua = {i_cp * 1e6:.3f}")
+    print(f"inphase_nominal_fc = {nominal * 1e15:.4f}")
+    for seed, charge, estimate in zip(SEEDS, seeds, estimates):
+        print(f"inphase_seed{seed}_fc = {charge * 1e15:.4f}")
+        print(f"static_error_seed{seed}_est_ps = {estimate * 1e12:.3f}")
+    print(f"static_error_seed_est_min_ps = {estimates.min() * 1e12:.3f}")
+    print(f"static_error_seed_est_max_ps = {estimates.max() * 1e12:.3f}")
+    print(f"static_error_seed_est_spread_ps = {np.ptp(estimates) * 1e12:.3f}")
+
     # transistor runs
     offsets = step_offsets(settling["static_error"], period)
-    model_lock = model.Line(params).lock_vctrl(code, period, 0.05 * vdd, vdd)
-    cycles = step_cycles(params, code, model_lock, fref)
+    cycles = STEP_CYCLES
     print(f"# transistor runs: the whole DLL, twice, started in lock {offsets[0] * 1e12:+.1f} and "
           f"{offsets[1] * 1e12:+.1f} ps from the settling run's lock, {cycles} cycles", flush=True)
     gain_lock = fitted_gain(fit["coefficients"], settling["v_lock"])
@@ -662,28 +747,19 @@ def loop_bench(run):
     slopes = pump_state_slopes(run, settling["v_lock"])
     states = [{node: volts + slopes[node] * (v_ic - settling["v_lock"]) for node, volts in state.items()}
               for v_ic in starts]
-    while True:
-        # the two runs are independent, one ngspice each at the same time
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(transistor_run, run, code, v_ic, fit["phase"], cycles, start_state, stem)
-                    for stem, v_ic, start_state in zip(("transistor_a", "transistor_b"), starts, states)]
-            records = [job.result() for job in jobs]
-        runs = [transistor_figures(data, counted, vdd, period) for data, counted in records]
-        difference = step_difference(runs[0]["errors"], runs[1]["errors"])
-        try:
-            tr_tau = measure.settling_tau(difference, 0.0)
-            left = step_left(difference, 0.0)
-        except measure.MeasureError:
-            if cycles == MAX_STEP_CYCLES:
-                raise
-            left = 1.0
-        if left <= STEP_LEFT or cycles == MAX_STEP_CYCLES:
-            break
-        for stem in ("transistor_a", "transistor_b"):
-            run["cpu"][f"{stem}_{cycles}_cycles"] = run["cpu"].pop(stem)
-        cycles = min(math.ceil(LONGER_STEP * cycles), MAX_STEP_CYCLES)
-        print(f"# {100 * left:.0f} % of the step was left at the end of the transistor runs, so they run again "
-              f"over {cycles} cycles", flush=True)
+    # the two runs are independent, one ngspice each at the same time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(transistor_run, run, code, v_ic, fit["phase"], cycles, start_state, stem)
+                for stem, v_ic, start_state in zip(("transistor_a", "transistor_b"), starts, states)]
+        records = [job.result() for job in jobs]
+    runs = [transistor_figures(data, counted, vdd, period) for data, counted in records]
+    difference = step_difference(runs[0]["errors"], runs[1]["errors"])
+    np.savetxt(run["folder"] / "transistor_errors.txt",
+               np.column_stack([runs[0]["errors"], runs[1]["errors"], difference]) * 1e12, fmt="%.3f",
+               header="e_a[n], e_b[n] and e_a[n] - e_b[n], e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor "
+                      "runs at corner " + run["name"])
+    tr_tau = measure.settling_tau(difference, 0.0)
+    left = step_left(difference, 0.0)
     transistor = runs[0]
     errors = transistor["errors"]
     common = common_error(runs[0]["errors"], runs[1]["errors"], offsets)
@@ -723,19 +799,17 @@ def loop_bench(run):
     print(f"pump_up_ua = {i_up * 1e6:.3f}")
     print(f"pump_dn_ua = {i_dn * 1e6:.3f}")
     print(f"pump_mismatch_pct = {100 * (i_up - i_dn) / (0.5 * (i_up + i_dn)):.3f}")
-    np.savetxt(run["folder"] / "transistor_errors.txt",
-               np.column_stack([runs[0]["errors"], runs[1]["errors"], difference]) * 1e12, fmt="%.3f",
-               header="e_a[n], e_b[n] and e_a[n] - e_b[n], e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor "
-                      "runs at corner " + run["name"])
 
     # model against transistors
-    print("# model: the same two steps on the phase-domain model with this corner's block figures")
-    model_errors, model_tau = model_difference(params, code, fref)
+    print(f"# model: the same two steps on the phase-domain model with this corner's block figures, "
+          f"fitted over the same {cycles} cycles")
+    model_errors, model_tau = model_difference(params, code, fref, cycles)
     print(f"model_vctrl_lock_v = {model_lock:.4f}")
     print(f"model_step_ps = {model_errors[0] * 1e12:.3f}")
     print(f"model_tau_cycles = {model_tau:.3f}")
+    print(f"model_tau_whole_cycles = {measure.settling_tau(model_errors, 0.0):.3f}")
     print(f"model_error_pct = {measure.model_error_pct(model_tau, tr_tau):.2f}")
-    np.savetxt(run["folder"] / "model_errors.txt", model_errors[:cycles] * 1e12, fmt="%.3f",
+    np.savetxt(run["folder"] / "model_errors.txt", model_errors * 1e12, fmt="%.3f",
                header=f"e_a[n] - e_b[n] in ps, phase-domain model of the transistor runs' steps at corner {run['name']}")
 
     print_cpu(run)
@@ -745,8 +819,6 @@ def loop_bench(run):
     problems = count + correction
     if abs(slope) > SETTLED_SLOPE:
         problems.append(f"the settling run's error still moves {slope * 1e12:+.3f} ps a cycle after {settling_cycles} cycles")
-    if left > STEP_LEFT:
-        problems.append(f"{100 * left:.0f} % of the step was left after {cycles} cycles, too much to fit its time constant")
     if problems:
         raise BenchError("; ".join(problems))
     return 0

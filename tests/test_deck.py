@@ -268,3 +268,68 @@ def test_vctrl_capacitance_refuses_a_missing_or_garbled_answer(monkeypatch, tmp_
     monkeypatch.setattr(deck, "ngspice", lambda path, run: answer)
     with pytest.raises((deck.BenchError, ValueError)):
         deck.vctrl_capacitance(run)
+
+
+# pump alone, inputs in phase
+
+KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+HEADER = f"""* slow
+.lib {KIT}/cornerMOSlv.lib mos_ss
+.lib {KIT}/cornerMOShv.lib mos_ss
+.lib {KIT}/cornerRES.lib res_wcs
+.lib {KIT}/cornerCAP.lib cap_wcs
+.lib {KIT}/cornerHBT.lib hbt_wcs
+.lib {KIT}/cornerDIO.lib dio_ss
+.include {KIT}/sg13g2_bondpad.lib
+.option seed=1 
+.temp 125
+.param vdd=1.14
+"""
+
+
+@pytest.mark.parametrize("seed", [1, 6])
+def test_mismatch_header_is_a_signoff_sample(seed):
+    # as signoff wrote sample 2 of the pump bench at slow, with the seed of the sample asked for
+    text = deck.mismatch_header(HEADER, seed)
+    assert text == HEADER.replace("mos_ss\n", "mos_ss_mismatch\n").replace("res_wcs", "res_wcs_mismatch") \
+        .replace("cap_wcs", "cap_wcs_mismatch").replace("hbt_wcs", "hbt_wcs_mismatch") \
+        .replace(".option seed=1 ", f".option seed={seed}")
+    assert "dio_ss\n" in text and "dio_ss_mismatch" not in text
+
+
+@pytest.mark.parametrize("header, seed", [
+    (HEADER, 0), (HEADER, 1.0), (HEADER, None),
+    (HEADER.replace(".option seed=1 \n", ""), 1),
+    (HEADER.replace(f".lib {KIT}/cornerCAP.lib cap_wcs\n", ""), 1),
+    (HEADER.replace("cap_wcs", "cap_wcs_mismatch"), 1),
+    (HEADER + f".lib {KIT}/cornerRES.lib res_bcs\n", 1),
+    (HEADER + ".option seed=4\n", 1),
+])
+def test_mismatch_header_refuses_a_header_it_cannot_turn(header, seed):
+    with pytest.raises(deck.BenchError):
+        deck.mismatch_header(header, seed)
+
+
+def instances(text):
+    """(name, cell) of every subcircuit instance, in order."""
+    return [(words[0].lower(), words[-1].lower()) for words in (line.split() for line in text.splitlines())
+            if words and words[0][0] in "xX"]
+
+
+def test_inphase_pump_places_the_pump_benchs_devices_in_its_order():
+    # the seeds draw the pump bench's samples only while its instances come in the same order
+    run = {"netlist": "/cells.spice", "vdd": 1.14, "period": T}
+    text = deck.inphase_pump_netlist(run, "/kit/header_seed2.spice", 0.4475)
+    pump_bench = (deck.ROOT / "benches" / "pump.sp").read_text()
+    assert instances(text) == instances(pump_bench)
+    assert ".include /kit/header_seed2.spice\n" in text
+    assert "vhold hold 0 0.44750\n" in text and "vcharge hold vctrl 0\n" in text
+    assert "xbias hold vcn vcp ipump vdd 0 bias" in text
+    assert "ra clk a 200\nrb clk b 200\n" in text
+
+
+@pytest.mark.parametrize("period", [T, 5 * NS])
+def test_inphase_pump_follows_the_period(period):
+    text = deck.inphase_pump_netlist({"netlist": "/cells.spice", "vdd": 1.2, "period": period}, "/h.spice", 0.6)
+    assert f"pulse(0 1.2 {0.49 * period:.4e} 8.0000e-11 8.0000e-11 {period / 2 - 80e-12:.4e} {period:.6e})" in text
+    assert f"pwl(0 0 {0.625 * period:.4e} 0 " in text

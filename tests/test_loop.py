@@ -23,7 +23,7 @@ TOL = loop.LOCK_TOLERANCE * T
 def known_fit():
     coefficients = deck.fit_rate([0.45, 0.6], [4.2 * NS, 3.75 * NS])
     return {"coefficients": coefficients, "phase": 2.3 * NS, "rise": 100 * PS,
-            "v_start": deck.fitted_vctrl(coefficients, T + deck.START_ERROR * T, 0.1, 1.1)}
+            "v_start": deck.fitted_vctrl(coefficients, T + loop.SETTLING_START * T, 0.1, 1.1)}
 
 
 def test_behavioural_line_has_its_cells_and_traced_taps():
@@ -72,7 +72,7 @@ def test_behavioural_line_runs_at_the_fitted_delay(tmp_path):
     delays = loop.behavioural_check(run, fit, volts)
     for v, delay in zip(volts, delays):
         assert delay == pytest.approx(deck.fitted_delay(fit["coefficients"], v), abs=loop.FIT_CHECK)
-    assert delays[0] == pytest.approx(T + deck.START_ERROR * T, abs=loop.FIT_CHECK)
+    assert delays[0] == pytest.approx(T + loop.SETTLING_START * T, abs=loop.FIT_CHECK)
     data = measure.read_table(tmp_path / "behavioural_0.dat")
     t0 = measure.crossings(data["time"], data["v(ph0)"], 0.6, "rise")
     assert (t0[0] - loop.REF_START) % T == pytest.approx(2.3 * NS, abs=20 * PS)
@@ -80,9 +80,18 @@ def test_behavioural_line_runs_at_the_fitted_delay(tmp_path):
 
 # settling run
 
-@pytest.mark.parametrize("beta, cycles", [(0.3, 46), (0.1, 95), (0.06, 139), (0.02, 240)])
+@pytest.mark.parametrize("beta, cycles", [(0.3, 40), (0.137, 59), (0.09, 80), (0.0583, 110), (0.02, 240)])
 def test_loop_cycles(beta, cycles):
-    assert loop.loop_cycles(beta, -250 * PS) == cycles
+    assert loop.loop_cycles(beta, -T / 64) == cycles
+
+
+@pytest.mark.parametrize("beta", [0.137, 0.09, 0.0583])
+def test_loop_cycles_leave_half_the_settled_slope_and_no_more(beta):
+    cycles = loop.loop_cycles(beta, -T / 64)
+    decay = -T / 64 * (1 - beta) ** np.arange(cycles)
+    slope = measure.error_slope(decay, loop.AVERAGED_CYCLES)
+    assert abs(slope) <= 0.5 * loop.SETTLED_SLOPE
+    assert abs(measure.error_slope(decay[:-1], loop.AVERAGED_CYCLES)) > 0.5 * loop.SETTLED_SLOPE
 
 
 def test_loop_cycles_grow_with_the_start_error():
@@ -236,12 +245,6 @@ def test_step_left_of_a_known_decay(cycles, left):
     assert loop.step_left(errors, 3 * PS) == pytest.approx(loop.step_left(-errors, -3 * PS), rel=1e-9)
 
 
-def test_a_short_run_of_a_slow_step_reads_as_unsettled():
-    # twelve cycles of a decay by 0.93 a cycle, as the whole DLL at 200 MHz
-    difference = T / 512 * 0.93 ** np.arange(12)
-    assert loop.step_left(difference, 0.0) > loop.STEP_LEFT
-
-
 def test_step_left_refuses_missing_or_garbled_errors():
     with pytest.raises(loop.BenchError):
         loop.step_left([1 * PS], 0.0)
@@ -270,8 +273,8 @@ def test_model_step_decays_with_the_models_beta():
     assert errors[0] == pytest.approx(-T / 256, rel=0.02)
     assert abs(static) < 0.1 * PS
     assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
-    cycles = loop.step_cycles(params, 2, v, FREF)
-    assert (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES) <= loop.STEP_RUN_LEFT < (1 - beta) ** (cycles - loop.STEP_MARGIN_CYCLES - 1)
+    # without the lag the loop is first order, and its one pole is 1 - beta
+    assert loop.model_beta(params, 2, v, FREF) == pytest.approx(beta, rel=1e-4)
 
 
 def test_model_step_sees_the_bias_lag():
@@ -292,6 +295,63 @@ def test_model_difference_decays_with_the_models_beta_towards_zero():
     assert difference[0] == pytest.approx(2 * T / 1024, rel=0.03)
     assert abs(difference[-1]) < 0.01 * PS
     assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
+
+
+def test_model_difference_is_fitted_over_the_transistor_runs_cycles():
+    import dataclasses
+    params = dataclasses.replace(model_parameters(4.6e-9), capacitance=3e-12)
+    difference, whole = loop.model_difference(params, 2, FREF)
+    again, short = loop.model_difference(params, 2, FREF, 10)
+    assert np.array_equal(again, difference)
+    assert short == pytest.approx(measure.settling_tau(difference[:10], 0.0), rel=1e-12)
+    assert short != pytest.approx(whole, rel=1e-3)
+    for cycles in (2, len(difference) + 1):
+        with pytest.raises(loop.BenchError):
+            loop.model_difference(params, 2, FREF, cycles)
+
+
+# pump alone at the lock point
+
+def test_charge_per_cycle_of_a_known_current():
+    t = np.linspace(0, 6 * T, 6001)
+    # 20 uA into VCTRL for 0.5 ns of every cycle reads -20 uA through the holding source
+    current = np.where((t % T) < 0.5 * NS, -20e-6, 0.0)
+    assert loop.charge_per_cycle(t, current, 3 * T, 5 * T, T) == pytest.approx(10e-15, rel=1e-3)
+    assert loop.charge_per_cycle(t, -current, 2 * T, 5 * T, T) == pytest.approx(-10e-15, rel=1e-3)
+
+
+def test_charge_per_cycle_refuses_a_broken_window_or_record():
+    t = np.linspace(0, 6 * T, 601)
+    current = np.zeros_like(t)
+    for start, stop in ((3 * T, 4.5 * T), (3 * T, 3 * T), (5 * T, 7 * T), (-T, T)):
+        with pytest.raises(loop.BenchError):
+            loop.charge_per_cycle(t, current, start, stop, T)
+    current[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.charge_per_cycle(t, current, 3 * T, 5 * T, T)
+
+
+def test_seed_static_errors_move_against_the_extra_charge():
+    # 0.3 fC more than nominal a cycle at 15 uA needs tap 32 20 ps earlier to cancel
+    seeds = np.array([0.3e-15, -0.15e-15, 0.0])
+    estimates = loop.seed_static_errors(-6 * PS, 0.0, seeds, 15e-6)
+    assert estimates == pytest.approx([-26 * PS, 4 * PS, -6 * PS], abs=1e-15)
+    # only the difference from the nominal charge counts
+    shifted = loop.seed_static_errors(-6 * PS, 0.1e-15, seeds + 0.1e-15, 15e-6)
+    assert shifted == pytest.approx(estimates, abs=1e-15)
+
+
+def test_seed_static_errors_refuse_missing_or_garbled_input():
+    for e_static, nominal, seeds, i_cp in ((-6 * PS, 0.0, [], 15e-6), (np.nan, 0.0, [0.1e-15], 15e-6),
+                                           (-6 * PS, 0.0, [0.1e-15], 0.0), (-6 * PS, np.inf, [0.1e-15], 15e-6)):
+        with pytest.raises(loop.BenchError):
+            loop.seed_static_errors(e_static, nominal, seeds, i_cp)
+    with pytest.raises(measure.MeasureError):
+        loop.seed_static_errors(-6 * PS, 0.0, [np.nan], 15e-6)
+
+
+def test_the_seeds_are_the_pump_benchs_six_samples():
+    assert loop.SEEDS == (1, 2, 3, 4, 5, 6)
 
 
 # decks
