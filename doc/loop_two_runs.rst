@@ -8,9 +8,10 @@ ref_in through refbuf, bias, matrix and tap buffers to the taps, by a
 behavioural line fitted to open-loop transistor runs at the same corner. The
 PFD, pump, bias generator, loop capacitor and window comparators stay
 transistors, so they set the settling run's static error as they do in the DLL.
-The transistor run then runs the whole DLL deck for a few tens of cycles,
+The transistor runs then run the whole DLL deck for ten reference cycles,
 started at the settling run's lock point, to show the right count and a
-correction of the right sign.
+correction of the right sign, and to give the time constant that the model is
+held to.
 
 Other references
 ----------------
@@ -24,7 +25,8 @@ of the window, for example::
 
 A value that is not a number of MHz, or lies outside the window, fails the
 bench. The model bench takes its lock point and jitter estimate at the same
-reference.
+reference. ``make agreement`` runs the bench at both ends of the window at
+every corner (doc/model.rst).
 
 Open-loop line runs
 -------------------
@@ -40,7 +42,8 @@ The code is chosen by the search rule of the control logic: bit by bit, the
 largest code whose line is still shorter than T at 0.5 VDD, and one code up if
 that code is still short at 0.33 VDD. A search run stops 2 periods after the
 counted reference edge, and a line that has not reached tap 32 by then counts
-as long.
+as long. Every point is run once, and the search's run at 0.5 VDD of the chosen
+code is also the fit's, so a corner takes five line runs at 250 MHz.
 
 A fit point must have a length. When one has not reached tap 32 by the end of
 its run, we run it again on a span 1.6 times as long, twice at most, as the
@@ -54,11 +57,11 @@ The behavioural line takes 1/D as a parabola in VCTRL through three points of
 the chosen code: vlow, vmid, and the point where a straight line in 1/D
 through those two reaches T. The third point matters, because 1/D is curved.
 At tt the straight line put T at 0.495 V, where the transistor line is
-3.986 ns, 14 ps short. The fit also gives the start point (tap 32 T/16 early),
+3.986 ns, 14 ps short. The fit also gives the start point (tap 32 T/64 early),
 the tap-0 delay after the reference edge and the tap edge's 20 to 80 % time.
 
-The table is from the loop bench on commit 79b8d84 (``signoff sim
-signoff/birch_taps.toml loop --corner C``, schematic).
+The table is from the loop bench on commit eff450b (``signoff sim
+signoff/birch_taps.toml loop --corner C``, schematic, 250 MHz).
 
 .. list-table:: Fits of the loop bench's runs (line in ns at VCTRL in V)
    :header-rows: 1
@@ -77,8 +80,8 @@ signoff/birch_taps.toml loop --corner C``, schematic).
      - 4.4126 at 0.396
      - 3.6377 at 0.600
      - 3.9858 at 0.495
-     - 0.5630
-     - −3.17
+     - 0.5078
+     - −3.64
      - 2.559
      - 115
    * - slow
@@ -86,8 +89,8 @@ signoff/birch_taps.toml loop --corner C``, schematic).
      - 4.0190 at 0.376
      - 3.4128 at 0.570
      - 3.9972 at 0.381
-     - 0.4475
-     - −3.34
+     - 0.3960
+     - −3.97
      - 2.580
      - 157
    * - fast
@@ -95,8 +98,8 @@ signoff/birch_taps.toml loop --corner C``, schematic).
      - 4.7208 at 0.416
      - 3.8450 at 0.630
      - 3.9952 at 0.585
-     - 0.6606
-     - −3.01
+     - 0.6020
+     - −3.40
      - 2.558
      - 86
 
@@ -126,24 +129,39 @@ Taps 0 and 32 of the behavioural line drive the transistor PFD with the loads
 they have in the DLL (mux and sampler inputs, the ADC driver and 30 fF of
 route). The pump, loop capacitor, window comparators and the bias generator,
 with the starve gates on its outputs (0.95 pF on vcn and 2.6 pF on vcp), load
-VCTRL, and the bias generator sets the pump's reference as it does in the DLL. The run starts as the
-whole-DLL run did: the chosen code's fitted line, VCTRL at the start point,
+VCTRL, and the bias generator sets the pump's reference as it does in the DLL.
+The run starts with the chosen code's fitted line, VCTRL at the start point,
 three periods with pump_en low, and pump_en rising half a period before the
-first counted tap-0 edge. It runs, with trap and at most 7 ps a step, until the
-start step's decay by the open-loop beta is slower than half of 0.02 ps a
-cycle, plus 20 averaged cycles (40 to 240 cycles). The bench then fits a
-straight line to the 20 averaged errors and prints its slope
-(``static_error_slope_ps_per_cycle``). A run whose slope is above 0.02 ps a
-cycle is run again 1.6 times as long, twice at most, and the bench fails if it
-is still above.
+first counted tap-0 edge.
+
+The start point has tap 32 early by T/64 (62.5 ps at 250 MHz), twice the lock
+tolerance of T/128, so the loop must still pull in to lock, and ``locked_cycles``
+counts the trailing cycles within T/128 after it has. The earlier start of T/16
+spent about 27 more cycles at slow on the same decay (the settling run of
+``signoff sim signoff/birch_taps.toml loop --corner slow`` on commit 8582b0b,
+read again cycle by cycle).
+
+The run's length is planned on the model's slowest pole at the lock point
+(``beta_model``, one minus that pole), which the bench has before the settling
+run because it measures the blocks first. We take the decay by that beta from
+the start error and run until a straight line through its last 20 cycles has
+half of the 0.02 ps a cycle that the static error waits for, plus those 20
+cycles (40 to 240 cycles). The bias lag makes the loop faster than the
+open-loop beta says (0.058 against 0.049 at slow), and the open-loop beta had
+planned 162 cycles at slow in that run, where the slope was met after 118. The run is taken
+with trap and at most 7 ps a step. The bench then fits a straight line to the
+20 averaged errors and prints its slope (``static_error_slope_ps_per_cycle``).
+A run whose slope is above 0.02 ps a cycle is run again 1.6 times as long,
+twice at most, and the bench fails if it is still above.
 
 The pump's charge a cycle comes from the edges of the PFD's pulses, and the
 time step must resolve them. With 20 ps steps the PFD and pump alone moved a
 charge off by up to 150 aC a cycle (8 ps of phase error) and not monotonic in
 the phase error; with 7 ps steps they are within 0.04 fC in ten cycles of a
-1 ps run, with the slope within 1 %. Both the settling run and the transistor
-runs take at most 7 ps a step, about 2.3 times the CPU time of 20 ps
-(doc/failures/loop-step-free-static-error.rst).
+1 ps run, with the slope within 1 %. Every closed-loop run takes at most 7 ps a
+step (doc/failures/loop-step-free-static-error.rst). We did not try a larger
+step again, because the T/512 step of the transistor runs below moves only
+about 0.15 fC a cycle at tt, and 10 ps steps were off by 0.17 fC.
 
 Transistor runs
 ---------------
@@ -155,16 +173,15 @@ start early, because the line must be shorter than T when the PFD is armed,
 which the arm flop expects (doc/failures/loop-step-late-tap32.rst), and 3T/1024
 leaves room inside the lock tolerance of T/128 for the launches out of rest,
 which move the first error by 15 ps at slow. The pump's internal nodes (the
-replica and buffer amplifiers, the source and sink gates) start where the
+replica and buffer amplifiers, the source and sink gates, ``PUMP_STATE``) start where the
 settling run left them, because from their DC point they take of order 100 ns
 to settle to switching, each moved by its own DC slope against VCTRL times the
 run's VCTRL offset (``pump_state_slopes``, two operating points of the idle
 pump 10 mV apart), so that the replica and buffer start where they would sit at
 that VCTRL. The three periods with pump_en low and the arming are those of the
-settling run. Both runs go on until the model's slowest mode at the lock point
-has left a tenth of the step, plus two cycles, and end 0.3 periods after the
-last counted tap-0 edge so that VCTRL can be read a quarter period after the
-last comparison. The two runs run at the same time, one ngspice each.
+settling run. Both runs compare ten cycles and end 0.3 periods after the last
+counted tap-0 edge, so that VCTRL can be read a quarter period after the last
+comparison. The two runs run at the same time, one ngspice each.
 
 The step is the difference of the two runs, e_a[n] − e_b[n]: a step of T/512
 (7.8 ps at 250 MHz) that decays towards zero, since both runs end at the same
@@ -172,9 +189,10 @@ lock. The static error, the launches out of rest and the settling of the pump's
 own nodes are common to both runs and cancel, to first order. A single run had
 to fit its own static error freely from a run too short to settle, and a step of
 the reference's period ends the two runs at different VCTRLs, where the static
-error differs (doc/failures/loop-step-free-static-error.rst). When more than
-15 % of the difference is left at the end, both runs are run again 1.6 times as
-long, up to 40 cycles.
+error differs (doc/failures/loop-step-free-static-error.rst). Because the
+difference has a known end, ten cycles are enough to fit its time constant,
+where the runs had gone on to 18 to 40 cycles, until less than 15 % of the step
+was left.
 
 The runs show the right count when every launch edge of both reaches tap 32
 within T/128 of one period after its tap-0 edge, and meets the next tap-0 edge
@@ -186,7 +204,7 @@ start towards zero. The bench exits non-zero if either fails.
 Model agreement
 ---------------
 
-Before the transistor runs the bench measures what the model needs at the
+Before the settling run the bench measures what the model needs at the
 corner with the cheap block benches of the characterisation (pump currents over
 the window, window levels, the PFD's reset overlap, the preset time constant
 and the bias lag with the line at rest) and takes the line from its own
@@ -197,8 +215,13 @@ error is a fraction of a picosecond, so that tap 32 starts early by T/1024 and
 (``model_difference`` in ``benches/loop.py``).
 
 ``model_error_pct`` is 100 |τ_model/τ_transistor − 1|. Each τ is fitted to
-ln|d[n]| of the difference d between 80 % and 10 % of its largest value, so
-neither rests on a fitted static error.
+ln|d[n]| of the difference d over the same ten cycles, from the first cycle at
+or below 80 % of its largest value to the last one before it falls under 10 %
+(at 250 MHz it never does within ten cycles), so neither rests on a fitted
+static error and both see the same part of the decay. The bias lag makes the
+first cycles after the step slower than the tail, so a fit over a longer model
+run would not compare like with like. The bench also prints the model's τ over
+its whole decay to 10 % (``model_tau_whole_cycles``).
 
 Which run gives which figure
 ----------------------------
@@ -212,10 +235,16 @@ Which run gives which figure
      - ``code``, ``line_c*_*mv_ns``, ``fit_point_*_ns``, ``fit_rate_v*``,
        ``vctrl_start_v``, ``line_gain_ns_per_v``, ``tap0_phase_ns``,
        ``tap_rise_ps``, ``fit_check_ps``, ``beta_open``, ``bandwidth_open_mhz``
+   * - model, before the settling run
+     - ``beta_model``
    * - settling
-     - ``locked_cycles``, ``static_error_ps``, ``first_pulse_dn``,
-       ``start_error_ps``, ``cycles``, ``vctrl_lock_v``, ``settling_tau_cycles``,
-       ``beta_fit``, ``bandwidth_fit_mhz``
+     - ``locked_cycles``, ``static_error_ps``, ``static_error_slope_ps_per_cycle``,
+       ``first_pulse_dn``, ``start_error_ps``, ``cycles``, ``vctrl_lock_v``,
+       ``settling_tau_cycles``, ``beta_fit``, ``bandwidth_fit_mhz``
+   * - settling and pump alone (estimate)
+     - ``inphase_icp_ua``, ``inphase_nominal_fc``, ``inphase_seed*_fc``,
+       ``static_error_seed*_est_ps``, ``static_error_seed_est_min_ps``,
+       ``static_error_seed_est_max_ps``, ``static_error_seed_est_spread_ps``
    * - transistor
      - ``power_mw``, ``up_pulse_ns``, ``dn_pulse_ns``, ``reset_overlap_ns``,
        ``pump_up_ua``, ``pump_dn_ua``, ``pump_mismatch_pct`` (run a, at its
@@ -223,12 +252,13 @@ Which run gives which figure
        each run, the rest of both)
    * - model
      - ``model_vctrl_lock_v``, ``model_step_ps``, ``model_tau_cycles``,
-       ``model_error_pct`` (against ``tr_tau_cycles``)
+       ``model_tau_whole_cycles``, ``model_error_pct`` (against ``tr_tau_cycles``)
 
 The bench prints a comment line naming the run above each group.
-``locked_cycles`` must come from the settling run, since the rows ask for a
-settled start step of T/16 and the transistor run starts in lock. ``power_mw`` comes from the transistor
-run, over its last eight cycles, because only that run has every block.
+``locked_cycles`` must come from the settling run, since the rows ask for the
+loop to reach lock from a phase error and the transistor runs start in lock.
+``power_mw`` comes from transistor run a, over its last eight cycles, because
+only the transistor runs have every block.
 
 Static error
 ------------
@@ -237,27 +267,121 @@ Static error
 read once those cycles move by less than 0.02 ps a cycle. In the schematic the
 static error is set by the pump's up and down mismatch over the reset overlap,
 the PFD's own asymmetry and the charge the pump switches inject, and all of
-these are transistors in the settling run. Only that run settles from a T/16
-start.
+these are transistors in the settling run. Only that run settles from a
+start outside lock.
 
 The transistor runs give their own static error, ``tr_static_error_ps``: the
 part of both runs that their offsets don't explain, e_a − o_a (e_a − e_b)/(o_a − o_b)
 for offsets o_a and o_b, averaged over the last three cycles. The bench prints
-the slope of that part over the last five cycles beside it, because a run of a
-few tens of cycles need not have settled, and compares it with
-``static_error_ps`` within 5 ps (a quarter of the ±20 ps limit), printing
-``tr_static_error_agrees``. The settling run's taps 0 and 32 are ideal drivers
-with the measured edge time, where the whole DLL has its tap buffers and the
-ph0 and ph32 paths, so the settling run does not see their asymmetry (R25 in
-the review table).
+the slope of that part over the last five cycles beside it, because ten cycles
+from the start do not settle, and compares it with ``static_error_ps`` within
+5 ps (a quarter of the ±20 ps limit), printing ``tr_static_error_agrees``. The
+settling run's taps 0 and 32 are ideal drivers with the measured edge time,
+where the whole DLL has its tap buffers and the ph0 and ph32 paths, so the
+settling run does not see their asymmetry (R25 in the review table).
+
+The pump's seed spread at the lock point
+----------------------------------------
+
+The static_error row is judged on the nominal devices. Random mismatch in the
+PFD and the pump's steering moves the charge the pump leaves a cycle with tap 32
+on time, and the loop then settles where an error cancels it. The bench runs
+the pump bench's in-phase charge at the settled lock VCTRL: both PFD inputs from
+one source through 200 Ω with 80 ps edges, the pump, its bias generator with
+its input at that VCTRL, the loop capacitor, and VCTRL held by a source through
+an ammeter, read over the fourth and fifth cycles. It runs it once on the
+nominal devices and once with each of the six mismatch seeds of the pump
+bench's samples, and prints for each seed
+
+   static_error_seed_est = static_error − (Q_seed − Q_nominal)/I_cp,
+
+with I_cp the mean of the up and dn currents at that VCTRL
+(``inphase_icp_ua``), and the least, the greatest and the spread of the six.
+These are estimates from two runs, not a settled loop with mismatch.
+
+signoff draws a sample by swapping the kit's sections for their ``_mismatch``
+twins (MOS, resistors, capacitors and HBT, not the diodes) and setting
+``.option seed=N`` for sample N, and ngspice draws each device's mismatch as it
+instantiates it. The in-phase deck (``inphase_pump_netlist`` in
+``benches/deck.py``) therefore places the pump bench's static part, idle, ahead
+of its switched part, with every instance in the pump bench's order, and a test
+holds that order to ``benches/pump.sp``. Run once at 0.5 VDD with the pump
+bench's 20 ps step at slow, the deck gave the pump bench's charges to the last
+digit (−0.0888, −0.2422, 0.3080 and 0.2350 fC nominal and for seeds 1, 2 and 6,
+against ``signoff sim signoff/birch_taps.toml pump --corner slow --samples 6``
+on commit 8582b0b). In the bench the in-phase runs take at most 7 ps a step, as
+the loop's runs do, which moved those charges by up to 0.017 fC.
+
+Cost
+----
+
+The bench prints the CPU time of every ngspice run (``cpu_*_s``) and their sum
+(``cpu_total_s``). The table is from the runs of the results below, on a
+machine shared with other simulations.
+
+.. list-table:: CPU seconds of each ngspice run, 250 MHz, commit eff450b
+   :header-rows: 1
+
+   * - run
+     - tt
+     - slow
+     - fast
+   * - five open-loop line runs
+     - 90
+     - 65
+     - 160
+   * - block benches for the model (pump window, loop capacitor, VCTRL node, PFD, presets, rest lag) and the behavioural line alone
+     - 28
+     - 30
+     - 33
+   * - settling run (cycles)
+     - 190 (80)
+     - 262 (108)
+     - 164 (59)
+   * - pump alone in phase, nominal and six seeds, and the pump's operating points
+     - 91
+     - 105
+     - 97
+   * - transistor run a
+     - 370
+     - 454
+     - 432
+   * - transistor run b
+     - 362
+     - 453
+     - 424
+   * - every run (``cpu_total_s``)
+     - 1130
+     - 1369
+     - 1309
+   * - wall time of the bench (min)
+     - 12.3
+     - 14.6
+     - 14.2
+   * - CPU time of the bench with signoff's own (min)
+     - 18.8
+     - 22.8
+     - 21.8
+
+Each transistor run simulates 14 periods of the whole DLL, three with pump_en
+low and ten compared, at 26 to 33 CPU-seconds a period, and that is two thirds
+of the bench. The same runs before took 18 to 40 cycles each, and the settling
+run 91 to 162 cycles. The line runs' times show how much the shared machine's
+load moves these figures: the same five runs took 65 s at slow and 160 s at fast.
+Costed at what a period took in the CI run of the bench before (about 26
+CPU-seconds of the whole DLL and 2.4 of the settling run, from its totals), the
+new lengths come to about 18 CPU-minutes a corner and 55 for the three, against
+101 on commit 79b8d84.
 
 Results
 -------
 
-Every figure is from the schematic and the model, from the loop bench on commit 79b8d84
-(``signoff sim signoff/birch_taps.toml loop --corner C`` at tt, slow and fast, 250 MHz). The
-lock_typical, lock_corners, static_error, power and model_agreement rows were met at every
-corner, and power_stretch at tt.
+Every figure is from the schematic, and the model's from the phase-domain
+model, from the loop bench on commit eff450b (``signoff sim
+signoff/birch_taps.toml loop --corner C`` at tt, slow and fast, 250 MHz). The
+lock_typical, lock_corners, static_error, power and model_agreement rows were
+met at every corner, and power_stretch at tt. The figures before are those of
+commit 79b8d84, from the same command.
 
 .. list-table::
    :header-rows: 1
@@ -270,54 +394,88 @@ corner, and power_stretch at tt.
      - 3
      - 1
      - 6
-   * - locked_cycles of cycles (settling)
+   * - locked_cycles of cycles (settling), before
      - 93 of 120
      - 113 of 162
      - 72 of 91
-   * - static_error_ps, static_error_slope_ps_per_cycle (settling)
+   * - locked_cycles of cycles (settling)
+     - 70 of 80
+     - 87 of 108
+     - 52 of 59
+   * - static_error_ps, static_error_slope_ps_per_cycle (settling), before
      - −6.68, 0.0018
      - −17.81, 0.0015
      - −5.84, 0.0019
-   * - beta_fit, bandwidth_fit_mhz (settling)
-     - 0.085, 3.4
-     - 0.058, 2.3
-     - 0.118, 4.7
+   * - static_error_ps, static_error_slope_ps_per_cycle (settling)
+     - −6.78, 0.0103
+     - −17.90, 0.0070
+     - −5.97, 0.0160
+   * - static_error_seed_est_min_ps, static_error_seed_est_max_ps (estimate)
+     - −23.73, 5.07
+     - −39.36, −5.49
+     - −18.55, 4.23
+   * - beta_model, beta_fit, bandwidth_fit_mhz
+     - 0.090, 0.086, 3.4
+     - 0.060, 0.059, 2.4
+     - 0.137, 0.122, 4.8
    * - tr_cycles, tr_count_ok, tr_correction_ok
-     - 27, 1, 1
-     - 40, 1, 1
-     - 18, 1, 1
+     - 10, 1, 1
+     - 10, 1, 1
+     - 10, 1, 1
+   * - tr_a_start_error_ps, tr_b_start_error_ps
+     - −15.36, −23.12
+     - −21.22, −28.78
+     - −12.25, −20.02
    * - tr_static_error_ps, tr_common_end_slope_ps_per_cycle
-     - −8.27, 0.068
-     - −20.99, 0.048
-     - −6.84, 0.103
+     - −11.19, 0.288
+     - −23.78, 0.107
+     - −8.21, 0.454
    * - tap0_share, bias_lag_ns, vctrl_capacitance_pf (model parameters)
      - 0.607, 3.14, 0.894
      - 0.588, 4.40, 0.973
      - 0.623, 2.56, 0.815
-   * - tr_tau_cycles, model_tau_cycles
+   * - tr_tau_cycles, model_tau_cycles, before
      - 9.33, 10.66
      - 14.94, 16.66
      - 6.30, 6.81
-   * - model_error_pct
+   * - tr_tau_cycles, model_tau_cycles (ten cycles)
+     - 9.97, 10.77
+     - 16.48, 16.77
+     - 6.78, 6.86
+   * - model_error_pct, before
      - 14.25
      - 11.51
      - 8.11
-   * - power_mw (transistor)
+   * - model_error_pct
+     - 7.98
+     - 1.73
+     - 1.25
+   * - power_mw (transistor), before
      - 4.82
      - 3.58
      - 6.59
+   * - power_mw (transistor)
+     - 4.84
+     - 3.60
+     - 6.59
    * - reset_overlap_ns, pump_mismatch_pct (transistor)
      - 0.430, 0.010
-     - 0.544, 0.046
+     - 0.546, 0.046
      - 0.341, 0.014
-   * - cpu_total_s
-     - 1991
-     - 2584
-     - 1501
 
-The transistor runs' own static error is read from runs of 18 to 40 cycles whose common
-part still moves by 0.05 to 0.1 ps a cycle at their end, so it is not a settled figure; at
-slow it lies 3.2 ps beyond the settling run's and outside ±20 ps (R25). The three corners
-took 101 CPU-minutes, most of it in the transistor runs with their 7 ps steps (about 26
-CPU-seconds a period of the whole DLL at tt), and the slow corner 25 minutes of wall time
-with the two transistor runs at once.
+The static error and the power moved by 0.2 ps and 0.02 mW at most. The model
+now agrees within 1.3 to 8 %, where it agreed within 8 to 14 %, because both
+time constants are fitted over the same ten cycles. The model's own τ hardly
+depends on the window (``model_tau_whole_cycles`` 10.66, 16.66 and 6.81), while
+the transistors' read 0.5 to 1.5 cycles longer over ten cycles than over the
+earlier 18 to 40. The transistor runs' own static error is read from ten cycles
+whose common part still moves by 0.1 to 0.45 ps a cycle at their end, so it is
+not a settled figure. At slow it lies 5.9 ps beyond the settling run's, outside
+the 5 ps that ``tr_static_error_agrees`` asks for (it was 3.2 ps from runs of
+40 cycles) and outside ±20 ps (R25). Run b at slow starts 2.5 ps inside the
+T/128 tolerance.
+
+The seed estimates put four of the six seeds past −20 ps at slow and one at tt.
+The pump's in-phase charge at the slow lock point moves by up to 0.28 fC a
+cycle with the seeds, 21 ps over its 13 µA, on top of a nominal static error of
+−17.9 ps (doc/failures/loop-static-error-seeds.rst).

@@ -121,16 +121,15 @@ The ``loop`` bench runs the same block benches and then the whole DLL on transis
 from the settling run's lock with VCTRL offset so that tap 32 starts early by T/1024 and by
 3T/1024, and prints
 ``model_error_pct``, the difference in the settling time constant between the model and the
-transistors. Each τ is fitted to ln|d[n]| of the difference d of the two runs, between 80 %
-and 10 % of its largest value. The static error, the launches out of rest and the pump's own
+transistors. Each τ is fitted to ln|d[n]| of the difference d of the two runs over the ten
+cycles that the transistor runs compare, between 80 % of its largest value and the end or
+10 %, whichever comes first. The static error, the launches out of rest and the pump's own
 settling are common to both runs and cancel, so no fit rests on a static error fitted freely
 from a run too short to settle (doc/failures/loop-step-free-static-error.rst). The
 transistor runs start their pump's internal nodes (the replica and buffer amplifiers, the
-source and sink gates) where the settling run left them. They stop when the model's slowest
-mode has left a tenth of the step, plus two cycles, and run again 1.6 times as long, up to
-40 cycles, where more than 15 % of the difference is left (``tr_step_left_pct``). The model
+source and sink gates) where the settling run left them. The model
 runs the same two starts from its own lock point, whose static error is a fraction of a
-picosecond, and takes their difference.
+picosecond, takes their difference and fits it over the same ten cycles.
 
 The model charges the whole VCTRL node that the pump charges, from a 1 MHz AC run of the DLL
 deck with pump_en low at mid-supply (``vctrl_capacitance_pf``): the loop capacitor and, beside
