@@ -65,6 +65,13 @@ STEP_STARTS = (-1 / 1024, -3 / 1024)
 # constant is fitted without a static error, and the model's is fitted over the same cycles.
 STEP_CYCLES = 10
 
+# The runs go on for this many cycles after the model's difference is first at or below 80 %
+# of the step, where the fit starts, and up to MAX_STEP_CYCLES. The transistors got there a
+# cycle after the model at slow (cycle 7 against 6 at 250 MHz, 9 against 8 at 320 MHz, where
+# ten cycles left them one sample), so this leaves them four.
+FIT_CYCLES = 5
+MAX_STEP_CYCLES = 40
+
 # Its own static error must agree with the settling run's within a quarter of the static error
 # limit, or the bench says so.
 AGREEMENT = 5e-12
@@ -518,6 +525,19 @@ def common_error(errors_a, errors_b, offsets):
     return measure._vector(errors_a, "errors") - offset_a / (offset_a - offset_b) * difference
 
 
+def step_cycles(model_errors):
+    """Cycles the transistor runs compare: STEP_CYCLES, or enough for FIT_CYCLES of the model's
+    difference at or below 80 % of its largest value, at most MAX_STEP_CYCLES."""
+    distance = np.abs(measure._vector(model_errors, "the model's difference"))
+    if len(distance) == 0 or distance.max() == 0:
+        raise BenchError("the model's difference shows no step")
+    peak = int(np.argmax(distance))
+    below = np.nonzero((np.arange(len(distance)) >= peak) & (distance <= 0.8 * distance[peak]))[0]
+    if len(below) == 0 or below[0] + FIT_CYCLES > MAX_STEP_CYCLES:
+        raise BenchError(f"the model's step does not fall to 80 % within {MAX_STEP_CYCLES - FIT_CYCLES} cycles")
+    return max(STEP_CYCLES, int(below[0]) + FIT_CYCLES)
+
+
 def model_beta(params, code, v_lock, fref):
     """1 - |slowest pole| of the model's loop at the lock point.
 
@@ -559,9 +579,8 @@ def model_step(params, code, offset, fref):
     return np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
 
 
-def model_difference(params, code, fref, cycles=None):
-    """The model's difference of the two step runs, and its time constant towards zero over
-    the first cycles of it (all when None), as the transistor runs give it.
+def model_difference(params, code, fref):
+    """The model's difference of the two step runs, and its time constant towards zero.
 
     The model's own static error is a fraction of a picosecond, so its runs start from its
     lock at the transistor runs' start errors, and tap 32 starts early in both, as it must.
@@ -570,9 +589,15 @@ def model_difference(params, code, fref, cycles=None):
     errors_a = model_step(params, code, offsets[0], fref)
     errors_b = model_step(params, code, offsets[1], fref)
     difference = step_difference(errors_a, errors_b)
-    if cycles is not None and not 3 <= cycles <= len(difference):
-        raise BenchError(f"the model's step can't be fitted over {cycles} cycles")
-    return difference, measure.settling_tau(difference[:cycles], 0.0)
+    return difference, measure.settling_tau(difference, 0.0)
+
+
+def step_tau(difference, cycles):
+    """Time constant towards zero of the first cycles of a step difference, as the transistor runs give it."""
+    difference = measure._vector(difference, "step difference")
+    if not 3 <= cycles <= len(difference):
+        raise BenchError(f"a step of {len(difference)} cycles can't be fitted over {cycles}")
+    return measure.settling_tau(difference[:cycles], 0.0)
 
 
 def transistor_figures(data, counted, vdd, period):
@@ -739,7 +764,8 @@ def loop_bench(run):
 
     # transistor runs
     offsets = step_offsets(settling["static_error"], period)
-    cycles = STEP_CYCLES
+    model_errors, model_tau_whole = model_difference(params, code, fref)
+    cycles = step_cycles(model_errors)
     print(f"# transistor runs: the whole DLL, twice, started in lock {offsets[0] * 1e12:+.1f} and "
           f"{offsets[1] * 1e12:+.1f} ps from the settling run's lock, {cycles} cycles", flush=True)
     gain_lock = fitted_gain(fit["coefficients"], settling["v_lock"])
@@ -758,7 +784,7 @@ def loop_bench(run):
                np.column_stack([runs[0]["errors"], runs[1]["errors"], difference]) * 1e12, fmt="%.3f",
                header="e_a[n], e_b[n] and e_a[n] - e_b[n], e[n] = t32[n] - t0[n+1] in ps, birch-taps transistor "
                       "runs at corner " + run["name"])
-    tr_tau = measure.settling_tau(difference, 0.0)
+    tr_tau = step_tau(difference, cycles)
     left = step_left(difference, 0.0)
     transistor = runs[0]
     errors = transistor["errors"]
@@ -803,11 +829,11 @@ def loop_bench(run):
     # model against transistors
     print(f"# model: the same two steps on the phase-domain model with this corner's block figures, "
           f"fitted over the same {cycles} cycles")
-    model_errors, model_tau = model_difference(params, code, fref, cycles)
+    model_tau = step_tau(model_errors, cycles)
     print(f"model_vctrl_lock_v = {model_lock:.4f}")
     print(f"model_step_ps = {model_errors[0] * 1e12:.3f}")
     print(f"model_tau_cycles = {model_tau:.3f}")
-    print(f"model_tau_whole_cycles = {measure.settling_tau(model_errors, 0.0):.3f}")
+    print(f"model_tau_whole_cycles = {model_tau_whole:.3f}")
     print(f"model_error_pct = {measure.model_error_pct(model_tau, tr_tau):.2f}")
     np.savetxt(run["folder"] / "model_errors.txt", model_errors * 1e12, fmt="%.3f",
                header=f"e_a[n] - e_b[n] in ps, phase-domain model of the transistor runs' steps at corner {run['name']}")

@@ -297,17 +297,43 @@ def test_model_difference_decays_with_the_models_beta_towards_zero():
     assert tau == pytest.approx(-1 / np.log(1 - beta), rel=0.03)
 
 
-def test_model_difference_is_fitted_over_the_transistor_runs_cycles():
+def test_the_model_is_fitted_over_the_transistor_runs_cycles():
     import dataclasses
     params = dataclasses.replace(model_parameters(4.6e-9), capacitance=3e-12)
     difference, whole = loop.model_difference(params, 2, FREF)
-    again, short = loop.model_difference(params, 2, FREF, 10)
-    assert np.array_equal(again, difference)
+    short = loop.step_tau(difference, 10)
     assert short == pytest.approx(measure.settling_tau(difference[:10], 0.0), rel=1e-12)
     assert short != pytest.approx(whole, rel=1e-3)
     for cycles in (2, len(difference) + 1):
         with pytest.raises(loop.BenchError):
-            loop.model_difference(params, 2, FREF, cycles)
+            loop.step_tau(difference, cycles)
+
+
+@pytest.mark.parametrize("ratio, first", [(0.9, 3), (0.97, 8), (0.99, 23)])
+def test_step_cycles_leave_enough_of_the_decay_to_fit(ratio, first):
+    # a decay by ratio a cycle is at or below 80 % from cycle first on
+    difference = T / 512 * ratio ** np.arange(300)
+    assert np.nonzero(difference <= 0.8 * difference[0])[0][0] == first
+    cycles = loop.step_cycles(difference)
+    assert cycles == max(loop.STEP_CYCLES, first + loop.FIT_CYCLES)
+    assert loop.step_cycles(-difference) == cycles
+    # the fit then has FIT_CYCLES samples, at least three
+    measure.settling_tau(difference[:cycles], 0.0)
+
+
+def test_step_cycles_start_from_the_largest_difference():
+    # a lagging bias lets the difference grow for a cycle before it decays
+    difference = T / 512 * np.concatenate([[0.9, 1.0], 0.95 ** np.arange(1, 40)])
+    assert loop.step_cycles(difference) == max(loop.STEP_CYCLES, 1 + 5 + loop.FIT_CYCLES)
+
+
+def test_step_cycles_refuse_a_step_too_slow_or_missing():
+    with pytest.raises(loop.BenchError):
+        loop.step_cycles(T / 512 * 0.995 ** np.arange(300))
+    with pytest.raises(loop.BenchError):
+        loop.step_cycles(np.zeros(20))
+    with pytest.raises(measure.MeasureError):
+        loop.step_cycles([1 * PS, np.nan, 0.5 * PS])
 
 
 # pump alone at the lock point
