@@ -8,8 +8,8 @@ ref_in through refbuf, bias, matrix and tap buffers to the taps, by a
 behavioural line fitted to open-loop transistor runs at the same corner. The
 PFD, pump, bias generator, loop capacitor and window comparators stay
 transistors, so they set the settling run's static error as they do in the DLL.
-The transistor runs then run the whole DLL deck for ten reference cycles,
-started at the settling run's lock point, to show the right count and a
+The transistor runs then run the whole DLL deck for ten reference cycles or a
+few more, started at the settling run's lock point, to show the right count and a
 correction of the right sign, and to give the time constant that the model is
 held to.
 
@@ -179,9 +179,18 @@ to settle to switching, each moved by its own DC slope against VCTRL times the
 run's VCTRL offset (``pump_state_slopes``, two operating points of the idle
 pump 10 mV apart), so that the replica and buffer start where they would sit at
 that VCTRL. The three periods with pump_en low and the arming are those of the
-settling run. Both runs compare ten cycles and end 0.3 periods after the last
-counted tap-0 edge, so that VCTRL can be read a quarter period after the last
-comparison. The two runs run at the same time, one ngspice each.
+settling run. Both runs end 0.3 periods after the last counted tap-0 edge, so
+that VCTRL can be read a quarter period after the last comparison. The two runs
+run at the same time, one ngspice each.
+
+Both runs compare ten cycles, or more where the loop is slow. The bench runs
+the model's answer to the same two starts first (below), finds the first cycle
+at which its difference is at or below 80 % of its largest value, where the
+fit starts, and runs five cycles past it (``step_cycles``, at most 40). The
+transistors get there a cycle after the model at slow, so they keep four
+cycles to fit. At 250 MHz that gives 10 cycles at tt and fast and 11 at slow.
+At slow and 320 MHz ten cycles had left the transistors one cycle below 80 %,
+and the bench had failed.
 
 The step is the difference of the two runs, e_a[n] − e_b[n]: a step of T/512
 (7.8 ps at 250 MHz) that decays towards zero, since both runs end at the same
@@ -190,9 +199,9 @@ own nodes are common to both runs and cancel, to first order. A single run had
 to fit its own static error freely from a run too short to settle, and a step of
 the reference's period ends the two runs at different VCTRLs, where the static
 error differs (doc/failures/loop-step-free-static-error.rst). Because the
-difference has a known end, ten cycles are enough to fit its time constant,
-where the runs had gone on to 18 to 40 cycles, until less than 15 % of the step
-was left.
+difference has a known end, a few cycles below 80 % are enough to fit its time
+constant, where the runs had gone on to 18 to 40 cycles, until less than 15 %
+of the step was left.
 
 The runs show the right count when every launch edge of both reaches tap 32
 within T/128 of one period after its tap-0 edge, and meets the next tap-0 edge
@@ -215,9 +224,9 @@ error is a fraction of a picosecond, so that tap 32 starts early by T/1024 and
 (``model_difference`` in ``benches/loop.py``).
 
 ``model_error_pct`` is 100 |τ_model/τ_transistor − 1|. Each τ is fitted to
-ln|d[n]| of the difference d over the same ten cycles, from the first cycle at
-or below 80 % of its largest value to the last one before it falls under 10 %
-(at 250 MHz it never does within ten cycles), so neither rests on a fitted
+ln|d[n]| of the difference d over the cycles that the transistor runs compare,
+from the first cycle at or below 80 % of its largest value to the last one
+before it falls under 10 % (at 250 MHz it never does that soon), so neither rests on a fitted
 static error and both see the same part of the decay. The bias lag makes the
 first cycles after the step slower than the tail, so a fit over a longer model
 run would not compare like with like. The bench also prints the model's τ over
@@ -273,8 +282,8 @@ start outside lock.
 The transistor runs give their own static error, ``tr_static_error_ps``: the
 part of both runs that their offsets don't explain, e_a − o_a (e_a − e_b)/(o_a − o_b)
 for offsets o_a and o_b, averaged over the last three cycles. The bench prints
-the slope of that part over the last five cycles beside it, because ten cycles
-from the start do not settle, and compares it with ``static_error_ps`` within
+the slope of that part over the last five cycles beside it, because ten or
+eleven cycles from the start do not settle, and compares it with ``static_error_ps`` within
 5 ps (a quarter of the ±20 ps limit), printing ``tr_static_error_agrees``. The
 settling run's taps 0 and 32 are ideal drivers with the measured edge time,
 where the whole DLL has its tap buffers and the ph0 and ph32 paths, so the

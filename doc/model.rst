@@ -121,15 +121,16 @@ The ``loop`` bench runs the same block benches and then the whole DLL on transis
 from the settling run's lock with VCTRL offset so that tap 32 starts early by T/1024 and by
 3T/1024, and prints
 ``model_error_pct``, the difference in the settling time constant between the model and the
-transistors. Each τ is fitted to ln|d[n]| of the difference d of the two runs over the ten
+transistors. Each τ is fitted to ln|d[n]| of the difference d of the two runs over the
 cycles that the transistor runs compare, between 80 % of its largest value and the end or
-10 %, whichever comes first. The static error, the launches out of rest and the pump's own
+10 %, whichever comes first. The runs compare ten cycles, or five past the cycle where the
+model's difference first falls to 80 % where that is later (11 at slow). The static error, the launches out of rest and the pump's own
 settling are common to both runs and cancel, so no fit rests on a static error fitted freely
 from a run too short to settle (doc/failures/loop-step-free-static-error.rst). The
 transistor runs start their pump's internal nodes (the replica and buffer amplifiers, the
 source and sink gates) where the settling run left them. The model
 runs the same two starts from its own lock point, whose static error is a fraction of a
-picosecond, takes their difference and fits it over the same ten cycles.
+picosecond, takes their difference and fits it over the same cycles.
 
 The model charges the whole VCTRL node that the pump charges, from a 1 MHz AC run of the DLL
 deck with pump_en low at mid-supply (``vctrl_capacitance_pf``): the loop capacitor and, beside

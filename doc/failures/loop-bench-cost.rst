@@ -29,9 +29,11 @@ Fix
 The settling run now starts T/64 early, twice the lock tolerance, and is planned on the
 model's slowest pole, so that the least-squares slope over its last 20 cycles is half the
 0.02 ps a cycle it waits for. The transistor runs compare ten cycles, as the
-specification's two-run form asks, and the model's time constant is fitted over the same
-ten cycles of its own difference. The difference of the two runs decays towards zero by
-construction, so a fit over ten cycles needs no static error. The 7 ps step limit stays.
+specification's two-run form asks, or five past the cycle where the model's difference
+first falls to 80 % of the step where that is later (11 at slow), and the model's time
+constant is fitted over the same cycles of its own difference. The difference of the two
+runs decays towards zero by construction, so a short fit needs no static error. The 7 ps
+step limit stays.
 
 The bench at 250 MHz on commit eff450b (``signoff sim signoff/birch_taps.toml loop --corner
 C``, schematic, on a machine shared with other simulations) took:
