@@ -60,7 +60,7 @@ At tt the straight line put T at 0.495 V, where the transistor line is
 3.986 ns, 14 ps short. The fit also gives the start point (tap 32 T/64 early),
 the tap-0 delay after the reference edge and the tap edge's 20 to 80 % time.
 
-The table is from the loop bench on commit eff450b (``signoff sim
+The table is from the loop bench on commit 1dcea31 (``signoff sim
 signoff/birch_taps.toml loop --corner C``, schematic, 250 MHz).
 
 .. list-table:: Fits of the loop bench's runs (line in ns at VCTRL in V)
@@ -328,7 +328,7 @@ The bench prints the CPU time of every ngspice run (``cpu_*_s``) and their sum
 (``cpu_total_s``). The table is from the runs of the results below, on a
 machine shared with other simulations.
 
-.. list-table:: CPU seconds of each ngspice run, 250 MHz, commit eff450b
+.. list-table:: CPU seconds of each ngspice run, 250 MHz, commit 1dcea31
    :header-rows: 1
 
    * - run
@@ -336,57 +336,57 @@ machine shared with other simulations.
      - slow
      - fast
    * - five open-loop line runs
-     - 90
-     - 65
-     - 160
+     - 83
+     - 69
+     - 123
    * - block benches for the model (pump window, loop capacitor, VCTRL node, PFD, presets, rest lag) and the behavioural line alone
      - 28
-     - 30
+     - 32
      - 33
    * - settling run (cycles)
-     - 190 (80)
-     - 262 (108)
-     - 164 (59)
+     - 212 (80)
+     - 266 (108)
+     - 156 (59)
    * - pump alone in phase, nominal and six seeds, and the pump's operating points
-     - 91
-     - 105
-     - 97
-   * - transistor run a
-     - 370
-     - 454
-     - 432
+     - 98
+     - 112
+     - 94
+   * - transistor run a (cycles compared)
+     - 382 (10)
+     - 428 (11)
+     - 425 (10)
    * - transistor run b
-     - 362
-     - 453
-     - 424
+     - 390
+     - 429
+     - 439
    * - every run (``cpu_total_s``)
-     - 1130
-     - 1369
-     - 1309
+     - 1193
+     - 1336
+     - 1271
    * - wall time of the bench (min)
-     - 12.3
-     - 14.6
-     - 14.2
+     - 12.9
+     - 14.4
+     - 13.5
    * - CPU time of the bench with signoff's own (min)
-     - 18.8
-     - 22.8
-     - 21.8
+     - 19.9
+     - 22.3
+     - 21.2
 
-Each transistor run simulates 14 periods of the whole DLL, three with pump_en
-low and ten compared, at 26 to 33 CPU-seconds a period, and that is two thirds
-of the bench. The same runs before took 18 to 40 cycles each, and the settling
-run 91 to 162 cycles. The line runs' times show how much the shared machine's
-load moves these figures: the same five runs took 65 s at slow and 160 s at fast.
-Costed at what a period took in the CI run of the bench before (about 26
-CPU-seconds of the whole DLL and 2.4 of the settling run, from its totals), the
-new lengths come to about 18 CPU-minutes a corner and 55 for the three, against
-101 on commit 79b8d84.
+Each transistor run simulates 14 or 15 periods of the whole DLL, three with
+pump_en low and ten or eleven compared, at 27 to 31 CPU-seconds a period, and
+that is two thirds of the bench. The same runs before took 18 to 40 cycles
+each, and the settling run 91 to 162 cycles. The line runs' times show how much
+the shared machine's load moves these figures: the same five runs took 69 s at
+slow and 123 s at fast. Costed at what a period took in the CI run of the bench
+before (about 26 CPU-seconds of the whole DLL and 2.4 of the settling run, from
+its totals), the new lengths come to about 18 CPU-minutes a corner and 56 for
+the three, against 101 on commit 79b8d84.
 
 Results
 -------
 
 Every figure is from the schematic, and the model's from the phase-domain
-model, from the loop bench on commit eff450b (``signoff sim
+model, from the loop bench on commit 1dcea31 (``signoff sim
 signoff/birch_taps.toml loop --corner C`` at tt, slow and fast, 250 MHz). The
 lock_typical, lock_corners, static_error, power and model_agreement rows were
 met at every corner, and power_stretch at tt. The figures before are those of
@@ -429,7 +429,7 @@ commit 79b8d84, from the same command.
      - 0.137, 0.122, 4.8
    * - tr_cycles, tr_count_ok, tr_correction_ok
      - 10, 1, 1
-     - 10, 1, 1
+     - 11, 1, 1
      - 10, 1, 1
    * - tr_a_start_error_ps, tr_b_start_error_ps
      - −15.36, −23.12
@@ -437,7 +437,7 @@ commit 79b8d84, from the same command.
      - −12.25, −20.02
    * - tr_static_error_ps, tr_common_end_slope_ps_per_cycle
      - −11.19, 0.288
-     - −23.78, 0.107
+     - −23.72, 0.073
      - −8.21, 0.454
    * - tap0_share, bias_lag_ns, vctrl_capacitance_pf (model parameters)
      - 0.607, 3.14, 0.894
@@ -447,9 +447,9 @@ commit 79b8d84, from the same command.
      - 9.33, 10.66
      - 14.94, 16.66
      - 6.30, 6.81
-   * - tr_tau_cycles, model_tau_cycles (ten cycles)
+   * - tr_tau_cycles, model_tau_cycles (the cycles compared)
      - 9.97, 10.77
-     - 16.48, 16.77
+     - 16.32, 16.74
      - 6.78, 6.86
    * - model_error_pct, before
      - 14.25
@@ -457,7 +457,7 @@ commit 79b8d84, from the same command.
      - 8.11
    * - model_error_pct
      - 7.98
-     - 1.73
+     - 2.56
      - 1.25
    * - power_mw (transistor), before
      - 4.82
@@ -474,15 +474,15 @@ commit 79b8d84, from the same command.
 
 The static error and the power moved by 0.2 ps and 0.02 mW at most. The model
 now agrees within 1.3 to 8 %, where it agreed within 8 to 14 %, because both
-time constants are fitted over the same ten cycles. The model's own τ hardly
+time constants are fitted over the same cycles. The model's own τ hardly
 depends on the window (``model_tau_whole_cycles`` 10.66, 16.66 and 6.81), while
-the transistors' read 0.5 to 1.5 cycles longer over ten cycles than over the
-earlier 18 to 40. The transistor runs' own static error is read from ten cycles
-whose common part still moves by 0.1 to 0.45 ps a cycle at their end, so it is
-not a settled figure. At slow it lies 5.9 ps beyond the settling run's, outside
-the 5 ps that ``tr_static_error_agrees`` asks for (it was 3.2 ps from runs of
-40 cycles) and outside ±20 ps (R25). Run b at slow starts 2.5 ps inside the
-T/128 tolerance.
+the transistors' read 0.5 to 1.4 cycles longer over ten or eleven cycles than
+over the earlier 18 to 40. The transistor runs' own static error is read from
+runs whose common part still moves by 0.07 to 0.45 ps a cycle at their end, so
+it is not a settled figure. At slow it lies 5.8 ps beyond the settling run's,
+outside the 5 ps that ``tr_static_error_agrees`` asks for (it was 3.2 ps from
+runs of 40 cycles) and outside ±20 ps (R25). Run b at slow starts 2.5 ps inside
+the T/128 tolerance.
 
 The seed estimates put four of the six seeds past −20 ps at slow and one at tt.
 The pump's in-phase charge at the slow lock point moves by up to 0.28 fC a

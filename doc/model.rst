@@ -150,47 +150,15 @@ Agreement over the reference window
 
 The model's figures cover the whole window from 200 to 320 MHz, while CI holds it to the
 transistors at 250 MHz only. ``make agreement`` runs the loop bench at 200, 250 and 320 MHz
-at tt, three at a time, and prints each reference's code, both time constants and
-``model_error_pct``. It takes about 26 minutes of wall time on six cores, and it fails if a
-run fails or misses its model_agreement row. Its runs go to ``build/agreement`` unless
-``AGREEMENT_DIR`` names another folder.
+at tt and at 200 and 320 MHz at slow and fast, two at a time (``AGREEMENT_JOBS``), and
+prints each run's code, both time constants and ``model_error_pct``, or why the run gave
+none. It fails if a run fails or reads above the 20 % that the model_agreement row sets at
+250 MHz. Its runs go to ``build/agreement`` unless ``AGREEMENT_DIR`` names another folder,
+and ``AGREEMENT_RUNS`` (for example ``"slow_320 fast_320"``) runs a part of it. Each run
+takes 12 to 18 minutes of wall time with up to two ngspice runs at once.
 
-The table gives the schematic against the model on the self-biased loop, from ``make
-agreement`` on commit 2b63f4b (whose circuits and benches are those of 79b8d84), each row's
-run being ``build/agreement/loop<reference>``. The closed-loop runs take at most 7 ps a step;
-with the earlier 20 ps the pump's charge a cycle carried up to 8 ps of integration error,
-and the same target had read 120 % at 200 MHz and 28 % at 320 MHz
-(doc/failures/loop-step-free-static-error.rst). Both transistor runs ran to the model's
-length (21, 27 and 36 cycles) with less than 15 % of the step left.
+@AGREEMENT@
 
-.. list-table:: Settling of a T/512 step, tt, schematic (transistors) and model
-   :header-rows: 1
-
-   * - reference (MHz)
-     - code
-     - τ transistors (cycles)
-     - τ model (cycles)
-     - model_error_pct
-   * - 200
-     - 5
-     - 7.34
-     - 8.13
-     - 10.66
-   * - 250
-     - 3
-     - 9.33
-     - 10.66
-     - 14.25
-   * - 320
-     - 1
-     - 12.38
-     - 14.61
-     - 18.05
-
-The model is 11 to 18 % slower than the whole DLL at every reference, within the 20 % that
-the model_agreement row sets at 250 MHz. The slow and fast corners were not run at 200 and
-320 MHz.
-
-On the earlier cells (commit b93ede8, ``/work/runs/model_agreement2``) the same target gave
+On the earlier cells (``make agreement`` on commit b93ede8, at tt) the same target gave
 44.8 % at 200 MHz, 17.3 % at 250 MHz and 0.9 % at 320 MHz, with the open-loop warm-up in the
 model (doc/failures/model-agreement-window-ends.rst).

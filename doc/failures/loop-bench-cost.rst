@@ -35,7 +35,7 @@ constant is fitted over the same cycles of its own difference. The difference of
 runs decays towards zero by construction, so a short fit needs no static error. The 7 ps
 step limit stays.
 
-The bench at 250 MHz on commit eff450b (``signoff sim signoff/birch_taps.toml loop --corner
+The bench at 250 MHz on commit 1dcea31 (``signoff sim signoff/birch_taps.toml loop --corner
 C``, schematic, on a machine shared with other simulations) took:
 
 .. list-table::
@@ -49,29 +49,30 @@ C``, schematic, on a machine shared with other simulations) took:
    * - tt
      - 120, 80
      - 27, 10
-     - 12.3
-     - 18.8
+     - 12.9
+     - 19.9
    * - slow
      - 162, 108
-     - 40, 10
-     - 14.6
-     - 22.8
+     - 40, 11
+     - 14.4
+     - 22.3
    * - fast
      - 91, 59
      - 18, 10
-     - 14.2
-     - 21.8
+     - 13.5
+     - 21.2
 
 The figures before are from commit 79b8d84, whose three corners took 101 CPU-minutes.
 The bench also runs the pump alone seven times at the lock point for the seed estimate
 (doc/loop_two_runs.rst), about 1.6 CPU-minutes a corner.
 
 Each corner now finishes within 15 of its 60 minutes on a shared machine. The CPU time
-has not fallen as far. The two transistor runs are two thirds of it (14 periods each of
-the whole DLL at 7 ps steps, three of them with pump_en low before the ten compared), and
-costed at the CI run's own figures the three corners come to about 55 CPU-minutes. With
+has not fallen as far. The two transistor runs are two thirds of it (14 or 15 periods each
+of the whole DLL at 7 ps steps, three of them with pump_en low before the ten or eleven
+compared), and costed at the CI run's own figures the three corners come to about 56
+CPU-minutes, and 63 as measured here. With
 the other benches as that CI run recorded them (about 61 to 66 CPU-minutes), CI's total
-would be about 116 to 121 CPU-minutes, at the edge of the 120 aimed at, so this is not yet
+would be about 117 to 122 CPU-minutes, at the edge of the 120 aimed at, so this is not yet
 shown to be met. What is left to cut is the step limit, which the pump's charge a cycle
 needs, and the three periods with pump_en low, which the line's first launches out of rest
 need.

@@ -2,7 +2,7 @@ Static error with the pump's seeds at the loop's lock point
 ===========================================================
 
 The loop bench's estimate of the static error with the pump bench's six mismatch seeds
-puts four of them past the −20 ps limit at slow and one at tt. On commit eff450b
+puts four of them past the −20 ps limit at slow and one at tt. On commit 1dcea31
 (``signoff sim signoff/birch_taps.toml loop --corner C``, schematic, 250 MHz):
 
 .. list-table:: static_error_seed*_est_ps, estimate from the settling run and the pump alone
