@@ -157,7 +157,70 @@ none. It fails if a run fails or reads above the 20 % that the model_agreement r
 and ``AGREEMENT_RUNS`` (for example ``"slow_320 fast_320"``) runs a part of it. Each run
 takes 12 to 18 minutes of wall time with up to two ngspice runs at once.
 
-@AGREEMENT@
+Every run of this bench so far is in the table, schematic against the model, each
+from ``signoff sim signoff/birch_taps.toml loop --corner C`` with ``BIRCH_FREF_MHZ`` set
+to the reference (the 320 MHz runs by ``make agreement``). The transistor runs compare ten
+cycles, or five past the model's 80 % point (doc/loop_two_runs.rst).
+
+.. list-table:: Settling of a T/512 step, schematic (transistors) and model
+   :header-rows: 1
+
+   * - corner
+     - reference (MHz)
+     - commit
+     - code
+     - τ transistors (cycles)
+     - τ model (cycles)
+     - model_error_pct
+   * - tt
+     - 250
+     - 1dcea31
+     - 3
+     - 9.97
+     - 10.77
+     - 7.98
+   * - slow
+     - 250
+     - 1dcea31
+     - 1
+     - 16.32
+     - 16.74
+     - 2.56
+   * - fast
+     - 250
+     - 1dcea31
+     - 6
+     - 6.78
+     - 6.86
+     - 1.25
+   * - slow
+     - 320
+     - eff450b
+     - 0
+     - no value
+     - no value
+     - failed: ten cycles left one sample at or below 80 % of the step
+       (doc/failures/loop-step-fit-short.rst)
+   * - slow
+     - 320
+     - 1dcea31
+     - 0
+     - 22.11
+     - 22.96
+     - 3.85, but failed: run b's first comparison read −25.2 ps against the T/128 of
+       24.4 ps (doc/failures/loop-step-start-320-slow.rst)
+
+At 250 MHz the model is within 1.3 to 8 % of the whole DLL at every corner, and at slow and
+320 MHz, where the loop is slowest, within 3.85 %, though that run failed its count. The
+slow run at 200 MHz on commit eff450b was stopped during its settling run when the bench
+changed, and the runs at 200 MHz at every corner and at 320 MHz at tt and fast were not run
+on this bench.
+
+Before the transistor runs were cut to ten cycles, ``make agreement`` at tt on commit
+2b63f4b (whose circuits and benches are those of 79b8d84) gave 10.66, 14.25 and 18.05 % at
+200, 250 and 320 MHz, each τ fitted from 80 % down to 10 % of runs of 21, 27 and 36 cycles.
+With the earlier 20 ps step limit the same target had read 120 % at 200 MHz and 28 % at
+320 MHz (doc/failures/loop-step-free-static-error.rst).
 
 On the earlier cells (``make agreement`` on commit b93ede8, at tt) the same target gave
 44.8 % at 200 MHz, 17.3 % at 250 MHz and 0.9 % at 320 MHz, with the open-loop warm-up in the
