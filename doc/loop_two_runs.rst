@@ -26,7 +26,9 @@ of the window, for example::
 A value that is not a number of MHz, or lies outside the window, fails the
 bench. The model bench takes its lock point and jitter estimate at the same
 reference. ``make agreement`` runs the bench at both ends of the window at
-every corner (doc/model.rst).
+every corner (doc/model.rst). At slow and 320 MHz the bench gives every figure
+but fails its count check, because run b's first comparison lies just outside
+T/128 (doc/failures/loop-step-start-320-slow.rst).
 
 Open-loop line runs
 -------------------
