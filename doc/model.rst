@@ -209,12 +209,19 @@ cycles, or five past the model's 80 % point (doc/loop_two_runs.rst).
      - 22.96
      - 3.85, but failed: run b's first comparison read −25.2 ps against the T/128 of
        24.4 ps (doc/failures/loop-step-start-320-slow.rst)
+   * - fast
+     - 320
+     - 1dcea31
+     - 3
+     - 8.33
+     - 9.56
+     - 14.69
 
 At 250 MHz the model is within 1.3 to 8 % of the whole DLL at every corner, and at slow and
-320 MHz, where the loop is slowest, within 3.85 %, though that run failed its count. The
-slow run at 200 MHz on commit eff450b was stopped during its settling run when the bench
-changed, and the runs at 200 MHz at every corner and at 320 MHz at tt and fast were not run
-on this bench.
+320 MHz, where the loop is slowest, within 3.85 %, though that run failed its count. At fast
+and 320 MHz it is 14.69 % slower than the transistors. The slow run at 200 MHz on commit
+eff450b was stopped during its settling run when the bench changed, and the runs at 200 MHz
+at every corner and at 320 MHz at tt were not run on this bench.
 
 Before the transistor runs were cut to ten cycles, ``make agreement`` at tt on commit
 2b63f4b (whose circuits and benches are those of 79b8d84) gave 10.66, 14.25 and 18.05 % at
