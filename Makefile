@@ -67,8 +67,9 @@ AGREEMENT_DIR ?= build/agreement
 AGREEMENT_JOBS ?= 2
 AGREEMENT_LIMIT_PCT := 20
 agreement: setup
-	@status=0; $(MAKE) --no-print-directory -k -j $(AGREEMENT_JOBS) $(AGREEMENT_RUNS:%=$(AGREEMENT_DIR)/loop_%.txt) || status=$$?; \
-	echo "== loop bench, commit $$(git rev-parse --short HEAD), runs in $(AGREEMENT_DIR)"; \
+	@status=0; commit=$$(git rev-parse --short HEAD); \
+	$(MAKE) --no-print-directory -k -j $(AGREEMENT_JOBS) $(AGREEMENT_RUNS:%=$(AGREEMENT_DIR)/loop_%.txt) || status=$$?; \
+	echo "== loop bench, commit $$commit, runs in $(AGREEMENT_DIR)"; \
 	for name in $(AGREEMENT_RUNS); do \
 	  corner=$${name%_*}; mhz=$${name#*_}; \
 	  log=$(AGREEMENT_DIR)/loop_$$name/spec/loop/$$corner/command.log; \
