@@ -220,16 +220,16 @@ The ``loop`` bench runs the same block benches and then the whole DLL on transis
 from the settling run's lock with VCTRL offset so that tap 32 starts early by T/1024 and by
 3T/1024, and prints
 ``model_error_pct``, the difference in the settling time constant between the model and the
-transistors. Each τ is fitted to ln|d[n]| of the difference d of the two runs, between 80 %
-and 10 % of its largest value. The static error, the launches out of rest and the pump's own
+transistors. Each τ is fitted to ln|d[n]| of the difference d of the two runs over the
+cycles that the transistor runs compare, between 80 % of its largest value and the end or
+10 %, whichever comes first. The runs compare ten cycles, or five past the cycle where the
+model's difference first falls to 80 % where that is later (11 at slow). The static error, the launches out of rest and the pump's own
 settling are common to both runs and cancel, so no fit rests on a static error fitted freely
 from a run too short to settle (doc/failures/loop-step-free-static-error.rst). The
 transistor runs start their pump's internal nodes (the replica and buffer amplifiers, the
-source and sink gates) where the settling run left them. They stop when the model's slowest
-mode has left a tenth of the step, plus two cycles, and run again 1.6 times as long, up to
-40 cycles, where more than 15 % of the difference is left (``tr_step_left_pct``). The model
+source and sink gates) where the settling run left them. The model
 runs the same two starts from its own lock point, whose static error is a fraction of a
-picosecond, and takes their difference.
+picosecond, takes their difference and fits it over the same cycles.
 
 The model charges the whole VCTRL node that the pump charges, from a 1 MHz AC run of the DLL
 deck with pump_en low at mid-supply (``vctrl_capacitance_pf``): the loop capacitor and, beside
@@ -249,47 +249,85 @@ Agreement over the reference window
 
 The model's figures cover the whole window from 200 to 320 MHz, while CI holds it to the
 transistors at 250 MHz only. ``make agreement`` runs the loop bench at 200, 250 and 320 MHz
-at tt, three at a time, and prints each reference's code, both time constants and
-``model_error_pct``. It takes about 26 minutes of wall time on six cores, and it fails if a
-run fails or misses its model_agreement row. Its runs go to ``build/agreement`` unless
-``AGREEMENT_DIR`` names another folder.
+at tt and at 200 and 320 MHz at slow and fast, two at a time (``AGREEMENT_JOBS``), and
+prints each run's code, both time constants and ``model_error_pct``, or why the run gave
+none. It fails if a run fails or reads above the 20 % that the model_agreement row sets at
+250 MHz. Its runs go to ``build/agreement`` unless ``AGREEMENT_DIR`` names another folder,
+and ``AGREEMENT_RUNS`` (for example ``"slow_320 fast_320"``) runs a part of it. Each run
+takes 12 to 18 minutes of wall time with up to two ngspice runs at once.
 
-The table gives the schematic against the model on the self-biased loop, from ``make
-agreement`` on commit 2b63f4b (whose circuits and benches are those of 79b8d84), each row's
-run being ``build/agreement/loop<reference>``. The closed-loop runs take at most 7 ps a step;
-with the earlier 20 ps the pump's charge a cycle carried up to 8 ps of integration error,
-and the same target had read 120 % at 200 MHz and 28 % at 320 MHz
-(doc/failures/loop-step-free-static-error.rst). Both transistor runs ran to the model's
-length (21, 27 and 36 cycles) with less than 15 % of the step left.
+Every run of this bench so far is in the table, schematic against the model, each
+from ``signoff sim signoff/birch_taps.toml loop --corner C`` with ``BIRCH_FREF_MHZ`` set
+to the reference (the 320 MHz runs by ``make agreement``). The transistor runs compare ten
+cycles, or five past the model's 80 % point (doc/loop_two_runs.rst).
 
-.. list-table:: Settling of a T/512 step, tt, schematic (transistors) and model
+.. list-table:: Settling of a T/512 step, schematic (transistors) and model
    :header-rows: 1
 
-   * - reference (MHz)
+   * - corner
+     - reference (MHz)
+     - commit
      - code
      - τ transistors (cycles)
      - τ model (cycles)
      - model_error_pct
-   * - 200
-     - 5
-     - 7.34
-     - 8.13
-     - 10.66
-   * - 250
+   * - tt
+     - 250
+     - 1dcea31
      - 3
-     - 9.33
-     - 10.66
-     - 14.25
-   * - 320
+     - 9.97
+     - 10.77
+     - 7.98
+   * - slow
+     - 250
+     - 1dcea31
      - 1
-     - 12.38
-     - 14.61
-     - 18.05
+     - 16.32
+     - 16.74
+     - 2.56
+   * - fast
+     - 250
+     - 1dcea31
+     - 6
+     - 6.78
+     - 6.86
+     - 1.25
+   * - slow
+     - 320
+     - eff450b
+     - 0
+     - no value
+     - no value
+     - failed: ten cycles left one sample at or below 80 % of the step
+       (doc/failures/loop-step-fit-short.rst)
+   * - slow
+     - 320
+     - 1dcea31
+     - 0
+     - 22.11
+     - 22.96
+     - 3.85, but failed: run b's first comparison read −25.2 ps against the T/128 of
+       24.4 ps (doc/failures/loop-step-start-320-slow.rst)
+   * - fast
+     - 320
+     - 1dcea31
+     - 3
+     - 8.33
+     - 9.56
+     - 14.69
 
-The model is 11 to 18 % slower than the whole DLL at every reference, within the 20 % that
-the model_agreement row sets at 250 MHz. The slow and fast corners were not run at 200 and
-320 MHz.
+At 250 MHz the model is within 1.3 to 8 % of the whole DLL at every corner, and at slow and
+320 MHz, where the loop is slowest, within 3.85 %, though that run failed its count. At fast
+and 320 MHz it is 14.69 % slower than the transistors. The slow run at 200 MHz on commit
+eff450b was stopped during its settling run when the bench changed, and the runs at 200 MHz
+at every corner and at 320 MHz at tt were not run on this bench.
 
-On the earlier cells (commit b93ede8, ``/work/runs/model_agreement2``) the same target gave
+Before the transistor runs were cut to ten cycles, ``make agreement`` at tt on commit
+2b63f4b (whose circuits and benches are those of 79b8d84) gave 10.66, 14.25 and 18.05 % at
+200, 250 and 320 MHz, each τ fitted from 80 % down to 10 % of runs of 21, 27 and 36 cycles.
+With the earlier 20 ps step limit the same target had read 120 % at 200 MHz and 28 % at
+320 MHz (doc/failures/loop-step-free-static-error.rst).
+
+On the earlier cells (``make agreement`` on commit b93ede8, at tt) the same target gave
 44.8 % at 200 MHz, 17.3 % at 250 MHz and 0.9 % at 320 MHz, with the open-loop warm-up in the
 model (doc/failures/model-agreement-window-ends.rst).
