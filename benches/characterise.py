@@ -905,8 +905,11 @@ def line_phases(run):
     return phases
 
 
-def block_figures(run, prefix=""):
-    """Pump, window comparators, loop capacitor, PFD overlap and presets at the corner, printed as read."""
+def block_figures(run, prefix="", release=True):
+    """Pump, window comparators, loop capacitor, PFD overlap and presets at the corner, printed as read.
+
+    release=False leaves out the release run, for a model that never starts from the VDD preset.
+    """
     vdd = run["vdd"]
     table = pump_window_run(run)
     window = window_levels(table, vdd)
@@ -927,13 +930,15 @@ def block_figures(run, prefix=""):
     for name, tau in presets.items():
         print(f"{prefix}preset_tau_{name}_ns = {tau * 1e9:.3f}")
     # the release run needs the model's lock point, so parameter_file runs it once the line is known
-    return {"window": window, "pump": pump, "capacitance": capacitance, "overlap": overlap, "presets": presets,
-            "release": functools.partial(release_figures, run, prefix=prefix)}
+    blocks = {"window": window, "pump": pump, "capacitance": capacitance, "overlap": overlap, "presets": presets}
+    if release:
+        blocks["release"] = functools.partial(release_figures, run, prefix=prefix)
+    return blocks
 
 
 def parameter_file(corner, vdd, line, blocks, lag, share, source=""):
     """The parameter file's contents from the line table, the block figures, the bias lag and the
-    tap-0 share, with the release run at the lock point of the model's line."""
+    tap-0 share, with the release run at the lock point of the model's line where the blocks have one."""
     pump_volts, pump_up, pump_dn = blocks["pump"]
     parameters = {
         "corner": corner,
@@ -950,7 +955,8 @@ def parameter_file(corner, vdd, line, blocks, lag, share, source=""):
         "bias_lag_ns": round(lag * 1e9, 4),
         "tap0_share": round(share, 4),
     }
-    parameters["release"] = blocks["release"](parameters)
+    if "release" in blocks:
+        parameters["release"] = blocks["release"](parameters)
     return parameters
 
 
@@ -959,7 +965,7 @@ def write_parameters(run, parameters, command):
     parameters["source"] = f"{command}, schematic, corner {run['name']}, run folder {run['folder']}"
     path = run["folder"] / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=1) + "\n")
-    return model.load_parameters(path), path
+    return model.load_parameters(path, release="release" in parameters), path
 
 
 def characterise(run, corner):

@@ -80,7 +80,7 @@ AGREEMENT = 5e-12
 # settling run left them, so that it starts in lock with the replica and the off-side buffer
 # already settled to switching, which takes them of order 100 ns from the DC point.
 PUMP_STATE = ("vbp", "vz", "vrep", "vbuf", "vff", "sp", "sn", "rp", "rn", "a2d", "a2t", "b2t", "b2c",
-              "b2d", "b2o", "a1d", "a1t", "b1t", "b1c", "b1d", "b1o", "pbias")
+              "b2d", "b2o", "a1d", "a1t", "b1t", "b1c", "b1d", "b1o", "a1o", "vpf", "vpc", "vnc", "vsen", "pbias")
 
 # The behavioural line alone must give the fitted delay within this.
 FIT_CHECK = 1e-12
@@ -661,8 +661,9 @@ def loop_parameters(run, code, centre):
     The line table holds only those codes and points. That is all the model needs to follow the
     chosen code, and the full line characterisation would double the bench's CPU time.
     """
+    # the transistor runs start in lock, so the model needs no release from the VDD preset
     print("# block benches at the corner for the model")
-    blocks = characterise.block_figures(run, prefix="model_")
+    blocks = characterise.block_figures(run, prefix="model_", release=False)
     lag = characterise.rest_lag(run, code, centre)
     share = loop_share(run, code)
     print(f"bias_lag_ns = {lag * 1e9:.3f}")

@@ -151,14 +151,14 @@ def to_dict(params):
     return data
 
 
-def load_parameters(path):
+def load_parameters(path, release=True):
     path = Path(path)
     try:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: {error}") from error
     try:
-        return from_dict(data)
+        return from_dict(data, release=release)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from error
 

@@ -200,6 +200,17 @@ def test_garbled_parameter_file_fails(tmp_path, garble):
         load_parameters(path)
 
 
+def test_parameter_file_without_release_loads_only_when_asked(tmp_path):
+    path, data = good_file(tmp_path)
+    data.pop("release")
+    path.write_text(json.dumps(data))
+    params = load_parameters(path, release=False)
+    assert params.release_time is None and params.release_charge is None
+    assert params.capacitance == pytest.approx(1e-12)
+    with pytest.raises(ValueError):
+        load_parameters(path)
+
+
 def test_truncated_parameter_file_fails(tmp_path):
     path, _ = good_file(tmp_path)
     path.write_text(path.read_text()[:100])
