@@ -25,18 +25,20 @@ xMtrim sp vbp vdd vdd sg13_lv_pmos w=5.4u l=2u ng=2 $ the remaining fifth, densi
 * steering switches
 * The off side of each pair goes to vbuf, which is held at vctrl, so the sources stay at their
 * operating point while the pump is off.
-* Any step on sp or sn at a change-over moves charge into vctrl. At slow both switches of a pair
-* sit near saturation, so the threshold mismatch between them steps sp or sn, and one sample moved
-* 0.42 fC a cycle through the old 1.2 um dn pair. The switches are wide for that reason.
-xMup vctrl upb sp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ wide, see above
-xMupoff vbuf up sp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ matches xMup
+* Any step on sp or sn at a change-over moves charge into vctrl. Where a pair runs in weak
+* inversion (the up pair at the bottom of the window, the dn pair at the top), the threshold
+* mismatch between its two switches steps sp or sn by the same amount, so the switches need area.
+* The up pair is long rather than wide, because 9.6 um by 0.26 um tilted the nominal error by
+* 28 ps over the window, and 0.78 um left the source without headroom at 0.71 VDD at slow.
+xMup vctrl upb sp vdd sg13_lv_pmos w=4.8u l=0.52u ng=4 $ 2.5 um2, gate drive trimmed in pfd
+xMupoff vbuf up sp vdd sg13_lv_pmos w=4.8u l=0.52u ng=4 $ matches xMup
 xMdn vctrl dn sn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ wide, see above
 xMdnoff vbuf dnb sn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ matches xMdn
 
 * replica branch, a full copy of the pump
 xMrsrc rp vff vdd vdd sg13_lv_pmos w=64u l=6u ng=32 $ copy of xMsrc
 xMrtrim rp vbp vdd vdd sg13_lv_pmos w=5.4u l=2u ng=2 $ copy of xMtrim
-xMrup vrep vss rp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ copy of xMup, always on
+xMrup vrep vss rp vdd sg13_lv_pmos w=4.8u l=0.52u ng=4 $ copy of xMup, always on
 xMrdn vrep vdd rn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ copy of xMdn, always on
 xMrsink rn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ copy of xMsink
 
@@ -99,7 +101,7 @@ xMpcd vpc vpc vdd vdd sg13_lv_pmos w=1u l=3u $ narrow diode, its overdrive sets 
 xMpcs vpc ipump vss vss sg13_lv_nmos w=2u l=10u $ an eighth of the reference
 xMncd vnc vnc vss vss sg13_lv_nmos w=1u l=3u $ narrow diode, as xMpcd
 xMncs vnc pbias vdd vdd sg13_lv_pmos w=1u l=1u $ an eighth of the reference
-xCbuf vbuf vss cap_cmim w=18u l=18u $ 0.49 pF, holds vbuf against the kicks of the wider switches
+xCbuf vbuf vss cap_cmim w=30u l=30u $ 1.36 pF, holds vbuf against the kicks of the long up switches
 
 * preset decode
 xUsel1 sel1b preset1 preset0 vdd vss sg13g2_nand2b_1
