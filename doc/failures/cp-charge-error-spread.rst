@@ -164,4 +164,8 @@ VCTRL       σ before         σ now            range now
 ==========  ===============  ===============  =================
 
 Before, one sample read +24.8 ps at 0.29 VDD at tt, and now the worst is
-+15.6 ps at 0.71 VDD.
++15.6 ps at 0.71 VDD. The fast part of the same run gives a σ of 4.29, 3.58,
+2.58 and 4.40 ps at the four points, with the worst sample at +14.8 ps
+(0.71 VDD). Its up/dn mismatch reaches +0.92 % in sample 2, where no row
+looks, and the same sample reads +0.73 % at tt on both the old and the new
+cells, so the switches do not set it.
