@@ -348,9 +348,18 @@ while stage < 4
           let slope = (gb - ga)/(vb - va)
         end
       end
+      * Right after a code step the pair can still lean towards the previous code's line and
+      * give a slope of the wrong sign (slow, 320 MHz, a step from 0.376 to 0.631 V), so that
+      * pair is dropped and the first slope taken again. A line that truly does not shorten
+      * never converges and fails below.
       if slope <= 0
-        echo "error: matrix: the line does not shorten as VCTRL rises"
-        quit 1
+        if newton > 2
+          echo "error: matrix: the line does not shorten as VCTRL rises"
+          quit 1
+        end
+        let slope = first_slope
+        let va = vb
+        let ga = gb
       end
       * Newton steps on the latest reading, with no bracket: a reading taken soon after
       * a step still leans towards the previous line and can put a bracket on the
@@ -377,7 +386,7 @@ while stage < 4
     if lock > 0
       if lock < vlow & code < 7
         let code = code + 1
-        let restart = 1
+        let restart = 2
       else
         let stage = 3
         let running = 0
@@ -411,7 +420,9 @@ while stage < 4
   end
 
   * Newton steps start from the code's own reading at vmid
+  * after a code step the bias gets a period to follow the large VCTRL step first
   if restart > 0
+    let wait = restart - 1
     let restart = 0
     let trial = code
     let vb = vmid
@@ -426,7 +437,6 @@ while stage < 4
       let vset = vsupply
     end
     let newton = 0
-    let wait = 0
     let edges = 3
   end
 
