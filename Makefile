@@ -3,7 +3,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop logic test signoff check crossings tuning sweep wiring agreement FORCE clean
+.PHONY: setup loop logic test signoff check crossings crossing-loop tuning sweep wiring agreement FORCE clean
 
 setup:
 	bash tools/setup.sh
@@ -39,6 +39,12 @@ crossings: setup
 	  echo "== $$bench"; \
 	  signoff sim benches/crossings.toml $$bench -j 2 --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.txt; \
 	done
+
+# the closed loop at slow and cold and at fast and hot on low supply, once, outside CI; the results
+# go in doc/crossings.rst
+crossing-loop: setup
+	@mkdir -p build/crossings; set -o pipefail; \
+	signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot_low -j 2 --out build/crossings/loop 2>&1 | tee build/crossings/loop.txt
 
 # tuning curves at tt, slow and fast, once, outside CI; the figure goes in doc/plots
 tuning: setup
