@@ -6,10 +6,10 @@ xnck clkb clk vss vss sg13_lv_nmos w=0.6u l=0.13u ; fast edges into one cell inp
 xpck clkb clk vdd vdd sg13_lv_pmos w=1.4u l=0.13u ; P/N of 2.4 as in refbuf, threshold at mid-supply
 
 * entry cell, gives the next stages a cell-like edge
-xpse1 pse1 vcp vdd vdd sg13_lv_pmos w=14.7u l=0.26u ng=3 ; P starve at twice minimum length for flicker, 1.75 times the bias P diode
+xpse1 pse1 vcp vdd vdd sg13_lv_pmos w=14.7u l=0.26u ng=3 ; P starve at twice minimum length for flicker, 0.86 of the bias P diode
 xpie1 e clkb pse1 vdd sg13_lv_pmos w=4.15u l=0.13u ; P switch, wide enough to leave the current to the starve device
 xnie1 e clkb nse1 vss sg13_lv_nmos w=1.95u l=0.13u ; N switch, weaker than the P switch as the N starve is
-xnse1 nse1 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u ; N starve, 1.63 times the bias N diode, as in the column
+xnse1 nse1 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u ; N starve, 0.54 of the bias N diode, as in the column
 xc0e1 e k0e1 cap_cmim w=1.14u l=4.55u ; code bit 0 load, 2.4 fF, minimum-width MIM
 xs0e1 k0e1 c0 vss vss sg13_lv_nmos w=0.525u l=0.13u ; switch RC under 10 ps, and bits 1 and 2 scale with their load
 xc1e1 e k1e1 cap_cmim w=1.14u l=9.1u ; code bit 1 load, 4.7 fF
