@@ -26,3 +26,11 @@ that amplifier still overshot by 7.7 % at fast at 0.3 VDD, and its PMOS half los
 there. The amplifier was rebuilt for it (doc/failures/bias-amplifier-window-ends.rst). Its
 V-to-I device and copy are now long enough that their own gates hold g as the dominant pole,
 and the 0.3 pF capacitor came out (doc/failures/bias-lag-window-ends.rst).
+
+Status
+------
+
+The cell of commit e2a1ae4 that this note describes is not the landed bias generator. Its
+added devices redraw the fixed mismatch samples of the matrix bench, and on those draws
+tap_spacing and duty_cycle miss, so the design keeps the cell of commit 8582b0b (note on the
+rows whose samples moved when the bias generator grew). The bias bench runs on that cell in CI.

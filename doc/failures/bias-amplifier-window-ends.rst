@@ -61,3 +61,11 @@ On the present cell (commit e2a1ae4) the worst overshoot is 2.0, 1.5 and 2.9 % a
 and fast, and 1.3 and 2.5 % at ss_cold and ff_hot_low, under the 5 % that the bench's row
 allows. vf is within 4.5 mV of VCTRL at both ends at every corner, against 84 mV before, but
 not yet within 2 mV (doc/failures/bias-vf-tracking.rst).
+
+Status
+------
+
+The cell of commit e2a1ae4 that this note describes is not the landed bias generator. Its
+added devices redraw the fixed mismatch samples of the matrix bench, and on those draws
+tap_spacing and duty_cycle miss, so the design keeps the cell of commit 8582b0b (note on the
+rows whose samples moved when the bias generator grew). The bias bench runs on that cell in CI.

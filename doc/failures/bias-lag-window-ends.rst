@@ -67,3 +67,11 @@ On the present cell it is 679 and 1208 µW at tt, 529 and 946 µW at slow and 87
 deck on the cell of commit 8582b0b gave 591 and 1093 µW at tt, 464 and 853 µW at slow and
 776 and 1400 µW at fast, so the bias generator takes 10 to 15 % more, 64 to 144 µW. Most of
 it is R_v's doubled current, and the faster tails add about 30 µW.
+
+Status
+------
+
+The cell of commit e2a1ae4 that this note describes is not the landed bias generator. Its
+added devices redraw the fixed mismatch samples of the matrix bench, and on those draws
+tap_spacing and duty_cycle miss, so the design keeps the cell of commit 8582b0b (note on the
+rows whose samples moved when the bias generator grew). The bias bench runs on that cell in CI.

@@ -31,5 +31,16 @@ Fix
 ---
 
 None in the bias generator. A bias cell padded to its old device count would only move the
-draws back. The duty row stays missed until the cells' duty drift at 320 MHz has margin
-(R18, R32), and the charge error until the pump's fix of R33.
+draws back. The matrix bench's tap spacing missed as well on the new draws: at slow and
+250 MHz with six samples (commit d487480, the merge of the new bias generator) sample 4 read
+20.98 ps against ±18 ps, where the CI run of 78cc030 read 13.43 ps at worst (R31). Raising the
+cells' P starve current through xnc centred the duty (46.54 to 50.97 % over every read sample)
+but left sample 4 at 18.84 ps, see the note on centring the duty cycle.
+
+Rows once met must stay met, so the landed design keeps the bias generator of commit 8582b0b
+(restored in commit ceac5ac), and the new cell of e2a1ae4 waits for the tap spacing and the
+duty cycle to have margin for the population (R31, R32). Its figures stay recorded in the
+notes on the bias amplifier at the window's ends, vf tracking, the bias lag and the bias
+noise. The bias bench, the model's bias lag from both window ends and the bias share of the
+jitter estimate are kept and run on the restored cell. The pump's charge error is fixed at its
+cause (note on the spread of the pump's charge error).

@@ -45,3 +45,11 @@ The model bench (``signoff sim signoff/birch_taps.toml model``, commit e2a1ae4) 
 2.86, 2.30 and 2.42 ps at tt, slow and fast, with 2.50, 1.78 and 2.15 ps from the bias
 generator (doc/jitter.rst). The bias generator takes about a tenth more power than
 before, and the longer devices made its lag longer (doc/failures/bias-lag-window-ends.rst).
+
+Status
+------
+
+The cell of commit e2a1ae4 that this note describes is not the landed bias generator. Its
+added devices redraw the fixed mismatch samples of the matrix bench, and on those draws
+tap_spacing and duty_cycle miss, so the design keeps the cell of commit 8582b0b (note on the
+rows whose samples moved when the bias generator grew). The bias bench runs on that cell in CI.

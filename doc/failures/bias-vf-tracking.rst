@@ -63,3 +63,11 @@ All were hand runs of the bias bench's deck on copies of the cell, and the prese
 the third with a faster amplifier. After these attempts the 2 mV aim is still missed, so no project row
 holds vf to it and it stays open. A higher-gain amplifier (cascoded outputs at g, or a
 second stage with its own compensation) is the next step.
+
+Status
+------
+
+The cell of commit e2a1ae4 that this note describes is not the landed bias generator. Its
+added devices redraw the fixed mismatch samples of the matrix bench, and on those draws
+tap_spacing and duty_cycle miss, so the design keeps the cell of commit 8582b0b (note on the
+rows whose samples moved when the bias generator grew). The bias bench runs on that cell in CI.
