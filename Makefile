@@ -25,7 +25,7 @@ signoff: setup
 	@set -e; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
-	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml); \
+	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml) $$config; \
 	done; \
 	times > build/signoff_cpu.txt; \
 	awk 'NR == 2 { print "== CPU time of every signoff run (ngspice, bench scripts and signoff), user and system: " $$1 ", " $$2 }' build/signoff_cpu.txt

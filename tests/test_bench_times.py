@@ -17,8 +17,8 @@ def make_run(folder, start, stop):
         os.utime(path, (stamp, stamp))
 
 
-def run_tool(path):
-    return subprocess.run([sys.executable, str(TOOL), str(path)], capture_output=True, text=True)
+def run_tool(path, *more):
+    return subprocess.run([sys.executable, str(TOOL), str(path), *map(str, more)], capture_output=True, text=True)
 
 
 def test_times_of_known_runs(tmp_path):
@@ -42,3 +42,22 @@ def test_missing_folder_fails(tmp_path):
 def test_folder_without_runs_fails(tmp_path):
     (tmp_path / "spec" / "range").mkdir(parents=True)
     assert run_tool(tmp_path).returncode == 1
+
+
+def test_share_of_time_out(tmp_path):
+    make_run(tmp_path / "spec" / "loop" / "tt", 500.0, 2300.0)
+    make_run(tmp_path / "spec" / "range" / "tt", 1000.0, 1090.0)
+    config = tmp_path / "c.toml"
+    config.write_text('[[bench]]\nname = "loop"\nminutes = 60\n\n[[bench]]\nname = "range"\nminutes = 6\n')
+    result = run_tool(tmp_path, config)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "50.0 % of its 60 min time-out" in next(line for line in lines if line.strip().startswith("loop "))
+    assert "25.0 % of its 6 min time-out" in next(line for line in lines if line.strip().startswith("range "))
+
+
+def test_bench_without_time_out_fails(tmp_path):
+    make_run(tmp_path / "spec" / "loop" / "tt", 500.0, 2300.0)
+    config = tmp_path / "c.toml"
+    config.write_text('[[bench]]\nname = "range"\nminutes = 6\n')
+    assert run_tool(tmp_path, config).returncode == 1

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Prints the wall time of every bench run left by signoff run.
 
-usage: python3 tools/bench_times.py build/signoff/NAME
+usage: python3 tools/bench_times.py build/signoff/NAME [signoff/NAME.toml]
+
+With the configuration, each bench's longest run is also given as a share of its time-out.
 """
 import sys
+import tomllib
 from pathlib import Path
 
 
@@ -18,10 +21,17 @@ def wall_time(folder):
     return max(stamps) - min(stamps)
 
 
+def time_outs(config):
+    """Minutes of every bench in a signoff configuration."""
+    data = tomllib.loads(Path(config).read_text())
+    return {bench["name"]: float(bench["minutes"]) for bench in data.get("bench", []) if "minutes" in bench}
+
+
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
+    minutes = time_outs(argv[2]) if len(argv) == 3 else None
     spec = Path(argv[1]) / "spec"
     if not spec.is_dir():
         print(f"bench_times: no {spec}; signoff run left no bench runs", file=sys.stderr)
@@ -39,7 +49,13 @@ def main(argv):
     for bench, runs in sorted(benches.items()):
         longest = max(seconds for _, seconds in runs)
         total = sum(seconds for _, seconds in runs)
-        print(f"  {bench:10s} {len(runs):3d} runs  longest {longest / 60:6.1f} min  sum {total / 60:6.1f} min")
+        share = ""
+        if minutes is not None:
+            if bench not in minutes:
+                print(f"bench_times: {bench} has no time-out in {argv[2]}", file=sys.stderr)
+                return 1
+            share = f"  {100 * longest / 60 / minutes[bench]:5.1f} % of its {minutes[bench]:g} min time-out"
+        print(f"  {bench:10s} {len(runs):3d} runs  longest {longest / 60:6.1f} min  sum {total / 60:6.1f} min{share}")
         for where, seconds in runs:
             print(f"      {str(where):40s} {seconds:7.0f} s")
     return 0
