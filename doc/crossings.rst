@@ -17,30 +17,13 @@ ss_bcs          ss       1.14 V  125 °C     bcs
 ff_wcs          ff       1.26 V  -40 °C     wcs
 ==============  =======  ======  =========  ==================
 
-Note that every figure below comes from the cells before the linear bias generator, the
-self-biased pump and the larger column cells. The crossing runs were not made again on the
-present cells, and they stand open until ``make crossings`` is run on them.
-
-All figures are from the schematic, with nominal devices (no mismatch
-samples), on the cells of commit 7c9d6c4. Each bench ran at all four corners
-in one call, from the project's root::
-
-    signoff sim benches/crossings.toml phasegen -j 2 --out /work/runs/cross_phasegen
-    signoff sim benches/crossings.toml pump -j 1 --out /work/runs/cross_pump
-    signoff sim benches/crossings.toml pfd -j 1 --out /work/runs/cross_pfd
-    signoff sim benches/crossings.toml vwin -j 1 --out /work/runs/cross_vwin
-    signoff sim benches/crossings.toml refdet -j 1 --out /work/runs/cross_refdet
-    signoff sim benches/crossings.toml refbuf -j 1 --out /work/runs/cross_refbuf
-    signoff sim benches/crossings.toml div8 -j 1 --out /work/runs/cross_div8
-
-The range bench ran later, in the one-transient form it has had since commit
-7b950c2. The run started on that commit (ff_wcs on 472b857, which changes a
-comment only)::
-
-    signoff sim benches/crossings.toml range -j 3 --out /work/runs/range_cross
-
-``make crossings`` runs the same benches and keeps what they print in
-``build/crossings``.
+All figures are from the schematic, with nominal devices (no mismatch samples), on the
+cells of commit 2fcb25f, which are those of the design today apart from comments. Each bench
+ran at all four corners in one call, from the project's root, as ``make crossings`` runs it
+(``signoff sim benches/crossings.toml BENCH -j 2``), and the closed loop ran at the two
+crossings by ``make crossing-loop``. The phase generator, vwin, refdet, refbuf and div8
+cells did not change since commit 7c9d6c4, and their runs gave the same figures as there
+to the last digit printed. Both targets keep what the benches print in ``build/crossings``.
 
 How the figures are judged
 --------------------------
@@ -54,11 +37,11 @@ duty without a tolerance, we count it met within 0.01 of VDD or one point of
 duty.
 
 Every bench ran to the end and every post script gave its figures at every
-corner. Every figure met its limit except the power of two blocks. The PFD
-draws three to four times its budget at every crossing, and vwin is 9 % over
-its budget at ff_wcs. Their notes ("PFD power over its budget at the crossing
-corners" and "vwin power over its budget at ff_wcs") give the causes. No cell
-was changed.
+corner. Four figures miss at a crossing: the pump's up/down mismatch at
+ff_hot_low (1.24 % against ±1 %), the closed loop's model agreement at
+ff_hot_low (31.7 % against 20 %), and the power of the PFD at every crossing and
+of vwin at ff_wcs. The bias generator's vf also stays off its 2 mV aim at every
+crossing. They are listed under Misses at the end. No cell was changed for them.
 
 Phase generator
 ---------------
@@ -88,25 +71,28 @@ Charge pump
 
 The currents are the least and most of up and dn at 0.29, 0.5 and 0.71 of VDD,
 the mismatch is the worst of the three points, and the slope is the steepest
-at the window edges.
+at the window edges. The charge error is the in-phase net charge a cycle over
+the current at 0.29, 0.33, 0.5 and 0.71 VDD, and the row takes the worst of
+the four.
 
-==========  ==============  ==============  ==============  ================  ====================  ======
-corner      mismatch_pct    icp_min_ua      icp_max_ua      slope_pct         charge_error_ps       result
-==========  ==============  ==============  ==============  ================  ====================  ======
+==========  ==============  ==============  ==============  ================  =============================  ======
+corner      mismatch_pct    icp_min_ua      icp_max_ua      slope_pct         charge_error_ps at the four    result
+==========  ==============  ==============  ==============  ================  =============================  ======
 limit       ±1 %            ≥ 10 uA         ≤ 40 uA         ≤ 5 % per 100 mV  ±20 ps
-ss_cold     -0.041 %        18.12 uA        18.54 uA        1.69              -2.71 ps              met
-ff_hot_low  +0.302 %        19.28 uA        20.03 uA        2.66              +10.16 ps             met
-ss_bcs      -0.062 %        19.23 uA        19.81 uA        3.37              -6.30 ps              met
-ff_wcs      -0.013 %        20.99 uA        21.89 uA        1.68              +3.81 ps              met
-==========  ==============  ==============  ==============  ================  ====================  ======
+ss_cold     -0.098 %        11.91 uA        23.53 uA        2.56              -5.8, -8.8, -11.7, +4.6 ps     met
+ff_hot_low  +1.240 %        16.88 uA        27.96 uA        4.86              +9.3, +6.7, +4.3, +19.0 ps     mismatch missed
+ss_bcs      +0.249 %        13.76 uA        25.25 uA        3.14              -6.1, -7.8, -7.8, +3.8 ps      met
+ff_wcs      +0.157 %        16.53 uA        30.50 uA        2.29              +7.0, +4.8, +2.9, +6.2 ps      met
+==========  ==============  ==============  ==============  ================  =============================  ======
 
-ff_hot_low is the weakest corner. Its net charge with in-phase PFD inputs is
-+0.20 fC a cycle, and the pump's leakage with both switches off is 11 to
-13 nA there, which is about a quarter of that charge. With nominal devices
-the charge error takes half of the static error limit. The ±20 ps row on
-charge_error_ps is held at slow with six mismatch samples. In the CI run those
-samples moved it by -12 to +16 ps from the nominal -4.1 ps. No samples were
-run at ff_hot_low, so we do not know whether it holds there with mismatch.
+vbuf − VCTRL is within 0.7 mV at every point at ss_cold and ff_wcs, within 1.2 mV
+at ss_bcs, and 2.05, 1.05, −0.65 and 1.59 mV at the four points at ff_hot_low.
+ff_hot_low is the weakest corner, as it was on the earlier cells. Hot, at low
+supply and on the fast process, the pump's leakage with both switches off is 11
+to 14 nA, the source's slope at 0.71 VDD is near the 5 % knee, and the up/down
+mismatch at 0.29 VDD with the reference at the bottom of the window reads
+1.24 %. With nominal devices the charge error there already takes 19 ps of the
+±20 ps. No mismatch samples were run at the crossings.
 
 Phase detector
 --------------
@@ -121,13 +107,14 @@ transition.
 corner      overlap        first pulse      pulses, pump_en low     up_cross_frac   dn_cross_frac   power         result
 ==========  =============  ===============  ======================  ==============  ==============  ============  ======
 limit       0.3 to 0.6 ns  dn               0                       < 0.5           > 0.5           ≤ 50 uW
-ss_cold     0.515 ns       dn               0                       0.309           0.695           157.9 uW      power missed
-ff_hot_low  0.408 ns       dn               0                       0.316           0.705           174.9 uW      power missed
-ss_bcs      0.429 ns       dn               0                       0.331           0.697           157.6 uW      power missed
-ff_wcs      0.434 ns       dn               0                       0.315           0.717           208.6 uW      power missed
+ss_cold     0.483 ns       dn               0                       0.197           0.728           164.9 uW      power missed
+ff_hot_low  0.373 ns       dn               0                       0.178           0.700           183.9 uW      power missed
+ss_bcs      0.383 ns       dn               0                       0.200           0.692           165.5 uW      power missed
+ff_wcs      0.412 ns       dn               0                       0.203           0.712           218.6 uW      power missed
 ==========  =============  ===============  ======================  ==============  ==============  ============  ======
 
-The overlap spread over the run is under 3.1 ps at every corner. The power is
+The overlap spread over the run is under 3.1 ps at every corner. The PFD's drivers are
+wider than on the earlier cells, which trim the pump's pulse ends, and draw 5 to 10 uW more. The power is
 that of the PFD's own supply at 250 MHz, without the pump.
 
 VCTRL window comparators
@@ -222,61 +209,103 @@ Delay line range
 ----------------
 
 The rows are range_low (f_lo at most 200 MHz), range_high (f_hi at least
-320 MHz) and code_overlap (at least 10 %). The figures are those of the
-one-transient deck, and the column "before" gives what the earlier deck, which
-ran every point from its own operating point, read at the same corner.
+320 MHz) and code_overlap (at least 10 %). The cells carry the estimated wiring
+on every column node.
 
-==========  ===============  ===============  ================  ======
-corner      f_lo_mhz         f_hi_mhz         overlap_min_pct   result
-            (before)         (before)         (before)
-==========  ===============  ===============  ================  ======
-ss_cold     81.61 (81.43)    353.39 (354.50)  114.05 (111.65)   met
-ff_hot_low  176.85 (177.02)  483.22 (485.20)  36.35 (36.17)     met
-ss_bcs      124.40 (124.50)  351.81 (352.45)  43.59 (43.76)     met
-ff_wcs      140.33 (140.40)  584.03 (585.54)  103.85 (103.90)   met
-==========  ===============  ===============  ================  ======
+==========  ===========  ===========  ===============  ======
+corner      f_lo_mhz     f_hi_mhz     overlap_min_pct  result
+==========  ===========  ===========  ===============  ======
+ss_cold     112.87       434.51       22.90            met
+ff_hot_low  162.62       555.98       12.33            met
+ss_bcs      135.84       448.76       12.75            met
+ff_wcs      143.97       598.80       25.66            met
+==========  ===========  ===========  ===============  ======
 
-f_lo and f_hi moved by less than 0.5 %. The overlap grew most at ss_cold,
-where the longest lines at 0.29 VDD, which set it, read longer in the running
-line than on the fourth edge from rest (note "Range bench cost 10 CPU-minutes a
-corner"). The four corners took 928 s of CPU together, in one call with three
-runs at once.
+Bias generator
+--------------
 
-The earlier deck's first run failed at ss_cold and ff_wcs, both at -40 °C. At
-the bottom of the window the line there is 2.2 to 2.4 times as long as at the
-top, and its retry, which grew the period 1.3 times on one more run, never
-reached it, so no waveform was written for those points and the post script
-failed. A lost edge now clocks the line from rest again with a period 1.6
-times as long, up to three times (note "Range bench lost the bottom of the
-window at -40 C"). ss_cold is the slowest corner of all: code 7 at 0.29 VDD is
-12.3 ns.
+The bias bench steps VCTRL by 30 mV up and down about 0.3 and 0.7 VDD through
+1 kΩ into the loop capacitor, with the matrix's starve gates on vcn and vcp.
+The figures are the worst over the eight steps: the overshoot of vcn, vcp and
+ipump, vf − VCTRL once settled, and the time to settle within 1 % of the step.
+The design review aims at 5 % and 2 mV.
+
+==========  =============  ===============  ==========  ===================
+corner      overshoot      vf − VCTRL       settling    result
+==========  =============  ===============  ==========  ===================
+ss_cold     2.67 %         4.7 mV           13.4 ns     vf missed
+ff_hot_low  2.63 %         83.9 mV          33.0 ns     vf missed
+ss_bcs      2.15 %         12.8 mV          28.0 ns     vf missed
+ff_wcs      4.83 %         28.4 mV          29.0 ns     vf missed
+==========  =============  ===============  ==========  ===================
+
+vf sits above VCTRL at the bottom of the window, where the amplifier's PMOS
+half loses its gain (note "Bias amplifier lost regulation at the bottom of the
+window"). The cell that fixes it is not landed (note "Rows with mismatch samples
+moved when the bias generator grew").
+
+Closed loop
+-----------
+
+The loop bench at 250 MHz, as in CI: the settling run on a behavioural line
+fitted to the corner's transistor line, then the whole DLL on transistors twice
+from its lock, and the model against them.
+
+==========  ====  ==============  ==============  ======================  ===========  ==========  ============  ==========
+corner      code  locked cycles   static error    seed estimate           power        τ tr/model  model error   result
+==========  ====  ==============  ==============  ======================  ===========  ==========  ============  ==========
+limit             ≥ 20            ±20 ps                                               ≤ 20 %
+ss_cold     2     90 of 100       +13.34 ps       +5.6 to +13.9 ps        3.94 mW      17.2/14.6   15.3 %        met
+ff_hot_low  4     133 of 156      -12.24 ps       -20.2 to -10.2 ps       5.14 mW      20.1/13.8   31.7 %        agreement missed
+==========  ====  ==============  ==============  ======================  ===========  ==========  ============  ==========
+
+The settled slopes were 0.013 and −0.0007 ps a cycle. Both runs show the first
+pump pulse as dn and a correction of the right sign. At ff_hot_low the whole DLL
+settles over 20.1 cycles where the model says 13.8. The bias amplifier there
+leaves vf 65 to 84 mV above VCTRL at the bottom of the window, and the model's
+bias lag and pump currents come from the same run, so the cause is not yet
+known. The seed estimate at ff_hot_low reaches −20.2 ps for one of the six pump
+seeds. Both static errors lie outside the ±10 ps aimed at and inside the ±20 ps
+limit.
 
 Run times
 ---------
 
-The runs shared the machine with other work, with up to three ngspice jobs of
-these benches at once, and took 27 minutes from the first start to the last
-end. CPU time is the user and system time of each call, ngspice and the post
-scripts together.
+The runs shared the machine with other work. Wall time of each call, from its
+run folders' files:
 
-=========  ============  ============
-bench      wall          CPU
-=========  ============  ============
-phasegen   7 min 57 s    901 s
-pump       2 min 52 s    166 s
-pfd        13 min 52 s   815 s
-vwin       11 s          8 s
-refdet     3 min 44 s    176 s
-refbuf     5 min 45 s    264 s
-div8       9 min 8 s     465 s
-sum        43 min 28 s   2,796 s
-=========  ============  ============
+=========  ============
+bench      wall
+=========  ============
+phasegen   4 min 51 s
+pump       5 min 22 s
+pfd        5 min 56 s
+vwin       4 s
+refdet     1 min 12 s
+refbuf     1 min 31 s
+div8       2 min 44 s
+bias       2 min 41 s
+range      7 min 56 s
+loop       23 and 26 min, two at once
+=========  ============
 
 Not run
 -------
 
-The matrix, pump_switching and loop benches are not in the crossing set and
-were not run there.
-No crossing run used mismatch samples, so the phasegen rows and
-charge_error_ps, which CI holds with samples, are judged here on nominal
-devices only. The PFD and vwin power misses are recorded and not fixed.
+The matrix, pump_switching and pump_follow benches are not in the crossing set
+and were not run there. No crossing run used mismatch samples, so the phasegen
+rows and the pump's charge error, which CI holds with samples, are judged here
+on nominal devices only.
+
+Misses
+------
+
+=============================  ==========  ===========================================================
+figure                         corner      state
+=============================  ==========  ===========================================================
+pump.mismatch_pct              ff_hot_low  1.24 % against ±1 %, not fixed
+loop.model_error_pct           ff_hot_low  31.7 % against 20 %, cause not found
+PFD power                      all four    165 to 219 uW against its 50 uW budget, not fixed
+vwin power                     ff_wcs      54.6 uW against 50 uW, not fixed
+bias vf − VCTRL (aim 2 mV)     all four    4.7 to 83.9 mV, not fixed (R35)
+=============================  ==========  ===========================================================
