@@ -169,3 +169,11 @@ Before, one sample read +24.8 ps at 0.29 VDD at tt, and now the worst is
 (0.71 VDD). Its up/dn mismatch reaches +0.92 % in sample 2, where no row
 looks, and the same sample reads +0.73 % at tt on both the old and the new
 cells, so the switches do not set it.
+
+Status
+------
+
+The pump and PFD cells that this note describes are not the landed ones. With them the whole
+DLL settled up to 40 % slower than the model at fast and model_agreement failed, so the design
+keeps the pump and PFD of commit 8582b0b and the pump bench at 0.5 VDD (note "Whole DLL slower
+than the model with the rebuilt pump"). The cells stay in the history at commit d49e6e1.

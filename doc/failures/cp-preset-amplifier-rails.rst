@@ -56,3 +56,11 @@ from 8 ns after the ramp.
 The recovery is still open. Holding vsen at vmid until vctrl is back inside
 the window would need vwin's over output inside the pump, which is not one
 of its ports.
+
+Status
+------
+
+The pump and PFD cells that this note describes are not the landed ones. With them the whole
+DLL settled up to 40 % slower than the model at fast and model_agreement failed, so the design
+keeps the pump and PFD of commit 8582b0b and the pump bench at 0.5 VDD (note "Whole DLL slower
+than the model with the rebuilt pump"). The cells stay in the history at commit d49e6e1.

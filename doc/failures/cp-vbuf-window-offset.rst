@@ -119,3 +119,11 @@ current tolerance (10 pA) restored the steps but made the operating point
 fail at ss_cold and in two of the four in-phase runs at fast. The pump and
 pump_switching benches now allow 40 iterations a time point, which restores
 the 20 ps steps and converges at every corner tried.
+
+Status
+------
+
+The pump and PFD cells that this note describes are not the landed ones. With them the whole
+DLL settled up to 40 % slower than the model at fast and model_agreement failed, so the design
+keeps the pump and PFD of commit 8582b0b and the pump bench at 0.5 VDD (note "Whole DLL slower
+than the model with the rebuilt pump"). The cells stay in the history at commit d49e6e1.
