@@ -367,6 +367,71 @@ yet and stands in ``signoff/pending``.
      - The statements in loopcap.spice, the loop-slow-settling note, R15, R16, the two-run
        note and R25 were written again from the self-biased loop's runs. The duty margin,
        the charge error's σ, the retiming and the spacing split note's duty remark are not
-       fixed yet.
+       fixed yet. A pump with σ 3.6 to 5.4 ps at four window points was built and not
+       landed (R33).
      - duty_cycle and pump charge_error rows in CI, met on the fixed seeds; no code-step
        run of the phase generator yet.
+   * - R33
+     - At slow the loop locked at 0.381 V, 5 mV above vlow, where vbuf sat 5.5 to 8.9 mV
+       above VCTRL because the buffer's NMOS half had no headroom. The pump's in-phase
+       charge there gave +13.2 ps nominal and up to +34.7 ps over the six seeds, and the
+       pump rows judged 0.5 VDD alone.
+     - serious
+     - Not fixed. A folded-cascode vbuf buffer with both input pairs (within 1 mV from 0.29
+       to 0.5 VDD), up switches at 0.52 µm and retrimmed PFD drivers met every pump row at
+       four window points with σ at most 5.4 ps, and brought the settled static error to
+       +1.1, −0.9 and −4.4 ps. The whole DLL then settled up to 40 % slower than the model
+       and model_agreement failed at fast, so those cells are not landed
+       (doc/failures/cp-new-pump-model-agreement.rst). The loop bench prints the static
+       error that the pump's six seeds give at its own lock point, as an estimate.
+     - The loop bench's static_error_seed*_est_ps at every corner, which in the CI run read −23.7 to +5.1, −39.4 to −5.5 and −18.6 to +4.2 ps at tt, slow and fast, so the population misses at slow.
+   * - R34
+     - While the VDD preset held VCTRL, the replica amplifier and vbuf ran to their rails,
+       and the in-phase charge took about 0.3 µs to recover after the release. The model's
+       cold start left this out.
+     - moderate
+     - The model bench runs a release at every corner (pump, PFD in phase, bias generator
+       and loop capacitor, VCTRL ramped from the VDD preset to the model's lock point in
+       20 ns) and prints release_recovery_ns, and the model's cold starts add the release
+       run's charge error a cycle after each release. The amplifiers still rail during the
+       preset. Holding them at vmid during the preset was built with the rebuilt pump of
+       R33 and is not landed with it (doc/failures/cp-preset-amplifier-rails.rst).
+     - cold_start_200 and cold_start_320 at every corner, from a model that carries the
+       recovery, met in the CI run at 1.32/0.91, 1.42/1.03 and 1.23/0.85 µs at tt, slow and fast, with release_recovery_ns of 231, 343 and 227.
+   * - R35
+     - A 30 mV VCTRL step made vcn overshoot 22 % at fast at 0.30 VDD, and vf sat 19 mV high
+       there.
+     - minor
+     - A bias bench steps VCTRL by 30 mV about 0.3 and 0.7 VDD at every corner and prints
+       the overshoot of vcn, vcp and ipump, vf − VCTRL and the settling, under a 5 %
+       overshoot row, and the model takes its bias lag from steps at 0.3 and 0.7 VDD and
+       vmid. vf is not fixed: a bias cell that held it within 4.5 mV was built, but its
+       added devices redraw the matrix bench's fixed samples, on which tap_spacing and
+       duty_cycle miss, so it is not landed (doc/failures/bias-mismatch-draws.rst).
+     - bias_overshoot at every corner and the crossings (doc/crossings.rst), 7.65 % at fast in the CI run, in signoff/pending.
+   * - R36
+     - The jitter estimate was 3.67 ps at tt against 4 ps, 3.41 ps of it from the bias
+       generator.
+     - serious for margin
+     - The model bench prints the bias generator's share (jitter_source_bias_ps) at every
+       corner. Not fixed: the quieter bias cell (half the V-to-I resistor at twice the
+       current, at a lower gm/I) gave 2.86, 2.30 and 2.42 ps, but is held back with R35.
+     - jitter at every corner, 3.66, 3.44 and 3.17 ps in the CI run at tt, slow and fast, with 3.39, 2.96 and 2.96 ps from the bias generator (doc/jitter.rst).
+   * - R37
+     - Statements no longer true: the column's N starve ratio to the bias N diode, the
+       jitter note's results and documents that named runs by folders of one machine.
+     - minor
+     - The column and launch comments give the ratios the widths give (0.54 and 0.86).
+       doc/jitter.rst gives the CI run's figures. Documents name runs by command,
+       configuration and commit.
+     - Read again against the cells and the CI run named in the README.
+   * - R38
+     - The loop bench at slow needed 27.4 of its 60 minutes, and on a machine 2.5 times
+       slower it ran out of time, so CI failed. CI took 167 CPU-minutes.
+     - serious for landing
+     - The settling run starts T/64 off lock and is planned on the model's slowest pole.
+       The two transistor runs take ten cycles, or five past the model's 80 % point where
+       that is later, and the model's τ is fitted over the same cycles of the same
+       difference. The loop bench's model takes no release run. CI's total is not yet
+       under 120 CPU-minutes.
+     - The bench times and CPU total that CI prints, which give the loop bench at most 36 % of its 60-minute time-out and CI about 165 CPU-minutes, so this stays open (README).

@@ -179,16 +179,14 @@ a measured one.
 Results
 -------
 
-The figures below are estimates from the schematic, made by the model bench
-(``signoff sim signoff/birch_taps.toml model --corner CORNER``) on commit
-e2a1ae4, so the lock point at 250 MHz and the loop transfer are the model's
-own. The channel taps are 0, 4 … 28, and every figure is the rms at the worst
-of them, in ps. The bias column is ``jitter_source_bias_ps``, the bias
-generator's share, and the pump column ``jitter_source_pump_ps``. The later
-CI run replaces these figures, and each column is the printed figure of the
-same name.
+The figures below are estimates from the schematic, made by the model bench in the
+clean-clone CI run named in the README (``signoff run signoff/birch_taps.toml``), so the lock
+point at 250 MHz and the loop transfer are the model's own. The channel taps are 0, 4 … 28,
+and every figure is the rms at the worst of them, in ps. The bias column is
+``jitter_source_bias_ps``, the bias generator's share, and the pump column
+``jitter_source_pump_ps``. Each column is the printed figure of the same name.
 
-.. list-table:: Random jitter at 250 MHz, 10 kHz to 125 MHz (schematic, estimate, commit e2a1ae4)
+.. list-table:: Random jitter at 250 MHz, 10 kHz to 125 MHz (schematic, estimate, CI run)
    :header-rows: 1
 
    * - corner
@@ -205,64 +203,61 @@ same name.
      - with the bias bound
      - tap 0 held
    * - tt
-     - 3, 0.485 V
-     - 2.86
+     - 3, 0.497 V
+     - 3.66
      - 28
      - 0.04
-     - 0.57
-     - 0.80
-     - 0.23
-     - 2.67
-     - 2.50
-     - 0.94
-     - 3.23
-     - 2.72
+     - 0.58
+     - 0.82
+     - 0.22
+     - 3.52
+     - 3.39
+     - 0.96
+     - 4.16
+     - 3.53
    * - slow
-     - 2, 0.592 V
-     - 2.30
+     - 1, 0.379 V
+     - 3.44
      - 28
      - 0.08
-     - 0.64
-     - 0.93
-     - 0.31
-     - 1.98
-     - 1.78
-     - 0.86
-     - 2.55
-     - 2.17
+     - 0.74
+     - 1.07
+     - 0.32
+     - 3.16
+     - 2.96
+     - 1.11
+     - 3.90
+     - 3.29
    * - fast
-     - 6, 0.577 V
-     - 2.42
+     - 6, 0.584 V
+     - 3.17
      - 28
      - 0.03
-     - 0.47
-     - 0.68
+     - 0.48
+     - 0.69
      - 0.17
-     - 2.27
-     - 2.15
-     - 0.73
-     - 2.73
-     - 2.30
+     - 3.05
+     - 2.96
+     - 0.75
+     - 3.51
+     - 3.04
 
-Every corner is under 3 ps, and under the specification's 4 ps with the bias
-bound too. The jitter grows along the line, so tap 28 is the worst channel
-edge at every corner (at tt tap 0 has 1.28 ps). The bias generator is still
-the largest source at every corner, about twice the 1 ps that the loop budgets
-of birch-taps architecture give the pump and bias together. The estimate
-depends on the lock point. At slow the model now locks at 250 MHz on code 2
-near vmid, where the line is less steep, while on commit f2315a5, whose bias
-generator differs in the amplifier's capacitor, tails and mirror, it locked on code 1 at
-0.377 V and gave 2.90 ps with 2.28 ps from the bias generator.
+Every corner is under the specification's 4 ps and over the 3 ps aimed at in
+the design review (R36). With the bias bound, the upper estimate of the bias
+noise, tt reads 4.16 ps, so the margin rests on the estimate's own assumptions. The jitter grows along the
+line, so tap 28 is the worst channel edge. The bias generator is the largest
+source at every corner (3.39, 2.96 and 2.96 ps at tt, slow and fast), about three times
+the 1 ps that the loop budgets of birch-taps architecture give the pump and bias
+together. Bias noise between the loop bandwidth and 125 MHz reaches every tap.
 
-On the cell of commit 8582b0b the model bench gave 3.44 ps at slow with
-2.96 ps from the bias generator, and the CI run of 78cc030 gave 3.67 ps at tt
-with 3.41 ps from it. The V-to-I device's channel noise reaches vcn times the
-copy ratio, and it was the largest part of the bias noise. Its resistor is now
-half as large at twice the current, which halves the copy ratio, and the
-device runs at a lower gm/I (doc/failures/bias-noise-jitter.rst).
+A quieter bias generator, with the V-to-I resistor halved at twice the current
+and its device at a lower gm/I, gave 2.86, 2.30 and 2.42 ps with 2.50, 1.78 and
+2.15 ps from the bias generator (model bench on commit e2a1ae4). It is not
+landed, because its added devices redraw the matrix bench's fixed mismatch
+samples (note "Rows with mismatch samples moved when the bias generator grew").
 
-The phase noise plot ``doc/plots/phase_noise_tt.png`` is from the earlier
-cells and was not drawn again.
+The phase noise plot ``doc/plots/phase_noise_tt.png`` is drawn by
+``doc/plots/phase_noise.py`` from the CI run's model folder at tt.
 
 The section against the whole line
 ----------------------------------
