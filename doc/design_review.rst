@@ -434,4 +434,4 @@ yet and stands in ``signoff/pending``.
        that is later, and the model's τ is fitted over the same cycles of the same
        difference. The loop bench's model takes no release run. CI's total is not yet
        under 120 CPU-minutes.
-     - The bench times and CPU total that CI prints, which give the loop bench at most 36 % of its 60-minute time-out and CI about 165 CPU-minutes, so this stays open (README).
+     - The bench times and CPU total that CI prints, which give the loop bench at most 30.5 % of its 60-minute time-out and CI 158 CPU-minutes, so this stays open (README).

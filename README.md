@@ -17,25 +17,25 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
 
 ## Results
 
-All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit 78cc030 with an empty HOME and a copy of the shared folder beside it. It ran the 590 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,675 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows open (30 of 36 spec items met). Later commits change only documents and one code comment.
+All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit dba0eb3 with an empty HOME and a copy of the shared folder beside it. It ran the 657 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,243 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows and the bias overshoot row open (30 of 37 spec items met). Later commits change only documents.
 
-The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, bias generator, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner, until its averaged error moves by less than 0.02 ps a cycle. The transistor runs are the whole DLL on transistors, twice, started from the same lock with tap 32 early by T/1024 and by 3T/1024 and the pump's internal nodes where the settling run left them; the difference of the two is the phase step alone, and its time constant is held against the model's answer to the same two starts. The model charges the whole VCTRL node that the pump charges. The model bench (doc/model.rst) measures the blocks at the corner, runs the phase-domain model over every code from 200 to 320 MHz, closes dll_ctrl (in Icarus, through cocotb) around it for the cold starts, and estimates the random jitter from `.noise` and charge kicks (doc/jitter.rst). The last column names the run.
+The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, bias generator, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner. It starts with tap 32 early by T/64 and runs until its averaged error moves by less than 0.02 ps a cycle, with its length planned on the model's slowest pole. The transistor runs are the whole DLL on transistors, twice, for ten cycles (or five past the model's 80 % point where that is later), started from the same lock with tap 32 early by T/1024 and by 3T/1024 and the pump's internal nodes where the settling run left them. The difference of the two is the phase step alone, and its time constant is held against the model's answer to the same two starts over the same cycles. Beside the static error the bench prints, as an estimate, the static error that each of the pump bench's six mismatch seeds gives at the loop's own lock point. The model bench (doc/model.rst) measures the blocks at the corner, runs a release of the pump from the VDD preset, runs the phase-domain model over every code from 200 to 320 MHz, closes dll_ctrl (in Icarus, through cocotb) around it for the cold starts, which carry the release run's charge error, and estimates the random jitter from `.noise` and charge kicks with the bias generator's share printed (doc/jitter.rst).
 
-The table below is signoff's own `build/signoff/birch_taps/spec/table.md` of that run, copied as it wrote it; "Worst" is the worst value over corners and samples and "Where" names its run. The loop bench's figures at every corner are in doc/loop_two_runs.rst, and the model's bandwidth, least β and peaking at every corner in doc/failures/loop-bandwidth.rst.
+The table below is signoff's own `build/signoff/birch_taps/spec/table.md` of that run, copied as it wrote it; "Worst" is the worst value over corners and samples and "Where" names its run. The loop bench's figures at every corner are in doc/loop_two_runs.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transistor loop reaches and holds lock, typical corner | at least 20 | 93 | cycles | tt | 93 | 93 | met on the schematic |
-| transistor loop reaches and holds lock, every corner | at least 20 | 72 | cycles | fast | 72 | 113 | met on the schematic |
-| static error of tap 32 against tap 0 one period later, no trim | at least -20, at most 20 | -17.812 | ps | slow | -17.812 | -5.843 | met on the schematic |
-| supply power at 250 MHz | at most 7 | 4.8226 | mW | tt | 4.8226 | 4.8226 | met on the schematic |
-| supply power at 250 MHz (stretch) | at most 5 | 4.8226 | mW | tt | 4.8226 | 4.8226 | met on the schematic (stretch) |
-| model against transistors: settling time constant after the phase step | at most 20 | 14.25 | % | tt | 8.11 | 14.25 | met on the schematic |
-| loop bandwidth, worst load code and reference frequency | at most 12 | 6.323 | MHz | fast | 2.459 | 6.323 | met on the schematic |
-| cold start with load-code search, locked within, 200 MHz | at most 3 | 1.419 | us | slow | 1.259 | 1.419 | met on the schematic |
-| cold start with load-code search, locked within, 320 MHz | at most 3 | 1.028 | us | slow | 0.834 | 1.028 | met on the schematic |
+| transistor loop reaches and holds lock, typical corner | at least 20 | 70 | cycles | tt | 70 | 70 | met on the schematic |
+| transistor loop reaches and holds lock, every corner | at least 20 | 52 | cycles | fast | 52 | 87 | met on the schematic |
+| static error of tap 32 against tap 0 one period later, no trim | at least -20, at most 20 | -17.899 | ps | slow | -17.899 | -5.968 | met on the schematic |
+| supply power at 250 MHz | at most 7 | 4.8433 | mW | tt | 4.8433 | 4.8433 | met on the schematic |
+| supply power at 250 MHz (stretch) | at most 5 | 4.8433 | mW | tt | 4.8433 | 4.8433 | met on the schematic (stretch) |
+| model against transistors: settling time constant after the phase step | at most 20 | 7.98 | % | tt | 1.25 | 7.98 | met on the schematic |
+| loop bandwidth, worst load code and reference frequency | at most 12 | 6.356 | MHz | fast | 2.487 | 6.356 | met on the schematic |
+| cold start with load-code search, locked within, 200 MHz | at most 3 | 1.419 | us | slow | 1.234 | 1.419 | met on the schematic |
+| cold start with load-code search, locked within, 320 MHz | at most 3 | 1.025 | us | slow | 0.846 | 1.025 | met on the schematic |
 | cold starts that end locked on two or more periods | at most 0 | 0 | starts | tt | 0 | 0 | met on the schematic |
-| added random jitter, worst channel edge, 10 kHz to 125 MHz, 250 MHz (estimate) | at most 4 | 3.6653 | ps | tt | 3.1689 | 3.6653 | met on the schematic |
+| added random jitter, worst channel edge, 10 kHz to 125 MHz, 250 MHz (estimate) | at most 4 | 3.6649 | ps | tt | 3.1685 | 3.6649 | met on the schematic |
 | lowest lockable reference over all load codes | at most 200 | 185.6 | MHz | fast | 107.84 | 185.6 | met on the schematic |
 | highest lockable reference over all load codes | at least 320 | 416.88 | MHz | slow | 416.88 | 672.63 | met on the schematic |
 | overlap of adjacent load-code bands, smallest | at least 10 | 12.39 | % | slow | 12.39 | 28.42 | met on the schematic |
@@ -63,12 +63,13 @@ The table below is signoff's own `build/signoff/birch_taps/spec/table.md` of tha
 | vbuf ripple over 200 to 240 ns against 32 to 72 ns | at most 1.2 | 1 | ratio | fast | 0.998 | 1 | met on the schematic |
 | vrep ripple over 200 to 240 ns against 32 to 72 ns | at most 1.2 | 0.995 | ratio | fast | 0.92 | 0.995 | met on the schematic |
 | net charge a cycle with in-phase PFD inputs over the mid-window current, with mismatch | at least -20, at most 20 | 18.447 | ps | slow sample 2 | -13.117 | 18.447 | met on the schematic |
+| bias generator's vcn, vcp and ipump overshoot, 30 mV VCTRL steps at 0.3 and 0.7 VDD | at most 5 | 7.6542 | % | fast | 2.1788 | 7.6542 | missed on the schematic |
 
-The forced two-period starts of the model bench could not be made: the codes that lock at 200 and 320 MHz are shorter than two periods at every VCTRL on the self-biased line, so those starts ran on as cold starts, and dll_ctrl's harmonic check is shown only by the logic bench (doc/failures/harmonic-start-not-forceable.rst). The tuning curves' slope near the bottom of the window is 2.2 to 2.8 times that near the top, above the aim of two (doc/failures/tuning-slope-ratio.rst). The pump's replica follows a 30 mV step of VCTRL to 1 mV in 57 to 82 ns, not the 40 ns aimed at (doc/failures/cp-self-biased-follow.rst). At 200, 250 and 320 MHz at tt the model's time constant is within 10.66, 14.25 and 18.05 % of the whole DLL's, inside the 20 % that the model_agreement row sets at 250 MHz (doc/model.rst, `make agreement`). The settling run's static error is the whole loop's, settled; the transistor runs' own, read from runs that have not settled, lies 1.0 to 3.2 ps beyond it, and at slow outside ±20 ps (−20.99 ps, R25).
+The pump with a folded-cascode vbuf buffer, longer up switches and retrimmed PFD drivers, which holds the charge error's σ under 5.5 ps at four window points and brought the settled static error to within ±4.5 ps, was built and not landed: with it the whole DLL settled up to 40 % slower than the model and model_agreement failed at fast (doc/failures/cp-new-pump-model-agreement.rst). A quieter bias generator with 2.3 to 2.9 ps of jitter and under 3 % of overshoot was built and not landed either, because its added devices redraw the matrix bench's fixed mismatch samples, on which tap_spacing and duty_cycle miss (doc/failures/bias-mismatch-draws.rst). So the design review's R33 to R36 stay open (doc/design_review.rst). The static error with the pump's six seeds at the loop's lock point reaches past −20 ps at slow (loop bench estimate, doc/failures/loop-static-error-seeds.rst). The forced two-period starts of the model bench could not be made (doc/failures/harmonic-start-not-forceable.rst). `make agreement` now runs the loop bench at 200 and 320 MHz at every corner; the runs made are in doc/model.rst, and at slow and 320 MHz run b's first error lay just outside T/128, so that run failed its count check (doc/failures/loop-step-start-320-slow.rst).
 
-The lock transients are in `doc/plots/lock_transient_tt.png`, `_slow.png` and `_fast.png`, drawn by `doc/plots/lock_transient.py` from the CI run's loop folders, with the model's answer to the same phase step. The tuning curves (`make tuning`, doc/tuning.rst) were drawn again on these cells, and the range at slow with 2, 5 and 10 fF more wiring on every column node is in doc/wiring_sensitivity.rst (`make wiring`). The model sweep (`make sweep`, doc/sweep.rst) was run again on these cells and every cold start locked. The crossing-corner runs (doc/crossings.rst) and the phase-noise plot are from the earlier cells and were not run again. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`, and `doc/design_review.rst` keeps the review findings with the run that covers each one.
+The crossing-corner runs (doc/crossings.rst, `make crossings` and `make crossing-loop`) were made again, the pump, PFD and loop ones on the rebuilt pump that is not landed. The lock transients in `doc/plots/` are from the earlier CI run of 78cc030 and were not drawn again. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`.
 
-The cost of each bench in that run, as wall-clock minutes summed over its runs, each on a core of its own: matrix 39.5 (21 runs, 2.7 the longest), loop 68.0 (three runs, 27.4 the longest, at slow; each loop run holds two ngspice runs at once in its transistor part), phasegen 15.7 (9 runs), model 13.9 (three runs), range 5.4 (three runs), pump 4.8 (9 runs), pump_switching 2.4 (three runs) and logic 0.2. The CPU time of every signoff run together was 167.0 minutes of user time and 1.0 of system time, under the 200 core-minutes that a two-core machine allows, and the whole `.ci/run` took 1,675 s on 8 cores. The loop bench costs most because its closed-loop runs take at most 7 ps a step, which the pump's charge a cycle needs (doc/loop_two_runs.rst).
+The cost of each bench in that run, as wall-clock minutes summed over its runs: matrix 53.0 (21 runs, the longest 3.7, 14.9 % of its 25-minute time-out), loop 52.2 (3 runs, the longest 18.3, 30.5 % of its 60-minute time-out), model 25.7 (3 runs, the longest 9.1, 30.5 % of its 30-minute time-out), phasegen 13.4 (9 runs, the longest 1.7, 5.6 % of its 30-minute time-out), range 6.3 (3 runs, the longest 2.2, 7.4 % of its 30-minute time-out), pump 4.1 (9 runs, the longest 0.5, 9.7 % of its 5-minute time-out), pump_switching 2.6 (3 runs, the longest 0.9, 8.9 % of its 10-minute time-out), bias 2.1 (3 runs, the longest 0.7, 14.2 % of its 5-minute time-out), logic 0.1 (1 runs, the longest 0.1, 1.2 % of its 10-minute time-out). Every bench finished within a third of its time-out. The CPU time of every signoff run together was 157.8 minutes of user time and 1.1 of system time, over the 120 core-minutes aimed at, so a two-core machine would need more than an hour for CI.
 
 ## Running it
 
