@@ -1,13 +1,12 @@
 """Step response of the bias generator at both ends of the VCTRL window."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_table  # noqa: E402
+from measure import MeasureError, column, post_main, worst  # noqa: E402
 
 # step times of benches/bias.sp, each followed by a 300 ns hold
 EDGES = {"low_up": 300e-9, "low_down": 600e-9, "high_up": 1300e-9, "high_down": 1600e-9}
@@ -21,13 +20,7 @@ BAND = 0.02
 STILL = 0.005
 
 OUTPUTS = {"vcn": "v(vcn)", "vcp": "v(vcp)", "ipump": "i(vmeter)"}
-
-
-def column(table, name):
-    for key, values in table.items():
-        if key.lower() == name:
-            return values
-    raise MeasureError(f"no column {name}")
+TABLE = "bias.txt"
 
 
 def level(t, v, stop):
@@ -65,25 +58,17 @@ def step_response(t, v, start, stop):
     return overshoot, settle, 100 * drift / abs(step)
 
 
-def worst(values):
-    """The value of largest magnitude, with its sign."""
-    values = list(values)
-    if not values:
-        raise MeasureError("nothing to take the worst of")
-    return max(values, key=abs)
-
-
-def figures(table):
+def figures(table, vdd):
     """Every figure of the run, in print order."""
-    t = column(table, "time")
+    t = column(table, "time", TABLE)
     if len(t) < 2 or np.any(np.diff(t) <= 0):
         raise MeasureError("time does not increase")
     last = max(EDGES.values()) + HOLD
     if t[-1] < last - 1e-12:
         raise MeasureError("the record ends early")
-    vctrl = column(table, "v(vctrl)")
-    error = column(table, "v(xbias.vf)") - vctrl
-    supply = column(table, "i(vddb)")
+    vctrl = column(table, "v(vctrl)", TABLE)
+    error = column(table, "v(xbias.vf)", TABLE) - vctrl
+    supply = column(table, "i(vddb)", TABLE)
 
     result, overshoots, settles, drifts, offsets, moving = {}, [], [], [], [], []
     for edge, start in EDGES.items():
@@ -92,7 +77,7 @@ def figures(table):
         if abs(abs(moved) - STEP) > 0.1 * STEP or (moved > 0) != edge.endswith("up"):
             raise MeasureError(f"VCTRL moves {1e3 * moved:.1f} mV at the {edge} edge")
         for name, vector in OUTPUTS.items():
-            overshoot, settle, drift = step_response(t, column(table, vector), start, stop)
+            overshoot, settle, drift = step_response(t, column(table, vector, TABLE), start, stop)
             result[f"overshoot_{name}_{edge}_pct"] = overshoot
             result[f"settle_{name}_{edge}_ns"] = settle * 1e9
             result[f"drift_{name}_{edge}_pct"] = drift
@@ -108,7 +93,7 @@ def figures(table):
     for point in ("low", "high"):
         current, _ = level(t, supply, EDGES[f"{point}_up"])
         # the source's current flows out of its positive node, so the supply reads negative
-        result[f"power_{point}_uw"] = -current * float(os.environ.get("SIGNOFF_VDD", "nan")) * 1e6
+        result[f"power_{point}_uw"] = -current * vdd * 1e6
 
     result["overshoot_pct"] = max(overshoots)
     result["vf_error_mv"] = worst(offsets)
@@ -121,16 +106,8 @@ def figures(table):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not np.isfinite(float(os.environ.get("SIGNOFF_VDD", "nan"))):
-        raise MeasureError("SIGNOFF_VDD is not set")
-    for name, value in figures(read_table(folder / "bias.txt")).items():
-        print(f"{name} = {value:.4f}")
+    return post_main("bias_post", TABLE, figures, ".4f")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, ValueError) as error:
-        print(f"bias_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

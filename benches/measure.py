@@ -378,6 +378,14 @@ def pulse_widths(t, v, level):
     return pulses
 
 
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to pick the worst of")
+    return max(values, key=abs)
+
+
 def signoff_supply():
     """The corner's supply from SIGNOFF_VDD."""
     text = os.environ.get("SIGNOFF_VDD")
@@ -390,7 +398,10 @@ def signoff_supply():
 
 
 def post_main(name, table, figures, formats):
-    """Figures of one run folder, printed as signoff reads them; 1 when they can't be made."""
+    """Figures of one run folder, printed as signoff reads them; 1 when they can't be made.
+
+    formats maps each figure to its format, or is one format for every figure.
+    """
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         result = figures(read_table(folder / table), signoff_supply())
@@ -399,5 +410,6 @@ def post_main(name, table, figures, formats):
         return 1
 
     for figure, value in result.items():
-        print(f"{figure} = {value:{formats[figure]}}")
+        spec = formats if isinstance(formats, str) else formats[figure]
+        print(f"{figure} = {value:{spec}}")
     return 0

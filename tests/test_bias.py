@@ -63,8 +63,7 @@ def record(overshoots=None, offsets=None, stop=1900e-9):
 
 
 def figures(table):
-    os.environ["SIGNOFF_VDD"] = str(VDD)
-    return bias_post.figures(table)
+    return bias_post.figures(table, VDD)
 
 
 def test_overshoot_and_settling_of_a_known_step():

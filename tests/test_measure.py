@@ -509,3 +509,37 @@ def test_error_slope_needs_enough_finite_errors():
         error_slope(np.zeros(10), 20)
     with pytest.raises(MeasureError):
         error_slope([0.0, math.nan] * 15, 20)
+
+
+# worst of several figures
+
+@pytest.mark.parametrize("values", [[1.5, -3.0, 2.0], [-3.0, 2.0, 1.5]])
+def test_worst_keeps_the_sign_of_the_largest_in_both_orders(values):
+    from benches.measure import worst
+    assert worst(values) == -3.0
+
+
+def test_worst_of_nothing_fails():
+    from benches.measure import worst
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+# printed figures
+
+def test_post_main_prints_one_format_for_every_figure(tmp_path, monkeypatch, capsys):
+    from benches.measure import post_main
+    (tmp_path / "run.txt").write_text("time v(a)\n0 1\n1e-9 2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    status = post_main("test", "run.txt", lambda table, vdd: {"last_v": table["v(a)"][-1] * vdd, "count": 2.0}, ".2f")
+    assert status == 0
+    assert capsys.readouterr().out.splitlines() == ["last_v = 2.40", "count = 2.00"]
+
+
+def test_post_main_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
+    from benches.measure import post_main
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post_main("test", "run.txt", lambda table, vdd: {}, ".2f") == 1
+    assert capsys.readouterr().out == ""
