@@ -76,3 +76,123 @@ would be about 117 to 122 CPU-minutes, at the edge of the 120 aimed at, so this 
 shown to be met. What is left to cut is the step limit, which the pump's charge a cycle
 needs, and the three periods with pump_en low, which the line's first launches out of rest
 need.
+
+Cutting the CPU time further
+----------------------------
+
+The clean-clone CI run of commit dba0eb3 took 157.8 CPU-minutes, of which the loop
+and model benches took about 89 (three corners each). We aimed to bring those two to
+55 without moving any figure by more than its own numerical spread. No attempt got
+there, and none landed. The benches are unchanged from commit 6e66ab4.
+
+The loop bench is 90 % closed-loop runs at the 7 ps step limit: the two transistor
+runs (440 to 460 CPU-seconds each a corner), the settling run (166 to 281) and the seven
+in-phase pump runs (about 14 each). The model bench's large decks are the line points
+(119 to 159), the release run (132 to 134) and the charge kicks (103 to 115). Each of
+those sets a figure through its step, its length or its preconditioning, so every cut
+below was judged by the figures it moved.
+
+.. list-table:: Attempts, loop bench at 250 MHz, schematic
+   :header-rows: 1
+
+   * - attempt
+     - run
+     - CPU
+     - figures
+   * - T/200 step limit everywhere, and a step pacer (two isolated capacitors driven by a
+       35 ps sine and cosine) that holds the step at 4 to 6 ps from 0.25 ns before to
+       1.25 ns after each ph0 edge, on the settling, in-phase and transistor runs
+     - ``loop --corner tt``
+     - 1330 to 1199 s (transistor runs 442 and 445 to 372 and 367 s, settling 220 to
+       210 s, in-phase runs 101 to 105 s)
+     - moved: settling_tau_cycles 11.107 to 11.650, start_error_ps -62.48 to -61.54,
+       tr_a_start_error_ps -15.36 to -13.56, tr_static_error_ps -11.19 to -10.17,
+       tr_tau_cycles 9.973 to 9.885, model_error_pct 7.98 to 8.94
+   * - two preconditioning periods in the transistor runs instead of three
+     - run a's deck, four compared cycles, every corner
+     - 6 % less
+     - moved: the first error by -7.3, -14.2 and -7.6 ps at tt, slow and fast
+   * - T/200 step limit, and the pacer running without a break from 0.25 ns before the
+       first counted launch, so that only the preconditioning takes large steps
+     - run a's deck, four compared cycles, every corner
+     - unchanged at tt (294.5 against 293.7 s)
+     - held: the first four errors within 0.07 ps
+   * - reltol 2e-3 or 5e-4, chgtol 1e-16, abstol 1e-11, vntol 1e-5, bypass, gear
+     - nominal in-phase run at tt
+     - 12.7 to 16.5 s against 13.0 s
+     - held within 0.0013 fC
+
+The pacer passed the pump's own test. With the PFD and pump alone at tt, inputs 6, 9
+and 12 ps apart, the net charge over ten cycles differed from 1 ps steps by 0.011, 0.009
+and 0.002 fC, against 0.024, 0.024 and 0.007 fC with the 7 ps limit and up to 0.22 fC
+with 20 ps. It failed on the line. Away from the ph0 edges the step grew to 15 to 20 ps,
+and both the behavioural line of the settling run and the transistor line are
+integrated differently at that step. The settling run's time constant moved by 5 %, and
+the transistor runs started 1.8 ps from where they did, so the limit is not set by the
+pump alone. The settling and in-phase runs also took about as much CPU time as before,
+because each longer step needs more Newton iterations. Where the pacer ran without a
+break from the first counted launch the figures held, so the preconditioning itself
+can take large steps, but the 6 ps average step it keeps costs as much as the 7 ps
+limit saved.
+
+Two periods of preconditioning leave the launches out of rest unsettled, and the first
+compared error moved by up to 14 ps, so three stay. Two cuts were judged from the CI
+run's own records without a run. Reading the in-phase charge over cycles 2 to 4 would
+move the slow corner's seed estimates by up to 0.6 ps, because the charge there still
+falls by 0.01 fC a cycle (seed 2 gives 0.4542, 0.4437 and 0.4397 fC). A 600 ns release
+record would save about 19 s a corner but move the slow corner's release_recovery_ns
+from 343.0 to 339.0 and its settled charge from 0.1751 to 0.1761 fC. The model bench's
+line points and charge kicks were not changed, since their lengths and steps set the
+line table and the jitter estimate directly.
+
+The pacer runs and the short transistor decks were run by hand from the CI run's decks
+(copied headers, the worktree's cells), at most three ngspice processes at a time on a
+machine shared with other simulations, so their CPU seconds carry up to a third of
+spread from the load. The unchanged loop bench at tt took 1803 CPU-seconds there half an
+hour after the pacer run, against 1331 in CI, with every figure the same to the last
+digit. Against that run the pacer saved a third (transistor runs 611 to 370 s), so its
+saving is understated above, but its moved figures rule it out whatever it saves. What is left to cut is the step limit of the transistor runs, which
+needs the whole DLL's line to hold its figures at a longer step, and the settling run's
+length, which is planned on the model's slowest pole and was left alone.
+
+Both benches were run again on commit 6e66ab4, whose benches are those of dba0eb3 and of
+this note's commit (``signoff sim signoff/birch_taps.toml loop --corner C --out
+build/final_loop_C`` and the same for ``model``, schematic, one loop and one model bench
+at a time beside other simulations). Every figure matched the CI run to the last printed
+digit, static_error_ps, model_error_pct, the time constants, power_mw and the seed
+estimates included. The CPU seconds below differ only by the machine's load.
+
+.. list-table:: CPU seconds, CI run of dba0eb3 and the rerun of 6e66ab4
+   :header-rows: 1
+
+   * - bench, corner
+     - total
+     - largest decks
+     - wall (min)
+   * - loop, tt
+     - 1331, 1803
+     - transistor runs 442 and 445, 615 and 607; settling 220, 290
+     - 19
+   * - loop, slow
+     - 1399, 1669
+     - transistor runs 455 and 457, 530 and 533; settling 281, 339
+     - 18
+   * - loop, fast
+     - 1314, 1415
+     - transistor runs 458 and 453, 484 and 464; settling 166, 179
+     - 15
+   * - model, tt
+     - 444, 587
+     - line points 147, 183; release 134, 179; kicks 109, 144
+     - 10
+   * - model, slow
+     - 418, 605
+     - line points 119, 186; release 133, 196; kicks 103, 135
+     - 11
+   * - model, fast
+     - 466, 550
+     - line points 159, 186; release 132, 161; kicks 115, 130
+     - 9
+
+The two benches therefore still take about 89 CPU-minutes in CI, and CI's total stays
+at about 158 against the 120 it must keep to.
