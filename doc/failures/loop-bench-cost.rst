@@ -115,7 +115,7 @@ below was judged by the figures it moved.
    * - T/200 step limit, and the pacer running without a break from 0.25 ns before the
        first counted launch, so that only the preconditioning takes large steps
      - run a's deck, four compared cycles, every corner
-     - unchanged at tt (294.5 against 293.7 s)
+     - 294.5 against 293.7 s at tt, run 40 minutes apart, with 16 % fewer time points
      - held: the first four errors within 0.07 ps
    * - reltol 2e-3 or 5e-4, chgtol 1e-16, abstol 1e-11, vntol 1e-5, bypass, gear
      - nominal in-phase run at tt
@@ -129,11 +129,12 @@ with 20 ps. It failed on the line. Away from the ph0 edges the step grew to 15 t
 and both the behavioural line of the settling run and the transistor line are
 integrated differently at that step. The settling run's time constant moved by 5 %, and
 the transistor runs started 1.8 ps from where they did, so the limit is not set by the
-pump alone. The settling and in-phase runs also took about as much CPU time as before,
-because each longer step needs more Newton iterations. Where the pacer ran without a
-break from the first counted launch the figures held, so the preconditioning itself
-can take large steps, but the 6 ps average step it keeps costs as much as the 7 ps
-limit saved.
+pump alone. The pump alone saved nothing with the pacer (40 s against 38 s for the
+charge test run side by side), because each longer step needs more Newton iterations.
+Where the pacer ran without a break from the first counted launch the figures held at
+every corner, so the preconditioning itself can take large steps. That run kept a 6 ps
+average step in the compared cycles, and its CPU time was not measured under the same
+load as the 7 ps run it was compared with.
 
 Two periods of preconditioning leave the launches out of rest unsettled, and the first
 compared error moved by up to 14 ps, so three stay. Two cuts were judged from the CI
@@ -151,9 +152,12 @@ machine shared with other simulations, so their CPU seconds carry up to a third 
 spread from the load. The unchanged loop bench at tt took 1803 CPU-seconds there half an
 hour after the pacer run, against 1331 in CI, with every figure the same to the last
 digit. Against that run the pacer saved a third (transistor runs 611 to 370 s), so its
-saving is understated above, but its moved figures rule it out whatever it saves. What is left to cut is the step limit of the transistor runs, which
-needs the whole DLL's line to hold its figures at a longer step, and the settling run's
-length, which is planned on the model's slowest pole and was left alone.
+saving is understated above, but its moved figures rule it out whatever it saves.
+
+What is left to try is the unbroken pacer on the transistor runs alone, measured side by
+side with the 7 ps limit over the whole run at every corner, which at best saves the
+three preconditioning periods' share (about a fifth of those runs). The settling run's
+length is planned on the model's slowest pole and was left alone.
 
 Both benches were run again on commit 6e66ab4, whose benches are those of dba0eb3 and of
 this note's commit (``signoff sim signoff/birch_taps.toml loop --corner C --out
@@ -162,36 +166,60 @@ at a time beside other simulations). Every figure matched the CI run to the last
 digit, static_error_ps, model_error_pct, the time constants, power_mw and the seed
 estimates included. The CPU seconds below differ only by the machine's load.
 
-.. list-table:: CPU seconds, CI run of dba0eb3 and the rerun of 6e66ab4
+.. list-table:: CPU seconds of the loop bench, CI run of dba0eb3 and rerun of 6e66ab4
    :header-rows: 1
 
-   * - bench, corner
+   * - corner
      - total
-     - largest decks
-     - wall (min)
-   * - loop, tt
+     - transistor run a
+     - transistor run b
+     - settling run
+     - wall of the rerun (min)
+   * - tt
      - 1331, 1803
-     - transistor runs 442 and 445, 615 and 607; settling 220, 290
+     - 442, 615
+     - 445, 607
+     - 220, 290
      - 19
-   * - loop, slow
+   * - slow
      - 1399, 1669
-     - transistor runs 455 and 457, 530 and 533; settling 281, 339
+     - 455, 530
+     - 457, 533
+     - 281, 339
      - 18
-   * - loop, fast
+   * - fast
      - 1314, 1415
-     - transistor runs 458 and 453, 484 and 464; settling 166, 179
+     - 458, 484
+     - 453, 464
+     - 166, 179
      - 15
-   * - model, tt
+
+.. list-table:: CPU seconds of the model bench, CI run of dba0eb3 and rerun of 6e66ab4
+   :header-rows: 1
+
+   * - corner
+     - total
+     - line points
+     - release run
+     - charge kicks
+     - wall of the rerun (min)
+   * - tt
      - 444, 587
-     - line points 147, 183; release 134, 179; kicks 109, 144
+     - 147, 183
+     - 134, 179
+     - 109, 144
      - 10
-   * - model, slow
+   * - slow
      - 418, 605
-     - line points 119, 186; release 133, 196; kicks 103, 135
+     - 119, 186
+     - 133, 196
+     - 103, 135
      - 11
-   * - model, fast
+   * - fast
      - 466, 550
-     - line points 159, 186; release 132, 161; kicks 115, 130
+     - 159, 186
+     - 132, 161
+     - 115, 130
      - 9
 
 The two benches therefore still take about 89 CPU-minutes in CI, and CI's total stays
