@@ -129,7 +129,7 @@ with 20 ps. It failed on the line. Away from the ph0 edges the step grew to 15 t
 and both the behavioural line of the settling run and the transistor line are
 integrated differently at that step. The settling run's time constant moved by 5 %, and
 the transistor runs started 1.8 ps from where they did, so the limit is not set by the
-pump alone. The pump alone saved nothing with the pacer (40 s against 38 s for the
+pump alone. The pump alone saved nothing with the pacer (35 to 45 s against 37 to 39 s for the
 charge test run side by side), because each longer step needs more Newton iterations.
 Where the pacer ran without a break from the first counted launch the figures held at
 every corner, so the preconditioning itself can take large steps. That run kept a 6 ps
