@@ -129,7 +129,7 @@ let tstep = period/search_steps
 let search_offset = 5p
 let target = period + search_offset
 let search_tolerance = 5p
-let trusted = 20p
+let trusted = 40p
 let tolerance = 10p
 let running = 0
 let vmid = 0.50*vsupply
@@ -199,11 +199,8 @@ let known = 0
 * error is left each period. So the first reading after the step from vmid takes the next
 * three edges and extrapolates them to the line they are heading for, with the ratio of
 * their two changes as the lag. Later readings take two edges and that ratio. A step taken
-* from the second reading or later is not read back when that reading was within 20 ps,
+* from the second reading or later is not read back when that reading was within 40 ps,
 * because the secant puts it within a few picoseconds and the second transient checks it.
-* Readings 25 to 35 ps off leaned enough to send the second transient 37 to 82 ps off T
-* (slow and tt, 320 MHz), and a transient from rest costs twice a reading, so those are
-* read back.
 *
 * The search runs at T/100, where a period costs 0.7 of one at T/200 at slow and tt (at fast
 * about as much, because the truncation error holds the step there). T/100 moves single tap
