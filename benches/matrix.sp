@@ -176,10 +176,6 @@ let at = 0
 let start0 = 0
 let tap = 0
 let lost = 0
-let expect = period
-let read_code = 4
-let due = 0
-let known = 0
 
 * One transient runs through the whole search, so every edge is counted only after the
 * line has run for several periods. The code and VCTRL are stepped between edges.
@@ -220,23 +216,6 @@ while stage < 4
   alter vctrl dc = $&vset
   let ready = now + wait*period
   let stop_at = ready
-
-  * shortest line expected after this step
-  let expect = line
-  if trial <> read_code
-    let expect = mid_lines[trial]
-  end
-  if target < expect
-    let expect = target
-  end
-  * the line grows about as 4.5 + code at every corner
-  if stage = 0
-    let expect = line*(4.5 + trial)/(4.5 + read_code)
-  end
-  if measured = 0 | expect > 2*period
-    let expect = period
-  end
-  let read_code = trial
   if running = 0
     let running = 1
     delete all
@@ -267,7 +246,6 @@ while stage < 4
         end
         if tap = 0
           let start0 = hop
-          let known = 1
         end
         let at = hop
         let tap = tap + 8
@@ -277,25 +255,7 @@ while stage < 4
           let lost = 1
           break
         end
-        * Wake where the edge is due rather than every T/8, because each stop and resume
-        * costs about a dozen iterations. Tap 0 keeps the launch's phase within a few tens
-        * of picoseconds, and the line is expected no shorter than `expect`.
         let stop_at = now + period/8
-        if known > 0.5
-          let stop_at = now + period/32
-          let due = at
-          if now - period/16 > due
-            let due = now - period/16
-          end
-          let due = start0 + period*(floor((due - start0)/period) + 1) + period/32
-          if tap > 0
-            let stop_at = now + period/16
-            let due = start0 + expect - period/16
-          end
-          if due > stop_at
-            let stop_at = due
-          end
-        end
         delete all
         stop when time > $&stop_at
         resume
