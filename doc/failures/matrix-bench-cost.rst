@@ -295,3 +295,80 @@ The wall clock of that run is no measure of the saving. It shared the 8 cores
 with other loop runs (load average 5 to 7), and its 21 runs took 76.4 minutes
 together against 82.1 in CI, with 73 minutes of user time for the whole
 command.
+
+Cost in the CI run of dba0eb3
+-----------------------------
+
+In the clean-clone CI run of commit dba0eb3 the 21 matrix runs took 53.0
+minutes (84 to 224 s each), and with the phase generator and range benches
+they took 73 of CI's 157.8 CPU-minutes. We looked for a cut that leaves every
+printed figure where it was. None landed, and the deck is still that of
+dba0eb3.
+
+A hand rerun of the deck that signoff wrote for tt, 320 MHz, sample 2, with
+ngspice's ``rusage`` after every reading, shows where a run goes when its
+second transient needs no restart.
+
+.. list-table:: tt, 320 MHz, sample 2, schematic, deck of dba0eb3
+   :header-rows: 1
+
+   * - part
+     - simulated
+     - iterations
+   * - rest, then codes 4, 2 and 3 at vmid
+     - 8.9 periods at T/100
+     - 4,968
+   * - two VCTRL readings
+     - 6.8 periods at T/100
+     - 4,097
+   * - second transient
+     - 4.76 periods at T/200
+     - 3,990
+   * - whole run
+     - 
+     - 13,055
+
+Five runs restarted the second transient: slow, 320 MHz, every sample once,
+and tt, 320 MHz, samples 1 and 3 twice. Those seven extra transients are
+about a tenth of the bench's cost.
+
+Tried and dropped
+~~~~~~~~~~~~~~~~~
+
+The first two attempts were run with ``signoff sim signoff/birch_taps.toml
+matrix --corner C --samples 2 --at fref_mhz=F -j 2``, the last two in runs
+of every matrix row (``signoff sim signoff/birch_taps.toml matrix -j 2``), all
+on the schematic. Each was dropped because a figure moved or the search broke.
+
+* A first slope of 0.9 per volt. Between vmid and the lock the line's slope
+  was 0.81 to 0.95 per volt in every CI run, so 1.5 undershoots. At tt,
+  320 MHz, the search of sample 1 ran 14.7 periods instead of 16.7, but it
+  still ran three second transients.
+* The same first slope with every later step taken on the chord from the
+  code's vmid reading instead of the secant. At tt, 320 MHz, sample 1 needed
+  one second transient instead of three. At slow, 320 MHz, both samples swung
+  between 0.30 and 0.44 V for 16 readings and failed. After the 168 mV step
+  from vmid the first reading was extrapolated to a line about 190 ps longer
+  than the CI runs put there, and the readings after it swung by as much.
+* Waking the transient where the traced edge is due instead of every T/8,
+  together with reading back a Newton step whose reading was 20 to 40 ps off
+  (commit 8972df2). The stops of the tt, 320 MHz, sample 2 run fell from 117
+  to 44 and its iterations from 13,055 to 12,030 (8 %). At slow, 250 MHz, five
+  of six samples failed with a secant of the wrong sign, because a reading
+  taken 7 mV after a step was still lengthening from the step before.
+* Waking where the edge is due alone (commit 8217a0c, reverted in cd19cc9).
+  The search readings moved by up to 5 ps, as any change of the search's time
+  grid does. At slow, 250 MHz, sample 3 then put the code 1 lock at 0.371 V,
+  below vlow (0.376 V), and took code 2. In CI its lock was 0.3764 V, 0.15 mV
+  above vlow, and the second transient read that line 5.6 ps long, so code 1
+  is long at vlow. Sample 4 also needed a second transient it had not needed
+  before. The run was stopped there.
+
+The code rule's check at vlow rests on the search's lock estimate, which
+moves by a few millivolts with any change of the search. Slow, 250 MHz,
+sample 3 lies within that of vlow, so a cheaper search must first make that
+check a reading at vlow.
+
+The rerun of every matrix row on commit cd19cc9 (``signoff sim
+signoff/birch_taps.toml matrix phasegen range -j 2``, schematic) printed
+the same figures as the CI run of dba0eb3 in every run, to the last digit.

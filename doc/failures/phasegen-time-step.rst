@@ -29,3 +29,43 @@ codes at tt its DNL lies within 0.4 ps of a run with trtol=1 and a 5 ps limit,
 where trtol=1 and 20 ps gave 0.5 ps. The full 64 codes could not be run with a
 5 ps limit: both trtol settings stopped at 248.6 ns, on the corner of a tap
 source, with "timestep too small". A 2 ps limit stopped the same way at 17 ns.
+
+Step limit and cost
+-------------------
+
+About 60 % of the deck's 11,272 time points sit at the 30 ps limit, so we
+tried a longer limit to cut the bench's cost (13.4 CPU-minutes for its nine
+runs in the clean-clone CI run of dba0eb3). We ran ``signoff sim
+signoff/birch_taps.toml phasegen --corner tt --samples 2 -j 2`` on the
+schematic with each setting and compared the 64 DNL values of each sample
+against the deck as it stands.
+
+.. list-table:: tt, samples 1 and 2, schematic, against the default trtol and 30 ps
+   :header-rows: 1
+
+   * - setting
+     - time points
+     - CPU for both runs
+     - largest DNL change
+     - rms DNL change
+   * - default trtol, 30 ps (the deck)
+     - 11,272
+     - 160 s
+     - 
+     - 
+   * - default trtol, 60 ps
+     - 7,610
+     - 141 s
+     - 13.9 ps
+     - 4.6 to 5.3 ps
+   * - trtol=1, 60 ps
+     - 12,092
+     - 209 s
+     - 6.3 ps
+     - 2.4 to 2.6 ps
+
+Neither setting was kept. Note that the two runs with trtol=1 and with the
+deck's setting, both meant to resolve the edges, differ by up to 6.3 ps over
+the 64 codes. The 0.4 ps agreement above was found on the first 13 codes
+only, so the DNL figures may carry a larger time-step error than that. A run
+of all 64 codes with a fine step would settle it, and it has not been made.

@@ -140,3 +140,15 @@ and 251 s at fast, with a load of 4 to 7. Each corner takes 26 launch edges,
 which is the least this order allows, so tt and fast stay just over four
 minutes. The fast corner costs the most per nanosecond of line, because its
 edges are the steepest.
+
+Lost edges in the CI run of dba0eb3
+-----------------------------------
+
+In the clean-clone CI run of commit dba0eb3 the range bench took 134 s at tt,
+113 s at slow and 130 s at fast. At tt and slow the first edge of code 2 after
+code 7 was lost at both window edges, and so was the first edge of code 0
+after the rest at 0.71 VDD. Each loss clocks the line from rest again, and at
+tt the three losses added about 20 ns to the run's 190 ns. The deck was not
+changed. A longer first period after a change that switches a load off, and
+a better first guess for code 0 at 0.71 VDD (its line was 1.48 times shorter
+than at 0.29 VDD at tt, where the deck assumes 1.8), are the places to start.
