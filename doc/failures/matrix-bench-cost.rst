@@ -369,6 +369,11 @@ moves by a few millivolts with any change of the search. Slow, 250 MHz,
 sample 3 lies within that of vlow, so a cheaper search must first make that
 check a reading at vlow.
 
-The rerun of every matrix row on commit cd19cc9 (``signoff sim
-signoff/birch_taps.toml matrix phasegen range -j 2``, schematic) printed
-the same figures as the CI run of dba0eb3 in every run, to the last digit.
+The rerun of every matrix, phase generator and range run on commit cd19cc9
+(``signoff sim signoff/birch_taps.toml matrix phasegen range -j 2``,
+schematic) printed the same figures and search readings as the CI run of
+dba0eb3 in all 33 runs, to the last digit. It shared the machine with other
+runs (load average 3 to 8). Its runs took 49.4, 13.2 and 9.5 minutes against
+53.0, 13.4 and 6.3 in CI, and single runs of the same deck differed from CI by
+up to 60 % (slow, 250 MHz, sample 1 took 164 s against 103 s). A cost change
+smaller than that must be judged by iterations, as above, and not by seconds.
