@@ -24,8 +24,11 @@ MATCH_CYCLES = (12e-9, 20e-9)
 EARLY = (32e-9, 72e-9)
 LATE = (200e-9, 240e-9)
 
-# follow run: 30 mV steps and 2 mV/ns ramps of VCTRL, each followed by a hold
-STEPS = {"up": (100e-9, 500e-9), "down": (500e-9, 900e-9)}
+# follow run: 30 mV steps at 0.5, 0.29 and 0.71 VDD and 2 mV/ns ramps at 0.5 VDD, each followed
+# by a hold
+STEPS = {"up": (100e-9, 500e-9), "down": (500e-9, 900e-9),
+         "up_29": (2400e-9, 2800e-9), "down_29": (2800e-9, 3200e-9),
+         "down_71": (3900e-9, 4300e-9), "up_71": (4300e-9, 4700e-9)}
 RAMPS = {"up": (900e-9, 950e-9, 1350e-9), "down": (1350e-9, 1400e-9, 1800e-9)}
 SETTLED = 10e-9
 FOLLOW_BAND = 1e-3
@@ -270,17 +273,20 @@ def follow(run):
     tran = read_table(run / "pump_follow.txt")
     t = column(tran, "time")
     vctrl = column(tran, "v(vctrl)")
-    if t[-1] < RAMPS["down"][2]:
+    if t[-1] < max(stop for _, stop in STEPS.values()):
         raise MeasureError("the follow record ends early")
     times, lags = [], {}
     for node in ("vrep", "vbuf"):
         error = column(tran, f"v(xcp.{node})") - vctrl
+        steps = []
         for name, (start, stop) in STEPS.items():
             time, level, drift = follow_time(t, error, start, stop)
-            times.append(time)
+            steps.append(time)
             print(f"{node}_follow_{name}_ns = {1e9 * time:.2f}")
             print(f"{node}_offset_{name}_mv = {1e3 * level:.3f}")
             print(f"{node}_drift_{name}_mv = {1e3 * drift:.4f}")
+        print(f"{node}_step_ns = {1e9 * max(steps):.2f}")
+        times += steps
         lags[node] = []
         for name, (start, stop, hold) in RAMPS.items():
             lag = ramp_lag(t, error, start, stop)

@@ -305,19 +305,25 @@ def test_charge_window_of_part_cycles_fails():
 
 # ---- follow bench
 
-def follow_tran(folder, rep_tau=10e-9, buf_tau=5e-9, step_mv=25.0, lags_mv=(-12.0, 8.0), drift=0.0):
+def follow_tran(folder, rep_tau=10e-9, buf_tau=5e-9, step_mv=25.0, lags_mv=(-12.0, 8.0), drift=0.0, top_tau=None):
     """Errors to VCTRL that jump by step_mv at each step, build up to lags_mv during the ramps, and
-    decay with their own time constant; offsets of 1.5 mV (vrep) and -0.5 mV (vbuf)."""
-    t = np.round(np.arange(0, 1800e-9 + 1e-13, 0.1e-9), 13)
+    decay with their own time constant (vbuf's steps at 0.71 VDD with top_tau if given); offsets of
+    1.5 mV (vrep) and -0.5 mV (vbuf)."""
+    t = np.round(np.arange(0, 4700e-9 + 1e-13, 0.1e-9), 13)
     up, down = pump_post.RAMPS["up"], pump_post.RAMPS["down"]
-    vctrl = np.interp(t, [0, 100e-9, 100.1e-9, 500e-9, 500.1e-9, up[0], up[1], down[0], down[1], 1800e-9],
-                      [0.6, 0.6, 0.63, 0.63, 0.6, 0.6, 0.7, 0.7, 0.6, 0.6])
+    knots = [(0, 0.6), (100e-9, 0.6), (100.1e-9, 0.63), (500e-9, 0.63), (500.1e-9, 0.6), (up[0], 0.6),
+             (up[1], 0.7), (down[0], 0.7), (down[1], 0.6), (1800e-9, 0.6), (1950e-9, 0.348), (2400e-9, 0.348),
+             (2400.1e-9, 0.378), (2800e-9, 0.378), (2800.1e-9, 0.348), (3200e-9, 0.348), (3450e-9, 0.852),
+             (3900e-9, 0.852), (3900.1e-9, 0.822), (4300e-9, 0.822), (4300.1e-9, 0.852), (4700e-9, 0.852)]
+    vctrl = np.interp(t, *zip(*knots))
     columns = {"time": t, "v(vctrl)": vctrl}
     for node, tau, offset in (("vrep", rep_tau, 1.5e-3), ("vbuf", buf_tau, -0.5e-3)):
         error = np.full_like(t, offset)
-        for (start, _), sign in zip(pump_post.STEPS.values(), (-1, 1)):
+        for name, (start, _) in pump_post.STEPS.items():
+            sign = -1 if name.startswith("up") else 1
+            decay = top_tau if node == "vbuf" and name.endswith("71") and top_tau else tau
             after = t >= start
-            error[after] += sign * step_mv * 1e-3 * np.exp(-(t[after] - start) / tau)
+            error[after] += sign * step_mv * 1e-3 * np.exp(-(t[after] - start) / decay)
         for (start, stop, _), lag in zip((up, down), lags_mv):
             during = (t >= start) & (t < stop)
             error[during] += lag * 1e-3 * (1 - np.exp(-(t[during] - start) / tau))
@@ -353,6 +359,9 @@ def test_follow_times_offsets_and_lags(tmp_path):
     assert figures["vrep_lag_down_mv"] == pytest.approx(8 * (1 - np.exp(-5)), abs=0.02)
     assert figures["vrep_ramp_follow_up_ns"] == pytest.approx(10 * np.log(12 * (1 - np.exp(-5))), abs=0.15)
     assert figures["follow_ns"] == pytest.approx(10 * np.log(25), abs=0.15)
+    assert figures["vbuf_follow_up_29_ns"] == pytest.approx(5 * np.log(25), abs=0.15)
+    assert figures["vbuf_offset_down_71_mv"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["vbuf_step_ns"] == pytest.approx(5 * np.log(25), abs=0.15)
     assert figures["vbuf_lag_mv"] == pytest.approx(-12 * (1 - np.exp(-10)), abs=0.02)
 
 
@@ -367,6 +376,16 @@ def test_slower_replica_sets_the_follow_time(tmp_path):
     follow_tran(tmp_path, rep_tau=5e-9, buf_tau=12e-9)
     _, figures = run_follow(tmp_path)
     assert figures["follow_ns"] == pytest.approx(12 * np.log(25), abs=0.15)
+
+
+def test_slowest_step_sets_the_step_time(tmp_path):
+    # only vbuf's steps at the top of the window are slow
+    follow_tran(tmp_path, top_tau=9e-9)
+    _, figures = run_follow(tmp_path)
+    assert figures["vbuf_follow_down_71_ns"] == pytest.approx(9 * np.log(25), abs=0.15)
+    assert figures["vbuf_follow_up_ns"] == pytest.approx(5 * np.log(25), abs=0.15)
+    assert figures["vbuf_step_ns"] == pytest.approx(9 * np.log(25), abs=0.15)
+    assert figures["vrep_step_ns"] == pytest.approx(10 * np.log(25), abs=0.15)
 
 
 def test_follow_still_moving_fails(tmp_path):
@@ -388,7 +407,7 @@ def test_follow_record_ending_early_fails(tmp_path):
     follow_tran(tmp_path)
     path = tmp_path / "pump_follow.txt"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:16000]) + "\n")
+    path.write_text("\n".join(lines[:40000]) + "\n")
     result, _ = run_follow(tmp_path)
     assert result.returncode == 1
     assert "ends early" in result.stderr
