@@ -49,6 +49,12 @@ SETTLED_SLOPE = 0.02e-12
 SETTLING_RERUNS = 2
 SETTLING_GROWTH = 1.6
 
+# The pump's off-side buffer settles over about 200 ns after VCTRL moves, a tail that the model
+# does not have, so the first settling run is planned a quarter longer than the model's pole
+# asks. Planned on the pole alone it ended at 0.025 ps a cycle at slow and at ss_cold, and its
+# rerun from rest at 1.6 times the length cost more than the whole first run.
+SETTLING_MARGIN = 1.25
+
 # in periods
 LOCK_TOLERANCE = 1 / 128
 
@@ -80,7 +86,7 @@ AGREEMENT = 5e-12
 # settling run left them, so that it starts in lock with the replica and the off-side buffer
 # already settled to switching, which takes them of order 100 ns from the DC point.
 PUMP_STATE = ("vbp", "vz", "vrep", "vbuf", "vff", "sp", "sn", "rp", "rn", "a2d", "a2t", "b2t", "b2c",
-              "b2d", "b2o", "a1d", "a1t", "b1t", "b1c", "b1d", "b1o", "pbias")
+              "b2d", "b2o", "a1d", "a1t", "b1t", "b1c", "b1d", "b1o", "a1o", "vpf", "vpc", "vnc", "vsen", "pbias")
 
 # The behavioural line alone must give the fitted delay within this.
 FIT_CHECK = 1e-12
@@ -722,7 +728,8 @@ def loop_bench(run):
 
     # settling run
     print("# settling run: behavioural line; PFD, pump, loop capacitor, vwin and bias input on transistors")
-    settling_cycles = loop_cycles(beta_model, SETTLING_START * period)
+    settling_cycles = min(math.ceil(SETTLING_MARGIN * loop_cycles(beta_model, SETTLING_START * period)),
+                          MAX_SETTLING_CYCLES)
     for attempt in range(SETTLING_RERUNS + 1):
         data, counted, state = settling_run(run, fit, settling_cycles)
         settling = settling_figures(data, counted, vdd, period)

@@ -1,6 +1,7 @@
-* charge pump: up/down match over the VCTRL window at both reference edges, reset overlap and net charge at the lock point
+* charge pump: up/down match over the VCTRL window at both reference edges, reset overlap and net charge over the window
 .csparam vddc = {vdd}
 .csparam vref29 = {0.29*vdd}
+.csparam vref33 = {0.33*vdd}
 .csparam vref50 = {0.5*vdd}
 .csparam vref71 = {0.71*vdd}
 .option method=trap klu
@@ -9,6 +10,12 @@
 * with both switches on failed at its first point in the nominal run at slow, and the net charge
 * with it is the same to 0.1 aC.
 .option rshunt=1e12
+
+* With the folded-cascode vbuf buffer the transient took steps of about 3 ps throughout, because
+* Newton ran out of iterations at the default limit of 10 and cut the step. 40 iterations restore
+* the 20 ps steps. A looser current tolerance did the same, but the operating point then failed
+* at ss_cold.
+.option itl4=40
 
 Vdd vdd 0 {vdd}
 Vddcp vddcp 0 {vdd}
@@ -40,7 +47,8 @@ cstarve_p_dc vcp_dc vddbias 0.8p
 
 * switched pump
 * Both PFD inputs come from one 250 MHz source through 200 ohm with 80 ps edges. pump_en
-* rises at 2.5 ns, and VCTRL is held at the lock point through an ammeter.
+* rises at 2.5 ns, and VCTRL is held through an ammeter at each of 0.29, 0.33, 0.5 and 0.71 VDD
+* in turn, with the bias generator's input at the same level.
 Vclk clk 0 pulse(0 {vdd} 1.96n 80p 80p 1.92n 4n)
 Ra clk a 200
 Rb clk b 200
@@ -71,11 +79,21 @@ set wr_vecnames
 * -0.10 to +0.58 fC a cycle at tt.
 * The transient runs ahead of the sweeps because its operating point failed to converge in
 * one mismatch sample at tt when it followed them.
-tran 20p 20.5n 0 20p
-wrdata pump_tran.txt v(up) v(dn) v(xsw.vbuf) v(xsw.vrep) i(vcharge)
+alter vhold dc = vref29
+tran 20p 44.5n 0 20p
+wrdata pump_tran_29.txt v(up) v(dn) v(xsw.vbuf) v(xsw.vrep) v(vctrl) i(vcharge)
+alter vhold dc = vref33
+tran 20p 44.5n 0 20p
+wrdata pump_tran_33.txt v(up) v(dn) v(xsw.vbuf) v(xsw.vrep) v(vctrl) i(vcharge)
+alter vhold dc = vref50
+tran 20p 44.5n 0 20p
+wrdata pump_tran_50.txt v(up) v(dn) v(xsw.vbuf) v(xsw.vrep) v(vctrl) i(vcharge)
+alter vhold dc = vref71
+tran 20p 44.5n 0 20p
+wrdata pump_tran_71.txt v(up) v(dn) v(xsw.vbuf) v(xsw.vrep) v(vctrl) i(vcharge)
 
 * up alone, dn alone, both and neither with the reference at each window edge, then up and dn
-* alone with the reference at the lock point
+* alone with the reference at 0.5 and 0.33 VDD
 alter vref dc = vref29
 alter vselup dc = vddc
 alter vseldn dc = 0
@@ -121,6 +139,16 @@ alter vselup dc = 0
 alter vseldn dc = vddc
 dc Vsweep 0.15 1.05 0.005
 wrdata pump_dc_dn_ref50.txt i(vmeter)
+
+alter vref dc = vref33
+alter vselup dc = vddc
+alter vseldn dc = 0
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_up_ref33.txt i(vmeter)
+alter vselup dc = 0
+alter vseldn dc = vddc
+dc Vsweep 0.15 1.05 0.005
+wrdata pump_dc_dn_ref33.txt i(vmeter)
 
 .endc
 .end

@@ -17,8 +17,12 @@ REFERENCE_EDGES = ("ref29", "ref71")
 
 PERIOD = 4e-9
 
-# whole cycles of the short run, boundaries between pulses
-MATCH_CYCLES = (12e-9, 20e-9)
+# VCTRL points of the in-phase runs, in percent of VDD, each with its own reference current
+CHARGE_POINTS = (29, 33, 50, 71)
+
+# whole cycles of each in-phase run, boundaries between pulses: the charge is read in the last
+# window, and its change from the window before shows the settling
+CHARGE_WINDOWS = ((28e-9, 36e-9), (36e-9, 44e-9))
 
 # switching run: ripple early and late, each ten cycles
 EARLY = (32e-9, 72e-9)
@@ -180,18 +184,45 @@ def edge_figures(tables, vdd, tag):
     }
 
 
-def lock_point_current(run, vdd):
-    """Mean of up and dn at 0.5 VDD with the reference at the lock point, in A."""
-    up = read_table(run / "pump_dc_up_ref50.txt")
-    dn = read_table(run / "pump_dc_dn_ref50.txt")
-    point = 0.5 * vdd
+def point_current(run, vdd, percent):
+    """Mean of up and dn at percent of VDD with the reference at the same level, in A."""
+    tag = f"ref{percent}"
+    up = read_table(run / f"pump_dc_up_{tag}.txt")
+    dn = read_table(run / f"pump_dc_dn_{tag}.txt")
+    point = percent / 100 * vdd
     i_up = -value_at(sweep(up), column(up, "i(vmeter)"), point)
     i_dn = value_at(sweep(dn), column(dn, "i(vmeter)"), point)
     if i_up <= 0 or i_dn <= 0:
-        raise MeasureError("pump current has the wrong sign at the lock point")
-    print(f"up_ua_lock = {1e6 * i_up:.3f}")
-    print(f"dn_ua_lock = {1e6 * i_dn:.3f}")
+        raise MeasureError(f"pump current has the wrong sign at {point:.3f} V")
     return 0.5 * (i_up + i_dn)
+
+
+def window_mean(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if start < t[0] or stop > t[-1] or np.count_nonzero(inside) < 10:
+        raise MeasureError("the averaging window leaves the record")
+    return float(np.mean(v[inside]))
+
+
+def charge_point(run, vdd, percent):
+    """In-phase figures at one VCTRL point, read in the last window: charge a cycle and its change
+    from the window before, the charge over the point's own current, overlap and vbuf - VCTRL."""
+    current = point_current(run, vdd, percent)
+    tran = read_table(run / f"pump_tran_{percent}.txt")
+    t = column(tran, "time")
+    pumped = column(tran, "i(vcharge)")
+    earlier, last = CHARGE_WINDOWS
+    charge = charge_per_cycle(t, pumped, *last)
+    change = charge - charge_per_cycle(t, pumped, *earlier)
+    width = overlap(t, column(tran, "v(up)"), column(tran, "v(dn)"), 0.5 * vdd, *last)
+    offset = window_mean(t, column(tran, "v(xsw.vbuf)") - column(tran, "v(vctrl)"), *last)
+    print(f"icp_ua_{percent} = {1e6 * current:.3f}")
+    print(f"charge_fc_{percent} = {1e15 * charge:.4f}")
+    print(f"charge_change_fc_{percent} = {1e15 * change:.4f}")
+    print(f"charge_error_ps_{percent} = {1e12 * charge / current:.3f}")
+    print(f"overlap_ns_{percent} = {1e9 * width:.4f}")
+    print(f"vbuf_offset_mv_{percent} = {1e3 * offset:.3f}")
+    return {"error": charge / current, "offset": offset, "overlap": width}
 
 
 def match(run, vdd):
@@ -204,18 +235,13 @@ def match(run, vdd):
     print(f"slope_pct = {max(edge['slope'] for edge in edges.values()):.3f}")
     worst_mismatch = worst(edge["mismatch"] for edge in edges.values())
     print(f"mismatch_pct = {worst_mismatch:.3f}")
-    i_lock = lock_point_current(run, vdd)
 
-    tran = read_table(run / "pump_tran.txt")
-    t = column(tran, "time")
-    width = overlap(t, column(tran, "v(up)"), column(tran, "v(dn)"), 0.5 * vdd, *MATCH_CYCLES)
-    charge = charge_per_cycle(t, column(tran, "i(vcharge)"), *MATCH_CYCLES)
+    points = [charge_point(run, vdd, percent) for percent in CHARGE_POINTS]
+    width = points[CHARGE_POINTS.index(50)]["overlap"]
     print(f"overlap_ns = {1e9 * width:.4f}")
     print(f"static_error_est_ps = {1e12 * width * worst_mismatch / 100:.3f}")
-    print(f"charge_fc = {1e15 * charge:.4f}")
-    print(f"charge_error_ps = {1e12 * charge / i_lock:.3f}")
-    inside = (t >= MATCH_CYCLES[0]) & (t <= MATCH_CYCLES[1])
-    print(f"vbuf_offset_mv = {1e3 * (np.mean(column(tran, 'v(xsw.vbuf)')[inside]) - 0.5 * vdd):.3f}")
+    print(f"charge_error_ps = {1e12 * worst(point['error'] for point in points):.3f}")
+    print(f"vbuf_offset_mv = {1e3 * worst(point['offset'] for point in points):.3f}")
 
 
 def switching(run, vdd):

@@ -1,6 +1,9 @@
 * charge pump switched by the PFD at the lock point for 240 ns: ripple on vbuf and vrep
 .option method=trap klu
 
+* 40 Newton iterations a time point, as in the pump bench, for the same reason
+.option itl4=40
+
 Vdd vdd 0 {vdd}
 Vddpfd vddpfd 0 {vdd}
 xwin vctrl under over vmid vlow vdd 0 vwin

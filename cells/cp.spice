@@ -25,18 +25,20 @@ xMtrim sp vbp vdd vdd sg13_lv_pmos w=5.4u l=2u ng=2 $ the remaining fifth, densi
 * steering switches
 * The off side of each pair goes to vbuf, which is held at vctrl, so the sources stay at their
 * operating point while the pump is off.
-* Any step on sp or sn at a change-over moves charge into vctrl. At slow both switches of a pair
-* sit near saturation, so the threshold mismatch between them steps sp or sn, and one sample moved
-* 0.42 fC a cycle through the old 1.2 um dn pair. The switches are wide for that reason.
-xMup vctrl upb sp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ wide, see above
-xMupoff vbuf up sp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ matches xMup
+* Any step on sp or sn at a change-over moves charge into vctrl. Where a pair runs in weak
+* inversion (the up pair at the bottom of the window, the dn pair at the top), the threshold
+* mismatch between its two switches steps sp or sn by the same amount, so the switches need area.
+* The up pair is long rather than wide, because 9.6 um by 0.26 um tilted the nominal error by
+* 28 ps over the window, and 0.78 um left the source without headroom at 0.71 VDD at slow.
+xMup vctrl upb sp vdd sg13_lv_pmos w=4.8u l=0.52u ng=4 $ 2.5 um2, gate drive trimmed in pfd
+xMupoff vbuf up sp vdd sg13_lv_pmos w=4.8u l=0.52u ng=4 $ matches xMup
 xMdn vctrl dn sn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ wide, see above
 xMdnoff vbuf dnb sn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ matches xMdn
 
 * replica branch, a full copy of the pump
 xMrsrc rp vff vdd vdd sg13_lv_pmos w=64u l=6u ng=32 $ copy of xMsrc
 xMrtrim rp vbp vdd vdd sg13_lv_pmos w=5.4u l=2u ng=2 $ copy of xMtrim
-xMrup vrep vss rp vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 $ copy of xMup, always on
+xMrup vrep vss rp vdd sg13_lv_pmos w=4.8u l=0.52u ng=4 $ copy of xMup, always on
 xMrdn vrep vdd rn vss sg13_lv_nmos w=2.4u l=0.13u ng=8 $ copy of xMdn, always on
 xMrsink rn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ copy of xMsink
 
@@ -44,7 +46,7 @@ xMrsink rn ipump vss vss sg13_lv_nmos w=28u l=10u ng=14 $ copy of xMsink
 xMpbn pbias ipump vss vss sg13_lv_nmos w=4u l=10u
 xMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u $ diode for the PMOS tails
 
-* replica amplifier, vrep against vctrl, output vbp
+* replica amplifier, vrep against vsen, output vbp
 * An NMOS-input and a PMOS-input stage drive vbp in parallel, so one of them works at each end
 * of the window. Both tails are 1/10 of the reference. Three times 1/20 gave the amplifier a
 * systematic offset of 27 mV at 0.71 VDD at slow, so the mirror loads keep the density of
@@ -55,12 +57,12 @@ xMpbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u $ diode for the PMOS tails
 * 30 fF still left 1.09 mV.
 xMa2t a2t ipump vss vss sg13_lv_nmos w=1.6u l=10u
 xMa2p a2d vrep a2t vss sg13_lv_nmos w=4u l=0.5u $ weak inversion for gain
-xMa2m vbp vctrl a2t vss sg13_lv_nmos w=4u l=0.5u $ matches xMa2p
+xMa2m vbp vsen a2t vss sg13_lv_nmos w=4u l=0.5u $ matches xMa2p
 xMa2ld a2d a2d vdd vdd sg13_lv_pmos w=0.4u l=1.5u $ density of xMtrim
 xMa2lo vbp a2d vdd vdd sg13_lv_pmos w=0.4u l=1.5u $ matches xMa2ld
 xMb2t b2t pbias vdd vdd sg13_lv_pmos w=0.8u l=1u
 xMb2p b2c vrep b2t vdd sg13_lv_pmos w=0.4u l=1.5u $ density of xMtrim, so its source stays above vbp
-xMb2m vbp vctrl b2t vdd sg13_lv_pmos w=0.4u l=1.5u $ matches xMb2p
+xMb2m vbp vsen b2t vdd sg13_lv_pmos w=0.4u l=1.5u $ matches xMb2p
 xMb2ld b2d b2d vss vss sg13_lv_nmos w=1u l=1u $ cascoded mirror, removes the offset from vbp
 xMb2lc b2c b2c b2d vss sg13_lv_nmos w=1u l=1u $ cascode bias
 xMb2lo b2o b2d vss vss sg13_lv_nmos w=1u l=1u $ matches xMb2ld
@@ -69,20 +71,37 @@ xRz vbp vz vss rppd w=0.5u l=150u $ 78 kohm
 xCm vz vrep cap_cmim w=10u l=10u $ 0.15 pF Miller capacitor
 xCv vrep vss cap_cmim w=8u l=8u $ 0.1 pF, holds vrep against the switching kicks
 
-* off-branch buffer, vbuf follows vctrl, built the same way
-xMa1t a1t ipump vss vss sg13_lv_nmos w=8u l=10u ng=2 $ half the reference
-xMa1p a1d vctrl a1t vss sg13_lv_nmos w=4u l=1u $ weak inversion for gain, area for offset
-xMa1m vbuf vbuf a1t vss sg13_lv_nmos w=4u l=1u $ matches xMa1p
-xMa1ld a1d a1d vdd vdd sg13_lv_pmos w=2u l=2u $ mirror load, area for offset
-xMa1lo vbuf a1d vdd vdd sg13_lv_pmos w=2u l=2u $ matches xMa1ld
-xMb1t b1t pbias vdd vdd sg13_lv_pmos w=4u l=1u $ half the reference
-xMb1p b1c vctrl b1t vdd sg13_lv_pmos w=8u l=1u ng=2 $ weak inversion for gain, area for offset
-xMb1m vbuf vbuf b1t vdd sg13_lv_pmos w=8u l=1u ng=2 $ matches xMb1p
-xMb1ld b1d b1d vss vss sg13_lv_nmos w=2u l=2u $ cascoded mirror, area for offset
-xMb1lc b1c b1c b1d vss sg13_lv_nmos w=2u l=2u $ cascode bias
-xMb1lo b1o b1d vss vss sg13_lv_nmos w=2u l=2u $ matches xMb1ld
-xMb1lk vbuf b1c b1o vss sg13_lv_nmos w=2u l=2u $ matches xMb1lc
-xCbuf vbuf vss cap_cmim w=18u l=18u $ 0.49 pF, holds vbuf against the kicks of the wider switches
+* off-branch buffer, vbuf follows vsen
+* A folded cascode with an NMOS and a PMOS input pair, so that one pair works at each end of the
+* window and the output swings to within two saturation voltages of either rail. Every pair and
+* fold device sees the same drain voltage on both sides, so the offset stays within about 1.6 mV
+* from 0.29 to 0.71 VDD at every corner. The single stage keeps its dominant pole on xCbuf.
+xMa1t a1t ipump vss vss sg13_lv_nmos w=4u l=10u $ a quarter of the reference
+xMa1p a1d vsen a1t vss sg13_lv_nmos w=24u l=2u ng=4 $ weak inversion, 48 um2 for offset
+xMa1m a1o vbuf a1t vss sg13_lv_nmos w=24u l=2u ng=4 $ matches xMa1p
+xMb1t b1t pbias vdd vdd sg13_lv_pmos w=2u l=1u $ a quarter of the reference
+xMb1p b1d vsen b1t vdd sg13_lv_pmos w=16u l=2u ng=4 $ weak inversion, 32 um2 for offset
+xMb1m b1o vbuf b1t vdd sg13_lv_pmos w=16u l=2u ng=4 $ matches xMb1p
+xMa1ld a1d vpf vdd vdd sg13_lv_pmos w=36u l=4u ng=6 $ fold source, 1.5 times the tail, area for offset
+xMa1lo a1o vpf vdd vdd sg13_lv_pmos w=36u l=4u ng=6 $ matches xMa1ld
+xMa1kd b1c vpc a1d vdd sg13_lv_pmos w=16u l=4u ng=2 $ cascode
+xMa1ko vbuf vpc a1o vdd sg13_lv_pmos w=16u l=4u ng=2 $ matches xMa1kd
+xMb1ld b1d b1c vss vss sg13_lv_nmos w=4u l=8u $ fold mirror, area for offset
+xMb1lo b1o b1c vss vss sg13_lv_nmos w=4u l=8u $ matches xMb1ld
+xMb1kd b1c vnc b1d vss sg13_lv_nmos w=16u l=4u ng=2 $ cascode
+xMb1ko vbuf vnc b1o vss sg13_lv_nmos w=16u l=4u ng=2 $ matches xMb1kd
+
+* fold source gate
+* Its own diode at the fold's density, a third of pbias's, keeps the folds' overdrive low.
+xMpfd vpf vpf vdd vdd sg13_lv_pmos w=12u l=4u ng=2
+xMpfs vpf ipump vss vss sg13_lv_nmos w=2u l=10u $ an eighth of the reference
+
+* cascode gates, one saturation voltage above each fold device's
+xMpcd vpc vpc vdd vdd sg13_lv_pmos w=1u l=3u $ narrow diode, its overdrive sets the fold's drain voltage
+xMpcs vpc ipump vss vss sg13_lv_nmos w=2u l=10u $ an eighth of the reference
+xMncd vnc vnc vss vss sg13_lv_nmos w=1u l=3u $ narrow diode, as xMpcd
+xMncs vnc pbias vdd vdd sg13_lv_pmos w=1u l=1u $ an eighth of the reference
+xCbuf vbuf vss cap_cmim w=30u l=30u $ 1.36 pF, holds vbuf against the kicks of the long up switches
 
 * preset decode
 xUsel1 sel1b preset1 preset0 vdd vss sg13g2_nand2b_1
@@ -90,6 +109,16 @@ xUsel2 sel2 preset0 preset1 vdd vss sg13g2_nor2b_1
 xUsel2b sel2b sel2 vdd vss sg13g2_inv_1
 xUsel3b sel3b preset0 preset1 vdd vss sg13g2_nand2_1
 xUsel3 sel3 sel3b vdd vss sg13g2_inv_1
+
+* amplifier reference
+* While the VDD preset holds vctrl above the window, both amplifiers take vmid as their reference
+* instead, so vrep, vbp and vbuf stay near their mid-window state and do not have to recover from
+* the rails when the preset ends.
+xUsel1i sel1 sel1b vdd vss sg13g2_inv_1
+xMsenn vsen sel1b vctrl vss sg13_lv_nmos w=1u l=0.2u $ pass gate to vctrl, on outside the VDD preset
+xMsenp vsen sel1 vctrl vdd sg13_lv_pmos w=2u l=0.2u $ as xMsenn
+xMsmn vsen sel1 vmid vss sg13_lv_nmos w=1u l=0.2u $ pass gate to vmid, on during the VDD preset
+xMsmp vsen sel1b vmid vdd sg13_lv_pmos w=2u l=0.2u $ as xMsmn
 
 * preset switches
 * Each has well under 1 kohm on, so the time to reach vmid or vlow is set by the divider in vwin.

@@ -85,18 +85,21 @@ xUrst rstb killf armn vdd vss sg13g2_nor2_1
 * The pass gate stands in for one inverter so that up and upb switch together. The last stages
 * are skewed so that up and upb cross low and dn and dnb cross high, which keeps one switch of
 * each steering pair in the pump on through every transition.
-* xMupbp is narrow so that the up switch opens late. This cancels the net dn charge of about
-* 0.2 fC a cycle that the pump's large sources otherwise leave behind when they change over, and it
-* scales with gate delay as that charge scales with Icp. With the wider pump switches 0.47 um
-* leaves -0.01, -0.07 and +0.03 fC a cycle at tt, slow and fast.
+* The up stages drive the long up switches of the pump, with four times the gate area of the
+* earlier 0.13 um ones, so they are about 2.3 times as wide as they were for those.
+* xMupbp is narrow so that the up switch opens late. This cancels the net dn charge that the pump's
+* large sources otherwise leave behind when they change over, and it scales with gate delay as
+* that charge scales with Icp. A slower up rise (xMupp) takes about twice as much charge out at
+* 0.71 VDD as at 0.29 VDD, which flattens the error over the window, and xMdnbn then moves it by
+* the same amount everywhere. See the note on the spread of the charge error for the figures.
 xUup0 upr qupn killf vdd vss sg13g2_nor2_2
 xUup1 upi upr vdd vss sg13g2_inv_1
 xMtgun upt vdd upr vss sg13_lv_nmos w=1u l=0.13u $ matches the delay of xUup1
 xMtgup upt vss upr vdd sg13_lv_pmos w=1u l=0.13u $ as xMtgun
-xMupp up upi vdd vdd sg13_lv_pmos w=0.7u l=0.13u $ slow rise, crossing low
-xMupn up upi vss vss sg13_lv_nmos w=0.68u l=0.13u $ fall, trimmed for the pulse end
-xMupbp upb upt vdd vdd sg13_lv_pmos w=0.47u l=0.13u $ slow rise, trimmed for the pulse end
-xMupbn upb upt vss vss sg13_lv_nmos w=0.9u l=0.13u $ fast fall, crossing low
+xMupp up upi vdd vdd sg13_lv_pmos w=1.1u l=0.13u $ slow rise, crossing low, trimmed for the tilt
+xMupn up upi vss vss sg13_lv_nmos w=1.56u l=0.13u $ fall, trimmed for the pulse end
+xMupbp upb upt vdd vdd sg13_lv_pmos w=0.75u l=0.13u $ slow rise, trimmed for the pulse end
+xMupbn upb upt vss vss sg13_lv_nmos w=2.07u l=0.13u $ fast fall, crossing low
 
 * dn drivers
 xUdn0 dnr qdnn killf vdd vss sg13g2_nor2_2
@@ -106,5 +109,5 @@ xMtgdp dnt vss dnr vdd sg13_lv_pmos w=1u l=0.13u $ as xMtgdn
 xMdnp dn dni vdd vdd sg13_lv_pmos w=1.35u l=0.13u $ fast rise, crossing high
 xMdnn dn dni vss vss sg13_lv_nmos w=0.5u l=0.13u $ slow fall
 xMdnbp dnb dnt vdd vdd sg13_lv_pmos w=1.35u l=0.13u $ as xMdnp
-xMdnbn dnb dnt vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xMdnn
+xMdnbn dnb dnt vss vss sg13_lv_nmos w=0.35u l=0.13u $ slow fall, trimmed for the offset
 .ends pfd

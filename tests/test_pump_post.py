@@ -47,34 +47,50 @@ def trapezoid(t, starts, widths, ramp=40 * PS):
 
 def dc_tables(folder, up_ua=20.0, dn_slope=0.0, up_sign=1.0, center=0.57, scale=None, edges=None):
     """Up current constant, dn current 20 uA * (1 + dn_slope * (v - center)), on the bench's sweep,
-    times scale[tag] for each reference edge, and up and dn at the lock-point reference."""
-    scale = scale or {"ref29": 0.6, "ref71": 1.4}
+    times scale[tag] for each reference, with all four sweeps at the window edges and up and dn
+    alone at 0.33 and 0.5 VDD."""
+    scale = scale or {"ref29": 0.6, "ref33": 0.7, "ref71": 1.4}
     edges = edges or {}
     v = np.round(np.arange(0.30, 0.92001, 0.005), 6)
-    for tag in ("ref29", "ref71", "ref50"):
+    for tag in ("ref29", "ref33", "ref50", "ref71"):
         factor = scale.get(tag, 1.0)
         slope, middle = edges.get(tag, (dn_slope, center))
         dn = factor * 20e-6 * (1 + slope * (v - middle))
         up = np.full_like(v, factor * up_ua * 1e-6)
         currents = {"up": -up_sign * up, "dn": dn, "both": -(up - dn), "off": np.full_like(v, -30e-12)}
         for name, current in currents.items():
-            if tag == "ref50" and name in ("both", "off"):
+            if tag in ("ref33", "ref50") and name in ("both", "off"):
                 continue
             write_table(folder / f"pump_dc_{name}_{tag}.txt", {"v-sweep": v, "i(vmeter)": current})
 
 
-def match_tran(folder, up_delay=30 * PS, up_width=420 * PS, dn_width=460 * PS, pump_current=-2e-6):
-    """Pulses every 4 ns from 1.96 ns, dn first; the holding source carries pump_current
-    during the dn pulse, so the pump adds -pump_current times its width each cycle."""
-    t = np.round(np.arange(0, 20.5e-9, 5 * PS), 15)
-    starts = 1.96e-9 + PERIOD * np.arange(5)
-    up = trapezoid(t, starts + up_delay, np.full(5, up_width))
-    dn = trapezoid(t, starts, np.full(5, dn_width))
-    current = pump_current * dn / VDD
-    write_table(folder / "pump_tran.txt", {"time": t, "v(up)": up, "v(dn)": dn,
-                                           "v(xsw.vbuf)": np.full_like(t, 0.5 * VDD + 1e-3),
-                                           "v(xsw.vrep)": np.full_like(t, 0.5 * VDD),
-                                           "i(vcharge)": current})
+POINTS = (29, 33, 50, 71)
+
+
+def match_tran(folder, up_delay=30 * PS, up_width=420 * PS, dn_width=460 * PS, pump_current=-2e-6,
+               currents=None, late=None, offsets=None):
+    """In-phase runs at each VCTRL point: pulses every 4 ns from 1.96 ns, dn first. The holding
+    source carries the point's current during the dn pulse (late[point] from 36 ns on), so the
+    pump adds minus that current times the dn width each cycle; vbuf sits offsets[point] above
+    VCTRL."""
+    currents = currents or {}
+    late = late or {}
+    offsets = offsets or {}
+    t = np.round(np.arange(0, 44.5e-9, 5 * PS), 15)
+    starts = 1.96e-9 + PERIOD * np.arange(11)
+    up = trapezoid(t, starts + up_delay, np.full(11, up_width))
+    dn = trapezoid(t, starts, np.full(11, dn_width))
+    for point in POINTS:
+        vctrl = point / 100 * VDD
+        early = currents.get(point, pump_current)
+        held = np.where(t < 36e-9, early, late.get(point, early))
+        write_table(folder / f"pump_tran_{point}.txt", {
+            "time": t, "v(up)": up, "v(dn)": dn,
+            "v(xsw.vbuf)": np.full_like(t, vctrl + offsets.get(point, 1e-3)),
+            "v(xsw.vrep)": np.full_like(t, vctrl),
+            "v(vctrl)": np.full_like(t, vctrl),
+            "i(vcharge)": held * dn / VDD,
+        })
 
 
 def switching_tran(folder, early_mv=2.0, late_mv=2.0, rep_scale=0.25):
@@ -159,22 +175,69 @@ def test_overlap_charge_and_static_error(tmp_path):
     assert result.returncode == 0, result.stderr
     # up from 30 ps after dn starts, for 420 ps, inside the 460 ps dn pulse
     assert figures["overlap_ns"] == pytest.approx(0.420, abs=1e-3)
+    assert figures["overlap_ns_29"] == pytest.approx(0.420, abs=1e-3)
     # 2 uA out of the holding source for 460 ps is 0.92 fC into VCTRL a cycle
-    assert figures["charge_fc"] == pytest.approx(0.92, abs=0.005)
-    # divided by the lock-point current (ref50, scale 1), not by either edge's
-    assert figures["up_ua_lock"] == pytest.approx(20.2, abs=1e-3)
-    assert figures["charge_error_ps"] == pytest.approx(0.92e-15 / 20.1e-6 * 1e12, abs=0.3)
+    assert figures["charge_fc_50"] == pytest.approx(0.92, abs=0.005)
+    assert figures["charge_change_fc_50"] == pytest.approx(0.0, abs=1e-4)
     mismatch = 100 * 0.2 / 20.1
     assert figures["mismatch_pct"] == pytest.approx(mismatch, abs=1e-3)
     assert figures["static_error_est_ps"] == pytest.approx(420 * mismatch / 100, abs=0.05)
-    assert figures["vbuf_offset_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["vbuf_offset_mv_71"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_charge_error_over_each_points_own_current(tmp_path):
+    # the same charge everywhere, over 0.6, 0.7, 1 and 1.4 times 20.1 uA
+    dc_tables(tmp_path, up_ua=20.2)
+    match_tran(tmp_path)
+    result, figures = run(tmp_path, "match")
+    assert result.returncode == 0, result.stderr
+    for point, factor in ((29, 0.6), (33, 0.7), (50, 1.0), (71, 1.4)):
+        assert figures[f"icp_ua_{point}"] == pytest.approx(20.1 * factor, abs=1e-3)
+        assert figures[f"charge_error_ps_{point}"] == pytest.approx(920 / (20.1 * factor), abs=0.3)
+    # the least current gives the largest error
+    assert figures["charge_error_ps"] == pytest.approx(920 / (20.1 * 0.6), abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(33, 71), (71, 33)])
+@pytest.mark.parametrize("held", [(-2e-6, 2.2e-6), (-2.2e-6, 2e-6)])
+def test_worst_charge_error_keeps_its_sign_in_both_orders(tmp_path, first, second, held):
+    # +46 ps at one point against -50.6 ps at the other, and the reverse; the larger magnitude is
+    # picked with its sign whichever point holds it
+    dc_tables(tmp_path, scale={"ref29": 1.0, "ref33": 1.0, "ref71": 1.0})
+    match_tran(tmp_path, pump_current=0.0, currents={first: held[0], second: held[1]})
+    result, figures = run(tmp_path, "match")
+    assert result.returncode == 0, result.stderr
+    errors = [-current * 460e-12 / 20e-6 * 1e12 for current in held]
+    assert figures[f"charge_error_ps_{first}"] == pytest.approx(errors[0], abs=0.3)
+    assert figures[f"charge_error_ps_{second}"] == pytest.approx(errors[1], abs=0.3)
+    assert figures["charge_error_ps"] == pytest.approx(max(errors, key=abs), abs=0.3)
+    assert figures["charge_error_ps_29"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_change_between_windows_shows_the_settling(tmp_path):
+    dc_tables(tmp_path)
+    match_tran(tmp_path, late={50: -2.5e-6})
+    _, figures = run(tmp_path, "match")
+    # read in the last window, 36 to 44 ns, and 0.23 fC a cycle above the window before
+    assert figures["charge_fc_50"] == pytest.approx(1.15, abs=0.005)
+    assert figures["charge_change_fc_50"] == pytest.approx(0.23, abs=0.005)
+    assert figures["charge_change_fc_29"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_vbuf_offset_worst_of_the_points(tmp_path):
+    dc_tables(tmp_path)
+    match_tran(tmp_path, offsets={29: 0.4e-3, 33: -2.5e-3, 50: 0.1e-3, 71: 1.8e-3})
+    _, figures = run(tmp_path, "match")
+    assert figures["vbuf_offset_mv_29"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["vbuf_offset_mv"] == pytest.approx(-2.5, abs=1e-3)
 
 
 def test_charge_sign_follows_the_holding_source(tmp_path):
     dc_tables(tmp_path)
     match_tran(tmp_path, pump_current=+2e-6)
     _, figures = run(tmp_path, "match")
-    assert figures["charge_fc"] == pytest.approx(-0.92, abs=0.005)
+    assert figures["charge_fc_50"] == pytest.approx(-0.92, abs=0.005)
+    assert figures["charge_error_ps"] < 0
 
 
 def test_real_dc_sweeps_of_the_bench(tmp_path):
@@ -215,14 +278,52 @@ def test_missing_overlap_fails(tmp_path):
     assert "no overlap" in result.stderr
 
 
-def test_missing_tran_file_fails(tmp_path):
+@pytest.mark.parametrize("point", POINTS)
+def test_missing_tran_file_fails(tmp_path, point):
     dc_tables(tmp_path)
+    match_tran(tmp_path)
+    (tmp_path / f"pump_tran_{point}.txt").unlink()
     result, _ = run(tmp_path, "match")
     assert result.returncode == 1
-    assert "pump_tran.txt" in result.stderr
+    assert f"pump_tran_{point}.txt" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["pump_dc_up_ref29.txt", "pump_dc_off_ref71.txt", "pump_dc_dn_ref50.txt"])
+def test_tran_without_vctrl_fails(tmp_path):
+    dc_tables(tmp_path)
+    match_tran(tmp_path)
+    path = tmp_path / "pump_tran_33.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(vctrl)", "v(vctl)")
+    path.write_text("\n".join(lines) + "\n")
+    result, _ = run(tmp_path, "match")
+    assert result.returncode == 1
+    assert "no column v(vctrl)" in result.stderr
+
+
+def test_tran_ending_early_fails(tmp_path):
+    dc_tables(tmp_path)
+    match_tran(tmp_path)
+    path = tmp_path / "pump_tran_71.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:8000]) + "\n")
+    result, _ = run(tmp_path, "match")
+    assert result.returncode == 1
+    assert "leaves the record" in result.stderr
+
+
+def test_garbled_tran_row_fails(tmp_path):
+    dc_tables(tmp_path)
+    match_tran(tmp_path)
+    path = tmp_path / "pump_tran_29.txt"
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result, _ = run(tmp_path, "match")
+    assert result.returncode == 1
+
+
+@pytest.mark.parametrize("name", ["pump_dc_up_ref29.txt", "pump_dc_off_ref71.txt", "pump_dc_dn_ref50.txt",
+                                  "pump_dc_up_ref33.txt"])
 def test_missing_dc_sweep_fails(tmp_path, name):
     dc_tables(tmp_path)
     match_tran(tmp_path)
