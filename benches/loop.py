@@ -49,10 +49,10 @@ SETTLED_SLOPE = 0.02e-12
 SETTLING_RERUNS = 2
 SETTLING_GROWTH = 1.6
 
-# The pump's off-side buffer settles over about 200 ns after VCTRL moves, a tail that the model
-# does not have, so the first settling run is planned a quarter longer than the model's pole
-# asks. Planned on the pole alone it ended at 0.025 ps a cycle at slow and at ss_cold, and its
-# rerun from rest at 1.6 times the length cost more than the whole first run.
+# The settling run starts T/64 from lock, where the pump's off-side buffer slews for part of each
+# cycle, so it settles slower than the model's pole (fitted tau 9.56 against 8.34 cycles at fast
+# on the buffer with full-reference tails). The first run is planned a quarter longer than the
+# pole asks, because its rerun from rest at 1.6 times the length costs more than the first run.
 SETTLING_MARGIN = 1.25
 
 # in periods

@@ -73,28 +73,31 @@ xCv vrep vss cap_cmim w=8u l=8u $ 0.1 pF, holds vrep against the switching kicks
 
 * off-branch buffer, vbuf follows vsen
 * A folded cascode with an NMOS and a PMOS input pair, so that one pair works at each end of the
-* window and the output swings to within two saturation voltages of either rail. Every pair and
-* fold device sees the same drain voltage on both sides, so the offset stays within about 1.6 mV
-* from 0.29 to 0.71 VDD at every corner. The single stage keeps its dominant pole on xCbuf.
-xMa1t a1t ipump vss vss sg13_lv_nmos w=4u l=10u $ a quarter of the reference
-xMa1p a1d vsen a1t vss sg13_lv_nmos w=24u l=2u ng=4 $ weak inversion, 48 um2 for offset
-xMa1m a1o vbuf a1t vss sg13_lv_nmos w=24u l=2u ng=4 $ matches xMa1p
-xMb1t b1t pbias vdd vdd sg13_lv_pmos w=2u l=1u $ a quarter of the reference
-xMb1p b1d vsen b1t vdd sg13_lv_pmos w=16u l=2u ng=4 $ weak inversion, 32 um2 for offset
-xMb1m b1o vbuf b1t vdd sg13_lv_pmos w=16u l=2u ng=4 $ matches xMb1p
-xMa1ld a1d vpf vdd vdd sg13_lv_pmos w=36u l=4u ng=6 $ fold source, 1.5 times the tail, area for offset
-xMa1lo a1o vpf vdd vdd sg13_lv_pmos w=36u l=4u ng=6 $ matches xMa1ld
-xMa1kd b1c vpc a1d vdd sg13_lv_pmos w=16u l=4u ng=2 $ cascode
-xMa1ko vbuf vpc a1o vdd sg13_lv_pmos w=16u l=4u ng=2 $ matches xMa1kd
-xMb1ld b1d b1c vss vss sg13_lv_nmos w=4u l=8u $ fold mirror, area for offset
-xMb1lo b1o b1c vss vss sg13_lv_nmos w=4u l=8u $ matches xMb1ld
-xMb1kd b1c vnc b1d vss sg13_lv_nmos w=16u l=4u ng=2 $ cascode
-xMb1ko vbuf vnc b1o vss sg13_lv_nmos w=16u l=4u ng=2 $ matches xMb1kd
+* window and the output swings to within two saturation voltages of either rail. Its pole sits on
+* xCbuf, and between pulses the pump's own source and sink load vbuf, which holds the loop gain to
+* 25 to 36 dB. Every tail carries the whole reference so that the unity gain reaches 11 to 45 MHz,
+* and the fold, mirror and cascode devices are short, because with 4 to 8 um devices their
+* capacitance on the fold nodes held the buffer to 3 to 11 MHz with 32 to 49 degrees of margin.
+* vbuf then follows a 30 mV step within 1 mV in 20 to 56 ns.
+xMa1t a1t ipump vss vss sg13_lv_nmos w=16u l=10u ng=4 $ the reference
+xMa1p a1d vsen a1t vss sg13_lv_nmos w=48u l=1u ng=8 $ weak inversion at the full tail, 48 um2 for offset
+xMa1m a1o vbuf a1t vss sg13_lv_nmos w=48u l=1u ng=8 $ matches xMa1p
+xMb1t b1t pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ the reference
+xMb1p b1d vsen b1t vdd sg13_lv_pmos w=32u l=1u ng=8 $ weak inversion at the full tail, 32 um2 for offset
+xMb1m b1o vbuf b1t vdd sg13_lv_pmos w=32u l=1u ng=8 $ matches xMb1p
+xMa1ld a1d vpf vdd vdd sg13_lv_pmos w=36u l=1u ng=6 $ fold source, 1.5 times the tail, short for the fold pole
+xMa1lo a1o vpf vdd vdd sg13_lv_pmos w=36u l=1u ng=6 $ matches xMa1ld
+xMa1kd b1c vpc a1d vdd sg13_lv_pmos w=16u l=1u $ cascode, short for the fold pole
+xMa1ko vbuf vpc a1o vdd sg13_lv_pmos w=16u l=1u $ matches xMa1kd
+xMb1ld b1d b1c vss vss sg13_lv_nmos w=12u l=2u ng=3 $ fold mirror, wide so it stays saturated at 0.29 VDD
+xMb1lo b1o b1c vss vss sg13_lv_nmos w=12u l=2u ng=3 $ matches xMb1ld
+xMb1kd b1c vnc b1d vss sg13_lv_nmos w=16u l=1u $ cascode
+xMb1ko vbuf vnc b1o vss sg13_lv_nmos w=16u l=1u $ matches xMb1kd
 
 * fold source gate
 * Its own diode at the fold's density, a third of pbias's, keeps the folds' overdrive low.
-xMpfd vpf vpf vdd vdd sg13_lv_pmos w=12u l=4u ng=2
-xMpfs vpf ipump vss vss sg13_lv_nmos w=2u l=10u $ an eighth of the reference
+xMpfd vpf vpf vdd vdd sg13_lv_pmos w=12u l=1u ng=2
+xMpfs vpf ipump vss vss sg13_lv_nmos w=8u l=10u $ half the reference
 
 * cascode gates, one saturation voltage above each fold device's
 xMpcd vpc vpc vdd vdd sg13_lv_pmos w=1u l=3u $ narrow diode, its overdrive sets the fold's drain voltage
