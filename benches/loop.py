@@ -49,10 +49,11 @@ SETTLED_SLOPE = 0.02e-12
 SETTLING_RERUNS = 2
 SETTLING_GROWTH = 1.6
 
-# The settling run starts T/64 from lock, where the pump's off-side buffer slews for part of each
-# cycle, so it settles slower than the model's pole (fitted tau 9.56 against 8.34 cycles at fast
-# on the buffer with full-reference tails). The first run is planned a quarter longer than the
-# pole asks, because its rerun from rest at 1.6 times the length costs more than the first run.
+# The settling run, started T/64 from lock, still settles slower than the model's pole (fitted tau
+# 9.56 against 8.34 cycles at fast with the full-reference vbuf tails, 8.29 with an ideal vbuf),
+# so the first run is planned a quarter longer than the pole asks. Planned on the pole alone it
+# would end near 0.02 ps a cycle, and its rerun from rest at 1.6 times the length costs more than
+# the whole first run.
 SETTLING_MARGIN = 1.25
 
 # in periods

@@ -75,9 +75,10 @@ xCv vrep vss cap_cmim w=8u l=8u $ 0.1 pF, holds vrep against the switching kicks
 * A folded cascode with an NMOS and a PMOS input pair, so that one pair works at each end of the
 * window and the output swings to within two saturation voltages of either rail. Its pole sits on
 * xCbuf, and between pulses the pump's own source and sink load vbuf, which holds the loop gain to
-* 25 to 36 dB. Every tail carries the whole reference so that the unity gain reaches 11 to 45 MHz,
+* 26 to 39 dB. Every tail carries the whole reference so that the unity gain reaches 13 to 50 MHz,
 * and the fold, mirror and cascode devices are short, because with 4 to 8 um devices their
-* capacitance on the fold nodes held the buffer to 3 to 11 MHz with 32 to 49 degrees of margin.
+* capacitance on the fold nodes held the buffer to 3 to 11 MHz with as little as 32 degrees of
+* margin.
 * vbuf then follows a 30 mV step within 1 mV in 20 to 56 ns.
 xMa1t a1t ipump vss vss sg13_lv_nmos w=16u l=10u ng=4 $ the reference
 xMa1p a1d vsen a1t vss sg13_lv_nmos w=48u l=1u ng=8 $ weak inversion at the full tail, 48 um2 for offset

@@ -26,10 +26,10 @@ cells did not change since commit 7c9d6c4, and their runs gave the same figures 
 to the last digit printed. Both targets keep what the benches print in ``build/crossings``.
 
 Note that the pump, PFD and closed-loop runs below were made with the rebuilt pump and PFD
-of commit d49e6e1 (folded-cascode vbuf, longer up switches), which are not the landed cells
-(note "Whole DLL slower than the model with the rebuilt pump"). The landed pump and PFD are
-those of commit 8582b0b, and their crossing runs were not made again. The bias bench's deck
-carries the pump as a load, so its figures also come with the rebuilt pump.
+of commit d49e6e1 (folded-cascode vbuf, longer up switches). The landed pump (commit 1643e1c)
+has the same switches and PFD with a faster vbuf buffer (note "vbuf following VCTRL too
+slowly"), and its crossing runs were not made. The bias bench's deck carries the pump as a
+load, so its figures also come with the rebuilt pump of commit d49e6e1.
 
 How the figures are judged
 --------------------------

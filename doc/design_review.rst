@@ -366,9 +366,8 @@ yet and stands in ``signoff/pending``.
      - moderate
      - The statements in loopcap.spice, the loop-slow-settling note, R15, R16, the two-run
        note and R25 were written again from the self-biased loop's runs. The duty margin,
-       the charge error's σ, the retiming and the spacing split note's duty remark are not
-       fixed yet. A pump with σ 3.6 to 5.4 ps at four window points was built and not
-       landed (R33).
+       the retiming and the spacing split note's duty remark are not fixed yet. The pump's
+       charge error now has σ of 3.2 to 6.3 ps at four window points at slow (R33).
      - duty_cycle and pump charge_error rows in CI, met on the fixed seeds; no code-step
        run of the phase generator yet.
    * - R33
@@ -377,14 +376,18 @@ yet and stands in ``signoff/pending``.
        charge there gave +13.2 ps nominal and up to +34.7 ps over the six seeds, and the
        pump rows judged 0.5 VDD alone.
      - serious
-     - Not fixed. A folded-cascode vbuf buffer with both input pairs (within 1 mV from 0.29
-       to 0.5 VDD), up switches at 0.52 µm and retrimmed PFD drivers met every pump row at
-       four window points with σ at most 5.4 ps, and brought the settled static error to
-       +1.1, −0.9 and −4.4 ps. The whole DLL then settled up to 40 % slower than the model
-       and model_agreement failed at fast, so those cells are not landed
-       (doc/failures/cp-new-pump-model-agreement.rst). The loop bench prints the static
-       error that the pump's six seeds give at its own lock point, as an estimate.
-     - The loop bench's static_error_seed*_est_ps at every corner, which in the CI run read −23.7 to +5.1, −39.4 to −5.5 and −18.6 to +4.2 ps at tt, slow and fast, so the population misses at slow.
+     - Fixed except the offset aim. The pump has a folded-cascode vbuf buffer with both input
+       pairs, full-reference tails and short fold devices, up switches at 0.52 µm and
+       retrimmed PFD drivers (commit 1643e1c). It meets every pump row at four window points
+       with σ of 6.26, 5.87, 3.16 and 4.52 ps at slow, and vbuf follows a 30 mV step within
+       56 ns. vbuf − VCTRL is within 0.4 mV at 0.29 and 0.33 VDD but reaches −1.6 and −3.4 mV
+       at 0.5 and 0.71 VDD at slow. An earlier buffer that took up to 285 ns made the whole
+       DLL settle up to 40 % slower than the model (doc/failures/cp-new-pump-model-agreement.rst,
+       doc/failures/cp-vbuf-follow-speed.rst, doc/charge_pump.rst).
+     - The pump rows and the σ rows at slow with six samples, and the loop bench's
+       static_error and static_error_seed*_est_ps at every corner (+2.04, +0.28 and −3.53 ps,
+       seeds −3.6 to +5.4, −8.1 to +7.5 and −8.5 to −2.0 ps at tt, slow and fast, from the
+       loop bench on commit 1643e1c and at fast on the same circuit).
    * - R34
      - While the VDD preset held VCTRL, the replica amplifier and vbuf ran to their rails,
        and the in-phase charge took about 0.3 µs to recover after the release. The model's

@@ -173,7 +173,8 @@ cells, so the switches do not set it.
 Status
 ------
 
-The pump and PFD cells that this note describes are not the landed ones. With them the whole
-DLL settled up to 40 % slower than the model at fast and model_agreement failed, so the design
-keeps the pump and PFD of commit 8582b0b and the pump bench at 0.5 VDD (note "Whole DLL slower
-than the model with the rebuilt pump"). The cells stay in the history at commit d49e6e1.
+These switches and driver trims are landed again with a faster vbuf buffer (commit 1643e1c),
+which brought the whole DLL back into agreement with the model (note "Whole DLL slower than
+the model with the rebuilt pump"). The buffer's larger tails and short devices move the σ at
+slow to 6.26, 5.87, 3.16 and 4.52 ps at the four points, and its present figures are in the
+charge pump document.

@@ -123,7 +123,9 @@ the 20 ps steps and converges at every corner tried.
 Status
 ------
 
-The pump and PFD cells that this note describes are not the landed ones. With them the whole
-DLL settled up to 40 % slower than the model at fast and model_agreement failed, so the design
-keeps the pump and PFD of commit 8582b0b and the pump bench at 0.5 VDD (note "Whole DLL slower
-than the model with the rebuilt pump"). The cells stay in the history at commit d49e6e1.
+The long tail after a step is not the bias settling that the paragraph on the follow bench
+gives. With ipump held still the buffer was as slow, and the cause was its low unity gain and
+the pump's load on vbuf (note "vbuf following VCTRL too slowly"). The buffer landed with
+commit 1643e1c has full-reference tails and short fold, mirror and cascode devices. It
+follows within 56 ns, and its offset misses the 1 mV aim at 0.5 and 0.71 VDD (figures in the
+charge pump document).

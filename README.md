@@ -65,9 +65,9 @@ The table below is signoff's own `build/signoff/birch_taps/spec/table.md` of tha
 | net charge a cycle with in-phase PFD inputs over the mid-window current, with mismatch | at least -20, at most 20 | 18.447 | ps | slow sample 2 | -13.117 | 18.447 | met on the schematic |
 | bias generator's vcn, vcp and ipump overshoot, 30 mV VCTRL steps at 0.3 and 0.7 VDD | at most 5 | 7.6542 | % | fast | 2.1788 | 7.6542 | missed on the schematic |
 
-The pump with a folded-cascode vbuf buffer, longer up switches and retrimmed PFD drivers, which holds the charge error's σ under 5.5 ps at four window points and brought the settled static error to within ±4.5 ps, was built and not landed: with it the whole DLL settled up to 40 % slower than the model and model_agreement failed at fast (doc/failures/cp-new-pump-model-agreement.rst). A quieter bias generator with 2.3 to 2.9 ps of jitter and under 3 % of overshoot was built and not landed either, because its added devices redraw the matrix bench's fixed mismatch samples, on which tap_spacing and duty_cycle miss (doc/failures/bias-mismatch-draws.rst). So the design review's R33 to R36 stay open (doc/design_review.rst). The static error with the pump's six seeds at the loop's lock point reaches past −20 ps at slow (loop bench estimate, doc/failures/loop-static-error-seeds.rst). The forced two-period starts of the model bench could not be made (doc/failures/harmonic-start-not-forceable.rst). `make agreement` now runs the loop bench at 200 and 320 MHz at every corner; the runs made are in doc/model.rst, and at slow and 320 MHz run b's first error lay just outside T/128, so that run failed its count check (doc/failures/loop-step-start-320-slow.rst).
+The table above is from the earlier pump. The pump with a folded-cascode vbuf buffer, longer up switches and retrimmed PFD drivers is now landed with a faster buffer (commit 1643e1c): its first version left vbuf lagging VCTRL, so the whole DLL settled up to 40 % slower than the model, and with full-reference tails and short fold devices the loop bench reads model errors of 6.41, 3.94 and 0.17 % at tt, slow and fast (doc/failures/cp-new-pump-model-agreement.rst, doc/charge_pump.rst). The CI table has not been run on it. A quieter bias generator with 2.3 to 2.9 ps of jitter and under 3 % of overshoot was built and not landed, because its added devices redraw the matrix bench's fixed mismatch samples, on which tap_spacing and duty_cycle miss (doc/failures/bias-mismatch-draws.rst). So the design review's R34 to R36 stay open, and R33 is fixed except the 1 mV aim for vbuf's offset (doc/design_review.rst). The static error with the earlier pump's six seeds at the loop's lock point reaches past −20 ps at slow (loop bench estimate, doc/failures/loop-static-error-seeds.rst), and with the landed pump the same estimate reads −8.1 to +7.5 ps. The forced two-period starts of the model bench could not be made (doc/failures/harmonic-start-not-forceable.rst). `make agreement` now runs the loop bench at 200 and 320 MHz at every corner; the runs made are in doc/model.rst, and at slow and 320 MHz run b's first error lay just outside T/128, so that run failed its count check (doc/failures/loop-step-start-320-slow.rst).
 
-The crossing-corner runs (doc/crossings.rst, `make crossings` and `make crossing-loop`) were made again, the pump, PFD and loop ones on the rebuilt pump that is not landed. The lock transients in `doc/plots/` are from the earlier CI run of 78cc030 and were not drawn again. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`.
+The crossing-corner runs (doc/crossings.rst, `make crossings` and `make crossing-loop`) were made again, the pump, PFD and loop ones on the rebuilt pump's first buffer (commit d49e6e1), not on the landed one. The lock transients in `doc/plots/` are from the earlier CI run of 78cc030 and were not drawn again. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`.
 
 The cost of each bench in that run, as wall-clock minutes summed over its runs: matrix 53.0 (21 runs, the longest 3.7, 14.9 % of its 25-minute time-out), loop 52.2 (3 runs, the longest 18.3, 30.5 % of its 60-minute time-out), model 25.7 (3 runs, the longest 9.1, 30.5 % of its 30-minute time-out), phasegen 13.4 (9 runs, the longest 1.7, 5.6 % of its 30-minute time-out), range 6.3 (3 runs, the longest 2.2, 7.4 % of its 30-minute time-out), pump 4.1 (9 runs, the longest 0.5, 9.7 % of its 5-minute time-out), pump_switching 2.6 (3 runs, the longest 0.9, 8.9 % of its 10-minute time-out), bias 2.1 (3 runs, the longest 0.7, 14.2 % of its 5-minute time-out), logic 0.1 (1 runs, the longest 0.1, 1.2 % of its 10-minute time-out). Every bench finished within a third of its time-out. The CPU time of every signoff run together was 157.8 minutes of user time and 1.1 of system time, over the 120 core-minutes aimed at, so a two-core machine would need more than an hour for CI.
 
