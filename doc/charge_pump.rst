@@ -84,6 +84,9 @@ signoff/birch_taps.toml pump --corner tt,slow,fast``, which runs six samples at 
 the switching figures from ``... pump_switching --corner tt,slow,fast`` and the follow
 figures from ``... pump_follow --corner tt,slow,fast``. These three were run on a copy of
 commit 801d516 with the buffer's device lines of commit 1643e1c, which is the same circuit.
+On commit 1643e1c itself, ``... pump --corner slow --samples 6`` and ``... pump_follow
+--corner tt,slow,fast`` gave the same figures to the last digit, and every pump row and σ row
+is met there.
 One of the six samples at fast (sample 5) failed its transient operating point there. No row
 runs samples at fast, but the failure is not explained yet. The crossing corners were not run
 on these cells.
