@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_table  # noqa: E402
+from measure import MeasureError, read_table, worst  # noqa: E402
 
 WINDOW = (0.29, 0.50, 0.71)
 
@@ -101,14 +101,6 @@ def output_slopes(tables, vdd, step=0.02):
 
 def mismatch_pct(i_up, i_dn):
     return 100 * (i_up - i_dn) / (0.5 * (i_up + i_dn))
-
-
-def worst(values):
-    """The value of largest magnitude, with its sign."""
-    values = list(values)
-    if not values:
-        raise MeasureError("nothing to pick the worst of")
-    return max(values, key=abs)
 
 
 def pulses_both(t, up, dn, level):
