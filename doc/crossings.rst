@@ -25,11 +25,12 @@ crossings by ``make crossing-loop``. The phase generator, vwin, refdet, refbuf a
 cells did not change since commit 7c9d6c4, and their runs gave the same figures as there
 to the last digit printed. Both targets keep what the benches print in ``build/crossings``.
 
-Note that the pump, PFD and closed-loop runs below were made with the rebuilt pump and PFD
-of commit d49e6e1 (folded-cascode vbuf, longer up switches). The landed pump (commit 1643e1c)
-has the same switches and PFD with a faster vbuf buffer (note "vbuf following VCTRL too
-slowly"), and its crossing runs were not made. The bias bench's deck carries the pump as a
-load, so its figures also come with the rebuilt pump of commit d49e6e1.
+The pump, PFD, bias and closed-loop runs were made again on the landed pump of commit
+1643e1c (folded-cascode vbuf with full-reference tails, 0.52 µm up switches), with
+``signoff sim benches/crossings.toml pump``, ``pfd``, ``bias`` and ``loop --corner
+ss_cold,ff_hot_low``. Its PFD is that of commit d49e6e1, and the PFD runs gave the same
+figures as there to the last digit printed. The other cells differ from commit 2fcb25f
+in comments only.
 
 How the figures are judged
 --------------------------
@@ -43,11 +44,11 @@ duty without a tolerance, we count it met within 0.01 of VDD or one point of
 duty.
 
 Every bench ran to the end and every post script gave its figures at every
-corner. Four figures miss at a crossing: the pump's up/down mismatch at
-ff_hot_low (1.24 % against ±1 %), the closed loop's model agreement at
-ff_hot_low (31.7 % against 20 %), and the power of the PFD at every crossing and
-of vwin at ff_wcs. The bias generator's vf also stays off its 2 mV aim at every
-crossing. They are listed under Misses at the end. No cell was changed for them.
+corner. Three figures miss at a crossing: the pump's up/down mismatch at
+ff_hot_low (1.26 % against ±1 %), and the power of the PFD at every crossing and
+of vwin at ff_wcs. The bias generator's vf and the pump's vbuf also stay off
+their aims of 2 mV and 1 mV at some crossings. They are listed under Misses at
+the end. No cell was changed for them.
 
 Phase generator
 ---------------
@@ -85,20 +86,22 @@ the four.
 corner      mismatch_pct    icp_min_ua      icp_max_ua      slope_pct         charge_error_ps at the four    result
 ==========  ==============  ==============  ==============  ================  =============================  ======
 limit       ±1 %            ≥ 10 uA         ≤ 40 uA         ≤ 5 % per 100 mV  ±20 ps
-ss_cold     -0.098 %        11.91 uA        23.53 uA        2.56              -5.8, -8.8, -11.7, +4.6 ps     met
-ff_hot_low  +1.240 %        16.88 uA        27.96 uA        4.86              +9.3, +6.7, +4.3, +19.0 ps     mismatch missed
-ss_bcs      +0.249 %        13.76 uA        25.25 uA        3.14              -6.1, -7.8, -7.8, +3.8 ps      met
-ff_wcs      +0.157 %        16.53 uA        30.50 uA        2.29              +7.0, +4.8, +2.9, +6.2 ps      met
+ss_cold     -0.097 %        11.91 uA        23.53 uA        2.56              -4.9, -8.8, -12.8, +2.1 ps     met
+ff_hot_low  +1.256 %        16.88 uA        27.97 uA        4.87              +5.6, +3.8, +1.1, +3.3 ps      mismatch missed
+ss_bcs      +0.250 %        13.76 uA        25.25 uA        3.14              -7.4, -9.4, -10.4, -4.7 ps     met
+ff_wcs      +0.160 %        16.53 uA        30.50 uA        2.29              +7.1, +4.5, +1.7, +4.8 ps      met
 ==========  ==============  ==============  ==============  ================  =============================  ======
 
-vbuf − VCTRL is within 0.7 mV at every point at ss_cold and ff_wcs, within 1.2 mV
-at ss_bcs, and 2.05, 1.05, −0.65 and 1.59 mV at the four points at ff_hot_low.
-ff_hot_low is the weakest corner, as it was on the earlier cells. Hot, at low
-supply and on the fast process, the pump's leakage with both switches off is 11
-to 14 nA, the source's slope at 0.71 VDD is near the 5 % knee, and the up/down
-mismatch at 0.29 VDD with the reference at the bottom of the window reads
-1.24 %. With nominal devices the charge error there already takes 19 ps of the
-±20 ps. No mismatch samples were run at the crossings.
+vbuf − VCTRL at the four points is +0.81, +0.36, −0.59 and −1.95 mV at ss_cold,
+−0.32, −0.92, −2.33 and −2.89 mV at ff_hot_low, +0.38, −0.03, −1.38 and −3.35 mV
+at ss_bcs, and −0.18, −0.47, −1.26 and −1.98 mV at ff_wcs. It holds the 1 mV aim
+at 0.29 and 0.33 VDD, where the loop locks at slow, and drifts negative towards the
+top of the window, as it does at the CI corners. ff_hot_low is the weakest corner,
+as it was on the earlier cells. Hot, at low supply and on the fast process, the
+pump's leakage with both switches off is about 14 nA, the source's slope at 0.71
+VDD is near the 5 % knee, and the up/down mismatch with the reference at the top
+of the window reads 1.26 %. The faster buffer took the charge error there from
++19.0 ps to +5.6 ps at worst. No mismatch samples were run at the crossings.
 
 Phase detector
 --------------
@@ -120,7 +123,7 @@ ff_wcs      0.412 ns       dn               0                       0.203       
 ==========  =============  ===============  ======================  ==============  ==============  ============  ======
 
 The overlap spread over the run is under 3.1 ps at every corner. The PFD's drivers are
-wider than on the earlier cells, which trim the pump's pulse ends, and draw 5 to 10 uW more. The power is
+wider than on the cells before commit d49e6e1, which trim the pump's pulse ends, and draw 5 to 10 uW more. The power is
 that of the PFD's own supply at 250 MHz, without the pump.
 
 VCTRL window comparators
@@ -239,10 +242,10 @@ The design review aims at 5 % and 2 mV.
 ==========  =============  ===============  ==========  ===================
 corner      overshoot      vf − VCTRL       settling    result
 ==========  =============  ===============  ==========  ===================
-ss_cold     2.67 %         4.7 mV           13.4 ns     vf missed
-ff_hot_low  2.63 %         83.9 mV          33.0 ns     vf missed
-ss_bcs      2.15 %         12.8 mV          28.0 ns     vf missed
-ff_wcs      4.83 %         28.4 mV          29.0 ns     vf missed
+ss_cold     2.89 %         4.7 mV           17.6 ns     vf missed
+ff_hot_low  2.92 %         83.9 mV          30.6 ns     vf missed
+ss_bcs      2.31 %         12.8 mV          27.0 ns     vf missed
+ff_wcs      4.61 %         28.4 mV          26.2 ns     vf missed
 ==========  =============  ===============  ==========  ===================
 
 vf sits above VCTRL at the bottom of the window, where the amplifier's PMOS
@@ -257,42 +260,40 @@ The loop bench at 250 MHz, as in CI: the settling run on a behavioural line
 fitted to the corner's transistor line, then the whole DLL on transistors twice
 from its lock, and the model against them.
 
-==========  ====  ==============  ==============  ======================  ===========  ==========  ============  ==========
+==========  ====  ==============  ==============  ======================  ===========  ==========  ============  ======
 corner      code  locked cycles   static error    seed estimate           power        τ tr/model  model error   result
-==========  ====  ==============  ==============  ======================  ===========  ==========  ============  ==========
+==========  ====  ==============  ==============  ======================  ===========  ==========  ============  ======
 limit             ≥ 20            ±20 ps                                               ≤ 20 %
-ss_cold     2     90 of 100       +13.34 ps       +5.6 to +13.9 ps        3.94 mW      17.2/14.6   15.3 %        met
-ff_hot_low  4     133 of 156      -12.24 ps       -20.2 to -10.2 ps       5.14 mW      20.1/13.8   31.7 %        agreement missed
-==========  ====  ==============  ==============  ======================  ===========  ==========  ============  ==========
+ss_cold     2     118 of 127      +13.75 ps       +6.8 to +14.8 ps        3.99 mW      14.4/14.8   2.91 %        met
+ff_hot_low  4     109 of 123      -8.56 ps        -14.1 to -7.1 ps        5.19 mW      14.3/14.0   1.85 %        met
+==========  ====  ==============  ==============  ======================  ===========  ==========  ============  ======
 
-The settled slopes were 0.013 and −0.0007 ps a cycle. Both runs show the first
-pump pulse as dn and a correction of the right sign. At ff_hot_low the whole DLL
-settles over 20.1 cycles where the model says 13.8. The bias amplifier there
-leaves vf 65 to 84 mV above VCTRL at the bottom of the window, and the model's
-bias lag and pump currents come from the same run, so the cause is not yet
-known. The seed estimate at ff_hot_low reaches −20.2 ps for one of the six pump
-seeds. Both static errors lie outside the ±10 ps aimed at and inside the ±20 ps
-limit.
+The settled slopes were +0.0021 and +0.0026 ps a cycle. Both runs show the first
+pump pulse as dn and a correction of the right sign. With the faster vbuf buffer
+the whole DLL settles as the model says at both crossings (31.7 % at ff_hot_low
+on the buffer of commit d49e6e1, note "Whole DLL slower than the model with the
+rebuilt pump"). The static error at ss_cold lies outside the ±10 ps aimed at and
+inside the ±20 ps limit, and its worst pump seed gives an estimate of +14.8 ps.
 
 Run times
 ---------
 
 The runs shared the machine with other work. Wall time of each call, from its
-run folders' files:
+run folders' files, on commit 2fcb25f unless named:
 
 =========  ============
 bench      wall
 =========  ============
 phasegen   4 min 51 s
-pump       5 min 22 s
-pfd        5 min 56 s
+pump       5 min 50 s (commit 1643e1c)
+pfd        6 min 54 s (commit 1643e1c)
 vwin       4 s
 refdet     1 min 12 s
 refbuf     1 min 31 s
 div8       2 min 44 s
-bias       2 min 41 s
+bias       7 min 40 s (commit 1643e1c, one run at a time)
 range      7 min 56 s
-loop       23 and 26 min, two at once
+loop       17.9 and 17.6 min, two at once (commit 1643e1c)
 =========  ============
 
 Not run
@@ -309,8 +310,8 @@ Misses
 =============================  ==========  ===========================================================
 figure                         corner      state
 =============================  ==========  ===========================================================
-pump.mismatch_pct              ff_hot_low  1.24 % against ±1 %, not fixed
-loop.model_error_pct           ff_hot_low  31.7 % against 20 %, cause not found
+pump.mismatch_pct              ff_hot_low  1.26 % against ±1 %, not fixed
+pump vbuf − VCTRL (aim 1 mV)   all four    up to −1.95, −2.89, −3.35 and −1.98 mV at 0.71 VDD, not fixed
 PFD power                      all four    165 to 219 uW against its 50 uW budget, not fixed
 vwin power                     ff_wcs      54.6 uW against 50 uW, not fixed
 bias vf − VCTRL (aim 2 mV)     all four    4.7 to 83.9 mV, not fixed (R35)

@@ -438,3 +438,14 @@ yet and stands in ``signoff/pending``.
        difference. The loop bench's model takes no release run. CI's total is not yet
        under 120 CPU-minutes.
      - The bench times and CPU total that CI prints, which give the loop bench at most 30.5 % of its 60-minute time-out and CI 158 CPU-minutes, so this stays open (README).
+   * - R39
+     - The phase generator's DNL over the 64 codes at tt moved by up to 6.3 ps between the
+       deck's default trtol with a 30 ps step limit and trtol=1 with 60 ps, two settings
+       that should both resolve the edges. The earlier check, within 0.4 ps, covered the
+       first 13 codes only.
+     - moderate
+     - Not fixed. The deck keeps its setting, and a run of all 64 codes with a fine step is
+       needed to say which figure is right. A 5 ps limit stopped with "timestep too small"
+       at 248.6 ns (doc/failures/phasegen-time-step.rst).
+     - phasegen_dnl at every corner with three samples in CI, whose largest value (17 ps
+       at slow) stands within 6.3 ps of the ±25 ps limit; open.
