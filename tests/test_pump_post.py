@@ -288,38 +288,34 @@ def test_missing_tran_file_fails(tmp_path, point):
     assert f"pump_tran_{point}.txt" in result.stderr
 
 
-def test_tran_without_vctrl_fails(tmp_path):
+def broken_tran(tmp_path, point, edit):
+    """The match post script on a record whose transient at one point is edited."""
     dc_tables(tmp_path)
     match_tran(tmp_path)
-    path = tmp_path / "pump_tran_33.txt"
-    lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace("v(vctrl)", "v(vctl)")
-    path.write_text("\n".join(lines) + "\n")
+    path = tmp_path / f"pump_tran_{point}.txt"
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
     result, _ = run(tmp_path, "match")
+    return result
+
+
+def test_tran_without_vctrl_fails(tmp_path):
+    result = broken_tran(tmp_path, 33, lambda lines: [lines[0].replace("v(vctrl)", "v(vctl)")] + lines[1:])
     assert result.returncode == 1
     assert "no column v(vctrl)" in result.stderr
 
 
 def test_tran_ending_early_fails(tmp_path):
-    dc_tables(tmp_path)
-    match_tran(tmp_path)
-    path = tmp_path / "pump_tran_71.txt"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:8000]) + "\n")
-    result, _ = run(tmp_path, "match")
+    result = broken_tran(tmp_path, 71, lambda lines: lines[:8000])
     assert result.returncode == 1
     assert "leaves the record" in result.stderr
 
 
 def test_garbled_tran_row_fails(tmp_path):
-    dc_tables(tmp_path)
-    match_tran(tmp_path)
-    path = tmp_path / "pump_tran_29.txt"
-    lines = path.read_text().splitlines()
-    lines[300] = lines[300].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    result, _ = run(tmp_path, "match")
-    assert result.returncode == 1
+    def garble(lines):
+        lines[300] = lines[300].replace("e", "x", 1)
+        return lines
+
+    assert broken_tran(tmp_path, 29, garble).returncode == 1
 
 
 @pytest.mark.parametrize("name", ["pump_dc_up_ref29.txt", "pump_dc_off_ref71.txt", "pump_dc_dn_ref50.txt",
