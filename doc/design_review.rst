@@ -386,8 +386,9 @@ yet and stands in ``signoff/pending``.
        doc/failures/cp-vbuf-follow-speed.rst, doc/charge_pump.rst).
      - The pump rows and the σ rows at slow with six samples, and the loop bench's
        static_error and static_error_seed*_est_ps at every corner (+2.04, +0.28 and −3.53 ps,
-       seeds −3.6 to +5.4, −8.1 to +7.5 and −8.5 to −2.0 ps at tt, slow and fast, from the
-       loop bench on commit 1643e1c and at fast on the same circuit).
+       seeds −3.6 to +5.4, −8.1 to +7.5 and −8.5 to −2.0 ps at tt, slow and fast), all met
+       with these figures in the CI run named in the README. The crossings give +13.75 and
+       −8.56 ps at ss_cold and ff_hot_low (doc/crossings.rst).
    * - R34
      - While the VDD preset held VCTRL, the replica amplifier and vbuf ran to their rails,
        and the in-phase charge took about 0.3 µs to recover after the release. The model's
@@ -396,11 +397,13 @@ yet and stands in ``signoff/pending``.
      - The model bench runs a release at every corner (pump, PFD in phase, bias generator
        and loop capacitor, VCTRL ramped from the VDD preset to the model's lock point in
        20 ns) and prints release_recovery_ns, and the model's cold starts add the release
-       run's charge error a cycle after each release. The amplifiers still rail during the
-       preset. Holding them at vmid during the preset was built with the rebuilt pump of
-       R33 and is not landed with it (doc/failures/cp-preset-amplifier-rails.rst).
+       run's charge error a cycle after each release. The landed pump (R33) gives both
+       amplifiers vmid as their reference while the preset holds VCTRL, so vrep, vbp and
+       vbuf stay near their mid-window state (doc/failures/cp-preset-amplifier-rails.rst).
      - cold_start_200 and cold_start_320 at every corner, from a model that carries the
-       recovery, met in the CI run at 1.32/0.91, 1.42/1.03 and 1.23/0.85 µs at tt, slow and fast, with release_recovery_ns of 231, 343 and 227.
+       recovery, met in the CI run, 1.28 to 1.46 µs at 200 MHz and 0.86 to 1.07 µs at
+       320 MHz, with release_recovery_ns of 227, 263 and 227 at tt, slow and fast (343 at
+       slow on the earlier pump).
    * - R35
      - A 30 mV VCTRL step made vcn overshoot 22 % at fast at 0.30 VDD, and vf sat 19 mV high
        there.
@@ -411,7 +414,10 @@ yet and stands in ``signoff/pending``.
        vmid. vf is not fixed: a bias cell that held it within 4.5 mV was built, but its
        added devices redraw the matrix bench's fixed samples, on which tap_spacing and
        duty_cycle miss, so it is not landed (doc/failures/bias-mismatch-draws.rst).
-     - bias_overshoot at every corner and the crossings (doc/crossings.rst), 7.65 % at fast in the CI run, in signoff/pending.
+     - bias_overshoot at every corner, met in the CI run with 4.24 % at fast, where the
+       earlier pump as the bench's load gave 7.65 %, so the margin is small. The crossings
+       give 2.3 to 4.6 % on the landed pump (doc/crossings.rst). vf − VCTRL stays 13 to
+       23 mV at the CI corners and up to 84 mV at ff_hot_low, off its 2 mV aim.
    * - R36
      - The jitter estimate was 3.67 ps at tt against 4 ps, 3.41 ps of it from the bias
        generator.
@@ -419,7 +425,9 @@ yet and stands in ``signoff/pending``.
      - The model bench prints the bias generator's share (jitter_source_bias_ps) at every
        corner. Not fixed: the quieter bias cell (half the V-to-I resistor at twice the
        current, at a lower gm/I) gave 2.86, 2.30 and 2.42 ps, but is held back with R35.
-     - jitter at every corner, 3.66, 3.44 and 3.17 ps in the CI run at tt, slow and fast, with 3.39, 2.96 and 2.96 ps from the bias generator (doc/jitter.rst).
+     - jitter at every corner, 3.63, 3.40 and 3.14 ps in the CI run at tt, slow and fast,
+       with 3.37, 2.96 and 2.94 ps from the bias generator (doc/jitter.rst), so the 3 ps
+       aim is not met.
    * - R37
      - Statements no longer true: the column's N starve ratio to the bias N diode, the
        jitter note's results and documents that named runs by folders of one machine.

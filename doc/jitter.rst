@@ -204,49 +204,49 @@ and every figure is the rms at the worst of them, in ps. The bias column is
      - tap 0 held
    * - tt
      - 3, 0.497 V
-     - 3.66
+     - 3.63
      - 28
      - 0.04
-     - 0.58
-     - 0.82
+     - 0.57
+     - 0.81
      - 0.22
-     - 3.52
-     - 3.39
-     - 0.96
-     - 4.16
-     - 3.53
+     - 3.48
+     - 3.37
+     - 0.88
+     - 4.13
+     - 3.51
    * - slow
      - 1, 0.379 V
-     - 3.44
+     - 3.40
      - 28
      - 0.08
      - 0.74
      - 1.07
-     - 0.32
-     - 3.16
+     - 0.31
+     - 3.12
      - 2.96
-     - 1.11
-     - 3.90
-     - 3.29
+     - 1.00
+     - 3.87
+     - 3.27
    * - fast
      - 6, 0.584 V
-     - 3.17
+     - 3.14
      - 28
      - 0.03
-     - 0.48
-     - 0.69
+     - 0.47
+     - 0.68
      - 0.17
-     - 3.05
-     - 2.96
-     - 0.75
-     - 3.51
-     - 3.04
+     - 3.02
+     - 2.94
+     - 0.69
+     - 3.48
+     - 3.03
 
 Every corner is under the specification's 4 ps and over the 3 ps aimed at in
 the design review (R36). With the bias bound, the upper estimate of the bias
-noise, tt reads 4.16 ps, so the margin rests on the estimate's own assumptions. The jitter grows along the
+noise, tt reads 4.13 ps, so the margin rests on the estimate's own assumptions. The jitter grows along the
 line, so tap 28 is the worst channel edge. The bias generator is the largest
-source at every corner (3.39, 2.96 and 2.96 ps at tt, slow and fast), about three times
+source at every corner (3.37, 2.96 and 2.94 ps at tt, slow and fast), about three times
 the 1 ps that the loop budgets of birch-taps architecture give the pump and bias
 together. Bias noise between the loop bandwidth and 125 MHz reaches every tap.
 

@@ -490,3 +490,58 @@ The seed estimates put four of the six seeds past −20 ps at slow and one at tt
 The pump's in-phase charge at the slow lock point moves by up to 0.28 fC a
 cycle with the seeds, 21 ps over its 13 µA, on top of a nominal static error of
 −17.9 ps (doc/failures/loop-static-error-seeds.rst).
+
+On the landed pump
+------------------
+
+The pump with the faster vbuf buffer (commit 1643e1c) was run by the clean-clone
+CI run named in the README (``signoff run signoff/birch_taps.toml``, schematic,
+250 MHz). Every loop row was met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - code, settling cycles, locked_cycles
+     - 3, 113, 103
+     - 1, 150, 136
+     - 6, 84, 76
+   * - static_error_ps, settled slope (ps a cycle)
+     - +2.04, +0.0025
+     - +0.28, +0.0023
+     - −3.53, +0.0036
+   * - static_error_seed_est_min_ps, static_error_seed_est_max_ps (estimate)
+     - −3.55, +5.35
+     - −8.14, +7.49
+     - −8.50, −2.02
+   * - tr_cycles, tr_a_start_error_ps, tr_b_start_error_ps
+     - 10, −15.14, −22.88
+     - 12, −21.67, −29.15
+     - 10, −11.06, −18.84
+   * - tr_static_error_ps, tr_common_end_slope_ps_per_cycle
+     - −1.97, 0.224
+     - −5.53, 0.092
+     - −5.03, 0.243
+   * - tr_tau_cycles, model_tau_cycles, model_error_pct
+     - 11.87, 12.63, 6.41
+     - 18.58, 19.32, 3.94
+     - 8.36, 8.34, 0.17
+   * - power_mw (transistor)
+     - 4.91
+     - 3.64
+     - 6.69
+   * - CPU seconds: settling run, transistor runs a and b, whole bench
+     - 354, 492, 489, 1628
+     - 471, 542, 533, 1799
+     - 262, 510, 509, 1584
+
+The seed estimates now lie within ±8.5 ps at every corner, where the earlier
+pump reached −39.4 ps at slow. At slow the transistor runs' own static error
+lies 5.8 ps from the settling run's, just outside the 5 ps that
+``tr_static_error_agrees`` asks for, as on the earlier pump. The bench costs
+more than on the earlier pump, 1,584 to 1,799 CPU-seconds a corner against 1,314
+to 1,399, because the settling run is planned a quarter longer for the buffer's
+own settling and the slower loop at slow compares twelve cycles.
