@@ -443,9 +443,13 @@ yet and stands in ``signoff/pending``.
      - The settling run starts T/64 off lock and is planned on the model's slowest pole.
        The two transistor runs take ten cycles, or five past the model's 80 % point where
        that is later, and the model's τ is fitted over the same cycles of the same
-       difference. The loop bench's model takes no release run. CI's total is not yet
-       under 120 CPU-minutes.
-     - The bench times and CPU total that CI prints, which give the loop bench at most 30.5 % of its 60-minute time-out and CI 158 CPU-minutes, so this stays open (README).
+       difference. The loop bench's model takes no release run. Further cuts (a step pacer,
+       fewer preconditioning periods, ngspice tolerances, matrix search changes, a longer
+       phase generator step) moved figures beyond their noise or saved nothing, and none
+       landed (doc/failures/loop-bench-cost.rst, doc/failures/matrix-bench-cost.rst).
+     - The bench times and CPU total that CI prints. On the landed pump the loop bench at
+       slow took 36.9 % of its 60-minute time-out and CI 184.5 CPU-minutes, both over
+       their aims, so this stays open (README).
    * - R39
      - The phase generator's DNL over the 64 codes at tt moved by up to 6.3 ps between the
        deck's default trtol with a 30 ps step limit and trtol=1 with 60 ps, two settings

@@ -17,7 +17,7 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
 
 ## Results
 
-All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit dba0eb3 with an empty HOME and a copy of the shared folder beside it. It ran the 657 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,243 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows and the bias overshoot row open (30 of 37 spec items met). Later commits change only documents.
+All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit c412636 with an empty HOME and a copy of the shared folder beside it. It ran the 677 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,467 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows open (35 of 41 spec items met). Later commits change only documents and the README.
 
 The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, bias generator, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner. It starts with tap 32 early by T/64 and runs until its averaged error moves by less than 0.02 ps a cycle, with its length planned on the model's slowest pole. The transistor runs are the whole DLL on transistors, twice, for ten cycles (or five past the model's 80 % point where that is later), started from the same lock with tap 32 early by T/1024 and by 3T/1024 and the pump's internal nodes where the settling run left them. The difference of the two is the phase step alone, and its time constant is held against the model's answer to the same two starts over the same cycles. Beside the static error the bench prints, as an estimate, the static error that each of the pump bench's six mismatch seeds gives at the loop's own lock point. The model bench (doc/model.rst) measures the blocks at the corner, runs a release of the pump from the VDD preset, runs the phase-domain model over every code from 200 to 320 MHz, closes dll_ctrl (in Icarus, through cocotb) around it for the cold starts, which carry the release run's charge error, and estimates the random jitter from `.noise` and charge kicks with the bias generator's share printed (doc/jitter.rst).
 
@@ -25,17 +25,17 @@ The table below is signoff's own `build/signoff/birch_taps/spec/table.md` of tha
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transistor loop reaches and holds lock, typical corner | at least 20 | 70 | cycles | tt | 70 | 70 | met on the schematic |
-| transistor loop reaches and holds lock, every corner | at least 20 | 52 | cycles | fast | 52 | 87 | met on the schematic |
-| static error of tap 32 against tap 0 one period later, no trim | at least -20, at most 20 | -17.899 | ps | slow | -17.899 | -5.968 | met on the schematic |
-| supply power at 250 MHz | at most 7 | 4.8433 | mW | tt | 4.8433 | 4.8433 | met on the schematic |
-| supply power at 250 MHz (stretch) | at most 5 | 4.8433 | mW | tt | 4.8433 | 4.8433 | met on the schematic (stretch) |
-| model against transistors: settling time constant after the phase step | at most 20 | 7.98 | % | tt | 1.25 | 7.98 | met on the schematic |
-| loop bandwidth, worst load code and reference frequency | at most 12 | 6.356 | MHz | fast | 2.487 | 6.356 | met on the schematic |
-| cold start with load-code search, locked within, 200 MHz | at most 3 | 1.419 | us | slow | 1.234 | 1.419 | met on the schematic |
-| cold start with load-code search, locked within, 320 MHz | at most 3 | 1.025 | us | slow | 0.846 | 1.025 | met on the schematic |
+| transistor loop reaches and holds lock, typical corner | at least 20 | 103 | cycles | tt | 103 | 103 | met on the schematic |
+| transistor loop reaches and holds lock, every corner | at least 20 | 76 | cycles | fast | 76 | 136 | met on the schematic |
+| static error of tap 32 against tap 0 one period later, no trim | at least -20, at most 20 | -3.528 | ps | fast | -3.528 | 2.039 | met on the schematic |
+| supply power at 250 MHz | at most 7 | 4.908 | mW | tt | 4.908 | 4.908 | met on the schematic |
+| supply power at 250 MHz (stretch) | at most 5 | 4.908 | mW | tt | 4.908 | 4.908 | met on the schematic (stretch) |
+| model against transistors: settling time constant after the phase step | at most 20 | 6.41 | % | tt | 0.17 | 6.41 | met on the schematic |
+| loop bandwidth, worst load code and reference frequency | at most 12 | 5.224 | MHz | fast | 2.143 | 5.224 | met on the schematic |
+| cold start with load-code search, locked within, 200 MHz | at most 3 | 1.459 | us | slow | 1.284 | 1.459 | met on the schematic |
+| cold start with load-code search, locked within, 320 MHz | at most 3 | 1.069 | us | slow | 0.856 | 1.069 | met on the schematic |
 | cold starts that end locked on two or more periods | at most 0 | 0 | starts | tt | 0 | 0 | met on the schematic |
-| added random jitter, worst channel edge, 10 kHz to 125 MHz, 250 MHz (estimate) | at most 4 | 3.6649 | ps | tt | 3.1685 | 3.6649 | met on the schematic |
+| added random jitter, worst channel edge, 10 kHz to 125 MHz, 250 MHz (estimate) | at most 4 | 3.6303 | ps | tt | 3.1351 | 3.6303 | met on the schematic |
 | lowest lockable reference over all load codes | at most 200 | 185.6 | MHz | fast | 107.84 | 185.6 | met on the schematic |
 | highest lockable reference over all load codes | at least 320 | 416.88 | MHz | slow | 416.88 | 672.63 | met on the schematic |
 | overlap of adjacent load-code bands, smallest | at least 10 | 12.39 | % | slow | 12.39 | 28.42 | met on the schematic |
@@ -53,23 +53,27 @@ The table below is signoff's own `build/signoff/birch_taps/spec/table.md` of tha
 | hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| pump up/down mismatch, worst of 0.29, 0.5 and 0.71 VDD | at least -1, at most 1 | 0.13 | % | slow | 0.025 | 0.13 | met on the schematic |
-| pump up/down mismatch, worst of 0.29, 0.5 and 0.71 VDD, with mismatch | at least -1, at most 1 | 0.584 | % | slow sample 2 | -0.288 | 0.584 | met on the schematic |
+| pump up/down mismatch, worst of 0.29, 0.5 and 0.71 VDD | at least -1, at most 1 | 0.152 | % | slow | 0.026 | 0.152 | met on the schematic |
+| pump up/down mismatch, worst of 0.29, 0.5 and 0.71 VDD, with mismatch | at least -1, at most 1 | 0.586 | % | slow sample 2 | -0.301 | 0.586 | met on the schematic |
 | pump up and dn currents, least over the VCTRL window | at least 10 | 11.854 | uA | slow | 11.854 | 19.203 | met on the schematic |
-| pump up and dn currents, most over the VCTRL window | at most 40 | 35.751 | uA | fast | 21.787 | 35.751 | met on the schematic |
-| relative slope of the up and dn currents at 0.29 and 0.71 VDD, steepest | at most 5 | 2.421 | % per 100 mV | slow | 2.1 | 2.421 | met on the schematic |
-| vbuf ripple, peak to peak, over the last 40 ns of 240 ns of in-phase switching | at most 5 | 4.451 | mV | fast | 3.341 | 4.451 | met on the schematic |
-| vrep ripple, peak to peak, over the last 40 ns of 240 ns of in-phase switching | at most 1 | 0.529 | mV | fast | 0.481 | 0.529 | met on the schematic |
-| vbuf ripple over 200 to 240 ns against 32 to 72 ns | at most 1.2 | 1 | ratio | fast | 0.998 | 1 | met on the schematic |
-| vrep ripple over 200 to 240 ns against 32 to 72 ns | at most 1.2 | 0.995 | ratio | fast | 0.92 | 0.995 | met on the schematic |
-| net charge a cycle with in-phase PFD inputs over the mid-window current, with mismatch | at least -20, at most 20 | 18.447 | ps | slow sample 2 | -13.117 | 18.447 | met on the schematic |
-| bias generator's vcn, vcp and ipump overshoot, 30 mV VCTRL steps at 0.3 and 0.7 VDD | at most 5 | 7.6542 | % | fast | 2.1788 | 7.6542 | missed on the schematic |
+| pump up and dn currents, most over the VCTRL window | at most 40 | 35.752 | uA | fast | 21.791 | 35.752 | met on the schematic |
+| relative slope of the up and dn currents at 0.29 and 0.71 VDD, steepest | at most 5 | 2.423 | % per 100 mV | slow | 2.1 | 2.423 | met on the schematic |
+| vbuf ripple, peak to peak, over the last 40 ns of 240 ns of in-phase switching | at most 5 | 3.575 | mV | fast | 2.511 | 3.575 | met on the schematic |
+| vrep ripple, peak to peak, over the last 40 ns of 240 ns of in-phase switching | at most 1 | 0.464 | mV | tt | 0.434 | 0.464 | met on the schematic |
+| vbuf ripple over 200 to 240 ns against 32 to 72 ns | at most 1.2 | 1 | ratio | fast | 0.999 | 1 | met on the schematic |
+| vrep ripple over 200 to 240 ns against 32 to 72 ns | at most 1.2 | 0.982 | ratio | fast | 0.945 | 0.982 | met on the schematic |
+| net charge a cycle with in-phase PFD inputs over the current at that VCTRL, worst of 0.29, 0.33, 0.5 and 0.71 VDD, with mismatch | at least -20, at most 20 | -13.449 | ps | slow sample 1 | -13.449 | 4.298 | met on the schematic |
+| spread of the in-phase charge error at 0.29 VDD over the mismatch samples, one sigma | at most 6.7 | 6.2581 | ps | slow, sigma of 6 samples | 6.2581 | 6.2581 | met on the schematic |
+| spread of the in-phase charge error at 0.33 VDD over the mismatch samples, one sigma | at most 6.7 | 5.8658 | ps | slow, sigma of 6 samples | 5.8658 | 5.8658 | met on the schematic |
+| spread of the in-phase charge error at 0.5 VDD over the mismatch samples, one sigma | at most 6.7 | 3.1566 | ps | slow, sigma of 6 samples | 3.1566 | 3.1566 | met on the schematic |
+| spread of the in-phase charge error at 0.71 VDD over the mismatch samples, one sigma | at most 6.7 | 4.5216 | ps | slow, sigma of 6 samples | 4.5216 | 4.5216 | met on the schematic |
+| bias generator's vcn, vcp and ipump overshoot, 30 mV VCTRL steps at 0.3 and 0.7 VDD | at most 5 | 4.2351 | % | fast | 2.4019 | 4.2351 | met on the schematic |
 
-The table above is from the earlier pump. The pump with a folded-cascode vbuf buffer, longer up switches and retrimmed PFD drivers is now landed with a faster buffer (commit 1643e1c): its first version left vbuf lagging VCTRL, so the whole DLL settled up to 40 % slower than the model, and with full-reference tails and short fold devices the loop bench reads model errors of 6.41, 3.94 and 0.17 % at tt, slow and fast (doc/failures/cp-new-pump-model-agreement.rst, doc/charge_pump.rst). The CI table has not been run on it. A quieter bias generator with 2.3 to 2.9 ps of jitter and under 3 % of overshoot was built and not landed, because its added devices redraw the matrix bench's fixed mismatch samples, on which tap_spacing and duty_cycle miss (doc/failures/bias-mismatch-draws.rst). So the design review's R34 to R36 stay open, and R33 is fixed except the 1 mV aim for vbuf's offset (doc/design_review.rst). The static error with the earlier pump's six seeds at the loop's lock point reaches past −20 ps at slow (loop bench estimate, doc/failures/loop-static-error-seeds.rst), and with the landed pump the same estimate reads −8.1 to +7.5 ps. The forced two-period starts of the model bench could not be made (doc/failures/harmonic-start-not-forceable.rst). `make agreement` now runs the loop bench at 200 and 320 MHz at every corner; the runs made are in doc/model.rst, and at slow and 320 MHz run b's first error lay just outside T/128, so that run failed its count check (doc/failures/loop-step-start-320-slow.rst).
+The pump has a folded-cascode vbuf buffer with full-reference tails, 0.52 µm up switches and retrimmed PFD drivers (commit 1643e1c, doc/charge_pump.rst). Its rows judge 0.29, 0.33, 0.5 and 0.71 VDD, with σ rows for the in-phase charge error over the six seeds at slow. A first version of the buffer followed VCTRL in up to 285 ns, and the whole DLL then settled up to 40 % slower than the model. An ideal follower in its place showed that the lag was the cause (doc/failures/cp-new-pump-model-agreement.rst). With the pump's six seeds at its own lock point the loop bench estimates a static error within ±8.5 ps at every corner, where the earlier pump reached −39.4 ps at slow. vbuf − VCTRL is within 0.4 mV at 0.29 and 0.33 VDD but reaches −3.4 mV at 0.71 VDD at slow, so R33's 1 mV aim is not met over the whole window. The bias overshoot row is met with 4.24 % at fast on this pump, though the bias generator's vf stays 13 to 23 mV off VCTRL (R35). The jitter estimate of 3.63, 3.40 and 3.14 ps stays over the 3 ps aimed at (R36, doc/jitter.rst). A quieter bias generator was built but is not landed, because its added devices redraw the matrix bench's fixed mismatch samples, on which tap_spacing and duty_cycle miss (doc/failures/bias-mismatch-draws.rst). The forced two-period starts of the model bench could not be made (doc/failures/harmonic-start-not-forceable.rst). `make agreement` runs the loop bench at 200 and 320 MHz at every corner. It was last run on the earlier pump (doc/model.rst), and at slow and 320 MHz run b's first error lay just outside T/128, so that run failed its count check (doc/failures/loop-step-start-320-slow.rst).
 
-The crossing-corner runs (doc/crossings.rst, `make crossings` and `make crossing-loop`) were made again, the pump, PFD and loop ones on the rebuilt pump's first buffer (commit d49e6e1), not on the landed one. The lock transients in `doc/plots/` are from the earlier CI run of 78cc030 and were not drawn again. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`.
+The crossing-corner runs (doc/crossings.rst, `make crossings` and `make crossing-loop`) of the pump, PFD, bias generator and closed loop were made again on the landed pump, and the closed loop meets every row at both crossings. The lock transients and the phase-noise plot in `doc/plots/` are drawn from the CI run of commit 5fc9363, whose figures match those of c412636 to the last digit. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`.
 
-The cost of each bench in that run, as wall-clock minutes summed over its runs: matrix 53.0 (21 runs, the longest 3.7, 14.9 % of its 25-minute time-out), loop 52.2 (3 runs, the longest 18.3, 30.5 % of its 60-minute time-out), model 25.7 (3 runs, the longest 9.1, 30.5 % of its 30-minute time-out), phasegen 13.4 (9 runs, the longest 1.7, 5.6 % of its 30-minute time-out), range 6.3 (3 runs, the longest 2.2, 7.4 % of its 30-minute time-out), pump 4.1 (9 runs, the longest 0.5, 9.7 % of its 5-minute time-out), pump_switching 2.6 (3 runs, the longest 0.9, 8.9 % of its 10-minute time-out), bias 2.1 (3 runs, the longest 0.7, 14.2 % of its 5-minute time-out), logic 0.1 (1 runs, the longest 0.1, 1.2 % of its 10-minute time-out). Every bench finished within a third of its time-out. The CPU time of every signoff run together was 157.8 minutes of user time and 1.1 of system time, over the 120 core-minutes aimed at, so a two-core machine would need more than an hour for CI.
+The cost of each bench in that run, as wall-clock minutes summed over its runs: matrix 55.9 (21 runs, the longest 4.1, 16.3 % of its 25-minute time-out), loop 60.5 (3 runs, the longest 22.1, 36.9 % of its 60-minute time-out), model 26.7 (3 runs, the longest 9.4, 31.5 % of its 30-minute time-out), phasegen 15.9 (9 runs, the longest 1.9, 6.2 % of its 30-minute time-out), pump 14.9 (9 runs, the longest 1.9, 23.4 % of its 8-minute time-out), range 7.2 (3 runs, the longest 2.7, 9.1 % of its 30-minute time-out), pump_switching 2.7 (3 runs, the longest 0.9, 9.4 % of its 10-minute time-out), bias 2.2 (3 runs, the longest 0.7, 14.8 % of its 5-minute time-out), logic 0.2 (1 run, 1.7 % of its 10-minute time-out). The loop bench at slow took 36.9 % of its time-out, over the third aimed at, and the CPU time of every signoff run together was 184.5 minutes of user time and 1.3 of system time, over the 120 core-minutes aimed at. The pump bench's four window points and the loop bench's longer settling run on the new pump added about 25 CPU-minutes, and the cuts tried on the loop, model, matrix and phase generator benches are recorded with the figures they moved in doc/failures/loop-bench-cost.rst and doc/failures/matrix-bench-cost.rst.
 
 ## Running it
 
