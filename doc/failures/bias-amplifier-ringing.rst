@@ -34,3 +34,12 @@ The cell of commit e2a1ae4 that this note describes is not the landed bias gener
 added devices redraw the fixed mismatch samples of the matrix bench, and on those draws
 tap_spacing and duty_cycle miss, so the design keeps the cell of commit 8582b0b (note on the
 rows whose samples moved when the bias generator grew). The bias bench runs on that cell in CI.
+
+A larger dominant-pole capacitor on the landed cell was also tried, because it adds no
+device and so leaves the matrix bench's samples as they are. With xcc at 17 and 20 µm
+square (0.43 and 0.6 pF) in place of 14 µm, the bias bench at fast (``signoff sim
+signoff/birch_taps.toml bias --corner fast``, commit 5ad066e with the earlier pump as its
+load) read 7.13 and 6.55 % against 7.65 %, and vf − VCTRL stayed at 23.2 mV. Twice the
+capacitance took out only a seventh of the overshoot, so the ringing is not set by that
+pole alone, and the change was not kept. The overshoot row is met on the landed pump
+(4.24 % at fast in the CI run named in the README), with the cell unchanged.
