@@ -2,7 +2,8 @@
 // After reset we hold VCTRL at VDD with the pump off, then search the load code bit by bit with
 // VCTRL preset to vmid, check the chosen code once more at vlow, go back to VDD and release the pump.
 // The sampler pattern and the window comparators then decide lock, loss of lock and harmonic lock,
-// and every failure starts again from the VDD preset.
+// and every failure starts again from the VDD preset. ref_ok low resets the sequencer alone, while
+// rst_n (power-on) also resets the registers and the sticky status flags.
 module dll_ctrl #(
     parameter int PRESET_CYCLES  = 4,
     parameter int STEP_CYCLES    = 5,
@@ -13,6 +14,7 @@ module dll_ctrl #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       ref_ok,
 
     input  logic [7:0] tap_q,
     input  logic       under,
@@ -45,6 +47,7 @@ module dll_ctrl #(
   localparam logic [2:0] ADDR_FORCE   = 3'd2;
   localparam logic [2:0] ADDR_PHASE   = 3'd3;
   localparam logic [2:0] ADDR_STATUS  = 3'd4;
+  localparam logic [2:0] ADDR_EVENTS  = 3'd5;
 
   localparam int COUNT_WIDTH = $clog2(ACQUIRE_CYCLES + 1);
   localparam int RUN_WIDTH   = $clog2(LOCK_CYCLES + LOSS_CYCLES + 1);
@@ -69,6 +72,7 @@ module dll_ctrl #(
   logic restart;
   logic force_en;
   logic [2:0] force_code;
+  logic ref_lost;
 
   // synchronisers
   logic [7:0] tap_meta, taps;
@@ -93,6 +97,38 @@ module dll_ctrl #(
     end
   end
 
+  // A low ref_ok or rst_n clears this pair at once, which resets the sequencer without a clock
+  // edge, because a stopped reference also stops clk_div. The sequencer leaves reset on the
+  // second clk edge after both are high, so every ref_ok pulse while the reference returns
+  // restarts that count and the preset that follows it.
+  logic arm_n, ref_meta, ref_ready;
+  assign arm_n = rst_n & ref_ok;
+
+  always_ff @(posedge clk or negedge arm_n) begin
+    if (!arm_n) begin
+      ref_meta  <= 1'b0;
+      ref_ready <= 1'b0;
+    end else begin
+      ref_meta  <= 1'b1;
+      ref_ready <= ref_meta;
+    end
+  end
+
+  // A drop counts only once the sequencer has run since power-on, so a reference that is not
+  // there yet at power-on is not a loss. ref_ready falls asynchronously, so ref_gone gives it a
+  // cycle to settle before ref_lost takes it.
+  logic ref_seen, ref_gone;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_seen <= 1'b0;
+      ref_gone <= 1'b0;
+    end else begin
+      ref_seen <= ref_seen | ref_ready;
+      ref_gone <= ref_seen & ~ref_ready;
+    end
+  end
+
   // pattern decode, taps[k-1] is tap 4k
   logic [6:0] rising, falling;
   logic shorter, harmonic, one_period, good;
@@ -104,41 +140,48 @@ module dll_ctrl #(
   assign one_period = taps[2:0] == 3'b000 && taps[6:4] == 3'b111;
   assign good       = one_period && !under_sync && !over_sync;
 
+  // sequencer events, also taken by the sticky flags
+  logic hold, no_code, harmonic_seen, lock_found, lock_timeout, lock_lost;
+
+  assign hold          = !dll_en || restart;
+  assign no_code       = state == S_RELEASE && count == RELEASE_CYCLES - 1 && !shorter;
+  assign harmonic_seen = (state == S_ACQUIRE || state == S_LOCKED) && harmonic;
+  assign lock_found    = state == S_ACQUIRE && !harmonic && good && run == LOCK_CYCLES - 1;
+  assign lock_timeout  = state == S_ACQUIRE && !harmonic && !lock_found && count == ACQUIRE_CYCLES - 1;
+  assign lock_lost     = state == S_LOCKED && !harmonic && !good && run == LOSS_CYCLES - 1;
+
   // sequencer
   logic [2:0] trial_next;
   assign trial_next = (shorter ? code : search_code) | (3'b001 << (bit_index - 2'd1));
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state        <= S_PRESET;
-      count        <= '0;
-      run          <= '0;
-      bit_index    <= 2'd2;
-      search_code  <= 3'd0;
-      code         <= 3'd0;
-      preset       <= PRESET_VDD;
-      pump_en      <= 1'b0;
-      locked       <= 1'b0;
-      lol          <= 1'b0;
-      harmonic_err <= 1'b0;
-      cal_fail     <= 1'b0;
-    end else if (!dll_en || restart) begin
+  always_ff @(posedge clk or negedge ref_ready) begin
+    if (!ref_ready) begin
+      state       <= S_PRESET;
+      count       <= '0;
+      run         <= '0;
+      bit_index   <= 2'd2;
+      search_code <= 3'd0;
+      code        <= 3'd0;
+      preset      <= PRESET_VDD;
+      pump_en     <= 1'b0;
+      locked      <= 1'b0;
+    end else if (hold) begin
       state   <= S_PRESET;
       count   <= '0;
       run     <= '0;
       preset  <= PRESET_VDD;
       pump_en <= 1'b0;
       locked  <= 1'b0;
-      if (restart) begin
-        lol          <= 1'b0;
-        harmonic_err <= 1'b0;
-        cal_fail     <= 1'b0;
-      end
     end else begin
       count <= count + 1'b1;
 
       case (state)
+        // The preset outputs are driven again on every cycle here, so a runt on ref_ok that
+        // resets the state but not them cannot carry the pump into a search.
         S_PRESET: begin
+          preset  <= PRESET_VDD;
+          pump_en <= 1'b0;
+          locked  <= 1'b0;
           if (count == PRESET_CYCLES - 1) begin
             count <= '0;
             if (force_en) begin
@@ -185,36 +228,27 @@ module dll_ctrl #(
         S_RELEASE: begin
           if (count == RELEASE_CYCLES - 1) begin
             count <= '0;
-            if (shorter) begin
+            if (no_code) begin
+              state <= S_PRESET;
+            end else begin
               state   <= S_ACQUIRE;
               preset  <= PRESET_RELEASED;
               pump_en <= 1'b1;
               run     <= '0;
-            end else begin
-              state    <= S_PRESET;
-              cal_fail <= 1'b1;
             end
           end
         end
 
         S_ACQUIRE: begin
-          if (harmonic) begin
-            state        <= S_PRESET;
-            count        <= '0;
-            preset       <= PRESET_VDD;
-            pump_en      <= 1'b0;
-            harmonic_err <= 1'b1;
-          end else if (good && run == LOCK_CYCLES - 1) begin
-            state    <= S_LOCKED;
-            run      <= '0;
-            locked   <= 1'b1;
-            cal_fail <= 1'b0;
-          end else if (count == ACQUIRE_CYCLES - 1) begin
-            state    <= S_PRESET;
-            count    <= '0;
-            preset   <= PRESET_VDD;
-            pump_en  <= 1'b0;
-            cal_fail <= 1'b1;
+          if (harmonic_seen || lock_timeout) begin
+            state   <= S_PRESET;
+            count   <= '0;
+            preset  <= PRESET_VDD;
+            pump_en <= 1'b0;
+          end else if (lock_found) begin
+            state  <= S_LOCKED;
+            run    <= '0;
+            locked <= 1'b1;
           end else begin
             run <= good ? run + 1'b1 : '0;
           end
@@ -222,13 +256,11 @@ module dll_ctrl #(
 
         S_LOCKED: begin
           count <= '0;
-          if (harmonic || (!good && run == LOSS_CYCLES - 1)) begin
+          if (harmonic_seen || lock_lost) begin
             state   <= S_PRESET;
             preset  <= PRESET_VDD;
             pump_en <= 1'b0;
             locked  <= 1'b0;
-            if (harmonic) harmonic_err <= 1'b1;
-            else lol <= 1'b1;
           end else begin
             run <= good ? '0 : run + 1'b1;
           end
@@ -242,6 +274,33 @@ module dll_ctrl #(
           locked  <= 1'b0;
         end
       endcase
+    end
+  end
+
+  // sticky flags
+  logic clear_ref_lost;
+  assign clear_ref_lost = reg_we && reg_addr == ADDR_EVENTS && reg_wdata[0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lol          <= 1'b0;
+      harmonic_err <= 1'b0;
+      cal_fail     <= 1'b0;
+      ref_lost     <= 1'b0;
+    end else begin
+      if (restart) begin
+        lol          <= 1'b0;
+        harmonic_err <= 1'b0;
+        cal_fail     <= 1'b0;
+      end else if (!hold) begin
+        if (lock_lost) lol <= 1'b1;
+        if (harmonic_seen) harmonic_err <= 1'b1;
+        if (no_code || lock_timeout) cal_fail <= 1'b1;
+        else if (lock_found) cal_fail <= 1'b0;
+      end
+
+      // a drop in the same cycle as the clear wins
+      ref_lost <= ref_gone | (ref_lost & ~clear_ref_lost);
     end
   end
 
@@ -281,6 +340,7 @@ module dll_ctrl #(
       ADDR_FORCE:   reg_rdata = {force_en, 4'd0, force_code};
       ADDR_PHASE:   reg_rdata = {2'd0, phase_code};
       ADDR_STATUS:  reg_rdata = {state, cal_fail, harmonic_err, lol, locked};
+      ADDR_EVENTS:  reg_rdata = {7'd0, ref_lost};
       default:      reg_rdata = 8'd0;
     endcase
   end

@@ -4,23 +4,23 @@ import json
 import os
 
 import cocotb
-from cocotb.triggers import Timer
 
 from model import Line, load_parameters
 
-from tb.harness import (ADDR_CODE, ADDR_CONTROL, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS, TWO_PERIODS,
-                        ClosedLoop, SimulationError)
+from tb.harness import (ADDR_CODE, ADDR_CONTROL, ADDR_EVENTS, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS,
+                        TWO_PERIODS, ClosedLoop, SimulationError)
 from tb.measure import expected_code, reads_shorter_without_tap32
 
 COLD_START_LIMIT = 3e-6
 RUN = 5e-6
 REFDET_FALL = 160e-9
 STATE_LOCKED = 5
+STICKY_FLAGS = 0b1110
 PRESET_VDD, PRESET_VMID, PRESET_VLOW = 1, 2, 3
 
 CASES = ("cold_start_200", "cold_start_250", "cold_start_320", "forced_harmonic",
-         "calibration_fails", "out_of_band_relock", "reference_stop", "registers_enables",
-         "search_tap32", "search_low_preset")
+         "calibration_fails", "out_of_band_relock", "reference_stop", "reference_stop_disabled",
+         "registers_enables", "search_tap32", "search_low_preset")
 
 
 def parameters():
@@ -185,11 +185,8 @@ def step_beyond_band(params, code, line_at_lock):
     return 0.95 / line.delay(code, params.under)
 
 
-@run_case("out_of_band_relock")
-async def out_of_band_relock(dut, checks):
-    loop, locked = await lock_first(dut, 250e6, 41)
-    if not checks.expect(locked, "no first lock"):
-        return
+async def step_until_lol(checks, loop):
+    """Steps the locked loop's reference beyond its band until lol rises; False if it never does."""
     row = loop.trace[-1]
     step = step_beyond_band(loop.params, row["code"], row["line"])
     checks.figures["step_mhz"] = round(step / 1e6, 1)
@@ -197,35 +194,130 @@ async def out_of_band_relock(dut, checks):
     loop.set_reference(step)
     if not checks.expect(await loop.run_until(lambda run: run.trace[-1]["lol"], 3e-6),
                          f"lol never rose after a step to {step / 1e6:.0f} MHz"):
-        return
+        return False
     checks.figures["lol_after_us"] = round((loop.first("lol", stepped) - stepped) * 1e6, 3)
+    return True
+
+
+@run_case("out_of_band_relock")
+async def out_of_band_relock(dut, checks):
+    loop, locked = await lock_first(dut, 250e6, 41)
+    if not checks.expect(locked, "no first lock"):
+        return
+    if not await step_until_lol(checks, loop):
+        return
     back = loop.loop.time
     loop.set_reference(250e6)
     await loop.run_for(RUN)
     check_lock(checks, loop, "relock", start=back)
 
 
-@run_case("reference_stop")
-async def reference_stop(dut, checks):
-    loop, locked = await lock_first(dut, 250e6, 51)
-    if not checks.expect(locked, "no first lock"):
-        return
+async def read_registers(loop):
+    return {address: await loop.read(address)
+            for address in (ADDR_CONTROL, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS, ADDR_EVENTS)}
 
-    # refdet drops ref_ok some time after the last edge
+
+def same_registers(checks, wanted, found, when):
+    """The written registers and the sticky flags of the status register as before the stop."""
+    for address in (ADDR_CONTROL, ADDR_FORCE, ADDR_PHASE):
+        checks.expect(found[address] == wanted[address],
+                      f"{when}: register {address} reads {found[address]:#x}, written {wanted[address]:#x}")
+    flags = found[ADDR_STATUS] & STICKY_FLAGS
+    checks.expect(flags == wanted[ADDR_STATUS] & STICKY_FLAGS,
+                  f"{when}: status flags read {flags:#x}, {wanted[ADDR_STATUS] & STICKY_FLAGS:#x} before the stop")
+
+
+async def stop_reference(checks, loop):
+    """The reference stops, refdet drops ref_ok 160 ns after the last edge, and the reference
+    returns 1 us later; the model time of the return. Preset, pump_en and locked must follow
+    ref_ok at once."""
     loop.idle(REFDET_FALL)
     checks.figures["vctrl_at_ref_ok_fall_v"] = round(loop.loop.vctrl, 4)
-    dut.rst_n.value = 0
-    await Timer(1, unit="ps")
+    await loop.drop_ref_ok()
     out = loop.outputs()
     checks.expect(out["preset"] == PRESET_VDD, f"preset is {out['preset']} at once after ref_ok fell")
     checks.expect(out["pump_en"] == 0, "pump_en is high at once after ref_ok fell")
     checks.expect(out["locked"] == 0, "locked is high after ref_ok fell")
     loop.idle(1e-6)
     checks.figures["vctrl_after_stop_v"] = round(loop.loop.vctrl, 4)
+    returned = loop.loop.time
+    await loop.reference_back()
+    return returned
 
-    await loop.start()
+
+# Before the stop we leave lol set and write the phase code, phgen_en and a forced code. All of
+# them must survive the stop, ref_lost must be set, and the return must lock on the forced code
+# without a search.
+@run_case("reference_stop")
+async def reference_stop(dut, checks):
+    loop, locked = await lock_first(dut, 250e6, 51)
+    if not checks.expect(locked, "no first lock"):
+        return
+    if not await step_until_lol(checks, loop):
+        return
+    loop.set_reference(250e6)
+    if not checks.expect(await loop.run_until(lambda run: run.trace[-1]["locked"], RUN),
+                         "no lock after the step back"):
+        return
+
+    forced = loop.trace[-1]["code"]
+    await loop.write(ADDR_PHASE, 0x2D)
+    await loop.write(ADDR_CONTROL, 0b011)
+    await loop.write(ADDR_FORCE, 0x80 | forced)
+    before = await read_registers(loop)
+    checks.figures["forced_code"] = forced
+    checks.expect(before[ADDR_CONTROL] == 0b011 and before[ADDR_PHASE] == 0x2D
+                  and before[ADDR_FORCE] == 0x80 | forced, f"registers read {before} before the stop")
+    checks.expect(before[ADDR_STATUS] & 0b10, "lol is not set before the stop")
+    checks.expect(before[ADDR_EVENTS] == 0, "ref_lost is set before any stop")
+
+    back = await stop_reference(checks, loop)
+    after = await read_registers(loop)
+    same_registers(checks, before, after, "after the return")
+    checks.expect(after[ADDR_EVENTS] == 1, f"the events register reads {after[ADDR_EVENTS]:#x}, not ref_lost")
+    out = loop.outputs()
+    checks.expect(out["phase_code"] == 0x2D and out["phgen_en"] == 1,
+                  f"phase_code and phgen_en ports are {out['phase_code']:#x} and {out['phgen_en']}")
+
     await loop.run_for(RUN)
-    check_lock(checks, loop, "return")
+    rows = [row for row in loop.trace if row["time"] > back]
+    checks.expect(not any(row["preset"] in (PRESET_VMID, PRESET_VLOW) for row in rows),
+                  "a search ran after the return with the code forced")
+    released = {row["code"] for row in rows if row["pump_en"]}
+    checks.expect(released == {forced}, f"the codes at release are {sorted(released)}, forced {forced}")
+    check_lock(checks, loop, "return", start=back)
+    same_registers(checks, before, await read_registers(loop), "after the relock")
+
+    # ref_lost is write-one-to-clear
+    await loop.write(ADDR_EVENTS, 0)
+    checks.expect(await loop.read(ADDR_EVENTS) == 1, "writing 0 cleared ref_lost")
+    await loop.write(ADDR_EVENTS, 1)
+    checks.expect(await loop.read(ADDR_EVENTS) == 0, "writing 1 left ref_lost set")
+
+
+# With dll_en written low before the stop, the return must keep the VDD preset and start nothing
+# until software sets dll_en again.
+@run_case("reference_stop_disabled")
+async def reference_stop_disabled(dut, checks):
+    loop, locked = await lock_first(dut, 250e6, 52)
+    if not checks.expect(locked, "no first lock"):
+        return
+    await loop.write(ADDR_CONTROL, 0b000)
+    await loop.cycle(2)
+
+    back = await stop_reference(checks, loop)
+    checks.expect(await loop.read(ADDR_CONTROL) == 0, "dll_en is set again after the return")
+    checks.expect(await loop.read(ADDR_EVENTS) == 1, "ref_lost is not set after the return")
+    await loop.run_for(3e-6)
+    rows = [row for row in loop.trace if row["time"] > back]
+    checks.figures["held_us"] = round((loop.loop.time - back) * 1e6, 3)
+    checks.expect(all(row["preset"] == PRESET_VDD and not row["pump_en"] and not row["locked"] for row in rows),
+                  "the loop left the VDD preset after the return with dll_en low")
+
+    enabled = loop.loop.time
+    await loop.write(ADDR_CONTROL, 0b001)
+    await loop.run_for(RUN)
+    check_lock(checks, loop, "enabled", start=enabled)
 
 
 @run_case("registers_enables")

@@ -14,7 +14,7 @@ RESET_CYCLES = 2
 TWO_PERIODS = 2 - 1 / 32
 
 # register map
-ADDR_CONTROL, ADDR_CODE, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS = range(5)
+ADDR_CONTROL, ADDR_CODE, ADDR_FORCE, ADDR_PHASE, ADDR_STATUS, ADDR_EVENTS = range(6)
 
 
 class SimulationError(RuntimeError):
@@ -108,6 +108,7 @@ class ClosedLoop:
         dut = self.dut
         dut.clk.value = 0
         dut.rst_n.value = 0
+        dut.ref_ok.value = 1
         dut.reg_we.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -123,9 +124,12 @@ class ClosedLoop:
 
     # register port
     async def write(self, address, data):
+        # Set up ahead of the edge. Changed together with clk, the port reaches the flops directly
+        # but a decode of it only a delta later, after the edge has been taken.
         self.dut.reg_addr.value = address
         self.dut.reg_wdata.value = data
         self.dut.reg_we.value = 1
+        await Timer(1, unit="ns")
         await self.cycle()
         self.dut.reg_we.value = 0
         self.dut.reg_wdata.value = 0
@@ -144,6 +148,17 @@ class ClosedLoop:
         out = self.outputs()
         self.loop.idle(seconds, out["preset"], out["pump_en"])
         self._drive_model_outputs()
+
+    async def drop_ref_ok(self):
+        self.dut.ref_ok.value = 0
+        await Timer(1, unit="ps")
+
+    async def reference_back(self):
+        """clk_div runs again for two cycles, and refdet raises ref_ok before its second edge."""
+        await self.cycle()
+        self.dut.ref_ok.value = 1
+        await Timer(1, unit="ns")
+        await self.cycle()
 
     # results
     def lock_time(self, start=None):

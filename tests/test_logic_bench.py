@@ -63,6 +63,42 @@ def test_search_that_ignores_tap32_is_a_miss(tmp_path):
     assert any("vmid search gave" in reason for reason in verdict["reasons"])
 
 
+def test_reference_stop_cases(tmp_path):
+    verdicts = run_cases(PARAMETERS, tmp_path, ["reference_stop", "reference_stop_disabled"])
+    for verdict in verdicts:
+        assert verdict["passed"], verdict
+    assert verdicts[0]["figures"]["return_lock_time_us"] < 1
+    assert verdicts[1]["figures"]["held_us"] >= 3
+
+
+def test_registers_reset_by_ref_ok_are_a_miss(tmp_path):
+    rtl = planted(tmp_path, "  // register block\n  always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin",
+                  "  // register block\n  always_ff @(posedge clk or negedge arm_n) begin\n    if (!arm_n) begin")
+    stop, disabled = run_cases(PARAMETERS, tmp_path / "cases", ["reference_stop", "reference_stop_disabled"], rtl)
+    assert not stop["passed"] and not disabled["passed"]
+    assert any("register 3 reads 0x0, written 0x2d" in reason for reason in stop["reasons"])
+    assert any("a search ran after the return" in reason for reason in stop["reasons"])
+    assert "dll_en is set again after the return" in disabled["reasons"]
+    assert "the loop left the VDD preset after the return with dll_en low" in disabled["reasons"]
+
+
+def test_sticky_flags_reset_by_ref_ok_are_a_miss(tmp_path):
+    rtl = planted(tmp_path, "  always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin\n      lol ",
+                  "  always_ff @(posedge clk or negedge arm_n) begin\n    if (!arm_n) begin\n      lol ")
+    verdict, = run_cases(PARAMETERS, tmp_path / "cases", ["reference_stop"], rtl)
+    assert not verdict["passed"]
+    assert any(reason.startswith("after the return: status flags read 0x0") for reason in verdict["reasons"])
+
+
+def test_sequencer_left_running_by_ref_ok_is_a_miss(tmp_path):
+    rtl = planted(tmp_path, "  always_ff @(posedge clk or negedge ref_ready) begin\n    if (!ref_ready) begin",
+                  "  always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin")
+    verdict, = run_cases(PARAMETERS, tmp_path / "cases", ["reference_stop"], rtl)
+    assert not verdict["passed"]
+    assert "preset is 0 at once after ref_ok fell" in verdict["reasons"]
+    assert "pump_en is high at once after ref_ok fell" in verdict["reasons"]
+
+
 def test_unknown_case_name_fails(tmp_path):
     with pytest.raises(ValueError):
         run_cases(PARAMETERS, tmp_path, ["no_such_case"])
