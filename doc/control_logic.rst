@@ -13,7 +13,9 @@ Ports
 =============================================  =======  ==============================================
 port                                           dir      meaning
 =============================================  =======  ==============================================
-clk, rst_n                                     in       clk_div, and reset (ANDed with ref_ok outside)
+clk                                            in       clk_div
+rst_n                                          in       power-on or system reset, asynchronous
+ref_ok                                         in       from refdet, low while the reference is missing
 tap_q[7:0], under, over                        in       asynchronous, two-flop synchronised
 code[2:0], preset[1:0], pump_en                out      preset: 0 released, 1 VDD, 2 vmid, 3 vlow
 phase_code[5:0], phgen_en                      out      to mux32 and phinterp
@@ -22,10 +24,46 @@ reg_we, reg_addr[2:0], reg_wdata[7:0],         in, out  register port on clk_div
 reg_rdata[7:0]
 =============================================  =======  ==============================================
 
-Bit k−1 of tap_q is the sampler on tap 4k, clocked by ph0. rst_n is asserted asynchronously.
-It sets preset to VDD and drops pump_en at once, without a clock edge, because a stopped
-reference also stops clk_div. Every output comes from a flop, apart from reg_rdata, which is
-a plain read multiplexer.
+Bit k−1 of tap_q is the sampler on tap 4k, clocked by ph0. Every output comes from a flop,
+apart from reg_rdata, which is a plain read multiplexer.
+
+Resets
+------
+
+The block has two reset domains. rst_n resets everything, and it is the only reset of the
+registers and the sticky status flags. ref_ok resets the sequencer alone, so a stopped
+reference does not lose what software has written or what the status has recorded.
+
+=======================  ===============================================  ========================
+reset                    clears                                           keeps
+=======================  ===============================================  ========================
+rst_n low                every flop: registers, sticky flags, ref_lost,   nothing
+                         sequencer, input synchronisers
+ref_ok low, rst_n high   the sequencer: state, counters and code,         registers, lol,
+                         preset to VDD, pump_en and locked low. Sets      harmonic_err, cal_fail
+                         ref_lost
+=======================  ===============================================  ========================
+
+Both resets reach the sequencer through a two-flop reset synchroniser on clk. A low rst_n or
+ref_ok clears it at once, and its output resets the sequencer asynchronously, so preset goes to
+VDD and pump_en and locked fall without a clock edge. This matters because a stopped reference
+also stops clk_div. The release is synchronous, and the sequencer leaves reset on the second
+clk edge after rst_n and ref_ok are both high. A cold start therefore begins two clk_div
+cycles (50 to 80 ns) after rst_n is released.
+
+While the reference returns, ref_ok may drop again for a moment. Every drop clears the
+synchroniser, so the sequencer starts over with its two-edge release and then the full VDD
+preset, and nothing is released from a partly settled state. A runt on ref_ok that is too short
+to reset every sequencer flop cleanly could leave the state in the preset with the pump still
+enabled. The preset state therefore drives preset, pump_en and locked again on every cycle,
+which puts such a case right within one clk_div cycle.
+
+ref_lost is a flop on clk, reset by rst_n alone. It is set on the second clk edge after the
+reference returns, because clk_div does not run while the reference is gone. It samples the
+synchroniser's output through one more flop, since that output falls asynchronously and could
+otherwise leave the status bit metastable. A drop counts only after the sequencer has run once
+since power-on, so a reference that is not yet there at power-on does not set ref_lost.
+Software clears it by writing one to it, and a drop in the same cycle as the clear wins.
 
 Cold start
 ----------
@@ -56,7 +94,7 @@ first edge the PFD compares is ph32, and the loop pulls the line up from below T
 
 For example, at 250 MHz (T = 4 ns) with the tt characterisation the search tries code 4, whose
 line is 3.76 ns at vmid and is kept, then code 6 (4.36 ns) and code 5 (4.07 ns), which are
-both rejected. Code 4 spans 5.51 ns at vlow, so it stays, and the loop locks at 0.555 V.
+both rejected. Code 4 spans 5.56 ns at vlow, so it stays, and the loop locks at 0.555 V.
 
 The waits are parameters in cycles of clk_div:
 
@@ -79,7 +117,8 @@ a bias lag of 6.5 ns. After 72 ns, the shortest case at 320 MHz, the line has th
 within about 0.1 % of the VCTRL step, which is far less than one code's step in line length.
 
 The whole sequence before pump release is 28 cycles, 1.12 µs at 200 MHz and 0.70 µs at
-320 MHz. The plan's budget is 2.1 µs to lock at 200 MHz against the 3 µs limit.
+320 MHz, plus the two cycles of the reset release. The plan's budget is 2.1 µs to lock at
+200 MHz against the 3 µs limit.
 
 Reading the sampler pattern
 ---------------------------
@@ -124,18 +163,24 @@ the locked state, set ``harmonic_err`` and restart at once.
 
 ``cal_fail`` is set when the search finds no code or when no lock comes within 64 cycles, and
 the sequencer then starts again from the preset. It never comes with ``locked``, and it clears
-when a later attempt locks. ``lol`` and ``harmonic_err`` stay set until reset or a search
-restart, so software can see that something happened even after the loop has locked again.
+when a later attempt locks. ``lol`` and ``harmonic_err`` stay set until rst_n or a restart
+written by software, so software can see that something happened even after the loop has
+locked again.
 
-ref_ok low (a stopped reference) resets the whole block at once, registers included, holds
-preset at VDD and drops pump_en. When the reference returns, ref_ok rises and a new cold start
-begins.
+When the reference stops, refdet drops ref_ok 120 to 200 ns after the last edge. The sequencer
+is reset at once (see Resets), which holds preset at VDD with the pump off and drops locked,
+and ref_lost records the event. When the reference returns, the sequencer starts again from
+the preset with the registers as software left them. With dll_en low it stays in the preset,
+and with a forced code it takes that code without a search.
 
 Registers
 ---------
 
 The register port is written on a rising clk edge with reg_we high, and reg_rdata follows
-reg_addr without a clock. Addresses 5 to 7 read 0.
+reg_addr without a clock. The reset column gives the value after rst_n. ref_ok low sets
+ref_lost and otherwise changes only what belongs to the sequencer, which is the code register
+and the locked and state fields of the status register. ref_lost has an address of its own,
+because the status register is full. Addresses 6 and 7 read 0, and so do the unused bits.
 
 =======  =======  ====  =====  ========================================================
 address  name     bits  reset  meaning
@@ -153,6 +198,8 @@ address  name     bits  reset  meaning
                   2     0      harmonic_err
                   3     0      cal_fail
                   7:4   0      state number (table above)
+5        events   0     0      ref_lost: ref_ok fell since the last clear. Write 1 to
+                               clear, and writing 0 leaves it as it is
 =======  =======  ====  =====  ========================================================
 
 A forced code still goes through the release check and the lock count, so a code that cannot
@@ -185,66 +232,90 @@ The logic bench (``benches/logic.py``, ``make logic``) reads the model parameter
 ``failures``, ``cases`` and ``unknown_outputs``, each case's figures, and every listed miss by
 name. A case that fails stays in the count and the list.
 
-======================  ===================================================================
-case                    passes when
-======================  ===================================================================
-cold_start_200, _250,   locked rises, \|e\| ≤ T/128 held within 3 µs of reset release, one
-_320                    period at the end
-forced_harmonic         with the loop locked, VCTRL is forced to a two-period line, then
-                        harmonic_err rises, the pump is dropped and the loop locks again on
-                        one period
-calibration_fails       at 100 MHz, below the range, cal_fail rises and locked never does.
-                        Above the range, where even code 0 is longer than T at VDD, cal_fail
-                        rises without the pump ever being released
-out_of_band_relock      a step just beyond the locked code's band sets lol, and after the
-                        step back the loop locks again
-reference_stop          with the loop locked the reference stops and ref_ok falls 160 ns
-                        later. Preset is then VDD and pump_en and locked are low at once,
-                        and a new cold start locks when the reference returns
-registers_enables       phase code and phgen_en reach their ports and read back, the status
-                        matches the ports, a forced code is used without a search, dll_en
-                        low holds the preset and dll_en high starts a cold start that locks
-search_tap32            a reference at which one code's line is 1.07 T at vmid. The search
-                        must reject that code and the loop must lock
-search_low_preset       a reference at which the searched code is 1.01 T at vlow must keep
-                        that code and lock above ``under``. Code 7 still short at vlow stays 7
-======================  ===================================================================
+========================  ===================================================================
+case                      passes when
+========================  ===================================================================
+cold_start_200, _250,     locked rises, \|e\| ≤ T/128 held within 3 µs of reset release, one
+_320                      period at the end
+forced_harmonic           with the loop locked, VCTRL is forced to a two-period line, then
+                          harmonic_err rises, the pump is dropped and the loop locks again on
+                          one period
+calibration_fails         at 100 MHz, below the range, cal_fail rises and locked never does.
+                          Above the range, where even code 0 is longer than T at VDD, cal_fail
+                          rises without the pump ever being released
+out_of_band_relock        a step just beyond the locked code's band sets lol, and after the
+                          step back the loop locks again
+reference_stop            with the loop locked, a step beyond the band and back leaves lol set,
+                          and software writes the phase code, phgen_en and a forced code. The
+                          reference stops and ref_ok falls 160 ns later. Preset is then VDD
+                          and pump_en and locked are low at once. The reference returns 1 µs
+                          later and ref_ok rises before the second clk edge. Every written
+                          register and the sticky flags read as before, ref_lost is set, and
+                          the loop locks on the forced code without a search. Writing 0 to
+                          ref_lost leaves it set, and writing 1 clears it
+reference_stop_disabled   the same stop with dll_en written low before it. After the return
+                          dll_en still reads 0, ref_lost is set, and for 3 µs preset stays at
+                          VDD with pump_en and locked low. Setting dll_en then starts a cold
+                          start that locks
+registers_enables         phase code and phgen_en reach their ports and read back, the status
+                          matches the ports, a forced code is used without a search, dll_en
+                          low holds the preset and dll_en high starts a cold start that locks
+search_tap32              a reference at which one code's line is 1.07 T at vmid. The search
+                          must reject that code and the loop must lock
+search_low_preset         a reference at which the searched code is 1.01 T at vlow must keep
+                          that code and lock above ``under``. Code 7 still short at vlow stays 7
+========================  ===================================================================
 
-The reset test (``tb/reset_test.sv``) runs in Icarus alone. It asserts reset before the first
-clock edge with X on tap_q, under and over, keeps those inputs unknown for two cycles after
-release, later asserts reset again in the middle of a cycle, and reads every register address
-in each phase. It counts the outputs that ever held an X or Z bit.
+The reset test (``tb/reset_test.sv``) runs in Icarus alone, with the clock running
+throughout. It asserts rst_n before the first clock edge with X on ref_ok, tap_q, under and
+over, and releases rst_n while ref_ok is still low and the inputs are unknown. Later it drops
+ref_ok in the middle of a cycle with rst_n high and the inputs unknown, returns it with a 2 ns
+drop, clears ref_lost, and at the end asserts rst_n in the middle of a cycle. It reads every
+register address in each phase and counts the outputs that ever held an X or Z bit.
 
 Results
 -------
 
-The figures below come from the logic bench at commit d34d4d4, run as ``signoff sim
-signoff/birch_taps.toml logic`` (31 s of CPU). They are from the
-model with the tt parameters characterised on the schematic, with dll_ctrl in Icarus. Lock
-times run from the release of reset, or from the event named.
+The figures below come from the logic bench at commit 648a64f, run from the project's root
+as ``signoff sim signoff/birch_taps.toml logic --out build/logic_r30`` (12 s of CPU). They
+are from the model with the tt parameters characterised on the schematic, with dll_ctrl in
+Icarus. The bench printed ``failures = 0``, ``cases = 11`` and ``unknown_outputs = 0``. Lock
+times run from the release of rst_n, or from the event named.
 
-==================  ======  ============================================================
-case                result  figures
-==================  ======  ============================================================
-cold_start_200      pass    \|e\| held after 1.28 µs, locked at 1.91 µs, code 7, 0.550 V
-cold_start_250      pass    \|e\| held after 1.06 µs, locked at 1.53 µs, code 4, 0.555 V
-cold_start_320      pass    \|e\| held after 0.85 µs, locked at 1.24 µs, code 1, 0.540 V
-forced_harmonic     pass    250 MHz, forced to 0.268 V, locked again 1.64 µs after the force
-calibration_fails   pass    100 MHz, cal_fail at 7.39 µs, never locked. 538.6 MHz, cal_fail
-                            at 0.43 µs, pump never released
-out_of_band_relock  pass    step to 137.9 MHz, lol 0.40 µs later, \|e\| held 1.04 µs after
-                            the step back
-reference_stop      pass    VCTRL drained to 0 V before ref_ok fell, \|e\| held 1.06 µs
-                            after the new release
-registers_enables   pass    \|e\| held 1.06 µs after dll_en rose again
-search_tap32        pass    284.6 MHz, code 4 is 1.07 T at vmid and rejected, code 3 kept,
-                            \|e\| held after 0.97 µs
-search_low_preset   pass    149.1 MHz, code 7 is 1.01 T at vlow and kept, locked at
-                            0.401 V against the 0.312 V trip point. At 146.2 MHz code 7 is
-                            still short at vlow and stays 7
-==================  ======  ============================================================
+=======================  ======  =======================================================
+case                     result  figures
+=======================  ======  =======================================================
+cold_start_200           pass    \|e\| held after 1.40 µs, locked at 1.99 µs, code 7,
+                                 0.549 V
+cold_start_250           pass    \|e\| held after 1.16 µs, locked at 1.60 µs, code 4,
+                                 0.555 V
+cold_start_320           pass    \|e\| held after 0.95 µs, locked at 1.27 µs, code 1,
+                                 0.540 V
+forced_harmonic          pass    250 MHz, forced to 0.263 V, locked again 1.64 µs after
+                                 the force
+calibration_fails        pass    100 MHz, cal_fail at 7.55 µs, never locked. 538.6 MHz,
+                                 cal_fail at 0.46 µs, pump never released
+out_of_band_relock       pass    step to 138.2 MHz, lol 0.40 µs later, \|e\| held
+                                 1.08 µs after the step back
+reference_stop           pass    VCTRL drained to 0 V before ref_ok fell and preset to
+                                 1.2 V during the stop. Registers and lol kept, ref_lost
+                                 set, forced code 4 taken without a search, \|e\| held
+                                 0.52 µs after the return
+reference_stop_disabled  pass    preset held at VDD for 3.07 µs after the return,
+                                 \|e\| held 1.10 µs after dll_en rose
+registers_enables        pass    \|e\| held 1.10 µs after dll_en rose again
+search_tap32             pass    284.6 MHz, code 4 is 1.07 T at vmid and rejected, code 3
+                                 kept, \|e\| held after 1.04 µs
+search_low_preset        pass    146.8 MHz, code 7 is 1.01 T at vlow and kept, locked at
+                                 0.401 V against the 0.312 V trip point. At 143.9 MHz
+                                 code 7 is still short at vlow and stays 7
+=======================  ======  =======================================================
 
-The reset test found no unknown output in 74 checks of the ten outputs.
+The reset test found no unknown output in 117 checks of the ten outputs.
+
+The cold starts lock two clk_div cycles later than at commit 8bd09eb, which had no reset
+synchroniser (\|e\| held after 1.32, 1.10 and 0.90 µs, from ``python3 benches/logic.py``
+with the same parameters). The differences of 80, 64 and 50 ns are the synchronised release.
 
 With the tt curves only code 7 can be the search's choice and still be just long enough at
 vlow. Each code's line at vlow is 1.45 to 1.50 times its line at vmid, and adjacent codes are
@@ -253,10 +324,16 @@ vlow. That is why search_low_preset runs below the 200 MHz range. The out-of-ban
 down, because an upward step beyond code 4's band would leave a pattern that no longer reads
 one period, and the case is meant to end on the window.
 
-To see that the cases can fail, we also ran them on five copies of the RTL with one line
-changed each, with the same parameters. A search that ignores tap 32 failed search_tap32
-(code 4 kept at vmid). Taking out the harmonic check failed forced_harmonic (no
-harmonic_err). Letting code 7 step up at vlow failed search_low_preset (code 0 at release).
-Leaving ``under`` and ``over`` out of the lock test failed calibration_fails (locked at
-100 MHz) and out_of_band_relock (no lol). Releasing the pump without the check at VDD failed
-calibration_fails (the pump released at 538.6 MHz). Every other case passed on each copy.
+To see that the cases can fail, we also ran all of them on eight copies of the RTL of commit
+648a64f with one line or one reset changed each, with the same parameters. A search that
+ignores tap 32 failed search_tap32 (code 4 kept at vmid). Taking out the harmonic check failed
+forced_harmonic (no harmonic_err). Letting code 7 step up at vlow failed search_low_preset
+(code 0 at release). Leaving ``under`` and ``over`` out of the lock test failed
+calibration_fails (locked at 100 MHz), out_of_band_relock and reference_stop (no lol).
+Releasing the pump without the check at VDD failed calibration_fails (the pump released at
+538.6 MHz). Resetting the registers on ref_ok failed reference_stop (control, force and phase
+read back reset) and reference_stop_disabled (dll_en set again and the loop started).
+Resetting the sticky flags on ref_ok failed reference_stop (lol cleared). Resetting the
+sequencer on rst_n alone failed reference_stop (preset released and pump_en and locked high
+after ref_ok fell). Every other case passed on each copy. The last three copies are also
+tests in ``tests/test_logic_bench.py``.

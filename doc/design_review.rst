@@ -57,11 +57,11 @@ yet and stands in ``signoff/pending``.
    * - R5
      - A stopped reference leaves locked high while dn drains VCTRL to ground.
      - serious
-     - refdet, a retriggered one-shot on clk_div, drives ref_ok low, which resets the logic
-       and holds preset at VDD.
+     - refdet, a retriggered one-shot on clk_div, drives ref_ok low, which resets the logic's
+       sequencer and holds preset at VDD (see R30 for what it keeps).
      - The refdet block bench prints the time from the last edge to ref_ok low. The logic
-       bench's reference_stop case stops the reference while locked: reset, the VDD preset
-       and pump_en low follow ref_ok at once, and a new cold start locks on its return.
+       bench's reference_stop case stops the reference while locked: the VDD preset and
+       pump_en and locked low follow ref_ok at once, and the loop locks again on its return.
    * - R6
      - The kit flip-flops give a 0.3 to 0.6 ns reset overlap. With 3 % pump mismatch the
        static error is 16 ps at slow from that term alone.
@@ -337,16 +337,22 @@ yet and stands in ``signoff/pending``.
        320.7 MHz with 10 fF more on every node (doc/wiring_sensitivity.rst). The extracted
        column waits for its layout.
    * - R30
-     - A stopped reference resets dll_ctrl whole, because ref_ok is ANDed into rst_n:
-       dll_en returns to 1, phgen_en, phase_code and the forced code are dropped, and the
-       sticky flags are cleared, so a DLL disabled by software starts itself when the
-       reference returns and nothing records the event.
+     - A stopped reference reset dll_ctrl whole, because ref_ok reached it through the
+       block's one reset. dll_en returned to 1, phgen_en, phase_code and the forced code
+       were dropped, and the sticky flags were cleared, so a DLL disabled by software
+       started itself when the reference returned and nothing recorded the event.
      - serious
-     - Not fixed yet. The registers and sticky flags are to be reset at power-on alone, and
-       ref_ok to reset only the sequencer and hold the preset, pump_en and locked, with a
-       sticky ref_lost bit.
-     - Waits: the logic bench's reference_stop case does not yet write the registers
-       before the stop or read them back after it.
+     - Fixed at commit 648a64f. rst_n alone resets the registers and the sticky flags.
+       ref_ok is its own input and, with rst_n, clears a two-flop reset synchroniser that
+       resets the sequencer at once (preset at VDD, pump_en and locked low) and releases
+       it on the second clk edge. A sticky ref_lost bit at address 5, bit 0, records the
+       drop and is cleared by writing one (doc/control_logic.rst).
+     - The logic bench's reference_stop case (registers, lol and a forced code kept,
+       ref_lost set and cleared) and reference_stop_disabled case (dll_en low kept, no start
+       by itself), and the reset test with ref_ok dropped while rst_n is high. All are met
+       in ``signoff sim signoff/birch_taps.toml logic --out build/logic_r30`` at commit
+       648a64f (failures 0, cases 11, unknown_outputs 0). Three planted copies of the RTL
+       in tests/test_logic_bench.py each fail reference_stop.
    * - R31
      - The tap spacing passes on luck: at slow over six seeds the pooled σ is 6.5 ps, so the
        worst of 192 spacings has a median of 18.9 ps against the ±18 ps limit. A larger

@@ -11,7 +11,7 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
                   │                     │   └── cp ◄── up, dn ──┘   ▲ pump_en
                   │                     └────► vwin ─► under, over, vmid and vlow for cp
                   ├─► div8 ─► clk_div ─► dll_ctrl ─► code, preset, pump_en, phase_code, status
-                  └─► refdet ─► ref_ok
+                  └─► refdet ─► ref_ok ─► dll_ctrl (resets its sequencer)
            ph0 ─► 8 × sampler on taps 4, 8 … 32 ─► tap_q[7:0] ─► dll_ctrl
 ```
 
