@@ -254,7 +254,8 @@ prints each run's code, both time constants and ``model_error_pct``, or why the 
 none. It fails if a run fails or reads above the 20 % that the model_agreement row sets at
 250 MHz. Its runs go to ``build/agreement`` unless ``AGREEMENT_DIR`` names another folder,
 and ``AGREEMENT_RUNS`` (for example ``"slow_320 fast_320"``) runs a part of it. Each run
-takes 12 to 18 minutes of wall time with up to two ngspice runs at once.
+takes 12 to 18 minutes of wall time with up to two ngspice runs at once, and 15 to 26 with
+three runs of the bench at once.
 
 Every run of this bench so far is in the table, schematic against the model, each
 from ``signoff sim signoff/birch_taps.toml loop --corner C`` with ``BIRCH_FREF_MHZ`` set
@@ -315,12 +316,66 @@ cycles, or five past the model's 80 % point (doc/loop_two_runs.rst).
      - 8.33
      - 9.56
      - 14.69
+   * - tt
+     - 200
+     - 8bd09eb
+     - 5
+     - 9.105
+     - 9.703
+     - 6.57
+   * - tt
+     - 250
+     - 8bd09eb
+     - 3
+     - 11.870
+     - 12.630
+     - 6.41
+   * - tt
+     - 320
+     - 8bd09eb
+     - 1
+     - 15.762
+     - 17.265
+     - 9.53
+   * - slow
+     - 200
+     - 8bd09eb
+     - 3
+     - 15.245
+     - 15.822
+     - 3.78
+   * - slow
+     - 320
+     - 8bd09eb
+     - 0
+     - 25.005
+     - 26.482
+     - 5.91, but failed: run b's first comparison read −25.3 ps against the T/128 of
+       24.4 ps (doc/failures/loop-step-start-320-slow.rst)
+   * - fast
+     - 200
+     - 8bd09eb
+     - 7
+     - 5.987
+     - 6.549
+     - 9.39
+   * - fast
+     - 320
+     - 8bd09eb
+     - 3
+     - 10.816
+     - 11.412
+     - 5.51
 
-At 250 MHz the model is within 1.3 to 8 % of the whole DLL at every corner, and at slow and
-320 MHz, where the loop is slowest, within 3.85 %, though that run failed its count. At fast
-and 320 MHz it is 14.69 % slower than the transistors. The slow run at 200 MHz on commit
-eff450b was stopped during its settling run when the bench changed, and the runs at 200 MHz
-at every corner and at 320 MHz at tt were not run on this bench.
+The runs of commit 8bd09eb are on the landed pump (``make agreement AGREEMENT_JOBS=3``,
+``signoff/birch_taps.toml``, all seven runs, 3.2 CPU-hours). Over the whole window
+and every corner the model is within 3.8 to 9.5 % of the whole DLL, and it is slower than
+the transistors in every run. The 250 MHz run at tt gave CI's figures to the last digit.
+At slow and 320 MHz the bench again gave every figure but failed its count, because run
+b's first comparison lies 0.9 ps outside T/128, as it did on commit 1dcea31. The earlier
+runs, on the pump before the folded-cascode buffer, are kept above. At 250 MHz they were
+within 1.3 to 8 %, and at fast and 320 MHz 14.69 %. The slow run at 200 MHz on commit
+eff450b was stopped during its settling run when the bench changed.
 
 Before the transistor runs were cut to ten cycles, ``make agreement`` at tt on commit
 2b63f4b (whose circuits and benches are those of 79b8d84) gave 10.66, 14.25 and 18.05 % at

@@ -25,3 +25,7 @@ Not made yet. The starts could aim nearer zero where the tolerance is small, or 
 could give the line more periods with pump_en low before the count, and either must keep
 tap 32 early when the PFD is armed (doc/failures/loop-step-late-tap32.rst). Until then the
 loop bench fails at slow and 320 MHz, which CI does not run.
+
+The same failure came back on the landed pump (``make agreement`` on commit 8bd09eb): run
+b's first comparison read −25.3 ps, every later one was inside T/128, and over 13 cycles τ
+was 25.01 cycles on transistors against 26.48 in the model (5.91 %).
