@@ -26,14 +26,14 @@ from deck import (EDGE, PRECONDITION_CYCLES, REF_START, TRACED_TAPS, BenchError,
 # 8 to 11 % of the CPU time, because the step control then rejects steps and each point needs
 # more Newton iterations, and T/50 moved the line by 2 to 4 ps.
 LOOP_STEPS_PER_CYCLE = 200
-# Both closed-loop runs take at most 7 ps a step. The pump's charge a cycle comes from the edges
-# of the PFD's pulses, and with 20 ps steps it was off by up to 150 aC a cycle (8 ps of phase
-# error) and not even monotonic in the phase error: the PFD and pump alone, inputs 12 to 6 ps
-# apart in 1 ps steps at tt, moved 1.95, 1.37, 0.81, 0.77, 1.14, 1.39 and 0.52 fC in ten cycles,
-# against 3.18 to 2.08 fC in even steps of 0.18 fC with 1 ps steps. 5 ps steps give those to
-# 0.005 fC, 7 ps steps to 0.04 fC (0.2 ps) with the slope within 1 %, 10 ps steps only to 0.17 fC.
-# 7 ps costs about 2.3 times the CPU time of 20 ps (settling run and transistor runs at tt).
-LOOP_MAX_STEP = 7e-12
+# The pump's charge a cycle comes from the edges of the PFD's pulses, so every closed-loop run
+# holds a step limit. With 20 ps steps the PFD and pump alone were off by up to 150 aC a cycle
+# (8 ps of phase error) and not even monotonic in the phase error. On the landed pump the
+# settling run at 10 ps gave the static error of a 7 ps run within 0.15 ps and its time
+# constant within 0.9 % at tt, slow and fast. The transistor runs' time constant moved by 3.2 %
+# at fast at 10 ps, against 0.7 % at 7 ps, both from a 3.5 ps run, so they keep 7 ps.
+SETTLING_MAX_STEP = 10e-12
+TRANSISTOR_MAX_STEP = 7e-12
 MIN_SETTLING_CYCLES = 40
 MAX_SETTLING_CYCLES = 240
 POWER_CYCLES = 8
@@ -51,10 +51,10 @@ SETTLING_GROWTH = 1.6
 
 # The settling run, started T/64 from lock, still settles slower than the model's pole (fitted tau
 # 9.56 against 8.34 cycles at fast with the full-reference vbuf tails, 8.29 with an ideal vbuf),
-# so the first run is planned a quarter longer than the pole asks. Planned on the pole alone it
+# so the first run is planned a tenth longer than the pole asks. Planned on the pole alone it
 # would end near 0.02 ps a cycle, and its rerun from rest at 1.6 times the length costs more than
-# the whole first run.
-SETTLING_MARGIN = 1.25
+# the whole first run. A quarter longer left 0.0023 to 0.0036 ps a cycle at the three corners.
+SETTLING_MARGIN = 1.1
 
 # in periods
 LOCK_TOLERANCE = 1 / 128
@@ -100,9 +100,9 @@ DRIVER_OHMS = 100
 
 # settling run
 
-def closed_loop_tran(period, stop):
+def closed_loop_tran(period, stop, max_step):
     step = period / LOOP_STEPS_PER_CYCLE
-    return f"tran {step:.4e} {stop:.4e} 0 {min(step, LOOP_MAX_STEP):.4e}"
+    return f"tran {step:.4e} {stop:.4e} 0 {min(step, max_step):.4e}"
 
 
 def loop_cycles(beta, start_error):
@@ -276,7 +276,7 @@ def settling_run(run, fit, cycles):
     body = [settling_netlist(run, fit), pump_enable(vdd, arm),
             f".ic v(vctrl)={fit['v_start']:.5f}",
             ".control", "set noprogress", f"save {vectors} {kept}",
-            closed_loop_tran(period, stop),
+            closed_loop_tran(period, stop, SETTLING_MAX_STEP),
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata settling.dat {vectors}", "let last = length(time) - 1"]
     for node in PUMP_STATE:
@@ -382,7 +382,7 @@ def transistor_run(run, code, v_start, phase, cycles, state, stem="transistor"):
             f".ic v(vctrl)={v_start:.5f}",
             ".ic " + " ".join(f"v(xdll.xcp.{node})={volts:.5f}" for node, volts in state.items()),
             ".control", "set noprogress", f"save {vectors}",
-            closed_loop_tran(period, stop),
+            closed_loop_tran(period, stop, TRANSISTOR_MAX_STEP),
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {stem}.dat {vectors}", "quit", ".endc", ".end"]
     deck = run["folder"] / f"{stem}.sp"
@@ -412,7 +412,7 @@ def inphase_run(run, v_hold, seed=None):
         header.write_text(mismatch_header(run["header"].read_text(), seed))
     stop = CHARGE_CYCLES[1] * period + period / 8
     body = [inphase_pump_netlist(run, header, v_hold), ".control", "set noprogress", "save i(vcharge)",
-            closed_loop_tran(period, stop), "set wr_singlescale", "set wr_vecnames",
+            closed_loop_tran(period, stop, SETTLING_MAX_STEP), "set wr_singlescale", "set wr_vecnames",
             f"wrdata {stem}.dat i(vcharge)", "quit", ".endc", ".end"]
     deck = run["folder"] / f"{stem}.sp"
     deck.write_text(f"* birch-taps pump with its PFD inputs in phase at {v_hold:.4f} V\n" + "\n".join(body) + "\n")
@@ -753,13 +753,32 @@ def loop_bench(run):
     np.savetxt(run["folder"] / "loop_errors.txt", errors * 1e12, fmt="%.3f",
                header="e[n] = t32[n] - t0[n+1] in ps, birch-taps settling run at corner " + run["name"])
 
-    # pump alone at the settled lock
+    # transistor runs, with the pump alone at the settled lock beside them
+    offsets = step_offsets(settling["static_error"], period)
+    model_errors, model_tau_whole = model_difference(params, code, fref)
+    cycles = step_cycles(model_errors)
+    gain_lock = fitted_gain(fit["coefficients"], settling["v_lock"])
+    starts = [settling["v_lock"] + offset / gain_lock for offset in offsets]
+    slopes = pump_state_slopes(run, settling["v_lock"])
+    states = [{node: volts + slopes[node] * (v_ic - settling["v_lock"]) for node, volts in state.items()}
+              for v_ic in starts]
+
+    def pump_alone():
+        currents = pump_currents(run, settling["v_lock"], "pump_settled")
+        charges = [inphase_run(run, settling["v_lock"], seed) for seed in (None,) + SEEDS]
+        return currents, charges
+
+    # the two transistor runs and the small pump runs go at once, one ngspice each
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(transistor_run, run, code, v_ic, fit["phase"], cycles, start_state, stem)
+                for stem, v_ic, start_state in zip(("transistor_a", "transistor_b"), starts, states)]
+        alone = pool.submit(pump_alone)
+        records = [job.result() for job in jobs]
+        (i_up, i_dn), charges = alone.result()
+
     print("# estimate from the settling run and the pump alone at its lock VCTRL, PFD inputs in phase, "
           f"nominal and mismatch seeds {SEEDS[0]} to {SEEDS[-1]}", flush=True)
-    i_up, i_dn = pump_currents(run, settling["v_lock"], "pump_settled")
     i_cp = 0.5 * (i_up + i_dn)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        charges = list(pool.map(lambda seed: inphase_run(run, settling["v_lock"], seed), (None,) + SEEDS))
     nominal, seeds = charges[0], np.array(charges[1:])
     estimates = seed_static_errors(settling["static_error"], nominal, seeds, i_cp)
     print(f"inphase_icp_ua = {i_cp * 1e6:.3f}")
@@ -771,22 +790,8 @@ def loop_bench(run):
     print(f"static_error_seed_est_max_ps = {estimates.max() * 1e12:.3f}")
     print(f"static_error_seed_est_spread_ps = {np.ptp(estimates) * 1e12:.3f}")
 
-    # transistor runs
-    offsets = step_offsets(settling["static_error"], period)
-    model_errors, model_tau_whole = model_difference(params, code, fref)
-    cycles = step_cycles(model_errors)
     print(f"# transistor runs: the whole DLL, twice, started in lock {offsets[0] * 1e12:+.1f} and "
           f"{offsets[1] * 1e12:+.1f} ps from the settling run's lock, {cycles} cycles", flush=True)
-    gain_lock = fitted_gain(fit["coefficients"], settling["v_lock"])
-    starts = [settling["v_lock"] + offset / gain_lock for offset in offsets]
-    slopes = pump_state_slopes(run, settling["v_lock"])
-    states = [{node: volts + slopes[node] * (v_ic - settling["v_lock"]) for node, volts in state.items()}
-              for v_ic in starts]
-    # the two runs are independent, one ngspice each at the same time
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(transistor_run, run, code, v_ic, fit["phase"], cycles, start_state, stem)
-                for stem, v_ic, start_state in zip(("transistor_a", "transistor_b"), starts, states)]
-        records = [job.result() for job in jobs]
     runs = [transistor_figures(data, counted, vdd, period) for data, counted in records]
     difference = step_difference(runs[0]["errors"], runs[1]["errors"])
     np.savetxt(run["folder"] / "transistor_errors.txt",

@@ -26,6 +26,13 @@ def known_fit():
             "v_start": deck.fitted_vctrl(coefficients, T + loop.SETTLING_START * T, 0.1, 1.1)}
 
 
+def test_closed_loop_steps():
+    assert loop.closed_loop_tran(4e-9, 56e-9, loop.SETTLING_MAX_STEP) == "tran 2.0000e-11 5.6000e-08 0 1.0000e-11"
+    assert loop.closed_loop_tran(4e-9, 56e-9, loop.TRANSISTOR_MAX_STEP) == "tran 2.0000e-11 5.6000e-08 0 7.0000e-12"
+    # a slow reference keeps the limit, not T/200
+    assert loop.closed_loop_tran(5e-9, 1e-7, 1e-11).endswith(" 0 1.0000e-11")
+
+
 def test_behavioural_line_has_its_cells_and_traced_taps():
     text = loop.behavioural_line({"vdd": 1.2, "period": T}, known_fit())
     assert text.count(" vctrl ramp_cell\n") == loop.LINE_CELLS
