@@ -150,8 +150,11 @@ the start error and run until a straight line through its last 20 cycles has
 half of the 0.02 ps a cycle that the static error waits for, plus those 20
 cycles (40 to 240 cycles). The bias lag makes the loop faster than the
 open-loop beta says (0.058 against 0.049 at slow), and the open-loop beta had
-planned 162 cycles at slow in that run, where the slope was met after 118. The run is taken
-with trap and at most 7 ps a step. The bench then fits a straight line to the
+planned 162 cycles at slow in that run, where the slope was met after 118. The settling
+run is still slower than that pole at fast (a fitted τ of 9.56 cycles against 8.34), so the
+first run is planned a tenth longer than the pole asks. A quarter longer had ended
+0.0023 to 0.0036 ps a cycle at the three corners, six to nine times under the limit. The run
+is taken with trap and at most 10 ps a step. The bench then fits a straight line to the
 20 averaged errors and prints its slope (``static_error_slope_ps_per_cycle``).
 A run whose slope is above 0.02 ps a cycle is run again 1.6 times as long,
 twice at most, and the bench fails if it is still above.
@@ -160,10 +163,13 @@ The pump's charge a cycle comes from the edges of the PFD's pulses, and the
 time step must resolve them. With 20 ps steps the PFD and pump alone moved a
 charge off by up to 150 aC a cycle (8 ps of phase error) and not monotonic in
 the phase error; with 7 ps steps they are within 0.04 fC in ten cycles of a
-1 ps run, with the slope within 1 %. Every closed-loop run takes at most 7 ps a
-step (doc/failures/loop-step-free-static-error.rst). We did not try a larger
-step again, because the T/512 step of the transistor runs below moves only
-about 0.15 fC a cycle at tt, and 10 ps steps were off by 0.17 fC.
+1 ps run, with the slope within 1 %. Every closed-loop run therefore holds a
+step limit (doc/failures/loop-step-free-static-error.rst). On the landed pump
+the settling run at 10 ps gave the static error of a 7 ps run within 0.15 ps
+and its time constant within 0.9 % at tt, slow and fast, so the settling and
+in-phase runs take at most 10 ps a step. The transistor runs keep 7 ps, because
+at fast their time constant at 10 ps was 3.2 % from that of a 3.5 ps run,
+against 0.7 % at 7 ps (doc/failures/loop-bench-cost.rst).
 
 Transistor runs
 ---------------
@@ -183,7 +189,8 @@ pump 10 mV apart), so that the replica and buffer start where they would sit at
 that VCTRL. The three periods with pump_en low and the arming are those of the
 settling run. Both runs end 0.3 periods after the last counted tap-0 edge, so
 that VCTRL can be read a quarter period after the last comparison. The two runs
-run at the same time, one ngspice each.
+run at the same time, one ngspice each, and the seven in-phase pump runs below
+run one after the other beside them in a third.
 
 Both runs compare ten cycles, or more where the loop is slow. The bench runs
 the model's answer to the same two starts first (below), finds the first cycle
@@ -320,8 +327,9 @@ holds that order to ``benches/pump.sp``. Run once at 0.5 VDD with the pump
 bench's 20 ps step at slow, the deck gave the pump bench's charges to the last
 digit (−0.0888, −0.2422, 0.3080 and 0.2350 fC nominal and for seeds 1, 2 and 6,
 against ``signoff sim signoff/birch_taps.toml pump --corner slow --samples 6``
-on commit 8582b0b). In the bench the in-phase runs take at most 7 ps a step, as
-the loop's runs do, which moved those charges by up to 0.017 fC.
+on commit 8582b0b). In the bench the in-phase runs take at most 10 ps a step, as
+the settling run does. At slow the seven charges were within 0.002 fC of those of 7 ps
+steps (the loop bench at slow on commit 983654c against the CI run of c412636).
 
 Cost
 ----

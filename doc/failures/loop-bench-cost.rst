@@ -224,3 +224,144 @@ estimates included. The CPU seconds below differ only by the machine's load.
 
 The two benches therefore still take about 89 CPU-minutes in CI, and CI's total stays
 at about 158 against the 120 it must keep to.
+
+On the landed pump
+------------------
+
+The clean-clone CI run of commit c412636 took 184.5 CPU-minutes, and the loop bench at
+slow took 36.9 % of its 60-minute time-out. By the loop bench's own ``cpu_*_s`` figures
+the two transistor runs were 2,898 CPU-seconds over the three corners, the settling runs
+950, the in-phase pump runs about 400 and the line runs about 320. The matrix bench's 21
+runs took about 56 minutes, the model bench 24, and the phase generator, pump and range
+benches 16, 15 and 7. Nearly all of it is ngspice's device evaluation: a four-period
+piece of transistor run a at tt (``rusage all``) spent 92 of 101 seconds loading the
+matrix, over 2,340 time points at the 7 ps limit and 3.5 Newton iterations a point.
+
+Tolerances on the whole DLL
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same four-period piece was run with reltol 2e-3, abstol 1e-10, vntol 1e-5, and the
+last two together. The iterations fell from 8,222 to between 7,893 and 8,175 and the time
+points stayed at 2,340, so no setting saves more than 4 %. The iterations a point are set
+by the switching, not by the tolerances.
+
+Time step of the closed-loop runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor decks of that CI run were run again by hand at other step limits, all else
+the same. The table gives the fitted τ of the difference over the bench's ten cycles, the
+largest change of any cycle's difference and of run a's error from the 3.5 ps runs, and
+power_mw.
+
+.. list-table:: Transistor runs a and b at 250 MHz against their step limit, schematic
+   :header-rows: 1
+
+   * - corner
+     - step limit
+     - τ (cycles)
+     - difference off the 3.5 ps run (ps)
+     - run a's error off the 3.5 ps run (ps)
+     - power_mw
+   * - tt
+     - 3.5 ps
+     - 12.072
+     - 0
+     - 0
+     - 4.9075
+   * - tt
+     - 7 ps
+     - 11.870
+     - 0.054
+     - 0.159
+     - 4.9080
+   * - tt
+     - 10 ps
+     - 12.216
+     - 0.076
+     - 0.343
+     - 4.9088
+   * - tt
+     - 14 ps
+     - 10.221
+     - 0.206
+     - 0.769
+     - 4.9101
+   * - fast
+     - 3.5 ps
+     - 8.301
+     - 0
+     - 0
+     - 6.6859
+   * - fast
+     - 7 ps
+     - 8.355
+     - 0.036
+     - 0.146
+     - 6.6871
+   * - fast
+     - 10 ps
+     - 8.037
+     - 0.112
+     - 0.362
+     - 6.6887
+
+Doubling the step from 7 to 14 ps halves the time points (1,206 against 2,340 in the
+four-period piece) and cuts the CPU time by 38 %, but 14 ps moved τ by 15 %. At 10 ps τ
+was 1.2 % off at tt and 3.2 % off at fast, against 1.7 % and 0.7 % at 7 ps, so the fit of
+a few cycles of a difference of under 8 ps has a numerical floor of about 2 %, and 10 ps
+leaves it at fast. The transistor runs keep 7 ps.
+
+The settling run of the same CI run at each corner was run again at 10 ps:
+
+.. list-table:: Settling run at 250 MHz, 7 ps (CI run) and 10 ps (by hand), schematic
+   :header-rows: 1
+
+   * - corner
+     - static_error_ps
+     - settling_tau_cycles
+     - end slope (ps a cycle)
+     - locked_cycles
+   * - tt
+     - 2.039, 2.190
+     - 13.341, 13.457
+     - 0.0025, 0.0026
+     - 103, 103
+   * - slow
+     - 0.278, 0.378
+     - 19.291, 19.304
+     - 0.0023, 0.0020
+     - 136, 135
+   * - fast
+     - −3.528, −3.603
+     - 9.556, 9.502
+     - 0.0036, 0.0027
+     - 76, 76
+
+The static error moved by at most 0.15 ps and the time constant by 0.9 %, with 28 % fewer
+time points (63,379 against about 88,000 at slow). The settling and in-phase runs now take
+at most 10 ps a step, and the transistor runs 7 ps.
+
+Wall time at slow
+~~~~~~~~~~~~~~~~~
+
+The slow corner's 22.1 minutes in that CI run were 1.5 for the line runs, 0.6 for the
+block runs, 7.3 for the settling run, 1.4 for the in-phase runs and 11.3 for the two
+transistor runs. The in-phase runs now run one after the other beside the two transistor
+runs, in a third ngspice, and the settling run is planned a tenth longer than the model's
+pole instead of a quarter. The ends of the settling runs at 1.25 had left 0.0023 to
+0.0036 ps a cycle, six to nine times under the 0.02 ps a cycle that the bench waits for.
+With these changes the loop bench at slow (``signoff sim signoff/birch_taps.toml loop
+--corner slow`` on commit 983654c, beside up to six other simulations) took 14 minutes and
+1,430 CPU-seconds against 1,679 in that CI run. Its settling run ran 132 cycles in 283
+CPU-seconds and ended at 0.0053 ps a cycle, with static_error_ps 0.316 against 0.278,
+model_error_pct 3.60 against 3.94, and the six seed estimates within 0.17 ps.
+
+What is left
+~~~~~~~~~~~~
+
+These changes save a few CPU-minutes. They do not bring CI under 120 CPU-minutes. The
+transistor runs alone, at the 7 ps that their time constant needs, are about 48
+CPU-minutes over the three corners, the matrix bench's 21 locked runs about 56, and the
+other runs about 95 (the benches' own CPU figures and wall times, which add up to a little
+more than the total that CI measures). Every further cut that we found moves a figure beyond the floor
+above, or drops a run that a row or the specification asks for.
