@@ -449,10 +449,14 @@ yet and stands in ``signoff/pending``.
      - The settling run starts T/64 off lock and is planned on the model's slowest pole.
        The two transistor runs take ten cycles, or five past the model's 80 % point where
        that is later, and the model's τ is fitted over the same cycles of the same
-       difference. The loop bench's model takes no release run. Further cuts (a step pacer,
-       fewer preconditioning periods, ngspice tolerances, matrix search changes, a longer
-       phase generator step) moved figures beyond their noise or saved nothing, and none
-       landed (doc/failures/loop-bench-cost.rst, doc/failures/matrix-bench-cost.rst).
+       difference. The loop bench's model takes no release run. The settling and in-phase
+       runs take 10 ps steps, which held the static error within 0.15 ps of 7 ps runs, and
+       the in-phase runs run beside the transistor runs. The transistor runs keep 7 ps,
+       because 10 ps moved their τ by 3.2 % at fast from a 3.5 ps run. Further cuts (a step
+       pacer, fewer preconditioning periods, ngspice tolerances on the pump and on the whole
+       DLL, matrix search changes, a longer phase generator step) moved figures beyond their
+       noise or saved nothing, and none landed (doc/failures/loop-bench-cost.rst,
+       doc/failures/matrix-bench-cost.rst).
      - The bench times and CPU total that CI prints. On the landed pump the loop bench at
        slow took 36.9 % of its 60-minute time-out and CI 184.5 CPU-minutes, both over
        their aims, so this stays open (README).
