@@ -20,6 +20,10 @@ schematic at each corner). The table was written from its run folders by
 ``python3 tools/sweep_table.py build/sweep/spec/sweep/tt build/sweep/spec/sweep/slow
 build/sweep/spec/sweep/fast``.
 
+Since then dll_ctrl releases its sequencer on the second clk_div edge after reset
+(doc/control_logic.rst), which adds two clk_div cycles, 50 to 80 ns, to every cold start. The
+sweep was not run again on that logic.
+
 .. list-table:: Code, lock VCTRL and lock time of each cold start (model, dll_ctrl in Icarus)
    :header-rows: 1
 
