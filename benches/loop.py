@@ -34,6 +34,12 @@ LOOP_STEPS_PER_CYCLE = 200
 # at fast at 10 ps, against 0.7 % at 7 ps, both from a 3.5 ps run, so they keep 7 ps.
 SETTLING_MAX_STEP = 10e-12
 TRANSISTOR_MAX_STEP = 7e-12
+
+# The line's launches out of rest settle in time rather than in cycles. After three periods
+# with pump_en low the transistor runs' common start error at tt was -4.1, -9.3 and -16.6 ps
+# at 200, 250 and 320 MHz, and at slow and 320 MHz run b began 0.9 ps outside T/128. So the
+# transistor runs rest at least 12 ns with pump_en low, which is four periods above 250 MHz.
+TRANSISTOR_REST = 12e-9
 MIN_SETTLING_CYCLES = 40
 MAX_SETTLING_CYCLES = 240
 POWER_CYCLES = 8
@@ -99,6 +105,11 @@ DRIVER_OHMS = 100
 
 
 # settling run
+
+def transistor_preconditioning(period):
+    """Periods with pump_en low before the transistor runs' first counted cycle."""
+    return max(PRECONDITION_CYCLES, math.ceil(TRANSISTOR_REST / period - 1e-6))
+
 
 def closed_loop_tran(period, stop, max_step):
     step = period / LOOP_STEPS_PER_CYCLE
@@ -374,7 +385,7 @@ def transistor_run(run, code, v_start, phase, cycles, state, stem="transistor"):
     armed as in the settling run."""
     vdd = run["vdd"]
     period = run["period"]
-    counted = REF_START + PRECONDITION_CYCLES * period
+    counted = REF_START + transistor_preconditioning(period) * period
     arm = counted + phase - period / 2
     stop = counted + cycles * period + phase + 0.3 * period
     vectors = f"{probes()} v(xdll.up) v(xdll.dn) v(vctrl) i(vdd)"
@@ -573,8 +584,8 @@ MODEL_CYCLES = 300
 
 
 def model_step(params, code, offset, fref):
-    """The model's answer to one step run: the line offset from its own lock point, three
-    cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
+    """The model's answer to one step run: the line offset from its own lock point, the
+    transistor runs' cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
     transistor run. Returns its errors.
     """
     line = model.Line(params)
@@ -582,7 +593,7 @@ def model_step(params, code, offset, fref):
     if v_lock is None:
         raise BenchError(f"the model's line of code {code} is never one period")
     loop = model.Loop(params, fref, vctrl=v_lock + offset / line.gain(code, v_lock))
-    loop.run_cycles(PRECONDITION_CYCLES, code, 0, False)
+    loop.run_cycles(transistor_preconditioning(1.0 / fref), code, 0, False)
     return np.array(loop.run_cycles(MODEL_CYCLES + 1, code, 0, True)[1:])
 
 

@@ -26,6 +26,11 @@ def known_fit():
             "v_start": deck.fitted_vctrl(coefficients, T + loop.SETTLING_START * T, 0.1, 1.1)}
 
 
+@pytest.mark.parametrize("mhz, periods", [(200, 3), (250, 3), (285, 4), (320, 4)])
+def test_transistor_runs_rest_twelve_nanoseconds(mhz, periods):
+    assert loop.transistor_preconditioning(1e-6 / mhz) == periods
+
+
 def test_closed_loop_steps():
     assert loop.closed_loop_tran(4e-9, 56e-9, loop.SETTLING_MAX_STEP) == "tran 2.0000e-11 5.6000e-08 0 1.0000e-11"
     assert loop.closed_loop_tran(4e-9, 56e-9, loop.TRANSISTOR_MAX_STEP) == "tran 2.0000e-11 5.6000e-08 0 7.0000e-12"
