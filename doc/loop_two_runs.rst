@@ -186,8 +186,12 @@ settling run left them, because from their DC point they take of order 100 ns
 to settle to switching, each moved by its own DC slope against VCTRL times the
 run's VCTRL offset (``pump_state_slopes``, two operating points of the idle
 pump 10 mV apart), so that the replica and buffer start where they would sit at
-that VCTRL. The three periods with pump_en low and the arming are those of the
-settling run. Both runs end 0.3 periods after the last counted tap-0 edge, so
+that VCTRL. The runs rest with pump_en low for at least 12 ns before the first
+counted cycle, three periods at 250 MHz and below and four above, and the
+arming follows the settling run's. The launches out of rest settle in time
+rather than in cycles: after three periods the common start error at tt was
+−4.1, −9.3 and −16.6 ps at 200, 250 and 320 MHz, and at slow and 320 MHz run b
+began just outside T/128 (doc/failures/loop-step-start-320-slow.rst). Both runs end 0.3 periods after the last counted tap-0 edge, so
 that VCTRL can be read a quarter period after the last comparison. The two runs
 run at the same time, one ngspice each, and the seven in-phase pump runs below
 run one after the other beside them in a third.

@@ -18,14 +18,22 @@ while the shift out of rest does not, so at 320 MHz it no longer fits inside T/1
 same start was made on commit eff450b, where the bench failed first on the fit of the
 step (doc/failures/loop-step-fit-short.rst), and the bench before had the same starts.
 
-Fix
----
-
-Not made yet. The starts could aim nearer zero where the tolerance is small, or the run
-could give the line more periods with pump_en low before the count, and either must keep
-tap 32 early when the PFD is armed (doc/failures/loop-step-late-tap32.rst). Until then the
-loop bench fails at slow and 320 MHz, which CI does not run.
-
 The same failure came back on the landed pump (``make agreement`` on commit 8bd09eb): run
 b's first comparison read −25.3 ps, every later one was inside T/128, and over 13 cycles τ
 was 25.01 cycles on transistors against 26.48 in the model (5.91 %).
+
+Fix
+---
+
+The common part of the two runs' first errors, which the launches out of rest leave, grew
+with the reference at tt and fast in ``make agreement`` on commit 8bd09eb (−4.1, −9.3 and
+−16.6 ps at tt and −8.2, −10.7 and −13.2 ps at fast, at 200, 250 and 320 MHz), because
+three periods are less time at 320 MHz. At slow it also depends on the code (−2.6, −17.7 and
+−11.2 ps for codes 3, 1 and 0). The
+transistor runs now rest with pump_en low for at least 12 ns, which is three periods at
+250 MHz and below, as before, and four above. The starts still aim tap 32 early by T/1024
+and 3T/1024, so it is early when the PFD is armed (doc/failures/loop-step-late-tap32.rst).
+At slow and 320 MHz (``BIRCH_FREF_MHZ=320 signoff sim signoff/birch_taps.toml loop --corner
+slow`` on commit 6e37e1a) the common start fell from −11.2 to −4.7 ps, run b began at
+−19.1 ps against the 24.4 ps of T/128, and the bench passed, with τ of 25.40 cycles on
+transistors against 26.48 in the model (4.25 %). The decks at 250 MHz are unchanged.
