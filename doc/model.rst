@@ -366,13 +366,40 @@ cycles, or five past the model's 80 % point (doc/loop_two_runs.rst).
      - 10.816
      - 11.412
      - 5.51
+   * - tt
+     - 320
+     - 6e37e1a
+     - 1
+     - 15.491
+     - 17.265
+     - 11.45
+   * - slow
+     - 320
+     - 6e37e1a
+     - 0
+     - 25.403
+     - 26.482
+     - 4.25
+   * - fast
+     - 320
+     - 6e37e1a
+     - 3
+     - 10.752
+     - 11.412
+     - 6.14
 
 The runs of commit 8bd09eb are on the landed pump (``make agreement AGREEMENT_JOBS=3``,
 ``signoff/birch_taps.toml``, all seven runs, 3.2 CPU-hours). Over the whole window
 and every corner the model is within 3.8 to 9.5 % of the whole DLL, and it is slower than
 the transistors in every run. The 250 MHz run at tt gave CI's figures to the last digit.
 At slow and 320 MHz the bench again gave every figure but failed its count, because run
-b's first comparison lies 0.9 ps outside T/128, as it did on commit 1dcea31. The earlier
+b's first comparison lies 0.9 ps outside T/128, as it did on commit 1dcea31. On commit
+6e37e1a the transistor runs rest with pump_en low for at least 12 ns, four periods at 320 MHz
+(doc/failures/loop-step-start-320-slow.rst), and the three 320 MHz runs were made again with
+``BIRCH_FREF_MHZ=320 signoff sim signoff/birch_taps.toml loop --corner C``, one at a time.
+All three passed, with run b's first comparison at −19.1, −19.1 and −15.3 ps at tt, slow and
+fast against the 24.4 ps of T/128, and the model within 4.3 to 11.5 %. The decks at 200 and
+250 MHz did not change. The earlier
 runs, on the pump before the folded-cascode buffer, are kept above. At 250 MHz they were
 within 1.3 to 8 %, and at fast and 320 MHz 14.69 %. The slow run at 200 MHz on commit
 eff450b was stopped during its settling run when the bench changed.
