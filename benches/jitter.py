@@ -105,7 +105,7 @@ def chain(prefix="", columns=COLUMNS, buffers=None):
             nodes.append((f"{prefix}xcol{column}.m{row}", before, "fall"))
             nodes.append((f"{prefix}n{row}_{column}", f"{prefix}xcol{column}.m{row}", "rise"))
     if buffers is None:
-        buffers = [(tap, node, f"xbuf{tap}.mid") for tap, node in BUFFERED.items()]
+        buffers = [(tap, node, f"mid{tap}") for tap, node in BUFFERED.items()]
     for tap, node, inner in buffers:
         nodes.append((inner, node, "fall"))
         nodes.append((f"ph{tap}", inner, "rise"))
@@ -119,7 +119,7 @@ KINDS = {
     "entry": "xlaunch.early",
     "cell_inner": f"xcol{CELL_INNER_PHASE // 4}.m{CELL_INNER_PHASE % 4}",
     "cell_output": node_name(CELL_OUTPUT_PHASE),
-    "tapbuf_input": "xbuf24.mid",
+    "tapbuf_input": "mid24",
     "tapbuf_output": "ph25",
 }
 
@@ -177,14 +177,14 @@ def section_netlist(run, code, vctrl, bias):
         outputs = " ".join(f"n{row}_{column}" for row in range(4))
         lines.append(f"xcol{column} {previous} {outputs} vcn vcp c0 c1 c2 vdd 0 column")
         previous = outputs
-    lines += ["", "* tap buffers with their loads, the input stage alone elsewhere"]
+    lines += ["", "* tap buffers with their loads, the input stage alone elsewhere, and no second string"]
     for phase in range(4 * COLUMNS):
         name = node_name(phase)
         tap = next((tap for tap, node in BUFFERED.items() if node == name), None)
         if tap is None:
             lines.append(f"xdummy{name} {name} dummy{name} vdd 0 tapbuf_input")
         else:
-            lines += [f"xbuf{tap} {name} ph{tap} vdd 0 tapbuf", f"cwph{tap} ph{tap} 0 30f",
+            lines += [f"xbuf{tap} {name} ph{tap} mid{tap} vdd 0 tapbuf", f"cwph{tap} ph{tap} 0 30f",
                       f"xinputs{tap} ph{tap} vdd 0 bufinputs"]
     lines.append(deck.adc_drivers(BUFFERED))
     return "\n".join(lines) + "\n"
@@ -447,9 +447,9 @@ def noise_block(node):
     if node.startswith("xlaunch.") or node.startswith("iclk"):
         iclk = [f"iclk{row}" for row in range(4)]
         return f"xlaunch clk vcn vcp c0 c1 c2 {' '.join(iclk)} vdd 0 launch", ["clk"] + iclk
-    if node.startswith("xbuf") or node.startswith("ph"):
+    if node.startswith("mid") or node.startswith("ph"):
         tap = int(re.search(r"\d+", node).group(0))
-        return f"xbuf{tap} {BUFFERED[tap]} ph{tap} vdd 0 tapbuf", [BUFFERED[tap], f"ph{tap}"]
+        return f"xbuf{tap} {BUFFERED[tap]} ph{tap} mid{tap} vdd 0 tapbuf", [BUFFERED[tap], f"ph{tap}"]
     match = re.fullmatch(r"(?:xcol(\d+)\.m\d|n\d_(\d+))", node)
     if not match:
         raise BenchError(f"no block for noise node {node}")
@@ -796,7 +796,7 @@ def check(run, point, section):
     period = run["period"]
     prefix = "xmatrix."
     phase = 17
-    nodes = chain(prefix, MATRIX_COLUMNS, [(tap, f"{prefix}{node_name(tap + 4)}", f"{prefix}xtap{tap}.mid")
+    nodes = chain(prefix, MATRIX_COLUMNS, [(tap, f"{prefix}{node_name(tap + 4)}", f"{prefix}mid{node_name(tap + 4)[1:]}")
                                            for tap in range(model.TAPS)])
     kicked = prefix + node_name(phase)
     netlist = deck.line_netlist(run) + "\n".join(deck.code_sources(run["vdd"], point["code"])) + \

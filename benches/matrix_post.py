@@ -87,9 +87,11 @@ def figures(table, fref_mhz=None):
     window = t >= t[-1] - period
     if t[-1] - t[0] < 2 * period or np.count_nonzero(window) < 10:
         raise MeasureError("the record is too short for the supply power")
+    spacing = spacing_errors(scaled_to_period(edges, period), period)
     return {
         "supply_mw": float(-vdd * mean_over(t[window], current[window]) * 1e3),
-        "spacing": spacing_errors(scaled_to_period(edges, period), period),
+        "spacing": spacing,
+        "spacing_rms": float(np.sqrt(np.mean(np.square(spacing)))),
         "duty": [duty_pct(t, v, level, period) for v in taps[:-1]],
         "node_duty": {name: duty_pct(t, column(table, vector), level, period) for name, vector in NODES.items()},
         "line_error": edges[-1] - edges[0] - period,
@@ -108,7 +110,8 @@ def main():
     for value in result["spacing"]:
         print(f"spacing_err_ps = {value * 1e12:.2f}")
     print(f"spacing_worst_ps = {np.max(np.abs(result['spacing'])) * 1e12:.2f}")
-    print(f"spacing_rms_ps = {np.sqrt(np.mean(np.square(result['spacing']))) * 1e12:.2f}")
+    # Each sample is its own run, so the pooled sigma over the samples is taken from these.
+    print(f"spacing_rms_ps = {result['spacing_rms'] * 1e12:.2f}")
     print(f"line_error_ps = {result['line_error'] * 1e12:.2f}")
     print(f"supply_mw = {result['supply_mw']:.3f}")
     for value in result["duty"]:

@@ -3,7 +3,12 @@
 
 * row 0, first inverter
 xpsa0 psa0 vcp vdd vdd sg13_lv_pmos w=14.7u l=0.26u ng=3 ; twice minimum length for flicker, wide for a low overdrive so that it stays in saturation at the top of the window, 0.86 of the bias P diode
-xpia0 m0 in0 psa0 vdd sg13_lv_pmos w=4.15u l=0.13u ; P switch, wide enough to leave the current to the starve device at 0.71 VDD at slow
+xpia0 m0 in0 psa0 vdd sg13_lv_pmos w=3.5u l=0.13u ; P switch, 0.84 of the second inverter's, see below
+* The first inverter switches on the slow, loaded output node of the column before, the
+* second on the light internal node. With equal switches both thresholds sit above
+* mid-supply, and the slow input turns that into a shorter pulse at every cell, so the duty
+* cycle fell by 0.13 points a tap (tt, 320 MHz). The narrower P switch lowers the first
+* threshold until the two errors cancel.
 xnia0 m0 in0 nsa0 vss sg13_lv_nmos w=1.95u l=0.13u ; N switch, the P switch's share of the N starve's current
 xnsa0 nsa0 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u ; N starve, 0.54 of the bias N diode at the same length, matched in current to the P starve
 xc0a0 m0 k0a0 cap_cmim w=1.14u l=4.55u ; code bit 0 load, 7.8 fF, minimum-width MIM, sized so that code 7 reaches below 200 MHz at fast
@@ -13,9 +18,9 @@ xs1a0 k1a0 c1 vss vss sg13_lv_nmos w=1.05u l=0.13u
 xc2a0 m0 k2a0 cap_cmim w=1.14u l=18.2u ; code bit 2 load, 31 fF
 xs2a0 k2a0 c2 vss vss sg13_lv_nmos w=2.1u l=0.13u
 
-* row 0, second inverter, the same as the first
+* row 0, second inverter, the same as the first but for its wider P switch
 xpsb0 psb0 vcp vdd vdd sg13_lv_pmos w=14.7u l=0.26u ng=3
-xpib0 out0 m0 psb0 vdd sg13_lv_pmos w=4.15u l=0.13u
+xpib0 out0 m0 psb0 vdd sg13_lv_pmos w=4.15u l=0.13u ; P switch, wide enough to leave the current to the starve device at 0.71 VDD at slow
 xnib0 out0 m0 nsb0 vss sg13_lv_nmos w=1.95u l=0.13u
 xnsb0 nsb0 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u
 xc0b0 out0 k0b0 cap_cmim w=1.14u l=4.55u
@@ -27,7 +32,7 @@ xs2b0 k2b0 c2 vss vss sg13_lv_nmos w=2.1u l=0.13u
 
 * row 1, sized as row 0
 xpsa1 psa1 vcp vdd vdd sg13_lv_pmos w=14.7u l=0.26u ng=3
-xpia1 m1 in1 psa1 vdd sg13_lv_pmos w=4.15u l=0.13u
+xpia1 m1 in1 psa1 vdd sg13_lv_pmos w=3.5u l=0.13u
 xnia1 m1 in1 nsa1 vss sg13_lv_nmos w=1.95u l=0.13u
 xnsa1 nsa1 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u
 xc0a1 m1 k0a1 cap_cmim w=1.14u l=4.55u
@@ -49,7 +54,7 @@ xs2b1 k2b1 c2 vss vss sg13_lv_nmos w=2.1u l=0.13u
 
 * row 2, sized as row 0
 xpsa2 psa2 vcp vdd vdd sg13_lv_pmos w=14.7u l=0.26u ng=3
-xpia2 m2 in2 psa2 vdd sg13_lv_pmos w=4.15u l=0.13u
+xpia2 m2 in2 psa2 vdd sg13_lv_pmos w=3.5u l=0.13u
 xnia2 m2 in2 nsa2 vss sg13_lv_nmos w=1.95u l=0.13u
 xnsa2 nsa2 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u
 xc0a2 m2 k0a2 cap_cmim w=1.14u l=4.55u
@@ -71,7 +76,7 @@ xs2b2 k2b2 c2 vss vss sg13_lv_nmos w=2.1u l=0.13u
 
 * row 3, sized as row 0
 xpsa3 psa3 vcp vdd vdd sg13_lv_pmos w=14.7u l=0.26u ng=3
-xpia3 m3 in3 psa3 vdd sg13_lv_pmos w=4.15u l=0.13u
+xpia3 m3 in3 psa3 vdd sg13_lv_pmos w=3.5u l=0.13u
 xnia3 m3 in3 nsa3 vss sg13_lv_nmos w=1.95u l=0.13u
 xnsa3 nsa3 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u
 xc0a3 m3 k0a3 cap_cmim w=1.14u l=4.55u

@@ -69,6 +69,18 @@ def test_late_tap_shows_as_plus_then_minus():
     assert np.max(np.abs(np.delete(spacing, [4, 5]))) < 0.05 * PS
 
 
+def test_rms_spacing_of_one_late_tap():
+    # +10 and -10 ps among 32 spacings
+    offsets = np.zeros(33)
+    offsets[12] = 10 * PS
+    result = matrix_post.figures(table(offsets=offsets))
+    assert result["spacing_rms"] == pytest.approx(2.5 * PS, abs=0.01 * PS)
+
+
+def test_rms_spacing_of_a_uniform_line_is_zero():
+    assert matrix_post.figures(table())["spacing_rms"] < 0.05 * PS
+
+
 def test_swallowed_first_pulse_does_not_shift_the_pairing():
     offsets = np.zeros(33)
     offsets[28] = 5 * PS
@@ -156,6 +168,8 @@ def test_worst_spacing_is_the_largest_magnitude(first, second, tmp_path, monkeyp
     assert matrix_post.main() == 0
     printed = figures_printed(capsys.readouterr().out)
     assert printed["spacing_worst_ps"] == [pytest.approx(15, abs=0.05)]
+    # spacings of +12, -12, -15 and +15 ps among 32
+    assert printed["spacing_rms_ps"] == [pytest.approx(np.sqrt((2 * 144 + 2 * 225) / 32), abs=0.01)]
     assert len(printed["spacing_err_ps"]) == 32
     assert len(printed["duty_pct"]) == 32
 
