@@ -1,14 +1,15 @@
 * Delay matrix column: four starved cells with switched loads and averaging resistors
 .subckt column in0 in1 in2 in3 out0 out1 out2 out3 vcn vcp c0 c1 c2 vdd vss
 
+* The first inverter switches on the slow, loaded output node of the column before, and the
+* second on the light internal node. With equal switches both thresholds sit above mid-supply,
+* the slow input turns that into a shorter pulse at every cell, and the duty cycle fell by
+* 0.13 points a tap at tt and 320 MHz. The first inverter's P switch is therefore narrower,
+* which lowers its threshold until the two inverters' errors cancel at every corner.
+
 * row 0, first inverter
 xpsa0 psa0 vcp vdd vdd sg13_lv_pmos w=14.7u l=0.26u ng=3 ; twice minimum length for flicker, wide for a low overdrive so that it stays in saturation at the top of the window, 0.86 of the bias P diode
-xpia0 m0 in0 psa0 vdd sg13_lv_pmos w=3.5u l=0.13u ; P switch, 0.84 of the second inverter's, see below
-* The first inverter switches on the slow, loaded output node of the column before, the
-* second on the light internal node. With equal switches both thresholds sit above
-* mid-supply, and the slow input turns that into a shorter pulse at every cell, so the duty
-* cycle fell by 0.13 points a tap (tt, 320 MHz). The narrower P switch lowers the first
-* threshold until the two errors cancel.
+xpia0 m0 in0 psa0 vdd sg13_lv_pmos w=3.5u l=0.13u ; P switch, 0.84 of the second inverter's, see above
 xnia0 m0 in0 nsa0 vss sg13_lv_nmos w=1.95u l=0.13u ; N switch, the P switch's share of the N starve's current
 xnsa0 nsa0 vcn vss vss sg13_lv_nmos w=4.55u l=0.26u ; N starve, 0.54 of the bias N diode at the same length, matched in current to the P starve
 xc0a0 m0 k0a0 cap_cmim w=1.14u l=4.55u ; code bit 0 load, 7.8 fF, minimum-width MIM, sized so that code 7 reaches below 200 MHz at fast

@@ -352,10 +352,14 @@ yet and stands in ``signoff/pending``.
        worst of 192 spacings has a median of 18.9 ps against the ±18 ps limit. A larger
        tap-buffer input stage costs range (0.17 ns a fF at slow).
      - serious
-     - Not fixed yet. A second rppd averaging string across the tap buffers' first-stage
-       outputs, dummies included, with a larger output stage, is the planned cure.
-     - tap_spacing at slow over six seeds in CI, met on the fixed seeds; the pooled σ is
-       not printed yet.
+     - A second rppd string (0.5/11 um links) ties the tap buffers' first-stage outputs on
+       all 44 nodes, every unused node carries a whole tap buffer, and the output stage has
+       twice its area (doc/matrix_spacing_split.rst and the note on the string and the output
+       stage). On commit 646172c the six samples at slow and 250 MHz read 7.79 to 9.35 ps at
+       worst, with a pooled σ of 3.83 ps, against 11.72 to 13.43 ps and 5.83 ps on c412636.
+     - tap_spacing at slow, six samples, met on the branch run, not yet in CI. The matrix
+       bench prints each sample's own rms spacing, and the pooled σ is taken from the six
+       in the spacing split document.
    * - R32
      - Smaller findings: duty at slow 0.8 points from its limit; the pump's charge error at
        slow has a σ of about 10.5 ps over six samples, ±31 ps at 3σ against the ±20 ps
@@ -365,9 +369,14 @@ yet and stands in ``signoff/pending``.
        that were no longer true.
      - moderate
      - The statements in loopcap.spice, the loop-slow-settling note, R15, R16, the two-run
-       note and R25 were written again from the self-biased loop's runs. The duty margin,
-       the retiming and the spacing split note's duty remark are not fixed yet. The pump's
-       charge error now has σ of 3.2 to 6.3 ps at four window points at slow (R33).
+       note and R25 were written again from the self-biased loop's runs, and the spacing
+       split note's duty remark on commit 646172c. The duty cycle fell along the line
+       because the first inverter's threshold sits above mid-supply on the slow, loaded
+       output node, and that inverter's P switch is now 3.5 um against the second's 4.15 um
+       (doc/failures/duty-first-inverter-threshold.rst). The matrix bench reads 49.62 to
+       52.40 % over every corner, frequency and sample of the duty row on that commit. The
+       set-reset tap buffer was judged and not taken. The retiming is not fixed yet. The
+       pump's charge error now has σ of 3.2 to 6.3 ps at four window points at slow (R33).
      - duty_cycle and pump charge_error rows in CI, met on the fixed seeds; no code-step
        run of the phase generator yet.
    * - R33

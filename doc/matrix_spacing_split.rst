@@ -305,9 +305,9 @@ run by hand with its seed set to the sample number (200 steps a period).
      - 47.84 to 50.21
 
 Sample 4 has one spacing of the 192 outside 18 ps, so the tap spacing row
-is still missed. The duty cycle stays within 47.8 to 54.2 % in these runs. The
-duty rows at 320 MHz and at the typical and fast corners have not been run
-on these cells yet. Each of these runs took 445 to 503 CPU-seconds.
+is still missed. The duty cycle stays within 47.8 to 54.2 % in these runs, and
+each of them took 445 to 503 CPU-seconds. The duty rows at every corner were
+run later, on the cells with the second string (below).
 
 Attempts on the tap spacing row
 -------------------------------
@@ -343,8 +343,360 @@ All are matrix bench runs at the slow corner and 250 MHz, schematic.
      - 14.9 to 19.8 ps
      - 5.5 to 7.3 ps
 
-With the tap buffer at 26 ps² and the cells at 11 ps² of spacing variance in
-the scratch deck (input stage N 1.2/0.3 and P 3.6/0.2, cell currents 1.23
-times, code 0, VCTRL 0.46 V, seed 1), the next steps would be
-a larger N device in the input stage and N switches of twice the area in the
-cells, each with its cost in line delay that the range rows have to absorb.
+   * - 5
+     - none, bench and cells of commit c412636 (the CI run's design)
+     - 6
+     - 11.72 to 13.43 ps
+     - 4.78 to 6.52 ps
+   * - 6
+     - second string across the tap buffers' first stages, output stage doubled,
+       the first inverter's P switch 3.5 um
+     - 6
+     - 7.79 to 9.35 ps
+     - 3.04 to 4.37 ps
+
+Attempt 4 left the tap buffer at 26 ps² and the cells at 11 ps² of spacing
+variance in the scratch deck (input stage N 1.2/0.3 and P 3.6/0.2, cell
+currents 1.23 times, code 0, VCTRL 0.46 V, seed 1). A larger input stage
+would have cost line delay at every node, so attempt 6 shares the input
+stage's error along the line instead.
+
+Second averaging string
+-----------------------
+
+A second rppd string ties the first-stage outputs (``mid``) of every pair of
+phase-adjacent nodes, through the same 0.5/11 um links as the matrix string
+(about 5.7 kΩ at typical). It spans all 44 nodes of columns 0 to 10 and is
+open at both ends, so, as with the matrix string, the taps in use sit one
+dummy column or more from either end. The matrix string's first link goes on
+to the launch's iclk3, which has no tap buffer, so the second string starts
+at column 0. Every unused node now carries a whole tap buffer with its output
+unloaded, because a bare input stage would leave the string's end nodes
+lighter than the rest.
+
+The string shares a first stage's threshold error with its neighbours, but it
+also loads the first stage, so the output stage switches on a slower edge,
+and nothing averages that stage's own error. The output stage has therefore
+twice its former area (N 3/0.13, P 5/0.13). The input stage is unchanged,
+since its gate is the load that every matrix node carries. The sizes tried
+are in the note on the string and the output stage.
+
+The second string left the duty cycle falling along the line by 0.13 points
+a tap at tt and 320 MHz. Its cause is the first inverter's threshold on the
+slow, loaded output node of the column before, and the first inverter's P
+switch is now 3.5 um against the second's 4.15 um, which flattens the line at
+every corner (see the note on the first inverter's threshold). That change
+keeps every device in its place, so the mismatch draws are those of the
+string alone.
+
+In the matrix bench's deck the new devices come after the cells and the tap
+buffers in use, so those keep their mismatch draws from commit c412636. The
+dummies' input stages from the second one on, the string and the tap loads
+draw afresh.
+
+Split on the second string
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The split was run again on commit 646172c, in the same way as the first one
+(hand deck from the matrix bench's netlist, PDK ``mm_ok`` set to 0 outside
+each group, the kit inverter of the tap loads written out as its two
+transistors), at the slow corner, 250 MHz, code 2 and VCTRL held at 0.5615 V,
+the lock point of sample 1. The deck runs seven periods from rest, traces the
+last edge back from tap 32 and scales it to T. Each group's spacings have the
+spacings of the run without mismatch (1.07 ps rms, worst 3.91 ps) taken off
+before their rms. With every device at its mismatch the deck gave 4.37 ps rms
+and 9.37 ps worst, where the matrix bench gave 4.37 and 9.35 ps for sample 1.
+
+.. list-table:: Spacing variance by device group, slow corner, seed 1, second string
+   :header-rows: 1
+
+   * - group
+     - devices
+     - rms (ps)
+     - variance (ps²)
+     - share of the sum
+   * - tap buffer output stage
+     - N 3/0.13, P 5/0.13
+     - 2.99
+     - 8.9
+     - 53 %
+   * - tap buffer input stage
+     - N 1.6/0.3, P 4.8/0.2
+     - 1.70
+     - 2.9
+     - 17 %
+   * - cell N switches
+     - 1.95/0.13
+     - 1.56
+     - 2.4
+     - 14 %
+   * - cell P switches
+     - 3.5/0.13 and 4.15/0.13
+     - 0.89
+     - 0.8
+     - 5 %
+   * - cell P starve devices
+     - 14.7/0.26
+     - 0.77
+     - 0.6
+     - 4 %
+   * - second string
+     - rppd 0.5/11
+     - 0.76
+     - 0.6
+     - 3 %
+   * - cell N starve devices
+     - 4.55/0.26
+     - 0.66
+     - 0.4
+     - 3 %
+   * - matrix string and MIM loads
+     - rppd and cap_cmim
+     - 0.44
+     - 0.2
+     - 1 %
+   * - tap loads
+     - kit inv_4 and the buffer inputs
+     - 0.30
+     - 0.1
+     - 
+   * - load switches, launch, bias generator and reference buffer
+     - 
+     - 0.06 or less each
+     - 
+     - 
+   * - all groups together
+     - 
+     - 4.22
+     - 17.8
+     - 
+
+The groups add up to 16.9 ps² against 17.8 ps² for all of them together. The
+string has taken the input stage down to 2.9 ps², and the output stage,
+which nothing averages, is half of what is left. The next step would be that stage, at a cost in power (half as large
+again as now gained 0.13 ps rms on seed 1 for 0.15 mW at slow), and then the
+cells' N switches.
+
+The ``mid`` nets carry no wiring estimate. With 3 fF on each of them the same
+deck gave 4.41 ps rms and 9.57 ps worst on seed 1.
+
+Matrix bench with the second string
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both tables are ``signoff sim signoff/birch_taps.toml matrix --corner slow
+--samples 6 --at fref_mhz=250 -j 2``, schematic, on this machine. The first
+was run on commit c412636 as it stands, the second on commit 646172c.
+
+.. list-table:: Slow, 250 MHz, six samples, before and after
+   :header-rows: 1
+
+   * - sample
+     - code, VCTRL (V)
+     - worst spacing (ps)
+     - rms spacing (ps)
+     - code, VCTRL (V)
+     - worst spacing (ps)
+     - rms spacing (ps)
+   * - 
+     - c412636
+     - 
+     - 
+     - 646172c
+     - 
+     - 
+   * - 1
+     - 2, 0.5943
+     - −12.35
+     - 6.18
+     - 2, 0.5615
+     - 9.35
+     - 4.37
+   * - 2
+     - 2, 0.5782
+     - −12.92
+     - 5.66
+     - 2, 0.5473
+     - −7.79
+     - 3.65
+   * - 3
+     - 1, 0.3764
+     - 11.72
+     - 4.78
+     - 2, 0.5647
+     - −8.07
+     - 3.04
+   * - 4
+     - 1, 0.3972
+     - −13.43
+     - 5.47
+     - 2, 0.5868
+     - 8.38
+     - 3.40
+   * - 5
+     - 2, 0.5775
+     - −12.96
+     - 6.52
+     - 2, 0.5430
+     - −8.24
+     - 4.31
+   * - 6
+     - 2, 0.5901
+     - −13.15
+     - 6.22
+     - 2, 0.5551
+     - −8.56
+     - 4.05
+   * - pooled
+     - 
+     - 
+     - 5.83
+     - 
+     - 
+     - 3.83
+
+Every sample's line was within 8 ps of T before scaling. The narrower P
+switch makes the line faster, so samples 3 and 4 now lock on code 2 well
+above vlow, where they locked on code 1 within 21 mV of it.
+
+Each sample is its own signoff run, and benches share no results and write
+no cache, so no run can see the other five. The bench therefore prints each
+sample's own rms of its 32 spacings (``spacing_rms_ps``), and the pooled σ
+is the root mean square of the six, taken here. The spacings of one sample
+add up to zero, because the line is scaled to T, so each rms is that
+sample's σ about zero. It includes the line's systematic error, 1.07 ps rms
+without mismatch, which leaves about 3.68 ps for the random part. With a
+pooled σ of 3.83 ps the ±18 ps limit sits at 4.7σ, past the 3.9σ at which
+all 32 spacings of 99.7 % of parts hold it. The ±10 ps stretch sits at 2.6σ,
+so about three parts in four would hold it on all 32 spacings.
+
+Duty cycle with the second string
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every run of the duty row was made on commit 646172c (``signoff sim
+signoff/birch_taps.toml matrix --corner C --samples S --at fref_mhz=F -j J``,
+schematic), slow at 250 MHz from the six samples above and every other point
+from three. The table gives the least and the largest duty over the 32 taps
+of each sample and the code that the bench found.
+
+.. list-table:: Duty cycle, commit 646172c
+   :header-rows: 1
+
+   * - corner
+     - MHz
+     - sample 1
+     - sample 2
+     - sample 3
+   * - tt
+     - 250
+     - 49.96 to 50.78, 3
+     - 51.15 to 51.86, 4
+     - 49.71 to 50.72, 3
+   * - tt
+     - 320
+     - 49.76 to 50.64, 2
+     - 50.49 to 51.62, 2
+     - 49.62 to 50.70, 2
+   * - slow
+     - 250
+     - 50.44 to 51.29, 2
+     - 51.41 to 52.40, 2
+     - 50.17 to 51.06, 2
+   * - slow
+     - 320
+     - 50.24 to 51.00, 1
+     - 51.10 to 52.03, 1
+     - 50.08 to 50.87, 1
+   * - fast
+     - 250
+     - 50.43 to 51.24, 6
+     - 51.22 to 52.18, 6
+     - 50.17 to 51.11, 6
+   * - fast
+     - 320
+     - 50.17 to 51.15, 4
+     - 50.88 to 52.04, 4
+     - 49.98 to 51.10, 4
+
+Every tap of every run lies within 49.62 to 52.40 %, at least 1.6 points
+inside the 46 to 54 % aimed at and 2.6 points inside the specification's
+limits. On commit c412636 the CI run read 45.46 % at worst (tt, 320 MHz,
+sample 3) and the slow runs above 46.04 %. Samples 4 to 6 at slow and
+250 MHz read 50.07 to 52.27 %. The spacing at the other points, which no row
+judges, stayed within 10.41 ps (fast, 250 MHz, sample 1), with each sample's
+rms between 2.53 and 4.35 ps.
+
+Range and power
+~~~~~~~~~~~~~~~
+
+The narrower P switch takes gate off every matrix node and the second string
+adds none, so the line is a little faster and its fixed load a little
+smaller. ``signoff sim signoff/birch_taps.toml range --corner C`` on commit
+646172c, schematic:
+
+.. list-table:: Range rows, commit 646172c against the CI run of c412636
+   :header-rows: 1
+
+   * - row
+     - corner
+     - 646172c
+     - c412636
+   * - range_high (at least 320 MHz)
+     - slow
+     - 431.67 MHz
+     - 416.88 MHz
+   * - code_overlap (at least 10 %)
+     - slow
+     - 11.42 %
+     - 12.39 %
+   * - range_low (at most 200 MHz)
+     - fast
+     - 188.47 MHz
+     - 185.6 MHz
+   * - range_low
+     - slow
+     - 109.32 MHz
+     - 
+   * - code_overlap
+     - fast
+     - 26.82 %
+     - 
+
+All three rows hold. The overlap at slow has lost a point, since larger code
+steps against the smaller fixed load narrow the bands' overlap.
+
+The supply power was compared in the hand deck at tt, 250 MHz, code 3, without
+mismatch, each design at its own lock point (line within 3 ps of T). The deck
+counts the matrix, the bias generator, the reference buffer and the tap loads'
+input stages, but not the ADC drivers on their own supply.
+
+.. list-table:: Supply power, tt, 250 MHz, code 3, hand deck, schematic
+   :header-rows: 1
+
+   * - design
+     - VCTRL
+     - supply
+     - step
+   * - commit c412636
+     - 0.4904 V
+     - 4.083 mW
+     - 
+   * - with the second string
+     - 0.4916 V
+     - 4.347 mW
+     - +0.264 mW
+   * - and the doubled output stage
+     - 0.4880 V
+     - 4.496 mW
+     - +0.149 mW
+   * - and the first inverter's P switch at 3.5 um (646172c)
+     - 0.4680 V
+     - 4.452 mW
+     - −0.044 mW
+
+The string costs 0.264 mW at tt, about 6 µW for each of its 43 links. A link
+twice as long saved only 0.045 mW at slow and cost 0.33 ps of rms spacing on
+seed 1 (note on the string and the output stage), so most of the cost does
+not flow through the links. We put it down to the crowbar current of the
+first and output stages on their slower edges, which was not measured on its
+own. The whole DLL at tt, 4.908 mW in the CI run of c412636, therefore goes to
+about 5.28 mW, over the 5 mW stretch and well inside the specification's 7 mW.

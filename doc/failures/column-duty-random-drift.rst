@@ -26,3 +26,12 @@ None yet. Two ways we expect to work are a load on each cell's internal
 node equal to the tap buffer's input stage, which costs line delay and
 power, or a cell whose inverters are matched for the output load, for
 example a wider second inverter.
+
+Later
+-----
+
+The steady fall along the line that every sample shares was traced to the
+first inverter's threshold on the slow output node and fixed there (note on
+the duty cycle falling at the first inverter's threshold). With that fix the
+matrix bench's samples read within 49.62 to 52.40 % at every corner and
+frequency of the duty row, so what mismatch walk is left fits the row.
