@@ -9,6 +9,12 @@ crossed its threshold. At the slow corner a node slews at about 1.8 mV/ps
 through mid-supply, so every millivolt of threshold offset in that stage is
 about half a picosecond of tap error, and it lands on one tap alone.
 
+A second string now ties the tap buffers' first-stage outputs as well, and
+shares most of that error too. The tap buffer's output stage, which follows
+both strings, is the largest share left. The design and its figures are in
+the last section, and the sections before it record how the tap buffer got
+there.
+
 The first matrix runs at the slow corner with mismatch showed exactly that
 signature. Adjacent spacings were correlated at about -0.5, which is what
 independent errors on each tap time give, and the random part of the
@@ -698,5 +704,9 @@ twice as long saved only 0.045 mW at slow and cost 0.33 ps of rms spacing on
 seed 1 (note on the string and the output stage), so most of the cost does
 not flow through the links. We put it down to the crowbar current of the
 first and output stages on their slower edges, which was not measured on its
-own. The whole DLL at tt, 4.908 mW in the CI run of c412636, therefore goes to
-about 5.28 mW, over the 5 mW stretch and well inside the specification's 7 mW.
+own. The loop bench at tt on commit 646172c (``signoff sim
+signoff/birch_taps.toml loop --corner tt``, schematic) read 5.2712 mW for
+the whole DLL against 4.908 mW in the CI run of c412636, so the 5 mW stretch
+is now missed, while the specification's 7 mW holds (note on the power
+stretch). The same run locked for 103 cycles, with a static error of
+0.729 ps and 6.44 % between the model and the transistors.
