@@ -22,7 +22,7 @@ Fix
 None landed. The string and the output stage are what take the pooled σ of
 the tap spacing from 5.83 to 3.83 ps at slow. A string link twice as long
 saved only 0.045 mW at slow, and the output stage at its former size left
-5.26 ps rms on seed 1 against 4.37 ps. Some of the margin on the spacing could
-be traded back, for example a three-halves output stage, but no such variant
-brings the DLL under 5 mW. Bringing it back needs savings elsewhere in the
-DLL, which this work did not look for.
+5.26 ps rms on seed 1 against 4.37 ps. Even the string with the former
+output stage would leave the DLL at about 5.13 mW (4.908 + 0.264 − 0.044), so
+trading back some of the spacing margin cannot meet the stretch. That needs
+savings elsewhere in the DLL, which this work did not look for.
