@@ -11,7 +11,8 @@ xp out in vdd vdd sg13_lv_pmos w=4.8u l=0.2u ; 0.96 um2, P/N set for a threshold
 
 * mid is brought out for the second string. Nothing averages the output stage's own error, and
 * the string slows its input edge, so the stage has twice the area of the first version
-* (N 1.5, P 2.5 um). Three times gained 0.13 ps rms of spacing and cost 0.15 mW more at slow.
+* (N 1.5, P 2.5 um). Three times that area gained only 0.13 ps rms of spacing more at slow,
+* for 0.15 mW, because its gate slows the string's edge as much as its area helps.
 .subckt tapbuf in out mid vdd vss
 xin in mid vdd vss tapbuf_input
 xn out mid vss vss sg13_lv_nmos w=3u l=0.13u ; drives three buffer inputs, the ADC driver and the route

@@ -114,9 +114,12 @@ cwph31 ph31 vss 30f
 cwph32 ph32 vss 30f
 
 * second averaging string, across the tap buffers' first-stage outputs
-* It spans every node, the dummy columns included, and is open at both ends like the matrix
-* string. It shares each first stage's threshold error with its neighbours, and each link
-* costs about 15 uW at tt and 250 MHz.
+* It shares each first stage's threshold error with its neighbours. Like the matrix string it
+* spans the dummy columns and is open at both ends, but it starts at column 0, since iclk3 has
+* no tap buffer. It costs about 0.26 mW at tt and 250 MHz, and links twice as long saved
+* little of that.
+* The mid nets carry no wiring estimate yet. 3 fF on each moved the rms spacing at slow by
+* 0.04 ps on one seed.
 xrt0_0 mid0_0 mid1_0 vss rppd w=0.5u l=11u
 xrt1_0 mid1_0 mid2_0 vss rppd w=0.5u l=11u
 xrt2_0 mid2_0 mid3_0 vss rppd w=0.5u l=11u
