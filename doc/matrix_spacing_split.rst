@@ -387,8 +387,8 @@ twice its former area (N 3/0.13, P 5/0.13). The input stage is unchanged,
 since its gate is the load that every matrix node carries. The sizes tried
 are in the note on the string and the output stage.
 
-The second string left the duty cycle falling along the line by 0.13 points
-a tap at tt and 320 MHz. Its cause is the first inverter's threshold on the
+With the second string in place the duty cycle still fell along the line by
+0.13 points a tap at tt and 320 MHz. Its cause is the first inverter's threshold on the
 slow, loaded output node of the column before, and the first inverter's P
 switch is now 3.5 um against the second's 4.15 um, which flattens the line at
 every corner (see the note on the first inverter's threshold). That change
@@ -412,6 +412,10 @@ last edge back from tap 32 and scales it to T. Each group's spacings have the
 spacings of the run without mismatch (1.07 ps rms, worst 3.91 ps) taken off
 before their rms. With every device at its mismatch the deck gave 4.37 ps rms
 and 9.37 ps worst, where the matrix bench gave 4.37 and 9.35 ps for sample 1.
+The run without mismatch has its largest spacing errors on taps 0 to 7, next
+to the launch, and the same deck on commit c412636 (code 2, 0.59 V) gave
+1.61 ps rms and 6.04 ps worst there, so the second string also halves the
+systematic part.
 
 .. list-table:: Spacing variance by device group, slow corner, seed 1, second string
    :header-rows: 1
