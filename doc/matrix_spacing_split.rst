@@ -414,7 +414,7 @@ before their rms. With every device at its mismatch the deck gave 4.37 ps rms
 and 9.37 ps worst, where the matrix bench gave 4.37 and 9.35 ps for sample 1.
 The run without mismatch has its largest spacing errors on taps 0 to 7, next
 to the launch, and the same deck on commit c412636 (code 2, 0.59 V) gave
-1.61 ps rms and 6.04 ps worst there, so the second string also halves the
+1.61 ps rms and 6.04 ps worst there, so the second string also cuts a third off the
 systematic part.
 
 .. list-table:: Spacing variance by device group, slow corner, seed 1, second string
