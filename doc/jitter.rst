@@ -64,7 +64,9 @@ A full line costs about 14 CPU-seconds a period at 200 steps a period, so the
 kicks run on a short section: the reference buffer with its loads, the bias
 generator at the lock point's VCTRL, the launch, columns 0 to 7 with the tap
 buffer's input stage on every node, and two real tap buffers with their loads
-on column 7 (taps 24 and 25 of the section). The section counts from its sixth
+on column 7 (taps 24 and 25 of the section). The section has no second
+averaging string, so a kick on a tap buffer's first stage is not shared with
+its neighbours there, which makes that share of the estimate high. The section counts from its sixth
 launch, because its edges still move by 4.5, 1.4 and 0.3 ps in launches 3 to 5
 while the bias and the floating plates of the unused loads settle. Every
 eighth launch is clean, and a parabola through the clean launches is the
