@@ -66,11 +66,11 @@ generator at the lock point's VCTRL, the launch, columns 0 to 7 with the tap
 buffer's input stage on every node, and two real tap buffers with their loads
 on column 7 (taps 24 and 25 of the section). The section has no second
 averaging string, so a kick on a tap buffer's first stage is not shared with
-its neighbours there, which makes that share of the estimate high. The section counts from its sixth
-launch, because its edges still move by 4.5, 1.4 and 0.3 ps in launches 3 to 5
-while the bias and the floating plates of the unused loads settle. Every
-eighth launch is clean, and a parabola through the clean launches is the
-baseline for the kicked ones.
+its neighbours there, which makes that share of the estimate high. The section
+counts from its sixth launch, because its edges still move by 4.5, 1.4 and 0.3
+ps in launches 3 to 5 while the bias and the floating plates of the unused
+loads settle. Every eighth launch is clean, and a parabola through the clean
+launches is the baseline for the kicked ones.
 
 Each kicked launch carries one kick of every kind. Each kind is read where no
 later kick of the launch has arrived yet, less what the earlier kicks brought:
