@@ -712,5 +712,74 @@ own. The loop bench at tt on commit 646172c (``signoff sim
 signoff/birch_taps.toml loop --corner tt``, schematic) read 5.2712 mW for
 the whole DLL against 4.908 mW in the CI run of c412636, so the 5 mW stretch
 is now missed, while the specification's 7 mW holds (note on the power
-stretch). The same run locked for 103 cycles, with a static error of
-0.729 ps and 6.44 % between the model and the transistors.
+stretch).
+
+Loop and model benches
+~~~~~~~~~~~~~~~~~~~~~~
+
+The loop and model benches were run once at each corner on commit 646172c
+(``signoff sim signoff/birch_taps.toml loop --corner C`` and ``... model
+--corner C``, schematic, 250 MHz), against the CI run of c412636 in the
+two-run document. Every row of both benches is met.
+
+.. list-table:: Loop bench, commit 646172c (c412636 in brackets)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - code
+     - 3 (3)
+     - 2 (1)
+     - 6 (6)
+   * - locked cycles
+     - 103 (103)
+     - 141 (136)
+     - 77 (76)
+   * - static_error_ps
+     - +0.73 (+2.04)
+     - +9.27 (+0.28)
+     - −3.49 (−3.53)
+   * - seed estimates of the static error (ps)
+     - −5.29 to +4.48
+     - +1.83 to +10.30
+     - −8.36 to −2.33
+   * - tr_static_error_ps
+     - −3.18 (−1.97)
+     - −1.91 (−5.53)
+     - −4.55 (−5.03)
+   * - model_error_pct
+     - 6.44 (6.41)
+     - 10.58 (3.94)
+     - 4.33 (0.17)
+   * - power_mw
+     - 5.27 (4.91)
+     - 4.41 (3.64)
+     - 7.20 (6.69)
+
+The power row is judged at tt alone, as the specification states it there.
+At slow the faster line now locks on code 2 at 0.563 V instead of code 1
+near the bottom of the window, which moves the pump's balance point: the
+static error went from +0.28 to +9.27 ps and the seed estimates up by
+about 5 ps, still inside ±20 ps, and the model's settling time constant now
+differs from the transistors' by 10.58 %, against 20 % allowed. We have not
+looked further into either. Code 2 also switches more load, which is why
+the power at slow rose by 0.77 mW against 0.36 mW at tt.
+
+The model bench's rows, bandwidth, cold starts at 200 and 320 MHz, harmonic
+starts and jitter, are met at every corner: bandwidth 3.489, 2.28 and
+5.198 MHz, cold start at 200 MHz 1.344, 1.454 and 1.289 µs, at 320 MHz 0.927,
+1.035 and 0.856 µs, no harmonic lock, and jitter 3.6423, 2.906 and 3.2306 ps
+(tt, slow, fast). The tap buffers' share of the jitter at tt is 0.18 ps. The
+jitter bench's section uses the new tap buffer but carries no second string
+(see the jitter document).
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+The whole CI, the phase generator bench (its taps are PWL sources through
+1 kΩ, set for the former tap buffer's 150 ps edge at tt, where the new one
+measures 131 ps rising and 101 ps falling from 10 to 90 %), the pump and bias
+benches, which hold no matrix, ``make wiring``, ``make agreement`` and the
+crossing corners. The ``mid`` nets have no wiring estimate in the benches.
