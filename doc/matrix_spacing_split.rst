@@ -764,8 +764,8 @@ near the bottom of the window, which moves the pump's balance point: the
 static error went from +0.28 to +9.27 ps and the seed estimates up by
 about 5 ps, still inside ±20 ps, and the model's settling time constant now
 differs from the transistors' by 10.58 %, against 20 % allowed. We have not
-looked further into either. Code 2 also switches more load, which is why
-the power at slow rose by 0.77 mW against 0.36 mW at tt.
+looked further into either. Code 2 also switches more load, which we take
+to be why the power at slow rose by 0.77 mW against 0.36 mW at tt.
 
 The model bench's rows, bandwidth, cold starts at 200 and 320 MHz, harmonic
 starts and jitter, are met at every corner: bandwidth 3.489, 2.28 and
@@ -780,6 +780,6 @@ What was not run
 
 The whole CI, the phase generator bench (its taps are PWL sources through
 1 kΩ, set for the former tap buffer's 150 ps edge at tt, where the new one
-measures 131 ps rising and 101 ps falling from 10 to 90 %), the pump and bias
-benches, which hold no matrix, ``make wiring``, ``make agreement`` and the
-crossing corners. The ``mid`` nets have no wiring estimate in the benches.
+measures 131 ps rising and 101 ps falling from 10 to 90 %), the pump bench,
+the bias bench, whose load holds the column's starve gates, which did not
+change, ``make wiring``, ``make agreement`` and the crossing corners. The ``mid`` nets have no wiring estimate in the benches.
