@@ -357,6 +357,8 @@ yet and stands in ``signoff/pending``.
        twice its area (doc/matrix_spacing_split.rst and the note on the string and the output
        stage). On commit 646172c the six samples at slow and 250 MHz read 7.79 to 9.35 ps at
        worst, with a pooled σ of 3.83 ps, against 11.72 to 13.43 ps and 5.83 ps on c412636.
+       The string and the output stage cost about 0.41 mW at tt, and the loop bench reads
+       5.27 mW there, over the 5 mW stretch (doc/failures/power-stretch-second-string.rst).
      - tap_spacing at slow, six samples, met on the branch run, not yet in CI. The matrix
        bench prints each sample's own rms spacing, and the pooled σ is taken from the six
        in the spacing split document.
