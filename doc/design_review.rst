@@ -383,10 +383,15 @@ yet and stands in ``signoff/pending``.
        output node, and that inverter's P switch is now 3.5 um against the second's 4.15 um
        (doc/failures/duty-first-inverter-threshold.rst). The matrix bench reads 49.62 to
        52.40 % over every corner, frequency and sample of the duty row on that commit. The
-       set-reset tap buffer was judged and not taken. The retiming is not fixed yet. The
-       pump's charge error now has σ of 3.2 to 6.3 ps at four window points at slow (R33).
-     - duty_cycle and pump charge_error rows in CI, met on the fixed seeds; no code-step
-       run of the phase generator yet.
+       set-reset tap buffer was judged and not taken. A retimed phase generator (select
+       latches that open while both selected taps rest low, and dll_ctrl moving the code one
+       step a clk_div cycle) put no runt pulse or lost edge on phout at tt, slow and fast,
+       where the unretimed one gave 4 and 3 runts at tt and slow, but it widened the DNL σ
+       under mismatch 1.3 to 1.9 times, so it is not landed and the retiming stays open
+       (doc/failures/phasegen-dnl-spread-retimed.rst). The pump's charge error now has σ of
+       3.2 to 6.3 ps at four window points at slow (R33).
+     - duty_cycle and pump charge_error rows in CI, met on the fixed seeds; the code-step
+       runs of the retimed phase generator are on its own branch, outside CI.
    * - R33
      - At slow the loop locked at 0.381 V, 5 mV above vlow, where vbuf sat 5.5 to 8.9 mV
        above VCTRL because the buffer's NMOS half had no headroom. The pump's in-phase
