@@ -205,58 +205,63 @@ and every figure is the rms at the worst of them, in ps. The bias column is
      - with the bias bound
      - tap 0 held
    * - tt
-     - 3, 0.497 V
-     - 3.63
+     - 3, 0.475 V
+     - 3.64
+     - 28
+     - 0.05
+     - 0.60
+     - 0.82
+     - 0.18
+     - 3.49
+     - 3.38
+     - 0.89
+     - 4.15
+     - 3.53
+   * - slow
+     - 2, 0.563 V
+     - 2.91
+     - 28
+     - 0.09
+     - 0.66
+     - 0.94
+     - 0.25
+     - 2.66
+     - 2.52
+     - 0.84
+     - 3.29
+     - 2.81
+   * - fast
+     - 6, 0.566 V
+     - 3.23
      - 28
      - 0.04
-     - 0.57
-     - 0.81
-     - 0.22
-     - 3.48
-     - 3.37
-     - 0.88
-     - 4.13
-     - 3.51
-   * - slow
-     - 1, 0.379 V
-     - 3.40
-     - 28
-     - 0.08
-     - 0.74
-     - 1.07
-     - 0.31
+     - 0.48
+     - 0.67
+     - 0.15
      - 3.12
-     - 2.96
-     - 1.00
-     - 3.87
-     - 3.27
-   * - fast
-     - 6, 0.584 V
-     - 3.14
-     - 28
-     - 0.03
-     - 0.47
-     - 0.68
-     - 0.17
-     - 3.02
-     - 2.94
-     - 0.69
-     - 3.48
-     - 3.03
+     - 3.04
+     - 0.71
+     - 3.59
+     - 3.12
 
-Every corner is under the specification's 4 ps and over the 3 ps aimed at in
-the design review (R36). With the bias bound, the upper estimate of the bias
-noise, tt reads 4.13 ps, so the margin rests on the estimate's own assumptions. The jitter grows along the
-line, so tap 28 is the worst channel edge. The bias generator is the largest
-source at every corner (3.37, 2.96 and 2.94 ps at tt, slow and fast), about three times
-the 1 ps that the loop budgets of birch-taps architecture give the pump and bias
-together. Bias noise between the loop bandwidth and 125 MHz reaches every tap.
+Every corner is under the specification's 4 ps, and slow is under the 3 ps aimed at in
+the design review (R36), while tt and fast are over it. With the bias bound, the upper
+estimate of the bias noise, tt reads 4.15 ps, so the margin rests on the estimate's own
+assumptions. The jitter grows along the line, so tap 28 is the worst channel edge. The bias
+generator is the largest source at every corner (3.38, 2.52 and 3.04 ps at tt, slow and
+fast), about three times the 1 ps that the loop budgets of birch-taps architecture give the
+pump and bias together. Bias noise between the loop bandwidth and 125 MHz reaches every tap.
+At slow the loop now locks on code 2 at mid-window, where the bias generator is quieter than
+at code 1 near the bottom of the window. The tap-buffer share is read without the second
+averaging string, so it reads high.
 
 A quieter bias generator, with the V-to-I resistor halved at twice the current
 and its device at a lower gm/I, gave 2.86, 2.30 and 2.42 ps with 2.50, 1.78 and
 2.15 ps from the bias generator (model bench on commit e2a1ae4). It is not
 landed, because its added devices redraw the matrix bench's fixed mismatch
-samples (note "Rows with mismatch samples moved when the bias generator grew").
+samples (note "Rows with mismatch samples moved when the bias generator grew"). Those
+draws were made before the second averaging string, which now leaves the tap spacing within
+±9.35 ps on the six samples at slow, so the cell has not been tried on the present matrix.
 
 The phase noise plot ``doc/plots/phase_noise_tt.png`` is drawn by
 ``doc/plots/phase_noise.py`` from the CI run's model folder at tt.

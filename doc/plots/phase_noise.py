@@ -48,7 +48,10 @@ def main(argv):
                    "schematic, estimate", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, f"run {folder}", fontsize=6, color="0.4")
+    # the run's folder from build/ on, so the footer names no folder of one machine
+    parts = folder.resolve().parts
+    shown = Path(*parts[len(parts) - 1 - parts[::-1].index("build"):]) if "build" in parts else folder
+    figure.text(0.01, 0.01, f"run {shown}", fontsize=6, color="0.4")
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}")
