@@ -365,9 +365,10 @@ yet and stands in ``signoff/pending``.
        worst, with a pooled σ of 3.83 ps, against 11.72 to 13.43 ps and 5.83 ps on c412636.
        The string and the output stage cost about 0.41 mW at tt, and the loop bench reads
        5.27 mW there, over the 5 mW stretch (doc/failures/power-stretch-second-string.rst).
-     - tap_spacing at slow, six samples, met on the branch run, not yet in CI. The matrix
-       bench prints each sample's own rms spacing, and the pooled σ is taken from the six
-       in the spacing split document.
+     - tap_spacing at slow, six samples, met in the clean-clone CI run of 888bc7b with the
+       same figures (worst 9.35 ps, inside the ±10 ps stretch too). The matrix bench prints
+       each sample's own rms spacing, and the pooled σ is taken from the six in the spacing
+       split document. The power stretch stays missed.
    * - R32
      - Smaller findings: duty at slow 0.8 points from its limit; the pump's charge error at
        slow has a σ of about 10.5 ps over six samples, ±31 ps at 3σ against the ±20 ps
@@ -473,9 +474,10 @@ yet and stands in ``signoff/pending``.
        DLL, matrix search changes, a longer phase generator step) moved figures beyond their
        noise or saved nothing, and none landed (doc/failures/loop-bench-cost.rst,
        doc/failures/matrix-bench-cost.rst).
-     - The bench times and CPU total that CI prints. On the landed pump the loop bench at
-       slow took 36.9 % of its 60-minute time-out and CI 184.5 CPU-minutes, both over
-       their aims, so this stays open (README).
+     - The bench times and CPU total that CI prints. In the clean-clone CI run of 888bc7b
+       the loop bench at slow took 29.4 % of its 60-minute time-out (36.9 % on c412636),
+       but the model bench took 34.9 % of its 30 minutes, and CI took 163.9 CPU-minutes
+       against 184.5, still over the 120 aimed at, so this stays open (README).
    * - R39
      - The phase generator's DNL over the 64 codes at tt moved by up to 6.3 ps between the
        deck's default trtol with a 30 ps step limit and trtol=1 with 60 ps, two settings

@@ -17,35 +17,35 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
 
 ## Results
 
-All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit c412636 with an empty HOME and a copy of the shared folder beside it. It ran the 677 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,467 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows open (35 of 41 spec items met). Later commits change only documents and the README.
+All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit 888bc7b with an empty HOME and a copy of the shared folder beside it. It ran the 688 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,309 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows open (35 of 41 spec items met). Later commits change only documents, plots, the phase-noise plot's footer and the README.
 
-The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, bias generator, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner. It starts with tap 32 early by T/64 and runs until its averaged error moves by less than 0.02 ps a cycle, with its length planned on the model's slowest pole. The transistor runs are the whole DLL on transistors, twice, for ten cycles (or five past the model's 80 % point where that is later), started from the same lock with tap 32 early by T/1024 and by 3T/1024 and the pump's internal nodes where the settling run left them. The difference of the two is the phase step alone, and its time constant is held against the model's answer to the same two starts over the same cycles. Beside the static error the bench prints, as an estimate, the static error that each of the pump bench's six mismatch seeds gives at the loop's own lock point. The model bench (doc/model.rst) measures the blocks at the corner, runs a release of the pump from the VDD preset, runs the phase-domain model over every code from 200 to 320 MHz, closes dll_ctrl (in Icarus, through cocotb) around it for the cold starts, which carry the release run's charge error, and estimates the random jitter from `.noise` and charge kicks with the bias generator's share printed (doc/jitter.rst).
+The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, bias generator, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner. It starts with tap 32 early by T/64 and runs until its averaged error moves by less than 0.02 ps a cycle, with its length planned on the model's slowest pole. The transistor runs are the whole DLL on transistors, twice, for ten cycles (or five past the model's 80 % point where that is later), started from the same lock with tap 32 early by T/1024 and by 3T/1024, at least 12 ns with pump_en low, and the pump's internal nodes where the settling run left them. The settling and in-phase pump runs take at most 10 ps a step and the transistor runs 7 ps, each checked against a finer step (doc/failures/loop-bench-cost.rst). The difference of the two is the phase step alone, and its time constant is held against the model's answer to the same two starts over the same cycles. Beside the static error the bench prints, as an estimate, the static error that each of the pump bench's six mismatch seeds gives at the loop's own lock point. The model bench (doc/model.rst) measures the blocks at the corner, runs a release of the pump from the VDD preset, runs the phase-domain model over every code from 200 to 320 MHz, closes dll_ctrl (in Icarus, through cocotb) around it for the cold starts, which carry the release run's charge error, and estimates the random jitter from `.noise` and charge kicks with the bias generator's share printed (doc/jitter.rst).
 
 The table below is signoff's own `build/signoff/birch_taps/spec/table.md` of that run, copied as it wrote it; "Worst" is the worst value over corners and samples and "Where" names its run. The loop bench's figures at every corner are in doc/loop_two_runs.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transistor loop reaches and holds lock, typical corner | at least 20 | 103 | cycles | tt | 103 | 103 | met on the schematic |
-| transistor loop reaches and holds lock, every corner | at least 20 | 76 | cycles | fast | 76 | 136 | met on the schematic |
-| static error of tap 32 against tap 0 one period later, no trim | at least -20, at most 20 | -3.528 | ps | fast | -3.528 | 2.039 | met on the schematic |
-| supply power at 250 MHz | at most 7 | 4.908 | mW | tt | 4.908 | 4.908 | met on the schematic |
-| supply power at 250 MHz (stretch) | at most 5 | 4.908 | mW | tt | 4.908 | 4.908 | met on the schematic (stretch) |
-| model against transistors: settling time constant after the phase step | at most 20 | 6.41 | % | tt | 0.17 | 6.41 | met on the schematic |
-| loop bandwidth, worst load code and reference frequency | at most 12 | 5.224 | MHz | fast | 2.143 | 5.224 | met on the schematic |
-| cold start with load-code search, locked within, 200 MHz | at most 3 | 1.459 | us | slow | 1.284 | 1.459 | met on the schematic |
-| cold start with load-code search, locked within, 320 MHz | at most 3 | 1.069 | us | slow | 0.856 | 1.069 | met on the schematic |
+| transistor loop reaches and holds lock, typical corner | at least 20 | 90 | cycles | tt | 90 | 90 | met on the schematic |
+| transistor loop reaches and holds lock, every corner | at least 20 | 67 | cycles | fast | 67 | 123 | met on the schematic |
+| static error of tap 32 against tap 0 one period later, no trim | at least -20, at most 20 | 9.159 | ps | slow | -3.635 | 9.159 | met on the schematic |
+| supply power at 250 MHz | at most 7 | 5.2712 | mW | tt | 5.2712 | 5.2712 | met on the schematic |
+| supply power at 250 MHz (stretch) | at most 5 | 5.2712 | mW | tt | 5.2712 | 5.2712 | missed on the schematic (stretch) |
+| model against transistors: settling time constant after the phase step | at most 20 | 10.54 | % | slow | 4.61 | 10.54 | met on the schematic |
+| loop bandwidth, worst load code and reference frequency | at most 12 | 5.198 | MHz | fast | 2.28 | 5.198 | met on the schematic |
+| cold start with load-code search, locked within, 200 MHz | at most 3 | 1.534 | us | slow | 1.369 | 1.534 | met on the schematic |
+| cold start with load-code search, locked within, 320 MHz | at most 3 | 1.085 | us | slow | 0.906 | 1.085 | met on the schematic |
 | cold starts that end locked on two or more periods | at most 0 | 0 | starts | tt | 0 | 0 | met on the schematic |
-| added random jitter, worst channel edge, 10 kHz to 125 MHz, 250 MHz (estimate) | at most 4 | 3.6303 | ps | tt | 3.1351 | 3.6303 | met on the schematic |
-| lowest lockable reference over all load codes | at most 200 | 185.6 | MHz | fast | 107.84 | 185.6 | met on the schematic |
-| highest lockable reference over all load codes | at least 320 | 416.88 | MHz | slow | 416.88 | 672.63 | met on the schematic |
-| overlap of adjacent load-code bands, smallest | at least 10 | 12.39 | % | slow | 12.39 | 28.42 | met on the schematic |
-| spacing error of the 32 taps at 250 MHz, before trim | at least -18, at most 18 | -13.43 | ps | slow fref_mhz=250 sample 4 | -13.43 | 12.89 | met on the schematic |
-| spacing error of the 32 taps at 250 MHz, before trim (stretch) | at least -10, at most 10 | -13.43 | ps | slow fref_mhz=250 sample 4 | -13.43 | 12.89 | missed on the schematic (stretch) |
-| duty cycle of every tap from a 50% reference | at least 45, at most 55 | 45.46 | % | tt fref_mhz=320 sample 3 | 45.46 | 51.31 | met on the schematic |
+| added random jitter, worst channel edge, 10 kHz to 125 MHz, 250 MHz (estimate) | at most 4 | 3.6423 | ps | tt | 2.906 | 3.6423 | met on the schematic |
+| lowest lockable reference over all load codes | at most 200 | 188.47 | MHz | fast | 109.32 | 188.47 | met on the schematic |
+| highest lockable reference over all load codes | at least 320 | 431.67 | MHz | slow | 431.67 | 699.51 | met on the schematic |
+| overlap of adjacent load-code bands, smallest | at least 10 | 11.42 | % | slow | 11.42 | 26.82 | met on the schematic |
+| spacing error of the 32 taps at 250 MHz, before trim | at least -18, at most 18 | 9.35 | ps | slow fref_mhz=250 sample 1 | -8.56 | 9.35 | met on the schematic |
+| spacing error of the 32 taps at 250 MHz, before trim (stretch) | at least -10, at most 10 | 9.35 | ps | slow fref_mhz=250 sample 1 | -8.56 | 9.35 | met on the schematic (stretch) |
+| duty cycle of every tap from a 50% reference | at least 45, at most 55 | 52.4 | % | slow fref_mhz=250 sample 2 | 49.62 | 52.4 | met on the schematic |
 | phase generator DNL over 64 codes, 250 MHz | at least -25, at most 25 | 16.96 | ps | slow sample 2 | -16.96 | 16.96 | met on the schematic |
 | phase generator steps that do not advance, 64 codes, 250 MHz | at most 0 | 0 | steps | tt sample 1 | 0 | 0 | met on the schematic |
 | failed cases of the self-checking logic bench | at most 0 | 0 | cases | tt | 0 | 0 | met |
-| cases run by the logic bench | at least 7 | 10 | cases | tt | 10 | 10 | met |
+| cases run by the logic bench | at least 7 | 11 | cases | tt | 11 | 11 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routing and antenna violations after the kit's OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
 | on-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
@@ -69,11 +69,15 @@ The table below is signoff's own `build/signoff/birch_taps/spec/table.md` of tha
 | spread of the in-phase charge error at 0.71 VDD over the mismatch samples, one sigma | at most 6.7 | 4.5216 | ps | slow, sigma of 6 samples | 4.5216 | 4.5216 | met on the schematic |
 | bias generator's vcn, vcp and ipump overshoot, 30 mV VCTRL steps at 0.3 and 0.7 VDD | at most 5 | 4.2351 | % | fast | 2.4019 | 4.2351 | met on the schematic |
 
-The pump has a folded-cascode vbuf buffer with full-reference tails, 0.52 µm up switches and retrimmed PFD drivers (commit 1643e1c, doc/charge_pump.rst). Its rows judge 0.29, 0.33, 0.5 and 0.71 VDD, with σ rows for the in-phase charge error over the six seeds at slow. A first version of the buffer followed VCTRL in up to 285 ns, and the whole DLL then settled up to 40 % slower than the model. An ideal follower in its place showed that the lag was the cause (doc/failures/cp-new-pump-model-agreement.rst). With the pump's six seeds at its own lock point the loop bench estimates a static error within ±8.5 ps at every corner, where the earlier pump reached −39.4 ps at slow. vbuf − VCTRL is within 0.4 mV at 0.29 and 0.33 VDD but reaches −3.4 mV at 0.71 VDD at slow, so R33's 1 mV aim is not met over the whole window. The bias overshoot row is met with 4.24 % at fast on this pump, though the bias generator's vf stays 13 to 23 mV off VCTRL (R35). The jitter estimate of 3.63, 3.40 and 3.14 ps stays over the 3 ps aimed at (R36, doc/jitter.rst). A quieter bias generator was built but is not landed, because its added devices redraw the matrix bench's fixed mismatch samples, on which tap_spacing and duty_cycle miss (doc/failures/bias-mismatch-draws.rst). The forced two-period starts of the model bench could not be made (doc/failures/harmonic-start-not-forceable.rst). `make agreement` runs the loop bench at 200 and 320 MHz at every corner. It was last run on the earlier pump (doc/model.rst), and at slow and 320 MHz run b's first error lay just outside T/128, so that run failed its count check (doc/failures/loop-step-start-320-slow.rst).
+The pump has a folded-cascode vbuf buffer with full-reference tails, 0.52 µm up switches and retrimmed PFD drivers (commit 1643e1c, doc/charge_pump.rst). Its rows judge 0.29, 0.33, 0.5 and 0.71 VDD, with σ rows for the in-phase charge error over the six seeds at slow. With the pump's six seeds at its own lock point the loop bench estimates a static error from −8.4 to +10.2 ps over the corners. vbuf − VCTRL is within 0.4 mV at 0.29 and 0.33 VDD but reaches −3.4 mV at 0.71 VDD at slow, so R33's 1 mV aim is not met over the whole window. The bias overshoot row is met with 4.24 % at fast, though the bias generator's vf stays 13 to 23 mV off VCTRL (R35). The jitter estimate reads 3.64, 2.91 and 3.23 ps, so tt and fast stay over the 3 ps aimed at (R36, doc/jitter.rst). A quieter bias generator was built earlier but is not landed, because its added devices redrew the matrix bench's samples before the second string gave the spacing its margin (doc/failures/bias-mismatch-draws.rst). The forced two-period starts of the model bench could not be made (doc/failures/harmonic-start-not-forceable.rst).
 
-The crossing-corner runs (doc/crossings.rst, `make crossings` and `make crossing-loop`) of the pump, PFD, bias generator and closed loop were made again on the landed pump, and the closed loop meets every row at both crossings. The lock transients and the phase-noise plot in `doc/plots/` are drawn from the CI run of commit 5fc9363, whose figures match those of c412636 to the last digit. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`.
+The second averaging string ties the tap buffers' first stages on all 44 nodes, and each tap buffer's output stage has twice its earlier area. Over the six samples at slow the tap spacing's rms is 3.04 to 4.37 ps a sample, 3.83 ps pooled against the 4.6 ps that 32 spacings need at 3.9σ, and the worst spacing is 9.35 ps, inside the ±10 ps stretch (doc/matrix_spacing_split.rst). The first inverter of every cell has a narrower P switch, which puts every tap's duty cycle within 49.62 to 52.40 % at every corner, frequency and sample. The string and the larger output stage cost about 0.4 mW, so power at tt is 5.27 mW and misses the 5 mW stretch, which the design met before (doc/failures/power-stretch-second-string.rst). At slow the loop now locks on code 2 at mid-window, where the pump's in-phase charge sets a static error of +9.16 ps in the settling run, against −1.95 ps for the whole DLL's own. A retimed phase generator put no runt pulse on phout at a code step but widened the DNL spread under mismatch, so it is kept on its own branch and the retiming is open (doc/failures/phasegen-dnl-spread-retimed.rst). dll_ctrl now takes ref_ok as its own input, which resets only the sequencer and sets a sticky ref_lost bit, while the registers and the other flags keep their state (doc/control_logic.rst).
 
-The cost of each bench in that run, as wall-clock minutes summed over its runs: matrix 55.9 (21 runs, the longest 4.1, 16.3 % of its 25-minute time-out), loop 60.5 (3 runs, the longest 22.1, 36.9 % of its 60-minute time-out), model 26.7 (3 runs, the longest 9.4, 31.5 % of its 30-minute time-out), phasegen 15.9 (9 runs, the longest 1.9, 6.2 % of its 30-minute time-out), pump 14.9 (9 runs, the longest 1.9, 23.4 % of its 8-minute time-out), range 7.2 (3 runs, the longest 2.7, 9.1 % of its 30-minute time-out), pump_switching 2.7 (3 runs, the longest 0.9, 9.4 % of its 10-minute time-out), bias 2.2 (3 runs, the longest 0.7, 14.8 % of its 5-minute time-out), logic 0.2 (1 run, 1.7 % of its 10-minute time-out). The loop bench at slow took 36.9 % of its time-out, over the third aimed at, and the CPU time of every signoff run together was 184.5 minutes of user time and 1.3 of system time, over the 120 core-minutes aimed at. The pump bench's four window points and the loop bench's longer settling run on the new pump added about 25 CPU-minutes, and the cuts tried on the loop, model, matrix and phase generator benches are recorded with the figures they moved in doc/failures/loop-bench-cost.rst and doc/failures/matrix-bench-cost.rst.
+`make agreement` ran the loop bench at 200, 250 and 320 MHz at tt and at 200 and 320 MHz at slow and fast on commit 8bd09eb, and the three 320 MHz runs again on commit 6e37e1a, whose transistor runs rest four periods at 320 MHz. Every run passed, with the model within 3.8 to 11.5 % of the whole DLL (doc/model.rst). These runs were made before the second string.
+
+The crossing-corner runs (doc/crossings.rst, `make crossings` and `make crossing-loop`) of the pump, PFD, bias generator and closed loop were made on the landed pump, before the second string, and the range, phase generator and closed loop were not run again at the crossings on the present matrix. The wiring sensitivity of the range (doc/wiring_sensitivity.rst) is also from the matrix before. The lock transients and the phase-noise plot in `doc/plots/` are drawn from the CI run of commit 888bc7b. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`.
+
+The cost of each bench in that run, as wall-clock minutes summed over its runs: matrix 51.8 (21 runs, the longest 3.5, 14.2 % of its 25-minute time-out), loop 49.9 (3 runs, the longest 17.7, 29.4 % of its 60-minute time-out), model 29.1 (3 runs, the longest 10.5, 34.9 % of its 30-minute time-out), phasegen 11.6 (9 runs, the longest 1.4, 4.8 % of its 30-minute time-out), pump 11.3 (9 runs, the longest 1.3, 16.9 % of its 8-minute time-out), range 6.9 (3 runs, the longest 2.6, 8.5 % of its 30-minute time-out), pump_switching 2.5 (3 runs, the longest 0.9, 8.7 % of its 10-minute time-out), bias 2.2 (3 runs, the longest 0.7, 15.0 % of its 5-minute time-out), logic 0.2 (1 run, 1.7 % of its 10-minute time-out). The loop bench at slow now takes 29.4 % of its time-out, under the third aimed at, but the model bench's longest run took 34.9 % of its time-out, over it. The CPU time of every signoff run together was 163.9 minutes of user time and 1.1 of system time, over the 120 core-minutes aimed at. The whole-DLL transistor runs, at the 7 ps step that their time constant needs, are about 45 of those minutes and the matrix bench's 21 locked runs about 50. The cuts tried are recorded with the figures they moved in doc/failures/loop-bench-cost.rst and doc/failures/matrix-bench-cost.rst.
 
 ## Running it
 
