@@ -489,3 +489,18 @@ yet and stands in ``signoff/pending``.
        at 248.6 ns (doc/failures/phasegen-time-step.rst).
      - phasegen_dnl at every corner with three samples in CI, whose largest value (17 ps
        at slow) stands within 6.3 ps of the ±25 ps limit; open.
+   * - R40
+     - With the second averaging string the loop at slow locks on code 2 at 0.563 V instead
+       of code 1 near the bottom of the window. There the pump's in-phase charge sets a
+       settling-run static error of +9.16 ps, at the edge of the ±10 ps aimed at, while the
+       whole DLL's own static error from the transistor runs is −1.95 ps. The phase
+       generator bench still feeds its taps with the 150 ps edges of the earlier tap buffer,
+       where the present one gives 131 ps rising and 101 ps falling.
+     - moderate
+     - Not fixed. The 11 ps between the two static errors is more than the 5 ps that the
+       bench's agreement check allows, which it prints (``tr_static_error_agrees``), and
+       the settling run's ideal tap drivers leave out the tap buffers and the ph0 and ph32
+       paths (R25). The phase generator's edge model is to be set from the present tap
+       buffer.
+     - static_error at every corner in the clean-clone CI run of 888bc7b (+9.16 ps at
+       slow, seed estimates +1.8 to +10.2 ps); open.
