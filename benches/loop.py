@@ -585,8 +585,8 @@ MODEL_CYCLES = 300
 
 def model_step(params, code, offset, fref):
     """The model's answer to one step run: the line offset from its own lock point, the
-    transistor runs' cycles with pump_en low, then the loop. Its first comparison lines up with e[0] of the
-    transistor run. Returns its errors.
+    transistor runs' cycles with pump_en low, then the loop. Its first comparison lines up
+    with e[0] of the transistor run. Returns its errors.
     """
     line = model.Line(params)
     v_lock = line.lock_vctrl(code, 1.0 / fref, 0.05 * params.vdd, params.vdd)
