@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: dll_ctrl's cases around the model in cocotb, then the Icarus reset test."""
+"""Logic bench: dll_ctrl's cases around the model in cocotb, then the two Icarus reset tests."""
 import os
 import sys
 import time
@@ -24,7 +24,7 @@ def main():
         params = load_parameters(PARAMETERS)
         print(f"# model parameters from {os.path.relpath(PARAMETERS, ROOT)} ({params.corner}): {params.source}")
         verdicts = run_cases(PARAMETERS, folder / "cases")
-        unknown, _ = run_reset_test(folder / "reset")
+        unknown, counts, _ = run_reset_test(folder / "reset")
     except (BenchError, ValueError, OSError) as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
@@ -39,6 +39,8 @@ def main():
                 print(f"{verdict['case']}_{name} = {figure(value)}")
     print(f"failures = {len(misses)}")
     print(f"cases = {len(verdicts)}")
+    for name, count in counts.items():
+        print(f"# {name}: {count} outputs held an unknown bit")
     print(f"unknown_outputs = {unknown}")
     for verdict in misses:
         print(f"# listed miss: {verdict['case']}")

@@ -44,23 +44,28 @@ ref_ok low, rst_n high   the sequencer: state, counters and code,         regist
                          ref_lost
 =======================  ===============================================  ========================
 
-Both resets reach the sequencer through a two-flop reset synchroniser on clk. A low rst_n or
-ref_ok clears it at once, and its output resets the sequencer asynchronously, so preset goes to
-VDD and pump_en and locked fall without a clock edge. This matters because a stopped reference
-also stops clk_div. The release is synchronous, and the sequencer leaves reset on the second
-clk edge after rst_n and ref_ok are both high. A cold start therefore begins two clk_div
-cycles (50 to 80 ns) after rst_n is released.
+Every flop's asynchronous clear is rst_n or ref_ok itself, never a gate of the two, so a clear
+never waits for an edge that a gate did not pass on. Each of the two has its own two-flop
+synchroniser on clk, and ready is high when both are. A low rst_n or ref_ok clears its pair at
+once, and ready falls without a clock edge. This matters because a stopped reference also stops
+clk_div. While ready is low, code, preset, pump_en, locked and the status register's state field
+read their reset values at once (code 0, preset VDD, pump_en and locked low, state 0), and every
+clk edge clears the sequencer's flops synchronously. rst_n also clears them asynchronously. The
+release is synchronous: ready rises on the second clk edge after rst_n and ref_ok are both high,
+and the sequencer runs from the next one. A cold start therefore begins two clk_div cycles
+(50 to 80 ns) after rst_n is released. The sticky flags take no sequencer event while ready is
+low.
 
-While the reference returns, ref_ok may drop again for a moment. Every drop clears the
+While the reference returns, ref_ok may drop again for a moment. Every drop clears its
 synchroniser, so the sequencer starts over with its two-edge release and then the full VDD
-preset, and nothing is released from a partly settled state. A runt on ref_ok that is too short
+preset, and nothing is released from a partly settled state. A runt on rst_n that is too short
 to reset every sequencer flop cleanly could leave the state in the preset with the pump still
 enabled. The preset state therefore drives preset, pump_en and locked again on every cycle,
 which puts such a case right within one clk_div cycle.
 
 ref_lost is a flop on clk, reset by rst_n alone. It is set on the second clk edge after the
-reference returns, because clk_div does not run while the reference is gone. It samples the
-synchroniser's output through one more flop, since that output falls asynchronously and could
+reference returns, because clk_div does not run while the reference is gone. It samples ready
+through one more flop, since ready falls asynchronously and could
 otherwise leave the status bit metastable. A drop counts only after the sequencer has run once
 since power-on, so a reference that is not yet there at power-on does not set ref_lost.
 Software clears it by writing one to it, and a drop in the same cycle as the clear wins.
@@ -266,12 +271,19 @@ search_low_preset         a reference at which the searched code is 1.01 T at vl
                           that code and lock above ``under``. Code 7 still short at vlow stays 7
 ========================  ===================================================================
 
-The reset test (``tb/reset_test.sv``) runs in Icarus alone, with the clock running
-throughout. It asserts rst_n before the first clock edge with X on ref_ok, tap_q, under and
-over, and releases rst_n while ref_ok is still low and the inputs are unknown. Later it drops
-ref_ok in the middle of a cycle with rst_n high and the inputs unknown, returns it with a 2 ns
-drop, clears ref_lost, and at the end asserts rst_n in the middle of a cycle. It reads every
-register address in each phase and counts the outputs that ever held an X or Z bit.
+Two reset tests run in Icarus alone, and ``unknown_outputs`` is the sum of the outputs that
+ever held an X or Z bit in each. Both read every register address in each phase.
+
+- ``tb/reset_test.sv`` runs the clock throughout. It asserts rst_n before the first clock edge
+  with X on ref_ok, tap_q, under and over, and releases rst_n while ref_ok is still low and the
+  inputs are unknown. Later it drops ref_ok in the middle of a cycle with rst_n high and the
+  inputs unknown, returns it with a 2 ns drop, clears ref_lost, and at the end asserts rst_n in
+  the middle of a cycle.
+- ``tb/power_on_test.sv`` is power-on as the top level gives it. refdet holds ref_ok low from
+  time zero, and clk_div stands still until the reference arrives. rst_n is high at time zero
+  and falls at 1 ns for 100 ns with the clock stopped, reading the registers without a clock.
+  Then the clock starts, ref_ok rises after its first edge, and the inputs become known two
+  cycles later.
 
 Results
 -------

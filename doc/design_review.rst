@@ -504,3 +504,10 @@ yet and stands in ``signoff/pending``.
        buffer.
      - static_error at every corner in the clean-clone CI run of 888bc7b (+9.16 ps at
        slow, seed estimates +1.8 to +10.2 ps); open.
+   * - R41
+     - At power-on, ref_ok low from time zero and clk_div stopped, rst_n left the sequencer's
+       outputs and ref_lost X in Icarus.
+     - minor
+     - Each asynchronous clear is rst_n or ref_ok itself; outputs gated by ready
+       (doc/failures/logic-power-on-reset.rst).
+     - logic.unknown_outputs, with tb/power_on_test.sv; 0.

@@ -3,7 +3,9 @@
 // VCTRL preset to vmid, check the chosen code once more at vlow, go back to VDD and release the pump.
 // The sampler pattern and the window comparators then decide lock, loss of lock and harmonic lock,
 // and every failure starts again from the VDD preset. ref_ok low resets the sequencer alone, while
-// rst_n (power-on) also resets the registers and the sticky status flags.
+// rst_n (power-on) also resets the registers and the sticky status flags. Every flop's asynchronous
+// clear is rst_n or ref_ok itself, never a gate of them, so that a clear is never lost for want of
+// an edge.
 module dll_ctrl #(
     parameter int PRESET_CYCLES  = 4,
     parameter int STEP_CYCLES    = 5,
@@ -97,15 +99,24 @@ module dll_ctrl #(
     end
   end
 
-  // A low ref_ok or rst_n clears this pair at once, which resets the sequencer without a clock
-  // edge, because a stopped reference also stops clk_div. The sequencer leaves reset on the
-  // second clk edge after both are high, so every ref_ok pulse while the reference returns
-  // restarts that count and the preset that follows it.
-  logic arm_n, ref_meta, ref_ready;
-  assign arm_n = rst_n & ref_ok;
+  // rst_n clears one pair and ref_ok the other, each at once and without a clock edge, because a
+  // stopped reference also stops clk_div. ready rises on the second clk edge after both are high,
+  // so every ref_ok pulse while the reference returns restarts that count and the preset that
+  // follows it.
+  logic rst_meta, rst_ready, ref_meta, ref_ready, ready;
 
-  always_ff @(posedge clk or negedge arm_n) begin
-    if (!arm_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta  <= 1'b0;
+      rst_ready <= 1'b0;
+    end else begin
+      rst_meta  <= 1'b1;
+      rst_ready <= rst_meta;
+    end
+  end
+
+  always_ff @(posedge clk or negedge ref_ok) begin
+    if (!ref_ok) begin
       ref_meta  <= 1'b0;
       ref_ready <= 1'b0;
     end else begin
@@ -114,9 +125,11 @@ module dll_ctrl #(
     end
   end
 
+  assign ready = rst_ready & ref_ready;
+
   // A drop counts only once the sequencer has run since power-on, so a reference that is not
-  // there yet at power-on is not a loss. ref_ready falls asynchronously, so ref_gone gives it a
-  // cycle to settle before ref_lost takes it.
+  // there yet at power-on is not a loss. ready falls asynchronously, so ref_gone gives it a cycle
+  // to settle before ref_lost takes it.
   logic ref_seen, ref_gone;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -124,8 +137,8 @@ module dll_ctrl #(
       ref_seen <= 1'b0;
       ref_gone <= 1'b0;
     end else begin
-      ref_seen <= ref_seen | ref_ready;
-      ref_gone <= ref_seen & ~ref_ready;
+      ref_seen <= ref_seen | ready;
+      ref_gone <= ref_seen & ~ready;
     end
   end
 
@@ -150,49 +163,61 @@ module dll_ctrl #(
   assign lock_timeout  = state == S_ACQUIRE && !harmonic && !lock_found && count == ACQUIRE_CYCLES - 1;
   assign lock_lost     = state == S_LOCKED && !harmonic && !good && run == LOSS_CYCLES - 1;
 
-  // sequencer
-  logic [2:0] trial_next;
-  assign trial_next = (shorter ? code : search_code) | (3'b001 << (bit_index - 2'd1));
+  // sequencer: cleared by rst_n at once and by a low ready on each clk edge
+  logic [2:0] seq_code, trial_next;
+  logic [1:0] seq_preset;
+  logic seq_pump_en, seq_locked;
+  assign trial_next = (shorter ? seq_code : search_code) | (3'b001 << (bit_index - 2'd1));
 
-  always_ff @(posedge clk or negedge ref_ready) begin
-    if (!ref_ready) begin
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       state       <= S_PRESET;
       count       <= '0;
       run         <= '0;
       bit_index   <= 2'd2;
       search_code <= 3'd0;
-      code        <= 3'd0;
-      preset      <= PRESET_VDD;
-      pump_en     <= 1'b0;
-      locked      <= 1'b0;
+      seq_code    <= 3'd0;
+      seq_preset  <= PRESET_VDD;
+      seq_pump_en <= 1'b0;
+      seq_locked  <= 1'b0;
+    end else if (!ready) begin
+      state       <= S_PRESET;
+      count       <= '0;
+      run         <= '0;
+      bit_index   <= 2'd2;
+      search_code <= 3'd0;
+      seq_code    <= 3'd0;
+      seq_preset  <= PRESET_VDD;
+      seq_pump_en <= 1'b0;
+      seq_locked  <= 1'b0;
     end else if (hold) begin
-      state   <= S_PRESET;
-      count   <= '0;
-      run     <= '0;
-      preset  <= PRESET_VDD;
-      pump_en <= 1'b0;
-      locked  <= 1'b0;
+      state       <= S_PRESET;
+      count       <= '0;
+      run         <= '0;
+      seq_preset  <= PRESET_VDD;
+      seq_pump_en <= 1'b0;
+      seq_locked  <= 1'b0;
     end else begin
       count <= count + 1'b1;
 
       case (state)
-        // The preset outputs are driven again on every cycle here, so a runt on ref_ok that
-        // resets the state but not them cannot carry the pump into a search.
+        // The preset outputs are driven again on every cycle here, so a runt on rst_n that resets
+        // the state but not them cannot carry the pump into a search.
         S_PRESET: begin
-          preset  <= PRESET_VDD;
-          pump_en <= 1'b0;
-          locked  <= 1'b0;
+          seq_preset  <= PRESET_VDD;
+          seq_pump_en <= 1'b0;
+          seq_locked  <= 1'b0;
           if (count == PRESET_CYCLES - 1) begin
             count <= '0;
             if (force_en) begin
-              state <= S_RELEASE;
-              code  <= force_code;
+              state    <= S_RELEASE;
+              seq_code <= force_code;
             end else begin
               state       <= S_SEARCH;
               bit_index   <= 2'd2;
               search_code <= 3'd0;
-              code        <= 3'b100;
-              preset      <= PRESET_VMID;
+              seq_code    <= 3'b100;
+              seq_preset  <= PRESET_VMID;
             end
           end
         end
@@ -201,14 +226,14 @@ module dll_ctrl #(
         S_SEARCH: begin
           if (count == STEP_CYCLES - 1) begin
             count <= '0;
-            if (shorter) search_code <= code;
+            if (shorter) search_code <= seq_code;
             if (bit_index == 2'd0) begin
-              state  <= S_LOW;
-              preset <= PRESET_VLOW;
-              code   <= shorter ? code : search_code;
+              state      <= S_LOW;
+              seq_preset <= PRESET_VLOW;
+              seq_code   <= shorter ? seq_code : search_code;
             end else begin
               bit_index <= bit_index - 2'd1;
-              code      <= trial_next;
+              seq_code  <= trial_next;
             end
           end
         end
@@ -216,10 +241,10 @@ module dll_ctrl #(
         // one code up if still short at vlow, and code 7 stays 7
         S_LOW: begin
           if (count == STEP_CYCLES - 1) begin
-            count  <= '0;
-            state  <= S_RELEASE;
-            preset <= PRESET_VDD;
-            if (shorter && code != 3'd7) code <= code + 3'd1;
+            count      <= '0;
+            state      <= S_RELEASE;
+            seq_preset <= PRESET_VDD;
+            if (shorter && seq_code != 3'd7) seq_code <= seq_code + 3'd1;
           end
         end
 
@@ -231,24 +256,24 @@ module dll_ctrl #(
             if (no_code) begin
               state <= S_PRESET;
             end else begin
-              state   <= S_ACQUIRE;
-              preset  <= PRESET_RELEASED;
-              pump_en <= 1'b1;
-              run     <= '0;
+              state       <= S_ACQUIRE;
+              seq_preset  <= PRESET_RELEASED;
+              seq_pump_en <= 1'b1;
+              run         <= '0;
             end
           end
         end
 
         S_ACQUIRE: begin
           if (harmonic_seen || lock_timeout) begin
-            state   <= S_PRESET;
-            count   <= '0;
-            preset  <= PRESET_VDD;
-            pump_en <= 1'b0;
+            state       <= S_PRESET;
+            count       <= '0;
+            seq_preset  <= PRESET_VDD;
+            seq_pump_en <= 1'b0;
           end else if (lock_found) begin
-            state  <= S_LOCKED;
-            run    <= '0;
-            locked <= 1'b1;
+            state      <= S_LOCKED;
+            run        <= '0;
+            seq_locked <= 1'b1;
           end else begin
             run <= good ? run + 1'b1 : '0;
           end
@@ -257,25 +282,32 @@ module dll_ctrl #(
         S_LOCKED: begin
           count <= '0;
           if (harmonic_seen || lock_lost) begin
-            state   <= S_PRESET;
-            preset  <= PRESET_VDD;
-            pump_en <= 1'b0;
-            locked  <= 1'b0;
+            state       <= S_PRESET;
+            seq_preset  <= PRESET_VDD;
+            seq_pump_en <= 1'b0;
+            seq_locked  <= 1'b0;
           end else begin
             run <= good ? '0 : run + 1'b1;
           end
         end
 
         default: begin
-          state   <= S_PRESET;
-          count   <= '0;
-          preset  <= PRESET_VDD;
-          pump_en <= 1'b0;
-          locked  <= 1'b0;
+          state       <= S_PRESET;
+          count       <= '0;
+          seq_preset  <= PRESET_VDD;
+          seq_pump_en <= 1'b0;
+          seq_locked  <= 1'b0;
         end
       endcase
     end
   end
+
+  // While ready is low the outputs read the sequencer's reset values at once: a stopped reference
+  // stops clk_div, so the sequencer itself is cleared only when the clock returns.
+  assign code    = ready ? seq_code : 3'd0;
+  assign preset  = ready ? seq_preset : PRESET_VDD;
+  assign pump_en = ready & seq_pump_en;
+  assign locked  = ready & seq_locked;
 
   // sticky flags
   logic clear_ref_lost;
@@ -292,7 +324,7 @@ module dll_ctrl #(
         lol          <= 1'b0;
         harmonic_err <= 1'b0;
         cal_fail     <= 1'b0;
-      end else if (!hold) begin
+      end else if (ready && !hold) begin
         if (lock_lost) lol <= 1'b1;
         if (harmonic_seen) harmonic_err <= 1'b1;
         if (no_code || lock_timeout) cal_fail <= 1'b1;
@@ -339,7 +371,7 @@ module dll_ctrl #(
       ADDR_CODE:    reg_rdata = {5'd0, code};
       ADDR_FORCE:   reg_rdata = {force_en, 4'd0, force_code};
       ADDR_PHASE:   reg_rdata = {2'd0, phase_code};
-      ADDR_STATUS:  reg_rdata = {state, cal_fail, harmonic_err, lol, locked};
+      ADDR_STATUS:  reg_rdata = {ready ? state : S_PRESET, cal_fail, harmonic_err, lol, locked};
       ADDR_EVENTS:  reg_rdata = {7'd0, ref_lost};
       default:      reg_rdata = 8'd0;
     endcase

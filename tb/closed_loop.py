@@ -1,4 +1,4 @@
-"""Builds dll_ctrl in Icarus and runs the cases, the model bench's starts and the reset test."""
+"""Builds dll_ctrl in Icarus and runs the cases, the model bench's starts and the reset tests."""
 
 import json
 import re
@@ -11,7 +11,9 @@ from model import load_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "dll_ctrl.sv"
-RESET_TEST = ROOT / "tb" / "reset_test.sv"
+# each reset test with the line that ends it
+RESET_TESTS = {"reset_test": (ROOT / "tb" / "reset_test.sv", "reset test done"),
+               "power_on_test": (ROOT / "tb" / "power_on_test.sv", "power-on test done")}
 KINDS = ("cold", "harmonic")
 DEFAULT_RUN_US = 5.0
 
@@ -128,20 +130,25 @@ def run_starts(parameters_path, starts, build_dir, rtl=RTL):
 
 
 def run_reset_test(build_dir, rtl=RTL):
-    """Number of dll_ctrl outputs that held an unknown bit after reset, from Icarus."""
+    """Outputs of dll_ctrl that held an unknown bit in the Icarus reset tests: the total, the count
+    of each test, and their logs."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
     build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
-    image = build_dir / "reset_test.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RESET_TEST), str(rtl)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed on the reset test:\n{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=build_dir)
-    (build_dir / "reset_test.log").write_text(ran.stdout + ran.stderr)
-    found = re.findall(r"^unknown_outputs = (\d+)$", ran.stdout, re.MULTILINE)
-    if ran.returncode != 0 or len(found) != 1 or "reset test done" not in ran.stdout:
-        raise BenchError(f"the reset test did not finish (exit {ran.returncode}):\n{ran.stdout}{ran.stderr}")
-    return int(found[0]), ran.stdout
+    counts, logs = {}, []
+    for name, (source, done) in RESET_TESTS.items():
+        image = build_dir / f"{name}.vvp"
+        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(source), str(rtl)],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise BenchError(f"iverilog failed on {name}:\n{compiled.stderr}")
+        ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=build_dir)
+        (build_dir / f"{name}.log").write_text(ran.stdout + ran.stderr)
+        found = re.findall(r"^unknown_outputs = (\d+)$", ran.stdout, re.MULTILINE)
+        if ran.returncode != 0 or len(found) != 1 or done not in ran.stdout:
+            raise BenchError(f"{name} did not finish (exit {ran.returncode}):\n{ran.stdout}{ran.stderr}")
+        counts[name] = int(found[0])
+        logs.append(f"# {name}\n{ran.stdout}")
+    return sum(counts.values()), counts, "".join(logs)

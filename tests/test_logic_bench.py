@@ -12,26 +12,60 @@ ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.json"
 
 
-def planted(tmp_path, old, new):
-    """A copy of dll_ctrl with one line changed."""
+def planted(tmp_path, old, new, *more):
+    """A copy of dll_ctrl with one line changed, or with each (old, new) pair of more changed too."""
     text = RTL.read_text()
-    assert text.count(old) == 1
+    for before, after in ((old, new), *more):
+        assert text.count(before) == 1
+        text = text.replace(before, after)
     copy = tmp_path / "dll_ctrl.sv"
-    copy.write_text(text.replace(old, new))
+    copy.write_text(text)
     return copy
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
-    unknown, log = run_reset_test(tmp_path)
+    unknown, counts, log = run_reset_test(tmp_path)
     assert unknown == 0
-    assert "checks = " in log
+    assert counts == {"reset_test": 0, "power_on_test": 0}
+    assert log.count("checks = ") == 2
 
 
 def test_reset_test_counts_an_output_left_unreset(tmp_path):
     rtl = planted(tmp_path, "      phase_code <= 6'd0;\n", "")
-    unknown, _ = run_reset_test(tmp_path / "run", rtl)
-    # phase_code, and reg_rdata when it reads the phase register
-    assert unknown == 2
+    unknown, counts, _ = run_reset_test(tmp_path / "run", rtl)
+    # phase_code, and reg_rdata when it reads the phase register, in each of the two tests
+    assert counts == {"reset_test": 2, "power_on_test": 2}
+    assert unknown == 4
+
+
+def test_power_on_test_catches_a_clear_through_a_gate(tmp_path):
+    # Deliberate test bug: rst_n reaches the first pair only through a gate with ref_ok, and the
+    # sequencer is cleared by ready itself, with its outputs taken straight from its flops.
+    rtl = planted(tmp_path,
+                  "  always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin\n      rst_meta",
+                  "  // deliberate test bug: a gated clear\n  logic arm_n;\n  assign arm_n = rst_n & ref_ok;\n"
+                  "  always_ff @(posedge clk or negedge arm_n) begin\n    if (!arm_n) begin\n      rst_meta",
+                  ("  always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin\n      state",
+                   "  always_ff @(posedge clk or negedge ready) begin\n    if (!ready) begin\n      state"),
+                  ("  assign code    = ready ? seq_code : 3'd0;", "  assign code    = seq_code;"),
+                  ("  assign preset  = ready ? seq_preset : PRESET_VDD;", "  assign preset  = seq_preset;"),
+                  ("  assign pump_en = ready & seq_pump_en;", "  assign pump_en = seq_pump_en;"),
+                  ("  assign locked  = ready & seq_locked;", "  assign locked  = seq_locked;"))
+    unknown, counts, log = run_reset_test(tmp_path / "run", rtl)
+    # code, preset, pump_en, locked, and reg_rdata (state and ref_lost); the older test, whose
+    # rst_n and ref_ok start unknown and whose clock runs from time zero, misses it
+    assert counts == {"reset_test": 0, "power_on_test": 5}
+    assert "unknown = 1000100111" in log
+
+
+def test_a_reset_test_that_does_not_finish_fails(tmp_path, monkeypatch):
+    source = tmp_path / "power_on_test.sv"
+    source.write_text(closed_loop.RESET_TESTS["power_on_test"][0].read_text().replace(
+        '    $display("power-on test done");\n', ""))
+    tests = dict(closed_loop.RESET_TESTS, power_on_test=(source, "power-on test done"))
+    monkeypatch.setattr(closed_loop, "RESET_TESTS", tests)
+    with pytest.raises(BenchError):
+        run_reset_test(tmp_path / "run")
 
 
 def test_reset_test_fails_without_icarus(tmp_path, monkeypatch):
@@ -73,7 +107,9 @@ def test_reference_stop_cases(tmp_path):
 
 def test_registers_reset_by_ref_ok_are_a_miss(tmp_path):
     rtl = planted(tmp_path, "  // register block\n  always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin",
-                  "  // register block\n  always_ff @(posedge clk or negedge arm_n) begin\n    if (!arm_n) begin")
+                  "  // register block, deliberate test bug: cleared by a stop too\n"
+                  "  logic arm_n;\n  assign arm_n = rst_n & ref_ok;\n"
+                  "  always_ff @(posedge clk or negedge arm_n) begin\n    if (!arm_n) begin")
     stop, disabled = run_cases(PARAMETERS, tmp_path / "cases", ["reference_stop", "reference_stop_disabled"], rtl)
     assert not stop["passed"] and not disabled["passed"]
     assert any("register 3 reads 0x0, written 0x2d" in reason for reason in stop["reasons"])
@@ -84,6 +120,8 @@ def test_registers_reset_by_ref_ok_are_a_miss(tmp_path):
 
 def test_sticky_flags_reset_by_ref_ok_are_a_miss(tmp_path):
     rtl = planted(tmp_path, "  always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin\n      lol ",
+                  "  // deliberate test bug: the sticky flags are cleared by a stop too\n"
+                  "  logic arm_n;\n  assign arm_n = rst_n & ref_ok;\n"
                   "  always_ff @(posedge clk or negedge arm_n) begin\n    if (!arm_n) begin\n      lol ")
     verdict, = run_cases(PARAMETERS, tmp_path / "cases", ["reference_stop"], rtl)
     assert not verdict["passed"]
@@ -91,8 +129,8 @@ def test_sticky_flags_reset_by_ref_ok_are_a_miss(tmp_path):
 
 
 def test_sequencer_left_running_by_ref_ok_is_a_miss(tmp_path):
-    rtl = planted(tmp_path, "  always_ff @(posedge clk or negedge ref_ready) begin\n    if (!ref_ready) begin",
-                  "  always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) begin")
+    rtl = planted(tmp_path, "  assign ready = rst_ready & ref_ready;",
+                  "  // deliberate test bug: ref_ok does not reach the sequencer\n  assign ready = rst_ready;")
     verdict, = run_cases(PARAMETERS, tmp_path / "cases", ["reference_stop"], rtl)
     assert not verdict["passed"]
     assert "preset is 0 at once after ref_ok fell" in verdict["reasons"]

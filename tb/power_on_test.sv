@@ -1,0 +1,95 @@
+// Power-on reset test of dll_ctrl in Icarus, as the top level produces it: refdet holds ref_ok low
+// from time zero until the first clk_div edge, and clk_div does not run before the reference
+// arrives, so rst_n falls with ref_ok already low and no clock. No output may hold an X or Z bit
+// during reset or after it.
+`timescale 1ns / 1ps
+
+module power_on_test;
+
+  logic       clk = 1'b0;
+  logic       running = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       ref_ok = 1'b0;
+  logic [7:0] tap_q = 8'bx;
+  logic       under = 1'bx;
+  logic       over = 1'bx;
+  logic       reg_we = 1'b0;
+  logic [2:0] reg_addr = 3'd0;
+  logic [7:0] reg_wdata = 8'd0;
+
+  logic [2:0] code;
+  logic [1:0] preset;
+  logic       pump_en;
+  logic [5:0] phase_code;
+  logic       phgen_en;
+  logic       locked, lol, harmonic_err, cal_fail;
+  logic [7:0] reg_rdata;
+
+  dll_ctrl dut (.*);
+
+  // clk_div stays low until the reference starts
+  always begin
+    #20;
+    if (running) clk = ~clk;
+  end
+
+  localparam int OUTPUTS = 10;
+  logic [OUTPUTS-1:0] unknown = '0;
+  int checks = 0;
+
+  task automatic check_outputs();
+    unknown[0] |= $isunknown(code);
+    unknown[1] |= $isunknown(preset);
+    unknown[2] |= $isunknown(pump_en);
+    unknown[3] |= $isunknown(phase_code);
+    unknown[4] |= $isunknown(phgen_en);
+    unknown[5] |= $isunknown(locked);
+    unknown[6] |= $isunknown(lol);
+    unknown[7] |= $isunknown(harmonic_err);
+    unknown[8] |= $isunknown(cal_fail);
+    unknown[9] |= $isunknown(reg_rdata);
+    checks++;
+  endtask
+
+  // the read port is combinational, so it is read without a clock
+  task automatic read_every_register();
+    for (int address = 0; address < 8; address++) begin
+      reg_addr = address[2:0];
+      #1 check_outputs();
+    end
+    reg_addr = 3'd0;
+  endtask
+
+  initial begin
+    // rst_n falls at 1 ns with ref_ok low since time zero and clk_div stopped
+    #1 rst_n = 1'b0;
+    #1 check_outputs();
+    read_every_register();
+    #80 check_outputs();
+
+    // rst_n released with the reference still absent
+    #19 rst_n = 1'b1;
+    #1 check_outputs();
+    read_every_register();
+
+    // the reference starts: clk_div runs, refdet raises ref_ok after its first edge, and the
+    // samplers and comparators give known levels two cycles later
+    #10 running = 1'b1;
+    @(posedge clk) #2 ref_ok = 1'b1;
+    #1 check_outputs();
+    repeat (2) @(negedge clk) check_outputs();
+    tap_q = 8'b1110_0000;
+    under = 1'b0;
+    over = 1'b1;
+    repeat (40) @(negedge clk) check_outputs();
+    read_every_register();
+
+    $display("checks = %0d", checks);
+    // bits from 9 down to 0: reg_rdata cal_fail harmonic_err lol locked phgen_en phase_code pump_en preset code
+    $display("unknown = %b", unknown);
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $display("power-on test done");
+    $finish;
+  end
+
+endmodule

@@ -102,7 +102,7 @@ The project needs these tools, all present on this kind of machine: ngspice 45 w
 | top/ | the matrix, the phase generator and the whole DLL, built only from leaves (and kit buffers as input-stage dummies) |
 | benches/ | ngspice decks, the loop and model bench scripts, the block characterisation, the jitter estimate, the deck and run pieces they share, and the measurement code |
 | model/ | the phase-domain model: parameters, line, cycle-by-cycle loop, linearised loop and bandwidth, search rule, jitter |
-| rtl/, tb/ | dll_ctrl in SystemVerilog, and its cocotb bench around the model with the Icarus reset test |
+| rtl/, tb/ | dll_ctrl in SystemVerilog, and its cocotb bench around the model with the two Icarus reset tests |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests of every measurement, with their inputs in tests/cases |
 | doc/ | the design review table, the control logic, the model, characterisation and jitter notes, design-failure notes, plots |
