@@ -288,11 +288,12 @@ ever held an X or Z bit in each. Both read every register address in each phase.
 Results
 -------
 
-The figures below come from the logic bench at commit 648a64f, run from the project's root
-as ``signoff sim signoff/birch_taps.toml logic --out build/logic_r30`` (12 s of CPU). They
-are from the model with the tt parameters characterised on the schematic, with dll_ctrl in
-Icarus. The bench printed ``failures = 0``, ``cases = 11`` and ``unknown_outputs = 0``. Lock
-times run from the release of rst_n, or from the event named.
+The figures below come from the logic bench at commit 3ce8bb8, run from the project's root
+as ``signoff sim signoff/birch_taps.toml logic --out build/logic_r41``. They are from the
+model with the tt parameters characterised on the schematic, with dll_ctrl in Icarus. The
+bench printed ``failures = 0``, ``cases = 11`` and ``unknown_outputs = 0``. Every case's
+figures are the same as at commit 648a64f, before each asynchronous clear became rst_n or
+ref_ok itself. Lock times run from the release of rst_n, or from the event named.
 
 =======================  ======  =======================================================
 case                     result  figures
@@ -323,7 +324,8 @@ search_low_preset        pass    146.8 MHz, code 7 is 1.01 T at vlow and kept, l
                                  code 7 is still short at vlow and stays 7
 =======================  ======  =======================================================
 
-The reset test found no unknown output in 117 checks of the ten outputs.
+The reset test found no unknown output in 117 checks of the ten outputs, and the power-on
+test none in 70.
 
 The cold starts lock two clk_div cycles later than at commit 8bd09eb, which had no reset
 synchroniser (\|e\| held after 1.32, 1.10 and 0.90 µs, from ``python3 benches/logic.py``
