@@ -511,3 +511,10 @@ yet and stands in ``signoff/pending``.
      - Each asynchronous clear is rst_n or ref_ok itself; outputs gated by ready
        (doc/failures/logic-power-on-reset.rst).
      - logic.unknown_outputs, with tb/power_on_test.sv; 0.
+   * - R42
+     - Drivers on the eight channel taps alone make those taps late; tap spacing then fails
+       ±18 ps at slow.
+     - moderate
+     - The README states that every tap carries the benches' driver, with dummies where no
+       channel is.
+     - Documents only; the benches load every tap equally.

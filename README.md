@@ -15,6 +15,8 @@ ref_in ─► refbuf ─┬─► launch ─iclk[3:0]─► 11 × column ─► 
            ph0 ─► 8 × sampler on taps 4, 8 … 32 ─► tap_q[7:0] ─► dll_ctrl
 ```
 
+Every tap from ph0 to ph32 must carry the same load. The figures below hold with the sampling-switch driver that the benches use, a kit sg13g2_inv_4 with 100 fF on its output, on its own supply, on every tap. A tap that clocks no ADC channel takes a dummy driver. With drivers on the eight channel taps alone, the tap spacing fails its ±18 ps limit at slow.
+
 ## Results
 
 All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit 888bc7b with an empty HOME and a copy of the shared folder beside it. It ran the 688 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,309 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows open (35 of 41 spec items met). Later commits change only documents, plots, the phase-noise plot's footer and the README.
