@@ -140,7 +140,8 @@ def run_reset_test(build_dir, rtl=RTL):
     counts, logs = {}, []
     for name, (source, done) in RESET_TESTS.items():
         image = build_dir / f"{name}.vvp"
-        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(source), str(rtl)],
+        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "tb"), "-o", str(image),
+                                   str(source), str(rtl)],
                                   capture_output=True, text=True)
         if compiled.returncode != 0:
             raise BenchError(f"iverilog failed on {name}:\n{compiled.stderr}")

@@ -17,39 +17,13 @@ module power_on_test;
   logic [2:0] reg_addr = 3'd0;
   logic [7:0] reg_wdata = 8'd0;
 
-  logic [2:0] code;
-  logic [1:0] preset;
-  logic       pump_en;
-  logic [5:0] phase_code;
-  logic       phgen_en;
-  logic       locked, lol, harmonic_err, cal_fail;
-  logic [7:0] reg_rdata;
-
-  dll_ctrl dut (.*);
+  `include "reset_checks.svh"
 
   // clk_div stays low until the reference starts
   always begin
     #20;
     if (running) clk = ~clk;
   end
-
-  localparam int OUTPUTS = 10;
-  logic [OUTPUTS-1:0] unknown = '0;
-  int checks = 0;
-
-  task automatic check_outputs();
-    unknown[0] |= $isunknown(code);
-    unknown[1] |= $isunknown(preset);
-    unknown[2] |= $isunknown(pump_en);
-    unknown[3] |= $isunknown(phase_code);
-    unknown[4] |= $isunknown(phgen_en);
-    unknown[5] |= $isunknown(locked);
-    unknown[6] |= $isunknown(lol);
-    unknown[7] |= $isunknown(harmonic_err);
-    unknown[8] |= $isunknown(cal_fail);
-    unknown[9] |= $isunknown(reg_rdata);
-    checks++;
-  endtask
 
   // the read port is combinational, so it is read without a clock
   task automatic read_every_register();
@@ -85,7 +59,6 @@ module power_on_test;
     read_every_register();
 
     $display("checks = %0d", checks);
-    // bits from 9 down to 0: reg_rdata cal_fail harmonic_err lol locked phgen_en phase_code pump_en preset code
     $display("unknown = %b", unknown);
     $display("unknown_outputs = %0d", $countones(unknown));
     $display("power-on test done");

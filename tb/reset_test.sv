@@ -13,35 +13,9 @@ module reset_test;
   logic [2:0] reg_addr = 3'd0;
   logic [7:0] reg_wdata = 8'd0;
 
-  logic [2:0] code;
-  logic [1:0] preset;
-  logic       pump_en;
-  logic [5:0] phase_code;
-  logic       phgen_en;
-  logic       locked, lol, harmonic_err, cal_fail;
-  logic [7:0] reg_rdata;
-
-  dll_ctrl dut (.*);
+  `include "reset_checks.svh"
 
   always #20 clk = ~clk;
-
-  localparam int OUTPUTS = 10;
-  logic [OUTPUTS-1:0] unknown = '0;
-  int checks = 0;
-
-  task automatic check_outputs();
-    unknown[0] |= $isunknown(code);
-    unknown[1] |= $isunknown(preset);
-    unknown[2] |= $isunknown(pump_en);
-    unknown[3] |= $isunknown(phase_code);
-    unknown[4] |= $isunknown(phgen_en);
-    unknown[5] |= $isunknown(locked);
-    unknown[6] |= $isunknown(lol);
-    unknown[7] |= $isunknown(harmonic_err);
-    unknown[8] |= $isunknown(cal_fail);
-    unknown[9] |= $isunknown(reg_rdata);
-    checks++;
-  endtask
 
   task automatic read_every_register();
     for (int address = 0; address < 8; address++) begin
