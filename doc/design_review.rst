@@ -510,7 +510,7 @@ yet and stands in ``signoff/pending``.
      - minor
      - Each asynchronous clear is rst_n or ref_ok itself; outputs gated by ready
        (doc/failures/logic-power-on-reset.rst).
-     - logic.unknown_outputs, with tb/power_on_test.sv; 0.
+     - logic.unknown_outputs, with tb/power_on_test.sv: 0 in the CI run of 1e64d9f.
    * - R42
      - Drivers on the eight channel taps alone make those taps late; tap spacing then fails
        ±18 ps at slow.

@@ -19,7 +19,7 @@ Every tap from ph0 to ph32 must carry the same load. The figures below hold with
 
 ## Results
 
-All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit 888bc7b with an empty HOME and a copy of the shared folder beside it. It ran the 688 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,309 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows open (35 of 41 spec items met). Later commits change only documents, plots, the phase-noise plot's footer and the README.
+All figures are from the schematic, since no block is drawn yet, or from the phase-domain model where the run says "model". "CI run" is `.ci/run` in a clean clone of commit 1e64d9f with an empty HOME and a copy of the shared folder beside it. It ran the 690 tests and `signoff run signoff/birch_taps.toml` whole (every bench at tt, slow and fast, with mismatch samples where a row has them) in 1,316 s on 8 cores, and its verdict was SIGNOFF OPEN, with the six flow rows open (35 of 41 spec items met). Every row of the table below reads as in the CI run of commit 888bc7b, before the control logic's reset change.
 
 The loop bench uses the specification's two-run form (doc/loop_two_runs.rst). The settling run drives the transistor PFD, pump, bias generator, loop capacitor and window comparators from a behavioural line fitted to open-loop transistor runs of the chosen code at the same corner. It starts with tap 32 early by T/64 and runs until its averaged error moves by less than 0.02 ps a cycle, with its length planned on the model's slowest pole. The transistor runs are the whole DLL on transistors, twice, for ten cycles (or five past the model's 80 % point where that is later), started from the same lock with tap 32 early by T/1024 and by 3T/1024, at least 12 ns with pump_en low, and the pump's internal nodes where the settling run left them. The settling and in-phase pump runs take at most 10 ps a step and the transistor runs 7 ps, each checked against a finer step (doc/failures/loop-bench-cost.rst). The difference of the two is the phase step alone, and its time constant is held against the model's answer to the same two starts over the same cycles. Beside the static error the bench prints, as an estimate, the static error that each of the pump bench's six mismatch seeds gives at the loop's own lock point. The model bench (doc/model.rst) measures the blocks at the corner, runs a release of the pump from the VDD preset, runs the phase-domain model over every code from 200 to 320 MHz, closes dll_ctrl (in Icarus, through cocotb) around it for the cold starts, which carry the release run's charge error, and estimates the random jitter from `.noise` and charge kicks with the bias generator's share printed (doc/jitter.rst).
 
@@ -77,9 +77,9 @@ The second averaging string ties the tap buffers' first stages on all 44 nodes, 
 
 `make agreement` ran the loop bench at 200, 250 and 320 MHz at tt and at 200 and 320 MHz at slow and fast on commit 8bd09eb, and the three 320 MHz runs again on commit 6e37e1a, whose transistor runs rest four periods at 320 MHz. Every run passed, with the model within 3.8 to 11.5 % of the whole DLL (doc/model.rst). These runs were made before the second string.
 
-The crossing-corner runs (doc/crossings.rst, `make crossings` and `make crossing-loop`) of the pump, PFD, bias generator and closed loop were made on the landed pump, before the second string, and the range, phase generator and closed loop were not run again at the crossings on the present matrix. The wiring sensitivity of the range (doc/wiring_sensitivity.rst) is also from the matrix before. The lock transients and the phase-noise plot in `doc/plots/` are drawn from the CI run of commit 888bc7b. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`.
+The crossing-corner runs (doc/crossings.rst, `make crossings` and `make crossing-loop`) of the pump, PFD, bias generator and closed loop were made on the landed pump, before the second string, and the range, phase generator and closed loop were not run again at the crossings on the present matrix. The wiring sensitivity of the range (doc/wiring_sensitivity.rst) is also from the matrix before. The lock transients and the phase-noise plot in `doc/plots/` are drawn from the CI run of commit 888bc7b, whose figures the present CI run repeated. The flow rows, the drawn column and the planted faults are not built. The rows still open, with their reasons, are in `signoff/pending`.
 
-The cost of each bench in that run, as wall-clock minutes summed over its runs: matrix 51.8 (21 runs, the longest 3.5, 14.2 % of its 25-minute time-out), loop 49.9 (3 runs, the longest 17.7, 29.4 % of its 60-minute time-out), model 29.1 (3 runs, the longest 10.5, 34.9 % of its 30-minute time-out), phasegen 11.6 (9 runs, the longest 1.4, 4.8 % of its 30-minute time-out), pump 11.3 (9 runs, the longest 1.3, 16.9 % of its 8-minute time-out), range 6.9 (3 runs, the longest 2.6, 8.5 % of its 30-minute time-out), pump_switching 2.5 (3 runs, the longest 0.9, 8.7 % of its 10-minute time-out), bias 2.2 (3 runs, the longest 0.7, 15.0 % of its 5-minute time-out), logic 0.2 (1 run, 1.7 % of its 10-minute time-out). The loop bench at slow now takes 29.4 % of its time-out, under the third aimed at, but the model bench's longest run took 34.9 % of its time-out, over it. The CPU time of every signoff run together was 163.9 minutes of user time and 1.1 of system time, over the 120 core-minutes aimed at. The whole-DLL transistor runs, at the 7 ps step that their time constant needs, are about 45 of those minutes and the matrix bench's 21 locked runs about 50. The cuts tried are recorded with the figures they moved in doc/failures/loop-bench-cost.rst and doc/failures/matrix-bench-cost.rst.
+The cost of each bench in that run, as wall-clock minutes summed over its runs: matrix 53.1 (21 runs, the longest 3.7, 14.9 % of its 25-minute time-out), loop 51.3 (3 runs, the longest 18.0, 30.0 % of its 60-minute time-out), model 29.5 (3 runs, the longest 10.2, 34.0 % of its 30-minute time-out), pump 14.0 (9 runs, the longest 1.7, 21.1 % of its 8-minute time-out), phasegen 13.7 (9 runs, the longest 1.6, 5.5 % of its 30-minute time-out), range 6.8 (3 runs, the longest 2.4, 8.0 % of its 30-minute time-out), pump_switching 2.8 (3 runs, the longest 1.0, 9.6 % of its 10-minute time-out), bias 2.3 (3 runs, the longest 0.8, 15.3 % of its 5-minute time-out), logic 0.2 (1 run, 2.0 % of its 10-minute time-out). The loop bench at slow takes 30.0 % of its time-out, under the third aimed at, but the model bench's longest run took 34.0 % of its time-out, over it. The CPU time of every signoff run together was 172.0 minutes of user time and 1.2 of system time, over the 120 core-minutes aimed at; the CI run of 888bc7b, with the same decks, took 163.9. The whole-DLL transistor runs, at the 7 ps step that their time constant needs, are about 45 of those minutes and the matrix bench's 21 locked runs about 50. The cuts tried are recorded with the figures they moved in doc/failures/loop-bench-cost.rst and doc/failures/matrix-bench-cost.rst.
 
 ## Running it
 
