@@ -172,9 +172,9 @@ when a later attempt locks. ``lol`` and ``harmonic_err`` stay set until rst_n or
 written by software, so software can see that something happened even after the loop has
 locked again.
 
-When the reference stops, refdet drops ref_ok 120 to 200 ns after the last edge. The sequencer
-is reset at once (see Resets), which holds preset at VDD with the pump off and drops locked,
-and ref_lost records the event. When the reference returns, the sequencer starts again from
+When the reference stops, refdet drops ref_ok 120 to 200 ns after the last edge. The
+sequencer's outputs take their reset values at once (see Resets), which holds preset at VDD
+with the pump off and drops locked, and ref_lost records the event. When the reference returns, the sequencer starts again from
 the preset with the registers as software left them. With dll_en low it stays in the preset,
 and with a forced code it takes that code without a search.
 
